@@ -1,0 +1,31 @@
+# What is not met
+
+CI prints this list on every run. A row leaves it only when what it names is built and gated in CI.
+No release is cut while it holds a row. Sections: cells and views of the request not yet built; figures not
+yet reached; faults of the request not yet planted; checks of the current issue not met; listed misses
+(test cases that fail and stay in).
+
+## Cells of the first set not yet built
+- strong latch (3-state output latch, strong drive): not drawn yet; this issue covers the weak drive only.
+- NAND2, AOI22, OAI21 (of the first five cells): not drawn yet.
+- INV x1/x2/x4, BUF x4, NAND3, NAND4, NOR2 x1/x2, NOR3, AOI21, AOI211, OAI22, OAI211, plain 3-state inverter,
+  decap cells: not drawn yet.
+
+## Macro and comparison
+- 16-word by 8-bit pitch-matched macro with shared met2 read bit-lines, NAND/NOR word decoder, NOR/AOI write
+  gating: not built.
+- second read path as an AOI22/NAND mux tree: not built.
+- synthesised comparison macro (Yosys + OpenROAD on sky130hs) and the side-by-side table of area per bit,
+  read delay and leakage per stored bit at 125 C: not built.
+- ngspice on the extracted macro writing and reading back checkerboard and random patterns at the slow and
+  leaky-hot corners, with every other driver on the bit-line leaking: not built.
+- data-retention voltage (both butterfly eyes positive) per temperature: not reported yet.
+- macro deliberate bugs: one word's 3-state enable inverted; AOI21 A1 and B1 exchanged: not planted yet
+  (no macro, no AOI21).
+
+## Later work of the request
+- 128-word bit-line with the strong-against-weak driver study at -40, 27 and 125 C: not done.
+- integrated clock gate for the write side: not drawn.
+- full corner set behind a make target: only tt, ss and ffhot exist.
+- min and max RC corners: only one RC corner (nominal) exists, for cells (Magic's sky130A extraction style)
+  and for the block (the sky130hs platform's setRC.tcl).

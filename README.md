@@ -1,0 +1,35 @@
+# llsc — a low-leakage standard-cell library for SKY130
+
+A standard-cell library on the project's own 3.33 um template, drawn in Python with gdsfactory, signed off with
+Magic, the kit's KLayout deck and Netgen, characterised with our own ngspice runs, and routed in a small block
+with OpenROAD. Its central cell is a D-latch whose output stage is a stacked 3-state inverter (after
+"A 500 fW/bit 14 fJ/bit-access 4kb Standard-Cell Based Sub-VT Memory in 65nm CMOS", sections II and III),
+re-sized for `sky130_fd_pr__pfet_01v8_hvt` and `sky130_fd_pr__nfet_01v8`.
+
+## Two commands
+On a fresh machine of this project's kind (the image provides Magic, Netgen, ngspice, KLayout, OpenROAD,
+OpenSTA, Yosys, Icarus Verilog, the sky130A kit in `$PDK_ROOT` and OpenROAD-flow-scripts in `$FLOW_HOME`):
+
+    make all     # set-up, then build and sign off the library and the block (the main job)
+    make test    # the same, then every gate's damaged copies and the test suite (what .ci/run calls)
+
+Set-up (`scripts/setup.sh`) installs the Debian packages it needs (make, git, patch, python3.13,
+python3.13-venv) when missing, checks the image's tools, and makes `.venv` with Debian's Python 3.13 and the
+pinned packages of `requirements.txt` (constraints in `requirements.lock`). Python 3.13 is used because
+gdsfactory 9.46 and newer need Python 3.12 or newer, and 3.13 is the system interpreter here.
+
+## Folders, in the order of the flow
+| folder | what |
+|---|---|
+| `spec/` | the specification: `library.yaml` (read by every script) and `SPEC.md` |
+| `tech/` | layer map, design-rule numbers, cross-sections, the template, drawing primitives, GDS writer |
+| `cells/<cell>/` | each cell's views side by side: gdsfactory source, CDL schematic, LEF, Verilog, Liberty per corner |
+| `signoff/` | Magic DRC (full style), the kit's KLayout deck, Netgen LVS with a port-order check, XOR against kit cells, extraction |
+| `char/` | ngspice: Ioff sweep, functional test on the extracted netlist, one measurement procedure per arc kind, Liberty writer; `char/indep/` the independent re-simulation |
+| `views/` | LEF from layout, Verilog from Liberty, merged library views, their gates |
+| `block/` | the routed block: platform made at run time from sky130hs with our site and cells, SDC, sign-off of the merged GDS |
+| `tests/` | pytest; `tests/cases/` deliberate-bug patches and inputs the project writes; `tests/fixtures/` files taken from elsewhere |
+| `reports/` | short committed reports (Ioff sweep, slow corner, datasheet) |
+
+## The list of what is not met
+`NOT_MET.md`, printed by CI on every run.

@@ -1,0 +1,22 @@
+// llsc__fill_1: behavioural model with specify delays, written by views/verilog.py.
+// No logic: supply ports only.
+`timescale 1ns / 1ps
+`celldefine
+module llsc__fill_1 (
+`ifdef USE_POWER_PINS
+    VGND, VNB, VPB, VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+    input VGND;
+    input VNB;
+    input VPB;
+    input VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+endmodule
+`endcelldefine

@@ -1,0 +1,40 @@
+# LEF of llsc__tap_1, written by views/lef.py from the cell's GDS
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO llsc__tap_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN llsc__tap_1 0.000 0.000 ;
+  SIZE 0.480 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE llsc_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.480 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 0.480 3.570 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 0.480 0.085 ;
+      RECT 0.000 3.245 0.480 3.415 ;
+      RECT 0.155 0.085 0.325 0.855 ;
+      RECT 0.155 2.215 0.325 3.245 ;
+  END
+END llsc__tap_1
+
+END LIBRARY

@@ -1,0 +1,275 @@
+"""Helpers for the sign-off tests (tests/test_signoff_*.py).
+
+Development stand-ins: until the project's own cells exist in build/gds/, the DRC and XOR tests use kit
+cells of the sky130hs platform library (same 3.33 um height as our template) and the LVS/extraction tests
+use a sky130_fd_sc_hd cell with a CDL converted from the kit's CDL (M cards -> X cards with full
+sky130_fd_pr__ names). Every file made from a kit cell is written under pytest's tmp folder only.
+To switch a test module to our cells, change its CASE line (see OUR_DRC_CASE / OUR_LVS_CELL).
+"""
+from __future__ import annotations
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import yaml
+
+from conftest import PY, ROOT, run
+
+if str(ROOT) not in sys.path:          # the tests import signoff.* parsers directly
+    sys.path.insert(0, str(ROOT))
+
+
+def env_path(var: str) -> Path:
+    v = os.environ.get(var)
+    assert v, f"environment variable {var} is not set (the test needs it; a missing input is a failure)"
+    return Path(v)
+
+
+def hs_lib() -> Path:
+    p = env_path("FLOW_HOME") / "platforms" / "sky130hs" / "gds" / "sky130_fd_sc_hs.gds"
+    assert p.is_file(), f"missing {p}"
+    return p
+
+
+def hd_gds() -> Path:
+    p = env_path("PDK_ROOT") / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
+    assert p.is_file(), f"missing {p}"
+    return p
+
+
+def hd_cdl() -> Path:
+    p = env_path("PDK_ROOT") / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "cdl" / "sky130_fd_sc_hd.cdl"
+    assert p.is_file(), f"missing {p}"
+    return p
+
+
+def klayout_deck() -> Path:
+    p = env_path("PDK_ROOT") / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+    assert p.is_file(), f"missing {p}"
+    return p
+
+
+# Development stand-in for the DRC gates (sky130hs kit cells, 3.33 um high).
+HS_DRC_CASE = dict(cell="sky130_fd_sc_hs__nand2_1", tap="sky130_fd_sc_hs__tapvpwrvgnd_1",
+                   fill=["sky130_fd_sc_hs__fill_1", "sky130_fd_sc_hs__fill_2"])
+# The project's own cells (GDS from build/gds/); the lead switches the test modules to this.
+OUR_DRC_CASE = dict(cell="llsc__dlxz_1", tap="llsc__tap_1", fill=["llsc__fill_1", "llsc__fill_2"])
+OUR_LVS_CELL = "llsc__dlxz_1"
+
+
+def drc_args(case: dict, lib_gds: list[Path] = (), gds_dir: Path | None = None, array: str | None = None,
+             cell: str | None = None, tap: str | None = None) -> list[str]:
+    a = ["--cell", cell or case["cell"], "--tap", tap or case["tap"]]
+    if case.get("fill"):
+        a += ["--fill", *case["fill"]]
+    for p in lib_gds:
+        a += ["--lib-gds", str(p)]
+    if gds_dir:
+        a += ["--gds-dir", str(gds_dir)]
+    if array:
+        a += ["--array", array]
+    return a
+
+
+def gate(module: str, args: list[str], cwd: Path, timeout: int = 900, env: dict | None = None):
+    """Run python -m signoff.<module> in cwd (a repository copy). Returns (rc, output)."""
+    return run([PY, "-m", f"signoff.{module}", *args], cwd=cwd, timeout=timeout, env=env)
+
+
+def passed(rc: int, out: str) -> bool:
+    lines = [l for l in out.splitlines() if l.startswith(("PASS", "FAIL"))]
+    return rc == 0 and len(lines) == 1 and lines[0].startswith("PASS")
+
+
+def failed(rc: int, out: str) -> bool:
+    return rc != 0 and any(l.startswith("FAIL") for l in out.splitlines()) and \
+        not any(l.startswith("PASS") for l in out.splitlines())
+
+
+def copy_kit_cell(src_gds: Path, name: str, dest: Path, new_name: str | None = None) -> Path:
+    """Write one kit cell (with its hierarchy) into its own GDS under dest (a tmp folder), optionally renamed."""
+    src = db.Layout()
+    src.read(str(src_gds))
+    ly = db.Layout()
+    ly.dbu = src.dbu
+    top = ly.create_cell(new_name or name)
+    top.copy_tree(src.cell(name))
+    opt = db.SaveLayoutOptions()
+    opt.write_context_info = False
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(dest), opt)
+    return dest
+
+
+def deck_rule_value(rule: str) -> float:
+    """The number the kit's KLayout deck uses for a spacing rule, read from the deck itself."""
+    text = klayout_deck().read_text()
+    m = re.search(r"\.space\(\s*([0-9.]+)[^\n]*\.output\(\s*\"" + re.escape(rule) + r"\"", text)
+    assert m, f"rule {rule} not found in the deck"
+    return float(m.group(1))
+
+
+def cut_spacing(gds: Path, cell: str, layer: tuple[int, int], rule_um: float, gap_um: float) -> tuple:
+    """In the GDS copy, widen one shape toward a neighbour that sits exactly at rule_um, so the gap becomes
+    gap_um. Picks the first axis-parallel facing edge pair at exactly the rule with at least 0.3 um overlap.
+    Returns the edge pair used (um)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    li = ly.layer(*layer)
+    reg = db.Region(c.begin_shapes_rec(li)).merged()
+    rule = round(rule_um / ly.dbu)
+    gap = round(gap_um / ly.dbu)
+    for ep in reg.space_check(rule + 1).each():
+        if ep.distance() != rule:
+            continue
+        e1, e2 = ep.first, ep.second
+        if e1.dx() == 0 and e2.dx() == 0:          # vertical edges facing in x
+            lo = max(min(e1.p1.y, e1.p2.y), min(e2.p1.y, e2.p2.y))
+            hi = min(max(e1.p1.y, e1.p2.y), max(e2.p1.y, e2.p2.y))
+            if hi - lo < round(0.3 / ly.dbu):
+                continue
+            step = rule - gap
+            x = e1.p1.x
+            box = db.Box(x, lo, x + step, hi) if e2.p1.x > x else db.Box(x - step, lo, x, hi)
+        elif e1.dy() == 0 and e2.dy() == 0:        # horizontal edges facing in y
+            lo = max(min(e1.p1.x, e1.p2.x), min(e2.p1.x, e2.p2.x))
+            hi = min(max(e1.p1.x, e1.p2.x), max(e2.p1.x, e2.p2.x))
+            if hi - lo < round(0.3 / ly.dbu):
+                continue
+            step = rule - gap
+            y = e1.p1.y
+            box = db.Box(lo, y, hi, y + step) if e2.p1.y > y else db.Box(lo, y - step, hi, y)
+        else:
+            continue
+        if step:
+            c.shapes(li).insert(box)
+        opt = db.SaveLayoutOptions()
+        opt.write_context_info = False
+        ly.write(str(gds), opt)
+        return ep.to_dtype(ly.dbu), box.to_dtype(ly.dbu)
+    raise AssertionError(f"no edge pair at exactly {rule_um} um with 0.3 um overlap in {cell}")
+
+
+def kit_cdl_as_x_cards(cell: str, dest: Path) -> Path:
+    """Write the kit CDL subcircuit of `cell` as X cards with full sky130_fd_pr__ model names and w/l only
+    (netgen cannot match the kit's short-name M cards against Magic's netlist). Stand-in input, tmp only."""
+    lines: list[str] = []
+    for raw in hd_cdl().read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    out, on = [], False
+    for ln in lines:
+        t = ln.split()
+        if not t:
+            continue
+        if t[0].upper() == ".SUBCKT" and len(t) > 1 and t[1] == cell:
+            on = True
+            out.append(" ".join(t))
+            continue
+        if on:
+            if t[0].upper() == ".ENDS":
+                out.append(".ENDS")
+                break
+            if t[0].startswith("*"):
+                continue
+            assert t[0][0].upper() == "M", f"unexpected card {ln!r}"
+            kv = dict(x.split("=", 1) for x in t[6:])
+            assert kv.get("m", "1") == "1" and kv.get("mult", "1") == "1", f"multiplier in {ln!r}"
+            out.append(f"X{t[0][1:]} {' '.join(t[1:5])} sky130_fd_pr__{t[5]} w={kv['w']} l={kv['l']}")
+    assert on and out[-1] == ".ENDS", f"{cell} not found whole in the kit CDL"
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    dest.write_text("* development stand-in: kit CDL converted to X cards (test input, not committed)\n"
+                    + "\n".join(out) + "\n")
+    return dest
+
+
+def spec_with_cell(dest: Path, cell: str, pins: list[str]) -> Path:
+    """A copy of spec/library.yaml with one more cell entry (for kit stand-ins), under tmp."""
+    spec = yaml.safe_load((ROOT / "spec" / "library.yaml").read_text())
+    spec["cells"][cell] = {"role": "development stand-in (kit cell)", "pins": pins}
+    dest.write_text(yaml.safe_dump(spec, sort_keys=False))
+    return dest
+
+
+def scale_device_param(cdl_text: str, device: str, param: str, factor: float) -> str:
+    """Return the CDL text with one device's w or l multiplied by factor (5 significant decimals)."""
+    pat = re.compile(rf"^({re.escape(device)}\s.*\b{param}=)([0-9.eE+-]+)", re.MULTILINE)
+    m = pat.search(cdl_text)
+    assert m, f"{device} {param} not found"
+    new = f"{float(m.group(2)) * factor:.6g}"
+    return cdl_text[:m.start(2)] + new + cdl_text[m.end(2):]
+
+
+def fake_tool(bin_dir: Path, name: str, script: str) -> Path:
+    """A stand-in executable on PATH (tests only) to make a tool crash or write a garbled report."""
+    bin_dir.mkdir(parents=True, exist_ok=True)
+    p = bin_dir / name
+    p.write_text(f"#!{PY}\n" + script)
+    p.chmod(0o755)
+    return p
+
+
+def path_with(bin_dir: Path) -> dict:
+    return {"PATH": f"{bin_dir}{os.pathsep}{os.environ.get('PATH', '')}"}
+
+
+# ---- deliberate-bug patches on our own cell's CDL (tests/cases/lvs_<cell>_*.patch) ----
+# The CDL's sizes are provisional; when they change, the patches no longer apply (the tests then fail
+# loudly in apply_patch). Regenerate them from the current CDL with:
+#     .venv/bin/python tests/signoff_helpers.py
+LVS_PATCH_DEVICE = "XN6A"      # an nfet of the output stack of llsc__dlxz_1
+LVS_PATCH_CASES = [            # (suffix, parameter or 'ports', factor, must LVS pass?)
+    ("w_plus_1p1", "w", 1.011, False),
+    ("w_minus_1p1", "w", 0.989, False),
+    ("l_plus_1p1", "l", 1.011, False),
+    ("l_minus_1p1", "l", 0.989, False),
+    ("w_plus_0p5", "w", 1.005, True),
+    ("l_minus_0p5", "l", 0.995, True),
+    ("ports_swapped", "ports", None, False),
+]
+
+
+def lvs_patch_name(cell: str, suffix: str) -> str:
+    return f"lvs_{cell.replace('llsc__', '')}_{suffix}.patch"
+
+
+def make_lvs_patches(cell: str = OUR_LVS_CELL, device: str = LVS_PATCH_DEVICE) -> list[Path]:
+    import difflib
+    rel = f"cells/{cell}/{cell}.cdl"
+    old = (ROOT / rel).read_text()
+    made = []
+    for suffix, param, factor, ok in LVS_PATCH_CASES:
+        if param == "ports":
+            m = re.search(rf"^\.SUBCKT {re.escape(cell)} (\S+) (\S+) ", old, re.MULTILINE | re.IGNORECASE)
+            assert m, f"no .SUBCKT {cell} line"
+            a, b = m.group(1), m.group(2)
+            new = old[:m.start(1)] + f"{b} {a}" + old[m.end(2):]
+            desc = (f"ports {a} and {b} exchanged in the .SUBCKT line of {cell}. Netgen matches pins by name,"
+                    " so only the gate's port-order check can catch this; LVS must fail.")
+        else:
+            new = scale_device_param(old, device, param, factor)
+            mo = re.search(rf"^{device}\s.*\b{param}=([0-9.eE+-]+)", old, re.MULTILINE)
+            mn = re.search(rf"^{device}\s.*\b{param}=([0-9.eE+-]+)", new, re.MULTILINE)
+            pct = (factor - 1) * 100
+            desc = (f"device {device} of {cell}: {param.upper()} {mo.group(1)} -> {mn.group(1)} um ({pct:+.1f}%); "
+                    f"the netgen setup's tolerance is 1% (spec tolerances.lvs_wl), so LVS must "
+                    f"{'still pass' if ok else 'fail'}.")
+        diff = difflib.unified_diff(old.splitlines(keepends=True), new.splitlines(keepends=True),
+                                    fromfile=f"a/{rel}", tofile=f"b/{rel}")
+        p = ROOT / "tests" / "cases" / lvs_patch_name(cell, suffix)
+        p.write_text(f"# Deliberate test bug (tests/test_signoff_lvs_llsc.py): {desc}\n"
+                     "# Applied by the test to a copy of the repository, never to the project itself.\n"
+                     + "".join(diff))
+        made.append(p)
+    return made
+
+
+if __name__ == "__main__":
+    for p in make_lvs_patches():
+        print(p)

@@ -1,0 +1,262 @@
+"""Block flow (block/run.py, block/platform.py, block/gen.py, block/netlist.py, block/v2spice.py).
+
+test_block_flow_in_copy runs the whole flow, the sign-off, STA and gate m in a fresh copy of the repository
+(about 2 to 3 minutes on 2 cores); the other tests check single steps on the product's build/block (made by
+make block; a missing input fails) or on made-up inputs, in well under a second each.
+"""
+import json
+import re
+import time
+from pathlib import Path
+
+import pytest
+
+from conftest import PY, ROOT, make_copy, run
+
+RES = ROOT / "build/block/results/llsc/llsc_blk/base"
+
+
+def _need(p):
+    if not Path(p).exists():
+        pytest.fail(f"{p} missing: run make block (python -m block.run) first")
+
+
+# ------------------------------------------------------------------ the whole flow
+def test_block_flow_in_copy(tmp_path):
+    d = make_copy(tmp_path / "repo")
+    t0 = time.monotonic()
+    rc, out = run([PY, "-m", "block.run"], cwd=d, timeout=3600)
+    dt = time.monotonic() - t0
+    assert rc == 0 and "PASS block:" in out, out[-3000:]
+    summ = json.loads((d / "build/block/run_summary.json").read_text())
+    assert summ["instances"]["latch_drivers"] == 8
+    print(f"block run {dt:.0f} s: {out.strip().splitlines()[-1]}")
+    rc, out = run([PY, "-m", "block.sta"], cwd=d, timeout=600)
+    assert rc == 0 and "PASS block_sta" in out, out
+    rc, out = run([PY, "-m", "block.spec_check"], cwd=d, timeout=120)
+    assert rc == 0 and "PASS block_spec" in out, out
+
+
+def test_run_fails_when_llsc_cell_files_missing(tmp_path):
+    """The llsc cell set with no built cell files (no build/gds, build/lib): FAIL before the flow."""
+    d = make_copy(tmp_path / "repo")
+    rc, out = run([PY, "-m", "block.run"], cwd=d, timeout=300, env={"LLSC_BLOCK_CELLS": "llsc"})
+    assert rc != 0 and "FAIL block" in out and "missing library inputs" in out and ".gds" in out, out
+
+
+def test_run_fails_on_unknown_cell_set(tmp_path):
+    d = make_copy(tmp_path / "repo")
+    rc, out = run([PY, "-m", "block.run"], cwd=d, timeout=300, env={"LLSC_BLOCK_CELLS": "nokit"})
+    assert rc != 0 and "FAIL" in out, out
+
+
+def test_run_fails_when_committed_netlist_truncated(tmp_path):
+    d = make_copy(tmp_path / "repo")
+    p = d / "block/src/llsc_blk.v"
+    lines = p.read_text().splitlines(keepends=True)
+    p.write_text("".join(lines[:-4]))
+    rc, out = run([PY, "-m", "block.run"], cwd=d, timeout=300)
+    assert rc != 0 and "FAIL block" in out and "differ" in out, out
+
+
+def test_gen_check_passes_and_fails_on_spec_change(tmp_path):
+    rc, out = run([PY, "-m", "block.gen", "--check"], timeout=60)
+    assert rc == 0 and out.startswith("PASS"), out
+    d = make_copy(tmp_path / "repo")
+    s = d / "spec/library.yaml"
+    s.write_text(re.sub(r"^(  words: )4$", r"\g<1>5", s.read_text(), flags=re.M))
+    rc, out = run([PY, "-m", "block.gen", "--check"], cwd=d, timeout=60)
+    assert rc != 0 and "llsc_blk.v differs" in out, out
+
+
+# ------------------------------------------------------------------ single checks of block/run.py
+def test_instances_product_passes_and_damage_fails():
+    _need(RES / "6_final.def")
+    from block import netlist as vnet, platform
+    from block.library import load_spec
+    from block.run import Fail, check_instances, parse_def
+    spec = load_spec()
+    mod = vnet.read(platform.FLOW_NETLIST)
+    d = parse_def(RES / "6_final.def")
+    assert check_instances(spec, mod, d)["latch_drivers"] == 8
+    # one latch driver removed from the DEF (and from its bit-line)
+    d2 = parse_def(RES / "6_final.def")
+    del d2["components"]["lat_w2_b0"]
+    d2["nets"]["bl0"] = [c for c in d2["nets"]["bl0"] if c[0] != "lat_w2_b0"]
+    with pytest.raises(Fail, match="missing from the final DEF"):
+        check_instances(spec, mod, d2)
+    # a buffer the source does not have
+    d3 = parse_def(RES / "6_final.def")
+    buf = [m for m in d3["components"].values() if m[0].endswith("buf_2")][0]
+    d3["components"]["input1"] = buf
+    with pytest.raises(Fail, match="the source does not have"):
+        check_instances(spec, mod, d3)
+    # a driver of another master
+    d4 = parse_def(RES / "6_final.def")
+    d4["components"]["lat_w0_b1"] = ("some_other_cell",) + d4["components"]["lat_w0_b1"][1:]
+    with pytest.raises(Fail, match="masters changed"):
+        check_instances(spec, mod, d4)
+
+
+def test_parse_def_garbled_and_missing(tmp_path):
+    from block.run import Fail, parse_def
+    with pytest.raises(Fail, match="no such file"):
+        parse_def(tmp_path / "none.def")
+    _need(RES / "6_final.def")
+    text = (RES / "6_final.def").read_text()
+    bad = tmp_path / "bad.def"
+    bad.write_text(text.replace("END COMPONENTS", "END COMPNENTS"))
+    with pytest.raises(Fail):
+        parse_def(bad)
+
+
+def _def_rows(taps_x, limit_dbu=None):
+    """Made-up DEF content: one row at y=0, tap cells (width 0.48 um) at the given x (dbu)."""
+    comps = {f"t{i}": ("TAP", x, 0, "N") for i, x in enumerate(taps_x)}
+    return {"units": 1000, "components": comps, "rows": [("ROW_0", "s", 0, 0, 100, 480)], "nets": {}}
+
+
+def test_tap_gap_limit_both_sides(monkeypatch):
+    from block import run as R
+    from block.library import load_spec
+    spec = load_spec()
+    monkeypatch.setattr(R, "role_cells", lambda: {"tap": "TAP", "fill": []})
+    lef = "MACRO TAP\n  SIZE 0.480000 BY 3.330000 ;\nEND TAP\n"
+    limit = int(round(spec["template"]["tap_spacing_max"] * 1000))
+    assert R.check_taps(spec, _def_rows([0, limit]), lef) == pytest.approx(limit / 1000)
+    with pytest.raises(R.Fail, match="apart"):
+        R.check_taps(spec, _def_rows([0, limit + 5]), lef)
+    # one row of several too far apart: fails, naming that row only
+    d = _def_rows([0, limit])
+    d["rows"].append(("ROW_1", "s", 0, 3330, 100, 480))
+    d["components"].update({"u0": ("TAP", 0, 3330, "FS"), "u1": ("TAP", limit + 5, 3330, "FS")})
+    with pytest.raises(R.Fail, match="ROW_1") as e:
+        R.check_taps(spec, d, lef)
+    assert "ROW_0" not in str(e.value)
+    with pytest.raises(R.Fail, match="no tap"):
+        R.check_taps(spec, _def_rows([]), lef)
+
+
+def test_router_drc_count(tmp_path):
+    from block.run import Fail, check_router_drc
+    log, js = tmp_path / "5_2_route.log", tmp_path / "5_2_route.json"
+    log.write_text("[INFO DRT-0199]   Number of violations = 0.\n")
+    js.write_text(json.dumps({"detailedroute__route__drc_errors": 0}))
+    assert check_router_drc(tmp_path) == 0
+    log.write_text("[INFO DRT-0199]   Number of violations = 3.\n[INFO DRT-0199]   Number of violations = 1.\n")
+    with pytest.raises(Fail, match="1 violations"):
+        check_router_drc(tmp_path)
+    log.write_text("[INFO DRT-0199]   Number of violations = 0.\n")
+    js.write_text(json.dumps({"detailedroute__route__drc_errors": 1}))
+    with pytest.raises(Fail, match=r"1 \(metrics\)"):
+        check_router_drc(tmp_path)
+    js.write_text(json.dumps({}))
+    with pytest.raises(Fail, match="no detailedroute"):
+        check_router_drc(tmp_path)
+    log.write_text("routing done\n")
+    with pytest.raises(Fail, match="no 'Number of violations'"):
+        check_router_drc(tmp_path)
+    log.unlink()
+    with pytest.raises(Fail, match="missing"):
+        check_router_drc(tmp_path)
+
+
+def test_gds_layer_check(tmp_path):
+    _need(RES / "6_final.gds")
+    import klayout.db as kdb
+    from block.library import load_spec, paths
+    from block.run import Fail, check_layers_and_copy_pins
+    spec = load_spec()
+    cells = paths(spec)["gds"]
+    info = check_layers_and_copy_pins(RES / "6_final.gds", cells, "llsc_blk", tmp_path / "ok.gds")
+    assert info["pin_shapes_copied"] > 0
+    ly = kdb.Layout()
+    ly.read(str(tmp_path / "ok.gds"))
+    top = ly.cell("llsc_blk")
+    for num in (69, 70, 72):    # every pin shape now has drawing metal under it
+        pin, drw = ly.find_layer(num, 16), ly.find_layer(num, 20)
+        if pin is None:
+            continue
+        covered = kdb.Region(top.shapes(pin)) - kdb.Region(top.shapes(drw))
+        assert covered.is_empty()
+    # routing written on layer 1 datatype 0 (the failure the explicit layer map fixes): FAIL
+    ly = kdb.Layout()
+    ly.read(str(RES / "6_final.gds"))
+    ly.cell("llsc_blk").shapes(ly.layer(1, 0)).insert(kdb.Box(0, 0, 1000, 140))
+    bad = tmp_path / "bad.gds"
+    ly.write(str(bad))
+    with pytest.raises(Fail, match=r"\(1, 0\)"):
+        check_layers_and_copy_pins(bad, cells, "llsc_blk", tmp_path / "x.gds")
+    with pytest.raises(Fail, match="missing"):
+        check_layers_and_copy_pins(tmp_path / "none.gds", cells, "llsc_blk", tmp_path / "x.gds")
+
+
+def test_num_cores_cap(monkeypatch):
+    from block.run import Fail, num_cores
+    monkeypatch.setenv("LLSC_BLOCK_MAX_CORES", "1")
+    assert num_cores() == 1
+    monkeypatch.setenv("LLSC_BLOCK_MAX_CORES", "many")
+    with pytest.raises(Fail):
+        num_cores()
+
+
+# ------------------------------------------------------------------ netlist reader, stand-in, v2spice
+def test_netlist_reader_rejects_garbled():
+    from block.netlist import NetlistError, parse
+    good = (ROOT / "block/src/llsc_blk.v").read_text()
+    m = parse(good)
+    assert len(m.insts) == 11
+    for bad in (good.replace("endmodule", ""),                      # truncated
+                good.replace(".Z(bl0)", ".Z(bl9)", 1),               # undeclared net
+                good.replace(".D(d[0])", ".D(d[7])", 1),             # bit outside the port
+                good.replace(".D(d[0])", ".D(1'b0)", 1),             # constant
+                good.replace("wire bl0, bl1;", "wire bl0, bl1"),     # missing ;
+                good + "module x (a);\n"):                          # text after endmodule
+        with pytest.raises(NetlistError):
+            parse(bad)
+
+
+def test_standin_translation_keeps_every_driver():
+    from block.library import STANDIN_MAP
+    from block.netlist import read, to_standin
+    m = read(ROOT / "block/src/llsc_blk.v")
+    s = to_standin(m)
+    drv = STANDIN_MAP["llsc__dlxz_1"][1][0]
+    on_bl = [i for c, i, p in s.insts if c == drv and p.get("Z", "").startswith("bl")]
+    assert len(on_bl) == 8
+
+
+def test_v2spice_supplies_and_errors(tmp_path):
+    from block.netlist import NetlistError, parse
+    from block.v2spice import convert, read_subckts
+    cdl = tmp_path / "c.cdl"
+    cdl.write_text(".subckt llsc__buf_2 A VGND VNB VPB VPWR X\n.ends\n")
+    m = parse("module t (a, y);\n input a;\n output y;\n llsc__buf_2 u (.A(a), .X(y));\nendmodule\n")
+    text = convert(m, read_subckts([cdl]))
+    assert "Xu a VGND VGND VPWR VPWR y llsc__buf_2" in text
+    assert ".subckt t a y VPWR VGND" in text
+    m2 = parse("module t (a, y);\n input a;\n output y;\n llsc__buf_2 u (.A(a));\nendmodule\n")
+    with pytest.raises(NetlistError, match="not connected"):
+        convert(m2, read_subckts([cdl]))
+    m3 = parse("module t (a, y);\n input a;\n output y;\n llsc__inv_1 u (.A(a), .Y(y));\nendmodule\n")
+    with pytest.raises(NetlistError, match="no .subckt"):
+        convert(m3, read_subckts([cdl]))
+    with pytest.raises(NetlistError, match="no such file"):
+        read_subckts([tmp_path / "none.cdl"])
+
+
+def test_flow_without_dont_touch_loses_drivers_and_is_caught(tmp_path):
+    """Deliberate test bug tests/cases/block_no_dont_touch.patch: without dont_touch the flow's floorplan
+    removes all but one 3-state driver per bit-line and still ends clean. block/run.py must FAIL on the
+    instance check, and the LVS of the merged GDS against the source must FAIL on its own as well.
+    About 1 minute."""
+    from conftest import apply_patch
+    d = make_copy(tmp_path / "repo")
+    apply_patch(d, "block_no_dont_touch.patch")
+    rc, out = run([PY, "-m", "block.run"], cwd=d, timeout=3600)
+    assert rc != 0 and "FAIL block" in out and "missing from the final DEF" in out, out[-3000:]
+    gds = d / "build/block/results/llsc/llsc_blk/base/6_final.gds"
+    assert gds.is_file(), "the flow itself ended clean and wrote its GDS"
+    rc, out = run([PY, "-m", "block.signoff_block", "--gds", str(gds), "--checks", "lvs",
+                   "--out", str(tmp_path / "so")], cwd=d, timeout=1200)
+    assert rc != 0 and "FAIL block_signoff" in out and "LVS:" in out, out

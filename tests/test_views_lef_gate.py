@@ -1,0 +1,169 @@
+"""Gate g (views/lef_gate.py): committed LEF against the GDS.
+
+test_product_* run the gate on the project's own cells (build/gds from `make`, committed LEFs); they fail
+while those are missing. The other tests run the gate on copies of the repository filled with made-up
+views (views/synthetic.py) and damage them. Run time: about 20 s."""
+import re
+
+import pytest
+
+from conftest import PY, ROOT, apply_patch, make_copy, run
+from views import synthetic as S
+from views.common import load_spec
+
+SPEC = load_spec(ROOT)
+CELLS = list(SPEC["cells"])
+CELL = "llsc__dlxz_1"
+
+
+def gate(root, *cells):
+    return run([PY, "-m", "views.lef_gate", *(cells or CELLS)], cwd=root, timeout=600)
+
+
+def test_product_lef_gate_passes():
+    rc, out = gate(ROOT)
+    assert rc == 0 and out.strip().splitlines()[-1].startswith("PASS"), out
+
+
+@pytest.fixture
+def repo(tmp_path):
+    r = make_copy(tmp_path / "repo")
+    S.populate(r, SPEC)
+    return r
+
+
+def lef_file(repo, cell=CELL):
+    return repo / "cells" / cell / f"{cell}.lef"
+
+
+def test_good_copy_passes(repo):
+    rc, out = gate(repo)
+    assert rc == 0 and out.strip().splitlines()[-1].startswith("PASS lef-gate"), out
+
+
+def test_missing_lef_fails(repo):
+    lef_file(repo).unlink()
+    rc, out = gate(repo)
+    assert rc != 0 and "committed LEF missing" in out and "FAIL lef-gate" in out, out
+
+
+def test_missing_gds_fails(repo):
+    (repo / "build" / "gds" / f"{CELL}.gds").unlink()
+    rc, out = gate(repo)
+    assert rc != 0 and "GDS file missing" in out, out
+
+
+def test_garbled_lef_fails(repo):
+    p = lef_file(repo)
+    p.write_text(p.read_text()[: len(p.read_text()) // 2])
+    rc, out = gate(repo)
+    assert rc != 0 and "FAIL" in out, out
+    p.write_text("this is not LEF\n")
+    rc, out = gate(repo)
+    assert rc != 0 and "FAIL" in out, out
+
+
+def test_garbled_gds_fails(repo):
+    g = repo / "build" / "gds" / f"{CELL}.gds"
+    g.write_bytes(g.read_bytes()[:300])
+    rc, out = gate(repo)
+    assert rc != 0 and "FAIL" in out, out
+
+
+def _move_first_rect(text, pin, dx_nm):
+    a = text.index(f"  PIN {pin}\n")
+    m = re.compile(r"RECT (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) ;").search(text, a)
+    x1, y1, x2, y2 = (round(float(v) * 1000) for v in m.groups())
+    f = lambda v: f"{v / 1000:.3f}"
+    new = f"RECT {f(x1 + dx_nm)} {f(y1)} {f(x2 + dx_nm)} {f(y2)} ;"
+    return text[:m.start()] + new + text[m.end():]
+
+
+@pytest.mark.parametrize("pin,dx", [("D", 5), ("D", -5), ("Z", 480), ("VPWR", 5), ("VPB", -5)])
+def test_lef_pin_moved_off_its_shape_fails(repo, pin, dx):
+    p = lef_file(repo)
+    p.write_text(_move_first_rect(p.read_text(), pin, dx))
+    rc, out = gate(repo)
+    assert rc != 0, out
+    assert f"pin {pin}: LEF PORT on" in out and "lies off the drawn" in out, out
+
+
+def test_lef_pin_moved_onto_another_pins_shape_fails(repo):
+    # D's rectangle moved one track right lands exactly on GATE's drawn shape
+    p = lef_file(repo)
+    p.write_text(_move_first_rect(p.read_text(), "D", 480))
+    rc, out = gate(repo)
+    assert rc != 0 and "pin D: LEF PORT on li1 lies off the drawn D shapes" in out, out
+
+
+def test_pin_regenerated_by_buggy_writer_fails_on_geometry(repo):
+    """Deliberate-bug patch: the writer shifts every PORT by 5 nm; the LEFs are then regenerated with it
+    (so text equality holds) and the gate must still fail, through the geometry check."""
+    apply_patch(repo, "views_lef_port_shift.patch")
+    rc, out = run([PY, "-m", "views.lef", *CELLS], cwd=repo)
+    assert rc == 0, out
+    rc, out = gate(repo)
+    assert rc != 0, out
+    assert "lies off the drawn" in out, out
+    assert "differs from the regenerated" not in out, out
+
+
+def test_pin_order_swapped_fails(repo):
+    p = lef_file(repo)
+    t = p.read_text()
+    a, b = t.index("  PIN D\n"), t.index("  PIN GATE\n")
+    c = t.index("  PIN TE\n")
+    p.write_text(t[:a] + t[b:c] + t[a:b] + t[c:])
+    rc, out = gate(repo)
+    assert rc != 0 and "pin order" in out, out
+
+
+def test_pin_missing_from_lef_fails(repo):
+    p = lef_file(repo)
+    t = p.read_text()
+    a, b = t.index("  PIN VNB\n"), t.index("  END VNB\n") + len("  END VNB\n")
+    p.write_text(t[:a] + t[b:])
+    rc, out = gate(repo)
+    assert rc != 0 and "pin order" in out, out
+
+
+def test_direction_changed_fails(repo):
+    p = lef_file(repo)
+    p.write_text(p.read_text().replace("DIRECTION OUTPUT TRISTATE ;", "DIRECTION OUTPUT ;"))
+    rc, out = gate(repo)
+    assert rc != 0 and "pin Z: DIRECTION OUTPUT (spec: OUTPUT TRISTATE)" in out, out
+
+
+def test_size_and_site_changed_fail(repo):
+    p = lef_file(repo)
+    t = p.read_text()
+    p.write_text(t.replace("SIZE 2.400 BY 3.330 ;", "SIZE 2.880 BY 3.330 ;").replace("SITE llsc_site ;",
+                                                                                   "SITE unit ;"))
+    rc, out = gate(repo)
+    assert rc != 0 and "SIZE 2.880 BY 3.330 differs" in out and "SITE unit" in out, out
+
+
+def test_text_only_change_fails(repo):
+    """An extra OBS rectangle on drawn li1 keeps the geometry checks quiet; text equality catches it."""
+    p = lef_file(repo)
+    p.write_text(p.read_text().replace("    LAYER li1 ;\n      RECT 0.000 -0.085 2.400 0.085 ;",
+                                       "    LAYER li1 ;\n      RECT 0.000 -0.085 1.000 0.085 ;\n"
+                                       "      RECT 0.000 -0.085 2.400 0.085 ;"))
+    rc, out = gate(repo)
+    assert rc != 0 and "differs from the regenerated" in out and "lies off" not in out, out
+
+
+def test_one_cell_of_many_fails_alone(repo):
+    p = lef_file(repo, "llsc__conb_1")
+    p.write_text(_move_first_rect(p.read_text(), "HI", 5))
+    rc, out = gate(repo)
+    assert rc != 0, out
+    assert "FAIL lef-gate: 1 of 6 cells failed: llsc__conb_1" in out, out
+    for c in CELLS:
+        if c != "llsc__conb_1":
+            assert f"  {c}: LEF equals the regenerated one" in out, out
+
+
+def test_unknown_cell_fails(repo):
+    rc, out = gate(repo, "llsc__nokit_1")
+    assert rc != 0 and "not in the spec" in out, out

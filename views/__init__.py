@@ -1,0 +1,1 @@
+"""Views of the llsc cells: LEF, Verilog and merged library files, and the gates on them."""

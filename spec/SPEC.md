@@ -28,7 +28,8 @@ macro" (cited by paragraph).
   (k = 2 to 7) where an mcon fits.
 - nwell from y = 1.58 to 3.52 (0.19 past the VPWR edge, so flipped rows share one well); nsdm below
   y = 1.58, psdm and hvtp above; areaid.sc over the cell box. The tap cell swaps the implants locally.
-- Tap cells at most `tap_spacing_max` = 14 um apart (centre to centre).
+- Tap cells at most `tap_spacing_max` = 20 um apart (centre to centre): Magic's latch-up rules LU.2 and LU.3
+  allow 15 um from any diffusion to a tap; 20 um keeps every diffusion within 10 um of one.
 
 ## Devices
 - Channel lengths of the latch come from the Ioff-against-L sweep at 27 C and 125 C

@@ -1,0 +1,16 @@
+# tech/ — llsc technology code (gdsfactory 9.51, sky130A)
+
+- `layers.py` — layer map (`LAYER`, a gdsfactory LayerMap): kit GDS layer/datatype pairs under the kit's names,
+  including pin (`*_pin`) and label (`*_label`) layers; pairs checked against the Magic tech file's cifinput section.
+- `rules.py` — design-rule numbers the drawing uses, each a float carrying its kit rule name (`.rule`) and source.
+- `xsections.py` — cross-sections `xs_li1`, `xs_met1`, `xs_met2` (minimum widths from `rules.py`).
+- `pdk.py`, `__init__.py` — the llsc gdsfactory `Pdk`; `import tech` activates it.
+- `spec.py` — loads `spec/library.yaml`.
+- `template.py` — `frame()` / `new_cell()` draw the cell frame (rails, rail mcons, wells, implants, hvtp,
+  areaid.sc, prBoundary, VGND/VPWR/VPB/VNB pins) from the spec's `template` keys; `llsc_cell` decorator;
+  `met1_track_y()`, `li1_track_x()`.
+- `prims.py` — drawing primitives: `rect`, `label`, `wire`, `licon`, `mcon`, `via`, `poly_contact`,
+  `diff_contacts`, `mos`, `pin`, `finish`.
+- `writegds.py` — `write_cell_gds()`: GDS with the top cell named as the cell, no `$$$CONTEXT_INFO$$$`, no timestamps.
+- `build.py` — `python -m tech.build <cell> ...` or `python -m tech.build --all`: imports `cells/<cell>/<cell>.py`,
+  calls `cell()`, writes `build/gds/<cell>.gds`.

@@ -1,56 +1,81 @@
 # llsc: SKY130 low-leakage standard cells. `make all` builds and signs off the library and the block;
-# `make test` does the same and then runs the test suite (what CI runs). Every step writes into build/.
+# `make test` does the same and then runs the test suite (what .ci/run calls). Every step writes into build/.
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 PY := .venv/bin/python
 T := scripts/timed
 export PYTHONDONTWRITEBYTECODE := 1
+export TMPDIR := /tmp
 
-# Order of the CI check (design request, paragraph "the CI check"): the central cell first, then the row
-# cells that the routed block needs, then more cells only after these pass.
+# Order of the CI check (design request, paragraph "the CI check"): the central cell first through every
+# gate with its Liberty arcs, then the row cells the routed block needs and the block, then more cells.
 CENTRAL := llsc__dlxz_1
-ROW     := llsc__tap_1 llsc__fill_1 llsc__fill_2 llsc__buf_2 llsc__conb_1
+ROW     := llsc__buf_2 llsc__conb_1 llsc__tap_1 llsc__fill_1 llsc__fill_2
 CELLS   := $(CENTRAL) $(ROW)
 LOGIC   := llsc__dlxz_1 llsc__buf_2 llsc__conb_1
-CORNERS := tt ss ffhot
+TAP     := llsc__tap_1
+FILLS   := llsc__fill_1 llsc__fill_2
+PLACE   := --tap $(TAP) --fill $(FILLS)
+KITGDS  := --kit-gds $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 
-.PHONY: all test setup cells drc lvs pex lib views block clean
-all: setup cells drc lvs pex lib views block
+# $(call each,STEP,CELLS,COMMAND with {} for the cell): runs COMMAND for every cell, reports each, fails
+# at the end if any failed (so one run shows every cell's verdict).
+each = $(T) $(1) bash -c 'rc=0; for c in $(2); do $(subst {},$$c,$(3)) || rc=1; done; exit $$rc'
 
-setup: .venv/.setup-done
+.PHONY: all test start setup cells central row signoff-% char-central char-row views block views-write clean
+all: setup cells central row views block
+
+# a new run's step times and damaged-copy lines start from empty files
+start:
+	@mkdir -p build/reports; rm -f build/reports/steps.txt build/reports/damage.txt
+
+setup: start .venv/.setup-done
 .venv/.setup-done: requirements.txt requirements.lock scripts/setup.sh
-	@rm -f build/reports/steps.txt
 	$(T) setup bash scripts/setup.sh
 	@touch $@
 
 cells: setup
 	$(T) cells $(PY) -m tech.build $(CELLS)
 
-drc: cells
-	$(T) drc-magic $(PY) -m signoff.magic_drc $(CELLS)
-	$(T) drc-klayout $(PY) -m signoff.klayout_drc $(CELLS)
-	$(T) xor-kit $(PY) -m signoff.xor_kit $(CELLS)
+# sign-off of a group of cells: both DRC decks, LVS with the port-order check, XOR against the kit
+define signoff_steps
+	$(call each,drc-magic-$(1),$(2),$(PY) -m signoff.magic_drc --cell {} $(PLACE))
+	$(call each,drc-klayout-$(1),$(2),$(PY) -m signoff.klayout_drc --cell {} $(PLACE))
+	$(call each,lvs-$(1),$(2),$(PY) -m signoff.lvs --cell {})
+	$(call each,xor-kit-$(1),$(2),$(PY) -m signoff.xor_kit --cell {} $(KITGDS))
+endef
 
-lvs: cells
-	$(T) lvs $(PY) -m signoff.lvs $(CELLS)
+central: cells
+	$(call signoff_steps,central,$(CENTRAL))
+	$(call each,pex-central,$(CENTRAL),$(PY) -m signoff.extract --cell {} --mode pex)
+	$(call each,functional-central,$(CENTRAL),$(PY) -m char.functional --cell {} --pex)
+	$(call each,liberty-central,$(CENTRAL),$(PY) -m char.characterise --cell {} --pex)
 
-pex: cells
-	$(T) pex $(PY) -m signoff.extract --mode pex $(LOGIC)
+row: central
+	$(call signoff_steps,row,$(ROW))
+	$(call each,pex-row,llsc__buf_2 llsc__conb_1,$(PY) -m signoff.extract --cell {} --mode pex)
+	$(call each,liberty-row,llsc__buf_2 llsc__conb_1,$(PY) -m char.characterise --cell {} --pex)
 
-lib: pex
-	$(T) functional $(PY) -m char.functional llsc__dlxz_1
-	$(T) liberty $(PY) -m char.characterise $(LOGIC)
-
-views: lib
-	$(T) views $(PY) -m views.merge
+views: row
 	$(T) lef-gate $(PY) -m views.lef_gate $(CELLS)
 	$(T) liberty-gate $(PY) -m views.liberty_gate $(LOGIC)
+	$(T) verilog-gate $(PY) -m views.verilog_gate $(CELLS)
+	$(T) merge $(PY) -m views.merge
+	$(T) sta-read $(PY) -m views.sta_read --all-cells
 
 block: views
+	$(T) block-spec $(PY) -m block.spec_check
 	$(T) block $(PY) -m block.run
+	$(T) block-sta $(PY) -m block.sta
 
 test: all
-	$(T) pytest $(PY) -m pytest -q tests
+	$(T) pytest $(PY) -m pytest -q -p no:cacheprovider tests
+
+# Writes the committed views (LEF, Liberty, Verilog) from a fresh build; never part of `all` or `test`,
+# so CI compares what is committed with what it regenerates.
+views-write: cells
+	$(PY) -m views.lef $(CELLS)
+	$(PY) -m views.verilog $(CELLS)
 
 clean:
 	rm -rf build

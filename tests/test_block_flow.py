@@ -23,13 +23,16 @@ def _need(p):
 
 # ------------------------------------------------------------------ the whole flow
 def test_block_flow_in_copy(tmp_path):
-    d = make_copy(tmp_path / "repo")
+    from block.library import cell_set, load_spec
+    spec = load_spec()
+    # the llsc cell set needs the built cell GDS and merged Liberty; the stand-ins are copied from the kit
+    d = make_copy(tmp_path / "repo", with_build=("gds", "lib") if cell_set() == "llsc" else ())
     t0 = time.monotonic()
     rc, out = run([PY, "-m", "block.run"], cwd=d, timeout=3600)
     dt = time.monotonic() - t0
     assert rc == 0 and "PASS block:" in out, out[-3000:]
     summ = json.loads((d / "build/block/run_summary.json").read_text())
-    assert summ["instances"]["latch_drivers"] == 8
+    assert summ["instances"]["latch_drivers"] == spec["block"]["words"] * spec["block"]["bits"]
     print(f"block run {dt:.0f} s: {out.strip().splitlines()[-1]}")
     rc, out = run([PY, "-m", "block.sta"], cwd=d, timeout=600)
     assert rc == 0 and "PASS block_sta" in out, out
@@ -78,7 +81,7 @@ def test_instances_product_passes_and_damage_fails():
     spec = load_spec()
     mod = vnet.read(platform.FLOW_NETLIST)
     d = parse_def(RES / "6_final.def")
-    assert check_instances(spec, mod, d)["latch_drivers"] == 8
+    assert check_instances(spec, mod, d)["latch_drivers"] == spec["block"]["words"] * spec["block"]["bits"]
     # one latch driver removed from the DEF (and from its bit-line)
     d2 = parse_def(RES / "6_final.def")
     del d2["components"]["lat_w2_b0"]
@@ -204,8 +207,10 @@ def test_num_cores_cap(monkeypatch):
 def test_netlist_reader_rejects_garbled():
     from block.netlist import NetlistError, parse
     good = (ROOT / "block/src/llsc_blk.v").read_text()
+    from block.library import load_spec
+    b = load_spec()["block"]
     m = parse(good)
-    assert len(m.insts) == 11
+    assert len(m.insts) == b["words"] * b["bits"] + b["bits"] + 1     # latches, read buffers, tie
     for bad in (good.replace("endmodule", ""),                      # truncated
                 good.replace(".Z(bl0)", ".Z(bl9)", 1),               # undeclared net
                 good.replace(".D(d[0])", ".D(d[7])", 1),             # bit outside the port
@@ -217,13 +222,14 @@ def test_netlist_reader_rejects_garbled():
 
 
 def test_standin_translation_keeps_every_driver():
-    from block.library import STANDIN_MAP
+    from block.library import STANDIN_MAP, load_spec
     from block.netlist import read, to_standin
     m = read(ROOT / "block/src/llsc_blk.v")
     s = to_standin(m)
     drv = STANDIN_MAP["llsc__dlxz_1"][1][0]
     on_bl = [i for c, i, p in s.insts if c == drv and p.get("Z", "").startswith("bl")]
-    assert len(on_bl) == 8
+    b = load_spec()["block"]
+    assert len(on_bl) == b["words"] * b["bits"]
 
 
 def test_v2spice_supplies_and_errors(tmp_path):
@@ -260,3 +266,22 @@ def test_flow_without_dont_touch_loses_drivers_and_is_caught(tmp_path):
     rc, out = run([PY, "-m", "block.signoff_block", "--gds", str(gds), "--checks", "lvs",
                    "--out", str(tmp_path / "so")], cwd=d, timeout=1200)
     assert rc != 0 and "FAIL block_signoff" in out and "LVS:" in out, out
+
+
+def test_supply_connections_product_and_damage():
+    _need(RES / "6_final.def")
+    from block import netlist as vnet, platform
+    from block.run import Fail, check_supplies, parse_def
+    mod = vnet.read(platform.FLOW_NETLIST)
+    lef = (platform.PLATFORM_DIR / "lef" / "llsc_cells.lef").read_text()
+    d = parse_def(RES / "6_final.def")
+    assert check_supplies(mod, d, lef) > 0
+    # the ground pins of every instance not on the ground net
+    d["specials"] = {"VPWR": [("*", "VPWR"), ("*", "VPB")], "VGND": [("*", "VNB")]}
+    with pytest.raises(Fail, match="VGND on None"):
+        check_supplies(mod, d, lef)
+    # one instance's power pin on the ground net, the rest right
+    d["specials"] = {"VPWR": [("*", "VPWR"), ("*", "VPB")], "VGND": [("*", "VNB"), ("*", "VGND"), ("rbuf_b1", "VPWR")]}
+    d["specials"]["VPWR"] = [("*", "VPB")] + [(i, "VPWR") for _, i, _ in mod.insts if i != "rbuf_b1"]
+    with pytest.raises(Fail, match=r"^1 supply connections wrong.*rbuf_b1/VPWR on VGND"):
+        check_supplies(mod, d, lef)

@@ -81,7 +81,8 @@ def test_parse_sta_log_cases():
     from block.sta import Fail, parse_sta_log
     text, spec = _log()
     r = parse_sta_log(text, spec)
-    assert len(r["reads"]) == 8 and r["check_setup"] == {"unclocked register/latch pins": 8}
+    assert len(r["reads"]) == spec["block"]["words"] * spec["block"]["bits"]
+    assert r["check_setup"] == {"unclocked register/latch pins": 8}
     with pytest.raises(Fail, match="while reading"):
         parse_sta_log(*_log(reading="Warning: ss.lib line 12, unknown attribute.\n"))
     with pytest.raises(Fail, match="unannotated"):

@@ -1,0 +1,118 @@
+"""Writes the block's committed sources from spec/library.yaml `block`:
+  block/src/llsc_blk.v   structural netlist (llsc cells), given to the flow as SYNTH_NETLIST_FILES
+  block/constraint.sdc   timing constraints
+
+The block (spec block.words x block.bits):
+  - one llsc__dlxz_1 latch per word and bit, instance lat_w<w>_b<b>;
+  - write data d[b] drives the D pins of column b, gate[w] drives the GATE pins of word w,
+    te[w] drives the TE (read enable) pins of word w;
+  - the Z pins of the column-b latches all drive one read bit-line net bl<b> (3-state drivers on one
+    net, as in the macro); a llsc__buf_2 (rbuf_b<b>) drives output port q[b] from it;
+  - one llsc__conb_1 (tie0) drives output ports hi and lo, so that the block uses the tie cell.
+Clock: the port named by spec block.clock.port drives nothing inside the block. It is the SDC's
+reference clock: input and output delays are stated against it, and the read path
+te -> Z -> bl -> buffer -> q is timed against its period. The GATE lines are ports, not gated by it.
+
+Run: python -m block.gen            (writes both files)
+     python -m block.gen --check    (FAIL if the committed files differ from what the spec gives)
+"""
+import argparse
+import sys
+
+from block.library import LLSC_ROLES, ROOT, load_spec
+
+NETLIST = ROOT / "block" / "src" / "llsc_blk.v"
+SDC = ROOT / "block" / "constraint.sdc"
+
+
+def block_ports(spec):
+    b = spec["block"]
+    W, B = int(b["words"]), int(b["bits"])
+    clk = b["clock"]["port"]
+    # (name, direction, width or None for scalar)
+    return [(clk, "input", None), ("d", "input", B), ("gate", "input", W), ("te", "input", W),
+            ("q", "output", B), ("hi", "output", None), ("lo", "output", None)]
+
+
+def bitline_nets(spec):
+    return [f"bl{b}" for b in range(int(spec["block"]["bits"]))]
+
+
+def latch_instances(spec):
+    b = spec["block"]
+    return [f"lat_w{w}_b{k}" for w in range(int(b["words"])) for k in range(int(b["bits"]))]
+
+
+def netlist_text(spec):
+    b = spec["block"]
+    name = b["name"]
+    W, B = int(b["words"]), int(b["bits"])
+    if W < 2 or B < 1:
+        raise SystemExit(f"FAIL: spec block words={W} bits={B}: need at least 2 words (shared bit-line) and 1 bit")
+    latch, buf, tie = LLSC_ROLES["latch"], LLSC_ROLES["buf"], LLSC_ROLES["tie"]
+    ports = block_ports(spec)
+    L = [f"// {name}: {W} words x {B} bits of {latch} latches; the latches of each bit share one read bit-line.",
+         "// Written by block/gen.py from spec/library.yaml (block); do not edit, regenerate.",
+         f"module {name} ({', '.join(p[0] for p in ports)});"]
+    for pn, d, w in ports:
+        L.append(f"  {d} {'' if w is None else f'[{w - 1}:0] '}{pn};")
+    L.append(f"  wire {', '.join(bitline_nets(spec))};")
+    for w in range(W):
+        for k in range(B):
+            L.append(f"  {latch} lat_w{w}_b{k} (.D(d[{k}]), .GATE(gate[{w}]), .TE(te[{w}]), .Z(bl{k}));")
+    for k in range(B):
+        L.append(f"  {buf} rbuf_b{k} (.A(bl{k}), .X(q[{k}]));")
+    L.append(f"  {tie} tie0 (.HI(hi), .LO(lo));")
+    L.append("endmodule")
+    return "\n".join(L) + "\n"
+
+
+def fmt(x):
+    return repr(float(x))
+
+
+def sdc_text(spec):
+    b = spec["block"]
+    clk = b["clock"]["port"]
+    L = [f"# Constraints of {b['name']}, written by block/gen.py from spec/library.yaml (block); do not edit.",
+         "# Units: ns and pF (the Liberty files' units).",
+         f"# The clock port {clk} drives nothing in the block; it is the reference of the input and output delays.",
+         f"create_clock -name {clk} -period {fmt(b['clock']['period_ns'])} [get_ports {clk}]",
+         f"set_input_delay {fmt(b['input_delay_ns'])} -clock {clk} [all_inputs -no_clocks]",
+         f"set_output_delay {fmt(b['output_delay_ns'])} -clock {clk} [all_outputs]",
+         f"set_load {fmt(b['output_load_pf'])} [all_outputs]",
+         f"set_input_transition {fmt(b['input_transition_ns'])} [all_inputs]",
+         f"set_max_transition {fmt(b['max_transition_ns'])} [current_design]",
+         f"set_max_capacitance {fmt(b['max_capacitance_pf'])} [current_design]",
+         f"set_timing_derate -early {fmt(b['derates']['early'])}",
+         f"set_timing_derate -late {fmt(b['derates']['late'])}"]
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--check", action="store_true", help="compare the committed files with the spec's")
+    a = ap.parse_args(argv)
+    spec = load_spec()
+    want = {NETLIST: netlist_text(spec), SDC: sdc_text(spec)}
+    if a.check:
+        bad = []
+        for p, t in want.items():
+            if not p.is_file():
+                bad.append(f"{p.relative_to(ROOT)} missing")
+            elif p.read_text() != t:
+                bad.append(f"{p.relative_to(ROOT)} differs from the spec's (run python -m block.gen)")
+        if bad:
+            print("FAIL: " + "; ".join(bad))
+            return 1
+        print("PASS: block/src/llsc_blk.v and block/constraint.sdc equal what spec/library.yaml gives")
+        return 0
+    for p, t in want.items():
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(t)
+        print(f"wrote {p.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

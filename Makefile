@@ -46,15 +46,19 @@ define signoff_steps
 endef
 
 central: cells
+	$(T) ioff-sweep-check $(PY) -m char.ioff_sweep --check
 	$(call signoff_steps,central,$(CENTRAL))
 	$(call each,pex-central,$(CENTRAL),$(PY) -m signoff.extract --cell {} --mode pex)
 	$(call each,functional-central,$(CENTRAL),$(PY) -m char.functional --cell {} --pex)
-	$(call each,liberty-central,$(CENTRAL),$(PY) -m char.characterise --cell {} --pex)
+	$(call each,characterise-central,$(CENTRAL),$(PY) -m char.characterise --cell {} --pex)
+	$(call each,liberty-central,$(CENTRAL),$(PY) -m char.liberty --cell {} --out-dir build/char/{})
 
 row: central
 	$(call signoff_steps,row,$(ROW))
 	$(call each,pex-row,llsc__buf_2 llsc__conb_1,$(PY) -m signoff.extract --cell {} --mode pex)
-	$(call each,liberty-row,llsc__buf_2 llsc__conb_1,$(PY) -m char.characterise --cell {} --pex)
+	$(call each,functional-row,llsc__buf_2 llsc__conb_1,$(PY) -m char.functional --cell {} --pex)
+	$(call each,characterise-row,llsc__buf_2 llsc__conb_1,$(PY) -m char.characterise --cell {} --pex)
+	$(call each,liberty-row,llsc__buf_2 llsc__conb_1,$(PY) -m char.liberty --cell {} --out-dir build/char/{})
 
 views: row
 	$(T) lef-gate $(PY) -m views.lef_gate $(CELLS)
@@ -75,6 +79,7 @@ test: all
 # so CI compares what is committed with what it regenerates.
 views-write: cells
 	$(PY) -m views.lef $(CELLS)
+	for c in $(LOGIC); do $(PY) -m char.liberty --cell $$c --out-dir cells/$$c; done
 	$(PY) -m views.verilog $(CELLS)
 
 clean:

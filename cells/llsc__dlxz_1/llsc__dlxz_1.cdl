@@ -2,7 +2,7 @@
 * Schematic written as source (not derived from the layout). Every VDD-to-VGND path holds two
 * series devices (stacking factor 2), following "A 500 fW/bit 14 fJ/bit-access 4kb Standard-Cell
 * Based Sub-VT Memory in 65nm CMOS", section II. Sizes: W and L from spec/library.yaml
-* devices.latch_weak (provisional until the Ioff sweep fixes them).
+* devices.latch_weak, fixed by the Ioff-against-L sweep (reports/ioff_sweep.md).
 * Nodes: gn = !GATE, ten = !TE, m = latch node (!D while transparent), q = !m, Z = !m when TE=1.
 .SUBCKT llsc__dlxz_1 D GATE TE VGND VNB VPB VPWR Z
 * GATE inverter, stacked

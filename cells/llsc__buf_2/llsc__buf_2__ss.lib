@@ -1,0 +1,166 @@
+/* llsc__buf_2 at corner ss (ss, 1.6 V, -40 C).
+   Written by char/liberty.py from build/char/llsc__buf_2/ss.json, measured by char/characterise.py
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__buf_2.spice (sha256 9fb4b2d784fad520).
+   Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
+   output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
+*/
+library ("llsc__buf_2__ss") {
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_voltage : 1.6;
+  nom_temperature : -40;
+  default_max_transition : 1.5;
+  operating_conditions ("ss") {
+    process : 1;
+    voltage : 1.6;
+    temperature : -40;
+  }
+  default_operating_conditions : "ss";
+  voltage_map (VPWR, 1.6);
+  voltage_map (VPB, 1.6);
+  voltage_map (VGND, 0);
+  voltage_map (VNB, 0);
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.05, 0.2, 0.8");
+    index_2 ("0.002, 0.01, 0.04");
+  }
+  lu_table_template (delay_3) {
+    variable_1 : input_net_transition;
+    index_1 ("0.05, 0.2, 0.8");
+  }
+  lu_table_template (constraint_3x3) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.05, 0.2, 0.8");
+    index_2 ("0.05, 0.2, 0.8");
+  }
+  power_lut_template (energy_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.05, 0.2, 0.8");
+    index_2 ("0.002, 0.01, 0.04");
+  }
+  power_lut_template (energy_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.05, 0.2, 0.8");
+  }
+  cell ("llsc__buf_2") {
+    area : 7.992;
+    cell_leakage_power : 0.000695576;
+    leakage_power () {
+      when : "!A";
+      value : 0.000814008;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.000577144;
+      related_pg_pin : "VPWR";
+    }
+    pg_pin ("VGND") {
+      pg_type : primary_ground;
+      voltage_name : "VGND";
+      related_bias_pin : "VNB";
+    }
+    pg_pin ("VNB") {
+      pg_type : pwell;
+      voltage_name : "VNB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPB") {
+      pg_type : nwell;
+      voltage_name : "VPB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPWR") {
+      pg_type : primary_power;
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
+    pin ("A") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00180828;
+      rise_capacitance : 0.00180749;
+      fall_capacitance : 0.00180907;
+      max_transition : 1.5;
+    }
+    pin ("X") {
+      direction : output;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      function : "A";
+      max_capacitance : 0.04;
+      timing () {
+        related_pin : "A";
+        timing_type : combinational;
+        timing_sense : positive_unate;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.002, 0.01, 0.04");
+          values ( "0.14376, 0.20653, 0.43169", \
+"0.21588, 0.27829, 0.50351", \
+"0.42636, 0.49055, 0.71585" );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.002, 0.01, 0.04");
+          values ( "0.05142, 0.12974, 0.43305", \
+"0.05136, 0.12988, 0.43304", \
+"0.0584, 0.13338, 0.43392" );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.002, 0.01, 0.04");
+          values ( "0.2325, 0.267, 0.3489", \
+"0.321, 0.3554, 0.4373", \
+"0.6781, 0.713, 0.7954" );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.002, 0.01, 0.04");
+          values ( "0.0418, 0.0659, 0.1442", \
+"0.0415, 0.0659, 0.1442", \
+"0.0438, 0.0672, 0.1446" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VPWR";
+        rise_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.002, 0.01, 0.04");
+          values ( "0.0085581, 0.00891232, 0.00928912", \
+"0.00838008, 0.00867264, 0.00907024", \
+"0.00812968, 0.00833504, 0.00865872" );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.002, 0.01, 0.04");
+          values ( "0.0127886, 0.0131835, 0.0134752", \
+"0.0126907, 0.0130564, 0.0133655", \
+"0.0124439, 0.0127412, 0.0131191" );
+        }
+      }
+    }
+  }
+}

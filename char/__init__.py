@@ -1,0 +1,1 @@
+"""ngspice characterisation of the llsc cells: Ioff sweep, functional gate, arc measurements, Liberty writer."""

@@ -1,0 +1,51 @@
+"""State-dependent leakage: current of VPWR and VPB together, per state, with gmin = spec
+characterisation.gmin_leakage and the leakage tolerances (netlist.OPTIONS_LEAK, gear integration).
+
+Each state is one transient point. The inputs first write the state (a few ns of events; for a latch: GATE
+high with D at the value to store, then GATE low, then D to its final level), then the transient runs on with
+growing time steps to T_END_S so that every internal node settles; the current is averaged over
+[T_END_S/4, T_END_S/2] and over [T_END_S/2, 0.9*T_END_S]; the two must agree within SETTLE_REL (or SETTLE_ABS),
+else the run fails, and the second is the figure. Power = |I| * VDD (nW);
+a current below SETTLE_ABS (the simulator's abstol floor) is recorded in the JSON and its power written as 0.
+"""
+from char.arcs.common import PREP_SLEW_NS, Job, ramp
+from char.bench import Bench
+from char.run import CharError
+
+T_END_S = 1.0
+SETTLE_REL = 0.02
+SETTLE_ABS = 1e-16
+
+
+def build(sp, corner, cell, net, states):
+    """states: list of (when, {pin: [(t_ns, level), ...] events}, {pin: initial level})."""
+    b = Bench(sp, corner, cell, net, f"{cell} leakage {corner}", leakage=True)
+    prep = ramp(sp, PREP_SLEW_NS)
+    for o in b.outputs:
+        b.load(o, sp["characterisation"]["loads_pf"][0])
+    for n, (when, events, init) in enumerate(states):
+        for p in b.inputs:
+            b.drive(p, (init[p], events.get(p, [])), prep)
+        b.tran_raw(f"tran {T_END_S / 100:.6g} {T_END_S:.6g} 0 {T_END_S / 100:.6g}")
+        # averages over two spans; the last time point is left out (its short closing step gives a noisy current)
+        b.meas(f"i1_{n}", f"avg i(vp0) from={T_END_S / 4:.6g} to={T_END_S / 2:.6g}")
+        b.meas(f"i2_{n}", f"avg i(vp0) from={T_END_S / 2:.6g} to={0.9 * T_END_S:.6g}")
+        b.end_point()
+    deck = b.deck()
+
+    def post(r):
+        out = []
+        for n, (when, events, init) in enumerate(states):
+            i1, i2 = r[f"i1_{n}"], r[f"i2_{n}"]
+            if abs(i1 - i2) > max(SETTLE_REL * abs(i2), SETTLE_ABS):
+                raise CharError(f"leakage state {when}: supply current not settled ({i1:.4g} A, {i2:.4g} A)")
+            if i2 > SETTLE_ABS:
+                raise CharError(f"leakage state {when}: supply current {i2:.4g} A flows into the supply")
+            if abs(i2) < SETTLE_ABS:
+                # below the floor of the simulator's tolerances (abstol 1e-16 A): recorded, written as zero
+                out.append({"when": when, "current_a": -i2, "power_nw": 0.0, "below_floor": True})
+            else:
+                out.append({"when": when, "current_a": -i2, "power_nw": -i2 * b.vdd * 1e9})
+        return {"kind": "leakage", "states": out}
+
+    return Job(name="leakage", deck=deck, keys=b.keys, post=post)

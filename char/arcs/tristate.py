@@ -1,0 +1,97 @@
+"""Three-state arcs TE -> Z.
+
+three_state_enable (timing_sense positive_unate): per (TE slew, load) one transient point with GATE=1: TE falls
+(output off; the load keeps its level), D changes, TE rises with the grid's slew and Z is driven to the new
+value (Z -> 1 gives cell_rise, Z -> 0 gives cell_fall); 50%-50% delay, 20%-80% transition, internal energy as
+in delay.py (common.opener_point).
+
+three_state_disable (timing_sense negative_unate): the output is held at VDD/2 by an ideal source (so no load
+enters) while the cell drives it; TE falls with the grid's slew and the delay runs from TE's 50% crossing until
+the current the cell drives into Z has fallen to DISABLE_CURRENT_FRAC of its enabled value for the last time
+(TE's edge couples a displacement current into the held node during its ramp). Liberty
+convention: cell_rise is the 0 -> Z disable (pull-down turning off), cell_fall the 1 -> Z disable.
+The transition tables of the disable arc hold the time the output current takes from 90% to 10% of its
+enabled value (last crossings). Tables indexed by TE slew only.
+"""
+from char.arcs.common import (DISABLE_CURRENT_FRAC, PREP_SLEW_NS, T_FIRST, TRAN_STEP_PS, WINDOW_NS,
+                              Job, check_pre, edge_result, grid_tables, opener_point, ramp, thresholds)
+from char.bench import Bench
+from char.run import CharError
+
+
+def build_enable(sp, corner, prof, net):
+    ch = sp["characterisation"]
+    slews, loads = ch["input_slews_ns"], ch["loads_pf"]
+    b = Bench(sp, corner, prof["cell"], net, f"{prof['cell']} {prof['te']}->{prof['out']} enable {corner}")
+    for i, s in enumerate(slews):
+        for j, c in enumerate(loads):
+            opener_point(b, f"p{i}{j}", prof, prof["te"], s, c, {prof["enable"]: 1})
+    deck = b.deck()
+
+    def post(r):
+        check_pre(b, r)
+        tab = grid_tables(len(slews), len(loads))
+        for i in range(len(slews)):
+            for j, c in enumerate(loads):
+                for oe in ("rise", "fall"):
+                    e = edge_result(b.vdd, r, f"p{i}{j}{oe[0]}", oe, load_pf=c)
+                    tab[f"cell_{oe}"][i][j] = e["delay"]
+                    tab[f"{oe}_transition"][i][j] = e["transition"]
+                    tab[f"{oe}_energy"][i][j] = e["energy"]
+        return {"kind": "timing", "pin": prof["out"], "related_pin": prof["te"], "timing_type": "three_state_enable",
+                "timing_sense": "positive_unate", "held": {prof["enable"]: 1}, "index_1": slews, "index_2": loads,
+                **tab}
+
+    return Job(name=f"tristate_enable_{prof['te']}_{prof['out']}", deck=deck, keys=b.keys, post=post)
+
+
+def build_disable(sp, corner, prof, net):
+    ch = sp["characterisation"]
+    slews = ch["input_slews_ns"]
+    d, _, _ = thresholds(sp)
+    b = Bench(sp, corner, prof["cell"], net, f"{prof['cell']} {prof['te']}->{prof['out']} disable {corner}",
+              out_elements={prof["out"]: "vz {node} 0 " + f"{float(sp['corners'][corner]['vdd']) / 2:.6g}"})
+    prep = ramp(sp, PREP_SLEW_NS)
+    t_a = T_FIRST                  # TE starts to fall
+    t_e = t_a + WINDOW_NS
+    for i, s in enumerate(slews):
+        r = ramp(sp, s)
+        # D = 0: Z driven low, TE falls: 0 -> Z (cell_rise); D = 1: 1 -> Z (cell_fall). One transient each.
+        for tag, dlev in ((f"r{i}", 0), (f"f{i}", 1)):
+            b.drive(prof["enable"], 1, prep)
+            b.drive(prof["data"], dlev, prep)
+            b.pwl(prof["te"], [(0, b.vdd), (t_a, b.vdd), (t_a + r, 0.0)])
+            b.tran(t_e, TRAN_STEP_PS)
+            b.when(f"{tag}_ti", prof["te"], d, "fall", t_a - 0.001)
+            b.find(f"{tag}_i0", "i(vz)", t_a)
+            b.find(f"{tag}_iend", "i(vz)", t_e)
+            # the threshold depends on the enabled current: computed in the control block. The last crossing is
+            # taken: TE's edge couples a displacement current into the held node during its ramp.
+            b.ctl.append(f"let th_{tag} = {DISABLE_CURRENT_FRAC}*{tag}_i0")
+            b.ctl.append(f"let tu_{tag} = {1 - DISABLE_CURRENT_FRAC}*{tag}_i0")
+            b.meas(f"{tag}_to", f"when i(vz)=$&th_{tag} cross=LAST")
+            b.meas(f"{tag}_tu", f"when i(vz)=$&tu_{tag} cross=LAST")
+            b.end_point()
+    deck = b.deck()
+
+    def post(r):
+        tab = {q: [None] * len(slews) for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        for i in range(len(slews)):
+            for tag, q, sign in ((f"r{i}", "rise", -1), (f"f{i}", "fall", +1)):
+                i0, iend = r[f"{tag}_i0"], r[f"{tag}_iend"]
+                # enabled current: into the held node when the cell pulls up (+), out of it when pulling down (-)
+                if i0 * sign <= 0 or abs(i0) < 1e-9:
+                    raise CharError(f"{tag}: enabled output current {i0:.3g} A has the wrong sign or is ~0")
+                if abs(iend) > DISABLE_CURRENT_FRAC * abs(i0):
+                    raise CharError(f"{tag}: output current {iend:.3g} A after disabling, not below the threshold")
+                tab[f"cell_{q}"][i] = (r[f"{tag}_to"] - r[f"{tag}_ti"]) * 1e9
+                tab[f"{q}_transition"][i] = (r[f"{tag}_to"] - r[f"{tag}_tu"]) * 1e9
+                if tab[f"{q}_transition"][i] <= 0:
+                    raise CharError(f"{tag}: output current fell from 90% to 10% in no time")
+        return {"kind": "timing", "pin": prof["out"], "related_pin": prof["te"], "timing_type": "three_state_disable",
+                "timing_sense": "negative_unate", "held": {prof["enable"]: 1}, "index_1": slews, "index_2": None,
+                "criterion": f"output held at VDD/2; last time its current falls to {DISABLE_CURRENT_FRAC:g} of the "
+                             "enabled value",
+                **tab}
+
+    return Job(name=f"tristate_disable_{prof['te']}_{prof['out']}", deck=deck, keys=b.keys, post=post)

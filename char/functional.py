@@ -1,0 +1,295 @@
+"""Functional gate: a cell netlist against its behavioural model, at the spec's functional corners.
+
+Usage: python -m char.functional --cell llsc__dlxz_1 [--netlist PATH | --pex] [--corners tt ss]
+
+Latch with 3-state output (llsc__dlxz_1): one ngspice run per corner. Its first transient runs the phases of
+LATCH_PHASES: write 0,
+write 1, hold while D toggles with GATE low (after each write), read enabled (TE=1), read disabled (TE=0) with
+a weak pull (R_PULL through a switch closed only in those phases) driven to the opposite of the stored value,
+and read enabled again. Two more transients check static retention: write 1 (then 0), close the gate, set D
+to the other value and hold for RETENTION_S (a dynamic node left by a cut feedback loses one of the two values
+by then at tt and at ss on the CDL; see tests/test_char_functional.py). Z carries the spec's bitline_load_pf. At the end of each phase Z is compared with the
+expected value of the behavioural model (char.functional.LatchModel, and the cell's Verilog model
+cells/<cell>/<cell>.v simulated with iverilog when that file exists; the two models must agree):
+  expected 1: Z >= swing_fraction*VDD;  expected 0: Z <= (1-swing_fraction)*VDD  (spec characterisation);
+  expected z: Z within (1-swing_fraction)*VDD of the pull level (the output follows the weak pull).
+Combinational cells: every input combination in Gray-code order, output checked with the same swing rule into
+the largest grid load, against the spec's function. Cells without inputs (tie cells): the DC level of each
+output with the largest grid load, same swing rule.
+Prints a table and one line starting PASS or FAIL; nonzero exit on any failed check or run.
+"""
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from char import cells, netlist, stim
+from char.bench import Bench
+from char.run import CharError, parse_results, run_deck
+
+R_PULL = 1.0e6              # ohm: weak pull for the disabled reads (tau = R_PULL * bitline load)
+PHASE_NS = 20.0
+PHASE_PULL_NS = 150.0       # disabled-read phases: more than 5 tau for 0.02 pF
+EDGE_SLEW_NS = 0.2
+SAMPLE_BEFORE_END_NS = 0.5
+RETENTION_S = 3.0           # static hold: a latch whose feedback is cut loses one of its values within this time
+RETENTION_STEP_S = 0.01     # largest step of the retention transients (the smallest step scales with it)
+
+# (name, D, GATE, TE, pull level or None)
+LATCH_PHASES = [
+    ("write 0 (transparent)", 0, 1, 1, None),
+    ("close gate", 0, 0, 1, None),
+    ("hold 0, D=1", 1, 0, 1, None),
+    ("hold 0, D=0", 0, 0, 1, None),
+    ("hold 0, D=1", 1, 0, 1, None),
+    ("write 1 (transparent)", 1, 1, 1, None),
+    ("close gate", 1, 0, 1, None),
+    ("hold 1, D=0", 0, 0, 1, None),
+    ("hold 1, D=1", 1, 0, 1, None),
+    ("hold 1, D=0", 0, 0, 1, None),
+    ("read disabled, pull to 0", 0, 0, 0, 0),
+    ("read enabled", 0, 0, 1, None),
+    ("write 0 (transparent)", 0, 1, 1, None),
+    ("close gate", 0, 0, 1, None),
+    ("read disabled, pull to 1", 0, 0, 0, 1),
+    ("read enabled", 0, 0, 1, None),
+]
+
+
+class LatchModel:
+    """Transparent-high D latch with a 3-state output: Z = IQ when TE=1, 'z' when TE=0."""
+
+    def __init__(self):
+        self.iq = None
+
+    def step(self, d, gate, te):
+        if gate:
+            self.iq = d
+        if not te:
+            return "z"
+        return "x" if self.iq is None else str(self.iq)
+
+
+def verilog_expect(cell, phases, root=netlist.ROOT):
+    """Simulate cells/<cell>/<cell>.v with iverilog over the phases; None when the file does not exist."""
+    v = Path(root) / "cells" / cell / f"{cell}.v"
+    if not v.is_file():
+        return None
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        raise CharError("cells/<cell>/<cell>.v exists but iverilog/vvp is not on PATH")
+    text = v.read_text()
+    m = re.search(rf"module\s+{re.escape(cell)}\s*\((.*?)\)\s*;", text, re.S)
+    if not m:
+        raise CharError(f"{v}: no module {cell}")
+    ports = re.findall(r"[A-Za-z_][A-Za-z0-9_]*", re.sub(r"\b(input|output|inout|wire|reg|supply0|supply1)\b", "",
+                                                          m.group(1)))
+    tb = ["`timescale 1ns/1ps", "module tb;", "reg D, GATE, TE;", "wire Z;", "supply1 VPWR, VPB;",
+          "supply0 VGND, VNB;"]
+    conn = ", ".join(f".{p}({p})" for p in ports)
+    tb.append(f"{cell} dut ({conn});")
+    tb.append("initial begin")
+    for i, (_, d, g, t, _) in enumerate(phases):
+        tb.append(f"  D = {d}; GATE = {g}; TE = {t}; #100; $display(\"@@ %0d %b\", {i}, Z);")
+    tb += ["  $finish;", "end", "endmodule"]
+    with tempfile.TemporaryDirectory() as td:
+        tbp = Path(td) / "tb.v"
+        tbp.write_text("\n".join(tb) + "\n")
+        r = subprocess.run(["iverilog", "-o", str(Path(td) / "sim"), str(tbp), str(v)], capture_output=True,
+                           text=True, timeout=120)
+        if r.returncode:
+            raise CharError(f"iverilog failed on {v}: {r.stderr[-500:]}")
+        r = subprocess.run(["vvp", str(Path(td) / "sim")], capture_output=True, text=True, timeout=120)
+        if r.returncode:
+            raise CharError(f"vvp failed: {r.stderr[-500:]}")
+    got = {}
+    for l in r.stdout.splitlines():
+        mm = re.match(r"@@ (\d+) ([01xzXZ])$", l.strip())
+        if mm:
+            got[int(mm.group(1))] = mm.group(2).lower()
+    if sorted(got) != list(range(len(phases))):
+        raise CharError(f"Verilog model printed {len(got)} of {len(phases)} phase values")
+    return [got[i] for i in range(len(phases))]
+
+
+def sequences():
+    """(name, phases, phase durations in ns, tran command) of the transient points of the latch test."""
+    short = [PHASE_PULL_NS if ph[4] is not None else PHASE_NS for ph in LATCH_PHASES]
+    out = [("phases", LATCH_PHASES, short, None)]
+    for v in (1, 0):
+        ph = [(f"write {v} (transparent)", v, 1, 1, None), ("close gate", v, 0, 1, None),
+              (f"retain {v} for {RETENTION_S:g} s, D={1 - v}", 1 - v, 0, 1, None)]
+        out.append((f"retention {v}", ph, [PHASE_NS, PHASE_NS, RETENTION_S * 1e9],
+                    f"tran {RETENTION_STEP_S:g} {RETENTION_S + 1e-6:.9g} 0 {RETENTION_STEP_S:g}"))
+    return out
+
+
+def latch_run(sp, corner, cell, prof, net):
+    """One ngspice run with one transient point per sequence; returns VDD and Z at the end of each phase."""
+    vdd = float(sp["corners"][corner]["vdd"])
+    ch = sp["characterisation"]
+    load = ch["bitline_load_pf"]
+    D, G, T, Z = prof["data"], prof["enable"], prof["te"], prof["out"]
+    extra = (f"c{Z.lower()} {{node}} 0 {load * 1e-12:.6g}\n"
+             f"spull {{node}} pull ctlp 0 swpull\n"
+             f".model swpull sw vt=0.5 vh=0.1 ron={R_PULL:.6g} roff=1e16\n"
+             "vpull pull 0 pwl(0 0 1 0)\n"
+             "vctlp ctlp 0 pwl(0 0 1 0)")
+    b = Bench(sp, corner, cell, net, f"{cell} functional {corner}", out_elements={Z: extra})
+    ramp = stim.full_ramp(EDGE_SLEW_NS, sp)
+    seqs = sequences()
+    for n, (name, phases, durs, tran) in enumerate(seqs):
+        starts, t = [], 1.0
+        for d in durs:
+            starts.append(t)
+            t += d
+        t_end = t
+        for pin, idx in ((D, 1), (G, 2), (T, 3)):
+            ev = [(st, ph[idx]) for st, ph in zip(starts, phases)]
+            b.drive(pin, (ev[0][1], ev[1:]), ramp)
+        lvl = [(st, ph[4] if ph[4] is not None else 0) for st, ph in zip(starts, phases)]
+        on = [(st, 1 if ph[4] is not None else 0) for st, ph in zip(starts, phases)]
+        for src, pts in (("vpull", stim.steps_points(lvl[1:], lvl[0][1], ramp, vdd)),
+                         ("vctlp", stim.steps_points(on[1:], on[0][1], 0.01, 1.0))):
+            if len(pts) == 1:
+                pts = [pts[0], (pts[0][0] + 1.0, pts[0][1])]
+            b.ctl.append(f"alter @{src}[pwl] = [ " + " ".join(f"{x * 1e-9:.9g} {y:.6g}" for x, y in pts) + " ]")
+        if tran:
+            b.tran_raw(tran)
+        else:
+            b.tran(t_end, 20)
+        ends = starts[1:] + [t_end]
+        for i, te in enumerate(ends):
+            b.meas(f"z{n}_{i}", f"find {b.v(Z)} at={(te - SAMPLE_BEFORE_END_NS) * 1e-9:.9g}")
+        b.end_point()
+    folder = netlist.run_dir(cell, corner, "functional")
+    r = parse_results(run_deck(folder, b.deck(), timeout=900), b.keys)
+    return vdd, [[r[f"z{n}_{i}"] for i in range(len(s[1]))] for n, s in enumerate(seqs)]
+
+
+def judge(expected, v, vdd, swing, pull):
+    if expected == "1":
+        return v >= swing * vdd
+    if expected == "0":
+        return v <= (1 - swing) * vdd
+    if expected == "z":
+        return abs(v - pull * vdd) <= (1 - swing) * vdd
+    return False
+
+
+def gray(n):
+    return [i ^ (i >> 1) for i in range(2 ** n)]
+
+
+def comb_run(sp, corner, cell, prof, net):
+    vdd = float(sp["corners"][corner]["vdd"])
+    ins, outs = prof["inputs"], prof["outputs"]
+    combos = [dict(zip(ins, [(g >> (len(ins) - 1 - k)) & 1 for k in range(len(ins))])) for g in gray(len(ins))]
+    b = Bench(sp, corner, cell, net, f"{cell} functional {corner}")
+    ramp = stim.full_ramp(EDGE_SLEW_NS, sp)
+    starts = [1.0 + i * PHASE_NS for i in range(len(combos))]
+    for p in ins:
+        ev = [(s, c[p]) for s, c in zip(starts, combos)]
+        b.drive(p, (ev[0][1], ev[1:]), ramp)
+    for o in outs:
+        b.load(o, max(sp["characterisation"]["loads_pf"]))
+    t_end = starts[-1] + PHASE_NS
+    b.tran(t_end, 20)
+    ends = starts[1:] + [t_end]
+    for i, te in enumerate(ends):
+        for o in outs:
+            b.find(f"{o.lower()}{i}", b.v(o), te - SAMPLE_BEFORE_END_NS)
+    b.end_point()
+    r = parse_results(run_deck(netlist.run_dir(cell, corner, "functional"), b.deck(), timeout=900), b.keys)
+    rows = []
+    for i, c in enumerate(combos):
+        for o in outs:
+            rows.append((" ".join(f"{p}={c[p]}" for p in ins) + f" -> {o}", str(cells.evaluate(prof["functions"][o], c)),
+                         None, r[f"{o.lower()}{i}"]))
+    return vdd, rows
+
+
+def tie_run(sp, corner, cell, prof, net):
+    """Cells without inputs (tie cells): a transient from the operating point with the largest grid load on
+    each output; each output is read at the end (a DC check: nothing switches)."""
+    vdd = float(sp["corners"][corner]["vdd"])
+    b = Bench(sp, corner, cell, net, f"{cell} functional {corner}")
+    for o in prof["outputs"]:
+        b.load(o, max(sp["characterisation"]["loads_pf"]))
+    b.tran(PHASE_NS, 20)
+    for o in prof["outputs"]:
+        b.find(f"{o.lower()}0", b.v(o), PHASE_NS - SAMPLE_BEFORE_END_NS)
+    b.end_point()
+    r = parse_results(run_deck(netlist.run_dir(cell, corner, "functional"), b.deck(), timeout=900), b.keys)
+    return vdd, [(f"{o} (constant)", prof["functions"][o], None, r[f"{o.lower()}0"]) for o in prof["outputs"]]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--netlist", default=None)
+    ap.add_argument("--pex", action="store_true", help="use build/pex/<cell>.spice")
+    ap.add_argument("--corners", nargs="*", default=None)
+    a = ap.parse_args(argv)
+    fails, lines = [], []
+    try:
+        sp = netlist.spec()
+        net = Path(a.netlist) if a.netlist else (netlist.pex_netlist(a.cell) if a.pex else netlist.default_netlist(a.cell))
+        netlist.read_subckt(net, a.cell, sp)
+        prof = cells.profile(sp, a.cell)
+        corners = a.corners or sp["corners"]["functional_corners"]
+        swing = sp["characterisation"]["swing_fraction"]
+        for c in corners:
+            netlist.corner(sp, c)
+
+        def one(c):
+            if prof["kind"] == "latch_tristate":
+                rows, srcs = [], set()
+                vdd, vals = latch_run(sp, c, a.cell, prof, net)
+                for (sname, phases, _, _), zs in zip(sequences(), vals):
+                    m = LatchModel()
+                    exp_py = [m.step(d, g, t) for _, d, g, t, _ in phases]
+                    if "x" in exp_py:
+                        raise CharError(f"sequence {sname} reads Z before any write")
+                    exp_v = verilog_expect(a.cell, phases)
+                    if exp_v is not None and exp_v != exp_py:
+                        diff = [(i, exp_py[i], exp_v[i]) for i in range(len(exp_py)) if exp_py[i] != exp_v[i]]
+                        raise CharError(f"the Verilog model disagrees with the latch model in {sname} at {diff}")
+                    srcs.add(exp_v is not None)
+                    rows += [(f"{sname}: {ph[0]}", e, ph[4], v) for ph, e, v in zip(phases, exp_py, zs)]
+                src = "Python latch model" + (" and Verilog model (iverilog)" if srcs == {True}
+                                              else "; no Verilog model file yet")
+            elif prof["kind"] == "tie":
+                vdd, rows = tie_run(sp, c, a.cell, prof, net)
+                src = "spec function (DC levels of a cell without inputs)"
+            else:
+                vdd, rows = comb_run(sp, c, a.cell, prof, net)
+                src = "spec function"
+            return vdd, rows, src
+
+        with ThreadPoolExecutor(max_workers=len(corners)) as ex:
+            results = list(ex.map(one, corners))
+        for c, (vdd, rows, src) in zip(corners, results):
+            lines.append(f"corner {c} ({vdd} V), expected values from the {src}:")
+            for i, (name, e, pull, v) in enumerate(rows):
+                ok = judge(e, v, vdd, swing, pull if pull is not None else 0)
+                lines.append(f"  {i:2d} {name:<44s} expect {e}  V = {v:.4f} V  {'ok' if ok else 'FAIL'}")
+                if not ok:
+                    fails.append(f"{c} phase {i} ({name}): expected {e}, V = {v:.4f} V")
+    except (CharError, netlist.NetlistError, KeyError, OSError, subprocess.TimeoutExpired) as e:
+        print("\n".join(lines))
+        print(f"FAIL functional {a.cell}: {e}")
+        return 1
+    print("\n".join(lines))
+    if fails:
+        print(f"FAIL functional {a.cell}: {len(fails)} check(s) failed: {'; '.join(fails[:6])}")
+        return 1
+    print(f"PASS functional {a.cell}: {net} at {' '.join(corners)}, {len(rows)} checks per corner")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,177 @@
+"""Ioff and Ion against channel length for the latch's two device types.
+
+Ioff = |Id| at Vgs=0, |Vds|=VDD (source and bulk at their rail); Ion = |Id| at |Vgs|=|Vds|=VDD.
+Devices: spec devices.nfet and devices.pfet at W = devices.w_min_long, L from l_min to 0.50 um (the model bin
+edges 0.15 0.18 0.25 0.50 included), corners tt (1.80 V) and ff (1.95 V), at 27 C and 125 C.
+Drain and source areas are left at zero, so the figures are channel plus gate-edge leakage only
+(junction leakage depends on the layout, not on L). gmin = spec characterisation.gmin_leakage.
+
+The choice per device type: the L within the stretch range of the design request (devices.stretch times l_min)
+that gives the least Ioff at ff, 125 C (the spec's leaky-hot corner process, at the hot end).
+
+Usage:  python -m char.ioff_sweep [--report reports/ioff_sweep.md] [--check]
+  --check  also fail unless spec devices.latch_weak l_nfet/l_pfet equal the choice.
+Prints one line starting PASS or FAIL; nonzero exit on failure.
+"""
+import argparse
+import datetime
+import sys
+import time
+from pathlib import Path
+
+from char import netlist
+from char.run import CharError, echo_lines, run_parallel
+
+L_POINTS = [0.15, 0.18, 0.20, 0.225, 0.25, 0.27, 0.30, 0.35, 0.40, 0.50]
+RUNS = [("tt", 1.80, 27), ("tt", 1.80, 125), ("ff", 1.95, 27), ("ff", 1.95, 125)]
+CHOICE_RUN = ("ff", 125)
+
+
+def lkey(l):
+    return f"{l:.3f}".replace(".", "p")
+
+
+def deck(sp, proc, vdd, temp, w):
+    nf, pf = sp["devices"]["nfet"], sp["devices"]["pfet"]
+    lines = [f"* Ioff/Ion sweep {proc} {vdd} V {temp} C",
+             f".lib {netlist.model_lib(sp)} {proc}",
+             f".temp {temp}",
+             netlist.OPTIONS_LEAK.format(gmin=sp["characterisation"]["gmin_leakage"]),
+             f"vdd vdd 0 {vdd}"]
+    meas = []
+    for l in L_POINTS:
+        k = lkey(l)
+        # nfet off: gate 0, drain VDD; nfet on: gate VDD, drain VDD
+        lines += [f"vnoff_{k} dnoff_{k} 0 {vdd}", f"xnoff_{k} dnoff_{k} 0 0 0 {nf} w={w} l={l}",
+                  f"vnon_{k} dnon_{k} 0 {vdd}", f"xnon_{k} dnon_{k} vdd 0 0 {nf} w={w} l={l}",
+                  # pfet off: source/bulk VDD, gate VDD, drain 0; pfet on: gate 0
+                  f"vpoff_{k} dpoff_{k} 0 0", f"xpoff_{k} dpoff_{k} vdd vdd vdd {pf} w={w} l={l}",
+                  f"vpon_{k} dpon_{k} 0 0", f"xpon_{k} dpon_{k} 0 vdd vdd {pf} w={w} l={l}"]
+        meas += [(f"n_off_{k}", f"abs(i(vnoff_{k}))"), (f"n_on_{k}", f"abs(i(vnon_{k}))"),
+                 (f"p_off_{k}", f"abs(i(vpoff_{k}))"), (f"p_on_{k}", f"abs(i(vpon_{k}))")]
+    lines += [".control", "op", echo_lines(meas), ".endc", ".end", ""]
+    return "\n".join(lines), [m[0] for m in meas]
+
+
+def sweep(sp, root=netlist.ROOT):
+    w = sp["devices"]["w_min_long"]
+    jobs = []
+    for proc, vdd, temp in RUNS:
+        d, keys = deck(sp, proc, vdd, temp, w)
+        folder = Path(root) / "build" / "char" / "ioff_sweep" / f"{proc}_{temp}C"
+        jobs.append(dict(folder=folder, deck=d, keys=keys, timeout=600))
+    res = run_parallel(jobs)
+    data = {}
+    for (proc, vdd, temp), r in zip(RUNS, res):
+        for dev in ("n", "p"):
+            for l in L_POINTS:
+                data[(dev, proc, temp, l)] = (r[f"{dev}_off_{lkey(l)}"], r[f"{dev}_on_{lkey(l)}"])
+    return data, w
+
+
+def choose(sp, data):
+    lmin = sp["devices"]["l_min"]
+    lo, hi = (round(s * lmin, 4) for s in sp["devices"]["stretch"])
+    window = [l for l in L_POINTS if lo - 1e-9 <= l <= hi + 1e-9]
+    if not window:
+        raise CharError(f"no sweep point inside the stretch range {lo}..{hi} um")
+    proc, temp = CHOICE_RUN
+    out = {}
+    for dev in ("n", "p"):
+        out[dev] = min(window, key=lambda l: (data[(dev, proc, temp, l)][0], l))
+    return out, (lo, hi)
+
+
+def fmt(x):
+    return f"{x:.3g}"
+
+
+def report(sp, data, w, choice, window, cmd, seconds):
+    lo, hi = window
+    nf, pf = sp["devices"]["nfet"], sp["devices"]["pfet"]
+    today = datetime.date.today().isoformat()
+    r = ["# Ioff against channel length (latch devices)", "",
+         f"Run: `{cmd}` on {today}; {len(RUNS)} ngspice runs (one thread each) in {seconds:.0f} s wall time.",
+         f"Bench: char/ioff_sweep.py. W = {w} um, drain/source areas zero (channel and gate-edge leakage only; "
+         f"junction leakage depends on the layout, not on L). gmin = {sp['characterisation']['gmin_leakage']:g} S, "
+         "abstol 1e-16, reltol 1e-4, vntol 1e-9; the log was read for `failed` / `Transient op` (none).",
+         "Ioff = |Id| at Vgs = 0, |Vds| = VDD; Ion = |Id| at |Vgs| = |Vds| = VDD. Supplies: tt 1.80 V, ff 1.95 V.", ""]
+    for dev, name in (("n", nf), ("p", pf)):
+        r += [f"## {name}", "",
+              "| L (um) | Ioff tt 27 C (pA) | Ioff ff 27 C (pA) | Ioff tt 125 C (pA) | Ioff ff 125 C (pA) | Ion tt 27 C (uA) | Ion ff 125 C (uA) |",
+              "|---|---|---|---|---|---|---|"]
+        for l in L_POINTS:
+            mark = " **(chosen)**" if l == choice[dev] else (" (in range)" if lo - 1e-9 <= l <= hi + 1e-9 else "")
+            r.append(f"| {l:g}{mark} | {fmt(data[(dev,'tt',27,l)][0]*1e12)} | {fmt(data[(dev,'ff',27,l)][0]*1e12)} | "
+                     f"{fmt(data[(dev,'tt',125,l)][0]*1e12)} | {fmt(data[(dev,'ff',125,l)][0]*1e12)} | "
+                     f"{fmt(data[(dev,'tt',27,l)][1]*1e6)} | {fmt(data[(dev,'ff',125,l)][1]*1e6)} |")
+        r.append("")
+    r += ["## Choice", "",
+          f"Rule: within the request's stretch range of 1.5x to 2x the minimum length ({lo:g} to {hi:g} um, "
+          "spec devices.stretch times devices.l_min), the sweep point with the least Ioff at ff, 125 C "
+          "(the spec's leaky-hot corner process at the hot end). Design request, first paragraph; "
+          "\"A 500 fW/bit 14 fJ/bit-access 4kb Standard-Cell Based Sub-VT Memory in 65nm CMOS\", section II.", ""]
+    for dev, name in (("n", nf), ("p", pf)):
+        l = choice[dev]
+        l0 = sp["devices"]["l_min"]
+        a = data[(dev, "ff", 125, l)]
+        b = data[(dev, "ff", 125, l0)]
+        t27 = data[(dev, "tt", 27, l)][0]
+        t27min = data[(dev, "tt", 27, l0)][0]
+        r.append(f"- {name}: L = {l:g} um. Ioff ff 125 C {fmt(a[0]*1e12)} pA against {fmt(b[0]*1e12)} pA at "
+                 f"L = {l0:g} um (x{a[0]/b[0]:.2g}); Ion ff 125 C {fmt(a[1]*1e6)} uA against {fmt(b[1]*1e6)} uA "
+                 f"(x{a[1]/b[1]:.2g}). At tt 27 C: Ioff {fmt(t27*1e12)} pA against {fmt(t27min*1e12)} pA.")
+    tt_choice = {dev: min([l for l in L_POINTS if lo - 1e-9 <= l <= hi + 1e-9],
+                          key=lambda l: (data[(dev, "tt", 125, l)][0], l)) for dev in ("n", "p")}
+    same = all(tt_choice[d] == choice[d] for d in ("n", "p"))
+    r.append(f"- At tt, 125 C the same rule gives nfet {tt_choice['n']:g} um, pfet {tt_choice['p']:g} um"
+             f" ({'the same choice' if same else 'a different choice: the ff figure decides'}).")
+    floor_pts = [l for l in L_POINTS if 0.18 - 1e-9 <= l <= 0.25 + 1e-9]
+    fl = [data[("p", "tt", 27, l)][0] * 1e12 for l in floor_pts]
+    best_all = min(L_POINTS, key=lambda l: data[("n", "ff", 125, l)][0])
+    r += ["",
+          "Notes:",
+          f"- hvt floor: at tt 27 C the hvt pfet's Ioff stays between {min(fl):.3g} and {max(fl):.3g} pA for L "
+          f"{floor_pts[0]:g} to {floor_pts[-1]:g} um (the floor of about 1.8 pA named in the toolchain facts) and falls "
+          "only beyond 0.25 um; at 27 C the pfet's L choice hardly matters, so the hot figures decide.",
+          "- The nfet's Ioff is not monotonic in L across the model bins (edges 0.15, 0.18, 0.25, 0.50 um): read "
+          "the table, not a trend.",
+          f"- Over the whole sweep the nfet's least ff 125 C Ioff is at L = {best_all:g} um "
+          f"({fmt(data[('n', 'ff', 125, best_all)][0]*1e12)} pA), outside the request's stretch range; the choice above "
+          "keeps to the range the request states.",
+          ""]
+    return "\n".join(r)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--report", default=None, help="write the Markdown report here (default: print only)")
+    ap.add_argument("--check", action="store_true", help="fail unless spec devices.latch_weak matches the choice")
+    a = ap.parse_args(argv)
+    cmd = "python -m char.ioff_sweep" + (f" --report {a.report}" if a.report else "") + (" --check" if a.check else "")
+    try:
+        sp = netlist.spec()
+        t0 = time.monotonic()
+        data, w = sweep(sp)
+        secs = time.monotonic() - t0
+        choice, window = choose(sp, data)
+        text = report(sp, data, w, choice, window, cmd, secs)
+        if a.report:
+            Path(a.report).write_text(text)
+        else:
+            print(text)
+        if a.check:
+            lw = sp["devices"]["latch_weak"]
+            if abs(lw["l_nfet"] - choice["n"]) > 1e-9 or abs(lw["l_pfet"] - choice["p"]) > 1e-9:
+                print(f"FAIL ioff_sweep: spec latch_weak l_nfet={lw['l_nfet']} l_pfet={lw['l_pfet']} differ from "
+                      f"the sweep's choice nfet {choice['n']} pfet {choice['p']}")
+                return 1
+    except (CharError, netlist.NetlistError, KeyError, OSError) as e:
+        print(f"FAIL ioff_sweep: {e}")
+        return 1
+    print(f"PASS ioff_sweep: chosen L nfet {choice['n']:g} um, pfet {choice['p']:g} um ({secs:.0f} s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,132 @@
+"""Netlists and deck headers for the ngspice benches.
+
+- spec(): spec/library.yaml as a dict.
+- model_lib(): the kit's combined ngspice model library, found through $PDK_ROOT and the spec's process.
+- read_subckt(): checks a cell netlist (the CDL, or a Magic-extracted netlist with parasitics) and returns
+  its .subckt pin order, which must equal the spec's pin order for that cell.
+- header(): the deck head for a corner (model section, temperature, supply parameter, options).
+- run_dir(): the per-job run folder build/char/<cell>/<corner>/<job>/.
+"""
+import os
+import re
+from pathlib import Path
+
+import yaml
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Simulator options: tolerances measured to converge with the kit models at -40..125 C (toolchain facts).
+OPTIONS_TRAN = ".option abstol=1e-14 reltol=1e-4 vntol=1e-7 gmin=1e-15 method=gear"
+OPTIONS_LEAK = ".option gmin={gmin} abstol=1e-16 reltol=1e-4 vntol=1e-9 method=gear"
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+def spec(root: Path = ROOT) -> dict:
+    p = Path(root) / "spec" / "library.yaml"
+    if not p.is_file():
+        raise NetlistError(f"missing {p}")
+    return yaml.safe_load(p.read_text())
+
+
+def model_lib(sp=None) -> Path:
+    sp = sp or spec()
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise NetlistError("PDK_ROOT is not set")
+    proc = sp["library"]["process"]
+    p = Path(pdk_root) / proc / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not p.is_file():
+        raise NetlistError(f"model library not found: {p}")
+    return p
+
+
+def corner(sp, name) -> dict:
+    c = sp["corners"].get(name)
+    if not isinstance(c, dict):
+        raise NetlistError(f"corner {name!r} not in spec corners")
+    for k in ("process", "vdd", "temp"):
+        if k not in c:
+            raise NetlistError(f"corner {name!r} lacks {k}")
+    return c
+
+
+def header(sp, corner_name, title, leakage=False, temp=None, vdd=None) -> str:
+    c = corner(sp, corner_name)
+    t = c["temp"] if temp is None else temp
+    v = c["vdd"] if vdd is None else vdd
+    opts = OPTIONS_LEAK.format(gmin=sp["characterisation"]["gmin_leakage"]) if leakage else OPTIONS_TRAN
+    return (f"* {title}\n"
+            f".lib {model_lib(sp)} {c['process']}\n"
+            f".temp {t}\n"
+            f".param vdd={v}\n"
+            f"{opts}\n")
+
+
+_SUBCKT_RE = re.compile(r"^\s*\.subckt\s+(\S+)((?:\s+[^\s=]+)*)\s*(?:\s\S+=.*)?$", re.I)
+
+
+def read_subckt(path: Path, cell: str, sp=None) -> list:
+    """Check that path holds a complete .subckt <cell> ... .ends with at least one device, and that its
+    pin order equals the spec's. Returns the pin list. Any problem is a NetlistError."""
+    sp = sp or spec()
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"netlist not found: {path}")
+    text = path.read_text()
+    lines = join_continuations(text)
+    start = None
+    pins = None
+    for i, l in enumerate(lines):
+        m = _SUBCKT_RE.match(l)
+        if m and m.group(1) == cell:
+            start = i
+            pins = m.group(2).split()
+            break
+    if start is None:
+        raise NetlistError(f"{path}: no .subckt {cell}")
+    end = None
+    ndev = 0
+    for l in lines[start + 1:]:
+        s = l.strip().lower()
+        if s.startswith(".ends"):
+            end = True
+            break
+        if s.startswith(".subckt"):
+            raise NetlistError(f"{path}: nested .subckt inside {cell}")
+        if s[:1] in ("x", "m"):
+            ndev += 1
+    if not end:
+        raise NetlistError(f"{path}: .subckt {cell} has no .ends (truncated netlist)")
+    if ndev == 0:
+        raise NetlistError(f"{path}: .subckt {cell} holds no devices")
+    want = sp["cells"][cell]["pins"]
+    if pins != want:
+        raise NetlistError(f"{path}: pin order {pins} differs from the spec's {want}")
+    return pins
+
+
+def join_continuations(text):
+    out = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and out:
+            out[-1] += " " + raw[1:]
+        else:
+            out.append(raw)
+    return out
+
+
+def default_netlist(cell, root: Path = ROOT) -> Path:
+    return Path(root) / "cells" / cell / f"{cell}.cdl"
+
+
+def pex_netlist(cell, root: Path = ROOT) -> Path:
+    return Path(root) / "build" / "pex" / f"{cell}.spice"
+
+
+def run_dir(cell, corner_name, job, root: Path = ROOT) -> Path:
+    d = Path(root) / "build" / "char" / cell / corner_name / job
+    d.mkdir(parents=True, exist_ok=True)
+    return d

@@ -1,0 +1,245 @@
+"""Writes the deliberate-bug patches tests/cases/dmg_*.patch from the current project files.
+
+Each patch damages our own latch llsc__dlxz_1 (its layout source or its committed LEF); the tests
+tests/test_damage_*.py (and the array test of tests/test_signoff_{magic,klayout}_drc.py) apply it to a copy of
+the repository, rebuild what it touches there and run one gate, which must fail. One patch,
+dmg_spacing_at_rule.patch, is no damage: it is the just-inside twin of dmg_spacing_cut.patch (same shapes,
+gap exactly at the rule), on which both DRC gates must pass. The edits are anchored on
+exact lines of the current files: when a file changes so that an anchor is gone, this script stops with the
+anchor it could not find (then adapt the edit below). When only line numbers moved, re-run it.
+
+    .venv/bin/python tests/cases/make_dmg_patches.py            # rewrite the patches
+    .venv/bin/python tests/cases/make_dmg_patches.py --check    # exit 1 if a written patch is not current
+
+Patches are unified diffs made with `diff -u` against the repository file (labels a/<path>, b/<path>), applied
+with `patch -p1`; their first lines say they are a deliberate test bug (or, for the twin, a deliberate test
+change).
+"""
+from __future__ import annotations
+
+import argparse
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
+LATCH = "cells/llsc__dlxz_1/llsc__dlxz_1.py"
+LATCH_LEF = "cells/llsc__dlxz_1/llsc__dlxz_1.lef"
+
+# --- anchors in the latch source (cells/llsc__dlxz_1/llsc__dlxz_1.py) -------------------------------------
+Q_ROUTE = '    P.rect(c, "li1", _s(gx["a6"] - hc - li5), pin0, cx["q"] + hl, pin1)       # q route\n'
+PIN_TRACK_CONTACTS = ('    for col in ("a2", "a3", "a6", "b3"):                 # GATE, D, q, TE on the pin track\n'
+                      '        P.poly_contact(c, gx[col], y_pin, pad="v", li=None)\n')
+# --- anchor in the committed LEF: the one PORT rectangle of pin D ------------------------------------------
+LEF_D_PORT = ("  PIN D\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER li1 ;\n"
+              "        RECT {rect} ;\n    END\n  END D\n")
+LEF_SHIFT_UM = 0.5
+LATCH_LIB_TT = "cells/llsc__dlxz_1/llsc__dlxz_1__tt.lib"
+
+
+def _spacing_edit(delta_um: float, patch_name: str) -> str:
+    """The q route (li1 on the pin track, from the q poly contact on a6 to the q strap) widened downwards
+    over its whole length until its gap to the li1 of the supply contact column between a6 and a7 (sup1,
+    which runs down to the VGND rail; 0.21 um below the q route when this was written) is li.3 + delta_um."""
+    if delta_um < 0:
+        tag, gap = "BUG", f"_s(R.LI_S - {abs(delta_um):g})"
+        what = (f"    # gap to the li1 of the supply column sup1 below it (to VGND) is li.3 - {abs(delta_um):g} um:\n"
+                "    # Magic and the KLayout deck must both report li.3.\n")
+    else:
+        tag, gap = "CHANGE", "R.LI_S"
+        what = ("    # gap to the li1 of the supply column sup1 below it (to VGND) is exactly li.3, the just-inside\n"
+                "    # case of tests/cases/dmg_spacing_cut.patch: both DRC gates must still pass.\n")
+    return (Q_ROUTE +
+            f"    # DELIBERATE TEST {tag} (tests/cases/{patch_name}): the q route's li1 is widened downwards until its\n"
+            + what +
+            f"    gap = {gap}\n"
+            f"    P.rect(c, \"li1\", _s(gx[\"a6\"] - hc - li5), _s(ync + hc + li5 + gap), cx[\"q\"] + hl, pin0)\n")
+
+
+FEEDBACK_CUT = (
+    '    # DELIBERATE TEST BUG (tests/cases/dmg_feedback_cut.patch): the q route is drawn in two pieces with a\n'
+    '    # gap of li.3 + 0.03 um over column a7, so the q poly contact on a6 (the input of the feedback 3-state\n'
+    '    # inverter, gates of P5A and N5A) no longer reaches the q strap: the feedback path into m is cut.\n'
+    '    cut0, cut1 = _s(gx["a7"] - (R.LI_S + 0.03) / 2), _s(gx["a7"] + (R.LI_S + 0.03) / 2)\n'
+    '    P.rect(c, "li1", _s(gx["a6"] - hc - li5), pin0, cut0, pin1)       # q route, left piece (a6 side)\n'
+    '    P.rect(c, "li1", cut1, pin0, cx["q"] + hl, pin1)                  # q route, right piece (q strap side)\n')
+
+CONTACT_REMOVED = (
+    PIN_TRACK_CONTACTS +
+    '    # DELIBERATE TEST BUG (tests/cases/dmg_contact_removed.patch): the licon of the poly contact on column\n'
+    '    # a3, drawn just above, is erased (its poly pad and npc stay). That licon is the only contact of net D:\n'
+    '    # it alone joins the D pin\'s li1 to the poly of a3, the gates of P3A and N3A. Without it D is open.\n'
+    '    import klayout.db as kdb\n'
+    '    from tech.layers import pair\n'
+    '    lic = c.shapes(c.kcl.layer(*pair("licon1")))\n'
+    '    xa3, yp, hh = round(gx["a3"] * 1000), round(y_pin * 1000), round(R.LICON_W / 2 * 1000)\n'
+    '    gone = [s for s in lic.each() if s.box == kdb.Box(xa3 - hh, yp - hh, xa3 + hh, yp + hh)]\n'
+    '    assert len(gone) == 1, f"expected one licon at a3 on the pin track, found {len(gone)}"\n'
+    '    lic.erase(gone[0])\n')
+
+
+class DmgPatchError(Exception):
+    """An anchor was not found, or a patch could not be made."""
+
+
+@dataclass
+class Dmg:
+    name: str           # patch file name (tests/cases/<name>)
+    path: str           # repository file it changes
+    test: str           # test file that applies it
+    desc: str           # what the damage is and which gate must catch it (header text)
+    edit: callable      # text -> damaged text
+    kind: str = "bug"   # "bug" (a damage a gate must catch) or "change" (the just-inside twin of a damage)
+
+
+def _replace_once(text: str, old: str, new: str, what: str) -> str:
+    n = text.count(old)
+    if n != 1:
+        raise DmgPatchError(f"make_dmg_patches: anchor for {what} found {n} times (expected once):\n{old}")
+    return text.replace(old, new)
+
+
+def _lef_shift(text: str) -> str:
+    import re
+    pat = re.escape(LEF_D_PORT).replace(re.escape("{rect}"), r"([0-9.]+) ([0-9.]+) ([0-9.]+) ([0-9.]+)")
+    m = list(re.finditer(pat, text))
+    if len(m) != 1:
+        raise DmgPatchError("make_dmg_patches: pin D of the committed LEF does not hold exactly one PORT "
+                         f"rectangle on li1 (found {len(m)} matches of the expected block)")
+    x0, y0, x1, y1 = (float(v) for v in m[0].groups())
+    new = f"{x0 + LEF_SHIFT_UM:.3f} {y0:.3f} {x1 + LEF_SHIFT_UM:.3f} {y1:.3f}"
+    old_block = m[0].group(0)
+    new_block = LEF_D_PORT.format(rect=new)
+    return text[:m[0].start()] + new_block + text[m[0].end():] if old_block != new_block else text
+
+
+def _lib_arc_values(text: str) -> tuple[int, int]:
+    """Span (start, end) of the values ( ... ); text of cell_rise in the timing group of pin Z with
+    related_pin "D" and timing_type combinational (the latch's D->Z arc)."""
+    import re
+    pz = re.search(r'^\s*pin \("Z"\) \{', text, re.M)
+    if not pz:
+        raise DmgPatchError('the tt Liberty has no pin ("Z")')
+    for t in re.finditer(r'^\s*timing \(\) \{', text[pz.end():], re.M):
+        start = pz.end() + t.end()
+        nxt = re.search(r'^\s*timing \(\) \{|^\s*pin \(', text[start:], re.M)
+        body = text[start:start + nxt.start()] if nxt else text[start:]
+        if re.search(r'related_pin : "D";', body) and re.search(r"timing_type : combinational;", body):
+            cr = re.search(r"cell_rise \([^)]*\) \{.*?values \((.*?)\);", body, re.S)
+            if not cr:
+                raise DmgPatchError("the D->Z timing group has no cell_rise values")
+            return start + cr.start(1), start + cr.end(1)
+    raise DmgPatchError("no timing group with related_pin D, timing_type combinational under pin Z")
+
+
+def _lib_halve(text: str) -> str:
+    """Halve the D->Z cell_rise entry at the table's interior point (row 1 = second input slew, column 1 =
+    second load)."""
+    import re
+    a, b = _lib_arc_values(text)
+    rows = list(re.finditer(r'"([^"]*)"', text[a:b]))
+    if len(rows) < 3:
+        raise DmgPatchError(f"the D->Z cell_rise table has {len(rows)} rows, expected at least 3")
+    r1 = rows[1]
+    nums = list(re.finditer(r"[-+0-9.eE]+", r1.group(1)))
+    if len(nums) < 3:
+        raise DmgPatchError("the D->Z cell_rise table has fewer than 3 columns")
+    n = nums[1]
+    old = float(n.group(0))
+    i0 = a + r1.start(1) + n.start()
+    i1 = a + r1.start(1) + n.end()
+    return text[:i0] + f"{old / 2:.6g}" + text[i1:]
+
+
+def lib_halved_entry(text: str) -> tuple[float, float]:
+    """(committed value, halved value) of the entry that dmg_liberty_delay_halved.patch halves."""
+    import re
+    a, b = _lib_arc_values(text)
+    row = re.findall(r'"([^"]*)"', text[a:b])[1]
+    v = float(re.findall(r"[-+0-9.eE]+", row)[1])
+    return v, float(f"{v / 2:.6g}")
+
+
+DAMAGES = [
+    Dmg("dmg_spacing_cut.patch", LATCH, "tests/test_damage_drc.py and the array tests of "
+        "tests/test_signoff_magic_drc.py, tests/test_signoff_klayout_drc.py",
+        "one li1 spacing of llsc__dlxz_1 set 0.005 um below li.3 (tech/rules.py LI_S, 0.17 um): the q route "
+        "is widened downwards until its gap to the li1 of the VGND contact column below it is 0.165 um. Both "
+        "DRC gates (signoff.magic_drc and signoff.klayout_drc) must fail.",
+        lambda t: _replace_once(t, Q_ROUTE, _spacing_edit(-0.005, "dmg_spacing_cut.patch"), "the q route")),
+    Dmg("dmg_spacing_at_rule.patch", LATCH, "tests/test_damage_drc.py",
+        "not a damage: the same shapes as dmg_spacing_cut.patch with the gap exactly at li.3 (0.17 um), the "
+        "just-inside case of dmg_spacing_cut.patch; both DRC gates must pass.",
+        lambda t: _replace_once(t, Q_ROUTE, _spacing_edit(0.0, "dmg_spacing_at_rule.patch"), "the q route"),
+        kind="change"),
+    Dmg("dmg_contact_removed.patch", LATCH, "tests/test_damage_lvs.py",
+        "the licon of the poly contact on column a3 of llsc__dlxz_1 is removed: it is the only contact of "
+        "net D (it joins the D pin's li1 to the gates of P3A and N3A), so D is open. A missing contact is not "
+        "a DRC error; LVS (signoff.lvs) must fail.",
+        lambda t: _replace_once(t, PIN_TRACK_CONTACTS, CONTACT_REMOVED, "the pin-track poly contacts")),
+    Dmg("dmg_feedback_cut.patch", LATCH, "tests/test_damage_lvs.py",
+        "the latch feedback of llsc__dlxz_1 is cut in the layout: the li1 q route that carries q from the q "
+        "strap to the poly contact of the feedback 3-state inverter (gates of P5A and N5A, column a6) is drawn "
+        "in two pieces with a 0.2 um gap. LVS (signoff.lvs) must fail, and so must the functional simulation "
+        "(char.functional) of the pex netlist extracted from the damaged layout.",
+        lambda t: _replace_once(t, Q_ROUTE, FEEDBACK_CUT, "the q route")),
+    Dmg("dmg_lef_pin_moved.patch", LATCH_LEF, "tests/test_damage_lef.py",
+        f"in the committed LEF of llsc__dlxz_1 the PORT rectangle of pin D is moved {LEF_SHIFT_UM} um to the "
+        "right, off the drawn D pin shape. The LEF gate (views.lef_gate) must fail.",
+        _lef_shift),
+    Dmg("dmg_liberty_delay_halved.patch", LATCH_LIB_TT, "tests/test_damage_liberty.py",
+        "in the committed tt Liberty of llsc__dlxz_1 one delay is halved: cell_rise of the D->Z arc "
+        "(pin Z, related_pin D, combinational) at the table's interior point (second input slew, second load). "
+        "The regeneration gate (views.liberty_gate) and the re-simulation gate (char.indep.resim) must fail.",
+        _lib_halve),
+]
+
+
+def make_patch(d: Dmg, root: Path = ROOT) -> str:
+    """The text of one patch, made from the current file under root."""
+    old = (root / d.path).read_text()
+    new = d.edit(old)
+    if new == old:
+        raise DmgPatchError(f"make_dmg_patches: {d.name} changes nothing in {d.path}")
+    with tempfile.TemporaryDirectory() as td:
+        a, b = Path(td) / "a", Path(td) / "b"
+        a.write_text(old)
+        b.write_text(new)
+        r = subprocess.run(["diff", "-u", "--label", f"a/{d.path}", "--label", f"b/{d.path}", str(a), str(b)],
+                           capture_output=True, text=True)
+    if r.returncode != 1 or not r.stdout.startswith(f"--- a/{d.path}"):
+        raise DmgPatchError(f"make_dmg_patches: diff -u failed for {d.name}: {r.stderr}")
+    head = (f"# Deliberate test {d.kind} ({d.test}): {d.desc}\n"
+            "# Applied by the test to a copy of the repository, never to the project itself.\n"
+            "# Made by tests/cases/make_dmg_patches.py from the current file (re-run it after a change there).\n")
+    return head + r.stdout
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--check", action="store_true",
+                    help="compare the written patches with freshly made ones; exit 1 on any difference")
+    a = ap.parse_args(argv)
+    bad = []
+    for d in DAMAGES:
+        try:
+            text = make_patch(d)
+        except DmgPatchError as e:
+            print(e)
+            return 1
+        p = CASES / d.name
+        if a.check:
+            if not p.is_file() or p.read_text() != text:
+                bad.append(d.name)
+                print(f"not current: {p}")
+        else:
+            p.write_text(text)
+            print(f"wrote {p}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,97 @@
+"""Characteriser (char.characterise): input failures (fast) and consistency of the measured JSON that
+`python -m char.characterise --cell <cell>` wrote into build/char (a missing JSON is a failure).
+Run time: about 15 s (no characterisation is run here)."""
+import json
+
+import pytest
+
+from char import netlist
+from char.arcs import constraint
+from conftest import PY, ROOT, make_copy, run
+
+LATCH = "llsc__dlxz_1"
+CORNERS = ["tt", "ss", "ffhot"]
+
+
+def load(cell, corner):
+    p = ROOT / "build" / "char" / cell / f"{corner}.json"
+    assert p.is_file(), f"{p} missing: run python -m char.characterise --cell {cell} first"
+    return json.loads(p.read_text())
+
+
+def test_fails_on_missing_netlist(tmp_path):
+    rc, out = run([PY, "-m", "char.characterise", "--cell", LATCH, "--netlist", str(tmp_path / "none.spice")],
+                  timeout=120)
+    assert rc != 0 and out.strip().splitlines()[-1].startswith("FAIL") and "not found" in out, out
+
+
+def test_fails_on_truncated_netlist(tmp_path):
+    src = netlist.default_netlist(LATCH).read_text().splitlines()
+    p = tmp_path / "t.spice"
+    p.write_text("\n".join(src[:-3]) + "\n")
+    rc, out = run([PY, "-m", "char.characterise", "--cell", LATCH, "--netlist", str(p)], timeout=120)
+    assert rc != 0 and "truncated" in out, out
+
+
+def test_fails_on_missing_pex(tmp_path):
+    repo = make_copy(tmp_path / "repo")
+    rc, out = run([PY, "-m", "char.characterise", "--cell", LATCH, "--pex"], cwd=repo, timeout=120)
+    assert rc != 0 and "not found" in out, out
+
+
+def test_fails_on_unknown_corner():
+    rc, out = run([PY, "-m", "char.characterise", "--cell", LATCH, "--corners", "nocorner"], timeout=120)
+    assert rc != 0 and "nocorner" in out, out
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_json_complete_and_on_spec_grid(corner):
+    d = load(LATCH, corner)
+    sp = netlist.spec()
+    assert d["characterisation"]["input_slews_ns"] == sp["characterisation"]["input_slews_ns"]
+    assert d["characterisation"]["loads_pf"] == sp["characterisation"]["loads_pf"]
+    assert d["vdd"] == sp["corners"][corner]["vdd"] and d["temp"] == sp["corners"][corner]["temp"]
+    assert len(d["results"]) == 11
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_delays_grow_with_load(corner):
+    d = load(LATCH, corner)
+    for name in ("delay_D_Z", "edge_GATE_Z", "tristate_enable_TE_Z"):
+        r = d["results"][name]
+        for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            for row in r[q]:
+                assert all(a < b for a, b in zip(row, row[1:])), (name, q, row)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_setup_and_hold_meet(corner):
+    """Setup of one D edge and hold of the same D edge are one experiment seen from two sides: D makes the same
+    transition at GATE_50 - setup or GATE_50 + hold. So setup + hold lies between 0 and a few search steps (an
+    unresolved output fails both). A setup written for a hold, or a sign slip, breaks this."""
+    d = load(LATCH, corner)["results"]
+    step = (constraint.X_HI - constraint.X_LO) / 2 ** constraint.STEPS
+    for e_setup, e_hold in (("rise", "rise"), ("fall", "fall")):
+        s = d[f"setup_{e_setup}_D_GATE"][f"{e_setup}_constraint"]
+        h = d[f"hold_{e_hold}_D_GATE"][f"{e_hold}_constraint"]
+        for rs, rh in zip(s, h):
+            for a, b in zip(rs, rh):
+                assert -2 * step <= a + b <= 0.05, (corner, e_setup, a, b)
+
+
+def test_ss_slower_than_tt_and_ffhot_leakier():
+    tt, ss, ff = (load(LATCH, c)["results"] for c in CORNERS)
+    for name in ("delay_D_Z", "edge_GATE_Z", "tristate_enable_TE_Z"):
+        for q in ("cell_rise", "cell_fall"):
+            for a, b in zip(sum(tt[name][q], []), sum(ss[name][q], [])):
+                assert b > a, (name, q, a, b)
+    lt = {s["when"]: s["power_nw"] for s in tt["leakage"]["states"]}
+    lf = {s["when"]: s["power_nw"] for s in ff["leakage"]["states"]}
+    assert set(lt) == set(lf) and all(lf[k] > 10 * lt[k] for k in lt)
+
+
+def test_buffer_json():
+    for c in CORNERS:
+        d = load("llsc__buf_2", c)["results"]
+        assert set(d) == {"delay_A_X", "pin_capacitance", "leakage"}
+        assert d["delay_A_X"]["timing_sense"] == "positive_unate"

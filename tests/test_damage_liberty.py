@@ -1,0 +1,92 @@
+"""A damaged copy of our latch's committed tt Liberty against the regeneration gate and the re-simulation gate.
+
+tests/cases/dmg_liberty_delay_halved.patch halves one delay in cells/llsc__dlxz_1/llsc__dlxz_1__tt.lib:
+cell_rise of the D->Z arc (pin Z, related_pin D, combinational) at the table's interior point (second input
+slew, second load), the point the re-simulation gate checks first for its named arc.
+
+- views.liberty_gate (gate i) compares the committed file with the one regenerated from the measurements:
+  the copy takes build/char/llsc__dlxz_1/tt.json (made by char.characterise) and regenerates
+  build/char/llsc__dlxz_1/llsc__dlxz_1__tt.lib from it with char.liberty. The gate must pass on the copy
+  before the patch (else the test fails: the damage would prove nothing) and fail after it, naming that entry.
+- char.indep.resim (gate j) re-simulates the damaged file on build/pex/llsc__dlxz_1.spice: it must fail, its
+  results.json must show the halved entry outside its band, and the committed (not halved) value must lie
+  inside the same band against the same simulation (else the test fails: the product itself is off there).
+
+Needs build/char/llsc__dlxz_1/tt.json and build/pex/llsc__dlxz_1.spice (make central). Run time: the
+regeneration gate about 2 s; the re-simulation gate is the whole gate j run on one corner, about 4.5 minutes
+with 8 ngspice jobs (LLSC_CHAR_JOBS, default the number of cores) and longer on fewer cores.
+"""
+import json
+import os
+
+from conftest import PY, apply_patch, make_copy, record_damage, run
+from damage_helpers import LATCH, gate_verdict, make_dmg_patches, require_build
+
+PATCH = "dmg_liberty_delay_halved.patch"
+FAULT = "dmg_liberty_delay_halved: D->Z cell_rise/2"
+CORNER = "tt"
+JSON = f"char/{LATCH}/{CORNER}.json"
+PEX = f"pex/{LATCH}.spice"
+LIB = f"cells/{LATCH}/{LATCH}__{CORNER}.lib"
+NAMED_POINT = "Z from D, combinational, point (1, 1)"      # resim's label of the halved entry
+RESIM_TIMEOUT_S = 7200                                      # safety net; a time-out is a failure
+
+
+def halved_entry(repo):
+    """(committed value, halved value) of the entry the patch halves, read from the copy before patching."""
+    return make_dmg_patches().lib_halved_entry((repo / LIB).read_text())
+
+
+def lines_of(out):
+    return [l for l in out.splitlines() if l.startswith(("PASS", "FAIL"))]
+
+
+def test_liberty_delay_halved_fails_liberty_gate(tmp_path):
+    require_build([JSON])
+    repo = make_copy(tmp_path / "repo", with_build=(JSON,))
+    rc, out = run([PY, "-m", "char.liberty", "--cell", LATCH, "--corners", CORNER,
+                   "--out-dir", f"build/char/{LATCH}"], cwd=repo, timeout=600)
+    assert rc == 0 and (repo / "build" / "char" / LATCH / f"{LATCH}__{CORNER}.lib").is_file(), out
+    gate = [PY, "-m", "views.liberty_gate", LATCH, "--corners", CORNER]
+    rc, out = run(gate, cwd=repo, timeout=600)
+    assert rc == 0 and [l[:4] for l in lines_of(out)] == ["PASS"], \
+        f"the committed {LIB} does not pass the regeneration gate before the patch, so the damage test " \
+        f"would prove nothing:\n{out[-3000:]}"
+    old, new = halved_entry(repo)
+    apply_patch(repo, PATCH)
+    rc, out = run(gate, cwd=repo, timeout=600)
+    hit = [l.strip() for l in out.splitlines()          # the gate's failure lines (not its "worst" summary)
+           if "related_pin=D timing_type=combinational" in l and "cell_rise(" in l and "values[1][1]" in l
+           and "off by" in l]
+    caught = rc != 0 and [l[:4] for l in lines_of(out)] == ["FAIL"] and len(hit) == 1 and f"{new:g}" in hit[0]
+    record_damage(FAULT, "views.liberty_gate", caught,
+                  f"{old:g} -> {new:g} ns; " + (hit[0][-150:] + " | " if hit else "") + gate_verdict(out))
+    assert caught, out
+
+
+def test_liberty_delay_halved_fails_resim(tmp_path):
+    require_build([PEX])
+    repo = make_copy(tmp_path / "repo", with_build=(PEX,))
+    old, new = halved_entry(repo)
+    apply_patch(repo, PATCH)
+    jobs = os.environ.get("LLSC_CHAR_JOBS") or str(os.cpu_count() or 2)
+    rc, out = run([PY, "-m", "char.indep.resim", "--cell", LATCH, "--corner", CORNER, "--jobs", jobs],
+                  cwd=repo, timeout=RESIM_TIMEOUT_S)
+    res = repo / "build" / "indep" / "resim" / LATCH / CORNER / "results.json"
+    assert res.is_file(), f"the re-simulation gate wrote no {res}:\n{out[-3000:]}"
+    checks = [c for c in json.loads(res.read_text())["checks"]
+              if c["etype"] == "cell_rise" and c["where"].startswith(NAMED_POINT)]
+    assert len(checks) == 1, f"results.json holds {len(checks)} checks at {NAMED_POINT!r}"
+    c = checks[0]
+    rel, ab = c["band"]
+    mine = c["mine"]
+    rejected = mine is not None and abs(c["lib"] - new) < 1e-9 and not c["ok"]
+    baseline_ok = mine is not None and abs(old - mine) <= max(rel * abs(mine), ab)
+    caught = rc not in (0, 124) and [l[:4] for l in lines_of(out)] == ["FAIL"] and rejected
+    record_damage(FAULT, "char.indep.resim", caught,
+                  f"{old:g} -> {new:g} ns; simulated {mine if mine is None else round(mine, 5)} ns, band rel {rel} abs {ab}; "
+                  f"the committed {old:g} {'inside' if baseline_ok else 'OUTSIDE'} the band | "
+                  + gate_verdict(out))
+    assert caught, out[-3000:]
+    assert baseline_ok, (f"the committed value {old:g} ns is itself outside the re-simulation band around the "
+                         f"simulated {mine} ns: the product fails there, so the damage proves nothing")

@@ -85,8 +85,22 @@ def verilog_expect(cell, phases, root=netlist.ROOT):
     m = re.search(rf"module\s+{re.escape(cell)}\s*\((.*?)\)\s*;", text, re.S)
     if not m:
         raise CharError(f"{v}: no module {cell}")
+    # the port list without its preprocessor lines: compiled without USE_POWER_PINS, the supply pins are
+    # not ports (the model ties them inside)
+    kept, skip = [], False
+    for l in m.group(1).splitlines():
+        w = l.strip()
+        if w.startswith("`ifdef USE_POWER_PINS"):
+            skip = True
+        elif w.startswith("`else") or w.startswith("`endif"):
+            skip = False
+        elif w.startswith("`"):
+            raise CharError(f"{v}: unexpected preprocessor line in the port list: {w}")
+        elif not skip:
+            kept.append(l)
+    port_text = "\n".join(kept)
     ports = re.findall(r"[A-Za-z_][A-Za-z0-9_]*", re.sub(r"\b(input|output|inout|wire|reg|supply0|supply1)\b", "",
-                                                          m.group(1)))
+                                                          port_text))
     tb = ["`timescale 1ns/1ps", "module tb;", "reg D, GATE, TE;", "wire Z;", "supply1 VPWR, VPB;",
           "supply0 VGND, VNB;"]
     conn = ", ".join(f".{p}({p})" for p in ports)

@@ -29,3 +29,18 @@ yet reached; faults of the request not yet planted; checks of the current issue 
 - full corner set behind a make target: only tt, ss and ffhot exist.
 - min and max RC corners: only one RC corner (nominal) exists, for cells (Magic's sky130A extraction style)
   and for the block (the sky130hs platform's setRC.tcl).
+
+## Checks of the current issue (the weak-latch spine) not met or only in part
+- Block STA does not time the latch write checks (D against the falling GATE): the block's GATE lines are
+  plain input ports, not clocked, so OpenSTA reports them unclocked. A write-side clock (the clock gate of
+  later work) is needed first.
+- Block STA uses parasitics estimated from global routing with the platform's setRC.tcl, not an extraction
+  of the detailed routes.
+- The Liberty has no min_pulse_width for GATE and no max_transition on output pins; input pins take the
+  specification's block max transition.
+- Setup and hold are found by a final-value criterion (Z settles past the swing fraction 5 ns after GATE
+  falls), not by a delay push-out criterion.
+- The XOR gate against kit cells catches exact copies only (also moved, mirrored or wrapped in hierarchy);
+  a near-copy would pass it.
+- Tap and fill cells have no devices, and netgen does not compare empty circuits: their LVS gate requires
+  zero devices in the layout and checks the ports; an open in a rail of these cells is not caught.

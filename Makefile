@@ -68,9 +68,9 @@ views: row
 	$(T) sta-read $(PY) -m views.sta_read --all-cells
 
 block: views
-	$(T) block-spec $(PY) -m block.spec_check
 	$(T) block $(PY) -m block.run
 	$(T) block-sta $(PY) -m block.sta
+	$(T) block-spec $(PY) -m block.spec_check
 
 test: all
 	$(T) pytest $(PY) -m pytest -q -p no:cacheprovider tests

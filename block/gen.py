@@ -19,7 +19,7 @@ Run: python -m block.gen            (writes both files)
 import argparse
 import sys
 
-from block.library import LLSC_ROLES, ROOT, load_spec
+from block.library import ROLES, ROOT, load_spec
 
 NETLIST = ROOT / "block" / "src" / "llsc_blk.v"
 SDC = ROOT / "block" / "constraint.sdc"
@@ -49,7 +49,7 @@ def netlist_text(spec):
     W, B = int(b["words"]), int(b["bits"])
     if W < 2 or B < 1:
         raise SystemExit(f"FAIL: spec block words={W} bits={B}: need at least 2 words (shared bit-line) and 1 bit")
-    latch, buf, tie = LLSC_ROLES["latch"], LLSC_ROLES["buf"], LLSC_ROLES["tie"]
+    latch, buf, tie = ROLES["latch"], ROLES["buf"], ROLES["tie"]
     ports = block_ports(spec)
     L = [f"// {name}: {W} words x {B} bits of {latch} latches; the latches of each bit share one read bit-line.",
          "// Written by block/gen.py from spec/library.yaml (block); do not edit, regenerate.",

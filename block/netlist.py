@@ -1,12 +1,9 @@
-"""Reader and writer of flat structural Verilog (one module, named port connections), as block/gen.py
-writes it, and the translation of the llsc netlist onto the stand-in kit cells (block/library.py).
+"""Reader of flat structural Verilog (one module, named port connections), as block/gen.py writes it.
 
 Anything the reader does not understand is an error (NetlistError), never skipped."""
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
-
-from block.library import STANDIN_MAP
 
 
 class NetlistError(Exception):
@@ -146,42 +143,3 @@ def read(path):
         raise NetlistError(f"{p}: no such file")
     return parse(p.read_text())
 
-
-def write(mod, header=""):
-    L = [f"// {l}" for l in header.splitlines()] if header else []
-    L.append(f"module {mod.name} ({', '.join(mod.port_order)});")
-    for p in mod.port_order:
-        d, w = mod.ports[p]
-        L.append(f"  {d} {'' if w is None else f'[{w - 1}:0] '}{p};")
-    if mod.wires:
-        L.append(f"  wire {', '.join(mod.wires)};")
-    for cell, inst, pins in mod.insts:
-        conns = ", ".join(f".{k}({v})" for k, v in pins.items())
-        L.append(f"  {cell} {inst} ({conns});")
-    L.append("endmodule")
-    return "\n".join(L) + "\n"
-
-
-def to_standin(mod):
-    """The same block on the stand-in kit cells (block/library.py STANDIN_MAP)."""
-    out = Module(mod.name, list(mod.port_order), dict(mod.ports), list(mod.wires), [])
-    for cell, inst, pins in mod.insts:
-        if cell not in STANDIN_MAP:
-            raise NetlistError(f"instance {inst}: no stand-in for cell {cell}")
-        parts = STANDIN_MAP[cell]
-        qnet = f"{inst}_q"
-        if any("<q>" in m.values() for _, _, m in parts):
-            out.wires.append(qnet)
-        mapped = {v for _, _, m in parts for v in m.values()}
-        unknown = set(pins) - mapped
-        if unknown:
-            raise NetlistError(f"instance {inst}: pins {sorted(unknown)} of {cell} have no stand-in pin")
-        for kit, suffix, pmap in parts:
-            kp = {}
-            for kpin, lpin in pmap.items():
-                if lpin == "<q>":
-                    kp[kpin] = qnet
-                elif lpin in pins:
-                    kp[kpin] = pins[lpin]
-            out.insts.append((kit, inst + suffix, kp))
-    return out

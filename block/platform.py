@@ -6,7 +6,8 @@ Platform folder (from $FLOW_HOME/platforms/sky130hs and the cell files that bloc
                       (template.site: name, size, symmetry, class), and nwell/pwell MASTERSLICE layers
                       added when it lacks them
   lef/llsc_cells.lef  the cells' LEF merged (every MACRO must name the spec's site)
-  lib/<corner>.lib    one Liberty per spec liberty corner
+  lib/<typ>.lib       copy of the merged Liberty of the spec's typical corner (the flow's LIB_FILES; block/sta.py
+                      reads the merged Liberty of every liberty corner from build/lib/)
   gds/*.gds           the cells' GDS
   rc/<rc>.tcl         per spec rc corner: the layer RC script the spec names (rc_corners.<rc>.block)
   setRC.tcl           copy of rc/<rc of the typical corner>.tcl (the flow sources this name)
@@ -28,14 +29,12 @@ import sys
 from pathlib import Path
 
 from block import gen
-from block.library import (BLOCK_BUILD, GROUND_NET, KIT_PLATFORM, POWER_NET, ROOT, cell_set, check_inputs,
-                           kit_platform_dir, load_spec, paths, prepare_standin, role_cells, typical_corner,
-                           used_cells)
+from block.library import (BLOCK_BUILD, GROUND_NET, KIT_PLATFORM, POWER_NET, ROOT, check_inputs, kit_platform_dir,
+                           load_spec, paths, role_cells, typical_corner, used_cells)
 from block import netlist as vnet
 
 PLATFORM_DIR = BLOCK_BUILD / "platform"
 DESIGN_CONFIG = BLOCK_BUILD / "config.mk"
-FLOW_NETLIST = BLOCK_BUILD / "src" / "llsc_blk.v"
 PLATFORM_NAME = "llsc"
 
 # Layer numbers of the kit (sky130A): (drawing, pin, label) datatypes per routing layer, via datatype 44.
@@ -194,12 +193,12 @@ def rc_corner_files(spec):
     return out
 
 
-def platform_config_text(spec, p, rc_typ):
-    rc = role_cells()
+def platform_config_text(spec, rc_typ):
+    rc = role_cells(spec)
     corner = typical_corner(spec)
     fills = " ".join(rc["fill"])
     site = spec["template"]["site"]["name"]
-    return f"""# Platform config of the llsc block flow, written by block/platform.py ({p['cell_set']} cells).
+    return f"""# Platform config of the llsc block flow, written by block/platform.py.
 # Every variable uses ?= : this file is read after the design config.
 export PROCESS ?= 130
 export TECH_LEF ?= $(PLATFORM_DIR)/lef/llsc_tech.lef
@@ -235,12 +234,10 @@ export GND_NETS_VOLTAGES ?=
 """
 
 
-def make_platform(spec=None, log=print):
+def make_platform(spec=None):
     spec = spec or load_spec()
-    cs = cell_set()
-    if cs == "standin":
-        prepare_standin(spec, log=log)
-    p = paths(spec, cs)
+    role_cells(spec)
+    p = paths(spec)
     miss = check_inputs(p)
     if miss:
         raise SystemExit("FAIL: missing library inputs of the block flow:\n  " + "\n  ".join(miss))
@@ -256,8 +253,8 @@ def make_platform(spec=None, log=print):
         raise SystemExit(f"FAIL: expected one technology LEF in {kit}/lef, found {tlefs}")
     (d / "lef" / "llsc_tech.lef").write_text(tech_lef_text(tlefs[0], site))
     (d / "lef" / "llsc_cells.lef").write_text(merged_cell_lef(p["lef"], site["name"], used_cells()))
-    for corner, f in p["lib"].items():
-        shutil.copyfile(f, d / "lib" / f"{corner}.lib")
+    typ = typical_corner(spec)
+    shutil.copyfile(p["lib"][typ], d / "lib" / f"{typ}.lib")
     for f in p["gds"]:
         shutil.copyfile(f, d / "gds" / Path(f).name)
     rcf = rc_corner_files(spec)
@@ -277,13 +274,12 @@ def make_platform(spec=None, log=print):
     lyt = (kit / f"{KIT_PLATFORM}.lyt").read_text().replace(f"{KIT_PLATFORM}.lyp", "llsc.lyp")
     (d / "llsc.lyt").write_text(lyt)
     shutil.copyfile(kit / f"{KIT_PLATFORM}.lyp", d / "llsc.lyp")
-    typ = typical_corner(spec)
     rc_typ = spec["corners"][typ]["rc"]
     if rc_typ not in rcf:
         raise SystemExit(f"FAIL: spec corners.{typ}.rc = {rc_typ} is not in rc_corners")
     # the flow's detail_place.tcl sources $PLATFORM_DIR/setRC.tcl by that name: the typical corner's rc
     shutil.copyfile(d / "rc" / f"{rc_typ}.tcl", d / "setRC.tcl")
-    (d / "config.mk").write_text(platform_config_text(spec, p, rc_typ))
+    (d / "config.mk").write_text(platform_config_text(spec, rc_typ))
     return p
 
 
@@ -321,19 +317,11 @@ def floorplan(spec, mod, lef_text):
     return die, core, area
 
 
-def write_flow_netlist(spec):
-    """The netlist the flow reads: the committed block/src/llsc_blk.v, or its stand-in translation."""
+def read_source(spec):
+    """The block's source netlist block/src/llsc_blk.v, which the flow reads as it is."""
     mod = vnet.read(gen.NETLIST)
     if mod.name != spec["block"]["name"]:
         raise SystemExit(f"FAIL: {gen.NETLIST} module {mod.name} is not spec block.name {spec['block']['name']}")
-    FLOW_NETLIST.parent.mkdir(parents=True, exist_ok=True)
-    if cell_set() == "standin":
-        mod = vnet.to_standin(mod)
-        head = ("Stand-in translation of block/src/llsc_blk.v onto sky130hs kit cells (block/library.py);\n"
-                "written by block/platform.py, never committed.")
-    else:
-        head = "Copy of block/src/llsc_blk.v, written by block/platform.py."
-    FLOW_NETLIST.write_text(vnet.write(mod, head))
     return mod
 
 
@@ -348,8 +336,8 @@ export PLATFORM = {PLATFORM_NAME}
 export PLATFORM_DIR = {PLATFORM_DIR}
 export WORK_HOME = {BLOCK_BUILD}
 # structural netlist, Yosys bypassed (it rejects several drivers on one net)
-export SYNTH_NETLIST_FILES = {FLOW_NETLIST}
-export VERILOG_FILES = {FLOW_NETLIST}
+export SYNTH_NETLIST_FILES = {gen.NETLIST}
+export VERILOG_FILES = {gen.NETLIST}
 export SDC_FILE = {gen.SDC}
 export DIE_AREA = {die}
 export CORE_AREA = {core}
@@ -371,7 +359,7 @@ export NUM_CORES = {cores}
 
 
 def make_design_config(spec, cores):
-    mod = write_flow_netlist(spec)
+    mod = read_source(spec)
     lef = (PLATFORM_DIR / "lef" / "llsc_cells.lef").read_text()
     die, core, area = floorplan(spec, mod, lef)
     DESIGN_CONFIG.write_text(design_config_text(spec, mod, die, core, cores))
@@ -383,7 +371,7 @@ def main(argv=None):
     make_platform(spec)
     info = make_design_config(spec, 1)
     print(f"PASS: platform {PLATFORM_DIR} and design config {DESIGN_CONFIG} written "
-          f"({cell_set()} cells, die {info['die']}, core {info['core']})")
+          f"(die {info['die']}, core {info['core']})")
     return 0
 
 

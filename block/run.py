@@ -3,10 +3,11 @@ and signed off.
 
 Steps (each one must pass; the first failure ends the run with FAIL):
  1. block/src/llsc_blk.v and block/constraint.sdc equal what spec/library.yaml gives (block/gen.py);
- 2. the platform folder and design config are written (block/platform.py) for the chosen cell set
-    (block/library.py: CELL_SET, or LLSC_BLOCK_CELLS);
+ 2. the platform folder and design config are written (block/platform.py) for the project's cells
+    (block/library.py; a missing cell LEF, GDS, schematic or merged Liberty fails here);
  3. the flow runs: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=build/block/config.mk, with a fixed OR_SEED
-    and NUM_CORES = nproc capped by LLSC_BLOCK_MAX_CORES (default 2), after the old results are removed;
+    and NUM_CORES = the cores this process may use, capped by LLSC_BLOCK_MAX_CORES (default 2; a resource
+    setting, it changes no check), after the old results are removed;
  4. the final DEF holds every source instance with its master, nothing else but tap and fill cells, and
     spec block.words x block.bits latch drivers; every bit-line net is there with all its drivers; every
     supply pin (LEF USE POWER/GROUND) of every source instance is on the VPWR or VGND special net;
@@ -33,8 +34,7 @@ from pathlib import Path
 
 from block import gen, platform
 from block import netlist as vnet
-from block.library import (BLOCK_BUILD, GROUND_NET, POWER_NET, SUPPLY_PINS, cell_set, env_path, load_spec,
-                           role_cells)
+from block.library import BLOCK_BUILD, GROUND_NET, POWER_NET, SUPPLY_PINS, env_path, load_spec, role_cells
 
 FLOW_TIMEOUT_S = 3600   # safety net only; a time-out is a FAIL
 
@@ -323,9 +323,7 @@ def run_flow(spec, cores, log):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--no-signoff", action="store_true",
-                    help="stop after step 7 (the verdict then says sign-off was not run)")
-    a = ap.parse_args(argv)
+    ap.parse_args(argv)
     t_all = time.monotonic()
     times = {}
     summary = {}
@@ -339,8 +337,6 @@ def main(argv=None):
 
     try:
         spec = load_spec()
-        cs = cell_set()
-        print(f"block flow, {cs} cells", flush=True)
         if gen.main(["--check"]) != 0:
             raise Fail("committed block sources differ from the spec (python -m block.gen)")
         cores = num_cores()
@@ -352,11 +348,11 @@ def main(argv=None):
             shutil.rmtree(BLOCK_BUILD / old, ignore_errors=True)
         p = step("platform", lambda: platform.make_platform(spec))
         info = step("design_config", lambda: platform.make_design_config(spec, cores))
-        summary.update(cell_set=cs, cores=cores, die=info["die"], core=info["core"],
+        summary.update(cores=cores, die=info["die"], core=info["core"],
                        cell_area_um2=round(info["cell_area_um2"], 2), or_seed=platform.OR_SEED)
         flow_log = BLOCK_BUILD / "flow.log"
         res, logs, reps = step("flow", lambda: run_flow(spec, cores, flow_log))
-        flow_mod = vnet.read(platform.FLOW_NETLIST)
+        flow_mod = platform.read_source(spec)
         d = parse_def(res / "6_final.def")
         summary["instances"] = step("instances", lambda: check_instances(spec, flow_mod, d))
         step("router_drc", lambda: check_router_drc(logs))
@@ -366,16 +362,12 @@ def main(argv=None):
         out_gds = BLOCK_BUILD / f"{spec['block']['name']}.gds"
         summary["gds"] = step("gds_layers", lambda: check_layers_and_copy_pins(
             res / "6_final.gds", p["gds"], spec["block"]["name"], out_gds))
-        if a.no_signoff:
-            signoff = "sign-off NOT run (--no-signoff)"
-        else:
-            from block import signoff_block
-            t0 = time.monotonic()
-            rc = signoff_block.main(["--gds", str(out_gds)])
-            times["signoff"] = round(time.monotonic() - t0, 1)
-            if rc != 0:
-                raise Fail("sign-off of the merged GDS failed (see the FAIL line above)")
-            signoff = "Magic DRC, KLayout DRC and LVS passed"
+        from block import signoff_block
+        t0 = time.monotonic()
+        rc = signoff_block.main(["--gds", str(out_gds)])
+        times["signoff"] = round(time.monotonic() - t0, 1)
+        if rc != 0:
+            raise Fail("sign-off of the merged GDS failed (see the FAIL line above)")
     except (Fail, SystemExit, vnet.NetlistError) as e:
         msg = str(e)
         if isinstance(e, SystemExit) and isinstance(e.code, int):
@@ -386,10 +378,10 @@ def main(argv=None):
     summary.update(times_s=times, total_s=total)
     (BLOCK_BUILD / "run_summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     ins = summary["instances"]
-    print(f"PASS block: {cs} cells, {ins['latch_drivers']} latch drivers on "
+    print(f"PASS block: {ins['latch_drivers']} latch drivers on "
           f"{len(gen.bitline_nets(spec))} shared bit-lines, {ins['source_instances']} source instances kept, "
           f"{ins['taps']} taps, {ins['fills']} fills, 0 router violations, tap gap max "
-          f"{summary['tap_gap_max_um']} um, GDS layers on kit numbers; {signoff}; "
+          f"{summary['tap_gap_max_um']} um, GDS layers on kit numbers; Magic DRC, KLayout DRC and LVS passed; "
           f"flow {times['flow']} s on {cores} cores, total {total} s")
     return 0
 

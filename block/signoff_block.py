@@ -6,14 +6,16 @@ against the block's SOURCE netlist.
 - KLayout: signoff.klayout_drc.run_klayout_drc (sky130A_mr.drc with feol, beol, offgrid; the report file is
   required and parsed); PASS needs 0 items.
 - LVS: Magic `extract all; ext2spice lvs` of the GDS (own Tcl below, with an end marker and a check of
-  Magic's read errors) against the source: block/src/llsc_blk.v (or --source), translated onto the stand-in
-  cells when the cell set is standin, converted by block/v2spice.py with the cells' schematics
-  (block/library.py). Never the flow's output netlist, which can silently lose 3-state drivers.
+  Magic's read errors) against the source: block/src/llsc_blk.v (or --source), converted by block/v2spice.py
+  with the cells' schematics cells/<cell>/<cell>.cdl (block/library.py). Never the flow's output netlist,
+  which can silently lose 3-state drivers.
   Netgen runs with the kit setup; signoff.lvs.parse_netgen_text and parse_netgen_json read its reports
   (final result "Circuits match uniquely.", no property errors, equal devices/nets, pins pair up).
 
-Run: python -m block.signoff_block --gds build/block/llsc_blk.gds [--source block/src/llsc_blk.v]
-     [--checks magic_drc klayout_drc lvs] [--out DIR]
+Every check runs, also when an earlier one failed; one line per check, then the verdict (PASS only when
+all three ran and passed).
+
+Run: python -m block.signoff_block --gds build/block/llsc_blk.gds [--source block/src/llsc_blk.v] [--out DIR]
 Output: build/block/signoff/ (or --out): listings, reports, layout.spice, source.spice.
 """
 import argparse
@@ -25,7 +27,7 @@ from pathlib import Path
 
 from block import gen
 from block import netlist as vnet
-from block.library import BLOCK_BUILD, cell_set, load_spec, paths
+from block.library import BLOCK_BUILD, load_spec, paths
 from block.v2spice import convert, read_subckts
 
 CHECKS = ("magic_drc", "klayout_drc", "lvs")
@@ -75,10 +77,7 @@ def source_spice(verilog, out, spec):
     mod = vnet.read(verilog)
     if mod.name != spec["block"]["name"]:
         raise GateError(f"source {verilog}: module {mod.name}, spec block.name {spec['block']['name']}")
-    if cell_set() == "standin":
-        mod = vnet.to_standin(mod)
-    p = paths(spec)
-    text = convert(mod, read_subckts(p["cdl"]))
+    text = convert(mod, read_subckts(paths(spec)["cdl"]))
     Path(out).write_text(text)
     return mod
 
@@ -126,13 +125,11 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--gds", required=True, help="merged GDS of the block")
     ap.add_argument("--source", default=str(gen.NETLIST), help="source netlist (default block/src/llsc_blk.v)")
-    ap.add_argument("--checks", nargs="+", choices=CHECKS, default=list(CHECKS),
-                    help="checks to run (default all; the verdict names those run)")
     ap.add_argument("--out", default=str(BLOCK_BUILD / "signoff"))
     ap.add_argument("--timeout", type=int, default=900, help="safety net per tool run, seconds (a time-out fails)")
     a = ap.parse_args(argv)
     t0 = time.monotonic()
-    done = []
+    verdicts = {}
     try:
         spec = load_spec()
         top = spec["block"]["name"]
@@ -144,7 +141,8 @@ def main(argv=None):
         if out.exists():
             shutil.rmtree(out)
         out.mkdir(parents=True)
-        for chk in a.checks:
+        # every check runs, also after another one failed, so that the verdict says which of them caught a fault
+        for chk in CHECKS:
             folder = out / chk
             folder.mkdir()
             try:
@@ -153,29 +151,37 @@ def main(argv=None):
                     if n:
                         raise GateError(f"Magic DRC ({magic_drc.STYLE}): {n} error boxes: "
                                         + "; ".join(f"{k} x{v}" for k, v in sorted(per.items()))[:600])
-                    done.append(f"Magic {magic_drc.STYLE} 0 errors ({dt:.1f} s)")
+                    verdicts[chk] = (True, f"Magic {magic_drc.STYLE} 0 errors ({dt:.1f} s)")
                 elif chk == "klayout_drc":
                     n, per, cells, dt = klayout_drc.run_klayout_drc(gds.resolve(), top, folder, "block", 1, a.timeout)
                     if n:
                         raise GateError(f"KLayout deck: {n} items: "
                                         + "; ".join(f"{k} x{v}" for k, v in sorted(per.items()))[:600]
                                         + f" in cells {sorted(cells)}")
-                    done.append(f"KLayout sky130A_mr.drc {'+'.join(klayout_drc.GROUPS)} 0 items ({dt:.1f} s)")
+                    groups = "+".join(klayout_drc.GROUPS)
+                    verdicts[chk] = (True, f"KLayout sky130A_mr.drc {groups} 0 items ({dt:.1f} s)")
                 else:
-                    done.append(run_lvs(gds, top, Path(a.source), folder, spec, a.timeout, common, lvs))
-            except common.GateError as e:
-                raise GateError(f"{chk}: {e}")
-    except (GateError, vnet.NetlistError, SystemExit) as e:
+                    verdicts[chk] = (True, run_lvs(gds, top, Path(a.source), folder, spec, a.timeout, common, lvs))
+            except (GateError, common.GateError, vnet.NetlistError) as e:
+                verdicts[chk] = (False, str(e).replace("FAIL: ", ""))
+            except Exception as e:   # a crash is a failure
+                verdicts[chk] = (False, f"crashed: {type(e).__name__}: {e}")
+    except (GateError, SystemExit) as e:
         msg = str(e)
         if isinstance(e, SystemExit) and isinstance(e.code, int):
             msg = f"exit {e.code}"
         print(f"FAIL block_signoff: {msg.replace('FAIL: ', '')} ({time.monotonic() - t0:.1f} s)")
         return 1
-    except Exception as e:   # a crash is a failure
-        print(f"FAIL block_signoff: crashed: {type(e).__name__}: {e} ({time.monotonic() - t0:.1f} s)")
-        return 2
-    print(f"PASS block_signoff {top} ({cell_set()} cells; checks run: {', '.join(a.checks)}): "
-          + "; ".join(done) + f" ({time.monotonic() - t0:.1f} s)")
+    for chk in CHECKS:
+        ok, text = verdicts[chk]
+        print(f"  {chk}: {'pass' if ok else 'FAIL'}: {text}")
+    failed = [c for c in CHECKS if not verdicts[c][0]]
+    if failed:
+        print(f"FAIL block_signoff {top}: {', '.join(failed)} failed: "
+              + "; ".join(f"{c}: {verdicts[c][1]}" for c in failed) + f" ({time.monotonic() - t0:.1f} s)")
+        return 1
+    print(f"PASS block_signoff {top}: " + "; ".join(verdicts[c][1] for c in CHECKS)
+          + f" ({time.monotonic() - t0:.1f} s)")
     return 0
 
 

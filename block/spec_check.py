@@ -12,9 +12,10 @@ Each SDC (the flow's input SDC, the flow's final SDC, the SDC each STA script re
 port the spec block's ports expand to: the clock (name, port, period), input delay on every input but the
 clock, output delay and load on every output, input transition on every input, max transition and max
 capacitance on the design, early and late derates, each equal to the spec value within ABS_TOL.
-Corner-RC pairs: one STA script per spec liberty corner, reading that corner's Liberty and the SPEF of the
-spec's rc corner for it, made by an rc script that sources rc/<rc>.tcl; the flow's RC script is the typical
-corner's rc. Limits: tap distance (x2 = spec template.tap_spacing_max), site name and size.
+Corner-RC pairs: one STA script per spec liberty corner, reading that corner's merged Liberty
+(build/lib/<library>__<corner>.lib) and the SPEF of the spec's rc corner for it, made by an rc script that
+sources rc/<rc>.tcl; the flow's Liberty and RC script are the typical corner's.
+Limits: tap distance (x2 = spec template.tap_spacing_max), site name and size.
 
 Run: python -m block.spec_check      (PASS, or FAIL with one line per mismatched item)
 """
@@ -23,7 +24,7 @@ import sys
 from pathlib import Path
 
 from block import gen, platform
-from block.library import BLOCK_BUILD, kit_platform_dir, liberty_corners, load_spec, typical_corner
+from block.library import BLOCK_BUILD, kit_platform_dir, liberty_corners, load_spec, paths, typical_corner
 
 ABS_TOL = 1e-6    # values are written with at least 4 decimals; anything further off is a mismatch
 
@@ -321,6 +322,7 @@ def compare_sta(spec, pdir, sdc_in, build=BLOCK_BUILD):
     errs = []
     sta = build / "sta"
     corners = liberty_corners(spec)
+    merged = paths(spec)["lib"]
     found = sorted(p.stem for p in sta.glob("*.tcl") if not p.stem.startswith("rc_"))
     extra = sorted(set(found) - set(corners))
     if extra:
@@ -333,8 +335,8 @@ def compare_sta(spec, pdir, sdc_in, build=BLOCK_BUILD):
         text = f.read_text()
         rc = spec["corners"][c]["rc"]
         libs = re.findall(r"^read_liberty\s+(\S+)\s*$", text, re.M)
-        if libs != [str(pdir / "lib" / f"{c}.lib")]:
-            errs.append(f"corner {c}: STA reads Liberty {libs}, expected [{pdir / 'lib' / (c + '.lib')}]")
+        if libs != [str(merged[c])]:
+            errs.append(f"corner {c}: STA reads Liberty {libs}, expected the corner's merged Liberty [{merged[c]}]")
         sdcs = re.findall(r"^read_sdc\s+(\S+)\s*$", text, re.M)
         if sdcs != [str(sdc_in)]:
             errs.append(f"corner {c}: STA reads SDC {sdcs}, the flow read {sdc_in}")

@@ -1,22 +1,39 @@
-"""Static timing of the routed block with OpenSTA (sta) at every spec liberty corner.
+"""Static timing of the routed block with OpenSTA (sta) on the llsc merged Liberty at every spec liberty corner,
+and the read delay through a shared bit-line per corner.
 
 1. Parasitics per rc corner (spec corners.<c>.rc): OpenROAD reads the routed database 6_final.odb (with the
-   typical corner's Liberty, which only links the design here), sources
-   the rc corner's layer RC script (build/block/platform/rc/<rc>.tcl, the file the spec's
-   rc_corners.<rc>.block names) and the platform's routing-layer setup, global-routes and writes a SPEF
-   (estimate_parasitics -global_routing). These are global-route estimates, not an extraction of the
-   detailed routes.
+   typical corner's merged Liberty, which only links the design here), sources the rc corner's layer RC
+   script (build/block/platform/rc/<rc>.tcl, the file the spec's rc_corners.<rc>.block names) and the
+   platform's routing-layer setup, global-routes and writes a SPEF (estimate_parasitics -global_routing).
+   These are global-route estimates, not an extraction of the detailed routes.
 2. Per liberty corner, a generated script build/block/sta/<corner>.tcl: read_liberty the corner's merged
-   Liberty, read_verilog the flow's 6_final.v, link, read_sdc block/constraint.sdc, read_spef the corner's
-   rc SPEF; then report_parasitic_annotation, check_setup, the worst setup and hold slack, and for every
-   word w and bit b the read path te[w] -> lat_w<w>_b<b>/Z -> bit-line -> q[b] (max delay).
-The read delay of a path = its arrival at q[b] minus the input delay the SDC puts on te[w].
+   Liberty build/lib/<library>__<corner>.lib (python -m views.merge), read_verilog the flow's 6_final.v,
+   link, read_sdc block/constraint.sdc, read_spef the corner's rc SPEF; then report_parasitic_annotation,
+   check_setup, the worst setup and hold slack, and for every word w, bit b and read value (Z rising = a 1
+   read, Z falling = a 0 read) the read path
+       te[w] rising -> lat_w<w>_b<b>/TE -> Z (three_state_enable arc) -> bit-line bl<b> -> rbuf_b<b>/A -> X -> q[b]
+   as a full report_checks report (max delay, with slews and capacitances) that is parsed line by line.
+   Read delay of a path D = its arrival at q[b] minus the input delay the SDC puts on te[w]. The corner's
+   read delay is the largest D over all words, bits and read values.
+
+Plausibility check of every read path, against the Liberty tables read here from the same merged Liberty:
+   L = the latch's three_state_enable TE->Z table (cell_rise for a 1 read, cell_fall for a 0 read) at the
+       slew STA reports at lat/TE and the capacitance it reports on lat/Z (the bit-line),
+   B = the buffer's A->X table (cell_rise or cell_fall by the edge at X) at the slew at rbuf/A and the
+       capacitance on rbuf/X,
+   both interpolated bilinearly and extrapolated linearly beyond the table as OpenSTA does. Checks:
+   (a) D >= L + B (the late derate, spec block.derates.late >= 1, and the wire delays only add);
+   (b) STA's TE->Z delay and its A->X delay each equal late x L (late x B) within spec tolerances.liberty_regen
+       (rel of that value, or abs, whichever is larger);
+   (c) D equals the sum of the path's delays as the report lists them (within 1e-5 ns: 6-digit rounding);
+   (d) the edges agree with the arcs: te rising, Z edge = A edge = X edge = q edge (the buffer is positive unate).
 
 FAIL on: a missing input, a tool exit other than 0, any line of the sta log starting with "Error" or
-"Warning" (read errors included), an unannotated or partly annotated driver, a missing read path, a
-negative setup or hold slack, or an unparsed result line.
+"Warning" while reading (read errors included), an unannotated or partly annotated driver, a missing read
+path, a report line not understood, a path not of the form above, a failed plausibility check, a negative
+setup or hold slack, a missing corner.
 Not timed: the latch write checks (D against the GATE falling edge): the GATE lines are ports with input
-delays, not clocks, in this SDC.
+delays, not clocks, in this SDC (check_setup counts them as unclocked latch pins; the PASS line lists them).
 
 Run: python -m block.sta
 Output: build/block/sta/{rc_<rc>.tcl,<rc>.spef,<corner>.tcl,<corner>.log}, sta_summary.json
@@ -30,14 +47,20 @@ import time
 from pathlib import Path
 
 from block import gen, platform
-from block.library import BLOCK_BUILD, cell_set, liberty_corners, load_spec, typical_corner
+from block.library import BLOCK_BUILD, ROLES, liberty_corners, load_spec, paths, typical_corner
 
 STA_DIR = BLOCK_BUILD / "sta"
 END = "END_OF_LLSC_STA"
 READ_END = "LLSC_READS_DONE"
 CHECK_BEGIN = "LLSC_CHECK_SETUP_BEGIN"
 CHECK_END = "LLSC_CHECK_SETUP_END"
+PATH_BEGIN = "LLSC_PATH_BEGIN"
+PATH_END = "LLSC_PATH_END"
 TIMEOUT_S = 600
+SUM_TOL_NS = 1e-5
+# pins as block/gen.py connects them: latch TE (read enable) and Z (bit-line), buffer A (bit-line) and X (q)
+LATCH_EN, LATCH_OUT, BUF_IN, BUF_OUT = "TE", "Z", "A", "X"
+EDGES = {"rise": "^", "fall": "v"}
 
 
 class Fail(Exception):
@@ -81,9 +104,13 @@ exit
 
 
 def read_paths(spec):
+    """[(word, bit)] of every latch lat_w<w>_b<b>: its read path is te[w] -> Z -> bl<b> -> rbuf_b<b> -> q[b]."""
     b = spec["block"]
-    return [(f"te[{w}]", f"lat_w{w}_b{k}/Z", f"q[{k}]") for w in range(int(b["words"]))
-            for k in range(int(b["bits"]))]
+    return [(w, k) for w in range(int(b["words"])) for k in range(int(b["bits"]))]
+
+
+def path_names(w, k):
+    return f"te[{w}]", f"lat_w{w}_b{k}", f"rbuf_b{k}", f"q[{k}]"
 
 
 def sta_tcl(spec, corner, lib, verilog, spef, rc):
@@ -101,27 +128,150 @@ def sta_tcl(spec, corner, lib, verilog, spef, rc):
          f'puts "{CHECK_BEGIN}"',
          "check_setup -verbose",
          f'puts "{CHECK_END}"',
-                  'puts "LLSC_WNS_SETUP [sta::format_time [sta::worst_slack_cmd max] 6]"',
+         'puts "LLSC_WNS_SETUP [sta::format_time [sta::worst_slack_cmd max] 6]"',
          'puts "LLSC_WNS_HOLD [sta::format_time [sta::worst_slack_cmd min] 6]"']
-    for frm, thr, to in read_paths(spec):
-        L += [f"set ps [find_timing_paths -from [get_ports {{{frm}}}] -through [get_pins {{{thr}}}] "
-              f"-to [get_ports {{{to}}}] -path_delay max]",
-              "if {[llength $ps] != 1} { puts \"LLSC_READ_MISSING " + f"{frm} {thr} {to}" + "\" } else {",
-              "  set p [lindex $ps 0]",
-              "  set last [lindex [get_property $p points] end]",
-              f"  puts \"LLSC_READ {frm} {thr} {to} [get_property $last arrival] [get_property $p slack]\"",
-              "}"]
-    L += [f"report_checks -from [get_ports {{{read_paths(spec)[0][0]}}}] -through [get_pins {{{read_paths(spec)[0][1]}}}] "
-          f"-to [get_ports {{{read_paths(spec)[0][2]}}}] -path_delay max -format full_clock_expanded -digits 4",
-          f'puts "{END}"', "exit"]
+    for w, k in read_paths(spec):
+        te, lat, buf, q = path_names(w, k)
+        for edge in EDGES:
+            L += [f'puts "{PATH_BEGIN} {w} {k} {edge}"',
+                  f"report_checks -rise_from [get_ports {{{te}}}] -{edge}_through [get_pins {{{lat}/{LATCH_OUT}}}] "
+                  f"-to [get_ports {{{q}}}] -path_delay max -format full -fields {{slew cap input_pins}} -digits 6",
+                  f'puts "{PATH_END}"']
+    L += [f'puts "{END}"', "exit"]
     return "\n".join(L) + "\n"
 
 
+# ------------------------------------------------------------------ Liberty tables
+def _interp1(xs, ys, x):
+    """Linear interpolation in (xs, ys), extrapolated from the first or last segment beyond the ends."""
+    if len(xs) == 1:
+        return ys[0]
+    i = 0
+    while i < len(xs) - 2 and x > xs[i + 1]:
+        i += 1
+    x0, x1 = xs[i], xs[i + 1]
+    return ys[i] + (ys[i + 1] - ys[i]) * (x - x0) / (x1 - x0)
+
+
+def table_value(t, slew, cap):
+    """Value of a delay table {'index_1': slews, 'index_2': caps, 'values': rows} at (slew, cap): linear in
+    the capacitance along each slew row, then linear in the slew (bilinear inside, linear outside)."""
+    col = [_interp1(t["index_2"], row, cap) for row in t["values"]]
+    return _interp1(t["index_1"], col, slew)
+
+
+def arc_tables(lib_path, cell, out_pin, related, timing_type):
+    """{'rise': table, 'fall': table} (cell_rise, cell_fall) of one timing arc of the merged Liberty, each with
+    index_1 = input transition and index_2 = output capacitance."""
+    from views import liberty as LB
+    try:
+        lib = LB.read(lib_path)
+        tmpl = LB.templates(lib)
+        pin = lib.group("cell", cell).group("pin", out_pin)
+        arcs = [g for g in pin.groups("timing") if g.get("related_pin") == related
+                and g.get("timing_type", "combinational") == timing_type]
+        if len(arcs) != 1:
+            raise Fail(f"{lib_path}: {cell}/{out_pin} has {len(arcs)} {timing_type} arcs from {related}, expected 1")
+        out = {}
+        for edge in EDGES:
+            g = arcs[0].group(f"cell_{edge}")
+            t = g.args and tmpl.get(g.name)
+            if not t or t.get("variable_1") != "input_net_transition" \
+                    or t.get("variable_2") != "total_output_net_capacitance":
+                raise Fail(f"{lib_path}: {cell} {related}->{out_pin} cell_{edge}: template {g.name!r} is not "
+                           "(input_net_transition, total_output_net_capacitance)")
+            out[edge] = LB.read_table(g, tmpl)
+            if out[edge]["shape"] != (len(out[edge]["index_1"]), len(out[edge]["index_2"])):
+                raise Fail(f"{lib_path}: {cell} {related}->{out_pin} cell_{edge} is not a 2-index table")
+        return out
+    except LB.LibertyError as e:
+        raise Fail(str(e))
+
+
+# ------------------------------------------------------------------ report parsing
+_PIN_LINE = re.compile(r"^\s*(?P<nums>(?:-?\d+\.\d+\s+){2,3}-?\d+\.\d+)\s+(?P<edge>[\^v])\s+(?P<pin>\S+)\s+"
+                       r"\((?P<cell>[^()]+)\)\s*$")
+_OTHER_LINES = (re.compile(r"^\s*(?:-?\d+\.\d+\s+){1,2}-?\d+\.\d+\s+(?:[\^v]\s+)?(?:clock \S+ \((?:rise|fall) edge\)"
+                           r"|clock network delay \((?:ideal|propagated)\)|input external delay)\s*$"),)
+
+
+def parse_path_report(text):
+    """The data-arrival part of one report_checks -format full -fields {slew cap input_pins} report:
+    {'points': [{'pin','cell','edge','cap','slew','delay','time'}], 'arrival': float, 'slack': float}.
+    Every line of that part must be understood."""
+    if re.search(r"^No paths found\.", text, re.M):
+        raise Fail("no path found")
+    lines = text.splitlines()
+    try:
+        head = next(i for i, l in enumerate(lines) if re.match(r"^\s*Cap\s+Slew\s+Delay\s+Time\s+Description\s*$", l))
+        arr = next(i for i, l in enumerate(lines) if re.match(r"^\s*-?\d+\.\d+\s+data arrival time\s*$", l))
+    except StopIteration:
+        raise Fail("report has no column header or no data arrival time")
+    if not re.match(r"^-+$", lines[head + 1].strip()):
+        raise Fail("report: no rule under the column header")
+    points = []
+    for l in lines[head + 2:arr]:
+        m = _PIN_LINE.match(l)
+        if m:
+            nums = [float(x) for x in m.group("nums").split()]
+            cap = nums[0] if len(nums) == 4 else None
+            points.append({"pin": m.group("pin"), "cell": m.group("cell"), "edge": m.group("edge"), "cap": cap,
+                           "slew": nums[-3], "delay": nums[-2], "time": nums[-1]})
+        elif not any(p.match(l) for p in _OTHER_LINES) and l.strip():
+            raise Fail(f"report line not understood: {l.strip()!r}")
+    arrival = float(lines[arr].split()[0])
+    slacks = re.findall(r"^\s*(-?\d+\.\d+)\s+slack \((?:MET|VIOLATED)\)\s*$", text, re.M)
+    if len(slacks) != 1:
+        raise Fail(f"report has {len(slacks)} slack lines, expected 1")
+    return {"points": points, "arrival": arrival, "slack": float(slacks[0])}
+
+
+def check_read_path(spec, rep, w, k, edge, tables, tol):
+    """Checks (a) to (d) of the module text on one parsed read path; returns its figures (ns)."""
+    te, lat, buf, q = path_names(w, k)
+    pts = rep["points"]
+    want = [(te, "in"), (f"{lat}/{LATCH_EN}", ROLES["latch"]), (f"{lat}/{LATCH_OUT}", ROLES["latch"]),
+            (f"{buf}/{BUF_IN}", ROLES["buf"]), (f"{buf}/{BUF_OUT}", ROLES["buf"]), (q, "out")]
+    got = [(p["pin"], p["cell"]) for p in pts]
+    if got != want:
+        raise Fail(f"path {te}->{q} {edge}: pins {got}, expected {want}")
+    p_te, p_en, p_z, p_a, p_x, p_q = pts
+    e = EDGES[edge]
+    edges = [p["edge"] for p in pts]
+    if edges != ["^", "^", e, e, e, e]:
+        raise Fail(f"path {te}->{q} {edge}: edges {edges}, expected te rising and {e} from Z on")
+    if p_z["cap"] is None or p_x["cap"] is None:
+        raise Fail(f"path {te}->{q} {edge}: no capacitance on {p_z['pin']} or {p_x['pin']}")
+    b = spec["block"]
+    late = float(b["derates"]["late"])
+    d = rep["arrival"] - float(b["input_delay_ns"])
+    lat_t = table_value(tables["latch"][edge], p_en["slew"], p_z["cap"])
+    buf_t = table_value(tables["buf"][edge], p_a["slew"], p_x["cap"])
+    name = f"{te}->{lat}/{LATCH_OUT}->bl{k}->{buf}->{q} ({'1' if edge == 'rise' else '0'} read)"
+    probs = []
+    if d < lat_t + buf_t:
+        probs.append(f"read delay {d:.6f} ns < TE->Z table {lat_t:.6f} + buffer table {buf_t:.6f} ns")
+    for what, sta_d, tab in (("TE->Z", p_z["delay"], lat_t), ("buffer A->X", p_x["delay"], buf_t)):
+        lim = max(tol["rel"] * late * tab, tol["abs_ns"])
+        if abs(sta_d - late * tab) > lim:
+            probs.append(f"STA {what} delay {sta_d:.6f} ns, late derate x table = {late * tab:.6f} ns "
+                         f"(off by more than {lim:.6f})")
+    total = sum(p["delay"] for p in pts)
+    if abs(total - d) > SUM_TOL_NS:
+        probs.append(f"delays of the report add up to {total:.6f} ns, arrival - input delay = {d:.6f} ns")
+    if probs:
+        raise Fail(f"{name}: " + "; ".join(probs))
+    return {"path": name, "read_delay_ns": d, "slack_ns": rep["slack"], "te_z_ns": p_z["delay"],
+            "te_z_table_ns": lat_t, "buf_ns": p_x["delay"], "buf_table_ns": buf_t,
+            "te_slew_ns": p_en["slew"], "bitline_cap_pf": p_z["cap"], "bitline_slew_ns": p_a["slew"],
+            "q_cap_pf": p_x["cap"]}
+
+
 def worst_read(paths):
-    """The largest read delay of [(name, delay_ns)] -> (name, delay)."""
+    """The read path with the largest read delay of [{'path', 'read_delay_ns', ...}]."""
     if not paths:
         raise Fail("no read path")
-    return max(paths, key=lambda p: p[1])
+    return max(paths, key=lambda p: p["read_delay_ns"])
 
 
 def check_slack(corner, setup_wns, hold_wns):
@@ -132,7 +282,8 @@ def check_slack(corner, setup_wns, hold_wns):
 
 def parse_sta_log(text, spec):
     """Reading section: any Error or Warning line fails. Analysis: any Error line fails; check_setup's
-    warnings are counted and returned (not a failure: see the module text)."""
+    warnings are counted and returned (not a failure: see the module text). Returns the worst slacks and
+    {(w, k, edge): report text} of every read path."""
     if END not in text or READ_END not in text or CHECK_BEGIN not in text or CHECK_END not in text:
         raise Fail("sta stopped before the end of its script")
     reading, rest = text.split(READ_END, 1)
@@ -159,9 +310,6 @@ def parse_sta_log(text, spec):
     for m in re.finditer(r"^Warning: There (?:is|are) (\d+) ([^.]+)\.", check, re.M):
         checks[m.group(2)] = int(m.group(1))
     out = {"check_setup": checks}
-    miss = re.findall(r"^LLSC_READ_MISSING (.*)$", text, re.M)
-    if miss:
-        raise Fail(f"read paths not found: {miss}")
     for key in ("SETUP", "HOLD"):
         m = re.search(rf"^LLSC_WNS_{key} (\S+)$", text, re.M)
         if not m:
@@ -170,16 +318,17 @@ def parse_sta_log(text, spec):
             out[key.lower() + "_wns_ns"] = float(m.group(1))
         except ValueError:
             raise Fail(f"worst {key.lower()} slack {m.group(1)!r} is not a number")
-    reads = []
-    for m in re.finditer(r"^LLSC_READ (\S+) (\S+) (\S+) (\S+) (\S+)$", text, re.M):
-        try:
-            reads.append((f"{m.group(1)}->{m.group(2)}->{m.group(3)}", float(m.group(4)), float(m.group(5))))
-        except ValueError:
-            raise Fail(f"read path line not understood: {m.group(0)}")
-    want = len(read_paths(spec))
-    if len(reads) != want:
-        raise Fail(f"{len(reads)} read path results, expected {want}")
-    out["reads"] = reads
+    reports = {}
+    for m in re.finditer(rf"^{PATH_BEGIN} (\d+) (\d+) (rise|fall)\n(.*?)^{PATH_END}$", text, re.M | re.S):
+        key = (int(m.group(1)), int(m.group(2)), m.group(3))
+        if key in reports:
+            raise Fail(f"read path {key} reported twice")
+        reports[key] = m.group(4)
+    want = [(w, k, e) for w, k in read_paths(spec) for e in EDGES]
+    missing = [k for k in want if k not in reports]
+    if missing or len(reports) != len(want):
+        raise Fail(f"{len(reports)} read path reports, expected {len(want)}; missing {missing[:4]}")
+    out["reports"] = reports
     return out
 
 
@@ -196,6 +345,29 @@ def run(cmd, log, cwd):
     return text
 
 
+def corner_result(spec, corner, lib, text, tol):
+    r = parse_sta_log(text, spec)
+    parsed = {}
+    for (w, k, edge), rep in sorted(r["reports"].items()):
+        try:
+            parsed[(w, k, edge)] = parse_path_report(rep)
+        except Fail as e:
+            raise Fail(f"read path te[{w}] -> q[{k}] ({edge} at Z): {e}")
+    tables = {"latch": arc_tables(lib, ROLES["latch"], LATCH_OUT, LATCH_EN, "three_state_enable"),
+              "buf": arc_tables(lib, ROLES["buf"], BUF_OUT, BUF_IN, "combinational")}
+    reads = []
+    for (w, k, edge), rep in parsed.items():
+        try:
+            reads.append(check_read_path(spec, rep, w, k, edge, tables, tol))
+        except Fail as e:
+            raise Fail(f"read path te[{w}] -> q[{k}] ({edge} at Z): {e}")
+    worst = worst_read(reads)
+    check_slack(corner, r["setup_wns_ns"], r["hold_wns_ns"])
+    return {"liberty": str(lib), "check_setup": r["check_setup"], "setup_wns_ns": r["setup_wns_ns"],
+            "hold_wns_ns": r["hold_wns_ns"], "read_delay_worst_ns": worst["read_delay_ns"], "worst": worst,
+            "reads": reads}
+
+
 def main(argv=None):
     t0 = time.monotonic()
     try:
@@ -207,13 +379,19 @@ def main(argv=None):
         for f in (odb, verilog, gen.SDC):
             if not f.is_file() or f.stat().st_size == 0:
                 raise Fail(f"{f} missing (run python -m block.run first)")
+        corners = liberty_corners(spec)
+        if not corners:
+            raise Fail("spec corners.liberty_corners is empty")
+        libs = paths(spec)["lib"]
+        for c in corners:
+            if not libs[c].is_file() or libs[c].stat().st_size == 0:
+                raise Fail(f"merged Liberty of corner {c} missing: {libs[c]} (python -m views.merge)")
+        tol = spec["tolerances"]["liberty_regen"]
         if STA_DIR.exists():
             shutil.rmtree(STA_DIR)
         STA_DIR.mkdir(parents=True)
-        corners = liberty_corners(spec)
-        env_layers = platform.PLATFORM_DIR / "fastroute.tcl"
-        if not env_layers.is_file():
-            raise Fail(f"{env_layers} missing")
+        if not (platform.PLATFORM_DIR / "fastroute.tcl").is_file():
+            raise Fail(f"{platform.PLATFORM_DIR / 'fastroute.tcl'} missing")
         spefs = {}
         for c in corners:
             rc = spec["corners"][c]["rc"]
@@ -221,7 +399,7 @@ def main(argv=None):
                 continue
             spef = STA_DIR / f"{rc}.spef"
             tcl = STA_DIR / f"rc_{rc}.tcl"
-            tcl.write_text(rc_tcl(odb, rc, spef, platform.PLATFORM_DIR / "lib" / f"{typical_corner(spec)}.lib"))
+            tcl.write_text(rc_tcl(odb, rc, spef, libs[typical_corner(spec)]))
             text = run(["openroad", "-no_init", "-exit", str(tcl)], STA_DIR / f"rc_{rc}.log", STA_DIR)
             if END not in text or re.search(r"^\[?ERROR", text, re.M) or not spef.is_file():
                 raise Fail(f"parasitics of rc {rc} not written (log {STA_DIR / f'rc_{rc}.log'})")
@@ -229,38 +407,31 @@ def main(argv=None):
         results = {}
         for c in corners:
             rc = spec["corners"][c]["rc"]
-            lib = platform.PLATFORM_DIR / "lib" / f"{c}.lib"
-            if not lib.is_file():
-                raise Fail(f"Liberty of corner {c} missing: {lib}")
             tcl = STA_DIR / f"{c}.tcl"
-            tcl.write_text(sta_tcl(spec, c, lib, verilog, spefs[rc], rc))
+            tcl.write_text(sta_tcl(spec, c, libs[c], verilog, spefs[rc], rc))
             log = STA_DIR / f"{c}.log"
             try:
                 text = run(["sta", "-no_splash", "-exit", str(tcl)], log, STA_DIR)
-                r = parse_sta_log(text, spec)
+                results[c] = dict(rc=rc, **corner_result(spec, c, libs[c], text, tol))
             except Fail as e:
                 raise Fail(f"corner {c}: {e} (log {log})")
-            in_delay = float(spec["block"]["input_delay_ns"])
-            reads = [(n, a - in_delay) for n, a, s in r["reads"]]
-            wname, wdelay = worst_read(reads)
-            results[c] = {"rc": rc, "liberty": str(lib), "check_setup": r["check_setup"],
-                          "setup_wns_ns": r["setup_wns_ns"],
-                          "hold_wns_ns": r["hold_wns_ns"], "read_delay_worst_ns": round(wdelay, 6),
-                          "read_path_worst": wname, "reads_ns": {n: round(d, 6) for n, d in reads}}
-            check_slack(c, r["setup_wns_ns"], r["hold_wns_ns"])
-        (STA_DIR / "sta_summary.json").write_text(json.dumps({"cell_set": cell_set(), "corners": results},
-                                                             indent=1) + "\n")
-    except Fail as e:
-        print(f"FAIL block_sta: {e} ({time.monotonic() - t0:.1f} s)")
+        missing = [c for c in corners if c not in results]
+        if missing:
+            raise Fail(f"no result for corners {missing}")
+        (STA_DIR / "sta_summary.json").write_text(json.dumps({"corners": results}, indent=1) + "\n")
+    except (Fail, SystemExit) as e:
+        print(f"FAIL block_sta: {str(e).replace('FAIL: ', '')} ({time.monotonic() - t0:.1f} s)")
         return 1
-    except SystemExit as e:
-        print(f"FAIL block_sta: {e} ({time.monotonic() - t0:.1f} s)")
-        return 1
-    parts = [f"{c} (rc {v['rc']}): read delay {v['read_delay_worst_ns'] * 1000:.1f} ps worst "
-             f"({v['read_path_worst']}), setup WNS {v['setup_wns_ns']:.3f} ns, hold WNS {v['hold_wns_ns']:.3f} ns"
-             for c, v in results.items()]
+    parts = []
+    for c, v in results.items():
+        wr = v["worst"]
+        parts.append(f"{c} (rc {v['rc']}): read delay {wr['read_delay_ns'] * 1000:.1f} ps ({wr['path']}; "
+                     f"TE->Z table {wr['te_z_table_ns'] * 1000:.1f} + buffer table {wr['buf_table_ns'] * 1000:.1f} ps "
+                     f"at bit-line {wr['bitline_cap_pf'] * 1000:.2f} fF), setup WNS {v['setup_wns_ns']:.3f} ns, "
+                     f"hold WNS {v['hold_wns_ns']:.3f} ns")
     notes = sorted({f"{n} {k}" for v in results.values() for k, n in v["check_setup"].items()})
-    print(f"PASS block_sta ({cell_set()} cells): " + "; ".join(parts)
+    n_paths = sum(len(v["reads"]) for v in results.values())
+    print(f"PASS block_sta: {n_paths} read paths checked against the Liberty tables; " + "; ".join(parts)
           + f"; not timed (check_setup): {', '.join(notes) or 'nothing'} ({time.monotonic() - t0:.1f} s)")
     return 0
 

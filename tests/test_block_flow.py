@@ -1,19 +1,22 @@
-"""Block flow (block/run.py, block/platform.py, block/gen.py, block/netlist.py, block/v2spice.py).
+"""Block flow (block/run.py, block/platform.py, block/library.py, block/gen.py, block/netlist.py, block/v2spice.py).
 
-test_block_flow_in_copy runs the whole flow, the sign-off, STA and gate m in a fresh copy of the repository
-(about 2 to 3 minutes on 2 cores); the other tests check single steps on the product's build/block (made by
-make block; a missing input fails) or on made-up inputs, in well under a second each.
+The product's flow runs once, in `make block` (python -m block.run); the tests here read its results in
+build/block (a missing input fails) or check single steps on made-up inputs. The flow runs again only in
+test_flow_without_dont_touch_loses_drivers_and_is_caught, on a copy with tests/cases/block_no_dont_touch.patch
+applied (about 1.5 minutes on 2 cores: the flow, then the sign-off of its GDS). The other damaged copies fail
+before the flow starts (a few seconds each); the rest take well under a second each.
 """
 import json
 import re
-import time
 from pathlib import Path
 
 import pytest
 
-from conftest import PY, ROOT, make_copy, run
+from conftest import PY, ROOT, apply_patch, make_copy, record_damage, run
+from damage_helpers import gate_verdict
 
 RES = ROOT / "build/block/results/llsc/llsc_blk/base"
+LOGS = ROOT / "build/block/logs/llsc/llsc_blk/base"
 
 
 def _need(p):
@@ -21,36 +24,50 @@ def _need(p):
         pytest.fail(f"{p} missing: run make block (python -m block.run) first")
 
 
-# ------------------------------------------------------------------ the whole flow
-def test_block_flow_in_copy(tmp_path):
-    from block.library import cell_set, load_spec
-    spec = load_spec()
-    # the llsc cell set needs the built cell GDS and merged Liberty; the stand-ins are copied from the kit
-    d = make_copy(tmp_path / "repo", with_build=("gds", "lib") if cell_set() == "llsc" else ())
-    t0 = time.monotonic()
-    rc, out = run([PY, "-m", "block.run"], cwd=d, timeout=3600)
-    dt = time.monotonic() - t0
-    assert rc == 0 and "PASS block:" in out, out[-3000:]
-    summ = json.loads((d / "build/block/run_summary.json").read_text())
-    assert summ["instances"]["latch_drivers"] == spec["block"]["words"] * spec["block"]["bits"]
-    print(f"block run {dt:.0f} s: {out.strip().splitlines()[-1]}")
-    rc, out = run([PY, "-m", "block.sta"], cwd=d, timeout=600)
-    assert rc == 0 and "PASS block_sta" in out, out
-    rc, out = run([PY, "-m", "block.spec_check"], cwd=d, timeout=120)
-    assert rc == 0 and "PASS block_spec" in out, out
+def _caught(fault, gate, caught, out):
+    """record_damage with the gate's last FAIL line (and the lines indented under it) as the detail."""
+    lines = out.splitlines()
+    fails = [i for i, l in enumerate(lines) if l.startswith("FAIL")]
+    detail = "no FAIL line"
+    if fails:
+        i = fails[-1]
+        detail = gate_verdict(" ".join([lines[i]] + [l.strip() for l in lines[i + 1:i + 4] if l.startswith("  ")]))
+    record_damage(fault, gate, caught, detail)
+    assert caught, out[-3000:]
 
 
-def test_run_fails_when_llsc_cell_files_missing(tmp_path):
-    """The llsc cell set with no built cell files (no build/gds, build/lib): FAIL before the flow."""
+# ------------------------------------------------------------------ the product's run (make block)
+def test_product_run_summary():
+    """build/block/run_summary.json is written only by a passing run."""
+    _need(ROOT / "build/block/run_summary.json")
+    from block.library import load_spec
+    b = load_spec()["block"]
+    summ = json.loads((ROOT / "build/block/run_summary.json").read_text())
+    assert summ["instances"]["latch_drivers"] == b["words"] * b["bits"]
+    assert summ["instances"]["source_instances"] == b["words"] * b["bits"] + b["bits"] + 1
+    assert summ["instances"]["taps"] > 0
+
+
+# ------------------------------------------------------------------ damaged copies that fail before the flow
+def test_run_fails_when_cell_files_missing(tmp_path):
+    """A copy without build/gds and build/lib (no cell GDS, no merged Liberty): FAIL before the flow."""
     d = make_copy(tmp_path / "repo")
-    rc, out = run([PY, "-m", "block.run"], cwd=d, timeout=300, env={"LLSC_BLOCK_CELLS": "llsc"})
-    assert rc != 0 and "FAIL block" in out and "missing library inputs" in out and ".gds" in out, out
+    rc, out = run([PY, "-m", "block.run"], cwd=d, timeout=300)
+    _caught("block: cell GDS and merged Liberty missing", "block.run",
+            rc != 0 and "FAIL block" in out and "missing library inputs" in out and ".gds" in out
+            and "llsc__tt.lib" in out, out)
 
 
-def test_run_fails_on_unknown_cell_set(tmp_path):
-    d = make_copy(tmp_path / "repo")
-    rc, out = run([PY, "-m", "block.run"], cwd=d, timeout=300, env={"LLSC_BLOCK_CELLS": "nokit"})
-    assert rc != 0 and "FAIL" in out, out
+def test_run_fails_when_one_cell_gds_missing(tmp_path):
+    """A copy with every input but the latch's GDS: FAIL naming that file only."""
+    _need(ROOT / "build/gds")
+    _need(ROOT / "build/lib")
+    d = make_copy(tmp_path / "repo", with_build=("gds", "lib"))
+    (d / "build/gds/llsc__dlxz_1.gds").unlink()
+    rc, out = run([PY, "-m", "block.run"], cwd=d, timeout=300)
+    listed = re.findall(r"\S+/build/\S+", out)
+    _caught("block: latch GDS missing", "block.run",
+            rc != 0 and "missing library inputs" in out and listed == [str(d / "build/gds/llsc__dlxz_1.gds")], out)
 
 
 def test_run_fails_when_committed_netlist_truncated(tmp_path):
@@ -59,7 +76,7 @@ def test_run_fails_when_committed_netlist_truncated(tmp_path):
     lines = p.read_text().splitlines(keepends=True)
     p.write_text("".join(lines[:-4]))
     rc, out = run([PY, "-m", "block.run"], cwd=d, timeout=300)
-    assert rc != 0 and "FAIL block" in out and "differ" in out, out
+    _caught("block: source netlist truncated", "block.run", rc != 0 and "FAIL block" in out and "differ" in out, out)
 
 
 def test_gen_check_passes_and_fails_on_spec_change(tmp_path):
@@ -69,17 +86,38 @@ def test_gen_check_passes_and_fails_on_spec_change(tmp_path):
     s = d / "spec/library.yaml"
     s.write_text(re.sub(r"^(  words: )4$", r"\g<1>5", s.read_text(), flags=re.M))
     rc, out = run([PY, "-m", "block.gen", "--check"], cwd=d, timeout=60)
-    assert rc != 0 and "llsc_blk.v differs" in out, out
+    _caught("block: spec words 4 -> 5, sources not regenerated", "block.gen --check",
+            rc != 0 and "llsc_blk.v differs" in out, out)
+
+
+def test_flow_without_dont_touch_loses_drivers_and_is_caught(tmp_path):
+    """Deliberate test bug tests/cases/block_no_dont_touch.patch: without dont_touch the flow's floorplan
+    removes all but one 3-state driver per bit-line and still ends clean. block/run.py must FAIL on the
+    instance check, and the LVS of the flow's GDS against the source must FAIL on its own as well (the two DRC
+    checks of the same sign-off run pass). About 1.5 minutes on 2 cores."""
+    _need(ROOT / "build/gds")
+    _need(ROOT / "build/lib")
+    d = make_copy(tmp_path / "repo", with_build=("gds", "lib"))
+    apply_patch(d, "block_no_dont_touch.patch")
+    rc, out = run([PY, "-m", "block.run"], cwd=d, timeout=3600)
+    _caught("block: no dont_touch (block_no_dont_touch.patch)", "block.run",
+            rc != 0 and "FAIL block" in out and "missing from the final DEF" in out, out)
+    gds = d / "build/block/results/llsc/llsc_blk/base/6_final.gds"
+    assert gds.is_file(), "the flow itself ended clean and wrote its GDS"
+    rc, out = run([PY, "-m", "block.signoff_block", "--gds", str(gds), "--out", str(tmp_path / "so")],
+                  cwd=d, timeout=1200)
+    _caught("block: no dont_touch (block_no_dont_touch.patch)", "block.signoff_block lvs",
+            rc != 0 and "FAIL block_signoff llsc_blk: lvs failed" in out and "LVS:" in out, out)
 
 
 # ------------------------------------------------------------------ single checks of block/run.py
 def test_instances_product_passes_and_damage_fails():
     _need(RES / "6_final.def")
-    from block import netlist as vnet, platform
+    from block import gen, netlist as vnet
     from block.library import load_spec
     from block.run import Fail, check_instances, parse_def
     spec = load_spec()
-    mod = vnet.read(platform.FLOW_NETLIST)
+    mod = vnet.read(gen.NETLIST)
     d = parse_def(RES / "6_final.def")
     assert check_instances(spec, mod, d)["latch_drivers"] == spec["block"]["words"] * spec["block"]["bits"]
     # one latch driver removed from the DEF (and from its bit-line)
@@ -90,8 +128,7 @@ def test_instances_product_passes_and_damage_fails():
         check_instances(spec, mod, d2)
     # a buffer the source does not have
     d3 = parse_def(RES / "6_final.def")
-    buf = [m for m in d3["components"].values() if m[0].endswith("buf_2")][0]
-    d3["components"]["input1"] = buf
+    d3["components"]["input1"] = d3["components"]["rbuf_b0"]
     with pytest.raises(Fail, match="the source does not have"):
         check_instances(spec, mod, d3)
     # a driver of another master
@@ -99,6 +136,11 @@ def test_instances_product_passes_and_damage_fails():
     d4["components"]["lat_w0_b1"] = ("some_other_cell",) + d4["components"]["lat_w0_b1"][1:]
     with pytest.raises(Fail, match="masters changed"):
         check_instances(spec, mod, d4)
+    # one driver taken off its bit-line, the rest on theirs
+    d5 = parse_def(RES / "6_final.def")
+    d5["nets"]["bl1"] = [c for c in d5["nets"]["bl1"] if c[0] != "lat_w1_b1"]
+    with pytest.raises(Fail, match=r"^bit-line bl1 drivers"):
+        check_instances(spec, mod, d5)
 
 
 def test_parse_def_garbled_and_missing(tmp_path):
@@ -113,7 +155,7 @@ def test_parse_def_garbled_and_missing(tmp_path):
         parse_def(bad)
 
 
-def _def_rows(taps_x, limit_dbu=None):
+def _def_rows(taps_x):
     """Made-up DEF content: one row at y=0, tap cells (width 0.48 um) at the given x (dbu)."""
     comps = {f"t{i}": ("TAP", x, 0, "N") for i, x in enumerate(taps_x)}
     return {"units": 1000, "components": comps, "rows": [("ROW_0", "s", 0, 0, 100, 480)], "nets": {}}
@@ -138,6 +180,17 @@ def test_tap_gap_limit_both_sides(monkeypatch):
     assert "ROW_0" not in str(e.value)
     with pytest.raises(R.Fail, match="no tap"):
         R.check_taps(spec, _def_rows([]), lef)
+
+
+def test_taps_and_router_product():
+    _need(RES / "6_final.def")
+    from block import platform
+    from block.library import load_spec
+    from block.run import check_router_drc, check_taps, parse_def
+    spec = load_spec()
+    lef = (platform.PLATFORM_DIR / "lef" / "llsc_cells.lef").read_text()
+    assert check_taps(spec, parse_def(RES / "6_final.def"), lef) <= spec["template"]["tap_spacing_max"]
+    assert check_router_drc(LOGS) == 0
 
 
 def test_router_drc_count(tmp_path):
@@ -201,9 +254,46 @@ def test_num_cores_cap(monkeypatch):
     monkeypatch.setenv("LLSC_BLOCK_MAX_CORES", "many")
     with pytest.raises(Fail):
         num_cores()
+    monkeypatch.setenv("LLSC_BLOCK_MAX_CORES", "0")
+    with pytest.raises(Fail):
+        num_cores()
 
 
-# ------------------------------------------------------------------ netlist reader, stand-in, v2spice
+def test_supply_connections_product_and_damage():
+    _need(RES / "6_final.def")
+    from block import gen, netlist as vnet, platform
+    from block.run import Fail, check_supplies, parse_def
+    mod = vnet.read(gen.NETLIST)
+    lef = (platform.PLATFORM_DIR / "lef" / "llsc_cells.lef").read_text()
+    d = parse_def(RES / "6_final.def")
+    assert check_supplies(mod, d, lef) > 0
+    # the ground pins of every instance not on the ground net
+    d["specials"] = {"VPWR": [("*", "VPWR"), ("*", "VPB")], "VGND": [("*", "VNB")]}
+    with pytest.raises(Fail, match="VGND on None"):
+        check_supplies(mod, d, lef)
+    # one instance's power pin on the ground net, the rest right
+    d["specials"] = {"VPWR": [("*", "VPB")] + [(i, "VPWR") for _, i, _ in mod.insts if i != "rbuf_b1"],
+                     "VGND": [("*", "VNB"), ("*", "VGND"), ("rbuf_b1", "VPWR")]}
+    with pytest.raises(Fail, match=r"^1 supply connections wrong.*rbuf_b1/VPWR on VGND"):
+        check_supplies(mod, d, lef)
+
+
+# ------------------------------------------------------------------ cell roles, netlist reader, v2spice
+def test_roles_against_spec():
+    from block.library import ROLES, load_spec, role_cells
+    spec = load_spec()
+    assert role_cells(spec) == ROLES
+    for key, val in (("tap_cell", "llsc__tap_2"), ("fill_cells", ["llsc__fill_1"])):
+        bad = load_spec()
+        bad["template"][key] = val
+        with pytest.raises(SystemExit, match=f"template.{key}"):
+            role_cells(bad)
+    bad = load_spec()
+    del bad["cells"]["llsc__conb_1"]
+    with pytest.raises(SystemExit, match="llsc__conb_1"):
+        role_cells(bad)
+
+
 def test_netlist_reader_rejects_garbled():
     from block.netlist import NetlistError, parse
     good = (ROOT / "block/src/llsc_blk.v").read_text()
@@ -219,17 +309,6 @@ def test_netlist_reader_rejects_garbled():
                 good + "module x (a);\n"):                          # text after endmodule
         with pytest.raises(NetlistError):
             parse(bad)
-
-
-def test_standin_translation_keeps_every_driver():
-    from block.library import STANDIN_MAP, load_spec
-    from block.netlist import read, to_standin
-    m = read(ROOT / "block/src/llsc_blk.v")
-    s = to_standin(m)
-    drv = STANDIN_MAP["llsc__dlxz_1"][1][0]
-    on_bl = [i for c, i, p in s.insts if c == drv and p.get("Z", "").startswith("bl")]
-    b = load_spec()["block"]
-    assert len(on_bl) == b["words"] * b["bits"]
 
 
 def test_v2spice_supplies_and_errors(tmp_path):
@@ -249,39 +328,3 @@ def test_v2spice_supplies_and_errors(tmp_path):
         convert(m3, read_subckts([cdl]))
     with pytest.raises(NetlistError, match="no such file"):
         read_subckts([tmp_path / "none.cdl"])
-
-
-def test_flow_without_dont_touch_loses_drivers_and_is_caught(tmp_path):
-    """Deliberate test bug tests/cases/block_no_dont_touch.patch: without dont_touch the flow's floorplan
-    removes all but one 3-state driver per bit-line and still ends clean. block/run.py must FAIL on the
-    instance check, and the LVS of the merged GDS against the source must FAIL on its own as well.
-    About 1 minute."""
-    from conftest import apply_patch
-    d = make_copy(tmp_path / "repo")
-    apply_patch(d, "block_no_dont_touch.patch")
-    rc, out = run([PY, "-m", "block.run"], cwd=d, timeout=3600)
-    assert rc != 0 and "FAIL block" in out and "missing from the final DEF" in out, out[-3000:]
-    gds = d / "build/block/results/llsc/llsc_blk/base/6_final.gds"
-    assert gds.is_file(), "the flow itself ended clean and wrote its GDS"
-    rc, out = run([PY, "-m", "block.signoff_block", "--gds", str(gds), "--checks", "lvs",
-                   "--out", str(tmp_path / "so")], cwd=d, timeout=1200)
-    assert rc != 0 and "FAIL block_signoff" in out and "LVS:" in out, out
-
-
-def test_supply_connections_product_and_damage():
-    _need(RES / "6_final.def")
-    from block import netlist as vnet, platform
-    from block.run import Fail, check_supplies, parse_def
-    mod = vnet.read(platform.FLOW_NETLIST)
-    lef = (platform.PLATFORM_DIR / "lef" / "llsc_cells.lef").read_text()
-    d = parse_def(RES / "6_final.def")
-    assert check_supplies(mod, d, lef) > 0
-    # the ground pins of every instance not on the ground net
-    d["specials"] = {"VPWR": [("*", "VPWR"), ("*", "VPB")], "VGND": [("*", "VNB")]}
-    with pytest.raises(Fail, match="VGND on None"):
-        check_supplies(mod, d, lef)
-    # one instance's power pin on the ground net, the rest right
-    d["specials"] = {"VPWR": [("*", "VPWR"), ("*", "VPB")], "VGND": [("*", "VNB"), ("*", "VGND"), ("rbuf_b1", "VPWR")]}
-    d["specials"]["VPWR"] = [("*", "VPB")] + [(i, "VPWR") for _, i, _ in mod.insts if i != "rbuf_b1"]
-    with pytest.raises(Fail, match=r"^1 supply connections wrong.*rbuf_b1/VPWR on VGND"):
-        check_supplies(mod, d, lef)

@@ -3,13 +3,14 @@ read from the generated files, against spec/library.yaml.
 
 Needs build/block from `python -m block.run` and `python -m block.sta` (make block); a missing input fails.
 Each case runs the gate on a copy of the repository with copies of the generated files (absolute paths in
-them rewritten to the copy). About 0.5 s per case, about 40 s in all.
+them rewritten to the copy). Each planted case calls record_damage. About 0.5 s per case, about 20 s in all.
 """
 import re
 
 import pytest
 
-from conftest import PY, ROOT, make_copy, run
+from conftest import PY, ROOT, make_copy, record_damage, run
+from damage_helpers import gate_verdict
 
 BUILD_FILES = ("block/config.mk", "block/platform/config.mk", "block/platform/rc", "block/platform/setRC.tcl",
                "block/platform/lef/llsc_tech.lef", "block/results/llsc/llsc_blk/base/6_final.sdc", "block/sta")
@@ -30,6 +31,14 @@ def _copy(tmp_path):
 def _gate(d):
     rc, out = run([PY, "-m", "block.spec_check"], cwd=d, timeout=120)
     return rc, out
+
+
+def _caught(fault, caught, out):
+    """record_damage for a planted case of gate m, then assert that the gate caught it."""
+    fails = [l for l in out.splitlines() if l.startswith("FAIL")]
+    detail = gate_verdict(" ".join(fails[-1:] + _errors(out)))
+    record_damage(f"gate m: {fault}", "block.spec_check", caught, detail)
+    assert caught, out
 
 
 def _errors(out):
@@ -85,9 +94,9 @@ def test_sdc_value_just_past_fails(tmp_path, pattern, keys, item, side):
     v = _spec_value(keys) + side * 2 * ABS_TOL
     _edit(d / "block/constraint.sdc", pattern, rf"\g<1>{v!r}\g<3>")
     rc, out = _gate(d)
-    assert rc != 0 and out.startswith("FAIL"), out
     errs = _errors(out)
-    assert errs and all(item in e for e in errs), out
+    _caught(f"SDC {item} {'+' if side > 0 else '-'}2 x ABS_TOL",
+            rc != 0 and out.startswith("FAIL") and errs and all(item in e for e in errs), out)
 
 
 @pytest.mark.parametrize("pattern,keys,item", SDC_ITEMS[:1] + SDC_ITEMS[-1:], ids=["period", "derate_late"])
@@ -107,7 +116,8 @@ def test_one_port_of_several_wrong_fails(tmp_path, side):
     _edit(d / FINAL_SDC, r"^set_input_delay \S+ (.*\{te\[2\]\}.*)$", rf"set_input_delay {v:.7f} \g<1>")
     rc, out = _gate(d)
     errs = _errors(out)
-    assert rc != 0 and len(errs) == 1 and "te[2]" in errs[0] and "input_delay" in errs[0], out
+    _caught(f"final SDC input delay of te[2] alone {'+' if side > 0 else '-'}2 x ABS_TOL",
+            rc != 0 and len(errs) == 1 and "te[2]" in errs[0] and "input_delay" in errs[0], out)
 
 
 def test_one_port_constraint_removed_fails(tmp_path):
@@ -115,7 +125,7 @@ def test_one_port_constraint_removed_fails(tmp_path):
     _edit(d / FINAL_SDC, r"^set_load .*\{q\[1\]\}.*\n", "")
     rc, out = _gate(d)
     errs = _errors(out)
-    assert rc != 0 and len(errs) == 1 and "load missing on q[1]" in errs[0], out
+    _caught("final SDC load of q[1] removed", rc != 0 and len(errs) == 1 and "load missing on q[1]" in errs[0], out)
 
 
 def test_one_corner_rc_wrong_fails(tmp_path):
@@ -125,7 +135,8 @@ def test_one_corner_rc_wrong_fails(tmp_path):
     _edit(sta / "ss.tcl", r"^read_spef \S+$", f"read_spef {sta / 'other.spef'}")
     rc, out = _gate(d)
     errs = _errors(out)
-    assert rc != 0 and len(errs) == 1 and errs[0].startswith("corner ss:") and "SPEF" in errs[0], out
+    _caught("STA of ss reads another SPEF",
+            rc != 0 and len(errs) == 1 and errs[0].startswith("corner ss:") and "SPEF" in errs[0], out)
 
 
 def test_one_corner_rc_script_wrong_fails(tmp_path):
@@ -136,15 +147,16 @@ def test_one_corner_rc_script_wrong_fails(tmp_path):
     _edit(rct, r"^(source \S+/rc/)(\w+)(\.tcl)$", r"\g<1>other\g<3>")
     rc, out = _gate(d)
     errs = _errors(out)
-    assert rc != 0 and errs and all("sources" in e for e in errs), out
+    _caught("rc script sources another rc file", rc != 0 and errs and all("sources" in e for e in errs), out)
 
 
 def test_one_corner_liberty_wrong_fails(tmp_path):
     d = _copy(tmp_path)
-    _edit(d / "build/block/sta/ffhot.tcl", r"^(read_liberty \S+/lib/)ffhot(\.lib)$", r"\g<1>tt\g<2>")
+    _edit(d / "build/block/sta/ffhot.tcl", r"^(read_liberty \S+/build/lib/llsc__)ffhot(\.lib)$", r"\g<1>tt\g<2>")
     rc, out = _gate(d)
     errs = _errors(out)
-    assert rc != 0 and len(errs) == 1 and errs[0].startswith("corner ffhot:") and "Liberty" in errs[0], out
+    _caught("STA of ffhot reads the tt Liberty",
+            rc != 0 and len(errs) == 1 and errs[0].startswith("corner ffhot:") and "Liberty" in errs[0], out)
 
 
 def test_flow_rc_file_not_the_kit_file_fails(tmp_path):
@@ -152,7 +164,7 @@ def test_flow_rc_file_not_the_kit_file_fails(tmp_path):
     f = d / "build/block/platform/rc/nom.tcl"
     _edit(f, r"^(set_layer_rc -layer met2 -capacitance )(\S+)", r"\g<1>1.5E-04")
     rc, out = _gate(d)
-    assert rc != 0 and "rc corner nom" in out, out
+    _caught("flow rc file not the kit's", rc != 0 and "rc corner nom" in out, out)
 
 
 @pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
@@ -164,7 +176,8 @@ def test_tap_distance_just_past_fails(tmp_path, side):
     _edit(d / "build/block/platform/config.mk", r"^(export LLSC_TAP_DISTANCE \?= )(\S+)$", rf"\g<1>{v!r}")
     rc, out = _gate(d)
     errs = _errors(out)
-    assert rc != 0 and len(errs) == 1 and "tap distance" in errs[0], out
+    _caught(f"tap distance {'+' if side > 0 else '-'}2 x ABS_TOL",
+            rc != 0 and len(errs) == 1 and "tap distance" in errs[0], out)
 
 
 def test_spec_changed_fails(tmp_path):
@@ -172,21 +185,21 @@ def test_spec_changed_fails(tmp_path):
     d = _copy(tmp_path)
     _edit(d / "spec/library.yaml", r"^(  clock: \{port: clk, period_ns: )20\.0\}", r"\g<1>20.000002}")
     rc, out = _gate(d)
-    assert rc != 0 and "clock period" in out, out
+    _caught("spec clock period +2 x ABS_TOL", rc != 0 and "clock period" in out, out)
 
 
 def test_removed_final_sdc_fails(tmp_path):
     d = _copy(tmp_path)
     (d / FINAL_SDC).unlink()
     rc, out = _gate(d)
-    assert rc != 0 and out.startswith("FAIL") and "missing" in out, out
+    _caught("final SDC removed", rc != 0 and out.startswith("FAIL") and "missing" in out, out)
 
 
 def test_removed_sta_script_fails(tmp_path):
     d = _copy(tmp_path)
     (d / "build/block/sta/ss.tcl").unlink()
     rc, out = _gate(d)
-    assert rc != 0 and "STA script of corner ss missing" in out, out
+    _caught("STA script of ss removed", rc != 0 and "STA script of corner ss missing" in out, out)
 
 
 def test_garbled_sdc_fails(tmp_path):
@@ -194,7 +207,7 @@ def test_garbled_sdc_fails(tmp_path):
     p = d / "block/constraint.sdc"
     p.write_text(p.read_text() + "set_clock_uncertainty 0.1 [all_clocks\n")
     rc, out = _gate(d)
-    assert rc != 0 and out.startswith("FAIL"), out
+    _caught("SDC with an unbalanced bracket", rc != 0 and out.startswith("FAIL"), out)
 
 
 def test_extra_sdc_command_fails(tmp_path):
@@ -202,4 +215,4 @@ def test_extra_sdc_command_fails(tmp_path):
     p = d / "block/constraint.sdc"
     p.write_text(p.read_text() + "set_clock_uncertainty 0.1 [all_clocks]\n")
     rc, out = _gate(d)
-    assert rc != 0 and "not understood" in out, out
+    _caught("SDC with an extra command", rc != 0 and "not understood" in out, out)

@@ -1,0 +1,1121 @@
+"""Gate j: re-simulate a committed Liberty file with the independent bench.
+
+    python -m char.indep.resim --cell llsc__dlxz_1 --corner tt [--lib PATH] [--netlist PATH] [--jobs N]
+
+Reads cells/<cell>/<cell>__<corner>.lib with a reader of this bench's own (char/indep/libread.py) and the
+cell's extracted netlist build/pex/<cell>.spice (a missing file of either is a failure), simulates with its own
+decks, stimuli and measurements (char/indep: bench.py, probes.py, measure.py, spice.py; nothing of the
+characteriser is imported) and compares:
+(a) the named arc: the first combinational arc of the file (D->Z of the latch, A->X of the buffer), cell_rise at
+    the table's interior point (middle slew, middle load) and at a second point (smallest slew, largest load),
+    each within the spec's tolerances.arc_resim (5% or 2 ps, whichever is larger);
+(b) one value or more of every entry type the file holds:
+
+  entry type                         | how this bench makes it                         | band (rel / abs)
+  cell_rise, cell_fall,              | every timing table at its interior point and    | arc_resim: 5% / 2 ps
+  rise/fall_transition               | the second point; input ramp with the table's   |
+  (combinational, rising_edge,       | 20-80% slew, state reached from power-up by     |
+  three_state_enable)                | single-pin steps 15 ns apart (probes.py)        |
+  three_state_disable cell_rise/fall | output held at VDD/2; last fall of its current  | arc_resim
+  and transitions                    | through 10% (90%->10% for the transition)       |
+  rise/fall_constraint (setup, hold) | 4-stage sweep of the separation, output beyond  | 5% / 6 ps
+                                     | the swing fraction 5 ns after the enable's 50%  |
+  internal_power of outputs          | supply energy of the edge less C_load*VDD^2 on  | 5% / max(0.2 fJ, 0.5% C*VDD^2)
+                                     | a rising output                                 |
+  internal_power of inputs           | supply energy of the pin's edge, mean over the  | 10% / 0.2 fJ
+                                     | quiet states (nothing else changes)             |
+  capacitance, rise/fall_capacitance | |charge of the pin's source| / VDD, greatest    | 10% / 0.1 fF
+                                     | over every state; capacitance = their mean      |
+  leakage_power (per when)           | VPWR+VPB current x VDD after a 1 s hold         | 5% / 0.01 pW
+  cell_leakage_power                 | mean of the per-state values                    | 5% / 0.01 pW
+  area                               | LEF SIZE of cells/<cell>/<cell>.lef             | equal
+  max_transition, default_max_trans. | spec block.max_transition_ns                    | equal
+  max_capacitance                    | not derived: the largest load of the spec grid  | equal
+  units, thresholds, nom_*, voltage_ | the spec and the corner                         | equal
+  map, operating_conditions          |                                                 |
+
+  (the non-delay bands come from the spec's tolerances.resim_bands when it has that key, else from
+  RESIM_BANDS below; results.json names the source.) For every checked value results.json records whether the
+  band rejects the value doubled, halved, the other edge's value, the other sense's value (for a unate arc
+  the flipped sense has no stimulus at all: the gate fails on it before simulating) and, for leakage, the least
+  and the greatest over the states.
+Every attribute and group of the file must be one this gate knows (the *_ATTRS / *_GROUPS sets); any other
+is a failure, never a silent skip. The cell's function, three_state and latch groups set up every stimulus,
+and every probe checks that the output sits where they say before and after its edge.
+One verdict line, PASS only when every check ran and passed; nonzero exit otherwise.
+Results: build/indep/resim/<cell>/<corner>/results.json; one ngspice run folder per deck in the same folder.
+ngspice runs are kept by deck hash in build/indep/cache ($LLSC_INDEP_CACHE, --cache; --no-cache runs all): a
+deck identical to an earlier one (same text, same netlist contents, same ngspice and initialisation) is not
+run again.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from char.indep import libread, measure, probes, spice
+from char.indep.libread import Group, LibertyError
+from char.indep.logic import CellLogic, LogicError, expr
+from char.indep.probes import ProbeError
+
+ROOT = Path(__file__).resolve().parents[2]
+TRAN_OPTIONS = "method=gear reltol=1e-4 trtol=1"
+PROBES_PER_DECK = 12         # probes batched into one ngspice run
+SWEEP_POINTS = 9            # per stage: the bracket shrinks 8 times a stage
+SWEEP_STAGES = 4            # 8 ns / 8**4: resolution 2 ps
+SWEEP_SPAN_NS = 4.0          # first stage of a constraint search: -4 ns .. +4 ns
+
+
+class ResimError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------------------ bands
+# A value is accepted when |lib - mine| <= max(rel * |mine|, abs). Delays and transitions (all arcs, three-state
+# enable and disable included) take the spec's tolerances.arc_resim. The other entry types take
+# tolerances.resim_bands of the spec when it has that key, else the table below (RESIM_BANDS, same layout);
+# results.json says which. For output internal power, abs is also at least abs_frac_cv2 times the point's
+# switching energy C_load*VDD^2 (internal energy is what is left of the supply energy after that is taken off).
+RESIM_BANDS = {
+    "constraint": {"rel": 0.05, "abs_ns": 0.006},          # both searches resolve to a few ps
+    "output_internal_power": {"rel": 0.05, "abs_pj": 2e-4, "abs_frac_cv2": 0.005},
+    # input pins: the charge left on the stack nodes between series devices depends on how long the input
+    # held its level before the edge (this bench: 15 ns or more; a bench may start an edge from the DC
+    # state); 10% still rejects the value doubled, halved and the other edge's value
+    "input_internal_power": {"rel": 0.10, "abs_pj": 2e-4},
+    "pin_capacitance": {"rel": 0.10, "abs_pf": 1e-4},
+    "leakage": {"rel": 0.05, "abs_nw": 1e-5},
+}
+KIND = {"rise_constraint": "constraint", "fall_constraint": "constraint",
+        "rise_power": "output_internal_power", "fall_power": "output_internal_power",
+        "input_power": "input_internal_power",
+        "capacitance": "pin_capacitance", "rise_capacitance": "pin_capacitance", "fall_capacitance": "pin_capacitance",
+        "leakage_power": "leakage", "cell_leakage_power": "leakage"}
+EXACT = (1e-6, 1e-9)        # figures that must equal the spec, the LEF or the grid
+
+
+def bands_source(sp: dict) -> str:
+    return "spec tolerances.resim_bands" if "resim_bands" in (sp.get("tolerances") or {}) else \
+        "built-in table of char/indep/resim.py (the spec has no tolerances.resim_bands)"
+
+
+def band(etype: str, sp: dict, switching_pj: float = 0.0) -> tuple[float, float]:
+    if etype == "exact":
+        return EXACT
+    if etype in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        t = sp["tolerances"]["arc_resim"]
+        return float(t["rel"]), float(t["abs_ns"])
+    table = (sp.get("tolerances") or {}).get("resim_bands") or RESIM_BANDS
+    kind = KIND[etype]
+    if kind not in table:
+        raise ResimError(f"no band for {kind} in {bands_source(sp)}")
+    b = table[kind]
+    ab = [v for k, v in b.items() if k.startswith("abs_") and k != "abs_frac_cv2"]
+    if "rel" not in b or len(ab) != 1:
+        raise ResimError(f"band {kind} of {bands_source(sp)} needs rel and one abs_<unit>")
+    rel, ab = float(b["rel"]), float(ab[0])
+    if "abs_frac_cv2" in b:
+        ab = max(ab, float(b["abs_frac_cv2"]) * switching_pj)
+    return rel, ab
+
+
+def accepts(lib: float, mine: float, b: tuple[float, float]) -> bool:
+    return abs(lib - mine) <= max(b[0] * abs(mine), b[1])
+
+
+# ------------------------------------------------------------------------------------------ known entries
+LIB_ATTRS = {"technology", "delay_model", "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+             "pulling_resistance_unit", "capacitive_load_unit", "input_threshold_pct_rise",
+             "output_threshold_pct_rise", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+             "input_threshold_pct_fall", "output_threshold_pct_fall", "slew_lower_threshold_pct_fall",
+             "slew_upper_threshold_pct_fall", "slew_derate_from_library", "nom_process", "nom_voltage",
+             "nom_temperature", "default_max_transition", "default_operating_conditions", "voltage_map"}
+LIB_GROUPS = {"operating_conditions", "lu_table_template", "power_lut_template", "cell"}
+OPCOND_ATTRS = {"process", "voltage", "temperature"}
+TEMPLATE_ATTRS = {"variable_1", "variable_2", "index_1", "index_2"}
+CELL_ATTRS = {"area", "cell_leakage_power"}
+CELL_GROUPS = {"leakage_power", "pg_pin", "latch", "pin"}
+LEAK_ATTRS = {"when", "value", "related_pg_pin"}
+PG_ATTRS = {"pg_type", "voltage_name", "related_bias_pin", "physical_connection"}
+LATCH_ATTRS = {"enable", "data_in"}
+PIN_ATTRS = {"direction", "related_power_pin", "related_ground_pin", "capacitance", "rise_capacitance",
+             "fall_capacitance", "max_transition", "clock", "function", "three_state", "max_capacitance"}
+PIN_GROUPS = {"internal_power", "timing"}
+POWER_ATTRS = {"related_pin", "related_pg_pin", "when"}
+POWER_GROUPS = {"rise_power", "fall_power"}
+TIMING_ATTRS = {"related_pin", "timing_type", "timing_sense", "when"}
+TIMING_GROUPS = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
+                 "fall_constraint"}
+TABLE_ATTRS = {"index_1", "index_2", "values"}
+TIMING_TYPES = {"combinational", "rising_edge", "falling_edge", "three_state_enable", "three_state_disable",
+                "setup_rising", "setup_falling", "hold_rising", "hold_falling"}
+
+
+def unknown_entries(lib: Group) -> list[str]:
+    bad = []
+
+    def chk(g: Group, attrs: set, groups: set, where: str):
+        for a in g.attrs:
+            if a.name not in attrs:
+                bad.append(f"line {a.line}: attribute {a.name} in {where}")
+        for s in g.groups:
+            if s.name not in groups:
+                bad.append(f"line {s.line}: group {s.name} in {where}")
+
+    chk(lib, LIB_ATTRS, LIB_GROUPS, "library")
+    for g in lib.sub("operating_conditions"):
+        chk(g, OPCOND_ATTRS, set(), "operating_conditions")
+    for g in lib.sub("lu_table_template") + lib.sub("power_lut_template"):
+        chk(g, TEMPLATE_ATTRS, set(), g.name)
+    for c in lib.sub("cell"):
+        chk(c, CELL_ATTRS, CELL_GROUPS, f"cell {c.arg}")
+        for g in c.sub("leakage_power"):
+            chk(g, LEAK_ATTRS, set(), "leakage_power")
+        for g in c.sub("pg_pin"):
+            chk(g, PG_ATTRS, set(), f"pg_pin {g.arg}")
+        for g in c.sub("latch"):
+            chk(g, LATCH_ATTRS, set(), "latch")
+        for p in c.sub("pin"):
+            chk(p, PIN_ATTRS, PIN_GROUPS, f"pin {p.arg}")
+            for g in p.sub("internal_power"):
+                chk(g, POWER_ATTRS, POWER_GROUPS, f"internal_power of pin {p.arg}")
+                for t in g.groups:
+                    chk(t, TABLE_ATTRS, set(), f"{t.name} of pin {p.arg}")
+            for g in p.sub("timing"):
+                chk(g, TIMING_ATTRS, TIMING_GROUPS, f"timing of pin {p.arg}")
+                tt = g.attr("timing_type", "combinational")
+                if tt not in TIMING_TYPES:
+                    bad.append(f"line {g.line}: timing_type {tt} on pin {p.arg}")
+                for t in g.groups:
+                    chk(t, TABLE_ATTRS, set(), f"{t.name} of pin {p.arg}")
+    return bad
+
+
+# ------------------------------------------------------------------------------------------ results
+@dataclass
+class Check:
+    etype: str
+    where: str
+    lib: float
+    mine: float | None = None
+    band: tuple = (0.0, 0.0)
+    ok: bool = False
+    note: str = ""
+    alts: dict = field(default_factory=dict)     # name -> (value, rejected?) or (None, text)
+
+    def judge(self):
+        if self.mine is None or not math.isfinite(self.mine):
+            self.ok = False
+            return
+        self.ok = accepts(self.lib, self.mine, self.band)
+
+
+def add_alts(c: Check, other_edge: float | None = None, other_sense=None, extra: dict | None = None):
+    """Record which wrong values the band rejects: doubled, halved, the other edge's and sense's."""
+    if c.mine is None:
+        return
+    for name, v in (("doubled", 2 * c.lib), ("halved", 0.5 * c.lib)):
+        c.alts[name] = (v, not accepts(v, c.mine, c.band))
+    if other_edge is not None:
+        c.alts["other_edge"] = (other_edge, not accepts(other_edge, c.mine, c.band))
+    if isinstance(other_sense, str):
+        c.alts["other_sense"] = (None, other_sense)
+    elif other_sense is not None:
+        c.alts["other_sense"] = (other_sense, not accepts(other_sense, c.mine, c.band))
+    for k, v in (extra or {}).items():
+        c.alts[k] = (v, not accepts(v, c.mine, c.band))
+
+
+# ------------------------------------------------------------------------------------------ Liberty views
+def unit_factor(text: str, base: dict, what: str) -> float:
+    m = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([a-zA-Z]+)\s*", str(text))
+    if not m or m.group(2) not in base:
+        raise ResimError(f"{what} {text!r} not understood")
+    return float(m.group(1)) * base[m.group(2)]
+
+
+def num(s, what) -> float:
+    try:
+        return float(s)
+    except (TypeError, ValueError):
+        raise ResimError(f"{what}: not a number: {s!r}")
+
+
+@dataclass
+class Units:
+    t_ns: float
+    c_pf: float
+    p_nw: float
+    e_pj: float
+
+
+def library_checks(lib: Group, sp: dict, corner: dict) -> tuple[Units, list[Check], list[str]]:
+    """Units, thresholds, operating conditions, voltage map: compared with the spec."""
+    errs, checks = [], []
+    t_ns = unit_factor(lib.attr("time_unit"), {"ns": 1.0, "ps": 1e-3, "us": 1e3}, "time_unit")
+    cu = lib.attr("capacitive_load_unit")
+    if not isinstance(cu, list) or len(cu) != 2:
+        raise ResimError("capacitive_load_unit missing or not (n, unit)")
+    c_pf = num(cu[0], "capacitive_load_unit") * {"pf": 1.0, "ff": 1e-3}.get(cu[1].lower(), math.nan)
+    p_nw = unit_factor(lib.attr("leakage_power_unit"), {"nW": 1.0, "pW": 1e-3, "uW": 1e3, "mW": 1e6},
+                       "leakage_power_unit")
+    v_u = unit_factor(lib.attr("voltage_unit"), {"V": 1.0, "mV": 1e-3}, "voltage_unit")
+    unit_factor(lib.attr("current_unit"), {"A": 1.0, "mA": 1.0, "uA": 1.0, "nA": 1.0}, "current_unit")
+    unit_factor(lib.attr("pulling_resistance_unit"), {"ohm": 1.0, "kohm": 1.0}, "pulling_resistance_unit")
+    if not all(math.isfinite(x) for x in (t_ns, c_pf, p_nw, v_u)):
+        raise ResimError("a unit of the library is not understood")
+    e_pj = c_pf * v_u * v_u
+    cs = sp["characterisation"]
+    want = {
+        "input_threshold_pct_rise": 100 * cs["delay_threshold"], "output_threshold_pct_rise": 100 * cs["delay_threshold"],
+        "input_threshold_pct_fall": 100 * cs["delay_threshold"], "output_threshold_pct_fall": 100 * cs["delay_threshold"],
+        "slew_lower_threshold_pct_rise": 100 * cs["slew_thresholds"][0],
+        "slew_upper_threshold_pct_rise": 100 * cs["slew_thresholds"][1],
+        "slew_lower_threshold_pct_fall": 100 * cs["slew_thresholds"][0],
+        "slew_upper_threshold_pct_fall": 100 * cs["slew_thresholds"][1],
+        "slew_derate_from_library": 1.0,
+        "nom_voltage": corner["vdd"] / v_u, "nom_temperature": corner["temp"],
+        "default_max_transition": sp["block"]["max_transition_ns"] / t_ns,
+    }
+    for k, v in want.items():
+        got = lib.attr(k)
+        if got is None:
+            errs.append(f"library attribute {k} missing")
+            continue
+        c = Check(k, "library", num(got, k), v, band("exact", sp), note="equals the spec")
+        c.judge()
+        checks.append(c)
+    if lib.attr("delay_model") != "table_lookup":
+        errs.append(f"delay_model is {lib.attr('delay_model')!r}, this bench knows table_lookup only")
+    if lib.attr("technology") not in (None, "cmos", ["cmos"]):
+        errs.append(f"technology is {lib.attr('technology')!r}")
+    ocs = lib.sub("operating_conditions")
+    if len(ocs) != 1 or lib.attr("default_operating_conditions") != ocs[0].arg:
+        errs.append("exactly one operating_conditions group, named by default_operating_conditions, expected")
+    else:
+        oc = ocs[0]
+        for k, v in (("voltage", corner["vdd"] / v_u), ("temperature", corner["temp"])):
+            c = Check(k, f"operating_conditions {oc.arg}", num(oc.attr(k), k), v, band("exact", sp),
+                      note="equals the spec")
+            c.judge()
+            checks.append(c)
+        if oc.attr("process") != lib.attr("nom_process"):
+            errs.append("operating_conditions process differs from nom_process")
+    vm = {}
+    for a in lib.attrs:
+        if a.name == "voltage_map":
+            if not isinstance(a.value, list) or len(a.value) != 2:
+                errs.append(f"line {a.line}: voltage_map not (name, value)")
+                continue
+            vm[a.value[0]] = num(a.value[1], "voltage_map")
+    for pin, v in (("VPWR", corner["vdd"]), ("VPB", corner["vdd"]), ("VGND", 0.0), ("VNB", 0.0)):
+        if pin not in vm:
+            errs.append(f"voltage_map of {pin} missing")
+            continue
+        c = Check("voltage_map", pin, vm[pin], v / v_u, band("exact", sp), note="equals the corner")
+        c.judge()
+        checks.append(c)
+    return Units(t_ns, c_pf, p_nw, e_pj), checks, errs
+
+
+def templates(lib: Group) -> dict:
+    out = {}
+    for g in lib.sub("lu_table_template") + lib.sub("power_lut_template"):
+        i1, i2 = g.attr("index_1"), g.attr("index_2")
+        out[g.arg] = {"variable_1": g.attr("variable_1"), "variable_2": g.attr("variable_2"),
+                      "index_1": libread.numbers(i1[0]) if i1 else [], "index_2": libread.numbers(i2[0]) if i2 else []}
+    return out
+
+
+def read_table(t: Group, tmpl: dict, units: Units) -> dict:
+    """Table with its axes by name: 'slew' (input transition, ns), 'rslew'/'cslew' (related / constrained pin
+    transition, ns), 'load' (pF); 'order' lists the axes of index_1 (and index_2); 'values' is one row per
+    index_1 entry (a one-axis table becomes a column)."""
+    i1, i2, rows = libread.table(t)
+    tp = tmpl.get(t.arg)
+    if tp is None:
+        raise ResimError(f"line {t.line}: table {t.name} names template {t.arg!r}, not in the library")
+    i1 = i1 or tp["index_1"]
+    i2 = i2 or tp["index_2"]
+    vars_ = [tp["variable_1"], tp["variable_2"]]
+    if vars_[0] is None or not i1 or (vars_[1] is None) != (not i2):
+        raise ResimError(f"line {t.line}: table {t.name}: indices do not fit template {t.arg}")
+    if not i2:
+        if len(rows) != 1 or len(rows[0]) != len(i1):
+            raise ResimError(f"line {t.line}: table {t.name}: {len(rows)} rows for a one-axis table of "
+                             f"{len(i1)} points")
+        rows = [[v] for v in rows[0]]
+    elif len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
+        raise ResimError(f"line {t.line}: table {t.name} values do not fit its {len(i1)} x {len(i2)} indices")
+    axes = {"values": rows, "order": []}
+    for var, idx in zip(vars_, (i1, i2)):
+        if var is None:
+            continue
+        if var in ("input_net_transition", "input_transition_time"):
+            name, f = "slew", units.t_ns
+        elif var == "related_pin_transition":
+            name, f = "rslew", units.t_ns
+        elif var == "constrained_pin_transition":
+            name, f = "cslew", units.t_ns
+        elif var == "total_output_net_capacitance":
+            name, f = "load", units.c_pf
+        else:
+            raise ResimError(f"line {t.line}: template variable {var} not known to this bench")
+        axes[name] = [x * f for x in idx]
+        axes["order"].append(name)
+    return axes
+
+
+def pick_points(tab: dict, second: bool = True) -> list[tuple[int, ...]]:
+    """Interior point (middle of each axis), and a second point (first of axis 1, last of axis 2)."""
+    dims = [len(tab[a]) for a in tab["order"]]
+    mid = tuple(n // 2 for n in dims)
+    pts = [mid]
+    if second:
+        sec = tuple((0 if k == 0 else n - 1) for k, n in enumerate(dims))
+        if sec != mid:
+            pts.append(sec)
+    return pts
+
+
+def tvalue(tab: dict, pt: tuple) -> float:
+    rows = tab["values"]
+    return rows[pt[0]][0] if len(pt) == 1 else rows[pt[0]][pt[1]]
+
+
+def axis_at(tab: dict, pt: tuple, name: str, default=None):
+    if name not in tab["order"]:
+        return default
+    return tab[name][pt[tab["order"].index(name)]]
+
+
+# ------------------------------------------------------------------------------------------ cell model
+def cell_logic(cell: Group) -> tuple[CellLogic, dict]:
+    pins = {p.arg: p for p in cell.sub("pin")}
+    inputs = [n for n, p in pins.items() if p.attr("direction") == "input"]
+    outputs = {}
+    for n, p in pins.items():
+        d = p.attr("direction")
+        if d == "output":
+            fn = p.attr("function")
+            if fn is None:
+                raise ResimError(f"output pin {n} has no function")
+            outputs[n] = (fn, p.attr("three_state"))
+        elif d != "input":
+            raise ResimError(f"pin {n}: direction {d!r} not known to this bench")
+    latches = []
+    for g in cell.sub("latch"):
+        if len(g.args) != 2:
+            raise ResimError(f"line {g.line}: latch group needs (var, var_n)")
+        en, din = g.attr("enable"), g.attr("data_in")
+        if en is None or din is None:
+            raise ResimError(f"line {g.line}: latch without enable or data_in")
+        latches.append((g.args[0], g.args[1], en, din))
+    try:
+        return CellLogic(inputs, latches, outputs), pins
+    except LogicError as e:
+        raise ResimError(str(e))
+
+
+def when_of(g: Group):
+    w = g.attr("when")
+    if w is None:
+        return None, None
+    try:
+        return expr(w)[0], w
+    except LogicError as e:
+        raise ResimError(f"line {g.line}: {e}")
+
+
+# ------------------------------------------------------------------------------------------ the gate
+class Gate:
+    def __init__(self, cell: str, corner_name: str, lib_path: Path, netlist: Path, build: Path, jobs: int,
+                 cache: Path | None = None):
+        self.cell = cell
+        self.sp = spice.load_spec()
+        self.corner = spice.corner(self.sp, corner_name)
+        self.lib_path = Path(lib_path)
+        self.netlist = Path(netlist)
+        self.build = Path(build)
+        self.jobs = max(1, jobs)
+        self.cache = cache
+        self.checks: list[Check] = []
+        self.errors: list[str] = []
+        self.runs: list[dict] = []
+        self.probe_log: list[dict] = []
+
+    # --- runs
+    def run_decks(self, decks: list[tuple[str, str]]) -> dict:
+        def go(item):
+            name, text = item
+            raw, log, dt = spice.run(self.build / name, text, cache=self.cache)
+            self.runs.append({"folder": str((self.build / name).relative_to(ROOT)) if self.build.is_relative_to(ROOT)
+                              else str(self.build / name), "seconds": round(dt, 1)})
+            return name, raw
+        with ThreadPoolExecutor(max_workers=self.jobs) as ex:
+            return dict(ex.map(go, decks))
+
+    def deck(self, probes_, t_stop, options=TRAN_OPTIONS, title="", t_max=None):
+        from char.indep import bench
+        return bench.deck(self.sp, self.corner, [self.netlist], probes_, t_stop, t_max, options=options,
+                          title=f"{self.cell} {title}")
+
+    def split(self, plist: list) -> list[list]:
+        """Decks of at most PROBES_PER_DECK probes, the same whatever --jobs is: the time steps of a deck
+        depend on every probe in it, so a result must not depend on the number of cores."""
+        return [plist[i:i + PROBES_PER_DECK] for i in range(0, len(plist), PROBES_PER_DECK)]
+
+    def add(self, c: Check):
+        c.judge()
+        self.checks.append(c)
+        return c
+
+    # --- main
+    def run(self) -> str:
+        lib = libread.parse(self.lib_path)
+        unknown = unknown_entries(lib)
+        if unknown:
+            raise ResimError(f"{len(unknown)} entries this bench does not know, first: {unknown[0]}"
+                             + "".join(f"; {u}" for u in unknown[1:4]))
+        cells = [c for c in lib.sub("cell") if c.arg == self.cell]
+        if len(cells) != 1:
+            raise ResimError(f"{self.lib_path} holds {len(cells)} cell groups named {self.cell}")
+        cell = cells[0]
+        self.units, lchecks, lerrs = library_checks(lib, self.sp, self.corner)
+        for c in lchecks:
+            self.add(c)
+        self.errors += lerrs
+        self.tmpl = templates(lib)
+        ports = spice.subckt_ports(self.netlist, self.cell)
+        spec_pins = self.sp["cells"].get(self.cell, {}).get("pins")
+        if spec_pins is not None and ports != list(spec_pins):
+            raise ResimError(f"{self.netlist}: ports {ports} differ from the spec's pin order {spec_pins}")
+        logic, pins = cell_logic(cell)
+        for n in pins:
+            if n not in ports:
+                raise ResimError(f"Liberty pin {n} is not a port of {self.netlist}")
+        cs = self.sp["characterisation"]
+        v = self.corner["vdd"]
+        self.ctx = probes.Ctx(logic, self.cell, ports, v, cs["slew_thresholds"][0], cs["slew_thresholds"][1],
+                              cs["delay_threshold"], cs["swing_fraction"])
+        self.cell_group = cell
+        self.pins = pins
+        self.static_checks(cell, pins)
+        self.transient_checks(cell, pins)
+        self.leakage_checks(cell)
+        return self.verdict()
+
+    # --- figures that are not simulated
+    def static_checks(self, cell: Group, pins: dict):
+        sp = self.sp
+        lef = ROOT / "cells" / self.cell / f"{self.cell}.lef"
+        area = cell.attr("area")
+        if area is not None:
+            size = None
+            if lef.is_file():
+                m = re.search(r"MACRO\s+" + re.escape(self.cell) + r"\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)",
+                              lef.read_text(), re.S)
+                if m:
+                    size = float(m.group(1)) * float(m.group(2))
+            c = Check("area", "cell", num(area, "area"), size, band("exact", sp), note=f"LEF SIZE of {lef.name}")
+            if size is None:
+                c.note = f"no SIZE for {self.cell} in {lef} (missing LEF)"
+            self.add(c)
+            add_alts(c)
+        max_tr = sp["block"]["max_transition_ns"] / self.units.t_ns
+        loads = [x / self.units.c_pf for x in sp["characterisation"]["loads_pf"]]
+        for n, p in pins.items():
+            if p.attr("max_transition") is not None:
+                c = self.add(Check("max_transition", f"pin {n}", num(p.attr("max_transition"), "max_transition"),
+                                   max_tr, band("exact", sp), note="spec block.max_transition_ns"))
+                add_alts(c)
+            if p.attr("max_capacitance") is not None:
+                c = self.add(Check("max_capacitance", f"pin {n}", num(p.attr("max_capacitance"), "max_capacitance"),
+                                   max(loads), band("exact", sp),
+                                   note="not derived: the largest load of the spec's grid (loads_pf)"))
+                add_alts(c)
+            if p.attr("clock") is not None:
+                en = [g.attr("enable") for g in cell.sub("latch")]
+                ok = p.attr("clock") == "true" and any(n in (e or "") for e in en)
+                if not ok:
+                    self.errors.append(f"pin {n}: clock {p.attr('clock')} but it is not a latch enable")
+            for k in ("related_power_pin", "related_ground_pin"):
+                want = "VPWR" if k == "related_power_pin" else "VGND"
+                if p.attr(k) not in (None, want):
+                    self.errors.append(f"pin {n}: {k} {p.attr(k)}, expected {want}")
+        pgt = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+        for g in cell.sub("pg_pin"):
+            if pgt.get(g.arg) != g.attr("pg_type") or g.attr("voltage_name") != g.arg:
+                self.errors.append(f"pg_pin {g.arg}: pg_type {g.attr('pg_type')} / voltage_name "
+                                   f"{g.attr('voltage_name')} not as expected")
+
+    # --- transient figures
+    def transient_checks(self, cell: Group, pins: dict):
+        ctx = self.ctx
+        sp = self.sp
+        u = self.units
+        edge_specs = {}     # key -> dict(out, rel, in_rise, out_rise, kind, when, slew, load)
+        wanted = []         # (Check factory info)
+        toggles = {}        # (pin, quiet-when-key) -> ...
+        cons = []
+
+        def edge_key(out, rel, kind, when_text, out_rise, slew, load, sense):
+            return (out, rel, kind, when_text, out_rise, round(slew, 9), round(load, 9), sense)
+
+        arc_named = None
+        for n, p in pins.items():
+            for tg in p.sub("timing"):
+                rel = tg.attr("related_pin")
+                tt = tg.attr("timing_type", "combinational")
+                sense = tg.attr("timing_sense")
+                wf, wt = when_of(tg)
+                if rel not in ctx.logic.inputs:
+                    raise ResimError(f"line {tg.line}: related_pin {rel} is not an input")
+                if tt.startswith("setup") or tt.startswith("hold"):
+                    for t in tg.groups:
+                        cons.append((n, rel, tt, t, wf, wt))
+                    continue
+                kind = {"three_state_enable": "enable", "three_state_disable": "disable"}.get(tt, "edge")
+                if tt in ("rising_edge", "falling_edge") and sense not in (None, "non_unate"):
+                    self.errors.append(f"line {tg.line}: timing_sense {sense} on a {tt} arc {rel}->{n}: the "
+                                       f"output makes both edges on the same {rel} edge (non_unate)")
+                    continue
+                if tt == "combinational" and arc_named is None:
+                    arc_named = (n, rel)
+                for t in tg.groups:
+                    tab = read_table(t, self.tmpl, u)
+                    out_rise = t.name in ("cell_rise", "rise_transition")
+                    pts = pick_points(tab, second=True)
+                    for pt in pts:
+                        slew = axis_at(tab, pt, "slew")
+                        load = axis_at(tab, pt, "load", min(sp["characterisation"]["loads_pf"]))
+                        if slew is None:
+                            raise ResimError(f"line {t.line}: table {t.name} has no input transition axis")
+                        key = edge_key(n, rel, kind, wt, out_rise, slew, load, (tt, sense))
+                        edge_specs[key] = (wf, tt, sense)
+                        wanted.append(("timing", t.name, n, rel, tt, sense, wt, pt, tvalue(tab, pt), key, tg.line))
+            for pg in p.sub("internal_power"):
+                rel = pg.attr("related_pin")
+                wf, wt = when_of(pg)
+                for t in pg.groups:
+                    tab = read_table(t, self.tmpl, u)
+                    pt = pick_points(tab, second=False)[0]
+                    slew = axis_at(tab, pt, "slew")
+                    if slew is None:
+                        raise ResimError(f"line {t.line}: power table without an input transition axis")
+                    lib_v = tvalue(tab, pt) * u.e_pj
+                    if p.attr("direction") == "output":
+                        if rel is None:
+                            raise ResimError(f"line {pg.line}: internal_power of output {n} without related_pin")
+                        # the arc whose edge makes this output edge: the timing group of the same related pin
+                        arcs = [tg for tg in p.sub("timing") if tg.attr("related_pin") == rel and
+                                tg.attr("timing_type", "combinational") not in ("three_state_disable",)
+                                and not tg.attr("timing_type", "").startswith(("setup", "hold"))]
+                        if len(arcs) != 1:
+                            raise ResimError(f"line {pg.line}: internal_power of {n} related to {rel}: "
+                                             f"{len(arcs)} timing arcs to take its edges from")
+                        tg = arcs[0]
+                        tt = tg.attr("timing_type", "combinational")
+                        sense = tg.attr("timing_sense")
+                        kind = {"three_state_enable": "enable"}.get(tt, "edge")
+                        load = axis_at(tab, pt, "load", min(sp["characterisation"]["loads_pf"]))
+                        out_rise = t.name == "rise_power"
+                        key = edge_key(n, rel, kind, wt, out_rise, slew, load, (tt, sense))
+                        edge_specs[key] = (wf, tt, sense)
+                        wanted.append(("opower", t.name, n, rel, tt, sense, wt, pt, lib_v, key, pg.line))
+                    else:
+                        if rel not in (None, n):
+                            raise ResimError(f"line {pg.line}: internal_power of input {n} related to {rel}")
+                        toggles.setdefault((n, wt), (wf, set()))[1].add(round(slew, 9))
+                        wanted.append(("ipower", t.name, n, None, None, None, wt, pt, lib_v, (n, wt, round(slew, 9)),
+                                       pg.line))
+            if p.attr("direction") == "input":
+                for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                    if p.attr(k) is not None:
+                        slews_ = sorted(sp["characterisation"]["input_slews_ns"])
+                        mid = slews_[len(slews_) // 2]
+                        toggles.setdefault((n, "*cap"), (None, set()))[1].add(round(mid, 9))
+                        wanted.append(("cap", k, n, None, None, None, None, None,
+                                       num(p.attr(k), k) * u.c_pf, (n, "*cap", round(mid, 9)), 0))
+            elif any(p.attr(k) is not None for k in ("capacitance", "rise_capacitance", "fall_capacitance")):
+                raise ResimError(f"output pin {n} carries a capacitance; this bench measures input pins only")
+
+        # ---- plan and build probes
+        meta = {}
+        for key, (wf, tt, sense) in edge_specs.items():
+            out, rel, kind, wt, out_rise, slew, load, _ = key
+            if tt in ("rising_edge",):
+                ins = [True]
+            elif tt == "falling_edge":
+                ins = [False]
+            elif kind in ("enable", "disable") and sense in ("positive_unate", "negative_unate"):
+                # a three-state arc's sense is that of its enable pin for both output levels (its cell_rise
+                # table: Z -> 1 on enable, 0 -> Z on disable)
+                ins = [sense == "positive_unate"]
+            elif sense == "positive_unate":
+                ins = [out_rise]
+            elif sense == "negative_unate":
+                ins = [not out_rise]
+            elif sense == "non_unate" or sense is None:
+                ins = [out_rise, not out_rise]
+            else:
+                raise ResimError(f"timing_sense {sense} not known to this bench")
+            found = None
+            for in_rise in ins:
+                try:
+                    found = (in_rise, probes.plan(ctx.logic, probes.edge_goal(ctx, out, rel, in_rise, out_rise, kind,
+                                                                                wf), "edge"))
+                    break
+                except ProbeError:
+                    continue
+            if found is None:
+                self.errors.append(f"{rel}->{out} {tt} {sense or ''}: no state of the cell (by the Liberty's own "
+                                   f"function) in which the {'rising' if ins[0] else 'falling'} {rel} makes "
+                                   f"{out} {'rise' if out_rise else 'fall'}"
+                                   f"{' from high impedance' if kind == 'enable' else ''}"
+                                   f"{' into high impedance' if kind == 'disable' else ''}: the timing_sense or "
+                                   f"timing_type contradicts the cell")
+                continue
+            meta[key] = (found[0], found[1])
+        edge_probes = {}
+        for key in meta:
+            out, rel, kind, wt, out_rise, slew, load, _ = key
+            in_rise, path = meta[key]
+            t_edge = probes.first_time(path)
+            p = probes.edge_probe(ctx, f"e{len(edge_probes)}", out, rel, in_rise, out_rise, kind, None, slew, load,
+                                  t_edge, path)
+            edge_probes[key] = p
+        tog_probes = {}
+        shared = {}         # (pin, slew, state) -> probe: one probe serves the power and the capacitance checks
+        for (pin, wt), (wf, slews) in toggles.items():
+            quiet = wt != "*cap"
+            states = probes.toggle_states(ctx, pin, wf, quiet)
+            if not states:
+                self.errors.append(f"pin {pin}: no state for its {'internal power' if quiet else 'capacitance'}"
+                                   f"{' when ' + wt if wt and wt != '*cap' else ''}")
+                continue
+            for slew in sorted(slews):
+                lst = []
+                for st in states:
+                    sk = (pin, slew, st)
+                    if sk not in shared:
+                        path = probes.plan(ctx.logic, probes.toggle_goal(ctx, st), f"pin {pin} toggle")
+                        loads = {o: min(sp["characterisation"]["loads_pf"]) for o in ctx.logic.out_names}
+                        shared[sk] = probes.toggle_probe(ctx, f"t{len(shared)}", pin, slew, loads,
+                                                         probes.first_time(path), path)
+                    lst.append(shared[sk])
+                tog_probes[(pin, wt, slew)] = lst
+        # disable probes read a current, which the time-step control follows less closely than node voltages:
+        # their own decks, with a largest step of DISABLE_TMAX_NS and a short run after the edge
+        main_p = [p for p in edge_probes.values() if p.info["kind"] != "disable"] + list(shared.values())
+        dis_p = [p for p in edge_probes.values() if p.info["kind"] == "disable"]
+        groups = []        # (run name, probes, t_end)
+        for k, ch in enumerate(self.split(main_p) if main_p else []):
+            t_end = max((p.info["t_edge"] + probes.AFTER_NS) if p.info["kind"] != "toggle" else
+                        (p.info["t1"] + 2 * probes.TOGGLE_NS) for p in ch)
+            groups.append((f"transient_{k}", ch, t_end, None))
+        for k, ch in enumerate(self.split(dis_p) if dis_p else []):
+            t_end = max(p.info["t_edge"] for p in ch) + probes.DISABLE_AFTER_NS
+            groups.append((f"disable_{k}", ch, t_end, probes.DISABLE_TMAX_NS))
+        decks = [(name, self.deck(ch, t_end, title=name, t_max=tmax)) for name, ch, t_end, tmax in groups]
+        cons_jobs = self.plan_constraints(cons)
+        if self.errors:
+            raise ResimError(f"{len(self.errors)} arcs cannot be set up from the Liberty's own description "
+                             f"(nothing simulated); first: {self.errors[0]}")
+        raws = self.run_decks(decks)
+
+        res = {}
+        for name, ch, t_end, _ in groups:
+            raw = raws[name]
+            for p in ch:
+                try:
+                    if p.info["kind"] == "toggle":
+                        res[p.name] = probes.measure_toggle(ctx, raw, p)
+                    elif p.info["kind"] == "disable":
+                        res[p.name] = probes.measure_disable(ctx, raw, p, t_end)
+                    else:
+                        res[p.name] = probes.measure_edge(ctx, raw, p, t_end)
+                except (ProbeError, spice.SpiceError) as e:
+                    self.errors.append(f"{name}/{p.name}: {e}")
+                self.probe_log.append({"run": name, "probe": p.name, "start": p.start, "events": p.events,
+                                       "info": p.info, "result": res.get(p.name)})
+        self.edge_res = {key: res.get(p.name) for key, p in edge_probes.items()}
+        self.tog_res = {key: [res.get(p.name) for p in lst] for key, lst in tog_probes.items()}
+        # ---- compare
+        self.arc_named = arc_named
+        if arc_named is None and any(p.sub("timing") for p in pins.values()):
+            self.errors.append("no combinational arc to serve as the named arc (a)")
+        for w in wanted:
+            self.compare(w, pins)
+        self.run_constraints(cons_jobs)
+
+    def edge_value(self, key, name):
+        r = self.edge_res.get(key)
+        if r is None:
+            return None
+        if name in ("cell_rise", "cell_fall"):
+            return r["delay"] / self.units.t_ns
+        if name in ("rise_transition", "fall_transition"):
+            return r["transition"] / self.units.t_ns
+        return r["energy"] / self.units.e_pj
+
+    def compare(self, w, pins):
+        sp = self.sp
+        u = self.units
+        kind, name, n, rel, tt, sense, wt, pt, lib_v, key, line = w
+        if kind in ("timing", "opower"):
+            out, rel_, k_, wt_, out_rise, slew, load, ts = key
+            other_key = (out, rel_, k_, wt_, not out_rise, slew, load, ts)
+            if kind == "timing":
+                mine = self.edge_value(key, name)
+                other_name = {"cell_rise": "cell_fall", "cell_fall": "cell_rise", "rise_transition": "fall_transition",
+                              "fall_transition": "rise_transition"}[name]
+                other = self.edge_value(other_key, other_name)
+                # lib_v is in library units; compare in library units
+                b = band(name, sp)
+                b = (b[0], b[1] / u.t_ns)
+                etype = name if tt not in ("three_state_enable", "three_state_disable") else f"{tt} {name}"
+            else:
+                mine = self.edge_value(key, name)
+                other = self.edge_value(other_key, "fall_power" if name == "rise_power" else "rise_power")
+                r = self.edge_res.get(key)
+                b = band(name, sp, r["switching_pj"] if r else 0.0)
+                b = (b[0], b[1] / u.e_pj)
+                lib_v = lib_v / u.e_pj
+                etype = f"internal_power {name}"
+            sense_txt = None
+            if sense in ("positive_unate", "negative_unate") and tt not in ("rising_edge", "falling_edge"):
+                flipped = "negative_unate" if sense == "positive_unate" else "positive_unate"
+                kindp = {"three_state_enable": "enable", "three_state_disable": "disable"}.get(tt, "edge")
+                if kindp == "edge":
+                    in_rise = (not out_rise) if flipped == "negative_unate" else out_rise
+                else:
+                    in_rise = flipped == "positive_unate"
+                try:
+                    probes.plan(self.ctx.logic, probes.edge_goal(self.ctx, out, rel_, in_rise, out_rise, kindp, None),
+                                "flipped sense")
+                    sense_txt = f"a {flipped} arc exists too (not simulated)"
+                except ProbeError:
+                    sense_txt = (f"no {flipped} stimulus exists: the {'rising' if in_rise else 'falling'} {rel_} "
+                                 f"never makes {out} {'rise' if out_rise else 'fall'}; a flipped sense fails the gate")
+            elif tt in ("rising_edge", "falling_edge"):
+                sense_txt = "edge arc: a sense other than non_unate fails the gate"
+            where = f"{n} from {rel}, {tt}{', when ' + wt if wt else ''}, point {pt} (slew {key[5]} ns, load {key[6]} pF)"
+            c = self.add(Check(etype, where, lib_v, mine, b))
+            add_alts(c, other_edge=other, other_sense=sense_txt)
+            if kind == "timing" and tt == "combinational" and name == "cell_rise" and (n, rel) == self.arc_named:
+                c.note = "named arc (a)"
+        elif kind == "ipower":
+            slew_key = key
+            rs = self.tog_res.get(slew_key)
+            if not rs or any(r is None for r in rs):
+                self.add(Check(f"internal_power {name} (input)", f"pin {n}", lib_v / u.e_pj, None, (0, 0),
+                               note="not measured"))
+                return
+            e = [r["energy_rise" if name == "rise_power" else "energy_fall"] for r in rs]
+            o = [r["energy_fall" if name == "rise_power" else "energy_rise"] for r in rs]
+            mine = sum(e) / len(e) / u.e_pj
+            other = sum(o) / len(o) / u.e_pj
+            b = band("input_power", sp)
+            b = (b[0], b[1] / u.e_pj)
+            c = self.add(Check(f"internal_power {name} (input)", f"pin {n}{', when ' + wt if wt else ''}, slew "
+                               f"{key[2]} ns, mean over {len(rs)} quiet states", lib_v / u.e_pj, mine, b))
+            add_alts(c, other_edge=other)
+        elif kind == "cap":
+            rs = self.tog_res.get(key)
+            if not rs or any(r is None for r in rs):
+                self.add(Check(name, f"pin {n}", lib_v / u.c_pf, None, (0, 0), note="not measured"))
+                return
+            f = probes.cap_figures(rs)
+            rise, fall, lo = f["rise_capacitance"], f["fall_capacitance"], f["least"]
+            mine = f[name]
+            other = {"capacitance": None, "rise_capacitance": fall, "fall_capacitance": rise}[name]
+            b = band(name, sp)
+            b = (b[0], b[1] / u.c_pf)
+            c = self.add(Check(name, f"pin {n}, greatest over {len(rs)} states", lib_v / u.c_pf, mine / u.c_pf, b))
+            add_alts(c, other_edge=None if other is None else other / u.c_pf,
+                     extra={"least over states": lo / u.c_pf})
+
+    # --- constraints
+    def plan_constraints(self, cons):
+        ctx = self.ctx
+        jobs = []
+        u = self.units
+        for (n, rel, tt, t, wf, wt) in cons:
+            tab = read_table(t, self.tmpl, u)
+            pt = pick_points(tab, second=False)[0]
+            rslew = axis_at(tab, pt, "rslew")
+            cslew = axis_at(tab, pt, "cslew")
+            if rslew is None or cslew is None:
+                raise ResimError(f"line {t.line}: constraint table without related/constrained transition axes")
+            check = "setup" if tt.startswith("setup") else "hold"
+            rel_post = tt.endswith("rising")
+            dnew = t.name == "rise_constraint"
+            outs = [o for o in ctx.logic.out_names]
+            found = None
+            for out in outs:
+                try:
+                    path = probes.plan(ctx.logic, probes.constraint_goal(ctx, n, not dnew, rel, not rel_post, out, wf),
+                                       "constraint")
+                    s_end = self.walk(path)
+                    good, bad = probes.constraint_outcomes(ctx, s_end, n, dnew, rel, rel_post, out, check)
+                    found = (out, path, good)
+                    break
+                except ProbeError:
+                    continue
+            if found is None:
+                self.errors.append(f"{check} of {n} against {rel} ({t.name}): no state tells the outcome apart")
+                continue
+            jobs.append({"pin": n, "rel": rel, "tt": tt, "name": t.name, "wt": wt, "pt": pt, "rslew": rslew,
+                         "cslew": cslew, "check": check, "rel_post": rel_post, "dnew": dnew, "out": found[0],
+                         "path": found[1], "good": found[2], "lib": tvalue(tab, pt),
+                         "lo": -SWEEP_SPAN_NS, "hi": SWEEP_SPAN_NS, "line": t.line})
+        return jobs
+
+    def walk(self, path):
+        start, moves = path
+        s = start
+        for pin, val in moves:
+            s = self.ctx.logic.step(s, pin, val)
+        return s
+
+    def run_constraints(self, jobs):
+        ctx = self.ctx
+        load = min(self.sp["characterisation"]["loads_pf"])
+        for stage in range(SWEEP_STAGES):
+            plist = []
+            for j, jb in enumerate(jobs):
+                if jb.get("failed"):
+                    continue
+                xs = [jb["lo"] + (jb["hi"] - jb["lo"]) * k / (SWEEP_POINTS - 1) for k in range(SWEEP_POINTS)]
+                jb["xs"] = xs
+                t_r50 = probes.first_time(jb["path"]) + max(0.0, jb["hi"] if jb["check"] == "setup" else -jb["lo"]) \
+                    + ctx.ramp(max(jb["rslew"], jb["cslew"])) + 0.5
+                jb["probes"] = []
+                for k, x in enumerate(xs):
+                    p = probes.constraint_probe(ctx, f"c{j}_{k}", jb["pin"], jb["dnew"], jb["rel"], jb["rel_post"],
+                                                jb["check"], x, jb["cslew"], jb["rslew"], t_r50, load, jb["out"],
+                                                jb["good"], jb["path"])
+                    jb["probes"].append(p)
+                    plist.append(p)
+            if not plist:
+                break
+            chunks = self.split(plist)
+            decks = []
+            for k, ch in enumerate(chunks):
+                t_end = max(p.info["t_check"] for p in ch) + 0.5
+                decks.append((f"constraint_s{stage}_{k}", self.deck(ch, t_end, title=f"constraint stage {stage}")))
+            raws = self.run_decks(decks)
+            where = {}
+            for k, ch in enumerate(chunks):
+                for p in ch:
+                    where[p.name] = raws[f"constraint_s{stage}_{k}"]
+            for jb in jobs:
+                if jb.get("failed"):
+                    continue
+                res = [probes.constraint_pass(ctx, where[p.name], p) for p in jb["probes"]]
+                self.probe_log.append({"run": f"constraint_s{stage}", "search": f"{jb['tt']} {jb['name']} {jb['pin']}",
+                                       "x_ns": jb["xs"], "pass": res})
+                try:
+                    k = probes.boundary(jb["xs"], res)
+                except ProbeError as e:
+                    jb["failed"] = f"{jb['check']} {jb['name']} of {jb['pin']}, stage {stage}: {e}"
+                    continue
+                jb["lo"], jb["hi"] = jb["xs"][k - 1], jb["xs"][k]
+        u = self.units
+        vals = {}
+        for jb in jobs:
+            if jb.get("failed"):
+                self.errors.append(jb["failed"])
+                continue
+            vals[(jb["pin"], jb["rel"], jb["tt"], jb["name"])] = jb["hi"]
+        for jb in jobs:
+            key = (jb["pin"], jb["rel"], jb["tt"], jb["name"])
+            mine = vals.get(key)
+            b = band(jb["name"], self.sp)
+            b = (b[0], b[1] / u.t_ns)
+            where = (f"{jb['pin']} against {jb['rel']}, {jb['tt']}{', when ' + jb['wt'] if jb['wt'] else ''}, point "
+                     f"{jb['pt']} (related slew {jb['rslew']} ns, constrained slew {jb['cslew']} ns); least passing "
+                     f"separation, resolution {(jb['hi'] - jb['lo']) * 1000:.1f} ps" if mine is not None else jb["pin"])
+            c = self.add(Check(jb["tt"] + " " + jb["name"], where, jb["lib"], None if mine is None else mine / u.t_ns, b))
+            other = vals.get((jb["pin"], jb["rel"], jb["tt"],
+                              "fall_constraint" if jb["name"] == "rise_constraint" else "rise_constraint"))
+            opp_tt = jb["tt"].replace("setup", "HOLD").replace("hold", "setup").replace("HOLD", "hold")
+            opp = vals.get((jb["pin"], jb["rel"], opp_tt, jb["name"]))
+            add_alts(c, other_edge=None if other is None else other / u.t_ns,
+                     extra={} if opp is None else {f"{opp_tt} value": opp / u.t_ns})
+
+    # --- leakage
+    def leakage_checks(self, cell: Group):
+        ctx = self.ctx
+        u = self.units
+        groups = cell.sub("leakage_power")
+        clp = cell.attr("cell_leakage_power")
+        if not groups and clp is None:
+            return
+        load = min(self.sp["characterisation"]["loads_pf"])
+        entries = []
+        plist = []
+        for g in groups:
+            wf, wt = when_of(g)
+            val = g.attr("value")
+            if val is None:
+                raise ResimError(f"line {g.line}: leakage_power without value")
+            if g.attr("related_pg_pin") not in (None, "VPWR"):
+                raise ResimError(f"line {g.line}: leakage_power related_pg_pin {g.attr('related_pg_pin')}: this "
+                                 f"bench measures VPWR + VPB")
+            states = probes.leak_states(ctx, wf)
+            if not states:
+                self.errors.append(f"leakage_power when {wt}: no consistent state")
+                continue
+            ps = []
+            for st in states:
+                path = probes.plan(ctx.logic, probes.toggle_goal(ctx, st), f"leakage state {wt}")
+                p = probes.leak_probe(ctx, f"l{len(plist)}", ctx.logic.out_names, load, path,
+                                      probes.first_time(path))
+                plist.append(p)
+                ps.append(p)
+            entries.append((wt, num(val, "leakage value"), ps))
+        if clp is not None and not groups:
+            states = probes.leak_states(ctx, None)
+            ps = []
+            for st in states:
+                path = probes.plan(ctx.logic, probes.toggle_goal(ctx, st), "leakage state")
+                p = probes.leak_probe(ctx, f"l{len(plist)}", ctx.logic.out_names, load, path,
+                                      probes.first_time(path))
+                plist.append(p)
+                ps.append(p)
+            entries.append((None, None, ps))
+        g = self.sp["characterisation"]["gmin_leakage"]
+        opts = f"method=gear gmin={g:g} abstol=1e-16 reltol=1e-4 vntol=1e-9"
+        chunks = self.split(plist)
+        decks = [(f"leakage_{k}", self.deck(ch, probes.LEAK_END_NS, options=opts, title="leakage"))
+                 for k, ch in enumerate(chunks)]
+        raws = self.run_decks(decks)
+        where = {p.name: raws[f"leakage_{k}"] for k, ch in enumerate(chunks) for p in ch}
+        mine = {}
+        for p in plist:
+            try:
+                cur = measure.settled_leakage(where[p.name], p, probes.LEAK_END_NS)
+                mine[p.name] = cur * ctx.vdd * 1e9 / u.p_nw
+                self.probe_log.append({"run": "leakage", "probe": p.name, "start": p.start, "events": p.events,
+                                       "current_a": cur})
+            except spice.SpiceError as e:
+                self.errors.append(f"leakage {p.name}: {e}")
+        per_state = []
+        for wt, lib_v, ps in entries:
+            vals = [mine.get(p.name) for p in ps]
+            m = None if any(v is None for v in vals) else sum(vals) / len(vals)
+            per_state.append(m)
+            if wt is None:
+                continue
+            b = band("leakage_power", self.sp)
+            b = (b[0], b[1] / u.p_nw)
+            c = self.add(Check("leakage_power", f"when {wt}" + (f" (mean over {len(ps)} states)" if len(ps) > 1 else ""),
+                               lib_v, m, b))
+            c._states = True
+        known = [m for m in per_state if m is not None]
+        if known:
+            lo, hi = min(known), max(known)
+            for c in self.checks:
+                if getattr(c, "_states", False):
+                    add_alts(c, extra={"least over states": lo, "greatest over states": hi})
+        if clp is not None:
+            ok_all = all(m is not None for m in per_state)
+            mean = sum(per_state) / len(per_state) if ok_all and per_state else None
+            b = band("cell_leakage_power", self.sp)
+            b = (b[0], b[1] / u.p_nw)
+            c = self.add(Check("cell_leakage_power", f"mean over the {len(per_state)} leakage_power states"
+                               if groups else "mean over all states", num(clp, "cell_leakage_power"), mean, b))
+            if known:
+                add_alts(c, extra={"least over states": lo, "greatest over states": hi})
+
+    # --- verdict
+    def verdict(self) -> str:
+        bad = [c for c in self.checks if not c.ok]
+        types = sorted({c.etype for c in self.checks})
+        named = [c for c in self.checks if c.note == "named arc (a)"]
+        if self.arc_named is not None and len(named) < 2:
+            self.errors.append(f"named arc (a): {len(named)} points checked, expected 2")
+        self.summary = {"checks": len(self.checks), "failed": len(bad), "errors": len(self.errors),
+                        "entry_types": types}
+        if bad or self.errors:
+            first = self.errors[0] if self.errors else (f"{bad[0].etype} {bad[0].where}: Liberty {bad[0].lib:.6g}, "
+                                                        f"bench {bad[0].mine if bad[0].mine is None else f'{bad[0].mine:.6g}'}"
+                                                        f" (band {bad[0].band[0]:g} rel / {bad[0].band[1]:g} abs)")
+            raise ResimError(f"{len(bad)} of {len(self.checks)} values outside their band, {len(self.errors)} "
+                             f"errors; first: {first}")
+        arc = "; ".join(f"{c.where}: Liberty {c.lib:.5g}, bench {c.mine:.5g}" for c in named)
+        if not named:
+            arc = "none (the cell has no timing arcs)"
+        return f"{len(self.checks)} values of {len(types)} entry types within their bands; named arc: {arc}"
+
+    def dump(self, path: Path, verdict_line: str):
+        out = {"cell": self.cell, "corner": self.corner, "liberty": str(self.lib_path), "netlist": str(self.netlist),
+               "bands": bands_source(self.sp),
+               "verdict": verdict_line, "errors": self.errors, "runs": self.runs, "probes": self.probe_log,
+               "checks": [{"etype": c.etype, "where": c.where, "lib": c.lib, "mine": c.mine, "band": list(c.band),
+                           "ok": c.ok, "note": c.note,
+                           "alts": {k: list(v) for k, v in c.alts.items()}} for c in self.checks]}
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(out, indent=1))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--corner", required=True)
+    ap.add_argument("--lib", type=Path, default=None, help="default cells/<cell>/<cell>__<corner>.lib")
+    ap.add_argument("--netlist", type=Path, default=None, help="default build/pex/<cell>.spice")
+    ap.add_argument("--build", type=Path, default=None, help="default build/indep/resim/<cell>/<corner>")
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (one thread each)")
+    ap.add_argument("--cache", type=Path, default=None,
+                    help="folder of earlier ngspice runs by deck hash, where an identical deck is not run again "
+                         "(default $LLSC_INDEP_CACHE, else build/indep/cache)")
+    ap.add_argument("--no-cache", action="store_true", help="run every deck")
+    a = ap.parse_args(argv)
+    lib = a.lib or ROOT / "cells" / a.cell / f"{a.cell}__{a.corner}.lib"
+    net = a.netlist or ROOT / "build" / "pex" / f"{a.cell}.spice"
+    build = (a.build or ROOT / "build" / "indep" / "resim" / a.cell / a.corner).resolve()
+    t0 = time.monotonic()
+    gate = None
+    try:
+        if not Path(lib).is_file():
+            raise ResimError(f"Liberty file missing: {lib}")
+        if not Path(net).is_file():
+            raise ResimError(f"netlist missing: {net} (run `make pex`)")
+        spice.fresh_dir(build)
+        cache = None
+        if not a.no_cache:
+            cache = (a.cache or Path(os.environ.get("LLSC_INDEP_CACHE") or ROOT / "build" / "indep" / "cache")).resolve()
+            cache.mkdir(parents=True, exist_ok=True)
+        gate = Gate(a.cell, a.corner, lib, net, build, a.jobs, cache)
+        summary = gate.run()
+        line = f"PASS resim {a.cell} {a.corner}: {summary} ({time.monotonic() - t0:.1f} s)"
+        rc = 0
+    except (ResimError, LibertyError, spice.SpiceError, ProbeError, LogicError) as e:
+        line = f"FAIL resim {a.cell} {a.corner}: {e} ({time.monotonic() - t0:.1f} s)"
+        rc = 1
+    except Exception as e:  # a crash is a failure
+        line = f"FAIL resim {a.cell} {a.corner}: crashed: {type(e).__name__}: {e} ({time.monotonic() - t0:.1f} s)"
+        rc = 2
+    if gate is not None:
+        try:
+            gate.dump(build / "results.json", line)
+        except Exception as e:
+            line = f"FAIL resim {a.cell} {a.corner}: results not written: {e}"
+            rc = rc or 2
+    print(line)
+    return rc
+
+
+if __name__ == "__main__":
+    sys.exit(main())

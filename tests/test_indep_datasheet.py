@@ -1,0 +1,111 @@
+"""The datasheet (char/datasheet.py, reports/datasheet.md): llsc__dlxz_1 beside the kit's latch and 3-state
+inverter, simulated by the independent bench.
+
+- The committed report names, for every figure row, a run that is listed with its command and date.
+- The committed report is current: a fresh run (into a temporary folder) gives every delay within 1% and every
+  leakage figure within 2% of the committed ones (the runs are deterministic; a difference means the netlists
+  changed and the report must be made again with `python -m char.datasheet`).
+- A removed netlist of ours and a garbled one (ports changed) each fail the datasheet run.
+
+Needs build/pex/llsc__dlxz_1.spice and build/gds/llsc__dlxz_1.gds (make pex). Run time: about 2 minutes on
+2 cores (the fresh run), the failing cases a few seconds.
+"""
+from __future__ import annotations
+
+import re
+
+from conftest import PY, ROOT, run
+
+REPORT = ROOT / "reports" / "datasheet.md"
+NET = ROOT / "build" / "pex" / "llsc__dlxz_1.spice"
+TIMEOUT_S = 3600
+
+
+def tables(text: str) -> dict[str, list[list[str]]]:
+    """Markdown tables by the heading above them: rows of cells (header and rule rows left out)."""
+    out, head, rows = {}, None, None
+    for line in text.splitlines():
+        if line.startswith("#"):
+            head = line.lstrip("# ").strip()
+            continue
+        if line.startswith("|"):
+            cells = [c.strip() for c in line.strip("|").split("|")]
+            if rows is None:
+                rows = []
+                out.setdefault(head, []).append(rows)
+                continue                     # header row
+            if all(set(c) <= set("-: ") for c in cells):
+                continue
+            rows.append(cells)
+        else:
+            rows = None
+    return out
+
+
+def figures(text: str) -> dict[tuple, float]:
+    t = tables(text)
+    figs = {}
+    for rows in t.get("Delays", [[]])[0:1]:
+        for r in rows:
+            for k, col in ((3, "ours"), (4, "kit"), (6, "ours_tr"), (7, "kit_tr")):
+                figs[("delay", r[0], r[1], r[2], col)] = float(r[k])
+    for rows in t.get("Leakage of the whole cell", [[]])[0:1]:
+        for r in rows:
+            for k, col in enumerate(("ours_mean", "ours_min", "ours_max", "kit_mean", "kit_min", "kit_max"), start=2):
+                figs[("leak", r[0], r[1], col)] = float(r[k])
+    return figs
+
+
+def test_committed_report_names_its_runs():
+    assert REPORT.is_file(), f"{REPORT} missing (python -m char.datasheet)"
+    t = tables(REPORT.read_text())
+    runs = {r[0]: r for r in t["Runs"][0]}
+    assert runs, "no runs listed"
+    for rid, r in runs.items():
+        assert r[2].startswith("`python -m char.datasheet"), r
+        assert re.fullmatch(r"\d{4}-\d\d-\d\d \d\d:\d\d UTC", r[3]), r
+    for head in ("Area", "Delays", "Leakage of the whole cell"):
+        rows = t[head][0]
+        assert rows, head
+        for r in rows:
+            assert r[-1] in runs, f"{head}: row {r} names no listed run"
+    per_state = [l for l in REPORT.read_text().splitlines() if l.startswith("| design | stored |")]
+    assert len(per_state) == 1
+    cols = [c.strip() for c in per_state[0].strip("|").split("|")][4:]
+    assert cols and all(re.search(r"\((R\d+)\)$", c) and re.search(r"\((R\d+)\)$", c).group(1) in runs
+                        for c in cols), cols
+    assert "## Not measured" in REPORT.read_text()
+
+
+def test_committed_report_is_current(tmp_path):
+    assert REPORT.is_file() and NET.is_file(), "committed report or build/pex/llsc__dlxz_1.spice missing"
+    new = tmp_path / "datasheet.md"
+    rc, out = run([PY, "-m", "char.datasheet", "--report", str(new), "--build", str(tmp_path / "build")],
+                  timeout=TIMEOUT_S)
+    assert rc == 0 and out.strip().splitlines()[-1].startswith("PASS"), out[-3000:]
+    old_f, new_f = figures(REPORT.read_text()), figures(new.read_text())
+    assert old_f.keys() == new_f.keys() and old_f
+    off = []
+    for k, v in old_f.items():
+        tol = 0.01 if k[0] == "delay" else 0.02
+        if abs(new_f[k] - v) > tol * abs(v) + 0.05:          # + half a unit of the printed last digit
+            off.append(f"{k}: committed {v}, now {new_f[k]}")
+    assert not off, "the committed datasheet is not current:\n" + "\n".join(off)
+
+
+def test_missing_netlist_fails(tmp_path):
+    rc, out = run([PY, "-m", "char.datasheet", "--netlist", str(tmp_path / "none.spice"),
+                   "--report", str(tmp_path / "r.md"), "--build", str(tmp_path / "build")], timeout=600)
+    assert rc != 0 and "FAIL" in out and "missing" in out, out
+    assert not (tmp_path / "r.md").exists()
+
+
+def test_garbled_netlist_fails(tmp_path):
+    assert NET.is_file(), "build/pex/llsc__dlxz_1.spice missing (make pex)"
+    bad = tmp_path / "bad.spice"
+    bad.write_text(re.sub(r"(\.subckt llsc__dlxz_1 D GATE) TE", r"\1 TEX", NET.read_text(), flags=re.I))
+    assert bad.read_text() != NET.read_text()
+    rc, out = run([PY, "-m", "char.datasheet", "--netlist", str(bad), "--report", str(tmp_path / "r.md"),
+                   "--build", str(tmp_path / "build")], timeout=600)
+    assert rc != 0 and "FAIL" in out and "ports" in out, out
+    assert not (tmp_path / "r.md").exists()

@@ -14,7 +14,7 @@ import os
 import sys
 from pathlib import Path
 
-import yaml
+from signoff.common import read_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC_FILE = ROOT / "spec" / "library.yaml"
@@ -37,9 +37,12 @@ POWER_NET = "VPWR"
 GROUND_NET = "VGND"
 
 
+def _fail(text):
+    return SystemExit(f"FAIL: {text}")
+
+
 def load_spec(path=SPEC_FILE):
-    with open(path) as f:
-        return yaml.safe_load(f)
+    return read_spec(Path(path), (), _fail)
 
 
 def env_path(name):

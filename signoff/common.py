@@ -1,4 +1,6 @@
 """Helpers shared by the sign-off gates: paths, spec, run folders, tool calls and the verdict.
+The views scripts (views/common.py) and the block flow (block/library.py) use the spec reader, the
+verdict and the exit from here too.
 
 Every gate prints one verdict line and exits 0 only on "PASS"; anything it could not run or read
 ends in "FAIL" and a nonzero exit (see GateError).
@@ -52,17 +54,25 @@ def magicrc() -> Path:
     return pdk_file("libs.tech", "magic", f"{pdk_name()}.magicrc")
 
 
-def load_spec(path: Path | str | None = None) -> dict:
-    p = Path(path) if path else SPEC
-    if not p.is_file():
-        raise GateError(f"spec file missing: {p}")
+def read_spec(path: Path, keys: tuple[str, ...], error=GateError) -> dict:
+    """The parsed spec file; raises error(text) when it is missing, does not parse, is not a mapping or
+    lacks one of the top-level keys."""
+    if not path.is_file():
+        raise error(f"spec file missing: {path}")
     try:
-        spec = yaml.safe_load(p.read_text())
+        spec = yaml.safe_load(path.read_text())
     except yaml.YAMLError as e:
-        raise GateError(f"spec file {p} does not parse: {e}")
-    if not isinstance(spec, dict) or "template" not in spec or "cells" not in spec:
-        raise GateError(f"spec file {p} lacks 'template' or 'cells'")
+        raise error(f"spec file {path} does not parse: {e}")
+    if not isinstance(spec, dict):
+        raise error(f"spec file {path} is not a mapping")
+    for k in keys:
+        if k not in spec:
+            raise error(f"spec file {path} lacks the key '{k}'")
     return spec
+
+
+def load_spec(path: Path | str | None = None) -> dict:
+    return read_spec(Path(path) if path else SPEC, ("template", "cells"))
 
 
 def spec_pins(spec: dict, cell: str) -> list[str]:
@@ -143,18 +153,18 @@ def tcl_quote(s: str | Path) -> str:
     return "{" + s + "}"
 
 
-def verdict(gate: str, cell: str, fn) -> int:
-    """Run fn() -> summary text; print PASS/FAIL line; return exit code."""
+def verdict(gate: str, what: str, fn) -> int:
+    """Run fn() -> summary text; print one PASS/FAIL line; return the exit code (0 only on PASS)."""
     t0 = time.monotonic()
     try:
         summary = fn()
     except GateError as e:
-        print(f"FAIL {gate} {cell}: {e} ({time.monotonic() - t0:.1f} s)")
+        print(f"FAIL {gate} {what}: {e} ({time.monotonic() - t0:.1f} s)")
         return 1
     except Exception as e:  # any crash is a failure, never a pass
-        print(f"FAIL {gate} {cell}: crashed: {type(e).__name__}: {e} ({time.monotonic() - t0:.1f} s)")
+        print(f"FAIL {gate} {what}: crashed: {type(e).__name__}: {e} ({time.monotonic() - t0:.1f} s)")
         return 2
-    print(f"PASS {gate} {cell}: {summary} ({time.monotonic() - t0:.1f} s)")
+    print(f"PASS {gate} {what}: {summary} ({time.monotonic() - t0:.1f} s)")
     return 0
 
 

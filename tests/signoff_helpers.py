@@ -16,7 +16,8 @@ from pathlib import Path
 import klayout.db as db
 import yaml
 
-from conftest import PY, ROOT, run
+from conftest import PY, ROOT, make_copy, run
+from damage_helpers import LATCH, damaged_copy
 
 if str(ROOT) not in sys.path:          # the tests import signoff.* parsers directly
     sys.path.insert(0, str(ROOT))
@@ -28,28 +29,27 @@ def env_path(var: str) -> Path:
     return Path(v)
 
 
-def hs_lib() -> Path:
-    p = env_path("FLOW_HOME") / "platforms" / "sky130hs" / "gds" / "sky130_fd_sc_hs.gds"
+def file_under(var: str, *parts: str) -> Path:
+    """The file $var/<parts>; a missing file fails the test."""
+    p = env_path(var).joinpath(*parts)
     assert p.is_file(), f"missing {p}"
     return p
+
+
+def hs_lib() -> Path:
+    return file_under("FLOW_HOME", "platforms", "sky130hs", "gds", "sky130_fd_sc_hs.gds")
 
 
 def hd_gds() -> Path:
-    p = env_path("PDK_ROOT") / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
-    assert p.is_file(), f"missing {p}"
-    return p
+    return file_under("PDK_ROOT", "sky130A", "libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
 
 
 def hd_cdl() -> Path:
-    p = env_path("PDK_ROOT") / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "cdl" / "sky130_fd_sc_hd.cdl"
-    assert p.is_file(), f"missing {p}"
-    return p
+    return file_under("PDK_ROOT", "sky130A", "libs.ref", "sky130_fd_sc_hd", "cdl", "sky130_fd_sc_hd.cdl")
 
 
 def klayout_deck() -> Path:
-    p = env_path("PDK_ROOT") / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
-    assert p.is_file(), f"missing {p}"
-    return p
+    return file_under("PDK_ROOT", "sky130A", "libs.tech", "klayout", "drc", "sky130A_mr.drc")
 
 
 # Development stand-in for the DRC gates (sky130hs kit cells, 3.33 um high).
@@ -58,6 +58,76 @@ HS_DRC_CASE = dict(cell="sky130_fd_sc_hs__nand2_1", tap="sky130_fd_sc_hs__tapvpw
 # The project's own cells (GDS from build/gds/); the lead switches the test modules to this.
 OUR_DRC_CASE = dict(cell="llsc__dlxz_1", tap="llsc__tap_1", fill=["llsc__fill_1", "llsc__fill_2"])
 OUR_LVS_CELL = "llsc__dlxz_1"
+# Development stand-in for the extraction and LVS gates (a sky130_fd_sc_hd kit cell; inputs under tmp only).
+HD_CELL = "sky130_fd_sc_hd__a21oi_1"
+HD_PINS = ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+# The cut-geometry cell of the DRC gate tests: one li1 gap set against the li.3 spacing rule.
+CUT_LAYER = (67, 20)        # li1
+CUT_RULE = "li.3"           # li1 spacing; its value is read from the kit's KLayout deck
+
+
+class DrcCells:
+    """The cells a DRC gate test (tests/test_signoff_{magic,klayout}_drc.py) places: case (cell, tap and
+    fill names) read from lib, the library GDS of the development stand-ins ([hs_lib()]), or, with lib
+    empty, the project's own cells from build/gds/<name>.gds (a missing GDS fails)."""
+
+    def __init__(self, case: dict, lib: list):
+        self.case, self.lib = case, lib
+        self.own = [case["cell"], case["tap"], *case["fill"]]
+
+    def src_gds(self, name: str) -> Path:
+        """The GDS a clean cell is read from: the library GDS (stand-ins) or build/gds/<name>.gds (ours)."""
+        if self.lib:
+            return self.lib[0]
+        p = ROOT / "build" / "gds" / f"{name}.gds"
+        assert p.is_file(), f"missing input build/gds/{name}.gds (run the cell build first: make cells)"
+        return p
+
+    def gds_dir_with(self, tmp: Path) -> Path:
+        """tmp/gds holding copies of the clean cells (ours only; stand-ins come from lib)."""
+        d = tmp / "gds"
+        if not self.lib:
+            for n in self.own:
+                copy_kit_cell(self.src_gds(n), n, d / f"{n}.gds")
+        return d
+
+    def repo(self, tmp_path_factory, tag: str) -> Path:
+        """A repository copy for the gate, with our cells' GDS under build/gds/ (not with stand-ins)."""
+        if self.lib:
+            return make_copy(tmp_path_factory.mktemp(tag) / "repo")
+        for n in self.own:
+            self.src_gds(n)
+        return make_copy(tmp_path_factory.mktemp(tag) / "repo", with_build=tuple(f"gds/{n}.gds" for n in self.own))
+
+    def truncated_gds_dir(self, tmp: Path) -> Path:
+        """tmp/gds with the clean cells, the case's cell GDS cut to its first half."""
+        c = self.case["cell"]
+        g = copy_kit_cell(self.src_gds(c), c, self.gds_dir_with(tmp) / f"{c}.gds")
+        data = g.read_bytes()
+        g.write_bytes(data[: len(data) // 2])
+        return tmp / "gds"
+
+    def cut_cell(self, tmp: Path, gap_delta_um: float) -> tuple[str, Path]:
+        """Copy of the case's cell named <cell>_cut with one li1 gap set to rule + gap_delta_um (tmp only)."""
+        rule = deck_rule_value(CUT_RULE)
+        c = self.case["cell"]
+        name = c + "_cut"
+        g = copy_kit_cell(self.src_gds(c), c, self.gds_dir_with(tmp) / f"{name}.gds", new_name=name)
+        cut_spacing(g, name, CUT_LAYER, rule, round(rule + gap_delta_um, 3))
+        return name, tmp / "gds"
+
+    def bad_cell(self, tmp: Path, tmp_path_factory) -> tuple[str, Path]:
+        """The one bad cell for the array tests: our latch damaged by tests/cases/dmg_spacing_cut.patch (li1 gap
+        li.3 - 0.005 um), renamed <cell>_cut; with stand-ins, the kit cell cut as in cut_cell."""
+        if self.lib:
+            return self.cut_cell(tmp, -0.005)
+        assert self.case["cell"] == LATCH, "the damaged-latch patch is made for llsc__dlxz_1"
+        dmg = damaged_copy(tmp_path_factory, "dmg_spacing_cut.patch") / "build" / "gds" / f"{LATCH}.gds"
+        name = LATCH + "_cut"
+        copy_kit_cell(dmg, LATCH, self.gds_dir_with(tmp) / f"{name}.gds", new_name=name)
+        return name, tmp / "gds"
 
 
 def drc_args(case: dict, lib_gds: list[Path] = (), gds_dir: Path | None = None, array: str | None = None,
@@ -71,6 +141,15 @@ def drc_args(case: dict, lib_gds: list[Path] = (), gds_dir: Path | None = None, 
         a += ["--gds-dir", str(gds_dir)]
     if array:
         a += ["--array", array]
+    return a
+
+
+def cell_args(cell: str, cdl: Path, spec: Path, lib_gds=(), gds_dir: Path | None = None) -> list[str]:
+    """Arguments of the extraction and LVS gates: the cell, its CDL, the spec, the GDS read."""
+    a = ["--cell", cell, "--cdl", str(cdl), "--spec", str(spec)]
+    a += [x for p in lib_gds for x in ("--lib-gds", str(p))]
+    if gds_dir:
+        a += ["--gds-dir", str(gds_dir)]
     return a
 
 
@@ -187,6 +266,12 @@ def kit_cdl_as_x_cards(cell: str, dest: Path) -> Path:
     dest.write_text("* development stand-in: kit CDL converted to X cards (test input, not committed)\n"
                     + "\n".join(out) + "\n")
     return dest
+
+
+def hd_inputs(d: Path) -> dict:
+    """The HD_CELL stand-in's CDL (kit CDL as X cards) and a spec copy with its pin list, written under d."""
+    return {"cdl": kit_cdl_as_x_cards(HD_CELL, d / f"{HD_CELL}.cdl"),
+            "spec": spec_with_cell(d / "spec.yaml", HD_CELL, HD_PINS), "dir": d}
 
 
 def spec_with_cell(dest: Path, cell: str, pins: list[str]) -> Path:

@@ -9,12 +9,12 @@ Run time: about 15 s.
 import pytest
 
 from conftest import make_copy
-from signoff_helpers import (copy_kit_cell, failed, fake_tool, gate, hd_gds, kit_cdl_as_x_cards, passed,
-                             path_with, spec_with_cell)
+from signoff_helpers import (HD_CELL, HD_PINS, cell_args, copy_kit_cell, failed, fake_tool, gate, hd_gds, hd_inputs,
+                             passed, path_with, spec_with_cell)
 from signoff.netlist import parse_subckt
 
-CELL = "sky130_fd_sc_hd__a21oi_1"      # development stand-in (kit cell)
-PINS = ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"]
+CELL = HD_CELL                          # development stand-in (kit cell)
+PINS = HD_PINS
 LIB = [hd_gds()]
 
 
@@ -25,18 +25,11 @@ def repo(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def inputs(tmp_path_factory):
-    d = tmp_path_factory.mktemp("extract_inputs")
-    return {"cdl": kit_cdl_as_x_cards(CELL, d / f"{CELL}.cdl"),
-            "spec": spec_with_cell(d / "spec.yaml", CELL, PINS), "dir": d}
+    return hd_inputs(tmp_path_factory.mktemp("extract_inputs"))
 
 
 def args(inputs, mode, lib=True, gds_dir=None, cdl=None, spec=None):
-    a = ["--cell", CELL, "--mode", mode, "--cdl", str(cdl or inputs["cdl"]), "--spec", str(spec or inputs["spec"])]
-    if lib:
-        a += [x for p in LIB for x in ("--lib-gds", str(p))]
-    if gds_dir:
-        a += ["--gds-dir", str(gds_dir)]
-    return a
+    return ["--mode", mode] + cell_args(CELL, cdl or inputs["cdl"], spec or inputs["spec"], LIB if lib else (), gds_dir)
 
 
 def test_pass_lvs_mode(repo, inputs):

@@ -9,13 +9,13 @@ Run time: about 20 s (one LVS run, extraction included, takes about 1 s).
 import pytest
 
 from conftest import make_copy
-from signoff_helpers import (failed, fake_tool, gate, hd_gds, kit_cdl_as_x_cards, passed, path_with,
-                             scale_device_param, spec_with_cell)
+from signoff_helpers import (HD_CELL, HD_PINS, cell_args, failed, fake_tool, gate, hd_gds, hd_inputs, passed,
+                             path_with, scale_device_param, spec_with_cell)
 from signoff.lvs import parse_netgen_json, parse_netgen_text
 from signoff.common import GateError
 
-CELL = "sky130_fd_sc_hd__a21oi_1"      # development stand-in (kit cell)
-PINS = ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"]
+CELL = HD_CELL                          # development stand-in (kit cell)
+PINS = HD_PINS
 DEVICE = "XMNA0"                        # nfet w=0.65 l=0.15 in the stand-in CDL
 LIB = [hd_gds()]
 
@@ -27,16 +27,11 @@ def repo(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def inputs(tmp_path_factory):
-    d = tmp_path_factory.mktemp("lvs_inputs")
-    return {"cdl": kit_cdl_as_x_cards(CELL, d / f"{CELL}.cdl"), "spec": spec_with_cell(d / "spec.yaml", CELL, PINS)}
+    return hd_inputs(tmp_path_factory.mktemp("lvs_inputs"))
 
 
 def lvs(repo, inputs, cdl=None, spec=None, lib=True, gds_dir=None, env=None):
-    a = ["--cell", CELL, "--cdl", str(cdl or inputs["cdl"]), "--spec", str(spec or inputs["spec"])]
-    if lib:
-        a += [x for p in LIB for x in ("--lib-gds", str(p))]
-    if gds_dir:
-        a += ["--gds-dir", str(gds_dir)]
+    a = cell_args(CELL, cdl or inputs["cdl"], spec or inputs["spec"], LIB if lib else (), gds_dir)
     return gate("lvs", a, repo, env=env)
 
 

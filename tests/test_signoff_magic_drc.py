@@ -12,64 +12,19 @@ shared with the other damage tests of the session).
 """
 import pytest
 
-from conftest import ROOT, make_copy, record_damage
-from damage_helpers import LATCH, damaged_copy, gate_verdict
-from signoff_helpers import (HS_DRC_CASE, OUR_DRC_CASE, copy_kit_cell, cut_spacing, deck_rule_value,  # noqa: F401
-                             drc_args, failed, fake_tool, gate, hs_lib, passed, path_with)
+from conftest import record_damage
+from damage_helpers import gate_verdict
+from signoff_helpers import (HS_DRC_CASE, OUR_DRC_CASE, DrcCells, drc_args, failed, fake_tool, gate,  # noqa: F401
+                             hs_lib, passed, path_with)
 
 CASE = OUR_DRC_CASE         # development stand-in: HS_DRC_CASE
 LIB = []                    # development stand-in: [hs_lib()]
-CUT_LAYER = (67, 20)        # li1
-CUT_RULE = "li.3"           # li1 spacing; its value is read from the kit's KLayout deck
-OWN = [CASE["cell"], CASE["tap"], *CASE["fill"]]
-
-
-def src_gds(name):
-    """The GDS a clean cell is read from: the library GDS (stand-ins) or build/gds/<name>.gds (ours)."""
-    if LIB:
-        return LIB[0]
-    p = ROOT / "build" / "gds" / f"{name}.gds"
-    assert p.is_file(), f"missing input build/gds/{name}.gds (run the cell build first: make cells)"
-    return p
-
-
-def gds_dir_with(tmp):
-    """tmp/gds holding copies of the clean cells (ours only; stand-ins come from LIB)."""
-    d = tmp / "gds"
-    if not LIB:
-        for n in OWN:
-            copy_kit_cell(src_gds(n), n, d / f"{n}.gds")
-    return d
+CELLS = DrcCells(CASE, LIB)
 
 
 @pytest.fixture(scope="module")
 def repo(tmp_path_factory):
-    if LIB:
-        return make_copy(tmp_path_factory.mktemp("magic_drc") / "repo")
-    for n in OWN:
-        src_gds(n)
-    return make_copy(tmp_path_factory.mktemp("magic_drc") / "repo", with_build=tuple(f"gds/{n}.gds" for n in OWN))
-
-
-def cut_cell(tmp, gap_delta_um):
-    """Copy of CASE's cell named <cell>_cut with one li1 gap set to rule + gap_delta_um (tmp only)."""
-    rule = deck_rule_value(CUT_RULE)
-    name = CASE["cell"] + "_cut"
-    g = copy_kit_cell(src_gds(CASE["cell"]), CASE["cell"], gds_dir_with(tmp) / f"{name}.gds", new_name=name)
-    cut_spacing(g, name, CUT_LAYER, rule, round(rule + gap_delta_um, 3))
-    return name, tmp / "gds"
-
-
-def bad_cell(tmp, tmp_path_factory):
-    """The one bad cell for the array test: our latch damaged by tests/cases/dmg_spacing_cut.patch (li1 gap
-    li.3 - 0.005 um), renamed <cell>_cut; with stand-ins, the kit cell cut as in cut_cell."""
-    if LIB:
-        return cut_cell(tmp, -0.005)
-    assert CASE["cell"] == LATCH, "the damaged-latch patch is made for llsc__dlxz_1"
-    dmg = damaged_copy(tmp_path_factory, "dmg_spacing_cut.patch") / "build" / "gds" / f"{LATCH}.gds"
-    name = LATCH + "_cut"
-    copy_kit_cell(dmg, LATCH, gds_dir_with(tmp) / f"{name}.gds", new_name=name)
-    return name, tmp / "gds"
+    return CELLS.repo(tmp_path_factory, "magic_drc")
 
 
 def test_pass_on_clean_cell(repo):
@@ -84,16 +39,13 @@ def test_fail_missing_cell_gds(repo, tmp_path):
 
 
 def test_fail_truncated_gds(repo, tmp_path):
-    g = copy_kit_cell(src_gds(CASE["cell"]), CASE["cell"], gds_dir_with(tmp_path) / f"{CASE['cell']}.gds")
-    data = g.read_bytes()
-    g.write_bytes(data[: len(data) // 2])
-    rc, out = gate("magic_drc", drc_args(CASE, LIB, gds_dir=tmp_path / "gds"), repo)
+    rc, out = gate("magic_drc", drc_args(CASE, LIB, gds_dir=CELLS.truncated_gds_dir(tmp_path)), repo)
     assert failed(rc, out), out
 
 
 def test_fail_spacing_just_below_rule(repo, tmp_path):
     """li1 gap at rule - 0.005 um in the cell: both layouts fail."""
-    name, gdir = cut_cell(tmp_path, -0.005)
+    name, gdir = CELLS.cut_cell(tmp_path, -0.005)
     rc, out = gate("magic_drc", drc_args(CASE, LIB, gds_dir=gdir, cell=name,
                                          array=f"{name},{name},{name};{name},{name},{name}"), repo)
     caught = failed(rc, out) and "li.3" in out and "between_taps:" in out and "array:" in out
@@ -104,7 +56,7 @@ def test_fail_spacing_just_below_rule(repo, tmp_path):
 
 def test_pass_spacing_at_rule(repo, tmp_path):
     """The same gap exactly at the rule (the copy is unchanged there) passes."""
-    name, gdir = cut_cell(tmp_path, 0.0)
+    name, gdir = CELLS.cut_cell(tmp_path, 0.0)
     rc, out = gate("magic_drc", drc_args(CASE, LIB, gds_dir=gdir, cell=name,
                                          array=f"{name},{name},{name};{name},{name},{name}"), repo)
     assert passed(rc, out), out
@@ -113,7 +65,7 @@ def test_pass_spacing_at_rule(repo, tmp_path):
 def test_fail_single_bad_cell_in_array(repo, tmp_path, tmp_path_factory):
     """Five clean placements and one damaged latch (upper row, mirrored column): the array fails, the
     between-taps layout of the clean cell stays clean."""
-    name, gdir = bad_cell(tmp_path, tmp_path_factory)
+    name, gdir = CELLS.bad_cell(tmp_path, tmp_path_factory)
     c = CASE["cell"]
     rc, out = gate("magic_drc", drc_args(CASE, LIB, gds_dir=gdir, array=f"{c},{c},{c};{c},{name},{c}"), repo)
     caught = failed(rc, out) and "array:" in out and "li.3" in out and "between_taps:" not in out

@@ -121,9 +121,16 @@ def synthetic(tmp_path, name, width):
     ly.write(str(tmp_path / f"{name}.gds"))
 
 
+def tap_width():
+    lib = db.Layout()
+    lib.read(str(LIB[0]))
+    return lib.cell(CASE["tap"]).dbbox_per_layer(lib.layer(81, 4)).width()
+
+
 def test_fail_wider_than_tap_spacing(repo, tmp_path):
-    """A cell so wide that two taps around it are farther apart than tap_spacing_max: fails."""
-    synthetic(tmp_path, "wide_cell", 14.4)
+    """One site wider than the widest cell that fits: the two taps around it are farther apart than
+    tap_spacing_max, so the gate fails (just past the limit; the next test is just inside it)."""
+    synthetic(tmp_path, "wide_cell", round(PITCH - tap_width() + SPEC["template"]["site"]["width"], 3))
     rc, out = gate("place", drc_args(CASE, LIB, gds_dir=tmp_path, cell="wide_cell"), repo)
     assert failed(rc, out), out
     assert "tap_spacing_max" in out
@@ -131,10 +138,7 @@ def test_fail_wider_than_tap_spacing(repo, tmp_path):
 
 def test_pass_widest_within_tap_spacing(repo, tmp_path):
     """The widest cell that still fits: tap centre to tap centre exactly tap_spacing_max."""
-    lib = db.Layout()
-    lib.read(str(LIB[0]))
-    tw = lib.cell(CASE["tap"]).dbbox_per_layer(lib.layer(81, 4)).width()
-    synthetic(tmp_path, "fit_cell", round(PITCH - tw, 3))
+    synthetic(tmp_path, "fit_cell", round(PITCH - tap_width(), 3))
     rc, out = gate("place", drc_args(CASE, LIB, gds_dir=tmp_path, cell="fit_cell"), repo)
     assert passed(rc, out), out
 

@@ -3,6 +3,7 @@
 temporary folder. Run time: about 10 s."""
 import copy
 import os
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -235,12 +236,22 @@ def test_tech_lef_site_errors():
     assert rc != 0 and "FAIL" in log
 
 
-def test_layer_numbers_match_the_project_layer_map():
-    """views/lef.py keeps its own copy of the sky130A layer numbers; they must equal tech/layers.py's."""
-    from tech.layers import pair
-    assert L.LI1["draw"] == pair("li1") and L.LI1["pin"] == pair("li1_pin") and L.LI1["label"][0] == pair("li1_label")
-    assert L.MET1["draw"] == pair("met1") and L.MET1["pin"] == pair("met1_pin")
-    assert L.MET1["label"][0] == pair("met1_label")
-    assert L.NWELL["draw"] == pair("nwell") and L.NWELL["label"][0] == pair("nwell_label")
-    assert L.PWELL["pin"] == pair("pwell_pin") and L.PWELL["label"][0] == pair("pwell_label")
+def test_lef_layer_names_map_to_the_layer_map_and_the_tech_lef(tmp_path):
+    """views/lef.py reads each LEF layer from the project layer map's numbers of the same name (drawing, pin
+    and label layers of tech/layer_numbers.py), and every layer name it writes into a PORT or OBS, for
+    every spec cell, is a pin-carrying layer of that map and a LAYER of the technology LEF (sky130hs, with
+    the SITE and well layers views/techlef_site.py adds)."""
+    from tech.layer_numbers import PIN_LAYERS, pair
+    for name, tbl in L.LEF_LAYER.items():
+        pin, label = PIN_LAYERS[name]
+        assert (tbl["draw"], tbl["pin"], tbl["label"][0]) == (pair(name), pair(pin), pair(label)), name
+    assert L.NWELL["draw"] == pair("nwell") and L.NWELL["label"][0] == pair(PIN_LAYERS["nwell"][1])
+    assert L.PWELL["pin"] == pair(PIN_LAYERS["pwell"][0]) and L.PWELL["label"][0] == pair(PIN_LAYERS["pwell"][1])
     assert L.PR_BOUNDARY == pair("prBoundary")
+    defined = set(re.findall(r"^LAYER\s+(\S+)\s*$", T.add_site(_tlef().read_text(), SPEC), re.M))
+    used = set()
+    for cell in SPEC["cells"]:
+        m = L.parse_lef(L.generate(cell, _gds(tmp_path, cell), SPEC))["macros"][cell]
+        used |= set(m["obs"]).union(*(p["ports"] for p in m["pins"].values()))
+    assert used == {"li1", "met1", "nwell", "pwell"}, used
+    assert used <= set(PIN_LAYERS) and used <= defined, (used, sorted(defined))

@@ -87,6 +87,8 @@ def lib_entry(lib_file, pin, related, ttype, name):
         if t.get("related_pin") == related and t.get("timing_type") == ttype:
             tbl = t.group(name)
             i1 = LB.numbers(tbl.attr("index_1").value)
+            if tbl.attr("index_2") is None:          # one-index table (input slew only)
+                return LB.numbers(tbl.attr("values").values[0])[i1.index(SLEWS[1])]
             i2 = LB.numbers(tbl.attr("index_2").value)
             row = LB.numbers(tbl.attr("values").values[i1.index(SLEWS[1])])
             var2 = LB.templates(lib)[tbl.name].get("variable_2")

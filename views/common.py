@@ -5,33 +5,22 @@ when every check ran and passed; anything it could not run or read is "FAIL ..."
 """
 from __future__ import annotations
 
-import sys
-import time
 from pathlib import Path
 
-import yaml
+from signoff.common import GateError, read_spec
+from signoff.common import main_exit as exit_with  # noqa: F401  (re-exported for the views scripts)
+from signoff.common import verdict as run_verdict  # noqa: F401  (re-exported for the views scripts)
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-class ViewError(Exception):
+class ViewError(GateError):
     """A view that could not be made or a check that could not run or did not pass."""
 
 
 def load_spec(root: Path | str = ROOT, path: Path | str | None = None) -> dict:
     p = Path(path) if path else Path(root) / "spec" / "library.yaml"
-    if not p.is_file():
-        raise ViewError(f"spec file missing: {p}")
-    try:
-        spec = yaml.safe_load(p.read_text())
-    except yaml.YAMLError as e:
-        raise ViewError(f"spec file {p} does not parse: {e}")
-    if not isinstance(spec, dict):
-        raise ViewError(f"spec file {p} is not a mapping")
-    for k in ("library", "template", "cells", "corners"):
-        if k not in spec:
-            raise ViewError(f"spec file {p} lacks the key '{k}'")
-    return spec
+    return read_spec(p, ("library", "template", "cells", "corners"), ViewError)
 
 
 def cell_spec(spec: dict, cell: str) -> dict:
@@ -85,23 +74,3 @@ def lib_path(root: Path, cell: str, corner: str) -> Path:
 
 def verilog_path(root: Path, cell: str) -> Path:
     return cell_dir(root, cell) / f"{cell}.v"
-
-
-def run_verdict(gate: str, what: str, fn) -> int:
-    """Run fn() -> summary; print one PASS/FAIL line; return the exit code (0 only on PASS)."""
-    t0 = time.monotonic()
-    try:
-        summary = fn()
-    except ViewError as e:
-        print(f"FAIL {gate} {what}: {e} ({time.monotonic() - t0:.1f} s)")
-        return 1
-    except Exception as e:  # a crash is a failure, never a pass
-        print(f"FAIL {gate} {what}: crashed: {type(e).__name__}: {e} ({time.monotonic() - t0:.1f} s)")
-        return 2
-    print(f"PASS {gate} {what}: {summary} ({time.monotonic() - t0:.1f} s)")
-    return 0
-
-
-def exit_with(code: int):
-    sys.stdout.flush()
-    sys.exit(code)

@@ -26,7 +26,9 @@ Usage: python -m views.lef CELL... [--gds FILE] [--out FILE] [--spec FILE]
 from __future__ import annotations
 
 import argparse
+import importlib.util
 import re
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -34,12 +36,29 @@ import klayout.db as db
 from views.common import (ROOT, SUPPLY_USE, ViewError, cell_spec, exit_with, gds_path, lef_path,
                           load_spec, run_verdict)
 
-# sky130A GDS layer numbers (layer, datatype)
-PR_BOUNDARY = (235, 4)
-LI1 = {"draw": (67, 20), "pin": (67, 16), "label": [(67, 5)]}
-MET1 = {"draw": (68, 20), "pin": (68, 16), "label": [(68, 5)]}
-NWELL = {"draw": (64, 20), "label": [(64, 5)]}
-PWELL = {"pin": (122, 16), "draw": (64, 44), "label": [(64, 59), (122, 5)]}
+
+def _layer_numbers():
+    """The project's layer numbers, tech/layer_numbers.py, read by file path: importing the tech package
+    would start gdsfactory (about 5 s per process) for nothing but these numbers."""
+    name = "llsc_tech_layer_numbers"
+    if name not in sys.modules:
+        spec = importlib.util.spec_from_file_location(name, Path(__file__).resolve().parents[1] / "tech"
+                                                      / "layer_numbers.py")
+        mod = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(mod)
+        sys.modules[name] = mod
+    return sys.modules[name]
+
+
+pair = _layer_numbers().pair
+# sky130A GDS layer numbers (layer, datatype): those of the project's layer map, plus two kit pairs that the
+# map leaves out and the template never draws (pwell drawing 64/44, pwell label 122/5), read so that a VNB
+# drawn that way is still found
+PR_BOUNDARY = pair("prBoundary")
+LI1 = {"draw": pair("li1"), "pin": pair("li1_pin"), "label": [pair("li1_label")]}
+MET1 = {"draw": pair("met1"), "pin": pair("met1_pin"), "label": [pair("met1_label")]}
+NWELL = {"draw": pair("nwell"), "label": [pair("nwell_label")]}
+PWELL = {"pin": pair("pwell_pin"), "draw": (64, 44), "label": [pair("pwell_label"), (122, 5)]}
 LEF_LAYER = {"li1": LI1, "met1": MET1}
 WELL_PINS = {"VPB": "nwell", "VNB": "pwell"}
 RAIL_PINS = ("VGND", "VPWR")

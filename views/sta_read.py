@@ -19,9 +19,9 @@ from __future__ import annotations
 import argparse
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
+from signoff.common import GateError, run_tool
 from views import liberty as LB
 from views.common import ROOT, ViewError, exit_with, liberty_corners, load_spec, typical_corner
 
@@ -121,14 +121,8 @@ def run_corner(tool: list, lib: Path, net: Path, top: str, run_dir: Path, timeou
     run_dir.mkdir(parents=True, exist_ok=True)
     script = run_dir / "read.tcl"
     script.write_text(TCL.format(lib=_tcl_path(lib.resolve()), net=_tcl_path(net.resolve()), top=top))
-    try:
-        r = subprocess.run(tool + [str(script)], cwd=run_dir, capture_output=True, text=True,
-                           timeout=timeout, errors="replace")
-    except subprocess.TimeoutExpired:
-        raise ViewError(f"{tool[0]} timed out after {timeout} s")
-    out = (r.stdout or "") + (r.stderr or "")
-    (run_dir / "read.log").write_text(out)
-    return check_output(out, r.returncode)
+    rc, out, _ = run_tool(tool + [str(script)], cwd=run_dir, log=run_dir / "read.log", timeout=timeout)
+    return check_output(out, rc)
 
 
 def main(argv=None) -> int:
@@ -168,7 +162,7 @@ def main(argv=None) -> int:
     for k in corners:
         try:
             fails, n = run_corner(tool, lib_dir / f"{name}__{k}.lib", net, top, run_base / k, a.timeout)
-        except ViewError as e:
+        except GateError as e:          # ViewError, or the tool's time-out
             fails, n = [str(e)], 0
         if fails:
             bad.append(k)

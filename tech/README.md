@@ -1,7 +1,9 @@
 # tech/ — llsc technology code (gdsfactory 9.51, sky130A)
 
-- `layers.py` — layer map (`LAYER`, a gdsfactory LayerMap): kit GDS layer/datatype pairs under the kit's names,
-  including pin (`*_pin`) and label (`*_label`) layers; pairs checked against the Magic tech file's cifinput section.
+- `layer_numbers.py` — the kit GDS layer/datatype pairs under the kit's names (`NUMBERS`, `PIN_LAYERS`, `pair()`),
+  including pin (`*_pin`) and label (`*_label`) layers; pairs checked against the Magic tech file's cifinput
+  section. Plain data without imports: views/lef.py reads it by file path, without starting gdsfactory.
+- `layers.py` — layer map (`LAYER`, a gdsfactory LayerMap) built from `layer_numbers.py`.
 - `rules.py` — design-rule numbers the drawing uses, each a float carrying its kit rule name (`.rule`) and source.
 - `xsections.py` — cross-sections `xs_li1`, `xs_met1`, `xs_met2` (minimum widths from `rules.py`).
 - `pdk.py`, `__init__.py` — the llsc gdsfactory `Pdk`; `import tech` activates it.

@@ -27,8 +27,9 @@ Commands:
     .venv/bin/python -m views.sta_read --all-cells | --netlist FILE [--top NAME]
     .venv/bin/python -m views.techlef_site IN.tlef OUT.tlef
 
-What the GDS must hold for `lef`: prBoundary 235/4 (one rectangle, lower-left at the origin, a whole number
-of sites); signal pins as li1 pin 67/16 (or met1 pin 68/16) shapes with a text of the pin name on 67/5 (68/5);
+What the GDS must hold for `lef` (layer numbers from tech/layer_numbers.py): prBoundary 235/4 (one
+rectangle, lower-left at the origin, a whole number of sites); signal pins as li1 pin 67/16 (or met1 pin
+68/16) shapes with a text of the pin name on 67/5 (68/5);
 VPWR/VGND texts on 68/5 on the met1 rail; VPB text on 64/5 inside the nwell; VNB text on 64/59 on a pwell pin
 122/16 shape. The PORT of a signal pin is its pin-layer shape only: the rest of that net's li1 becomes OBS,
 so the pin shape should cover the pin's whole li1.

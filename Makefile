@@ -17,12 +17,14 @@ TAP     := llsc__tap_1
 FILLS   := llsc__fill_1 llsc__fill_2
 PLACE   := --tap $(TAP) --fill $(FILLS)
 KITGDS  := --kit-gds $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+# parallel ngspice runs within one step (one thread each); CI machines have 2 cores
+JOBS    ?= 2
 
 # $(call each,STEP,CELLS,COMMAND with {} for the cell): runs COMMAND for every cell, reports each, fails
 # at the end if any failed (so one run shows every cell's verdict).
 each = $(T) $(1) bash -c 'rc=0; for c in $(2); do $(subst {},$$c,$(3)) || rc=1; done; exit $$rc'
 
-.PHONY: all test start setup cells central row signoff-% char-central char-row views block views-write clean
+.PHONY: all test start setup cells central row views block views-write datasheet clean
 all: setup cells central row views block
 
 # a new run's step times and damaged-copy lines start from empty files
@@ -50,15 +52,19 @@ central: cells
 	$(call signoff_steps,central,$(CENTRAL))
 	$(call each,pex-central,$(CENTRAL),$(PY) -m signoff.extract --cell {} --mode pex)
 	$(call each,functional-central,$(CENTRAL),$(PY) -m char.functional --cell {} --pex)
-	$(call each,characterise-central,$(CENTRAL),$(PY) -m char.characterise --cell {} --pex)
+	$(call each,characterise-central,$(CENTRAL),$(PY) -m char.characterise --cell {} --pex --jobs $(JOBS))
 	$(call each,liberty-central,$(CENTRAL),$(PY) -m char.liberty --cell {} --out-dir build/char/{})
+	$(call each,resim-central-tt,$(CENTRAL),$(PY) -m char.indep.resim --cell {} --corner tt --jobs $(JOBS))
+	$(call each,resim-central-ss,$(CENTRAL),$(PY) -m char.indep.resim --cell {} --corner ss --jobs $(JOBS))
 
 row: central
 	$(call signoff_steps,row,$(ROW))
 	$(call each,pex-row,llsc__buf_2 llsc__conb_1,$(PY) -m signoff.extract --cell {} --mode pex)
 	$(call each,functional-row,llsc__buf_2 llsc__conb_1,$(PY) -m char.functional --cell {} --pex)
-	$(call each,characterise-row,llsc__buf_2 llsc__conb_1,$(PY) -m char.characterise --cell {} --pex)
+	$(call each,characterise-row,llsc__buf_2 llsc__conb_1,$(PY) -m char.characterise --cell {} --pex --jobs $(JOBS))
 	$(call each,liberty-row,llsc__buf_2 llsc__conb_1,$(PY) -m char.liberty --cell {} --out-dir build/char/{})
+	$(call each,resim-row-tt,llsc__buf_2 llsc__conb_1,$(PY) -m char.indep.resim --cell {} --corner tt --jobs $(JOBS))
+	$(call each,resim-row-ss,llsc__buf_2 llsc__conb_1,$(PY) -m char.indep.resim --cell {} --corner ss --jobs $(JOBS))
 
 views: row
 	$(T) lef-gate $(PY) -m views.lef_gate $(CELLS)
@@ -81,6 +87,12 @@ views-write: cells
 	$(PY) -m views.lef $(CELLS)
 	for c in $(LOGIC); do $(PY) -m char.liberty --cell $$c --out-dir cells/$$c; done
 	$(PY) -m views.verilog $(CELLS)
+
+# The datasheet row (reports/datasheet.md): our latch beside the kit's latch and 3-state inverter, simulated
+# by the independent bench. Not part of `all`: it rewrites a committed report with the run's date.
+datasheet: cells
+	$(PY) -m signoff.extract --cell $(CENTRAL) --mode pex
+	$(PY) -m char.datasheet
 
 clean:
 	rm -rf build

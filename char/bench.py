@@ -5,7 +5,14 @@ loaded by a capacitor c<pin>, VPWR and VPB on the supply source vp0 (so the supp
 its current), VGND and VNB on ground. The netlist and models are read once; each point then sets the sources
 (`alter @v<pin>[pwl]`) and loads (`alter c<pin>`), runs a transient, measures, and echoes its results as
 `@@ key value` lines (char.run parses them) before the next point replaces the plot.
+
+State nodes (state_nodes()): every node of the cell's netlist that drives a transistor gate, other than the
+input and supply pins (their sources fix them): in a static CMOS cell these are the nodes that hold its state,
+and each sits at a rail once the cell has settled. settle() measures them (and the outputs named) at an
+instant; common.check_settled() fails the run when one of them is not within SETTLE_NODE_FRAC of VDD of a rail
+there.
 """
+import re
 from pathlib import Path
 
 from char import netlist, stim
@@ -47,6 +54,8 @@ class Bench:
         self.keys = []
         self._point_keys = []
         self.checks = []
+        self.settles = []          # (key, node expression, t_ns, tag) of every settle measurement
+        self._state_nodes = None
 
     # ---- one point
     def drive(self, pin, how, ramp_ns):
@@ -96,6 +105,25 @@ class Bench:
     def v(self, pin):
         return f"v({self.node[pin]})"
 
+    # ---- settled state
+    def state_nodes(self):
+        """ngspice names of the nodes that drive a transistor gate inside the instance x0 (input and supply
+        pins left out). A device card whose model is not a sky130 MOSFET is a NetlistError (a hierarchical or
+        unknown netlist cannot be read this way)."""
+        if self._state_nodes is None:
+            self._state_nodes = gate_nodes(self.netlist_path, self.cell, self.pins, self.inputs, self.outputs,
+                                           self.node)
+        return self._state_nodes
+
+    def settle(self, tag, t_ns, outputs=()):
+        """Measure every state node, and each output pin in `outputs` (outputs driven by the cell at t_ns),
+        at t_ns; common.check_settled() judges them."""
+        exprs = [f"v({n})" for n in self.state_nodes()] + [self.v(o) for o in outputs]
+        for i, e in enumerate(exprs):
+            key = f"{tag}_s{i}"
+            self.find(key, e, t_ns)
+            self.settles.append((key, e, t_ns, tag))
+
     # ---- deck
     def deck(self, control=None):
         if self._point_keys:
@@ -104,3 +132,43 @@ class Bench:
         ctl = control if control is not None else self.ctl
         return "\n".join([head, f".include {self.netlist_path}", *self.lines, ".control", *ctl,
                           ".endc", ".end", ""])
+
+
+_FET = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_\w+$", re.I)
+
+
+def gate_nodes(path, cell, pins, inputs, outputs, outer):
+    """Gate nodes of the MOSFETs of .subckt cell in path, as ngspice names seen from the bench: an internal node
+    n becomes x0.<n>; an output pin its bench node; input and supply pins are left out."""
+    lines = netlist.join_continuations(Path(path).read_text())
+    inside, found = False, []
+    for l in lines:
+        t = l.split()
+        if not t:
+            continue
+        k = t[0].lower()
+        if k == ".subckt":
+            inside = len(t) > 1 and t[1] == cell
+            continue
+        if not inside:
+            continue
+        if k.startswith(".ends"):
+            break
+        if k[0] == "m" or k[0] == "x":
+            if len(t) < 6 or not _FET.match(t[5]):
+                raise netlist.NetlistError(f"{path}: device card {t[0]} is not a sky130 MOSFET (d g s b model): "
+                                           f"its gate node cannot be read")
+            found.append(t[2])
+    if not found:
+        raise netlist.NetlistError(f"{path}: no MOSFET in .subckt {cell}")
+    out = []
+    for n in found:
+        if n in pins:
+            if n in inputs or n not in outputs:
+                continue
+            e = outer[n]
+        else:
+            e = f"x0.{n.lower()}"
+        if e not in out:
+            out.append(e)
+    return out

@@ -21,6 +21,7 @@ from pathlib import Path
 
 from char import cells, netlist
 from char.arcs import constraint, delay, edge, leakage, pincap, power, tristate
+from char.arcs.common import PREP_GAP_NS, T_FIRST
 from char.run import CharError, parse_results, run_deck
 
 SCHEMA = 1
@@ -37,15 +38,18 @@ def latch_jobs(sp, corner, prof, net):
     for check in ("setup", "hold"):
         for e in ("rise", "fall"):
             jobs.append(constraint.build(sp, corner, prof, net, check, e))
-    g_closed = (1, [(0.5, 0)])            # GATE high (D written), then low before the measured events
+    g_closed = (1, [(T_FIRST, 0)])        # GATE high (D written), then low before the measured events
+
+    def driven(lv):                       # Z is driven while TE is high
+        return [Z] if lv[T] else []
     jobs.append(pincap.build(sp, corner, prof["cell"], net, [
         (D, {G: 1, T: 1}, 0), (D, {G: g_closed, T: 1}, 0),
         (G, {D: 0, T: 1}, 1), (G, {D: 1, T: 1}, 1),
-        (T, {D: 0, G: 1}, 1), (T, {D: 1, G: 1}, 1)]))
+        (T, {D: 0, G: 1}, 1), (T, {D: 1, G: 1}, 1)], driven))
     jobs.append(power.build_inputs(sp, corner, prof["cell"], net, [
         (D, f"!{G}", [({G: g_closed, T: 1}, 0), ({G: g_closed, T: 1}, 1)]),
         (G, None, [({D: 0, T: 1}, 1), ({D: 1, T: 1}, 1)]),
-        (T, None, [({D: 0, G: 1}, 1), ({D: 1, G: 1}, 1)])]))
+        (T, None, [({D: 0, G: 1}, 1), ({D: 1, G: 1}, 1)])], driven))
     states = []
     for g in (1, 0):
         for t in (0, 1):
@@ -56,8 +60,9 @@ def latch_jobs(sp, corner, prof, net):
                     if g:
                         states.append((when, {}, {D: d, G: 1, T: t}))
                     else:
-                        states.append((when, {G: [(1.0, 0)], D: [(2.0, d)]}, {D: iq, G: 1, T: t}))
-    jobs.append(leakage.build(sp, corner, prof["cell"], net, states))
+                        states.append((when, {G: [(T_FIRST, 0)], D: [(T_FIRST + PREP_GAP_NS, d)]},
+                                       {D: iq, G: 1, T: t}))
+    jobs.append(leakage.build(sp, corner, prof["cell"], net, states, driven))
     return jobs
 
 

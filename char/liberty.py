@@ -6,6 +6,13 @@ Reads build/char/<cell>/<corner>.json (char.characterise), writes cells/<cell>/<
 The cell area comes from the cell's LEF (SIZE w BY h of MACRO <cell> in cells/<cell>/<cell>.lef) unless --area
 is given; a missing area source is a failure. Numbers are written with NUM_FMT, so the same JSON always gives the
 same file. Prints one line starting PASS or FAIL; nonzero exit on failure.
+
+max_capacitance of each output pin is derived (max_capacitance()): the least, over the pin's transition tables
+that have a load axis (rise_transition and fall_transition of every timing arc of the pin; the
+three_state_disable tables have no load axis and are left out) and over their input slews (rows), of the load at
+which the transition reaches the spec's block.max_transition_ns, by linear interpolation between the two grid
+loads around that crossing; a row that stays at or below the limit up to the largest load gives the largest
+load; a row above the limit already at the smallest load is a failure.
 """
 import argparse
 import json
@@ -34,6 +41,42 @@ def num(x):
 
 def vec(xs):
     return '"' + ", ".join(num(x) for x in xs) + '"'
+
+
+def load_at_limit(loads, trans, limit, what=""):
+    """The load at which one row of a transition table (values `trans` at ascending `loads`) reaches `limit`:
+    linear interpolation between the last load at or below the limit and the next; the largest load when the
+    row never exceeds the limit; a LibertyError when it exceeds it at the smallest load."""
+    if len(loads) != len(trans) or len(loads) < 1:
+        raise LibertyError(f"{what}: {len(trans)} transitions for {len(loads)} loads")
+    if any(not b > a for a, b in zip(loads, loads[1:])):
+        raise LibertyError(f"{what}: loads {loads} not ascending")
+    if not trans[0] <= limit:
+        raise LibertyError(f"{what}: transition {trans[0]:.4g} ns at the smallest load {loads[0]:g} pF exceeds "
+                           f"the spec's max_transition {limit:g} ns")
+    for j in range(len(loads) - 1):
+        if trans[j + 1] > limit:
+            return loads[j] + (limit - trans[j]) * (loads[j + 1] - loads[j]) / (trans[j + 1] - trans[j])
+    return loads[-1]
+
+
+def max_capacitance(arcs, limit):
+    """Least over the transition tables with a load axis of the pin's timing arcs `arcs` (measurement-JSON
+    results) and over their rows of load_at_limit(). Returns (value, where) with where naming the table and row
+    that set it; a LibertyError when no table has a load axis."""
+    best = None
+    for t in sorted(arcs, key=lambda t: (t["related_pin"], t["timing_type"])):
+        if t.get("index_2") is None:
+            continue
+        for q in ("rise_transition", "fall_transition"):
+            for i, row in enumerate(t[q]):
+                what = f"{t['related_pin']} {t['timing_type']} {q} at input slew {t['index_1'][i]:g} ns"
+                c = load_at_limit(t["index_2"], row, limit, what)
+                if best is None or c < best[0]:
+                    best = (c, what)
+    if best is None:
+        raise LibertyError("no transition table with a load axis to derive max_capacitance from")
+    return best
 
 
 def lef_area(lef: Path, cell: str):
@@ -124,6 +167,10 @@ def write(sp, cell, corners_data, area):
     w.line(f"   with {d.get('simulator', '?')} on {d['netlist']} (sha256 {d.get('netlist_sha256', '?')[:16]}).")
     w.line("   Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising")
     w.line("   output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).")
+    if d["kind"] != "tie":
+        w.line("   max_capacitance: least load, over the pin's transition tables with a load axis and their input")
+        w.line("   slews, at which the transition reaches the spec's max_transition (linear interpolation in the")
+        w.line("   table, at most the largest load of the grid).")
     if d["kind"] == "latch_tristate":
         w.line("   three_state_disable: output held at VDD/2, time for its current to fall to 10% of its enabled")
         w.line("   value (transition: from 90% to 10%). Setup/hold: bisection, Z beyond the spec's swing fraction.")
@@ -220,7 +267,7 @@ def write(sp, cell, corners_data, area):
     inpow = res.get("input_power", {}).get("pins", {})
     timings = [r for r in res.values() if r["kind"] == "timing"]
     cons = [r for r in res.values() if r["kind"] == "constraint"]
-    max_cap = max(loads)
+    max_tr = float(sp["block"]["max_transition_ns"])
     for p in spc["pins"]:
         if p in ("VGND", "VNB", "VPB", "VPWR"):
             continue
@@ -272,10 +319,10 @@ def write(sp, cell, corners_data, area):
             if d["kind"] == "tie":
                 w.close()
                 continue
-            w.attr("max_capacitance", num(max_cap))
             arcs = [t for t in timings if t["pin"] == p]
             if not arcs:
                 raise LibertyError(f"no timing arcs for output {p}")
+            w.attr("max_capacitance", num(max_capacitance(arcs, max_tr)[0]))
             for t in sorted(arcs, key=lambda t: (t["related_pin"], t["timing_type"])):
                 w.open("timing ()")
                 w.attr("related_pin", t["related_pin"], True)

@@ -151,8 +151,53 @@ def check_round_trip(data, lib):
         assert close(table(sub(g[0], "fall_power")[0]), ip["fall_power"])
     z = pins["Z"]["attrs"]
     assert z["function"] == "IQ" and z["three_state"] == "!TE"
+    assert close(float(z["max_capacitance"]), expected_max_cap(data, "Z")), z["max_capacitance"]
     latch = sub(cell, "latch")[0]
     assert latch["args"] == ["IQ", "IQN"] and latch["attrs"]["enable"] == "GATE" and latch["attrs"]["data_in"] == "D"
+
+
+def expected_max_cap(data, pin):
+    """The least, over the pin's transition tables with a load axis and their rows, of the load where the row
+    reaches the spec's max_transition (first crossing, linear between grid loads; the largest load if never)."""
+    import yaml
+    limit = yaml.safe_load((ROOT / "spec" / "library.yaml").read_text())["block"]["max_transition_ns"]
+    least = None
+    for r in data["results"].values():
+        if r["kind"] != "timing" or r["pin"] != pin or r["index_2"] is None:
+            continue
+        loads = r["index_2"]
+        for q in ("rise_transition", "fall_transition"):
+            for row in r[q]:
+                assert row[0] <= limit
+                c = loads[-1]
+                for (l0, t0), (l1, t1) in zip(zip(loads, row), zip(loads[1:], row[1:])):
+                    if t1 > limit:
+                        c = l0 + (limit - t0) / (t1 - t0) * (l1 - l0)
+                        break
+                least = c if least is None else min(least, c)
+    return least
+
+
+def test_max_capacitance_derived(tmp_path):
+    """One row of the D->Z rise transitions reaches the limit at 0.006 pF; every other row lies below the limit
+    up to the largest load: the file says 0.006."""
+    d = json.loads(UNIQUE.read_text())
+    d["results"]["delay_D_Z"]["rise_transition"][1] = [0.5, 2.5, 6.0]
+    j = tmp_path / "m.json"
+    j.write_text(json.dumps(d))
+    rc, out, p = write_lib(tmp_path, j)
+    assert rc == 0, out
+    z = {g["args"][0]: g for g in sub(sub(parse(p.read_text()), "cell")[0], "pin")}["Z"]
+    assert close(float(z["attrs"]["max_capacitance"]), 0.006)
+
+
+def test_fails_when_smallest_load_exceeds_max_transition(tmp_path):
+    d = json.loads(UNIQUE.read_text())
+    d["results"]["edge_GATE_Z"]["fall_transition"][2] = [1.6, 2.5, 6.0]
+    j = tmp_path / "m.json"
+    j.write_text(json.dumps(d))
+    rc, out, _ = write_lib(tmp_path, j)
+    assert rc != 0 and "smallest load" in out, out
 
 
 def test_round_trip_unique_values(tmp_path):

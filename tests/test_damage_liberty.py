@@ -12,14 +12,19 @@ slew, second load), the point the re-simulation gate checks first for its named 
   results.json must show the halved entry outside its band, and the committed (not halved) value must lie
   inside the same band against the same simulation (else the test fails: the product itself is off there).
 
-Needs build/char/llsc__dlxz_1/tt.json and build/pex/llsc__dlxz_1.spice (make central). Run time: the
-regeneration gate about 2 s; the re-simulation gate is the whole gate j run on one corner, about 4.5 minutes
-with 8 ngspice jobs (LLSC_CHAR_JOBS, default the number of cores) and longer on fewer cores.
+Needs build/char/llsc__dlxz_1/tt.json and build/pex/llsc__dlxz_1.spice (make central). The re-simulation gate
+runs with LLSC_INDEP_CACHE=<repo>/build/indep/cache, the store of earlier ngspice runs keyed by deck hash
+(char/indep/spice.py deck_key: the whole deck text, each included netlist by the hash of its contents, the
+run folder's .spiceinit, the ngspice version line, and the model library by path, size and date). The damage
+changes a value of the Liberty, not the decks, so after `make central` (whose resim step fills the store with
+the committed file's runs) every deck of the damaged copy is found there. Run time: the regeneration gate about
+2 s; the re-simulation gate a few seconds with that store filled, about 4.5 minutes with an empty one (8
+ngspice jobs; LLSC_CHAR_JOBS, default the number of cores) and longer on fewer cores.
 """
 import json
 import os
 
-from conftest import PY, apply_patch, make_copy, record_damage, run
+from conftest import PY, ROOT, apply_patch, make_copy, record_damage, run
 from damage_helpers import LATCH, gate_verdict, make_dmg_patches, require_build
 
 PATCH = "dmg_liberty_delay_halved.patch"
@@ -30,6 +35,7 @@ PEX = f"pex/{LATCH}.spice"
 LIB = f"cells/{LATCH}/{LATCH}__{CORNER}.lib"
 NAMED_POINT = "Z from D, combinational, point (1, 1)"      # resim's label of the halved entry
 RESIM_TIMEOUT_S = 7200                                      # safety net; a time-out is a failure
+CACHE_ENV = {"LLSC_INDEP_CACHE": str(ROOT / "build" / "indep" / "cache")}   # runs by deck hash (see above)
 
 
 def halved_entry(repo):
@@ -71,7 +77,7 @@ def test_liberty_delay_halved_fails_resim(tmp_path):
     apply_patch(repo, PATCH)
     jobs = os.environ.get("LLSC_CHAR_JOBS") or str(os.cpu_count() or 2)
     rc, out = run([PY, "-m", "char.indep.resim", "--cell", LATCH, "--corner", CORNER, "--jobs", jobs],
-                  cwd=repo, timeout=RESIM_TIMEOUT_S)
+                  cwd=repo, timeout=RESIM_TIMEOUT_S, env=CACHE_ENV)
     res = repo / "build" / "indep" / "resim" / LATCH / CORNER / "results.json"
     assert res.is_file(), f"the re-simulation gate wrote no {res}:\n{out[-3000:]}"
     checks = [c for c in json.loads(res.read_text())["checks"]

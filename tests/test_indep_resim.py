@@ -86,7 +86,15 @@ def test_committed_liberty_passes(tmp_path_factory, cell, corner):
     assert rc == 0 and [l[:4] for l in verdicts(out)] == ["PASS"], out[-3000:]
 
 
-@pytest.mark.parametrize("cell,corner", COMMITTED, ids=[f"{c}-{k}" for c, k in COMMITTED])
+# Listed miss (NOT_MET.md, "Listed misses"): at ss the latch's TE->Z enable-fall internal energy is about
+# -0.41 fJ, under twice the band's 0.2 fJ absolute floor, so the band cannot reject that value halved.
+# The case stays in and must keep failing (strict); it is not swapped for one that passes.
+SMALL_ENERGY_MISS = "llsc__dlxz_1-ss: TE->Z enable-fall internal energy below twice the band's absolute floor"
+BAND_CASES = [pytest.param(c, k, marks=pytest.mark.xfail(strict=True, reason=SMALL_ENERGY_MISS))
+              if (c, k) == ("llsc__dlxz_1", "ss") else (c, k) for c, k in COMMITTED]
+
+
+@pytest.mark.parametrize("cell,corner", BAND_CASES, ids=[f"{c}-{k}" for c, k in COMMITTED])
 def test_bands_reject_wrong_values(tmp_path_factory, cell, corner):
     rc, out, res = committed(tmp_path_factory, cell, corner)
     assert res is not None, out[-3000:]

@@ -1,8 +1,11 @@
 /* llsc__buf_2 at corner ss (ss, 1.6 V, -40 C).
    Written by char/liberty.py from build/char/llsc__buf_2/ss.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__buf_2.spice (sha256 9fb4b2d784fad520).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__buf_2.spice (sha256 76c2f188cae6b52d).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
+   max_capacitance: least load, over the pin's transition tables with a load axis and their input
+   slews, at which the transition reaches the spec's max_transition (linear interpolation in the
+   table, at most the largest load of the grid).
 */
 library ("llsc__buf_2__ss") {
   technology (cmos);

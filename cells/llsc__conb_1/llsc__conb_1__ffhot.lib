@@ -1,6 +1,6 @@
 /* llsc__conb_1 at corner ffhot (ff, 1.95 V, 125 C).
    Written by char/liberty.py from build/char/llsc__conb_1/ffhot.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__conb_1.spice (sha256 238b84177da83764).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__conb_1.spice (sha256 46920287b898c1e3).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
 */

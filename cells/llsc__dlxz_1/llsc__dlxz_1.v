@@ -35,8 +35,8 @@ module llsc__dlxz_1 (
     bufif1 (Z, Z_fn, Z_en);
     specify
         (D +=> Z) = (1.08929, 0.9651);
-        (posedge GATE => (Z +: D)) = (1.08924, 0.9757);
-        (TE => Z) = (0.90216, 0.2082, 0.01585, 0.90216, 0.29265, 0.2082);
+        (posedge GATE => (Z +: D)) = (1.089, 0.9772);
+        (TE => Z) = (0.9027, 0.2033, 0.01585, 0.9027, 0.29265, 0.2033);
         $setuphold (negedge GATE, posedge D, 0.280273, -0.27832);
         $setuphold (negedge GATE, negedge D, 0.515137, -0.513184);
     endspecify

@@ -1,8 +1,11 @@
 /* llsc__dlxz_1 at corner ffhot (ff, 1.95 V, 125 C).
    Written by char/liberty.py from build/char/llsc__dlxz_1/ffhot.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__dlxz_1.spice (sha256 83e49e684fcd3086).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__dlxz_1.spice (sha256 5c71b593725e23e6).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
+   max_capacitance: least load, over the pin's transition tables with a load axis and their input
+   slews, at which the transition reaches the spec's max_transition (linear interpolation in the
+   table, at most the largest load of the grid).
    three_state_disable: output held at VDD/2, time for its current to fall to 10% of its enabled
    value (transition: from 90% to 10%). Setup/hold: bisection, Z beyond the spec's swing fraction.
 */
@@ -164,11 +167,11 @@ library ("llsc__dlxz_1__ffhot") {
         related_pg_pin : "VPWR";
         rise_power (energy_3) {
           index_1 ("0.05, 0.2, 0.8");
-          values ("-0.00321151, -0.00324098, -0.00325952");
+          values ("-0.00329823, -0.00332769, -0.00334652");
         }
         fall_power (energy_3) {
           index_1 ("0.05, 0.2, 0.8");
-          values ("0.00366087, 0.0036672, 0.00365469");
+          values ("0.00357981, 0.00358615, 0.00357389");
         }
       }
       timing () {
@@ -221,11 +224,11 @@ library ("llsc__dlxz_1__ffhot") {
         related_pg_pin : "VPWR";
         rise_power (energy_3) {
           index_1 ("0.05, 0.2, 0.8");
-          values ("-0.00526566, -0.00555928, -0.00537241");
+          values ("-0.00526585, -0.00555928, -0.00537423");
         }
         fall_power (energy_3) {
           index_1 ("0.05, 0.2, 0.8");
-          values ("0.0190662, 0.018392, 0.0187766");
+          values ("0.0190665, 0.0183921, 0.0187766");
         }
       }
     }
@@ -241,11 +244,11 @@ library ("llsc__dlxz_1__ffhot") {
         related_pg_pin : "VPWR";
         rise_power (energy_3) {
           index_1 ("0.05, 0.2, 0.8");
-          values ("-0.00296303, -0.00318779, -0.00271931");
+          values ("-0.00296304, -0.0031878, -0.00271996");
         }
         fall_power (energy_3) {
           index_1 ("0.05, 0.2, 0.8");
-          values ("0.0127589, 0.0121988, 0.0126015");
+          values ("0.0127591, 0.0121989, 0.0126015");
         }
       }
     }
@@ -255,7 +258,7 @@ library ("llsc__dlxz_1__ffhot") {
       related_ground_pin : "VGND";
       function : "IQ";
       three_state : "!TE";
-      max_capacitance : 0.04;
+      max_capacitance : 0.0232211;
       timing () {
         related_pin : "D";
         timing_type : combinational;
@@ -296,30 +299,30 @@ library ("llsc__dlxz_1__ffhot") {
         cell_rise (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.37699, 0.72204, 1.98286", \
-"0.41609, 0.7607, 2.02219", \
-"0.46129, 0.80616, 2.06868" );
+          values ( "0.3763, 0.7213, 1.9821", \
+"0.4153, 0.7599, 2.0214", \
+"0.4597, 0.8046, 2.0671" );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.25646, 0.72555, 2.48132", \
-"0.25654, 0.72557, 2.48132", \
-"0.25997, 0.72678, 2.48134" );
+          values ( "0.2564, 0.7256, 2.4813", \
+"0.2565, 0.7256, 2.4813", \
+"0.26, 0.7267, 2.4814" );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.5508, 0.6742, 1.0075", \
-"0.5837, 0.7071, 1.0405", \
-"0.6115, 0.7328, 1.0653" );
+          values ( "0.5512, 0.6746, 1.008", \
+"0.5847, 0.7082, 1.0415", \
+"0.6127, 0.7339, 1.0664" );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.1236, 0.2328, 0.6284", \
-"0.1238, 0.2327, 0.6284", \
-"0.1201, 0.23, 0.6278" );
+          values ( "0.1236, 0.2327, 0.6283", \
+"0.1236, 0.2327, 0.6284", \
+"0.1199, 0.23, 0.6278" );
         }
       }
       timing () {
@@ -350,30 +353,30 @@ library ("llsc__dlxz_1__ffhot") {
         cell_rise (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.22599, 0.5754, 1.83839", \
-"0.26138, 0.61072, 1.87368", \
-"0.27402, 0.62062, 1.88241" );
+          values ( "0.2253, 0.5751, 1.8381", \
+"0.2609, 0.6107, 1.8736", \
+"0.2734, 0.6205, 1.8823" );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.25002, 0.72234, 2.48132", \
-"0.24867, 0.72225, 2.48127", \
-"0.22246, 0.70585, 2.48115" );
+          values ( "0.25, 0.7223, 2.4812", \
+"0.2486, 0.7222, 2.4812", \
+"0.2224, 0.7058, 2.4811" );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.0554, 0.1384, 0.4375", \
-"0.0785, 0.1804, 0.4778", \
-"0.0332, 0.2457, 0.644" );
+          values ( "0.0547, 0.136, 0.4327", \
+"0.078, 0.1795, 0.4757", \
+"0.0331, 0.2455, 0.6439" );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.052, 0.1718, 0.6007", \
-"0.0793, 0.1818, 0.5993", \
-"0.1599, 0.3088, 0.667" );
+          values ( "0.0504, 0.1691, 0.5983", \
+"0.0784, 0.1807, 0.5982", \
+"0.1594, 0.3086, 0.6669" );
         }
       }
       internal_power () {
@@ -400,16 +403,16 @@ library ("llsc__dlxz_1__ffhot") {
         rise_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.0229611, 0.0232112, 0.0233528", \
-"0.0225356, 0.0227655, 0.0229382", \
-"0.0234055, 0.0235856, 0.0238027" );
+          values ( "0.0228887, 0.0231383, 0.0232787", \
+"0.0224398, 0.0226701, 0.0228423", \
+"0.0232682, 0.0234489, 0.023666" );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.0274925, 0.027364, 0.0272573", \
-"0.0267331, 0.026607, 0.0265001", \
-"0.0261747, 0.0260695, 0.0259795" );
+          values ( "0.0275053, 0.0273813, 0.0272768", \
+"0.0267403, 0.026615, 0.0265093", \
+"0.0261357, 0.0260325, 0.0259442" );
         }
       }
       internal_power () {
@@ -418,16 +421,16 @@ library ("llsc__dlxz_1__ffhot") {
         rise_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.00403305, 0.00463788, 0.00491498", \
-"0.00377939, 0.00438906, 0.00466772", \
-"0.00416836, 0.00477848, 0.00505772" );
+          values ( "0.00373491, 0.00436234, 0.00464237", \
+"0.00345624, 0.00408779, 0.00436956", \
+"0.00379111, 0.00442338, 0.00470574" );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.000631615, 0.000555949, 0.000524269", \
-"0.000423372, 0.000329121, 0.000300177", \
-"0.000821211, 0.000719431, 0.000687615" );
+          values ( "-0.00125079, -0.00132379, -0.00135413", \
+"-0.00148091, -0.00157408, -0.0016028", \
+"-0.00113194, -0.00123043, -0.00126404" );
         }
       }
     }

@@ -1,8 +1,11 @@
 /* llsc__dlxz_1 at corner ss (ss, 1.6 V, -40 C).
    Written by char/liberty.py from build/char/llsc__dlxz_1/ss.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__dlxz_1.spice (sha256 83e49e684fcd3086).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__dlxz_1.spice (sha256 5c71b593725e23e6).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
+   max_capacitance: least load, over the pin's transition tables with a load axis and their input
+   slews, at which the transition reaches the spec's max_transition (linear interpolation in the
+   table, at most the largest load of the grid).
    three_state_disable: output held at VDD/2, time for its current to fall to 10% of its enabled
    value (transition: from 90% to 10%). Setup/hold: bisection, Z beyond the spec's swing fraction.
 */
@@ -89,7 +92,7 @@ library ("llsc__dlxz_1__ss") {
     }
     leakage_power () {
       when : "!D&!GATE&!TE&!IQ";
-      value : 0.00062436;
+      value : 0.000624357;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
@@ -104,7 +107,7 @@ library ("llsc__dlxz_1__ss") {
     }
     leakage_power () {
       when : "D&!GATE&!TE&IQ";
-      value : 0.000623131;
+      value : 0.000623133;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
@@ -164,11 +167,11 @@ library ("llsc__dlxz_1__ss") {
         related_pg_pin : "VPWR";
         rise_power (energy_3) {
           index_1 ("0.05, 0.2, 0.8");
-          values ("-0.00169356, -0.00170593, -0.00171051");
+          values ("-0.0017645, -0.00177689, -0.00178165");
         }
         fall_power (energy_3) {
           index_1 ("0.05, 0.2, 0.8");
-          values ("0.00191974, 0.00194534, 0.001956");
+          values ("0.00186306, 0.0018887, 0.00189952");
         }
       }
       timing () {
@@ -221,11 +224,11 @@ library ("llsc__dlxz_1__ss") {
         related_pg_pin : "VPWR";
         rise_power (energy_3) {
           index_1 ("0.05, 0.2, 0.8");
-          values ("-0.00301025, -0.00313366, -0.00338062");
+          values ("-0.00301025, -0.00313366, -0.00338185");
         }
         fall_power (energy_3) {
           index_1 ("0.05, 0.2, 0.8");
-          values ("0.0115408, 0.0111531, 0.0109566");
+          values ("0.0115409, 0.0111531, 0.0109566");
         }
       }
     }
@@ -241,11 +244,11 @@ library ("llsc__dlxz_1__ss") {
         related_pg_pin : "VPWR";
         rise_power (energy_3) {
           index_1 ("0.05, 0.2, 0.8");
-          values ("-0.00144664, -0.00159856, -0.00186905");
+          values ("-0.00144664, -0.00159856, -0.00186949");
         }
         fall_power (energy_3) {
           index_1 ("0.05, 0.2, 0.8");
-          values ("0.00756628, 0.00723262, 0.00706582");
+          values ("0.0075664, 0.00723263, 0.00706582");
         }
       }
     }
@@ -255,7 +258,7 @@ library ("llsc__dlxz_1__ss") {
       related_ground_pin : "VGND";
       function : "IQ";
       three_state : "!TE";
-      max_capacitance : 0.04;
+      max_capacitance : 0.00797448;
       timing () {
         related_pin : "D";
         timing_type : combinational;
@@ -296,30 +299,30 @@ library ("llsc__dlxz_1__ss") {
         cell_rise (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.87228, 1.86093, 5.50364", \
-"0.93543, 1.92374, 5.56806", \
-"1.15144, 2.13837, 5.78584" );
+          values ( "0.8726, 1.8613, 5.504", \
+"0.9359, 1.9242, 5.5686", \
+"1.1521, 2.139, 5.7865" );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.59263, 1.80755, 6.34881", \
-"0.59266, 1.80755, 6.34878", \
-"0.59268, 1.80751, 6.34879" );
+          values ( "0.5926, 1.8075, 6.3488", \
+"0.5926, 1.8076, 6.3488", \
+"0.5927, 1.8076, 6.3488" );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "1.3985, 1.5937, 2.0728", \
-"1.4584, 1.6537, 2.1329", \
-"1.6391, 1.8343, 2.3135" );
+          values ( "1.4011, 1.5962, 2.0754", \
+"1.461, 1.6561, 2.1353", \
+"1.6414, 1.8365, 2.3158" );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.1559, 0.311, 0.7965", \
-"0.1559, 0.311, 0.7965", \
-"0.1558, 0.3109, 0.7965" );
+          values ( "0.1558, 0.3109, 0.7965", \
+"0.1556, 0.3107, 0.7965", \
+"0.1557, 0.3108, 0.7965" );
         }
       }
       timing () {
@@ -350,30 +353,30 @@ library ("llsc__dlxz_1__ss") {
         cell_rise (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.58448, 1.58204, 5.22917", \
-"0.65772, 1.65481, 5.30162", \
-"0.84088, 1.8381, 5.4849" );
+          values ( "0.5833, 1.5807, 5.2277", \
+"0.6577, 1.6547, 5.3014", \
+"0.8418, 1.839, 5.4857" );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.58907, 1.80413, 6.34921", \
-"0.58825, 1.80375, 6.34885", \
-"0.57051, 1.80365, 6.34867" );
+          values ( "0.5881, 1.8039, 6.349", \
+"0.5879, 1.8036, 6.3487", \
+"0.5706, 1.8035, 6.3486" );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.3571, 0.553, 1.0326", \
-"0.2448, 0.4374, 0.9142", \
-"0.2867, 0.4965, 0.9306" );
+          values ( "0.0731, 0.1843, 0.5875", \
+"0.1367, 0.251, 0.6543", \
+"0.2773, 0.4846, 0.9133" );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.1613, 0.3149, 0.7982", \
-"0.1526, 0.3102, 0.7964", \
-"0.1611, 0.3053, 0.7515" );
+          values ( "0.0597, 0.2073, 0.7366", \
+"0.0772, 0.2079, 0.7366", \
+"0.1584, 0.3025, 0.7444" );
         }
       }
       internal_power () {
@@ -400,16 +403,16 @@ library ("llsc__dlxz_1__ss") {
         rise_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.0138338, 0.0139472, 0.0139906", \
-"0.0136491, 0.0137582, 0.0138187", \
-"0.0130664, 0.0131602, 0.0132526" );
+          values ( "0.0138445, 0.0139582, 0.0140022", \
+"0.0136518, 0.0137611, 0.0138218", \
+"0.013037, 0.013131, 0.0132238" );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.0153934, 0.0154549, 0.0154939", \
-"0.015122, 0.0151852, 0.0152242", \
-"0.0145408, 0.0146043, 0.0146425" );
+          values ( "0.0154417, 0.015504, 0.0155432", \
+"0.0151606, 0.015224, 0.0152634", \
+"0.0145571, 0.0146207, 0.0146589" );
         }
       }
       internal_power () {
@@ -418,16 +421,16 @@ library ("llsc__dlxz_1__ss") {
         rise_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.00405493, 0.00432528, 0.00441728", \
-"0.00389909, 0.00416992, 0.00427056", \
-"0.0036539, 0.00392528, 0.00402448" );
+          values ( "0.0028371, 0.00310752, 0.00319968", \
+"0.00267514, 0.00294608, 0.00304672", \
+"0.00240682, 0.00267824, 0.00277728" );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.0101035, 0.0100608, 0.0100481", \
-"0.00994618, 0.0099052, 0.00989306", \
-"0.00969848, 0.00965747, 0.0096452" );
+          values ( "-0.00020987, -0.00024517, -0.000255202", \
+"-0.000375178, -0.000412067, -0.000421741", \
+"-0.00063948, -0.000679286, -0.00069072" );
         }
       }
     }

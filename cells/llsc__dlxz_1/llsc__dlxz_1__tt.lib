@@ -1,8 +1,11 @@
 /* llsc__dlxz_1 at corner tt (tt, 1.8 V, 27 C).
    Written by char/liberty.py from build/char/llsc__dlxz_1/tt.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__dlxz_1.spice (sha256 83e49e684fcd3086).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__dlxz_1.spice (sha256 5c71b593725e23e6).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
+   max_capacitance: least load, over the pin's transition tables with a load axis and their input
+   slews, at which the transition reaches the spec's max_transition (linear interpolation in the
+   table, at most the largest load of the grid).
    three_state_disable: output held at VDD/2, time for its current to fall to 10% of its enabled
    value (transition: from 90% to 10%). Setup/hold: bisection, Z beyond the spec's swing fraction.
 */
@@ -99,7 +102,7 @@ library ("llsc__dlxz_1__tt") {
     }
     leakage_power () {
       when : "D&!GATE&!TE&!IQ";
-      value : 0.00306058;
+      value : 0.00306059;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
@@ -114,7 +117,7 @@ library ("llsc__dlxz_1__tt") {
     }
     leakage_power () {
       when : "!D&!GATE&TE&IQ";
-      value : 0.00539986;
+      value : 0.00539987;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
@@ -124,7 +127,7 @@ library ("llsc__dlxz_1__tt") {
     }
     leakage_power () {
       when : "D&!GATE&TE&IQ";
-      value : 0.00539993;
+      value : 0.0054;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {
@@ -164,11 +167,11 @@ library ("llsc__dlxz_1__tt") {
         related_pg_pin : "VPWR";
         rise_power (energy_3) {
           index_1 ("0.05, 0.2, 0.8");
-          values ("-0.00244826, -0.00247931, -0.00248918");
+          values ("-0.00252368, -0.00255477, -0.00256486");
         }
         fall_power (energy_3) {
           index_1 ("0.05, 0.2, 0.8");
-          values ("0.00275097, 0.00277559, 0.0027865");
+          values ("0.00268153, 0.00270613, 0.00271724");
         }
       }
       timing () {
@@ -221,11 +224,11 @@ library ("llsc__dlxz_1__tt") {
         related_pg_pin : "VPWR";
         rise_power (energy_3) {
           index_1 ("0.05, 0.2, 0.8");
-          values ("-0.00409599, -0.00438151, -0.00484654");
+          values ("-0.00409599, -0.00438151, -0.00484808");
         }
         fall_power (energy_3) {
           index_1 ("0.05, 0.2, 0.8");
-          values ("0.015442, 0.0148974, 0.0145937");
+          values ("0.0154421, 0.0148974, 0.0145937");
         }
       }
     }
@@ -241,11 +244,11 @@ library ("llsc__dlxz_1__tt") {
         related_pg_pin : "VPWR";
         rise_power (energy_3) {
           index_1 ("0.05, 0.2, 0.8");
-          values ("-0.00215278, -0.00246379, -0.00280753");
+          values ("-0.00215279, -0.00246379, -0.00280808");
         }
         fall_power (energy_3) {
           index_1 ("0.05, 0.2, 0.8");
-          values ("0.0102407, 0.0097791, 0.00945274");
+          values ("0.0102408, 0.00977914, 0.00945274");
         }
       }
     }
@@ -255,7 +258,7 @@ library ("llsc__dlxz_1__tt") {
       related_ground_pin : "VGND";
       function : "IQ";
       three_state : "!TE";
-      max_capacitance : 0.04;
+      max_capacitance : 0.0159673;
       timing () {
         related_pin : "D";
         timing_type : combinational;
@@ -296,30 +299,30 @@ library ("llsc__dlxz_1__tt") {
         cell_rise (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.51925, 1.03909, 2.94708", \
-"0.56983, 1.08924, 2.9983", \
-"0.68657, 1.20512, 3.11587" );
+          values ( "0.519, 1.0388, 2.9468", \
+"0.5696, 1.089, 2.998", \
+"0.6859, 1.2045, 3.1152" );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.34292, 1.00676, 3.48595", \
-"0.34288, 1.00676, 3.48595", \
-"0.34439, 1.00688, 3.48593" );
+          values ( "0.3429, 1.0067, 3.486", \
+"0.3428, 1.0067, 3.4859", \
+"0.3444, 1.0069, 3.4859" );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.7891, 0.9306, 1.2995", \
-"0.8341, 0.9757, 1.3446", \
-"0.9193, 1.0608, 1.4297" );
+          values ( "0.7905, 0.9321, 1.301", \
+"0.8357, 0.9772, 1.3462", \
+"0.9208, 1.0623, 1.4312" );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.1265, 0.2445, 0.6546", \
-"0.1265, 0.2445, 0.6546", \
-"0.1264, 0.2445, 0.6545" );
+          values ( "0.1263, 0.2444, 0.6545", \
+"0.1264, 0.2444, 0.6545", \
+"0.1263, 0.2444, 0.6545" );
         }
       }
       timing () {
@@ -350,30 +353,30 @@ library ("llsc__dlxz_1__tt") {
         cell_rise (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.32354, 0.84975, 2.76127", \
-"0.37619, 0.90216, 2.81351", \
-"0.45344, 0.97667, 2.88809" );
+          values ( "0.3239, 0.8501, 2.7615", \
+"0.3768, 0.9027, 2.814", \
+"0.4541, 0.9773, 2.8886" );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.33841, 1.00367, 3.48612", \
-"0.33815, 1.00349, 3.48601", \
-"0.30904, 0.99216, 3.48585" );
+          values ( "0.3383, 1.0036, 3.486", \
+"0.3381, 1.0035, 3.4859", \
+"0.3091, 0.9921, 3.4857" );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.0647, 0.1628, 0.4971", \
-"0.1042, 0.2082, 0.5358", \
-"0.1375, 0.3456, 0.7358" );
+          values ( "0.0604, 0.1494, 0.4715", \
+"0.1019, 0.2033, 0.5251", \
+"0.1371, 0.3451, 0.7352" );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.0578, 0.1873, 0.6289", \
-"0.0787, 0.185, 0.6228", \
-"0.1578, 0.2999, 0.6575" );
+          values ( "0.051, 0.174, 0.6173", \
+"0.0765, 0.18, 0.6172", \
+"0.1575, 0.2998, 0.6573" );
         }
       }
       internal_power () {
@@ -400,16 +403,16 @@ library ("llsc__dlxz_1__tt") {
         rise_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.0187594, 0.0189392, 0.0190285", \
-"0.018261, 0.0184289, 0.0185461", \
-"0.0172847, 0.0174208, 0.0175811" );
+          values ( "0.0187324, 0.0189121, 0.0190012", \
+"0.0182128, 0.0183807, 0.0184975", \
+"0.0171889, 0.0173255, 0.0174856" );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.0210875, 0.0211955, 0.0212675", \
-"0.0204793, 0.0205882, 0.02066", \
-"0.0194933, 0.0196027, 0.0196706" );
+          values ( "0.0211365, 0.0212472, 0.0213205", \
+"0.0205135, 0.0206228, 0.0206951", \
+"0.0194765, 0.0195876, 0.0196565" );
         }
       }
       internal_power () {
@@ -418,16 +421,16 @@ library ("llsc__dlxz_1__tt") {
         rise_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.00372539, 0.0041625, 0.004356", \
-"0.00340051, 0.00384696, 0.00404226", \
-"0.00303203, 0.00347976, 0.00367524" );
+          values ( "0.00346849, 0.00391428, 0.00409968", \
+"0.00312574, 0.00357228, 0.00376776", \
+"0.00271395, 0.0031617, 0.00335736" );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.002, 0.01, 0.04");
-          values ( "0.00342934, 0.00337262, 0.00335522", \
-"0.00311571, 0.00305089, 0.00303271", \
-"0.00273976, 0.00267547, 0.00265583" );
+          values ( "-0.000603313, -0.000658285, -0.000676726", \
+"-0.000925848, -0.000992479, -0.00100869", \
+"-0.00134179, -0.00140597, -0.00142365" );
         }
       }
     }

@@ -1,16 +1,22 @@
 """Shared pieces of the arc benches: timing plan, the edge measurement (input 50% to output 50% delay, output
-20%-80% transition, supply energy over the edge's window) and the settled-output checks."""
+20%-80% transition, supply energy over the edge's window), the settled-output and settled-state checks."""
 from dataclasses import dataclass, field
 
 from char import stim
 from char.run import CharError
 
-# Timing plan (ns). Every measured edge gets a window of WINDOW_NS before the next event; the output must have
-# settled (within SETTLE_FRAC of VDD of its rail) at the end of each window, else the run is a failure.
-T_FIRST = 2.0              # first measured event; preparatory events come before it
-WINDOW_NS = 25.0
-SETUP_GAP = 1.0            # gap between preparatory events
+# Timing plan (ns). A transient starts from the operating point of its initial input levels (settled by
+# definition). Every later event, preparatory or measured, starts only when the cell has settled from the one
+# before: preparatory events are PREP_GAP_NS apart, a measured edge gets a window of WINDOW_NS before the next
+# event. These spans are not trusted by themselves: at each event instant every state node of the cell (each node
+# that drives a transistor gate; Bench.state_nodes) and each output the cell drives there must lie within
+# SETTLE_NODE_FRAC of VDD of a rail (its final value in a static CMOS cell), else the run fails
+# (check_settled). A corner at which a span is too short therefore fails instead of measuring an unsettled cell.
+T_FIRST = 2.0              # first event after the operating point
+WINDOW_NS = 25.0           # span after a measured edge (its output must also end within SETTLE_FRAC of its rail)
+PREP_GAP_NS = 10.0         # span after a preparatory event
 SETTLE_FRAC = 0.02
+SETTLE_NODE_FRAC = 0.01    # state nodes and driven outputs at an event: within 1% of VDD of a rail
 PREP_SLEW_NS = 0.05        # 20%-80% slew of preparatory (unmeasured) input events
 TRAN_STEP_PS = 10          # transient print step and largest internal step
 DISABLE_CURRENT_FRAC = 0.1 # three_state_disable: output current down to this fraction of its enabled value
@@ -75,34 +81,42 @@ def grid_tables(n1, n2):
 def opener_point(b, tag, prof, opener, slew_ns, load_pf, const):
     """One point for an arc whose output edge is caused by `opener` rising (GATE: rising_edge; TE:
     three_state_enable) while D already holds the new value. For each output edge (rise, then fall): opener
-    falls (prep slew), D changes, the output must still sit at its old level, opener rises with slew_ns and the
-    output edge is measured over one window. `const`: {pin: level} of the inputs held.
+    falls (prep slew), PREP_GAP_NS later D changes, PREP_GAP_NS later opener rises with slew_ns and the output
+    edge is measured over one window. Before each of these three events the cell must have settled (b.settle;
+    Z counts as driven while TE is high). `const`: {pin: level} of the inputs held.
     Returns [(edge tag, out_edge)] and appends the old-level checks to b.checks."""
     sp = b.sp
     prep = ramp(sp, PREP_SLEW_NS)
+    out = prof["out"]
+    drives_when_closed = opener != prof["te"]     # GATE closed: Z still driven; TE low: Z floats
     edges, d_ev, pts = [], [], [(0.0, b.vdd)]
-    t = T_FIRST - 1.5 * SETUP_GAP
+    t = T_FIRST
     d_level = 0
     spans = []
     for out_edge in ("rise", "fall"):
         d_level = 1 - d_level
-        d_ev.append((t + SETUP_GAP, d_level))
-        t_open = t + 2 * SETUP_GAP
+        t_d = t + PREP_GAP_NS
+        t_open = t_d + PREP_GAP_NS
+        d_ev.append((t_d, d_level))
         pts += [(t, b.vdd), (t + prep, 0.0), (t_open, 0.0), (t_open + ramp(sp, slew_ns), b.vdd)]
-        spans.append((out_edge, t_open, t_open + WINDOW_NS))
+        spans.append((out_edge, t, t_d, t_open, t_open + WINDOW_NS))
         t = t_open + WINDOW_NS
     for p, v in const.items():
         b.drive(p, v, prep)
     b.pwl(opener, pts)
     b.drive(prof["data"], (0, d_ev), prep)
-    b.load(prof["out"], load_pf)
+    b.load(out, load_pf)
     b.tran(t, TRAN_STEP_PS)
-    for out_edge, ts, te in spans:
+    for out_edge, t_close, t_d, ts, te in spans:
         et = f"{tag}{out_edge[0]}"
-        b.find(f"{et}_vpre", b.v(prof["out"]), ts)
-        edge_meas(b, et, opener, "rise", prof["out"], out_edge, ts, te)
+        b.settle(f"{et}c", t_close, [out])
+        b.settle(f"{et}d", t_d, [out] if drives_when_closed else [])
+        b.settle(f"{et}o", ts, [out] if drives_when_closed else [])
+        b.find(f"{et}_vpre", b.v(out), ts)
+        edge_meas(b, et, opener, "rise", out, out_edge, ts, te)
         b.checks.append((f"{et}_vpre", out_edge))
         edges.append((et, out_edge))
+    b.settle(f"{tag}end", t, [out])
     b.end_point()
     return edges
 
@@ -115,6 +129,46 @@ def check_pre(b, r, tol_frac=0.2):
         bad = v > tol_frac * b.vdd if out_edge == "rise" else v < (1 - tol_frac) * b.vdd
         if bad:
             raise CharError(f"{key}: output at {v:.4g} V before the opening edge: it left its old level")
+
+
+def check_settled(b, r, frac=SETTLE_NODE_FRAC):
+    """Every settle measurement of the bench (Bench.settle) within frac*VDD of 0 or of VDD; else CharError
+    naming the node, the instant and its voltage."""
+    if not b.settles:
+        raise CharError("no settle measurement in this bench")
+    bad = []
+    for key, expr, t_ns, tag in b.settles:
+        v = r[key]
+        if min(abs(v), abs(v - b.vdd)) > frac * b.vdd:
+            bad.append(f"{expr} at {v:.4g} V at {t_ns:g} ns ({tag})")
+    if bad:
+        raise CharError(f"cell not settled before an event (state node or driven output not within "
+                        f"{frac:.0%} of VDD of a rail): {'; '.join(bad[:4])}{' ...' if len(bad) > 4 else ''} "
+                        f"({len(bad)} in all)")
+
+
+def level_at(how, t_ns):
+    """Level (0/1) at t_ns of a held input: a level, or (initial level, [(t_ns, level), ...]) whose changes
+    start at their times (a change starting exactly at t_ns has not moved the level yet)."""
+    if not isinstance(how, (tuple, list)):
+        return how
+    lv = how[0]
+    for t, v in sorted(how[1]):
+        if t < t_ns:
+            lv = v
+    return lv
+
+
+def first_measured(helds):
+    """First measured event of a bench whose points hold inputs with preparatory events (held dicts as in
+    level_at): PREP_GAP_NS after the last of them, and not before T_FIRST."""
+    last = [t for h in helds for how in h.values() if isinstance(how, (tuple, list)) for t, _ in how[1]]
+    return max([T_FIRST] + [t + PREP_GAP_NS for t in last])
+
+
+def prep_times(held):
+    """The instants of the preparatory events of one point (held dict as in level_at)."""
+    return sorted({t for how in held.values() if isinstance(how, (tuple, list)) for t, _ in how[1]})
 
 
 def describe(held):

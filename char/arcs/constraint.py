@@ -11,6 +11,9 @@ captured or kept (>= swing*VDD for 1, <= (1-swing)*VDD for 0). A larger x eases 
 lo failing and hi passing: both ends are simulated first (lo must fail and hi must pass, else the run fails),
 then STEPS bisection steps; the figure is hi, the least passing separation found (resolution
 (X_HI-X_LO)/2**STEPS). The whole search runs inside one ngspice process (control-block loop, `alter` of D's PWL).
+No preparatory event precedes the two measured edges: every transient starts from the operating point of GATE=1,
+TE=1 and D at its first level (the latch transparent, so that state is unique and settled), and D's and GATE's
+edges are the experiment itself.
 """
 from char.arcs.common import Job, ramp
 from char.bench import Bench

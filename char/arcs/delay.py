@@ -4,9 +4,11 @@ For each (input slew, load) of the spec's characterisation grid, one transient p
 T_FIRST and falls one window later; each output edge is measured (50%-50% delay, 20%-80% transition,
 internal energy = supply energy over the window minus C_load*VDD^2 on a rising output).
 Used for the latch's D->Z with GATE=1 and TE=1 (timing_type combinational) and for combinational cells.
+The held inputs are constant from the operating point; the state nodes and the outputs (all driven here) must
+lie at their rails before each edge and at the end (common.check_settled).
 """
-from char.arcs.common import (PREP_SLEW_NS, T_FIRST, TRAN_STEP_PS, WINDOW_NS, Job, edge_meas, edge_result,
-                              grid_tables, ramp)
+from char.arcs.common import (PREP_SLEW_NS, T_FIRST, TRAN_STEP_PS, WINDOW_NS, Job, check_settled, edge_meas,
+                              edge_result, grid_tables, ramp)
 from char.bench import Bench
 
 
@@ -30,12 +32,15 @@ def build(sp, corner, cell, net, pin, out, held, positive, timing_type="combinat
             b.drive(pin, (0, [(t0, 1), (t1, 0)]), ramp(sp, s))
             b.load(out, c)
             b.tran(t2, TRAN_STEP_PS)
+            for n, t in enumerate((t0, t1, t2)):
+                b.settle(f"s{k}{n}", t, b.outputs)
             edge_meas(b, f"a{k}", pin, "rise", out, e1, t0, t1)
             edge_meas(b, f"b{k}", pin, "fall", out, e2, t1, t2)
             b.end_point()
     deck = b.deck()
 
     def post(r):
+        check_settled(b, r)
         tab = grid_tables(len(slews), len(loads))
         for i in range(len(slews)):
             for j, c in enumerate(loads):

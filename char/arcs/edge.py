@@ -1,10 +1,11 @@
 """Rising-edge arc GATE -> Z of the latch (timing_type rising_edge, timing_sense non_unate).
 
-Per (GATE slew, load) one transient point with TE=1: GATE falls (latch closed), D changes, GATE rises with the
-grid's slew and the latch output follows; measured for both output edges (common.opener_point). Internal energy
-as in delay.py.
+Per (GATE slew, load) one transient point with TE=1: GATE falls (latch closed), PREP_GAP_NS later D changes,
+PREP_GAP_NS later GATE rises with the grid's slew and the latch output follows; measured for both output edges
+(common.opener_point, which also requires the cell settled before each of these events). Internal energy as in
+delay.py.
 """
-from char.arcs.common import Job, check_pre, edge_result, grid_tables, opener_point
+from char.arcs.common import Job, check_pre, check_settled, edge_result, grid_tables, opener_point
 from char.bench import Bench
 
 
@@ -18,6 +19,7 @@ def build(sp, corner, prof, net):
     deck = b.deck()
 
     def post(r):
+        check_settled(b, r)
         check_pre(b, r)
         tab = grid_tables(len(slews), len(loads))
         for i in range(len(slews)):

@@ -6,21 +6,27 @@ written as the arc's internal_power (rise_power/fall_power tables, pJ).
 
 Input pins (this module): energy drawn from VPWR+VPB when one input toggles and the output does not cross
 VDD/2, per input slew of the grid (rise_power for the input's rise, fall_power for its fall), averaged over the
-states given for the pin; written as the pin's internal_power with the stated `when`.
+states given for the pin; written as the pin's internal_power with the stated `when`. The first toggle lies
+PREP_GAP_NS after the last preparatory event of the bench (common.first_measured), and at every event the cell
+must have settled (common.check_settled: state nodes and the outputs `driven` names at that instant's levels).
 """
-from char.arcs.common import PREP_SLEW_NS, T_FIRST, TRAN_STEP_PS, WINDOW_NS, Job, describe, ramp
+from char.arcs.common import (PREP_SLEW_NS, TRAN_STEP_PS, WINDOW_NS, Job, check_settled, describe, first_measured,
+                              level_at, prep_times, ramp)
 from char.bench import Bench
 from char.run import CharError
 
 
-def build_inputs(sp, corner, cell, net, groups):
+def build_inputs(sp, corner, cell, net, groups, driven=None):
     """groups: list of (pin, when, [(held, first), ...]); held gives the other inputs (level or (initial,
-    events)); the pin starts at level first, toggles at T_FIRST and returns one window later."""
+    events)); the pin starts at level first, toggles at t0 (common.first_measured) and returns one window later.
+    driven(levels) -> the outputs the cell drives at those input levels (default: every output)."""
     ch = sp["characterisation"]
     slews, load = ch["input_slews_ns"], ch["loads_pf"][0]
     b = Bench(sp, corner, cell, net, f"{cell} input internal power {corner}")
-    t0, t1, t2 = T_FIRST, T_FIRST + WINDOW_NS, T_FIRST + 2 * WINDOW_NS
+    t0 = first_measured([h for _, _, sts in groups for h, _ in sts])
+    t1, t2 = t0 + WINDOW_NS, t0 + 2 * WINDOW_NS
     prep = ramp(sp, PREP_SLEW_NS)
+    driven = driven or (lambda lv: b.outputs)
     for o in b.outputs:
         b.load(o, load)
     for g, (pin, when, states) in enumerate(groups):
@@ -29,8 +35,13 @@ def build_inputs(sp, corner, cell, net, groups):
                 k = f"{g}_{s_i}_{i}"
                 for p, v in held.items():
                     b.drive(p, v, prep)
-                b.drive(pin, (first, [(t0, 1 - first), (t1, first)]), ramp(sp, s))
+                toggle = (first, [(t0, 1 - first), (t1, first)])
+                b.drive(pin, toggle, ramp(sp, s))
                 b.tran(t2, TRAN_STEP_PS)
+                for m, t in enumerate(prep_times(held) + [t0, t1, t2]):
+                    lv = {p: level_at(v, t) for p, v in held.items()}
+                    lv[pin] = level_at(toggle, t)
+                    b.settle(f"s{k}_{m}", t, driven(lv))
                 for o in b.outputs:
                     for n, t in enumerate((t0, t1, t2)):
                         b.find(f"o{n}_{o}_{k}", b.v(o), t)
@@ -40,6 +51,7 @@ def build_inputs(sp, corner, cell, net, groups):
     deck = b.deck()
 
     def post(r):
+        check_settled(b, r)
         res = {}
         for g, (pin, when, states) in enumerate(groups):
             rise = [0.0] * len(slews)

@@ -1,9 +1,11 @@
 """Three-state arcs TE -> Z.
 
 three_state_enable (timing_sense positive_unate): per (TE slew, load) one transient point with GATE=1: TE falls
-(output off; the load keeps its level), D changes, TE rises with the grid's slew and Z is driven to the new
-value (Z -> 1 gives cell_rise, Z -> 0 gives cell_fall); 50%-50% delay, 20%-80% transition, internal energy as
-in delay.py (common.opener_point).
+(output off; the load keeps its level), PREP_GAP_NS later D changes (the transparent latch takes the new value
+while the output is off), PREP_GAP_NS later TE rises with the grid's slew and Z is driven to the new value
+(Z -> 1 gives cell_rise, Z -> 0 gives cell_fall); 50%-50% delay, 20%-80% transition, internal energy as in
+delay.py (common.opener_point). The latch must have settled before TE rises (common.check_settled): the arc
+times the output stage, not the latch taking D.
 
 three_state_disable (timing_sense negative_unate): the output is held at VDD/2 by an ideal source (so no load
 enters) while the cell drives it; TE falls with the grid's slew and the delay runs from TE's 50% crossing until
@@ -11,10 +13,14 @@ the current the cell drives into Z has fallen to DISABLE_CURRENT_FRAC of its ena
 (TE's edge couples a displacement current into the held node during its ramp). Liberty
 convention: cell_rise is the 0 -> Z disable (pull-down turning off), cell_fall the 1 -> Z disable.
 The transition tables of the disable arc hold the time the output current takes from 90% to 10% of its
-enabled value (last crossings). Tables indexed by TE slew only.
+enabled value (last crossings). Tables indexed by TE slew only. The inputs are held from the operating point, so
+the cell is settled when TE starts to fall (there the DC current the cell drives into the held output raises
+its own extracted ground and supply wiring by some mV, so the state nodes are not held to the ideal rails at
+that instant); at the end of the window, with the output stage off, the state nodes must sit at their rails
+(common.check_settled; Z is held by the source, so it is not among the nodes checked).
 """
 from char.arcs.common import (DISABLE_CURRENT_FRAC, PREP_SLEW_NS, T_FIRST, TRAN_STEP_PS, WINDOW_NS,
-                              Job, check_pre, edge_result, grid_tables, opener_point, ramp, thresholds)
+                              Job, check_pre, check_settled, edge_result, grid_tables, opener_point, ramp, thresholds)
 from char.bench import Bench
 from char.run import CharError
 
@@ -29,6 +35,7 @@ def build_enable(sp, corner, prof, net):
     deck = b.deck()
 
     def post(r):
+        check_settled(b, r)
         check_pre(b, r)
         tab = grid_tables(len(slews), len(loads))
         for i in range(len(slews)):
@@ -62,6 +69,7 @@ def build_disable(sp, corner, prof, net):
             b.drive(prof["data"], dlev, prep)
             b.pwl(prof["te"], [(0, b.vdd), (t_a, b.vdd), (t_a + r, 0.0)])
             b.tran(t_e, TRAN_STEP_PS)
+            b.settle(f"{tag}e", t_e)
             b.when(f"{tag}_ti", prof["te"], d, "fall", t_a - 0.001)
             b.find(f"{tag}_i0", "i(vz)", t_a)
             b.find(f"{tag}_iend", "i(vz)", t_e)
@@ -75,6 +83,7 @@ def build_disable(sp, corner, prof, net):
     deck = b.deck()
 
     def post(r):
+        check_settled(b, r)
         tab = {q: [None] * len(slews) for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
         for i in range(len(slews)):
             for tag, q, sign in ((f"r{i}", "rise", -1), (f"f{i}", "fall", +1)):

@@ -30,7 +30,10 @@ characteriser is imported) and compares:
   cell_leakage_power                 | mean of the per-state values                    | 5% / 0.01 pW
   area                               | LEF SIZE of cells/<cell>/<cell>.lef             | equal
   max_transition, default_max_trans. | spec block.max_transition_ns                    | equal
-  max_capacitance                    | not derived: the largest load of the spec grid  | equal
+  max_capacitance                    | least over the pin's transition tables with a   | 1e-5 rel (the
+                                     | load axis and their rows of the load where the  | writer's 6 digits)
+                                     | row reaches the spec's max_transition (linear,  |
+                                     | largest load if never)                          |
   units, thresholds, nom_*, voltage_ | the spec and the corner                         | equal
   map, operating_conditions          |                                                 |
 
@@ -397,6 +400,33 @@ def axis_at(tab: dict, pt: tuple, name: str, default=None):
     return tab[name][pt[tab["order"].index(name)]]
 
 
+def max_cap_from_tables(p: Group, tmpl: dict, u: Units, limit: float):
+    """Least, over the rise/fall_transition tables of the pin's timing groups that have a load axis and over
+    their rows, of the load (library units) where the row first exceeds limit (library time units), linear
+    between the grid loads; the largest load when a row never does; None when a row exceeds it at the
+    smallest load or no table has a load axis."""
+    least = None
+    for tg in p.sub("timing"):
+        for t in tg.groups:
+            if t.name not in ("rise_transition", "fall_transition"):
+                continue
+            tab = read_table(t, tmpl, u)
+            if "load" not in tab["order"]:
+                continue
+            loads = [x / u.c_pf for x in tab["load"]]
+            rows = tab["values"] if tab["order"].index("load") == 1 else [list(r) for r in zip(*tab["values"])]
+            for row in rows:
+                if row[0] > limit:
+                    return None
+                c = loads[-1]
+                for j in range(len(loads) - 1):
+                    if row[j + 1] > limit:
+                        c = loads[j] + (limit - row[j]) * (loads[j + 1] - loads[j]) / (row[j + 1] - row[j])
+                        break
+                least = c if least is None else min(least, c)
+    return least
+
+
 # ------------------------------------------------------------------------------------------ cell model
 def cell_logic(cell: Group) -> tuple[CellLogic, dict]:
     pins = {p.arg: p for p in cell.sub("pin")}
@@ -538,10 +568,12 @@ class Gate:
                                    max_tr, band("exact", sp), note="spec block.max_transition_ns"))
                 add_alts(c)
             if p.attr("max_capacitance") is not None:
+                want = max_cap_from_tables(p, self.tmpl, self.units, max_tr)
                 c = self.add(Check("max_capacitance", f"pin {n}", num(p.attr("max_capacitance"), "max_capacitance"),
-                                   max(loads), band("exact", sp),
-                                   note="not derived: the largest load of the spec's grid (loads_pf)"))
-                add_alts(c)
+                                   want, (1e-5, 1e-9),
+                                   note="least load at which a transition table of the pin reaches the spec's "
+                                        "max_transition (the file's own tables)"))
+                add_alts(c, extra={"largest load of the grid": max(loads)})
             if p.attr("clock") is not None:
                 en = [g.attr("enable") for g in cell.sub("latch")]
                 ok = p.attr("clock") == "true" and any(n in (e or "") for e in en)

@@ -44,3 +44,13 @@ yet reached; faults of the request not yet planted; checks of the current issue 
   a near-copy would pass it.
 - Tap and fill cells have no devices, and netgen does not compare empty circuits: their LVS gate requires
   zero devices in the layout and checks the ports; an open in a rail of these cells is not caught.
+
+- The weak latch's max_capacitance at ss is 0.008 pF (derived from its transition tables against the
+  specification's 1.5 ns max transition): below the specification's 0.02 pF read bit-line load and the
+  block's 0.01 pF output load. Into the bit-line load its output transition at ss exceeds 1.5 ns.
+
+## Listed misses (test cases that fail, stay in, and do not fail CI)
+- test_indep_resim.py::test_bands_reject_wrong_values[llsc__dlxz_1-ss]: at ss the latch's TE->Z
+  enable-fall internal energy is about -0.41 fJ, under twice the independent gate's 0.2 fJ absolute band
+  floor, so that band cannot reject the value halved. Marked as a strict expected failure: it fails CI the
+  day it passes, so the mark must then come off.

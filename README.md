@@ -31,5 +31,31 @@ gdsfactory 9.46 and newer need Python 3.12 or newer, and 3.13 is the system inte
 | `tests/` | pytest; `tests/cases/` deliberate-bug patches and inputs the project writes; `tests/fixtures/` files taken from elsewhere |
 | `reports/` | short committed reports (Ioff sweep, slow corner, datasheet) |
 
+## The cells
+| cell | what | size |
+|---|---|---|
+| `llsc__dlxz_1` | weak D-latch with a stacked 3-state output (24 devices, all stacks of two; nfet L 0.225 um, hvt pfet L 0.30 um, W 0.42 um) | 16 sites, 7.68 x 3.33 um |
+| `llsc__buf_2` | buffer, drive 2 (hvt pfet pull-ups) | 5 sites |
+| `llsc__conb_1` | tie cell, HI and LO through devices | 2 sites |
+| `llsc__tap_1` | nwell and substrate tap | see its LEF |
+| `llsc__fill_1`, `llsc__fill_2` | fillers | 1 and 2 sites |
+
+Pins, template and corners: `spec/SPEC.md`. Channel lengths: `reports/ioff_sweep.md`. Slow-corner temperature
+(-40 C): `reports/slow_corner.md`.
+
+## Figures
+The weak latch beside the kit's `sky130_fd_sc_hd__dlxtp_1` followed by `sky130_fd_sc_hd__einvp_1`, both
+extracted from layout the same way and simulated by the same independent bench: `reports/datasheet.md`
+(`make datasheet`, i.e. `python -m char.datasheet`, run 2026-12-17 11:54 UTC). From that report: area
+25.57 um2 against 21.27 um2 (1.20 times); read delay TE->Z at tt into 20 fF 1531 ps rise and 311 ps fall
+against 462 and 208 ps; cell leakage (mean of 12 states) at tt 27 C 4.53 pW against 11.49 pW, at tt 125 C
+128 pW against 422 pW, at ff 1.95 V 125 C 245 pW against 5272 pW.
+
+Block read delay through a shared bit-line, TE to the output port through the latch, the bit-line and the
+buffer (OpenSTA on the routed block, `python -m block.sta`, run 2026-12-17 12:31 UTC): tt 1150.3 ps,
+ss 2373.6 ps, ffhot 753.2 ps.
+
+CI run times per step on a 2-core machine are printed by `.ci/run` (from `build/reports/steps.txt`).
+
 ## The list of what is not met
 `NOT_MET.md`, printed by CI on every run.

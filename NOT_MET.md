@@ -49,6 +49,9 @@ yet reached; faults of the request not yet planted; checks of the current issue 
   specification's 1.5 ns max transition): below the specification's 0.02 pF read bit-line load and the
   block's 0.01 pF output load. Into the bit-line load its output transition at ss exceeds 1.5 ns.
 
+- Block STA does not gate max-capacitance and max-transition violations. At ss each bit-line (about
+  8.6 fF) is above the weak latch's 0.008 pF max_capacitance, so such a check would fail there today.
+
 ## Listed misses (test cases that fail, stay in, and do not fail CI)
 - test_indep_resim.py::test_bands_reject_wrong_values[llsc__dlxz_1-ss]: at ss the latch's TE->Z
   enable-fall internal energy is about -0.41 fJ, under twice the independent gate's 0.2 fJ absolute band

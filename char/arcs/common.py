@@ -177,3 +177,33 @@ def describe(held):
     for p, v in sorted(held.items()):
         out[p] = v if not isinstance(v, (tuple, list)) else {"initial": v[0], "events_ns": [list(e) for e in v[1]]}
     return out
+
+
+def opener_job(sp, corner, prof, net, opener, held, timing_type, timing_sense, title, name):
+    """Job of an arc opened by an edge of `opener` (GATE rising for rising_edge, TE rising for
+    three_state_enable) over the grid of input slews and loads, with the pins in `held` held: one
+    opener_point per grid point, both output edges measured (delay, transition, energy)."""
+    from char.bench import Bench
+    ch = sp["characterisation"]
+    slews, loads = ch["input_slews_ns"], ch["loads_pf"]
+    b = Bench(sp, corner, prof["cell"], net, f"{prof['cell']} {opener}->{prof['out']} {title}{corner}")
+    for i, s in enumerate(slews):
+        for j, c in enumerate(loads):
+            opener_point(b, f"p{i}{j}", prof, opener, s, c, held)
+    deck = b.deck()
+
+    def post(r):
+        check_settled(b, r)
+        check_pre(b, r)
+        tab = grid_tables(len(slews), len(loads))
+        for i in range(len(slews)):
+            for j, c in enumerate(loads):
+                for oe in ("rise", "fall"):
+                    e = edge_result(b.vdd, r, f"p{i}{j}{oe[0]}", oe, load_pf=c)
+                    tab[f"cell_{oe}"][i][j] = e["delay"]
+                    tab[f"{oe}_transition"][i][j] = e["transition"]
+                    tab[f"{oe}_energy"][i][j] = e["energy"]
+        return {"kind": "timing", "pin": prof["out"], "related_pin": opener, "timing_type": timing_type,
+                "timing_sense": timing_sense, "held": held, "index_1": slews, "index_2": loads, **tab}
+
+    return Job(name=name, deck=deck, keys=b.keys, post=post)

@@ -20,36 +20,14 @@ that instant); at the end of the window, with the output stage off, the state no
 (common.check_settled; Z is held by the source, so it is not among the nodes checked).
 """
 from char.arcs.common import (DISABLE_CURRENT_FRAC, PREP_SLEW_NS, T_FIRST, TRAN_STEP_PS, WINDOW_NS,
-                              Job, check_pre, check_settled, edge_result, grid_tables, opener_point, ramp, thresholds)
+                              Job, check_settled, opener_job, ramp, thresholds)
 from char.bench import Bench
 from char.run import CharError
 
 
 def build_enable(sp, corner, prof, net):
-    ch = sp["characterisation"]
-    slews, loads = ch["input_slews_ns"], ch["loads_pf"]
-    b = Bench(sp, corner, prof["cell"], net, f"{prof['cell']} {prof['te']}->{prof['out']} enable {corner}")
-    for i, s in enumerate(slews):
-        for j, c in enumerate(loads):
-            opener_point(b, f"p{i}{j}", prof, prof["te"], s, c, {prof["enable"]: 1})
-    deck = b.deck()
-
-    def post(r):
-        check_settled(b, r)
-        check_pre(b, r)
-        tab = grid_tables(len(slews), len(loads))
-        for i in range(len(slews)):
-            for j, c in enumerate(loads):
-                for oe in ("rise", "fall"):
-                    e = edge_result(b.vdd, r, f"p{i}{j}{oe[0]}", oe, load_pf=c)
-                    tab[f"cell_{oe}"][i][j] = e["delay"]
-                    tab[f"{oe}_transition"][i][j] = e["transition"]
-                    tab[f"{oe}_energy"][i][j] = e["energy"]
-        return {"kind": "timing", "pin": prof["out"], "related_pin": prof["te"], "timing_type": "three_state_enable",
-                "timing_sense": "positive_unate", "held": {prof["enable"]: 1}, "index_1": slews, "index_2": loads,
-                **tab}
-
-    return Job(name=f"tristate_enable_{prof['te']}_{prof['out']}", deck=deck, keys=b.keys, post=post)
+    return opener_job(sp, corner, prof, net, prof["te"], {prof["enable"]: 1}, "three_state_enable",
+                      "positive_unate", "enable ", f"tristate_enable_{prof['te']}_{prof['out']}")
 
 
 def build_disable(sp, corner, prof, net):

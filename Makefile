@@ -24,7 +24,7 @@ JOBS    ?= 2
 # at the end if any failed (so one run shows every cell's verdict).
 each = $(T) $(1) bash -c 'rc=0; for c in $(2); do $(subst {},$$c,$(3)) || rc=1; done; exit $$rc'
 
-.PHONY: all test start setup cells central row views block views-write datasheet clean
+.PHONY: all test start setup cells central row views block views-write datasheet clean drc lvs pex lib
 all: setup cells central row views block
 
 # a new run's step times and damaged-copy lines start from empty files
@@ -80,6 +80,18 @@ block: views
 
 test: all
 	$(T) pytest $(PY) -m pytest -q -p no:cacheprovider tests
+
+# Single steps over every cell, for working on one step (`make all` runs them in the CI order above).
+drc: cells
+	$(call each,drc-magic,$(CELLS),$(PY) -m signoff.magic_drc --cell {} $(PLACE))
+	$(call each,drc-klayout,$(CELLS),$(PY) -m signoff.klayout_drc --cell {} $(PLACE))
+lvs: cells
+	$(call each,lvs,$(CELLS),$(PY) -m signoff.lvs --cell {})
+pex: cells
+	$(call each,pex,$(LOGIC),$(PY) -m signoff.extract --cell {} --mode pex)
+lib: pex
+	$(call each,characterise,$(LOGIC),$(PY) -m char.characterise --cell {} --pex --jobs $(JOBS))
+	$(call each,liberty,$(LOGIC),$(PY) -m char.liberty --cell {} --out-dir build/char/{})
 
 # Writes the committed views (LEF, Liberty, Verilog) from a fresh build; never part of `all` or `test`,
 # so CI compares what is committed with what it regenerates.

@@ -119,7 +119,7 @@ def parse_def(path):
             nm = re.match(r"^-\s+(\S+)", st)
             if not nm:
                 continue
-            head = re.split(r"\s\+\s", st, 1)[0]
+            head = re.split(r"\s\+\s", st, maxsplit=1)[0]
             specials[nm.group(1)] = re.findall(r"\(\s*(\S+)\s+(\S+)\s*\)", head)
     return {"units": units, "components": comps, "rows": rows, "nets": nets, "specials": specials}
 

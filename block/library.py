@@ -42,7 +42,7 @@ def _fail(text):
 
 
 def load_spec(path=SPEC_FILE):
-    return read_spec(Path(path), (), _fail)
+    return read_spec(Path(path), ("template", "cells", "corners", "rc_corners", "block", "tolerances"), _fail)
 
 
 def env_path(name):

@@ -28,7 +28,16 @@ def spec(root: Path = ROOT) -> dict:
     p = Path(root) / "spec" / "library.yaml"
     if not p.is_file():
         raise NetlistError(f"missing {p}")
-    return yaml.safe_load(p.read_text())
+    try:
+        sp = yaml.safe_load(p.read_text())
+    except yaml.YAMLError as e:
+        raise NetlistError(f"spec file {p} does not parse: {e}")
+    if not isinstance(sp, dict):
+        raise NetlistError(f"spec file {p} is not a mapping")
+    for k in ("library", "cells", "devices", "corners", "characterisation", "tolerances"):
+        if k not in sp:
+            raise NetlistError(f"spec file {p} lacks the key '{k}'")
+    return sp
 
 
 def model_lib(sp=None) -> Path:

@@ -1,0 +1,96 @@
+"""Removed and garbled inputs of gates whose own test files lack that case: each gate runs on a COPY of the
+repository (never in the project folder) and must exit nonzero with a FAIL line and no PASS line.
+Needs build/ from `make all` for the LVS and block STA cases (a missing build file fails the test).
+Run time: about 20 s in all."""
+import os
+import re
+
+import pytest
+
+from conftest import PY, ROOT, make_copy, record_damage, run
+
+LATCH = "llsc__dlxz_1"
+
+
+def _need(rel):
+    if not (ROOT / "build" / rel).exists():
+        pytest.fail(f"build/{rel} missing: run make all first")
+
+
+def _caught(fault, gate, rc, out, why=""):
+    lines = out.splitlines()
+    fails = [l for l in lines if l.startswith("FAIL")]
+    caught = rc != 0 and bool(fails) and not any(l.startswith("PASS") for l in lines) and why in out
+    record_damage(fault, gate, caught, (fails or ["no FAIL line"])[-1][:150])
+    assert caught, out[-3000:]
+
+
+def _cut(path, frac=0.5):
+    data = path.read_bytes()
+    path.write_bytes(data[: int(len(data) * frac)])
+
+
+# ---------------------------------------------------------------- char.ioff_sweep (its input: the model library)
+def test_ioff_sweep_fails_without_model_library(tmp_path):
+    d = make_copy(tmp_path / "repo")
+    empty = tmp_path / "nopdk"
+    empty.mkdir()
+    rc, out = run([PY, "-m", "char.ioff_sweep", "--check"], cwd=d, timeout=300, env={"PDK_ROOT": str(empty)})
+    _caught("ioff sweep: model library removed", "char.ioff_sweep", rc, out, "model library not found")
+
+
+def test_ioff_sweep_fails_without_latch_lengths(tmp_path):
+    """spec devices.latch_weak removed (the values --check compares): FAIL, not a pass on a missing key."""
+    d = make_copy(tmp_path / "repo")
+    y = d / "spec/library.yaml"
+    text = y.read_text()
+    new = re.sub(r"^  latch_weak: .*\n", "", text, count=1, flags=re.M)
+    assert new != text
+    y.write_text(new)
+    rc, out = run([PY, "-m", "char.ioff_sweep", "--check"], cwd=d, timeout=600)
+    _caught("ioff sweep: spec latch_weak removed", "char.ioff_sweep", rc, out, "latch_weak")
+
+
+# ---------------------------------------------------------------- char.characterise (parse-time failure, cheap)
+def test_characterise_fails_on_unparsable_netlist(tmp_path):
+    d = make_copy(tmp_path / "repo")
+    src = (d / "cells" / LATCH / f"{LATCH}.cdl").read_text()
+    bad = re.sub(r"^\.SUBCKT", ".SUBKT", src, count=1, flags=re.M | re.I)
+    assert bad != src
+    p = tmp_path / "garbled.spice"
+    p.write_text(bad)
+    rc, out = run([PY, "-m", "char.characterise", "--cell", LATCH, "--netlist", str(p), "--jobs", "1"],
+                  cwd=d, timeout=120)
+    _caught("characterise: .SUBCKT card garbled", "char.characterise", rc, out, "no .subckt")
+
+
+# ---------------------------------------------------------------- signoff.lvs (garbled layout)
+def test_lvs_fails_on_truncated_gds(tmp_path):
+    _need(f"gds/{LATCH}.gds")
+    d = make_copy(tmp_path / "repo", with_build=("gds",))
+    _cut(d / "build/gds" / f"{LATCH}.gds")
+    rc, out = run([PY, "-m", "signoff.lvs", "--cell", LATCH], cwd=d, timeout=300)
+    _caught("lvs: cell GDS truncated", "signoff.lvs", rc, out, "GDS file does not read")
+
+
+# ---------------------------------------------------------------- views.merge (garbled Verilog)
+def test_merge_fails_on_truncated_verilog(tmp_path):
+    from views import synthetic as S
+    from views.common import load_spec
+    d = make_copy(tmp_path / "repo")
+    S.populate(d, load_spec(ROOT))
+    _cut(d / "cells/llsc__buf_2/llsc__buf_2.v")
+    rc, out = run([PY, "-m", "views.merge"], cwd=d, timeout=120)
+    _caught("merge: cell Verilog truncated", "views.merge", rc, out, "llsc__buf_2.v")
+
+
+# ---------------------------------------------------------------- block.sta (garbled routed database)
+def test_block_sta_fails_on_truncated_odb(tmp_path):
+    needed = ("lib", "block/platform", "block/results/llsc/llsc_blk/base/6_final.odb",
+              "block/results/llsc/llsc_blk/base/6_final.v")
+    for rel in needed:
+        _need(rel)
+    d = make_copy(tmp_path / "repo", with_build=needed)
+    _cut(d / "build/block/results/llsc/llsc_blk/base/6_final.odb", 0.35)
+    rc, out = run([PY, "-m", "block.sta"], cwd=d, timeout=300)
+    _caught("block STA: routed 6_final.odb truncated", "block.sta", rc, out, "6_final.odb")

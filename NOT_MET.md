@@ -44,13 +44,13 @@ yet reached; faults of the request not yet planted; checks of the current issue 
   a near-copy would pass it.
 - Tap and fill cells have no devices, and netgen does not compare empty circuits: their LVS gate requires
   zero devices in the layout and checks the ports; an open in a rail of these cells is not caught.
-
 - The weak latch's max_capacitance at ss is 0.008 pF (derived from its transition tables against the
   specification's 1.5 ns max transition): below the specification's 0.02 pF read bit-line load and the
   block's 0.01 pF output load. Into the bit-line load its output transition at ss exceeds 1.5 ns.
-
 - Block STA does not gate max-capacitance and max-transition violations. At ss each bit-line (about
   8.6 fF) is above the weak latch's 0.008 pF max_capacitance, so such a check would fail there today.
+- The functional gate and the characteriser run over two and three corners, but no test plants a case in
+  which one corner fails while the others pass (planting one needs a bench change or a long simulation).
 
 ## Finds in files this project may not touch
 - The shared toolchain-facts note does not say that the kit's combined spinit sets `ngbehavior=hsa`; without

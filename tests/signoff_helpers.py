@@ -55,7 +55,7 @@ def klayout_deck() -> Path:
 # Development stand-in for the DRC gates (sky130hs kit cells, 3.33 um high).
 HS_DRC_CASE = dict(cell="sky130_fd_sc_hs__nand2_1", tap="sky130_fd_sc_hs__tapvpwrvgnd_1",
                    fill=["sky130_fd_sc_hs__fill_1", "sky130_fd_sc_hs__fill_2"])
-# The project's own cells (GDS from build/gds/); the lead switches the test modules to this.
+# The project's own cells (GDS from build/gds/), which the DRC test modules use.
 OUR_DRC_CASE = dict(cell="llsc__dlxz_1", tap="llsc__tap_1", fill=["llsc__fill_1", "llsc__fill_2"])
 OUR_LVS_CELL = "llsc__dlxz_1"
 # Development stand-in for the extraction and LVS gates (a sky130_fd_sc_hd kit cell; inputs under tmp only).

@@ -1,10 +1,10 @@
 """Helpers for the sign-off tests (tests/test_signoff_*.py).
 
-Development stand-ins: until the project's own cells exist in build/gds/, the DRC and XOR tests use kit
-cells of the sky130hs platform library (same 3.33 um height as our template) and the LVS/extraction tests
-use a sky130_fd_sc_hd cell with a CDL converted from the kit's CDL (M cards -> X cards with full
-sky130_fd_pr__ names). Every file made from a kit cell is written under pytest's tmp folder only.
-To switch a test module to our cells, change its CASE line (see OUR_DRC_CASE / OUR_LVS_CELL).
+Kit cells as test inputs: the place and XOR tests use sky130hs kit cells (HS_DRC_CASE; same 3.33 um height
+as our template), and the extraction and LVS tests use one sky130_fd_sc_hd cell with a CDL converted from the
+kit's CDL (M cards -> X cards with full sky130_fd_pr__ names), a schematic independent of our code. The DRC
+tests run on the project's own cells (OUR_DRC_CASE). Every file made from a kit cell is written under
+pytest's tmp folder only.
 """
 from __future__ import annotations
 

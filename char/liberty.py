@@ -205,6 +205,92 @@ def write(sp, cell, corners_data, area):
     w.line("voltage_map (VGND, 0);")
     w.line("voltage_map (VNB, 0);")
     n, m = len(slews), len(loads)
+
+    def template(group, axes):
+        """One table template: axes = [(variable, index values), ...]."""
+        w.open(group)
+        for k, (var, _) in enumerate(axes, 1):
+            w.attr(f"variable_{k}", var)
+        for k, (_, idx) in enumerate(axes, 1):
+            w.line(f"index_{k} ({vec(idx)});")
+        w.close()
+
+    template(f"lu_table_template (delay_{n}x{m})",
+             [("input_net_transition", slews), ("total_output_net_capacitance", loads)])
+    template(f"lu_table_template (delay_{n})", [("input_net_transition", slews)])
+    template(f"lu_table_template (constraint_{n}x{n})",
+             [("related_pin_transition", slews), ("constrained_pin_transition", slews)])
+    template(f"power_lut_template (energy_{n}x{m})",
+             [("input_transition_time", slews), ("total_output_net_capacitance", loads)])
+    template(f"power_lut_template (energy_{n})", [("input_transition_time", slews)])
+
+    spc = sp["cells"][cell]
+    if data["kind"] == "latch_tristate":
+        need = LATCH_RESULTS
+    elif data["kind"] == "combinational":
+        need = [f"delay_{i}_{o}" for o in spc["outputs"] for i in spc["inputs"]] + ["pin_capacitance", "leakage"]
+    elif data["kind"] == "tie":
+        need = ["leakage"]
+    else:
+        raise LibertyError(f"unknown cell kind {data['kind']!r}")
+    missing = [n for n in need if n not in data["results"]]
+    if missing:
+        raise LibertyError(f"JSON lacks results {missing}")
+
+
+def write(sp, cell, corners_data, area):
+    """corners_data: one corner's JSON dict. Returns the Liberty text."""
+    d = corners_data
+    corner = d["corner"]
+    ch = sp["characterisation"]
+    slews, loads = ch["input_slews_ns"], ch["loads_pf"]
+    dth = ch["delay_threshold"] * 100
+    lo, hi = (x * 100 for x in ch["slew_thresholds"])
+    res = d["results"]
+    w = W()
+    w.line(f"/* {cell} at corner {corner} ({d['process']}, {num(d['vdd'])} V, {num(d['temp'])} C).")
+    w.line(f"   Written by char/liberty.py from build/char/{cell}/{corner}.json, measured by char/characterise.py")
+    w.line(f"   with {d.get('simulator', '?')} on {d['netlist']} (sha256 {d.get('netlist_sha256', '?')[:16]}).")
+    w.line("   Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising")
+    w.line("   output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).")
+    if d["kind"] != "tie":
+        w.line("   max_capacitance: least load, over the pin's transition tables with a load axis and their input")
+        w.line("   slews, at which the transition reaches the spec's max_transition (linear interpolation in the")
+        w.line("   table, at most the largest load of the grid).")
+    if d["kind"] == "latch_tristate":
+        w.line("   three_state_disable: output held at VDD/2, time for its current to fall to 10% of its enabled")
+        w.line("   value (transition: from 90% to 10%). Setup/hold: bisection, Z beyond the spec's swing fraction.")
+    w.line("*/")
+    w.open(f'library ("{cell}__{corner}")')
+    w.line("technology (cmos);")
+    w.attr("delay_model", "table_lookup")
+    w.attr("time_unit", "1ns", True)
+    w.attr("voltage_unit", "1V", True)
+    w.attr("current_unit", "1mA", True)
+    w.attr("leakage_power_unit", "1nW", True)
+    w.attr("pulling_resistance_unit", "1kohm", True)
+    w.line("capacitive_load_unit (1, pf);")
+    for e in ("rise", "fall"):
+        w.attr(f"input_threshold_pct_{e}", num(dth))
+        w.attr(f"output_threshold_pct_{e}", num(dth))
+        w.attr(f"slew_lower_threshold_pct_{e}", num(lo))
+        w.attr(f"slew_upper_threshold_pct_{e}", num(hi))
+    w.attr("slew_derate_from_library", "1")
+    w.attr("nom_process", "1")
+    w.attr("nom_voltage", num(d["vdd"]))
+    w.attr("nom_temperature", num(d["temp"]))
+    w.attr("default_max_transition", num(sp["block"]["max_transition_ns"]))
+    w.open(f'operating_conditions ("{corner}")')
+    w.attr("process", "1")
+    w.attr("voltage", num(d["vdd"]))
+    w.attr("temperature", num(d["temp"]))
+    w.close()
+    w.attr("default_operating_conditions", corner, True)
+    w.line(f"voltage_map (VPWR, {num(d['vdd'])});")
+    w.line(f"voltage_map (VPB, {num(d['vdd'])});")
+    w.line("voltage_map (VGND, 0);")
+    w.line("voltage_map (VNB, 0);")
+    n, m = len(slews), len(loads)
     w.open(f"lu_table_template (delay_{n}x{m})")
     w.attr("variable_1", "input_net_transition")
     w.attr("variable_2", "total_output_net_capacitance")

@@ -24,8 +24,8 @@ JOBS    ?= 2
 # at the end if any failed (so one run shows every cell's verdict).
 each = $(T) $(1) bash -c 'rc=0; for c in $(2); do $(subst {},$$c,$(3)) || rc=1; done; exit $$rc'
 
-.PHONY: all test start setup cells central row views block views-write datasheet clean drc lvs pex lib
-all: setup cells central row views block
+.PHONY: all test start setup lint cells central row views block views-write datasheet clean drc lvs pex lib
+all: setup lint cells central row views block
 
 # a new run's step times and damaged-copy lines start from empty files
 start:
@@ -36,7 +36,12 @@ setup: start .venv/.setup-done
 	$(T) setup bash scripts/setup.sh
 	@touch $@
 
-cells: setup
+# the lint gate: ruff with the rules of ruff.toml over the whole tree (undefined names, redefinitions, unused
+# imports and the other pyflakes rules)
+lint: setup
+	$(T) lint bash scripts/lint.sh
+
+cells: setup lint
 	$(T) cells $(PY) -m tech.build $(CELLS)
 
 # sign-off of a group of cells: both DRC decks, LVS with the port-order check, XOR against the kit

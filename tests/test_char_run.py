@@ -1,6 +1,5 @@
 """Unit tests of the ngspice runner's parsing and of the netlist checks (fast: no simulation except one
 small deck). Run time: about 10 s."""
-import math
 
 import pytest
 

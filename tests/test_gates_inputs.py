@@ -2,7 +2,6 @@
 repository (never in the project folder) and must exit nonzero with a FAIL line and no PASS line.
 Needs build/ from `make all` for the LVS and block STA cases (a missing build file fails the test).
 Run time: about 20 s in all."""
-import os
 import re
 
 import pytest

@@ -3,7 +3,6 @@
 test_product_merge runs the merge on the project's committed views and fails while they are missing. The
 other tests use copies filled with made-up views (views/synthetic.py). Run time: about 15 s."""
 import os
-from pathlib import Path
 
 import pytest
 

@@ -161,7 +161,7 @@ class CellLogic:
         out = []
         for ins in itertools.product([False, True], repeat=len(self.inputs)):
             e = self.env(ins, [False] * len(self.latches))
-            if any(not en(self.env(ins, [False] * len(self.latches))) for _, _, en, _ in self.latches):
+            if any(not en(e) for _, _, en, _ in self.latches):
                 continue
             lat, outs = self.settle(ins, [False] * len(self.latches), None)
             if any(o.startswith("Z") for o in outs):

@@ -31,7 +31,7 @@ def spiceinit() -> str:
         raise SpiceError("environment variable PDK_ROOT is not set")
     p = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "spinit"
     if not p.is_file():
-        raise SpiceError(f"the kit's ngspice initialisation is missing: $PDK_ROOT/.../libs.tech/combined/spinit")
+        raise SpiceError("the kit's ngspice initialisation is missing: $PDK_ROOT/.../libs.tech/combined/spinit")
     sets = [l.strip() for l in p.read_text().splitlines() if l.strip().startswith("set ")]
     if not any("ngbehavior" in l for l in sets):
         raise SpiceError(f"{p} sets no ngbehavior")

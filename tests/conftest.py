@@ -48,7 +48,8 @@ def apply_patch(copy_dir: Path, patch_name: str):
 
 
 def run(cmd, cwd=ROOT, timeout=1800, env=None):
-    """Run a command; return (returncode, combined output). A time-out counts as a failure (rc 124)."""
+    """Run a command; return (returncode, combined output). A time-out fails the calling test at once
+    (pytest.fail): its output is never returned, so no test can read its words as a verdict."""
     e = dict(os.environ)
     if env:
         e.update(env)
@@ -56,8 +57,9 @@ def run(cmd, cwd=ROOT, timeout=1800, env=None):
         r = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout, env=e,
                            shell=isinstance(cmd, str))
         return r.returncode, r.stdout + r.stderr
-    except subprocess.TimeoutExpired as ex:
-        return 124, f"TIMEOUT after {timeout}s: {ex}"
+    except subprocess.TimeoutExpired:
+        shown = cmd if isinstance(cmd, str) else " ".join(map(str, cmd))
+        pytest.fail(f"time-out after {timeout} s (a failure, never a verdict): {shown[:300]}", pytrace=False)
 
 
 @pytest.fixture

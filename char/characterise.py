@@ -9,7 +9,6 @@ Prints one line starting PASS or FAIL; nonzero exit on failure (any failed run, 
 """
 import argparse
 import datetime
-import hashlib
 import itertools
 import json
 import os
@@ -95,10 +94,6 @@ def plan(sp, cell, corner, net):
     return prof, fn(sp, corner, prof, net)
 
 
-def sha256(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
 def ngspice_version():
     try:
         r = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
@@ -152,7 +147,7 @@ def characterise(cell, corners, net, jobs_n=None, root=netlist.ROOT):
                                                                        if k not in ("pins",)},
                 "pins": sp["cells"][cell]["pins"],
                 "netlist": os.path.relpath(Path(net).resolve(), Path(root).resolve()),
-                "netlist_sha256": sha256(net), "simulator": version,
+                "netlist_canonical_sha256": netlist.canonical_sha256(net), "simulator": version,
                 "date": datetime.date.today().isoformat(),
                 "characterisation": sp["characterisation"],
                 "jobs": {name: {"seconds": round(secs, 1)} for name, _, secs in results},

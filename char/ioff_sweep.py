@@ -132,8 +132,9 @@ def report(sp, data, w, choice, window, cmd, seconds):
     r += ["",
           "Notes:",
           f"- hvt floor: at tt 27 C the hvt pfet's Ioff stays between {min(fl):.3g} and {max(fl):.3g} pA for L "
-          f"{floor_pts[0]:g} to {floor_pts[-1]:g} um (the floor of about 1.8 pA named in the toolchain facts) and falls "
-          "only beyond 0.25 um; at 27 C the pfet's L choice hardly matters, so the hot figures decide.",
+          f"{floor_pts[0]:g} to {floor_pts[-1]:g} um (the floor of about 1.8 pA named in the shared note "
+          '"Toolchain facts measured on this kind of machine", section "ngspice 45 with the sky130A models") '
+          "and falls only beyond 0.25 um; at 27 C the pfet's L choice hardly matters, so the hot figures decide.",
           "- The nfet's Ioff is not monotonic in L across the model bins (edges 0.15, 0.18, 0.25, 0.50 um): read "
           "the table, not a trend.",
           f"- Over the whole sweep the nfet's least ff 125 C Ioff is at L = {best_all:g} um "

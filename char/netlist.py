@@ -15,7 +15,8 @@ import yaml
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Simulator options: tolerances measured to converge with the kit models at -40..125 C (toolchain facts).
+# Simulator options: tolerances measured to converge with the kit models at -40..125 C (the shared note
+# "Toolchain facts measured on this kind of machine", section "ngspice 45 with the sky130A models").
 OPTIONS_TRAN = ".option abstol=1e-14 reltol=1e-4 vntol=1e-7 gmin=1e-15 method=gear"
 OPTIONS_LEAK = ".option gmin={gmin} abstol=1e-16 reltol=1e-4 vntol=1e-9 method=gear"
 

@@ -1,4 +1,5 @@
-"""Damaged copies of our latch against both DRC gates (issue item 6, fault 1: a spacing cut).
+"""Damaged copies of our latch against both DRC gates (design request, paragraph "the CI check": a spacing cut below
+the rule).
 
 tests/cases/dmg_spacing_cut.patch widens the latch's li1 q route downwards until its gap to the li1 of the
 supply column below it is li.3 - 0.005 um (0.165 um): signoff.magic_drc and signoff.klayout_drc must both

@@ -62,7 +62,7 @@ def test_every_spec_cell_shape(tmp_path, cell):
 
 def test_kit_cell_rails_and_size_match_the_kit_lef(tmp_path):
     """einvp_1 of sky130_fd_sc_hs: its GDS copied into tmp_path (prBoundary moved from 236/0 to 235/4);
-    the VPWR/VGND rails and SIZE we derive must equal those of the kit's own LEF."""
+    the VPWR/VGND rails and SIZE that views.lef writes from it must equal those of the kit's own LEF."""
     fh = os.environ.get("FLOW_HOME")
     assert fh, "FLOW_HOME is not set"
     name = "sky130_fd_sc_hs__einvp_1"

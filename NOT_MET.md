@@ -52,11 +52,6 @@ yet reached; faults of the request not yet planted; checks of the current issue 
 - The functional gate and the characteriser run over two and three corners, but no test plants a case in
   which one corner fails while the others pass (planting one needs a bench change or a long simulation).
 
-## Finds in files this project may not touch
-- The shared toolchain-facts note does not say that the kit's combined spinit sets `ngbehavior=hsa`; without
-  it, ngspice gave a `pfet_01v8_hvt` (W 1, L 0.15) leakage 22% off and the buffer's ffhot leakage 27% off
-  (found by the independent bench). Both of the project's benches set it.
-
 ## Listed misses (test cases that fail, stay in, and do not fail CI)
 - test_indep_resim.py::test_bands_reject_wrong_values[llsc__dlxz_1-ss]: at ss the latch's TE->Z
   enable-fall internal energy is about -0.41 fJ, under twice the independent gate's 0.2 fJ absolute band

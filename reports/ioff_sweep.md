@@ -43,6 +43,6 @@ Rule: within the request's stretch range of 1.5x to 2x the minimum length (0.225
 - At tt, 125 C the same rule gives nfet 0.225 um, pfet 0.3 um (the same choice).
 
 Notes:
-- hvt floor: at tt 27 C the hvt pfet's Ioff stays between 1.81 and 1.81 pA for L 0.18 to 0.25 um (the floor of about 1.8 pA named in the toolchain facts) and falls only beyond 0.25 um; at 27 C the pfet's L choice hardly matters, so the hot figures decide.
+- hvt floor: at tt 27 C the hvt pfet's Ioff stays between 1.81 and 1.81 pA for L 0.18 to 0.25 um (the floor of about 1.8 pA named in the shared note "Toolchain facts measured on this kind of machine", section "ngspice 45 with the sky130A models") and falls only beyond 0.25 um; at 27 C the pfet's L choice hardly matters, so the hot figures decide.
 - The nfet's Ioff is not monotonic in L across the model bins (edges 0.15, 0.18, 0.25, 0.50 um): read the table, not a trend.
 - Over the whole sweep the nfet's least ff 125 C Ioff is at L = 0.18 um (11.6 pA), outside the request's stretch range; the choice above keeps to the range the request states.

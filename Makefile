@@ -24,8 +24,8 @@ JOBS    ?= 2
 # at the end if any failed (so one run shows every cell's verdict).
 each = $(T) $(1) bash -c 'rc=0; for c in $(2); do $(subst {},$$c,$(3)) || rc=1; done; exit $$rc'
 
-.PHONY: all test start setup lint cells central row views block views-write datasheet clean drc lvs pex lib
-all: setup lint cells central row views block
+.PHONY: all test start setup lint summary cells central row views block views-write datasheet clean drc lvs pex lib
+all: setup lint cells central row views block summary
 
 # a new run's step times and damaged-copy lines start from empty files
 start:
@@ -82,6 +82,10 @@ block: views
 	$(T) block $(PY) -m block.run
 	$(T) block-sta $(PY) -m block.sta
 	$(T) block-spec $(PY) -m block.spec_check
+
+# the closing lines of `make all`: cells built, steps passed, where the views and the block are
+summary: block
+	@bash scripts/summary.sh
 
 test: all
 	$(T) pytest $(PY) -m pytest -q -p no:cacheprovider tests

@@ -10,7 +10,8 @@ and read enabled again. Two more transients check static retention: write 1 (the
 to the other value and hold for RETENTION_S (a dynamic node left by a cut feedback loses one of the two values
 by then at tt and at ss on the CDL; see tests/test_char_functional.py). Z carries the spec's bitline_load_pf. At the end of each phase Z is compared with the
 expected value of the behavioural model (char.functional.LatchModel, and the cell's Verilog model
-cells/<cell>/<cell>.v simulated with iverilog when that file exists; the two models must agree):
+cells/<cell>/<cell>.v simulated with iverilog; the two models must agree, and a missing model file is a FAIL
+before any simulation runs):
   expected 1: Z >= swing_fraction*VDD;  expected 0: Z <= (1-swing_fraction)*VDD  (spec characterisation);
   expected z: Z within (1-swing_fraction)*VDD of the pull level (the output follows the weak pull).
 Combinational cells: every input combination in Gray-code order, output checked with the same swing rule into
@@ -74,11 +75,17 @@ class LatchModel:
         return "x" if self.iq is None else str(self.iq)
 
 
-def verilog_expect(cell, phases, root=netlist.ROOT):
-    """Simulate cells/<cell>/<cell>.v with iverilog over the phases; None when the file does not exist."""
+def verilog_model(cell, root=netlist.ROOT):
+    """cells/<cell>/<cell>.v; a CharError naming the file when it does not exist."""
     v = Path(root) / "cells" / cell / f"{cell}.v"
     if not v.is_file():
-        return None
+        raise CharError(f"Verilog model cells/{cell}/{cell}.v not found (the latch's expected values need it)")
+    return v
+
+
+def verilog_expect(cell, phases, root=netlist.ROOT):
+    """Simulate cells/<cell>/<cell>.v with iverilog over the phases (a missing file is a CharError)."""
+    v = verilog_model(cell, root)
     if not shutil.which("iverilog") or not shutil.which("vvp"):
         raise CharError("cells/<cell>/<cell>.v exists but iverilog/vvp is not on PATH")
     text = v.read_text()
@@ -258,10 +265,12 @@ def main(argv=None):
         swing = sp["characterisation"]["swing_fraction"]
         for c in corners:
             netlist.corner(sp, c)
+        if prof["kind"] == "latch_tristate":
+            verilog_model(a.cell)
 
         def one(c):
             if prof["kind"] == "latch_tristate":
-                rows, srcs = [], set()
+                rows = []
                 vdd, vals = latch_run(sp, c, a.cell, prof, net)
                 for (sname, phases, _, _), zs in zip(sequences(), vals):
                     m = LatchModel()
@@ -269,13 +278,11 @@ def main(argv=None):
                     if "x" in exp_py:
                         raise CharError(f"sequence {sname} reads Z before any write")
                     exp_v = verilog_expect(a.cell, phases)
-                    if exp_v is not None and exp_v != exp_py:
+                    if exp_v != exp_py:
                         diff = [(i, exp_py[i], exp_v[i]) for i in range(len(exp_py)) if exp_py[i] != exp_v[i]]
                         raise CharError(f"the Verilog model disagrees with the latch model in {sname} at {diff}")
-                    srcs.add(exp_v is not None)
                     rows += [(f"{sname}: {ph[0]}", e, ph[4], v) for ph, e, v in zip(phases, exp_py, zs)]
-                src = "Python latch model" + (" and Verilog model (iverilog)" if srcs == {True}
-                                              else "; no Verilog model file yet")
+                src = "Python latch model and Verilog model (iverilog)"
             elif prof["kind"] == "tie":
                 vdd, rows = tie_run(sp, c, a.cell, prof, net)
                 src = "spec function (DC levels of a cell without inputs)"

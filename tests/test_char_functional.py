@@ -1,11 +1,14 @@
 """Functional gate (char.functional) on the latch CDL: passes on the product; fails with the latch feedback
 node cut (tests/cases/latch_feedback_cut_sim.patch), on a missing, a truncated, a garbled and a port-swapped
-netlist and on a missing extracted netlist; a Verilog model (tests/cases/char_latch_model.v) is used when present
-and a model with an inverted enable is reported; the buffer and the tie cell pass; the swing rule at its limit.
+netlist, on a missing extracted netlist and on a missing Verilog model of the latch (one FAIL line naming the
+file); the latch's expected values come from the Python model and the Verilog model together (a test model,
+tests/cases/char_latch_model.v, passes, and the same model with an inverted enable is reported); the buffer and
+the tie cell pass; the swing rule at its limit.
 Run time: about 2 minutes on 2 cores (each case is one ngspice run per corner, corners in parallel)."""
 from pathlib import Path
 
-from conftest import PY, ROOT, apply_patch, make_copy, run
+from conftest import PY, ROOT, apply_patch, make_copy, record_damage, run
+from damage_helpers import gate_verdict
 
 CELL = "llsc__dlxz_1"
 CDL = Path("cells") / CELL / f"{CELL}.cdl"
@@ -113,3 +116,16 @@ def test_fails_when_verilog_model_disagrees(tmp_path):
     shutil.copy(repo / "tests" / "cases" / "char_latch_model.v", repo / "cells" / CELL / f"{CELL}.v")
     rc, out = gate(repo, "--corners", "tt")
     assert rc != 0 and "disagrees" in verdict(out)[-1], out
+
+
+def test_fails_without_verilog_model(tmp_path):
+    """The latch's Verilog model removed: one FAIL line that names the file, before any simulation."""
+    repo = make_copy(tmp_path / "repo")
+    model = Path("cells") / CELL / f"{CELL}.v"
+    (repo / model).unlink()
+    rc, out = gate(repo)
+    fails = [l for l in out.splitlines() if l.startswith("FAIL")]
+    caught = (rc != 0 and len(fails) == 1 and str(model) in fails[0] and "not found" in fails[0]
+              and not any(l.startswith("PASS") for l in out.splitlines()))
+    record_damage("functional: latch Verilog model removed", "char.functional", caught, gate_verdict(out))
+    assert caught, out

@@ -56,6 +56,7 @@ central: cells
 	$(T) ioff-sweep-check $(PY) -m char.ioff_sweep --check
 	$(call signoff_steps,central,$(CENTRAL))
 	$(call each,pex-central,$(CENTRAL),$(PY) -m signoff.extract --cell {} --mode pex)
+	$(T) slow-corner $(PY) -m char.slow_corner --pex --jobs $(JOBS) --report build/reports/slow_corner.md
 	$(call each,functional-central,$(CENTRAL),$(PY) -m char.functional --cell {} --pex)
 	$(call each,characterise-central,$(CENTRAL),$(PY) -m char.characterise --cell {} --pex --jobs $(JOBS))
 	$(call each,liberty-central,$(CENTRAL),$(PY) -m char.liberty --cell {} --out-dir build/char/{})

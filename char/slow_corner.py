@@ -1,11 +1,18 @@
-"""Which temperature makes the ss corner slow: the latch's D->Z delay (TE=1, GATE=1) at ss, VDD of the spec's
-ss corner, at -40 C and at 125 C, both D edges, input slews and loads from the spec (plus the bit-line load).
+"""Gate: the specification's ss temperature is the one that makes the latch slower. The latch's D->Z delay
+(TE=1, GATE=1, transparent) at ss process and the VDD of the spec's ss corner, at -40 C and at 125 C, both D
+edges, at the spec's input slews and loads (plus the bit-line load); the slower temperature is the one with
+the largest delay over all those points.
 
-Usage: python -m char.slow_corner [--netlist cells/llsc__dlxz_1/llsc__dlxz_1.cdl] [--report reports/slow_corner.md]
-Prints PASS with the slower temperature (the verdict is that both runs completed and parsed).
+Usage: python -m char.slow_corner [--pex | --netlist PATH] [--report PATH] [--jobs N]
+  --pex: the extracted netlist build/pex/llsc__dlxz_1.spice (what CI gates); default: the CDL netlist.
+  --report: also write the table and the verdict as Markdown (reports/slow_corner.md is written this way).
+PASS when the spec's corners.ss.temp is the slower temperature; FAIL when it is the other one (or neither),
+when both give the same largest delay, and when an input (spec, netlist, model library) is missing or does
+not read, or a run fails. One verdict line, nonzero exit on FAIL.
 """
 import argparse
 import datetime
+import numbers
 import sys
 import time
 from pathlib import Path
@@ -55,64 +62,102 @@ def pick_slower(delay, temps):
     return max(temps, key=lambda t: worst[t]), worst, cnt
 
 
+def spec_ss_temp(sp):
+    """The spec's corners.ss.temp, checked: a number (a missing corner or key is a NetlistError)."""
+    t = netlist.corner(sp, "ss")["temp"]
+    if isinstance(t, bool) or not isinstance(t, numbers.Real):
+        raise netlist.NetlistError(f"spec corners.ss.temp is not a number: {t!r}")
+    return t
+
+
+def judge(slower, spec_temp):
+    """(ok, sentence): ok when the spec's ss temperature is the slower one."""
+    if slower == spec_temp:
+        return True, f"The spec's ss temperature (corners.ss.temp = {spec_temp:g} C) is the slower one."
+    return False, (f"The spec's ss temperature (corners.ss.temp = {spec_temp:g} C) is not the slower one "
+                   f"({slower:g} C is).")
+
+
+def rel(p):
+    p = Path(p).resolve()
+    return str(p.relative_to(netlist.ROOT)) if p.is_relative_to(netlist.ROOT) else str(p)
+
+
 def main(argv=None):
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--netlist", default=str(netlist.default_netlist(CELL)))
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    src = ap.add_mutually_exclusive_group()
+    src.add_argument("--netlist", default=None)
+    src.add_argument("--pex", action="store_true", help=f"use build/pex/{CELL}.spice")
     ap.add_argument("--report", default=None)
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (one thread each)")
     a = ap.parse_args(argv)
+    net = Path(a.netlist) if a.netlist else (netlist.pex_netlist(CELL) if a.pex else netlist.default_netlist(CELL))
     try:
         sp = netlist.spec()
-        netlist.read_subckt(a.netlist, CELL, sp)
+        spec_temp = spec_ss_temp(sp)
+        vdd = sp["corners"]["ss"]["vdd"]
+        netlist.read_subckt(net, CELL, sp)
         ch = sp["characterisation"]
         slews = ch["input_slews_ns"]
         loads = ch["loads_pf"] + [ch["bitline_load_pf"]]
         jobs = []
         for t in TEMPS:
-            d, keys = deck(sp, a.netlist, t, slews, loads)
-            jobs.append(dict(folder=netlist.run_dir(CELL, "slow_corner", f"T{t}"), deck=d, keys=keys, timeout=600))
+            d, keys = deck(sp, net, t, slews, loads)
+            jobs.append(dict(folder=netlist.run_dir(CELL, "slow_corner", f"T{t}"), deck=d, keys=keys, timeout=900))
         t0 = time.monotonic()
-        res = run_parallel(jobs)
+        res = run_parallel(jobs, workers=max(1, a.jobs))
         secs = time.monotonic() - t0
-    except (CharError, netlist.NetlistError, KeyError) as e:
+        delay = {}
+        for t, r in zip(TEMPS, res):
+            for i in range(len(slews)):
+                for j in range(len(loads)):
+                    k = f"s{i}c{j}"
+                    for e in "rf":
+                        delay[(t, e, i, j)] = (r[f"to_{e}_{k}"] - r[f"ti_{e}_{k}"]) * 1e9
+        slower, worst, slower_cnt = pick_slower(delay, TEMPS)
+        ok, sentence = judge(slower, spec_temp)
+        kind = ("extracted netlist (Magic's sky130A extraction with coupling capacitance and resistance)"
+                if a.pex else "netlist")
+        cmd = "python -m char.slow_corner" + (" --pex" if a.pex else "") + \
+            (f" --netlist {a.netlist}" if a.netlist else "") + (f" --report {a.report}" if a.report else "")
+        when = datetime.datetime.now(datetime.UTC).strftime("%Y-%m-%d %H:%M UTC")
+        rows = ["# Slow corner temperature", "",
+                f"Run: `{cmd}` on {when}; 2 ngspice runs (one thread each), {secs:.0f} s wall time. "
+                "CI runs the same gate on the extracted netlist (Makefile step `slow-corner`).",
+                f"Bench: char/slow_corner.py on the {kind} of {CELL}: `{rel(net)}`, canonical sha256 "
+                f"{netlist.canonical_sha256(net)[:16]}. Models ss, VDD {vdd} V (spec corners.ss.vdd), TE = 1, "
+                "GATE = 1 (transparent), D ramps with the spec's input slews, Z loaded with the spec's loads and "
+                f"the bit-line load. Delay = D crossing {ch['delay_threshold']:g} VDD to Z crossing the same level.",
+                "",
+                "| D slew (ns) | load (pF) | rise -40 C (ns) | rise 125 C (ns) | fall -40 C (ns) | fall 125 C (ns) |",
+                "|---|---|---|---|---|---|"]
+        for i, s in enumerate(slews):
+            for j, c in enumerate(loads):
+                rows.append(f"| {s:g} | {c:g} | {delay[(-40, 'r', i, j)]:.4g} | {delay[(125, 'r', i, j)]:.4g} | "
+                            f"{delay[(-40, 'f', i, j)]:.4g} | {delay[(125, 'f', i, j)]:.4g} |")
+        n = len(delay) // 2
+        rows += ["", f"Largest delay: -40 C {worst[-40]:.4g} ns, 125 C {worst[125]:.4g} ns. "
+                 f"Points where -40 C is slower: {slower_cnt[-40]} of {n}; where 125 C is slower: "
+                 f"{slower_cnt[125]} of {n}.",
+                 f"Slower temperature (by the largest delay): **{slower} C**.",
+                 f"Verdict: {'PASS' if ok else 'FAIL'}. {sentence}",
+                 f"Device sizes in the netlist: spec devices.latch_weak = {sp['devices']['latch_weak']}.", ""]
+        text = "\n".join(rows)
+        if a.report:
+            Path(a.report).parent.mkdir(parents=True, exist_ok=True)
+            Path(a.report).write_text(text)
+        else:
+            print(text)
+    except KeyError as e:
+        print(f"FAIL slow_corner: key {e} missing (spec/library.yaml or a run's results)")
+        return 1
+    except (CharError, netlist.NetlistError, AttributeError, TypeError, ValueError, OSError) as e:
         print(f"FAIL slow_corner: {e}")
         return 1
-    delay = {}
-    for t, r in zip(TEMPS, res):
-        for i in range(len(slews)):
-            for j in range(len(loads)):
-                k = f"s{i}c{j}"
-                for e in "rf":
-                    delay[(t, e, i, j)] = (r[f"to_{e}_{k}"] - r[f"ti_{e}_{k}"]) * 1e9
-    slower, worst, slower_cnt = pick_slower(delay, TEMPS)
-    vdd = sp["corners"]["ss"]["vdd"]
-    cmd = "python -m char.slow_corner" + (f" --netlist {a.netlist}" if a.netlist != str(netlist.default_netlist(CELL)) else "") + (f" --report {a.report}" if a.report else "")
-    rows = ["# Slow corner temperature", "",
-            f"Run: `{cmd}` on {datetime.date.today().isoformat()}; 2 ngspice runs (one thread each), {secs:.0f} s wall time.",
-            f"Bench: char/slow_corner.py on the CDL netlist of {CELL} (schematic, no parasitics), models ss, VDD {vdd} V "
-            f"(spec corners.ss.vdd), TE = 1, GATE = 1 (transparent), D ramps with the spec's input slews, Z loaded "
-            f"with the spec's loads and the bit-line load. Delay = D crossing {sp['characterisation']['delay_threshold']:g} VDD "
-            "to Z crossing the same level.", "",
-            "| D slew (ns) | load (pF) | rise -40 C (ns) | rise 125 C (ns) | fall -40 C (ns) | fall 125 C (ns) |",
-            "|---|---|---|---|---|---|"]
-    for i, s in enumerate(slews):
-        for j, c in enumerate(loads):
-            rows.append(f"| {s:g} | {c:g} | {delay[(-40,'r',i,j)]:.4g} | {delay[(125,'r',i,j)]:.4g} | "
-                        f"{delay[(-40,'f',i,j)]:.4g} | {delay[(125,'f',i,j)]:.4g} |")
-    rows += ["", f"Largest delay: -40 C {worst[-40]:.4g} ns, 125 C {worst[125]:.4g} ns. "
-             f"Points where -40 C is slower: {slower_cnt[-40]} of {len(delay)//2}; where 125 C is slower: {slower_cnt[125]} of {len(delay)//2}.",
-             f"Slower temperature (by the largest delay): **{slower} C**.",
-             (f"The spec's ss temperature (corners.ss.temp = {sp['corners']['ss']['temp']} C) is the slower one and stays."
-              if slower == sp["corners"]["ss"]["temp"] else
-              f"The spec's ss temperature (corners.ss.temp = {sp['corners']['ss']['temp']} C) is not the slower one; "
-              f"it is to become {slower} C."),
-             f"Device sizes in the netlist: spec devices.latch_weak = {sp['devices']['latch_weak']}.", ""]
-    text = "\n".join(rows)
-    if a.report:
-        Path(a.report).write_text(text)
-    else:
-        print(text)
-    print(f"PASS slow_corner: slower temperature {slower} C (largest D->Z delay {worst[slower]:.4g} ns)")
-    return 0
+    verdict = "PASS" if ok else "FAIL"
+    print(f"{verdict} slow_corner: {sentence} Largest D->Z delay at ss on {rel(net)}: -40 C {worst[-40]:.4g} ns, "
+          f"125 C {worst[125]:.4g} ns.")
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":

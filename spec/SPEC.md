@@ -44,8 +44,10 @@ macro" (cited by paragraph).
 | ss | ss | 1.60 V | see `reports/slow_corner.md` | nom | slow |
 | ffhot | ff | 1.95 V | 125 C | nom | leaky-hot |
 
-The slow corner's temperature is the one at which the latch's D-to-Z delay at ss 1.60 V is larger, measured
-in `reports/slow_corner.md`. Only one RC corner exists here: Magic's sky130A extraction style for cells and
+The slow corner's temperature is the one at which the latch's D-to-Z delay at ss 1.60 V is larger (-40 C
+or 125 C, largest delay over the input slews and loads), measured on the extracted latch in
+`reports/slow_corner.md`. CI gates it: `python -m char.slow_corner --pex` fails when `corners.ss.temp` is
+not the slower temperature. Only one RC corner exists here: Magic's sky130A extraction style for cells and
 the sky130hs platform's `setRC.tcl` for the block; min and max RC corners are on the list of what is not met.
 
 ## Block, SDC, derates and limits

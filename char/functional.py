@@ -17,7 +17,9 @@ before any simulation runs):
 Combinational cells: every input combination in Gray-code order, output checked with the same swing rule into
 the largest grid load, against the spec's function. Cells without inputs (tie cells): the DC level of each
 output with the largest grid load, same swing rule.
-Prints a table and one line starting PASS or FAIL; nonzero exit on any failed check or run.
+Every corner runs to its end (a corner whose run fails does not stop the others); each gets a table and a
+verdict line `corner <name>: PASS|FAIL`, then one line starting PASS or FAIL for the gate: FAIL when any
+check of any corner failed or any corner's run did not complete; nonzero exit then.
 """
 import argparse
 import re
@@ -262,6 +264,8 @@ def main(argv=None):
         netlist.read_subckt(net, a.cell, sp)
         prof = cells.profile(sp, a.cell)
         corners = a.corners or sp["corners"]["functional_corners"]
+        if not corners:
+            raise CharError("no corner to run (spec corners.functional_corners or --corners is empty)")
         swing = sp["characterisation"]["swing_fraction"]
         for c in corners:
             netlist.corner(sp, c)
@@ -291,24 +295,48 @@ def main(argv=None):
                 src = "spec function"
             return vdd, rows, src
 
+        def one_caught(c):
+            try:
+                return one(c), None
+            except (CharError, netlist.NetlistError, KeyError, OSError, subprocess.TimeoutExpired) as e:
+                return None, e
+
+        # every corner runs to its end and gets its own verdict line; the gate fails after all of them
         with ThreadPoolExecutor(max_workers=len(corners)) as ex:
-            results = list(ex.map(one, corners))
-        for c, (vdd, rows, src) in zip(corners, results):
+            results = list(ex.map(one_caught, corners))
+        verdicts, bad = [], []
+        for c, (res, err) in zip(corners, results):
+            if err is not None:
+                first = str(err).splitlines()[0] if str(err) else type(err).__name__
+                lines.append(f"corner {c}: the run did not complete: {err}")
+                verdicts.append(f"corner {c}: FAIL (the run did not complete)")
+                bad.append(c)
+                fails.append(f"{c}: {first}")
+                continue
+            vdd, rows, src = res
             lines.append(f"corner {c} ({vdd} V), expected values from the {src}:")
+            nfail = 0
             for i, (name, e, pull, v) in enumerate(rows):
                 ok = judge(e, v, vdd, swing, pull if pull is not None else 0)
                 lines.append(f"  {i:2d} {name:<44s} expect {e}  V = {v:.4f} V  {'ok' if ok else 'FAIL'}")
                 if not ok:
+                    nfail += 1
                     fails.append(f"{c} phase {i} ({name}): expected {e}, V = {v:.4f} V")
+            nchecks = len(rows)
+            verdicts.append(f"corner {c}: " + (f"FAIL ({nfail} of {nchecks} checks failed)" if nfail else
+                                                f"PASS ({nchecks} checks)"))
+            if nfail:
+                bad.append(c)
     except (CharError, netlist.NetlistError, KeyError, OSError, subprocess.TimeoutExpired) as e:
         print("\n".join(lines))
         print(f"FAIL functional {a.cell}: {e}")
         return 1
-    print("\n".join(lines))
+    print("\n".join(lines + verdicts))
     if fails:
-        print(f"FAIL functional {a.cell}: {len(fails)} check(s) failed: {'; '.join(fails[:6])}")
+        print(f"FAIL functional {a.cell}: corner(s) {' '.join(bad)} failed of {' '.join(corners)}; "
+              f"{'; '.join(fails[:6])}")
         return 1
-    print(f"PASS functional {a.cell}: {net} at {' '.join(corners)}, {len(rows)} checks per corner")
+    print(f"PASS functional {a.cell}: {net} at {' '.join(corners)}, {nchecks} checks per corner")
     return 0
 
 

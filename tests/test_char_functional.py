@@ -3,9 +3,13 @@ node cut (tests/cases/latch_feedback_cut_sim.patch), on a missing, a truncated, 
 netlist, on a missing extracted netlist and on a missing Verilog model of the latch (one FAIL line naming the
 file); the latch's expected values come from the Python model and the Verilog model together (a test model,
 tests/cases/char_latch_model.v, passes, and the same model with an inverted enable is reported); the buffer and
-the tie cell pass; the swing rule at its limit.
-Run time: about 2 minutes on 2 cores (each case is one ngspice run per corner, corners in parallel)."""
+the tie cell pass; the swing rule at its limit. One corner failing while the other passes, planted in a copy's
+spec (tests/cases/functional_ss_vdd_low.patch: checks fail at ss; functional_ss_model_missing.patch: the ss run
+stops): the gate runs both corners, prints tt's PASS and ss's FAIL, and fails.
+Run time: about 3 minutes on 2 cores (each case is one ngspice run per corner, corners in parallel)."""
 from pathlib import Path
+
+import pytest
 
 from conftest import PY, ROOT, apply_patch, make_copy, record_damage, run
 from damage_helpers import gate_verdict
@@ -28,6 +32,7 @@ def test_passes_on_cdl(tmp_path):
     assert rc == 0, out
     assert verdict(out)[-1].startswith("PASS"), out
     assert out.count(" ok") == 2 * 22 and " FAIL" not in out
+    assert "corner tt: PASS (22 checks)" in out.splitlines() and "corner ss: PASS (22 checks)" in out.splitlines()
 
 
 def test_fails_with_feedback_cut(tmp_path):
@@ -128,4 +133,22 @@ def test_fails_without_verilog_model(tmp_path):
     caught = (rc != 0 and len(fails) == 1 and str(model) in fails[0] and "not found" in fails[0]
               and not any(l.startswith("PASS") for l in out.splitlines()))
     record_damage("functional: latch Verilog model removed", "char.functional", caught, gate_verdict(out))
+    assert caught, out
+
+
+@pytest.mark.parametrize("patch,ss_verdict,fault", [
+    ("functional_ss_vdd_low.patch", "corner ss: FAIL (7 of 22 checks failed)", "functional: ss supply 0.60 V (ss only)"),
+    ("functional_ss_model_missing.patch", "corner ss: FAIL (the run did not complete)",
+     "functional: ss model section nokit (ss only)"),
+])
+def test_one_corner_fails_other_passes(tmp_path, patch, ss_verdict, fault):
+    """A fault planted at ss only: tt still runs to its end and passes, ss fails, the gate fails and its
+    FAIL line names ss as the failing corner."""
+    repo = apply_patch(make_copy(tmp_path / "repo"), patch)
+    rc, out = gate(repo)
+    lines = out.splitlines()
+    v = verdict(out)
+    caught = (rc != 0 and len(v) == 1 and v[0].startswith("FAIL") and "corner(s) ss failed of tt ss" in v[0]
+              and "corner tt: PASS (22 checks)" in lines and ss_verdict in lines)
+    record_damage(fault, "char.functional", caught, gate_verdict(out))
     assert caught, out

@@ -18,6 +18,7 @@ import time
 from pathlib import Path
 
 from char import netlist, stim
+from char.arcs.common import TRAN_STEP_PS
 from char.run import CharError, run_parallel
 
 CELL = "llsc__dlxz_1"
@@ -43,7 +44,9 @@ def deck(sp, net, temp, slews, loads):
                 ctl += [stim.when(f"ti_{e}_{k}", f"d_{k}", dth, ed, t0 - 0.1),
                         stim.when(f"to_{e}_{k}", f"z_{k}", dth, ed, t0 - 0.1)]
                 keys += [f"ti_{e}_{k}", f"to_{e}_{k}"]
-    ctl_lines = [".control", f"tran 5p {t_end}n", *ctl]
+    # print step and largest internal step: the characteriser's (char.arcs.common.TRAN_STEP_PS, 10 ps); on the
+    # extracted latch the 24 delays at 5 ps and at 10 ps differed by at most 2 ps (0.2%)
+    ctl_lines = [".control", f"tran {TRAN_STEP_PS}p {t_end}n 0 {TRAN_STEP_PS}p", *ctl]
     for k in keys:
         ctl_lines.append(f'echo "@@ {k} $&{k}"')
     ctl_lines += [".endc", ".end", ""]
@@ -143,11 +146,10 @@ def main(argv=None):
                  f"Verdict: {'PASS' if ok else 'FAIL'}. {sentence}",
                  f"Device sizes in the netlist: spec devices.latch_weak = {sp['devices']['latch_weak']}.", ""]
         text = "\n".join(rows)
+        print(text)
         if a.report:
             Path(a.report).parent.mkdir(parents=True, exist_ok=True)
             Path(a.report).write_text(text)
-        else:
-            print(text)
     except KeyError as e:
         print(f"FAIL slow_corner: key {e} missing (spec/library.yaml or a run's results)")
         return 1

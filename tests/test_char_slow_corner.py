@@ -12,7 +12,8 @@ bit-line load), one ngspice run per temperature of two instances each; the CI st
 Damaged inputs fail with a FAIL line that names the fault: the extracted netlist removed, truncated and with
 an unknown device model; the spec removed, not YAML, without the ss temperature and with a temperature that
 is not a number; the model library missing. The selection at its limit (largest delays 1e-6 ns apart) in both
-orders. Run time: about 100 s on 2 cores (four gate runs of about 21 s, the rest fail before simulating).
+orders. Run time: about 80 s on 2 cores (four gate runs of about 15 s; the damaged inputs fail before or at the
+start of a simulation).
 """
 import re
 
@@ -105,12 +106,14 @@ def test_gate_verdict_follows_slower_temperature(tmp_path, planted, spec_temp, o
         assert caught, out
 
 
-def _damaged(tmp_path, fault, why, edit, with_pex=True, env=None):
+def _damaged(tmp_path, fault, why, edit, with_pex=True, env=None, also=""):
+    """The gate on a copy with one input damaged: nonzero exit, one FAIL line that holds `why`, no PASS line,
+    and `also` (the planted name) in the output (the ngspice log tail printed under the FAIL line)."""
     repo = _copy(tmp_path, with_pex)
     edit(repo)
     rc, out = gate(repo, env)
     fails = [l for l in out.splitlines() if l.startswith("FAIL")]
-    caught = (rc != 0 and len(fails) == 1 and why in fails[0]
+    caught = (rc != 0 and len(fails) == 1 and why in fails[0] and also in out
               and not any(l.startswith("PASS") for l in out.splitlines()))
     record_damage(fault, "char.slow_corner", caught, gate_verdict(out))
     assert caught, out
@@ -139,7 +142,7 @@ def test_fails_on_unknown_device_model(tmp_path):
         text = p.read_text()
         p.write_text(text.replace("sky130_fd_pr__nfet_01v8 ", "nokit_nfet ", 1))
         assert p.read_text() != text
-    _damaged(tmp_path, "slow corner: unknown device model in netlist", "ngspice", edit)
+    _damaged(tmp_path, "slow corner: unknown device model in netlist", "ngspice exit", edit, also="nokit_nfet")
 
 
 def test_fails_without_spec(tmp_path):

@@ -140,7 +140,7 @@ def test_fails_without_verilog_model(tmp_path):
     ("functional_ss_vdd_low.patch", "corner ss: FAIL (7 of 22 checks failed)", "functional: ss supply 0.60 V (ss only)"),
     ("functional_ss_model_missing.patch", "corner ss: FAIL (the run did not complete)",
      "functional: ss model section nokit (ss only)"),
-])
+], ids=["ss-vdd-low", "ss-model-missing"])
 def test_one_corner_fails_other_passes(tmp_path, patch, ss_verdict, fault):
     """A fault planted at ss only: tt still runs to its end and passes, ss fails, the gate fails and its
     FAIL line names ss as the failing corner."""

@@ -12,7 +12,7 @@ bit-line load), one ngspice run per temperature of two instances each; the CI st
 Damaged inputs fail with a FAIL line that names the fault: the extracted netlist removed, truncated and with
 an unknown device model; the spec removed, not YAML, without the ss temperature and with a temperature that
 is not a number; the model library missing. The selection at its limit (largest delays 1e-6 ns apart) in both
-orders. Run time: about 80 s on 2 cores (four gate runs of about 15 s; the damaged inputs fail before or at the
+orders. Run time: about 100 s with 2 ngspice jobs (four gate runs of 17 to 25 s; the damaged inputs fail before or at the
 start of a simulation).
 """
 import re

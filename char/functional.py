@@ -10,13 +10,16 @@ and read enabled again. Two more transients check static retention: write 1 (the
 to the other value and hold for RETENTION_S (a dynamic node left by a cut feedback loses one of the two values
 by then at tt and at ss on the CDL; see tests/test_char_functional.py). Z carries the spec's bitline_load_pf. At the end of each phase Z is compared with the
 expected value of the behavioural model (char.functional.LatchModel, and the cell's Verilog model
-cells/<cell>/<cell>.v simulated with iverilog when that file exists; the two models must agree):
+cells/<cell>/<cell>.v simulated with iverilog; the two models must agree, and a missing model file is a FAIL
+before any simulation runs):
   expected 1: Z >= swing_fraction*VDD;  expected 0: Z <= (1-swing_fraction)*VDD  (spec characterisation);
   expected z: Z within (1-swing_fraction)*VDD of the pull level (the output follows the weak pull).
 Combinational cells: every input combination in Gray-code order, output checked with the same swing rule into
 the largest grid load, against the spec's function. Cells without inputs (tie cells): the DC level of each
 output with the largest grid load, same swing rule.
-Prints a table and one line starting PASS or FAIL; nonzero exit on any failed check or run.
+Every corner runs to its end (a corner whose run fails does not stop the others); each gets a table and a
+verdict line `corner <name>: PASS|FAIL`, then one line starting PASS or FAIL for the gate: FAIL when any
+check of any corner failed or any corner's run did not complete; nonzero exit then.
 """
 import argparse
 import re
@@ -74,11 +77,17 @@ class LatchModel:
         return "x" if self.iq is None else str(self.iq)
 
 
-def verilog_expect(cell, phases, root=netlist.ROOT):
-    """Simulate cells/<cell>/<cell>.v with iverilog over the phases; None when the file does not exist."""
+def verilog_model(cell, root=netlist.ROOT):
+    """cells/<cell>/<cell>.v; a CharError naming the file when it does not exist."""
     v = Path(root) / "cells" / cell / f"{cell}.v"
     if not v.is_file():
-        return None
+        raise CharError(f"Verilog model cells/{cell}/{cell}.v not found (the latch's expected values need it)")
+    return v
+
+
+def verilog_expect(cell, phases, root=netlist.ROOT):
+    """Simulate cells/<cell>/<cell>.v with iverilog over the phases (a missing file is a CharError)."""
+    v = verilog_model(cell, root)
     if not shutil.which("iverilog") or not shutil.which("vvp"):
         raise CharError("cells/<cell>/<cell>.v exists but iverilog/vvp is not on PATH")
     text = v.read_text()
@@ -255,13 +264,17 @@ def main(argv=None):
         netlist.read_subckt(net, a.cell, sp)
         prof = cells.profile(sp, a.cell)
         corners = a.corners or sp["corners"]["functional_corners"]
+        if not corners:
+            raise CharError("no corner to run (spec corners.functional_corners or --corners is empty)")
         swing = sp["characterisation"]["swing_fraction"]
         for c in corners:
             netlist.corner(sp, c)
+        if prof["kind"] == "latch_tristate":
+            verilog_model(a.cell)
 
         def one(c):
             if prof["kind"] == "latch_tristate":
-                rows, srcs = [], set()
+                rows = []
                 vdd, vals = latch_run(sp, c, a.cell, prof, net)
                 for (sname, phases, _, _), zs in zip(sequences(), vals):
                     m = LatchModel()
@@ -269,13 +282,11 @@ def main(argv=None):
                     if "x" in exp_py:
                         raise CharError(f"sequence {sname} reads Z before any write")
                     exp_v = verilog_expect(a.cell, phases)
-                    if exp_v is not None and exp_v != exp_py:
+                    if exp_v != exp_py:
                         diff = [(i, exp_py[i], exp_v[i]) for i in range(len(exp_py)) if exp_py[i] != exp_v[i]]
                         raise CharError(f"the Verilog model disagrees with the latch model in {sname} at {diff}")
-                    srcs.add(exp_v is not None)
                     rows += [(f"{sname}: {ph[0]}", e, ph[4], v) for ph, e, v in zip(phases, exp_py, zs)]
-                src = "Python latch model" + (" and Verilog model (iverilog)" if srcs == {True}
-                                              else "; no Verilog model file yet")
+                src = "Python latch model and Verilog model (iverilog)"
             elif prof["kind"] == "tie":
                 vdd, rows = tie_run(sp, c, a.cell, prof, net)
                 src = "spec function (DC levels of a cell without inputs)"
@@ -284,24 +295,48 @@ def main(argv=None):
                 src = "spec function"
             return vdd, rows, src
 
+        def one_caught(c):
+            try:
+                return one(c), None
+            except (CharError, netlist.NetlistError, KeyError, OSError, subprocess.TimeoutExpired) as e:
+                return None, e
+
+        # every corner runs to its end and gets its own verdict line; the gate fails after all of them
         with ThreadPoolExecutor(max_workers=len(corners)) as ex:
-            results = list(ex.map(one, corners))
-        for c, (vdd, rows, src) in zip(corners, results):
+            results = list(ex.map(one_caught, corners))
+        verdicts, bad = [], []
+        for c, (res, err) in zip(corners, results):
+            if err is not None:
+                first = str(err).splitlines()[0] if str(err) else type(err).__name__
+                lines.append(f"corner {c}: the run did not complete: {err}")
+                verdicts.append(f"corner {c}: FAIL (the run did not complete)")
+                bad.append(c)
+                fails.append(f"{c}: {first}")
+                continue
+            vdd, rows, src = res
             lines.append(f"corner {c} ({vdd} V), expected values from the {src}:")
+            nfail = 0
             for i, (name, e, pull, v) in enumerate(rows):
                 ok = judge(e, v, vdd, swing, pull if pull is not None else 0)
                 lines.append(f"  {i:2d} {name:<44s} expect {e}  V = {v:.4f} V  {'ok' if ok else 'FAIL'}")
                 if not ok:
+                    nfail += 1
                     fails.append(f"{c} phase {i} ({name}): expected {e}, V = {v:.4f} V")
+            nchecks = len(rows)
+            verdicts.append(f"corner {c}: " + (f"FAIL ({nfail} of {nchecks} checks failed)" if nfail else
+                                                f"PASS ({nchecks} checks)"))
+            if nfail:
+                bad.append(c)
     except (CharError, netlist.NetlistError, KeyError, OSError, subprocess.TimeoutExpired) as e:
         print("\n".join(lines))
         print(f"FAIL functional {a.cell}: {e}")
         return 1
-    print("\n".join(lines))
+    print("\n".join(lines + verdicts))
     if fails:
-        print(f"FAIL functional {a.cell}: {len(fails)} check(s) failed: {'; '.join(fails[:6])}")
+        print(f"FAIL functional {a.cell}: corner(s) {' '.join(bad)} failed of {' '.join(corners)}; "
+              f"{'; '.join(fails[:6])}")
         return 1
-    print(f"PASS functional {a.cell}: {net} at {' '.join(corners)}, {len(rows)} checks per corner")
+    print(f"PASS functional {a.cell}: {net} at {' '.join(corners)}, {nchecks} checks per corner")
     return 0
 
 

@@ -11,7 +11,7 @@ import os
 import re
 from pathlib import Path
 
-import yaml
+from signoff.common import read_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -25,19 +25,10 @@ class NetlistError(RuntimeError):
 
 
 def spec(root: Path = ROOT) -> dict:
-    p = Path(root) / "spec" / "library.yaml"
-    if not p.is_file():
-        raise NetlistError(f"missing {p}")
-    try:
-        sp = yaml.safe_load(p.read_text())
-    except yaml.YAMLError as e:
-        raise NetlistError(f"spec file {p} does not parse: {e}")
-    if not isinstance(sp, dict):
-        raise NetlistError(f"spec file {p} is not a mapping")
-    for k in ("library", "cells", "devices", "corners", "characterisation", "tolerances"):
-        if k not in sp:
-            raise NetlistError(f"spec file {p} lacks the key '{k}'")
-    return sp
+    """The spec, read by the gates' checked reader (signoff.common.read_spec): NetlistError names the file
+    and the fault (missing, does not parse, not a mapping, lacks a top-level key)."""
+    return read_spec(Path(root) / "spec" / "library.yaml",
+                     ("library", "cells", "devices", "corners", "characterisation", "tolerances"), NetlistError)
 
 
 def model_lib(sp=None) -> Path:

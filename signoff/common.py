@@ -62,7 +62,7 @@ def read_spec(path: Path, keys: tuple[str, ...], error=GateError) -> dict:
     try:
         spec = yaml.safe_load(path.read_text())
     except yaml.YAMLError as e:
-        raise error(f"spec file {path} does not parse: {e}")
+        raise error(f"spec file {path} does not parse: {' '.join(str(e).split())}")  # one line
     if not isinstance(spec, dict):
         raise error(f"spec file {path} is not a mapping")
     for k in keys:

@@ -16,7 +16,7 @@ import time
 from array import array
 from pathlib import Path
 
-import yaml
+from signoff.common import read_spec
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -51,13 +51,9 @@ class SpiceError(RuntimeError):
 
 
 def load_spec(root: Path = ROOT) -> dict:
-    p = Path(root) / "spec" / "library.yaml"
-    if not p.is_file():
-        raise SpiceError(f"spec file missing: {p}")
-    sp = yaml.safe_load(p.read_text())
-    if not isinstance(sp, dict) or "corners" not in sp or "characterisation" not in sp:
-        raise SpiceError(f"spec file {p} lacks 'corners' or 'characterisation'")
-    return sp
+    """The spec, read by the gates' checked reader (signoff.common.read_spec, not characteriser code): SpiceError
+    names the file and the fault (missing, does not parse, not a mapping, lacks a top-level key)."""
+    return read_spec(Path(root) / "spec" / "library.yaml", ("corners", "characterisation"), SpiceError)
 
 
 def corner(sp: dict, name: str) -> dict:

@@ -1120,6 +1120,7 @@ def main(argv=None):
     t0 = time.monotonic()
     gate = None
     try:
+        spice.load_spec()          # the spec first: a damaged spec fails on itself, not on a missing input
         if not Path(lib).is_file():
             raise ResimError(f"Liberty file missing: {lib}")
         if not Path(net).is_file():

@@ -151,6 +151,12 @@ def main(argv=None):
     cmd = "python -m char.ioff_sweep" + (f" --report {a.report}" if a.report else "") + (" --check" if a.check else "")
     try:
         sp = netlist.spec()
+        if a.check:                # the spec values --check compares are read before the sweep runs
+            lw = (sp.get("devices") or {}).get("latch_weak")
+            for k in ("l_nfet", "l_pfet"):
+                if not isinstance(lw, dict) or not isinstance(lw.get(k), (int, float)):
+                    raise netlist.NetlistError(f"spec file {netlist.ROOT / 'spec' / 'library.yaml'} lacks the key "
+                                               f"'devices.latch_weak.{k}' (a number), which --check compares")
         t0 = time.monotonic()
         data, w = sweep(sp)
         secs = time.monotonic() - t0
@@ -161,7 +167,6 @@ def main(argv=None):
         else:
             print(text)
         if a.check:
-            lw = sp["devices"]["latch_weak"]
             if abs(lw["l_nfet"] - choice["n"]) > 1e-9 or abs(lw["l_pfet"] - choice["p"]) > 1e-9:
                 print(f"FAIL ioff_sweep: spec latch_weak l_nfet={lw['l_nfet']} l_pfet={lw['l_pfet']} differ from "
                       f"the sweep's choice nfet {choice['n']} pfet {choice['p']}")

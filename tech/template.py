@@ -21,7 +21,10 @@ import functools
 import gdsfactory as gf
 
 from tech import prims as P
+from tech.pdk import activate
 from tech.spec import load as load_spec
+
+activate()          # the llsc PDK is gdsfactory's active PDK before any cell frame is drawn
 
 
 def geometry() -> dict:

@@ -6,8 +6,11 @@
 - `layers.py` — layer map (`LAYER`, a gdsfactory LayerMap) built from `layer_numbers.py`.
 - `rules.py` — design-rule numbers the drawing uses, each a float carrying its kit rule name (`.rule`) and source.
 - `xsections.py` — cross-sections `xs_li1`, `xs_met1`, `xs_met2` (minimum widths from `rules.py`).
-- `pdk.py`, `__init__.py` — the llsc gdsfactory `Pdk`; `import tech` activates it.
-- `spec.py` — loads `spec/library.yaml`.
+- `pdk.py` — the llsc gdsfactory `Pdk`; `activate()` makes it gdsfactory's active PDK. `template.py` (which every
+  cell source imports) and `build.py` call it; importing the `tech` package alone loads no gdsfactory.
+- `spec.py` — loads `spec/library.yaml` through the gates' checked reader (`signoff.common.read_spec`) and checks
+  every key the builder reads (`BUILD_KEYS`); a missing file, parse error or missing key is a `SpecError` naming
+  the file and the fault.
 - `template.py` — `frame()` / `new_cell()` draw the cell frame (rails, rail mcons, wells, implants, hvtp,
   areaid.sc, prBoundary, VGND/VPWR/VPB/VNB pins) from the spec's `template` keys; `llsc_cell` decorator;
   `met1_track_y()`, `li1_track_x()`.
@@ -15,4 +18,5 @@
   `diff_contacts`, `mos`, `pin`, `finish`.
 - `writegds.py` — `write_cell_gds()`: GDS with the top cell named as the cell, no `$$$CONTEXT_INFO$$$`, no timestamps.
 - `build.py` — `python -m tech.build <cell> ...` or `python -m tech.build --all`: imports `cells/<cell>/<cell>.py`,
-  calls `cell()`, writes `build/gds/<cell>.gds`.
+  calls `cell()`, writes `build/gds/<cell>.gds`. The spec is read and checked first: on a damaged spec it prints
+  one FAIL line naming the file and the fault, exits 1 and writes no GDS.

@@ -1,15 +1,30 @@
-"""Every gate that reads spec/library.yaml, run on a copy whose spec is removed, cut short or unparsable:
-each must exit nonzero with a FAIL line and no PASS line. The spec is read before any tool runs, so the copy
-needs no build/ files (a gate that looks for a build file first fails on that instead: still a FAIL).
-signoff.xor_kit reads no spec and is not listed. Run time: about 1 minute for all cases (one copy per module,
-each case under 5 s)."""
+"""Every gate that reads spec/library.yaml, and the cell builder (tech.build), run on a copy whose spec is
+removed, cut short, unparsable or empty. Each must exit nonzero with exactly one FAIL line, no PASS line and no
+traceback, and that FAIL line must name the fault planted: the copy's spec file and
+  removed     -> "spec file missing";
+  truncated   -> "lacks the key '<k>'", where <k> is a key the good spec holds and the cut one does not;
+  unparsable  -> "does not parse" and the line of the planted unclosed sequence;
+  empty       -> "is not a mapping".
+A FAIL on anything else (a missing netlist, GDS or tool) does not count, so a gate that looked at another
+input first would fail this test. Every gate here reads the spec before any other input, so the copy needs no
+build/ files: char.indep.resim read its Liberty file and netlist first and was changed to read the spec first
+(through the checked reader signoff.common.read_spec, as every gate and the cell builder now do).
+The cell builder must also write no GDS (build/gds of the copy stays empty), and a spec that parses but lacks
+one key the builder reads under template (tap_spacing_max) fails the same way.
+signoff.xor_kit reads no spec and is not listed. Run time: about 1.5 minutes for all cases (one copy for the
+module, under 1 s per gate case, about 6 s per tech.build case: gdsfactory's import)."""
+import re
+
 import pytest
+import yaml
 
 from conftest import PY, make_copy, record_damage, run
+from damage_helpers import gate_verdict
 
 C = "llsc__dlxz_1"
-KIT = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+CELLS = "llsc__dlxz_1 llsc__buf_2 llsc__conb_1 llsc__tap_1 llsc__fill_1 llsc__fill_2"
 GATES = {
+    "tech.build": f"tech.build {CELLS}",
     "char.ioff_sweep": "char.ioff_sweep --check",
     "signoff.magic_drc": f"signoff.magic_drc --cell {C} --tap llsc__tap_1 --fill llsc__fill_1 llsc__fill_2",
     "signoff.klayout_drc": f"signoff.klayout_drc --cell {C} --tap llsc__tap_1 --fill llsc__fill_1 llsc__fill_2",
@@ -28,6 +43,8 @@ GATES = {
     "block.sta": "block.sta",
     "block.spec_check": "block.spec_check",
 }
+KINDS = ("removed", "truncated", "unparsable", "empty")
+BROKEN = "  broken: [1, 2\n"           # an unclosed flow sequence, appended at the end
 
 
 @pytest.fixture(scope="module")
@@ -35,43 +52,147 @@ def copy_dir(tmp_path_factory):
     return make_copy(tmp_path_factory.mktemp("gates_spec") / "repo")
 
 
-def damage(d, kind, good):
-    y = d / "spec" / "library.yaml"
+def damaged_text(kind, good):
+    """The spec text of a damaged copy (None: the file is removed)."""
+    return {"removed": None,
+            "truncated": good[:1500],   # cut inside template, before the cells, devices and corners keys
+            "unparsable": good + BROKEN,
+            "empty": "",
+            "no_tap_spacing_max": re.sub(r"^  tap_spacing_max: .*\n", "", good, count=1, flags=re.M)}[kind]
+
+
+def has_key(data, dotted):
+    node = data
+    for part in dotted.split("."):
+        if not isinstance(node, dict) or node.get(part) is None:
+            return False
+        node = node[part]
+    return True
+
+
+def names_fault(kind, line, spec_file, good, bad):
+    """Why the FAIL line does not name the planted fault ('' when it does)."""
+    if str(spec_file) not in line:
+        return f"the FAIL line does not name the spec file {spec_file}"
     if kind == "removed":
-        y.unlink(missing_ok=True)
-    elif kind == "truncated":          # cut before the devices, corners and cells keys
-        y.write_text(good[:1500])
-    elif kind == "unparsable":         # an unclosed flow sequence at the end
-        y.write_text(good + "  broken: [1, 2\n")
+        return "" if "spec file missing" in line else "no 'spec file missing'"
+    if kind == "empty":
+        return "" if "is not a mapping" in line else "no 'is not a mapping'"
+    if kind == "unparsable":
+        n = good.count("\n") + 1                        # line number of BROKEN in the damaged file
+        if "does not parse" not in line:
+            return "no 'does not parse'"
+        return "" if f"line {n}," in line else f"the parse error does not point at line {n}"
+    m = re.search(r"lacks the key '([\w.]+)'", line)
+    if not m:
+        return "no \"lacks the key '<k>'\""
+    k = m.group(1)
+    cut = yaml.safe_load(bad) if bad else {}
+    if not has_key(yaml.safe_load(good), k) or has_key(cut if isinstance(cut, dict) else {}, k):
+        return f"the key {k!r} it names is not one the damage removed"
+    return ""
+
+
+def gds_files(copy_dir):
+    return sorted((copy_dir / "build" / "gds").glob("*.gds"))
 
 
 def check(copy_dir, gate, kind):
     y = copy_dir / "spec" / "library.yaml"
-    good = (copy_dir / "spec" / "library.yaml.good")
-    if not good.exists():
-        good.write_text(y.read_text())
-    damage(copy_dir, kind, good.read_text())
+    good_file = copy_dir / "spec" / "library.yaml.good"
+    if not good_file.exists():
+        good_file.write_text(y.read_text())
+    good = good_file.read_text()
+    bad = damaged_text(kind, good)
+    assert bad != good
+    assert not gds_files(copy_dir), "the copy holds GDS before the case ran"
+    if bad is None:
+        y.unlink()
+    else:
+        y.write_text(bad)
     try:
         rc, out = run(f"{PY} -m {GATES[gate]}", cwd=copy_dir, timeout=300)
     finally:
-        y.write_text(good.read_text())
+        y.write_text(good)
+    written = gds_files(copy_dir)
+    for g in written:                                   # leave the copy clean for the next case
+        g.unlink()
     lines = out.splitlines()
     fails = [l for l in lines if l.startswith("FAIL")]
-    caught = rc not in (0,) and bool(fails) and not any(l.startswith("PASS") for l in lines)
-    record_damage(f"spec/library.yaml {kind}", gate, caught, (fails or ["no FAIL line"])[-1][:150])
-    assert caught, out[-3000:]
+    why = []
+    if rc == 0:
+        why.append("exit 0")
+    if len(fails) != 1:
+        why.append(f"{len(fails)} FAIL lines, expected 1")
+    if any(l.startswith("PASS") for l in lines):
+        why.append("a PASS line")
+    if "Traceback" in out:
+        why.append("a traceback")
+    if written:
+        why.append(f"wrote {[g.name for g in written]}")
+    if fails:
+        w = names_fault("truncated" if kind == "no_tap_spacing_max" else kind, fails[0], y, good, bad)
+        if w:
+            why.append(w)
+    caught = not why
+    fault = f"spec/library.yaml {kind.replace('_', ' ')}"
+    record_damage(fault, gate, caught, gate_verdict(out) if caught else "; ".join(why)[:150])
+    assert caught, "; ".join(why) + "\n" + out[-3000:]
 
 
+@pytest.mark.parametrize("kind", KINDS)
 @pytest.mark.parametrize("gate", sorted(GATES))
-def test_spec_removed_fails(copy_dir, gate):
-    check(copy_dir, gate, "removed")
+def test_damaged_spec_fails_on_the_spec(copy_dir, gate, kind):
+    check(copy_dir, gate, kind)
 
 
-@pytest.mark.parametrize("gate", sorted(GATES))
-def test_spec_truncated_fails(copy_dir, gate):
-    check(copy_dir, gate, "truncated")
+def test_cell_builder_fails_on_a_missing_template_key(copy_dir):
+    """Valid YAML with every top-level key, template.tap_spacing_max removed: the builder names that key."""
+    check(copy_dir, "tech.build", "no_tap_spacing_max")
 
 
-@pytest.mark.parametrize("gate", sorted(GATES))
-def test_spec_unparsable_fails(copy_dir, gate):
-    check(copy_dir, gate, "unparsable")
+def test_builder_key_check_names_each_missing_key():
+    """tech.spec.check_keys on the spec with one of its BUILD_KEYS removed at a time names that key."""
+    import copy
+
+    from tech import spec as S
+    good = yaml.safe_load(S.SPEC_PATH.read_text())
+    S.check_keys(good)
+    for dotted in S.BUILD_KEYS:
+        d = copy.deepcopy(good)
+        *head, last = dotted.split(".")
+        node = d
+        for p in head:
+            node = node[p]
+        del node[last]
+        with pytest.raises(S.SpecError, match=re.escape(f"lacks the key '{dotted}'")):
+            S.check_keys(d)
+
+
+def test_builder_keys_are_all_the_builder_reads(copy_dir):
+    """The six cells built from a spec pruned to tech.spec.BUILD_KEYS (and the cells list) are the GDS of the
+    full spec, byte for byte: the builder reads no key that the check above leaves out. (A key missing from
+    BUILD_KEYS would make this build fail with a KeyError, or change a GDS.)"""
+    from tech import spec as S
+    y = copy_dir / "spec" / "library.yaml"
+    good_text = y.read_text()
+    good = yaml.safe_load(good_text)
+    pruned = {"cells": good["cells"]}
+    for dotted in S.BUILD_KEYS:
+        src, dst = good, pruned
+        *head, last = dotted.split(".")
+        for p in head:
+            src, dst = src[p], dst.setdefault(p, {})
+        dst[last] = src[last]
+    built = {}
+    try:
+        for name, text in (("full", good_text), ("pruned", yaml.safe_dump(pruned))):
+            y.write_text(text)
+            rc, out = run(f"{PY} -m {GATES['tech.build']}", cwd=copy_dir, timeout=300)
+            assert rc == 0, f"{name} spec:\n{out[-3000:]}"
+            built[name] = {g.name: g.read_bytes() for g in gds_files(copy_dir)}
+            for g in gds_files(copy_dir):
+                g.unlink()
+    finally:
+        y.write_text(good_text)
+    assert len(built["full"]) == 6 and built["pruned"] == built["full"]

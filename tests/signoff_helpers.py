@@ -163,9 +163,13 @@ def passed(rc: int, out: str) -> bool:
     return rc == 0 and len(lines) == 1 and lines[0].startswith("PASS")
 
 
-def failed(rc: int, out: str) -> bool:
-    return rc != 0 and any(l.startswith("FAIL") for l in out.splitlines()) and \
-        not any(l.startswith("PASS") for l in out.splitlines())
+def failed(rc: int, out: str, *why: str) -> bool:
+    """Nonzero exit, no PASS line, and one FAIL line that holds every text of why: the fault the case planted
+    (a FAIL on anything else, e.g. an input the case forgot, does not count). Every damage case of the sign-off
+    tests passes the words that name its fault."""
+    lines = out.splitlines()
+    return rc != 0 and not any(l.startswith("PASS") for l in lines) and \
+        any(l.startswith("FAIL") and all(w in l for w in why) for l in lines)
 
 
 def copy_kit_cell(src_gds: Path, name: str, dest: Path, new_name: str | None = None) -> Path:

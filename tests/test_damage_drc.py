@@ -63,14 +63,14 @@ def test_gaps_as_the_patches_say(cut, at_rule):
 
 def test_spacing_cut_fails_magic_drc(cut):
     rc, out = gate("magic_drc", ["--cell", LATCH, *PLACE_ARGS], cut)
-    caught = failed(rc, out) and "li.3" in out and "between_taps:" in out and "array:" in out
+    caught = failed(rc, out, "li.3", "between_taps:", "array:")
     record_damage(FAULT, "signoff.magic_drc", caught, gate_verdict(out))
     assert caught, out
 
 
 def test_spacing_cut_fails_klayout_drc(cut):
     rc, out = gate("klayout_drc", ["--cell", LATCH, *PLACE_ARGS], cut)
-    caught = failed(rc, out) and "li.3" in out
+    caught = failed(rc, out, "li.3")
     record_damage(FAULT, "signoff.klayout_drc", caught, gate_verdict(out))
     assert caught, out
 

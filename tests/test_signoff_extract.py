@@ -55,19 +55,19 @@ def test_pass_pex_mode_in_spec_order(repo, inputs):
 
 def test_fail_missing_gds(repo, inputs, tmp_path):
     rc, out = gate("extract", args(inputs, "lvs", lib=False, gds_dir=tmp_path), repo)
-    assert failed(rc, out), out
+    assert failed(rc, out, "no GDS found", f"{CELL}.gds missing"), out
 
 
 def test_fail_truncated_gds(repo, inputs, tmp_path):
     g = copy_kit_cell(LIB[0], CELL, tmp_path / f"{CELL}.gds")
     g.write_bytes(g.read_bytes()[:700])
     rc, out = gate("extract", args(inputs, "pex", lib=False, gds_dir=tmp_path), repo)
-    assert failed(rc, out), out
+    assert failed(rc, out, "GDS file does not read", "Unexpected end-of-file"), out
 
 
 def test_fail_missing_cdl(repo, inputs, tmp_path):
     rc, out = gate("extract", args(inputs, "lvs", cdl=tmp_path / "none.cdl"), repo)
-    assert failed(rc, out), out
+    assert failed(rc, out, "netlist missing", "none.cdl"), out
 
 
 def test_fail_truncated_cdl(repo, inputs, tmp_path):
@@ -75,7 +75,7 @@ def test_fail_truncated_cdl(repo, inputs, tmp_path):
     bad = tmp_path / "trunc.cdl"
     bad.write_text(t[: t.index(".ENDS")])
     rc, out = gate("extract", args(inputs, "lvs", cdl=bad), repo)
-    assert failed(rc, out), out
+    assert failed(rc, out, "trunc.cdl: last subcircuit has no .ends"), out
     assert "no .ends" in out
 
 
@@ -91,7 +91,7 @@ def test_fail_no_devices(repo, inputs, tmp_path):
     ly.write(str(g))
     for mode in ("lvs", "pex"):
         rc, out = gate("extract", args(inputs, mode, lib=False, gds_dir=tmp_path), repo)
-        assert failed(rc, out), out
+        assert failed(rc, out, "has no devices; the CDL has 6"), out
         assert "no devices" in out
 
 
@@ -99,7 +99,7 @@ def test_fail_pex_port_set_not_spec(repo, inputs, tmp_path):
     """Spec pin list with one more pin than the layout has: the pex reorder refuses."""
     spec = spec_with_cell(tmp_path / "spec.yaml", CELL, PINS + ["EXTRA"])
     rc, out = gate("extract", args(inputs, "pex", spec=spec), repo)
-    assert failed(rc, out), out
+    assert failed(rc, out, "extracted ports", "are not the spec's pins", "EXTRA"), out
 
 
 def test_fail_magic_stops_early(repo, inputs, tmp_path):
@@ -107,7 +107,7 @@ def test_fail_magic_stops_early(repo, inputs, tmp_path):
     b = tmp_path / "bin"
     fake_tool(b, "magic", "print('Magic stand-in: stopped')\n")
     rc, out = gate("extract", args(inputs, "lvs"), repo, env=path_with(b))
-    assert failed(rc, out), out
+    assert failed(rc, out, "Magic stopped before the end of the extraction script"), out
     assert "before the end" in out
 
 
@@ -123,5 +123,5 @@ print(re.search(r'puts "([^"]*)"', tcl).group(1))
     b = tmp_path / "bin"
     fake_tool(b, "magic", script)
     rc, out = gate("extract", args(inputs, "lvs"), repo, env=path_with(b))
-    assert failed(rc, out), out
+    assert failed(rc, out, "magic.spice: last subcircuit has no .ends"), out
     assert "no .ends" in out

@@ -42,19 +42,19 @@ def test_pass_on_clean_cell(repo):
 
 def test_fail_missing_cell_gds(repo, tmp_path):
     rc, out = gate("klayout_drc", drc_args(CASE, [], gds_dir=tmp_path / "nothing"), repo)
-    assert failed(rc, out), out
+    assert failed(rc, out, "no GDS found", f"{CASE['cell']}.gds missing"), out
 
 
 def test_fail_truncated_gds(repo, tmp_path):
     rc, out = gate("klayout_drc", drc_args(CASE, LIB, gds_dir=CELLS.truncated_gds_dir(tmp_path)), repo)
-    assert failed(rc, out), out
+    assert failed(rc, out, "GDS file does not read", "Unexpected end-of-file"), out
 
 
 def test_fail_spacing_just_below_rule(repo, tmp_path):
     name, gdir = CELLS.cut_cell(tmp_path, -0.005)
     rc, out = gate("klayout_drc", drc_args(CASE, LIB, gds_dir=gdir, cell=name,
                                            array=f"{name},{name},{name};{name},{name},{name}"), repo)
-    caught = failed(rc, out) and "li.3" in out
+    caught = failed(rc, out, "li.3")
     if not LIB:
         record_damage("gds cut: first li1 gap at li.3 -> -0.005 um", "signoff.klayout_drc", caught,
                       gate_verdict(out))
@@ -76,7 +76,7 @@ def test_fail_single_bad_cell_in_array(repo, tmp_path, tmp_path_factory):
     c = CASE["cell"]
     rc, out = gate("klayout_drc", drc_args(CASE, LIB, gds_dir=gdir, array=f"{c},{c},{c};{c},{name},{c}"), repo)
     cells = out.split("in cells ", 1)[1].split(" (report", 1)[0].split(", ") if "in cells " in out else []
-    caught = failed(rc, out) and "li.3" in out and name in cells and c not in cells
+    caught = failed(rc, out, "li.3") and name in cells and c not in cells
     if not LIB:
         record_damage("dmg_spacing_cut: 1 bad latch in clean array", "signoff.klayout_drc", caught,
                       gate_verdict(out))
@@ -95,7 +95,7 @@ print("FEOL section\nBEOL section\nOFFGRID-ANGLES section")
     b = tmp_path / "bin"
     fake_tool(b, "klayout", script)
     rc, out = gate("klayout_drc", drc_args(CASE, LIB), repo, env=path_with(b))
-    assert failed(rc, out), out
+    assert failed(rc, out, "both.lyrdb is empty"), out
     assert "empty" in out
 
 
@@ -104,7 +104,7 @@ def test_fail_no_report(repo, tmp_path):
     b = tmp_path / "bin"
     fake_tool(b, "klayout", "print('FEOL section BEOL section OFFGRID-ANGLES section')\n")
     rc, out = gate("klayout_drc", drc_args(CASE, LIB), repo, env=path_with(b))
-    assert failed(rc, out), out
+    assert failed(rc, out, "KLayout wrote no report"), out
     assert "no report" in out
 
 
@@ -121,7 +121,7 @@ print("FEOL section\nOFFGRID-ANGLES section")
     b = tmp_path / "bin"
     fake_tool(b, "klayout", script)
     rc, out = gate("klayout_drc", drc_args(CASE, LIB), repo, env=path_with(b))
-    assert failed(rc, out), out
+    assert failed(rc, out, "the deck did not log ['BEOL section']"), out
     assert "BEOL section" in out
 
 
@@ -129,4 +129,4 @@ def test_fail_missing_tool(repo, tmp_path):
     empty = tmp_path / "emptybin"
     empty.mkdir()
     rc, out = gate("klayout_drc", drc_args(CASE, LIB), repo, env={"PATH": str(empty)})
-    assert failed(rc, out), out
+    assert failed(rc, out, "tool 'klayout' not found on PATH"), out

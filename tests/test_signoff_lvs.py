@@ -56,7 +56,7 @@ def test_fail_wl_just_past_tolerance(repo, inputs, tmp_path, param, factor):
     """One device's W or L changed by 1.1% (netgen setup tolerance 1%, spec tolerances.lvs_wl): netgen
     still says the circuits match but reports the property error; the gate fails."""
     rc, out = lvs(repo, inputs, cdl=damaged(inputs, tmp_path, param, factor))
-    assert failed(rc, out), out
+    assert failed(rc, out, "netgen: property errors were found", f'"{param}", '), out
     assert "property errors" in out and "mismatched properties" in out
 
 
@@ -74,7 +74,7 @@ def test_fail_ports_swapped_in_cdl(repo, inputs, tmp_path):
     p.write_text(t.replace(f".SUBCKT {CELL} A1 A2 B1 ", f".SUBCKT {CELL} B1 A2 A1 ", 1))
     assert p.read_text() != t
     rc, out = lvs(repo, inputs, cdl=p)
-    assert failed(rc, out), out
+    assert failed(rc, out, "CDL .subckt pins B1 A2 A1 ", "are not the spec's pin list"), out
     assert "not the spec's pin list" in out
     assert "Final result: Circuits match uniquely." in report_text(repo)   # netgen itself did not notice
 
@@ -87,7 +87,7 @@ def test_fail_extracted_port_set_not_spec(repo, inputs, tmp_path):
     p.write_text(t.replace(f".SUBCKT {CELL} A1 A2 B1 VGND VNB VPB VPWR Y",
                            f".SUBCKT {CELL} A1 A2 B1 VGND VNB VPB VPWR Y EXTRA", 1))
     rc, out = lvs(repo, inputs, cdl=p, spec=spec)
-    assert failed(rc, out), out
+    assert failed(rc, out, "are not the spec's pin set (missing ['EXTRA']"), out
     assert "extracted ports" in out
 
 
@@ -96,7 +96,7 @@ def test_fail_device_removed(repo, inputs, tmp_path):
     p = tmp_path / "less.cdl"
     p.write_text("\n".join(l for l in t if not l.startswith(DEVICE + " ")) + "\n")
     rc, out = lvs(repo, inputs, cdl=p)
-    assert failed(rc, out), out
+    assert failed(rc, out, "device classes/counts differ"), out
 
 
 def test_fail_net_cut(repo, inputs, tmp_path):
@@ -106,12 +106,12 @@ def test_fail_net_cut(repo, inputs, tmp_path):
     p.write_text(t.replace(f"{DEVICE} Y A1 ", f"{DEVICE} Y cutnode ", 1))
     assert p.read_text() != t
     rc, out = lvs(repo, inputs, cdl=p)
-    assert failed(rc, out), out
+    assert failed(rc, out, "netlists do not match", "net counts differ"), out
 
 
 def test_fail_missing_cdl(repo, inputs, tmp_path):
     rc, out = lvs(repo, inputs, cdl=tmp_path / "none.cdl")
-    assert failed(rc, out), out
+    assert failed(rc, out, "netlist missing", "none.cdl"), out
 
 
 def test_fail_truncated_cdl(repo, inputs, tmp_path):
@@ -119,12 +119,12 @@ def test_fail_truncated_cdl(repo, inputs, tmp_path):
     p = tmp_path / "trunc.cdl"
     p.write_text(t[: len(t) // 2])
     rc, out = lvs(repo, inputs, cdl=p)
-    assert failed(rc, out), out
+    assert failed(rc, out, "trunc.cdl: last subcircuit has no .ends"), out
 
 
 def test_fail_missing_gds(repo, inputs, tmp_path):
     rc, out = lvs(repo, inputs, lib=False, gds_dir=tmp_path)
-    assert failed(rc, out), out
+    assert failed(rc, out, "no GDS found", f"{CELL}.gds missing"), out
 
 
 def test_fail_netgen_empty_report(repo, inputs, tmp_path):
@@ -139,7 +139,7 @@ print(re.search(r'puts "([^"]*)"', tcl).group(1))
     b = tmp_path / "bin"
     fake_tool(b, "netgen", script)
     rc, out = lvs(repo, inputs, env=path_with(b))
-    assert failed(rc, out), out
+    assert failed(rc, out, "lvs_report.txt is empty"), out
     assert "empty" in out
 
 
@@ -189,7 +189,7 @@ def test_fail_device_less_cell_rails_shorted(repo, tmp_path):
     ly.write(str(g))
     rc, out = gate("lvs", ["--cell", FILL, "--cdl", str(cdl), "--spec", str(spec), "--gds-dir", str(tmp_path / "gds")],
                    repo)
-    assert failed(rc, out), out
+    assert failed(rc, out, "are not the spec's pin set (missing ['VGND']"), out
     assert "extracted ports" in out
 
 
@@ -197,7 +197,7 @@ def test_fail_devices_in_layout_none_in_cdl(repo, inputs, tmp_path):
     p = tmp_path / "empty_subckt.cdl"
     p.write_text(f".SUBCKT {CELL} {' '.join(PINS)}\n.ENDS\n")
     rc, out = lvs(repo, inputs, cdl=p)
-    assert failed(rc, out), out
+    assert failed(rc, out, "the CDL has no devices, the layout has 6"), out
     assert "the CDL has no devices, the layout has 6" in out
 
 
@@ -209,5 +209,5 @@ def test_fail_setup_tolerance_not_spec(repo, inputs, tmp_path):
     p = tmp_path / "spec.yaml"
     p.write_text(yaml.safe_dump(spec, sort_keys=False))
     rc, out = lvs(repo, inputs, spec=p)
-    assert failed(rc, out), out
+    assert failed(rc, out, "netgen setup tolerance for", "the spec's tolerances.lvs_wl.rel is 0.02"), out
     assert "tolerances.lvs_wl.rel" in out

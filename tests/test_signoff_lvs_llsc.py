@@ -41,7 +41,7 @@ def test_patched_cdl(tmp_path, suffix, param, factor, ok):
         return
     # a damaged copy (W/L past the tolerance, or two ports swapped): recorded in build/reports/damage.txt
     why = "not the spec's pin list" if param == "ports" else "property errors"
-    caught = failed(rc, out) and why in out
+    caught = failed(rc, out, why)
     change = "two ports swapped" if param == "ports" else f"{param} x{factor}"
     record_damage(lvs_patch_name(CELL, suffix).replace(".patch", ""), "signoff.lvs", caught,
                   f"CDL {change}; " + (f"gate failed naming {why}" if caught else "gate did not fail as expected"))

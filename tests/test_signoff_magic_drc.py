@@ -35,12 +35,12 @@ def test_pass_on_clean_cell(repo):
 
 def test_fail_missing_cell_gds(repo, tmp_path):
     rc, out = gate("magic_drc", drc_args(CASE, [], gds_dir=tmp_path / "nothing"), repo)
-    assert failed(rc, out), out
+    assert failed(rc, out, "no GDS found", f"{CASE['cell']}.gds missing"), out
 
 
 def test_fail_truncated_gds(repo, tmp_path):
     rc, out = gate("magic_drc", drc_args(CASE, LIB, gds_dir=CELLS.truncated_gds_dir(tmp_path)), repo)
-    assert failed(rc, out), out
+    assert failed(rc, out, "GDS file does not read", "Unexpected end-of-file"), out
 
 
 def test_fail_spacing_just_below_rule(repo, tmp_path):
@@ -48,7 +48,7 @@ def test_fail_spacing_just_below_rule(repo, tmp_path):
     name, gdir = CELLS.cut_cell(tmp_path, -0.005)
     rc, out = gate("magic_drc", drc_args(CASE, LIB, gds_dir=gdir, cell=name,
                                          array=f"{name},{name},{name};{name},{name},{name}"), repo)
-    caught = failed(rc, out) and "li.3" in out and "between_taps:" in out and "array:" in out
+    caught = failed(rc, out, "li.3", "between_taps:", "array:")
     if not LIB:
         record_damage("gds cut: first li1 gap at li.3 -> -0.005 um", "signoff.magic_drc", caught, gate_verdict(out))
     assert caught, out
@@ -68,7 +68,7 @@ def test_fail_single_bad_cell_in_array(repo, tmp_path, tmp_path_factory):
     name, gdir = CELLS.bad_cell(tmp_path, tmp_path_factory)
     c = CASE["cell"]
     rc, out = gate("magic_drc", drc_args(CASE, LIB, gds_dir=gdir, array=f"{c},{c},{c};{c},{name},{c}"), repo)
-    caught = failed(rc, out) and "array:" in out and "li.3" in out and "between_taps:" not in out
+    caught = failed(rc, out, "array:", "li.3") and "between_taps:" not in out
     if not LIB:
         record_damage("dmg_spacing_cut: 1 bad latch in clean array", "signoff.magic_drc", caught, gate_verdict(out))
     assert caught, out
@@ -78,7 +78,7 @@ def test_fail_without_taps(repo):
     """With fill cells in place of the taps the full style's tap rules fire (nwell.4, LU.2, LU.3):
     this fails only if the full style, not drc(fast), is in effect."""
     rc, out = gate("magic_drc", drc_args(CASE, LIB, tap=CASE["fill"][0]), repo)
-    assert failed(rc, out), out
+    assert failed(rc, out, "(LU.2)", "(LU.3)"), out
     assert "nwell.4" in out and "LU." in out
 
 
@@ -94,7 +94,7 @@ open(path, "w").write(f"MAGIC_DRC_LISTING top={top}\nSTYLE drc(full)\n")
     b = tmp_path / "bin"
     fake_tool(b, "magic", script)
     rc, out = gate("magic_drc", drc_args(CASE, LIB), repo, env=path_with(b))
-    assert failed(rc, out), out
+    assert failed(rc, out, "end marker missing"), out
     assert "end marker missing" in out
 
 
@@ -107,12 +107,12 @@ open(re.search(r"open \{([^}]*)\} w", tcl).group(1), "w").close()
     b = tmp_path / "bin"
     fake_tool(b, "magic", script)
     rc, out = gate("magic_drc", drc_args(CASE, LIB), repo, env=path_with(b))
-    assert failed(rc, out), out
+    assert failed(rc, out, "listing header missing or wrong"), out
 
 
 def test_fail_missing_tool(repo, tmp_path):
     empty = tmp_path / "emptybin"
     empty.mkdir()
     rc, out = gate("magic_drc", drc_args(CASE, LIB), repo, env={"PATH": str(empty)})
-    assert failed(rc, out), out
+    assert failed(rc, out, "tool 'magic' not found on PATH"), out
     assert "not found on PATH" in out

@@ -96,20 +96,20 @@ def test_narrow_cells_abut(repo):
 
 def test_fail_missing_gds(repo, tmp_path):
     rc, out = gate("place", drc_args(CASE, [], gds_dir=tmp_path), repo)
-    assert failed(rc, out), out
+    assert failed(rc, out, "no GDS found", f"{CASE['cell']}.gds missing"), out
 
 
 def test_fail_truncated_gds(repo, tmp_path):
     g = copy_kit_cell(LIB[0], CASE["cell"], tmp_path / f"{CASE['cell']}.gds")
     g.write_bytes(g.read_bytes()[:1000])
     rc, out = gate("place", drc_args(CASE, LIB, gds_dir=tmp_path), repo)
-    assert failed(rc, out), out
+    assert failed(rc, out, "GDS file does not read", "Unexpected end-of-file"), out
 
 
 def test_fail_wrong_height(repo, tmp_path):
     """A 2.72 um sky130_fd_sc_hd cell is not of the spec's template height."""
     rc, out = gate("place", drc_args(CASE, LIB + [hd_gds()], cell="sky130_fd_sc_hd__nand2_1"), repo)
-    assert failed(rc, out), out
+    assert failed(rc, out, "sky130_fd_sc_hd__nand2_1: outline", "is not 0..3.33 um high"), out
     assert "template.height" in out
 
 
@@ -132,7 +132,7 @@ def test_fail_wider_than_tap_spacing(repo, tmp_path):
     tap_spacing_max, so the gate fails (just past the limit; the next test is just inside it)."""
     synthetic(tmp_path, "wide_cell", round(PITCH - tap_width() + SPEC["template"]["site"]["width"], 3))
     rc, out = gate("place", drc_args(CASE, LIB, gds_dir=tmp_path, cell="wide_cell"), repo)
-    assert failed(rc, out), out
+    assert failed(rc, out, "cannot keep tap centres within", "around wide_cell"), out
     assert "tap_spacing_max" in out
 
 
@@ -146,4 +146,4 @@ def test_pass_widest_within_tap_spacing(repo, tmp_path):
 def test_fail_off_grid_width(repo, tmp_path):
     synthetic(tmp_path, "odd_cell", 1.442)
     rc, out = gate("place", drc_args(CASE, LIB, gds_dir=tmp_path, cell="odd_cell"), repo)
-    assert failed(rc, out), out
+    assert failed(rc, out, "odd_cell: outline", "off the 0.005 um grid"), out

@@ -60,7 +60,7 @@ def test_pass_on_stand_in(repo):
 
 def test_fail_renamed_kit_cell(repo, tmp_path):
     rc, out = xor(repo, FAKE, gds_dir=kit_copy(tmp_path))
-    assert failed(rc, out), out
+    assert failed(rc, out, "equals kit cell(s): sky130_fd_sc_hd__a21oi_1", "at the same origin"), out
     assert f"{KIT_CELL} (sky130_fd_sc_hd.gds) at the same origin" in out
 
 
@@ -73,7 +73,7 @@ def test_fail_renamed_kit_cell(repo, tmp_path):
 def test_fail_moved_or_mirrored_kit_cell(repo, tmp_path, trans, orient):
     """The same kit cell moved and/or mirrored, one level down in the hierarchy: the bbox alignment finds it."""
     rc, out = xor(repo, FAKE, gds_dir=kit_copy(tmp_path, trans))
-    assert failed(rc, out), out
+    assert failed(rc, out, "equals kit cell(s): sky130_fd_sc_hd__a21oi_1", f"orientation {orient}"), out
     assert f"{KIT_CELL} (sky130_fd_sc_hd.gds) with bounding boxes aligned, orientation {orient}" in out
 
 
@@ -89,23 +89,23 @@ def test_pass_when_one_layer_differs(repo, tmp_path, layer):
 
 def test_fail_missing_gds(repo, tmp_path):
     rc, out = xor(repo, CELL, gds_dir=tmp_path)
-    assert failed(rc, out), out
+    assert failed(rc, out, "no GDS found", f"{CELL}.gds missing"), out
 
 
 def test_fail_truncated_gds(repo, tmp_path):
     g = copy_kit_cell(LIB[0], CELL, tmp_path / f"{CELL}.gds")
     g.write_bytes(g.read_bytes()[:900])
     rc, out = xor(repo, CELL, gds_dir=tmp_path)
-    assert failed(rc, out), out
+    assert failed(rc, out, "GDS file does not read", "Unexpected end-of-file"), out
 
 
 def test_fail_missing_kit_gds(repo, tmp_path):
     rc, out = xor(repo, CELL, lib=LIB, kit=tmp_path / "nokit.gds")
-    assert failed(rc, out), out
+    assert failed(rc, out, "kit GDS missing", "nokit.gds"), out
 
 
 def test_fail_truncated_kit_gds(repo, tmp_path):
     k = tmp_path / "kit.gds"
     k.write_bytes(hd_gds().read_bytes()[:5000])
     rc, out = xor(repo, CELL, lib=LIB, kit=k)
-    assert failed(rc, out), out
+    assert failed(rc, out, "kit GDS does not read", "Unexpected end-of-file"), out

@@ -261,7 +261,7 @@ def test_opensta_reads_it(tmp_path):
 def test_fails_on_missing_json(tmp_path):
     rc, out = run([PY, "-m", "char.liberty", "--cell", CELL, "--corners", "tt", "--json-dir", str(tmp_path),
                    "--out-dir", str(tmp_path), "--area", "10"], timeout=120)
-    assert rc != 0 and out.strip().splitlines()[-1].startswith("FAIL") and "missing" in out, out
+    assert rc != 0 and out.strip().splitlines()[-1].startswith("FAIL") and f"missing {tmp_path / 'tt.json'}" in out, out
 
 
 def test_fails_on_garbled_json(tmp_path):

@@ -171,7 +171,7 @@ def test_cli_writes_and_fails(tmp_path):
     rc, log = run([PY, "-m", "views.lef", CELL, "--gds", str(g), "--out", str(out)])
     assert rc == 0 and log.startswith("PASS") and out.read_text() == L.generate(CELL, g, SPEC), log
     rc, log = run([PY, "-m", "views.lef", CELL, "--gds", str(tmp_path / "none.gds"), "--out", str(out)])
-    assert rc != 0 and log.startswith("FAIL"), log
+    assert rc != 0 and log.startswith("FAIL") and f"GDS file missing: {tmp_path / 'none.gds'}" in log, log
 
 
 # ------------------------------------------------------------------------------------ LEF reader
@@ -233,7 +233,7 @@ def test_tech_lef_site_errors():
     with pytest.raises(ViewError, match="no LAYER"):
         T.add_site("VERSION 5.7 ;\n", SPEC)
     rc, log = run([PY, "-m", "views.techlef_site", "/nonexistent.tlef", "/tmp/x.tlef"])
-    assert rc != 0 and "FAIL" in log
+    assert rc != 0 and log.startswith("FAIL") and "technology LEF missing: /nonexistent.tlef" in log, log
 
 
 def test_lef_layer_names_map_to_the_layer_map_and_the_tech_lef(tmp_path):

@@ -111,8 +111,8 @@ def test_cli_fails_on_missing_and_truncated_file(tmp_path):
     rc, out = run([PY, "-m", "views.liberty", str(good)])
     assert rc == 0 and out.startswith("PASS"), out
     rc, out = run([PY, "-m", "views.liberty", str(tmp_path / "none.lib")])
-    assert rc != 0 and "FAIL" in out, out
+    assert rc != 0 and out.startswith("FAIL") and f"Liberty file missing: {tmp_path / 'none.lib'}" in out, out
     t = tmp_path / "t.lib"
     t.write_text(good.read_text()[:-40])
     rc, out = run([PY, "-m", "views.liberty", str(t)])
-    assert rc != 0 and "FAIL" in out, out
+    assert rc != 0 and out.startswith("FAIL") and f"{t}: line" in out and "end of file inside" in out, out

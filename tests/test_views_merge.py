@@ -106,7 +106,7 @@ def test_garbled_liberty_fails(repo):
     p = repo / "cells" / "llsc__conb_1" / "llsc__conb_1__tt.lib"
     p.write_text(p.read_text()[:-10])
     rc, out = merge(repo)
-    assert rc != 0 and "FAIL" in out, out
+    assert rc != 0 and out.startswith("FAIL merge") and f"{p}: line" in out and "end of file" in out, out
 
 
 def test_unparsable_lef_fails(repo):

@@ -68,7 +68,7 @@ def test_unresolved_cell_fails(repo):
 def test_wrong_pin_name_fails(repo):
     bad = NET.replace(".GATE(g)", ".G(g)")
     rc, out = sta(repo, "--netlist", str(netlist(repo, bad)))
-    assert rc != 0 and "FAIL sta-read" in out, out
+    assert rc != 0 and "FAIL sta-read" in out and "port G not found" in out, out
 
 
 def test_missing_netlist_fails(repo):
@@ -78,7 +78,7 @@ def test_missing_netlist_fails(repo):
 
 def test_garbled_netlist_fails(repo):
     rc, out = sta(repo, "--netlist", str(netlist(repo, NET[: len(NET) // 2])))
-    assert rc != 0 and "FAIL sta-read" in out, out
+    assert rc != 0 and "FAIL sta-read" in out and "GATE-FAIL read_verilog" in out and "syntax error" in out, out
 
 
 def test_missing_merged_liberty_fails(repo):

@@ -249,11 +249,13 @@ def test_verilog_syntax_error_fails(repo):
 
 
 def test_missing_verilog_or_liberty_fails(repo):
-    (repo / "cells" / CELL / f"{CELL}__tt.lib").unlink()
+    lib = repo / "cells" / CELL / f"{CELL}__tt.lib"
+    lib.unlink()
     rc, out = gate(repo, CELL)
-    assert rc != 0 and "missing" in out, out
+    assert rc != 0 and f"{CELL}: could not check: Liberty file missing: {lib}" in out and \
+        "FAIL verilog-gate: 1 of 1 cells failed" in out, out
     rc, out = run([PY, "-m", "views.verilog", CELL], cwd=repo)
-    assert rc != 0 and "FAIL" in out, out
+    assert rc != 0 and out.startswith(f"FAIL verilog {CELL}: Liberty file missing: {lib}"), out
     vfile(repo, "llsc__buf_2").unlink()
     rc, out = gate(repo, "llsc__buf_2")
     assert rc != 0 and "Verilog file missing" in out, out
@@ -263,9 +265,10 @@ def test_garbled_liberty_fails(repo):
     p = repo / "cells" / CELL / f"{CELL}__tt.lib"
     p.write_text(p.read_text()[:-200])
     rc, out = gate(repo, CELL)
-    assert rc != 0 and "FAIL" in out, out
+    assert rc != 0 and f"{CELL}: could not check: {p}: line" in out and "end of file" in out and \
+        "FAIL verilog-gate: 1 of 1 cells failed" in out, out
     rc, out = run([PY, "-m", "views.verilog", CELL], cwd=repo)
-    assert rc != 0 and "FAIL" in out, out
+    assert rc != 0 and out.startswith(f"FAIL verilog {CELL}: {p}: line") and "end of file" in out, out
 
 
 def test_table_without_the_delay_point_fails(repo):

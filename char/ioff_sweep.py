@@ -155,8 +155,9 @@ def main(argv=None):
             lw = (sp.get("devices") or {}).get("latch_weak")
             for k in ("l_nfet", "l_pfet"):
                 if not isinstance(lw, dict) or not isinstance(lw.get(k), (int, float)):
+                    key = f"devices.latch_weak.{k}" if isinstance(lw, dict) else "devices.latch_weak"
                     raise netlist.NetlistError(f"spec file {netlist.ROOT / 'spec' / 'library.yaml'} lacks the key "
-                                               f"'devices.latch_weak.{k}' (a number), which --check compares")
+                                               f"'{key}' (l_nfet and l_pfet, numbers), which --check compares")
         t0 = time.monotonic()
         data, w = sweep(sp)
         secs = time.monotonic() - t0

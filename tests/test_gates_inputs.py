@@ -1,12 +1,14 @@
 """Removed and garbled inputs of gates whose own test files lack that case: each gate runs on a COPY of the
-repository (never in the project folder) and must exit nonzero with a FAIL line and no PASS line.
+repository (never in the project folder) and must exit nonzero with no PASS line and a FAIL line that names
+the fault planted (the damaged file or key and what is wrong with it): a FAIL on another input does not count.
 Needs build/ from `make all` for the LVS and block STA cases (a missing build file fails the test).
-Run time: about 20 s in all."""
+Run time: about 5 s in all."""
 import re
 
 import pytest
 
 from conftest import PY, ROOT, make_copy, record_damage, run
+from damage_helpers import gate_verdict
 
 LATCH = "llsc__dlxz_1"
 
@@ -16,11 +18,14 @@ def _need(rel):
         pytest.fail(f"build/{rel} missing: run make all first")
 
 
-def _caught(fault, gate, rc, out, why=""):
+def _caught(fault, gate, rc, out, *why):
+    """The gate caught the fault: nonzero exit, no PASS line, and a FAIL line that holds every text of why."""
+    assert why
     lines = out.splitlines()
     fails = [l for l in lines if l.startswith("FAIL")]
-    caught = rc != 0 and bool(fails) and not any(l.startswith("PASS") for l in lines) and why in out
-    record_damage(fault, gate, caught, (fails or ["no FAIL line"])[-1][:150])
+    named = [l for l in fails if all(w in l for w in why)]
+    caught = rc != 0 and bool(named) and not any(l.startswith("PASS") for l in lines)
+    record_damage(fault, gate, caught, gate_verdict(out))
     assert caught, out[-3000:]
 
 
@@ -35,19 +40,21 @@ def test_ioff_sweep_fails_without_model_library(tmp_path):
     empty = tmp_path / "nopdk"
     empty.mkdir()
     rc, out = run([PY, "-m", "char.ioff_sweep", "--check"], cwd=d, timeout=300, env={"PDK_ROOT": str(empty)})
-    _caught("ioff sweep: model library removed", "char.ioff_sweep", rc, out, "model library not found")
+    _caught("ioff sweep: model library removed", "char.ioff_sweep", rc, out, f"model library not found: {empty}/")
 
 
 def test_ioff_sweep_fails_without_latch_lengths(tmp_path):
-    """spec devices.latch_weak removed (the values --check compares): FAIL, not a pass on a missing key."""
+    """spec devices.latch_weak removed (the values --check compares): FAIL naming that key, before the sweep
+    runs (the gate reads the keys it compares first), not a pass or a crash on a missing key."""
     d = make_copy(tmp_path / "repo")
     y = d / "spec/library.yaml"
     text = y.read_text()
     new = re.sub(r"^  latch_weak: .*\n", "", text, count=1, flags=re.M)
     assert new != text
     y.write_text(new)
-    rc, out = run([PY, "-m", "char.ioff_sweep", "--check"], cwd=d, timeout=600)
-    _caught("ioff sweep: spec latch_weak removed", "char.ioff_sweep", rc, out, "latch_weak")
+    rc, out = run([PY, "-m", "char.ioff_sweep", "--check"], cwd=d, timeout=120)
+    _caught("ioff sweep: spec latch_weak removed", "char.ioff_sweep", rc, out,
+            f"spec file {y} lacks the key 'devices.latch_weak'")
 
 
 # ---------------------------------------------------------------- char.characterise (parse-time failure, cheap)
@@ -60,7 +67,7 @@ def test_characterise_fails_on_unparsable_netlist(tmp_path):
     p.write_text(bad)
     rc, out = run([PY, "-m", "char.characterise", "--cell", LATCH, "--netlist", str(p), "--jobs", "1"],
                   cwd=d, timeout=120)
-    _caught("characterise: .SUBCKT card garbled", "char.characterise", rc, out, "no .subckt")
+    _caught("characterise: .SUBCKT card garbled", "char.characterise", rc, out, f"{p}: no .subckt {LATCH}")
 
 
 # ---------------------------------------------------------------- signoff.lvs (garbled layout)
@@ -69,7 +76,8 @@ def test_lvs_fails_on_truncated_gds(tmp_path):
     d = make_copy(tmp_path / "repo", with_build=("gds",))
     _cut(d / "build/gds" / f"{LATCH}.gds")
     rc, out = run([PY, "-m", "signoff.lvs", "--cell", LATCH], cwd=d, timeout=300)
-    _caught("lvs: cell GDS truncated", "signoff.lvs", rc, out, "GDS file does not read")
+    _caught("lvs: cell GDS truncated", "signoff.lvs", rc, out,
+            f"GDS file does not read: {d / 'build/gds' / f'{LATCH}.gds'}", "Unexpected end-of-file")
 
 
 # ---------------------------------------------------------------- views.merge (garbled Verilog)
@@ -80,7 +88,8 @@ def test_merge_fails_on_truncated_verilog(tmp_path):
     S.populate(d, load_spec(ROOT))
     _cut(d / "cells/llsc__buf_2/llsc__buf_2.v")
     rc, out = run([PY, "-m", "views.merge"], cwd=d, timeout=120)
-    _caught("merge: cell Verilog truncated", "views.merge", rc, out, "llsc__buf_2.v")
+    _caught("merge: cell Verilog truncated", "views.merge", rc, out,
+            f"{d / 'cells/llsc__buf_2/llsc__buf_2.v'} does not hold module llsc__buf_2")
 
 
 # ---------------------------------------------------------------- block.sta (garbled routed database)
@@ -92,4 +101,5 @@ def test_block_sta_fails_on_truncated_odb(tmp_path):
     d = make_copy(tmp_path / "repo", with_build=needed)
     _cut(d / "build/block/results/llsc/llsc_blk/base/6_final.odb", 0.35)
     rc, out = run([PY, "-m", "block.sta"], cwd=d, timeout=300)
-    _caught("block STA: routed 6_final.odb truncated", "block.sta", rc, out, "6_final.odb")
+    _caught("block STA: routed 6_final.odb truncated", "block.sta", rc, out,
+            f"odb file {d / 'build/block/results/llsc/llsc_blk/base/6_final.odb'} is invalid")

@@ -25,4 +25,6 @@ def test_other_length_fails(tmp_path, key, value):
     assert new != text
     y.write_text(new)
     rc, out = sweep(repo)
-    assert rc != 0 and out.strip().splitlines()[-1].startswith("FAIL"), out
+    last = out.strip().splitlines()[-1]
+    assert rc != 0 and last.startswith("FAIL ioff_sweep: spec latch_weak") and f"{key}={value} " in last \
+        and "differ from the sweep's choice" in last, out

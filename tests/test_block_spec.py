@@ -192,7 +192,7 @@ def test_removed_final_sdc_fails(tmp_path):
     d = _copy(tmp_path)
     (d / FINAL_SDC).unlink()
     rc, out = _gate(d)
-    _caught("final SDC removed", rc != 0 and out.startswith("FAIL") and "missing" in out, out)
+    _caught("final SDC removed", rc != 0 and out.startswith("FAIL") and f"SDC {d / FINAL_SDC} missing" in out, out)
 
 
 def test_removed_sta_script_fails(tmp_path):
@@ -207,7 +207,8 @@ def test_garbled_sdc_fails(tmp_path):
     p = d / "block/constraint.sdc"
     p.write_text(p.read_text() + "set_clock_uncertainty 0.1 [all_clocks\n")
     rc, out = _gate(d)
-    _caught("SDC with an unbalanced bracket", rc != 0 and out.startswith("FAIL"), out)
+    _caught("SDC with an unbalanced bracket",
+            rc != 0 and out.startswith("FAIL block_spec: unbalanced [ in 'set_clock_uncertainty 0.1 [all_clocks'"), out)
 
 
 def test_extra_sdc_command_fails(tmp_path):

@@ -22,7 +22,8 @@ def load(cell, corner):
 def test_fails_on_missing_netlist(tmp_path):
     rc, out = run([PY, "-m", "char.characterise", "--cell", LATCH, "--netlist", str(tmp_path / "none.spice")],
                   timeout=120)
-    assert rc != 0 and out.strip().splitlines()[-1].startswith("FAIL") and "not found" in out, out
+    assert rc != 0 and out.strip().splitlines()[-1].startswith("FAIL") and \
+        f"netlist not found: {tmp_path / 'none.spice'}" in out, out
 
 
 def test_fails_on_truncated_netlist(tmp_path):

@@ -62,7 +62,8 @@ def test_fails_on_swapped_ports(tmp_path):
 def test_fails_on_missing_pex(tmp_path):
     repo = make_copy(tmp_path / "repo")
     rc, out = gate(repo, "--pex")
-    assert rc != 0 and verdict(out)[-1].startswith("FAIL"), out
+    assert rc != 0 and verdict(out)[-1].startswith("FAIL") and \
+        f"netlist not found: {repo / 'build' / 'pex' / f'{CELL}.spice'}" in verdict(out)[-1], out
 
 
 def test_buffer_passes():
@@ -77,7 +78,9 @@ def test_fails_on_garbled_netlist(tmp_path):
     p.write_text(text.replace("XN6A on1 m VGND VNB sky130_fd_pr__nfet_01v8", "XN6A on1 m VGND VNB nokit_nfet", 1))
     assert p.read_text() != text
     rc, out = gate(repo)
-    assert rc != 0 and verdict(out)[-1].startswith("FAIL"), out
+    assert rc != 0 and verdict(out)[-1].startswith("FAIL") and "ngspice exit 1; see " in verdict(out)[-1], out
+    log = Path(verdict(out)[-1].split("ngspice exit 1; see ", 1)[1].split()[0])   # the run's log names the fault
+    assert "unknown subckt" in log.read_text() and "nokit_nfet" in log.read_text(), log.read_text()[-2000:]
 
 
 def test_tie_cell_passes():

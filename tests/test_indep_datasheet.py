@@ -96,7 +96,7 @@ def test_committed_report_is_current(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     rc, out = run([PY, "-m", "char.datasheet", "--netlist", str(tmp_path / "none.spice"),
                    "--report", str(tmp_path / "r.md"), "--build", str(tmp_path / "build")], timeout=600)
-    assert rc != 0 and "FAIL" in out and "missing" in out, out
+    assert rc != 0 and "FAIL datasheet: netlist of llsc__dlxz_1 missing: " + str(tmp_path / "none.spice") in out, out
     assert not (tmp_path / "r.md").exists()
 
 
@@ -107,5 +107,5 @@ def test_garbled_netlist_fails(tmp_path):
     assert bad.read_text() != NET.read_text()
     rc, out = run([PY, "-m", "char.datasheet", "--netlist", str(bad), "--report", str(tmp_path / "r.md"),
                    "--build", str(tmp_path / "build")], timeout=600)
-    assert rc != 0 and "FAIL" in out and "ports" in out, out
+    assert rc != 0 and f"FAIL datasheet: {bad}: ports " in out and "'TEX'" in out, out
     assert not (tmp_path / "r.md").exists()

@@ -57,17 +57,20 @@ def test_garbled_lef_fails(repo):
     p = lef_file(repo)
     p.write_text(p.read_text()[: len(p.read_text()) // 2])
     rc, out = gate(repo)
-    assert rc != 0 and "FAIL" in out, out
+    assert rc != 0 and f"{CELL}: could not check: {p}: LEF line" in out and "has no END" in out \
+        and "FAIL lef-gate: 1 of 6 cells failed: llsc__dlxz_1" in out, out
     p.write_text("this is not LEF\n")
     rc, out = gate(repo)
-    assert rc != 0 and "FAIL" in out, out
+    assert rc != 0 and f"{CELL}: could not check: {p}: LEF line 1: expected MACRO" in out \
+        and "FAIL lef-gate: 1 of 6 cells failed: llsc__dlxz_1" in out, out
 
 
 def test_garbled_gds_fails(repo):
     g = repo / "build" / "gds" / f"{CELL}.gds"
     g.write_bytes(g.read_bytes()[:300])
     rc, out = gate(repo)
-    assert rc != 0 and "FAIL" in out, out
+    assert rc != 0 and f"{CELL}: could not check: GDS file {g} does not read: Unexpected end-of-file" in out \
+        and "FAIL lef-gate: 1 of 6 cells failed: llsc__dlxz_1" in out, out
 
 
 def _move_first_rect(text, pin, dx_nm):

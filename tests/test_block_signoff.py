@@ -115,7 +115,8 @@ def test_drc_fails_on_met1_sliver(tmp_path):
 
 def test_missing_gds_fails(tmp_path):
     rc, out = _signoff(tmp_path, tmp_path / "nothing.gds")
-    _caught("block merged GDS missing", GATE, rc != 0 and "FAIL block_signoff" in out and "missing" in out, out)
+    _caught("block merged GDS missing", GATE,
+            rc != 0 and f"FAIL block_signoff: merged GDS {tmp_path / 'nothing.gds'} missing" in out, out)
 
 
 def test_garbled_gds_fails(tmp_path):

@@ -1,18 +1,19 @@
 """Every gate that reads spec/library.yaml, and the cell builder (tech.build), run on a copy whose spec is
-removed, cut short, unparsable or empty. Each must exit nonzero with exactly one FAIL line, no PASS line and no
-traceback, and that FAIL line must name the fault planted: the copy's spec file and
+removed, cut short or unparsable (and, for the cell builder, empty, or without one template key). Each must exit
+nonzero with exactly one FAIL line, no PASS line and no traceback, and that FAIL line must name the fault
+planted: the copy's spec file and
   removed     -> "spec file missing";
   truncated   -> "lacks the key '<k>'", where <k> is a key the good spec holds and the cut one does not;
   unparsable  -> "does not parse" and the line of the planted unclosed sequence;
   empty       -> "is not a mapping".
 A FAIL on anything else (a missing netlist, GDS or tool) does not count, so a gate that looked at another
 input first would fail this test. Every gate here reads the spec before any other input, so the copy needs no
-build/ files: char.indep.resim read its Liberty file and netlist first and was changed to read the spec first
-(through the checked reader signoff.common.read_spec, as every gate and the cell builder now do).
-The cell builder must also write no GDS (build/gds of the copy stays empty), and a spec that parses but lacks
-one key the builder reads under template (tap_spacing_max) fails the same way.
-signoff.xor_kit reads no spec and is not listed. Run time: about 1.5 minutes for all cases (one copy for the
-module, under 1 s per gate case, about 6 s per tech.build case: gdsfactory's import)."""
+build/ files: char.indep.resim read its Liberty file and netlist first and now reads the spec first. All of
+them, and the cell builder, read it through one checked reader, signoff.common.read_spec.
+The cell builder must also write no GDS (build/gds of the copy stays empty); the keys it checks
+(tech.spec.BUILD_KEYS) are shown to be all it reads by building the six cells from a spec pruned to them.
+signoff.xor_kit reads no spec and is not listed. Run time: about 30 s (one copy for the module, about 0.5 s per
+damaged case; the two builds from the full and the pruned spec about 8 s, run at once)."""
 import re
 
 import pytest
@@ -43,7 +44,7 @@ GATES = {
     "block.sta": "block.sta",
     "block.spec_check": "block.spec_check",
 }
-KINDS = ("removed", "truncated", "unparsable", "empty")
+KINDS = ("removed", "truncated", "unparsable")
 BROKEN = "  broken: [1, 2\n"           # an unclosed flow sequence, appended at the end
 
 
@@ -146,6 +147,12 @@ def test_damaged_spec_fails_on_the_spec(copy_dir, gate, kind):
     check(copy_dir, gate, kind)
 
 
+def test_cell_builder_fails_on_an_empty_spec(copy_dir):
+    """An empty spec/library.yaml (no mapping at all): the cell builder names the file, writes nothing. (Every
+    gate reads the spec through the same signoff.common.read_spec, whose 'is not a mapping' branch this runs.)"""
+    check(copy_dir, "tech.build", "empty")
+
+
 def test_cell_builder_fails_on_a_missing_template_key(copy_dir):
     """Valid YAML with every top-level key, template.tap_spacing_max removed: the builder names that key."""
     check(copy_dir, "tech.build", "no_tap_spacing_max")
@@ -169,13 +176,13 @@ def test_builder_key_check_names_each_missing_key():
             S.check_keys(d)
 
 
-def test_builder_keys_are_all_the_builder_reads(copy_dir):
+def test_builder_keys_are_all_the_builder_reads(copy_dir, tmp_path):
     """The six cells built from a spec pruned to tech.spec.BUILD_KEYS (and the cells list) are the GDS of the
     full spec, byte for byte: the builder reads no key that the check above leaves out. (A key missing from
-    BUILD_KEYS would make this build fail with a KeyError, or change a GDS.)"""
+    BUILD_KEYS would make this build fail with a KeyError, or change a GDS.) The two builds run at once, one in
+    the module's copy (full spec) and one in a second copy (pruned spec)."""
     from tech import spec as S
-    y = copy_dir / "spec" / "library.yaml"
-    good_text = y.read_text()
+    good_text = (copy_dir / "spec" / "library.yaml").read_text()
     good = yaml.safe_load(good_text)
     pruned = {"cells": good["cells"]}
     for dotted in S.BUILD_KEYS:
@@ -184,15 +191,16 @@ def test_builder_keys_are_all_the_builder_reads(copy_dir):
         for p in head:
             src, dst = src[p], dst.setdefault(p, {})
         dst[last] = src[last]
-    built = {}
+    other = make_copy(tmp_path / "pruned")
+    (other / "spec" / "library.yaml").write_text(yaml.safe_dump(pruned))
+    build = f"{PY} -m {GATES['tech.build']}"
+    rc, out = run(f"(cd {copy_dir} && {build}) & a=$!; (cd {other} && {build}) & b=$!; "
+                  "rc=0; wait $a || rc=1; wait $b || rc=2; exit $rc", timeout=300)
     try:
-        for name, text in (("full", good_text), ("pruned", yaml.safe_dump(pruned))):
-            y.write_text(text)
-            rc, out = run(f"{PY} -m {GATES['tech.build']}", cwd=copy_dir, timeout=300)
-            assert rc == 0, f"{name} spec:\n{out[-3000:]}"
-            built[name] = {g.name: g.read_bytes() for g in gds_files(copy_dir)}
-            for g in gds_files(copy_dir):
-                g.unlink()
+        assert rc == 0, out[-3000:]
+        full = {g.name: g.read_bytes() for g in gds_files(copy_dir)}
+        cut = {g.name: g.read_bytes() for g in gds_files(other)}
     finally:
-        y.write_text(good_text)
-    assert len(built["full"]) == 6 and built["pruned"] == built["full"]
+        for g in gds_files(copy_dir):           # leave the module's copy without GDS
+            g.unlink()
+    assert len(full) == 6 and cut == full, (sorted(full), sorted(cut))

@@ -19,11 +19,21 @@ import re
 import pytest
 import yaml
 
-from conftest import PY, make_copy, record_damage, run
+from conftest import PY, ROOT, make_copy, record_damage, run
 from damage_helpers import gate_verdict
 
 C = "llsc__dlxz_1"
-CELLS = "llsc__dlxz_1 llsc__buf_2 llsc__conb_1 llsc__tap_1 llsc__fill_1 llsc__fill_2"
+
+
+def make_cells():
+    """The cells `make cells` builds: $(CENTRAL) $(ROW) of the Makefile (the tech.build case runs that command)."""
+    mk = (ROOT / "Makefile").read_text()
+    var = {k: v.split() for k, v in re.findall(r"^(CENTRAL|ROW)\s*:=\s*(.+)$", mk, flags=re.M)}
+    assert var.get("CENTRAL") and var.get("ROW"), "Makefile CENTRAL / ROW not found"
+    return " ".join(var["CENTRAL"] + var["ROW"])
+
+
+CELLS = make_cells()
 GATES = {
     "tech.build": f"tech.build {CELLS}",
     "char.ioff_sweep": "char.ioff_sweep --check",
@@ -203,4 +213,4 @@ def test_builder_keys_are_all_the_builder_reads(copy_dir, tmp_path):
     finally:
         for g in gds_files(copy_dir):           # leave the module's copy without GDS
             g.unlink()
-    assert len(full) == 6 and cut == full, (sorted(full), sorted(cut))
+    assert len(full) == len(CELLS.split()) and cut == full, (sorted(full), sorted(cut))

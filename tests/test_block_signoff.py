@@ -126,5 +126,13 @@ def test_garbled_gds_fails(tmp_path):
     bad.write_bytes(data[: len(data) // 3])
     rc, out = _signoff(tmp_path, bad)
     checks = _check_lines(out)
+    # each check fails on the cut file: Magic DRC says so in its line; KLayout's and the LVS extraction's logs
+    # (named in their lines) hold the read error of garbled.gds
+    so = tmp_path / "so"
+    klog = (so / "klayout_drc" / "block.log").read_text() if (so / "klayout_drc" / "block.log").is_file() else ""
+    xlog = (so / "lvs" / "extract.log").read_text() if (so / "lvs" / "extract.log").is_file() else ""
+    named = ("magic_drc: FAIL: Magic could not read all of garbled.gds" in out
+             and "Unexpected end-of-file" in klog and "garbled.gds" in klog
+             and "Error while reading cell" in xlog and "Unexpected EOF" in xlog)
     _caught("block merged GDS truncated to a third", GATE,
-            rc != 0 and "FAIL block_signoff" in out and set(checks.values()) == {"FAIL"}, out)
+            rc != 0 and "FAIL block_signoff" in out and set(checks.values()) == {"FAIL"} and named, out)

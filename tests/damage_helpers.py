@@ -57,7 +57,7 @@ def damaged_copy(tmp_path_factory, patch: str) -> Path:
 
 
 def rules():
-    """tech/rules.py, loaded by path (importing the tech package would start gdsfactory)."""
+    """tech/rules.py, loaded by path (a module that imports nothing)."""
     import importlib.util
     spec = importlib.util.spec_from_file_location("llsc_tech_rules", ROOT / "tech" / "rules.py")
     mod = importlib.util.module_from_spec(spec)

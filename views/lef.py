@@ -38,8 +38,8 @@ from views.common import (ROOT, SUPPLY_USE, ViewError, cell_spec, exit_with, gds
 
 
 def _layer_numbers():
-    """The project's layer numbers, tech/layer_numbers.py, read by file path: importing the tech package
-    would start gdsfactory (about 5 s per process) for nothing but these numbers."""
+    """The project's layer numbers, tech/layer_numbers.py, read by file path (a module that imports nothing):
+    the LEF code takes these numbers and nothing else of the tech package."""
     name = "llsc_tech_layer_numbers"
     if name not in sys.modules:
         spec = importlib.util.spec_from_file_location(name, Path(__file__).resolve().parents[1] / "tech"

@@ -76,7 +76,8 @@ def test_run_fails_when_committed_netlist_truncated(tmp_path):
     lines = p.read_text().splitlines(keepends=True)
     p.write_text("".join(lines[:-4]))
     rc, out = run([PY, "-m", "block.run"], cwd=d, timeout=300)
-    _caught("block: source netlist truncated", "block.run", rc != 0 and "FAIL block" in out and "differ" in out, out)
+    _caught("block: source netlist truncated", "block.run",
+            rc != 0 and "FAIL block" in out and "block/src/llsc_blk.v differs from the spec's" in out, out)
 
 
 def test_gen_check_passes_and_fails_on_spec_change(tmp_path):

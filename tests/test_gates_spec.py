@@ -42,6 +42,7 @@ GATES = {
     "signoff.lvs": f"signoff.lvs --cell {C}",
     "signoff.extract": f"signoff.extract --cell {C} --mode pex",
     "char.functional": f"char.functional --cell {C} --pex",
+    "char.slow_corner": "char.slow_corner --pex --jobs 1 --report build/reports/slow_corner.md",
     "char.characterise": f"char.characterise --cell {C} --pex --jobs 1",
     "char.liberty": f"char.liberty --cell {C} --out-dir build/char/{C}",
     "char.indep.resim": f"char.indep.resim --cell {C} --corner tt --jobs 1",

@@ -182,6 +182,24 @@ def test_tap_gap_limit_both_sides(monkeypatch):
         R.check_taps(spec, _def_rows([]), lef)
 
 
+def test_tap_gap_max_unequal_gaps_both_orders(monkeypatch):
+    """check_taps returns the greatest gap: unequal gaps (10 and 15 um, both under the limit) in one row, in
+    both orders, and over two rows (12 and 18 um) in both orders; a least value in its place gives 10 or 12."""
+    from block import run as R
+    from block.library import load_spec
+    spec = load_spec()
+    monkeypatch.setattr(R, "role_cells", lambda: {"tap": "TAP", "fill": []})
+    lef = "MACRO TAP\n  SIZE 0.480000 BY 3.330000 ;\nEND TAP\n"
+    assert spec["template"]["tap_spacing_max"] > 18
+    assert R.check_taps(spec, _def_rows([0, 10000, 25000]), lef) == pytest.approx(15.0)
+    assert R.check_taps(spec, _def_rows([0, 15000, 25000]), lef) == pytest.approx(15.0)
+    for first, second in ((12000, 18000), (18000, 12000)):
+        d = _def_rows([0, first])
+        d["rows"].append(("ROW_1", "s", 0, 3330, 100, 480))
+        d["components"].update({"u0": ("TAP", 0, 3330, "FS"), "u1": ("TAP", second, 3330, "FS")})
+        assert R.check_taps(spec, d, lef) == pytest.approx(18.0)
+
+
 def test_taps_and_router_product():
     _need(RES / "6_final.def")
     from block import platform

@@ -267,6 +267,19 @@ def run_leak(sp, corner, includes, probes, folder):
     return res, {"date": date, "seconds": round(dt, 1), "folder": rel(folder)}
 
 
+def leak_row(res: list[dict], c: dict, rid: str) -> dict:
+    """One row of the leakage summary: per design the mean, least and greatest power of its 12 states."""
+    row = {"label": f"{c['process']}, {c['vdd']:g} V", "temp": c["temp"], "run": rid}
+    for des in ("ours", "kit"):
+        v = [r["power_w"] for r in res if r["design"] == des]
+        if len(v) != 12:
+            raise DatasheetError(f"{rid}: {len(v)} leakage states for {des}, expected 12")
+        row[f"{des}_mean"] = sum(v) / len(v)
+        row[f"{des}_min"] = min(v)
+        row[f"{des}_max"] = max(v)
+    return row
+
+
 def corner_by_role(sp, role):
     for name, c in sp["corners"].items():
         if isinstance(c, dict) and c.get("role") == role:
@@ -494,16 +507,8 @@ def make(a, command) -> int:
                                    "kit_tr": q[0]["transition_ns"], "run": rid})
                     nfig += 4
         else:
-            row = {"label": f"{c['process']}, {c['vdd']:g} V", "temp": c["temp"], "run": rid}
-            for des in ("ours", "kit"):
-                v = [r["power_w"] for r in res if r["design"] == des]
-                if len(v) != 12:
-                    raise DatasheetError(f"{rid}: {len(v)} leakage states for {des}, expected 12")
-                row[f"{des}_mean"] = sum(v) / len(v)
-                row[f"{des}_min"] = min(v)
-                row[f"{des}_max"] = max(v)
-                nfig += 3
-            leak_summary.append(row)
+            leak_summary.append(leak_row(res, c, rid))
+            nfig += 6
             for r in res:
                 key = (r["design"], r["stored"], r["D"], r["mode"])
                 states.setdefault(key, []).append(r["power_w"])

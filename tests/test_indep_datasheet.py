@@ -6,6 +6,8 @@ inverter, simulated by the independent bench.
   leakage figure within 2% of the committed ones (the runs are deterministic; a difference means the netlists
   changed and the report must be made again with `python -m char.datasheet`).
 - A removed netlist of ours and a garbled one (ports changed) each fail the datasheet run.
+- The leakage summary's least and greatest (char.datasheet.leak_row and the report's table) on unequal states
+  in rising, falling and mixed order (under a second, no simulation).
 
 Needs build/pex/llsc__dlxz_1.spice and build/gds/llsc__dlxz_1.gds (make pex). Run time: about 2 minutes on
 2 cores (the fresh run), the failing cases a few seconds.
@@ -109,3 +111,41 @@ def test_garbled_netlist_fails(tmp_path):
                    "--build", str(tmp_path / "build")], timeout=600)
     assert rc != 0 and "FAIL" in out and "ports" in out, out
     assert not (tmp_path / "r.md").exists()
+
+
+def _report_data(leak_summary):
+    """The least data write_report needs, with the given leakage rows."""
+    return {"command": "python -m char.datasheet", "date": "2026-01-01 00:00 UTC", "ngspice": "ngspice-45",
+            "area": [{"design": "ours", "cells": "a", "size": "1 x 1", "area": 1.0, "source": "-", "run": "A1"}],
+            "height": 3.33, "slew_ns": 0.2, "load_pf": 0.02, "delays": [], "gmin": 1e-15,
+            "leak_summary": leak_summary, "leak_states": [], "not_measured": [], "runs": []}
+
+
+def test_leak_least_and_greatest_both_orders(tmp_path):
+    """char.datasheet.leak_row and the report's leakage table on unequal states (ours 1 to 12 pW, the kit 20 to
+    53 pW) given in rising, falling and mixed order: the least is in the min column and the greatest in the
+    max column every time; 11 states fail."""
+    import pytest
+    from char import datasheet as DS
+    ours = [(i + 1) * 1e-12 for i in range(12)]
+    kit = [(20 + 3 * i) * 1e-12 for i in range(12)]
+    mixed = [5, 11, 0, 7, 2, 9, 4, 10, 1, 8, 3, 6]
+    c = {"process": "tt", "vdd": 1.8, "temp": 27.0}
+    for name, order in (("rising", list(range(12))), ("falling", list(range(11, -1, -1))), ("mixed", mixed)):
+        res = ([{"design": "ours", "power_w": ours[i]} for i in order]
+               + [{"design": "kit", "power_w": kit[i]} for i in order])
+        row = DS.leak_row(res, c, "R9")
+        assert (row["ours_min"], row["ours_max"], row["kit_min"], row["kit_max"]) == (1e-12, 12e-12, 20e-12,
+                                                                                      53e-12), name
+        assert row["ours_mean"] == pytest.approx(6.5e-12) and row["kit_mean"] == pytest.approx(36.5e-12)
+        rep = tmp_path / f"{name}.md"
+        DS.write_report(rep, _report_data([row]))
+        f = figures(rep.read_text())
+        key = ("leak", "tt, 1.8 V", "27")
+        got = {col: f[key + (col,)] for col in ("ours_mean", "ours_min", "ours_max", "kit_mean", "kit_min",
+                                                 "kit_max")}
+        assert got == {"ours_mean": 6.5, "ours_min": 1.0, "ours_max": 12.0, "kit_mean": 36.5, "kit_min": 20.0,
+                       "kit_max": 53.0}, (name, got)
+    with pytest.raises(DS.DatasheetError, match="11 leakage states for ours"):
+        DS.leak_row([{"design": "ours", "power_w": 1e-12}] * 11 + [{"design": "kit", "power_w": 1e-12}] * 12,
+                    c, "R9")

@@ -32,12 +32,21 @@ FAIL on: a missing input, a tool exit other than 0, any line of the sta log star
 "Warning" while reading (read errors included), an unannotated or partly annotated driver, a missing read
 path, a report line not understood, a path not of the form above, a failed plausibility check, a negative
 setup or hold slack, a missing corner.
+Every corner runs, also after another corner failed: one line per corner with its verdict (pass or FAIL and
+why), then the run's verdict (PASS only when every corner passed). An input that every corner needs (the
+routed database, the SDC, the spec) fails the run at once; a missing Liberty of one corner fails that corner
+(the typical corner's Liberty also links the design for the parasitics, so without it every corner fails).
 Not timed: the latch write checks (D against the GATE falling edge): the GATE lines are ports with input
 delays, not clocks, in this SDC (check_setup counts them as unclocked latch pins; the PASS line lists them).
 
-Run: python -m block.sta
-Output: build/block/sta/{rc_<rc>.tcl,<rc>.spef,<corner>.tcl,<corner>.log}, sta_summary.json
+Run: python -m block.sta [--report reports/block_sta.md]
+Output: build/block/sta/{rc_<rc>.tcl,<rc>.spef,<corner>.tcl,<corner>.log}, sta_summary.json (written only when
+every corner passed, with the run's command and UTC date); with --report, the committed report of the run
+(reports/block_sta.md: the command, its UTC date, the tool versions and per corner the read delay), also only
+when every corner passed.
 """
+import argparse
+import datetime
 import json
 import re
 import shutil
@@ -368,8 +377,73 @@ def corner_result(spec, corner, lib, text, tol):
             "reads": reads}
 
 
+def tool_version(tool):
+    """The tool's own version line (`<tool> -version`), for the report; a tool that gives none fails."""
+    try:
+        r = subprocess.run([tool, "-version"], capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise Fail(f"{tool} -version did not run: {e}")
+    lines = [l.strip() for l in (r.stdout + r.stderr).splitlines() if l.strip()]
+    if r.returncode != 0 or not lines:
+        raise Fail(f"{tool} -version gave no version (exit {r.returncode})")
+    return lines[-1]
+
+
+def corner_line(c, v):
+    """The figures of one passing corner, as printed and as the report's row gives them."""
+    wr = v["worst"]
+    return (f"read delay {wr['read_delay_ns'] * 1000:.1f} ps ({wr['path']}; TE->Z table "
+            f"{wr['te_z_table_ns'] * 1000:.1f} + buffer table {wr['buf_table_ns'] * 1000:.1f} ps at bit-line "
+            f"{wr['bitline_cap_pf'] * 1000:.2f} fF), setup WNS {v['setup_wns_ns']:.3f} ns, hold WNS "
+            f"{v['hold_wns_ns']:.3f} ns, {len(v['reads'])} read paths checked")
+
+
+def write_report(path, spec, results, info):
+    """The committed report of one passing run (reports/block_sta.md): the command, its UTC date, the tools,
+    and per corner the read delay with the figures behind it."""
+    L = ["# Block STA: read delay through a shared bit-line", "",
+         f"Made by `{info['command']}` on {info['date']} ({info['seconds']:.1f} s; OpenSTA {info['sta']}, "
+         f"OpenROAD {info['openroad']}). Inputs: the routed block of `python -m block.run` "
+         f"(build/block/results/.../6_final.odb and 6_final.v), the merged Liberty of each corner "
+         f"(build/lib/<library>__<corner>.lib, `python -m views.merge` from the committed cells/*/*.lib) and "
+         f"block/constraint.sdc. Parasitics are estimated from global routing with the platform's layer RC "
+         f"(not an extraction of the detailed routes).", "",
+         "Read delay of a path: its arrival at q[b] minus the SDC input delay on te[w], for the path te[w] "
+         "rising -> latch TE -> Z -> bit-line -> buffer A -> X -> q[b]. The corner's read delay is the "
+         "largest over every word, bit and read value (Z rising and falling); the row gives that worst "
+         "path. Every path was checked against the latch's and the buffer's Liberty tables (block/sta.py, "
+         "checks a to d) before it was counted. The STA columns are OpenSTA's arc delays on that path, with "
+         f"the late derate {float(spec['block']['derates']['late']):g} (spec block.derates.late); the table "
+         "columns are the Liberty tables at the slew and capacitance STA reports there.", "",
+         "| corner | process, VDD, T | rc | read delay (ps) | worst path | TE->Z, STA (ps) | TE->Z table (ps) | "
+         "buffer A->X, STA (ps) | buffer table (ps) | bit-line cap (fF) | read paths | setup WNS (ns) | "
+         "hold WNS (ns) |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for c, v in results.items():
+        wr = v["worst"]
+        cs = spec["corners"][c]
+        L.append(f"| {c} | {cs.get('process')}, {float(cs.get('vdd')):g} V, {cs.get('temp')} C | {v['rc']} | "
+                 f"{wr['read_delay_ns'] * 1000:.1f} | {wr['path']} | {wr['te_z_ns'] * 1000:.1f} | "
+                 f"{wr['te_z_table_ns'] * 1000:.1f} | {wr['buf_ns'] * 1000:.1f} | {wr['buf_table_ns'] * 1000:.1f} "
+                 f"| {wr['bitline_cap_pf'] * 1000:.2f} | {len(v['reads'])} | {v['setup_wns_ns']:.3f} | "
+                 f"{v['hold_wns_ns']:.3f} |")
+    notes = sorted({f"{n} {k}" for v in results.values() for k, n in v["check_setup"].items()})
+    L += ["", f"Not timed (check_setup): {', '.join(notes) or 'nothing'}; the latch write checks are not "
+          "timed (the GATE lines are plain input ports in this SDC).", ""]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L))
+
+
 def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--report", type=Path, help="also write the markdown report of this run there (only when "
+                                                "every corner passes), e.g. reports/block_sta.md")
+    a = ap.parse_args(argv)
+    command = "python -m block.sta" + (f" --report {a.report}" if a.report else "")
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     t0 = time.monotonic()
+    verdicts, results, rcs = {}, {}, {}
     try:
         spec = load_spec()
         for tool in ("sta", "openroad"):
@@ -383,56 +457,86 @@ def main(argv=None):
         if not corners:
             raise Fail("spec corners.liberty_corners is empty")
         libs = paths(spec)["lib"]
-        for c in corners:
-            if not libs[c].is_file() or libs[c].stat().st_size == 0:
-                raise Fail(f"merged Liberty of corner {c} missing: {libs[c]} (python -m views.merge)")
         tol = spec["tolerances"]["liberty_regen"]
         if STA_DIR.exists():
             shutil.rmtree(STA_DIR)
         STA_DIR.mkdir(parents=True)
         if not (platform.PLATFORM_DIR / "fastroute.tcl").is_file():
             raise Fail(f"{platform.PLATFORM_DIR / 'fastroute.tcl'} missing")
-        spefs = {}
+        typ = typical_corner(spec)
+        # parasitics once per rc corner; a failure there fails every corner that uses that rc corner
+        spefs, rc_fail = {}, {}
         for c in corners:
-            rc = spec["corners"][c]["rc"]
-            if rc in spefs:
+            rc = rcs[c] = spec["corners"][c]["rc"]
+            if rc in spefs or rc in rc_fail:
                 continue
             spef = STA_DIR / f"{rc}.spef"
             tcl = STA_DIR / f"rc_{rc}.tcl"
-            tcl.write_text(rc_tcl(odb, rc, spef, libs[typical_corner(spec)]))
-            text = run(["openroad", "-no_init", "-exit", str(tcl)], STA_DIR / f"rc_{rc}.log", STA_DIR)
-            if END not in text or re.search(r"^\[?ERROR", text, re.M) or not spef.is_file():
-                raise Fail(f"parasitics of rc {rc} not written (log {STA_DIR / f'rc_{rc}.log'})")
-            spefs[rc] = spef
-        results = {}
+            log = STA_DIR / f"rc_{rc}.log"
+            try:
+                if not libs[typ].is_file() or libs[typ].stat().st_size == 0:
+                    raise Fail(f"merged Liberty of the typical corner {typ} missing: {libs[typ]} (it links the "
+                               "design for the parasitics; python -m views.merge)")
+                tcl.write_text(rc_tcl(odb, rc, spef, libs[typ]))
+                text = run(["openroad", "-no_init", "-exit", str(tcl)], log, STA_DIR)
+                if END not in text or re.search(r"^\[?ERROR", text, re.M) or not spef.is_file():
+                    raise Fail(f"parasitics of rc {rc} not written (log {log})")
+                spefs[rc] = spef
+            except Fail as e:
+                rc_fail[rc] = f"parasitics of rc corner {rc}: {e}"
+        # every corner runs, also after another one failed; each gets its verdict, the run fails at the end
         for c in corners:
-            rc = spec["corners"][c]["rc"]
-            tcl = STA_DIR / f"{c}.tcl"
-            tcl.write_text(sta_tcl(spec, c, libs[c], verilog, spefs[rc], rc))
+            rc = rcs[c]
             log = STA_DIR / f"{c}.log"
             try:
+                if not libs[c].is_file() or libs[c].stat().st_size == 0:
+                    raise Fail(f"merged Liberty of corner {c} missing: {libs[c]} (python -m views.merge)")
+                if rc in rc_fail:
+                    raise Fail(rc_fail[rc])
+                tcl = STA_DIR / f"{c}.tcl"
+                tcl.write_text(sta_tcl(spec, c, libs[c], verilog, spefs[rc], rc))
                 text = run(["sta", "-no_splash", "-exit", str(tcl)], log, STA_DIR)
                 results[c] = dict(rc=rc, **corner_result(spec, c, libs[c], text, tol))
+                verdicts[c] = (True, corner_line(c, results[c]))
             except Fail as e:
-                raise Fail(f"corner {c}: {e} (log {log})")
-        missing = [c for c in corners if c not in results]
+                verdicts[c] = (False, f"{e}" + (f" (log {log})" if log.is_file() else ""))
+            except Exception as e:   # a crash is a failure of that corner
+                verdicts[c] = (False, f"crashed: {type(e).__name__}: {e}")
+        missing = [c for c in corners if c not in verdicts]
         if missing:
-            raise Fail(f"no result for corners {missing}")
-        (STA_DIR / "sta_summary.json").write_text(json.dumps({"corners": results}, indent=1) + "\n")
+            raise Fail(f"no verdict for corners {missing}")
     except (Fail, SystemExit) as e:
-        print(f"FAIL block_sta: {str(e).replace('FAIL: ', '')} ({time.monotonic() - t0:.1f} s)")
+        msg = str(e)
+        if isinstance(e, SystemExit) and isinstance(e.code, int):
+            msg = f"exit {e.code}"
+        print(f"FAIL block_sta: {msg.replace('FAIL: ', '')} ({time.monotonic() - t0:.1f} s)")
         return 1
-    parts = []
-    for c, v in results.items():
-        wr = v["worst"]
-        parts.append(f"{c} (rc {v['rc']}): read delay {wr['read_delay_ns'] * 1000:.1f} ps ({wr['path']}; "
-                     f"TE->Z table {wr['te_z_table_ns'] * 1000:.1f} + buffer table {wr['buf_table_ns'] * 1000:.1f} ps "
-                     f"at bit-line {wr['bitline_cap_pf'] * 1000:.2f} fF), setup WNS {v['setup_wns_ns']:.3f} ns, "
-                     f"hold WNS {v['hold_wns_ns']:.3f} ns")
+    for c in corners:
+        ok, text = verdicts[c]
+        print(f"  corner {c} (rc {rcs[c]}): {'pass' if ok else 'FAIL'}: {text}")
+    failed = [c for c in corners if not verdicts[c][0]]
+    if failed:
+        passed = [c for c in corners if verdicts[c][0]]
+        print(f"FAIL block_sta: corner{'s' if len(failed) > 1 else ''} {', '.join(failed)} failed: "
+              + "; ".join(f"{c}: {verdicts[c][1]}" for c in failed)
+              + f" (passed: {', '.join(passed) or 'none'}; {time.monotonic() - t0:.1f} s)")
+        return 1
+    seconds = time.monotonic() - t0
+    info = {"command": command, "date": date, "seconds": round(seconds, 1)}
+    try:
+        if a.report:
+            info.update(sta=tool_version("sta"), openroad=tool_version("openroad"))
+            write_report(a.report, spec, results, info)
+    except (Fail, OSError) as e:
+        print(f"FAIL block_sta: every corner passed, but the report {a.report} was not written: {e}")
+        return 1
+    (STA_DIR / "sta_summary.json").write_text(json.dumps({"run": info, "corners": results}, indent=1) + "\n")
+    parts = [f"{c} (rc {v['rc']}): {corner_line(c, v)}" for c, v in results.items()]
     notes = sorted({f"{n} {k}" for v in results.values() for k, n in v["check_setup"].items()})
     n_paths = sum(len(v["reads"]) for v in results.values())
     print(f"PASS block_sta: {n_paths} read paths checked against the Liberty tables; " + "; ".join(parts)
-          + f"; not timed (check_setup): {', '.join(notes) or 'nothing'} ({time.monotonic() - t0:.1f} s)")
+          + f"; not timed (check_setup): {', '.join(notes) or 'nothing'}"
+          + (f"; report {a.report}" if a.report else "") + f" ({seconds:.1f} s)")
     return 0
 
 

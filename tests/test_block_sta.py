@@ -3,10 +3,16 @@ the read delay through a bit-line per corner, and its check against the latch's 
 
 Needs build/block (routed results, platform, sta/) from `python -m block.run; python -m block.sta` and the
 merged Liberty build/lib/ (make block); a missing input fails. The flow is not run here: the gate runs in
-copies holding those results (about 1 s each). The checks of single read paths use the product's own STA
-report (build/block/sta/tt.log) with one figure changed.
+copies holding those results. Every corner runs also after another corner failed, so each damaged copy
+that breaks one corner also shows the other corners' pass lines. The checks of single read paths use the
+product's own STA report (build/block/sta/tt.log) with one figure changed.
+
+The committed report reports/block_sta.md (python -m block.sta --report reports/block_sta.md) is tied to the
+README's quoted block read delays (equal as printed) and to this run's figures (build/block/sta/sta_summary.json
+of make block, within FRESH_TOL_PS per corner).
 """
 import copy
+import json
 import re
 
 import pytest
@@ -17,8 +23,14 @@ from damage_helpers import gate_verdict
 NEEDED = ("lib", "block/platform", "block/results/llsc/llsc_blk/base/6_final.odb",
           "block/results/llsc/llsc_blk/base/6_final.v")
 STA_LOG = ROOT / "build/block/sta/tt.log"
+SUMMARY = ROOT / "build/block/sta/sta_summary.json"
+REPORT = ROOT / "reports/block_sta.md"
+README = ROOT / "README.md"
 CORNERS = ("tt", "ss", "ffhot")
 GATE = "block.sta"
+# A fresh run of block.sta against the committed report: the inputs (committed Liberty, the routed block of a
+# fixed seed) are the same, so the figures should agree to the printed 0.1 ps; FRESH_TOL_PS is set below.
+FRESH_TOL_PS = 0.1
 
 
 def _copy(tmp_path):
@@ -37,17 +49,34 @@ def _caught(fault, caught, out):
     assert caught, out
 
 
+def _verdicts(out):
+    """{corner: 'pass' or 'FAIL'} from the gate's per-corner lines."""
+    return dict(re.findall(r"^  corner (\S+) \(rc \S+\): (pass|FAIL): ", out, re.M))
+
+
+def _last(out):
+    lines = [l for l in out.splitlines() if l.startswith(("PASS", "FAIL"))]
+    return lines[-1] if lines else ""
+
+
 def test_sta_passes_on_product(tmp_path):
     d = _copy(tmp_path)
-    rc, out = _sta(d)
-    assert rc == 0 and out.startswith("PASS block_sta"), out
+    rep = tmp_path / "block_sta.md"
+    rc, out = run([PY, "-m", "block.sta", "--report", str(rep)], cwd=d, timeout=600)
+    assert rc == 0 and _last(out).startswith("PASS block_sta"), out
+    assert _verdicts(out) == {c: "pass" for c in CORNERS}, out
     for c in CORNERS:
         path = r"te\[\d\]->lat_w\d_b\d/Z->bl\d->rbuf_b\d->q\[\d\]"
-        assert re.search(rf"\b{c} \(rc nom\): read delay \d+\.\d ps \({path}", out), out
+        assert re.search(rf"\b{c} \(rc nom\): read delay \d+\.\d ps \({path}", _last(out)), out
     # every corner read its own merged Liberty
     for c in CORNERS:
         tcl = (d / f"build/block/sta/{c}.tcl").read_text()
         assert re.findall(r"^read_liberty (\S+)$", tcl, re.M) == [str(d / f"build/lib/llsc__{c}.lib")]
+    # the report of the run: its command and date, and per corner the run's figures as printed
+    summ = json.loads((d / "build/block/sta/sta_summary.json").read_text())
+    command, date, figs = report_figures(rep.read_text())
+    assert command == f"python -m block.sta --report {rep}" and date == summ["run"]["date"]
+    assert figs == {c: f"{v['read_delay_worst_ns'] * 1000:.1f}" for c, v in summ["corners"].items()}
 
 
 def test_product_summary_has_every_corner():
@@ -67,21 +96,32 @@ def test_product_summary_has_every_corner():
 
 
 # ------------------------------------------------------------------ damaged copies
+def _one_corner_failed(out, corner):
+    """The run failed naming that corner only, and every other corner printed its pass line."""
+    want = {c: ("FAIL" if c == corner else "pass") for c in CORNERS}
+    return (_verdicts(out) == want and _last(out).startswith(f"FAIL block_sta: corner {corner} failed:")
+            and f"passed: {', '.join(c for c in CORNERS if c != corner)};" in _last(out))
+
+
 def test_sta_fails_on_garbled_liberty_of_one_corner(tmp_path):
+    """The ss merged Liberty cut in half: ss fails, tt and ffhot still run and pass."""
     d = _copy(tmp_path)
     lib = d / "build/lib/llsc__ss.lib"
     text = lib.read_text()
     lib.write_text(text[: len(text) // 2])
     rc, out = _sta(d)
-    _caught("block STA: merged Liberty ss truncated", rc != 0 and "FAIL block_sta: corner ss" in out, out)
+    _caught("block STA: merged Liberty ss truncated", rc != 0 and _one_corner_failed(out, "ss"), out)
 
 
 def test_sta_fails_on_missing_liberty(tmp_path):
+    """The ffhot merged Liberty removed: ffhot fails, tt and ss pass; no report is written."""
     d = _copy(tmp_path)
     (d / "build/lib/llsc__ffhot.lib").unlink()
-    rc, out = _sta(d)
+    rep = tmp_path / "block_sta.md"
+    rc, out = run([PY, "-m", "block.sta", "--report", str(rep)], cwd=d, timeout=600)
     _caught("block STA: merged Liberty ffhot missing",
-            rc != 0 and "merged Liberty of corner ffhot missing" in out, out)
+            rc != 0 and _one_corner_failed(out, "ffhot") and "merged Liberty of corner ffhot missing" in out, out)
+    assert not rep.exists() and not (d / "build/block/sta/sta_summary.json").exists()
 
 
 def test_sta_fails_on_missing_routed_db(tmp_path):
@@ -93,7 +133,7 @@ def test_sta_fails_on_missing_routed_db(tmp_path):
 
 def test_sta_fails_without_the_enable_arc(tmp_path):
     """The latch's three_state_enable arc deleted from the ss merged Liberty (tt and ffhot keep it): no read
-    path at ss, FAIL naming corner ss."""
+    path at ss, FAIL naming corner ss; tt and ffhot pass."""
     from views import liberty as LB
     d = _copy(tmp_path)
     f = d / "build/lib/llsc__ss.lib"
@@ -105,19 +145,20 @@ def test_sta_fails_without_the_enable_arc(tmp_path):
     LB.write(f, lib)
     rc, out = _sta(d)
     _caught("block STA: latch TE->Z enable arc deleted at ss",
-            rc != 0 and "FAIL block_sta: corner ss" in out and "no path found" in out, out)
+            rc != 0 and _one_corner_failed(out, "ss") and "no path found" in _last(out), out)
 
 
 def test_sta_fails_on_sdc_derate_off_the_spec(tmp_path):
     """The block SDC's late derate 1.05 -> 1.10 in a copy: STA's arc delays are no longer the spec's late
-    derate times the Liberty table (check b of block/sta.py)."""
+    derate times the Liberty table (check b of block/sta.py) at every corner."""
     d = _copy(tmp_path)
     sdc = d / "block/constraint.sdc"
     text, n = re.subn(r"^set_timing_derate -late 1\.05$", "set_timing_derate -late 1.1", sdc.read_text(), flags=re.M)
     assert n == 1
     sdc.write_text(text)
     rc, out = _sta(d)
-    _caught("block STA: SDC late derate 1.05 -> 1.10", rc != 0 and "late derate x table" in out, out)
+    _caught("block STA: SDC late derate 1.05 -> 1.10", rc != 0 and "late derate x table" in out
+            and _verdicts(out) == {c: "FAIL" for c in CORNERS}, out)
 
 
 # ------------------------------------------------------------------ single read paths (product report)
@@ -317,3 +358,142 @@ def test_parse_sta_log_cases():
         sta.parse_sta_log(re.sub(r"^LLSC_WNS_SETUP \S+$", "LLSC_WNS_SETUP INF?", text, flags=re.M), spec)
     with pytest.raises(sta.Fail, match="stopped"):
         sta.parse_sta_log(text.split(sta.END)[0], spec)
+
+
+# ------------------------------------------------------------------ the committed report, the README, a fresh run
+def _cells(line):
+    return [c.strip() for c in line.strip().strip("|").split("|")]
+
+
+def report_figures(text):
+    """(command, UTC date, {corner: read delay in ps as printed}) of a block STA report (reports/block_sta.md);
+    AssertionError when a part is missing or not understood."""
+    m = re.search(r"^Made by `([^`]+)` on (\d{4}-\d\d-\d\d \d\d:\d\d UTC) \(", text, re.M)
+    assert m, "report: no 'Made by `<command>` on <UTC date> (' line"
+    head, rows = None, []
+    for line in text.splitlines():
+        if line.startswith("| corner |"):
+            assert head is None, "report: two corner tables"
+            head = _cells(line)
+        elif head is not None and line.startswith("|"):
+            if not set(line.strip()) <= set("|-: "):
+                rows.append(_cells(line))
+        elif head is not None and rows:
+            break
+    assert head and "read delay (ps)" in head, "report: no corner table with a 'read delay (ps)' column"
+    k = head.index("read delay (ps)")
+    figs = {}
+    for r in rows:
+        assert len(r) == len(head), f"report: row {r} has {len(r)} cells, the header {len(head)}"
+        assert re.fullmatch(r"\d+\.\d", r[k]), f"report: read delay {r[k]!r} of corner {r[0]} is not a figure"
+        assert r[0] not in figs, f"report: corner {r[0]} twice"
+        figs[r[0]] = r[k]
+    assert figs, "report: the corner table has no rows"
+    return m.group(1), m.group(2), figs
+
+
+def readme_figures(text):
+    """(UTC date, {corner: read delay in ps as printed}) of the README's one paragraph that quotes the block
+    read delays (it starts 'Block read delay'); AssertionError when it is missing or not understood."""
+    paras = [p for p in re.split(r"\n\s*\n", text) if p.startswith("Block read delay")]
+    assert len(paras) == 1, f"README: {len(paras)} paragraphs start with 'Block read delay', expected 1"
+    p = " ".join(paras[0].split())
+    assert "`reports/block_sta.md`" in p, "README: the block read delay paragraph does not name reports/block_sta.md"
+    m = re.search(r" on (\d{4}-\d\d-\d\d \d\d:\d\d UTC)\): (.*)\.$", p)
+    assert m, "README: the block read delay paragraph has no 'on <UTC date>): <corner> <delay> ps, ...'"
+    figs = {}
+    for part in m.group(2).split(", "):
+        f = re.fullmatch(r"(\w+) (\d+\.\d) ps", part)
+        assert f, f"README: {part!r} is not '<corner> <delay> ps'"
+        assert f.group(1) not in figs, f"README: corner {f.group(1)} quoted twice"
+        figs[f.group(1)] = f.group(2)
+    return m.group(1), figs
+
+
+def readme_vs_report(readme, report):
+    """What differs between the README's quoted block read delays and the report's (a list of text)."""
+    date_r, figs_r = readme_figures(readme)
+    _, date_p, figs_p = report_figures(report)
+    probs = [] if date_r == date_p else [f"date: README {date_r}, report {date_p}"]
+    for c in sorted(set(figs_r) | set(figs_p)):
+        if figs_r.get(c) != figs_p.get(c):
+            probs.append(f"{c}: README {figs_r.get(c)} ps, report {figs_p.get(c)} ps")
+    return probs
+
+
+def fresh_vs_report(summary, report, tol_ps=FRESH_TOL_PS):
+    """What differs between a run's sta_summary.json and the report's read delays, beyond tol_ps plus the
+    report's rounding to 0.1 ps (a list of text)."""
+    _, _, figs = report_figures(report)
+    fresh = {c: v["read_delay_worst_ns"] * 1000 for c, v in summary["corners"].items()}
+    probs = []
+    for c in sorted(set(figs) | set(fresh)):
+        if c not in figs or c not in fresh:
+            probs.append(f"{c}: only in the {'report' if c in figs else 'fresh run'}")
+        elif abs(fresh[c] - float(figs[c])) > tol_ps + 0.05:
+            probs.append(f"{c}: report {figs[c]} ps, fresh run {fresh[c]:.3f} ps (tolerance {tol_ps} ps + 0.05 "
+                         "ps rounding)")
+    return probs
+
+
+def test_committed_report_names_its_run():
+    from block.library import liberty_corners, load_spec
+    assert REPORT.is_file(), f"{REPORT} missing (python -m block.sta --report reports/block_sta.md)"
+    command, date, figs = report_figures(REPORT.read_text())
+    assert command == "python -m block.sta --report reports/block_sta.md"
+    assert sorted(figs) == sorted(liberty_corners(load_spec()))
+
+
+def test_readme_quotes_the_committed_report():
+    """The README's block read delays and their date equal the committed report's, as printed."""
+    assert readme_vs_report(README.read_text(), REPORT.read_text()) == []
+
+
+def test_readme_report_tie_fails_on_damage():
+    """One figure moved by 0.1 ps, a corner left out, another date, the paragraph or the report's table
+    removed: each one is caught."""
+    readme, report = README.read_text(), REPORT.read_text()
+    _, figs = readme_figures(readme)
+    for c in CORNERS:
+        v = figs[c]
+        for moved in (f"{float(v) + 0.1:.1f}", f"{float(v) - 0.1:.1f}"):
+            bad = readme.replace(f"{c} {v} ps", f"{c} {moved} ps", 1)
+            assert bad != readme
+            assert readme_vs_report(bad, report) == [f"{c}: README {moved} ps, report {v} ps"]
+    last = CORNERS[-1]
+    cut = re.sub(rf", {last} {re.escape(figs[last])} ps\.", ".", readme, count=1)
+    assert cut != readme
+    assert readme_vs_report(cut, report) == [f"{last}: README None ps, report {figs[last]} ps"]
+    date, _ = readme_figures(readme)
+    other = readme.replace(date, "2000-01-01 00:00 UTC", 1)
+    assert readme_vs_report(other, report) == [f"date: README 2000-01-01 00:00 UTC, report {date}"]
+    no_para = re.sub(r"^Block read delay", "Read delay", readme, count=1, flags=re.M)
+    with pytest.raises(AssertionError, match="paragraphs start"):
+        readme_vs_report(no_para, report)
+    no_table = "\n".join(l for l in report.splitlines() if not l.startswith("|"))
+    with pytest.raises(AssertionError, match="corner table"):
+        readme_vs_report(readme, no_table)
+
+
+def test_committed_report_agrees_with_this_run():
+    """build/block/sta/sta_summary.json of this run (make block, python -m block.sta) against the committed
+    report: every corner within FRESH_TOL_PS (+ 0.05 ps of the report's rounding)."""
+    assert SUMMARY.is_file(), f"{SUMMARY} missing: run make block first"
+    assert fresh_vs_report(json.loads(SUMMARY.read_text()), REPORT.read_text()) == []
+
+
+def test_fresh_run_tie_just_past_tolerance():
+    """A fresh figure 0.01 ps past the tolerance on either side fails naming that corner only, 0.01 ps inside
+    passes; a corner missing from the run fails."""
+    report = REPORT.read_text()
+    _, _, figs = report_figures(report)
+    lim = FRESH_TOL_PS + 0.05
+    for c in CORNERS:
+        for side in (+1, -1):
+            for off, ok in ((lim - 0.01, True), (lim + 0.01, False)):
+                summ = {"corners": {k: {"read_delay_worst_ns": float(v) / 1000} for k, v in figs.items()}}
+                summ["corners"][c]["read_delay_worst_ns"] = (float(figs[c]) + side * off) / 1000
+                probs = fresh_vs_report(summ, report)
+                assert (probs == []) if ok else (len(probs) == 1 and probs[0].startswith(f"{c}: ")), (c, off, probs)
+    summ = {"corners": {k: {"read_delay_worst_ns": float(v) / 1000} for k, v in figs.items() if k != "ss"}}
+    assert fresh_vs_report(summ, report) == ["ss: only in the report"]

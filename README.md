@@ -52,8 +52,8 @@ against 462 and 208 ps; cell leakage (mean of 12 states) at tt 27 C 4.53 pW agai
 128 pW against 422 pW, at ff 1.95 V 125 C 245 pW against 5272 pW.
 
 Block read delay through a shared bit-line, TE to the output port through the latch, the bit-line and the
-buffer (OpenSTA on the routed block, `python -m block.sta`, run 2026-12-17 12:31 UTC): tt 1150.3 ps,
-ss 2373.6 ps, ffhot 753.2 ps.
+buffer (OpenSTA on the routed block; from `reports/block_sta.md`, made by
+`python -m block.sta --report reports/block_sta.md` on 2026-12-17 17:58 UTC): tt 1150.3 ps, ss 2373.6 ps, ffhot 753.2 ps.
 
 CI run times per step on a 2-core machine are printed by `.ci/run` (from `build/reports/steps.txt`).
 

@@ -4,9 +4,13 @@ damaged case below also shows that the other checks pass.
 
 Needs build/block/llsc_blk.gds from `python -m block.run` (make block); a missing input fails. The flow is not
 run here. Damage is done test-side, on copies: a latch (3-state driver) deleted from a copy of the GDS, a
-truncated source netlist, a source without one driver, a met1 sliver, a garbled or missing GDS.
-About 15 s per sign-off run, about 1.5 minutes in all.
+truncated source netlist, a source without one driver, a met1 sliver, a garbled or missing GDS. Near the
+limit, for both DRC decks: two met1 bars added in a free area of a copy of the GDS one 5 nm step closer than
+m1.2 (both decks fail on it) and exactly at m1.2 (the gate passes).
+About 15 s per sign-off run, about 2 minutes in all.
 """
+import re
+
 import pytest
 
 from conftest import PY, ROOT, record_damage, run
@@ -111,6 +115,82 @@ def test_drc_fails_on_met1_sliver(tmp_path):
     _caught("block layout: met1 sliver 0.10 um wide", f"{GATE} klayout_drc",
             rc != 0 and checks.get("klayout_drc") == "FAIL" and "m1.1" in out, out)
     assert checks.get("lvs") == "pass", out
+
+
+# two met1 bars 0.30 x 0.50 um (above met1.1 width and met1.6 area, below the wide-metal width of met1.3b) side
+# by side in the die's lower left corner, outside the core; no shape of the block but the die's boundary
+# (prBoundary 235/4, over the whole die) lies within PAIR_CLEAR_UM of them
+PAIR_XY_UM = (3.0, 3.0)
+PAIR_W_UM, PAIR_H_UM = 0.30, 0.50
+PAIR_CLEAR_UM = 1.0
+
+
+def _met1_pair(tmp_path, gap_um, name):
+    """A copy of the merged GDS with the met1 pair added gap_um apart (in x) in its top cell."""
+    import klayout.db as kdb
+    from damage_helpers import rules
+    R = rules()
+    assert PAIR_W_UM >= R.M1_W and PAIR_W_UM * PAIR_H_UM >= R.M1_AREA and PAIR_H_UM < 3.0
+    ly = kdb.Layout()
+    ly.read(str(GDS))
+    top = ly.cell(TOP)
+    u = round(1 / ly.dbu)
+    x, y = (round(v * u) for v in PAIR_XY_UM)
+    w, h, g = round(PAIR_W_UM * u), round(PAIR_H_UM * u), round(gap_um * u)
+    assert abs(g / u - gap_um) < 1e-9 and g % round(R.GRID * u) == 0, "the gap is off the 5 nm grid"
+    boxes = [kdb.Box(x, y, x + w, y + h), kdb.Box(x + w + g, y, x + 2 * w + g, y + h)]
+    # the free area: no shape of any layer of the block near the pair, so the pair touches nothing else
+    area = kdb.Box(x, y, x + 2 * w + g, y + h).enlarged(round(PAIR_CLEAR_UM * u), round(PAIR_CLEAR_UM * u))
+    near = [ly.get_info(li) for li in ly.layer_indexes() if ly.get_info(li).layer != 235
+            and not (kdb.Region(top.begin_shapes_rec(li)) & kdb.Region(area)).is_empty()]
+    assert not near, f"the area of the met1 pair is not free: shapes of {near} in it"
+    m1 = ly.layer(68, 20)
+    for b in boxes:
+        top.shapes(m1).insert(b)
+    out = tmp_path / f"{name}.gds"
+    ly.write(str(out))
+    # the gap as written, read back
+    back = kdb.Layout()
+    back.read(str(out))
+    reg = kdb.Region(back.cell(TOP).begin_shapes_rec(back.layer(68, 20))) & kdb.Region(area)
+    gaps = [e.distance() / u for e in reg.space_check(round(0.5 * u)).each()]
+    assert gaps == [pytest.approx(gap_um, abs=1e-9)], gaps
+    return out
+
+
+def _check_text(out, chk):
+    return next((l for l in out.splitlines() if l.startswith(f"  {chk}: ")), "")
+
+
+def test_drc_fails_on_met1_spacing_just_under_the_rule(tmp_path):
+    """Two met1 bars m1.2 - 5 nm apart (0.135 um; tech/rules.py M1_S 0.14 um, grid 5 nm) in a free area of a
+    copy of the merged GDS: Magic (met1.2) and the KLayout deck (m1.2) each fail on that rule; LVS passes."""
+    _need_gds()
+    from damage_helpers import rules
+    R = rules()
+    gap = round(R.M1_S - R.GRID, 3)
+    rc, out = _signoff(tmp_path, _met1_pair(tmp_path, gap, "m1_gap_under"))
+    checks = _check_lines(out)
+    fault = f"block layout: met1 gap {gap} um (m1.2 - 5 nm)"
+    # each deck fails on that rule and on nothing else (one rule listed with its count)
+    mg, kl = _check_text(out, "magic_drc"), _check_text(out, "klayout_drc")
+    _caught(fault, f"{GATE} magic_drc", rc != 0 and checks.get("magic_drc") == "FAIL"
+            and re.search(r"error boxes: [^;]*\(met1\.2\) x\d+ \(", mg + " (") is not None
+            and len(re.findall(r" x\d+\b", mg)) == 1, out)
+    _caught(fault, f"{GATE} klayout_drc", rc != 0 and checks.get("klayout_drc") == "FAIL"
+            and re.search(r"items: m1\.2 x\d+ in cells", kl) is not None and len(re.findall(r" x\d+\b", kl)) == 1,
+            out)
+    assert checks.get("lvs") == "pass", out
+
+
+def test_drc_passes_met1_spacing_at_the_rule(tmp_path):
+    """The same two met1 bars exactly m1.2 apart (0.14 um): the gate passes, each check on its own."""
+    _need_gds()
+    from damage_helpers import rules
+    R = rules()
+    rc, out = _signoff(tmp_path, _met1_pair(tmp_path, float(R.M1_S), "m1_gap_at_rule"))
+    assert rc == 0 and "PASS block_signoff" in out, out
+    assert _check_lines(out) == {"magic_drc": "pass", "klayout_drc": "pass", "lvs": "pass"}, out
 
 
 def test_missing_gds_fails(tmp_path):

@@ -46,8 +46,11 @@ GAP_NS = 10.0                      # time between the set-up steps of a delay pr
 T_EDGE_NS = 40.0                   # the measured edge
 T_AFTER_NS = 20.0                  # simulated time after it
 HOLD_NS = 1.0e6                    # leakage: hold time after the state is written (1 ms)
-# Transient accuracy: gear, reltol 1e-4 and trtol 1 gave delays within 0.2% of a run with a 5 ps step limit
-# (build/indep/exp, both corners' probes at tt), at a sixth of its run time.
+# Transient accuracy of the delay runs: gear, reltol 1e-4 and trtol 1, no step limit. The test
+# test_delays_within_0p2_percent_of_a_5ps_step_run (tests/test_indep_datasheet.py) runs the delay probes of
+# both delay corners, ours and the kit pair, again with a 5 ps step limit (gear, reltol 1e-4) and requires every
+# delay within 0.2% and every transition within 1% of those runs; the step-limited runs take about seven
+# times as long.
 TRAN_OPTIONS = "method=gear reltol=1e-4 trtol=1"
 LEAK_TEMPS = (27.0, 125.0)
 
@@ -222,9 +225,12 @@ def leak_probes(design: str, cell: str, ports: list[str], load: float):
 
 
 # ------------------------------------------------------------------------------------------ runs
-def run_delay(sp, corner, includes, probes, folder, slew, ramp):
+def run_delay(sp, corner, includes, probes, folder, slew, ramp, t_max_ns=None, options=TRAN_OPTIONS):
+    """Delays and transitions of the delay probes in one ngspice run. t_max_ns and options: the step limit
+    and the transient options (the datasheet uses no limit and TRAN_OPTIONS; tests/test_indep_datasheet.py
+    compares them with a run under a step limit)."""
     vdd = corner["vdd"]
-    d = bench.deck(sp, corner, includes, probes, T_EDGE_NS + T_AFTER_NS, None, options=TRAN_OPTIONS,
+    d = bench.deck(sp, corner, includes, probes, T_EDGE_NS + T_AFTER_NS, t_max_ns, options=options,
                    title="datasheet delays")
     date = now()
     raw, log, dt = spice.run(folder, d)
@@ -415,7 +421,9 @@ def main(argv=None):
     return 0
 
 
-def make(a, command) -> int:
+def prepare(a, command) -> dict:
+    """The inputs of every simulation: the spec, the netlists (ours, the two kit cells extracted into
+    a.build, their wrapper), the input slew, its ramp and the load; the kit extractions' run records."""
     sp = spice.load_spec()
     cs = sp["characterisation"]
     kit = list(sp["cells"][OURS]["nearest_kit"])
@@ -434,20 +442,31 @@ def make(a, command) -> int:
     runs += xruns
     wrapper = pair_wrapper(build / "kit", latch, nets[latch], einv, nets[einv])
     includes = [a.netlist, nets[latch], nets[einv], wrapper]
-
     slews = cs["input_slews_ns"]
     slew = sorted(slews)[len(slews) // 2]
     lo, hi = cs["slew_thresholds"]
-    ramp = slew / (hi - lo)
-    load = float(cs["bitline_load_pf"])
+    return {"sp": sp, "kit": kit, "build": build, "runs": runs, "includes": includes, "slew": slew,
+            "ramp": slew / (hi - lo), "load": float(cs["bitline_load_pf"])}
+
+
+def both_delay_probes(p: dict) -> list:
+    """The delay probes of ours and of the kit pair, for one ngspice run."""
+    return (delay_probes("ours", OURS, PINS, p["slew"], p["ramp"], p["load"])
+            + delay_probes("kit", PAIR, PINS, p["slew"], p["ramp"], p["load"]))
+
+
+def make(a, command) -> int:
+    p = prepare(a, command)
+    sp, kit, build, runs, includes = p["sp"], p["kit"], p["build"], p["runs"], p["includes"]
+    cs = sp["characterisation"]
+    latch, einv = kit
+    slew, ramp, load = p["slew"], p["ramp"], p["load"]
 
     jobs = []
     delay_corners = [corner_by_role(sp, "typical"), corner_by_role(sp, "slow")]
     for cn in delay_corners:
         c = spice.corner(sp, cn)
-        probes = delay_probes("ours", OURS, PINS, slew, ramp, load) + delay_probes("kit", PAIR, PINS, slew, ramp,
-                                                                                    load)
-        jobs.append(("delay", cn, c, probes, build / f"delay_{cn}"))
+        jobs.append(("delay", cn, c, both_delay_probes(p), build / f"delay_{cn}"))
     leak_corners = [corner_by_role(sp, "typical"), corner_by_role(sp, "leaky-hot")]
     for cn in leak_corners:
         for temp in LEAK_TEMPS:

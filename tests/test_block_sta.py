@@ -131,12 +131,13 @@ def test_sta_fails_on_missing_routed_db(tmp_path):
     _caught("block STA: routed 6_final.odb missing", rc != 0 and "6_final.odb missing" in out, out)
 
 
-def test_sta_fails_without_the_enable_arc(tmp_path):
-    """The latch's three_state_enable arc deleted from the ss merged Liberty (tt and ffhot keep it): no read
-    path at ss, FAIL naming corner ss; tt and ffhot pass."""
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_fails_without_the_enable_arc(tmp_path, corner):
+    """The latch's three_state_enable arc deleted from one corner's merged Liberty (the other corners keep
+    it): no read path at that corner, FAIL naming it; the corners before and after it run and pass."""
     from views import liberty as LB
     d = _copy(tmp_path)
-    f = d / "build/lib/llsc__ss.lib"
+    f = d / f"build/lib/llsc__{corner}.lib"
     lib = LB.read(f)
     z = lib.group("cell", "llsc__dlxz_1").group("pin", "Z")
     arcs = [g for g in z.groups("timing") if g.get("timing_type") == "three_state_enable"]
@@ -144,8 +145,8 @@ def test_sta_fails_without_the_enable_arc(tmp_path):
     z.items.remove(arcs[0])
     LB.write(f, lib)
     rc, out = _sta(d)
-    _caught("block STA: latch TE->Z enable arc deleted at ss",
-            rc != 0 and _one_corner_failed(out, "ss") and "no path found" in _last(out), out)
+    _caught(f"block STA: latch TE->Z enable arc deleted at {corner}",
+            rc != 0 and _one_corner_failed(out, corner) and "no path found" in _last(out), out)
 
 
 def test_sta_fails_on_sdc_derate_off_the_spec(tmp_path):

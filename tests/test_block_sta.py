@@ -29,8 +29,9 @@ README = ROOT / "README.md"
 CORNERS = ("tt", "ss", "ffhot")
 GATE = "block.sta"
 # A fresh run of block.sta against the committed report: the inputs are the same (the committed Liberty, the
-# block routed with a fixed seed), and two full builds of the same sources gave figures equal to 0.001 ps;
-# the tolerance is one unit of the report's last digit (plus its rounding, 0.05 ps).
+# block routed with a fixed seed): the block flow and STA run twice on the same sources (python -m block.run;
+# python -m block.sta) gave the same figures to 0.001 ps, the figures sta_summary.json holds. The tolerance
+# is one unit of the report's last digit (plus its rounding, 0.05 ps).
 FRESH_TOL_PS = 0.1
 
 

@@ -49,8 +49,9 @@ yet reached; faults of the request not yet planted; checks of the current issue 
   block's 0.01 pF output load. Into the bit-line load its output transition at ss exceeds 1.5 ns.
 - Block STA does not gate max-capacitance and max-transition violations. At ss each bit-line (about
   8.6 fF) is above the weak latch's 0.008 pF max_capacitance, so such a check would fail there today.
-- The functional gate and the characteriser run over two and three corners, but no test plants a case in
-  which one corner fails while the others pass (planting one needs a bench change or a long simulation).
+- The characteriser runs over three corners, but no test plants a case in which one corner fails while the
+  others pass (planting one needs a bench change or a long simulation). The functional gate has such cases
+  (an ss-only supply and an ss-only model fault: tt passes, ss fails, the gate fails).
 
 ## Listed misses (test cases that fail, stay in, and do not fail CI)
 - test_indep_resim.py::test_bands_reject_wrong_values[llsc__dlxz_1-ss]: at ss the latch's TE->Z

@@ -1,13 +1,16 @@
 """Gate g (views/lef_gate.py): committed LEF against the GDS.
 
 test_product_* run the gate on the project's own cells (build/gds from `make`, committed LEFs); they fail
-while those are missing. The other tests run the gate on copies of the repository filled with made-up
-views (views/synthetic.py) and damage them. Run time: about 20 s."""
+while those are missing. test_writer_pin_reading_fault_fails_gate plants a fault in the writer's reading of
+the GDS (tests/cases/views_lef_extract_pins_shift.patch) in a copy with the project's GDS and regenerates the
+LEFs there with that writer. The other tests run the gate on copies of the repository filled with made-up
+views (views/synthetic.py) and damage them. Each deliberate-bug patch writes its line to the damage list
+(conftest.record_damage). Run time: about 25 s."""
 import re
 
 import pytest
 
-from conftest import PY, ROOT, apply_patch, make_copy, run
+from conftest import PY, ROOT, apply_patch, make_copy, record_damage, run
 from views import synthetic as S
 from views.common import load_spec
 
@@ -103,9 +106,37 @@ def test_pin_regenerated_by_buggy_writer_fails_on_geometry(repo):
     rc, out = run([PY, "-m", "views.lef", *CELLS], cwd=repo)
     assert rc == 0, out
     rc, out = gate(repo)
-    assert rc != 0, out
-    assert "lies off the drawn" in out, out
-    assert "differs from the regenerated" not in out, out
+    caught = rc != 0 and "lies off the drawn" in out and "differs from the regenerated" not in out
+    record_damage("views_lef_port_shift: writer PORT +5 nm", "views.lef_gate", caught, _verdict(out))
+    assert caught, out
+
+
+def _verdict(out):
+    lines = [l for l in out.splitlines() if l.startswith(("PASS", "FAIL"))]
+    return (lines or ["no verdict line"])[-1][:200]
+
+
+def test_writer_pin_reading_fault_fails_gate(tmp_path):
+    """Deliberate-bug patch in views.lef.extract_pins (the writer's reading of the GDS pin shapes): every
+    li1/met1 signal pin shape moved 5 nm right. The LEFs are regenerated with it in a copy holding the
+    project's GDS, so the text check holds; the gate reads the GDS pins with its own code and must fail
+    on every cell with signal pins (the latch's D among them), and pass the cells without (tap, fills)."""
+    gds = [f"gds/{c}.gds" for c in CELLS]
+    missing = [g for g in gds if not (ROOT / "build" / g).is_file()]
+    assert not missing, f"missing input build/{missing[0]} (run the cell build first: make cells)"
+    repo = make_copy(tmp_path / "repo", with_build=tuple(gds))
+    rc, out = gate(repo)
+    assert rc == 0, f"the gate does not pass on the undamaged copy, so this case would prove nothing:\n{out}"
+    apply_patch(repo, "views_lef_extract_pins_shift.patch")
+    rc, out = run([PY, "-m", "views.lef", *CELLS], cwd=repo)
+    assert rc == 0, out
+    rc, out = gate(repo)
+    signal = [c for c in CELLS if SPEC["cells"][c]["inputs"] or SPEC["cells"][c]["outputs"]]
+    caught = (rc != 0 and f"{CELL}: pin D: LEF PORT on li1 lies off the drawn D shapes" in out
+              and "differs from the regenerated" not in out
+              and f"FAIL lef-gate: {len(signal)} of {len(CELLS)} cells failed: {' '.join(signal)}" in out)
+    record_damage("views_lef_extract_pins_shift: pins +5 nm", "views.lef_gate", caught, _verdict(out))
+    assert caught, out
 
 
 def test_pin_order_swapped_fails(repo):

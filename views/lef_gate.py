@@ -6,9 +6,21 @@ For each cell (cells/<cell>/<cell>.lef against build/gds/<cell>.gds):
    site; SIZE is the GDS prBoundary;
 3. geometry, read from the committed file (not from its text): on every layer, each pin's PORT rectangles
    lie on the drawn pin shapes of that pin in the GDS and cover them (LEF minus GDS and GDS minus LEF both
-   empty); OBS rectangles lie on drawn li1/met1;
+   empty); OBS rectangles lie on drawn li1/met1. The GDS side of this check is read here, by this module's
+   own code (read_gds_pins below, klayout.db), never by the LEF writer's functions, so that a fault in the
+   writer's reading of the GDS (views.lef.extract_pins) fails this check even when the LEF is regenerated
+   with that writer (tests/test_views_lef_gate.py plants such a fault);
 4. the LEF regenerated from the GDS by views.lef equals the committed file, character for character.
 Every check runs for every cell; the verdict is PASS only if all passed for all cells.
+
+The pin shapes the gate expects in the GDS (the project's pin convention; layer numbers read from the
+project's layer map tech/layer_numbers.py by name):
+- a signal pin on li1 or met1: the shapes of the pin layer (li1_pin, met1_pin) that a text of the label layer
+  (li1_label, met1_label) naming the pin touches;
+- VGND and VPWR: the met1 drawing shapes that a met1_label text naming the rail touches;
+- VPB: the nwell drawing shapes that an nwell_label text "VPB" touches (LEF layer nwell);
+- VNB: the pwell_pin shapes that a pwell_label text "VNB" touches (LEF layer pwell).
+Shapes are merged per layer first; a spec pin with no such shape fails the cell.
 
 Usage: python -m views.lef_gate CELL... [--spec FILE]
 """
@@ -16,12 +28,97 @@ from __future__ import annotations
 
 import argparse
 import difflib
+import importlib.util
 from pathlib import Path
 
 import klayout.db as db
 
 from views import lef as L
 from views.common import ROOT, ViewError, cell_spec, exit_with, gds_path, lef_path, load_spec
+
+
+RAILS = ("VGND", "VPWR")
+WELLS = {"VPB": ("nwell", "nwell", "nwell_label"), "VNB": ("pwell", "pwell_pin", "pwell_label")}
+SIGNAL_LAYERS = {"li1": ("li1_pin", "li1_label"), "met1": ("met1_pin", "met1_label")}
+DRAWN = ("li1", "met1")          # LEF layers whose OBS must lie on the drawn shapes
+
+
+def _layer_map() -> dict:
+    """The project's layer map (tech/layer_numbers.py, NUMBERS: name -> (layer, datatype)), read by file
+    path: importing the tech package would start gdsfactory."""
+    src = ROOT / "tech" / "layer_numbers.py"
+    spec = importlib.util.spec_from_file_location("llsc_lef_gate_layer_numbers", src)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return dict(mod.NUMBERS)
+
+
+def _um(nm: int) -> str:
+    """Integer nm as um, three decimals (for messages)."""
+    return f"{nm / 1000:.3f}"
+
+
+class GdsPins:
+    """The GDS of one cell as this gate reads it: size (w, h) in nm from the prBoundary, ports
+    {pin: {LEF layer: Region in nm}}, drawn {li1/met1: Region in nm}."""
+
+    def __init__(self, size, ports, drawn):
+        self.size, self.ports, self.drawn = size, ports, drawn
+
+
+def read_gds_pins(gds_file: Path, cell: str, pins: list[str]) -> GdsPins:
+    """Read the pin shapes of `cell` from its GDS (the convention of the module text). ViewError when the
+    file is missing or unreadable, the cell is absent, the database unit is not whole nm, or the prBoundary
+    is not one rectangle."""
+    gds_file = Path(gds_file)
+    if not gds_file.is_file():
+        raise ViewError(f"GDS file missing: {gds_file}")
+    ly = db.Layout()
+    try:
+        ly.read(str(gds_file))
+    except Exception as e:
+        raise ViewError(f"GDS file {gds_file} does not read: {e}")
+    if not ly.has_cell(cell):
+        raise ViewError(f"GDS file {gds_file} has no cell named {cell}")
+    top = ly.cell(cell)
+    nm = ly.dbu * 1000.0
+    if round(nm) < 1 or abs(nm - round(nm)) > 1e-9:
+        raise ViewError(f"GDS database unit {ly.dbu} um is not a whole number of nm")
+    to_nm = db.ICplxTrans(float(round(nm)))
+    lmap = _layer_map()
+
+    def shapes(name: str) -> db.Region:
+        ld = lmap[name]
+        li = ly.find_layer(ld[0], ld[1])
+        if li is None:
+            return db.Region()
+        return db.Region(top.begin_shapes_rec(li)).merged().transformed(to_nm)
+
+    def labels(name: str) -> db.Texts:
+        ld = lmap[name]
+        li = ly.find_layer(ld[0], ld[1])
+        if li is None:
+            return db.Texts()
+        return db.Texts(top.begin_shapes_rec(li)).transformed(to_nm)
+
+    bnd = shapes("prBoundary")
+    if bnd.count() != 1 or not bnd.is_box():
+        raise ViewError(f"{cell}: the prBoundary is not one rectangle ({bnd.count()} shapes)")
+    size = (bnd.bbox().width(), bnd.bbox().height())
+    drawn = {k: shapes(k) for k in DRAWN}
+    ports: dict = {}
+    for p in pins:
+        got: dict = {}
+        if p in RAILS:
+            got["met1"] = drawn["met1"].interacting(labels("met1_label").with_text(p, False))
+        elif p in WELLS:
+            lef_layer, shape_layer, label_layer = WELLS[p]
+            got[lef_layer] = shapes(shape_layer).interacting(labels(label_layer).with_text(p, False))
+        else:
+            for lef_layer, (pin_layer, label_layer) in SIGNAL_LAYERS.items():
+                got[lef_layer] = shapes(pin_layer).interacting(labels(label_layer).with_text(p, False))
+        ports[p] = {k: v for k, v in got.items() if not v.is_empty()}
+    return GdsPins(size, ports, drawn)
 
 
 def _region(rects) -> db.Region:
@@ -32,16 +129,9 @@ def _region(rects) -> db.Region:
     return r
 
 
-def _nm_region(region: db.Region, nm_per_dbu: int) -> db.Region:
-    """A GDS region (dbu) scaled to integer nm, to compare with LEF rectangles."""
-    if nm_per_dbu == 1:
-        return region.dup()
-    return region.transformed(db.ICplxTrans(float(nm_per_dbu)))
-
-
 def _where(region: db.Region) -> str:
     b = region.bbox()
-    return f"({L.fmt(b.left)} {L.fmt(b.bottom)} {L.fmt(b.right)} {L.fmt(b.top)})"
+    return f"({_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)})"
 
 
 def check_cell(cell: str, spec: dict, root: Path, lef_file: Path | None = None,
@@ -79,17 +169,18 @@ def check_cell(cell: str, spec: dict, root: Path, lef_file: Path | None = None,
     if m.get("origin") != (0, 0):
         fails.append(f"ORIGIN {m.get('origin')} (expected 0 0)")
 
-    # 3. geometry against the GDS
-    info = L.extract_pins(gds_file, cell, cs)
-    g = info["gds"]
-    if m.get("size") != tuple(info["size"]):
-        fails.append(f"SIZE {L.fmt(m['size'][0])} BY {L.fmt(m['size'][1])} differs from the prBoundary "
-                     f"{L.fmt(info['size'][0])} BY {L.fmt(info['size'][1])}")
+    # 3. geometry against the GDS, read by this gate's own code (read_gds_pins)
+    g = read_gds_pins(gds_file, cell, spec_pins)
+    if m.get("size") != tuple(g.size):
+        fails.append(f"SIZE {_um(m['size'][0])} BY {_um(m['size'][1])} differs from the prBoundary "
+                     f"{_um(g.size[0])} BY {_um(g.size[1])}")
     for p in spec_pins:
+        if not g.ports[p]:
+            fails.append(f"pin {p}: no drawn {p} shape in the GDS (no pin shape under a label {p})")
         if p not in m["pins"]:
             continue
         lef_ports = m["pins"][p]["ports"]
-        gds_ports = {k: _nm_region(v, g.nm_per_dbu) for k, v in info["pins"][p].items()}
+        gds_ports = g.ports[p]
         for layer in sorted(set(lef_ports) | set(gds_ports)):
             lr = _region(lef_ports.get(layer, []))
             gr = gds_ports.get(layer, db.Region())
@@ -101,11 +192,10 @@ def check_cell(cell: str, spec: dict, root: Path, lef_file: Path | None = None,
                 fails.append(f"pin {p}: drawn {p} shape on {layer} not covered by the LEF PORT at "
                              f"{_where(uncovered)}")
     for layer, rects in m["obs"].items():
-        if layer not in L.LEF_LAYER:
+        if layer not in DRAWN:
             fails.append(f"OBS on layer {layer}, expected only li1 and met1")
             continue
-        drawn = _nm_region(g.region(L.LEF_LAYER[layer]["draw"]), g.nm_per_dbu)
-        off = _region(rects) - drawn
+        off = _region(rects) - g.drawn[layer]
         if not off.is_empty():
             fails.append(f"OBS on {layer} lies off drawn {layer} at {_where(off)}")
 

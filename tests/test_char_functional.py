@@ -2,10 +2,11 @@
 node cut (tests/cases/latch_feedback_cut_sim.patch), on a missing, a truncated, a garbled and a port-swapped
 netlist and on a missing extracted netlist; a Verilog model (tests/cases/char_latch_model.v) is used when present
 and a model with an inverted enable is reported; the buffer and the tie cell pass; the swing rule at its limit.
+The two deliberate-bug patches each write their line to the damage list (conftest.record_damage).
 Run time: about 2 minutes on 2 cores (each case is one ngspice run per corner, corners in parallel)."""
 from pathlib import Path
 
-from conftest import PY, ROOT, apply_patch, make_copy, run
+from conftest import PY, ROOT, apply_patch, make_copy, record_damage, run
 
 CELL = "llsc__dlxz_1"
 CDL = Path("cells") / CELL / f"{CELL}.cdl"
@@ -30,10 +31,12 @@ def test_passes_on_cdl(tmp_path):
 def test_fails_with_feedback_cut(tmp_path):
     repo = apply_patch(make_copy(tmp_path / "repo"), "latch_feedback_cut_sim.patch")
     rc, out = gate(repo)
-    assert rc != 0, out
-    assert verdict(out)[-1].startswith("FAIL"), out
+    v = verdict(out)
     # the short phases still pass (the node is dynamic); the static-retention checks are what fail
-    assert "retain" in verdict(out)[-1], out
+    caught = rc != 0 and bool(v) and v[-1].startswith("FAIL") and "retain" in v[-1]
+    record_damage("latch_feedback_cut_sim: CDL feedback cut", "char.functional", caught,
+                  (v or ["no verdict line"])[-1][:200])
+    assert caught, out
 
 
 def test_fails_on_missing_netlist(tmp_path):
@@ -112,4 +115,8 @@ def test_fails_when_verilog_model_disagrees(tmp_path):
     repo = apply_patch(make_copy(tmp_path / "repo"), "char_latch_model_te_inverted.patch")
     shutil.copy(repo / "tests" / "cases" / "char_latch_model.v", repo / "cells" / CELL / f"{CELL}.v")
     rc, out = gate(repo, "--corners", "tt")
-    assert rc != 0 and "disagrees" in verdict(out)[-1], out
+    v = verdict(out)
+    caught = rc != 0 and bool(v) and "disagrees" in v[-1]
+    record_damage("char_latch_model_te_inverted: model TE inverted", "char.functional", caught,
+                  (v or ["no verdict line"])[-1][:200])
+    assert caught, out

@@ -5,7 +5,11 @@
   (a dry run on a copy of that one file);
 - make_dmg_patches.py still finds its anchors in the current files, and what it would write now applies too
   (if the committed patch fails but this passes, re-run the script);
-- every tests/cases/dmg_*.patch is one that make_dmg_patches.py writes, and some test file names it.
+- every tests/cases/dmg_*.patch is one that make_dmg_patches.py writes, and some test file names it;
+- every tests/cases/*.patch (all kinds) says 'deliberate' in its first lines and is named by a test module
+  that applies patches and writes damage-list lines (record_damage or record_pass); the LVS patches are
+  named through signoff_helpers.LVS_PATCH_CASES. That such a module writes a line naming each patch it
+  applied is checked while it runs (conftest.every_patch_recorded).
 Run time: about 1 s.
 """
 import shutil
@@ -56,3 +60,24 @@ def test_no_orphan_patches():
     tests_text = "".join(p.read_text() for p in (ROOT / "tests").glob("test_*.py"))
     unused = [n for n in NAMES if n not in tests_text]
     assert not unused, f"no test names {unused}"
+
+
+def test_every_patch_applied_by_a_recording_test():
+    from signoff_helpers import LVS_PATCH_CASES, OUR_LVS_CELL, lvs_patch_name
+    mods = {p.name: p.read_text() for p in sorted((ROOT / "tests").glob("test_*.py"))}
+    recording = {n: s for n, s in mods.items()
+                 if ("apply_patch(" in s or "damaged_copy(" in s or "bad_cell(" in s)
+                 and ("record_damage(" in s or "record_pass(" in s)}
+    lvs_names = {lvs_patch_name(OUR_LVS_CELL, c[0]) for c in LVS_PATCH_CASES}
+    patches = sorted(p.name for p in CASES.glob("*.patch"))
+    assert patches, "no tests/cases/*.patch"
+    bad = []
+    for name in patches:
+        head = (CASES / name).read_text().splitlines()[:5]
+        if not any("deliberate" in line.lower() for line in head):
+            bad.append(f"{name}: no 'deliberate' in its first lines")
+        stem = name.removesuffix(".patch")
+        users = [n for n, s in recording.items() if stem in s or (name in lvs_names and "LVS_PATCH_CASES" in s)]
+        if not users:
+            bad.append(f"{name}: no test module that applies patches and records damage-list lines names it")
+    assert not bad, "\n".join(bad)

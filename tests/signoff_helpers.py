@@ -325,6 +325,10 @@ def lvs_patch_name(cell: str, suffix: str) -> str:
 
 
 def make_lvs_patches(cell: str = OUR_LVS_CELL, device: str = LVS_PATCH_DEVICE) -> list[Path]:
+    """Write tests/cases/lvs_<cell>_<suffix>.patch for every LVS_PATCH_CASES entry from the current CDL. Each
+    changes the CDL only (the layout source takes its sizes from the spec). The cases past the tolerance and
+    the swapped ports are deliberate test bugs (applied by tests/test_damage_lvs_alone.py); the cases inside
+    the tolerance are deliberate test changes that must pass (tests/test_signoff_lvs_llsc.py)."""
     import difflib
     rel = f"cells/{cell}/{cell}.cdl"
     old = (ROOT / rel).read_text()
@@ -335,20 +339,23 @@ def make_lvs_patches(cell: str = OUR_LVS_CELL, device: str = LVS_PATCH_DEVICE) -
             assert m, f"no .SUBCKT {cell} line"
             a, b = m.group(1), m.group(2)
             new = old[:m.start(1)] + f"{b} {a}" + old[m.end(2):]
-            desc = (f"ports {a} and {b} exchanged in the .SUBCKT line of {cell}. Netgen matches pins by name,"
-                    " so only the gate's port-order check can catch this; LVS must fail.")
+            desc = (f"ports {a} and {b} exchanged in the .SUBCKT line of {cell}'s CDL; the layout is not "
+                    "changed. Netgen matches pins by name, so within the LVS gate only its port-order check "
+                    "sees this; LVS must fail.")
         else:
             new = scale_device_param(old, device, param, factor)
             mo = re.search(rf"^{device}\s.*\b{param}=([0-9.eE+-]+)", old, re.MULTILINE)
             mn = re.search(rf"^{device}\s.*\b{param}=([0-9.eE+-]+)", new, re.MULTILINE)
             pct = (factor - 1) * 100
-            desc = (f"device {device} of {cell}: {param.upper()} {mo.group(1)} -> {mn.group(1)} um ({pct:+.1f}%); "
-                    f"the netgen setup's tolerance is 1% (spec tolerances.lvs_wl), so LVS must "
-                    f"{'still pass' if ok else 'fail'}.")
+            desc = (f"device {device} of {cell}: {param.upper()} {mo.group(1)} -> {mn.group(1)} um ({pct:+.1f}%) "
+                    f"in the CDL; the layout is not changed. The netgen setup's tolerance is 1% (spec "
+                    f"tolerances.lvs_wl), so LVS must {'still pass' if ok else 'fail'}.")
         diff = difflib.unified_diff(old.splitlines(keepends=True), new.splitlines(keepends=True),
                                     fromfile=f"a/{rel}", tofile=f"b/{rel}")
+        head = ("Deliberate test change that must pass (tests/test_signoff_lvs_llsc.py)" if ok else
+                "Deliberate test bug (tests/test_damage_lvs_alone.py)")
         p = ROOT / "tests" / "cases" / lvs_patch_name(cell, suffix)
-        p.write_text(f"# Deliberate test bug (tests/test_signoff_lvs_llsc.py): {desc}\n"
+        p.write_text(f"# {head}: {desc}\n"
                      "# Applied by the test to a copy of the repository, never to the project itself.\n"
                      + "".join(diff))
         made.append(p)

@@ -1,28 +1,31 @@
-"""Damaged copies of our latch's layout against LVS and the functional simulation (issue item 6, faults 2, 3).
+"""Damaged copies of our latch's layout against LVS, both DRC gates and the functional simulation (the design
+request, paragraph "the CI check": "the only contact of a node removed" and "an inner node cut").
 
 - tests/cases/dmg_contact_removed.patch: the licon of the poly contact on column a3 is erased. It is the only
-  contact of net D (it joins the D pin's li1 to the gates of P3A and N3A), so D is open: signoff.lvs must fail.
+  contact of net D (it joins the D pin's li1 to the gates of P3A and N3A), so D is open: signoff.lvs must
+  fail. A missing contact breaks no design rule: signoff.magic_drc and signoff.klayout_drc (the latch between
+  tap cells and in an array) run on the same copy and must pass.
 - tests/cases/dmg_feedback_cut.patch: the li1 q route that carries q from the q strap to the poly contact of
-  the feedback 3-state inverter (column a6, gates of P5A and N5A) is drawn in two pieces, 0.2 um apart:
-  signoff.lvs must fail; and the pex netlist extracted from the damaged layout (signoff.extract --mode pex,
-  which must itself pass: it is an extraction, not a check) must fail char.functional --pex at the spec's
-  functional corners. When this was written the functional gate failed on ngspice's "singular matrix"
-  warnings at the now floating feedback input (its log check comes first); the Z values in the same ngspice
-  logs were wrong too (tt, retention of a 1: Z about 0 V right after the gate closed; ss, the gate closing
-  after a written 0: Z 1.58 V).
-Neither damage breaks a design rule (Magic DRC and the KLayout deck both passed on both damaged copies when
-this was written, run outside this test): only LVS and simulation see them.
+  the feedback 3-state inverter (column a6, gates of P5A and N5A) is drawn in two pieces, li.3 + 0.03 um
+  (0.2 um) apart: signoff.lvs must fail; the pex netlist extracted from the damaged layout (signoff.extract
+  --mode pex, which must itself pass: it is an extraction, not a check) must fail char.functional --pex at
+  the spec's functional corners (one verdict line, a FAIL of the functional gate, and the decks it ran must
+  have read the damaged netlist). The gap between the two pieces is above li.3: both DRC gates run on the
+  same copy and must pass.
+Each gate's result on each copy writes one line to build/reports/damage.txt (conftest.record_damage for the
+gates that must catch the damage, conftest.record_pass for the DRC gates that must pass).
 
-Needs build/gds/ tap and fill GDS (make cells). Run time: about 40 s (two copies with a latch build each,
-about 6 s; LVS about 1 s; pex 1 s; the functional gate about 20 s, two corners run side by side).
+Needs build/gds/ tap and fill GDS (make cells). Run time: about 85 s (two copies with a latch build each,
+about 6 s; LVS about 1 s; pex 1 s; the functional gate about 20 s, two corners run side by side; Magic DRC
+about 4 s and the KLayout deck about 7 s per copy).
 """
 import pytest
 
-from conftest import PY, record_damage, run
-from damage_helpers import LATCH, damaged_copy, gate_verdict
+from conftest import PY, record_damage, record_pass, run
+from damage_helpers import LATCH, PLACE_ARGS, damaged_copy, gate_verdict
 from signoff_helpers import failed, gate, passed
 
-FUNCTIONAL_TIMEOUT_S = 1800      # safety net; a time-out is rc 124, a failure that would not count as caught
+FUNCTIONAL_TIMEOUT_S = 1800      # safety net; a time-out fails the test (conftest.run)
 
 
 @pytest.fixture(scope="module")
@@ -35,17 +38,30 @@ def feedback_cut(tmp_path_factory):
     return damaged_copy(tmp_path_factory, "dmg_feedback_cut.patch")
 
 
+COPIES = {"contact_removed": "dmg_contact_removed: only licon of D", "feedback_cut": "dmg_feedback_cut: q route cut"}
+
+
+@pytest.mark.parametrize("module", ["magic_drc", "klayout_drc"])
+@pytest.mark.parametrize("copy", list(COPIES))
+def test_drc_passes_on_damaged_copy(request, copy, module):
+    """Neither damage breaks a design rule: both DRC gates pass on each damaged copy (shown here, in CI)."""
+    repo = request.getfixturevalue(copy)
+    rc, out = gate(module, ["--cell", LATCH, *PLACE_ARGS], repo)
+    record_pass(COPIES[copy], f"signoff.{module}", passed(rc, out), gate_verdict(out))
+    assert passed(rc, out), out
+
+
 def test_contact_removed_fails_lvs(contact_removed):
     rc, out = gate("lvs", ["--cell", LATCH], contact_removed)
     caught = failed(rc, out) and "netgen" in out
-    record_damage("dmg_contact_removed: only licon of D", "signoff.lvs", caught, gate_verdict(out))
+    record_damage(COPIES["contact_removed"], "signoff.lvs", caught, gate_verdict(out))
     assert caught, out
 
 
 def test_feedback_cut_fails_lvs(feedback_cut):
     rc, out = gate("lvs", ["--cell", LATCH], feedback_cut)
     caught = failed(rc, out) and "netgen" in out
-    record_damage("dmg_feedback_cut: q route cut", "signoff.lvs", caught, gate_verdict(out))
+    record_damage(COPIES["feedback_cut"], "signoff.lvs", caught, gate_verdict(out))
     assert caught, out
 
 
@@ -63,5 +79,5 @@ def test_feedback_cut_fails_functional_on_pex(feedback_cut):
         assert f".include {pex}" in d.read_text(), f"{d} does not include the damaged pex netlist {pex}"
     lines = [l for l in out.splitlines() if l.startswith(("PASS", "FAIL"))]
     caught = rc not in (0, 124) and len(lines) == 1 and lines[0].startswith("FAIL functional")
-    record_damage("dmg_feedback_cut: q route cut", "char.functional --pex", caught, gate_verdict(out))
+    record_damage(COPIES["feedback_cut"], "char.functional --pex", caught, gate_verdict(out))
     assert caught, out

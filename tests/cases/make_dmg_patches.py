@@ -178,13 +178,15 @@ DAMAGES = [
     Dmg("dmg_contact_removed.patch", LATCH, "tests/test_damage_lvs.py",
         "the licon of the poly contact on column a3 of llsc__dlxz_1 is removed: it is the only contact of "
         "net D (it joins the D pin's li1 to the gates of P3A and N3A), so D is open. A missing contact is not "
-        "a DRC error; LVS (signoff.lvs) must fail.",
+        "a DRC error: both DRC gates (signoff.magic_drc, signoff.klayout_drc) must pass on this copy, and LVS "
+        "(signoff.lvs) must fail.",
         lambda t: _replace_once(t, PIN_TRACK_CONTACTS, CONTACT_REMOVED, "the pin-track poly contacts")),
     Dmg("dmg_feedback_cut.patch", LATCH, "tests/test_damage_lvs.py",
         "the latch feedback of llsc__dlxz_1 is cut in the layout: the li1 q route that carries q from the q "
         "strap to the poly contact of the feedback 3-state inverter (gates of P5A and N5A, column a6) is drawn "
-        "in two pieces with a 0.2 um gap. LVS (signoff.lvs) must fail, and so must the functional simulation "
-        "(char.functional) of the pex netlist extracted from the damaged layout.",
+        "in two pieces with a 0.2 um gap (above li.3, so both DRC gates must pass on this copy). LVS "
+        "(signoff.lvs) must fail, and so must the functional simulation (char.functional) of the pex netlist "
+        "extracted from the damaged layout.",
         lambda t: _replace_once(t, Q_ROUTE, FEEDBACK_CUT, "the q route")),
     Dmg("dmg_lef_pin_moved.patch", LATCH_LEF, "tests/test_damage_lef.py",
         f"in the committed LEF of llsc__dlxz_1 the PORT rectangle of pin D is moved {LEF_SHIFT_UM} um to the "

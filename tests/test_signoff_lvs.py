@@ -1,9 +1,19 @@
-"""Netgen LVS gate (signoff/lvs.py) with its port-order check.
+"""Netgen LVS gate (signoff/lvs.py) with its port-order check, on kit cells as development stand-ins.
 
-Development stand-in: every test here uses the kit cell sky130_fd_sc_hd__a21oi_1: GDS from the kit's
-sky130_fd_sc_hd library, its CDL converted from the kit's CDL into X cards and a tmp copy of the spec with
-its pin list, all under pytest's tmp folder. The damaged CDLs here are edits of that tmp stand-in file; for
-our own cells the same damage comes as deliberate-bug patches in tests/cases/ (tests/test_signoff_lvs_llsc.py).
+Every test here runs on a kit cell, with all inputs written under pytest's tmp folder: sky130_fd_sc_hd__a21oi_1
+(GDS from the kit's sky130_fd_sc_hd library, its CDL converted from the kit's CDL into X cards, a copy of the
+spec with its pin list), and for the cells without devices sky130_fd_sc_hs__fill_1 (GDS from the sky130hs
+platform). The damaged CDLs here are edits of the tmp stand-in CDL, not patches.
+Which of these damages also run on our own latch, as patches applied to repository copies:
+  - W or L of one device 1.1% past the tolerance (both directions) and two ports swapped in the .SUBCKT line:
+    tests/cases/lvs_dlxz_1_*.patch, applied by tests/test_damage_lvs_alone.py; W +0.5% and L -0.5% (must
+    pass): tests/test_signoff_lvs_llsc.py;
+  - an open net: in the layout rather than the CDL (the only contact of D removed, the feedback route cut),
+    tests/test_damage_lvs.py.
+The other cases (a device removed from the CDL, an inner net cut in the CDL, a port the layout does not have,
+a missing or truncated CDL, a missing GDS, an empty netgen report, unparsable reports, the rails of a
+device-less cell shorted, devices in the layout and none in the CDL, the setup's tolerance not the spec's)
+run on the stand-ins only.
 Run time: about 20 s (one LVS run, extraction included, takes about 1 s).
 """
 import pytest

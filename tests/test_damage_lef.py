@@ -1,4 +1,5 @@
-"""A damaged copy of our latch's committed LEF against the LEF gate (issue item 6, fault 4).
+"""A damaged copy of our latch's committed LEF against the LEF gate (the "LEF pin moved off its shape" of the design
+request, paragraph "the CI check").
 
 tests/cases/dmg_lef_pin_moved.patch moves the PORT rectangle of pin D in cells/llsc__dlxz_1/llsc__dlxz_1.lef
 0.5 um to the right, off the drawn D pin shape: views.lef_gate must fail and name pin D. The patch touches

@@ -20,7 +20,10 @@ project's layer map tech/layer_numbers.py by name):
 - VGND and VPWR: the met1 drawing shapes that a met1_label text naming the rail touches;
 - VPB: the nwell drawing shapes that an nwell_label text "VPB" touches (LEF layer nwell);
 - VNB: the pwell_pin shapes that a pwell_label text "VNB" touches (LEF layer pwell).
-Shapes are merged per layer first; a spec pin with no such shape fails the cell.
+Shapes are merged per layer first; a spec pin with no such shape fails the cell. The writer also takes VNB
+from two kit layer pairs that the project's map leaves out (pwell drawing 64/44, label 122/5); this gate does
+not, so a VNB drawn that way fails it. The committed LEF itself is still read with views.lef.read_lef, and
+DIRECTION and USE come from views.lef.pin_direction and pin_use.
 
 Usage: python -m views.lef_gate CELL... [--spec FILE]
 """

@@ -1,8 +1,9 @@
 """Writes the deliberate-bug patches tests/cases/dmg_*.patch from the current project files.
 
-Each patch damages our own latch llsc__dlxz_1 (its layout source or its committed LEF); the tests
-tests/test_damage_*.py (and the array test of tests/test_signoff_{magic,klayout}_drc.py) apply it to a copy of
-the repository, rebuild what it touches there and run one gate, which must fail. One patch,
+Each patch damages our own latch llsc__dlxz_1 (its layout source, its committed LEF or its tt Liberty); the
+tests tests/test_damage_*.py (and the array test of tests/test_signoff_{magic,klayout}_drc.py) apply it to a
+copy of the repository, rebuild what it touches there and run the gates its header names: the gate that must
+catch it fails, and the gates the header says must pass on it pass. One patch,
 dmg_spacing_at_rule.patch, is no damage: it is the just-inside twin of dmg_spacing_cut.patch (same shapes,
 gap exactly at the rule), on which both DRC gates must pass. The edits are anchored on
 exact lines of the current files: when a file changes so that an anchor is gone, this script stops with the
@@ -37,6 +38,9 @@ PIN_TRACK_CONTACTS = ('    for col in ("a2", "a3", "a6", "b3"):                 
 LEF_D_PORT = ("  PIN D\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER li1 ;\n"
               "        RECT {rect} ;\n    END\n  END D\n")
 LEF_SHIFT_UM = 0.5
+# --- anchor in the latch source: the n gates of the full-height columns (b2 is the n gate of device N6A) ----
+N_GATES = '        npoly(x, ybar_b[0] if nb == "bar" else yn_end, yn_stub)\n'
+L_STEP_UM = 0.005                # one step of the 5 nm grid
 LATCH_LIB_TT = "cells/llsc__dlxz_1/llsc__dlxz_1__tt.lib"
 
 
@@ -79,6 +83,24 @@ CONTACT_REMOVED = (
     '    gone = [s for s in lic.each() if s.box == kdb.Box(xa3 - hh, yp - hh, xa3 + hh, yp + hh)]\n'
     '    assert len(gone) == 1, f"expected one licon at a3 on the pin track, found {len(gone)}"\n'
     '    lic.erase(gone[0])\n')
+
+
+def l_nfet() -> float:
+    """The spec's l_nfet of the weak latch (devices.latch_weak), um."""
+    import yaml
+    return float(yaml.safe_load((ROOT / "spec" / "library.yaml").read_text())["devices"]["latch_weak"]["l_nfet"])
+
+
+def _l_edit(sign: int, patch_name: str) -> str:
+    """The n gate on column b2 (device N6A of the output stack) drawn one 5 nm grid step longer (sign +1) or
+    shorter (sign -1) than the spec's l_nfet, in the layout only; the CDL keeps the spec's L."""
+    word, ln = ("longer" if sign > 0 else "shorter"), l_nfet()
+    return ("        # DELIBERATE TEST BUG (tests/cases/" + patch_name + "): the n gate on column b2 (device N6A) is drawn\n"
+            f"        # one 5 nm grid step {word} than the spec's l_nfet ({ln:.3f} -> {ln + sign * L_STEP_UM:.3f} um, "
+            f"{sign * L_STEP_UM / ln * 100:+.1f}%),\n"
+            f"        # past the netgen setup's 1% tolerance; the CDL keeps {ln:.3f}. LVS must fail; the design rules hold.\n"
+            f"        _gate(x, ln + ({sign * L_STEP_UM:+g} if col == \"b2\" else 0), "
+            "ybar_b[0] if nb == \"bar\" else yn_end, yn_stub)\n")
 
 
 class DmgPatchError(Exception):
@@ -188,6 +210,22 @@ DAMAGES = [
         "(signoff.lvs) must fail, and so must the functional simulation (char.functional) of the pex netlist "
         "extracted from the damaged layout.",
         lambda t: _replace_once(t, Q_ROUTE, FEEDBACK_CUT, "the q route")),
+    Dmg("dmg_n6a_l_plus_5nm.patch", LATCH, "tests/test_damage_lvs_alone.py",
+        "the layout of llsc__dlxz_1 draws the n gate of device N6A (column b2) one 5 nm grid step longer than "
+        f"the spec's l_nfet: L {l_nfet() + L_STEP_UM:.3f} um against the CDL's {l_nfet():.3f} "
+        f"({L_STEP_UM / l_nfet() * 100:+.1f}%, past the netgen setup's 1% tolerance; "
+        "5 nm is the smallest change the grid allows). Both DRC gates, the XOR against the kit, the LEF gate "
+        "and the functional simulation of the extracted netlist must pass on this copy; LVS (signoff.lvs) "
+        "must fail.",
+        lambda t: _replace_once(t, N_GATES, _l_edit(+1, "dmg_n6a_l_plus_5nm.patch"), "the n gates")),
+    Dmg("dmg_n6a_l_minus_5nm.patch", LATCH, "tests/test_damage_lvs_alone.py",
+        "the layout of llsc__dlxz_1 draws the n gate of device N6A (column b2) one 5 nm grid step shorter than "
+        f"the spec's l_nfet: L {l_nfet() - L_STEP_UM:.3f} um against the CDL's {l_nfet():.3f} "
+        f"({-L_STEP_UM / l_nfet() * 100:+.1f}%, past the netgen setup's 1% tolerance; "
+        "5 nm is the smallest change the grid allows). Both DRC gates, the XOR against the kit, the LEF gate "
+        "and the functional simulation of the extracted netlist must pass on this copy; LVS (signoff.lvs) "
+        "must fail.",
+        lambda t: _replace_once(t, N_GATES, _l_edit(-1, "dmg_n6a_l_minus_5nm.patch"), "the n gates")),
     Dmg("dmg_lef_pin_moved.patch", LATCH_LEF, "tests/test_damage_lef.py",
         f"in the committed LEF of llsc__dlxz_1 the PORT rectangle of pin D is moved {LEF_SHIFT_UM} um to the "
         "right, off the drawn D pin shape. The LEF gate (views.lef_gate) must fail.",

@@ -6,6 +6,7 @@ tests/cases/char_latch_model.v, passes, and the same model with an inverted enab
 the tie cell pass; the swing rule at its limit. One corner failing while the other passes, planted in a copy's
 spec (tests/cases/functional_ss_vdd_low.patch: checks fail at ss; functional_ss_model_missing.patch: the ss run
 stops): the gate runs both corners, prints tt's PASS and ss's FAIL, and fails.
+Each deliberate-bug patch writes its line to the damage list (conftest.record_damage).
 Run time: about 3 minutes on 2 cores (each case is one ngspice run per corner, corners in parallel)."""
 from pathlib import Path
 
@@ -38,10 +39,12 @@ def test_passes_on_cdl(tmp_path):
 def test_fails_with_feedback_cut(tmp_path):
     repo = apply_patch(make_copy(tmp_path / "repo"), "latch_feedback_cut_sim.patch")
     rc, out = gate(repo)
-    assert rc != 0, out
-    assert verdict(out)[-1].startswith("FAIL"), out
+    v = verdict(out)
     # the short phases still pass (the node is dynamic); the static-retention checks are what fail
-    assert "retain" in verdict(out)[-1], out
+    caught = rc != 0 and bool(v) and v[-1].startswith("FAIL") and "retain" in v[-1]
+    record_damage("latch_feedback_cut_sim: CDL feedback cut", "char.functional", caught,
+                  (v or ["no verdict line"])[-1][:200])
+    assert caught, out
 
 
 def test_fails_on_missing_netlist(tmp_path):
@@ -123,7 +126,11 @@ def test_fails_when_verilog_model_disagrees(tmp_path):
     repo = apply_patch(make_copy(tmp_path / "repo"), "char_latch_model_te_inverted.patch")
     shutil.copy(repo / "tests" / "cases" / "char_latch_model.v", repo / "cells" / CELL / f"{CELL}.v")
     rc, out = gate(repo, "--corners", "tt")
-    assert rc != 0 and "disagrees" in verdict(out)[-1], out
+    v = verdict(out)
+    caught = rc != 0 and bool(v) and "disagrees" in v[-1]
+    record_damage("char_latch_model_te_inverted: model TE inverted", "char.functional", caught,
+                  (v or ["no verdict line"])[-1][:200])
+    assert caught, out
 
 
 def test_fails_without_verilog_model(tmp_path):
@@ -153,5 +160,5 @@ def test_one_corner_fails_other_passes(tmp_path, patch, ss_verdict, fault):
     v = verdict(out)
     caught = (rc != 0 and len(v) == 1 and v[0].startswith("FAIL") and "corner(s) ss failed of tt ss" in v[0]
               and "corner tt: PASS (22 checks)" in lines and ss_verdict in lines)
-    record_damage(fault, "char.functional", caught, gate_verdict(out))
+    record_damage(f"{patch.removesuffix('.patch')}: {fault}", "char.functional", caught, gate_verdict(out))
     assert caught, out

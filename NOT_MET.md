@@ -52,6 +52,13 @@ yet reached; faults of the request not yet planted; checks of the current issue 
 - The characteriser runs over three corners, but no test plants a case in which one corner fails while the
   others pass (planting one needs a bench change or a long simulation). The functional gate has such cases
   (an ss-only supply and an ss-only model fault: tt passes, ss fails, the gate fails).
+- No damaged copy draws one device's W past the LVS tolerance in the layout: the W copies (+-1.1%) change the
+  CDL only, and the layout copies change one device's L (N6A drawn 5 nm longer and shorter, +-2.2%, the smallest
+  step the 5 nm grid allows). Drawing N6A 5 nm wider broke poly.7 (diffusion past the gate) or poly.4 (reaching
+  the neighbouring gates) in Magic's full DRC, so it is not a clean just-past-tolerance case yet.
+- The LEF gate reads the pin and obstruction shapes from the GDS with its own code, but it still parses the
+  committed LEF with the writer's reader (views.lef.read_lef) and takes each pin's DIRECTION and USE from the
+  writer's pin_direction and pin_use: a fault in those three functions is shared by the writer and the gate.
 
 ## Listed misses (test cases that fail, stay in, and do not fail CI)
 - test_indep_resim.py::test_bands_reject_wrong_values[llsc__dlxz_1-ss]: at ss the latch's TE->Z

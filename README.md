@@ -18,6 +18,54 @@ python3.13-venv) when missing, checks the image's tools, and makes `.venv` with 
 pinned packages of `requirements.txt` (constraints in `requirements.lock`). Python 3.13 is used because
 gdsfactory 9.46 and newer need Python 3.12 or newer, and 3.13 is the system interpreter here.
 
+## What `make all` makes, and where
+Everything goes into `build/` (never committed); `make all` ends with a short summary of it.
+
+| what | where |
+|---|---|
+| each cell's layout, rebuilt from its gdsfactory source | `build/gds/<cell>.gds` |
+| the library's LEF, Liberty per corner (tt, ss, ffhot) and Verilog, merged from the per-cell views | `build/lef/llsc.lef`, `build/lib/llsc__<corner>.lib`, `build/verilog/llsc.v` |
+| the per-cell views, committed beside each source (CI regenerates and compares them) | `cells/<cell>/<cell>.lef`, `<cell>__<corner>.lib`, `<cell>.v`, `<cell>.cdl` |
+| extracted netlists with parasitics, and the LVS netlists | `build/pex/<cell>.spice`, `build/lvs/<cell>/` |
+| characterisation measurements (one JSON per cell and corner) and the regenerated Liberty | `build/char/<cell>/` |
+| sign-off run folders (DRC reports, LVS logs) | `build/signoff/` |
+| the independent re-simulation's results | `build/indep/resim/<cell>/<corner>/results.json` |
+| the routed block: merged GDS, the platform folder made for the flow, sign-off and STA | `build/block/llsc_blk.gds`, `build/block/platform/`, `build/block/signoff/`, `build/block/sta/` |
+| each step's run time and verdict; with `make test`, each damaged copy and the gate that caught it | `build/reports/steps.txt`, `build/reports/damage.txt` |
+
+## Make targets
+| target | what | run time on 2 cores |
+|---|---|---|
+| `make all` | set-up, lint, cells, sign-off, characterisation, views, block (the main job) | MAKEALL |
+| `make test` | `make all`, then the test suite with every damaged copy (what `.ci/run` calls) | MAKETEST |
+| `make lint` | ruff over the whole tree (rules in `ruff.toml`) | LINT |
+| `make cells` | every cell's GDS from its source | CELLS |
+| `make drc` | Magic DRC (full style) and the kit's KLayout deck on every cell, between taps and in the abutment array | DRC |
+| `make lvs` | Netgen LVS of every cell against its CDL, with the port-order check | LVS |
+| `make pex` | Magic extraction with parasitics of every logic cell | PEX |
+| `make lib` | `pex`, then characterisation at every Liberty corner and the Liberty files (into `build/char/`) | LIB |
+| `make views-write` | rewrites the committed LEF, Liberty and Verilog in `cells/` from a fresh build (never run by CI) | VIEWSWRITE |
+| `make datasheet` | rewrites `reports/datasheet.md` (our latch beside the kit's cells, one bench) | DATASHEET |
+| `make clean` | removes `build/` | under 1 s |
+
+TIMESOURCE
+
+## Use the library in your flow
+- OpenROAD-flow-scripts: `build/block/platform/` is a whole platform folder made by `make all` (technology LEF
+  with the project's site `llsc_site`, the cells' LEF, the typical Liberty, GDS, layer map, tracks, PDN and a
+  `config.mk` whose variables all use `?=`). Copy it, point `PLATFORM_DIR` at the copy and set `PLATFORM=llsc`;
+  `block/platform.py` says what each file is. Its `config.mk` names the tap, fill, tie and buffer cells.
+- Any other place-and-route tool: the technology LEF `build/block/platform/lef/llsc_tech.lef`, then
+  `build/lef/llsc.lef`; GDS per cell in `build/gds/`; the LEF/DEF-to-GDS layer map
+  `build/block/platform/llsc.map`.
+- Yosys: `read_liberty -lib build/lib/llsc__tt.lib` for the cells as black boxes, and `abc -liberty` with the
+  same file to map. The library holds a buffer, a tie cell and the 3-state latch today: general logic does not
+  map onto it yet (the first set's gates are on the list of what is not met).
+- OpenSTA: `read_liberty build/lib/llsc__<corner>.lib` for each of tt, ss and ffhot (`spec/SPEC.md` says what
+  each corner is).
+- Simulation: `build/verilog/llsc.v`, models with specify blocks whose delays come from the tt Liberty; define
+  `USE_POWER_PINS` for the supply ports.
+
 ## Folders, in the order of the flow
 | folder | what |
 |---|---|
@@ -28,8 +76,9 @@ gdsfactory 9.46 and newer need Python 3.12 or newer, and 3.13 is the system inte
 | `char/` | ngspice: Ioff sweep, functional test on the extracted netlist, one measurement procedure per arc kind, Liberty writer; `char/indep/` the independent re-simulation |
 | `views/` | LEF from layout, Verilog from Liberty, merged library views, their gates |
 | `block/` | the routed block: platform made at run time from sky130hs with our site and cells, SDC, sign-off of the merged GDS |
-| `tests/` | pytest; `tests/cases/` deliberate-bug patches and inputs the project writes; `tests/fixtures/` files taken from elsewhere |
-| `reports/` | short committed reports (Ioff sweep, slow corner, datasheet) |
+| `tests/` | pytest; `tests/cases/` deliberate-bug patches and inputs the project writes; `tests/fixtures/` files taken from elsewhere (none today: its page says why) |
+| `reports/` | short committed reports (Ioff sweep, slow corner, datasheet, block STA) |
+| `scripts/` | set-up, the step timer, the lint gate, the closing summary of `make all` |
 
 ## The cells
 | cell | what | size |

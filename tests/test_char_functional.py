@@ -90,7 +90,8 @@ def test_fails_on_garbled_netlist(tmp_path):
     assert p.read_text() != text
     rc, out = gate(repo)
     assert rc != 0 and verdict(out)[-1].startswith("FAIL") and "ngspice exit 1; see " in verdict(out)[-1], out
-    log = Path(verdict(out)[-1].split("ngspice exit 1; see ", 1)[1].split()[0])   # the run's log names the fault
+    # the run's log names the fault; the FAIL line names the log (with the per-corner lines, it may end in ';')
+    log = Path(verdict(out)[-1].split("ngspice exit 1; see ", 1)[1].split()[0].rstrip(";,)"))
     assert "unknown subckt" in log.read_text() and "nokit_nfet" in log.read_text(), log.read_text()[-2000:]
 
 

@@ -1,11 +1,12 @@
-"""Damaged copies of our latch against both DRC gates (design request, paragraph "the CI check": a spacing cut below
-the rule).
+"""Damaged copies of our latch against both DRC gates (the "spacing cut below the rule" of the design request,
+paragraph "the CI check").
 
 tests/cases/dmg_spacing_cut.patch widens the latch's li1 q route downwards until its gap to the li1 of the
 supply column below it is li.3 - 0.005 um (0.165 um): signoff.magic_drc and signoff.klayout_drc must both
 fail, each reporting li.3 (one record_damage line per gate). tests/cases/dmg_spacing_at_rule.patch draws the
-same shapes with the gap exactly at li.3: both gates must pass (the just-inside case). The gap each patch
-drew is measured in its rebuilt GDS (the one li1 gap facing in y below 0.2 um: 0.165 and 0.17 um).
+same shapes with the gap exactly at li.3: both gates must pass (the just-inside case; one record_pass line
+per gate). The gap each patch drew is measured in its rebuilt GDS (the one li1 gap facing in y below
+0.2 um: 0.165 and 0.17 um).
 The planted single bad cell in an otherwise clean array is in tests/test_signoff_magic_drc.py and
 tests/test_signoff_klayout_drc.py (test_fail_single_bad_cell_in_array), with the same damaged latch.
 
@@ -15,7 +16,7 @@ about 6 s; Magic DRC about 4 s and the KLayout deck about 7 s per copy).
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, record_damage
+from conftest import ROOT, record_damage, record_pass
 from damage_helpers import LATCH, PLACE_ARGS, damaged_copy, gate_verdict, require_build, rules
 from signoff_helpers import deck_rule_value, failed, gate, passed
 
@@ -76,11 +77,16 @@ def test_spacing_cut_fails_klayout_drc(cut):
     assert caught, out
 
 
+AT_RULE_CASE = "dmg_spacing_at_rule: li1 gap exactly li.3"
+
+
 def test_spacing_at_rule_passes_magic_drc(at_rule):
     rc, out = gate("magic_drc", ["--cell", LATCH, *PLACE_ARGS], at_rule)
+    record_pass(AT_RULE_CASE, "signoff.magic_drc", passed(rc, out), gate_verdict(out))
     assert passed(rc, out), out
 
 
 def test_spacing_at_rule_passes_klayout_drc(at_rule):
     rc, out = gate("klayout_drc", ["--cell", LATCH, *PLACE_ARGS], at_rule)
+    record_pass(AT_RULE_CASE, "signoff.klayout_drc", passed(rc, out), gate_verdict(out))
     assert passed(rc, out), out

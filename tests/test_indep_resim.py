@@ -2,15 +2,21 @@
 
 - Each committed Liberty (llsc__dlxz_1, llsc__buf_2, llsc__conb_1 at tt and ss) must pass, re-simulated on a copy
   of the repository that holds build/pex/<cell>.spice. A missing Liberty or netlist is a failure, not a skip.
+- Every table of the latch's tt file is checked at its fixed list of points (four corners, two ends of a
+  one-axis table, and one interior point half-way between grid points, interpolated), the named arc too.
 - On the results of those runs: every checked value's band rejects the value doubled and halved, the other
   edge's value (where the two edges differ by more than the band; the few entry types whose two edges are
   physically equal are listed in INSEPARABLE and must be reported so), the other sense (for unate arcs the
   flipped sense has no stimulus at all) and, for the leakage figures, the least for the greatest over states.
+  The values listed in LISTED_MISSES are each a case of their own, a strict expected failure; every other value
+  of that cell and corner is in the main case and must pass.
 - Damaged copies of the latch's tt Liberty, each of which must fail (patches tests/cases/indep_resim_*.patch,
   written by tests/cases/make_indep_patches.py, and tests/cases/dmg_liberty_delay_halved.patch): timing_sense
   flipped, cell_rise and cell_fall swapped, one delay halved, the least leakage state given the greatest value,
-  cell_leakage_power given the greatest state value, the file truncated; also a missing Liberty, a missing and a
-  garbled netlist, and an entry type the gate does not know. Each writes its line to build/reports/damage.txt.
+  cell_leakage_power given the greatest state value, the file truncated, one corner entry of a setup table
+  raised by 20% (an entry off the table's centre, which the gate's earlier centre-only check of constraint
+  tables did not read); also a missing Liberty, a missing and a garbled netlist, and an entry type the gate
+  does not know. Each writes its line to build/reports/damage.txt.
 - Just past and just inside the band (edits of the copy): the named arc's cell_rise at 1.02 and 0.98 times the
   relative band on each side, and a short disable delay at 1.02 and 0.98 times the 2 ps absolute floor.
 
@@ -86,58 +92,146 @@ def test_committed_liberty_passes(tmp_path_factory, cell, corner):
     assert rc == 0 and [l[:4] for l in verdicts(out)] == ["PASS"], out[-3000:]
 
 
-# Listed miss (NOT_MET.md, "Listed misses"): at ss the latch's TE->Z enable-fall internal energy is about
-# -0.41 fJ, under twice the band's 0.2 fJ absolute floor, so the band cannot reject that value halved.
-# The case stays in and must keep failing (strict); it is not swapped for one that passes.
-SMALL_ENERGY_MISS = "llsc__dlxz_1-ss: TE->Z enable-fall internal energy below twice the band's absolute floor"
-BAND_CASES = [pytest.param(c, k, marks=pytest.mark.xfail(strict=True, reason=SMALL_ENERGY_MISS))
-              if (c, k) == ("llsc__dlxz_1", "ss") else (c, k) for c, k in COMMITTED]
+# Listed misses (NOT_MET.md, "Listed misses"): single checked values whose band cannot reject a wrong value
+# (halved, doubled or the other edge's value), each its own case, marked strict: it fails CI the day it passes, so the mark must then
+# come off. Every other value of the same cell and corner runs in test_bands_reject_wrong_values and must pass.
+# (cell, corner, etype, start of the check's "where", why)
+_ENABLE_FALL = "TE->Z enable-fall internal energy (a small negative value) within twice the band's floor"
+_SLOW_SETUP = ("at the slowest GATE and D slews (0.8 ns) the rise and fall {0} differ by about 20 ps, under the 5% "
+               "band (23 ps): the band does not reject the other edge's value")
+_DIS_TR = ("at ss and 0.25 ns the 0-to-Z and 1-to-Z disable transitions differ by 2.5 ps, under the 5% band (8 ps): "
+           "the band does not reject the other edge's value")
+LISTED_MISSES = [
+    ("llsc__dlxz_1", "tt", "internal_power fall_power", "Z from TE, three_state_enable, point (0, 4)",
+     _ENABLE_FALL + " (0.5% of C*VDD^2 = 0.65 fJ at 40 fF): halved is not rejected"),
+    ("llsc__dlxz_1", "tt", "setup_falling rise_constraint", "D against GATE, setup_falling, point (2, 2)",
+     _SLOW_SETUP.format("setup")),
+    ("llsc__dlxz_1", "tt", "setup_falling fall_constraint", "D against GATE, setup_falling, point (2, 2)",
+     _SLOW_SETUP.format("setup")),
+    ("llsc__dlxz_1", "tt", "hold_falling rise_constraint", "D against GATE, hold_falling, point (2, 2)",
+     _SLOW_SETUP.format("hold")),
+    ("llsc__dlxz_1", "tt", "hold_falling fall_constraint", "D against GATE, hold_falling, point (2, 2)",
+     _SLOW_SETUP.format("hold")),
+    ("llsc__dlxz_1", "ss", "three_state_disable rise_transition", "Z from TE, three_state_disable, point (5.5,)",
+     _DIS_TR),
+    ("llsc__dlxz_1", "ss", "three_state_disable fall_transition", "Z from TE, three_state_disable, point (5.5,)",
+     _DIS_TR),
+    ("llsc__dlxz_1", "ss", "internal_power fall_power", "Z from TE, three_state_enable, point (0, 0)",
+     _ENABLE_FALL + " (0.2 fJ at 2 fF): halved is not rejected"),
+    ("llsc__dlxz_1", "ss", "internal_power fall_power", "Z from TE, three_state_enable, point (0, 4)",
+     _ENABLE_FALL + " (0.5% of C*VDD^2 = 0.51 fJ at 40 fF): doubled and halved are not rejected"),
+    ("llsc__dlxz_1", "ss", "internal_power fall_power", "Z from TE, three_state_enable, point (4, 4)",
+     _ENABLE_FALL + " (0.51 fJ at 40 fF): halved is not rejected"),
+]
 
 
-@pytest.mark.parametrize("cell,corner", BAND_CASES, ids=[f"{c}-{k}" for c, k in COMMITTED])
+def miss_id(m) -> str:
+    return f"{m[0]}-{m[1]}: {m[2]} {m[3]}"
+
+
+def is_listed(cell, corner, c) -> bool:
+    return any(m[0] == cell and m[1] == corner and c["etype"] == m[2] and c["where"].startswith(m[3])
+               for m in LISTED_MISSES)
+
+
+def band_problems(c) -> list[str]:
+    """What wrong values the band of one checked value fails to reject (empty when it rejects them all)."""
+    problems = []
+    if c["mine"] is None or c["lib"] == 0 or "alts" not in c:
+        return problems
+    a = c["alts"]
+    tag = f"{c['etype']} {c['where'][:70]}"
+    if c["etype"] in EXACT or c["note"].startswith("equals"):
+        return problems
+    for k in ("doubled", "halved"):
+        if k not in a or not a[k][1]:
+            problems.append(f"{tag}: band does not reject the value {k}")
+    if "other_edge" in a and not a["other_edge"][1] and c["etype"] not in INSEPARABLE:
+        problems.append(f"{tag}: band does not reject the other edge's value {a['other_edge'][0]}")
+    if c["etype"] in INSEPARABLE and "other_edge" in a and a["other_edge"][1]:
+        problems.append(f"{tag}: listed as inseparable but the band rejects the other edge: update INSEPARABLE")
+    if "other_sense" in a and a["other_sense"][0] is not None and not a["other_sense"][1]:
+        problems.append(f"{tag}: band does not reject the other sense's value")
+    if c["etype"] in ("leakage_power", "cell_leakage_power"):
+        lo, hi = a.get("least over states"), a.get("greatest over states")
+        if not (lo and hi):
+            problems.append(f"{tag}: least and greatest over states not recorded")
+        elif lo[0] != hi[0]:
+            far = lo if abs(lo[0] - c["mine"]) > abs(hi[0] - c["mine"]) else hi
+            if not far[1]:
+                problems.append(f"{tag}: band does not reject the opposite extreme over states {far[0]}")
+            if c["etype"] == "cell_leakage_power" and not (lo[1] and hi[1]):
+                problems.append(f"{tag}: band does not reject the least or the greatest state value")
+    return problems
+
+
+@pytest.mark.parametrize("cell,corner", COMMITTED, ids=[f"{c}-{k}" for c, k in COMMITTED])
 def test_bands_reject_wrong_values(tmp_path_factory, cell, corner):
+    """Every checked value but the listed misses: its band rejects the wrong values (doubled, halved, other
+    edge, other sense, the opposite extreme over states)."""
     rc, out, res = committed(tmp_path_factory, cell, corner)
     assert res is not None, out[-3000:]
-    problems = []
-    for c in res["checks"]:
-        if c["mine"] is None or c["lib"] == 0 or "alts" not in c:
-            continue
-        a = c["alts"]
-        tag = f"{c['etype']} {c['where'][:70]}"
-        if c["etype"] in EXACT or c["note"].startswith("equals"):
-            continue
-        for k in ("doubled", "halved"):
-            if k not in a or not a[k][1]:
-                problems.append(f"{tag}: band does not reject the value {k}")
-        if "other_edge" in a and not a["other_edge"][1] and c["etype"] not in INSEPARABLE:
-            problems.append(f"{tag}: band does not reject the other edge's value {a['other_edge'][0]}")
-        if c["etype"] in INSEPARABLE and "other_edge" in a and a["other_edge"][1]:
-            problems.append(f"{tag}: listed as inseparable but the band rejects the other edge: update INSEPARABLE")
-        if "other_sense" in a and a["other_sense"][0] is not None and not a["other_sense"][1]:
-            problems.append(f"{tag}: band does not reject the other sense's value")
-        if c["etype"] in ("leakage_power", "cell_leakage_power"):
-            lo, hi = a.get("least over states"), a.get("greatest over states")
-            assert lo and hi, tag
-            if lo[0] != hi[0]:
-                far = lo if abs(lo[0] - c["mine"]) > abs(hi[0] - c["mine"]) else hi
-                if not far[1]:
-                    problems.append(f"{tag}: band does not reject the opposite extreme over states {far[0]}")
-                if c["etype"] == "cell_leakage_power" and not (lo[1] and hi[1]):
-                    problems.append(f"{tag}: band does not reject the least or the greatest state value")
+    for m in LISTED_MISSES:
+        if (m[0], m[1]) == (cell, corner):
+            hits = [c for c in res["checks"] if c["etype"] == m[2] and c["where"].startswith(m[3])]
+            assert len(hits) == 1, f"listed miss {miss_id(m)} matches {len(hits)} checked values"
+    problems = [p for c in res["checks"] if not is_listed(cell, corner, c) for p in band_problems(c)]
     assert not problems, "\n".join(problems)
 
 
-def test_named_arc_two_points_in_spec_band(tmp_path_factory):
+@pytest.mark.parametrize("miss", [pytest.param(m, marks=pytest.mark.xfail(strict=True, reason=m[4]))
+                                  for m in LISTED_MISSES], ids=[miss_id(m) for m in LISTED_MISSES])
+def test_listed_band_miss(tmp_path_factory, miss):
+    """One listed miss: the band of this one value must reject its wrong values (it does not: strict xfail)."""
+    rc, out, res = committed(tmp_path_factory, miss[0], miss[1])
+    assert res is not None, out[-3000:]
+    hits = [c for c in res["checks"] if c["etype"] == miss[2] and c["where"].startswith(miss[3])]
+    assert len(hits) == 1, f"{miss_id(miss)} matches {len(hits)} checked values"
+    problems = band_problems(hits[0])
+    assert not problems, "\n".join(problems)
+
+
+def fixed_points(n: int, m: int) -> list[str]:
+    """The gate's fixed list for an n x m table, written out here: the four corners, then the interior point
+    half-way between grid points in the middle cell."""
+    mid = lambda k: f"{(k - 1) // 2 + 0.5:g}"
+    return ["(0, 0)", f"(0, {m - 1})", f"({n - 1}, 0)", f"({n - 1}, {m - 1})", f"({mid(n)}, {mid(m)})"]
+
+
+def test_named_arc_at_the_fixed_points_in_spec_band(tmp_path_factory):
     rc, out, res = committed(tmp_path_factory, LATCH, "tt")
     assert res is not None, out[-3000:]
+    import yaml
+    sp = yaml.safe_load((ROOT / "spec" / "library.yaml").read_text())
+    n, m = len(sp["characterisation"]["input_slews_ns"]), len(sp["characterisation"]["loads_pf"])
     named = [c for c in res["checks"] if c["note"] == "named arc (a)"]
     assert [c["where"].split(" (slew")[0] for c in named] == [
-        "Z from D, combinational, point (1, 1)", "Z from D, combinational, point (0, 2)"]
-    import yaml
-    tol = yaml.safe_load((ROOT / "spec" / "library.yaml").read_text())["tolerances"]["arc_resim"]
+        f"Z from D, combinational, point {p}" for p in fixed_points(n, m)]
+    tol = sp["tolerances"]["arc_resim"]
     for c in named:
         assert c["band"] == [tol["rel"], tol["abs_ns"]]
         assert c["ok"], c
+
+
+def test_every_table_checked_at_its_fixed_points(tmp_path_factory):
+    """Every table of the latch's tt Liberty (timing, constraint, internal power) is checked at its corners
+    and one interior point; the interior point's Liberty value is the table interpolated there."""
+    rc, out, res = committed(tmp_path_factory, LATCH, "tt")
+    assert res is not None, out[-3000:]
+    from char.indep import libread
+    lib = libread.parse(ROOT / "cells" / LATCH / f"{LATCH}__tt.lib")
+    n_tables = sum(len(g.groups) for c in lib.sub("cell") for p in c.sub("pin")
+                   for g in p.sub("timing") + p.sub("internal_power"))
+    assert len(res["tables"]) == n_tables, (len(res["tables"]), n_tables)
+    for t in res["tables"]:
+        cs = [c for c in res["checks"] if c["table"] == t["table"]]
+        pts = [c["where"].split("point ", 1)[1].split(")", 1)[0] + ")" for c in cs]
+        coords = [[float(x) for x in re.findall(r"[0-9.]+", p)] for p in pts]
+        dims = [int(max(c[k] for c in coords)) for k in range(len(coords[0]))]
+        want = fixed_points(dims[0] + 1, dims[1] + 1) if len(dims) == 2 else \
+            ["(0,)", f"({dims[0]},)", f"({dims[0] // 2 + 0.5:g},)"]
+        assert sorted(pts) == sorted(want), (t["table"], pts, want)
+        assert t["checked"] == t["points"] == len(want), t
 
 
 # ------------------------------------------------------------------------------------------ damaged copies
@@ -148,7 +242,11 @@ PATCH_CASES = [
     ("indep_resim_leak_min_for_max.patch", "least leakage state = greatest"),
     ("indep_resim_cell_leak_max.patch", "cell_leakage_power = greatest state"),
     ("indep_resim_truncated.patch", "Liberty truncated"),
+    ("indep_resim_constraint_corner.patch", "one corner entry of a setup table +20%"),
 ]
+
+
+CONSTRAINT_CORNER = "D against GATE, setup_falling, point (2, 2)"     # the entry indep_resim_constraint_corner changes
 
 
 def _caught_for_the_reason(patch, out, res):
@@ -163,7 +261,14 @@ def _caught_for_the_reason(patch, out, res):
     if res is None:
         return False, "no results.json"
     if patch in ("indep_resim_rise_fall_swapped.patch", "dmg_liberty_delay_halved.patch"):
-        bad = [check(res, "cell_rise", "Z from D, combinational, point (1, 1)")]
+        bad = [check(res, "cell_rise", "Z from D, combinational, point (0, 0)")]
+    elif patch == "indep_resim_constraint_corner.patch":
+        # the damaged entry is a corner of the table: its own check fails, and nothing outside that table
+        corner = check(res, "setup_falling rise_constraint", CONSTRAINT_CORNER)
+        others = [c for c in res["checks"] if not c["ok"] and c["table"] != corner["table"]]
+        if others:
+            return False, f"{len(others)} values of other tables outside their band, first {others[0]['where'][:80]}"
+        bad = [corner]
     elif patch == "indep_resim_leak_min_for_max.patch":
         bad = [c for c in res["checks"] if c["etype"] == "leakage_power" and not c["ok"]]
         if len(bad) != 1:
@@ -284,8 +389,8 @@ LIMIT_CASES = [
     ("disable-abs-below-inside", "disable", -1, 0.98, True),
 ]
 ENTRIES = {
-    "named": ("Z", "D", "combinational", "cell_rise", (1, 1), "Z from D, combinational, point (1, 1)", "cell_rise"),
-    "disable": ("Z", "TE", "three_state_disable", "cell_rise", (1,), "Z from TE, three_state_disable, point (1,)",
+    "named": ("Z", "D", "combinational", "cell_rise", (0, 0), "Z from D, combinational, point (0, 0)", "cell_rise"),
+    "disable": ("Z", "TE", "three_state_disable", "cell_rise", (0,), "Z from TE, three_state_disable, point (0,)",
                 "three_state_disable cell_rise"),
 }
 

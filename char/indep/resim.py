@@ -1,29 +1,38 @@
 """Gate j: re-simulate a committed Liberty file with the independent bench.
 
     python -m char.indep.resim --cell llsc__dlxz_1 --corner tt [--lib PATH] [--netlist PATH] [--jobs N]
+                               [--points fixed|midpoints] [--quiet]
 
 Reads cells/<cell>/<cell>__<corner>.lib with a reader of this bench's own (char/indep/libread.py) and the
 cell's extracted netlist build/pex/<cell>.spice (a missing file of either is a failure), simulates with its own
 decks, stimuli and measurements (char/indep: bench.py, probes.py, measure.py, spice.py; nothing of the
-characteriser is imported) and compares:
+characteriser is imported) and compares every table of every arc (timing, constraint and internal-power
+tables) at a fixed list of points (table_points, "fixed"): its four corners (the two ends of a one-axis table)
+and one interior point half-way between grid points on every axis (index (n - 1) // 2 + 0.5 of an axis of n
+points), whose Liberty value is interpolated from the table (linear on each axis, as a table_lookup reader
+does). Every point is a simulation of its own; many points share one ngspice run (PROBES_PER_DECK probes, one
+cell instance each, per deck). With --points midpoints the same comparison runs at every point half-way between
+neighbouring grid points instead (the interpolation study, char/indep/midpoints.py; results under
+build/indep/midpoints/). In detail:
 (a) the named arc: the first combinational arc of the file (D->Z of the latch, A->X of the buffer), cell_rise at
-    the table's interior point (middle slew, middle load) and at a second point (smallest slew, largest load),
-    each within the spec's tolerances.arc_resim (5% or 2 ps, whichever is larger);
-(b) one value or more of every entry type the file holds:
+    every point of the list, each within the spec's tolerances.arc_resim (5% or 2 ps, whichever is larger);
+(b) every entry type the file holds:
 
   entry type                         | how this bench makes it                         | band (rel / abs)
-  cell_rise, cell_fall,              | every timing table at its interior point and    | arc_resim: 5% / 2 ps
-  rise/fall_transition               | the second point; input ramp with the table's   |
+  cell_rise, cell_fall,              | every timing table at every point of the list;  | arc_resim: 5% / 2 ps
+  rise/fall_transition               | input ramp with the point's                     |
   (combinational, rising_edge,       | 20-80% slew, state reached from power-up by     |
   three_state_enable)                | single-pin steps 15 ns apart (probes.py)        |
   three_state_disable cell_rise/fall | output held at VDD/2; last fall of its current  | arc_resim
   and transitions                    | through 10% (90%->10% for the transition)       |
-  rise/fall_constraint (setup, hold) | 4-stage sweep of the separation, output beyond  | 5% / 6 ps
-                                     | the swing fraction 5 ns after the enable's 50%  |
+  rise/fall_constraint (setup, hold) | 4-stage sweep of the separation per point,      | 5% / 6 ps
+                                     | output beyond the swing fraction 5 ns after the |
+                                     | enable's 50%                                    |
   internal_power of outputs          | supply energy of the edge less C_load*VDD^2 on  | 5% / max(0.2 fJ, 0.5% C*VDD^2)
-                                     | a rising output                                 |
+                                     | a rising output, every point of the list        |
   internal_power of inputs           | supply energy of the pin's edge, mean over the  | 10% / 0.2 fJ
-                                     | quiet states (nothing else changes)             |
+                                     | quiet states (nothing else changes), every      |
+                                     | slew of the list                                |
   capacitance, rise/fall_capacitance | |charge of the pin's source| / VDD, greatest    | 10% / 0.1 fF
                                      | over every state; capacitance = their mean      |
   leakage_power (per when)           | VPWR+VPB current x VDD after a 1 s hold         | 5% / 0.01 pW
@@ -44,8 +53,10 @@ characteriser is imported) and compares:
   and the greatest over the states.
 Every attribute and group of the file must be one this gate knows (the *_ATTRS / *_GROUPS sets); any other
 is a failure, never a silent skip. The cell's function, three_state and latch groups set up every stimulus,
-and every probe checks that the output sits where they say before and after its edge.
-One verdict line, PASS only when every check ran and passed; nonzero exit otherwise.
+and every probe checks that the output sits where they say before and after its edge. A table with another
+number of checked values than its list has points is an error.
+Progress lines ("  resim <cell> <corner>: ...") name each finished ngspice run and then each table's result;
+the last line is the one verdict, PASS only when every check ran and passed; nonzero exit otherwise.
 Results: build/indep/resim/<cell>/<corner>/results.json; one ngspice run folder per deck in the same folder.
 ngspice runs are kept by deck hash in build/indep/cache ($LLSC_INDEP_CACHE, --cache; --no-cache runs all): a
 deck identical to an earlier one (same text, same netlist contents, same ngspice and initialisation) is not
@@ -54,6 +65,7 @@ run again.
 from __future__ import annotations
 
 import argparse
+import itertools
 import json
 import math
 import os
@@ -72,9 +84,25 @@ from char.indep.probes import ProbeError
 ROOT = Path(__file__).resolve().parents[2]
 TRAN_OPTIONS = "method=gear reltol=1e-4 trtol=1"
 PROBES_PER_DECK = 12         # probes batched into one ngspice run
-SWEEP_POINTS = 9            # per stage: the bracket shrinks 8 times a stage
-SWEEP_STAGES = 4            # 8 ns / 8**4: resolution 2 ps
-SWEEP_SPAN_NS = 4.0          # first stage of a constraint search: -4 ns .. +4 ns
+# Largest time step of the edge and toggle decks. Their energies integrate the supply current over the raw file's
+# time points; with ngspice's default largest step (a fiftieth of the run, 311 points for a 71 ns run of 12
+# probes) the TE->Z enable energy at 0.05 ns and 2 fF at tt came out 3.685 fJ against 3.494 fJ with a 10 ps
+# step; with 50 ps, 3.477 fJ.
+TRANSIENT_TMAX_NS = 0.05
+# Constraint searches (run_constraints): points per stage, the bracket's two ends included (after the first
+# stage they are known and not simulated again). A search starts over the Liberty value +- NARROW_BANDS bands
+# (at least 6 ps each side) with NARROW_PLAN: 5 points, then 9 inside the interval found (resolution a band /
+# 8, at most 0.75 ps for a 6 ps band); a bracket that does not hold the boundary sends the search to WIDE_PLAN
+# over -SWEEP_SPAN_NS .. +SWEEP_SPAN_NS (8 ns / 8**4: resolution 2 ps).
+NARROW_BANDS = 2.0
+NARROW_PLAN = (5, 9)
+WIDE_PLAN = (9, 9, 9, 9)
+SWEEP_SPAN_NS = 4.0
+# The interpolation study (--points midpoints) uses a cheaper search of the same kind: 5 points over the value
+# +- 1 band, then 5 inside the interval found (resolution an eighth of a band); a boundary more than a band away
+# leaves that bracket and sends the search to WIDE_PLAN, which measures it.
+STUDY_BANDS = 1.0
+STUDY_PLAN = (5, 5)
 
 
 class ResimError(RuntimeError):
@@ -213,6 +241,7 @@ class Check:
     ok: bool = False
     note: str = ""
     alts: dict = field(default_factory=dict)     # name -> (value, rejected?) or (None, text)
+    table: str = ""                              # the Liberty table the value comes from (table_id)
 
     def judge(self):
         if self.mine is None or not math.isfinite(self.mine):
@@ -377,27 +406,62 @@ def read_table(t: Group, tmpl: dict, units: Units) -> dict:
     return axes
 
 
-def pick_points(tab: dict, second: bool = True) -> list[tuple[int, ...]]:
-    """Interior point (middle of each axis), and a second point (first of axis 1, last of axis 2)."""
+def table_id(pin, related, group, when, table) -> str:
+    """A table's name in results and progress lines: pin, related pin, timing type (or internal_power), when."""
+    return f"{pin}{' from ' + related if related else ''} {group}{' when ' + when if when else ''} {table}"
+
+
+POINT_SETS = ("fixed", "midpoints")
+
+
+def _ix(x: float):
+    """An index coordinate: an int at a grid point, a float between two."""
+    return int(x) if float(x).is_integer() else float(x)
+
+
+def table_points(tab: dict, which: str = "fixed") -> list[tuple]:
+    """Points of a table at which the gate simulates, as index coordinates (an int on a grid index, k + 0.5
+    half-way between index k and k + 1):
+    - "fixed" (the gate in CI): the table's corners (both ends of a one-axis table) and one interior point
+      half-way between grid points on every axis, in the middle cell (index (n - 1) // 2 + 0.5 on an axis of n
+      points); its Liberty value is interpolated from the table (tvalue).
+    - "midpoints" (the interpolation study): every point half-way between neighbouring grid points on one
+      axis or more, the other axes on grid points; no grid point itself."""
     dims = [len(tab[a]) for a in tab["order"]]
-    mid = tuple(n // 2 for n in dims)
-    pts = [mid]
-    if second:
-        sec = tuple((0 if k == 0 else n - 1) for k, n in enumerate(dims))
-        if sec != mid:
-            pts.append(sec)
-    return pts
+    if which == "fixed":
+        pts = list(dict.fromkeys(itertools.product(*[(0, n - 1) if n > 1 else (0,) for n in dims])))
+        inner = tuple(_ix((n - 1) // 2 + 0.5) if n > 1 else 0 for n in dims)
+        if inner not in pts:
+            pts.append(inner)
+        return pts
+    if which == "midpoints":
+        axes = [[_ix(k / 2) for k in range(2 * n - 1)] for n in dims]
+        return [p for p in itertools.product(*axes) if any(isinstance(x, float) for x in p)]
+    raise ResimError(f"point set {which!r} not known (one of {', '.join(POINT_SETS)})")
+
+
+def _split(x) -> tuple[int, float]:
+    i = int(math.floor(x))
+    return i, float(x) - i
 
 
 def tvalue(tab: dict, pt: tuple) -> float:
+    """The table's value at an index point: the entry on a grid point, else linear interpolation along each
+    axis between the neighbouring entries (bilinear in the index values, as a table_lookup reader does)."""
     rows = tab["values"]
-    return rows[pt[0]][0] if len(pt) == 1 else rows[pt[0]][pt[1]]
+    (i, fi), (j, fj) = _split(pt[0]), (_split(pt[1]) if len(pt) == 2 else (0, 0.0))
+    i1, j1 = (i + 1 if fi else i), (j + 1 if fj else j)
+    return ((1 - fi) * (1 - fj) * rows[i][j] + fi * (1 - fj) * rows[i1][j] + (1 - fi) * fj * rows[i][j1]
+            + fi * fj * rows[i1][j1])
 
 
 def axis_at(tab: dict, pt: tuple, name: str, default=None):
+    """The axis value at an index point (linear between grid values)."""
     if name not in tab["order"]:
         return default
-    return tab[name][pt[tab["order"].index(name)]]
+    ax = tab[name]
+    i, f = _split(pt[tab["order"].index(name)])
+    return ax[i] if not f else ax[i] + f * (ax[i + 1] - ax[i])
 
 
 def max_cap_from_tables(p: Group, tmpl: dict, u: Units, limit: float):
@@ -468,8 +532,14 @@ def when_of(g: Group):
 # ------------------------------------------------------------------------------------------ the gate
 class Gate:
     def __init__(self, cell: str, corner_name: str, lib_path: Path, netlist: Path, build: Path, jobs: int,
-                 cache: Path | None = None):
+                 cache: Path | None = None, points: str = "fixed", progress: bool = False):
         self.cell = cell
+        if points not in POINT_SETS:
+            raise ResimError(f"point set {points!r} not known (one of {', '.join(POINT_SETS)})")
+        self.points = points
+        self.progress = progress
+        self.tables: list[tuple] = []       # (pin, related pin, timing type or group, when, table, points)
+        self.named_expected = 0
         self.sp = spice.load_spec()
         self.corner = spice.corner(self.sp, corner_name)
         self.lib_path = Path(lib_path)
@@ -483,15 +553,25 @@ class Gate:
         self.probe_log: list[dict] = []
 
     # --- runs
-    def run_decks(self, decks: list[tuple[str, str]]) -> dict:
+    def run_decks(self, decks: list[tuple[str, str]], what: str = "") -> dict:
+        done = []
+
         def go(item):
             name, text = item
             raw, log, dt = spice.run(self.build / name, text, cache=self.cache)
             self.runs.append({"folder": str((self.build / name).relative_to(ROOT)) if self.build.is_relative_to(ROOT)
                               else str(self.build / name), "seconds": round(dt, 1)})
+            done.append(name)
+            self.say(f"{what or 'runs'}: {len(done)}/{len(decks)} ngspice runs done ({name}, "
+                     f"{'an earlier identical run' if dt == 0.0 else f'{dt:.1f} s'})")
             return name, raw
         with ThreadPoolExecutor(max_workers=self.jobs) as ex:
             return dict(ex.map(go, decks))
+
+    def say(self, text: str):
+        """A progress line (never starting with PASS or FAIL: the verdict is the last line)."""
+        if self.progress:
+            print(f"  resim {self.cell} {self.corner['name']}: {text}", flush=True)
 
     def deck(self, probes_, t_stop, options=TRAN_OPTIONS, title="", t_max=None):
         from char.indep import bench
@@ -507,6 +587,18 @@ class Gate:
         c.judge()
         self.checks.append(c)
         return c
+
+    def table_walk(self, groups, what: tuple):
+        """(table group, table, point) for every point of the point set of every table in groups; each table is
+        listed in self.tables (what: pin, related pin, timing type or group, when)."""
+        out = []
+        for t in groups:
+            tab = read_table(t, self.tmpl, self.units)
+            pts = table_points(tab, self.points)
+            tid = table_id(*what, t.name)
+            self.tables.append((tid, len(pts)))
+            out += [(t, tab, pt, tid) for pt in pts]
+        return out
 
     # --- main
     def run(self) -> str:
@@ -541,7 +633,20 @@ class Gate:
         self.static_checks(cell, pins)
         self.transient_checks(cell, pins)
         self.leakage_checks(cell)
+        self.table_summary()
         return self.verdict()
+
+    def table_summary(self):
+        """One progress line per table; a table with another number of checked values than its points is an
+        error (every table is checked at every point of the point set)."""
+        self.table_rows = []
+        for tid, npts in self.tables:
+            cs = [c for c in self.checks if c.table == tid]
+            ok = sum(1 for c in cs if c.ok)
+            self.table_rows.append({"table": tid, "points": npts, "checked": len(cs), "within_band": ok})
+            if len(cs) != npts:
+                self.errors.append(f"table {tid}: {len(cs)} values checked, its point set has {npts}")
+            self.say(f"table {tid}: {ok} of {len(cs)} points within the band")
 
     # --- figures that are not simulated
     def static_checks(self, cell: Group, pins: dict):
@@ -622,24 +727,21 @@ class Gate:
                     continue
                 if tt == "combinational" and arc_named is None:
                     arc_named = (n, rel)
-                for t in tg.groups:
-                    tab = read_table(t, self.tmpl, u)
+                for t, tab, pt, tid in self.table_walk(tg.groups, (n, rel, tt, wt)):
                     out_rise = t.name in ("cell_rise", "rise_transition")
-                    pts = pick_points(tab, second=True)
-                    for pt in pts:
-                        slew = axis_at(tab, pt, "slew")
-                        load = axis_at(tab, pt, "load", min(sp["characterisation"]["loads_pf"]))
-                        if slew is None:
-                            raise ResimError(f"line {t.line}: table {t.name} has no input transition axis")
-                        key = edge_key(n, rel, kind, wt, out_rise, slew, load, (tt, sense))
-                        edge_specs[key] = (wf, tt, sense)
-                        wanted.append(("timing", t.name, n, rel, tt, sense, wt, pt, tvalue(tab, pt), key, tg.line))
+                    if (n, rel) == arc_named and tt == "combinational" and t.name == "cell_rise":
+                        self.named_expected = len(table_points(tab, self.points))
+                    slew = axis_at(tab, pt, "slew")
+                    load = axis_at(tab, pt, "load", min(sp["characterisation"]["loads_pf"]))
+                    if slew is None:
+                        raise ResimError(f"line {t.line}: table {t.name} has no input transition axis")
+                    key = edge_key(n, rel, kind, wt, out_rise, slew, load, (tt, sense))
+                    edge_specs[key] = (wf, tt, sense)
+                    wanted.append(("timing", t.name, n, rel, tt, sense, wt, pt, tvalue(tab, pt), key, tg.line, tid))
             for pg in p.sub("internal_power"):
                 rel = pg.attr("related_pin")
                 wf, wt = when_of(pg)
-                for t in pg.groups:
-                    tab = read_table(t, self.tmpl, u)
-                    pt = pick_points(tab, second=False)[0]
+                for t, tab, pt, tid in self.table_walk(pg.groups, (n, rel, "internal_power", wt)):
                     slew = axis_at(tab, pt, "slew")
                     if slew is None:
                         raise ResimError(f"line {t.line}: power table without an input transition axis")
@@ -662,13 +764,13 @@ class Gate:
                         out_rise = t.name == "rise_power"
                         key = edge_key(n, rel, kind, wt, out_rise, slew, load, (tt, sense))
                         edge_specs[key] = (wf, tt, sense)
-                        wanted.append(("opower", t.name, n, rel, tt, sense, wt, pt, lib_v, key, pg.line))
+                        wanted.append(("opower", t.name, n, rel, tt, sense, wt, pt, lib_v, key, pg.line, tid))
                     else:
                         if rel not in (None, n):
                             raise ResimError(f"line {pg.line}: internal_power of input {n} related to {rel}")
                         toggles.setdefault((n, wt), (wf, set()))[1].add(round(slew, 9))
                         wanted.append(("ipower", t.name, n, None, None, None, wt, pt, lib_v, (n, wt, round(slew, 9)),
-                                       pg.line))
+                                       pg.line, tid))
             if p.attr("direction") == "input":
                 for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
                     if p.attr(k) is not None:
@@ -676,7 +778,7 @@ class Gate:
                         mid = slews_[len(slews_) // 2]
                         toggles.setdefault((n, "*cap"), (None, set()))[1].add(round(mid, 9))
                         wanted.append(("cap", k, n, None, None, None, None, None,
-                                       num(p.attr(k), k) * u.c_pf, (n, "*cap", round(mid, 9)), 0))
+                                       num(p.attr(k), k) * u.c_pf, (n, "*cap", round(mid, 9)), 0, None))
             elif any(p.attr(k) is not None for k in ("capacitance", "rise_capacitance", "fall_capacitance")):
                 raise ResimError(f"output pin {n} carries a capacitance; this bench measures input pins only")
 
@@ -753,7 +855,7 @@ class Gate:
         for k, ch in enumerate(self.split(main_p) if main_p else []):
             t_end = max((p.info["t_edge"] + probes.AFTER_NS) if p.info["kind"] != "toggle" else
                         (p.info["t1"] + 2 * probes.TOGGLE_NS) for p in ch)
-            groups.append((f"transient_{k}", ch, t_end, None))
+            groups.append((f"transient_{k}", ch, t_end, TRANSIENT_TMAX_NS))
         for k, ch in enumerate(self.split(dis_p) if dis_p else []):
             t_end = max(p.info["t_edge"] for p in ch) + probes.DISABLE_AFTER_NS
             groups.append((f"disable_{k}", ch, t_end, probes.DISABLE_TMAX_NS))
@@ -762,7 +864,8 @@ class Gate:
         if self.errors:
             raise ResimError(f"{len(self.errors)} arcs cannot be set up from the Liberty's own description "
                              f"(nothing simulated); first: {self.errors[0]}")
-        raws = self.run_decks(decks)
+        raws = self.run_decks(decks, f"edges and toggles ({len(edge_probes)} edge probes, "
+                                                 f"{len(shared)} toggle probes)")
 
         res = {}
         for name, ch, t_end, _ in groups:
@@ -802,7 +905,7 @@ class Gate:
     def compare(self, w, pins):
         sp = self.sp
         u = self.units
-        kind, name, n, rel, tt, sense, wt, pt, lib_v, key, line = w
+        kind, name, n, rel, tt, sense, wt, pt, lib_v, key, line, tid = w
         if kind in ("timing", "opower"):
             out, rel_, k_, wt_, out_rise, slew, load, ts = key
             other_key = (out, rel_, k_, wt_, not out_rise, slew, load, ts)
@@ -841,7 +944,7 @@ class Gate:
             elif tt in ("rising_edge", "falling_edge"):
                 sense_txt = "edge arc: a sense other than non_unate fails the gate"
             where = f"{n} from {rel}, {tt}{', when ' + wt if wt else ''}, point {pt} (slew {key[5]} ns, load {key[6]} pF)"
-            c = self.add(Check(etype, where, lib_v, mine, b))
+            c = self.add(Check(etype, where, lib_v, mine, b, table=tid))
             add_alts(c, other_edge=other, other_sense=sense_txt)
             if kind == "timing" and tt == "combinational" and name == "cell_rise" and (n, rel) == self.arc_named:
                 c.note = "named arc (a)"
@@ -849,7 +952,7 @@ class Gate:
             slew_key = key
             rs = self.tog_res.get(slew_key)
             if not rs or any(r is None for r in rs):
-                self.add(Check(f"internal_power {name} (input)", f"pin {n}", lib_v / u.e_pj, None, (0, 0),
+                self.add(Check(f"internal_power {name} (input)", f"pin {n}", lib_v / u.e_pj, None, (0, 0), table=tid,
                                note="not measured"))
                 return
             e = [r["energy_rise" if name == "rise_power" else "energy_fall"] for r in rs]
@@ -858,8 +961,9 @@ class Gate:
             other = sum(o) / len(o) / u.e_pj
             b = band("input_power", sp)
             b = (b[0], b[1] / u.e_pj)
-            c = self.add(Check(f"internal_power {name} (input)", f"pin {n}{', when ' + wt if wt else ''}, slew "
-                               f"{key[2]} ns, mean over {len(rs)} quiet states", lib_v / u.e_pj, mine, b))
+            c = self.add(Check(f"internal_power {name} (input)", f"pin {n}{', when ' + wt if wt else ''}, point {pt} "
+                               f"(slew {key[2]} ns), mean over {len(rs)} quiet states", lib_v / u.e_pj, mine, b,
+                               table=tid))
             add_alts(c, other_edge=other)
         elif kind == "cap":
             rs = self.tog_res.get(key)
@@ -880,13 +984,10 @@ class Gate:
     def plan_constraints(self, cons):
         ctx = self.ctx
         jobs = []
-        u = self.units
         for (n, rel, tt, t, wf, wt) in cons:
-            tab = read_table(t, self.tmpl, u)
-            pt = pick_points(tab, second=False)[0]
-            rslew = axis_at(tab, pt, "rslew")
-            cslew = axis_at(tab, pt, "cslew")
-            if rslew is None or cslew is None:
+            walk = self.table_walk([t], (n, rel, tt, wt))
+            tab = walk[0][1]
+            if axis_at(tab, walk[0][2], "rslew") is None or axis_at(tab, walk[0][2], "cslew") is None:
                 raise ResimError(f"line {t.line}: constraint table without related/constrained transition axes")
             check = "setup" if tt.startswith("setup") else "hold"
             rel_post = tt.endswith("rising")
@@ -906,10 +1007,12 @@ class Gate:
             if found is None:
                 self.errors.append(f"{check} of {n} against {rel} ({t.name}): no state tells the outcome apart")
                 continue
-            jobs.append({"pin": n, "rel": rel, "tt": tt, "name": t.name, "wt": wt, "pt": pt, "rslew": rslew,
-                         "cslew": cslew, "check": check, "rel_post": rel_post, "dnew": dnew, "out": found[0],
-                         "path": found[1], "good": found[2], "lib": tvalue(tab, pt),
-                         "lo": -SWEEP_SPAN_NS, "hi": SWEEP_SPAN_NS, "line": t.line})
+            for _, _, pt, tid in walk:
+                jobs.append({"pin": n, "rel": rel, "tt": tt, "name": t.name, "wt": wt, "pt": pt,
+                             "rslew": axis_at(tab, pt, "rslew"), "cslew": axis_at(tab, pt, "cslew"),
+                             "check": check, "rel_post": rel_post, "dnew": dnew, "out": found[0],
+                             "path": found[1], "good": found[2], "lib": tvalue(tab, pt),
+                             "lo": -SWEEP_SPAN_NS, "hi": SWEEP_SPAN_NS, "line": t.line, "table": tid})
         return jobs
 
     def walk(self, path):
@@ -920,68 +1023,96 @@ class Gate:
         return s
 
     def run_constraints(self, jobs):
+        """Each search first sweeps a bracket around the table's value (NARROW_PLAN: lib +- NARROW_BANDS bands,
+        then one finer stage); a search whose bracket does not hold the boundary (fails at its low end and
+        passes from some separation on) starts again over the wide bracket (WIDE_PLAN over +-SWEEP_SPAN_NS), so
+        every point ends with a measured least passing separation or a failure. Stages of all searches run
+        together, many probes to a deck."""
         ctx = self.ctx
+        u = self.units
         load = min(self.sp["characterisation"]["loads_pf"])
-        for stage in range(SWEEP_STAGES):
+        for jb in jobs:
+            rel, ab = band(jb["name"], self.sp)
+            lib_ns = jb["lib"] * u.t_ns
+            nb, plan = (STUDY_BANDS, STUDY_PLAN) if self.points == "midpoints" else (NARROW_BANDS, NARROW_PLAN)
+            half = nb * max(rel * abs(lib_ns), ab)
+            jb.update(mode="narrow", plan=list(plan), stage=0, lo=lib_ns - half, hi=lib_ns + half)
+        rnd = 0
+        while True:
             plist = []
+            live = [jb for jb in jobs if not jb.get("failed") and jb["stage"] < len(jb["plan"])]
+            if not live:
+                break
             for j, jb in enumerate(jobs):
-                if jb.get("failed"):
+                if jb not in live:
                     continue
-                xs = [jb["lo"] + (jb["hi"] - jb["lo"]) * k / (SWEEP_POINTS - 1) for k in range(SWEEP_POINTS)]
+                npts = jb["plan"][jb["stage"]]
+                xs = [jb["lo"] + (jb["hi"] - jb["lo"]) * k / (npts - 1) for k in range(npts)]
                 jb["xs"] = xs
+                # after a search's first stage its bracket ends are known (lo failed, hi passed): only the points
+                # between them are simulated (a separation within a few ps of the boundary may come out either
+                # way in another deck, whose time steps differ)
+                jb["sim"] = xs if jb["stage"] == 0 else xs[1:-1]
                 t_r50 = probes.first_time(jb["path"]) + max(0.0, jb["hi"] if jb["check"] == "setup" else -jb["lo"]) \
                     + ctx.ramp(max(jb["rslew"], jb["cslew"])) + 0.5
                 jb["probes"] = []
-                for k, x in enumerate(xs):
+                for k, x in enumerate(jb["sim"]):
                     p = probes.constraint_probe(ctx, f"c{j}_{k}", jb["pin"], jb["dnew"], jb["rel"], jb["rel_post"],
                                                 jb["check"], x, jb["cslew"], jb["rslew"], t_r50, load, jb["out"],
                                                 jb["good"], jb["path"])
                     jb["probes"].append(p)
                     plist.append(p)
-            if not plist:
-                break
             chunks = self.split(plist)
             decks = []
             for k, ch in enumerate(chunks):
                 t_end = max(p.info["t_check"] for p in ch) + 0.5
-                decks.append((f"constraint_s{stage}_{k}", self.deck(ch, t_end, title=f"constraint stage {stage}")))
-            raws = self.run_decks(decks)
+                decks.append((f"constraint_r{rnd}_{k}", self.deck(ch, t_end, title=f"constraint round {rnd}")))
+            raws = self.run_decks(decks, f"constraint searches, round {rnd + 1} ({len(live)} of {len(jobs)} "
+                                         f"searches)")
             where = {}
             for k, ch in enumerate(chunks):
                 for p in ch:
-                    where[p.name] = raws[f"constraint_s{stage}_{k}"]
-            for jb in jobs:
-                if jb.get("failed"):
-                    continue
+                    where[p.name] = raws[f"constraint_r{rnd}_{k}"]
+            for jb in live:
                 res = [probes.constraint_pass(ctx, where[p.name], p) for p in jb["probes"]]
-                self.probe_log.append({"run": f"constraint_s{stage}", "search": f"{jb['tt']} {jb['name']} {jb['pin']}",
-                                       "x_ns": jb["xs"], "pass": res})
+                if jb["stage"] > 0:
+                    res = [False] + res + [True]
+                self.probe_log.append({"run": f"constraint_r{rnd}",
+                                       "search": f"{jb['tt']} {jb['name']} {jb['pin']} point {jb['pt']}",
+                                       "mode": jb["mode"], "x_ns": jb["xs"], "pass": res,
+                                       "simulated": len(jb["sim"])})
                 try:
                     k = probes.boundary(jb["xs"], res)
                 except ProbeError as e:
-                    jb["failed"] = f"{jb['check']} {jb['name']} of {jb['pin']}, stage {stage}: {e}"
+                    if jb["mode"] == "narrow":
+                        jb.update(mode="wide", plan=list(WIDE_PLAN), stage=0, lo=-SWEEP_SPAN_NS, hi=SWEEP_SPAN_NS)
+                        continue
+                    jb["failed"] = f"{jb['check']} {jb['name']} of {jb['pin']}, point {jb['pt']}, wide search: {e}"
                     continue
                 jb["lo"], jb["hi"] = jb["xs"][k - 1], jb["xs"][k]
-        u = self.units
+                jb["stage"] += 1
+            rnd += 1
         vals = {}
         for jb in jobs:
             if jb.get("failed"):
                 self.errors.append(jb["failed"])
                 continue
-            vals[(jb["pin"], jb["rel"], jb["tt"], jb["name"])] = jb["hi"]
+            vals[(jb["pin"], jb["rel"], jb["tt"], jb["name"], jb["pt"])] = jb["hi"]
         for jb in jobs:
-            key = (jb["pin"], jb["rel"], jb["tt"], jb["name"])
+            key = (jb["pin"], jb["rel"], jb["tt"], jb["name"], jb["pt"])
             mine = vals.get(key)
             b = band(jb["name"], self.sp)
             b = (b[0], b[1] / u.t_ns)
             where = (f"{jb['pin']} against {jb['rel']}, {jb['tt']}{', when ' + jb['wt'] if jb['wt'] else ''}, point "
                      f"{jb['pt']} (related slew {jb['rslew']} ns, constrained slew {jb['cslew']} ns); least passing "
-                     f"separation, resolution {(jb['hi'] - jb['lo']) * 1000:.1f} ps" if mine is not None else jb["pin"])
-            c = self.add(Check(jb["tt"] + " " + jb["name"], where, jb["lib"], None if mine is None else mine / u.t_ns, b))
+                     f"separation, resolution {(jb['hi'] - jb['lo']) * 1000:.2f} ps, {jb['mode']} search" if mine is not None
+                     else jb["pin"])
+            c = self.add(Check(jb["tt"] + " " + jb["name"], where, jb["lib"], None if mine is None else mine / u.t_ns, b,
+                               table=jb["table"]))
             other = vals.get((jb["pin"], jb["rel"], jb["tt"],
-                              "fall_constraint" if jb["name"] == "rise_constraint" else "rise_constraint"))
+                              "fall_constraint" if jb["name"] == "rise_constraint" else "rise_constraint", jb["pt"]))
             opp_tt = jb["tt"].replace("setup", "HOLD").replace("hold", "setup").replace("HOLD", "hold")
-            opp = vals.get((jb["pin"], jb["rel"], opp_tt, jb["name"]))
+            opp = vals.get((jb["pin"], jb["rel"], opp_tt, jb["name"], jb["pt"]))
             add_alts(c, other_edge=None if other is None else other / u.t_ns,
                      extra={} if opp is None else {f"{opp_tt} value": opp / u.t_ns})
 
@@ -1031,7 +1162,7 @@ class Gate:
         chunks = self.split(plist)
         decks = [(f"leakage_{k}", self.deck(ch, probes.LEAK_END_NS, options=opts, title="leakage"))
                  for k, ch in enumerate(chunks)]
-        raws = self.run_decks(decks)
+        raws = self.run_decks(decks, f"leakage ({len(plist)} states)")
         where = {p.name: raws[f"leakage_{k}"] for k, ch in enumerate(chunks) for p in ch}
         mine = {}
         for p in plist:
@@ -1075,8 +1206,8 @@ class Gate:
         bad = [c for c in self.checks if not c.ok]
         types = sorted({c.etype for c in self.checks})
         named = [c for c in self.checks if c.note == "named arc (a)"]
-        if self.arc_named is not None and len(named) < 2:
-            self.errors.append(f"named arc (a): {len(named)} points checked, expected 2")
+        if self.arc_named is not None and (not named or len(named) != self.named_expected):
+            self.errors.append(f"named arc (a): {len(named)} points checked, expected {self.named_expected}")
         self.summary = {"checks": len(self.checks), "failed": len(bad), "errors": len(self.errors),
                         "entry_types": types}
         if bad or self.errors:
@@ -1093,9 +1224,10 @@ class Gate:
     def dump(self, path: Path, verdict_line: str):
         out = {"cell": self.cell, "corner": self.corner, "liberty": str(self.lib_path), "netlist": str(self.netlist),
                "bands": bands_source(self.sp),
+               "points": self.points, "tables": getattr(self, "table_rows", []),
                "verdict": verdict_line, "errors": self.errors, "runs": self.runs, "probes": self.probe_log,
                "checks": [{"etype": c.etype, "where": c.where, "lib": c.lib, "mine": c.mine, "band": list(c.band),
-                           "ok": c.ok, "note": c.note,
+                           "ok": c.ok, "note": c.note, "table": c.table,
                            "alts": {k: list(v) for k, v in c.alts.items()}} for c in self.checks]}
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(out, indent=1))
@@ -1113,10 +1245,15 @@ def main(argv=None):
                     help="folder of earlier ngspice runs by deck hash, where an identical deck is not run again "
                          "(default $LLSC_INDEP_CACHE, else build/indep/cache)")
     ap.add_argument("--no-cache", action="store_true", help="run every deck")
+    ap.add_argument("--points", choices=POINT_SETS, default="fixed",
+                    help="fixed: each table's corners and one interior point (the gate); midpoints: every point "
+                         "half-way between grid points (the interpolation study, char/indep/midpoints.py)")
+    ap.add_argument("--quiet", action="store_true", help="no progress lines, the verdict only")
     a = ap.parse_args(argv)
     lib = a.lib or ROOT / "cells" / a.cell / f"{a.cell}__{a.corner}.lib"
     net = a.netlist or ROOT / "build" / "pex" / f"{a.cell}.spice"
-    build = (a.build or ROOT / "build" / "indep" / "resim" / a.cell / a.corner).resolve()
+    sub = "resim" if a.points == "fixed" else a.points
+    build = (a.build or ROOT / "build" / "indep" / sub / a.cell / a.corner).resolve()
     t0 = time.monotonic()
     gate = None
     try:
@@ -1129,7 +1266,7 @@ def main(argv=None):
         if not a.no_cache:
             cache = (a.cache or Path(os.environ.get("LLSC_INDEP_CACHE") or ROOT / "build" / "indep" / "cache")).resolve()
             cache.mkdir(parents=True, exist_ok=True)
-        gate = Gate(a.cell, a.corner, lib, net, build, a.jobs, cache)
+        gate = Gate(a.cell, a.corner, lib, net, build, a.jobs, cache, points=a.points, progress=not a.quiet)
         summary = gate.run()
         line = f"PASS resim {a.cell} {a.corner}: {summary} ({time.monotonic() - t0:.1f} s)"
         rc = 0

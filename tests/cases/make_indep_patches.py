@@ -96,6 +96,29 @@ def edit_cell_leak_max(lines, lib):
             f"states ({hi[1].attr('value')})")
 
 
+def edit_constraint_corner(lines, lib):
+    """One corner entry of one table: the setup_falling rise_constraint of D against GATE at its last row and
+    column (largest GATE and D transitions), raised by 20%. Only that entry changes."""
+    cell, _ = d_arc(lib)
+    d = [p for p in cell.sub("pin") if p.arg == "D"][0]
+    tgs = [t for t in d.sub("timing") if t.attr("related_pin") == "GATE" and t.attr("timing_type") == "setup_falling"]
+    if len(tgs) != 1:
+        raise SystemExit(f"{LIB}: {len(tgs)} setup_falling groups of D against GATE, expected 1")
+    tab = [g for g in tgs[0].groups if g.name == "rise_constraint"][0]
+    i1, i2, rows = libread.table(tab)
+    r, c = len(rows) - 1, len(rows[-1]) - 1
+    k = attr_line(tab, "values") - 1 + r
+    q = lines[k].index('"')
+    inner, tail = lines[k][q + 1:].split('"', 1)
+    nums = [x.strip() for x in inner.split(",")]
+    old = nums[c]
+    nums[c] = f"{float(old) * 1.2:.6g}"
+    lines[k] = lines[k][:q + 1] + ", ".join(nums) + '"' + tail
+    return (f"the setup_falling rise_constraint table of pin D (related_pin GATE) has its corner entry at the "
+            f"largest GATE and D transitions (row {r}, column {c}) raised by 20%, {old} -> {nums[c]} ns; "
+            f"every other entry is unchanged")
+
+
 def edit_truncated(lines, lib):
     total = len(lines)
     n = total // 2
@@ -109,6 +132,7 @@ PATCHES = {
     "indep_resim_leak_min_for_max.patch": edit_leak_min_for_max,
     "indep_resim_cell_leak_max.patch": edit_cell_leak_max,
     "indep_resim_truncated.patch": edit_truncated,
+    "indep_resim_constraint_corner.patch": edit_constraint_corner,
 }
 
 

@@ -18,6 +18,7 @@ from pathlib import Path
 from char import netlist, stim
 
 SUPPLY_PINS = ("VPWR", "VPB")
+TRAN_TAIL_NS = 0.1      # Bench.tran runs this much past the last instant a point measures
 GROUND_PINS = ("VGND", "VNB")
 
 
@@ -77,7 +78,9 @@ class Bench:
         self.ctl.append(f"alter c{pin.lower()} = {pf * 1e-12:.6g}")
 
     def tran(self, t_end_ns, step_ps):
-        self.ctl.append(f"tran {step_ps}p {t_end_ns:.6g}n 0 {step_ps}p")
+        """A transient to t_end_ns plus TRAN_TAIL_NS: a measurement at t_end_ns itself (the last settle check
+        of a point) then lies inside the run, not on its last time point."""
+        self.ctl.append(f"tran {step_ps}p {t_end_ns + TRAN_TAIL_NS:.6g}n 0 {step_ps}p")
 
     def tran_raw(self, cmd):
         self.ctl.append(cmd)

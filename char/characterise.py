@@ -5,7 +5,8 @@ Usage: python -m char.characterise --cell llsc__dlxz_1 [--netlist PATH] [--corne
              parasitics (build/pex/<cell>.spice, same .subckt pin order; --pex picks it).
 Each arc kind is one ngspice run (single-threaded) in its own folder build/char/<cell>/<corner>/<job>/; all
 runs of all corners go to a pool of --jobs processes (default: LLSC_CHAR_JOBS or the number of cores).
-Prints one line starting PASS or FAIL; nonzero exit on failure (any failed run, unparsed or missing result).
+Prints a progress line for every finished run ("  characterise <cell>: k/N <corner> <job> (s)"; --quiet: none)
+and then one line starting PASS or FAIL; nonzero exit on failure (any failed run, unparsed or missing result).
 """
 import argparse
 import datetime
@@ -105,7 +106,7 @@ def ngspice_version():
     raise CharError("ngspice -v printed no version")
 
 
-def characterise(cell, corners, net, jobs_n=None, root=netlist.ROOT):
+def characterise(cell, corners, net, jobs_n=None, root=netlist.ROOT, progress=False):
     sp = netlist.spec(root)
     netlist.read_subckt(net, cell, sp)
     version = ngspice_version()
@@ -118,12 +119,22 @@ def characterise(cell, corners, net, jobs_n=None, root=netlist.ROOT):
         for j in jobs:
             work.append((c, j, netlist.run_dir(cell, c, j.name, root)))
     n = jobs_n or int(os.environ.get("LLSC_CHAR_JOBS", os.cpu_count() or 1))
+    finished = []
+    if progress:
+        print(f"  characterise {cell}: {len(work)} ngspice runs (one per arc kind and corner), {max(1, n)} at once",
+              flush=True)
 
     def one(item):
         c, j, folder = item
         t0 = time.monotonic()
-        log = run_deck(folder, j.deck, timeout=j.timeout)
-        res = j.post(parse_results(log, j.keys))
+        try:
+            log = run_deck(folder, j.deck, timeout=j.timeout)
+            res = j.post(parse_results(log, j.keys))
+        finally:
+            finished.append(j.name)
+            if progress:
+                print(f"  characterise {cell}: {len(finished)}/{len(work)} {c} {j.name} "
+                      f"({time.monotonic() - t0:.0f} s)", flush=True)
         return c, j.name, res, time.monotonic() - t0
 
     t0 = time.monotonic()
@@ -166,12 +177,13 @@ def main(argv=None):
     ap.add_argument("--pex", action="store_true", help="use build/pex/<cell>.spice")
     ap.add_argument("--corners", nargs="*", default=None)
     ap.add_argument("--jobs", type=int, default=None)
+    ap.add_argument("--quiet", action="store_true", help="no progress lines (one per finished run), the verdict only")
     a = ap.parse_args(argv)
     try:
         sp = netlist.spec()
         net = Path(a.netlist) if a.netlist else (netlist.pex_netlist(a.cell) if a.pex else netlist.default_netlist(a.cell))
         corners = a.corners or sp["corners"]["liberty_corners"]
-        paths, wall = characterise(a.cell, corners, net, a.jobs)
+        paths, wall = characterise(a.cell, corners, net, a.jobs, progress=not a.quiet)
     except (CharError, netlist.NetlistError, KeyError, OSError) as e:
         print(f"FAIL characterise {a.cell}: {e}")
         return 1

@@ -28,6 +28,9 @@ LATCH_RESULTS = ["delay_D_Z", "edge_GATE_Z", "tristate_enable_TE_Z", "tristate_d
                  "leakage"]
 
 
+GRID_KEYS = ("input_slews_ns", "loads_pf", "constraint_slews_ns", "disable_slews_ns")
+
+
 class LibertyError(RuntimeError):
     pass
 
@@ -135,9 +138,8 @@ def check(data, sp, cell, corner):
     if abs(float(data["vdd"]) - float(c["vdd"])) > 1e-9 or float(data["temp"]) != float(c["temp"]):
         raise LibertyError(f"JSON corner {data['vdd']} V {data['temp']} C differs from the spec's {corner}")
     ch = sp["characterisation"]
-    if data.get("characterisation", {}).get("input_slews_ns") != ch["input_slews_ns"] or \
-            data.get("characterisation", {}).get("loads_pf") != ch["loads_pf"]:
-        raise LibertyError("JSON was measured on another slew/load grid than the spec's")
+    if any(data.get("characterisation", {}).get(k) != ch[k] for k in GRID_KEYS):
+        raise LibertyError(f"JSON was measured on another slew/load grid than the spec's ({', '.join(GRID_KEYS)})")
     spc = sp["cells"][cell]
     if data["kind"] == "latch_tristate":
         need = LATCH_RESULTS
@@ -158,6 +160,7 @@ def write(sp, cell, corners_data, area):
     corner = d["corner"]
     ch = sp["characterisation"]
     slews, loads = ch["input_slews_ns"], ch["loads_pf"]
+    cslews, dslews = ch["constraint_slews_ns"], ch["disable_slews_ns"]
     dth = ch["delay_threshold"] * 100
     lo, hi = (x * 100 for x in ch["slew_thresholds"])
     res = d["results"]
@@ -173,7 +176,14 @@ def write(sp, cell, corners_data, area):
         w.line("   table, at most the largest load of the grid).")
     if d["kind"] == "latch_tristate":
         w.line("   three_state_disable: output held at VDD/2, time for its current to fall to 10% of its enabled")
-        w.line("   value (transition: from 90% to 10%). Setup/hold: bisection, Z beyond the spec's swing fraction.")
+        w.line("   value (transition: from 90% to 10%), timed from TE's 50% point. A negative delay is what this")
+        w.line("   convention gives when that current is down to 10% before TE's falling ramp reaches VDD/2: in")
+        w.line("   the 0-to-Z case (cell_rise) TE itself is the gate of the pull-down transistor that turns off,")
+        w.line("   and its current is down to 10% once TE is a little above that transistor's threshold voltage;")
+        w.line("   where that level lies above VDD/2 (at ss, 1.6 V and -40 C) the delay is negative and grows in")
+        w.line("   size with the ramp's length. (1-to-Z goes through the TE inverter first and stays positive.)")
+        w.line("   Disable tables take their slews from the spec's characterisation.disable_slews_ns.")
+        w.line("   Setup/hold: bisection, Z beyond the spec's swing fraction.")
     w.line("*/")
     w.open(f'library ("{cell}__{corner}")')
     w.line("technology (cmos);")
@@ -204,22 +214,22 @@ def write(sp, cell, corners_data, area):
     w.line(f"voltage_map (VPB, {num(d['vdd'])});")
     w.line("voltage_map (VGND, 0);")
     w.line("voltage_map (VNB, 0);")
-    n, m = len(slews), len(loads)
+    n, m, nc, nd = len(slews), len(loads), len(cslews), len(dslews)
     w.open(f"lu_table_template (delay_{n}x{m})")
     w.attr("variable_1", "input_net_transition")
     w.attr("variable_2", "total_output_net_capacitance")
     w.line(f"index_1 ({vec(slews)});")
     w.line(f"index_2 ({vec(loads)});")
     w.close()
-    w.open(f"lu_table_template (delay_{n})")
+    w.open(f"lu_table_template (delay_{nd})")
     w.attr("variable_1", "input_net_transition")
-    w.line(f"index_1 ({vec(slews)});")
+    w.line(f"index_1 ({vec(dslews)});")
     w.close()
-    w.open(f"lu_table_template (constraint_{n}x{n})")
+    w.open(f"lu_table_template (constraint_{nc}x{nc})")
     w.attr("variable_1", "related_pin_transition")
     w.attr("variable_2", "constrained_pin_transition")
-    w.line(f"index_1 ({vec(slews)});")
-    w.line(f"index_2 ({vec(slews)});")
+    w.line(f"index_1 ({vec(cslews)});")
+    w.line(f"index_2 ({vec(cslews)});")
     w.close()
     w.open(f"power_lut_template (energy_{n}x{m})")
     w.attr("variable_1", "input_transition_time")
@@ -305,7 +315,7 @@ def write(sp, cell, corners_data, area):
                 w.attr("timing_type", ttype)
                 for e in ("rise", "fall"):
                     c = edges[e]
-                    w.table(f"{e}_constraint", f"constraint_{n}x{n}", c["index_1"], c["index_2"], c[f"{e}_constraint"])
+                    w.table(f"{e}_constraint", f"constraint_{nc}x{nc}", c["index_1"], c["index_2"], c[f"{e}_constraint"])
                 w.close()
         else:
             w.attr("direction", "output")
@@ -330,7 +340,7 @@ def write(sp, cell, corners_data, area):
                 w.attr("timing_sense", t["timing_sense"])
                 if t["index_2"] is None:
                     for q in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                        w.table(q, f"delay_{n}", t["index_1"], None, t[q])
+                        w.table(q, f"delay_{nd}", t["index_1"], None, t[q])
                 else:
                     for q in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                         w.table(q, f"delay_{n}x{m}", t["index_1"], t["index_2"], t[q])

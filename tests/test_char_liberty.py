@@ -178,21 +178,26 @@ def expected_max_cap(data, pin):
 
 
 def test_max_capacitance_derived(tmp_path):
-    """One row of the D->Z rise transitions reaches the limit at 0.006 pF; every other row lies below the limit
-    up to the largest load: the file says 0.006."""
+    """One row of the D->Z rise transitions reaches the limit between its second and third load (linear: at
+    0.0075 pF on the grid 0.002, 0.005, 0.01, 0.02, 0.04 pF); every other row lies below the limit up to the
+    largest load: the file says that load."""
     d = json.loads(UNIQUE.read_text())
-    d["results"]["delay_D_Z"]["rise_transition"][1] = [0.5, 2.5, 6.0]
+    loads = d["results"]["delay_D_Z"]["index_2"]
+    row = [0.5, 1.0, 2.0] + [4.0 + k for k in range(len(loads) - 3)]
+    d["results"]["delay_D_Z"]["rise_transition"][1] = row
+    want = loads[1] + (1.5 - 1.0) / (2.0 - 1.0) * (loads[2] - loads[1])
     j = tmp_path / "m.json"
     j.write_text(json.dumps(d))
     rc, out, p = write_lib(tmp_path, j)
     assert rc == 0, out
     z = {g["args"][0]: g for g in sub(sub(parse(p.read_text()), "cell")[0], "pin")}["Z"]
-    assert close(float(z["attrs"]["max_capacitance"]), 0.006)
+    assert close(float(z["attrs"]["max_capacitance"]), want)
 
 
 def test_fails_when_smallest_load_exceeds_max_transition(tmp_path):
     d = json.loads(UNIQUE.read_text())
-    d["results"]["edge_GATE_Z"]["fall_transition"][2] = [1.6, 2.5, 6.0]
+    n = len(d["results"]["edge_GATE_Z"]["index_2"])
+    d["results"]["edge_GATE_Z"]["fall_transition"][2] = [1.6 + k for k in range(n)]
     j = tmp_path / "m.json"
     j.write_text(json.dumps(d))
     rc, out, _ = write_lib(tmp_path, j)

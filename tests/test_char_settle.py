@@ -6,7 +6,7 @@ the run fails. Here: the limit on each side of each rail (just past it fails, ju
 failing among nodes that pass), the state nodes read from the CDL, a netlist whose devices are not MOSFETs,
 and one ngspice run of the three-state enable bench of the latch at the slow corner (ss) on its CDL: with the
 preparatory gap of 1 ns that the benches used before, the check fails (the latch is still taking D when TE
-rises); with the benches' gap (PREP_GAP_NS) it passes. Run time: about 20 s (two ngspice runs).
+rises); with the bench's gap (ENABLE_PREP_NS, the gap after each preparatory event of that bench) it passes. Run time: about 20 s (two ngspice runs).
 """
 from pathlib import Path
 
@@ -78,13 +78,13 @@ def test_non_mosfet_device_card_fails(tmp_path):
 
 def _enable_point(tmp_path: Path, gap: float):
     prof = cells.profile(SP, CELL)
-    old = common.PREP_GAP_NS
-    common.PREP_GAP_NS = gap
+    old = common.ENABLE_PREP_NS
+    common.ENABLE_PREP_NS = gap
     try:
         b = Bench(SP, "ss", CELL, CDL, f"{CELL} enable one point ss")
         edges = common.opener_point(b, "p", prof, prof["te"], 0.2, 0.01, {prof["enable"]: 1})
     finally:
-        common.PREP_GAP_NS = old
+        common.ENABLE_PREP_NS = old
     r = parse_results(run_deck(tmp_path / f"gap{gap:g}", b.deck(), timeout=600), b.keys)
     return b, r, edges
 
@@ -96,7 +96,7 @@ def test_former_1ns_gap_fails_at_ss(tmp_path):
 
 
 def test_bench_gap_settles_at_ss(tmp_path):
-    b, r, edges = _enable_point(tmp_path, common.PREP_GAP_NS)
+    b, r, edges = _enable_point(tmp_path, common.ENABLE_PREP_NS)
     common.check_settled(b, r)
     common.check_pre(b, r)
     for et, oe in edges:

@@ -1,8 +1,8 @@
 """A damaged copy of our latch's committed tt Liberty against the regeneration gate and the re-simulation gate.
 
 tests/cases/dmg_liberty_delay_halved.patch halves one delay in cells/llsc__dlxz_1/llsc__dlxz_1__tt.lib:
-cell_rise of the D->Z arc (pin Z, related_pin D, combinational) at the table's interior point (second input
-slew, second load), the point the re-simulation gate checks first for its named arc.
+cell_rise of the D->Z arc (pin Z, related_pin D, combinational) at the table's first corner (first input
+slew, first load), the point the re-simulation gate checks first for its named arc.
 
 - views.liberty_gate (gate i) compares the committed file with the one regenerated from the measurements:
   the copy takes build/char/llsc__dlxz_1/tt.json (made by char.characterise) and regenerates
@@ -33,7 +33,7 @@ CORNER = "tt"
 JSON = f"char/{LATCH}/{CORNER}.json"
 PEX = f"pex/{LATCH}.spice"
 LIB = f"cells/{LATCH}/{LATCH}__{CORNER}.lib"
-NAMED_POINT = "Z from D, combinational, point (1, 1)"      # resim's label of the halved entry
+NAMED_POINT = "Z from D, combinational, point (0, 0)"      # resim's label of the halved entry
 RESIM_TIMEOUT_S = 7200                                      # safety net; a time-out is a failure
 CACHE_ENV = {"LLSC_INDEP_CACHE": str(ROOT / "build" / "indep" / "cache")}   # runs by deck hash (see above)
 
@@ -62,7 +62,7 @@ def test_liberty_delay_halved_fails_liberty_gate(tmp_path):
     apply_patch(repo, PATCH)
     rc, out = run(gate, cwd=repo, timeout=600)
     hit = [l.strip() for l in out.splitlines()          # the gate's failure lines (not its "worst" summary)
-           if "related_pin=D timing_type=combinational" in l and "cell_rise(" in l and "values[1][1]" in l
+           if "related_pin=D timing_type=combinational" in l and "cell_rise(" in l and "values[0][0]" in l
            and "off by" in l]
     caught = rc != 0 and [l[:4] for l in lines_of(out)] == ["FAIL"] and len(hit) == 1 and f"{new:g}" in hit[0]
     record_damage(FAULT, "views.liberty_gate", caught,

@@ -89,7 +89,11 @@ def test_truncated_synthetic_liberty_raises_at_every_cut():
 
 def test_table_that_does_not_fit_its_index_raises():
     text = S.liberty_text("llsc__dlxz_1", "tt", SPEC)
-    bad = text.replace('index_2 ("0.002, 0.01, 0.04")', 'index_2 ("0.002, 0.01")', 2)
+    loads = SPEC["characterisation"]["loads_pf"]
+    full = 'index_2 ("' + ", ".join(f"{v:g}" for v in loads) + '")'
+    short = 'index_2 ("' + ", ".join(f"{v:g}" for v in loads[:-1]) + '")'       # one load fewer
+    assert full in text
+    bad = text.replace(full, short, 2)
     lib = LB.parse(bad)
     tm = LB.templates(lib)
     z = lib.group("cell", "llsc__dlxz_1").group("pin", "Z")

@@ -221,7 +221,10 @@ def test_when_condition_changed_fails(tmp_path):
 def test_index_changed_fails_even_by_a_little(tmp_path):
     def idx(lib):
         t = table(lib, "Z", "D", "combinational", "cell_rise")
-        t.attr("index_2").values[0] = LB.Value("0.002, 0.0100001, 0.04", True)
+        old = t.attr("index_2").values[0].text
+        new = old.replace("0.01,", "0.0100001,", 1)            # one index value moved by 1e-5 relative
+        assert new != old
+        t.attr("index_2").values[0] = LB.Value(new, True)
     ok, out = passes(*write_pair(tmp_path, idx))
     assert not ok and "table index differs" in out, out
 

@@ -22,6 +22,9 @@ CELLS = list(SPEC["cells"])
 CELL = "llsc__dlxz_1"
 SLEWS = SPEC["characterisation"]["input_slews_ns"]
 LOADS = SPEC["characterisation"]["loads_pf"]
+# the point the specify block takes its delays at (spec views.verilog_delay_point), read here from the spec
+DP_SLEW = float(SPEC["views"]["verilog_delay_point"]["input_slew_ns"])
+DP_LOAD = float(SPEC["views"]["verilog_delay_point"]["load_pf"])
 
 TB = """`timescale 1ns / 1ps
 module tb;
@@ -81,18 +84,18 @@ def simulate(vfile, tmp_path, defines=()):
 
 
 def lib_entry(lib_file, pin, related, ttype, name):
-    """Table entry at the middle slew and middle load, found here without the writer's code."""
+    """Table entry at the delay point's slew and load, found here without the writer's code."""
     lib = LB.read(lib_file)
     for t in lib.group("cell", CELL).group("pin", pin).groups("timing"):
         if t.get("related_pin") == related and t.get("timing_type") == ttype:
             tbl = t.group(name)
             i1 = LB.numbers(tbl.attr("index_1").value)
             if tbl.attr("index_2") is None:          # one-index table (input slew only)
-                return LB.numbers(tbl.attr("values").values[0])[i1.index(SLEWS[1])]
+                return LB.numbers(tbl.attr("values").values[0])[i1.index(DP_SLEW)]
             i2 = LB.numbers(tbl.attr("index_2").value)
-            row = LB.numbers(tbl.attr("values").values[i1.index(SLEWS[1])])
+            row = LB.numbers(tbl.attr("values").values[i1.index(DP_SLEW)])
             var2 = LB.templates(lib)[tbl.name].get("variable_2")
-            return row[i2.index(LOADS[1] if var2 == "total_output_net_capacitance" else SLEWS[1])]
+            return row[i2.index(DP_LOAD if var2 == "total_output_net_capacitance" else DP_SLEW)]
     raise KeyError((pin, related, ttype))
 
 
@@ -162,9 +165,11 @@ def test_specify_takes_the_middle_entry(repo):
     t = [x for x in lib.group("cell", CELL).group("pin", "Z").groups("timing")
          if x.get("related_pin") == "D"][0].group("cell_rise")
     rows = [[p.strip() for p in v.text.split(",")] for v in t.attr("values").values]
+    i, j = LB.numbers(t.attr("index_1").value).index(DP_SLEW), LB.numbers(t.attr("index_2").value).index(DP_LOAD)
+    assert 0 < i < len(rows) - 1 and 0 < j < len(rows[0]) - 1, "the delay point should lie inside the table"
     line = [ln for ln in vfile(repo).read_text().splitlines() if "(D +=> Z)" in ln][0]
-    assert f"= ({rows[1][1]}," in line, line
-    assert rows[1][1] not in (rows[0][0], rows[2][2], rows[0][1], rows[1][0])
+    assert f"= ({rows[i][j]}," in line, line
+    assert rows[i][j] not in (rows[0][0], rows[-1][-1], rows[0][j], rows[i][0])
 
 
 def test_testbench_catches_a_wrong_model(repo, tmp_path):
@@ -270,7 +275,11 @@ def test_garbled_liberty_fails(repo):
 
 def test_table_without_the_delay_point_fails(repo):
     p = repo / "cells" / CELL / f"{CELL}__tt.lib"
-    p.write_text(p.read_text().replace('index_2 ("0.002, 0.01, 0.04")', 'index_2 ("0.002, 0.011, 0.04")'))
+    old = 'index_2 ("' + ", ".join(f"{v:g}" for v in LOADS) + '")'
+    new = 'index_2 ("' + ", ".join(f"{v * 1.1 if v == DP_LOAD else v:g}" for v in LOADS) + '")'
+    text = p.read_text()
+    assert old in text and new != old
+    p.write_text(text.replace(old, new))
     rc, out = run([PY, "-m", "views.verilog", CELL], cwd=repo)
     assert rc != 0 and "does not hold the delay point" in out, out
 

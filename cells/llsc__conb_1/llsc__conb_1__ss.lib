@@ -1,6 +1,6 @@
 /* llsc__conb_1 at corner ss (ss, 1.6 V, -40 C).
    Written by char/liberty.py from build/char/llsc__conb_1/ss.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__conb_1.spice (sha256 46920287b898c1e3).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__conb_1.spice (sha256 of its sorted cards 4e38a14fd56f2531).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
 */
@@ -36,15 +36,15 @@ library ("llsc__conb_1__ss") {
   voltage_map (VPB, 1.6);
   voltage_map (VGND, 0);
   voltage_map (VNB, 0);
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.05, 0.2, 0.8");
-    index_2 ("0.002, 0.01, 0.04");
+    index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+    index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
   }
-  lu_table_template (delay_3) {
+  lu_table_template (delay_12) {
     variable_1 : input_net_transition;
-    index_1 ("0.05, 0.2, 0.8");
+    index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
   }
   lu_table_template (constraint_3x3) {
     variable_1 : related_pin_transition;
@@ -52,15 +52,15 @@ library ("llsc__conb_1__ss") {
     index_1 ("0.05, 0.2, 0.8");
     index_2 ("0.05, 0.2, 0.8");
   }
-  power_lut_template (energy_3x3) {
+  power_lut_template (energy_5x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.05, 0.2, 0.8");
-    index_2 ("0.002, 0.01, 0.04");
+    index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+    index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
   }
-  power_lut_template (energy_3) {
+  power_lut_template (energy_5) {
     variable_1 : input_transition_time;
-    index_1 ("0.05, 0.2, 0.8");
+    index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
   }
   cell ("llsc__conb_1") {
     area : 3.1968;

@@ -34,9 +34,9 @@ module llsc__dlxz_1 (
     assign Z_en = ~((~TE));
     bufif1 (Z, Z_fn, Z_en);
     specify
-        (D +=> Z) = (1.08929, 0.9651);
-        (posedge GATE => (Z +: D)) = (1.089, 0.9772);
-        (TE => Z) = (0.9027, 0.2033, 0.01585, 0.9027, 0.29265, 0.2033);
+        (D +=> Z) = (1.08929, 0.9627);
+        (posedge GATE => (Z +: D)) = (1.0892, 0.976);
+        (TE => Z) = (0.9028, 0.2032, 0.01585, 0.9028, 0.29265, 0.2032);
         $setuphold (negedge GATE, posedge D, 0.280273, -0.27832);
         $setuphold (negedge GATE, negedge D, 0.515137, -0.513184);
     endspecify

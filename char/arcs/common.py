@@ -1,5 +1,6 @@
 """Shared pieces of the arc benches: timing plan, the edge measurement (input 50% to output 50% delay, output
 20%-80% transition, supply energy over the edge's window), the settled-output and settled-state checks."""
+import math
 from dataclasses import dataclass, field
 
 from char import stim
@@ -13,8 +14,21 @@ from char.run import CharError
 # SETTLE_NODE_FRAC of VDD of a rail (its final value in a static CMOS cell), else the run fails
 # (check_settled). A corner at which a span is too short therefore fails instead of measuring an unsettled cell.
 T_FIRST = 2.0              # first event after the operating point
-WINDOW_NS = 25.0           # span after a measured edge (its output must also end within SETTLE_FRAC of its rail)
+WINDOW_NS = 25.0           # longest span after a measured edge (its output must also end within SETTLE_FRAC of
+                           # its rail); window_ns() gives each point's span
+WINDOW_MIN_NS = 3.0        # window_ns(): the span of a point with no load and a step input ...
+WINDOW_NS_PER_PF = 550.0   # ... plus the input ramp, plus this much per pF of load (the weak latch at ss: 20%-80%
+                           # transition about 160 ns/pF, so 1% of VDD is reached about 4.5 time constants, near
+                           # 520 ns/pF, after the output's 50% point)
 PREP_GAP_NS = 10.0         # span after a preparatory event
+OPENER_PREP_NS = 5.0       # span after each of the two preparatory events of an opener point (common.opener_point)
+ENABLE_PREP_NS = 15.0      # the same for the three-state enable (opener TE), whose edge also takes a full WINDOW_NS:
+                           # its internal energy depends on how long ago the output was turned off and the latch
+                           # took D (the output stack's floating nodes still settle) and its supply current keeps
+                           # a tail of about 1 nA for tens of ns after the edge. At tt, 0.05 ns and 2 fF: 3.36 fJ
+                           # with 5 ns gaps and window_ns, 3.45 fJ with these, 3.49 fJ in a run of the
+                           # independent bench with a 10 ps step.
+DISABLE_WINDOW_NS = 8.0    # span after TE's fall of a three_state_disable point (arcs/tristate.py)
 SETTLE_FRAC = 0.02
 SETTLE_NODE_FRAC = 0.01    # state nodes and driven outputs at an event: within 1% of VDD of a rail
 PREP_SLEW_NS = 0.05        # 20%-80% slew of preparatory (unmeasured) input events
@@ -40,6 +54,18 @@ def thresholds(sp):
 
 def ramp(sp, slew_ns):
     return stim.full_ramp(slew_ns, sp)
+
+
+def window_ns(sp, slew_ns, load_pf):
+    """Span after a measured edge of input slew slew_ns into load_pf: WINDOW_MIN_NS + the input's full ramp +
+    WINDOW_NS_PER_PF * load, rounded up to a multiple of 0.5 ns, at most WINDOW_NS. The span is not trusted by
+    itself: the output must end within SETTLE_FRAC of its rail and every state node and driven output within
+    SETTLE_NODE_FRAC of a rail at the next event (check_settled), else the run fails. The internal energy is
+    integrated over the span: against the 25 ns span of every point before, the latch's D->Z internal energy
+    at the smallest load came out up to 0.8% lower (the supply current's tail after the span), inside the
+    re-simulation band of 5%."""
+    w = WINDOW_MIN_NS + ramp(sp, slew_ns) + WINDOW_NS_PER_PF * load_pf
+    return min(WINDOW_NS, math.ceil(2 * w) / 2)          # on a 0.5 ns grid: event times print exactly
 
 
 def edge_meas(b, tag, in_pin, in_edge, out_pin, out_edge, t0, t1, energy=True):
@@ -81,26 +107,30 @@ def grid_tables(n1, n2):
 def opener_point(b, tag, prof, opener, slew_ns, load_pf, const):
     """One point for an arc whose output edge is caused by `opener` rising (GATE: rising_edge; TE:
     three_state_enable) while D already holds the new value. For each output edge (rise, then fall): opener
-    falls (prep slew), PREP_GAP_NS later D changes, PREP_GAP_NS later opener rises with slew_ns and the output
-    edge is measured over one window. Before each of these three events the cell must have settled (b.settle;
+    falls (prep slew), OPENER_PREP_NS later D changes, OPENER_PREP_NS later opener rises with slew_ns and the
+    output edge is measured over one window (window_ns); for the TE opener (three_state_enable) ENABLE_PREP_NS
+    and WINDOW_NS instead. Before each of these three events the cell must have settled (b.settle;
     Z counts as driven while TE is high). `const`: {pin: level} of the inputs held.
     Returns [(edge tag, out_edge)] and appends the old-level checks to b.checks."""
     sp = b.sp
     prep = ramp(sp, PREP_SLEW_NS)
     out = prof["out"]
     drives_when_closed = opener != prof["te"]     # GATE closed: Z still driven; TE low: Z floats
+    enable = opener == prof["te"]
+    prep_ns = ENABLE_PREP_NS if enable else OPENER_PREP_NS
     edges, d_ev, pts = [], [], [(0.0, b.vdd)]
     t = T_FIRST
     d_level = 0
     spans = []
     for out_edge in ("rise", "fall"):
         d_level = 1 - d_level
-        t_d = t + PREP_GAP_NS
-        t_open = t_d + PREP_GAP_NS
+        t_d = t + prep_ns
+        t_open = t_d + prep_ns
         d_ev.append((t_d, d_level))
         pts += [(t, b.vdd), (t + prep, 0.0), (t_open, 0.0), (t_open + ramp(sp, slew_ns), b.vdd)]
-        spans.append((out_edge, t, t_d, t_open, t_open + WINDOW_NS))
-        t = t_open + WINDOW_NS
+        win = WINDOW_NS if enable else window_ns(sp, slew_ns, load_pf)
+        spans.append((out_edge, t, t_d, t_open, t_open + win))
+        t = t_open + win
     for p, v in const.items():
         b.drive(p, v, prep)
     b.pwl(opener, pts)

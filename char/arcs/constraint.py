@@ -1,6 +1,6 @@
 """Setup and hold of D against the falling GATE (timing_type setup_falling / hold_falling), by bisection.
 
-Per (GATE slew, D slew) one search, TE=1, the smallest grid load on Z. GATE falls with its slew; D makes one
+Per (GATE slew, D slew) of the spec's characterisation.constraint_slews_ns one search, TE=1, the smallest grid load on Z. GATE falls with its slew; D makes one
 transition whose 50% point lies x ns before (setup) or after (hold) GATE's 50% point.
 - setup, rise_constraint: D rises 0->1 x ns before GATE falls; the latch must capture 1.
 - setup, fall_constraint: D falls 1->0; must capture 0.
@@ -29,7 +29,7 @@ STEP_PS = 20
 def build(sp, corner, prof, net, check, edge):
     """check: 'setup' or 'hold'; edge: 'rise' or 'fall' (the constrained D transition)."""
     ch = sp["characterisation"]
-    slews = ch["input_slews_ns"]
+    slews = ch["constraint_slews_ns"]
     load = ch["loads_pf"][0]
     swing = ch["swing_fraction"]
     name = f"{check}_{edge}_{prof['data']}_{prof['enable']}"

@@ -1,14 +1,15 @@
 """Combinational and latch-transparent delay arcs (input -> output, other inputs held).
 
 For each (input slew, load) of the spec's characterisation grid, one transient point: the input rises at
-T_FIRST and falls one window later; each output edge is measured (50%-50% delay, 20%-80% transition,
-internal energy = supply energy over the window minus C_load*VDD^2 on a rising output).
+T_FIRST and falls one window (common.window_ns of the point's slew and load) later; each output edge is
+measured (50%-50% delay, 20%-80% transition, internal energy = supply energy over the window minus
+C_load*VDD^2 on a rising output).
 Used for the latch's D->Z with GATE=1 and TE=1 (timing_type combinational) and for combinational cells.
 The held inputs are constant from the operating point; the state nodes and the outputs (all driven here) must
 lie at their rails before each edge and at the end (common.check_settled).
 """
-from char.arcs.common import (PREP_SLEW_NS, T_FIRST, TRAN_STEP_PS, WINDOW_NS, Job, check_settled, edge_meas,
-                              edge_result, grid_tables, ramp)
+from char.arcs.common import (PREP_SLEW_NS, T_FIRST, TRAN_STEP_PS, Job, check_settled, edge_meas, edge_result,
+                              grid_tables, ramp, window_ns)
 from char.bench import Bench
 
 
@@ -19,7 +20,6 @@ def build(sp, corner, cell, net, pin, out, held, positive, timing_type="combinat
     slews, loads = ch["input_slews_ns"], ch["loads_pf"]
     name = name or f"delay_{pin}_{out}"
     b = Bench(sp, corner, cell, net, f"{cell} {pin}->{out} {corner}")
-    t0, t1, t2 = T_FIRST, T_FIRST + WINDOW_NS, T_FIRST + 2 * WINDOW_NS
     e1, e2 = ("rise", "fall") if positive else ("fall", "rise")
     for o in b.outputs:
         if o != out:
@@ -27,6 +27,8 @@ def build(sp, corner, cell, net, pin, out, held, positive, timing_type="combinat
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
             k = f"{i}{j}"
+            win = window_ns(sp, s, c)
+            t0, t1, t2 = T_FIRST, T_FIRST + win, T_FIRST + 2 * win
             for p, v in held.items():
                 b.drive(p, v, ramp(sp, PREP_SLEW_NS))
             b.drive(pin, (0, [(t0, 1), (t1, 0)]), ramp(sp, s))

@@ -1,8 +1,8 @@
 """Three-state arcs TE -> Z.
 
 three_state_enable (timing_sense positive_unate): per (TE slew, load) one transient point with GATE=1: TE falls
-(output off; the load keeps its level), PREP_GAP_NS later D changes (the transparent latch takes the new value
-while the output is off), PREP_GAP_NS later TE rises with the grid's slew and Z is driven to the new value
+(output off; the load keeps its level), ENABLE_PREP_NS later D changes (the transparent latch takes the new value
+while the output is off), ENABLE_PREP_NS later TE rises with the grid's slew and Z is driven to the new value
 (Z -> 1 gives cell_rise, Z -> 0 gives cell_fall); 50%-50% delay, 20%-80% transition, internal energy as in
 delay.py (common.opener_point). The latch must have settled before TE rises (common.check_settled): the arc
 times the output stage, not the latch taking D.
@@ -13,14 +13,16 @@ the current the cell drives into Z has fallen to DISABLE_CURRENT_FRAC of its ena
 (TE's edge couples a displacement current into the held node during its ramp). Liberty
 convention: cell_rise is the 0 -> Z disable (pull-down turning off), cell_fall the 1 -> Z disable.
 The transition tables of the disable arc hold the time the output current takes from 90% to 10% of its
-enabled value (last crossings). Tables indexed by TE slew only. The inputs are held from the operating point, so
+enabled value (last crossings). Tables indexed by TE slew only, on the spec's characterisation.disable_slews_ns
+(finer than the other tables' input slews: the delay bends sharply at the fastest slews, where TE's edge
+couples into the held output), each point DISABLE_WINDOW_NS long after TE starts to fall. The inputs are held from the operating point, so
 the cell is settled when TE starts to fall (there the DC current the cell drives into the held output raises
 its own extracted ground and supply wiring by some mV, so the state nodes are not held to the ideal rails at
 that instant); at the end of the window, with the output stage off, the state nodes must sit at their rails
 (common.check_settled; Z is held by the source, so it is not among the nodes checked).
 """
-from char.arcs.common import (DISABLE_CURRENT_FRAC, PREP_SLEW_NS, T_FIRST, TRAN_STEP_PS, WINDOW_NS,
-                              Job, check_settled, opener_job, ramp, thresholds)
+from char.arcs.common import (DISABLE_CURRENT_FRAC, DISABLE_WINDOW_NS, PREP_SLEW_NS, T_FIRST, TRAN_STEP_PS, Job,
+                              check_settled, opener_job, ramp, thresholds)
 from char.bench import Bench
 from char.run import CharError
 
@@ -32,13 +34,13 @@ def build_enable(sp, corner, prof, net):
 
 def build_disable(sp, corner, prof, net):
     ch = sp["characterisation"]
-    slews = ch["input_slews_ns"]
+    slews = ch["disable_slews_ns"]
     d, _, _ = thresholds(sp)
     b = Bench(sp, corner, prof["cell"], net, f"{prof['cell']} {prof['te']}->{prof['out']} disable {corner}",
               out_elements={prof["out"]: "vz {node} 0 " + f"{float(sp['corners'][corner]['vdd']) / 2:.6g}"})
     prep = ramp(sp, PREP_SLEW_NS)
     t_a = T_FIRST                  # TE starts to fall
-    t_e = t_a + WINDOW_NS
+    t_e = t_a + DISABLE_WINDOW_NS
     for i, s in enumerate(slews):
         r = ramp(sp, s)
         # D = 0: Z driven low, TE falls: 0 -> Z (cell_rise); D = 1: 1 -> Z (cell_fall). One transient each.

@@ -136,18 +136,18 @@ def _lib_arc_values(text: str) -> tuple[int, int]:
 
 
 def _lib_halve(text: str) -> str:
-    """Halve the D->Z cell_rise entry at the table's interior point (row 1 = second input slew, column 1 =
-    second load)."""
+    """Halve the D->Z cell_rise entry at the table's first corner (row 0 = first input slew, column 0 = first
+    load), the first point the re-simulation gate checks."""
     import re
     a, b = _lib_arc_values(text)
     rows = list(re.finditer(r'"([^"]*)"', text[a:b]))
     if len(rows) < 3:
         raise DmgPatchError(f"the D->Z cell_rise table has {len(rows)} rows, expected at least 3")
-    r1 = rows[1]
+    r1 = rows[0]
     nums = list(re.finditer(r"[-+0-9.eE]+", r1.group(1)))
     if len(nums) < 3:
         raise DmgPatchError("the D->Z cell_rise table has fewer than 3 columns")
-    n = nums[1]
+    n = nums[0]
     old = float(n.group(0))
     i0 = a + r1.start(1) + n.start()
     i1 = a + r1.start(1) + n.end()
@@ -158,8 +158,8 @@ def lib_halved_entry(text: str) -> tuple[float, float]:
     """(committed value, halved value) of the entry that dmg_liberty_delay_halved.patch halves."""
     import re
     a, b = _lib_arc_values(text)
-    row = re.findall(r'"([^"]*)"', text[a:b])[1]
-    v = float(re.findall(r"[-+0-9.eE]+", row)[1])
+    row = re.findall(r'"([^"]*)"', text[a:b])[0]
+    v = float(re.findall(r"[-+0-9.eE]+", row)[0])
     return v, float(f"{v / 2:.6g}")
 
 
@@ -192,7 +192,7 @@ DAMAGES = [
         _lef_shift),
     Dmg("dmg_liberty_delay_halved.patch", LATCH_LIB_TT, "tests/test_damage_liberty.py",
         "in the committed tt Liberty of llsc__dlxz_1 one delay is halved: cell_rise of the D->Z arc "
-        "(pin Z, related_pin D, combinational) at the table's interior point (second input slew, second load). "
+        "(pin Z, related_pin D, combinational) at the table's first corner (first input slew, first load). "
         "The regeneration gate (views.liberty_gate) and the re-simulation gate (char.indep.resim) must fail.",
         _lib_halve),
 ]

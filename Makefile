@@ -24,7 +24,7 @@ JOBS    ?= 2
 # at the end if any failed (so one run shows every cell's verdict).
 each = $(T) $(1) bash -c 'rc=0; for c in $(2); do $(subst {},$$c,$(3)) || rc=1; done; exit $$rc'
 
-.PHONY: all test start setup lint cells central row views block views-write datasheet clean drc lvs pex lib
+.PHONY: all test start setup lint cells central row views block views-write datasheet midpoints clean drc lvs pex lib
 all: setup lint cells central row views block
 
 # a new run's step times and damaged-copy lines start from empty files
@@ -110,6 +110,12 @@ views-write: cells
 datasheet: cells
 	$(PY) -m signoff.extract --cell $(CENTRAL) --mode pex
 	$(PY) -m char.datasheet
+
+# The interpolation study (reports/midpoints.md): every table of the committed Liberty of the logic cells at
+# every point half-way between its index points, tt and ss, against the independent bench. Not part of `all`:
+# it rewrites a committed report; tests/test_indep_midpoints.py fails when a Liberty file changes after it.
+midpoints: pex
+	$(PY) -m char.indep.midpoints --jobs $(JOBS)
 
 clean:
 	rm -rf build

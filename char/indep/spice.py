@@ -23,7 +23,8 @@ ROOT = Path(__file__).resolve().parents[2]
 def spiceinit() -> str:
     """The run folder's .spiceinit: the `set` lines of the kit's own ngspice initialisation
     ($PDK_ROOT/$PDK/libs.tech/combined/spinit: ngbehavior=hsa, the BSIM compatibility mode for "nf" against
-    "W" that the kit's models need, and ng_nomodcheck), then one thread per run (toolchain facts).
+    "W" that the kit's models need, and ng_nomodcheck), then one thread per run (the shared note "Toolchain
+    facts measured on this kind of machine", section "ngspice 45 with the sky130A models").
     Without hsa the leakage of a pfet_01v8_hvt W=1 L=0.15 at ff, 1.95 V, 125 C came out 1.16 nA instead of
     0.91 nA (W=0.42 L=0.30 unchanged)."""
     root = os.environ.get("PDK_ROOT")

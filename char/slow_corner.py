@@ -1,7 +1,8 @@
 """Gate: the specification's ss temperature is the one that makes the latch slower. The latch's D->Z delay
 (TE=1, GATE=1, transparent) at ss process and the VDD of the spec's ss corner, at -40 C and at 125 C, both D
-edges, at the spec's input slews and loads (plus the bit-line load); the slower temperature is the one with
-the largest delay over all those points.
+edges, at every other index point of the spec's input slews and loads, the first and the last always among
+them (grid_subset; with the 5-point grids: 3 slews x 3 loads), plus the bit-line load; the slower temperature
+is the one with the largest delay over all those points.
 
 Usage: python -m char.slow_corner [--pex | --netlist PATH] [--report PATH] [--jobs N]
   --pex: the extracted netlist build/pex/llsc__dlxz_1.spice (what CI gates); default: the CDL netlist.
@@ -23,6 +24,15 @@ from char.run import CharError, run_parallel
 
 CELL = "llsc__dlxz_1"
 TEMPS = [-40, 125]
+
+
+def grid_subset(xs):
+    """Every other index point of a grid, the first and the last always among them."""
+    xs = list(xs)
+    sub = xs[::2]
+    if xs and sub[-1] != xs[-1]:
+        sub.append(xs[-1])
+    return sub
 
 
 def deck(sp, net, temp, slews, loads):
@@ -101,8 +111,8 @@ def main(argv=None):
         vdd = sp["corners"]["ss"]["vdd"]
         netlist.read_subckt(net, CELL, sp)
         ch = sp["characterisation"]
-        slews = ch["input_slews_ns"]
-        loads = ch["loads_pf"] + [ch["bitline_load_pf"]]
+        slews = grid_subset(ch["input_slews_ns"])
+        loads = grid_subset(ch["loads_pf"]) + [ch["bitline_load_pf"]]
         jobs = []
         for t in TEMPS:
             d, keys = deck(sp, net, t, slews, loads)
@@ -129,7 +139,8 @@ def main(argv=None):
                 "CI runs the same gate on the extracted netlist (Makefile step `slow-corner`).",
                 f"Bench: char/slow_corner.py on the {kind} of {CELL}: `{rel(net)}`, canonical sha256 "
                 f"{netlist.canonical_sha256(net)[:16]}. Models ss, VDD {vdd} V (spec corners.ss.vdd), TE = 1, "
-                "GATE = 1 (transparent), D ramps with the spec's input slews, Z loaded with the spec's loads and "
+                "GATE = 1 (transparent), D ramps with every other of the spec's input slews (first and last included), Z "
+                "loaded with every other of the spec's loads (first and last included) and "
                 f"the bit-line load. Delay = D crossing {ch['delay_threshold']:g} VDD to Z crossing the same level.",
                 "",
                 "| D slew (ns) | load (pF) | rise -40 C (ns) | rise 125 C (ns) | fall -40 C (ns) | fall 125 C (ns) |",

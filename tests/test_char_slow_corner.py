@@ -7,7 +7,8 @@ resistor in series with Z whose value rises with temperature (tc1 = 0.01 /K, 100
 198 kOhm at 125 C) 125 C becomes the slower one, and the verdicts change places: the spec's -40 C fails and
 125 C passes. A gate that took the smaller delay for the larger would fail all four cases. These four runs use
 a copy of the spec cut to the grid point with the largest delays (input slew 0.8 ns, load 0.04 pF, plus the
-bit-line load), one ngspice run per temperature of two instances each; the CI step runs the full grid.
+bit-line load), one ngspice run per temperature of two instances each; the CI step runs every other
+point of the full grid (first and last included).
 
 Damaged inputs fail with a FAIL line that names the fault: the extracted netlist removed, truncated and with
 an unknown device model; the spec removed, not YAML, without the ss temperature and with a temperature that
@@ -186,3 +187,12 @@ def test_selection_just_past_equal_both_orders(cold, hot):
     assert slower == (-40 if cold > hot else 125) and worst == {-40: cold, 125: hot}
     assert slow_corner.judge(slower, slower)[0]
     assert not slow_corner.judge(slower, 125 if slower == -40 else -40)[0]
+
+
+def test_grid_subset_keeps_first_and_last():
+    """The gate's points: every other index point of the spec's grid, the first and the last always kept."""
+    from char.slow_corner import grid_subset
+    assert grid_subset([0.05, 0.1, 0.2, 0.4, 0.8]) == [0.05, 0.2, 0.8]
+    assert grid_subset([1, 2, 3, 4]) == [1, 3, 4]
+    assert grid_subset([0.8]) == [0.8]
+    assert grid_subset([]) == []

@@ -1,7 +1,7 @@
 # Slow corner temperature
 
-Run: `python -m char.slow_corner --pex --report reports/slow_corner.md` on 2026-12-17 18:03 UTC; 2 ngspice runs (one thread each), 123 s wall time. CI runs the same gate on the extracted netlist (Makefile step `slow-corner`).
-Bench: char/slow_corner.py on the extracted netlist (Magic's sky130A extraction with coupling capacitance and resistance) of llsc__dlxz_1: `build/pex/llsc__dlxz_1.spice`, canonical sha256 13d65129747a2a66. Models ss, VDD 1.6 V (spec corners.ss.vdd), TE = 1, GATE = 1 (transparent), D ramps with the spec's input slews, Z loaded with the spec's loads and the bit-line load. Delay = D crossing 0.5 VDD to Z crossing the same level.
+Run: `python -m char.slow_corner --pex --report reports/slow_corner.md` on 2026-12-17 20:17 UTC; 2 ngspice runs (one thread each), 96 s wall time. CI runs the same gate on the extracted netlist (Makefile step `slow-corner`).
+Bench: char/slow_corner.py on the extracted netlist (Magic's sky130A extraction with coupling capacitance and resistance) of llsc__dlxz_1: `build/pex/llsc__dlxz_1.spice`, canonical sha256 13d65129747a2a66. Models ss, VDD 1.6 V (spec corners.ss.vdd), TE = 1, GATE = 1 (transparent), D ramps with every other of the spec's input slews (first and last included), Z loaded with every other of the spec's loads (first and last included) and the bit-line load. Delay = D crossing 0.5 VDD to Z crossing the same level.
 
 | D slew (ns) | load (pF) | rise -40 C (ns) | rise 125 C (ns) | fall -40 C (ns) | fall 125 C (ns) |
 |---|---|---|---|---|---|

@@ -59,9 +59,34 @@ yet reached; faults of the request not yet planted; checks of the current issue 
 - The LEF gate reads the pin and obstruction shapes from the GDS with its own code, but it still parses the
   committed LEF with the writer's reader (views.lef.read_lef) and takes each pin's DIRECTION and USE from the
   writer's pin_direction and pin_use: a fault in those three functions is shared by the writer and the gate.
+- Every table has enough index points that interpolation at every midpoint stays inside the re-simulation
+  band, except the two disable-table midpoints listed below. CI checks each table only at its corners and one
+  interpolated interior point; every other midpoint is covered only by the committed study at tt and ss (not
+  ffhot), which CI does not re-run (a test ties the study to the committed Liberty by its hash).
+- The three-state enable energy depends on how long the output was off before (its supply current has a tail
+  of about 1 nA for tens of ns); it is characterised with 15 ns between events, not after a long idle time.
 
 ## Listed misses (test cases that fail, stay in, and do not fail CI)
-- test_indep_resim.py::test_bands_reject_wrong_values[llsc__dlxz_1-ss]: at ss the latch's TE->Z
-  enable-fall internal energy is about -0.41 fJ, under twice the independent gate's 0.2 fJ absolute band
-  floor, so that band cannot reject the value halved. Marked as a strict expected failure: it fails CI the
-  day it passes, so the mark must then come off.
+Each listed miss of the independent re-simulation is a strict expected failure of its own
+(`tests/test_indep_resim.py::test_listed_band_miss[...]`): it fails CI the day it passes, so the mark must then
+come off. Every other value of the same cell and corner runs in the main case and must pass. In each of these
+the band cannot reject one of the wrong values the gate records for it (the value doubled or halved, or the
+other edge's value); the latch's values, by point of the table (slew index, load index):
+- tt, TE->Z three_state_enable fall internal energy at (0, 4): small and negative, under twice the band's floor
+  (0.5% of C*VDD^2 = 0.65 fJ at 40 fF): halved is not rejected.
+- tt, setup and hold, rise and fall constraint, at (2, 2) (0.8 ns on both slews): the two edges differ by about
+  20 ps, under the 5% band (23 ps): the other edge's value is not rejected (four cases).
+- ss, TE->Z three_state_disable rise and fall transition at the interior point (5.5,) (0.25 ns): the two edges
+  differ by 2.5 ps, under the 5% band (8 ps) (two cases).
+- ss, TE->Z three_state_enable fall internal energy at (0, 0), (0, 4) and (4, 4): small and negative, under
+  twice the band's floor: halved (and at (0, 4) doubled) is not rejected (three cases).
+
+The interpolation study (`reports/midpoints.md`, `make midpoints`; `tests/test_indep_midpoints.py`, list
+`STUDY_MISSES`) found two midpoints of the 2,952 it simulated outside the re-simulation band; they are listed
+there and do not fail CI:
+- tt, the latch's three_state_disable fall_transition at TE slew 0.65 ns (between the grid points 0.6 and
+  0.7 ns): the table interpolates 188 ps against 175 ps simulated (7%); the curve falls between 0.6 and 0.7 ns
+  and rises again.
+- ss, the latch's three_state_disable cell_rise at 0.05625 ns (between 0.05 and 0.0625 ns): 7.96 ps against
+  5.73 ps (2.2 ps, band 2 ps). A grid point there (and at 0.65 ns) should close both; the latch was not
+  re-characterised with them in this issue.

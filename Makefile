@@ -17,8 +17,9 @@ TAP     := llsc__tap_1
 FILLS   := llsc__fill_1 llsc__fill_2
 PLACE   := --tap $(TAP) --fill $(FILLS)
 KITGDS  := --kit-gds $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
-# parallel ngspice runs within one step (one thread each); CI machines have 2 cores
-JOBS    ?= 2
+# parallel ngspice runs within one step, one thread each: as many as the cores this run may use (nproc
+# honours taskset: a 2-core machine runs 2)
+JOBS    ?= $(shell nproc 2>/dev/null || echo 2)
 
 # $(call each,STEP,CELLS,COMMAND with {} for the cell): runs COMMAND for every cell, reports each, fails
 # at the end if any failed (so one run shows every cell's verdict).

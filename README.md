@@ -46,9 +46,14 @@ Everything goes into `build/` (never committed); `make all` ends with a short su
 | `make lib` | `pex`, then characterisation at every Liberty corner and the Liberty files (into `build/char/`) | LIB |
 | `make views-write` | rewrites the committed LEF, Liberty and Verilog in `cells/` from a fresh build (never run by CI) | VIEWSWRITE |
 | `make datasheet` | rewrites `reports/datasheet.md` (our latch beside the kit's cells, one bench) | DATASHEET |
+| `make midpoints` | rewrites `reports/midpoints.md`: every midpoint of every table of the committed Liberty at tt and ss against the independent bench (never run by CI) | MIDPOINTS |
 | `make clean` | removes `build/` | under 1 s |
 
 TIMESOURCE
+
+Long steps show that they move: `char.characterise` prints a line per finished ngspice run (`k/N corner job
+(seconds)`), `char.indep.resim` one per run and one per table checked; `--quiet` leaves only the verdict line.
+Every gate ends in one line that starts with PASS or FAIL and exits nonzero on FAIL.
 
 ## Use the library in your flow
 - OpenROAD-flow-scripts: `build/block/platform/` is a whole platform folder made by `make all` (technology LEF

@@ -115,7 +115,7 @@ views-write: cells
 # by the independent bench. Not part of `all`: it rewrites a committed report with the run's date.
 datasheet: cells
 	$(PY) -m signoff.extract --cell $(CENTRAL) --mode pex
-	$(PY) -m char.datasheet
+	$(PY) -m char.datasheet --step-check
 
 # The interpolation study (reports/midpoints.md): every table of the committed Liberty of the logic cells at
 # every point half-way between its index points, tt and ss, against the independent bench. Not part of `all`:

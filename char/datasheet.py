@@ -46,12 +46,16 @@ GAP_NS = 10.0                      # time between the set-up steps of a delay pr
 T_EDGE_NS = 40.0                   # the measured edge
 T_AFTER_NS = 20.0                  # simulated time after it
 HOLD_NS = 1.0e6                    # leakage: hold time after the state is written (1 ms)
-# Transient accuracy of the delay runs: gear, reltol 1e-4 and trtol 1, no step limit. The test
-# test_delays_within_0p2_percent_of_a_5ps_step_run (tests/test_indep_datasheet.py) runs the delay probes of
-# both delay corners, ours and the kit pair, again with a 5 ps step limit (gear, reltol 1e-4) and requires every
-# delay within 0.2% and every transition within 1% of those runs; the step-limited runs take about seven
-# times as long.
+# Transient accuracy of the delay runs: gear, reltol 1e-4 and trtol 1, no step limit. `--step-check` (what
+# `make datasheet` runs; CI does not, for its time budget) runs the delay probes of both delay corners, ours and
+# the kit pair, again with a 5 ps step limit (STEP_OPTIONS) and fails unless every delay lies within STEP_REL
+# (0.2%) and every transition within STEP_REL_TR (1%) of those runs; the step-limited runs take about seven
+# times as long. CI tests the comparison (step_offs) at its limits on made-up figures.
 TRAN_OPTIONS = "method=gear reltol=1e-4 trtol=1"
+STEP_T_MAX_NS = 0.005
+STEP_OPTIONS = "method=gear reltol=1e-4"
+STEP_REL = 0.002
+STEP_REL_TR = 0.01
 LEAK_TEMPS = (27.0, 125.0)
 
 
@@ -398,8 +402,59 @@ NOT_MEASURED = [
 ]
 
 
+def step_offs(base: dict, fine: dict) -> list[str]:
+    """Figures of the datasheet's delay runs (base) off those of the step-limited runs (fine) by more than
+    STEP_REL (delays) or STEP_REL_TR (transitions), relative to the step-limited value; keys must agree."""
+    if base.keys() != fine.keys() or not base:
+        return [f"keys differ: {sorted(set(base) ^ set(fine))[:6]} (or none)"]
+    off = []
+    for k, (d, tr) in base.items():
+        fd, ftr = fine[k]
+        if abs(d - fd) > STEP_REL * abs(fd):
+            off.append(f"{k}: delay {d * 1000:.2f} ps, with the step limit {fd * 1000:.2f} ps")
+        if abs(tr - ftr) > STEP_REL_TR * abs(ftr):
+            off.append(f"{k}: transition {tr * 1000:.2f} ps, with the step limit {ftr * 1000:.2f} ps")
+    return off
+
+
+def step_check(a, command) -> str:
+    """The delay probes of both delay corners again with a 5 ps step limit (two ngspice runs at once), compared
+    with the datasheet run just made in a.build (its results.json). Returns a summary; raises on a miss."""
+    data = json.loads((Path(a.build) / "results.json").read_text())
+    runs = {r["id"]: r for r in data["runs"]}
+    base = {}
+    for r in data["delays"]:
+        cn = r["corner"].split()[0]
+        if not runs[r["run"]]["folder"].endswith(f"delay_{cn}"):
+            raise DatasheetError(f"results.json: delay row {r} does not come from a delay_{cn} run")
+        base[(cn, r["kind"], r["z_edge"], "ours")] = (r["ours"], r["ours_tr"])
+        base[(cn, r["kind"], r["z_edge"], "kit")] = (r["kit"], r["kit_tr"])
+    p = prepare(a, command)
+    corners = sorted({k[0] for k in base})
+
+    def go(cn):
+        c = spice.corner(p["sp"], cn)
+        res, _ = run_delay(p["sp"], c, p["includes"], both_delay_probes(p), p["build"] / f"step_{cn}",
+                           p["slew"], p["ramp"], t_max_ns=STEP_T_MAX_NS, options=STEP_OPTIONS)
+        return cn, res
+
+    with ThreadPoolExecutor(max_workers=max(1, min(2, a.jobs))) as ex:
+        outs = list(ex.map(go, corners))
+    fine = {(cn, r["kind"], r["z_edge"], r["design"]): (r["delay_ns"], r["transition_ns"])
+            for cn, res in outs for r in res}
+    off = step_offs(base, fine)
+    if off:
+        raise DatasheetError("delays of the datasheet's runs off the 5 ps step runs: " + "; ".join(off))
+    dmax = max(abs(base[k][0] - fine[k][0]) / abs(fine[k][0]) for k in base)
+    tmax = max(abs(base[k][1] - fine[k][1]) / abs(fine[k][1]) for k in base)
+    return (f"step check at {', '.join(corners)}: delays within {dmax * 100:.2f}% (limit {STEP_REL * 100:g}%), "
+            f"transitions within {tmax * 100:.2f}% (limit {STEP_REL_TR * 100:g}%) of 5 ps step runs")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--step-check", action="store_true",
+                    help="also run the delay probes with a 5 ps step limit and fail unless the figures agree")
     ap.add_argument("--report", type=Path, default=ROOT / "reports" / "datasheet.md")
     ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (each on one thread)")
     ap.add_argument("--netlist", type=Path, default=ROOT / "build" / "pex" / f"{OURS}.spice",
@@ -411,13 +466,14 @@ def main(argv=None):
     t0 = time.monotonic()
     try:
         n = make(a, command)
+        step = ("; " + step_check(a, command)) if a.step_check else ""
     except (DatasheetError, spice.SpiceError) as e:
         print(f"FAIL datasheet: {e} ({time.monotonic() - t0:.1f} s)")
         return 1
     except Exception as e:  # a crash is a failure
         print(f"FAIL datasheet: crashed: {type(e).__name__}: {e} ({time.monotonic() - t0:.1f} s)")
         return 2
-    print(f"PASS datasheet: {n} figures written to {a.report} ({time.monotonic() - t0:.1f} s)")
+    print(f"PASS datasheet: {n} figures written to {a.report}{step} ({time.monotonic() - t0:.1f} s)")
     return 0
 
 

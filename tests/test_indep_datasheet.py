@@ -5,15 +5,15 @@ inverter, simulated by the independent bench.
 - The committed report is current: a fresh run (into a temporary folder) gives every delay within 1% and every
   leakage figure within 2% of the committed ones (the runs are deterministic; a difference means the netlists
   changed and the report must be made again with `python -m char.datasheet`).
-- The transient options of the delay runs: the delay probes of both delay corners run again with a 5 ps step
-  limit (STEP_OPTIONS); every delay of the fresh run within 0.2% and every transition within 1% of those.
+- The comparison behind `python -m char.datasheet --step-check` (char.datasheet.step_offs: every delay within
+  0.2% and every transition within 1% of runs with a 5 ps step limit) at its limits on made-up figures. The
+  step-limited runs themselves are made by `make datasheet`, not here (about 4 minutes on 2 cores).
 - A removed netlist of ours and a garbled one (ports changed) each fail the datasheet run.
 - The leakage summary's least and greatest (char.datasheet.leak_row and the report's table) on unequal states
   in rising, falling and mixed order (under a second, no simulation).
 
 Needs build/pex/llsc__dlxz_1.spice and build/gds/llsc__dlxz_1.gds (make pex). Run time: about 2 minutes on
-2 cores for the fresh run, about 4 minutes more for the two step-limited runs (in parallel), the failing cases
-a few seconds.
+2 cores for the fresh run, the failing cases a few seconds.
 """
 from __future__ import annotations
 
@@ -21,16 +21,12 @@ import re
 
 import pytest
 
+from char.datasheet import STEP_REL, STEP_REL_TR, step_offs
 from conftest import PY, ROOT, run
 
 REPORT = ROOT / "reports" / "datasheet.md"
 NET = ROOT / "build" / "pex" / "llsc__dlxz_1.spice"
 TIMEOUT_S = 3600
-# the step-limited reference of test_delays_within_0p2_percent_of_a_5ps_step_run, and its bands
-STEP_T_MAX_NS = 0.005
-STEP_OPTIONS = "method=gear reltol=1e-4"
-STEP_REL = 0.002
-STEP_REL_TR = 0.01
 
 
 def tables(text: str) -> dict[str, list[list[str]]]:
@@ -110,59 +106,6 @@ def test_committed_report_is_current(fresh):
         if abs(new_f[k] - v) > tol * abs(v) + 0.05:          # + half a unit of the printed last digit
             off.append(f"{k}: committed {v}, now {new_f[k]}")
     assert not off, "the committed datasheet is not current:\n" + "\n".join(off)
-
-
-def step_offs(base: dict, fine: dict) -> list[str]:
-    """Figures of the datasheet's delay runs (base) off those of the step-limited runs (fine) by more than
-    STEP_REL (delays) or STEP_REL_TR (transitions), relative to the step-limited value; keys must agree."""
-    if base.keys() != fine.keys() or not base:
-        return [f"keys differ: {sorted(set(base) ^ set(fine))[:6]} (or none)"]
-    off = []
-    for k, (d, tr) in base.items():
-        fd, ftr = fine[k]
-        if abs(d - fd) > STEP_REL * abs(fd):
-            off.append(f"{k}: delay {d * 1000:.2f} ps, with the step limit {fd * 1000:.2f} ps")
-        if abs(tr - ftr) > STEP_REL_TR * abs(ftr):
-            off.append(f"{k}: transition {tr * 1000:.2f} ps, with the step limit {ftr * 1000:.2f} ps")
-    return off
-
-
-def test_delays_within_0p2_percent_of_a_5ps_step_run(fresh, tmp_path):
-    """char/datasheet.py's transient options (TRAN_OPTIONS, no step limit): the delay probes of both delay
-    corners, ours and the kit pair, run again with a 5 ps step limit (STEP_OPTIONS); every delay of the fresh
-    datasheet run within 0.2% and every transition within 1% of the step-limited run. The two step-limited
-    runs go in parallel (2 ngspice, one thread each)."""
-    import argparse
-    import json
-    from concurrent.futures import ThreadPoolExecutor
-    from char import datasheet as DS
-    from char.indep import spice
-    rc, out, _, build = fresh
-    assert rc == 0, out[-3000:]
-    data = json.loads((build / "results.json").read_text())
-    runs = {r["id"]: r for r in data["runs"]}
-    base = {}
-    for r in data["delays"]:
-        cn = r["corner"].split()[0]
-        assert runs[r["run"]]["folder"].endswith(f"delay_{cn}"), r
-        base[(cn, r["kind"], r["z_edge"], "ours")] = (r["ours"], r["ours_tr"])
-        base[(cn, r["kind"], r["z_edge"], "kit")] = (r["kit"], r["kit_tr"])
-    p = DS.prepare(argparse.Namespace(netlist=NET, build=tmp_path / "build"), "test")
-    corners = sorted({k[0] for k in base})
-    assert len(corners) == 2, corners
-
-    def go(cn):
-        c = spice.corner(p["sp"], cn)
-        res, _ = DS.run_delay(p["sp"], c, p["includes"], DS.both_delay_probes(p), p["build"] / f"step_{cn}",
-                              p["slew"], p["ramp"], t_max_ns=STEP_T_MAX_NS, options=STEP_OPTIONS)
-        return cn, res
-
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        outs = list(ex.map(go, corners))
-    fine = {(cn, r["kind"], r["z_edge"], r["design"]): (r["delay_ns"], r["transition_ns"])
-            for cn, res in outs for r in res}
-    off = step_offs(base, fine)
-    assert not off, "delays of the datasheet's runs off the 5 ps step runs:\n" + "\n".join(off)
 
 
 def test_step_offs_just_past_each_side():

@@ -65,6 +65,11 @@ yet reached; faults of the request not yet planted; checks of the current issue 
   ffhot), which CI does not re-run (a test ties the study to the committed Liberty by its hash).
 - The three-state enable energy depends on how long the output was off before (its supply current has a tail
   of about 1 nA for tens of ns); it is characterised with 15 ns between events, not after a long idle time.
+- The datasheet's step-size check (its delay runs against runs with a 5 ps step limit: delays within 0.2%,
+  transitions within 1%) runs with `make datasheet` (`python -m char.datasheet --step-check`), not in CI: the
+  step-limited runs take about 4 minutes on 2 cores, which the specification's 60-minute CI budget on 2 cores
+  does not leave room for next to the finer Liberty grids. CI tests the comparison at its limits on made-up
+  figures only.
 
 ## Listed misses (test cases that fail, stay in, and do not fail CI)
 Each listed miss of the independent re-simulation is a strict expected failure of its own

@@ -107,7 +107,7 @@ against 462 and 208 ps; cell leakage (mean of 12 states) at tt 27 C 4.53 pW agai
 
 Block read delay through a shared bit-line, TE to the output port through the latch, the bit-line and the
 buffer (OpenSTA on the routed block; from `reports/block_sta.md`, made by
-`python -m block.sta --report reports/block_sta.md` on 2026-12-17 17:58 UTC): tt 1150.3 ps, ss 2373.6 ps, ffhot 753.2 ps.
+`python -m block.sta --report reports/block_sta.md` on 2026-12-17 20:33 UTC): tt 1148.8 ps, ss 2350.8 ps, ffhot 756.6 ps.
 
 CI run times per step on a 2-core machine are printed by `.ci/run` (from `build/reports/steps.txt`).
 

@@ -417,9 +417,10 @@ def step_offs(base: dict, fine: dict) -> list[str]:
     return off
 
 
-def step_check(a, command) -> str:
-    """The delay probes of both delay corners again with a 5 ps step limit (two ngspice runs at once), compared
-    with the datasheet run just made in a.build (its results.json). Returns a summary; raises on a miss."""
+def step_check(a, p: dict) -> str:
+    """The delay probes of both delay corners again with a 5 ps step limit (two ngspice runs at once, on the
+    same prepared inputs p), compared with the datasheet run just made in a.build (its results.json). Returns a
+    summary; raises on a miss."""
     data = json.loads((Path(a.build) / "results.json").read_text())
     runs = {r["id"]: r for r in data["runs"]}
     base = {}
@@ -429,7 +430,6 @@ def step_check(a, command) -> str:
             raise DatasheetError(f"results.json: delay row {r} does not come from a delay_{cn} run")
         base[(cn, r["kind"], r["z_edge"], "ours")] = (r["ours"], r["ours_tr"])
         base[(cn, r["kind"], r["z_edge"], "kit")] = (r["kit"], r["kit_tr"])
-    p = prepare(a, command)
     corners = sorted({k[0] for k in base})
 
     def go(cn):
@@ -465,8 +465,9 @@ def main(argv=None):
                                             " " + " ".join(shlex.quote(x) for x in (argv or sys.argv[1:])))
     t0 = time.monotonic()
     try:
-        n = make(a, command)
-        step = ("; " + step_check(a, command)) if a.step_check else ""
+        p = prepare(a, command)
+        n = make(a, command, p)
+        step = ("; " + step_check(a, p)) if a.step_check else ""
     except (DatasheetError, spice.SpiceError) as e:
         print(f"FAIL datasheet: {e} ({time.monotonic() - t0:.1f} s)")
         return 1
@@ -511,8 +512,8 @@ def both_delay_probes(p: dict) -> list:
             + delay_probes("kit", PAIR, PINS, p["slew"], p["ramp"], p["load"]))
 
 
-def make(a, command) -> int:
-    p = prepare(a, command)
+def make(a, command, p: dict) -> int:
+    """Runs every simulation of the datasheet on the prepared inputs p (prepare) and writes the report."""
     sp, kit, build, runs, includes = p["sp"], p["kit"], p["build"], p["runs"], p["includes"]
     cs = sp["characterisation"]
     latch, einv = kit

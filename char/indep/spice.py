@@ -216,13 +216,16 @@ def run(folder: Path, deck: str, timeout: float = 1200.0, cache: Path | None = N
             return read_raw(folder / "out.raw"), log, 0.0
     raw, log, dt = _run(folder, timeout)
     if cache is not None:
-        tmp = Path(cache) / (key + ".tmp")
+        # a folder of this process's own, renamed into place: two processes that run the same deck at once
+        # (parallel test workers) never write into one folder; the first rename wins and the runs are equal
+        tmp = Path(cache) / f"{key}.tmp{os.getpid()}"
         fresh_dir(tmp)
         shutil.copy2(folder / "out.raw", tmp / "out.raw")
         shutil.copy2(folder / "ngspice.out", tmp / "ngspice.out")
-        if (Path(cache) / key).exists():
-            shutil.rmtree(Path(cache) / key)
-        tmp.rename(Path(cache) / key)
+        try:
+            tmp.rename(Path(cache) / key)
+        except OSError:                      # another process stored the same deck first
+            shutil.rmtree(tmp, ignore_errors=True)
     return raw, log, dt
 
 

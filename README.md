@@ -36,20 +36,24 @@ Everything goes into `build/` (never committed); `make all` ends with a short su
 ## Make targets
 | target | what | run time on 2 cores |
 |---|---|---|
-| `make all` | set-up, lint, cells, sign-off, characterisation, views, block (the main job) | MAKEALL |
-| `make test` | `make all`, then the test suite with every damaged copy (what `.ci/run` calls) | MAKETEST |
-| `make lint` | ruff over the whole tree (rules in `ruff.toml`) | LINT |
-| `make cells` | every cell's GDS from its source | CELLS |
-| `make drc` | Magic DRC (full style) and the kit's KLayout deck on every cell, between taps and in the abutment array | DRC |
-| `make lvs` | Netgen LVS of every cell against its CDL, with the port-order check | LVS |
-| `make pex` | Magic extraction with parasitics of every logic cell | PEX |
-| `make lib` | `pex`, then characterisation at every Liberty corner and the Liberty files (into `build/char/`) | LIB |
-| `make views-write` | rewrites the committed LEF, Liberty and Verilog in `cells/` from a fresh build (never run by CI) | VIEWSWRITE |
-| `make datasheet` | rewrites `reports/datasheet.md` (our latch beside the kit's cells, one bench) | DATASHEET |
-| `make midpoints` | rewrites `reports/midpoints.md`: every midpoint of every table of the committed Liberty at tt and ss against the independent bench (never run by CI) | MIDPOINTS |
+| `make all` | set-up, lint, cells, sign-off, characterisation, views, block (the main job) | 2594 s |
+| `make test` | `make all`, then the test suite with every damaged copy (what `.ci/run` calls) | `make all`, then the suite: `.ci/run` prints each step's time |
+| `make lint` | ruff over the whole tree (rules in `ruff.toml`) | under 1 s |
+| `make cells` | every cell's GDS from its source | 11 s |
+| `make drc` | Magic DRC (full style) and the kit's KLayout deck on every cell, between taps and in the abutment array | 98 s |
+| `make lvs` | Netgen LVS of every cell against its CDL, with the port-order check | 9 s |
+| `make pex` | Magic extraction with parasitics of every logic cell | 6 s |
+| `make lib` | `pex`, then characterisation at every Liberty corner and the Liberty files (into `build/char/`) | 1092 s |
+| `make views-write` | rewrites the committed LEF, Liberty and Verilog in `cells/` from a fresh build (never run by CI) | 7 s |
+| `make datasheet` | rewrites `reports/datasheet.md` (our latch beside the kit's cells, one bench) | 265 s with its step check (2 cores) |
+| `make midpoints` | rewrites `reports/midpoints.md`: every midpoint of every table of the committed Liberty at tt and ss against the independent bench (never run by CI) | about 25 minutes |
 | `make clean` | removes `build/` | under 1 s |
 
-TIMESOURCE
+Times: each target's steps in a 2-core run of `bash .ci/run` (`taskset -c 0,1`, clean clone of commit 8691988,
+2026-12-17 20:33 to 21:19 UTC); its two cores were shared with a second run for the first 12 minutes (set-up to
+functional-central), so these are upper bounds. `make views-write`: a run on 2026-12-17 21:12 UTC (one core);
+`make datasheet`: `python -m char.datasheet --step-check` on 2 cores, 2026-12-17 20:50 to 20:55 UTC; `make midpoints`:
+the run that wrote `reports/midpoints.md` (its header names it). `.ci/run` prints the step times of every run.
 
 Long steps show that they move: `char.characterise` prints a line per finished ngspice run (`k/N corner job
 (seconds)`), `char.indep.resim` one per run and one per table checked; `--quiet` leaves only the verdict line.

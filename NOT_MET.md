@@ -70,6 +70,14 @@ yet reached; faults of the request not yet planted; checks of the current issue 
   step-limited runs take about 4 minutes on 2 cores, which the specification's 60-minute CI budget on 2 cores
   does not leave room for next to the finer Liberty grids. CI tests the comparison at its limits on made-up
   figures only.
+- CI time on 2 cores: a clean clone of commit c37d4b8 run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
+  .ci/run` (2026-12-17 21:19 to 22:21 UTC, nothing else running) took 3672 s, 72 s over the specification's
+  3600 s budget, so .ci/run failed on its budget check there although every step and test passed (make test
+  exit 0; pytest 698 passed, 10 expected failures, 1171 s in two workers). `make all` took 2499 s of it:
+  characterisation of the
+  latch on the finer grids 1072 s, its re-simulation 396 s (tt) and 421 s (ss). On this 8-core machine
+  the same run is well inside the budget; a 2-core machine needs about 100 s more cut (for example fewer
+  re-simulated points per table or a shorter settle window per characterised point), without loosening a check.
 
 ## Listed misses (test cases that fail, stay in, and do not fail CI)
 Each listed miss of the independent re-simulation is a strict expected failure of its own

@@ -74,8 +74,7 @@ yet reached; faults of the request not yet planted; checks of the current issue 
   .ci/run` (2026-12-17 21:19 to 22:21 UTC, nothing else running) took 3672 s, 72 s over the specification's
   3600 s budget, so .ci/run failed on its budget check there although every step and test passed (make test
   exit 0; pytest 698 passed, 10 expected failures, 1171 s in two workers). `make all` took 2499 s of it:
-  characterisation of the
-  latch on the finer grids 1072 s, its re-simulation 396 s (tt) and 421 s (ss). On this 8-core machine
+  characterisation of the latch on the finer grids 1072 s, its re-simulation 396 s (tt) and 421 s (ss). On this 8-core machine
   the same run is well inside the budget; a 2-core machine needs about 100 s more cut (for example fewer
   re-simulated points per table or a shorter settle window per characterised point), without loosening a check.
 

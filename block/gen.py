@@ -3,7 +3,8 @@
   block/constraint.sdc   timing constraints
 
 The block (spec block.words x block.bits):
-  - one llsc__dlxz_1 latch per word and bit, instance lat_w<w>_b<b>;
+  - one latch per word and bit, instance lat_w<w>_b<b>: the weak latch llsc__dlxz_1, or the strong latch
+    llsc__dlxz_4 in the words spec block.strong_words names (both kinds then share each bit-line);
   - write data d[b] drives the D pins of column b, gate[w] drives the GATE pins of word w,
     te[w] drives the TE (read enable) pins of word w;
   - the Z pins of the column-b latches all drive one read bit-line net bl<b> (3-state drivers on one
@@ -19,7 +20,7 @@ Run: python -m block.gen            (writes both files)
 import argparse
 import sys
 
-from block.library import ROLES, ROOT, load_spec
+from block.library import ROLES, ROOT, load_spec, strong_words, word_latch
 
 NETLIST = ROOT / "block" / "src" / "llsc_blk.v"
 SDC = ROOT / "block" / "constraint.sdc"
@@ -43,15 +44,26 @@ def latch_instances(spec):
     return [f"lat_w{w}_b{k}" for w in range(int(b["words"])) for k in range(int(b["bits"]))]
 
 
+def column_instances(spec):
+    """Per bit, the instances placed as one column by the flow (block/place_columns.tcl), bottom to top: the
+    latches of words 0 to words-1 of that bit, then its read buffer rbuf_b<bit>."""
+    b = spec["block"]
+    return [[f"lat_w{w}_b{k}" for w in range(int(b["words"]))] + [f"rbuf_b{k}"] for k in range(int(b["bits"]))]
+
+
 def netlist_text(spec):
     b = spec["block"]
     name = b["name"]
     W, B = int(b["words"]), int(b["bits"])
     if W < 2 or B < 1:
         raise SystemExit(f"FAIL: spec block words={W} bits={B}: need at least 2 words (shared bit-line) and 1 bit")
-    latch, buf, tie = ROLES["latch"], ROLES["buf"], ROLES["tie"]
+    buf, tie = ROLES["buf"], ROLES["tie"]
     ports = block_ports(spec)
-    L = [f"// {name}: {W} words x {B} bits of {latch} latches; the latches of each bit share one read bit-line.",
+    strong = strong_words(spec)
+    kinds = (f"{ROLES['latch']} latches" if not strong else
+             f"{ROLES['latch']} latches and {ROLES['latch_strong']} in word{'s' if len(strong) > 1 else ''} "
+             f"{', '.join(map(str, strong))}")
+    L = [f"// {name}: {W} words x {B} bits of {kinds}; the latches of each bit share one read bit-line.",
          "// Written by block/gen.py from spec/library.yaml (block); do not edit, regenerate.",
          f"module {name} ({', '.join(p[0] for p in ports)});"]
     for pn, d, w in ports:
@@ -59,7 +71,7 @@ def netlist_text(spec):
     L.append(f"  wire {', '.join(bitline_nets(spec))};")
     for w in range(W):
         for k in range(B):
-            L.append(f"  {latch} lat_w{w}_b{k} (.D(d[{k}]), .GATE(gate[{w}]), .TE(te[{w}]), .Z(bl{k}));")
+            L.append(f"  {word_latch(spec, w)} lat_w{w}_b{k} (.D(d[{k}]), .GATE(gate[{w}]), .TE(te[{w}]), .Z(bl{k}));")
     for k in range(B):
         L.append(f"  {buf} rbuf_b{k} (.A(bl{k}), .X(q[{k}]));")
     L.append(f"  {tie} tie0 (.HI(hi), .LO(lo));")

@@ -1,6 +1,6 @@
 """The one place that names the cells and library files the block flow uses: the project's own cells.
 
-  roles      latch llsc__dlxz_1, buffer llsc__buf_2, tie llsc__conb_1, tap llsc__tap_1, fill llsc__fill_1/2
+  roles      latch llsc__dlxz_1 (strong latch llsc__dlxz_4 in the words of spec block.strong_words), buffer llsc__buf_2, tie llsc__conb_1, tap llsc__tap_1, fill llsc__fill_1/2
              (the tap and fill names must equal spec template.tap_cell and template.fill_cells, and every
              role cell must be a cell of the spec)
   LEF        cells/<cell>/<cell>.lef                     (committed per-cell view)
@@ -26,6 +26,8 @@ KIT_PLATFORM = "sky130hs"
 
 ROLES = {
     "latch": "llsc__dlxz_1",
+    # the strong latch, for the words spec block.strong_words names (none until its views are in the library)
+    "latch_strong": "llsc__dlxz_4",
     "buf": "llsc__buf_2",
     "tie": "llsc__conb_1",
     "tap": "llsc__tap_1",
@@ -63,16 +65,35 @@ def role_cells(spec=None):
     for key, role in (("tap_cell", "tap"), ("fill_cells", "fill")):
         if t.get(key) != ROLES[role]:
             raise SystemExit(f"FAIL: spec template.{key} = {t.get(key)}, block/library.py has {ROLES[role]}")
-    unknown = [c for c in used_cells() if c not in spec["cells"]]
+    unknown = [c for c in used_cells(spec) if c not in spec["cells"]]
     if unknown:
         raise SystemExit(f"FAIL: block/library.py names cells the spec does not have: {unknown}")
     return dict(ROLES)
 
 
-def used_cells():
-    """Every cell (master) the block flow may place."""
+def strong_words(spec):
+    """The words whose latches are the strong latch (spec block.strong_words, a list of word numbers; none
+    when absent)."""
+    b = spec["block"]
+    ws = b.get("strong_words") or []
+    n = int(b["words"])
+    if not isinstance(ws, list) or any(not isinstance(w, int) or isinstance(w, bool) or not 0 <= w < n for w in ws) \
+            or len(set(ws)) != len(ws):
+        raise SystemExit(f"FAIL: spec block.strong_words {ws!r}: expected distinct word numbers 0 to {n - 1}")
+    return sorted(ws)
+
+
+def word_latch(spec, w):
+    """The latch cell of word w: the strong latch in spec block.strong_words, else the weak latch."""
+    return ROLES["latch_strong"] if w in strong_words(spec) else ROLES["latch"]
+
+
+def used_cells(spec=None):
+    """Every cell (master) the block flow may place; the strong latch only when a word uses it."""
     out = []
-    for v in ROLES.values():
+    for role, v in ROLES.items():
+        if role == "latch_strong" and not (spec and strong_words(spec)):
+            continue
         out += v if isinstance(v, list) else [v]
     return out
 
@@ -95,7 +116,7 @@ def typical_corner(spec):
 def paths(spec=None):
     """File paths of the block's cells. Files may not exist yet; check_inputs() says which are missing."""
     spec = spec or load_spec()
-    cells = used_cells()
+    cells = used_cells(spec)
     lib = spec["library"]["name"]
     return {
         "lef": [ROOT / "cells" / c / f"{c}.lef" for c in cells],

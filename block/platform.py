@@ -252,7 +252,7 @@ def make_platform(spec=None):
     if len(tlefs) != 1:
         raise SystemExit(f"FAIL: expected one technology LEF in {kit}/lef, found {tlefs}")
     (d / "lef" / "llsc_tech.lef").write_text(tech_lef_text(tlefs[0], site))
-    (d / "lef" / "llsc_cells.lef").write_text(merged_cell_lef(p["lef"], site["name"], used_cells()))
+    (d / "lef" / "llsc_cells.lef").write_text(merged_cell_lef(p["lef"], site["name"], used_cells(spec)))
     typ = typical_corner(spec)
     shutil.copyfile(p["lib"][typ], d / "lib" / f"{typ}.lib")
     for f in p["gds"]:
@@ -328,6 +328,7 @@ def read_source(spec):
 def design_config_text(spec, mod, die, core, cores):
     b = spec["block"]
     bl = " ".join(gen.bitline_nets(spec))
+    cols = " ".join("{" + " ".join(c) + "}" for c in gen.column_instances(spec))
     return f"""# Design config of {b['name']}, written by block/platform.py; read by
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG={DESIGN_CONFIG.relative_to(ROOT)}
 export DESIGN_NAME = {b['name']}
@@ -344,6 +345,9 @@ export CORE_AREA = {core}
 # keeps the shared bit-lines, their 3-state drivers and every other source instance and net
 export PRE_FLOORPLAN_TCL = {ROOT / 'block' / 'pre_floorplan.tcl'}
 export LLSC_BITLINE_NETS = {bl}
+# each bit-line's latches and read buffer placed as one column (a short line; block/place_columns.tcl)
+export POST_TAPCELL_TCL = {ROOT / 'block' / 'place_columns.tcl'}
+export LLSC_COLUMNS = {cols}
 # the netlist is placed and routed as written: no port buffers, tie repair, or timing repair
 export DONT_BUFFER_PORTS = 1
 export SKIP_REPAIR_TIE_FANOUT = 1

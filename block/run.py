@@ -34,7 +34,8 @@ from pathlib import Path
 
 from block import gen, platform
 from block import netlist as vnet
-from block.library import BLOCK_BUILD, GROUND_NET, POWER_NET, SUPPLY_PINS, env_path, load_spec, role_cells
+from block.library import (BLOCK_BUILD, GROUND_NET, POWER_NET, SUPPLY_PINS, env_path, load_spec, role_cells,
+                           word_latch)
 
 FLOW_TIMEOUT_S = 3600   # safety net only; a time-out is a FAIL
 
@@ -178,15 +179,17 @@ def check_instances(spec, flow_mod, d):
         probs.append(f"masters changed: {wrong[:8]}")
     if extra:
         probs.append(f"{len(extra)} instances the source does not have (added by the flow): {extra[:8]}")
-    latch_master = rc["latch"]
-    want = int(spec["block"]["words"]) * int(spec["block"]["bits"])
-    latches = [n for n, m in comps.items() if m[0] == latch_master and n in gen.latch_instances(spec)]
-    if len(latches) != want:
-        probs.append(f"{len(latches)} latch drivers ({latch_master}) in the final DEF, spec block needs {want}")
-    # every bit-line net with all its drivers
     words = int(spec["block"]["words"])
+    masters = {f"lat_w{w}_b{k}": word_latch(spec, w) for w in range(words)
+               for k in range(int(spec["block"]["bits"]))}
+    want = len(masters)
+    latches = [n for n, m in comps.items() if n in masters and m[0] == masters[n]]
+    if len(latches) != want:
+        probs.append(f"{len(latches)} latch drivers ({', '.join(sorted(set(masters.values())))}) in the final "
+                     f"DEF, spec block needs {want}")
+    # every bit-line net with all its drivers
     for k, bl in enumerate(gen.bitline_nets(spec)):
-        drivers = sorted(i for i, pin in d["nets"].get(bl, []) if comps.get(i, ("",))[0] == latch_master)
+        drivers = sorted(i for i, pin in d["nets"].get(bl, []) if i in masters and comps.get(i, ("",))[0] == masters[i])
         want_d = sorted(f"lat_w{w}_b{k}" for w in range(words))
         if bl not in d["nets"]:
             probs.append(f"bit-line net {bl} missing from the final DEF")

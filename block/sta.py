@@ -9,12 +9,25 @@ and the read delay through a shared bit-line per corner.
 2. Per liberty corner, a generated script build/block/sta/<corner>.tcl: read_liberty the corner's merged
    Liberty build/lib/<library>__<corner>.lib (python -m views.merge), read_verilog the flow's 6_final.v,
    link, read_sdc block/constraint.sdc, read_spef the corner's rc SPEF; then report_parasitic_annotation,
-   check_setup, the worst setup and hold slack, and for every word w, bit b and read value (Z rising = a 1
+   check_setup, the worst setup and hold slack, every pin's max transition and max capacitance check (below),
+   and for every word w, bit b and read value (Z rising = a 1
    read, Z falling = a 0 read) the read path
        te[w] rising -> lat_w<w>_b<b>/TE -> Z (three_state_enable arc) -> bit-line bl<b> -> rbuf_b<b>/A -> X -> q[b]
    as a full report_checks report (max delay, with slews and capacitances) that is parsed line by line.
    Read delay of a path D = its arrival at q[b] minus the input delay the SDC puts on te[w]. The corner's
    read delay is the largest D over all words, bits and read values.
+
+Max transition and max capacitance, per corner: report_check_types -max_slew -max_capacitance -verbose with a
+-max_count above the pin count lists every pin OpenSTA checks with its limit, its value and the slack, and
+every line of that part must be understood. The limits are the Liberty's (pin max_transition /
+max_capacitance, else the library's default_max_transition / default_max_capacitance) and the spec's
+block.max_transition_ns and block.max_capacitance_pf, which the SDC sets on the design: OpenSTA takes the
+least of them. The gate computes that least value for every pin from the corner's merged Liberty and the spec
+and fails when OpenSTA used another, or when it did not check a pin that must be checked: max transition at
+every connected pin of every source instance (block/src/llsc_blk.v) and every port but the clock, max
+capacitance at every instance output with a Liberty limit and every input port but the clock. A pin whose
+value is above its limit fails the corner (a value equal to the limit passes). Each corner's line gives the
+worst slack of each check, the pin and figures there, and the nets of the pins over a limit.
 
 Plausibility check of every read path, against the Liberty tables read here from the same merged Liberty:
    L = the latch's three_state_enable TE->Z table (cell_rise for a 1 read, cell_fall for a 0 read) at the
@@ -28,7 +41,8 @@ Plausibility check of every read path, against the Liberty tables read here from
    (c) D equals the sum of the path's delays as the report lists them (within 1e-5 ns: 6-digit rounding);
    (d) the edges agree with the arcs: te rising, Z edge = A edge = X edge = q edge (the buffer is positive unate).
 
-FAIL on: a missing input, a tool exit other than 0, any line of the sta log starting with "Error" or
+FAIL on: a pin over its max transition or max capacitance, a limit other than the least of the Liberty's and
+the spec's, a pin that must be checked and is not, a missing input, a tool exit other than 0, any line of the sta log starting with "Error" or
 "Warning" while reading (read errors included), an unannotated or partly annotated driver, a missing read
 path, a report line not understood, a path not of the form above, a failed plausibility check, a negative
 setup or hold slack, a missing corner.
@@ -42,7 +56,8 @@ delays, not clocks, in this SDC (check_setup counts them as unclocked latch pins
 Run: python -m block.sta [--report reports/block_sta.md]
 Output: build/block/sta/{rc_<rc>.tcl,<rc>.spef,<corner>.tcl,<corner>.log}, sta_summary.json (written only when
 every corner passed, with the run's command and UTC date); with --report, the committed report of the run
-(reports/block_sta.md: the command, its UTC date, the tool versions and per corner the read delay), also only
+(reports/block_sta.md: the command, its UTC date, the tool versions and per corner the read delay and the
+worst slack of each limit check), also only
 when every corner passed.
 """
 import argparse
@@ -56,7 +71,8 @@ import time
 from pathlib import Path
 
 from block import gen, platform
-from block.library import BLOCK_BUILD, ROLES, liberty_corners, load_spec, paths, typical_corner
+from block import netlist as vnet
+from block.library import BLOCK_BUILD, ROLES, liberty_corners, load_spec, paths, typical_corner, word_latch
 
 STA_DIR = BLOCK_BUILD / "sta"
 END = "END_OF_LLSC_STA"
@@ -65,6 +81,8 @@ CHECK_BEGIN = "LLSC_CHECK_SETUP_BEGIN"
 CHECK_END = "LLSC_CHECK_SETUP_END"
 PATH_BEGIN = "LLSC_PATH_BEGIN"
 PATH_END = "LLSC_PATH_END"
+LIMITS_BEGIN = "LLSC_LIMITS_BEGIN"
+LIMITS_END = "LLSC_LIMITS_END"
 TIMEOUT_S = 600
 SUM_TOL_NS = 1e-5
 # pins as block/gen.py connects them: latch TE (read enable) and Z (bit-line), buffer A (bit-line) and X (q)
@@ -139,6 +157,7 @@ def sta_tcl(spec, corner, lib, verilog, spef, rc):
          f'puts "{CHECK_END}"',
          'puts "LLSC_WNS_SETUP [sta::format_time [sta::worst_slack_cmd max] 6]"',
          'puts "LLSC_WNS_HOLD [sta::format_time [sta::worst_slack_cmd min] 6]"']
+    L += limits_tcl()
     for w, k in read_paths(spec):
         te, lat, buf, q = path_names(w, k)
         for edge in EDGES:
@@ -197,6 +216,198 @@ def arc_tables(lib_path, cell, out_pin, related, timing_type):
         raise Fail(str(e))
 
 
+# ------------------------------------------------------------------ max transition and max capacitance
+# The two limit checks, as OpenSTA's report_check_types names them (its section titles) and as this gate
+# prints them; the unit of each.
+LIMIT_CHECKS = {"max_transition": ("max slew", "slew", "ns"),
+                "max_capacitance": ("max capacitance", "capacitance", "pF")}
+# report_check_types prints limits, values and slacks with -digits 6; a limit is the expected one when it is
+# within this of it, a slack is limit - value within it (three roundings of the last digit, and one more)
+LIMIT_TOL = 2e-6
+
+
+def limits_tcl():
+    """Every pin OpenSTA checks for max slew and max capacitance, with its limit, value and slack (not only the
+    worst one: -max_count above any pin count)."""
+    return [f'puts "{LIMITS_BEGIN}"',
+            "report_check_types -max_slew -max_capacitance -verbose -max_count 1000000 -digits 6",
+            f'puts "{LIMITS_END}"']
+
+
+_LIM_PIN = re.compile(r"^Pin (\S+) [\^v]$")
+_LIM_NUM = r"(-?\d+\.\d+)"
+
+
+def parse_limit_report(text):
+    """The report_check_types -max_slew -max_capacitance -verbose part of a log, between LIMITS_BEGIN and
+    LIMITS_END: {'max_transition': {pin: {'limit', 'value', 'slack'}}, 'max_capacitance': {...}}. Both sections
+    must be there with at least one pin each; every line must be understood; a pin listed twice in a section,
+    a slack that is not limit - value or a MET/VIOLATED word that disagrees with the slack's sign fails."""
+    m = re.search(rf"^{LIMITS_BEGIN}\n(.*?)^{LIMITS_END}$", text, re.M | re.S)
+    if not m:
+        raise Fail("no max transition / max capacitance report (report_check_types)")
+    titles = {v[0]: k for k, v in LIMIT_CHECKS.items()}
+    out, cur = {}, None
+    lines = m.group(1).splitlines()
+    i = 0
+    while i < len(lines):
+        l = lines[i].rstrip()
+        i += 1
+        if not l.strip():
+            continue
+        if l in titles:
+            cur = titles[l]
+            if cur in out:
+                raise Fail(f"limit report: section {l!r} twice")
+            out[cur] = {}
+            continue
+        pm = _LIM_PIN.match(l)
+        if not pm or cur is None:
+            raise Fail(f"limit report line not understood: {l.strip()!r}")
+        pin = pm.group(1)
+        title, word, _ = LIMIT_CHECKS[cur]
+        body = lines[i:i + 4]
+        i += 4
+        pats = (rf"^{title}\s+{_LIM_NUM}$", rf"^{word}\s+{_LIM_NUM}$", r"^-+$",
+                rf"^Slack\s+{_LIM_NUM} \((MET|VIOLATED)\)$")
+        ms = [re.match(p, b.strip()) for p, b in zip(pats, body)]
+        if len(body) != 4 or not all(ms):
+            raise Fail(f"limit report: the entry of pin {pin} ({title}) is not understood: {body}")
+        limit, value, slack = float(ms[0].group(1)), float(ms[1].group(1)), float(ms[3].group(1))
+        if pin in out[cur]:
+            raise Fail(f"limit report: pin {pin} twice in {title}")
+        if abs(slack - (limit - value)) > LIMIT_TOL:
+            raise Fail(f"limit report: pin {pin} {title}: slack {slack} is not {limit} - {value}")
+        if (ms[3].group(2) == "VIOLATED") != (slack < 0):
+            raise Fail(f"limit report: pin {pin} {title}: slack {slack} marked {ms[3].group(2)}")
+        out[cur][pin] = {"limit": limit, "value": value, "slack": slack}
+    for k, (title, _, _) in LIMIT_CHECKS.items():
+        if not out.get(k):
+            raise Fail(f"limit report: no {title!r} section or no pin in it")
+    return out
+
+
+def worst_limit(entries):
+    """(pin, entry) with the least slack of {pin: {'limit', 'value', 'slack'}}; the first such pin by name on a
+    tie."""
+    if not entries:
+        raise Fail("no pin checked")
+    return min(sorted(entries.items()), key=lambda kv: kv[1]["slack"])
+
+
+def _lib_float(group, name, where):
+    v = group.get(name)
+    if v is None:
+        return None
+    try:
+        return float(v)
+    except ValueError:
+        raise Fail(f"{where}: {name} {v!r} is not a number")
+
+
+def expected_limits(spec, lib_path, mod):
+    """What each checked pin's limit must be, and which pins must be checked, from the spec and one corner's
+    merged Liberty: {'max_transition': {pin: limit}, 'max_capacitance': {pin: limit}} over every signal pin of
+    every source instance (the cell's Liberty pin limit max_transition / max_capacitance, else the library's
+    default_max_transition / default_max_capacitance, and the spec's block limit, the SDC's set_max_transition
+    / set_max_capacitance on the design: the least of them) and every port but the clock (the spec's limit).
+    Max capacitance is due at every output pin of an instance that has a limit in the Liberty and at every
+    input port but the clock (the drivers); max transition at every connected pin and every port but the clock.
+    Returns (limits, required): required = the pins that must appear in the report."""
+    from views import liberty as LB
+    b = spec["block"]
+    design = {"max_transition": float(b["max_transition_ns"]), "max_capacitance": float(b["max_capacitance_pf"])}
+    clk = b["clock"]["port"]
+    try:
+        lib = LB.read(lib_path)
+        dflt = {k: _lib_float(lib, f"default_{k}", str(lib_path)) for k in LIMIT_CHECKS}
+        limits = {k: {} for k in LIMIT_CHECKS}
+        required = {k: set() for k in LIMIT_CHECKS}
+        for pb, d in mod.port_bits():
+            if pb == clk:
+                continue
+            limits["max_transition"][pb] = design["max_transition"]
+            required["max_transition"].add(pb)
+            if d == "input":
+                limits["max_capacitance"][pb] = design["max_capacitance"]
+                required["max_capacitance"].add(pb)
+        cells = {}
+        for cell, inst, pins in mod.insts:
+            if cell not in cells:
+                cg = lib.group("cell", cell)
+                internal = [a.text for g in cg.groups("latch") + cg.groups("ff") for a in g.args]
+                cells[cell] = (cg, internal)
+            cg, internal = cells[cell]
+            for pin in pins:
+                pg = cg.group("pin", pin)
+                where = f"{lib_path}: {cell}/{pin}"
+                for k in LIMIT_CHECKS:
+                    own = _lib_float(pg, k, where)
+                    lim = own if own is not None else dflt[k]
+                    if k == "max_capacitance" and pg.get("direction") != "output":
+                        continue
+                    limits[k][f"{inst}/{pin}"] = design[k] if lim is None else min(lim, design[k])
+                    if k == "max_transition" or lim is not None:
+                        required[k].add(f"{inst}/{pin}")
+            # the cell's internal latch / flip-flop pins (IQ, IQN) that OpenSTA also lists: library default
+            for q in internal:
+                lim = dflt["max_transition"]
+                limits["max_transition"][f"{inst}/{q}"] = (design["max_transition"] if lim is None
+                                                           else min(lim, design["max_transition"]))
+        return limits, required
+    except LB.LibertyError as e:
+        raise Fail(f"{lib_path}: {e}")
+
+
+def pin_nets(mod):
+    """{pin name as STA prints it: net}: instance pins by the source netlist, ports by their own name."""
+    out = {pb: pb for pb, _ in mod.port_bits()}
+    for cell, inst, pins in mod.insts:
+        for pin, net in pins.items():
+            out[f"{inst}/{pin}"] = net
+    return out
+
+
+def check_limits(spec, reported, limits, required, nets):
+    """Each check's pins against the limits they must have; returns {check: {'worst_pin', 'worst_slack', 'limit',
+    'value', 'pins', 'violations': [pin], 'violating_nets': [net]}}. Fails (Fail) when a required pin is not
+    checked, a pin is one the block does not have, or a limit is not the expected one; a violation is not a
+    Fail here (the caller fails the corner on it, after printing every figure)."""
+    out = {}
+    for k, (title, _, unit) in LIMIT_CHECKS.items():
+        got = reported[k]
+        missing = sorted(required[k] - set(got))
+        if missing:
+            raise Fail(f"{title}: {len(missing)} pins not checked by STA, first {missing[:4]}")
+        unknown = sorted(p for p in got if p not in limits[k])
+        if unknown:
+            raise Fail(f"{title}: STA checked pins the block has no limit for: {unknown[:4]}")
+        wrong = [f"{p} {e['limit']:g} (expected {limits[k][p]:g})" for p, e in sorted(got.items())
+                 if abs(e["limit"] - limits[k][p]) > LIMIT_TOL]
+        if wrong:
+            raise Fail(f"{title}: STA's limit is not the least of the Liberty's and the spec's at "
+                       f"{len(wrong)} pins, first {wrong[:3]} {unit}")
+        pin, w = worst_limit(got)
+        viol = sorted(p for p, e in got.items() if e["value"] > e["limit"])
+        out[k] = {"worst_pin": pin, "worst_slack": w["slack"], "limit": w["limit"], "value": w["value"],
+                  "pins": len(got), "violations": viol,
+                  "violating_nets": sorted({nets.get(p, f"{p.split('/')[0]} (internal)") for p in viol})}
+    return out
+
+
+def limits_text(lim):
+    """One corner's limit figures as printed: worst slack per check, its pin, and the violating nets."""
+    parts = []
+    for k, (_, _, unit) in LIMIT_CHECKS.items():
+        v = lim[k]
+        s = (f"{k.replace('_', ' ')} worst slack {v['worst_slack']:.6f} {unit} at {v['worst_pin']} "
+             f"({v['value']:.6f} of {v['limit']:.6f} {unit}), {v['pins']} pins")
+        if v["violations"]:
+            s += f", {len(v['violations'])} over the limit on nets {' '.join(v['violating_nets'])}"
+        parts.append(s)
+    return "; ".join(parts)
+
+
 # ------------------------------------------------------------------ report parsing
 _PIN_LINE = re.compile(r"^\s*(?P<nums>(?:-?\d+\.\d+\s+){2,3}-?\d+\.\d+)\s+(?P<edge>[\^v])\s+(?P<pin>\S+)\s+"
                        r"\((?P<cell>[^()]+)\)\s*$")
@@ -239,7 +450,8 @@ def check_read_path(spec, rep, w, k, edge, tables, tol):
     """Checks (a) to (d) of the module text on one parsed read path; returns its figures (ns)."""
     te, lat, buf, q = path_names(w, k)
     pts = rep["points"]
-    want = [(te, "in"), (f"{lat}/{LATCH_EN}", ROLES["latch"]), (f"{lat}/{LATCH_OUT}", ROLES["latch"]),
+    cell = word_latch(spec, w)
+    want = [(te, "in"), (f"{lat}/{LATCH_EN}", cell), (f"{lat}/{LATCH_OUT}", cell),
             (f"{buf}/{BUF_IN}", ROLES["buf"]), (f"{buf}/{BUF_OUT}", ROLES["buf"]), (q, "out")]
     got = [(p["pin"], p["cell"]) for p in pts]
     if got != want:
@@ -354,27 +566,37 @@ def run(cmd, log, cwd):
     return text
 
 
-def corner_result(spec, corner, lib, text, tol):
+def corner_result(spec, corner, lib, text, tol, mod):
     r = parse_sta_log(text, spec)
-    parsed = {}
-    for (w, k, edge), rep in sorted(r["reports"].items()):
-        try:
-            parsed[(w, k, edge)] = parse_path_report(rep)
-        except Fail as e:
-            raise Fail(f"read path te[{w}] -> q[{k}] ({edge} at Z): {e}")
-    tables = {"latch": arc_tables(lib, ROLES["latch"], LATCH_OUT, LATCH_EN, "three_state_enable"),
-              "buf": arc_tables(lib, ROLES["buf"], BUF_OUT, BUF_IN, "combinational")}
+    limits, required = expected_limits(spec, lib, mod)
+    lim = check_limits(spec, parse_limit_report(text), limits, required, pin_nets(mod))
+    probs = [f"over the limit: {limits_text(lim)}"] if any(v["violations"] for v in lim.values()) else []
     reads = []
-    for (w, k, edge), rep in parsed.items():
-        try:
-            reads.append(check_read_path(spec, rep, w, k, edge, tables, tol))
-        except Fail as e:
-            raise Fail(f"read path te[{w}] -> q[{k}] ({edge} at Z): {e}")
-    worst = worst_read(reads)
-    check_slack(corner, r["setup_wns_ns"], r["hold_wns_ns"])
+    try:
+        parsed = {}
+        for (w, k, edge), rep in sorted(r["reports"].items()):
+            try:
+                parsed[(w, k, edge)] = parse_path_report(rep)
+            except Fail as e:
+                raise Fail(f"read path te[{w}] -> q[{k}] ({edge} at Z): {e}")
+        buf = arc_tables(lib, ROLES["buf"], BUF_OUT, BUF_IN, "combinational")
+        latch = {c: arc_tables(lib, c, LATCH_OUT, LATCH_EN, "three_state_enable")
+                 for c in sorted({word_latch(spec, w) for w, _ in read_paths(spec)})}
+        for (w, k, edge), rep in parsed.items():
+            try:
+                tables = {"latch": latch[word_latch(spec, w)], "buf": buf}
+                reads.append(check_read_path(spec, rep, w, k, edge, tables, tol))
+            except Fail as e:
+                raise Fail(f"read path te[{w}] -> q[{k}] ({edge} at Z): {e}")
+        worst = worst_read(reads)
+        check_slack(corner, r["setup_wns_ns"], r["hold_wns_ns"])
+    except Fail as e:
+        probs.append(str(e))
+    if probs:
+        raise Fail("; ".join(probs))
     return {"liberty": str(lib), "check_setup": r["check_setup"], "setup_wns_ns": r["setup_wns_ns"],
             "hold_wns_ns": r["hold_wns_ns"], "read_delay_worst_ns": worst["read_delay_ns"], "worst": worst,
-            "reads": reads}
+            "reads": reads, "limits": lim}
 
 
 def tool_version(tool):
@@ -395,25 +617,27 @@ def corner_line(c, v):
     return (f"read delay {wr['read_delay_ns'] * 1000:.1f} ps ({wr['path']}; TE->Z table "
             f"{wr['te_z_table_ns'] * 1000:.1f} + buffer table {wr['buf_table_ns'] * 1000:.1f} ps at bit-line "
             f"{wr['bitline_cap_pf'] * 1000:.2f} fF), setup WNS {v['setup_wns_ns']:.3f} ns, hold WNS "
-            f"{v['hold_wns_ns']:.3f} ns, {len(v['reads'])} read paths checked")
+            f"{v['hold_wns_ns']:.3f} ns, {len(v['reads'])} read paths checked; {limits_text(v['limits'])}")
 
 
 def write_report(path, spec, results, info):
     """The committed report of one passing run (reports/block_sta.md): the command, its UTC date, the tools,
-    and per corner the read delay with the figures behind it."""
-    L = ["# Block STA: read delay through a shared bit-line", "",
+    per corner the read delay with the figures behind it, and the worst slack of each limit check."""
+    b = spec["block"]
+    L = ["# Block STA: read delay through a shared bit-line, max transition and max capacitance", "",
          f"Made by `{info['command']}` on {info['date']} ({info['seconds']:.1f} s; OpenSTA {info['sta']}, "
          f"OpenROAD {info['openroad']}). Inputs: the routed block of `python -m block.run` "
          f"(build/block/results/.../6_final.odb and 6_final.v), the merged Liberty of each corner "
          f"(build/lib/<library>__<corner>.lib, `python -m views.merge` from the committed cells/*/*.lib) and "
          f"block/constraint.sdc. Parasitics are estimated from global routing with the platform's layer RC "
-         f"(not an extraction of the detailed routes).", "",
+         f"(not an extraction of the detailed routes). Each bit's latches and read buffer are placed as one "
+         f"column (block/place_columns.tcl), so each bit-line is a short line.", "",
          "Read delay of a path: its arrival at q[b] minus the SDC input delay on te[w], for the path te[w] "
          "rising -> latch TE -> Z -> bit-line -> buffer A -> X -> q[b]. The corner's read delay is the "
          "largest over every word, bit and read value (Z rising and falling); the row gives that worst "
          "path. Every path was checked against the latch's and the buffer's Liberty tables (block/sta.py, "
          "checks a to d) before it was counted. The STA columns are OpenSTA's arc delays on that path, with "
-         f"the late derate {float(spec['block']['derates']['late']):g} (spec block.derates.late); the table "
+         f"the late derate {float(b['derates']['late']):g} (spec block.derates.late); the table "
          "columns are the Liberty tables at the slew and capacitance STA reports there.", "",
          "| corner | process, VDD, T | rc | read delay (ps) | worst path | TE->Z, STA (ps) | TE->Z table (ps) | "
          "buffer A->X, STA (ps) | buffer table (ps) | bit-line cap (fF) | read paths | setup WNS (ns) | "
@@ -427,6 +651,20 @@ def write_report(path, spec, results, info):
                  f"{wr['te_z_table_ns'] * 1000:.1f} | {wr['buf_ns'] * 1000:.1f} | {wr['buf_table_ns'] * 1000:.1f} "
                  f"| {wr['bitline_cap_pf'] * 1000:.2f} | {len(v['reads'])} | {v['setup_wns_ns']:.3f} | "
                  f"{v['hold_wns_ns']:.3f} |")
+    L += ["", "Max transition and max capacitance: every pin OpenSTA checks (report_check_types), each against "
+          "the least of its Liberty limit (pin max_transition / max_capacitance, else the library's "
+          f"default_max_transition) and the spec's block limits ({float(b['max_transition_ns']):g} ns, "
+          f"{float(b['max_capacitance_pf']):g} pF, set on the design by the SDC); the gate fails a corner with a "
+          "pin over its limit. Worst slack of each check, the pin and its value and limit:", "",
+          "| corner | max transition worst slack (ns) | pin | transition (ns) | limit (ns) | pins | "
+          "max capacitance worst slack (fF) | pin | capacitance (fF) | limit (fF) | pins | over a limit |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for c, v in results.items():
+        t, k = v["limits"]["max_transition"], v["limits"]["max_capacitance"]
+        over = sorted(set(t["violating_nets"]) | set(k["violating_nets"]))
+        L.append(f"| {c} | {t['worst_slack']:.6f} | {t['worst_pin']} | {t['value']:.6f} | {t['limit']:.6f} | "
+                 f"{t['pins']} | {k['worst_slack'] * 1000:.3f} | {k['worst_pin']} | {k['value'] * 1000:.3f} | "
+                 f"{k['limit'] * 1000:.3f} | {k['pins']} | {' '.join(over) or 'none'} |")
     notes = sorted({f"{n} {k}" for v in results.values() for k, n in v["check_setup"].items()})
     L += ["", f"Not timed (check_setup): {', '.join(notes) or 'nothing'}; the latch write checks are not "
           "timed (the GATE lines are plain input ports in this SDC).", ""]
@@ -453,6 +691,10 @@ def main(argv=None):
         for f in (odb, verilog, gen.SDC):
             if not f.is_file() or f.stat().st_size == 0:
                 raise Fail(f"{f} missing (run python -m block.run first)")
+        try:
+            mod = vnet.read(gen.NETLIST)
+        except vnet.NetlistError as e:
+            raise Fail(f"source netlist {gen.NETLIST}: {e}")
         corners = liberty_corners(spec)
         if not corners:
             raise Fail("spec corners.liberty_corners is empty")
@@ -496,7 +738,7 @@ def main(argv=None):
                 tcl = STA_DIR / f"{c}.tcl"
                 tcl.write_text(sta_tcl(spec, c, libs[c], verilog, spefs[rc], rc))
                 text = run(["sta", "-no_splash", "-exit", str(tcl)], log, STA_DIR)
-                results[c] = dict(rc=rc, **corner_result(spec, c, libs[c], text, tol))
+                results[c] = dict(rc=rc, **corner_result(spec, c, libs[c], text, tol, mod))
                 verdicts[c] = (True, corner_line(c, results[c]))
             except Fail as e:
                 verdicts[c] = (False, f"{e}" + (f" (log {log})" if log.is_file() else ""))

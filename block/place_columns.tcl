@@ -4,8 +4,9 @@
 # buffer; block/gen.py column_instances) go into consecutive rows, left-aligned at one x, in the rows' own
 # orientation, with placement status FIRM (the global and detailed placers keep them). The columns sit in
 # the middle rows of the core, side by side from the left edge, each at the first x where its widest cell
-# fits in every one of its rows between the tap cells placed before this hook. A column that does not fit,
-# an instance that is not in the netlist or a row count too small is an error (the flow stops).
+# fits in every one of its rows between the tap cells placed before this hook. A column that does not fit or a
+# row count too small is an error (the flow stops). An instance no longer in the netlist (removed before this
+# hook) is named in the log and its row left empty: block/run.py then fails on the missing instance.
 set llsc_block [ord::get_db_block]
 set llsc_rows {}
 foreach r [$llsc_block getRows] {
@@ -46,7 +47,11 @@ foreach col $llsc_cols {
   set w 0
   foreach name $col {
     set inst [$llsc_block findInst $name]
-    if { $inst == "NULL" } { error "LLSC: column instance $name not in the netlist" }
+    if { $inst == "NULL" } {
+      puts "LLSC: column instance $name not in the netlist"
+      lappend insts NULL
+      continue
+    }
     set cw [[$inst getMaster] getWidth]
     if { $cw > $w } { set w $cw }
     lappend insts $inst
@@ -71,6 +76,7 @@ foreach col $llsc_cols {
   for { set i 0 } { $i < [llength $insts] } { incr i } {
     set row [lindex $llsc_rows [expr {$llsc_r0 + $i}]]
     set inst [lindex $insts $i]
+    if { $inst == "NULL" } { continue }
     $inst setOrient [lindex $row 4]
     $inst setLocation $llsc_x [lindex $row 0]
     $inst setPlacementStatus FIRM

@@ -277,7 +277,7 @@ def parse_limit_report(text):
         if pin in out[cur]:
             raise Fail(f"limit report: pin {pin} twice in {title}")
         if abs(slack - (limit - value)) > LIMIT_TOL:
-            raise Fail(f"limit report: pin {pin} {title}: slack {slack} is not {limit} - {value}")
+            raise Fail(f"limit report: pin {pin} {title}: slack {slack} is not limit - value ({limit} - {value})")
         if (ms[3].group(2) == "VIOLATED") != (slack < 0):
             raise Fail(f"limit report: pin {pin} {title}: slack {slack} marked {ms[3].group(2)}")
         out[cur][pin] = {"limit": limit, "value": value, "slack": slack}
@@ -349,11 +349,10 @@ def expected_limits(spec, lib_path, mod):
                     limits[k][f"{inst}/{pin}"] = design[k] if lim is None else min(lim, design[k])
                     if k == "max_transition" or lim is not None:
                         required[k].add(f"{inst}/{pin}")
-            # the cell's internal latch / flip-flop pins (IQ, IQN) that OpenSTA also lists: library default
+            # the cell's internal latch / flip-flop pins (IQ, IQN) that OpenSTA also lists: not Liberty pins, so
+            # only the design's limit (OpenSTA 3.1.0 gives them neither a pin's nor the library's default)
             for q in internal:
-                lim = dflt["max_transition"]
-                limits["max_transition"][f"{inst}/{q}"] = (design["max_transition"] if lim is None
-                                                           else min(lim, design["max_transition"]))
+                limits["max_transition"][f"{inst}/{q}"] = design["max_transition"]
         return limits, required
     except LB.LibertyError as e:
         raise Fail(f"{lib_path}: {e}")

@@ -347,3 +347,58 @@ def test_v2spice_supplies_and_errors(tmp_path):
         convert(m3, read_subckts([cdl]))
     with pytest.raises(NetlistError, match="no such file"):
         read_subckts([tmp_path / "none.cdl"])
+
+
+# ------------------------------------------------------------------ bit-line columns and both latch kinds
+def test_bitline_columns_product():
+    """Each bit's latches (words 0 up) and read buffer sit in one column of the routed DEF (block/place_columns.tcl):
+    one x, consecutive rows from the bottom, a short bit-line."""
+    _need(RES / "6_final.def")
+    from block import gen
+    from block.library import load_spec
+    from block.run import parse_def
+    spec = load_spec()
+    d = parse_def(RES / "6_final.def")
+    row_ys = sorted({r[3] for r in d["rows"]})
+    xs = []
+    for col in gen.column_instances(spec):
+        pos = [d["components"][i][1:3] for i in col]
+        assert len({x for x, _ in pos}) == 1, (col, pos)
+        rows = [row_ys.index(y) for _, y in pos]
+        assert rows == list(range(rows[0], rows[0] + len(col))), (col, pos)
+        xs.append(pos[0][0])
+    assert len(set(xs)) == len(xs)
+
+
+def test_gen_strong_words_standin():
+    """Stand-in until the strong latch's views are in the library: a spec copy naming word 3 strong writes
+    llsc__dlxz_4 for word 3 only, the flow's cell list gains it, and the final-DEF instance check wants that
+    master there (the product DEF, weak in word 3, fails; with word 3's masters renamed it passes). Words out of
+    range, repeated or not numbers are refused."""
+    import copy
+    _need(RES / "6_final.def")
+    from block import gen, netlist as vnet
+    from block.library import ROLES, load_spec, used_cells
+    from block.run import Fail, check_instances, parse_def
+    spec = load_spec()
+    assert spec["block"]["strong_words"] == [] and ROLES["latch_strong"] not in used_cells(spec)
+    strong = copy.deepcopy(spec)
+    strong["block"]["strong_words"] = [3]
+    text = gen.netlist_text(strong)
+    cells = {i: c for c, i in re.findall(r"^  (\S+) (lat_w\d_b\d) ", text, re.M)}
+    assert cells and all(c == ("llsc__dlxz_4" if i.startswith("lat_w3_") else "llsc__dlxz_1")
+                         for i, c in cells.items()), cells
+    assert gen.netlist_text(spec) == gen.NETLIST.read_text()
+    assert ROLES["latch_strong"] in used_cells(strong)
+    mod = vnet.parse(text)
+    d = parse_def(RES / "6_final.def")
+    with pytest.raises(Fail, match="masters changed"):
+        check_instances(strong, mod, d)
+    for i in [i for i in d["components"] if i.startswith("lat_w3_")]:
+        d["components"][i] = ("llsc__dlxz_4",) + d["components"][i][1:]
+    assert check_instances(strong, mod, d)["latch_drivers"] == 8
+    for bad in ([4], [1, 1], ["a"], [True], 3):
+        b = copy.deepcopy(spec)
+        b["block"]["strong_words"] = bad
+        with pytest.raises(SystemExit, match="strong_words"):
+            gen.netlist_text(b)

@@ -17,7 +17,7 @@ import re
 
 import pytest
 
-from conftest import PY, ROOT, make_copy, record_damage, run
+from conftest import PY, ROOT, make_copy, record_damage, record_pass, run
 from damage_helpers import gate_verdict
 
 NEEDED = ("lib", "block/platform", "block/results/llsc/llsc_blk/base/6_final.odb",
@@ -500,3 +500,290 @@ def test_fresh_run_tie_just_past_tolerance():
                 assert (probs == []) if ok else (len(probs) == 1 and probs[0].startswith(f"{c}: ")), (c, off, probs)
     summ = {"corners": {k: {"read_delay_worst_ns": float(v) / 1000} for k, v in figs.items() if k != "ss"}}
     assert fresh_vs_report(summ, report) == ["ss: only in the report"]
+
+
+# ------------------------------------------------------------------ max transition and max capacitance
+# Each case below moves one limit to 1% past the worst pin's value at a corner, from the product run's own
+# report (build/block/sta/<corner>.log of make block; nothing is hard-coded): with the limit 1% below the
+# value the pin is 1% over its limit and the corner must fail; with the limit 1% above it the pin is 1% under
+# and the corner must pass. The limits move in copies of the merged Liberty (a cell pin's limit, or the
+# library's default) or of the spec (the block limits, and the SDC regenerated from it by python -m block.gen).
+STEP = 0.01
+# (kind, Liberty cell, pin whose limit moves, the attribute, the pins (by instance name prefix and pin) the
+# limit applies to in the block)
+LIB_LIMITS = {
+    "capacitance": ("max_capacitance", "llsc__dlxz_1", "Z", "max_capacitance", ("lat_", "/Z")),
+    "transition": ("max_transition", "llsc__buf_2", "A", "max_transition", ("rbuf_", "/A")),
+}
+
+
+def _limits(corner, root=ROOT):
+    from block import sta
+    log = root / f"build/block/sta/{corner}.log"
+    if not log.is_file():
+        pytest.fail(f"{log} missing: run make block first")
+    return sta.parse_limit_report(log.read_text())
+
+
+def _worst_of(entries, prefix, suffix):
+    """(pin, value) with the largest value among the pins prefix*suffix; several such pins share a net."""
+    sel = {p: e["value"] for p, e in entries.items() if p.startswith(prefix) and p.endswith(suffix)}
+    assert sel, f"no pin {prefix}*{suffix} in the limit report"
+    return max(sorted(sel.items()), key=lambda kv: kv[1])
+
+
+def _set_lib(path, cell, pin, attr, value):
+    """Set one limit attribute of the merged Liberty at path: a cell pin's, or the library's (cell None)."""
+    from views import liberty as LB
+    lib = LB.read(path)
+    g = lib if cell is None else lib.group("cell", cell).group("pin", pin)
+    a = g.attr(attr)
+    assert a is not None, f"{path}: no {attr} on {cell}/{pin}"
+    a.values = [LB.Value(f"{value:.9g}")]
+    LB.write(path, lib)
+
+
+def _net_of(pin):
+    from block import netlist as vnet, sta
+    return sta.pin_nets(vnet.read(ROOT / "block/src/llsc_blk.v"))[pin]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("kind", sorted(LIB_LIMITS))
+def test_liberty_limit_one_percent_over_fails_at_one_corner(tmp_path, kind, corner):
+    """One corner's Liberty limit set 1% below the worst value of the pins it applies to (the latch Z
+    max_capacitance on the bit-line; the buffer A max_transition at the bit-line's end): that corner fails,
+    naming the bit-line of the worst pin; the other corners run and pass."""
+    check, cell, pin, attr, (pre, suf) = LIB_LIMITS[kind]
+    worst_pin, value = _worst_of(_limits(corner)[check], pre, suf)
+    d = _copy(tmp_path)
+    _set_lib(d / f"build/lib/llsc__{corner}.lib", cell, pin, attr, value / (1 + STEP))
+    rc, out = _sta(d)
+    net = _net_of(worst_pin)
+    last = _last(out)
+    _caught(f"block STA: {cell}/{pin} {attr} 1% under the worst {kind} at {corner}",
+            rc != 0 and _one_corner_failed(out, corner) and "over the limit" in last
+            and f"{check.replace('_', ' ')} worst slack -" in last and re.search(rf"on nets [^;]*\b{net}\b", last),
+            out)
+
+
+@pytest.mark.parametrize("kind", sorted(LIB_LIMITS))
+def test_liberty_limit_one_percent_under_passes(tmp_path, kind):
+    """Every corner's Liberty limit set 1% above the worst value of the pins it applies to: PASS."""
+    check, cell, pin, attr, (pre, suf) = LIB_LIMITS[kind]
+    d = _copy(tmp_path)
+    for c in CORNERS:
+        _, value = _worst_of(_limits(c)[check], pre, suf)
+        _set_lib(d / f"build/lib/llsc__{c}.lib", cell, pin, attr, value / (1 - STEP))
+    rc, out = _sta(d)
+    record_pass(f"block STA: {cell}/{pin} {attr} 1% over the worst {kind}, every corner", GATE,
+                rc == 0 and _verdicts(out) == {c: "pass" for c in CORNERS}, gate_verdict(out))
+    assert rc == 0 and _verdicts(out) == {c: "pass" for c in CORNERS}, out
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["over", "under"])
+def test_library_default_max_transition_one_percent(tmp_path, side):
+    """The ss Liberty's default_max_transition (the limit of the latch's Z, which has no max_transition of
+    its own) set 1% below the worst transition of ss: ss fails on the bit-line, tt and ffhot pass; 1% above
+    it: every corner passes."""
+    ent = _limits("ss")["max_transition"]
+    worst = max(e["value"] for e in ent.values())
+    zpin, zval = _worst_of(ent, "lat_", "/Z")
+    assert zval == worst, "the worst transition at ss is not at a latch Z pin; this case needs one"
+    d = _copy(tmp_path)
+    _set_lib(d / "build/lib/llsc__ss.lib", None, None, "default_max_transition", worst / (1 + side * STEP))
+    rc, out = _sta(d)
+    if side > 0:
+        _caught("block STA: ss default_max_transition 1% under the worst transition",
+                rc != 0 and _one_corner_failed(out, "ss") and re.search(rf"on nets [^;]*\b{_net_of(zpin)}\b",
+                                                                          _last(out)), out)
+    else:
+        ok = rc == 0 and _verdicts(out) == {c: "pass" for c in CORNERS}
+        record_pass("block STA: ss default_max_transition 1% over the worst transition", GATE, ok, gate_verdict(out))
+        assert ok, out
+
+
+SPEC_LIMITS = {"capacitance": ("max_capacitance", "max_capacitance_pf", "set_max_capacitance"),
+               "transition": ("max_transition", "max_transition_ns", "set_max_transition")}
+
+
+def _spec_copy(d, key, value):
+    """The copy's spec with block.<key> = value and its SDC regenerated from it (python -m block.gen)."""
+    f = d / "spec/library.yaml"
+    text, n = re.subn(rf"^(  {key}: )\S+", rf"\g<1>{value:.9g}", f.read_text(), flags=re.M)
+    assert n == 1
+    f.write_text(text)
+    rc, out = run([PY, "-m", "block.gen"], cwd=d, timeout=120)
+    assert rc == 0, out
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["over", "under"])
+@pytest.mark.parametrize("kind", sorted(SPEC_LIMITS))
+def test_spec_block_limit_one_percent(tmp_path, kind, side):
+    """The spec's block limit (set on the design by the SDC) 1% below the block's worst value over every pin
+    and corner whose limit it is: the corners whose worst value is over it fail, the others pass; 1% above it:
+    every corner passes. The limit each pin gets must follow (the least of the Liberty's and the spec's)."""
+    check, key, cmd = SPEC_LIMITS[kind]
+    from block import netlist as vnet, sta
+    from block.library import load_spec, paths
+    spec = load_spec()
+    mod = vnet.read(ROOT / "block/src/llsc_blk.v")
+    # the pins the design limit binds today: those whose expected limit is the spec's
+    worst = {}
+    for c in CORNERS:
+        lim, _ = sta.expected_limits(spec, paths(spec)["lib"][c], mod)
+        ent = _limits(c)[check]
+        bound = [e["value"] for p, e in ent.items() if lim[check][p] == float(spec["block"][key])]
+        worst[c] = max(bound)
+    top = max(worst.values())
+    new = top / (1 + side * STEP)
+    d = _copy(tmp_path)
+    _spec_copy(d, key, new)
+    assert re.search(rf"^{cmd} {re.escape(repr(float(f'{new:.9g}')))} ", (d / "block/constraint.sdc").read_text(), re.M)
+    rc, out = _sta(d)
+    want = {c: ("FAIL" if side > 0 and worst[c] > new else "pass") for c in CORNERS}
+    if side > 0:
+        assert "FAIL" in want.values()
+        _caught(f"block STA: spec block.{key} 1% under the worst {kind}", rc != 0 and _verdicts(out) == want, out)
+    else:
+        ok = rc == 0 and _verdicts(out) == want
+        record_pass(f"block STA: spec block.{key} 1% over the worst {kind}", GATE, ok, gate_verdict(out))
+        assert ok, out
+
+
+# single checks of the parsed limit report (the product's tt run)
+def _lim_inputs(corner="tt"):
+    from block import netlist as vnet, sta
+    from block.library import load_spec, paths
+    spec = load_spec()
+    mod = vnet.read(ROOT / "block/src/llsc_blk.v")
+    limits, required = sta.expected_limits(spec, paths(spec)["lib"][corner], mod)
+    return spec, _limits(corner), limits, required, sta.pin_nets(mod)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_limits_product(corner):
+    from block import sta
+    spec, rep, limits, required, nets = _lim_inputs(corner)
+    r = sta.check_limits(spec, rep, limits, required, nets)
+    for k in sta.LIMIT_CHECKS:
+        assert r[k]["violations"] == [] and r[k]["worst_slack"] > 0
+        assert r[k]["pins"] == len(rep[k]) >= len(required[k])
+    # the latch Z pins take the Liberty's max_capacitance (below the spec's block limit at every corner)
+    z = [p for p in required["max_capacitance"] if p.endswith("/Z")]
+    assert z and all(limits["max_capacitance"][p] < float(spec["block"]["max_capacitance_pf"]) for p in z)
+
+
+@pytest.mark.parametrize("kind", sorted(LIB_LIMITS))
+def test_limit_check_just_past_both_sides(kind):
+    """One pin's value 1% over its limit is a violation naming its net; 1% under and equal are not."""
+    from block import sta
+    check, _, _, _, (pre, suf) = LIB_LIMITS[kind]
+    spec, rep, limits, required, nets = _lim_inputs()
+    pin, _ = _worst_of(rep[check], pre, suf)
+    for f, bad in ((1 + STEP, True), (1 - STEP, False), (1.0, False)):
+        r = copy.deepcopy(rep)
+        e = r[check][pin]
+        e["value"] = e["limit"] * f
+        e["slack"] = e["limit"] - e["value"]
+        res = sta.check_limits(spec, r, limits, required, nets)[check]
+        assert res["violations"] == ([pin] if bad else []), (f, res)
+        assert res["violating_nets"] == ([nets[pin]] if bad else [])
+        assert res["worst_pin"] == pin and res["worst_slack"] == pytest.approx(e["slack"])
+
+
+def test_worst_limit_both_orders():
+    """The worst pin is the one with the least slack (not the largest value, not the largest slack)."""
+    from block.sta import worst_limit
+    a = {"limit": 1.5, "value": 1.2, "slack": 0.3}
+    b = {"limit": 1.0, "value": 0.9, "slack": 0.1}
+    assert worst_limit({"pa": a, "pb": b}) == ("pb", b)
+    assert worst_limit({"pb": b, "pa": a}) == ("pb", b)
+    c = {"limit": 0.008, "value": 0.0081, "slack": -0.0001}
+    assert worst_limit({"pc": c, "pa": a})[0] == "pc" and worst_limit({"pa": a, "pc": c})[0] == "pc"
+
+
+def test_check_limits_worst_both_orders():
+    """check_limits on two pins with unequal slacks, entered in both orders: the same worst pin."""
+    from block import sta
+    spec, rep, limits, required, nets = _lim_inputs()
+    pins = sorted(p for p in rep["max_capacitance"] if p.endswith("/Z"))[:2]
+    for order in (pins, pins[::-1]):
+        r = copy.deepcopy(rep)
+        for p, v in zip(order, (0.5, 0.9)):
+            e = r["max_capacitance"][p]
+            e["value"] = e["limit"] * v
+            e["slack"] = e["limit"] - e["value"]
+        res = sta.check_limits(spec, r, limits, required, nets)["max_capacitance"]
+        assert res["worst_pin"] == order[1]
+
+
+def test_limit_report_garbled_or_incomplete():
+    """A line not understood, a section or a required pin missing, a limit that is not the least of the
+    Liberty's and the spec's, a slack that is not limit - value, a VIOLATED word on a positive slack: each
+    fails."""
+    from block import sta
+    text = STA_LOG.read_text()
+    spec, rep, limits, required, nets = _lim_inputs()
+    part = re.search(rf"^{sta.LIMITS_BEGIN}\n.*?^{sta.LIMITS_END}$", text, re.M | re.S).group(0)
+
+    def parse(p):
+        return sta.parse_limit_report(text.replace(part, p))
+    with pytest.raises(sta.Fail, match="no max transition"):
+        sta.parse_limit_report(text.replace(part, ""))
+    with pytest.raises(sta.Fail, match="not understood"):
+        parse(part.replace("\nmax capacitance\n", "\nmax capacitance\nSomething else\n", 1))
+    with pytest.raises(sta.Fail, match="not understood"):
+        parse(re.sub(r"^(slew\s+)(\d)", r"\1x\2", part, count=1, flags=re.M))
+    with pytest.raises(sta.Fail, match="no 'max capacitance' section"):
+        parse(part.split("\nmax capacitance\n")[0] + f"\n{sta.LIMITS_END}")
+    with pytest.raises(sta.Fail, match="not limit - value"):
+        parse(re.sub(r"^(Slack\s+)(\d)\.", r"\g<1>9\2.", part, count=1, flags=re.M))
+    with pytest.raises(sta.Fail, match="marked VIOLATED"):
+        parse(part.replace("(MET)", "(VIOLATED)", 1))
+    for k in sta.LIMIT_CHECKS:
+        pin = sorted(required[k])[0]
+        r = copy.deepcopy(rep)
+        del r[k][pin]
+        with pytest.raises(sta.Fail, match="not checked by STA"):
+            sta.check_limits(spec, r, limits, required, nets)
+        r = copy.deepcopy(rep)
+        r[k][pin]["limit"] += 3 * sta.LIMIT_TOL
+        with pytest.raises(sta.Fail, match="not the least"):
+            sta.check_limits(spec, r, limits, required, nets)
+        r = copy.deepcopy(rep)
+        r[k]["nosuch/P"] = dict(rep[k][pin])
+        with pytest.raises(sta.Fail, match="no limit for"):
+            sta.check_limits(spec, r, limits, required, nets)
+
+
+def test_product_summary_has_limits():
+    f = ROOT / "build/block/sta/sta_summary.json"
+    if not f.is_file():
+        pytest.fail(f"{f} missing: run make block first")
+    for c, v in json.loads(f.read_text())["corners"].items():
+        for k in ("max_transition", "max_capacitance"):
+            lim = v["limits"][k]
+            assert lim["violations"] == [] and lim["worst_slack"] >= 0 and lim["value"] <= lim["limit"], (c, k)
+
+
+# ------------------------------------------------------------------ both latch kinds (stand-in)
+def test_read_path_of_a_strong_word():
+    """A stand-in until the strong latch's Liberty is in the library: with word 3 named strong in a spec copy,
+    the read path of word 3 must go through llsc__dlxz_4 (the product report's cell name replaced, the weak
+    latch's tables standing in); the unchanged report (a weak latch there) then fails, and so does the replaced
+    one under the product spec."""
+    from block import sta
+    spec, text, tables, tol = _product()
+    strong = copy.deepcopy(spec)
+    strong["block"]["strong_words"] = [3]
+    rep = _path(text)
+    r = copy.deepcopy(rep)
+    for p in r["points"]:
+        if p["cell"] == "llsc__dlxz_1":
+            p["cell"] = "llsc__dlxz_4"
+    sta.check_read_path(strong, r, 3, 1, "rise", tables, tol)
+    with pytest.raises(sta.Fail, match="pins"):
+        sta.check_read_path(strong, rep, 3, 1, "rise", tables, tol)
+    with pytest.raises(sta.Fail, match="pins"):
+        sta.check_read_path(spec, r, 3, 1, "rise", tables, tol)

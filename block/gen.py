@@ -7,8 +7,13 @@ The block (spec block.words x block.bits):
     llsc__dlxz_4 in the words spec block.strong_words names (both kinds then share each bit-line);
   - write data d[b] drives the D pins of column b, gate[w] drives the GATE pins of word w,
     te[w] drives the TE (read enable) pins of word w;
-  - the Z pins of the column-b latches all drive one read bit-line net bl<b> (3-state drivers on one
-    net, as in the macro); a llsc__buf_2 (rbuf_b<b>) drives output port q[b] from it;
+  - the Z pins of the column-b latches drive a shared read bit-line (3-state drivers on one net, as in the
+    macro); a llsc__buf_2 (rbuf_b<b>) drives output port q[b] from bit-line bl<b>;
+  - with spec block.segment_words = n below block.words, each bit-line is split: the latches of words
+    s*n .. s*n+n-1 drive the segment net bl<b>_s<s>, and a repeater rep_s<s>_b<b> (a latch of the repeater
+    role, block/library.py: held transparent by GATE on the tie cell's HI, its D on the segment, its TE on
+    the segment's read enable port ts[s]) drives the bit-line bl<b>; a read of word w needs te[w] and
+    ts[w / n]. Without it (n = words) the latches drive bl<b> themselves;
   - one llsc__conb_1 (tie0) drives output ports hi and lo, so that the block uses the tie cell.
 Clock: the port named by spec block.clock.port drives nothing inside the block. It is the SDC's
 reference clock: input and output delays are stated against it, and the read path
@@ -26,17 +31,55 @@ NETLIST = ROOT / "block" / "src" / "llsc_blk.v"
 SDC = ROOT / "block" / "constraint.sdc"
 
 
+def segment_words(spec):
+    """Words per bit-line segment (spec block.segment_words; block.words when absent: one segment). It must
+    divide the words and be at least 2 (a shared segment)."""
+    b = spec["block"]
+    W = int(b["words"])
+    n = b.get("segment_words", W)
+    if not isinstance(n, int) or isinstance(n, bool) or n < 2 or n > W or W % n:
+        raise SystemExit(f"FAIL: spec block.segment_words {n!r}: expected a divisor of block.words {W}, at least 2")
+    return n
+
+
+def segments(spec):
+    return int(spec["block"]["words"]) // segment_words(spec)
+
+
 def block_ports(spec):
     b = spec["block"]
     W, B = int(b["words"]), int(b["bits"])
     clk = b["clock"]["port"]
     # (name, direction, width or None for scalar)
-    return [(clk, "input", None), ("d", "input", B), ("gate", "input", W), ("te", "input", W),
-            ("q", "output", B), ("hi", "output", None), ("lo", "output", None)]
+    seg = [("ts", "input", segments(spec))] if segments(spec) > 1 else []
+    return [(clk, "input", None), ("d", "input", B), ("gate", "input", W), ("te", "input", W)] + seg + \
+           [("q", "output", B), ("hi", "output", None), ("lo", "output", None)]
+
+
+def latch_net(spec, w, k):
+    """The net the latch of word w, bit k drives: its segment's net, or the bit-line itself."""
+    return f"bl{k}_s{w // segment_words(spec)}" if segments(spec) > 1 else f"bl{k}"
+
+
+def repeater_name(s, k):
+    return f"rep_s{s}_b{k}"
+
+
+def bitline_drivers(spec):
+    """{shared net: [its 3-state driver instances]}: per bit the segment nets, then the bit-line."""
+    b = spec["block"]
+    W, B = int(b["words"]), int(b["bits"])
+    out = {}
+    for k in range(B):
+        for w in range(W):
+            out.setdefault(latch_net(spec, w, k), []).append(f"lat_w{w}_b{k}")
+        if segments(spec) > 1:
+            out[f"bl{k}"] = [repeater_name(s, k) for s in range(segments(spec))]
+    return out
 
 
 def bitline_nets(spec):
-    return [f"bl{b}" for b in range(int(spec["block"]["bits"]))]
+    return list(bitline_drivers(spec))
 
 
 def latch_instances(spec):
@@ -44,11 +87,34 @@ def latch_instances(spec):
     return [f"lat_w{w}_b{k}" for w in range(int(b["words"])) for k in range(int(b["bits"]))]
 
 
+def repeater_instances(spec):
+    if segments(spec) < 2:
+        return []
+    return [repeater_name(s, k) for s in range(segments(spec)) for k in range(int(spec["block"]["bits"]))]
+
+
+def read_chain(spec, w, k):
+    """The instances a read of word w, bit k passes, in order: the latch, its segment's repeater (when the
+    bit-line is split), the read buffer."""
+    rep = [repeater_name(w // segment_words(spec), k)] if segments(spec) > 1 else []
+    return [f"lat_w{w}_b{k}"] + rep + [f"rbuf_b{k}"]
+
+
 def column_instances(spec):
     """Per bit, the instances placed as one column by the flow (block/place_columns.tcl), bottom to top: the
-    latches of words 0 to words-1 of that bit, then its read buffer rbuf_b<bit>."""
+    latches of each segment in word order followed by the segment's repeater (when the bit-line is split),
+    then the bit's read buffer rbuf_b<bit>."""
     b = spec["block"]
-    return [[f"lat_w{w}_b{k}" for w in range(int(b["words"]))] + [f"rbuf_b{k}"] for k in range(int(b["bits"]))]
+    n = segment_words(spec)
+    cols = []
+    for k in range(int(b["bits"])):
+        col = []
+        for s in range(segments(spec)):
+            col += [f"lat_w{w}_b{k}" for w in range(s * n, (s + 1) * n)]
+            if segments(spec) > 1:
+                col.append(repeater_name(s, k))
+        cols.append(col + [f"rbuf_b{k}"])
+    return cols
 
 
 def netlist_text(spec):
@@ -63,7 +129,10 @@ def netlist_text(spec):
     kinds = (f"{ROLES['latch']} latches" if not strong else
              f"{ROLES['latch']} latches and {ROLES['latch_strong']} in word{'s' if len(strong) > 1 else ''} "
              f"{', '.join(map(str, strong))}")
-    L = [f"// {name}: {W} words x {B} bits of {kinds}; the latches of each bit share one read bit-line.",
+    n = segment_words(spec)
+    share = ("one read bit-line" if segments(spec) < 2 else
+             f"one read bit-line in segments of {n} words, each joined to it by a repeater {ROLES['repeater']}")
+    L = [f"// {name}: {W} words x {B} bits of {kinds}; the latches of each bit share {share}.",
          "// Written by block/gen.py from spec/library.yaml (block); do not edit, regenerate.",
          f"module {name} ({', '.join(p[0] for p in ports)});"]
     for pn, d, w in ports:
@@ -71,7 +140,12 @@ def netlist_text(spec):
     L.append(f"  wire {', '.join(bitline_nets(spec))};")
     for w in range(W):
         for k in range(B):
-            L.append(f"  {word_latch(spec, w)} lat_w{w}_b{k} (.D(d[{k}]), .GATE(gate[{w}]), .TE(te[{w}]), .Z(bl{k}));")
+            L.append(f"  {word_latch(spec, w)} lat_w{w}_b{k} (.D(d[{k}]), .GATE(gate[{w}]), .TE(te[{w}]), "
+                     f".Z({latch_net(spec, w, k)}));")
+    for s in range(segments(spec) if segments(spec) > 1 else 0):
+        for k in range(B):
+            L.append(f"  {ROLES['repeater']} {repeater_name(s, k)} (.D(bl{k}_s{s}), .GATE(hi), .TE(ts[{s}]), "
+                     f".Z(bl{k}));")
     for k in range(B):
         L.append(f"  {buf} rbuf_b{k} (.A(bl{k}), .X(q[{k}]));")
     L.append(f"  {tie} tie0 (.HI(hi), .LO(lo));")

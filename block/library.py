@@ -28,6 +28,9 @@ ROLES = {
     "latch": "llsc__dlxz_1",
     # the strong latch, for the words spec block.strong_words names (none until its views are in the library)
     "latch_strong": "llsc__dlxz_4",
+    # the 3-state repeater that joins a bit-line segment to the bit-line (block/gen.py): a latch held
+    # transparent; the weak latch until the strong latch's views are in the library
+    "repeater": "llsc__dlxz_1",
     "buf": "llsc__buf_2",
     "tie": "llsc__conb_1",
     "tap": "llsc__tap_1",
@@ -94,7 +97,7 @@ def used_cells(spec=None):
     for role, v in ROLES.items():
         if role == "latch_strong" and not (spec and strong_words(spec)):
             continue
-        out += v if isinstance(v, list) else [v]
+        out += [c for c in (v if isinstance(v, list) else [v]) if c not in out]
     return out
 
 

@@ -9,7 +9,8 @@ Steps (each one must pass; the first failure ends the run with FAIL):
     and NUM_CORES = the cores this process may use, capped by LLSC_BLOCK_MAX_CORES (default 2; a resource
     setting, it changes no check), after the old results are removed;
  4. the final DEF holds every source instance with its master, nothing else but tap and fill cells, and
-    spec block.words x block.bits latch drivers; every bit-line net is there with all its drivers; every
+    spec block.words x block.bits latch drivers; every shared net (bit-line segment or bit-line) is there
+    with all its 3-state drivers (latches, or the segments' repeaters); every
     supply pin (LEF USE POWER/GROUND) of every source instance is on the VPWR or VGND special net;
  5. the detailed router reports 0 violations (log line and metrics JSON both read);
  6. in every row the tap cell centres are at most spec template.tap_spacing_max apart, and each row has one;
@@ -187,14 +188,15 @@ def check_instances(spec, flow_mod, d):
     if len(latches) != want:
         probs.append(f"{len(latches)} latch drivers ({', '.join(sorted(set(masters.values())))}) in the final "
                      f"DEF, spec block needs {want}")
-    # every bit-line net with all its drivers
-    for k, bl in enumerate(gen.bitline_nets(spec)):
-        drivers = sorted(i for i, pin in d["nets"].get(bl, []) if i in masters and comps.get(i, ("",))[0] == masters[i])
-        want_d = sorted(f"lat_w{w}_b{k}" for w in range(words))
+    masters.update({r: rc["repeater"] for r in gen.repeater_instances(spec)})
+    # every shared net (bit-line segments and bit-lines) with all its 3-state drivers
+    for bl, want_d in gen.bitline_drivers(spec).items():
+        drivers = sorted(i for i, pin in d["nets"].get(bl, []) if i in masters and comps.get(i, ("",))[0] == masters[i]
+                         and pin in spec["cells"][masters[i]]["outputs"])
         if bl not in d["nets"]:
             probs.append(f"bit-line net {bl} missing from the final DEF")
-        elif drivers != want_d:
-            probs.append(f"bit-line {bl} drivers in the DEF {drivers}, source {want_d}")
+        elif drivers != sorted(want_d):
+            probs.append(f"bit-line {bl} drivers in the DEF {drivers}, source {sorted(want_d)}")
     if probs:
         raise Fail("; ".join(probs))
     n_tap = sum(1 for m in comps.values() if m[0] == rc["tap"])
@@ -382,7 +384,7 @@ def main(argv=None):
     (BLOCK_BUILD / "run_summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     ins = summary["instances"]
     print(f"PASS block: {ins['latch_drivers']} latch drivers on "
-          f"{len(gen.bitline_nets(spec))} shared bit-lines, {ins['source_instances']} source instances kept, "
+          f"{len(gen.bitline_nets(spec))} shared nets (bit-lines and their segments), {ins['source_instances']} source instances kept, "
           f"{ins['taps']} taps, {ins['fills']} fills, 0 router violations, tap gap max "
           f"{summary['tap_gap_max_um']} um, GDS layers on kit numbers; Magic DRC, KLayout DRC and LVS passed; "
           f"flow {times['flow']} s on {cores} cores, total {total} s")

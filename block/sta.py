@@ -13,6 +13,9 @@ and the read delay through a shared bit-line per corner.
    and for every word w, bit b and read value (Z rising = a 1
    read, Z falling = a 0 read) the read path
        te[w] rising -> lat_w<w>_b<b>/TE -> Z (three_state_enable arc) -> bit-line bl<b> -> rbuf_b<b>/A -> X -> q[b]
+   or, when the bit-line is split into segments (spec block.segment_words, block/gen.py),
+       te[w] rising -> lat_w<w>_b<b>/TE -> Z -> segment bl<b>_s<s> -> rep_s<s>_b<b>/D -> Z (combinational arc of
+       the transparent repeater) -> bit-line bl<b> -> rbuf_b<b>/A -> X -> q[b]
    as a full report_checks report (max delay, with slews and capacitances) that is parsed line by line.
    Read delay of a path D = its arrival at q[b] minus the input delay the SDC puts on te[w]. The corner's
    read delay is the largest D over all words, bits and read values.
@@ -32,14 +35,17 @@ worst slack of each check, the pin and figures there, and the nets of the pins o
 Plausibility check of every read path, against the Liberty tables read here from the same merged Liberty:
    L = the latch's three_state_enable TE->Z table (cell_rise for a 1 read, cell_fall for a 0 read) at the
        slew STA reports at lat/TE and the capacitance it reports on lat/Z (the bit-line),
+   R = the repeater's D->Z table (by the edge at its Z) at the slew at rep/D and the capacitance on rep/Z
+       (split bit-lines only),
    B = the buffer's A->X table (cell_rise or cell_fall by the edge at X) at the slew at rbuf/A and the
        capacitance on rbuf/X,
-   both interpolated bilinearly and extrapolated linearly beyond the table as OpenSTA does. Checks:
-   (a) D >= L + B (the late derate, spec block.derates.late >= 1, and the wire delays only add);
-   (b) STA's TE->Z delay and its A->X delay each equal late x L (late x B) within spec tolerances.liberty_regen
+   all interpolated bilinearly and extrapolated linearly beyond the table as OpenSTA does. Checks:
+   (a) D >= L (+ R) + B (the late derate, spec block.derates.late >= 1, and the wire delays only add);
+   (b) STA's TE->Z, D->Z and A->X delays each equal late x their table within spec tolerances.liberty_regen
        (rel of that value, or abs, whichever is larger);
    (c) D equals the sum of the path's delays as the report lists them (within 1e-5 ns: 6-digit rounding);
-   (d) the edges agree with the arcs: te rising, Z edge = A edge = X edge = q edge (the buffer is positive unate).
+   (d) the edges agree with the arcs: te rising, every edge from the latch's Z to q the same (the repeater's
+       D->Z and the buffer are positive unate).
 
 FAIL on: a pin over its max transition or max capacitance, a limit other than the least of the Liberty's and
 the spec's, a pin that must be checked and is not, a missing input, a tool exit other than 0, any line of the sta log starting with "Error" or
@@ -87,6 +93,8 @@ TIMEOUT_S = 600
 SUM_TOL_NS = 1e-5
 # pins as block/gen.py connects them: latch TE (read enable) and Z (bit-line), buffer A (bit-line) and X (q)
 LATCH_EN, LATCH_OUT, BUF_IN, BUF_OUT = "TE", "Z", "A", "X"
+# the repeater's input (block/gen.py: a transparent latch; D -> Z is its combinational arc)
+REP_IN = "D"
 EDGES = {"rise": "^", "fall": "v"}
 
 
@@ -446,45 +454,60 @@ def parse_path_report(text):
 
 
 def check_read_path(spec, rep, w, k, edge, tables, tol):
-    """Checks (a) to (d) of the module text on one parsed read path; returns its figures (ns)."""
+    """Checks (a) to (d) of the module text on one parsed read path; returns its figures (ns).
+    tables: {'latch': the word's latch TE->Z enable tables, 'buf': the buffer's A->X tables, and when the
+    bit-line is split 'rep': the repeater's D->Z tables}, each {'rise': table, 'fall': table}."""
     te, lat, buf, q = path_names(w, k)
+    chain = gen.read_chain(spec, w, k)
+    reps = chain[1:-1]
     pts = rep["points"]
     cell = word_latch(spec, w)
-    want = [(te, "in"), (f"{lat}/{LATCH_EN}", cell), (f"{lat}/{LATCH_OUT}", cell),
-            (f"{buf}/{BUF_IN}", ROLES["buf"]), (f"{buf}/{BUF_OUT}", ROLES["buf"]), (q, "out")]
+    want = [(te, "in"), (f"{lat}/{LATCH_EN}", cell), (f"{lat}/{LATCH_OUT}", cell)]
+    for r in reps:
+        want += [(f"{r}/{REP_IN}", ROLES["repeater"]), (f"{r}/{LATCH_OUT}", ROLES["repeater"])]
+    want += [(f"{buf}/{BUF_IN}", ROLES["buf"]), (f"{buf}/{BUF_OUT}", ROLES["buf"]), (q, "out")]
     got = [(p["pin"], p["cell"]) for p in pts]
     if got != want:
         raise Fail(f"path {te}->{q} {edge}: pins {got}, expected {want}")
-    p_te, p_en, p_z, p_a, p_x, p_q = pts
     e = EDGES[edge]
     edges = [p["edge"] for p in pts]
-    if edges != ["^", "^", e, e, e, e]:
+    if edges != ["^", "^"] + [e] * (len(pts) - 2):
         raise Fail(f"path {te}->{q} {edge}: edges {edges}, expected te rising and {e} from Z on")
-    if p_z["cap"] is None or p_x["cap"] is None:
-        raise Fail(f"path {te}->{q} {edge}: no capacitance on {p_z['pin']} or {p_x['pin']}")
+    # the arcs: (name, input point, output point, tables)
+    arcs = [("TE->Z", pts[1], pts[2], tables["latch"])]
+    for i in range(len(reps)):
+        arcs.append(("repeater D->Z", pts[3 + 2 * i], pts[4 + 2 * i], tables["rep"]))
+    arcs.append(("buffer A->X", pts[-3], pts[-2], tables["buf"]))
+    for _, _, o, _ in arcs:
+        if o["cap"] is None:
+            raise Fail(f"path {te}->{q} {edge}: no capacitance on {o['pin']}")
     b = spec["block"]
     late = float(b["derates"]["late"])
     d = rep["arrival"] - float(b["input_delay_ns"])
-    lat_t = table_value(tables["latch"][edge], p_en["slew"], p_z["cap"])
-    buf_t = table_value(tables["buf"][edge], p_a["slew"], p_x["cap"])
-    name = f"{te}->{lat}/{LATCH_OUT}->bl{k}->{buf}->{q} ({'1' if edge == 'rise' else '0'} read)"
+    tabs = [table_value(t[edge], i["slew"], o["cap"]) for _, i, o, t in arcs]
+    via = "".join(f"->bl{k}_s{r.split('_')[1][1:]}->{r}" for r in reps)
+    name = f"{te}->{lat}/{LATCH_OUT}{via}->bl{k}->{buf}->{q} ({'1' if edge == 'rise' else '0'} read)"
     probs = []
-    if d < lat_t + buf_t:
-        probs.append(f"read delay {d:.6f} ns < TE->Z table {lat_t:.6f} + buffer table {buf_t:.6f} ns")
-    for what, sta_d, tab in (("TE->Z", p_z["delay"], lat_t), ("buffer A->X", p_x["delay"], buf_t)):
+    if d < sum(tabs):
+        probs.append(f"read delay {d:.6f} ns < sum of the arcs' tables {sum(tabs):.6f} ns ("
+                     + " + ".join(f"{what} table {t:.6f}" for (what, _, _, _), t in zip(arcs, tabs)) + ")")
+    for (what, _, o, _), tab in zip(arcs, tabs):
         lim = max(tol["rel"] * late * tab, tol["abs_ns"])
-        if abs(sta_d - late * tab) > lim:
-            probs.append(f"STA {what} delay {sta_d:.6f} ns, late derate x table = {late * tab:.6f} ns "
+        if abs(o["delay"] - late * tab) > lim:
+            probs.append(f"STA {what} delay {o['delay']:.6f} ns, late derate x table = {late * tab:.6f} ns "
                          f"(off by more than {lim:.6f})")
     total = sum(p["delay"] for p in pts)
     if abs(total - d) > SUM_TOL_NS:
         probs.append(f"delays of the report add up to {total:.6f} ns, arrival - input delay = {d:.6f} ns")
     if probs:
         raise Fail(f"{name}: " + "; ".join(probs))
-    return {"path": name, "read_delay_ns": d, "slack_ns": rep["slack"], "te_z_ns": p_z["delay"],
-            "te_z_table_ns": lat_t, "buf_ns": p_x["delay"], "buf_table_ns": buf_t,
-            "te_slew_ns": p_en["slew"], "bitline_cap_pf": p_z["cap"], "bitline_slew_ns": p_a["slew"],
-            "q_cap_pf": p_x["cap"]}
+    out = {"path": name, "read_delay_ns": d, "slack_ns": rep["slack"], "te_z_ns": pts[2]["delay"],
+           "te_z_table_ns": tabs[0], "buf_ns": pts[-2]["delay"], "buf_table_ns": tabs[-1],
+           "rep_ns": sum(o["delay"] for _, _, o, _ in arcs[1:-1]) if reps else None,
+           "rep_table_ns": sum(tabs[1:-1]) if reps else None,
+           "te_slew_ns": pts[1]["slew"], "latch_load_pf": pts[2]["cap"],
+           "bitline_cap_pf": pts[-4]["cap"], "bitline_slew_ns": pts[-3]["slew"], "q_cap_pf": pts[-2]["cap"]}
+    return out
 
 
 def worst_read(paths):
@@ -581,9 +604,11 @@ def corner_result(spec, corner, lib, text, tol, mod):
         buf = arc_tables(lib, ROLES["buf"], BUF_OUT, BUF_IN, "combinational")
         latch = {c: arc_tables(lib, c, LATCH_OUT, LATCH_EN, "three_state_enable")
                  for c in sorted({word_latch(spec, w) for w, _ in read_paths(spec)})}
+        rep_t = (arc_tables(lib, ROLES["repeater"], LATCH_OUT, REP_IN, "combinational")
+                 if gen.repeater_instances(spec) else None)
         for (w, k, edge), rep in parsed.items():
             try:
-                tables = {"latch": latch[word_latch(spec, w)], "buf": buf}
+                tables = {"latch": latch[word_latch(spec, w)], "buf": buf, "rep": rep_t}
                 reads.append(check_read_path(spec, rep, w, k, edge, tables, tol))
             except Fail as e:
                 raise Fail(f"read path te[{w}] -> q[{k}] ({edge} at Z): {e}")
@@ -610,13 +635,28 @@ def tool_version(tool):
     return lines[-1]
 
 
+def _rep_ps(wr, key):
+    return "-" if wr.get(key) is None else f"{wr[key] * 1000:.1f}"
+
+
 def corner_line(c, v):
     """The figures of one passing corner, as printed and as the report's row gives them."""
     wr = v["worst"]
+    rep = "" if wr.get("rep_table_ns") is None else f" + repeater table {wr['rep_table_ns'] * 1000:.1f}"
     return (f"read delay {wr['read_delay_ns'] * 1000:.1f} ps ({wr['path']}; TE->Z table "
-            f"{wr['te_z_table_ns'] * 1000:.1f} + buffer table {wr['buf_table_ns'] * 1000:.1f} ps at bit-line "
-            f"{wr['bitline_cap_pf'] * 1000:.2f} fF), setup WNS {v['setup_wns_ns']:.3f} ns, hold WNS "
+            f"{wr['te_z_table_ns'] * 1000:.1f}{rep} + buffer table {wr['buf_table_ns'] * 1000:.1f} ps at latch "
+            f"load {wr['latch_load_pf'] * 1000:.2f} fF, bit-line {wr['bitline_cap_pf'] * 1000:.2f} fF), setup WNS "
+            f"{v['setup_wns_ns']:.3f} ns, hold WNS "
             f"{v['hold_wns_ns']:.3f} ns, {len(v['reads'])} read paths checked; {limits_text(v['limits'])}")
+
+
+def _design_text(spec):
+    b = spec["block"]
+    n, S = gen.segment_words(spec), gen.segments(spec)
+    if S < 2:
+        return f"The {b['words']} latches of each bit drive its bit-line."
+    return (f"Each bit-line is split into {S} segments of {n} latches; a repeater ({ROLES['repeater']}, held "
+            "transparent, enabled by the segment's ts port) joins each segment to the bit-line.")
 
 
 def write_report(path, spec, results, info):
@@ -629,25 +669,29 @@ def write_report(path, spec, results, info):
          f"(build/block/results/.../6_final.odb and 6_final.v), the merged Liberty of each corner "
          f"(build/lib/<library>__<corner>.lib, `python -m views.merge` from the committed cells/*/*.lib) and "
          f"block/constraint.sdc. Parasitics are estimated from global routing with the platform's layer RC "
-         f"(not an extraction of the detailed routes). Each bit's latches and read buffer are placed as one "
-         f"column (block/place_columns.tcl), so each bit-line is a short line.", "",
+         f"(not an extraction of the detailed routes). Each bit's latches, repeaters and read buffer are placed as "
+         f"one column (block/place_columns.tcl), so each bit-line and segment is a short line. "
+         f"{_design_text(spec)}", "",
          "Read delay of a path: its arrival at q[b] minus the SDC input delay on te[w], for the path te[w] "
-         "rising -> latch TE -> Z -> bit-line -> buffer A -> X -> q[b]. The corner's read delay is the "
+         "rising -> latch TE -> Z -> (segment -> repeater D -> Z ->) bit-line -> buffer A -> X -> q[b]. The "
+         "latch load is the capacitance on the latch's Z (its segment, or the bit-line when it is not split). "
+         "The corner's read delay is the "
          "largest over every word, bit and read value (Z rising and falling); the row gives that worst "
          "path. Every path was checked against the latch's and the buffer's Liberty tables (block/sta.py, "
          "checks a to d) before it was counted. The STA columns are OpenSTA's arc delays on that path, with "
          f"the late derate {float(b['derates']['late']):g} (spec block.derates.late); the table "
          "columns are the Liberty tables at the slew and capacitance STA reports there.", "",
          "| corner | process, VDD, T | rc | read delay (ps) | worst path | TE->Z, STA (ps) | TE->Z table (ps) | "
-         "buffer A->X, STA (ps) | buffer table (ps) | bit-line cap (fF) | read paths | setup WNS (ns) | "
-         "hold WNS (ns) |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "repeater D->Z, STA (ps) | repeater table (ps) | buffer A->X, STA (ps) | buffer table (ps) | "
+         "latch load (fF) | bit-line cap (fF) | read paths | setup WNS (ns) | hold WNS (ns) |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c, v in results.items():
         wr = v["worst"]
         cs = spec["corners"][c]
         L.append(f"| {c} | {cs.get('process')}, {float(cs.get('vdd')):g} V, {cs.get('temp')} C | {v['rc']} | "
                  f"{wr['read_delay_ns'] * 1000:.1f} | {wr['path']} | {wr['te_z_ns'] * 1000:.1f} | "
-                 f"{wr['te_z_table_ns'] * 1000:.1f} | {wr['buf_ns'] * 1000:.1f} | {wr['buf_table_ns'] * 1000:.1f} "
+                 f"{wr['te_z_table_ns'] * 1000:.1f} | {_rep_ps(wr, 'rep_ns')} | {_rep_ps(wr, 'rep_table_ns')} | "
+                 f"{wr['buf_ns'] * 1000:.1f} | {wr['buf_table_ns'] * 1000:.1f} | {wr['latch_load_pf'] * 1000:.2f} "
                  f"| {wr['bitline_cap_pf'] * 1000:.2f} | {len(v['reads'])} | {v['setup_wns_ns']:.3f} | "
                  f"{v['hold_wns_ns']:.3f} |")
     L += ["", "Max transition and max capacitance: every pin OpenSTA checks (report_check_types), each against "

@@ -85,9 +85,10 @@ def test_gen_check_passes_and_fails_on_spec_change(tmp_path):
     assert rc == 0 and out.startswith("PASS"), out
     d = make_copy(tmp_path / "repo")
     s = d / "spec/library.yaml"
-    s.write_text(re.sub(r"^(  words: )4$", r"\g<1>5", s.read_text(), flags=re.M))
+    # 6 words: still a multiple of the spec's segment_words (2)
+    s.write_text(re.sub(r"^(  words: )4$", r"\g<1>6", s.read_text(), flags=re.M))
     rc, out = run([PY, "-m", "block.gen", "--check"], cwd=d, timeout=60)
-    _caught("block: spec words 4 -> 5, sources not regenerated", "block.gen --check",
+    _caught("block: spec words 4 -> 6, sources not regenerated", "block.gen --check",
             rc != 0 and "llsc_blk.v differs" in out, out)
 
 
@@ -137,11 +138,19 @@ def test_instances_product_passes_and_damage_fails():
     d4["components"]["lat_w0_b1"] = ("some_other_cell",) + d4["components"]["lat_w0_b1"][1:]
     with pytest.raises(Fail, match="masters changed"):
         check_instances(spec, mod, d4)
-    # one driver taken off its bit-line, the rest on theirs
+    # one driver taken off its shared net (its bit-line segment, or the bit-line), the rest on theirs
+    net = gen.latch_net(spec, 1, 1)
     d5 = parse_def(RES / "6_final.def")
-    d5["nets"]["bl1"] = [c for c in d5["nets"]["bl1"] if c[0] != "lat_w1_b1"]
-    with pytest.raises(Fail, match=r"^bit-line bl1 drivers"):
+    d5["nets"][net] = [c for c in d5["nets"][net] if c[0] != "lat_w1_b1"]
+    with pytest.raises(Fail, match=rf"^bit-line {net} drivers"):
         check_instances(spec, mod, d5)
+    # one repeater taken off the bit-line it drives (split bit-lines only)
+    for r in gen.repeater_instances(spec)[:1]:
+        bl = next(n for n, drv in gen.bitline_drivers(spec).items() if r in drv)
+        d6 = parse_def(RES / "6_final.def")
+        d6["nets"][bl] = [c for c in d6["nets"][bl] if c[0] != r]
+        with pytest.raises(Fail, match=rf"^bit-line {bl} drivers"):
+            check_instances(spec, mod, d6)
 
 
 def test_parse_def_garbled_and_missing(tmp_path):
@@ -351,8 +360,8 @@ def test_v2spice_supplies_and_errors(tmp_path):
 
 # ------------------------------------------------------------------ bit-line columns and both latch kinds
 def test_bitline_columns_product():
-    """Each bit's latches (words 0 up) and read buffer sit in one column of the routed DEF (block/place_columns.tcl):
-    one x, consecutive rows from the bottom, a short bit-line."""
+    """Each bit's latches (words 0 up, each segment followed by its repeater) and read buffer sit in one column
+    of the routed DEF (block/place_columns.tcl): one x, consecutive rows from the bottom, short lines."""
     _need(RES / "6_final.def")
     from block import gen
     from block.library import load_spec
@@ -401,4 +410,33 @@ def test_gen_strong_words_standin():
         b = copy.deepcopy(spec)
         b["block"]["strong_words"] = bad
         with pytest.raises(SystemExit, match="strong_words"):
+            gen.netlist_text(b)
+
+
+def test_gen_segments():
+    """The product's split bit-lines: every shared net has at least two 3-state drivers, each latch drives its
+    segment and each segment one repeater onto the bit-line; segment sizes that do not divide the words, or
+    below 2, are refused; segment_words = words gives the unsplit bit-line (no ts port, no repeater)."""
+    import copy
+    from block import gen
+    from block.library import load_spec
+    spec = load_spec()
+    n, S = gen.segment_words(spec), gen.segments(spec)
+    drv = gen.bitline_drivers(spec)
+    assert all(len(v) >= 2 for v in drv.values()), drv
+    for k in range(spec["block"]["bits"]):
+        for w in range(spec["block"]["words"]):
+            chain = gen.read_chain(spec, w, k)
+            assert chain[0] == f"lat_w{w}_b{k}" and chain[-1] == f"rbuf_b{k}"
+            if S > 1:
+                assert chain[1] == f"rep_s{w // n}_b{k}" and chain[0] in drv[f"bl{k}_s{w // n}"]
+                assert chain[1] in drv[f"bl{k}"]
+    one = copy.deepcopy(spec)
+    one["block"]["segment_words"] = one["block"]["words"]
+    assert gen.repeater_instances(one) == [] and "ts" not in [p[0] for p in gen.block_ports(one)]
+    assert "rep_" not in gen.netlist_text(one)
+    for bad in (3, 1, 0, 8, "2", True):
+        b = copy.deepcopy(spec)
+        b["block"]["segment_words"] = bad
+        with pytest.raises(SystemExit, match="segment_words"):
             gen.netlist_text(b)

@@ -94,7 +94,8 @@ def test_product_summary_has_every_corner():
     for c, v in corners.items():
         assert len(v["reads"]) == 2 * b["words"] * b["bits"]
         assert v["read_delay_worst_ns"] == max(r["read_delay_ns"] for r in v["reads"])
-        assert all(r["read_delay_ns"] >= r["te_z_table_ns"] + r["buf_table_ns"] for r in v["reads"])
+        assert all(r["read_delay_ns"] >= r["te_z_table_ns"] + (r["rep_table_ns"] or 0) + r["buf_table_ns"]
+                   for r in v["reads"])
 
 
 # ------------------------------------------------------------------ damaged copies
@@ -175,8 +176,28 @@ def _product():
     text = STA_LOG.read_text()
     lib = paths(spec)["lib"]["tt"]
     tables = {"latch": sta.arc_tables(lib, ROLES["latch"], "Z", "TE", "three_state_enable"),
-              "buf": sta.arc_tables(lib, ROLES["buf"], "X", "A", "combinational")}
+              "buf": sta.arc_tables(lib, ROLES["buf"], "X", "A", "combinational"),
+              "rep": sta.arc_tables(lib, ROLES["repeater"], "Z", "D", "combinational")}
     return spec, text, tables, spec["tolerances"]["liberty_regen"]
+
+
+# the arcs of a read path by name: (index of the arc's output point in the report, its tables' key); the
+# input point is the one before it. The repeater's arc is there when the product's bit-lines are split.
+def _arcs(rep):
+    pins = [p["pin"] for p in rep["points"]]
+    out = {"TE->Z": (2, "latch"), "buffer A->X": (len(pins) - 2, "buf")}
+    reps = [i for i, p in enumerate(pins) if p.startswith("rep_") and p.endswith("/Z")]
+    assert len(reps) <= 1
+    if reps:
+        out["repeater D->Z"] = (reps[0], "rep")
+    return out
+
+
+def _table_at(tables, rep, what, edge="rise"):
+    from block import sta
+    i, key = _arcs(rep)[what]
+    pts = rep["points"]
+    return sta.table_value(tables[key][edge], pts[i - 1]["slew"], pts[i]["cap"])
 
 
 def _path(text, w=3, k=1, edge="rise"):
@@ -201,29 +222,34 @@ def test_read_path_product_passes():
     spec, text, tables, tol = _product()
     for edge in ("rise", "fall"):
         res = sta.check_read_path(spec, _path(text, edge=edge), 3, 1, edge, tables, tol)
-        assert res["read_delay_ns"] >= res["te_z_table_ns"] + res["buf_table_ns"]
+        assert res["read_delay_ns"] >= res["te_z_table_ns"] + res["rep_table_ns"] + res["buf_table_ns"]
 
 
-@pytest.mark.parametrize("idx,what", [(2, "TE->Z"), (4, "buffer A->X")], ids=["te_z", "buffer"])
+ARC_NAMES = ["TE->Z", "repeater D->Z", "buffer A->X"]
+
+
+@pytest.mark.parametrize("what", ARC_NAMES, ids=["te_z", "repeater", "buffer"])
 @pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
-def test_arc_delay_just_past_table_fails(idx, what, side):
+def test_arc_delay_just_past_table_fails(what, side):
     """One arc's STA delay just past late derate x table (by the spec's liberty_regen tolerance) on either
     side fails naming that arc only; just inside passes."""
     from block import sta
     spec, text, tables, tol = _product()
     rep = _path(text)
+    arcs = _arcs(rep)
+    assert sorted(arcs) == sorted(ARC_NAMES), "the product's read path has no repeater"
     late = spec["block"]["derates"]["late"]
-    pts = rep["points"]
-    tab = (sta.table_value(tables["latch"]["rise"], pts[1]["slew"], pts[2]["cap"]) if idx == 2 else
-           sta.table_value(tables["buf"]["rise"], pts[3]["slew"], pts[4]["cap"]))
+    idx = arcs[what][0]
+    tab = _table_at(tables, rep, what)
     lim = max(tol["rel"] * late * tab, tol["abs_ns"])
     sta.check_read_path(spec, _set_delay(rep, idx, late * tab + side * 0.98 * lim), 3, 1, "rise", tables, tol)
     with pytest.raises(sta.Fail) as e:
         sta.check_read_path(spec, _set_delay(rep, idx, late * tab + side * 1.02 * lim), 3, 1, "rise",
                             tables, tol)
     assert f"STA {what} delay" in str(e.value)
-    other = "buffer A->X" if idx == 2 else "TE->Z"
-    assert f"STA {other} delay" not in str(e.value)
+    for other in ARC_NAMES:
+        if other != what:
+            assert f"STA {other} delay" not in str(e.value)
 
 
 def test_min_delay_for_max_fails():
@@ -233,7 +259,7 @@ def test_min_delay_for_max_fails():
     rep = _path(text)
     r = copy.deepcopy(rep)
     f = spec["block"]["derates"]["early"] / spec["block"]["derates"]["late"]
-    for i in (2, 4):
+    for i, _ in _arcs(rep).values():
         r = _set_delay(r, i, r["points"][i]["delay"] * f)
     with pytest.raises(sta.Fail, match="late derate x table"):
         sta.check_read_path(spec, r, 3, 1, "rise", tables, tol)
@@ -253,21 +279,24 @@ def test_swapped_edge_fails():
 
 
 def test_lower_bound_just_past_fails():
-    """Check (a), D >= L + B, on its own: with a late derate of 1.0 (a spec copy) the arcs can sit just below
-    their tables within check (b)'s tolerance; a read delay 2e-6 ns below L + B fails, 2e-6 ns above passes."""
+    """Check (a), D >= the sum of the arcs' tables, on its own: with a late derate of 1.0 (a spec copy) the
+    arcs can sit just below their tables within check (b)'s tolerance; a read delay 2e-6 ns below the sum
+    fails, 2e-6 ns above passes."""
     from block import sta
     spec, text, tables, tol = _product()
     spec = copy.deepcopy(spec)
     spec["block"]["derates"]["late"] = 1.0
     rep = _path(text)
-    pts = rep["points"]
-    lat = sta.table_value(tables["latch"]["rise"], pts[1]["slew"], pts[2]["cap"])
-    buf = sta.table_value(tables["buf"]["rise"], pts[3]["slew"], pts[4]["cap"])
-    exact = _set_delay(_set_delay(rep, 2, lat), 4, buf)
-    wires = exact["arrival"] - spec["block"]["input_delay_ns"] - (lat + buf)
+    exact = rep
+    tabs = {}
+    for what, (i, _) in _arcs(rep).items():
+        tabs[what] = _table_at(tables, rep, what)
+        exact = _set_delay(exact, i, tabs[what])
+    lat = tabs["TE->Z"]
+    wires = exact["arrival"] - spec["block"]["input_delay_ns"] - sum(tabs.values())
     assert 0 <= wires < 0.01 * lat
     sta.check_read_path(spec, _set_delay(exact, 2, lat - wires + 2e-6), 3, 1, "rise", tables, tol)
-    with pytest.raises(sta.Fail, match=r"read delay .* < TE->Z table") as e:
+    with pytest.raises(sta.Fail, match=r"read delay .* < sum of the arcs' tables") as e:
         sta.check_read_path(spec, _set_delay(exact, 2, lat - wires - 2e-6), 3, 1, "rise", tables, tol)
     assert "STA TE->Z delay" not in str(e.value)
 
@@ -345,7 +374,10 @@ def test_parse_sta_log_cases():
     spec, text, _, _ = _product()
     r = sta.parse_sta_log(text, spec)
     assert len(r["reports"]) == 2 * spec["block"]["words"] * spec["block"]["bits"]
-    assert r["check_setup"] == {"unclocked register/latch pins": 8, "unconstrained endpoints": 8}
+    # every latch and repeater: its GATE is not a clock, its D is not timed (the module text of block/sta.py)
+    from block import gen
+    n = len(gen.latch_instances(spec)) + len(gen.repeater_instances(spec))
+    assert r["check_setup"] == {"unclocked register/latch pins": n, "unconstrained endpoints": n}
     read_end = f"{sta.READ_END}\n"
     with pytest.raises(sta.Fail, match="while reading"):
         sta.parse_sta_log(text.replace(read_end, "Warning: ss.lib line 12, unknown attribute.\n" + read_end, 1), spec)
@@ -787,3 +819,23 @@ def test_read_path_of_a_strong_word():
         sta.check_read_path(strong, rep, 3, 1, "rise", tables, tol)
     with pytest.raises(sta.Fail, match="pins"):
         sta.check_read_path(spec, r, 3, 1, "rise", tables, tol)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the latch Liberty gives its 3-state output Z no pin capacitance, "
+                   "so STA leaves the other drivers' off-state capacitance out of a shared net's load")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_bitline_drivers_have_pin_capacitance(corner):
+    """Every 3-state driver on a shared net (the latches and repeaters) must give its output pin a capacitance
+    in the Liberty: OpenSTA adds a disabled driver's pin capacitance to the net's load only from there, and
+    max capacitance and max transition are judged on that load. The weak latch's Z has none today (an ngspice
+    run of its extracted netlist with TE low, Z ramped, gave about 1.2 fF at tt and ss)."""
+    from views import liberty as LB
+    from block import gen
+    from block.library import ROLES, load_spec, paths, word_latch
+    spec = load_spec()
+    lib = LB.read(paths(spec)["lib"][corner])
+    cells = {word_latch(spec, w) for w in range(int(spec["block"]["words"]))}
+    if gen.repeater_instances(spec):
+        cells.add(ROLES["repeater"])
+    missing = [c for c in sorted(cells) if lib.group("cell", c).group("pin", "Z").get("capacitance") is None]
+    assert missing == [], f"{corner}: no capacitance on the Z pin of {missing}"

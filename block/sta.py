@@ -29,7 +29,7 @@ least of them. The gate computes that least value for every pin from the corner'
 and fails when OpenSTA used another, or when it did not check a pin that must be checked: max transition at
 every connected pin of every source instance (block/src/llsc_blk.v) and every port but the clock, max
 capacitance at every instance output with a Liberty limit and every input port but the clock. A pin whose
-value is above its limit fails the corner (a value equal to the limit passes). Each corner's line gives the
+value is above its limit, or that OpenSTA marks VIOLATED, fails the corner (a value equal to the limit passes). Each corner's line gives the
 worst slack of each check, the pin and figures there, and the nets of the pins over a limit.
 
 Plausibility check of every read path, against the Liberty tables read here from the same merged Liberty:
@@ -286,9 +286,11 @@ def parse_limit_report(text):
             raise Fail(f"limit report: pin {pin} twice in {title}")
         if abs(slack - (limit - value)) > LIMIT_TOL:
             raise Fail(f"limit report: pin {pin} {title}: slack {slack} is not limit - value ({limit} - {value})")
-        if (ms[3].group(2) == "VIOLATED") != (slack < 0):
+        violated = ms[3].group(2) == "VIOLATED"
+        # a slack printed as -0.000000 may be either; beyond the rounding the word must follow the sign
+        if (violated and slack > LIMIT_TOL) or (not violated and slack < -LIMIT_TOL):
             raise Fail(f"limit report: pin {pin} {title}: slack {slack} marked {ms[3].group(2)}")
-        out[cur][pin] = {"limit": limit, "value": value, "slack": slack}
+        out[cur][pin] = {"limit": limit, "value": value, "slack": slack, "violated": violated}
     for k, (title, _, _) in LIMIT_CHECKS.items():
         if not out.get(k):
             raise Fail(f"limit report: no {title!r} section or no pin in it")
@@ -395,7 +397,8 @@ def check_limits(spec, reported, limits, required, nets):
             raise Fail(f"{title}: STA's limit is not the least of the Liberty's and the spec's at "
                        f"{len(wrong)} pins, first {wrong[:3]} {unit}")
         pin, w = worst_limit(got)
-        viol = sorted(p for p, e in got.items() if e["value"] > e["limit"])
+        # over the limit: by the figures, or by OpenSTA's own verdict (a slack within the rounding)
+        viol = sorted(p for p, e in got.items() if e["value"] > e["limit"] or e.get("violated"))
         out[k] = {"worst_pin": pin, "worst_slack": w["slack"], "limit": w["limit"], "value": w["value"],
                   "pins": len(got), "violations": viol,
                   "violating_nets": sorted({nets.get(p, f"{p.split('/')[0]} (internal)") for p in viol})}

@@ -40,11 +40,15 @@ def _caught(fault, gate, caught, out):
 def test_product_run_summary():
     """build/block/run_summary.json is written only by a passing run."""
     _need(ROOT / "build/block/run_summary.json")
+    from block import gen
     from block.library import load_spec
-    b = load_spec()["block"]
+    spec = load_spec()
+    b = spec["block"]
     summ = json.loads((ROOT / "build/block/run_summary.json").read_text())
     assert summ["instances"]["latch_drivers"] == b["words"] * b["bits"]
-    assert summ["instances"]["source_instances"] == b["words"] * b["bits"] + b["bits"] + 1
+    # latches, repeaters, read buffers, tie
+    assert summ["instances"]["source_instances"] == (b["words"] * b["bits"] + len(gen.repeater_instances(spec))
+                                                     + b["bits"] + 1)
     assert summ["instances"]["taps"] > 0
 
 
@@ -325,10 +329,13 @@ def test_roles_against_spec():
 def test_netlist_reader_rejects_garbled():
     from block.netlist import NetlistError, parse
     good = (ROOT / "block/src/llsc_blk.v").read_text()
+    from block import gen
     from block.library import load_spec
-    b = load_spec()["block"]
+    spec = load_spec()
+    b = spec["block"]
     m = parse(good)
-    assert len(m.insts) == b["words"] * b["bits"] + b["bits"] + 1     # latches, read buffers, tie
+    # latches, repeaters, read buffers, tie
+    assert len(m.insts) == b["words"] * b["bits"] + len(gen.repeater_instances(spec)) + b["bits"] + 1
     for bad in (good.replace("endmodule", ""),                      # truncated
                 good.replace(".Z(bl0)", ".Z(bl9)", 1),               # undeclared net
                 good.replace(".D(d[0])", ".D(d[7])", 1),             # bit outside the port

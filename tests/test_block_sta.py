@@ -68,7 +68,7 @@ def test_sta_passes_on_product(tmp_path):
     assert rc == 0 and _last(out).startswith("PASS block_sta"), out
     assert _verdicts(out) == {c: "pass" for c in CORNERS}, out
     for c in CORNERS:
-        path = r"te\[\d\]->lat_w\d_b\d/Z->bl\d->rbuf_b\d->q\[\d\]"
+        path = r"te\[\d\]->lat_w\d_b\d/Z->(?:bl\d_s\d->rep_s\d_b\d->)?bl\d->rbuf_b\d->q\[\d\]"
         assert re.search(rf"\b{c} \(rc nom\): read delay \d+\.\d ps \({path}", _last(out)), out
     # every corner read its own merged Liberty
     for c in CORNERS:
@@ -544,8 +544,8 @@ STEP = 0.01
 # (kind, Liberty cell, pin whose limit moves, the attribute, the pins (by instance name prefix and pin) the
 # limit applies to in the block)
 LIB_LIMITS = {
-    "capacitance": ("max_capacitance", "llsc__dlxz_1", "Z", "max_capacitance", ("lat_", "/Z")),
-    "transition": ("max_transition", "llsc__buf_2", "A", "max_transition", ("rbuf_", "/A")),
+    "capacitance": ("max_capacitance", "llsc__dlxz_1", "Z", "max_capacitance", (("lat_", "rep_"), "/Z")),
+    "transition": ("max_transition", "llsc__buf_2", "A", "max_transition", (("rbuf_",), "/A")),
 }
 
 
@@ -557,10 +557,11 @@ def _limits(corner, root=ROOT):
     return sta.parse_limit_report(log.read_text())
 
 
-def _worst_of(entries, prefix, suffix):
-    """(pin, value) with the largest value among the pins prefix*suffix; several such pins share a net."""
-    sel = {p: e["value"] for p, e in entries.items() if p.startswith(prefix) and p.endswith(suffix)}
-    assert sel, f"no pin {prefix}*{suffix} in the limit report"
+def _worst_of(entries, prefixes, suffix):
+    """(pin, value) with the largest value among the pins of instances named prefix* (each of prefixes) ending
+    in suffix; several such pins share a net."""
+    sel = {p: e["value"] for p, e in entries.items() if p.startswith(prefixes) and p.endswith(suffix)}
+    assert sel, f"no pin {prefixes}*{suffix} in the limit report"
     return max(sorted(sel.items()), key=lambda kv: kv[1])
 
 
@@ -615,13 +616,20 @@ def test_liberty_limit_one_percent_under_passes(tmp_path, kind):
 
 @pytest.mark.parametrize("side", [+1, -1], ids=["over", "under"])
 def test_library_default_max_transition_one_percent(tmp_path, side):
-    """The ss Liberty's default_max_transition (the limit of the latch's Z, which has no max_transition of
-    its own) set 1% below the worst transition of ss: ss fails on the bit-line, tt and ffhot pass; 1% above
-    it: every corner passes."""
-    ent = _limits("ss")["max_transition"]
-    worst = max(e["value"] for e in ent.values())
-    zpin, zval = _worst_of(ent, "lat_", "/Z")
-    assert zval == worst, "the worst transition at ss is not at a latch Z pin; this case needs one"
+    """The ss Liberty's default_max_transition (the limit of the latch's and the repeater's Z, which have no
+    max_transition of their own) set 1% below the worst transition of those pins at ss: ss fails on that
+    pin's net, tt and ffhot pass; 1% above it: every corner passes."""
+    from views import liberty as LB
+    from block import netlist as vnet
+    from block.library import load_spec, paths
+    lib = LB.read(paths(load_spec())["lib"]["ss"])
+    mod = vnet.read(ROOT / "block/src/llsc_blk.v")
+    # the instance pins whose Liberty pin has no max_transition of its own: the default is their limit
+    dflt = {f"{i}/{p}" for c, i, pins in mod.insts for p in pins
+            if lib.group("cell", c).group("pin", p).get("max_transition") is None}
+    ent = {p: e for p, e in _limits("ss")["max_transition"].items() if p in dflt}
+    assert any(p.endswith("/Z") for p in ent)
+    zpin, worst = max(sorted((p, e["value"]) for p, e in ent.items()), key=lambda kv: kv[1])
     d = _copy(tmp_path)
     _set_lib(d / "build/lib/llsc__ss.lib", None, None, "default_max_transition", worst / (1 + side * STEP))
     rc, out = _sta(d)
@@ -812,7 +820,7 @@ def test_read_path_of_a_strong_word():
     rep = _path(text)
     r = copy.deepcopy(rep)
     for p in r["points"]:
-        if p["cell"] == "llsc__dlxz_1":
+        if p["pin"].startswith("lat_w3_"):
             p["cell"] = "llsc__dlxz_4"
     sta.check_read_path(strong, r, 3, 1, "rise", tables, tol)
     with pytest.raises(sta.Fail, match="pins"):

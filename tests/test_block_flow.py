@@ -336,11 +336,12 @@ def test_netlist_reader_rejects_garbled():
     m = parse(good)
     # latches, repeaters, read buffers, tie
     assert len(m.insts) == b["words"] * b["bits"] + len(gen.repeater_instances(spec)) + b["bits"] + 1
+    assert re.search(r"^  wire [^;]*;", good, re.M)
     for bad in (good.replace("endmodule", ""),                      # truncated
                 good.replace(".Z(bl0)", ".Z(bl9)", 1),               # undeclared net
                 good.replace(".D(d[0])", ".D(d[7])", 1),             # bit outside the port
                 good.replace(".D(d[0])", ".D(1'b0)", 1),             # constant
-                good.replace("wire bl0, bl1;", "wire bl0, bl1"),     # missing ;
+                re.sub(r"^(  wire [^;]*);", r"\1", good, count=1, flags=re.M),   # missing ;
                 good + "module x (a);\n"):                          # text after endmodule
         with pytest.raises(NetlistError):
             parse(bad)

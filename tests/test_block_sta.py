@@ -777,6 +777,11 @@ def test_limit_report_garbled_or_incomplete():
         parse(re.sub(r"^(slew\s+)(\d)", r"\1x\2", part, count=1, flags=re.M))
     with pytest.raises(sta.Fail, match="no 'max capacitance' section"):
         parse(part.split("\nmax capacitance\n")[0] + f"\n{sta.LIMITS_END}")
+    first = re.search(r"^Pin .*?\(MET\)\n", part, re.M | re.S).group(0)
+    with pytest.raises(sta.Fail, match="twice in max slew"):
+        parse(part.replace(first, first + first, 1))
+    with pytest.raises(sta.Fail, match="section 'max capacitance' twice"):
+        parse(part.replace(f"\n{sta.LIMITS_END}", f"\nmax capacitance\n{sta.LIMITS_END}"))
     with pytest.raises(sta.Fail, match="not limit - value"):
         parse(re.sub(r"^(Slack\s+)(\d)\.", r"\g<1>9\2.", part, count=1, flags=re.M))
     with pytest.raises(sta.Fail, match="marked VIOLATED"):

@@ -25,7 +25,7 @@ JOBS    ?= $(shell nproc 2>/dev/null || echo 2)
 # at the end if any failed (so one run shows every cell's verdict).
 each = $(T) $(1) bash -c 'rc=0; for c in $(2); do $(subst {},$$c,$(3)) || rc=1; done; exit $$rc'
 
-.PHONY: all test start setup lint summary cells central row views block views-write datasheet midpoints clean drc lvs pex lib
+.PHONY: all test start setup lint summary cells central row views block views-write datasheet midpoints step-study clean drc lvs pex lib
 all: setup lint cells central row views block summary
 
 # a new run's step times and damaged-copy lines start from empty files
@@ -57,6 +57,7 @@ central: cells
 	$(T) ioff-sweep-check $(PY) -m char.ioff_sweep --check
 	$(call signoff_steps,central,$(CENTRAL))
 	$(call each,pex-central,$(CENTRAL),$(PY) -m signoff.extract --cell {} --mode pex)
+	$(T) models $(PY) -m char.models --check --jobs $(JOBS)
 	$(T) slow-corner $(PY) -m char.slow_corner --pex --jobs $(JOBS) --report build/reports/slow_corner.md
 	$(call each,functional-central,$(CENTRAL),$(PY) -m char.functional --cell {} --pex)
 	$(call each,characterise-central,$(CENTRAL),$(PY) -m char.characterise --cell {} --pex --jobs $(JOBS))
@@ -125,6 +126,12 @@ datasheet: cells
 # it rewrites a committed report; tests/test_indep_midpoints.py fails when a Liberty file changes after it.
 midpoints: pex
 	$(PY) -m char.indep.midpoints --jobs $(JOBS)
+
+# The step study (reports/char_step.md): every characterised value of the weak latch at tt with the
+# characteriser's transient settings against runs with a 5 ps step limit. Not part of `all` (it rewrites a
+# committed report).
+step-study: pex
+	$(PY) -m char.step_study --cell llsc__dlxz_1 --pex --corner tt --jobs $(JOBS) --report reports/char_step.md
 
 clean:
 	rm -rf build

@@ -16,6 +16,7 @@ import re
 from pathlib import Path
 
 from char import netlist, stim
+from char.arcs.common import TRAN_MAX_STEP_PS
 
 SUPPLY_PINS = ("VPWR", "VPB")
 TRAN_TAIL_NS = 0.1      # Bench.tran runs this much past the last instant a point measures
@@ -80,7 +81,7 @@ class Bench:
     def tran(self, t_end_ns, step_ps):
         """A transient to t_end_ns plus TRAN_TAIL_NS: a measurement at t_end_ns itself (the last settle check
         of a point) then lies inside the run, not on its last time point."""
-        self.ctl.append(f"tran {step_ps}p {t_end_ns + TRAN_TAIL_NS:.6g}n 0 {step_ps}p")
+        self.ctl.append(f"tran {step_ps}p {t_end_ns + TRAN_TAIL_NS:.6g}n 0 {TRAN_MAX_STEP_PS}p")
 
     def tran_raw(self, cmd):
         self.ctl.append(cmd)

@@ -1,7 +1,8 @@
 """Netlists and deck headers for the ngspice benches.
 
 - spec(): spec/library.yaml as a dict.
-- model_lib(): the kit's combined ngspice model library, found through $PDK_ROOT and the spec's process.
+- model_lib(): the kit's models of the spec's devices (char/models.py: a subset of the kit's combined ngspice
+  library, found through $PDK_ROOT and the spec's process).
 - read_subckt(): checks a cell netlist (the CDL, or a Magic-extracted netlist with parasitics) and returns
   its .subckt pin order, which must equal the spec's pin order for that cell.
 - header(): the deck head for a corner (model section, temperature, supply parameter, options).
@@ -17,7 +18,11 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Simulator options: tolerances measured to converge with the kit models at -40..125 C (the shared note
 # "Toolchain facts measured on this kind of machine", section "ngspice 45 with the sky130A models").
-OPTIONS_TRAN = ".option abstol=1e-14 reltol=1e-4 vntol=1e-7 gmin=1e-15 method=gear"
+# Transients: trtol=1 and chgtol=1e-16 C make the truncation-error control follow this cell size's charges (the
+# default chgtol of 1e-14 C is larger than a latch node's charge), so that the largest internal step can be
+# char.arcs.common.TRAN_MAX_STEP_PS; the step study (reports/char_step.md, python -m char.step_study) compares
+# every characterised value with runs at a 5 ps step limit and the default trtol/chgtol.
+OPTIONS_TRAN = ".option abstol=1e-14 reltol=1e-4 vntol=1e-7 gmin=1e-15 method=gear trtol=1 chgtol=1e-16"
 OPTIONS_LEAK = ".option gmin={gmin} abstol=1e-16 reltol=1e-4 vntol=1e-9 method=gear"
 
 
@@ -41,7 +46,13 @@ def model_lib(sp=None) -> Path:
     p = Path(pdk_root) / proc / "libs.tech" / "combined" / "sky130.lib.spice"
     if not p.is_file():
         raise NetlistError(f"model library not found: {p}")
-    return p
+    # the kit's models of the spec's two device types only (char/models.py; `python -m char.models --check`
+    # holds its values identical to the kit library's)
+    from char import models
+    try:
+        return models.subset_lib(sp)
+    except models.CharError as e:
+        raise NetlistError(f"model subset: {e}")
 
 
 def corner(sp, name) -> dict:

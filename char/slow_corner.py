@@ -19,7 +19,7 @@ import time
 from pathlib import Path
 
 from char import netlist, stim
-from char.arcs.common import TRAN_STEP_PS
+from char.arcs.common import TRAN_MAX_STEP_PS, TRAN_STEP_PS
 from char.run import CharError, run_parallel
 
 CELL = "llsc__dlxz_1"
@@ -54,9 +54,9 @@ def deck(sp, net, temp, slews, loads):
                 ctl += [stim.when(f"ti_{e}_{k}", f"d_{k}", dth, ed, t0 - 0.1),
                         stim.when(f"to_{e}_{k}", f"z_{k}", dth, ed, t0 - 0.1)]
                 keys += [f"ti_{e}_{k}", f"to_{e}_{k}"]
-    # print step and largest internal step: the characteriser's (char.arcs.common.TRAN_STEP_PS, 10 ps); on the
-    # extracted latch the 24 delays at 5 ps and at 10 ps differed by at most 2 ps (0.2%)
-    ctl_lines = [".control", f"tran {TRAN_STEP_PS}p {t_end}n 0 {TRAN_STEP_PS}p", *ctl]
+    # print step and largest internal step: the characteriser's (char.arcs.common.TRAN_STEP_PS and
+    # TRAN_MAX_STEP_PS, with the options of char.netlist.OPTIONS_TRAN; see reports/char_step.md)
+    ctl_lines = [".control", f"tran {TRAN_STEP_PS}p {t_end}n 0 {TRAN_MAX_STEP_PS}p", *ctl]
     for k in keys:
         ctl_lines.append(f'echo "@@ {k} $&{k}"')
     ctl_lines += [".endc", ".end", ""]

@@ -32,7 +32,10 @@ DISABLE_WINDOW_NS = 8.0    # span after TE's fall of a three_state_disable point
 SETTLE_FRAC = 0.02
 SETTLE_NODE_FRAC = 0.01    # state nodes and driven outputs at an event: within 1% of VDD of a rail
 PREP_SLEW_NS = 0.05        # 20%-80% slew of preparatory (unmeasured) input events
-TRAN_STEP_PS = 10          # transient print step and largest internal step
+TRAN_STEP_PS = 10          # transient print step
+TRAN_MAX_STEP_PS = 200     # largest internal step of every characterisation transient (with the trtol and chgtol of
+                           # char.netlist.OPTIONS_TRAN; the step study, reports/char_step.md, holds every value against
+                           # runs with a 5 ps step limit)
 DISABLE_CURRENT_FRAC = 0.1 # three_state_disable: output current down to this fraction of its enabled value
 
 

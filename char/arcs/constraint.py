@@ -15,7 +15,7 @@ No preparatory event precedes the two measured edges: every transient starts fro
 TE=1 and D at its first level (the latch transparent, so that state is unique and settled), and D's and GATE's
 edges are the experiment itself.
 """
-from char.arcs.common import Job, ramp
+from char.arcs.common import TRAN_MAX_STEP_PS, Job, ramp
 from char.bench import Bench
 from char.run import CharError
 
@@ -23,7 +23,7 @@ X_LO, X_HI = -2.5, 4.0       # ns, search interval for the separation
 STEPS = 11                   # bisection steps: resolution 6.5 ns / 2**11 = 3.2 ps
 G50_NS = 5.0                 # GATE's 50% point
 CHECK_NS = 5.0               # check instant after G50
-STEP_PS = 20
+STEP_PS = 20                 # print step (the largest internal step is TRAN_MAX_STEP_PS)
 
 
 def build(sp, corner, prof, net, check, edge):
@@ -44,7 +44,7 @@ def build(sp, corner, prof, net, check, edge):
     cmp = ">" if keep else "<"
     t_end = G50_NS + CHECK_NS + 0.5
     t_chk = G50_NS + CHECK_NS
-    tran = f"tran {STEP_PS}p {t_end:.6g}n 0 {STEP_PS}p"
+    tran = f"tran {STEP_PS}p {t_end:.6g}n 0 {TRAN_MAX_STEP_PS}p"
     c = [f"alter c{prof['out'].lower()} = {load * 1e-12:.6g}",
          f"alter @v{prof['te'].lower()}[pwl] = [ 0 {vdd:.6g} 1e-9 {vdd:.6g} ]"]
     keys = []

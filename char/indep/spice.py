@@ -75,7 +75,13 @@ def model_lib(sp: dict) -> Path:
     p = Path(pdk_root) / proc / "libs.tech" / "combined" / "sky130.lib.spice"
     if not p.is_file():
         raise SpiceError(f"model library missing: $PDK_ROOT/{proc}/libs.tech/combined/sky130.lib.spice")
-    return p
+    # the kit's models of the spec's two device types only, the subset every bench of the project reads
+    # (char/models.py; the gate `python -m char.models --check` holds it identical to the kit library)
+    from char import models
+    try:
+        return models.subset_lib(sp)
+    except models.CharError as e:
+        raise SpiceError(f"model subset: {e}")
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:

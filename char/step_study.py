@@ -1,0 +1,197 @@
+"""Step study: the characteriser's transient settings against runs with a 5 ps step limit.
+
+Every characterisation transient runs with char.netlist.OPTIONS_TRAN (gear, reltol 1e-4, trtol 1, chgtol
+1e-16 C) and a largest internal step of char.arcs.common.TRAN_MAX_STEP_PS. This study runs each transient job
+of one cell at one corner twice, the production deck and a reference deck that differs only in the simulator's
+time step control: the default trtol (7) and chgtol (1e-14 C) and a largest internal step of REF_STEP_PS (the
+print step set to it too), and compares every value the two runs give (delays, transitions, internal energies,
+pin capacitances, setup and hold times, three-state disable delays), each against its limit in LIMITS.
+The leakage job is left out: its bench is a settled state read with the leakage options (OPTIONS_LEAK), which
+this change does not touch.
+
+Usage: python -m char.step_study --cell llsc__dlxz_1 [--pex] [--corner tt] [--jobs N] [--report PATH]
+Prints one line per job, then one line starting PASS or FAIL; nonzero exit on failure (a failed run, a value
+outside its limit, a value present in one run and not in the other).
+"""
+import argparse
+import datetime
+import math
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from char import netlist
+from char.arcs.common import TRAN_MAX_STEP_PS
+from char.characterise import plan
+from char.run import CharError, parse_results, run_deck
+
+REF_STEP_PS = 5
+# Limits per value kind: |production - reference| <= max(rel * |reference|, abs). Delays and transitions take
+# the datasheet step check's limits (0.2% and 1%); energies and pin capacitances 1%; setup and hold times one
+# bisection step of the constraint bench (char.arcs.constraint: 6.5 ns / 2**11 = 3.2 ps) on each side.
+LIMITS = {
+    "delay": {"rel": 0.002, "abs": 0.0005},
+    "transition": {"rel": 0.01, "abs": 0.0005},
+    "energy": {"rel": 0.01, "abs": 1e-6},
+    "capacitance": {"rel": 0.01, "abs": 1e-6},
+    "constraint": {"rel": 0.0, "abs": 0.0032},
+}
+_OPT_RE = re.compile(r"^(\.option .*?) trtol=1 chgtol=1e-16(.*)$", re.M)
+_TRAN_RE = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.M)
+
+
+def reference_deck(deck: str) -> str:
+    """The production deck with the default trtol/chgtol and a REF_STEP_PS step limit on every transient.
+    CharError when the deck does not hold the production settings (nothing would be compared)."""
+    d, n_opt = _OPT_RE.subn(r"\1\2", deck)
+    if n_opt != 1:
+        raise CharError(f"deck holds {n_opt} production option lines (trtol=1 chgtol=1e-16), not one")
+    d, n_tran = _TRAN_RE.subn(lambda m: f"tran {REF_STEP_PS}p {m.group(2)} 0 {REF_STEP_PS}p", d)
+    if n_tran == 0 or f"0 {TRAN_MAX_STEP_PS}p" in d:
+        raise CharError("deck holds no transient with the production step limit")
+    return d
+
+
+def kind_of(path: tuple) -> str | None:
+    """Value kind of a result leaf from its path of keys (job name first), or None for what is not a
+    characterised value (index points, held levels and events of the stimulus)."""
+    keys = [str(k) for k in path if not isinstance(k, int)]
+    if not keys or "held" in keys or "events_ns" in keys:
+        return None
+    last = keys[-1]
+    if last.startswith("cell_"):
+        return "delay"
+    if last.endswith("_transition"):
+        return "transition"
+    if last.endswith("_energy") or last.endswith("_power"):
+        return "energy"
+    if last.endswith("_constraint"):
+        return "constraint"
+    if last == "capacitance" or (keys[0] == "pin_capacitance" and last in ("rise", "fall")):
+        return "capacitance"
+    return None
+
+
+def leaves(obj, path=()):
+    if isinstance(obj, dict):
+        for k in sorted(obj):
+            yield from leaves(obj[k], path + (k,))
+    elif isinstance(obj, (list, tuple)):
+        for i, v in enumerate(obj):
+            yield from leaves(v, path + (i,))
+    elif isinstance(obj, (int, float)) and not isinstance(obj, bool):
+        yield path, float(obj)
+
+
+def compare(prod: dict, ref: dict, limits=LIMITS) -> tuple[list, list, dict]:
+    """Compare two result dicts of one job. Returns (failures, unclassified paths, {kind: (worst relative
+    deviation, its path, prod, ref)}). A numeric value in one and not in the other is a failure."""
+    a, b = dict(leaves(prod)), dict(leaves(ref))
+    fails, unknown, worst = [], [], {}
+    for p in sorted(set(a) | set(b), key=str):
+        if p not in a or p not in b:
+            fails.append(f"{'/'.join(map(str, p))}: present in {'production' if p in a else 'reference'} run only")
+            continue
+        k = kind_of(p)
+        if k is None:
+            if a[p] != b[p] and not str(p[-1]).startswith("index"):
+                unknown.append("/".join(map(str, p)))
+            continue
+        lim = limits[k]
+        dev = abs(a[p] - b[p])
+        allowed = max(lim["rel"] * abs(b[p]), lim["abs"])
+        rel = dev / abs(b[p]) if b[p] else (0.0 if dev == 0 else math.inf)
+        if k not in worst or rel > worst[k][0]:
+            worst[k] = (rel, "/".join(map(str, p)), a[p], b[p])
+        if dev > allowed:
+            fails.append(f"{'/'.join(map(str, p))} ({k}): {a[p]:.6g} against {b[p]:.6g} at {REF_STEP_PS} ps "
+                         f"(limit {allowed:.3g})")
+    return fails, unknown, worst
+
+
+def study(cell, corner, net, jobs_n=2, root=netlist.ROOT):
+    sp = netlist.spec(root)
+    netlist.read_subckt(net, cell, sp)
+    _, jobs = plan(sp, cell, corner, net)
+    jobs = [j for j in jobs if j.name != "leakage"]
+    work = []
+    for j in jobs:
+        base = Path(root) / "build" / "char" / "step_study" / cell / corner / j.name
+        work.append((j, "production", base / "production", j.deck))
+        work.append((j, "reference", base / "reference", reference_deck(j.deck)))
+
+    def one(item):
+        j, tag, folder, deck = item
+        t0 = time.monotonic()
+        res = j.post(parse_results(run_deck(folder, deck, timeout=4 * j.timeout), j.keys))
+        return j.name, tag, res, time.monotonic() - t0
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs_n)) as ex:
+        done = list(ex.map(one, work))
+    by = {}
+    for name, tag, res, secs in done:
+        by.setdefault(name, {})[tag] = (res, secs)
+    rows, fails = [], []
+    for j in jobs:
+        (pr, ps), (rr, rs) = by[j.name]["production"], by[j.name]["reference"]
+        f, unknown, worst = compare({j.name: pr}, {j.name: rr})
+        if unknown:
+            f.append(f"values of no known kind differ: {unknown[:3]}")
+        fails += [f"{j.name}: {x}" for x in f]
+        rows.append((j.name, ps, rs, worst, len(f)))
+    return rows, fails
+
+
+def report(path, cell, corner, net, rows, fails, wall):
+    lines = ["# Step study: the characteriser's transient settings against a 5 ps step limit", "",
+             f"Run: `python -m char.step_study --cell {cell} --corner {corner}"
+             f"{' --pex' if 'pex' in str(net) else ''} --report {path}` on {datetime.date.today().isoformat()} "
+             f"({wall:.0f} s wall time). Netlist: {Path(net).resolve().relative_to(netlist.ROOT.resolve())}.",
+             "",
+             f"Production: `{netlist.OPTIONS_TRAN}`, largest internal step {TRAN_MAX_STEP_PS} ps. Reference: the "
+             f"same deck with the default trtol and chgtol and a {REF_STEP_PS} ps step limit (print step "
+             f"{REF_STEP_PS} ps). The leakage job is not run (its options are not changed).", "",
+             "Limits: " + "; ".join(f"{k} max({v['rel']:.3g} x reference, {v['abs']:g})" for k, v in LIMITS.items())
+             + " (ns, pJ, pF).", "",
+             "| job | production (s) | reference (s) | worst deviation per kind (relative, at) | outside |",
+             "|---|---|---|---|---|"]
+    for name, ps, rs, worst, nf in rows:
+        w = "; ".join(f"{k} {v[0] * 100:.3f}% ({v[1]}: {v[2]:.5g} / {v[3]:.5g})" for k, v in sorted(worst.items()))
+        lines.append(f"| {name} | {ps:.0f} | {rs:.0f} | {w} | {nf} |")
+    lines += ["", f"Verdict: {'PASS' if not fails else 'FAIL'}; {len(fails)} values outside their limits."]
+    lines += [f"- {f}" for f in fails[:20]]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--pex", action="store_true")
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--report", default=None)
+    a = ap.parse_args(argv)
+    t0 = time.monotonic()
+    try:
+        net = netlist.pex_netlist(a.cell) if a.pex else netlist.default_netlist(a.cell)
+        rows, fails = study(a.cell, a.corner, net, a.jobs)
+    except (CharError, netlist.NetlistError, KeyError, OSError) as e:
+        print(f"FAIL step_study {a.cell}: {e}")
+        return 1
+    wall = time.monotonic() - t0
+    for name, ps, rs, worst, nf in rows:
+        print(f"  {name}: production {ps:.0f} s, reference {rs:.0f} s, "
+              + ", ".join(f"{k} {v[0] * 100:.3f}%" for k, v in sorted(worst.items())) + f"; {nf} outside")
+    if a.report:
+        report(a.report, a.cell, a.corner, net, rows, fails, wall)
+    if fails:
+        print(f"FAIL step_study {a.cell} {a.corner}: {len(fails)} values outside their limits: {fails[:3]}")
+        return 1
+    print(f"PASS step_study {a.cell} {a.corner}: every value within its limit ({wall:.0f} s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -78,10 +78,11 @@ class Bench:
     def load(self, pin, pf):
         self.ctl.append(f"alter c{pin.lower()} = {pf * 1e-12:.6g}")
 
-    def tran(self, t_end_ns, step_ps):
-        """A transient to t_end_ns plus TRAN_TAIL_NS: a measurement at t_end_ns itself (the last settle check
-        of a point) then lies inside the run, not on its last time point."""
-        self.ctl.append(f"tran {step_ps}p {t_end_ns + TRAN_TAIL_NS:.6g}n 0 {TRAN_MAX_STEP_PS}p")
+    def tran(self, t_end_ns, step_ps, max_step_ps=TRAN_MAX_STEP_PS):
+        """A transient to t_end_ns plus TRAN_TAIL_NS (a measurement at t_end_ns itself, the last settle check
+        of a point, then lies inside the run, not on its last time point); print step step_ps, largest
+        internal step max_step_ps."""
+        self.ctl.append(f"tran {step_ps}p {t_end_ns + TRAN_TAIL_NS:.6g}n 0 {max_step_ps}p")
 
     def tran_raw(self, cmd):
         self.ctl.append(cmd)

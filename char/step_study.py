@@ -1,11 +1,12 @@
 """Step study: the characteriser's transient settings against runs with a 5 ps step limit.
 
 Every characterisation transient runs with char.netlist.OPTIONS_TRAN (gear, reltol 1e-4, trtol 1, chgtol
-1e-16 C) and a largest internal step of char.arcs.common.TRAN_MAX_STEP_PS. This study runs each transient job
-of one cell at one corner twice, the production deck and a reference deck that differs only in the simulator's
-time step control: the default trtol (7) and chgtol (1e-14 C) and a largest internal step of REF_STEP_PS (the
-print step set to it too), and compares every value the two runs give (delays, transitions, internal energies,
-pin capacitances, setup and hold times, three-state disable delays), each against its limit in LIMITS.
+1e-16 C: tighter than ngspice's defaults of trtol 7 and chgtol 1e-14 C, which is larger than the charge of a
+latch node) and a largest internal step of char.arcs.common.TRAN_MAX_STEP_PS. This study runs each transient
+job of one cell at one corner twice, the production deck and a reference deck that differs only in the largest
+internal step, REF_STEP_PS (the print step set to it too), and compares every value the two runs give (delays,
+transitions, internal energies, pin capacitances, setup and hold times, three-state disable delays), each
+against its limit in LIMITS.
 The leakage job is left out: its bench is a settled state read with the leakage options (OPTIONS_LEAK), which
 this change does not touch.
 
@@ -25,7 +26,7 @@ from pathlib import Path
 from char import netlist
 from char.arcs.common import TRAN_MAX_STEP_PS
 from char.characterise import plan
-from char.run import CharError, parse_results, run_deck
+from char.run import FAIL_PATTERNS, CharError, parse_results, run_deck
 
 REF_STEP_PS = 5
 # Limits per value kind: |production - reference| <= max(rel * |reference|, abs). Delays and transitions take
@@ -38,16 +39,15 @@ LIMITS = {
     "capacitance": {"rel": 0.01, "abs": 1e-6},
     "constraint": {"rel": 0.0, "abs": 0.0032},
 }
-_OPT_RE = re.compile(r"^(\.option .*?) trtol=1 chgtol=1e-16(.*)$", re.M)
 _TRAN_RE = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.M)
 
 
 def reference_deck(deck: str) -> str:
-    """The production deck with the default trtol/chgtol and a REF_STEP_PS step limit on every transient.
-    CharError when the deck does not hold the production settings (nothing would be compared)."""
-    d, n_opt = _OPT_RE.subn(r"\1\2", deck)
-    if n_opt != 1:
-        raise CharError(f"deck holds {n_opt} production option lines (trtol=1 chgtol=1e-16), not one")
+    """The production deck with a REF_STEP_PS step limit on every transient. CharError when the deck does not
+    hold the production options or no transient with the production step limit (nothing would be compared)."""
+    if netlist.OPTIONS_TRAN not in deck:
+        raise CharError("deck does not hold the production options char.netlist.OPTIONS_TRAN")
+    d = deck
     d, n_tran = _TRAN_RE.subn(lambda m: f"tran {REF_STEP_PS}p {m.group(2)} 0 {REF_STEP_PS}p", d)
     if n_tran == 0 or f"0 {TRAN_MAX_STEP_PS}p" in d:
         raise CharError("deck holds no transient with the production step limit")
@@ -69,7 +69,7 @@ def kind_of(path: tuple) -> str | None:
         return "energy"
     if last.endswith("_constraint"):
         return "constraint"
-    if last == "capacitance" or (keys[0] == "pin_capacitance" and last in ("rise", "fall")):
+    if last.endswith("capacitance") or (keys[0] == "pin_capacitance" and last in ("rise", "fall")):
         return "capacitance"
     return None
 
@@ -111,11 +111,13 @@ def compare(prod: dict, ref: dict, limits=LIMITS) -> tuple[list, list, dict]:
     return fails, unknown, worst
 
 
-def study(cell, corner, net, jobs_n=2, root=netlist.ROOT):
+def study(cell, corner, net, jobs_n=2, root=netlist.ROOT, only=None, reuse=False):
     sp = netlist.spec(root)
     netlist.read_subckt(net, cell, sp)
     _, jobs = plan(sp, cell, corner, net)
-    jobs = [j for j in jobs if j.name != "leakage"]
+    jobs = [j for j in jobs if j.name != "leakage" and (not only or j.name in only)]
+    if not jobs:
+        raise CharError(f"no job to run (--only {only})")
     work = []
     for j in jobs:
         base = Path(root) / "build" / "char" / "step_study" / cell / corner / j.name
@@ -125,6 +127,16 @@ def study(cell, corner, net, jobs_n=2, root=netlist.ROOT):
     def one(item):
         j, tag, folder, deck = item
         t0 = time.monotonic()
+        log, secs = folder / "deck.log", folder / "deck.seconds"
+        if reuse and (folder / "deck.sp").is_file() and (folder / "deck.sp").read_text() == deck and log.is_file() \
+                and secs.is_file():
+            # --reuse: the run folder holds a finished run of this very deck (its log passed run_deck's checks
+            # when it was written; they are applied again here)
+            text = log.read_text()
+            bad = [l for l in text.splitlines() if not l.startswith("@@") and any(p.search(l) for p in FAIL_PATTERNS)]
+            if bad:
+                raise CharError(f"{folder}: reused log reports a failure: {bad[:3]}")
+            return j.name, tag, j.post(parse_results(text, j.keys)), float(secs.read_text())
         res = j.post(parse_results(run_deck(folder, deck, timeout=4 * j.timeout), j.keys))
         return j.name, tag, res, time.monotonic() - t0
 
@@ -140,24 +152,31 @@ def study(cell, corner, net, jobs_n=2, root=netlist.ROOT):
         if unknown:
             f.append(f"values of no known kind differ: {unknown[:3]}")
         fails += [f"{j.name}: {x}" for x in f]
-        rows.append((j.name, ps, rs, worst, len(f)))
+        steps = sorted({m.group(3) for m in _TRAN_RE.finditer(j.deck)})
+        rows.append((j.name, ps, rs, worst, len(f), steps))
     return rows, fails
 
 
-def report(path, cell, corner, net, rows, fails, wall):
+def report(path, cell, corner, net, rows, fails, wall, reuse=False):
     lines = ["# Step study: the characteriser's transient settings against a 5 ps step limit", "",
              f"Run: `python -m char.step_study --cell {cell} --corner {corner}"
-             f"{' --pex' if 'pex' in str(net) else ''} --report {path}` on {datetime.date.today().isoformat()} "
-             f"({wall:.0f} s wall time). Netlist: {Path(net).resolve().relative_to(netlist.ROOT.resolve())}.",
+             f"{' --pex' if 'pex' in str(net) else ''}{' --reuse' if reuse else ''} --report {path}` on "
+             f"{datetime.date.today().isoformat()} ({wall:.0f} s wall time"
+             f"{'; the runs were taken from the run folders of an earlier run of the same decks' if reuse else ''}"
+             f"; the seconds below are each run's own). Netlist: "
+             f"{Path(net).resolve().relative_to(netlist.ROOT.resolve())}.",
              "",
-             f"Production: `{netlist.OPTIONS_TRAN}`, largest internal step {TRAN_MAX_STEP_PS} ps. Reference: the "
-             f"same deck with the default trtol and chgtol and a {REF_STEP_PS} ps step limit (print step "
-             f"{REF_STEP_PS} ps). The leakage job is not run (its options are not changed).", "",
+             f"Production: `{netlist.OPTIONS_TRAN}`, largest internal step {TRAN_MAX_STEP_PS} ps unless named below. Reference: the "
+             f"same deck with a {REF_STEP_PS} ps step limit (print step {REF_STEP_PS} ps). The leakage job is not "
+             f"run (a settled state read with other options).", "",
              "Limits: " + "; ".join(f"{k} max({v['rel']:.3g} x reference, {v['abs']:g})" for k, v in LIMITS.items())
              + " (ns, pJ, pF).", "",
+             "Largest internal step of each job's production deck: "
+             + "; ".join(f"{name}: {', '.join(s.removesuffix('p') + ' ps' for s in steps)}"
+                         for name, _, _, _, _, steps in rows) + ".", "",
              "| job | production (s) | reference (s) | worst deviation per kind (relative, at) | outside |",
              "|---|---|---|---|---|"]
-    for name, ps, rs, worst, nf in rows:
+    for name, ps, rs, worst, nf, _ in rows:
         w = "; ".join(f"{k} {v[0] * 100:.3f}% ({v[1]}: {v[2]:.5g} / {v[3]:.5g})" for k, v in sorted(worst.items()))
         lines.append(f"| {name} | {ps:.0f} | {rs:.0f} | {w} | {nf} |")
     lines += ["", f"Verdict: {'PASS' if not fails else 'FAIL'}; {len(fails)} values outside their limits."]
@@ -172,20 +191,23 @@ def main(argv=None):
     ap.add_argument("--pex", action="store_true")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--report", default=None)
+    ap.add_argument("--only", nargs="*", default=None, help="run only these jobs (names as in the report)")
+    ap.add_argument("--reuse", action="store_true",
+                    help="take a run folder's log instead of running when its deck is the same text")
     a = ap.parse_args(argv)
     t0 = time.monotonic()
     try:
         net = netlist.pex_netlist(a.cell) if a.pex else netlist.default_netlist(a.cell)
-        rows, fails = study(a.cell, a.corner, net, a.jobs)
+        rows, fails = study(a.cell, a.corner, net, a.jobs, only=a.only, reuse=a.reuse)
     except (CharError, netlist.NetlistError, KeyError, OSError) as e:
         print(f"FAIL step_study {a.cell}: {e}")
         return 1
     wall = time.monotonic() - t0
-    for name, ps, rs, worst, nf in rows:
+    for name, ps, rs, worst, nf, _ in rows:
         print(f"  {name}: production {ps:.0f} s, reference {rs:.0f} s, "
               + ", ".join(f"{k} {v[0] * 100:.3f}%" for k, v in sorted(worst.items())) + f"; {nf} outside")
     if a.report:
-        report(a.report, a.cell, a.corner, net, rows, fails, wall)
+        report(a.report, a.cell, a.corner, net, rows, fails, wall, a.reuse)
     if fails:
         print(f"FAIL step_study {a.cell} {a.corner}: {len(fails)} values outside their limits: {fails[:3]}")
         return 1

@@ -102,9 +102,9 @@ library ("llsc__buf_2__ffhot") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00205601;
-      rise_capacitance : 0.00205817;
-      fall_capacitance : 0.00205385;
+      capacitance : 0.00205532;
+      rise_capacitance : 0.00205577;
+      fall_capacitance : 0.00205488;
       max_transition : 1.5;
     }
     pin ("X") {
@@ -120,38 +120,38 @@ library ("llsc__buf_2__ffhot") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0757, 0.08821, 0.10706, 0.1429, 0.21353", \
-"0.08789, 0.10046, 0.1193, 0.15507, 0.22563", \
-"0.10213, 0.11536, 0.13461, 0.17035, 0.24069", \
-"0.11511, 0.12943, 0.14957, 0.18568, 0.25571", \
-"0.11993, 0.13597, 0.15834, 0.19618, 0.26661" );
+          values ( "0.0753, 0.0878, 0.10678, 0.14287, 0.21369", \
+"0.08775, 0.10022, 0.11903, 0.15492, 0.22569", \
+"0.10206, 0.11505, 0.13412, 0.16998, 0.24049", \
+"0.11512, 0.12935, 0.14929, 0.18534, 0.25552", \
+"0.11991, 0.13597, 0.15825, 0.19597, 0.26644" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.03011, 0.04317, 0.06588, 0.11401, 0.21279", \
-"0.03104, 0.04438, 0.06675, 0.11431, 0.21286", \
-"0.03514, 0.04789, 0.0693, 0.11568, 0.21321", \
-"0.04046, 0.05339, 0.07423, 0.11849, 0.2145", \
-"0.04873, 0.06299, 0.08403, 0.12641, 0.21868" );
+          values ( "0.02804, 0.04191, 0.06543, 0.11397, 0.21311", \
+"0.02932, 0.04286, 0.06598, 0.11418, 0.21313", \
+"0.03265, 0.04586, 0.06819, 0.11536, 0.2135", \
+"0.03828, 0.05169, 0.07294, 0.11804, 0.21465", \
+"0.04682, 0.06163, 0.08305, 0.12586, 0.21885" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.09457, 0.10367, 0.1161, 0.1367, 0.1713", \
-"0.11191, 0.12101, 0.1333, 0.1538, 0.1884", \
-"0.14215, 0.15171, 0.1646, 0.1855, 0.2206", \
-"0.18561, 0.19614, 0.2104, 0.233, 0.2699", \
-"0.25219, 0.264, 0.28, 0.3049, 0.3446" );
+          values ( "0.09496, 0.10398, 0.1163, 0.1368, 0.1714", \
+"0.112, 0.12097, 0.1332, 0.1536, 0.1883", \
+"0.14239, 0.15183, 0.1646, 0.1854, 0.2204", \
+"0.18582, 0.19631, 0.2104, 0.233, 0.2697", \
+"0.2523, 0.2641, 0.28, 0.3049, 0.3445" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.02548, 0.03199, 0.0427, 0.0628, 0.1019", \
-"0.025, 0.03249, 0.043, 0.0628, 0.102", \
-"0.02931, 0.03592, 0.0458, 0.0652, 0.1033", \
-"0.03541, 0.04241, 0.0526, 0.0718, 0.109", \
-"0.04436, 0.052, 0.0625, 0.0818, 0.1176" );
+          values ( "0.02367, 0.03085, 0.0416, 0.0617, 0.1015", \
+"0.02382, 0.03103, 0.0418, 0.0619, 0.1016", \
+"0.02754, 0.03449, 0.0449, 0.0642, 0.1028", \
+"0.03406, 0.04119, 0.0516, 0.0707, 0.1084", \
+"0.04308, 0.0508, 0.0616, 0.0807, 0.1171" );
         }
       }
       internal_power () {
@@ -160,20 +160,20 @@ library ("llsc__buf_2__ffhot") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0141457, 0.0142543, 0.0145472, 0.0149042, 0.015321", \
-"0.0144021, 0.0144481, 0.0145429, 0.0148171, 0.0151297", \
-"0.0161951, 0.0160479, 0.0157979, 0.0158246, 0.0160206", \
-"0.019728, 0.0193188, 0.0189468, 0.0186767, 0.0185507", \
-"0.0279603, 0.0271604, 0.0264562, 0.0257205, 0.025123" );
+          values ( "0.014046, 0.0141697, 0.0143883, 0.0146895, 0.0149241", \
+"0.0145345, 0.0145059, 0.014577, 0.0147607, 0.0149723", \
+"0.016007, 0.015803, 0.015663, 0.0156273, 0.0157035", \
+"0.0196484, 0.0192089, 0.0188304, 0.0185059, 0.0182405", \
+"0.0279141, 0.0271226, 0.026381, 0.0255789, 0.0249029" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0224697, 0.0222536, 0.0221645, 0.0222856, 0.0224734", \
-"0.0226543, 0.0223766, 0.0223367, 0.0224687, 0.0226725", \
-"0.0243748, 0.0238358, 0.0235823, 0.0235373, 0.0236498", \
-"0.0282561, 0.0273889, 0.0267226, 0.0263443, 0.0262191", \
-"0.0362987, 0.0349666, 0.0337765, 0.0328364, 0.0323047" );
+          values ( "0.0223523, 0.0221512, 0.0221666, 0.0223216, 0.0225155", \
+"0.0226062, 0.0223433, 0.0223082, 0.0224474, 0.0226643", \
+"0.0242966, 0.0237845, 0.0235174, 0.0234751, 0.0235997", \
+"0.0282329, 0.0273394, 0.0266873, 0.0263034, 0.0262012", \
+"0.0362864, 0.0349586, 0.0337717, 0.0328357, 0.0323211" );
         }
       }
     }

@@ -102,9 +102,9 @@ library ("llsc__buf_2__ss") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00180828;
-      rise_capacitance : 0.00180749;
-      fall_capacitance : 0.00180907;
+      capacitance : 0.00180916;
+      rise_capacitance : 0.00180958;
+      fall_capacitance : 0.00180874;
       max_transition : 1.5;
     }
     pin ("X") {
@@ -120,38 +120,38 @@ library ("llsc__buf_2__ss") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.14376, 0.16796, 0.20653, 0.28216, 0.43169", \
-"0.16813, 0.19229, 0.23076, 0.30632, 0.45592", \
-"0.21588, 0.2399, 0.27829, 0.3538, 0.50351", \
-"0.29807, 0.32252, 0.36104, 0.4364, 0.58605", \
-"0.42636, 0.45168, 0.49055, 0.56607, 0.71585" );
+          values ( "0.14444, 0.1688, 0.20751, 0.2833, 0.433", \
+"0.16819, 0.19242, 0.23102, 0.30686, 0.45638", \
+"0.21572, 0.23986, 0.27834, 0.35416, 0.50371", \
+"0.29769, 0.32221, 0.36082, 0.43634, 0.58628", \
+"0.42608, 0.45139, 0.49034, 0.56603, 0.71574" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.05142, 0.08029, 0.12974, 0.23059, 0.43305", \
-"0.05135, 0.08024, 0.12984, 0.23062, 0.43306", \
-"0.05136, 0.08028, 0.12988, 0.23061, 0.43304", \
-"0.05395, 0.08206, 0.13084, 0.2309, 0.43308", \
-"0.0584, 0.08569, 0.13338, 0.23252, 0.43392" );
+          values ( "0.05063, 0.08005, 0.12996, 0.23101, 0.43397", \
+"0.05066, 0.0801, 0.12997, 0.23109, 0.43389", \
+"0.05079, 0.08017, 0.13, 0.231, 0.43391", \
+"0.05296, 0.08172, 0.13087, 0.2311, 0.434", \
+"0.0574, 0.08522, 0.13332, 0.23288, 0.43447" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.23245, 0.24755, 0.2669, 0.2979, 0.3489", \
-"0.26174, 0.27678, 0.2962, 0.327, 0.3781", \
-"0.32097, 0.33592, 0.3553, 0.3861, 0.4373", \
-"0.44017, 0.45511, 0.4746, 0.5055, 0.5567", \
-"0.67807, 0.6933, 0.713, 0.744, 0.7954" );
+          values ( "0.23374, 0.24877, 0.2681, 0.2991, 0.3502", \
+"0.26242, 0.27745, 0.2968, 0.3277, 0.3788", \
+"0.32112, 0.33613, 0.3554, 0.3863, 0.4376", \
+"0.44008, 0.45504, 0.4745, 0.5054, 0.5566", \
+"0.67791, 0.6931, 0.7128, 0.7437, 0.7952" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.04181, 0.05155, 0.0658, 0.0925, 0.1442", \
-"0.04174, 0.05141, 0.0658, 0.0925, 0.1441", \
-"0.04154, 0.05141, 0.0659, 0.0925, 0.1442", \
-"0.04164, 0.0514, 0.066, 0.0925, 0.1441", \
-"0.04383, 0.0531, 0.0672, 0.0934, 0.1446" );
+          values ( "0.04072, 0.05051, 0.0651, 0.092, 0.1441", \
+"0.04074, 0.05054, 0.0651, 0.092, 0.1441", \
+"0.04075, 0.05059, 0.0652, 0.092, 0.1441", \
+"0.04087, 0.05074, 0.0653, 0.0921, 0.1441", \
+"0.04296, 0.0523, 0.0664, 0.0929, 0.1445" );
         }
       }
       internal_power () {
@@ -160,20 +160,20 @@ library ("llsc__buf_2__ss") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00855808, 0.00872384, 0.00891232, 0.00911888, 0.00928912", \
-"0.00855742, 0.00872496, 0.00889744, 0.00909808, 0.00928224", \
-"0.00838006, 0.00852016, 0.00867264, 0.00886512, 0.00907024", \
-"0.00828302, 0.00837264, 0.00850256, 0.00867104, 0.00887184", \
-"0.00812968, 0.00822336, 0.00833504, 0.00847088, 0.00865872" );
+          values ( "0.00862589, 0.00879296, 0.00897088, 0.0091592, 0.00928512", \
+"0.00855544, 0.00869936, 0.00885472, 0.0090392, 0.00918", \
+"0.00841176, 0.00853296, 0.00866816, 0.00884384, 0.009", \
+"0.00826408, 0.00836176, 0.00848048, 0.0086224, 0.00878992", \
+"0.00812421, 0.00821872, 0.00832128, 0.00842592, 0.00855568" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0127886, 0.0129935, 0.0131835, 0.0133612, 0.0134752", \
-"0.0127409, 0.0129397, 0.0131355, 0.0133118, 0.0134303", \
-"0.0126906, 0.0128672, 0.0130564, 0.0132362, 0.0133655", \
-"0.0125832, 0.0127488, 0.0129213, 0.0131042, 0.0132612", \
-"0.0124445, 0.0125906, 0.0127418, 0.012935, 0.0131191" );
+          values ( "0.0128188, 0.0130297, 0.0132334, 0.0134118, 0.0135251", \
+"0.0127505, 0.0129569, 0.013157, 0.0133383, 0.0134558", \
+"0.0126779, 0.0128708, 0.0130601, 0.0132429, 0.0133717", \
+"0.0125734, 0.0127388, 0.0129132, 0.0131018, 0.013257", \
+"0.0124309, 0.0125759, 0.0127363, 0.0129268, 0.0131098" );
         }
       }
     }

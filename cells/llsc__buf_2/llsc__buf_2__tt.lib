@@ -102,9 +102,9 @@ library ("llsc__buf_2__tt") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00193841;
-      rise_capacitance : 0.00193962;
-      fall_capacitance : 0.00193721;
+      capacitance : 0.00193665;
+      rise_capacitance : 0.00193716;
+      fall_capacitance : 0.00193614;
       max_transition : 1.5;
     }
     pin ("X") {
@@ -120,38 +120,38 @@ library ("llsc__buf_2__tt") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.09365, 0.10777, 0.12894, 0.16943, 0.24921", \
-"0.11216, 0.12606, 0.1472, 0.18768, 0.26748", \
-"0.14109, 0.15558, 0.17696, 0.21752, 0.29732", \
-"0.17695, 0.19252, 0.21464, 0.25546, 0.33538", \
-"0.21604, 0.23387, 0.2576, 0.29914, 0.37886" );
+          values ( "0.09362, 0.10768, 0.12902, 0.16973, 0.24981", \
+"0.11199, 0.12596, 0.14723, 0.18794, 0.26797", \
+"0.14082, 0.15517, 0.17661, 0.2173, 0.29742", \
+"0.177, 0.19231, 0.21433, 0.25524, 0.33525", \
+"0.21617, 0.23386, 0.25745, 0.29898, 0.37878" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.03306, 0.04817, 0.07491, 0.13102, 0.24517", \
-"0.03288, 0.04853, 0.07518, 0.13106, 0.24524", \
-"0.03573, 0.05014, 0.07652, 0.1315, 0.24534", \
-"0.04079, 0.05452, 0.07959, 0.13329, 0.24607", \
-"0.04935, 0.06289, 0.08573, 0.13663, 0.24734" );
+          values ( "0.03093, 0.04716, 0.07468, 0.1311, 0.24548", \
+"0.03113, 0.04728, 0.07474, 0.13107, 0.24565", \
+"0.0334, 0.04902, 0.07585, 0.13149, 0.24553", \
+"0.03835, 0.05293, 0.07861, 0.13304, 0.24611", \
+"0.04795, 0.06141, 0.08478, 0.13638, 0.24754" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.12805, 0.13901, 0.1533, 0.1767, 0.2159", \
-"0.15096, 0.1619, 0.1762, 0.1995, 0.2387", \
-"0.19705, 0.208, 0.2224, 0.2456, 0.285", \
-"0.2771, 0.28948, 0.3052, 0.3297, 0.3699", \
-"0.39574, 0.4109, 0.4298, 0.4576, 0.501" );
+          values ( "0.12892, 0.13983, 0.1541, 0.1774, 0.2166", \
+"0.15142, 0.1623, 0.1766, 0.1997, 0.239", \
+"0.19717, 0.20805, 0.2223, 0.2455, 0.2849", \
+"0.27734, 0.2896, 0.3052, 0.3296, 0.3697", \
+"0.39579, 0.411, 0.4298, 0.4576, 0.5009" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.02904, 0.03615, 0.0476, 0.0694, 0.112", \
-"0.02921, 0.03627, 0.0477, 0.0695, 0.112", \
-"0.02861, 0.03647, 0.0479, 0.0691, 0.1119", \
-"0.03517, 0.04234, 0.0528, 0.0733, 0.1144", \
-"0.04619, 0.0545, 0.065, 0.0843, 0.1233" );
+          values ( "0.02718, 0.03484, 0.0465, 0.0684, 0.1115", \
+"0.02722, 0.03488, 0.0464, 0.0684, 0.1116", \
+"0.02752, 0.03517, 0.0467, 0.0685, 0.1117", \
+"0.03384, 0.04108, 0.0518, 0.0724, 0.114", \
+"0.04548, 0.0535, 0.0643, 0.0836, 0.1229" );
         }
       }
       internal_power () {
@@ -160,20 +160,20 @@ library ("llsc__buf_2__tt") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0110974, 0.0114505, 0.0117594, 0.0121239, 0.0124294", \
-"0.0108103, 0.0110124, 0.0113382, 0.0116748, 0.0119876", \
-"0.0108065, 0.0107912, 0.0110725, 0.0113769, 0.0117081", \
-"0.0107083, 0.0108446, 0.0110081, 0.0112426, 0.0115457", \
-"0.0110448, 0.0110669, 0.0111634, 0.0113409, 0.0116087" );
+          values ( "0.0110887, 0.0113535, 0.0116348, 0.0119218, 0.0121225", \
+"0.010893, 0.011108, 0.0113485, 0.0116258, 0.0118699", \
+"0.0107239, 0.0108815, 0.0110729, 0.0113225, 0.0115706", \
+"0.0106997, 0.010813, 0.0109654, 0.0111528, 0.0113425", \
+"0.0110034, 0.0110466, 0.0111384, 0.0112801, 0.0114755" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0167496, 0.0170462, 0.0173539, 0.0176651, 0.0178942", \
-"0.0166585, 0.016924, 0.0172134, 0.0175421, 0.0177954", \
-"0.0165351, 0.0167451, 0.0170179, 0.0173353, 0.0176292", \
-"0.0165455, 0.0167087, 0.0168894, 0.0172089, 0.0175398", \
-"0.0169192, 0.0169524, 0.0170857, 0.0173235, 0.0176357" );
+          values ( "0.0167796, 0.0170871, 0.0174172, 0.0177396, 0.0179705", \
+"0.0166564, 0.0169357, 0.0172475, 0.0175706, 0.01782", \
+"0.0165108, 0.0167392, 0.0170209, 0.0173507, 0.0176417", \
+"0.0165242, 0.0166788, 0.0169022, 0.0172086, 0.0175274", \
+"0.0168968, 0.0169491, 0.0170877, 0.0173298, 0.0176371" );
         }
       }
     }

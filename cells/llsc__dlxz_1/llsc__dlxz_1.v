@@ -34,11 +34,11 @@ module llsc__dlxz_1 (
     assign Z_en = ~((~TE));
     bufif1 (Z, Z_fn, Z_en);
     specify
-        (D +=> Z) = (1.08929, 0.9627);
-        (posedge GATE => (Z +: D)) = (1.0892, 0.976);
-        (TE => Z) = (0.9028, 0.2032, 0.01585, 0.9028, 0.29265, 0.2032);
-        $setuphold (negedge GATE, posedge D, 0.280273, -0.27832);
-        $setuphold (negedge GATE, negedge D, 0.515137, -0.513184);
+        (D +=> Z) = (1.06507, 0.942);
+        (posedge GATE => (Z +: D)) = (1.0638, 0.9515);
+        (TE => Z) = (0.8979, 0.2019, 0.00732, 0.8979, 0.29014, 0.2019);
+        $setuphold (negedge GATE, posedge D, 0.2771, -0.271973);
+        $setuphold (negedge GATE, negedge D, 0.49292, -0.490967);
     endspecify
 endmodule
 `endcelldefine

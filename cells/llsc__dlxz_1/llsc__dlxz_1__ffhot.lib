@@ -1,6 +1,6 @@
 /* llsc__dlxz_1 at corner ffhot (ff, 1.95 V, 125 C).
    Written by char/liberty.py from build/char/llsc__dlxz_1/ffhot.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__dlxz_1.spice (sha256 of its sorted cards 13d65129747a2a66).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__dlxz_1.spice (sha256 of its sorted cards 4f98687af53a17c6).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
    max_capacitance: least load, over the pin's transition tables with a load axis and their input
@@ -76,65 +76,65 @@ library ("llsc__dlxz_1__ffhot") {
   }
   cell ("llsc__dlxz_1") {
     area : 25.5744;
-    cell_leakage_power : 0.242733;
+    cell_leakage_power : 0.137946;
     leakage_power () {
       when : "!D&GATE&!TE&!IQ";
-      value : 0.249703;
+      value : 0.140741;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&GATE&!TE&IQ";
-      value : 0.157336;
+      value : 0.114297;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&GATE&TE&!IQ";
-      value : 0.231397;
+      value : 0.145268;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&GATE&TE&IQ";
-      value : 0.226194;
+      value : 0.140233;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&!TE&!IQ";
-      value : 0.270128;
+      value : 0.14129;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&!TE&IQ";
-      value : 0.178413;
+      value : 0.115417;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&!TE&!IQ";
-      value : 0.347147;
+      value : 0.155387;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&!TE&IQ";
-      value : 0.177844;
+      value : 0.114847;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&TE&!IQ";
-      value : 0.251819;
+      value : 0.145818;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&TE&IQ";
-      value : 0.247274;
+      value : 0.141356;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&!IQ";
-      value : 0.328836;
+      value : 0.159914;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&IQ";
-      value : 0.2467;
+      value : 0.140784;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {
@@ -165,20 +165,20 @@ library ("llsc__dlxz_1__ffhot") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00252958;
-      rise_capacitance : 0.00253378;
-      fall_capacitance : 0.00252538;
+      capacitance : 0.00238485;
+      rise_capacitance : 0.00238916;
+      fall_capacitance : 0.00238055;
       max_transition : 1.5;
       internal_power () {
         when : "!GATE";
         related_pg_pin : "VPWR";
         rise_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("-0.00329823, -0.00331431, -0.00332769, -0.00333825, -0.00334652");
+          values ("-0.00327753, -0.00330563, -0.00332737, -0.00334258, -0.00335364");
         }
         fall_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("0.00357981, 0.0035934, 0.00358615, 0.00357856, 0.00357389");
+          values ("0.00357553, 0.0035619, 0.00355228, 0.0035471, 0.00354484");
         }
       }
       timing () {
@@ -187,16 +187,16 @@ library ("llsc__dlxz_1__ffhot") {
         rise_constraint (constraint_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.05, 0.2, 0.8");
-          values ( "0.197754, 0.223145, 0.258057", \
-"0.213623, 0.23584, 0.26123", \
-"0.299316, 0.308838, 0.305664" );
+          values ( "0.178711, 0.204102, 0.248535", \
+"0.200928, 0.226318, 0.254883", \
+"0.283447, 0.296143, 0.30249" );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.05, 0.2, 0.8");
-          values ( "0.359619, 0.404053, 0.584961", \
-"0.308838, 0.350098, 0.53418", \
-"0.102539, 0.146973, 0.327881" );
+          values ( "0.34375, 0.38501, 0.565918", \
+"0.289795, 0.331055, 0.511963", \
+"0.0961914, 0.137451, 0.315186" );
         }
       }
       timing () {
@@ -205,16 +205,16 @@ library ("llsc__dlxz_1__ffhot") {
         rise_constraint (constraint_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.05, 0.2, 0.8");
-          values ( "-0.195801, -0.218018, -0.256104", \
-"-0.208496, -0.233887, -0.256104", \
-"-0.294189, -0.303711, -0.303711" );
+          values ( "-0.173584, -0.202148, -0.246582", \
+"-0.195801, -0.221191, -0.249756", \
+"-0.281494, -0.291016, -0.300537" );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.05, 0.2, 0.8");
-          values ( "-0.357666, -0.4021, -0.583008", \
-"-0.303711, -0.348145, -0.529053", \
-"-0.0974121, -0.141846, -0.325928" );
+          values ( "-0.341797, -0.383057, -0.560791", \
+"-0.284668, -0.329102, -0.506836", \
+"-0.0910645, -0.135498, -0.313232" );
         }
       }
     }
@@ -222,20 +222,20 @@ library ("llsc__dlxz_1__ffhot") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00700136;
-      rise_capacitance : 0.00699395;
-      fall_capacitance : 0.00700877;
+      capacitance : 0.00669167;
+      rise_capacitance : 0.00668287;
+      fall_capacitance : 0.00670046;
       clock : true;
       max_transition : 1.5;
       internal_power () {
         related_pg_pin : "VPWR";
         rise_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("-0.00526585, -0.00537789, -0.00555928, -0.0056642, -0.00537423");
+          values ("-0.00521061, -0.0053512, -0.0055609, -0.00567076, -0.00541304");
         }
         fall_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("0.0190665, 0.0186692, 0.0183921, 0.0183486, 0.0187766");
+          values ("0.0184772, 0.0181385, 0.0178972, 0.0178503, 0.0182301");
         }
       }
     }
@@ -243,19 +243,19 @@ library ("llsc__dlxz_1__ffhot") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00559664;
-      rise_capacitance : 0.00558554;
-      fall_capacitance : 0.00560774;
+      capacitance : 0.0051809;
+      rise_capacitance : 0.00517174;
+      fall_capacitance : 0.00519005;
       max_transition : 1.5;
       internal_power () {
         related_pg_pin : "VPWR";
         rise_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("-0.00296304, -0.00301641, -0.0031878, -0.00317732, -0.00271996");
+          values ("-0.00283885, -0.00297078, -0.00315012, -0.00315529, -0.00274599");
         }
         fall_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("0.0127591, 0.0124225, 0.0121989, 0.01217, 0.0126015");
+          values ("0.0124973, 0.012201, 0.0119987, 0.0119549, 0.0123263");
         }
       }
     }
@@ -265,7 +265,7 @@ library ("llsc__dlxz_1__ffhot") {
       related_ground_pin : "VGND";
       function : "IQ";
       three_state : "!TE";
-      max_capacitance : 0.0232314;
+      max_capacitance : 0.0233345;
       timing () {
         related_pin : "D";
         timing_type : combinational;
@@ -273,38 +273,38 @@ library ("llsc__dlxz_1__ffhot") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.38912, 0.5198, 0.73387, 1.15558, 1.99491", \
-"0.39767, 0.52829, 0.74236, 1.16409, 2.00346", \
-"0.41319, 0.54371, 0.75776, 1.17959, 2.0191", \
-"0.43293, 0.56329, 0.77732, 1.19932, 2.03908", \
-"0.4417, 0.57218, 0.78641, 1.20855, 2.04864" );
+          values ( "0.3637, 0.49388, 0.70736, 1.12864, 1.9681", \
+"0.37317, 0.50328, 0.71674, 1.13805, 1.97758", \
+"0.39061, 0.52061, 0.73404, 1.15544, 1.99509", \
+"0.41334, 0.54322, 0.7566, 1.17817, 2.01803", \
+"0.42729, 0.55729, 0.77085, 1.19258, 2.03269" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.25658, 0.43268, 0.72562, 1.31024, 2.48132", \
-"0.25654, 0.43266, 0.7256, 1.31025, 2.48132", \
-"0.25663, 0.43269, 0.72562, 1.31024, 2.48132", \
-"0.25744, 0.43302, 0.7257, 1.31027, 2.48133", \
-"0.25941, 0.43437, 0.72638, 1.31058, 2.48134" );
+          values ( "0.24908, 0.4256, 0.71901, 1.30393, 2.47639", \
+"0.24903, 0.4256, 0.71901, 1.30391, 2.47611", \
+"0.24913, 0.42561, 0.71899, 1.30404, 2.4764", \
+"0.24973, 0.42581, 0.71864, 1.30411, 2.47645", \
+"0.25133, 0.42695, 0.71921, 1.30419, 2.47659" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.51489, 0.56782, 0.6395, 0.7613, 0.9745", \
-"0.52967, 0.58263, 0.6544, 0.7761, 0.9893", \
-"0.55617, 0.60936, 0.6809, 0.8027, 1.0161", \
-"0.61278, 0.66566, 0.7374, 0.8591, 1.0722", \
-"0.73693, 0.7901, 0.8619, 0.9835, 1.1967" );
+          values ( "0.49842, 0.54893, 0.6167, 0.7298, 0.9282", \
+"0.51325, 0.56381, 0.6316, 0.7447, 0.9431", \
+"0.54022, 0.59095, 0.6587, 0.7717, 0.9703", \
+"0.59663, 0.64711, 0.7149, 0.8279, 1.0263", \
+"0.71781, 0.7687, 0.8368, 0.9497, 1.1482" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.12373, 0.16504, 0.2327, 0.3637, 0.6283", \
-"0.12379, 0.1651, 0.2327, 0.3637, 0.6283", \
-"0.12364, 0.16508, 0.2328, 0.3637, 0.6283", \
-"0.12358, 0.16505, 0.2327, 0.3637, 0.6283", \
-"0.12642, 0.1669, 0.234, 0.3644, 0.6286" );
+          values ( "0.11397, 0.15217, 0.2133, 0.3318, 0.5737", \
+"0.11397, 0.15211, 0.2133, 0.3318, 0.5732", \
+"0.11398, 0.15216, 0.2133, 0.3317, 0.5736", \
+"0.11392, 0.15213, 0.2132, 0.3317, 0.5731", \
+"0.11723, 0.1544, 0.2147, 0.3325, 0.5738" );
         }
       }
       timing () {
@@ -314,38 +314,38 @@ library ("llsc__dlxz_1__ffhot") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.3766, 0.5073, 0.7216, 1.1432, 1.9824", \
-"0.3906, 0.5212, 0.7355, 1.1572, 1.9964", \
-"0.4156, 0.546, 0.7602, 1.1822, 2.0217", \
-"0.4444, 0.5745, 0.7887, 1.2109, 2.0508", \
-"0.4603, 0.5905, 0.8052, 1.2274, 2.0677" );
+          values ( "0.353, 0.4832, 0.6968, 1.118, 1.9573", \
+"0.3671, 0.4972, 0.7108, 1.1321, 1.9715", \
+"0.3923, 0.5222, 0.7358, 1.1573, 1.9972", \
+"0.4208, 0.5504, 0.764, 1.1858, 2.0258", \
+"0.4374, 0.5673, 0.7812, 1.2031, 2.0434" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.2564, 0.4325, 0.7256, 1.3103, 2.4813", \
-"0.2564, 0.4325, 0.7256, 1.3103, 2.4813", \
-"0.2566, 0.4325, 0.7255, 1.3103, 2.4813", \
-"0.2577, 0.433, 0.7256, 1.3103, 2.4813", \
-"0.26, 0.435, 0.7268, 1.3109, 2.4813" );
+          values ( "0.2489, 0.4253, 0.7189, 1.304, 2.4764", \
+"0.2489, 0.4253, 0.719, 1.3041, 2.4764", \
+"0.249, 0.4252, 0.7189, 1.3042, 2.4756", \
+"0.2499, 0.4259, 0.719, 1.3036, 2.4765", \
+"0.2519, 0.4275, 0.72, 1.3046, 2.4766" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.5503, 0.6027, 0.6738, 0.7951, 1.0078", \
-"0.5646, 0.6173, 0.6883, 0.8095, 1.0223", \
-"0.5835, 0.6362, 0.7073, 0.8284, 1.0411", \
-"0.6017, 0.6543, 0.7253, 0.8466, 1.0592", \
-"0.6114, 0.6628, 0.7329, 0.8535, 1.0659" );
+          values ( "0.5261, 0.5762, 0.6435, 0.7561, 0.9541", \
+"0.5402, 0.5905, 0.6576, 0.7702, 0.9683", \
+"0.559, 0.6093, 0.6766, 0.789, 0.987", \
+"0.5783, 0.6285, 0.6957, 0.8083, 1.0062", \
+"0.5907, 0.6397, 0.706, 0.8181, 1.0159" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.1237, 0.1651, 0.2328, 0.3637, 0.6284", \
-"0.1237, 0.1651, 0.2328, 0.3637, 0.6284", \
-"0.1238, 0.1652, 0.2327, 0.3637, 0.6284", \
-"0.1237, 0.1651, 0.2328, 0.3637, 0.6284", \
-"0.1201, 0.1615, 0.23, 0.3622, 0.6278" );
+          values ( "0.1141, 0.1522, 0.2132, 0.3316, 0.5737", \
+"0.1141, 0.1522, 0.2133, 0.3318, 0.5738", \
+"0.114, 0.1522, 0.2132, 0.3316, 0.5737", \
+"0.1141, 0.1522, 0.2132, 0.3317, 0.5738", \
+"0.1107, 0.1489, 0.2108, 0.3306, 0.5734" );
         }
       }
       timing () {
@@ -354,19 +354,19 @@ library ("llsc__dlxz_1__ffhot") {
         timing_sense : negative_unate;
         cell_rise (delay_12) {
           index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
-          values ("0.03359, 0.02464, 0.02441, 0.02719, 0.03419, 0.04172, 0.05703, 0.07255, 0.0878, 0.10379, 0.1199, 0.13608");
+          values ("0.01848, 0.01817, 0.01914, 0.02198, 0.02841, 0.03489, 0.04788, 0.06087, 0.07365, 0.08678, 0.10009, 0.11354");
         }
         rise_transition (delay_12) {
           index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
-          values ("0.0609, 0.0608, 0.06946, 0.09008, 0.13264, 0.17555, 0.26129, 0.34712, 0.43264, 0.51888, 0.60526, 0.69171");
+          values ("0.04835, 0.05709, 0.06708, 0.08798, 0.13042, 0.17283, 0.25755, 0.3422, 0.4266, 0.51132, 0.59622, 0.68123");
         }
         cell_fall (delay_12) {
           index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
-          values ("0.17438, 0.17695, 0.18132, 0.18962, 0.20943, 0.2311, 0.27712, 0.30999, 0.34702, 0.38138, 0.41366, 0.44481");
+          values ("0.16946, 0.17305, 0.17717, 0.1863, 0.20672, 0.22863, 0.27449, 0.30603, 0.34231, 0.37562, 0.40694, 0.43689");
         }
         fall_transition (delay_12) {
           index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
-          values ("0.0802, 0.07971, 0.08026, 0.07971, 0.07973, 0.09876, 0.12446, 0.13975, 0.16067, 0.17962, 0.19667, 0.21255");
+          values ("0.07972, 0.07962, 0.07955, 0.07937, 0.09082, 0.10118, 0.12829, 0.14387, 0.16541, 0.18448, 0.20153, 0.21729");
         }
       }
       timing () {
@@ -376,38 +376,38 @@ library ("llsc__dlxz_1__ffhot") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.2249, 0.3596, 0.575, 0.9979, 1.838", \
-"0.241, 0.3758, 0.5911, 1.014, 1.8541", \
-"0.2605, 0.3952, 0.6106, 1.0335, 1.8736", \
-"0.2777, 0.4091, 0.6246, 1.0476, 1.8877", \
-"0.273, 0.4098, 0.6204, 1.042, 1.8822" );
+          values ( "0.2206, 0.3536, 0.5682, 0.9906, 1.8303", \
+"0.2367, 0.3696, 0.5842, 1.0066, 1.8463", \
+"0.2562, 0.3892, 0.6037, 1.0261, 1.8658", \
+"0.2749, 0.405, 0.6197, 1.0421, 1.8819", \
+"0.2741, 0.4091, 0.6208, 1.0419, 1.8818" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.2499, 0.4282, 0.7223, 1.3089, 2.4812", \
-"0.2501, 0.4282, 0.7223, 1.3088, 2.4812", \
-"0.2486, 0.428, 0.7221, 1.3088, 2.4812", \
-"0.2363, 0.4189, 0.7203, 1.3088, 2.4811", \
-"0.2224, 0.4041, 0.7058, 1.3001, 2.4811" );
+          values ( "0.2435, 0.4218, 0.7161, 1.3024, 2.4744", \
+"0.2437, 0.4217, 0.716, 1.3023, 2.4744", \
+"0.2419, 0.4217, 0.7157, 1.3022, 2.4743", \
+"0.2315, 0.4136, 0.714, 1.3023, 2.4743", \
+"0.2196, 0.4017, 0.702, 1.2949, 2.4742" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0547, 0.0858, 0.136, 0.2353, 0.4327", \
-"0.0675, 0.1006, 0.1507, 0.2499, 0.4473", \
-"0.0779, 0.1243, 0.1794, 0.2783, 0.4756", \
-"0.0752, 0.1427, 0.2202, 0.3348, 0.532", \
-"0.0329, 0.1323, 0.2453, 0.408, 0.6438" );
+          values ( "0.0524, 0.0817, 0.1285, 0.2213, 0.4057", \
+"0.0651, 0.0966, 0.1433, 0.236, 0.4204", \
+"0.0761, 0.1207, 0.1729, 0.2651, 0.4495", \
+"0.0753, 0.1403, 0.2145, 0.3237, 0.5079", \
+"0.0378, 0.1339, 0.2428, 0.3989, 0.6238" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0503, 0.0957, 0.1691, 0.3138, 0.5983", \
-"0.0596, 0.0993, 0.1687, 0.3136, 0.5983", \
-"0.0784, 0.1199, 0.1807, 0.315, 0.5981", \
-"0.1088, 0.1613, 0.2261, 0.3455, 0.6024", \
-"0.1593, 0.2292, 0.3085, 0.443, 0.6669" );
+          values ( "0.0452, 0.0864, 0.1537, 0.2866, 0.5472", \
+"0.0545, 0.0905, 0.1537, 0.2864, 0.5473", \
+"0.0736, 0.1118, 0.1665, 0.2886, 0.5471", \
+"0.1052, 0.1538, 0.2129, 0.3209, 0.5531", \
+"0.158, 0.2232, 0.2963, 0.4199, 0.6214" );
         }
       }
       internal_power () {
@@ -416,20 +416,20 @@ library ("llsc__dlxz_1__ffhot") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.026362, 0.0265214, 0.0266824, 0.0268353, 0.0269646", \
-"0.0263254, 0.026483, 0.0266438, 0.0267979, 0.0269289", \
-"0.0262507, 0.0264159, 0.0265664, 0.0267265, 0.0268648", \
-"0.0262971, 0.0264373, 0.0265931, 0.0267573, 0.0269036", \
-"0.0269077, 0.0270434, 0.0271799, 0.0273472, 0.0275049" );
+          values ( "0.0252197, 0.0253362, 0.0254309, 0.0254927, 0.0256002", \
+"0.0251419, 0.0252556, 0.0253502, 0.0254134, 0.0255259", \
+"0.0250466, 0.0251647, 0.0252488, 0.025317, 0.0254331", \
+"0.0250749, 0.0251726, 0.0252624, 0.0253369, 0.0254582", \
+"0.0256287, 0.0257193, 0.0257971, 0.025874, 0.026006" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0360108, 0.0359943, 0.0360136, 0.0360463, 0.0360957", \
-"0.035934, 0.0359172, 0.0359373, 0.0359707, 0.0360198", \
-"0.0357977, 0.0357961, 0.0358016, 0.0358355, 0.0358845", \
-"0.0358036, 0.0357782, 0.0357921, 0.0358219, 0.0358667", \
-"0.0366099, 0.036565, 0.0365412, 0.0365492, 0.0365746" );
+          values ( "0.0338479, 0.0338555, 0.0338967, 0.0339368, 0.0339817", \
+"0.0337469, 0.0337551, 0.0337956, 0.033836, 0.0338805", \
+"0.033625, 0.0336447, 0.0336736, 0.0337136, 0.0337586", \
+"0.0336135, 0.0336137, 0.033648, 0.0336839, 0.0337223", \
+"0.0343085, 0.0342863, 0.0342863, 0.0343015, 0.0343202" );
         }
       }
       internal_power () {
@@ -438,20 +438,20 @@ library ("llsc__dlxz_1__ffhot") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.022691, 0.0228657, 0.0230314, 0.0231793, 0.0233004", \
-"0.0225371, 0.022706, 0.0228717, 0.0230236, 0.0231485", \
-"0.0222429, 0.0224114, 0.0225666, 0.0227302, 0.0228686", \
-"0.0221586, 0.0222959, 0.0224541, 0.0226257, 0.0227787", \
-"0.023095, 0.0232264, 0.0233637, 0.0235363, 0.0237024" );
+          values ( "0.0216128, 0.0217431, 0.021841, 0.0218966, 0.0219987", \
+"0.0213993, 0.0215231, 0.0216214, 0.0216819, 0.0217874", \
+"0.021045, 0.0211671, 0.0212569, 0.0213316, 0.0214516", \
+"0.0209477, 0.0210462, 0.0211403, 0.0212207, 0.0213504", \
+"0.0218388, 0.0219279, 0.0220095, 0.0220937, 0.0222362" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0272612, 0.0272319, 0.0272333, 0.027246, 0.0272741", \
-"0.0270073, 0.0269765, 0.0269781, 0.0269909, 0.0270192", \
-"0.0264882, 0.0264791, 0.0264617, 0.0264753, 0.0265036", \
-"0.0260473, 0.0260167, 0.0260126, 0.0260229, 0.0260454", \
-"0.0259122, 0.0259038, 0.0259003, 0.0259206, 0.0259487" );
+          values ( "0.0251517, 0.0251462, 0.0251698, 0.0251905, 0.0252143", \
+"0.0248719, 0.0248662, 0.0248908, 0.0249116, 0.0249352", \
+"0.0243707, 0.0243764, 0.024392, 0.0244126, 0.0244366", \
+"0.0239737, 0.0239674, 0.0239908, 0.0240086, 0.0240287", \
+"0.0238887, 0.0239025, 0.0239245, 0.0239513, 0.0239753" );
         }
       }
       internal_power () {
@@ -460,20 +460,20 @@ library ("llsc__dlxz_1__ffhot") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00368794, 0.00407121, 0.00432705, 0.00450431, 0.00460863", \
-"0.00358837, 0.00397293, 0.00423053, 0.00440856, 0.00451328", \
-"0.00340673, 0.00379178, 0.00404996, 0.00422818, 0.00433329", \
-"0.0033604, 0.00374615, 0.00400452, 0.00418295, 0.00428805", \
-"0.0037346, 0.00411996, 0.00437814, 0.00455696, 0.00466206" );
+          values ( "0.00365976, 0.00395324, 0.00418802, 0.00435961, 0.00445341", \
+"0.003517, 0.00381089, 0.00404586, 0.0042161, 0.00431009", \
+"0.00332259, 0.00361667, 0.00385242, 0.00402285, 0.00411684", \
+"0.00326239, 0.00355407, 0.00378983, 0.00396104, 0.00405483", \
+"0.00359473, 0.00389454, 0.0041184, 0.00428922, 0.00438419" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.00128373, -0.00132791, -0.00135654, -0.00137335, -0.00138452", \
-"-0.00135324, -0.0014034, -0.00142447, -0.00144713, -0.00145634", \
-"-0.00152391, -0.00158434, -0.00161675, -0.00163678, -0.00164561", \
-"-0.00157014, -0.0016301, -0.0016623, -0.00168354, -0.00168964", \
-"-0.00118318, -0.00124631, -0.00128142, -0.00130132, -0.00131505" );
+          values ( "-0.00120099, -0.00125261, -0.00127753, -0.00129069, -0.00129718", \
+"-0.00132989, -0.00138589, -0.00141354, -0.00142881, -0.00143558", \
+"-0.00152033, -0.00157479, -0.00160547, -0.00162296, -0.00163204", \
+"-0.00157627, -0.00163486, -0.00166492, -0.00168382, -0.00169274", \
+"-0.00123464, -0.00129663, -0.00132998, -0.00134892, -0.00135899" );
         }
       }
     }

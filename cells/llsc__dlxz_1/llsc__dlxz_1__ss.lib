@@ -1,6 +1,6 @@
 /* llsc__dlxz_1 at corner ss (ss, 1.6 V, -40 C).
    Written by char/liberty.py from build/char/llsc__dlxz_1/ss.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__dlxz_1.spice (sha256 of its sorted cards 13d65129747a2a66).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__dlxz_1.spice (sha256 of its sorted cards 4f98687af53a17c6).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
    max_capacitance: least load, over the pin's transition tables with a load axis and their input
@@ -76,65 +76,65 @@ library ("llsc__dlxz_1__ss") {
   }
   cell ("llsc__dlxz_1") {
     area : 25.5744;
-    cell_leakage_power : 0.00111349;
+    cell_leakage_power : 0.00111293;
     leakage_power () {
       when : "!D&GATE&!TE&!IQ";
-      value : 0.00121036;
+      value : 0.00120894;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&GATE&!TE&IQ";
-      value : 0.0012077;
+      value : 0.00120773;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&GATE&TE&!IQ";
-      value : 0.00179808;
+      value : 0.00179813;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&GATE&TE&IQ";
-      value : 0.00179954;
+      value : 0.00179958;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&!TE&!IQ";
-      value : 0.00062436;
+      value : 0.00062293;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&!TE&IQ";
-      value : 0.000623088;
+      value : 0.00062311;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&!TE&!IQ";
-      value : 0.000624411;
+      value : 0.000622987;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&!TE&IQ";
-      value : 0.000623131;
+      value : 0.000623152;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&TE&!IQ";
-      value : 0.00121207;
+      value : 0.00121211;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&TE&IQ";
-      value : 0.00121351;
+      value : 0.00121213;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&!IQ";
-      value : 0.00121212;
+      value : 0.00121217;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&IQ";
-      value : 0.00121355;
+      value : 0.00121218;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {
@@ -165,20 +165,20 @@ library ("llsc__dlxz_1__ss") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00222601;
-      rise_capacitance : 0.00223652;
-      fall_capacitance : 0.00221551;
+      capacitance : 0.00209545;
+      rise_capacitance : 0.00210424;
+      fall_capacitance : 0.00208666;
       max_transition : 1.5;
       internal_power () {
         when : "!GATE";
         related_pg_pin : "VPWR";
         rise_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("-0.0017645, -0.00177313, -0.00177689, -0.00177939, -0.00178165");
+          values ("-0.00176536, -0.00177528, -0.00178207, -0.00178676, -0.00178986");
         }
         fall_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("0.00186306, 0.00188238, 0.0018887, 0.00189703, 0.00189952");
+          values ("0.00187482, 0.00188099, 0.00188484, 0.00188759, 0.00188855");
         }
       }
       timing () {
@@ -187,16 +187,16 @@ library ("llsc__dlxz_1__ss") {
         rise_constraint (constraint_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.05, 0.2, 0.8");
-          values ( "0.289795, 0.346924, 0.546875", \
-"0.305664, 0.362793, 0.55957", \
-"0.518311, 0.569092, 0.730957" );
+          values ( "0.283447, 0.34375, 0.562744", \
+"0.305664, 0.365967, 0.581787", \
+"0.537354, 0.591309, 0.778564" );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.05, 0.2, 0.8");
-          values ( "0.937256, 1.02295, 1.36572", \
-"0.861084, 0.946777, 1.28638", \
-"0.45166, 0.556396, 0.905518" );
+          values ( "0.930908, 1.0166, 1.35938", \
+"0.842041, 0.927734, 1.27051", \
+"0.435791, 0.537354, 0.886475" );
         }
       }
       timing () {
@@ -205,16 +205,16 @@ library ("llsc__dlxz_1__ss") {
         rise_constraint (constraint_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.05, 0.2, 0.8");
-          values ( "-0.281494, -0.335449, -0.5354", \
-"-0.300537, -0.357666, -0.55127", \
-"-0.513184, -0.563965, -0.72583" );
+          values ( "-0.271973, -0.332275, -0.55127", \
+"-0.297363, -0.357666, -0.57666", \
+"-0.532227, -0.586182, -0.773438" );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.05, 0.2, 0.8");
-          values ( "-0.932129, -1.01782, -1.35742", \
-"-0.855957, -0.94165, -1.28442", \
-"-0.446533, -0.55127, -0.900391" );
+          values ( "-0.925781, -1.01147, -1.35425", \
+"-0.836914, -0.922607, -1.26538", \
+"-0.42749, -0.532227, -0.881348" );
         }
       }
     }
@@ -222,20 +222,20 @@ library ("llsc__dlxz_1__ss") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00625777;
-      rise_capacitance : 0.00624059;
-      fall_capacitance : 0.00627494;
+      capacitance : 0.00595303;
+      rise_capacitance : 0.00593679;
+      fall_capacitance : 0.00596926;
       clock : true;
       max_transition : 1.5;
       internal_power () {
         related_pg_pin : "VPWR";
         rise_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("-0.00301025, -0.00305403, -0.00313366, -0.00324206, -0.00338185");
+          values ("-0.0029941, -0.00304846, -0.00313196, -0.00324963, -0.00339124");
         }
         fall_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("0.0115409, 0.0113244, 0.0111531, 0.0110343, 0.0109566");
+          values ("0.0111771, 0.0110189, 0.0108947, 0.0108096, 0.0107515");
         }
       }
     }
@@ -243,19 +243,19 @@ library ("llsc__dlxz_1__ss") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00490723;
-      rise_capacitance : 0.0048835;
-      fall_capacitance : 0.00493096;
+      capacitance : 0.00455204;
+      rise_capacitance : 0.00453571;
+      fall_capacitance : 0.00456837;
       max_transition : 1.5;
       internal_power () {
         related_pg_pin : "VPWR";
         rise_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("-0.00144664, -0.00151863, -0.00159856, -0.00173751, -0.00186949");
+          values ("-0.00141555, -0.0014861, -0.00158808, -0.00172428, -0.0018584");
         }
         fall_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("0.0075664, 0.00737064, 0.00723263, 0.00713709, 0.00706582");
+          values ("0.00740977, 0.00727091, 0.0071717, 0.00710323, 0.0070474");
         }
       }
     }
@@ -265,7 +265,7 @@ library ("llsc__dlxz_1__ss") {
       related_ground_pin : "VGND";
       function : "IQ";
       three_state : "!TE";
-      max_capacitance : 0.00797098;
+      max_capacitance : 0.00806494;
       timing () {
         related_pin : "D";
         timing_type : combinational;
@@ -273,38 +273,38 @@ library ("llsc__dlxz_1__ss") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.88549, 1.26001, 1.87334, 3.09038, 5.51714", \
-"0.90478, 1.27924, 1.8926, 3.10971, 5.53651", \
-"0.94115, 1.31533, 1.92867, 3.14598, 5.57301", \
-"1.01253, 1.3864, 1.99968, 3.21732, 5.64484", \
-"1.1377, 1.51119, 2.12436, 3.34234, 5.77052" );
+          values ( "0.84877, 1.22244, 1.835, 3.05162, 5.47836", \
+"0.86922, 1.2428, 1.85541, 3.0721, 5.49888", \
+"0.9092, 1.28252, 1.89506, 3.11193, 5.53889", \
+"0.98761, 1.36065, 1.97314, 3.19026, 5.61763", \
+"1.1288, 1.5015, 2.11387, 3.33123, 5.75914" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.5927, 1.04966, 1.80748, 3.31985, 6.3488", \
-"0.5927, 1.04967, 1.80747, 3.31984, 6.34875", \
-"0.59271, 1.04965, 1.80748, 3.31984, 6.34883", \
-"0.59273, 1.0496, 1.80746, 3.31983, 6.34873", \
-"0.59273, 1.04959, 1.80745, 3.31983, 6.34881" );
+          values ( "0.57743, 1.03491, 1.7924, 3.3075, 6.33581", \
+"0.57736, 1.03474, 1.793, 3.30749, 6.33505", \
+"0.57739, 1.03465, 1.7938, 3.30718, 6.33548", \
+"0.57723, 1.03439, 1.793, 3.30792, 6.33567", \
+"0.57739, 1.03477, 1.79277, 3.30803, 6.33584" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "1.36262, 1.44762, 1.5607, 1.7411, 2.0436", \
-"1.38979, 1.47474, 1.5879, 1.7682, 2.0706", \
-"1.44654, 1.53194, 1.6448, 1.8251, 2.1277", \
-"1.55953, 1.64457, 1.7579, 1.9384, 2.2409", \
-"1.78199, 1.8673, 1.9803, 2.1607, 2.4634" );
+          values ( "1.34195, 1.4248, 1.5356, 1.7123, 2.014", \
+"1.36969, 1.45256, 1.5634, 1.74, 2.0417", \
+"1.42728, 1.51054, 1.6212, 1.7978, 2.0997", \
+"1.54123, 1.62417, 1.7353, 1.9121, 2.214", \
+"1.7646, 1.8478, 1.9588, 2.1356, 2.4376" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.15641, 0.21949, 0.3112, 0.4751, 0.7964", \
-"0.15647, 0.21945, 0.3113, 0.475, 0.7964", \
-"0.15641, 0.2194, 0.3113, 0.4751, 0.7965", \
-"0.15641, 0.2194, 0.3112, 0.475, 0.7965", \
-"0.15634, 0.2194, 0.3113, 0.4751, 0.7965" );
+          values ( "0.14889, 0.2122, 0.3022, 0.4655, 0.7917", \
+"0.14893, 0.21213, 0.3021, 0.4655, 0.7919", \
+"0.14891, 0.2121, 0.3022, 0.4656, 0.7917", \
+"0.1489, 0.2121, 0.3021, 0.4655, 0.7918", \
+"0.1488, 0.2122, 0.3022, 0.4655, 0.7915" );
         }
       }
       timing () {
@@ -314,38 +314,38 @@ library ("llsc__dlxz_1__ss") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.8727, 1.2479, 1.8614, 3.0779, 5.5041", \
-"0.8943, 1.2693, 1.883, 3.0998, 5.5261", \
-"0.936, 1.3105, 1.9243, 3.1417, 5.5686", \
-"1.0174, 1.3914, 2.0053, 3.2235, 5.6515", \
-"1.1521, 1.5255, 2.139, 3.3576, 5.7865" );
+          values ( "0.8372, 1.2112, 1.8238, 3.0399, 5.466", \
+"0.8593, 1.2331, 1.8459, 3.0622, 5.4884", \
+"0.9028, 1.2761, 1.889, 3.106, 5.5327", \
+"0.9891, 1.3621, 1.9751, 3.1927, 5.6203", \
+"1.1363, 1.5088, 2.1215, 3.3394, 5.7678" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.5926, 1.0496, 1.8076, 3.3199, 6.3488", \
-"0.5926, 1.0496, 1.8075, 3.3198, 6.3488", \
-"0.5927, 1.0495, 1.8075, 3.3199, 6.3488", \
-"0.5927, 1.0494, 1.8075, 3.3199, 6.3487", \
-"0.5926, 1.0494, 1.8075, 3.3199, 6.3488" );
+          values ( "0.5774, 1.0346, 1.7927, 3.3081, 6.3358", \
+"0.5774, 1.0343, 1.7935, 3.3063, 6.3353", \
+"0.5774, 1.0346, 1.7933, 3.3081, 6.3357", \
+"0.5771, 1.0347, 1.7933, 3.3081, 6.3354", \
+"0.5774, 1.0348, 1.7934, 3.3081, 6.3356" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "1.3987, 1.4825, 1.5942, 1.7732, 2.0745", \
-"1.4221, 1.5062, 1.6178, 1.7967, 2.0981", \
-"1.4585, 1.5426, 1.6543, 1.8331, 2.1343", \
-"1.528, 1.612, 1.7236, 1.9026, 2.2037", \
-"1.6393, 1.7233, 1.8349, 2.0137, 2.3148" );
+          values ( "1.3748, 1.4566, 1.5661, 1.7416, 2.0422", \
+"1.3986, 1.4806, 1.5901, 1.7654, 2.0662", \
+"1.4389, 1.521, 1.6305, 1.8058, 2.1064", \
+"1.5173, 1.5993, 1.7087, 1.8842, 2.1847", \
+"1.6469, 1.7289, 1.8384, 2.0138, 2.3144" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.1562, 0.2193, 0.3111, 0.4749, 0.7966", \
-"0.1561, 0.2192, 0.311, 0.4748, 0.7965", \
-"0.156, 0.2193, 0.311, 0.4748, 0.7965", \
-"0.156, 0.2193, 0.311, 0.4748, 0.7965", \
-"0.156, 0.2193, 0.311, 0.4748, 0.7965" );
+          values ( "0.1487, 0.2118, 0.302, 0.4653, 0.7915", \
+"0.1487, 0.2119, 0.302, 0.4653, 0.7917", \
+"0.1487, 0.2118, 0.302, 0.4653, 0.7915", \
+"0.1486, 0.2118, 0.302, 0.4653, 0.7916", \
+"0.1487, 0.2118, 0.302, 0.4652, 0.7919" );
         }
       }
       timing () {
@@ -354,19 +354,19 @@ library ("llsc__dlxz_1__ss") {
         timing_sense : negative_unate;
         cell_rise (delay_12) {
           index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
-          values ("0.01192, 0.00399, 0.0015, -0.00176, -0.00809, -0.01367, -0.02445, -0.03487, -0.04536, -0.05588, -0.0663, -0.07673");
+          values ("0.00353, -0.00098, -0.00355, -0.00801, -0.01577, -0.02339, -0.03823, -0.05332, -0.06805, -0.08245, -0.09735, -0.11263");
         }
         rise_transition (delay_12) {
           index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
-          values ("0.04358, 0.04519, 0.05222, 0.06802, 0.09974, 0.13216, 0.19717, 0.26229, 0.32718, 0.39201, 0.45692, 0.52182");
+          values ("0.03656, 0.04165, 0.04866, 0.06337, 0.09386, 0.1244, 0.18576, 0.24675, 0.30802, 0.36959, 0.43064, 0.4913");
         }
         cell_fall (delay_12) {
           index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
-          values ("0.33846, 0.34137, 0.34545, 0.35574, 0.38079, 0.40864, 0.46776, 0.52886, 0.59087, 0.65341, 0.71635, 0.77962");
+          values ("0.32825, 0.33261, 0.33758, 0.34903, 0.37521, 0.40404, 0.46382, 0.52545, 0.58767, 0.65047, 0.71386, 0.77723");
         }
         fall_transition (delay_12) {
           index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
-          values ("0.16422, 0.16409, 0.16397, 0.16377, 0.16343, 0.16312, 0.16243, 0.16152, 0.16019, 0.17365, 0.18094, 0.19019");
+          values ("0.16418, 0.16422, 0.16411, 0.16392, 0.16342, 0.16338, 0.1625, 0.16167, 0.16048, 0.1752, 0.18322, 0.19278");
         }
       }
       timing () {
@@ -376,38 +376,38 @@ library ("llsc__dlxz_1__ss") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.5834, 0.9641, 1.5808, 2.8, 5.2277", \
-"0.6093, 0.9898, 1.6064, 2.8255, 5.2533", \
-"0.6578, 1.0383, 1.6548, 2.8738, 5.3015", \
-"0.7332, 1.1136, 1.7301, 2.9491, 5.3767", \
-"0.842, 1.2226, 1.8392, 3.0583, 5.4859" );
+          values ( "0.5762, 0.9537, 1.5687, 2.787, 5.2146", \
+"0.6025, 0.9799, 1.5948, 2.813, 5.2406", \
+"0.653, 1.0304, 1.6452, 2.8633, 5.2908", \
+"0.7358, 1.1131, 1.7279, 2.946, 5.3734", \
+"0.8625, 1.24, 1.8548, 3.073, 5.5004" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.5881, 1.0449, 1.8039, 3.3196, 6.349", \
-"0.5879, 1.0447, 1.8037, 3.3195, 6.3489", \
-"0.5879, 1.0446, 1.8036, 3.3193, 6.3487", \
-"0.5878, 1.0447, 1.8036, 3.3193, 6.3486", \
-"0.5706, 1.0448, 1.8035, 3.3192, 6.3486" );
+          values ( "0.5727, 1.0296, 1.788, 3.3038, 6.333", \
+"0.5726, 1.0293, 1.788, 3.3036, 6.3328", \
+"0.5726, 1.0293, 1.7878, 3.3034, 6.3327", \
+"0.5724, 1.0293, 1.7879, 3.3034, 6.3326", \
+"0.5616, 1.0292, 1.7879, 3.3033, 6.3326" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0732, 0.1149, 0.1843, 0.319, 0.5876", \
-"0.0959, 0.1375, 0.2071, 0.3419, 0.6104", \
-"0.1366, 0.1815, 0.2509, 0.3857, 0.6542", \
-"0.1954, 0.2596, 0.3381, 0.4724, 0.7407", \
-"0.2772, 0.3714, 0.4845, 0.6451, 0.9133" );
+          values ( "0.0749, 0.1178, 0.1882, 0.3251, 0.5979", \
+"0.0981, 0.1408, 0.2114, 0.3483, 0.6212", \
+"0.1416, 0.1863, 0.2568, 0.3937, 0.6665", \
+"0.2076, 0.2705, 0.3476, 0.4839, 0.7565", \
+"0.3047, 0.3967, 0.5076, 0.665, 0.9365" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0597, 0.1173, 0.2073, 0.3836, 0.7367", \
-"0.0622, 0.1172, 0.2075, 0.3837, 0.7366", \
-"0.0772, 0.1245, 0.2079, 0.3836, 0.7366", \
-"0.1081, 0.1586, 0.228, 0.3858, 0.7364", \
-"0.1584, 0.2253, 0.3025, 0.4328, 0.7444" );
+          values ( "0.0594, 0.1173, 0.208, 0.3856, 0.7412", \
+"0.0611, 0.1173, 0.2083, 0.3858, 0.7412", \
+"0.075, 0.123, 0.2083, 0.3855, 0.7412", \
+"0.1069, 0.1551, 0.2258, 0.3867, 0.7412", \
+"0.1589, 0.2233, 0.2976, 0.4284, 0.7466" );
         }
       }
       internal_power () {
@@ -416,20 +416,20 @@ library ("llsc__dlxz_1__ss") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0154651, 0.0155395, 0.0156144, 0.0156846, 0.015744", \
-"0.0154339, 0.0155077, 0.0155829, 0.0156539, 0.0157138", \
-"0.0154022, 0.0154798, 0.0155486, 0.0156221, 0.0156843", \
-"0.0153227, 0.0153888, 0.0154619, 0.0155373, 0.0156014", \
-"0.0152042, 0.0152709, 0.0153355, 0.015413, 0.01548" );
+          values ( "0.0147814, 0.0148333, 0.0148781, 0.0149341, 0.0150059", \
+"0.0147546, 0.0148061, 0.0148485, 0.0149082, 0.01498", \
+"0.0147155, 0.014769, 0.0148086, 0.0148686, 0.0149427", \
+"0.0146462, 0.0146912, 0.0147315, 0.0147954, 0.014871", \
+"0.0145459, 0.0145906, 0.0146282, 0.0146918, 0.0147702" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.020169, 0.0202341, 0.0203011, 0.0203646, 0.0204219", \
-"0.0201136, 0.0201802, 0.0202467, 0.0203102, 0.0203675", \
-"0.020053, 0.0201272, 0.0201859, 0.0202488, 0.0203053", \
-"0.0200074, 0.0200714, 0.0201358, 0.0201973, 0.0202518", \
-"0.0199662, 0.0200358, 0.0200922, 0.0201523, 0.0202054" );
+          values ( "0.018991, 0.019061, 0.0191315, 0.019197, 0.0192483", \
+"0.0189482, 0.0190186, 0.0190896, 0.0191554, 0.0192062", \
+"0.018897, 0.0189754, 0.0190392, 0.019105, 0.019156", \
+"0.0188578, 0.0189256, 0.018995, 0.019059, 0.0191082", \
+"0.0188235, 0.0188966, 0.0189584, 0.0190221, 0.0190702" );
         }
       }
       internal_power () {
@@ -438,20 +438,20 @@ library ("llsc__dlxz_1__ss") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0137016, 0.0137886, 0.0138691, 0.0139403, 0.014", \
-"0.0136552, 0.0137398, 0.0138211, 0.0138939, 0.0139542", \
-"0.0135194, 0.0136038, 0.0136782, 0.013756, 0.0138205", \
-"0.0132563, 0.0133256, 0.0134038, 0.0134859, 0.013555", \
-"0.0129376, 0.0130046, 0.013072, 0.0131547, 0.0132282" );
+          values ( "0.013069, 0.0131322, 0.0131822, 0.0132392, 0.0133096", \
+"0.0129989, 0.0130597, 0.013109, 0.0131683, 0.013241", \
+"0.0128488, 0.0129093, 0.012952, 0.0130184, 0.0130941", \
+"0.0125995, 0.0126478, 0.0126939, 0.0127638, 0.0128437", \
+"0.0123074, 0.0123544, 0.0123922, 0.0124638, 0.0125477" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0152897, 0.0153518, 0.0154147, 0.0154749, 0.0155299", \
-"0.0152296, 0.0152911, 0.015353, 0.0154125, 0.0154668", \
-"0.0150175, 0.0150916, 0.0151406, 0.0151984, 0.0152507", \
-"0.0147523, 0.014811, 0.0148664, 0.0149207, 0.0149681", \
-"0.014441, 0.0145065, 0.0145557, 0.0146081, 0.0146521" );
+          values ( "0.0141418, 0.0142088, 0.0142773, 0.0143396, 0.0143893", \
+"0.0140754, 0.0141416, 0.0142093, 0.0142714, 0.0143203", \
+"0.0138885, 0.0139619, 0.0140218, 0.0140819, 0.0141291", \
+"0.0136524, 0.0137163, 0.0137796, 0.0138363, 0.0138788", \
+"0.0133873, 0.0134567, 0.013514, 0.0135694, 0.0136091" );
         }
       }
       internal_power () {
@@ -460,20 +460,20 @@ library ("llsc__dlxz_1__ss") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00282715, 0.00299416, 0.0030976, 0.00316496, 0.00318976", \
-"0.00275379, 0.00292098, 0.00302464, 0.00309216, 0.00312496", \
-"0.00266482, 0.00283214, 0.00293584, 0.00300352, 0.00303648", \
-"0.00252856, 0.00269605, 0.00279984, 0.00286752, 0.0029", \
-"0.0023939, 0.00256147, 0.00266528, 0.00273296, 0.00276448" );
+          values ( "0.00275714, 0.00289478, 0.00297664, 0.00303024, 0.00305504", \
+"0.0026839, 0.00282192, 0.00290384, 0.00295712, 0.00298208", \
+"0.00258125, 0.00271882, 0.0028008, 0.00285408, 0.00287856", \
+"0.00245109, 0.00258933, 0.00267136, 0.00272464, 0.00274864", \
+"0.00232013, 0.00245782, 0.00253984, 0.00259312, 0.002616" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.000212082, -0.000235173, -0.000247424, -0.000253622, -0.000257421", \
-"-0.000292166, -0.000316488, -0.000329403, -0.000337699, -0.000342528", \
-"-0.000383267, -0.000407014, -0.000420163, -0.000425971, -0.000429856", \
-"-0.000516115, -0.000542891, -0.000555989, -0.000563706, -0.000566472", \
-"-0.00065139, -0.000677507, -0.000691178, -0.000698419, -0.000702613" );
+          values ( "-0.000200566, -0.000226458, -0.000240043, -0.000246563, -0.000249205", \
+"-0.000275294, -0.000300982, -0.000314902, -0.000321578, -0.000324507", \
+"-0.000378229, -0.000403707, -0.00041728, -0.000424299, -0.000426776", \
+"-0.000509416, -0.000534808, -0.000547621, -0.000555214, -0.000558046", \
+"-0.000641275, -0.00066728, -0.000680947, -0.000687445, -0.000690365" );
         }
       }
     }

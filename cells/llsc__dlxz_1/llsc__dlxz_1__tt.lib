@@ -1,6 +1,6 @@
 /* llsc__dlxz_1 at corner tt (tt, 1.8 V, 27 C).
    Written by char/liberty.py from build/char/llsc__dlxz_1/tt.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__dlxz_1.spice (sha256 of its sorted cards 13d65129747a2a66).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__dlxz_1.spice (sha256 of its sorted cards 4f98687af53a17c6).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
    max_capacitance: least load, over the pin's transition tables with a load axis and their input
@@ -76,65 +76,65 @@ library ("llsc__dlxz_1__tt") {
   }
   cell ("llsc__dlxz_1") {
     area : 25.5744;
-    cell_leakage_power : 0.00498098;
+    cell_leakage_power : 0.00476056;
     leakage_power () {
       when : "!D&GATE&!TE&!IQ";
-      value : 0.00542752;
+      value : 0.00516352;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&GATE&!TE&IQ";
-      value : 0.005272;
+      value : 0.00518285;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&GATE&TE&!IQ";
-      value : 0.00791212;
+      value : 0.00774272;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&GATE&TE&IQ";
-      value : 0.00791237;
+      value : 0.00774144;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&!TE&!IQ";
-      value : 0.0029167;
+      value : 0.00261594;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&!TE&IQ";
-      value : 0.00276113;
+      value : 0.00263677;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&!TE&!IQ";
-      value : 0.00306059;
+      value : 0.0026192;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&!TE&IQ";
-      value : 0.00276118;
+      value : 0.00263682;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&TE&!IQ";
-      value : 0.00540128;
+      value : 0.00519674;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&TE&IQ";
-      value : 0.00539987;
+      value : 0.00519532;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&!IQ";
-      value : 0.00554677;
+      value : 0.0052;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&IQ";
-      value : 0.0054002;
+      value : 0.00519538;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {
@@ -165,20 +165,20 @@ library ("llsc__dlxz_1__tt") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00238454;
-      rise_capacitance : 0.00239231;
-      fall_capacitance : 0.00237678;
+      capacitance : 0.00224698;
+      rise_capacitance : 0.00225599;
+      fall_capacitance : 0.00223797;
       max_transition : 1.5;
       internal_power () {
         when : "!GATE";
         related_pg_pin : "VPWR";
         rise_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("-0.00252368, -0.00254444, -0.00255477, -0.00256083, -0.00256486");
+          values ("-0.00251004, -0.0025385, -0.00255501, -0.00256402, -0.00256916");
         }
         fall_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("0.00268153, 0.00269032, 0.00270613, 0.00271313, 0.00271724");
+          values ("0.00269118, 0.00269365, 0.0026995, 0.00270401, 0.00270747");
         }
       }
       timing () {
@@ -187,16 +187,16 @@ library ("llsc__dlxz_1__tt") {
         rise_constraint (constraint_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.05, 0.2, 0.8");
-          values ( "0.223145, 0.264404, 0.369141", \
-"0.242188, 0.280273, 0.375488", \
-"0.375488, 0.404053, 0.464355" );
+          values ( "0.210449, 0.251709, 0.372314", \
+"0.23584, 0.2771, 0.38501", \
+"0.378662, 0.4104, 0.489746" );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.05, 0.2, 0.8");
-          values ( "0.511963, 0.578613, 0.826172", \
-"0.445312, 0.515137, 0.762695", \
-"0.150146, 0.223145, 0.486572" );
+          values ( "0.496094, 0.562744, 0.810303", \
+"0.42627, 0.49292, 0.743652", \
+"0.140625, 0.213623, 0.473877" );
         }
       }
       timing () {
@@ -205,16 +205,16 @@ library ("llsc__dlxz_1__tt") {
         rise_constraint (constraint_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.05, 0.2, 0.8");
-          values ( "-0.221191, -0.259277, -0.364014", \
-"-0.237061, -0.27832, -0.373535", \
-"-0.373535, -0.398926, -0.459229" );
+          values ( "-0.205322, -0.249756, -0.370361", \
+"-0.230713, -0.271973, -0.383057", \
+"-0.376709, -0.405273, -0.484619" );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.05, 0.2, 0.8");
-          values ( "-0.506836, -0.57666, -0.821045", \
-"-0.443359, -0.513184, -0.757568", \
-"-0.14502, -0.221191, -0.481445" );
+          values ( "-0.494141, -0.560791, -0.80835", \
+"-0.424316, -0.490967, -0.738525", \
+"-0.138672, -0.208496, -0.46875" );
         }
       }
     }
@@ -222,20 +222,20 @@ library ("llsc__dlxz_1__tt") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00662125;
-      rise_capacitance : 0.00660867;
-      fall_capacitance : 0.00663383;
+      capacitance : 0.00632589;
+      rise_capacitance : 0.0063125;
+      fall_capacitance : 0.00633928;
       clock : true;
       max_transition : 1.5;
       internal_power () {
         related_pg_pin : "VPWR";
         rise_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("-0.00409599, -0.00421277, -0.00438151, -0.00463616, -0.00484808");
+          values ("-0.00405396, -0.004186, -0.00438988, -0.00464132, -0.00486114");
         }
         fall_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("0.0154421, 0.0151416, 0.0148974, 0.0147188, 0.0145937");
+          values ("0.014979, 0.0147226, 0.0145179, 0.0143755, 0.0142789");
         }
       }
     }
@@ -243,19 +243,19 @@ library ("llsc__dlxz_1__tt") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00526476;
-      rise_capacitance : 0.00524668;
-      fall_capacitance : 0.00528285;
+      capacitance : 0.0048729;
+      rise_capacitance : 0.00485908;
+      fall_capacitance : 0.00488673;
       max_transition : 1.5;
       internal_power () {
         related_pg_pin : "VPWR";
         rise_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("-0.00215279, -0.00227115, -0.00246379, -0.00269312, -0.00280808");
+          values ("-0.00207127, -0.00222375, -0.0024444, -0.0026707, -0.00280035");
         }
         fall_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("0.0102408, 0.00998327, 0.00977914, 0.00961407, 0.00945274");
+          values ("0.0100485, 0.00982376, 0.00965252, 0.00951701, 0.00938186");
         }
       }
     }
@@ -265,7 +265,7 @@ library ("llsc__dlxz_1__tt") {
       related_ground_pin : "VGND";
       function : "IQ";
       three_state : "!TE";
-      max_capacitance : 0.0159748;
+      max_capacitance : 0.0160682;
       timing () {
         related_pin : "D";
         timing_type : combinational;
@@ -273,38 +273,38 @@ library ("llsc__dlxz_1__tt") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.53146, 0.72841, 1.05082, 1.68845, 2.95927", \
-"0.54474, 0.74161, 1.06402, 1.70169, 2.97255", \
-"0.57022, 0.76691, 1.08929, 1.72711, 2.99814", \
-"0.61428, 0.81073, 1.13308, 1.77112, 3.0425", \
-"0.67176, 0.86802, 1.19028, 1.8285, 3.10033" );
+          values ( "0.50443, 0.70086, 1.02263, 1.65981, 2.93044", \
+"0.51894, 0.71528, 1.03705, 1.67427, 2.94492", \
+"0.54717, 0.74335, 1.06507, 1.70241, 2.97322", \
+"0.59695, 0.7929, 1.11458, 1.7521, 3.02321", \
+"0.66603, 0.86183, 1.18342, 1.82108, 3.09255" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.34297, 0.5927, 1.00679, 1.83216, 3.48595", \
-"0.34295, 0.59269, 1.00679, 1.83216, 3.48595", \
-"0.34295, 0.59267, 1.00678, 1.83215, 3.48595", \
-"0.34303, 0.5927, 1.00677, 1.83215, 3.48594", \
-"0.34383, 0.59312, 1.00689, 1.83216, 3.48594" );
+          values ( "0.334, 0.58417, 0.99861, 1.82378, 3.48051", \
+"0.334, 0.58417, 0.9986, 1.82482, 3.47916", \
+"0.33397, 0.58383, 0.99861, 1.82487, 3.47964", \
+"0.33397, 0.58416, 0.9985, 1.82481, 3.48011", \
+"0.33464, 0.58435, 0.9987, 1.82478, 3.47954" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.75486, 0.81621, 0.8982, 1.0342, 1.2692", \
-"0.77723, 0.83862, 0.9206, 1.0566, 1.2917", \
-"0.81912, 0.88082, 0.9627, 1.0988, 1.334", \
-"0.90089, 0.96228, 1.0445, 1.1806, 1.4157", \
-"1.0647, 1.1261, 1.2081, 1.3441, 1.5793" );
+          values ( "0.73958, 0.79808, 0.8768, 1.0064, 1.2325", \
+"0.76207, 0.82061, 0.8994, 1.029, 1.2551", \
+"0.80448, 0.8633, 0.942, 1.0716, 1.298", \
+"0.8871, 0.94569, 1.0247, 1.1543, 1.3806", \
+"1.0519, 1.1105, 1.1893, 1.3189, 1.5452" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.1268, 0.17223, 0.2447, 0.3816, 0.6544", \
-"0.12679, 0.17224, 0.2446, 0.3816, 0.6544", \
-"0.12682, 0.17222, 0.2447, 0.3815, 0.6544", \
-"0.12667, 0.17233, 0.2446, 0.3815, 0.6544", \
-"0.12663, 0.1723, 0.2447, 0.3816, 0.6544" );
+          values ( "0.11672, 0.16134, 0.2299, 0.3599, 0.6213", \
+"0.11669, 0.16137, 0.2301, 0.3599, 0.6214", \
+"0.11663, 0.16135, 0.23, 0.3598, 0.6211", \
+"0.11671, 0.16135, 0.23, 0.3598, 0.6215", \
+"0.11655, 0.1614, 0.2299, 0.3597, 0.6214" );
         }
       }
       timing () {
@@ -314,38 +314,38 @@ library ("llsc__dlxz_1__tt") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.5192, 0.7165, 1.039, 1.6765, 2.947", \
-"0.5365, 0.7335, 1.0562, 1.6938, 2.9644", \
-"0.5698, 0.7665, 1.0892, 1.7272, 2.9983", \
-"0.6233, 0.8196, 1.1422, 1.7806, 3.0523", \
-"0.6863, 0.8825, 1.2049, 1.8434, 3.1156" );
+          values ( "0.4934, 0.69, 1.0119, 1.6488, 2.9191", \
+"0.511, 0.7075, 1.0294, 1.6665, 2.9369", \
+"0.5457, 0.7418, 1.0638, 1.7013, 2.9721", \
+"0.6021, 0.7979, 1.1199, 1.7578, 3.0291", \
+"0.6725, 0.8682, 1.19, 1.8279, 3.0997" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.3429, 0.5925, 1.0068, 1.8322, 3.4859", \
-"0.3428, 0.5925, 1.0067, 1.8322, 3.4859", \
-"0.3429, 0.5925, 1.0068, 1.8322, 3.486", \
-"0.343, 0.5925, 1.0067, 1.8322, 3.4859", \
-"0.3444, 0.5934, 1.0069, 1.8322, 3.4859" );
+          values ( "0.3339, 0.5838, 0.9986, 1.8247, 3.4805", \
+"0.3339, 0.5838, 0.998, 1.8245, 3.4789", \
+"0.3338, 0.5839, 0.9986, 1.8245, 3.4792", \
+"0.3339, 0.5837, 0.9982, 1.8249, 3.4787", \
+"0.3351, 0.5846, 0.9984, 1.825, 3.4804" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.789, 0.8496, 0.9308, 1.0661, 1.3005", \
-"0.8063, 0.8671, 0.9482, 1.0834, 1.3179", \
-"0.834, 0.8949, 0.976, 1.1111, 1.3455", \
-"0.8735, 0.9342, 1.0153, 1.1506, 1.3849", \
-"0.9192, 0.9799, 1.0611, 1.1962, 1.4306" );
+          values ( "0.7676, 0.8254, 0.9035, 1.0325, 1.2581", \
+"0.7854, 0.8435, 0.9215, 1.0503, 1.2761", \
+"0.8153, 0.8735, 0.9515, 1.0803, 1.3059", \
+"0.86, 0.918, 0.9959, 1.1249, 1.3504", \
+"0.9172, 0.9752, 1.0532, 1.182, 1.4076" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.1266, 0.1723, 0.2445, 0.3814, 0.6546", \
-"0.1267, 0.1722, 0.2444, 0.3814, 0.6545", \
-"0.1266, 0.1722, 0.2445, 0.3814, 0.6546", \
-"0.1266, 0.1723, 0.2445, 0.3814, 0.6545", \
-"0.1266, 0.1721, 0.2445, 0.3814, 0.6546" );
+          values ( "0.1167, 0.1611, 0.23, 0.3597, 0.6214", \
+"0.1166, 0.1611, 0.23, 0.3598, 0.6214", \
+"0.1165, 0.1611, 0.2299, 0.3597, 0.6214", \
+"0.1167, 0.1611, 0.2299, 0.3598, 0.6214", \
+"0.1167, 0.161, 0.23, 0.3598, 0.6214" );
         }
       }
       timing () {
@@ -354,19 +354,19 @@ library ("llsc__dlxz_1__tt") {
         timing_sense : negative_unate;
         cell_rise (delay_12) {
           index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
-          values ("0.0153, 0.01232, 0.01191, 0.0122, 0.01406, 0.01585, 0.02005, 0.0243, 0.02859, 0.033, 0.03741, 0.04178");
+          values ("0.00902, 0.00805, 0.00761, 0.00729, 0.00724, 0.00732, 0.00801, 0.00866, 0.00933, 0.01003, 0.01074, 0.01142");
         }
         rise_transition (delay_12) {
           index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
-          values ("0.04545, 0.05174, 0.06059, 0.07941, 0.11831, 0.15707, 0.23476, 0.31226, 0.38973, 0.46731, 0.54488, 0.62242");
+          values ("0.04088, 0.04928, 0.05818, 0.07654, 0.11373, 0.15096, 0.22578, 0.30046, 0.37512, 0.44977, 0.52444, 0.59907");
         }
         cell_fall (delay_12) {
           index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
-          values ("0.22641, 0.22986, 0.23423, 0.24441, 0.26773, 0.29265, 0.34482, 0.39847, 0.4531, 0.50902, 0.52964, 0.57313");
+          values ("0.22064, 0.22518, 0.22996, 0.24075, 0.26479, 0.29014, 0.34268, 0.39668, 0.45126, 0.50656, 0.52809, 0.57156");
         }
         fall_transition (delay_12) {
           index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
-          values ("0.11021, 0.11001, 0.1099, 0.10965, 0.10923, 0.1085, 0.12613, 0.14363, 0.16566, 0.19171, 0.18444, 0.20163");
+          values ("0.1099, 0.11004, 0.10981, 0.10951, 0.10909, 0.10859, 0.12739, 0.14544, 0.16759, 0.19346, 0.18728, 0.20416");
         }
       }
       timing () {
@@ -376,38 +376,38 @@ library ("llsc__dlxz_1__tt") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.324, 0.5255, 0.8501, 1.4897, 2.7615", \
-"0.3449, 0.5464, 0.871, 1.5105, 2.7823", \
-"0.3768, 0.5783, 0.9028, 1.5422, 2.8141", \
-"0.4148, 0.6162, 0.9408, 1.5802, 2.852", \
-"0.4542, 0.6534, 0.9774, 1.617, 2.8888" );
+          values ( "0.3202, 0.5198, 0.8434, 1.4822, 2.7537", \
+"0.3414, 0.541, 0.8645, 1.5033, 2.7748", \
+"0.3749, 0.5745, 0.8979, 1.5367, 2.8081", \
+"0.4181, 0.6177, 0.9412, 1.5799, 2.8513", \
+"0.4675, 0.667, 0.9906, 1.6294, 2.9009" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.3382, 0.589, 1.0036, 1.8315, 3.486", \
-"0.3382, 0.5889, 1.0035, 1.8314, 3.4859", \
-"0.3381, 0.5888, 1.0034, 1.8313, 3.4858", \
-"0.3281, 0.5888, 1.0033, 1.8312, 3.4857", \
-"0.309, 0.5689, 0.9922, 1.8311, 3.4857" );
+          values ( "0.3296, 0.5806, 0.9951, 1.8226, 3.4769", \
+"0.3297, 0.5804, 0.995, 1.8225, 3.477", \
+"0.3295, 0.5803, 0.9948, 1.8226, 3.4768", \
+"0.3217, 0.5804, 0.9949, 1.8225, 3.4768", \
+"0.3062, 0.5643, 0.9865, 1.8225, 3.4767" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0605, 0.0939, 0.1494, 0.2571, 0.4715", \
-"0.0784, 0.1122, 0.1677, 0.2754, 0.4898", \
-"0.1018, 0.1465, 0.2032, 0.3107, 0.525", \
-"0.1256, 0.1907, 0.2676, 0.3809, 0.5951", \
-"0.137, 0.2335, 0.345, 0.5031, 0.7351" );
+          values ( "0.0598, 0.0928, 0.1465, 0.2511, 0.4593", \
+"0.0783, 0.1113, 0.1651, 0.2696, 0.4778", \
+"0.1037, 0.1472, 0.2019, 0.3062, 0.5143", \
+"0.1323, 0.1956, 0.27, 0.3795, 0.5872", \
+"0.1544, 0.2482, 0.3565, 0.5095, 0.7337" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.051, 0.0988, 0.174, 0.3229, 0.6172", \
-"0.0569, 0.1003, 0.1738, 0.3228, 0.6172", \
-"0.0766, 0.116, 0.1801, 0.3221, 0.6172", \
-"0.1068, 0.1571, 0.2172, 0.3402, 0.6169", \
-"0.1574, 0.2245, 0.2999, 0.4226, 0.6573" );
+          values ( "0.0475, 0.0933, 0.1655, 0.3076, 0.5893", \
+"0.0537, 0.0946, 0.1653, 0.3078, 0.5891", \
+"0.0728, 0.1102, 0.1713, 0.307, 0.589", \
+"0.1044, 0.1518, 0.2081, 0.3248, 0.5891", \
+"0.157, 0.2205, 0.2914, 0.4063, 0.6284" );
         }
       }
       internal_power () {
@@ -416,20 +416,20 @@ library ("llsc__dlxz_1__tt") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0211502, 0.0212666, 0.0213831, 0.0214918, 0.0215831", \
-"0.0211372, 0.0212521, 0.0213685, 0.0214783, 0.0215708", \
-"0.0210409, 0.0211606, 0.0212684, 0.0213822, 0.0214796", \
-"0.0208822, 0.0209837, 0.0210969, 0.0212148, 0.0213183", \
-"0.0206797, 0.0207801, 0.0208805, 0.0210022, 0.0211145" );
+          values ( "0.0202275, 0.0203085, 0.0203731, 0.0204115, 0.0205331", \
+"0.0201755, 0.0202541, 0.0203161, 0.0203571, 0.0204806", \
+"0.0200779, 0.0201616, 0.020214, 0.0202608, 0.0203863", \
+"0.0199265, 0.0199933, 0.0200511, 0.0200981, 0.0202309", \
+"0.0197356, 0.0198031, 0.0198472, 0.0198961, 0.0200365" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0277092, 0.0278001, 0.0278957, 0.0279877, 0.0280733", \
-"0.027637, 0.0277283, 0.0278208, 0.0279121, 0.027995", \
-"0.0275571, 0.0276565, 0.0277421, 0.027833, 0.0279173", \
-"0.0274801, 0.0275686, 0.0276588, 0.0277474, 0.0278275", \
-"0.0273965, 0.0274871, 0.0275681, 0.0276579, 0.0277364" );
+          values ( "0.0260883, 0.0261887, 0.0262913, 0.0263846, 0.0264573", \
+"0.0260177, 0.026118, 0.0262208, 0.0263138, 0.0263858", \
+"0.0259403, 0.0260483, 0.0261432, 0.0262361, 0.0263084", \
+"0.0258799, 0.0259767, 0.0260775, 0.0261682, 0.0262373", \
+"0.0258125, 0.0259139, 0.026006, 0.0260982, 0.026167" );
         }
       }
       internal_power () {
@@ -438,20 +438,20 @@ library ("llsc__dlxz_1__tt") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.018563, 0.0186952, 0.0188174, 0.0189248, 0.0190134", \
-"0.0183904, 0.0185184, 0.0186422, 0.0187537, 0.0188449", \
-"0.0180457, 0.0181733, 0.0182894, 0.0184111, 0.0185134", \
-"0.0175162, 0.0176202, 0.0177404, 0.0178699, 0.0179843", \
-"0.0170572, 0.0171556, 0.017258, 0.0173875, 0.0175111" );
+          values ( "0.0176909, 0.0177892, 0.0178558, 0.0178909, 0.0180088", \
+"0.0174906, 0.017584, 0.0176537, 0.0176908, 0.0178119", \
+"0.0170847, 0.0171747, 0.017237, 0.0172895, 0.0174215", \
+"0.0165703, 0.0166432, 0.0167116, 0.0167533, 0.0169049", \
+"0.0161239, 0.0161901, 0.0162412, 0.0162941, 0.0164407" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0209684, 0.0210544, 0.0211423, 0.0212281, 0.0213082", \
-"0.0207686, 0.020855, 0.0209419, 0.0210283, 0.0211082", \
-"0.0203445, 0.0204442, 0.0205178, 0.0206044, 0.0206834", \
-"0.0198149, 0.0199003, 0.0199825, 0.020066, 0.0201416", \
-"0.0193421, 0.0194323, 0.0195071, 0.0195874, 0.0196569" );
+          values ( "0.0193856, 0.0194798, 0.0195766, 0.0196657, 0.0197347", \
+"0.0191785, 0.0192744, 0.0193716, 0.0194605, 0.0195293", \
+"0.0187661, 0.0188696, 0.0189599, 0.0190485, 0.0191174", \
+"0.018297, 0.0183911, 0.018486, 0.0185724, 0.0186379", \
+"0.0178764, 0.0179757, 0.0180617, 0.0181454, 0.0182059" );
         }
       }
       internal_power () {
@@ -460,20 +460,20 @@ library ("llsc__dlxz_1__tt") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00345049, 0.00371718, 0.00389646, 0.00401094, 0.00408186", \
-"0.00331362, 0.00358182, 0.00376182, 0.0038862, 0.0039582", \
-"0.00310613, 0.0033732, 0.00355284, 0.0036765, 0.00374814", \
-"0.00286074, 0.0031284, 0.00330822, 0.00343242, 0.00350388", \
-"0.00268897, 0.00295686, 0.00313686, 0.00326088, 0.00333252" );
+          values ( "0.00339037, 0.00360954, 0.00376938, 0.003879, 0.00393948", \
+"0.00323294, 0.0034515, 0.00361098, 0.00372078, 0.00378144", \
+"0.00300764, 0.00322686, 0.0033867, 0.00349668, 0.00355734", \
+"0.00276653, 0.00298566, 0.00314496, 0.00325512, 0.00331524", \
+"0.0025978, 0.00281106, 0.00297018, 0.00307962, 0.0031401" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.000607775, -0.000642757, -0.000662769, -0.000676544, -0.000681264", \
-"-0.000748543, -0.000785401, -0.000807394, -0.000813996, -0.000819713", \
-"-0.000938722, -0.000982753, -0.0010054, -0.00101241, -0.00102157", \
-"-0.00118999, -0.0012315, -0.00125344, -0.00126748, -0.00127203", \
-"-0.00136171, -0.00140384, -0.00142591, -0.00143893, -0.00144363" );
+          values ( "-0.000564602, -0.000603977, -0.00062411, -0.000634201, -0.000638759", \
+"-0.000718162, -0.000758869, -0.000779526, -0.000789118, -0.000794457", \
+"-0.000942001, -0.000982296, -0.00100346, -0.00101352, -0.00101946", \
+"-0.0011825, -0.00122358, -0.00124457, -0.00125541, -0.00126026", \
+"-0.00135761, -0.0013988, -0.00142067, -0.00143068, -0.00143578" );
         }
       }
     }

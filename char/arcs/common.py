@@ -33,9 +33,13 @@ SETTLE_FRAC = 0.02
 SETTLE_NODE_FRAC = 0.01    # state nodes and driven outputs at an event: within 1% of VDD of a rail
 PREP_SLEW_NS = 0.05        # 20%-80% slew of preparatory (unmeasured) input events
 TRAN_STEP_PS = 10          # transient print step
-TRAN_MAX_STEP_PS = 200     # largest internal step of every characterisation transient (with the trtol and chgtol of
+TRAN_MAX_STEP_PS = 200     # largest internal step of the characterisation transients (with the trtol and chgtol of
                            # char.netlist.OPTIONS_TRAN; the step study, reports/char_step.md, holds every value against
-                           # runs with a 5 ps step limit)
+                           # runs with a 5 ps step limit) ...
+ENABLE_MAX_STEP_PS = 40    # ... but of the three-state enable bench: its internal energy integrates a supply current
+                           # with a long tail over WINDOW_NS, which at 200 ps (and at 100 ps) came out up to 3.8%
+                           # (2.4%) below the 5 ps runs, at 40 ps within 0.8% (reports/char_step.md)
+PINCAP_MAX_STEP_PS = 100   # ... and of the pin-capacitance bench (one value 1.0% off at 200 ps, within 0.07% at 100 ps)
 DISABLE_CURRENT_FRAC = 0.1 # three_state_disable: output current down to this fraction of its enabled value
 
 
@@ -139,7 +143,7 @@ def opener_point(b, tag, prof, opener, slew_ns, load_pf, const):
     b.pwl(opener, pts)
     b.drive(prof["data"], (0, d_ev), prep)
     b.load(out, load_pf)
-    b.tran(t, TRAN_STEP_PS)
+    b.tran(t, TRAN_STEP_PS, ENABLE_MAX_STEP_PS if enable else TRAN_MAX_STEP_PS)
     for out_edge, t_close, t_d, ts, te in spans:
         et = f"{tag}{out_edge[0]}"
         b.settle(f"{et}c", t_close, [out])

@@ -8,7 +8,8 @@ instant).
 rise_capacitance = |Q_rise|/VDD and fall_capacitance = |Q_fall|/VDD, each the largest over the states measured
 for the pin; capacitance = their mean. Outputs carry the smallest grid load.
 """
-from char.arcs.common import (PREP_SLEW_NS, TRAN_STEP_PS, WINDOW_NS, Job, check_settled, describe, first_measured,
+from char.arcs.common import (PINCAP_MAX_STEP_PS, PREP_SLEW_NS, TRAN_STEP_PS, WINDOW_NS, Job, check_settled, describe,
+                              first_measured,
                               level_at, prep_times, ramp)
 from char.bench import Bench
 from char.run import CharError
@@ -32,7 +33,7 @@ def build(sp, corner, cell, net, states, driven=None):
             b.drive(p, v, prep)
         toggle = (first, [(t0, 1 - first), (t1, first)])
         b.drive(pin, toggle, ramp(sp, slew))
-        b.tran(t2, TRAN_STEP_PS)
+        b.tran(t2, TRAN_STEP_PS, PINCAP_MAX_STEP_PS)
         for m, t in enumerate(prep_times(held) + [t0, t1, t2]):
             lv = {p: level_at(v, t) for p, v in held.items()}
             lv[pin] = level_at(toggle, t)

@@ -50,6 +50,17 @@ or 125 C, largest delay over the input slews and loads), measured on the extract
 not the slower temperature. Only one RC corner exists here: Magic's sky130A extraction style for cells and
 the sky130hs platform's `setRC.tcl` for the block; min and max RC corners are on the list of what is not met.
 
+## Simulation
+- Every bench reads the kit's models of the two device types only (`sky130_fd_pr__nfet_01v8`,
+  `sky130_fd_pr__pfet_01v8_hvt`): `char/models.py` copies their subcircuits and the corner sections' parameter
+  lines from the kit's combined library into `build/models/`. Reading it takes ngspice about 0.1 s against
+  about 10 s for the combined library. The gate `python -m char.models --check` (step `models` of `make all`)
+  runs a bench of both devices and of the extracted weak latch on both libraries at every corner process and
+  fails unless every value is identical; a netlist with any other kit device fails in ngspice.
+- Characterisation transients: gear, reltol 1e-4, trtol 1, chgtol 1e-16 C, largest internal step 200 ps
+  (40 ps for the three-state enable bench, 100 ps for the pin-capacitance bench). `reports/char_step.md`
+  (`make step-study`) compares every value of the weak latch at tt with runs at a 5 ps step limit.
+
 ## Block, SDC, derates and limits
 `block:` in the YAML: clock port and period, input and output delays, output load, input transition, early
 and late derates, max transition and max capacitance. The block flow and STA generate their SDC from these,

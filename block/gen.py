@@ -16,17 +16,18 @@ The block (spec block.words x block.bits):
     ts[w / n]. Without it (n = words) the latches drive bl<b> themselves;
   - one llsc__conb_1 (tie0) drives output ports hi and lo, so that the block uses the tie cell.
 Why the bit-lines are split (figures from make block and python -m block.sta on 2026-12-17, global-route
-parasitics, slow corner ss): the weak latch's Liberty max_capacitance there is 7.97 fF (its transition tables
-against the spec's 1.5 ns max transition). With the four latches of a bit on one line, STA gave the line
-8.61 fF as the placer left it (over the limit) and 5.20 fF with each bit's cells placed as one column
-(block/place_columns.tcl). STA counts no off-state capacitance of the other drivers, because the latch's
-Liberty gives its Z pin none; an ngspice run of the extracted weak latch (TE low, Z ramped from 0 to VDD) gave
-about 1.2 fF per disabled latch at tt and ss, so the four-latch line carries about 5.2 + 3 x 1.2 = 8.8 fF, over
-the limit. In segments of two, STA gives 5.3 to 5.6 fF per segment and per bit-line, plus one other driver's
-1.2 fF: about 6.5 and 6.8 fF, under it. A word of strong latches on an unsplit line would not lift the limit:
-every driver of a shared net sees the whole net, so the weak latches bind while they share it; a buffer cannot
-join segments (it is not a 3-state driver). The strong latch belongs on the long line, as the repeater
-(block/library.py ROLES['repeater'], the weak latch until its views are in the library).
+parasitics, slow corner ss): the weak latch's Liberty max_capacitance there is about 8.0 fF (its transition
+tables against the spec's 1.5 ns max transition: 7.97 fF with nfets of 0.225 um, 8.06 fF at 0.18 um). With the
+four latches of a bit on one line, STA gave the line 8.61 fF as the placer left it (over the limit) and
+5.20 fF with each bit's cells placed as one column (block/place_columns.tcl). STA counts no off-state
+capacitance of the other drivers, because the latch's Liberty gives its Z pin none; an ngspice run of the
+extracted weak latch (TE low, Z ramped from 0 to VDD in 2 ns) gave 1.16 fF at tt and 1.20 fF at ss per
+disabled latch, so the four-latch line carries about 5.2 + 3 x 1.2 = 8.8 fF, over the limit. In segments of
+two, STA gives 5.2 to 5.6 fF per segment and per bit-line, plus one other driver's 1.2 fF: about 6.4 to 6.8 fF,
+under it. A word of strong latches on an unsplit line would not lift the limit: every driver of a shared net
+sees the whole net, so the weak latches bind while they share it; a buffer cannot join segments (it is not a
+3-state driver). The strong latch belongs on the long line, as the repeater (block/library.py
+ROLES['repeater'], the weak latch until its views are in the library).
 Clock: the port named by spec block.clock.port drives nothing inside the block. It is the SDC's
 reference clock: input and output delays are stated against it, and the read path
 te -> Z -> bl -> buffer -> q is timed against its period. The GATE lines are ports, not gated by it.

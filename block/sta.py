@@ -662,6 +662,26 @@ def _design_text(spec):
             "transparent, enabled by the segment's ts port) joins each segment to the bit-line.")
 
 
+def _no_pin_cap_text(spec, results):
+    """A sentence naming the 3-state drivers whose output pin has no capacitance in a corner's Liberty (their
+    off-state capacitance is then left out of every shared net's load), or nothing."""
+    from views import liberty as LB
+    cells = sorted({word_latch(spec, w) for w, _ in read_paths(spec)}
+                   | ({ROLES["repeater"]} if gen.repeater_instances(spec) else set()))
+    bare = set()
+    for v in results.values():
+        try:
+            lib = LB.read(v["liberty"])
+            bare |= {c for c in cells if lib.group("cell", c).group("pin", LATCH_OUT).get("capacitance") is None}
+        except LB.LibertyError as e:
+            raise Fail(f"{v['liberty']}: {e}")
+    if not bare:
+        return ""
+    return (f" The Liberty gives the {LATCH_OUT} pin of {', '.join(sorted(bare))} no capacitance, so the "
+            "off-state capacitance of the other drivers on a shared net is not in the loads below (the list of "
+            "what is not met).")
+
+
 def write_report(path, spec, results, info):
     """The committed report of one passing run (reports/block_sta.md): the command, its UTC date, the tools,
     per corner the read delay with the figures behind it, and the worst slack of each limit check."""
@@ -680,7 +700,7 @@ def write_report(path, spec, results, info):
          "latch load is the capacitance on the latch's Z (its segment, or the bit-line when it is not split). "
          "The corner's read delay is the "
          "largest over every word, bit and read value (Z rising and falling); the row gives that worst "
-         "path. Every path was checked against the latch's and the buffer's Liberty tables (block/sta.py, "
+         "path. Every path was checked against the latch's, the repeater's and the buffer's Liberty tables (block/sta.py, "
          "checks a to d) before it was counted. The STA columns are OpenSTA's arc delays on that path, with "
          f"the late derate {float(b['derates']['late']):g} (spec block.derates.late); the table "
          "columns are the Liberty tables at the slew and capacitance STA reports there.", "",
@@ -701,7 +721,8 @@ def write_report(path, spec, results, info):
           "the least of its Liberty limit (pin max_transition / max_capacitance, else the library's "
           f"default_max_transition) and the spec's block limits ({float(b['max_transition_ns']):g} ns, "
           f"{float(b['max_capacitance_pf']):g} pF, set on the design by the SDC); the gate fails a corner with a "
-          "pin over its limit. Worst slack of each check, the pin and its value and limit:", "",
+          f"pin over its limit.{_no_pin_cap_text(spec, results)} Worst slack of each check, the pin and its value "
+          "and limit:", "",
           "| corner | max transition worst slack (ns) | pin | transition (ns) | limit (ns) | pins | "
           "max capacitance worst slack (fF) | pin | capacitance (fF) | limit (fF) | pins | over a limit |",
           "|---|---|---|---|---|---|---|---|---|---|---|---|"]

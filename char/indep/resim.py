@@ -10,8 +10,8 @@ characteriser is imported) and compares every table of every arc (timing, constr
 tables) at a fixed list of points (table_points, "fixed"): its four corners (the two ends of a one-axis table)
 and one interior point half-way between grid points on every axis (index (n - 1) // 2 + 0.5 of an axis of n
 points), whose Liberty value is interpolated from the table (linear on each axis, as a table_lookup reader
-does). Every point is a simulation of its own; many points share one ngspice run (PROBES_PER_DECK probes, one
-cell instance each, per deck). With --points midpoints the same comparison runs at every point half-way between
+does). Every point is a simulation of its own, one cell instance in an ngspice run of its own (PROBES_PER_DECK
+probes per deck). With --points midpoints the same comparison runs at every point half-way between
 neighbouring grid points instead (the interpolation study, char/indep/midpoints.py; results under
 build/indep/midpoints/). In detail:
 (a) the named arc: the first combinational arc of the file (D->Z of the latch, A->X of the buffer), cell_rise at
@@ -82,8 +82,20 @@ from char.indep.logic import CellLogic, LogicError, expr
 from char.indep.probes import ProbeError
 
 ROOT = Path(__file__).resolve().parents[2]
-TRAN_OPTIONS = "method=gear reltol=1e-4 trtol=1"
-PROBES_PER_DECK = 12         # probes batched into one ngspice run
+# Transient options: chgtol 1e-16 C (ngspice's default, 1e-14 C, is larger than a latch node's charge). With one
+# probe per run and the default chgtol, the time steps of a run followed its own events so loosely that a hold
+# search of the weak latch at ss found pass/fail not monotone in the separation (ffffPffPP over -4..4 ns),
+# where runs of 12 probes (finer steps, forced by the other probes' events) and runs with this chgtol did not.
+TRAN_OPTIONS = "method=gear reltol=1e-4 trtol=1 chgtol=1e-16"
+LEAK_OPTIONS = "method=gear gmin={gmin:g} abstol=1e-16 reltol=1e-4 vntol=1e-9"
+PROBES_PER_DECK = 1          # probes per ngspice run of the edge, toggle and constraint decks: one. With the model
+                             # subset (char/models.py) a run starts in about 0.1 s, and a run of one probe takes
+                             # time steps at its own events only: the weak latch at tt took 170 s on 2 cores with one
+                             # probe per run against 438 s with 12
+LEAK_PROBES_PER_DECK = 12    # leakage states per run (one run). With one state per run the weak latch at ss showed
+                             # 1 to 3 of its 12 states drifting 1.4% to 3% between half the hold and its end (the
+                             # settle check allows 1%), also with a 10 s hold; 12 per run settle within 1% (the list
+                             # of what is not met says so)
 # Largest time step of the edge and toggle decks. Their energies integrate the supply current over the raw file's
 # time points; with ngspice's default largest step (a fiftieth of the run, 311 points for a 71 ns run of 12
 # probes) the TE->Z enable energy at 0.05 ns and 2 fF at tt came out 3.685 fJ against 3.494 fJ with a 10 ps
@@ -573,15 +585,15 @@ class Gate:
         if self.progress:
             print(f"  resim {self.cell} {self.corner['name']}: {text}", flush=True)
 
-    def deck(self, probes_, t_stop, options=TRAN_OPTIONS, title="", t_max=None):
+    def deck(self, probes_, t_stop, options=None, title="", t_max=None):
         from char.indep import bench
-        return bench.deck(self.sp, self.corner, [self.netlist], probes_, t_stop, t_max, options=options,
+        return bench.deck(self.sp, self.corner, [self.netlist], probes_, t_stop, t_max, options=options or TRAN_OPTIONS,
                           title=f"{self.cell} {title}")
 
-    def split(self, plist: list) -> list[list]:
-        """Decks of at most PROBES_PER_DECK probes, the same whatever --jobs is: the time steps of a deck
-        depend on every probe in it, so a result must not depend on the number of cores."""
-        return [plist[i:i + PROBES_PER_DECK] for i in range(0, len(plist), PROBES_PER_DECK)]
+    def split(self, plist: list, n: int = PROBES_PER_DECK) -> list[list]:
+        """Decks of at most n probes, the same whatever --jobs is: the time steps of a deck depend on every
+        probe in it, so a result must not depend on the number of cores."""
+        return [plist[i:i + n] for i in range(0, len(plist), n)]
 
     def add(self, c: Check):
         c.judge()
@@ -1158,8 +1170,8 @@ class Gate:
                 ps.append(p)
             entries.append((None, None, ps))
         g = self.sp["characterisation"]["gmin_leakage"]
-        opts = f"method=gear gmin={g:g} abstol=1e-16 reltol=1e-4 vntol=1e-9"
-        chunks = self.split(plist)
+        opts = LEAK_OPTIONS.format(gmin=g)
+        chunks = self.split(plist, LEAK_PROBES_PER_DECK)
         decks = [(f"leakage_{k}", self.deck(ch, probes.LEAK_END_NS, options=opts, title="leakage"))
                  for k, ch in enumerate(chunks)]
         raws = self.run_decks(decks, f"leakage ({len(plist)} states)")

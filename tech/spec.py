@@ -24,6 +24,9 @@ BUILD_KEYS = (
     "devices.nfet", "devices.pfet", "devices.l_min", "devices.w_min_long",
     "devices.latch_weak.l_nfet", "devices.latch_weak.l_pfet", "devices.latch_weak.w_nfet",
     "devices.latch_weak.w_pfet",
+    "devices.latch_strong.l_nfet", "devices.latch_strong.l_pfet", "devices.latch_strong.w",
+    "devices.latch_strong.out_fingers", "devices.latch_strong.l_out_nfet", "devices.latch_strong.l_out_pfet",
+    "devices.latch_strong.w_out",
 )
 
 

@@ -10,12 +10,22 @@ export TMPDIR := /tmp
 # Order of the CI check (design request, paragraph "the CI check"): the central cell first through every
 # gate with its Liberty arcs, then the row cells the routed block needs and the block, then more cells.
 CENTRAL := llsc__dlxz_1
+# the strong latch: the weak latch's core with a four-finger output stage; it takes the central sign-off,
+# extraction and functional steps (its Liberty, LEF and Verilog views join CELLS and LOGIC when they exist)
+STRONG  := llsc__dlxz_4
+LATCHES := $(CENTRAL) $(STRONG)
 ROW     := llsc__buf_2 llsc__conb_1 llsc__tap_1 llsc__fill_1 llsc__fill_2
 CELLS   := $(CENTRAL) $(ROW)
 LOGIC   := llsc__dlxz_1 llsc__buf_2 llsc__conb_1
 TAP     := llsc__tap_1
 FILLS   := llsc__fill_1 llsc__fill_2
 PLACE   := --tap $(TAP) --fill $(FILLS)
+# the two latches abutting in the DRC array, both orders, the upper row flipped and the middle column mirrored:
+# MIXED_RR puts their right edges together (column 0 beside the mirrored column 1), MIXED_LL their left edges
+# (a one-site fill in column 0, then the mirrored column 1 beside column 2); each array must hold 4 or 2
+# column-to-column abutments (taps inserted for the tap spacing would separate the latches)
+MIXED_RR := --array "llsc__dlxz_4,llsc__dlxz_1,llsc__dlxz_4;llsc__dlxz_1,llsc__dlxz_4,llsc__dlxz_1" --min-abutments 2
+MIXED_LL := --array "llsc__fill_1,llsc__dlxz_1,llsc__dlxz_4;llsc__fill_1,llsc__dlxz_4,llsc__dlxz_1" --min-abutments 4
 KITGDS  := --kit-gds $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 # parallel ngspice runs within one step, one thread each: as many as the cores this run may use (nproc
 # honours taskset: a 2-core machine runs 2)
@@ -43,7 +53,7 @@ lint: setup
 	$(T) lint bash scripts/lint.sh
 
 cells: setup lint
-	$(T) cells $(PY) -m tech.build $(CELLS)
+	$(T) cells $(PY) -m tech.build $(CELLS) $(STRONG)
 
 # sign-off of a group of cells: both DRC decks, LVS with the port-order check, XOR against the kit
 define signoff_steps
@@ -53,12 +63,21 @@ define signoff_steps
 	$(call each,xor-kit-$(1),$(2),$(PY) -m signoff.xor_kit --cell {} $(KITGDS))
 endef
 
+# both DRC decks on the two latches abutting each other (MIXED_RR, MIXED_LL)
+define mixed_drc
+	$(T) drc-magic-mixed-rr $(PY) -m signoff.magic_drc --cell $(STRONG) $(PLACE) $(MIXED_RR) --run-name mixed_latches_rr
+	$(T) drc-magic-mixed-ll $(PY) -m signoff.magic_drc --cell $(STRONG) $(PLACE) $(MIXED_LL) --run-name mixed_latches_ll
+	$(T) drc-klayout-mixed-rr $(PY) -m signoff.klayout_drc --cell $(STRONG) $(PLACE) $(MIXED_RR) --run-name mixed_latches_rr
+	$(T) drc-klayout-mixed-ll $(PY) -m signoff.klayout_drc --cell $(STRONG) $(PLACE) $(MIXED_LL) --run-name mixed_latches_ll
+endef
+
 central: cells
 	$(T) ioff-sweep-check $(PY) -m char.ioff_sweep --check
-	$(call signoff_steps,central,$(CENTRAL))
-	$(call each,pex-central,$(CENTRAL),$(PY) -m signoff.extract --cell {} --mode pex)
+	$(call signoff_steps,central,$(LATCHES))
+	$(mixed_drc)
+	$(call each,pex-central,$(LATCHES),$(PY) -m signoff.extract --cell {} --mode pex)
 	$(T) slow-corner $(PY) -m char.slow_corner --pex --jobs $(JOBS) --report build/reports/slow_corner.md
-	$(call each,functional-central,$(CENTRAL),$(PY) -m char.functional --cell {} --pex)
+	$(call each,functional-central,$(LATCHES),$(PY) -m char.functional --cell {} --pex)
 	$(call each,characterise-central,$(CENTRAL),$(PY) -m char.characterise --cell {} --pex --jobs $(JOBS))
 	$(call each,liberty-central,$(CENTRAL),$(PY) -m char.liberty --cell {} --out-dir build/char/{})
 	$(call each,resim-central-tt,$(CENTRAL),$(PY) -m char.indep.resim --cell {} --corner tt --jobs $(JOBS))
@@ -97,12 +116,13 @@ test: all
 
 # Single steps over every cell, for working on one step (`make all` runs them in the CI order above).
 drc: cells
-	$(call each,drc-magic,$(CELLS),$(PY) -m signoff.magic_drc --cell {} $(PLACE))
-	$(call each,drc-klayout,$(CELLS),$(PY) -m signoff.klayout_drc --cell {} $(PLACE))
+	$(call each,drc-magic,$(CELLS) $(STRONG),$(PY) -m signoff.magic_drc --cell {} $(PLACE))
+	$(call each,drc-klayout,$(CELLS) $(STRONG),$(PY) -m signoff.klayout_drc --cell {} $(PLACE))
+	$(mixed_drc)
 lvs: cells
-	$(call each,lvs,$(CELLS),$(PY) -m signoff.lvs --cell {})
+	$(call each,lvs,$(CELLS) $(STRONG),$(PY) -m signoff.lvs --cell {})
 pex: cells
-	$(call each,pex,$(LOGIC),$(PY) -m signoff.extract --cell {} --mode pex)
+	$(call each,pex,$(LOGIC) $(STRONG),$(PY) -m signoff.extract --cell {} --mode pex)
 lib: pex
 	$(call each,characterise,$(LOGIC),$(PY) -m char.characterise --cell {} --pex --jobs $(JOBS))
 	$(call each,liberty,$(LOGIC),$(PY) -m char.liberty --cell {} --out-dir build/char/{})

@@ -193,6 +193,81 @@ def latch_run(sp, corner, cell, prof, net):
     return vdd, [[r[f"z{n}_{i}"] for i in range(len(s[1]))] for n, s in enumerate(seqs)]
 
 
+# The read into a bit-line of BITLINE_DRIVERS drivers: the cell under test and BITLINE_DRIVERS - 1 disabled copies
+# of the same netlist (TE = 0) on Z, each holding the value opposite to the one read, plus the wire (the spec's
+# characterisation.bitline_load_pf, above the wire of 16 rows of 3.33 um). Before each read the line is pulled to
+# the opposite value through BITLINE_PULL with every driver disabled; the read then enables the cell under test
+# alone. (name, D, GATE, TE, pull level or None, D of the other copies, GATE of the other copies)
+BITLINE_DRIVERS = 16
+BITLINE_PULL = 2.0e4        # ohm: the pull that sets the line before each read (switch open while reading)
+BITLINE_PULL_NS = 10.0      # pull phases (write, close): more than 5 tau of the pull on 0.1 pF
+BITLINE_STEP_NS = 1.0       # largest time step of the bit-line transient (the edges are breakpoints)
+BITLINE_PHASES = [
+    ("write 1, others write 0, line to 0", 1, 1, 0, 0, 0, 1),
+    ("close gates, line to 0", 1, 0, 0, 0, 0, 0),
+    ("read 1 (others hold 0)", 0, 0, 1, None, 1, 0),
+    ("write 0, others write 1, line to 1", 0, 1, 0, 1, 1, 1),
+    ("close gates, line to 1", 0, 0, 0, 1, 1, 0),
+    ("read 0 (others hold 1)", 1, 0, 1, None, 0, 0),
+]
+
+
+def bitline_phases():
+    """The bit-line sequence as (name, D, GATE, TE, pull) phases of the cell under test."""
+    return [(f"bit-line of {BITLINE_DRIVERS}: {p[0]}",) + tuple(p[1:5]) for p in BITLINE_PHASES]
+
+
+def bitline_run(sp, corner, cell, prof, net):
+    """One ngspice run: the read of both values into the bit-line of BITLINE_DRIVERS drivers. Returns VDD and Z
+    at the end of each phase."""
+    vdd = float(sp["corners"][corner]["vdd"])
+    load = sp["characterisation"]["bitline_load_pf"]
+    D, G, T, Z = prof["data"], prof["enable"], prof["te"], prof["out"]
+    pins = netlist.read_subckt(net, cell, sp)
+    others = {D: "bl_d", G: "bl_g", T: "0", Z: "{node}"}
+    conn = " ".join("vp0" if p in ("VPWR", "VPB") else "0" if p in ("VGND", "VNB") else others.get(p) for p in pins)
+    if any(p not in others and p not in ("VPWR", "VPB", "VGND", "VNB") for p in pins):
+        raise CharError(f"{cell}: pins {pins} hold more than D, GATE, TE, Z and the supplies")
+    extra = "\n".join(
+        [f"c{Z.lower()} {{node}} 0 {load * 1e-12:.6g}",
+         "spull {node} pull ctlp 0 swpull",
+         f".model swpull sw vt=0.5 vh=0.1 ron={BITLINE_PULL:.6g} roff=1e16",
+         "vpull pull 0 pwl(0 0 1 0)", "vctlp ctlp 0 pwl(0 0 1 0)",
+         "vbl_d bl_d 0 pwl(0 0 1 0)", "vbl_g bl_g 0 pwl(0 0 1 0)"]
+        + [f"xbl{k} {conn} {cell}" for k in range(1, BITLINE_DRIVERS)])
+    b = Bench(sp, corner, cell, net, f"{cell} functional bit-line {corner}", out_elements={Z: extra})
+    ramp = stim.full_ramp(EDGE_SLEW_NS, sp)
+    durs = [BITLINE_PULL_NS if ph[4] is not None else PHASE_NS for ph in BITLINE_PHASES]
+    starts, t = [], 1.0
+    for d in durs:
+        starts.append(t)
+        t += d
+    t_end = t
+    for pin, idx in ((D, 1), (G, 2), (T, 3)):
+        ev = [(st, ph[idx]) for st, ph in zip(starts, BITLINE_PHASES)]
+        b.drive(pin, (ev[0][1], ev[1:]), ramp)
+    for src, pts in (
+            ("vbl_d", stim.steps_points([(st, ph[5]) for st, ph in zip(starts, BITLINE_PHASES)][1:],
+                                        BITLINE_PHASES[0][5], ramp, vdd)),
+            ("vbl_g", stim.steps_points([(st, ph[6]) for st, ph in zip(starts, BITLINE_PHASES)][1:],
+                                        BITLINE_PHASES[0][6], ramp, vdd)),
+            ("vpull", stim.steps_points([(st, ph[4] or 0) for st, ph in zip(starts, BITLINE_PHASES)][1:],
+                                        BITLINE_PHASES[0][4] or 0, ramp, vdd)),
+            ("vctlp", stim.steps_points([(st, int(ph[4] is not None)) for st, ph in zip(starts, BITLINE_PHASES)][1:],
+                                        int(BITLINE_PHASES[0][4] is not None), 0.01, 1.0))):
+        if len(pts) == 1:
+            pts = [pts[0], (pts[0][0] + 1.0, pts[0][1])]
+        b.ctl.append(f"alter @{src}[pwl] = [ " + " ".join(f"{x * 1e-9:.9g} {y:.6g}" for x, y in pts) + " ]")
+    b.tran_raw(f"tran {BITLINE_STEP_NS:g}n {t_end + 0.1:.6g}n")
+    ends = starts[1:] + [t_end]
+    for i, te in enumerate(ends):
+        b.meas(f"zb_{i}", f"find {b.v(Z)} at={(te - SAMPLE_BEFORE_END_NS) * 1e-9:.9g}")
+    b.end_point()
+    folder = netlist.run_dir(cell, corner, "functional_bitline")
+    r = parse_results(run_deck(folder, b.deck(), timeout=900), b.keys)
+    return vdd, [r[f"zb_{i}"] for i in range(len(BITLINE_PHASES))]
+
+
 def judge(expected, v, vdd, swing, pull):
     if expected == "1":
         return v >= swing * vdd
@@ -286,6 +361,15 @@ def main(argv=None):
                         diff = [(i, exp_py[i], exp_v[i]) for i in range(len(exp_py)) if exp_py[i] != exp_v[i]]
                         raise CharError(f"the Verilog model disagrees with the latch model in {sname} at {diff}")
                     rows += [(f"{sname}: {ph[0]}", e, ph[4], v) for ph, e, v in zip(phases, exp_py, zs)]
+                _, zs = bitline_run(sp, c, a.cell, prof, net)
+                phases = bitline_phases()
+                m = LatchModel()
+                exp_py = [m.step(d, g, t) for _, d, g, t, _ in phases]
+                exp_v = verilog_expect(a.cell, phases)
+                if exp_v != exp_py:
+                    raise CharError(f"the Verilog model disagrees with the latch model in the bit-line read: "
+                                    f"{exp_py} against {exp_v}")
+                rows += [(ph[0], e, ph[4], v) for ph, e, v in zip(phases, exp_py, zs)]
                 src = "Python latch model and Verilog model (iverilog)"
             elif prof["kind"] == "tie":
                 vdd, rows = tie_run(sp, c, a.cell, prof, net)

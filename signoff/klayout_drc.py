@@ -17,7 +17,7 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 from signoff.common import GateError, load_spec, main_exit, pdk_file, require_tool, run_dir, run_tool, verdict
-from signoff.place import add_common_args, build_layouts
+from signoff.place import add_common_args, build_layouts, check_abutments
 
 GROUPS = ("feol", "beol", "offgrid")
 # Section headers the deck logs when a group runs (read from the deck's log() calls).
@@ -86,8 +86,9 @@ def main(argv=None):
 
     def go():
         spec = load_spec(a.spec)
-        folder = run_dir("klayout_drc", a.cell)
+        folder = run_dir("klayout_drc", a.run_name or a.cell)
         lay, info = build_layouts(a.cell, a.tap, a.fill, folder, a.gds_dir, a.lib_gds, spec, a.array)
+        check_abutments(info, a.min_abutments)
         gds, top = lay["both"]
         n, per, cells, dt = run_klayout_drc(gds, top, folder, "both", a.threads, a.timeout)
         if n:

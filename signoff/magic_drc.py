@@ -17,7 +17,7 @@ from pathlib import Path
 
 from signoff.common import (GateError, load_spec, magicrc, main_exit, require_tool, run_dir,
                             run_tool, tcl_quote, verdict)
-from signoff.place import add_common_args, build_layouts
+from signoff.place import add_common_args, build_layouts, check_abutments
 
 END = "END_OF_MAGIC_DRC_LISTING"
 STYLE = "drc(full)"
@@ -125,8 +125,9 @@ def main(argv=None):
 
     def go():
         spec = load_spec(a.spec)
-        folder = run_dir("magic_drc", a.cell)
+        folder = run_dir("magic_drc", a.run_name or a.cell)
         lay, info = build_layouts(a.cell, a.tap, a.fill, folder, a.gds_dir, a.lib_gds, spec, a.array)
+        check_abutments(info, a.min_abutments)
         msgs, bad = [], []
         for tag in ("between_taps", "array"):
             gds, top = lay[tag]

@@ -240,6 +240,19 @@ def add_common_args(ap: argparse.ArgumentParser):
     ap.add_argument("--spec", type=Path, default=None, help="spec yaml (default spec/library.yaml)")
     ap.add_argument("--array", default=None,
                     help="names per array position 'r0c0,r0c1,r0c2;r1c0,r1c1,r1c2' (default: the cell everywhere)")
+    ap.add_argument("--min-abutments", type=int, default=0,
+                    help="fail unless the array holds at least this many column-to-column abutments (taps "
+                         "inserted for the tap spacing can separate the columns)")
+    ap.add_argument("--run-name", default=None,
+                    help="name of the run folder under build/signoff/<gate>/ (default: the cell's name)")
+
+
+def check_abutments(info: dict, minimum: int) -> None:
+    """GateError when the array holds fewer column-to-column abutments than asked for."""
+    if info["abutments"] < minimum:
+        raise GateError(f"the array holds {info['abutments']} column-to-column abutments of 4, fewer than the "
+                        f"{minimum} asked for (--min-abutments): taps were inserted between the columns "
+                        f"({'; '.join(info['rows'])})")
 
 
 def main(argv=None):
@@ -250,8 +263,9 @@ def main(argv=None):
 
     def go():
         spec = load_spec(a.spec)
-        out = a.out_dir or run_dir("place", a.cell)
+        out = a.out_dir or run_dir("place", a.run_name or a.cell)
         res, info = build_layouts(a.cell, a.tap, a.fill, out, a.gds_dir, a.lib_gds, spec, a.array)
+        check_abutments(info, a.min_abutments)
         return ("; ".join(f"{k}: {v[0]} top {v[1]}" for k, v in res.items())
                 + f"; column-to-column abutments in the array: {info['abutments']} of 4")
 

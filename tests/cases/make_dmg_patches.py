@@ -1,6 +1,7 @@
 """Writes the deliberate-bug patches tests/cases/dmg_*.patch from the current project files.
 
-Each patch damages our own latch llsc__dlxz_1 (its layout source, its committed LEF or its tt Liberty); the
+Each patch damages our own latch llsc__dlxz_1 (the latch plan it is drawn by, tech/latch.py, which the strong
+latch shares; its committed LEF or its tt Liberty); the
 tests tests/test_damage_*.py (and the array test of tests/test_signoff_{magic,klayout}_drc.py) apply it to a
 copy of the repository, rebuild what it touches there and run the gates its header names: the gate that must
 catch it fails, and the gates the header says must pass on it pass. One patch,
@@ -27,19 +28,19 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
-LATCH = "cells/llsc__dlxz_1/llsc__dlxz_1.py"
+LATCH = "tech/latch.py"            # the plan both latch drives are drawn by; the tests rebuild llsc__dlxz_1
 LATCH_LEF = "cells/llsc__dlxz_1/llsc__dlxz_1.lef"
 
-# --- anchors in the latch source (cells/llsc__dlxz_1/llsc__dlxz_1.py) -------------------------------------
+# --- anchors in the latch plan (tech/latch.py) --------------------------------------------------------------
 Q_ROUTE = '    P.rect(c, "li1", _s(gx["a6"] - hc - li5), pin0, cx["q"] + hl, pin1)       # q route\n'
-PIN_TRACK_CONTACTS = ('    for col in ("a2", "a3", "a6", "b3"):                 # GATE, D, q, TE on the pin track\n'
+PIN_TRACK_CONTACTS = ('    for col in ("a2", "a3", "a6", "tA"):                 # GATE, D, q, TE on the pin track\n'
                       '        P.poly_contact(c, gx[col], y_pin, pad="v", li=None)\n')
 # --- anchor in the committed LEF: the one PORT rectangle of pin D ------------------------------------------
 LEF_D_PORT = ("  PIN D\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER li1 ;\n"
               "        RECT {rect} ;\n    END\n  END D\n")
 LEF_SHIFT_UM = 0.5
-# --- anchor in the latch source: the n gates of the full-height columns (b2 is the n gate of device N6A) ----
-N_GATES = '        npoly(x, ybar_b[0] if nb == "bar" else yn_end, yn_stub)\n'
+# --- anchor in the latch plan: the n gates of the full-height columns (oA1 is the n gate of device N6A) -----
+N_GATES = '        _gate(x, lnx[col], ybar_b[0] if nb == "bar" else yn_end, yn_stub)\n'
 L_STEP_UM = 0.005                # one step of the 5 nm grid
 LATCH_LIB_TT = "cells/llsc__dlxz_1/llsc__dlxz_1__tt.lib"
 
@@ -92,14 +93,14 @@ def l_nfet() -> float:
 
 
 def _l_edit(sign: int, patch_name: str) -> str:
-    """The n gate on column b2 (device N6A of the output stack) drawn one 5 nm grid step longer (sign +1) or
+    """The n gate on column oA1 (device N6A of the output stack) drawn one 5 nm grid step longer (sign +1) or
     shorter (sign -1) than the spec's l_nfet, in the layout only; the CDL keeps the spec's L."""
     word, ln = ("longer" if sign > 0 else "shorter"), l_nfet()
-    return ("        # DELIBERATE TEST BUG (tests/cases/" + patch_name + "): the n gate on column b2 (device N6A) is drawn\n"
+    return ("        # DELIBERATE TEST BUG (tests/cases/" + patch_name + "): the n gate on column oA1 (device N6A) is drawn\n"
             f"        # one 5 nm grid step {word} than the spec's l_nfet ({ln:.3f} -> {ln + sign * L_STEP_UM:.3f} um, "
             f"{sign * L_STEP_UM / ln * 100:+.1f}%),\n"
             f"        # past the netgen setup's 1% tolerance; the CDL keeps {ln:.3f}. LVS must fail; the design rules hold.\n"
-            f"        _gate(x, ln + ({sign * L_STEP_UM:+g} if col == \"b2\" else 0), "
+            f"        _gate(x, lnx[col] + ({sign * L_STEP_UM:+g} if col == \"oA1\" else 0), "
             "ybar_b[0] if nb == \"bar\" else yn_end, yn_stub)\n")
 
 
@@ -211,7 +212,7 @@ DAMAGES = [
         "extracted from the damaged layout.",
         lambda t: _replace_once(t, Q_ROUTE, FEEDBACK_CUT, "the q route")),
     Dmg("dmg_n6a_l_plus_5nm.patch", LATCH, "tests/test_damage_lvs_alone.py",
-        "the layout of llsc__dlxz_1 draws the n gate of device N6A (column b2) one 5 nm grid step longer than "
+        "the layout of llsc__dlxz_1 draws the n gate of device N6A (column oA1 of tech/latch.py) one 5 nm grid step longer than "
         f"the spec's l_nfet: L {l_nfet() + L_STEP_UM:.3f} um against the CDL's {l_nfet():.3f} "
         f"({L_STEP_UM / l_nfet() * 100:+.1f}%, past the netgen setup's 1% tolerance; "
         "5 nm is the smallest change the grid allows). Both DRC gates, the XOR against the kit, the LEF gate "
@@ -219,7 +220,7 @@ DAMAGES = [
         "must fail.",
         lambda t: _replace_once(t, N_GATES, _l_edit(+1, "dmg_n6a_l_plus_5nm.patch"), "the n gates")),
     Dmg("dmg_n6a_l_minus_5nm.patch", LATCH, "tests/test_damage_lvs_alone.py",
-        "the layout of llsc__dlxz_1 draws the n gate of device N6A (column b2) one 5 nm grid step shorter than "
+        "the layout of llsc__dlxz_1 draws the n gate of device N6A (column oA1 of tech/latch.py) one 5 nm grid step shorter than "
         f"the spec's l_nfet: L {l_nfet() - L_STEP_UM:.3f} um against the CDL's {l_nfet():.3f} "
         f"({-L_STEP_UM / l_nfet() * 100:+.1f}%, past the netgen setup's 1% tolerance; "
         "5 nm is the smallest change the grid allows). Both DRC gates, the XOR against the kit, the LEF gate "

@@ -313,6 +313,10 @@ def path_with(bin_dir: Path) -> dict:
 # loudly in apply_patch). Regenerate them from the current CDL with:
 #     .venv/bin/python tests/signoff_helpers.py
 LVS_PATCH_DEVICE = "XN6A"      # an nfet of the output stack of llsc__dlxz_1
+STRONG_LVS_CELL = "llsc__dlxz_4"
+STRONG_LVS_DEVICE = "XN6AA"    # an nfet of the first output finger of llsc__dlxz_4
+# the test that applies the deliberate bugs of each cell's patches
+LVS_BUG_TEST = {OUR_LVS_CELL: "tests/test_damage_lvs_alone.py", STRONG_LVS_CELL: "tests/test_signoff_lvs_llsc.py"}
 LVS_PATCH_CASES = [            # (suffix, parameter or 'ports', factor, must LVS pass?)
     ("w_plus_1p1", "w", 1.011, False),
     ("w_minus_1p1", "w", 0.989, False),
@@ -332,7 +336,8 @@ def make_lvs_patches(cell: str = OUR_LVS_CELL, device: str = LVS_PATCH_DEVICE) -
     """Write tests/cases/lvs_<cell>_<suffix>.patch for every LVS_PATCH_CASES entry from the current CDL. Each
     changes the CDL only (the layout source takes its sizes from the spec). The cases past the tolerance and
     the swapped ports are deliberate test bugs (applied by tests/test_damage_lvs_alone.py); the cases inside
-    the tolerance are deliberate test changes that must pass (tests/test_signoff_lvs_llsc.py)."""
+    the tolerance are deliberate test changes that must pass (tests/test_signoff_lvs_llsc.py). For the strong
+    latch every case is applied by tests/test_signoff_lvs_llsc.py (LVS alone)."""
     import difflib
     rel = f"cells/{cell}/{cell}.cdl"
     old = (ROOT / rel).read_text()
@@ -357,7 +362,7 @@ def make_lvs_patches(cell: str = OUR_LVS_CELL, device: str = LVS_PATCH_DEVICE) -
         diff = difflib.unified_diff(old.splitlines(keepends=True), new.splitlines(keepends=True),
                                     fromfile=f"a/{rel}", tofile=f"b/{rel}")
         head = ("Deliberate test change that must pass (tests/test_signoff_lvs_llsc.py)" if ok else
-                "Deliberate test bug (tests/test_damage_lvs_alone.py)")
+                f"Deliberate test bug ({LVS_BUG_TEST[cell]})")
         p = ROOT / "tests" / "cases" / lvs_patch_name(cell, suffix)
         p.write_text(f"# {head}: {desc}\n"
                      "# Applied by the test to a copy of the repository, never to the project itself.\n"
@@ -367,5 +372,6 @@ def make_lvs_patches(cell: str = OUR_LVS_CELL, device: str = LVS_PATCH_DEVICE) -
 
 
 if __name__ == "__main__":
-    for p in make_lvs_patches():
-        print(p)
+    for c, d in ((OUR_LVS_CELL, LVS_PATCH_DEVICE), (STRONG_LVS_CELL, STRONG_LVS_DEVICE)):
+        for p in make_lvs_patches(c, d):
+            print(p)

@@ -6,6 +6,9 @@ tests/cases/char_latch_model.v, passes, and the same model with an inverted enab
 the tie cell pass; the swing rule at its limit. One corner failing while the other passes, planted in a copy's
 spec (tests/cases/functional_ss_vdd_low.patch: checks fail at ss; functional_ss_model_missing.patch: the ss run
 stops): the gate runs both corners, prints tt's PASS and ss's FAIL, and fails.
+Every latch run includes the read of both values into a bit-line of 16 drivers (15 disabled copies of the same
+netlist holding the other value, plus the wire); a copy whose output stack never turns off its n side
+(tests/cases/functional_bitline_n6b_on.patch) fails that read.
 Each deliberate-bug patch writes its line to the damage list (conftest.record_damage).
 Run time: about 3 minutes on 2 cores (each case is one ngspice run per corner, corners in parallel)."""
 from pathlib import Path
@@ -32,8 +35,24 @@ def test_passes_on_cdl(tmp_path):
     rc, out = gate(repo)
     assert rc == 0, out
     assert verdict(out)[-1].startswith("PASS"), out
-    assert out.count(" ok") == 2 * 22 and " FAIL" not in out
-    assert "corner tt: PASS (22 checks)" in out.splitlines() and "corner ss: PASS (22 checks)" in out.splitlines()
+    assert out.count(" ok") == 2 * 28 and " FAIL" not in out
+    assert "corner tt: PASS (28 checks)" in out.splitlines() and "corner ss: PASS (28 checks)" in out.splitlines()
+    # the read into the bit-line of 16 drivers (15 disabled copies holding the other value) is among them
+    assert sum(1 for l in out.splitlines() if "bit-line of 16: read" in l and l.endswith(" ok")) == 2 * 2, out
+
+
+def test_bitline_read_fails_when_disabled_drivers_pull(tmp_path):
+    """tests/cases/functional_bitline_n6b_on.patch: the n side of the output stack never turns off; the 15
+    disabled copies that hold 0 pull the bit-line down, so reading a 1 into it fails at both corners."""
+    repo = apply_patch(make_copy(tmp_path / "repo"), "functional_bitline_n6b_on.patch")
+    rc, out = gate(repo)
+    v = verdict(out)
+    rows = [l for l in out.splitlines() if l.lstrip()[:1].isdigit() and "bit-line of 16: read 1 (others hold 0)" in l]
+    caught = rc != 0 and bool(v) and v[-1].startswith("FAIL") and len(rows) == 2 and \
+        all(l.endswith("FAIL") for l in rows)
+    record_damage("functional_bitline_n6b_on: CDL XN6B gate on VPWR", "char.functional", caught,
+                  "; ".join(rows)[:200] or (v or ["no verdict line"])[-1][:200])
+    assert caught, out
 
 
 def test_fails_with_feedback_cut(tmp_path):
@@ -148,7 +167,7 @@ def test_fails_without_verilog_model(tmp_path):
 
 
 @pytest.mark.parametrize("patch,ss_verdict,fault", [
-    ("functional_ss_vdd_low.patch", "corner ss: FAIL (7 of 22 checks failed)", "functional: ss supply 0.60 V (ss only)"),
+    ("functional_ss_vdd_low.patch", "corner ss: FAIL (9 of 28 checks failed)", "functional: ss supply 0.60 V (ss only)"),
     ("functional_ss_model_missing.patch", "corner ss: FAIL (the run did not complete)",
      "functional: ss model section nokit (ss only)"),
 ], ids=["ss-vdd-low", "ss-model-missing"])
@@ -160,6 +179,6 @@ def test_one_corner_fails_other_passes(tmp_path, patch, ss_verdict, fault):
     lines = out.splitlines()
     v = verdict(out)
     caught = (rc != 0 and len(v) == 1 and v[0].startswith("FAIL") and "corner(s) ss failed of tt ss" in v[0]
-              and "corner tt: PASS (22 checks)" in lines and ss_verdict in lines)
+              and "corner tt: PASS (28 checks)" in lines and ss_verdict in lines)
     record_damage(f"{patch.removesuffix('.patch')}: {fault}", "char.functional", caught, gate_verdict(out))
     assert caught, out

@@ -5,7 +5,12 @@ writes a 'passed (as it must)' line to build/reports/damage.txt (conftest.record
 the tolerance (W and L times 1.011 and 0.989) and the copy with two ports swapped in the .SUBCKT line, on which
 LVS must fail while the other layout gates pass, are in tests/test_damage_lvs_alone.py.
 
-Needs build/gds/llsc__dlxz_1.gds (made by the cell build). While it does not exist these tests FAIL
+The strong latch llsc__dlxz_4 (the same core, four output fingers): the product passes; its copies inside the
+tolerance (device XN6AA, the n gate of the first output finger) pass, and its copies just past the tolerance
+and with D and GATE swapped in the .SUBCKT line (tests/cases/lvs_dlxz_4_*.patch) fail LVS, each writing its line
+to build/reports/damage.txt.
+
+Needs build/gds/llsc__dlxz_1.gds and build/gds/llsc__dlxz_4.gds (made by the cell build). While it does not exist these tests FAIL
 (a missing input is a failure, never a skip).
 The patches are made from the current CDL by `.venv/bin/python tests/signoff_helpers.py`; when the CDL's
 sizes change they stop applying and these tests fail until they are regenerated.
@@ -13,24 +18,56 @@ Run time: about 5 s.
 """
 import pytest
 
-from conftest import ROOT, apply_patch, make_copy, record_pass
-from signoff_helpers import LVS_PATCH_CASES, OUR_LVS_CELL, gate, lvs_patch_name, passed
+from conftest import ROOT, apply_patch, make_copy, record_damage, record_pass
+from signoff_helpers import (LVS_PATCH_CASES, OUR_LVS_CELL, STRONG_LVS_CELL, failed, gate, lvs_patch_name,
+                             passed)
 
 CELL = OUR_LVS_CELL
 GDS = f"gds/{CELL}.gds"
 MUST_PASS = [(s, p, f) for s, p, f, ok in LVS_PATCH_CASES if ok]
+MUST_FAIL = [(s, p, f) for s, p, f, ok in LVS_PATCH_CASES if not ok]
 
 
-def copy_with_gds(dest):
-    src = ROOT / "build" / GDS
-    assert src.is_file(), f"missing input build/{GDS} (run the cell build first)"
-    return make_copy(dest, with_build=(GDS,))
+def copy_with_gds(dest, cell=CELL):
+    gds = f"gds/{cell}.gds"
+    src = ROOT / "build" / gds
+    assert src.is_file(), f"missing input build/{gds} (run the cell build first)"
+    return make_copy(dest, with_build=(gds,))
 
 
-def test_pass_unmodified(tmp_path):
-    repo = copy_with_gds(tmp_path / "repo")
-    rc, out = gate("lvs", ["--cell", CELL], repo)
+@pytest.mark.parametrize("cell", [CELL, STRONG_LVS_CELL])
+def test_pass_unmodified(tmp_path, cell):
+    repo = copy_with_gds(tmp_path / "repo", cell)
+    rc, out = gate("lvs", ["--cell", cell], repo)
     assert passed(rc, out), out
+
+
+@pytest.mark.parametrize("suffix,param,factor", MUST_PASS, ids=[c[0] for c in MUST_PASS])
+def test_strong_patched_cdl_within_tolerance_passes(tmp_path, suffix, param, factor):
+    repo = copy_with_gds(tmp_path / "repo", STRONG_LVS_CELL)
+    patch = lvs_patch_name(STRONG_LVS_CELL, suffix)
+    apply_patch(repo, patch)
+    rc, out = gate("lvs", ["--cell", STRONG_LVS_CELL], repo)
+    ok = passed(rc, out)
+    verdict = [l for l in out.splitlines() if l.startswith(("PASS", "FAIL"))]
+    record_pass(f"{patch.removesuffix('.patch')}: CDL XN6AA {param.upper()} x{factor}", "signoff.lvs", ok,
+                (verdict or ["no verdict line"])[-1][:160])
+    assert ok, out
+
+
+@pytest.mark.parametrize("suffix,param,factor", MUST_FAIL, ids=[c[0] for c in MUST_FAIL])
+def test_strong_patched_cdl_past_tolerance_fails(tmp_path, suffix, param, factor):
+    repo = copy_with_gds(tmp_path / "repo", STRONG_LVS_CELL)
+    patch = lvs_patch_name(STRONG_LVS_CELL, suffix)
+    apply_patch(repo, patch)
+    rc, out = gate("lvs", ["--cell", STRONG_LVS_CELL], repo)
+    why = ("are not the spec's pin list",) if param == "ports" else ("property errors",)
+    caught = failed(rc, out, *why)
+    verdict = [l for l in out.splitlines() if l.startswith(("PASS", "FAIL"))]
+    what = "D and GATE swapped in the .SUBCKT line" if param == "ports" else f"XN6AA {param.upper()} x{factor}"
+    record_damage(f"{patch.removesuffix('.patch')}: CDL {what}", "signoff.lvs", caught,
+                  (verdict or ["no verdict line"])[-1][:160])
+    assert caught, out
 
 
 @pytest.mark.parametrize("suffix,param,factor", MUST_PASS, ids=[c[0] for c in MUST_PASS])

@@ -147,3 +147,35 @@ def test_fail_off_grid_width(repo, tmp_path):
     synthetic(tmp_path, "odd_cell", 1.442)
     rc, out = gate("place", drc_args(CASE, LIB, gds_dir=tmp_path, cell="odd_cell"), repo)
     assert failed(rc, out, "odd_cell: outline", "off the 0.005 um grid"), out
+
+
+# The two latch drives abutting in one array (Makefile MIXED_RR, MIXED_LL): the strong latch's right edge
+# against the weak latch's right edge in both orders (2 abutments; the third column needs a tap), and their left
+# edges with a one-site fill in column 0 (4 abutments). --min-abutments at the count passes, one more fails.
+MIXED = {"rr": ("llsc__dlxz_4,llsc__dlxz_1,llsc__dlxz_4;llsc__dlxz_1,llsc__dlxz_4,llsc__dlxz_1", 2),
+         "ll": ("llsc__fill_1,llsc__dlxz_1,llsc__dlxz_4;llsc__fill_1,llsc__dlxz_4,llsc__dlxz_1", 4)}
+OUR = {"cell": "llsc__dlxz_4", "tap": "llsc__tap_1", "fill": ["llsc__fill_1", "llsc__fill_2"]}
+
+
+@pytest.fixture(scope="module")
+def our_repo(tmp_path_factory):
+    names = ["llsc__dlxz_1", "llsc__dlxz_4", "llsc__tap_1", "llsc__fill_1", "llsc__fill_2"]
+    missing = [n for n in names if not (ROOT / "build" / "gds" / f"{n}.gds").is_file()]
+    assert not missing, f"missing build/gds/<cell>.gds for {missing} (run the cell build first)"
+    return make_copy(tmp_path_factory.mktemp("place_mixed") / "repo",
+                     with_build=tuple(f"gds/{n}.gds" for n in names))
+
+
+@pytest.mark.parametrize("kind", sorted(MIXED))
+def test_mixed_latch_array_abutments(our_repo, kind):
+    array, count = MIXED[kind]
+    args = drc_args(OUR, array=array) + ["--run-name", f"mixed_{kind}"]
+    rc, out = gate("place", args + ["--min-abutments", str(count)], our_repo)
+    assert passed(rc, out) and f"abutments in the array: {count} of 4" in out, out
+    ly, top = read(our_repo, f"mixed_{kind}", "array")
+    rows = insts(top)
+    # both latches are placed in both rows, the upper row flipped
+    for y in (0.0, 2 * H):
+        assert {r[0] for r in rows if r[4] == y} >= {"llsc__dlxz_1", "llsc__dlxz_4"}, rows
+    rc, out = gate("place", args + ["--min-abutments", str(count + 1)], our_repo)
+    assert failed(rc, out, f"holds {count} column-to-column abutments", f"fewer than the {count + 1}"), out

@@ -18,7 +18,7 @@ Run time: about 5 s.
 """
 import pytest
 
-from conftest import ROOT, apply_patch, make_copy, record_damage, record_pass
+from conftest import PY, ROOT, apply_patch, make_copy, record_damage, record_pass, run
 from signoff_helpers import (LVS_PATCH_CASES, OUR_LVS_CELL, STRONG_LVS_CELL, failed, gate, lvs_patch_name,
                              passed)
 
@@ -81,3 +81,25 @@ def test_patched_cdl_within_tolerance_passes(tmp_path, suffix, param, factor):
     record_pass(f"{patch.removesuffix('.patch')}: CDL XN6A {param.upper()} x{factor}", "signoff.lvs", ok,
                 (verdict or ["no verdict line"])[-1][:160])
     assert ok, out
+
+
+# Layout damage of the plan both latches share (tech/latch.py, patches written by tests/cases/make_dmg_patches.py
+# for the weak latch), rebuilt here as the strong latch: the q route cut (the feedback of the latch open), and
+# the n gate of output column oA1 (XN6AA, first finger) drawn one 5 nm grid step longer or shorter than the
+# CDL's L (+-2.8%). LVS of the strong latch must fail on each.
+STRONG_LAYOUT_DAMAGE = [("dmg_feedback_cut.patch", "q route cut (feedback open)"),
+                        ("dmg_n6a_l_plus_5nm.patch", "XN6AA n gate drawn 5 nm longer"),
+                        ("dmg_n6a_l_minus_5nm.patch", "XN6AA n gate drawn 5 nm shorter")]
+
+
+@pytest.mark.parametrize("patch,what", STRONG_LAYOUT_DAMAGE, ids=[p for p, _ in STRONG_LAYOUT_DAMAGE])
+def test_strong_layout_damage_fails(tmp_path, patch, what):
+    repo = apply_patch(make_copy(tmp_path / "repo"), patch)
+    rc, out = run([PY, "-m", "tech.build", STRONG_LVS_CELL], cwd=repo, timeout=300)
+    assert rc == 0, out
+    rc, out = gate("lvs", ["--cell", STRONG_LVS_CELL], repo)
+    caught = failed(rc, out)
+    verdict = [l for l in out.splitlines() if l.startswith(("PASS", "FAIL"))]
+    record_damage(f"{patch.removesuffix('.patch')} (rebuilt as {STRONG_LVS_CELL}): {what}", "signoff.lvs", caught,
+                  (verdict or ["no verdict line"])[-1][:160])
+    assert caught, out

@@ -16,6 +16,10 @@
   `met1_track_y()`, `li1_track_x()`.
 - `prims.py` — drawing primitives: `rect`, `label`, `wire`, `licon`, `mcon`, `via`, `poly_contact`,
   `diff_contacts`, `mos`, `pin`, `finish`.
+- `latch.py` — the floor plan both latch drives share (`draw(name, sizes, fingers)`): the core strip, the output
+  strip of `fingers` output fingers and stack 2, gate columns, poly bars and jogs, band routes, pin pieces and
+  the placement of the strips; `cells/llsc__dlxz_1/` (one finger) and `cells/llsc__dlxz_4/` (four) give only
+  their name, sizes and finger count. Its docstring holds the plan.
 - `writegds.py` — `write_cell_gds()`: GDS with the top cell named as the cell, no `$$$CONTEXT_INFO$$$`, no timestamps.
 - `build.py` — `python -m tech.build <cell> ...` or `python -m tech.build --all`: imports `cells/<cell>/<cell>.py`,
   calls `cell()`, writes `build/gds/<cell>.gds`. The spec is read and checked first: on a damaged spec it prints

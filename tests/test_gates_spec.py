@@ -26,11 +26,12 @@ C = "llsc__dlxz_1"
 
 
 def make_cells():
-    """The cells `make cells` builds: $(CENTRAL) $(ROW) of the Makefile (the tech.build case runs that command)."""
+    """The cells `make cells` builds: $(CENTRAL) $(ROW) $(STRONG) of the Makefile (the tech.build case runs that
+    command)."""
     mk = (ROOT / "Makefile").read_text()
-    var = {k: v.split() for k, v in re.findall(r"^(CENTRAL|ROW)\s*:=\s*(.+)$", mk, flags=re.M)}
-    assert var.get("CENTRAL") and var.get("ROW"), "Makefile CENTRAL / ROW not found"
-    return " ".join(var["CENTRAL"] + var["ROW"])
+    var = {k: v.split() for k, v in re.findall(r"^(CENTRAL|ROW|STRONG)\s*:=\s*(.+)$", mk, flags=re.M)}
+    assert var.get("CENTRAL") and var.get("ROW") and var.get("STRONG"), "Makefile CENTRAL / ROW / STRONG not found"
+    return " ".join(var["CENTRAL"] + var["ROW"] + var["STRONG"])
 
 
 CELLS = make_cells()

@@ -2,11 +2,14 @@
 
 Usage: python -m char.functional --cell llsc__dlxz_1 [--netlist PATH | --pex] [--corners tt ss]
 
-Latch with 3-state output (llsc__dlxz_1): one ngspice run per corner. Its first transient runs the phases of
+Latch with 3-state output (llsc__dlxz_1, llsc__dlxz_4): two ngspice runs per corner. The first run's first transient runs the phases of
 LATCH_PHASES: write 0,
 write 1, hold while D toggles with GATE low (after each write), read enabled (TE=1), read disabled (TE=0) with
 a weak pull (R_PULL through a switch closed only in those phases) driven to the opposite of the stored value,
-and read enabled again. Two more transients check static retention: write 1 (then 0), close the gate, set D
+and read enabled again. A second run reads both values into a bit-line of BITLINE_DRIVERS (16) drivers: the cell
+under test and 15 disabled copies of the same netlist on Z, each holding the value opposite to the one read, plus
+the spec's bitline_load_pf as the wire; before each read a pull (through a switch open while reading) sets the
+line to the opposite value with every driver disabled. Two more transients of the first run check static retention: write 1 (then 0), close the gate, set D
 to the other value and hold for RETENTION_S (a dynamic node left by a cut feedback loses one of the two values
 by then at tt and at ss on the CDL; see tests/test_char_functional.py). Z carries the spec's bitline_load_pf. At the end of each phase Z is compared with the
 expected value of the behavioural model (char.functional.LatchModel, and the cell's Verilog model

@@ -8,6 +8,7 @@ and one ngspice run of the three-state enable bench of the latch at the slow cor
 preparatory gap of 1 ns that the benches used before, the check fails (the latch is still taking D when TE
 rises); with the bench's gap (ENABLE_PREP_NS, the gap after each preparatory event of that bench) it passes. Run time: about 20 s (two ngspice runs).
 """
+import re
 from pathlib import Path
 
 import pytest
@@ -67,8 +68,9 @@ def test_state_nodes_of_the_latch_cdl():
 
 
 def test_non_mosfet_device_card_fails(tmp_path):
-    text = CDL.read_text().replace("sky130_fd_pr__nfet_01v8 w=0.42 l=0.225", "sky130_fd_pr__res_generic_po w=1 l=1",
-                                   1)
+    src = CDL.read_text()
+    text = re.sub(r"sky130_fd_pr__nfet_01v8 w=[0-9.]+ l=[0-9.]+", "sky130_fd_pr__res_generic_po w=1 l=1", src, count=1)
+    assert text != src
     p = tmp_path / "bad.cdl"
     p.write_text(text)
     b = Bench(SP, "tt", CELL, p, "t")

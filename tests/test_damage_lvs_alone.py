@@ -15,7 +15,7 @@ Five change the CDL (cells/llsc__dlxz_1/llsc__dlxz_1.cdl) only: tests/cases/lvs_
   product's layout on these copies.
 Two change the layout only: tests/cases/dmg_n6a_l_plus_5nm.patch and dmg_n6a_l_minus_5nm.patch (written by
 tests/cases/make_dmg_patches.py) draw the n gate of N6A one 5 nm grid step longer or shorter than the spec's
-l_nfet (+-2.2%; 5 nm is the smallest change the grid allows); the CDL keeps the spec's L.
+l_nfet (+-2.8% at 0.18 um; 5 nm is the smallest change the grid allows); the CDL keeps the spec's L.
 test_layout_copy_changes_poly_only shows the rebuilt GDS differs from the product's on poly alone. No copy
 draws a device's W past the tolerance in the layout (the list of what is not met says so).
 
@@ -171,7 +171,7 @@ def test_lvs_fails(tmp_path_factory, key):
         named = why in out
     else:
         why = f"property errors on {DEVICE} {param.upper()}"
-        # netgen's JSON pairs the layout device with the CDL's, e.g. [".._01v8:N6A", [["l", "0.225"]]]
+        # netgen's JSON pairs the layout device with the CDL's, e.g. [".._01v8:N6A", [["l", "0.18"]]]
         named = "property errors" in out and f'nfet_01v8:{DEVICE}", [["{param}",' in out
     caught = failed(rc, out) and named
     record_damage(COPIES[key][1], "signoff.lvs", caught,

@@ -25,7 +25,8 @@ JOBS    ?= $(shell nproc 2>/dev/null || echo 2)
 # at the end if any failed (so one run shows every cell's verdict).
 each = $(T) $(1) bash -c 'rc=0; for c in $(2); do $(subst {},$$c,$(3)) || rc=1; done; exit $$rc'
 
-.PHONY: all test start setup lint summary cells central row views block views-write datasheet midpoints clean drc lvs pex lib
+.PHONY: all test start setup lint summary cells central row views block views-write datasheet midpoints clean drc lvs pex lib \
+        lengths strong-sizing strong-sizing-check
 all: setup lint cells central row views block summary
 
 # a new run's step times and damaged-copy lines start from empty files
@@ -54,7 +55,7 @@ define signoff_steps
 endef
 
 central: cells
-	$(T) ioff-sweep-check $(PY) -m char.ioff_sweep --check
+	$(T) latch-l-check $(PY) -m char.latch_l_sweep --check --jobs 2
 	$(call signoff_steps,central,$(CENTRAL))
 	$(call each,pex-central,$(CENTRAL),$(PY) -m signoff.extract --cell {} --mode pex)
 	$(T) slow-corner $(PY) -m char.slow_corner --pex --jobs $(JOBS) --report build/reports/slow_corner.md
@@ -125,6 +126,17 @@ datasheet: cells
 # it rewrites a committed report; tests/test_indep_midpoints.py fails when a Liberty file changes after it.
 midpoints: pex
 	$(PY) -m char.indep.midpoints --jobs $(JOBS)
+
+# The weak latch's leakage-against-L sweep (reports/latch_l_sweep.md) and the strong latch's output sizing study
+# (reports/strong_latch_sizing.md), each run in full with its choice. Not part of `all`: they rewrite committed
+# reports. `make all` runs the length choice's check (step latch-l-check, the points the choice needs); the
+# sizing study's check is not in `all` (it takes longer than CI allows): strong-sizing-check.
+lengths: setup
+	$(PY) -m char.latch_l_sweep --report reports/latch_l_sweep.md --jobs 2
+strong-sizing: setup
+	$(PY) -m char.strong_sizing --report reports/strong_latch_sizing.md --jobs 2
+strong-sizing-check: setup
+	$(T) strong-sizing-check $(PY) -m char.strong_sizing --check --jobs 2
 
 clean:
 	rm -rf build

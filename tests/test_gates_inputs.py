@@ -57,6 +57,49 @@ def test_ioff_sweep_fails_without_latch_lengths(tmp_path):
             f"spec file {y} lacks the key 'devices.latch_weak'")
 
 
+# ---------------------------------------------------------------- char.latch_l_sweep (model library, spec keys,
+# the CDL it substitutes lengths into): each caught before any simulation runs
+def test_latch_l_sweep_fails_without_model_library(tmp_path):
+    d = make_copy(tmp_path / "repo")
+    empty = tmp_path / "nopdk"
+    empty.mkdir()
+    rc, out = run([PY, "-m", "char.latch_l_sweep", "--check", "--jobs", "1"], cwd=d, timeout=300,
+                  env={"PDK_ROOT": str(empty)})
+    _caught("latch L sweep: model library removed", "char.latch_l_sweep", rc, out,
+            f"model library not found: {empty}/")
+
+
+def test_latch_l_sweep_fails_without_latch_lengths(tmp_path):
+    d = make_copy(tmp_path / "repo")
+    y = d / "spec/library.yaml"
+    text = y.read_text()
+    new = re.sub(r"^  latch_weak: .*\n", "", text, count=1, flags=re.M)
+    assert new != text
+    y.write_text(new)
+    rc, out = run([PY, "-m", "char.latch_l_sweep", "--check", "--jobs", "1"], cwd=d, timeout=120)
+    _caught("latch L sweep: spec latch_weak removed", "char.latch_l_sweep", rc, out,
+            f"spec file {y} lacks the key 'devices.latch_weak'")
+
+
+@pytest.mark.parametrize("what", ["garbled", "removed"])
+def test_latch_l_sweep_fails_on_the_cdl(tmp_path, what):
+    """The weak latch's CDL with one device card garbled (its l= dropped), or the file removed: FAIL naming
+    the CDL, before any simulation."""
+    d = make_copy(tmp_path / "repo")
+    p = d / "cells" / LATCH / f"{LATCH}.cdl"
+    if what == "removed":
+        p.unlink()
+        why = (f"netlist not found: {p}",)
+    else:
+        src = p.read_text()
+        bad = re.sub(r"^(XN1A .*) l=[0-9.]+$", r"\1", src, count=1, flags=re.M)
+        assert bad != src
+        p.write_text(bad)
+        why = (f"{p}: card not understood by the sweep", "XN1A")
+    rc, out = run([PY, "-m", "char.latch_l_sweep", "--check", "--jobs", "1"], cwd=d, timeout=120)
+    _caught(f"latch L sweep: weak latch CDL {what}", "char.latch_l_sweep", rc, out, *why)
+
+
 # ---------------------------------------------------------------- char.characterise (parse-time failure, cheap)
 def test_characterise_fails_on_unparsable_netlist(tmp_path):
     d = make_copy(tmp_path / "repo")

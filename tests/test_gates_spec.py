@@ -37,6 +37,7 @@ CELLS = make_cells()
 GATES = {
     "tech.build": f"tech.build {CELLS}",
     "char.ioff_sweep": "char.ioff_sweep --check",
+    "char.latch_l_sweep": "char.latch_l_sweep --check --jobs 1",
     "signoff.magic_drc": f"signoff.magic_drc --cell {C} --tap llsc__tap_1 --fill llsc__fill_1 llsc__fill_2",
     "signoff.klayout_drc": f"signoff.klayout_drc --cell {C} --tap llsc__tap_1 --fill llsc__fill_1 llsc__fill_2",
     "signoff.lvs": f"signoff.lvs --cell {C}",

@@ -1,6 +1,6 @@
 """Each least or greatest value that char/ judges, reports or writes, on unequal inputs in both orders: the
 pin capacitance (largest over states), the bisection result (least passing separation), the Ioff choice
-(least Ioff in the stretch range), the slower temperature (largest delay) and the Liberty max_capacitance (least
+(least Ioff over the sweep), the slower temperature (largest delay) and the Liberty max_capacitance (least
 load, over the transition tables, their rise and fall and their input slews, at which the transition reaches the
 spec's max_transition). Run time: about 5 s."""
 import pytest
@@ -40,16 +40,24 @@ def test_constraint_reports_least_passing(lo, hi):
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_ioff_choice_is_least_in_range(order):
+def test_ioff_choice_is_least_over_the_sweep(order):
+    """Least Ioff at ff 125 C over the whole sweep, on unequal inputs in both orders (the least at the first or
+    the last point, the greatest at the other end); a shared least is undecided."""
     data = {}
-    vals = {0.225: 5.0, 0.25: 7.0, 0.27: 9.0, 0.30: 3.0} if order else {0.225: 3.0, 0.25: 7.0, 0.27: 9.0, 0.30: 5.0}
+    lo, hi = ioff_sweep.L_POINTS[0], ioff_sweep.L_POINTS[-1]
+    vals = {lo: 5.0, hi: 1.0} if order else {lo: 1.0, hi: 5.0}
     for dev in ("n", "p"):
         for proc, _, temp in ioff_sweep.RUNS:
             for l in ioff_sweep.L_POINTS:
-                data[(dev, proc, temp, l)] = (vals.get(l, 0.1), 1e-4)      # outside the range: smaller still
+                data[(dev, proc, temp, l)] = (vals.get(l, 3.0), 1e-4)
     choice, window = ioff_sweep.choose(SP, data)
-    want = 0.30 if order else 0.225
+    want = hi if order else lo
     assert choice == {"n": want, "p": want} and window == (0.225, 0.3)
+    for dev in ("n", "p"):
+        for proc, _, temp in ioff_sweep.RUNS:
+            data[(dev, proc, temp, 0.2)] = (min(vals.values()), 1e-4)
+    with pytest.raises(Exception, match="shared"):
+        ioff_sweep.choose(SP, data)
 
 
 @pytest.mark.parametrize("cold,hot", [(2.0, 1.0), (1.0, 2.0)])

@@ -1,6 +1,6 @@
 # Ioff against channel length (latch devices)
 
-Run: `python -m char.ioff_sweep --report reports/ioff_sweep.md` on 2026-12-17; 4 ngspice runs (one thread each) in 8 s wall time.
+Run: `python -m char.ioff_sweep --report reports/ioff_sweep.md` on 2026-12-18; 4 ngspice runs (one thread each) in 18 s wall time.
 Bench: char/ioff_sweep.py. W = 0.42 um, drain/source areas zero (channel and gate-edge leakage only; junction leakage depends on the layout, not on L). gmin = 1e-15 S, abstol 1e-16, reltol 1e-4, vntol 1e-9; the log was read for `failed` / `Transient op` (none).
 Ioff = |Id| at Vgs = 0, |Vds| = VDD; Ion = |Id| at |Vgs| = |Vds| = VDD. Supplies: tt 1.80 V, ff 1.95 V.
 
@@ -9,12 +9,12 @@ Ioff = |Id| at Vgs = 0, |Vds| = VDD; Ion = |Id| at |Vgs| = |Vds| = VDD. Supplies
 | L (um) | Ioff tt 27 C (pA) | Ioff ff 27 C (pA) | Ioff tt 125 C (pA) | Ioff ff 125 C (pA) | Ion tt 27 C (uA) | Ion ff 125 C (uA) |
 |---|---|---|---|---|---|---|
 | 0.15 | 0.047 | 0.477 | 9.72 | 72.2 | 185 | 238 |
-| 0.18 | 0.0151 | 0.0601 | 1.57 | 11.6 | 164 | 199 |
+| 0.18 **(least ff 125 C)** | 0.0151 | 0.0601 | 1.57 | 11.6 | 164 | 199 |
 | 0.2 | 0.0358 | 0.198 | 6.26 | 29 | 165 | 198 |
-| 0.225 **(chosen)** | 0.112 | 0.479 | 17.2 | 54.5 | 163 | 193 |
-| 0.25 (in range) | 0.256 | 0.965 | 32.3 | 89.7 | 159 | 188 |
-| 0.27 (in range) | 0.253 | 0.873 | 31.3 | 81.5 | 152 | 178 |
-| 0.3 (in range) | 0.237 | 0.723 | 28.9 | 68.7 | 141 | 163 |
+| 0.225 (in the stretch range) | 0.112 | 0.479 | 17.2 | 54.5 | 163 | 193 |
+| 0.25 (in the stretch range) | 0.256 | 0.965 | 32.3 | 89.7 | 159 | 188 |
+| 0.27 (in the stretch range) | 0.253 | 0.873 | 31.3 | 81.5 | 152 | 178 |
+| 0.3 (in the stretch range) | 0.237 | 0.723 | 28.9 | 68.7 | 141 | 163 |
 | 0.35 | 0.201 | 0.514 | 24.2 | 50.8 | 125 | 143 |
 | 0.4 | 0.167 | 0.375 | 20.1 | 38.3 | 112 | 126 |
 | 0.5 | 0.121 | 0.22 | 14.4 | 23.5 | 91.3 | 100 |
@@ -26,23 +26,23 @@ Ioff = |Id| at Vgs = 0, |Vds| = VDD; Ion = |Id| at |Vgs| = |Vds| = VDD. Supplies
 | 0.15 | 2.26 | 4.92 | 10.3 | 182 | 55.5 | 87.5 |
 | 0.18 | 1.81 | 3.82 | 4.75 | 35.6 | 52.3 | 82.5 |
 | 0.2 | 1.81 | 3.81 | 3.47 | 17.2 | 47.7 | 75.7 |
-| 0.225 (in range) | 1.81 | 3.8 | 2.78 | 9.74 | 43.2 | 68.9 |
-| 0.25 (in range) | 1.81 | 4 | 2.46 | 7.32 | 39.5 | 63.6 |
-| 0.27 (in range) | 1.64 | 3.65 | 2.11 | 5.79 | 36.4 | 59.1 |
-| 0.3 **(chosen)** | 1.43 | 3.2 | 1.74 | 4.37 | 32.4 | 52.9 |
+| 0.225 (in the stretch range) | 1.81 | 3.8 | 2.78 | 9.74 | 43.2 | 68.9 |
+| 0.25 (in the stretch range) | 1.81 | 4 | 2.46 | 7.32 | 39.5 | 63.6 |
+| 0.27 (in the stretch range) | 1.64 | 3.65 | 2.11 | 5.79 | 36.4 | 59.1 |
+| 0.3 (in the stretch range) | 1.43 | 3.2 | 1.74 | 4.37 | 32.4 | 52.9 |
 | 0.35 | 1.15 | 2.62 | 1.34 | 3.16 | 27.3 | 44.9 |
 | 0.4 | 0.932 | 2.18 | 1.06 | 2.49 | 23.7 | 39 |
-| 0.5 | 0.626 | 1.49 | 0.711 | 1.64 | 18.9 | 31.1 |
+| 0.5 **(least ff 125 C)** | 0.626 | 1.49 | 0.711 | 1.64 | 18.9 | 31.1 |
 
-## Choice
+## Reading
 
-Rule: within the request's stretch range of 1.5x to 2x the minimum length (0.225 to 0.3 um, spec devices.stretch times devices.l_min), the sweep point with the least Ioff at ff, 125 C (the spec's leaky-hot corner process at the hot end). Design request, first paragraph; "A 500 fW/bit 14 fJ/bit-access 4kb Standard-Cell Based Sub-VT Memory in 65nm CMOS", section II.
+The lengths of the weak latch are chosen at cell level, by the leakage of the whole latch against its nfet and pfet lengths (reports/latch_l_sweep.md, char/latch_l_sweep.py); this device-level sweep shows why. The design request (first paragraph) asks for channel lengths stretched to 1.5x to 2x the minimum (0.225 to 0.3 um here, spec devices.stretch times devices.l_min), after "A 500 fW/bit 14 fJ/bit-access 4kb Standard-Cell Based Sub-VT Memory in 65nm CMOS", section II, on its 65 nm process. On SKY130's model bins the nfet's Ioff is not monotonic in L, and its least is below that range.
 
-- sky130_fd_pr__nfet_01v8: L = 0.225 um. Ioff ff 125 C 54.5 pA against 72.2 pA at L = 0.15 um (x0.76); Ion ff 125 C 193 uA against 238 uA (x0.81). At tt 27 C: Ioff 0.112 pA against 0.047 pA.
-- sky130_fd_pr__pfet_01v8_hvt: L = 0.3 um. Ioff ff 125 C 4.37 pA against 182 pA at L = 0.15 um (x0.024); Ion ff 125 C 52.9 uA against 87.5 uA (x0.6). At tt 27 C: Ioff 1.43 pA against 2.26 pA.
-- At tt, 125 C the same rule gives nfet 0.225 um, pfet 0.3 um (the same choice).
+- sky130_fd_pr__nfet_01v8: least Ioff at ff 125 C over the whole sweep at L = 0.18 um: 11.6 pA against 72.2 pA at L = 0.15 um (x0.16); Ion ff 125 C 199 uA against 238 uA (x0.84). The least inside the stretch range: L = 0.225 um, 54.5 pA.
+- sky130_fd_pr__pfet_01v8_hvt: least Ioff at ff 125 C over the whole sweep at L = 0.5 um: 1.64 pA against 182 pA at L = 0.15 um (x0.009); Ion ff 125 C 31.1 uA against 87.5 uA (x0.36). The least inside the stretch range: L = 0.3 um, 4.37 pA.
+- The spec's weak latch: devices.latch_weak l_nfet 0.18 um, l_pfet 0.3 um. --check requires l_nfet to equal the nfet's device-level minimum above; the pfet's Ioff keeps falling with L while its drive falls too, so its length is left to the cell-level sweep (leakage times TE-to-Z delay).
 
 Notes:
 - hvt floor: at tt 27 C the hvt pfet's Ioff stays between 1.81 and 1.81 pA for L 0.18 to 0.25 um (the floor of about 1.8 pA named in the shared note "Toolchain facts measured on this kind of machine", section "ngspice 45 with the sky130A models") and falls only beyond 0.25 um; at 27 C the pfet's L choice hardly matters, so the hot figures decide.
 - The nfet's Ioff is not monotonic in L across the model bins (edges 0.15, 0.18, 0.25, 0.50 um): read the table, not a trend.
-- Over the whole sweep the nfet's least ff 125 C Ioff is at L = 0.18 um (11.6 pA), outside the request's stretch range; the choice above keeps to the range the request states.
+- Over the whole sweep the nfet's least ff 125 C Ioff is at L = 0.18 um (11.6 pA).

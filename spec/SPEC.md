@@ -32,10 +32,32 @@ macro" (cited by paragraph).
   allow 15 um from any diffusion to a tap; 20 um keeps every diffusion within 10 um of one.
 
 ## Devices
-- Channel lengths of the latch come from the Ioff-against-L sweep at 27 C and 125 C
-  (`reports/ioff_sweep.md`), chosen within 1.5x to 2x of the 0.15 um minimum; any device longer than
-  0.18 um is at least 0.42 um wide (Magic extracts narrower long devices as `special_` devices whose models
-  stop at L = 0.18 um).
+- Channel lengths of the weak latch (`devices.latch_weak`) are chosen at cell level, on the whole latch's
+  leakage against its nfet and pfet lengths (`reports/latch_l_sweep.md`, made by `char/latch_l_sweep.py` on
+  the CDL; CI re-checks the choice with `python -m char.latch_l_sweep --check`). nfet L = 0.18 um: the nfet
+  length of least mean leakage at ffhot at every pfet length of the sweep (41.8 pW at 0.18 um against 149 pW
+  at 0.15 um and 150 pW at 0.225 um, with the pfets at 0.30 um). hvt pfet L = 0.30 um: the least product of
+  that leakage and the TE-to-Z rise delay at tt (the hvt pfet's leakage keeps falling up to 0.50 um, 31.9 pW,
+  but its pull-up slows in proportion: TE-to-Z rise 1.37 ns at 0.30 um, 2.27 ns at 0.50 um).
+- The request's stretch (`devices.stretch`, 1.5x to 2x the 0.15 um minimum, kept here as the request's
+  number) is the paper's choice on its 65 nm process ("A 500 fW/bit 14 fJ/bit-access 4kb Standard-Cell Based
+  Sub-VT Memory in 65nm CMOS", section II), where a longer channel lowers the leakage. On SKY130's model bins
+  the nfet_01v8's off current is not monotonic in L (bin edges 0.15, 0.18, 0.25, 0.50 um): at ff 1.95 V 125 C
+  it is 72.2 pA at 0.15 um, 11.6 pA at 0.18 um (1.2x minimum) and 54.5 pA at 0.225 um (1.5x), device level,
+  `reports/ioff_sweep.md`. So the nfets take 0.18 um, below the stretch range; the hvt pfets' 0.30 um (2x) lies
+  inside it. `python -m char.ioff_sweep --check` requires the nfet length to equal the nfet's device-level
+  minimum.
+- The strong latch (`devices.latch_strong`): the weak latch's core unchanged, its output 3-state inverter
+  `out_fingers` parallel fingers of the stacked pair, each `w_out` wide, at `l_out_nfet` / `l_out_pfet`
+  (today 4 fingers of 0.42 um at 0.18 um). The rule of the sizing study (`reports/strong_latch_sizing.md`,
+  `char/strong_sizing.py`): the fewest fingers whose 20%-80% output transition stays within
+  `block.max_transition_ns` (1.5 ns) on a read bit-line of 128 disabled drivers of its own kind plus wire at
+  ss, and of the output lengths studied (0.15, 0.18 um) the one whose candidate leaks least disabled at ffhot.
+  The study finds no finger count from 1 to 4 that meets the limit (its rise transition at ss with 4 fingers
+  at 0.18 um is over 6 ns: each disabled driver of its own kind loads the bit-line more the more
+  fingers it has), so the sizes are not chosen by it yet and its check fails (list of what is not met).
+- Any device longer than 0.18 um is at least 0.42 um wide (Magic extracts narrower long devices as
+  `special_` devices whose models stop at L = 0.18 um).
 
 ## Corners
 | name | process | VDD | T | RC | role |

@@ -374,7 +374,8 @@ def report(sp, leak, delay, ln, lp, prod, cmd, seconds, jobs):
     hot = netlist.corner(sp, "ffhot")
     tt = netlist.corner(sp, "tt")
     r = ["# The weak latch's leakage and delays against its channel lengths", "",
-         f"Run: `{cmd}` on {today}; {len(leak) + 1} ngspice runs ({jobs} at a time, one thread each) in "
+         f"Run: `{cmd}` on {today}; {len(leak) * len(NL_POINTS) + 1} ngspice runs (one per corner and nfet L, and "
+         f"the transient; {jobs} at a time, one thread each) in "
          f"{seconds:.0f} s wall time. Bench: char/latch_l_sweep.py.",
          f"Netlist: the weak latch's CDL ({CELL}) with every {nf} at the nfet L and every {pf} at the pfet L of "
          "the point, W as in the CDL. It is the CDL: no layout parasitics and no junction areas (the CDL carries "

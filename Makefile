@@ -35,7 +35,8 @@ JOBS    ?= $(shell nproc 2>/dev/null || echo 2)
 # at the end if any failed (so one run shows every cell's verdict).
 each = $(T) $(1) bash -c 'rc=0; for c in $(2); do $(subst {},$$c,$(3)) || rc=1; done; exit $$rc'
 
-.PHONY: all test start setup lint summary cells central row views block views-write datasheet midpoints step-study clean drc lvs pex lib
+.PHONY: all test start setup lint summary cells central row views block views-write datasheet midpoints step-study clean drc lvs pex \
+        lib lengths strong-sizing strong-sizing-check
 all: setup lint cells central row views block summary
 
 # a new run's step times and damaged-copy lines start from empty files
@@ -72,7 +73,7 @@ define mixed_drc
 endef
 
 central: cells
-	$(T) ioff-sweep-check $(PY) -m char.ioff_sweep --check
+	$(T) latch-l-check $(PY) -m char.latch_l_sweep --check --jobs 2
 	$(call signoff_steps,central,$(LATCHES))
 	$(mixed_drc)
 	$(call each,pex-central,$(LATCHES),$(PY) -m signoff.extract --cell {} --mode pex)
@@ -152,6 +153,17 @@ midpoints: pex
 # committed report).
 step-study: pex
 	$(PY) -m char.step_study --cell llsc__dlxz_1 --pex --corner tt --jobs $(JOBS) --report reports/char_step.md
+
+# The weak latch's leakage-against-L sweep (reports/latch_l_sweep.md) and the strong latch's output sizing study
+# (reports/strong_latch_sizing.md), each run in full with its choice. Not part of `all`: they rewrite committed
+# reports. `make all` runs the length choice's check (step latch-l-check, the points the choice needs); the
+# sizing study's check is not in `all` (it takes longer than CI allows): strong-sizing-check.
+lengths: setup
+	$(PY) -m char.latch_l_sweep --report reports/latch_l_sweep.md --jobs 2
+strong-sizing: setup
+	$(PY) -m char.strong_sizing --report reports/strong_latch_sizing.md --jobs 2
+strong-sizing-check: setup
+	$(T) strong-sizing-check $(PY) -m char.strong_sizing --check --jobs 2
 
 clean:
 	rm -rf build

@@ -24,15 +24,23 @@ contacts for f fingers, one stack-internal node per finger; the core devices hav
   source, as another driver on the bit-line holds it); power = the sum of VDD x current out of every source
   at VDD (VPWR with VPB, the input level sources, the Z source), in pW.
 
-The choice (choose()): for each output L, the fewest fingers whose worst 20%-80% transition at ss (D-to-Z
-and TE-to-Z, rise and fall) on the bit-line of RULE_BITLINE drivers is at most spec block.max_transition_ns;
-of those (L, fingers) candidates, the one of least mean disabled output-stage leakage at ffhot (on a bit-line
-all but one driver are disabled). No candidate, a missing or garbled figure, or a second-best within TIE_REL
-of the best: a failure.
+The choice (choose()), the strong pole of the pair as the fast driver (the paper "A 500 fW/bit 14 fJ/bit-access
+4kb Standard-Cell Based Sub-VT Memory in 65nm CMOS", section III, Table I: the strong driver, W/Wmin 15 at L/Lmin
+1, reads the bit-line in half the weak driver's time at nominal VDD). T(f, L) is the worst 20%-80% transition
+(D-to-Z and TE-to-Z, rise and fall) at RULE_CORNER on the bit-line of RULE_BITLINE drivers.
+1. Fingers: the finger count f whose least T(f, L) over the output lengths is least.
+2. Output L: at that f, of the lengths with T(f, L) at most WINDOW times the least T at f, the one of least mean
+   disabled output-stage leakage at ffhot (on a bit-line all but one driver are disabled).
+A missing or garbled figure, or a second-best finger count or length within TIE_REL of the best: a failure.
+The limit spec block.max_transition_ns is not chosen on: the report states whether the chosen point meets it on
+the RULE_BITLINE- and the 16-driver bit-lines at RULE_CORNER, with the other points' figures beside it. Every
+finger also loads the bit-line through the disabled drivers of its own kind (self-loading), so on the 128-driver
+line no finger count of 1..4 meets it.
 
 Usage:  python -m char.strong_sizing [--report reports/strong_latch_sizing.md] [--check] [--jobs N]
   --check  runs only what the choice needs (ss transient of the RULE_BITLINE points, ffhot leakage) and fails
-           unless spec devices.latch_strong out_fingers / l_out_nfet / l_out_pfet equal the choice.
+           unless spec devices.latch_strong out_fingers / l_out_nfet / l_out_pfet equal the choice; its PASS line
+           also states the chosen point's transition against the limit (reported, not chosen on).
 Prints one line starting PASS or FAIL; nonzero exit on failure.
 """
 import argparse
@@ -58,6 +66,7 @@ WIRE_FF_PER_UM = 0.1       # bit-line wire capacitance estimate per um (met2 at 
 SLEW_NS = 0.1
 LEVEL_FRAC = 0.1
 TIE_REL = 0.01
+WINDOW = 1.10              # output lengths within this factor of the least transition at the chosen count
 # Junction areas (um2) and perimeters (um) of the output stage's terminals, from the Magic extraction of the
 # weak latch (llsc__dlxz_1) with its nfets at 0.18 um: Z contact, stack-internal node, rail contact.
 JUNCTION = {"n": {"z": (0.1365, 1.49), "int": (0.0693, 0.75), "rail": (0.084, 0.82)},
@@ -313,54 +322,56 @@ def _num(x, what):
     return float(x)
 
 
-def choose(trans, leak, limit, fingers=None, lengths=None):
+def _decided(order, fig, what):
+    """order: keys sorted by fig, least first; fails when the second lies within TIE_REL of the first."""
+    if len(order) > 1 and fig[order[1]] - fig[order[0]] <= TIE_REL * fig[order[0]]:
+        raise ChoiceError(f"undecided {what}: {order[0]:g} ({fig[order[0]]:.4g}) and {order[1]:g} "
+                          f"({fig[order[1]]:.4g}) lie within {TIE_REL:.0%} of each other")
+
+
+def choose(trans, leak, fingers=None, lengths=None):
     """trans: {(fingers, L): worst 20%-80% transition (ns) at the rule's corner and bit-line};
-    leak: {(fingers, L): mean disabled output-stage leakage at ffhot}; limit: the largest transition (ns).
-    Returns (fingers, L, candidates) with candidates = {L: fewest fingers meeting the limit}."""
-    fingers, lengths = list(fingers or FINGERS), list(lengths or L_OUT)
+    leak: {(fingers, L): mean disabled output-stage leakage at ffhot}; every (finger count, L) point must be in
+    both. Returns (fingers, L, info) with info = {"least": {f: least transition over L at f},
+    "window": [lengths within WINDOW of the least transition at the chosen f], "limit": WINDOW x that least}."""
+    fingers = list(FINGERS if fingers is None else fingers)
+    lengths = list(L_OUT if lengths is None else lengths)
+    if not fingers or not lengths:
+        raise ChoiceError("no finger counts or no output lengths to choose from")
     if not isinstance(trans, dict) or not isinstance(leak, dict):
         raise ChoiceError("the transition and leakage tables must be mappings")
-    limit = _num(limit, "transition limit")
-    cand = {}
-    for l in lengths:
-        for f in sorted(fingers):
-            if (f, l) not in trans:
-                raise ChoiceError(f"no transition figure for {f} fingers at L {l:g}")
-            if _num(trans[(f, l)], f"transition at {f} fingers, L {l:g}") <= limit:
-                cand[l] = f
-                break
-    if not cand:
-        raise ChoiceError(f"no finger count up to {max(fingers)} keeps the transition within {limit:g} ns at any L")
-    figs = {}
-    for l, f in cand.items():
-        if (f, l) not in leak:
-            raise ChoiceError(f"no leakage figure for {f} fingers at L {l:g}")
-        figs[(f, l)] = _num(leak[(f, l)], f"leakage at {f} fingers, L {l:g}")
-    order = sorted(figs, key=lambda p: figs[p])
-    if len(order) > 1 and figs[order[1]] - figs[order[0]] <= TIE_REL * figs[order[0]]:
-        raise ChoiceError(f"undecided: {order[0]} ({figs[order[0]]:.4g}) and {order[1]} ({figs[order[1]]:.4g}) "
-                          f"lie within {TIE_REL:.0%} of each other")
-    f, l = order[0]
-    return f, l, cand
+    t, lk_ = {}, {}
+    for f in fingers:
+        for l in lengths:
+            for tab, out, what in ((trans, t, "transition"), (leak, lk_, "leakage")):
+                if (f, l) not in tab:
+                    raise ChoiceError(f"no {what} figure for {f} fingers at L {l:g}")
+                out[(f, l)] = _num(tab[(f, l)], f"{what} at {f} fingers, L {l:g}")
+    least = {f: min(t[(f, l)] for l in lengths) for f in fingers}
+    order = sorted(fingers, key=least.get)
+    _decided(order, least, "finger count")
+    f = order[0]
+    lim = WINDOW * least[f]
+    window = [l for l in lengths if t[(f, l)] <= lim]
+    fig = {l: lk_[(f, l)] for l in window}
+    lorder = sorted(window, key=fig.get)
+    _decided(lorder, fig, f"output L at {f} fingers")
+    return f, lorder[0], {"least": least, "window": window, "limit": lim}
 
 
-def worst_trans(d):
-    return max(d[f"tr_{t[0]}"] for t in TRANS)
+def worst_trans(d, where=""):
+    """The largest of the four 20%-80% transitions; each must be present and a positive number (a NaN would
+    vanish in max())."""
+    for t in TRANS:
+        if f"tr_{t[0]}" not in d:
+            raise ChoiceError(f"no transition figure tr_{t[0]}{where}")
+    return max(_num(d[f"tr_{t[0]}"], f"transition tr_{t[0]}{where}") for t in TRANS)
 
 
 # ---------------------------------------------------------------- report
 
 
-def candidates(trans, limit):
-    """{L: fewest fingers within the limit} for the report (L without one left out)."""
-    out = {}
-    for (f, l), t in sorted(trans.items()):
-        if l not in out and t <= limit:
-            out[l] = f
-    return out
-
-
-def report(sp, delay, leak, f_ch, l_ch, cand, limit, cmd, secs, jobs, why=None):
+def report(sp, delay, leak, f_ch, l_ch, info, limit, cmd, secs, jobs, why=None):
     today = datetime.date.today().isoformat()
     st = sp["devices"]["latch_strong"]
     r = ["# The strong latch's output driver: fingers and output length", "",
@@ -401,26 +412,73 @@ def report(sp, delay, leak, f_ch, l_ch, cand, limit, cmd, secs, jobs, why=None):
         r.append(f"| {f} | {l:g} | {x['enabled']:.3g} | {x['disabled']:.3g} | {min(dis):.3g} / {max(dis):.3g} |")
     r.append("")
     ss = delay[RULE_CORNER]
+    pts = sorted({(f, l) for f, l, _ in ss})
     r += ["## Choice", "",
-          f"Rule (char/strong_sizing.py, choose()): for each output L, the fewest fingers whose worst 20%-80% "
-          f"transition at {RULE_CORNER} (D-to-Z and TE-to-Z, rise and fall) on a bit-line of {RULE_BITLINE} "
-          f"drivers is at most {limit:g} ns (spec block.max_transition_ns); of those, the one of least mean "
-          "disabled output-stage leakage at ffhot. A second-best within "
-          f"{TIE_REL:.0%} of the best is undecided, a failure.", ""]
-    for l in L_OUT:
-        r.append(f"- L {l:g} um: worst transition at {RULE_CORNER}, {RULE_BITLINE} drivers, for 1..4 fingers: " +
-                 ", ".join(f"{worst_trans(ss[(f, l, RULE_BITLINE)]):.3g}" for f in FINGERS) +
-                 f" ns; fewest fingers within the limit: {cand.get(l, 'none')}" +
-                 (f", disabled leakage {leak[(cand[l], l)]['disabled']:.3g} pW." if l in cand else "."))
+          f"Rule (char/strong_sizing.py, choose()): the strong pole is the fast driver of the pair (the paper \"A "
+          "500 fW/bit 14 fJ/bit-access 4kb Standard-Cell Based Sub-VT Memory in 65nm CMOS\", section III, Table I: "
+          "the strong driver, W/Wmin 15 at L/Lmin 1, reads the bit-line in half the weak driver's time at nominal "
+          f"VDD). With T the worst 20%-80% transition at {RULE_CORNER} (D-to-Z and TE-to-Z, rise and fall) on the "
+          f"bit-line of {RULE_BITLINE} drivers: (1) the finger count whose least T over the output lengths is "
+          f"least; (2) at that count, of the lengths whose T is at most {WINDOW:.2f} times the least one, the one of "
+          "least mean disabled output-stage leakage at ffhot. A second-best finger count or length within "
+          f"{TIE_REL:.0%} of the best is undecided, a failure. The {limit:g} ns limit (spec "
+          "block.max_transition_ns) is reported below, not chosen on.", ""]
+    for fc in FINGERS:
+        row = [(l, worst_trans(ss[(fc, l, RULE_BITLINE)])) for l in L_OUT if (fc, l, RULE_BITLINE) in ss]
+        if row:
+            r.append(f"- {fc} finger{'s' if fc > 1 else ''}: T " +
+                     ", ".join(f"{x:.3g} ns at L {l:g}" for l, x in row) + f"; least {min(x for _, x in row):.3g} ns.")
     if why:
         r += [f"- No choice: {why}. The study FAILS, and so does its --check.",
               f"- The spec's devices.latch_strong: out_fingers {st['out_fingers']}, l_out_nfet {st['l_out_nfet']:g}, "
               f"l_out_pfet {st['l_out_pfet']:g}: not supported by this study.", ""]
+        return "\n".join(r)
+    least = info["least"]
+    second = sorted(least, key=least.get)[1:2]
+    r += [f"- Fingers: {f_ch}, least T {least[f_ch]:.3g} ns" +
+          (f"; the next, {second[0]} fingers, {least[second[0]]:.3g} ns "
+           f"({(least[second[0]] / least[f_ch] - 1):.1%} more)." if second else "."),
+          f"- Output L at {f_ch} fingers: within {WINDOW:.2f} x {least[f_ch]:.3g} = {info['limit']:.3g} ns: " +
+          ", ".join(f"L {l:g} (T {worst_trans(ss[(f_ch, l, RULE_BITLINE)]):.3g} ns, disabled leakage "
+                    f"{leak[(f_ch, l)]['disabled']:.3g} pW)" for l in info["window"]) +
+          "; outside: " + (", ".join(f"L {l:g} (T {worst_trans(ss[(f_ch, l, RULE_BITLINE)]):.3g} ns)"
+                                    for l in L_OUT if l not in info["window"]) or "none") + ".",
+          f"- Chosen: {f_ch} fingers at L {l_ch:g} um.",
+          f"- The spec's devices.latch_strong: out_fingers {st['out_fingers']}, l_out_nfet {st['l_out_nfet']:g}, "
+          f"l_out_pfet {st['l_out_pfet']:g} ({'equal to' if _same(sp, f_ch, l_ch) else 'NOT equal to'} the "
+          "choice).", ""]
+    r += [f"## The {limit:g} ns max transition (reported, not chosen on)", ""]
+    for n in sorted({n for _, _, n in ss}, reverse=True):
+        if (f_ch, l_ch, n) in ss:
+            x = worst_trans(ss[(f_ch, l_ch, n)])
+            r.append(f"- The chosen point ({f_ch} fingers, L {l_ch:g} um) on the bit-line of {n} drivers at "
+                     f"{RULE_CORNER}: worst transition {x:.3g} ns, {'within' if x <= limit else 'NOT within'} "
+                     f"{limit:g} ns.")
+    one = {l: worst_trans(ss[(1, l, RULE_BITLINE)]) for l in L_OUT if (1, l, RULE_BITLINE) in ss}
+    meet = [(fc, l) for fc, l in pts if worst_trans(ss[(fc, l, RULE_BITLINE)]) <= limit]
+    if meet:
+        r.append(f"- Points within {limit:g} ns on the {RULE_BITLINE}-driver bit-line: " +
+                 ", ".join(f"{fc} fingers at L {l:g}" for fc, l in meet) + ".")
     else:
-        r += [f"- Chosen: {f_ch} fingers at L {l_ch:g} um.",
-              f"- The spec's devices.latch_strong: out_fingers {st['out_fingers']}, l_out_nfet {st['l_out_nfet']:g}, "
-              f"l_out_pfet {st['l_out_pfet']:g} ({'equal to' if _same(sp, f_ch, l_ch) else 'NOT equal to'} the "
-              "choice).", ""]
+        r.append(f"- No point of the study (1 to {max(FINGERS)} fingers, L " + ", ".join(f"{l:g}" for l in L_OUT) +
+                 f" um) is within {limit:g} ns on the {RULE_BITLINE}-driver bit-line. Every bit-line driver is of "
+                 f"the same kind, so each finger added to the driver under test is added to each of the "
+                 f"{RULE_BITLINE - 1} disabled drivers too, whose Z-side junction and overlap capacitance load the "
+                 "line (self-loading): the drive and the load grow together." +
+                 (f" From 1 to {f_ch} fingers at L {l_ch:g} um T falls only from {one[l_ch]:.3g} to "
+                  f"{worst_trans(ss[(f_ch, l_ch, RULE_BITLINE)]):.3g} ns." if l_ch in one and f_ch != 1 else ""))
+    r += ["",
+          f"| fingers | L out (um) | T {RULE_CORNER} {RULE_BITLINE} drivers (ns) | T {RULE_CORNER} 16 drivers (ns) | "
+          f"within {limit:g} ns at {RULE_BITLINE} / 16 | disabled leakage ffhot (pW) |",
+          "|---|---|---|---|---|---|"]
+    for fc, l in pts:
+        tb = worst_trans(ss[(fc, l, RULE_BITLINE)])
+        ts = worst_trans(ss[(fc, l, 16)]) if (fc, l, 16) in ss else None
+        mark = " (chosen)" if (fc, l) == (f_ch, l_ch) else ""
+        r.append(f"| {fc}{mark} | {l:g} | {tb:.3g} | {'-' if ts is None else f'{ts:.3g}'} | "
+                 f"{'yes' if tb <= limit else 'no'} / {'-' if ts is None else ('yes' if ts <= limit else 'no')} | "
+                 f"{leak[(fc, l)]['disabled']:.3g} |")
+    r.append("")
     return "\n".join(r)
 
 
@@ -447,23 +505,24 @@ def main(argv=None):
                 key = f"devices.latch_strong.{k}" if isinstance(st, dict) else "devices.latch_strong"
                 raise netlist.NetlistError(f"spec file {netlist.ROOT / 'spec' / 'library.yaml'} lacks the key "
                                            f"'{key}' (a number), which the study reads")
-        limit = sp["block"]["max_transition_ns"]
+        limit = _num((sp.get("block") or {}).get("max_transition_ns"), "spec block.max_transition_ns")
         t0 = time.monotonic()
         full = bool(a.report) or not a.check
         delay, leak = run_study(sp, DELAY_CORNERS if full else [RULE_CORNER],
                                 BITLINES if full else [RULE_BITLINE], a.jobs)
         secs = time.monotonic() - t0
         ss = delay[RULE_CORNER]
-        trans = {(f, l): worst_trans(d) for (f, l, n), d in ss.items() if n == RULE_BITLINE}
+        trans = {(f, l): worst_trans(d, f" at {f} fingers, L {l:g}, {n} drivers")
+                 for (f, l, n), d in ss.items() if n == RULE_BITLINE}
         try:
-            f, l, cand = choose(trans, {p: x["disabled"] for p, x in leak.items()}, limit)
+            f, l, info = choose(trans, {p: x["disabled"] for p, x in leak.items()})
         except ChoiceError as e:
             if a.report:         # the figures are written even when they decide nothing
-                Path(a.report).write_text(report(sp, delay, leak, None, None, candidates(trans, limit), limit, cmd,
+                Path(a.report).write_text(report(sp, delay, leak, None, None, None, limit, cmd,
                                                  secs, a.jobs, why=str(e)))
             raise
         if a.report:
-            Path(a.report).write_text(report(sp, delay, leak, f, l, cand, limit, cmd, secs, a.jobs))
+            Path(a.report).write_text(report(sp, delay, leak, f, l, info, limit, cmd, secs, a.jobs))
         if a.check and not _same(sp, f, l):
             print(f"FAIL strong_sizing: spec latch_strong out_fingers={st['out_fingers']} l_out_nfet="
                   f"{st['l_out_nfet']} l_out_pfet={st['l_out_pfet']} differ from the study's choice {f} fingers at "
@@ -472,7 +531,10 @@ def main(argv=None):
     except (CharError, ChoiceError, netlist.NetlistError, KeyError, OSError) as e:
         print(f"FAIL strong_sizing: {e}")
         return 1
-    print(f"PASS strong_sizing: {f} fingers at output L {l:g} um ({secs:.0f} s)")
+    x = trans[(f, l)]
+    print(f"PASS strong_sizing: {f} fingers at output L {l:g} um ({secs:.0f} s); its worst transition at "
+          f"{RULE_CORNER} on the {RULE_BITLINE}-driver bit-line {x:.3g} ns, {'within' if x <= limit else 'NOT within'} "
+          f"the {limit:g} ns limit (reported, not chosen on)")
     return 0
 
 

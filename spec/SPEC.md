@@ -50,12 +50,17 @@ macro" (cited by paragraph).
 - The strong latch (`devices.latch_strong`): the weak latch's core unchanged, its output 3-state inverter
   `out_fingers` parallel fingers of the stacked pair, each `w_out` wide, at `l_out_nfet` / `l_out_pfet`
   (today 4 fingers of 0.42 um at 0.18 um). The rule of the sizing study (`reports/strong_latch_sizing.md`,
-  `char/strong_sizing.py`): the fewest fingers whose 20%-80% output transition stays within
-  `block.max_transition_ns` (1.5 ns) on a read bit-line of 128 disabled drivers of its own kind plus wire at
-  ss, and of the output lengths studied (0.15, 0.18 um) the one whose candidate leaks least disabled at ffhot.
-  The study finds no finger count from 1 to 4 that meets the limit (its rise transition at ss with 4 fingers
-  at 0.18 um is over 6 ns: each disabled driver of its own kind loads the bit-line more the more
-  fingers it has), so the sizes are not chosen by it yet and its check fails (list of what is not met).
+  `char/strong_sizing.py`) takes the strong pole as the fast driver of the pair ("A 500 fW/bit 14 fJ/bit-access
+  4kb Standard-Cell Based Sub-VT Memory in 65nm CMOS", section III, Table I: the strong driver, W/Wmin 15 at
+  L/Lmin 1, reads the bit-line in half the weak driver's time at nominal VDD). With T the worst 20%-80% output
+  transition at ss on a read bit-line of 128 drivers of its own kind (127 disabled) plus wire: the finger count
+  (1 to 4) whose least T over the output lengths studied (0.15, 0.18 um) is least; at that count, of the lengths
+  whose T is at most 1.10 times the least, the one whose mean disabled output-stage leakage at ffhot is least; a
+  second-best within 1% is undecided and fails. `block.max_transition_ns` (1.5 ns) is reported, not chosen on:
+  every finger also loads the bit-line through the 127 disabled drivers of its own kind, so no count of 1 to 4
+  fingers meets it on the 128-driver bit-line at ss (4 fingers at 0.18 um: 6.22 ns; 2 fingers: 7.23 ns at half
+  the disabled leakage, 74 against 148 pW), while on the 16-driver bit-line the chosen point does (0.83 ns); the
+  list of what is not met carries the 128-driver figure.
 - Any device longer than 0.18 um is at least 0.42 um wide (Magic extracts narrower long devices as
   `special_` devices whose models stop at L = 0.18 um).
 

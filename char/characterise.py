@@ -19,10 +19,11 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from char import cells, netlist
+from char import bitline, cells, netlist
 from char.arcs import constraint, delay, edge, leakage, pincap, power, tristate
 from char.arcs.common import PREP_GAP_NS, T_FIRST
 from char.run import CharError, parse_results, run_deck
+from signoff.common import spec_for_cell
 
 SCHEMA = 1
 
@@ -107,9 +108,19 @@ def ngspice_version():
 
 
 def characterise(cell, corners, net, jobs_n=None, root=netlist.ROOT, progress=False):
-    sp = netlist.spec(root)
+    # the cell's own load index (spec characterisation.cell_loads_pf) stands for loads_pf in every arc
+    sp = spec_for_cell(netlist.spec(root), cell, netlist.NetlistError)
     netlist.read_subckt(net, cell, sp)
     version = ngspice_version()
+    reach = None
+    if cell in (sp["characterisation"].get("bitline_reach") or {}):
+        # the load index must reach the cell's read bit-line (char/bitline.py): checked before any arc runs
+        ok, msg, cap = bitline.check(sp, cell, net, corners, jobs_n or 2, root)
+        if progress:
+            print(f"  characterise {cell}: {msg}", flush=True)
+        if not ok:
+            raise CharError(f"load index does not reach the bit-line: {msg}")
+        reach = {"bitline_pf": cap, "check": msg}
     work = []
     profs = {}
     for c in corners:
@@ -161,6 +172,7 @@ def characterise(cell, corners, net, jobs_n=None, root=netlist.ROOT, progress=Fa
                 "netlist_canonical_sha256": netlist.canonical_sha256(net), "simulator": version,
                 "date": datetime.date.today().isoformat(),
                 "characterisation": sp["characterisation"],
+                "bitline_reach": reach,
                 "jobs": {name: {"seconds": round(secs, 1)} for name, _, secs in results},
                 "results": {name: res for name, res, _ in results}}
         p = Path(root) / "build" / "char" / cell / f"{c}.json"

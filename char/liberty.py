@@ -21,6 +21,7 @@ import sys
 from pathlib import Path
 
 from char import netlist
+from signoff.common import spec_for_cell
 
 NUM_FMT = "{:.6g}"
 LATCH_RESULTS = ["delay_D_Z", "edge_GATE_Z", "tristate_enable_TE_Z", "tristate_disable_TE_Z", "setup_rise_D_GATE",
@@ -387,7 +388,9 @@ def main(argv=None):
                 data = json.loads(jp.read_text())
             except json.JSONDecodeError as e:
                 raise LibertyError(f"{jp}: not JSON: {e}")
-            check(data, sp, a.cell, c)
+            # measured on the cell's own load index (spec characterisation.cell_loads_pf); the header's
+            # templates keep the library's loads_pf, the cell's tables carry their own index
+            check(data, spec_for_cell(sp, a.cell, LibertyError), a.cell, c)
             text = write(sp, a.cell, data, area)
             out = odir / f"{a.cell}__{c}.lib"
             out.parent.mkdir(parents=True, exist_ok=True)

@@ -171,3 +171,37 @@ def verdict(gate: str, what: str, fn) -> int:
 def main_exit(code: int):
     sys.stdout.flush()
     sys.exit(code)
+
+
+def cell_loads_pf(spec: dict, cell: str, error=GateError) -> list:
+    """The load index of one cell's tables: characterisation.cell_loads_pf[cell] when the spec gives one, else
+    characterisation.loads_pf. An override must be a list of positive, strictly increasing numbers of the same
+    length as loads_pf (the Liberty header's templates keep loads_pf; a cell's tables carry their own index)."""
+    ch = spec.get("characterisation") or {}
+    base = ch.get("loads_pf")
+    if not isinstance(base, list) or not base:
+        raise error("spec characterisation.loads_pf missing or empty")
+    over = (ch.get("cell_loads_pf") or {})
+    if not isinstance(over, dict):
+        raise error("spec characterisation.cell_loads_pf is not a mapping of cell to load list")
+    if cell not in over:
+        return list(base)
+    idx = over[cell]
+    if not isinstance(idx, list) or len(idx) != len(base):
+        raise error(f"spec characterisation.cell_loads_pf.{cell} must be a list of {len(base)} loads "
+                    f"(as many as loads_pf), not {idx!r}")
+    try:
+        vals = [float(v) for v in idx]
+    except (TypeError, ValueError):
+        raise error(f"spec characterisation.cell_loads_pf.{cell} holds a value that is not a number: {idx!r}")
+    if any(not v > 0 for v in vals) or any(b <= a for a, b in zip(vals, vals[1:])):
+        raise error(f"spec characterisation.cell_loads_pf.{cell} must be positive and strictly increasing: {idx!r}")
+    return list(idx)
+
+
+def spec_for_cell(spec: dict, cell: str, error=GateError) -> dict:
+    """A copy of the spec whose characterisation.loads_pf is the cell's load index (cell_loads_pf)."""
+    loads = cell_loads_pf(spec, cell, error)
+    out = dict(spec)
+    out["characterisation"] = {**spec["characterisation"], "loads_pf": loads}
+    return out

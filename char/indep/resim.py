@@ -80,6 +80,7 @@ from char.indep import libread, measure, probes, spice
 from char.indep.libread import Group, LibertyError
 from char.indep.logic import CellLogic, LogicError, expr
 from char.indep.probes import ProbeError
+from signoff.common import spec_for_cell
 
 ROOT = Path(__file__).resolve().parents[2]
 TRAN_OPTIONS = "method=gear reltol=1e-4 trtol=1"
@@ -540,7 +541,8 @@ class Gate:
         self.progress = progress
         self.tables: list[tuple] = []       # (pin, related pin, timing type or group, when, table, points)
         self.named_expected = 0
-        self.sp = spice.load_spec()
+        # the cell's own load index (spec characterisation.cell_loads_pf) stands for loads_pf
+        self.sp = spec_for_cell(spice.load_spec(), cell, ResimError)
         self.corner = spice.corner(self.sp, corner_name)
         self.lib_path = Path(lib_path)
         self.netlist = Path(netlist)

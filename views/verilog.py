@@ -32,6 +32,7 @@ import argparse
 import re
 from pathlib import Path
 
+from signoff.common import cell_loads_pf
 from views import liberty as LB
 from views.common import (ROOT, SUPPLY_USE, ViewError, cell_spec, exit_with, lib_path, load_spec,
                           run_verdict, typical_corner, verilog_path)
@@ -135,13 +136,15 @@ def liberty_expr_to_verilog(expr: str, names: set) -> str:
 
 
 # --------------------------------------------------------------------------------- table look-up
-def delay_point(spec: dict) -> tuple[float, float, str]:
-    """(slew ns, load pF, how it was chosen)."""
+def delay_point(spec: dict, cell: str | None = None) -> tuple[float, float, str]:
+    """(slew ns, load pF, how it was chosen). The middle load comes from the cell's own load index (spec
+    characterisation.cell_loads_pf) when the spec gives one."""
     v = (spec.get("views") or {}).get("verilog_delay_point")
     if v:
         return float(v["input_slew_ns"]), float(v["load_pf"]), "spec views.verilog_delay_point"
     ch = spec.get("characterisation") or {}
-    slews, loads = ch.get("input_slews_ns"), ch.get("loads_pf")
+    slews = ch.get("input_slews_ns")
+    loads = cell_loads_pf(spec, cell, ViewError) if cell and ch.get("loads_pf") else ch.get("loads_pf")
     if not slews or not loads:
         raise ViewError("spec characterisation.input_slews_ns / loads_pf missing")
     return (float(slews[len(slews) // 2]), float(loads[len(loads) // 2]),
@@ -219,7 +222,7 @@ def module_text(cell: str, spec: dict, lib: LB.Group | None, corner: str) -> str
     cs = cell_spec(spec, cell)
     ins, outs = [str(p) for p in cs["inputs"]], [str(p) for p in cs["outputs"]]
     sups = [str(p) for p in cs["pins"] if p in SUPPLY_USE]
-    slew, load, how = delay_point(spec)
+    slew, load, how = delay_point(spec, cell)
     head = [f"// {cell}: behavioural model with specify delays, written by views/verilog.py."]
     if lib is not None:
         head.append(f"// Specify numbers: the {corner} Liberty's table entries at input slew {slew:g} ns and "

@@ -24,6 +24,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from signoff.common import cell_loads_pf
 from views import liberty as LB
 from views.common import (ROOT, SUPPLY_USE, ViewError, cell_spec, exit_with, lib_path, load_spec,
                           typical_corner, verilog_path)
@@ -37,12 +38,13 @@ RE_W = re.compile(rf"^\$width \((posedge|negedge) (\w+), {NUM}\);$")
 ALLOWED_IVERILOG_WARNING = "Timing checks are not supported"
 
 
-def delay_point(spec):
+def delay_point(spec, cell=None):
     v = (spec.get("views") or {}).get("verilog_delay_point")
     if v:
         return float(v["input_slew_ns"]), float(v["load_pf"])
     ch = spec["characterisation"]
-    s, c = list(ch["input_slews_ns"]), list(ch["loads_pf"])
+    # the cell's own load index (spec characterisation.cell_loads_pf) when the spec gives one
+    s, c = list(ch["input_slews_ns"]), list(cell_loads_pf(spec, cell, ViewError) if cell else ch["loads_pf"])
     return float(s[len(s) // 2]), float(c[len(c) // 2])
 
 
@@ -115,7 +117,7 @@ def check_cell(cell: str, spec: dict, root: Path, vfile: Path | None = None,
     if lib.get("time_unit") != "1ns":
         raise ViewError(f"{lfile}: time_unit {lib.get('time_unit')!r}, expected \"1ns\"")
     tmpls = LB.templates(lib)
-    slew, load = delay_point(spec)
+    slew, load = delay_point(spec, cell)
     arcs = {}
     for pg in cg.groups("pin"):
         for t in pg.groups("timing"):

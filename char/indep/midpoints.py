@@ -95,7 +95,9 @@ def write_report(cells: list[str], corners: list[str], cmd: str, path: Path) -> 
              f"Grid of the spec: input_slews_ns {sp['characterisation']['input_slews_ns']}, loads_pf "
              f"{sp['characterisation']['loads_pf']}, constraint_slews_ns "
              f"{sp['characterisation']['constraint_slews_ns']}, disable_slews_ns "
-             f"{sp['characterisation']['disable_slews_ns']}.", ""]
+             f"{sp['characterisation']['disable_slews_ns']}." +
+             "".join(f" {c}'s own load index (cell_loads_pf): {v}." for c, v in
+                     sorted((sp['characterisation'].get('cell_loads_pf') or {}).items())), ""]
     ok_all, outside = True, []
     inputs = []
     for cell in cells:

@@ -313,6 +313,9 @@ def path_with(bin_dir: Path) -> dict:
 # loudly in apply_patch). Regenerate them from the current CDL with:
 #     .venv/bin/python tests/signoff_helpers.py
 LVS_PATCH_DEVICE = "XN6A"      # an nfet of the output stack of llsc__dlxz_1
+# every latch drive with LVS patches, and the device they change: an nfet of its output stack (the strong
+# latch's first output finger)
+LVS_PATCH_DEVICES = {"llsc__dlxz_1": LVS_PATCH_DEVICE, "llsc__dlxz_4": "XN6AA"}
 LVS_PATCH_CASES = [            # (suffix, parameter or 'ports', factor, must LVS pass?)
     ("w_plus_1p1", "w", 1.011, False),
     ("w_minus_1p1", "w", 0.989, False),
@@ -367,5 +370,6 @@ def make_lvs_patches(cell: str = OUR_LVS_CELL, device: str = LVS_PATCH_DEVICE) -
 
 
 if __name__ == "__main__":
-    for p in make_lvs_patches():
-        print(p)
+    for c, dev in LVS_PATCH_DEVICES.items():
+        for p in make_lvs_patches(c, dev):
+            print(p)

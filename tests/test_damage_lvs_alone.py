@@ -33,7 +33,10 @@ Each gate's result on each copy writes one line to build/reports/damage.txt (con
 gates that must pass, conftest.record_damage for LVS). The tests run in that order: the gates that must
 pass on every copy first, then LVS.
 
-Needs build/gds/ (latch, tap and fill; make cells) and $PDK_ROOT. Run time: about 6 minutes on 2 cores
+The strong latch llsc__dlxz_4 has the five CDL copies too (tests/cases/lvs_dlxz_4_*.patch, device XN6AA): LVS
+must fail on each (test_strong_lvs_fails; the comment above it says why the other gates do not run there).
+
+Needs build/gds/ (both latches, tap and fill; make cells) and $PDK_ROOT. Run time: about 6 minutes on 2 cores
 (per copy: the latch build about 6 s, Magic DRC about 4 s, KLayout DRC about 8 s, XOR and LEF gate about
 1 s each, extraction about 2 s, the functional simulation about 30 s with its two corners side by side, LVS
 about 1 s).
@@ -41,9 +44,9 @@ about 1 s).
 import klayout.db as db
 import pytest
 
-from conftest import PY, ROOT, record_damage, record_pass, run
+from conftest import PY, ROOT, apply_patch, make_copy, record_damage, record_pass, run
 from damage_helpers import LATCH, PLACE_ARGS, damaged_copy, gate_verdict, require_build
-from signoff_helpers import LVS_PATCH_CASES, failed, gate, hd_gds, lvs_patch_name, passed
+from signoff_helpers import LVS_PATCH_CASES, LVS_PATCH_DEVICES, failed, gate, hd_gds, lvs_patch_name, passed
 
 DEVICE = "N6A"                   # the device the W/L copies change (XN6A in the CDL)
 LAYOUT_PATCHES = {"l_drawn_plus_5nm": ("dmg_n6a_l_plus_5nm.patch", "layout N6A L +5 nm"),
@@ -179,4 +182,41 @@ def test_lvs_fails(tmp_path_factory, key):
     assert caught, out
     if param == "ports":
         report = (copy / "build" / "signoff" / "lvs" / LATCH / "lvs_report.txt").read_text()
+        assert "Final result: Circuits match uniquely." in report      # netgen alone did not notice
+
+
+# ---- the strong latch llsc__dlxz_4: the same CDL copies (tests/cases/lvs_dlxz_4_*.patch, device XN6AA, the nfet
+# of its first output finger: signoff_helpers.LVS_PATCH_DEVICES). These patches change the CDL only and the
+# layout source takes its sizes from the spec, so each copy takes the strong latch's GDS as built (build/gds/)
+# instead of rebuilding it: the layout every layout gate reads on such a copy is the product's own file, signed
+# off by make all's sign-off steps, so here only LVS runs on each copy, and it must fail naming what was planted.
+STRONG = "llsc__dlxz_4"
+STRONG_DEVICE = LVS_PATCH_DEVICES[STRONG]
+STRONG_COPIES = {suffix: param for suffix, param, _f, ok in LVS_PATCH_CASES if not ok}
+
+
+@pytest.mark.parametrize("suffix", list(STRONG_COPIES))
+def test_strong_lvs_fails(tmp_path, suffix):
+    gds = f"gds/{STRONG}.gds"
+    require_build([gds])
+    copy = make_copy(tmp_path / "repo", with_build=(gds,))
+    patch = lvs_patch_name(STRONG, suffix)
+    apply_patch(copy, patch)
+    param = STRONG_COPIES[suffix]
+    factor = {c[0]: c[2] for c in LVS_PATCH_CASES}[suffix]
+    what = "CDL ports D<->GATE" if param == "ports" else f"CDL {STRONG_DEVICE} {param.upper()} x{factor}"
+    rc, out = gate("lvs", ["--cell", STRONG], copy)
+    if param == "ports":
+        why = "not the spec's pin list"
+        named = why in out
+    else:
+        dev = STRONG_DEVICE.removeprefix("X")
+        why = f"property errors on {dev} {param.upper()}"
+        named = "property errors" in out and f'nfet_01v8:{dev}", [["{param}",' in out
+    caught = failed(rc, out) and named
+    record_damage(f"{patch.removesuffix('.patch')}: {what}", "signoff.lvs", caught,
+                  (f"gate failed naming {why} | " if caught else "") + gate_verdict(out))
+    assert caught, out
+    if param == "ports":
+        report = (copy / "build" / "signoff" / "lvs" / STRONG / "lvs_report.txt").read_text()
         assert "Final result: Circuits match uniquely." in report      # netgen alone did not notice

@@ -35,23 +35,24 @@ def place_gds() -> list[str]:
     return [f"gds/{c}.gds" for c in [TAP, *FILLS]]
 
 
-def build_latch(copy_dir: Path) -> Path:
-    """Rebuild build/gds/llsc__dlxz_1.gds inside the copy from the copy's (patched) source."""
-    rc, out = run([PY, "-m", "tech.build", LATCH], cwd=copy_dir, timeout=BUILD_TIMEOUT_S)
-    gds = copy_dir / "build" / "gds" / f"{LATCH}.gds"
-    assert rc == 0 and gds.is_file(), f"tech.build {LATCH} failed in the damaged copy {copy_dir}:\n{out}"
+def build_latch(copy_dir: Path, cell: str = LATCH) -> Path:
+    """Rebuild build/gds/<cell>.gds (default llsc__dlxz_1) inside the copy from the copy's (patched) source."""
+    rc, out = run([PY, "-m", "tech.build", cell], cwd=copy_dir, timeout=BUILD_TIMEOUT_S)
+    gds = copy_dir / "build" / "gds" / f"{cell}.gds"
+    assert rc == 0 and gds.is_file(), f"tech.build {cell} failed in the damaged copy {copy_dir}:\n{out}"
     return gds
 
 
-def damaged_copy(tmp_path_factory, patch: str) -> Path:
-    """A repository copy with tests/cases/<patch> applied and the latch GDS rebuilt (cached per session)."""
+def damaged_copy(tmp_path_factory, patch: str, cell: str = LATCH) -> Path:
+    """A repository copy with tests/cases/<patch> applied and the GDS of `cell` (default the weak latch)
+    rebuilt (cached per session)."""
     if patch in _COPIES:
         return _COPIES[patch]
     require_build(place_gds())
     dest = tmp_path_factory.mktemp(patch.replace(".patch", "")) / "repo"
     make_copy(dest, with_build=tuple(place_gds()))
     apply_patch(dest, patch)
-    build_latch(dest)
+    build_latch(dest, cell)
     _COPIES[patch] = dest
     return dest
 

@@ -42,6 +42,23 @@ LEF_SHIFT_UM = 0.5
 N_GATES = '        npoly(x, ybar_b[0] if nb == "bar" else yn_end, yn_stub)\n'
 L_STEP_UM = 0.005                # one step of the 5 nm grid
 LATCH_LIB_TT = "cells/llsc__dlxz_1/llsc__dlxz_1__tt.lib"
+# --- the strong latch llsc__dlxz_4: its committed LEF and tt Liberty, and the latch plan both drives share ----
+STRONG = "llsc__dlxz_4"
+STRONG_LEF = f"cells/{STRONG}/{STRONG}.lef"
+STRONG_LIB_TT = f"cells/{STRONG}/{STRONG}__tt.lib"
+LATCH_PLAN = "tech/latch.py"
+PLAN_Q_ROUTE = '    P.rect(c, "li1", _s(gx["a6"] - hc - li5), pin0, cx["q"] + hl, pin1)       # q route\n'
+STRONG_FEEDBACK_CUT = (
+    '    if name == "llsc__dlxz_4":\n'
+    '        # DELIBERATE TEST BUG (tests/cases/dmg_dlxz_4_feedback_cut.patch): in the strong latch only, the q route\n'
+    '        # is drawn in two pieces with a gap of li.3 + 0.03 um over column a7, so the q poly contact on a6 (the\n'
+    '        # input of the feedback 3-state inverter, gates of P5A and N5A) no longer reaches the q strap: the\n'
+    '        # feedback path into m is cut. The weak latch, drawn by the same plan, keeps its q route.\n'
+    '        cut0, cut1 = _s(gx["a7"] - (R.LI_S + 0.03) / 2), _s(gx["a7"] + (R.LI_S + 0.03) / 2)\n'
+    '        P.rect(c, "li1", _s(gx["a6"] - hc - li5), pin0, cut0, pin1)   # q route, left piece (a6 side)\n'
+    '        P.rect(c, "li1", cut1, pin0, cx["q"] + hl, pin1)              # q route, right piece (q strap side)\n'
+    '    else:\n'
+    '    ' + PLAN_Q_ROUTE)
 
 
 def _spacing_edit(delta_um: float, patch_name: str) -> str:
@@ -235,6 +252,26 @@ DAMAGES = [
         "(pin Z, related_pin D, combinational) at the table's first corner (first input slew, first load). "
         "The regeneration gate (views.liberty_gate) and the re-simulation gate (char.indep.resim) must fail.",
         _lib_halve),
+]
+
+# the strong latch's copies (tests/test_damage_lef.py, tests/test_damage_liberty.py, tests/test_damage_lvs.py)
+DAMAGES += [
+    Dmg("dmg_dlxz_4_lef_pin_moved.patch", STRONG_LEF, "tests/test_damage_lef.py",
+        f"in the committed LEF of llsc__dlxz_4 the PORT rectangle of pin D is moved {LEF_SHIFT_UM} um to the "
+        "right, off the drawn D pin shape. The LEF gate (views.lef_gate) must fail.",
+        _lef_shift),       # pin D's LEF block has the same form in both latches' LEF
+    Dmg("dmg_dlxz_4_liberty_delay_halved.patch", STRONG_LIB_TT, "tests/test_damage_liberty.py",
+        "in the committed tt Liberty of llsc__dlxz_4 one delay is halved: cell_rise of the D->Z arc "
+        "(pin Z, related_pin D, combinational) at the table's first corner (first input slew, first load). "
+        "The regeneration gate (views.liberty_gate) and the re-simulation gate (char.indep.resim) must fail.",
+        _lib_halve),
+    Dmg("dmg_dlxz_4_feedback_cut.patch", LATCH_PLAN, "tests/test_damage_lvs.py",
+        "the latch feedback of llsc__dlxz_4 is cut in the layout (the plan both latch drives share, for the "
+        "strong latch only): the li1 q route that carries q from the q strap to the poly contact of the "
+        "feedback 3-state inverter (gates of P5A and N5A, column a6) is drawn in two pieces with a 0.2 um gap "
+        "(above li.3, so both DRC gates must pass on this copy). LVS (signoff.lvs) must fail, and so must the "
+        "functional simulation (char.functional) of the pex netlist extracted from the damaged layout.",
+        lambda t: _replace_once(t, PLAN_Q_ROUTE, STRONG_FEEDBACK_CUT, "the q route of the latch plan")),
 ]
 
 

@@ -20,65 +20,81 @@ changes a value of the Liberty, not the decks, so after `make central` (whose re
 the committed file's runs) every deck of the damaged copy is found there. Run time: the regeneration gate about
 2 s; the re-simulation gate a few seconds with that store filled, about 4.5 minutes with an empty one (8
 ngspice jobs; LLSC_CHAR_JOBS, default the number of cores) and longer on fewer cores.
+
+The strong latch llsc__dlxz_4 has the same damage (tests/cases/dmg_dlxz_4_liberty_delay_halved.patch, its
+committed tt Liberty), run the same way on build/char/llsc__dlxz_4/tt.json and build/pex/llsc__dlxz_4.spice
+(make central characterises and re-simulates it, which fills the store of runs for its copy).
 """
 import json
 import os
 
+import pytest
+
 from conftest import PY, ROOT, apply_patch, make_copy, record_damage, run
 from damage_helpers import LATCH, gate_verdict, make_dmg_patches, require_build
 
-PATCH = "dmg_liberty_delay_halved.patch"
-FAULT = "dmg_liberty_delay_halved: D->Z cell_rise/2"
+STRONG = "llsc__dlxz_4"
+PATCHES = {LATCH: "dmg_liberty_delay_halved.patch", STRONG: "dmg_dlxz_4_liberty_delay_halved.patch"}
+CELLS = list(PATCHES)
 CORNER = "tt"
-JSON = f"char/{LATCH}/{CORNER}.json"
-PEX = f"pex/{LATCH}.spice"
-LIB = f"cells/{LATCH}/{LATCH}__{CORNER}.lib"
+
+
+def names(cell):
+    """(patch, fault text, JSON, pex, Liberty) of one cell's copy."""
+    patch = PATCHES[cell]
+    return (patch, f"{patch.removesuffix('.patch')}: D->Z cell_rise/2", f"char/{cell}/{CORNER}.json",
+            f"pex/{cell}.spice", f"cells/{cell}/{cell}__{CORNER}.lib")
+
 NAMED_POINT = "Z from D, combinational, point (0, 0)"      # resim's label of the halved entry
 RESIM_TIMEOUT_S = 7200                                      # safety net; a time-out is a failure
 CACHE_ENV = {"LLSC_INDEP_CACHE": str(ROOT / "build" / "indep" / "cache")}   # runs by deck hash (see above)
 
 
-def halved_entry(repo):
+def halved_entry(repo, lib):
     """(committed value, halved value) of the entry the patch halves, read from the copy before patching."""
-    return make_dmg_patches().lib_halved_entry((repo / LIB).read_text())
+    return make_dmg_patches().lib_halved_entry((repo / lib).read_text())
 
 
 def lines_of(out):
     return [l for l in out.splitlines() if l.startswith(("PASS", "FAIL"))]
 
 
-def test_liberty_delay_halved_fails_liberty_gate(tmp_path):
-    require_build([JSON])
-    repo = make_copy(tmp_path / "repo", with_build=(JSON,))
-    rc, out = run([PY, "-m", "char.liberty", "--cell", LATCH, "--corners", CORNER,
-                   "--out-dir", f"build/char/{LATCH}"], cwd=repo, timeout=600)
-    assert rc == 0 and (repo / "build" / "char" / LATCH / f"{LATCH}__{CORNER}.lib").is_file(), out
-    gate = [PY, "-m", "views.liberty_gate", LATCH, "--corners", CORNER]
+@pytest.mark.parametrize("cell", CELLS)
+def test_liberty_delay_halved_fails_liberty_gate(tmp_path, cell):
+    patch, fault, json_rel, pex, lib = names(cell)
+    require_build([json_rel])
+    repo = make_copy(tmp_path / "repo", with_build=(json_rel,))
+    rc, out = run([PY, "-m", "char.liberty", "--cell", cell, "--corners", CORNER,
+                   "--out-dir", f"build/char/{cell}"], cwd=repo, timeout=600)
+    assert rc == 0 and (repo / "build" / "char" / cell / f"{cell}__{CORNER}.lib").is_file(), out
+    gate = [PY, "-m", "views.liberty_gate", cell, "--corners", CORNER]
     rc, out = run(gate, cwd=repo, timeout=600)
     assert rc == 0 and [l[:4] for l in lines_of(out)] == ["PASS"], \
-        f"the committed {LIB} does not pass the regeneration gate before the patch, so the damage test " \
+        f"the committed {lib} does not pass the regeneration gate before the patch, so the damage test " \
         f"would prove nothing:\n{out[-3000:]}"
-    old, new = halved_entry(repo)
-    apply_patch(repo, PATCH)
+    old, new = halved_entry(repo, lib)
+    apply_patch(repo, patch)
     rc, out = run(gate, cwd=repo, timeout=600)
     hit = [l.strip() for l in out.splitlines()          # the gate's failure lines (not its "worst" summary)
            if "related_pin=D timing_type=combinational" in l and "cell_rise(" in l and "values[0][0]" in l
            and "off by" in l]
     caught = rc != 0 and [l[:4] for l in lines_of(out)] == ["FAIL"] and len(hit) == 1 and f"{new:g}" in hit[0]
-    record_damage(FAULT, "views.liberty_gate", caught,
+    record_damage(fault, "views.liberty_gate", caught,
                   f"{old:g} -> {new:g} ns; " + (hit[0][-150:] + " | " if hit else "") + gate_verdict(out))
     assert caught, out
 
 
-def test_liberty_delay_halved_fails_resim(tmp_path):
-    require_build([PEX])
-    repo = make_copy(tmp_path / "repo", with_build=(PEX,))
-    old, new = halved_entry(repo)
-    apply_patch(repo, PATCH)
+@pytest.mark.parametrize("cell", CELLS)
+def test_liberty_delay_halved_fails_resim(tmp_path, cell):
+    patch, fault, json_rel, pex, lib = names(cell)
+    require_build([pex])
+    repo = make_copy(tmp_path / "repo", with_build=(pex,))
+    old, new = halved_entry(repo, lib)
+    apply_patch(repo, patch)
     jobs = os.environ.get("LLSC_CHAR_JOBS") or str(os.cpu_count() or 2)
-    rc, out = run([PY, "-m", "char.indep.resim", "--cell", LATCH, "--corner", CORNER, "--jobs", jobs],
+    rc, out = run([PY, "-m", "char.indep.resim", "--cell", cell, "--corner", CORNER, "--jobs", jobs],
                   cwd=repo, timeout=RESIM_TIMEOUT_S, env=CACHE_ENV)
-    res = repo / "build" / "indep" / "resim" / LATCH / CORNER / "results.json"
+    res = repo / "build" / "indep" / "resim" / cell / CORNER / "results.json"
     assert res.is_file(), f"the re-simulation gate wrote no {res}:\n{out[-3000:]}"
     checks = [c for c in json.loads(res.read_text())["checks"]
               if c["etype"] == "cell_rise" and c["where"].startswith(NAMED_POINT)]
@@ -89,7 +105,7 @@ def test_liberty_delay_halved_fails_resim(tmp_path):
     rejected = mine is not None and abs(c["lib"] - new) < 1e-9 and not c["ok"]
     baseline_ok = mine is not None and abs(old - mine) <= max(rel * abs(mine), ab)
     caught = rc not in (0, 124) and [l[:4] for l in lines_of(out)] == ["FAIL"] and rejected
-    record_damage(FAULT, "char.indep.resim", caught,
+    record_damage(fault, "char.indep.resim", caught,
                   f"{old:g} -> {new:g} ns; simulated {mine if mine is None else round(mine, 5)} ns, band rel {rel} abs {ab}; "
                   f"the committed {old:g} {'inside' if baseline_ok else 'OUTSIDE'} the band | "
                   + gate_verdict(out))

@@ -50,6 +50,26 @@ or 125 C, largest delay over the input slews and loads), measured on the extract
 not the slower temperature. Only one RC corner exists here: Magic's sky130A extraction style for cells and
 the sky130hs platform's `setRC.tcl` for the block; min and max RC corners are on the list of what is not met.
 
+## Liberty load index
+- Every logic cell's delay, transition and internal-power tables take `characterisation.loads_pf`
+  (0.002 to 0.04 pF), unless `characterisation.cell_loads_pf` gives the cell its own index of as many points
+  (the Liberty header's templates keep `loads_pf`; the cell's tables carry their own `index_2`). The
+  characteriser, the Liberty writer's check, the re-simulation, the Verilog view's delay point and the
+  interpolation study all read the cell's own index.
+- `llsc__dlxz_4` (the strong latch) takes 0.005, 0.01, 0.05, 0.2, 0.5 pF: its last point reaches the read
+  bit-line of 128 disabled drivers of its own kind plus the wire, so a macro on that bit-line never reads its
+  tables by extrapolation (design request, the strong latch's Liberty). The index holds 0.01 pF, the Verilog
+  delay point's load.
+- That bit-line, as `python -m char.bitline --cell llsc__dlxz_4 --pex` computed it on the extracted cell
+  (and `char.characterise` checks it before any arc runs, failing when the index's last point is below it):
+  Z's capacitance to ground of one disabled copy (TE low; charge into Z over a 0-to-VDD ramp, divided by VDD)
+  is 2.956 fF at tt, 3.06 fF at ss and 2.854 fF at ffhot, the same with 0 or 1 stored; 128 x 3.06 fF =
+  0.392 pF. The wire is 128 x 3.33 um (one row height per driver) of met2 at 97.8 aF/um: minimum-width met2
+  (0.14 um) over local interconnect with the nominal figures of the extract section of Magic's sky130A
+  technology file (metal2 over locali, overlap 37.56 aF/um^2 and side overlap 46.28 aF/um per edge), 0.042 pF.
+  Total 0.4334 pF, under the index's last point of 0.5 pF. Coupling to neighbouring met2 wires is not counted
+  in the wire figure.
+
 ## Block, SDC, derates and limits
 `block:` in the YAML: clock port and period, input and output delays, output load, input transition, early
 and late derates, max transition and max capacitance. The block flow and STA generate their SDC from these,

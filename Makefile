@@ -11,12 +11,12 @@ export TMPDIR := /tmp
 # gate with its Liberty arcs, then the row cells the routed block needs and the block, then more cells.
 CENTRAL := llsc__dlxz_1
 # the strong latch: the weak latch's core with a four-finger output stage; it takes the central sign-off,
-# extraction and functional steps (its Liberty, LEF and Verilog views join CELLS and LOGIC when they exist)
+# extraction, functional, characterisation, Liberty and re-simulation steps; its views are in CELLS and LOGIC
 STRONG  := llsc__dlxz_4
 LATCHES := $(CENTRAL) $(STRONG)
 ROW     := llsc__buf_2 llsc__conb_1 llsc__tap_1 llsc__fill_1 llsc__fill_2
-CELLS   := $(CENTRAL) $(ROW)
-LOGIC   := llsc__dlxz_1 llsc__buf_2 llsc__conb_1
+CELLS   := $(LATCHES) $(ROW)
+LOGIC   := $(LATCHES) llsc__buf_2 llsc__conb_1
 TAP     := llsc__tap_1
 FILLS   := llsc__fill_1 llsc__fill_2
 PLACE   := --tap $(TAP) --fill $(FILLS)
@@ -53,7 +53,7 @@ lint: setup
 	$(T) lint bash scripts/lint.sh
 
 cells: setup lint
-	$(T) cells $(PY) -m tech.build $(CELLS) $(STRONG)
+	$(T) cells $(PY) -m tech.build $(CELLS)
 
 # sign-off of a group of cells: both DRC decks, LVS with the port-order check, XOR against the kit
 define signoff_steps
@@ -79,10 +79,10 @@ central: cells
 	$(T) models $(PY) -m char.models --check --jobs $(JOBS)
 	$(T) slow-corner $(PY) -m char.slow_corner --pex --jobs $(JOBS) --report build/reports/slow_corner.md
 	$(call each,functional-central,$(LATCHES),$(PY) -m char.functional --cell {} --pex)
-	$(call each,characterise-central,$(CENTRAL),$(PY) -m char.characterise --cell {} --pex --jobs $(JOBS))
-	$(call each,liberty-central,$(CENTRAL),$(PY) -m char.liberty --cell {} --out-dir build/char/{})
-	$(call each,resim-central-tt,$(CENTRAL),$(PY) -m char.indep.resim --cell {} --corner tt --jobs $(JOBS))
-	$(call each,resim-central-ss,$(CENTRAL),$(PY) -m char.indep.resim --cell {} --corner ss --jobs $(JOBS))
+	$(call each,characterise-central,$(LATCHES),$(PY) -m char.characterise --cell {} --pex --jobs $(JOBS))
+	$(call each,liberty-central,$(LATCHES),$(PY) -m char.liberty --cell {} --out-dir build/char/{})
+	$(call each,resim-central-tt,$(LATCHES),$(PY) -m char.indep.resim --cell {} --corner tt --jobs $(JOBS))
+	$(call each,resim-central-ss,$(LATCHES),$(PY) -m char.indep.resim --cell {} --corner ss --jobs $(JOBS))
 
 row: central
 	$(call signoff_steps,row,$(ROW))
@@ -117,13 +117,13 @@ test: all
 
 # Single steps over every cell, for working on one step (`make all` runs them in the CI order above).
 drc: cells
-	$(call each,drc-magic,$(CELLS) $(STRONG),$(PY) -m signoff.magic_drc --cell {} $(PLACE))
-	$(call each,drc-klayout,$(CELLS) $(STRONG),$(PY) -m signoff.klayout_drc --cell {} $(PLACE))
+	$(call each,drc-magic,$(CELLS),$(PY) -m signoff.magic_drc --cell {} $(PLACE))
+	$(call each,drc-klayout,$(CELLS),$(PY) -m signoff.klayout_drc --cell {} $(PLACE))
 	$(mixed_drc)
 lvs: cells
-	$(call each,lvs,$(CELLS) $(STRONG),$(PY) -m signoff.lvs --cell {})
+	$(call each,lvs,$(CELLS),$(PY) -m signoff.lvs --cell {})
 pex: cells
-	$(call each,pex,$(LOGIC) $(STRONG),$(PY) -m signoff.extract --cell {} --mode pex)
+	$(call each,pex,$(LOGIC),$(PY) -m signoff.extract --cell {} --mode pex)
 lib: pex
 	$(call each,characterise,$(LOGIC),$(PY) -m char.characterise --cell {} --pex --jobs $(JOBS))
 	$(call each,liberty,$(LOGIC),$(PY) -m char.liberty --cell {} --out-dir build/char/{})

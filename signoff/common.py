@@ -199,9 +199,16 @@ def cell_loads_pf(spec: dict, cell: str, error=GateError) -> list:
     return list(idx)
 
 
+def base_loads(spec: dict) -> list:
+    """The library grid's loads: characterisation.library_loads_pf of a spec made for one cell, else loads_pf."""
+    ch = spec["characterisation"]
+    return ch.get("library_loads_pf") or ch["loads_pf"]
+
+
 def spec_for_cell(spec: dict, cell: str, error=GateError) -> dict:
-    """A copy of the spec whose characterisation.loads_pf is the cell's load index (cell_loads_pf)."""
+    """A copy of the spec whose characterisation.loads_pf is the cell's load index (cell_loads_pf); the library
+    grid's loads stay as characterisation.library_loads_pf."""
     loads = cell_loads_pf(spec, cell, error)
     out = dict(spec)
-    out["characterisation"] = {**spec["characterisation"], "loads_pf": loads}
+    out["characterisation"] = {**spec["characterisation"], "loads_pf": loads, "library_loads_pf": list(base_loads(spec))}
     return out

@@ -20,6 +20,11 @@ WINDOW_MIN_NS = 3.0        # window_ns(): the span of a point with no load and a
 WINDOW_NS_PER_PF = 550.0   # ... plus the input ramp, plus this much per pF of load (the weak latch at ss: 20%-80%
                            # transition about 160 ns/pF, so 1% of VDD is reached about 4.5 time constants, near
                            # 520 ns/pF, after the output's 50% point)
+WINDOW_NS_PER_PF_PAST_GRID = 80.0  # loads past the last point of the library's grid (characterisation.loads_pf),
+                           # which only a cell with its own load index reaches (cell_loads_pf: the strong latch, up
+                           # to 0.5 pF): every measured edge's span grows by this much per pF past that point
+                           # (window_ns, past_grid_ns). The strong latch at ss into 0.5 pF was still 3% of VDD from
+                           # its rail 25 ns after its edge, and within 1% at 0.2 pF
 PREP_GAP_NS = 10.0         # span after a preparatory event
 OPENER_PREP_NS = 5.0       # span after each of the two preparatory events of an opener point (common.opener_point)
 ENABLE_PREP_NS = 15.0      # the same for the three-state enable (opener TE), whose edge also takes a full WINDOW_NS:
@@ -68,7 +73,18 @@ def window_ns(sp, slew_ns, load_pf):
     at the smallest load came out up to 0.8% lower (the supply current's tail after the span), inside the
     re-simulation band of 5%."""
     w = WINDOW_MIN_NS + ramp(sp, slew_ns) + WINDOW_NS_PER_PF * load_pf
-    return min(WINDOW_NS, math.ceil(2 * w) / 2)          # on a 0.5 ns grid: event times print exactly
+    # on a 0.5 ns grid: event times print exactly
+    return min(WINDOW_NS, math.ceil(2 * w) / 2) + past_grid_ns(sp, load_pf)
+
+
+def past_grid_ns(sp, load_pf):
+    """Extra span of a measured edge into a load past the library grid's last point (WINDOW_NS_PER_PF_PAST_GRID
+    per pF past it, on a 0.5 ns grid); 0 for every load of the library grid. The library grid is
+    characterisation.library_loads_pf when the spec was made for one cell (signoff.common.spec_for_cell), else
+    characterisation.loads_pf."""
+    ch = sp["characterisation"]
+    top = max(float(v) for v in (ch.get("library_loads_pf") or ch["loads_pf"]))
+    return math.ceil(2 * WINDOW_NS_PER_PF_PAST_GRID * max(0.0, float(load_pf) - top)) / 2
 
 
 def edge_meas(b, tag, in_pin, in_edge, out_pin, out_edge, t0, t1, energy=True):
@@ -112,7 +128,7 @@ def opener_point(b, tag, prof, opener, slew_ns, load_pf, const):
     three_state_enable) while D already holds the new value. For each output edge (rise, then fall): opener
     falls (prep slew), OPENER_PREP_NS later D changes, OPENER_PREP_NS later opener rises with slew_ns and the
     output edge is measured over one window (window_ns); for the TE opener (three_state_enable) ENABLE_PREP_NS
-    and WINDOW_NS instead. Before each of these three events the cell must have settled (b.settle;
+    and WINDOW_NS (plus past_grid_ns) instead. Before each of these three events the cell must have settled (b.settle;
     Z counts as driven while TE is high). `const`: {pin: level} of the inputs held.
     Returns [(edge tag, out_edge)] and appends the old-level checks to b.checks."""
     sp = b.sp
@@ -131,7 +147,7 @@ def opener_point(b, tag, prof, opener, slew_ns, load_pf, const):
         t_open = t_d + prep_ns
         d_ev.append((t_d, d_level))
         pts += [(t, b.vdd), (t + prep, 0.0), (t_open, 0.0), (t_open + ramp(sp, slew_ns), b.vdd)]
-        win = WINDOW_NS if enable else window_ns(sp, slew_ns, load_pf)
+        win = WINDOW_NS + past_grid_ns(sp, load_pf) if enable else window_ns(sp, slew_ns, load_pf)
         spans.append((out_edge, t, t_d, t_open, t_open + win))
         t = t_open + win
     for p, v in const.items():

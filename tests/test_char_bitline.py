@@ -122,3 +122,17 @@ def test_bitline_gate_fails_without_its_spec_entry(tmp_path):
     sp.write_text(text.replace("    llsc__dlxz_4: {drivers: 128}\n", ""))
     rc, out = run([PY, "-m", "char.bitline", "--cell", STRONG], cwd=repo, timeout=120)
     assert rc != 0 and "bitline_reach" in out and out.strip().splitlines()[-1].startswith("FAIL"), out
+
+
+def test_span_grows_only_past_the_library_grid():
+    from char.arcs.common import WINDOW_NS, past_grid_ns, window_ns
+    lib = SP["characterisation"]["loads_pf"]
+    weak, strong = spec_for_cell(SP, WEAK), spec_for_cell(SP, STRONG)
+    for c in lib:                                   # the library grid's spans are the ones without an override
+        assert past_grid_ns(weak, c) == 0 and past_grid_ns(strong, c) == 0
+        assert window_ns(weak, 0.05, c) == window_ns(SP, 0.05, c) <= WINDOW_NS
+    top = max(lib)
+    assert past_grid_ns(strong, top + 1e-6) == 0.5            # just past the grid: one 0.5 ns step more
+    big = max(cell_loads_pf(SP, STRONG))
+    assert window_ns(strong, 0.05, big) > WINDOW_NS
+    assert past_grid_ns(strong, big) == past_grid_ns(SP, big)  # measured from the library grid, not the override

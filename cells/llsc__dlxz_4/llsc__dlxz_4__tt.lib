@@ -1,0 +1,481 @@
+/* llsc__dlxz_4 at corner tt (tt, 1.8 V, 27 C).
+   Written by char/liberty.py from build/char/llsc__dlxz_4/tt.json, measured by char/characterise.py
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__dlxz_4.spice (sha256 of its sorted cards 067fc5a3d1139e07).
+   Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
+   output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
+   max_capacitance: least load, over the pin's transition tables with a load axis and their input
+   slews, at which the transition reaches the spec's max_transition (linear interpolation in the
+   table, at most the largest load of the grid).
+   three_state_disable: output held at VDD/2, time for its current to fall to 10% of its enabled
+   value (transition: from 90% to 10%), timed from TE's 50% point. A negative delay is what this
+   convention gives when that current is down to 10% before TE's falling ramp reaches VDD/2: in
+   the 0-to-Z case (cell_rise) TE itself is the gate of the pull-down transistor that turns off,
+   and its current is down to 10% once TE is a little above that transistor's threshold voltage;
+   where that level lies above VDD/2 (at ss, 1.6 V and -40 C) the delay is negative and grows in
+   size with the ramp's length. (1-to-Z goes through the TE inverter first and stays positive.)
+   Disable tables take their slews from the spec's characterisation.disable_slews_ns.
+   Setup/hold: bisection, Z beyond the spec's swing fraction.
+*/
+library ("llsc__dlxz_4__tt") {
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_voltage : 1.8;
+  nom_temperature : 27;
+  default_max_transition : 1.5;
+  operating_conditions ("tt") {
+    process : 1;
+    voltage : 1.8;
+    temperature : 27;
+  }
+  default_operating_conditions : "tt";
+  voltage_map (VPWR, 1.8);
+  voltage_map (VPB, 1.8);
+  voltage_map (VGND, 0);
+  voltage_map (VNB, 0);
+  lu_table_template (delay_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+    index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+  }
+  lu_table_template (delay_12) {
+    variable_1 : input_net_transition;
+    index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
+  }
+  lu_table_template (constraint_3x3) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.05, 0.2, 0.8");
+    index_2 ("0.05, 0.2, 0.8");
+  }
+  power_lut_template (energy_5x5) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+    index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+  }
+  power_lut_template (energy_5) {
+    variable_1 : input_transition_time;
+    index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+  }
+  cell ("llsc__dlxz_4") {
+    area : 33.5664;
+    cell_leakage_power : 0.00491595;
+    leakage_power () {
+      when : "!D&GATE&!TE&!IQ";
+      value : 0.00521741;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "D&GATE&!TE&IQ";
+      value : 0.00524126;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!D&GATE&TE&!IQ";
+      value : 0.00816138;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "D&GATE&TE&IQ";
+      value : 0.00783207;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!D&!GATE&!TE&!IQ";
+      value : 0.00266978;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!D&!GATE&!TE&IQ";
+      value : 0.00269354;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "D&!GATE&!TE&!IQ";
+      value : 0.00267777;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "D&!GATE&!TE&IQ";
+      value : 0.00269361;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!D&!GATE&TE&!IQ";
+      value : 0.00561377;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!D&!GATE&TE&IQ";
+      value : 0.00528439;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "D&!GATE&TE&!IQ";
+      value : 0.00562176;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "D&!GATE&TE&IQ";
+      value : 0.00528467;
+      related_pg_pin : "VPWR";
+    }
+    pg_pin ("VGND") {
+      pg_type : primary_ground;
+      voltage_name : "VGND";
+      related_bias_pin : "VNB";
+    }
+    pg_pin ("VNB") {
+      pg_type : pwell;
+      voltage_name : "VNB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPB") {
+      pg_type : nwell;
+      voltage_name : "VPB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPWR") {
+      pg_type : primary_power;
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
+    latch ("IQ", "IQN") {
+      enable : "GATE";
+      data_in : "D";
+    }
+    pin ("D") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00224688;
+      rise_capacitance : 0.002256;
+      fall_capacitance : 0.00223775;
+      max_transition : 1.5;
+      internal_power () {
+        when : "!GATE";
+        related_pg_pin : "VPWR";
+        rise_power (energy_5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          values ("-0.00250889, -0.00253734, -0.00255439, -0.00256334, -0.00256912");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          values ("0.00269075, 0.00269375, 0.00269969, 0.00270413, 0.00270771");
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.05, 0.2, 0.8");
+          values ( "0.2771, 0.318359, 0.464355", \
+"0.30249, 0.34375, 0.483398", \
+"0.477051, 0.508789, 0.613525" );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.05, 0.2, 0.8");
+          values ( "0.778564, 0.845215, 1.09277", \
+"0.705566, 0.775391, 1.02295", \
+"0.416748, 0.489746, 0.746826" );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.05, 0.2, 0.8");
+          values ( "-0.271973, -0.316406, -0.462402", \
+"-0.297363, -0.341797, -0.481445", \
+"-0.471924, -0.506836, -0.608398" );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.05, 0.2, 0.8");
+          values ( "-0.773438, -0.840088, -1.09082", \
+"-0.703613, -0.770264, -1.01782", \
+"-0.414795, -0.487793, -0.744873" );
+        }
+      }
+    }
+    pin ("GATE") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00632747;
+      rise_capacitance : 0.00631389;
+      fall_capacitance : 0.00634106;
+      clock : true;
+      max_transition : 1.5;
+      internal_power () {
+        related_pg_pin : "VPWR";
+        rise_power (energy_5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          values ("-0.00405693, -0.00418758, -0.00439167, -0.0046445, -0.00486508");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          values ("0.0149911, 0.0147355, 0.0145306, 0.0143865, 0.0142888");
+        }
+      }
+    }
+    pin ("TE") {
+      direction : input;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00741333;
+      rise_capacitance : 0.00740039;
+      fall_capacitance : 0.00742628;
+      max_transition : 1.5;
+      internal_power () {
+        related_pg_pin : "VPWR";
+        rise_power (energy_5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          values ("-4.89177e-05, -0.000154912, -0.000330418, -0.000561883, -0.000759848");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          values ("0.0128215, 0.0125601, 0.0123498, 0.0122012, 0.0120747");
+        }
+      }
+    }
+    pin ("Z") {
+      direction : output;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      function : "IQ";
+      three_state : "!TE";
+      max_capacitance : 0.0987672;
+      timing () {
+        related_pin : "D";
+        timing_type : combinational;
+        timing_sense : positive_unate;
+        cell_rise (delay_5x5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
+          values ( "0.38531, 0.44122, 0.86831, 2.43614, 5.5638", \
+"0.39988, 0.45579, 0.88285, 2.45069, 5.57836", \
+"0.42864, 0.48451, 0.91145, 2.47935, 5.60711", \
+"0.48328, 0.53908, 0.96583, 2.53396, 5.66175", \
+"0.56793, 0.62403, 1.05083, 2.61931, 5.74737" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
+          values ( "0.16702, 0.2376, 0.80646, 2.93952, 7.20599", \
+"0.16702, 0.23767, 0.80647, 2.93963, 7.20596", \
+"0.16705, 0.23762, 0.80639, 2.93954, 7.20587", \
+"0.16724, 0.23774, 0.80642, 2.93976, 7.20554", \
+"0.1694, 0.23956, 0.80656, 2.93894, 7.2053" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
+          values ( "0.96862, 1.0104, 1.2166, 1.6843, 2.4948", \
+"0.99159, 1.0334, 1.2398, 1.7074, 2.5179", \
+"1.03453, 1.0762, 1.2827, 1.7506, 2.5611", \
+"1.11674, 1.1587, 1.3652, 1.8329, 2.6436", \
+"1.2816, 1.3233, 1.5296, 1.9974, 2.808" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
+          values ( "0.14397, 0.166, 0.3099, 0.7996, 1.8393", \
+"0.14393, 0.166, 0.3099, 0.7993, 1.8389", \
+"0.14391, 0.166, 0.3099, 0.7988, 1.8389", \
+"0.14389, 0.166, 0.3099, 0.7993, 1.8396", \
+"0.1438, 0.1661, 0.3098, 0.7996, 1.8395" );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_5x5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
+          values ( "0.3739, 0.4299, 0.8572, 2.425, 5.5526", \
+"0.3919, 0.4479, 0.8752, 2.443, 5.5705", \
+"0.4279, 0.4838, 0.9108, 2.4788, 5.6065", \
+"0.4962, 0.552, 0.9787, 2.5472, 5.6751", \
+"0.5927, 0.6489, 1.0757, 2.6445, 5.7727" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
+          values ( "0.167, 0.2377, 0.8064, 2.9383, 7.2057", \
+"0.1671, 0.2377, 0.8063, 2.9384, 7.2056", \
+"0.1671, 0.2377, 0.8061, 2.939, 7.2054", \
+"0.1673, 0.2379, 0.8063, 2.9381, 7.2049", \
+"0.1701, 0.2401, 0.8065, 2.9381, 7.2055" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
+          values ( "0.992, 1.033, 1.2375, 1.7049, 2.5149", \
+"1.0116, 1.0525, 1.2572, 1.7246, 2.5346", \
+"1.0437, 1.0847, 1.2891, 1.7566, 2.5666", \
+"1.0897, 1.1306, 1.3352, 1.8025, 2.6125", \
+"1.1478, 1.1887, 1.3931, 1.8605, 2.6706" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
+          values ( "0.1438, 0.1662, 0.3098, 0.7997, 1.8395", \
+"0.1437, 0.166, 0.3098, 0.7997, 1.8391", \
+"0.1438, 0.1661, 0.3098, 0.7991, 1.8395", \
+"0.1438, 0.1662, 0.3097, 0.7996, 1.8395", \
+"0.1438, 0.1662, 0.3097, 0.7997, 1.8396" );
+        }
+      }
+      timing () {
+        related_pin : "TE";
+        timing_type : three_state_disable;
+        timing_sense : negative_unate;
+        cell_rise (delay_12) {
+          index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
+          values ("0.0085, 0.00781, 0.0074, 0.00699, 0.00662, 0.00663, 0.00695, 0.00756, 0.00824, 0.00904, 0.0098, 0.01073");
+        }
+        rise_transition (delay_12) {
+          index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
+          values ("0.03941, 0.048, 0.05688, 0.0751, 0.11197, 0.14921, 0.22387, 0.29874, 0.37359, 0.44852, 0.52337, 0.59837");
+        }
+        cell_fall (delay_12) {
+          index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
+          values ("0.2991, 0.30368, 0.3083, 0.31799, 0.3399, 0.36367, 0.41556, 0.46784, 0.52074, 0.57528, 0.62855, 0.68272");
+        }
+        fall_transition (delay_12) {
+          index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
+          values ("0.16951, 0.17011, 0.17025, 0.16989, 0.16885, 0.16768, 0.17808, 0.1889, 0.20463, 0.22501, 0.2458, 0.2687");
+        }
+      }
+      timing () {
+        related_pin : "TE";
+        timing_type : three_state_enable;
+        timing_sense : positive_unate;
+        cell_rise (delay_5x5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
+          values ( "0.1984, 0.2556, 0.6843, 2.2522, 5.3798", \
+"0.2203, 0.2775, 0.7059, 2.2738, 5.4014", \
+"0.261, 0.3181, 0.7464, 2.3142, 5.4418", \
+"0.3199, 0.377, 0.8056, 2.3733, 5.5009", \
+"0.3931, 0.4515, 0.8802, 2.4481, 5.5756" );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
+          values ( "0.1595, 0.2309, 0.8034, 2.9395, 7.2059", \
+"0.1592, 0.2307, 0.8032, 2.9397, 7.2052", \
+"0.1599, 0.2307, 0.803, 2.9393, 7.2061", \
+"0.1544, 0.2271, 0.803, 2.9392, 7.2059", \
+"0.1456, 0.2178, 0.7975, 2.9376, 7.2059" );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
+          values ( "0.0466, 0.0592, 0.165, 0.559, 1.349", \
+"0.0611, 0.0773, 0.1838, 0.579, 1.369", \
+"0.0781, 0.1019, 0.2211, 0.616, 1.406", \
+"0.0945, 0.1298, 0.2937, 0.689, 1.48", \
+"0.0982, 0.1514, 0.3916, 0.837, 1.626" );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
+          values ( "0.0308, 0.0472, 0.1965, 0.739, 1.818", \
+"0.0413, 0.0549, 0.1967, 0.739, 1.818", \
+"0.0583, 0.0755, 0.2014, 0.74, 1.818", \
+"0.0871, 0.1093, 0.2354, 0.74, 1.818", \
+"0.1349, 0.1653, 0.3235, 0.762, 1.818" );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        related_pg_pin : "VPWR";
+        rise_power (energy_5x5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
+          values ( "0.0382968, 0.0384647, 0.0388422, 0.0392274, 0.0398862", \
+"0.0382529, 0.0384208, 0.0387954, 0.039177, 0.0398358", \
+"0.0382113, 0.0383589, 0.038718, 0.0391086, 0.0397854", \
+"0.0380669, 0.0382108, 0.0385272, 0.038961, 0.0396558", \
+"0.0378832, 0.0379975, 0.0382536, 0.0387342, 0.0394776" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
+          values ( "0.039667, 0.0397258, 0.0400657, 0.0403157, 0.0404224", \
+"0.0396081, 0.039667, 0.0400055, 0.0402559, 0.0403625", \
+"0.0395507, 0.0395951, 0.0399334, 0.0401841, 0.0402899", \
+"0.039478, 0.0395321, 0.0398597, 0.0401105, 0.040217", \
+"0.0394389, 0.0394769, 0.0397915, 0.040045, 0.0401548" );
+        }
+      }
+      internal_power () {
+        related_pin : "GATE";
+        related_pg_pin : "VPWR";
+        rise_power (energy_5x5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
+          values ( "0.0356976, 0.035885, 0.036306, 0.0366714, 0.0373266", \
+"0.0355372, 0.0357219, 0.0361386, 0.036513, 0.03717", \
+"0.0352661, 0.035422, 0.0358002, 0.0362124, 0.0368802", \
+"0.0347618, 0.0348998, 0.035208, 0.0356958, 0.0364086", \
+"0.0342868, 0.0343895, 0.0346212, 0.0351576, 0.0359316" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
+          values ( "0.0328234, 0.0328799, 0.0332109, 0.0334591, 0.0335648", \
+"0.0326592, 0.0327159, 0.0330482, 0.0332968, 0.0334026", \
+"0.0323154, 0.0323588, 0.0326927, 0.0329411, 0.033046", \
+"0.031869, 0.0319232, 0.0322497, 0.0324974, 0.0326018", \
+"0.0314705, 0.0315095, 0.0318328, 0.0320773, 0.0321784" );
+        }
+      }
+      internal_power () {
+        related_pin : "TE";
+        related_pg_pin : "VPWR";
+        rise_power (energy_5x5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
+          values ( "0.0144162, 0.014938, 0.0159412, 0.0164376, 0.0170838", \
+"0.0142888, 0.0148122, 0.0158179, 0.0163152, 0.0169614", \
+"0.0140868, 0.0146115, 0.0156152, 0.0161118, 0.0167688", \
+"0.0138451, 0.0143728, 0.0153904, 0.0158832, 0.0165384", \
+"0.0136442, 0.0141971, 0.0151634, 0.0156618, 0.0163008" );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
+          index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
+          values ( "0.00439274, 0.00436435, 0.00428888, 0.00431278, 0.0043663", \
+"0.00427883, 0.00424953, 0.0041713, 0.00419123, 0.00424417", \
+"0.00409255, 0.00406082, 0.00398138, 0.00400513, 0.00405814", \
+"0.00385587, 0.00381902, 0.00374369, 0.00376202, 0.00381562", \
+"0.00363636, 0.00359867, 0.00351968, 0.00354074, 0.00359323" );
+        }
+      }
+    }
+  }
+}

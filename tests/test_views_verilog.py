@@ -299,7 +299,7 @@ def test_one_cell_of_many_fails_alone(repo):
     p = vfile(repo, "llsc__buf_2")
     p.write_text(p.read_text().replace("(A +=> X) = (", "(A +=> X) = (1"))
     rc, out = gate(repo)
-    assert rc != 0 and "FAIL verilog-gate: 1 of 6 cells failed: llsc__buf_2" in out, out
+    assert rc != 0 and f"FAIL verilog-gate: 1 of {len(CELLS)} cells failed: llsc__buf_2" in out, out
 
 
 def test_expression_translation():

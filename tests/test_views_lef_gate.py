@@ -61,11 +61,11 @@ def test_garbled_lef_fails(repo):
     p.write_text(p.read_text()[: len(p.read_text()) // 2])
     rc, out = gate(repo)
     assert rc != 0 and f"{CELL}: could not check: {p}: LEF line" in out and "has no END" in out \
-        and "FAIL lef-gate: 1 of 6 cells failed: llsc__dlxz_1" in out, out
+        and f"FAIL lef-gate: 1 of {len(CELLS)} cells failed: llsc__dlxz_1" in out, out
     p.write_text("this is not LEF\n")
     rc, out = gate(repo)
     assert rc != 0 and f"{CELL}: could not check: {p}: LEF line 1: expected MACRO" in out \
-        and "FAIL lef-gate: 1 of 6 cells failed: llsc__dlxz_1" in out, out
+        and f"FAIL lef-gate: 1 of {len(CELLS)} cells failed: llsc__dlxz_1" in out, out
 
 
 def test_garbled_gds_fails(repo):
@@ -73,7 +73,7 @@ def test_garbled_gds_fails(repo):
     g.write_bytes(g.read_bytes()[:300])
     rc, out = gate(repo)
     assert rc != 0 and f"{CELL}: could not check: GDS file {g} does not read: Unexpected end-of-file" in out \
-        and "FAIL lef-gate: 1 of 6 cells failed: llsc__dlxz_1" in out, out
+        and f"FAIL lef-gate: 1 of {len(CELLS)} cells failed: llsc__dlxz_1" in out, out
 
 
 def _move_first_rect(text, pin, dx_nm):
@@ -192,7 +192,7 @@ def test_one_cell_of_many_fails_alone(repo):
     p.write_text(_move_first_rect(p.read_text(), "HI", 5))
     rc, out = gate(repo)
     assert rc != 0, out
-    assert "FAIL lef-gate: 1 of 6 cells failed: llsc__conb_1" in out, out
+    assert f"FAIL lef-gate: 1 of {len(CELLS)} cells failed: llsc__conb_1" in out, out
     for c in CELLS:
         if c != "llsc__conb_1":
             assert f"  {c}: LEF equals the regenerated one" in out, out

@@ -171,7 +171,7 @@ def test_one_corner_of_three_fails_alone(tmp_path):
     p.write_text(LB.dumps(lib))
     rc, out = run([PY, "-m", "views.liberty_gate", *LOGIC], cwd=r)
     assert rc != 0, out
-    assert "FAIL liberty-gate: 1 of 9 files failed" in out, out
+    assert f"FAIL liberty-gate: 1 of {3 * len(LOGIC)} files failed" in out, out
     bad = [ln for ln in out.splitlines() if "failures among" in ln]
     assert len(bad) == 1 and f"{CELL}__ss.lib" in bad[0], out
 

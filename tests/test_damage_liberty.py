@@ -23,7 +23,9 @@ ngspice jobs; LLSC_CHAR_JOBS, default the number of cores) and longer on fewer c
 
 The strong latch llsc__dlxz_4 has the same damage (tests/cases/dmg_dlxz_4_liberty_delay_halved.patch, its
 committed tt Liberty), run the same way on build/char/llsc__dlxz_4/tt.json and build/pex/llsc__dlxz_4.spice
-(make central characterises and re-simulates it, which fills the store of runs for its copy).
+(make central characterises and re-simulates it, which fills the store of runs for its copy). Run time of the
+strong latch's re-simulation case: 215 s with 8 ngspice jobs on a shared 8-core machine after its tt
+re-simulation had run (most of its decks were not found in the store: not looked into).
 """
 import json
 import os

@@ -33,7 +33,10 @@ Each gate's result on each copy writes one line to build/reports/damage.txt (con
 gates that must pass, conftest.record_damage for LVS). The tests run in that order: the gates that must
 pass on every copy first, then LVS.
 
-Needs build/gds/ (latch, tap and fill; make cells) and $PDK_ROOT. Run time: about 6 minutes on 2 cores
+The strong latch llsc__dlxz_4 has the five CDL copies too (tests/cases/lvs_dlxz_4_*.patch, device XN6AA): LVS
+must fail on each (test_strong_lvs_fails; the comment above it says why the other gates do not run there).
+
+Needs build/gds/ (both latches, tap and fill; make cells) and $PDK_ROOT. Run time: about 6 minutes on 2 cores
 (per copy: the latch build about 6 s, Magic DRC about 4 s, KLayout DRC about 8 s, XOR and LEF gate about
 1 s each, extraction about 2 s, the functional simulation about 30 s with its two corners side by side, LVS
 about 1 s).

@@ -50,12 +50,17 @@ macro" (cited by paragraph).
 - The strong latch (`devices.latch_strong`): the weak latch's core unchanged, its output 3-state inverter
   `out_fingers` parallel fingers of the stacked pair, each `w_out` wide, at `l_out_nfet` / `l_out_pfet`
   (today 4 fingers of 0.42 um at 0.18 um). The rule of the sizing study (`reports/strong_latch_sizing.md`,
-  `char/strong_sizing.py`): the fewest fingers whose 20%-80% output transition stays within
-  `block.max_transition_ns` (1.5 ns) on a read bit-line of 128 disabled drivers of its own kind plus wire at
-  ss, and of the output lengths studied (0.15, 0.18 um) the one whose candidate leaks least disabled at ffhot.
-  The study finds no finger count from 1 to 4 that meets the limit (its rise transition at ss with 4 fingers
-  at 0.18 um is over 6 ns: each disabled driver of its own kind loads the bit-line more the more
-  fingers it has), so the sizes are not chosen by it yet and its check fails (list of what is not met).
+  `char/strong_sizing.py`) takes the strong pole as the fast driver of the pair ("A 500 fW/bit 14 fJ/bit-access
+  4kb Standard-Cell Based Sub-VT Memory in 65nm CMOS", section III, Table I: the strong driver, W/Wmin 15 at
+  L/Lmin 1, reads the bit-line in half the weak driver's time at nominal VDD). With T the worst 20%-80% output
+  transition at ss on a read bit-line of 128 drivers of its own kind (127 disabled) plus wire: the finger count
+  (1 to 4) whose least T over the output lengths studied (0.15, 0.18 um) is least; at that count, of the lengths
+  whose T is at most 1.10 times the least, the one whose mean disabled output-stage leakage at ffhot is least; a
+  second-best within 1% is undecided and fails. `block.max_transition_ns` (1.5 ns) is reported, not chosen on:
+  every finger also loads the bit-line through the 127 disabled drivers of its own kind, so no count of 1 to 4
+  fingers meets it on the 128-driver bit-line at ss (4 fingers at 0.18 um: 6.22 ns; 2 fingers: 7.23 ns at half
+  the disabled leakage, 74 against 148 pW), while on the 16-driver bit-line the chosen point does (0.83 ns); the
+  list of what is not met carries the 128-driver figure.
 - Any device longer than 0.18 um is at least 0.42 um wide (Magic extracts narrower long devices as
   `special_` devices whose models stop at L = 0.18 um).
 
@@ -82,6 +87,26 @@ the sky130hs platform's `setRC.tcl` for the block; min and max RC corners are on
 - Characterisation transients: gear, reltol 1e-4, trtol 1, chgtol 1e-16 C, largest internal step 200 ps
   (40 ps for the three-state enable bench, 100 ps for the pin-capacitance bench). `reports/char_step.md`
   (`make step-study`) compares every value of the weak latch at tt with runs at a 5 ps step limit.
+
+## Liberty load index
+- Every logic cell's delay, transition and internal-power tables take `characterisation.loads_pf`
+  (0.002 to 0.04 pF), unless `characterisation.cell_loads_pf` gives the cell its own index of as many points
+  (the Liberty header's templates keep `loads_pf`; the cell's tables carry their own `index_2`). The
+  characteriser, the Liberty writer's check, the re-simulation, the Verilog view's delay point and the
+  interpolation study all read the cell's own index.
+- `llsc__dlxz_4` (the strong latch) takes 0.005, 0.01, 0.05, 0.2, 0.5 pF: its last point reaches the read
+  bit-line of 128 disabled drivers of its own kind plus the wire, so a macro on that bit-line never reads its
+  tables by extrapolation (design request, the strong latch's Liberty). The index holds 0.01 pF, the Verilog
+  delay point's load.
+- That bit-line, as `python -m char.bitline --cell llsc__dlxz_4 --pex` computed it on the extracted cell
+  (and `char.characterise` checks it before any arc runs, failing when the index's last point is below it):
+  Z's capacitance to ground of one disabled copy (TE low; charge into Z over a 0-to-VDD ramp, divided by VDD)
+  is 2.956 fF at tt, 3.06 fF at ss and 2.854 fF at ffhot, the same with 0 or 1 stored; 128 x 3.06 fF =
+  0.392 pF. The wire is 128 x 3.33 um (one row height per driver) of met2 at 97.8 aF/um: minimum-width met2
+  (0.14 um) over local interconnect with the nominal figures of the extract section of Magic's sky130A
+  technology file (metal2 over locali, overlap 37.56 aF/um^2 and side overlap 46.28 aF/um per edge), 0.042 pF.
+  Total 0.4334 pF, under the index's last point of 0.5 pF. Coupling to neighbouring met2 wires is not counted
+  in the wire figure.
 
 ## Block, SDC, derates and limits
 `block:` in the YAML: clock port and period, input and output delays, output load, input transition, early

@@ -1,6 +1,6 @@
 # Block STA: read delay through a shared bit-line, max transition and max capacitance
 
-Made by `python -m block.sta --report reports/block_sta.md` on 2026-12-18 00:28 UTC (1.0 s; OpenSTA 3.1.0, OpenROAD 26Q2). Inputs: the routed block of `python -m block.run` (build/block/results/.../6_final.odb and 6_final.v), the merged Liberty of each corner (build/lib/<library>__<corner>.lib, `python -m views.merge` from the committed cells/*/*.lib) and block/constraint.sdc. Parasitics are estimated from global routing with the platform's layer RC (not an extraction of the detailed routes). Each bit's latches, repeaters and read buffer are placed as one column (block/place_columns.tcl), so each bit-line and segment is a short line. Each bit-line is split into 2 segments of 2 latches; a repeater (llsc__dlxz_1, held transparent, enabled by the segment's ts port) joins each segment to the bit-line.
+Made by `python -m block.sta --report reports/block_sta.md` on 2026-12-18 00:50 UTC (1.1 s; OpenSTA 3.1.0, OpenROAD 26Q2). Inputs: the routed block of `python -m block.run` (build/block/results/.../6_final.odb and 6_final.v), the merged Liberty of each corner (build/lib/<library>__<corner>.lib, `python -m views.merge` from the committed cells/*/*.lib) and block/constraint.sdc. Parasitics are estimated from global routing with the platform's layer RC (not an extraction of the detailed routes). Each bit's latches, repeaters and read buffer are placed as one column (block/place_columns.tcl), so each bit-line and segment is a short line. Each bit-line is split into 2 segments of 2 latches; a repeater (llsc__dlxz_1, held transparent, enabled by the segment's ts port) joins each segment to the bit-line.
 
 Read delay of a path: its arrival at q[b] minus the SDC input delay on te[w], for the path te[w] rising -> latch TE -> Z -> (segment -> repeater D -> Z ->) bit-line -> buffer A -> X -> q[b]. The latch load is the capacitance on the latch's Z (its segment, or the bit-line when it is not split). The corner's read delay is the largest over every word, bit and read value (Z rising and falling); the row gives that worst path. Every path was checked against the latch's, the repeater's and the buffer's Liberty tables (block/sta.py, checks a to d) before it was counted. The STA columns are OpenSTA's arc delays on that path, with the late derate 1.05 (spec block.derates.late); the table columns are the Liberty tables at the slew and capacitance STA reports there.
 

@@ -115,17 +115,19 @@ def read_chain(spec, w, k):
 
 def column_instances(spec):
     """Per bit, the instances placed as one column by the flow (block/place_columns.tcl), bottom to top: the
-    latches of each segment in word order followed by the segment's repeater (when the bit-line is split),
-    then the bit's read buffer rbuf_b<bit>."""
+    latches in word order with the repeater of segment s (when the bit-line is split) at position 2s + 1, then
+    the bit's read buffer rbuf_b<bit>. Every repeater sits in a row of the same parity: the strong latch (21
+    sites, 10.08 um) fits between the tap cells of a row (20 um apart) but not at every x, and rows of the two
+    parities have their taps 10 um apart (a checkerboard), so repeaters in rows of one parity can share the
+    column's x with the weak latches (place_columns.tcl checks each instance's own width in its own row)."""
     b = spec["block"]
     n = segment_words(spec)
     cols = []
     for k in range(int(b["bits"])):
-        col = []
-        for s in range(segments(spec)):
-            col += [f"lat_w{w}_b{k}" for w in range(s * n, (s + 1) * n)]
-            if segments(spec) > 1:
-                col.append(repeater_name(s, k))
+        col = [f"lat_w{w}_b{k}" for w in range(int(b["words"]))]
+        if segments(spec) > 1:
+            for s in range(segments(spec)):
+                col.insert(2 * s + 1, repeater_name(s, k))
         cols.append(col + [f"rbuf_b{k}"])
     return cols
 

@@ -28,9 +28,9 @@ ROLES = {
     "latch": "llsc__dlxz_1",
     # the strong latch, for the words spec block.strong_words names (none until its views are in the library)
     "latch_strong": "llsc__dlxz_4",
-    # the 3-state repeater that joins a bit-line segment to the bit-line (block/gen.py): a latch held
-    # transparent; the weak latch until the strong latch's views are in the library
-    "repeater": "llsc__dlxz_1",
+    # the 3-state repeater that joins a bit-line segment to the bit-line (block/gen.py): the strong latch held
+    # transparent, so that the bit-line itself is driven by the strong drive
+    "repeater": "llsc__dlxz_4",
     "buf": "llsc__buf_2",
     "tie": "llsc__conb_1",
     "tap": "llsc__tap_1",

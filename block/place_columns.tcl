@@ -3,8 +3,9 @@
 # each list in LLSC_COLUMNS (bottom to top: the latches of words 0, 1, ... of that bit, then the bit's read
 # buffer; block/gen.py column_instances) go into consecutive rows, left-aligned at one x, in the rows' own
 # orientation, with placement status FIRM (the global and detailed placers keep them). The columns sit in
-# the middle rows of the core, side by side from the left edge, each at the first x where its widest cell
-# fits in every one of its rows between the tap cells placed before this hook. A column that does not fit or a
+# the middle rows of the core, side by side from the left edge, each at the first x where every one of its
+# cells fits in its own row between the tap cells placed before this hook; the next column starts past the
+# widest of them. A column that does not fit or a
 # row count too small is an error (the flow stops). An instance no longer in the netlist (removed before this
 # hook) is named in the log and its row left empty: block/run.py then fails on the missing instance.
 set llsc_block [ord::get_db_block]
@@ -44,6 +45,7 @@ proc llsc_free { blocked x w } {
 set llsc_x [lindex [lindex $llsc_rows $llsc_r0] 2]
 foreach col $llsc_cols {
   set insts {}
+  set llsc_ws {}
   set w 0
   foreach name $col {
     set inst [$llsc_block findInst $name]
@@ -55,6 +57,7 @@ foreach col $llsc_cols {
     set cw [[$inst getMaster] getWidth]
     if { $cw > $w } { set w $cw }
     lappend insts $inst
+    lappend llsc_ws $cw
   }
   set found 0
   while { !$found } {
@@ -62,7 +65,9 @@ foreach col $llsc_cols {
     for { set i 0 } { $i < [llength $insts] } { incr i } {
       set row [lindex $llsc_rows [expr {$llsc_r0 + $i}]]
       if { $llsc_x + $w > [lindex $row 3] } { error "LLSC: column {$col} does not fit in the core" }
-      if { ![llsc_free [llsc_blocked $llsc_block [lindex $row 0] [lindex $row 1]] $llsc_x $w] } {
+      set iw [lindex $llsc_ws $i]
+      if { $iw == "" } { set iw $w }
+      if { ![llsc_free [llsc_blocked $llsc_block [lindex $row 0] [lindex $row 1]] $llsc_x $iw] } {
         set ok 0
         break
       }

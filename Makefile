@@ -115,10 +115,12 @@ views-write: cells
 	for c in $(LOGIC); do $(PY) -m char.liberty --cell $$c --out-dir cells/$$c; done
 	$(PY) -m views.verilog $(CELLS)
 
-# The datasheet row (reports/datasheet.md): our latch beside the kit's latch and 3-state inverter, simulated
-# by the independent bench. Not part of `all`: it rewrites a committed report with the run's date.
+# The datasheet (reports/datasheet.md): each latch (weak and strong) beside the kit's latch and 3-state inverter,
+# simulated by the independent bench. Not part of `all`: it rewrites a committed report with the run's date.
 datasheet: cells
+	$(PY) -m tech.build llsc__dlxz_4
 	$(PY) -m signoff.extract --cell $(CENTRAL) --mode pex
+	$(PY) -m signoff.extract --cell llsc__dlxz_4 --mode pex
 	$(PY) -m char.datasheet --step-check
 
 # The interpolation study (reports/midpoints.md): every table of the committed Liberty of the logic cells at

@@ -1,27 +1,34 @@
-"""Datasheet: the weak latch llsc__dlxz_1 beside the kit's nearest equivalent, one bench for both.
+"""Datasheet: the library's latches beside the kit's latch and 3-state inverter, one bench for all.
 
-The kit's nearest equivalent (spec cells.llsc__dlxz_1.nearest_kit) is its D latch followed by its 3-state
-inverter: sky130_fd_sc_hd__dlxtp_1 Q drives sky130_fd_sc_hd__einvp_1 A, and TE of the pair is einvp's TE.
-The pair's Z is the inverse of the stored bit (einvp inverts), ours is the stored bit; each figure below is
-given per Z edge, so the polarity does not bias the comparison.
+One section per latch of the library (the spec's cells with a three_state entry): the weak latch llsc__dlxz_1
+and the strong latch llsc__dlxz_4, each beside sky130_fd_sc_hd__dlxtp_1 whose Q drives one of the kit's 3-state
+inverters sky130_fd_sc_hd__einvp_1/2/4/8 (A), TE of the pair being einvp's TE. The pair's Z is the inverse of
+the stored bit (einvp inverts), ours is the stored bit; each figure is given per Z edge, so the polarity does
+not bias the comparison.
 
-Netlists: ours is build/pex/llsc__dlxz_1.spice (Magic extraction with parasitics, `make pex`). Each kit cell
-is copied from the kit's library GDS into a GDS of its own under build/indep/datasheet/kit/ and extracted
-the same way as ours, by signoff.extract in pex mode (the kit's SPICE netlists carry no junction areas).
+Which einvp: the one nearest in drive, from a simulation made here (run "pre" at the typical corner): the
+enabled output's pull-down current (Z held at VDD by a source while the cell drives 0) and pull-up current
+(Z held at 0 while it drives 1) of ours and of each pair; the kit cell with the least sum over the two of
+|ln(kit current / our current)| is the nearest. The run fails unless it is the spec's nearest_kit of the latch.
+
+Netlists: ours are build/pex/<cell>.spice (Magic extraction with parasitics, `make pex`). Each kit cell is
+copied from the kit's library GDS into a GDS of its own under build/indep/datasheet/kit/ and extracted the
+same way as ours, by signoff.extract in pex mode (the kit's SPICE netlists carry no junction areas).
 
 Figures, all from the independent bench (char/indep), one ngspice, the spec's corners:
-- area: ours from the areaid.sc box of build/gds/llsc__dlxz_1.gds, the kit cells from their LEF SIZE.
+- area: ours from the areaid.sc box of build/gds/<cell>.gds, the kit cells from their LEF SIZE.
 - write delay GATE->Z (TE=1, D opposite to the stored bit, GATE rises), and the transparent path D->Z
-  (GATE=1, TE=1), both into the spec's bit-line load, input slew = the middle of the spec's input slews,
-  at the typical and the slow corner.
+  (GATE=1, TE=1), input slew = the middle of the spec's input slews, at the typical and the slow corner, into
+  the spec's bit-line load; the strong latch (and its pair) also into a read bit-line of BITLINE_DRIVERS
+  disabled copies of its own kind plus the wire (see bitline_pf).
 - read delay TE->Z (the 3-state enable: Z starts at the opposite level, left there by an earlier read of
-  the opposite bit) into the same load, same corners.
+  the opposite bit) into the same loads, same corners.
 - leakage of the whole cell (VPWR + VPB current times VDD, gmin = spec characterisation.gmin_leakage) at
-  27 C and 125 C at the typical and the leaky-hot corner's process and VDD, over 12 states: stored bit 0/1,
-  D 0/1, GATE=0, and either TE=1 (Z drives the bit-line load) or TE=0 with the bit-line held at 0 or at VDD
-  by a source (its current into Z is the line driver's, not counted).
+  tt 27 C, tt 125 C and the leaky-hot corner (ff 1.95 V 125 C), over 12 states: stored bit 0/1, D 0/1, GATE=0,
+  and either TE=1 (Z drives the bit-line load) or TE=0 with the bit-line held at 0 or at VDD by a source (its
+  current into Z is the line driver's, not counted).
 
-Run: python -m char.datasheet [--report reports/datasheet.md] [--jobs 2]
+Run: python -m char.datasheet [--report reports/datasheet.md] [--jobs 2] [--step-check]
 Prints one line starting PASS or FAIL; nonzero exit when any figure could not be made.
 """
 from __future__ import annotations
@@ -29,7 +36,9 @@ from __future__ import annotations
 import argparse
 import datetime
 import json
+import math
 import os
+import re
 import shlex
 import sys
 import time
@@ -39,24 +48,44 @@ from pathlib import Path
 from char.indep import bench, measure, spice
 
 ROOT = Path(__file__).resolve().parents[1]
-OURS = "llsc__dlxz_1"
-PAIR = "pair_dlxtp_einvp"          # the wrapper subcircuit of the two kit cells, written in the run folder
+OURS = "llsc__dlxz_1"              # the weak latch (--netlist)
+STRONG = "llsc__dlxz_4"            # the strong latch (--netlist-strong)
+KIT_LATCH = "sky130_fd_sc_hd__dlxtp_1"
+KIT_EINV = [f"sky130_fd_sc_hd__einvp_{n}" for n in (1, 2, 4, 8)]   # the candidates for the 3-state stage
 PINS = ["D", "GATE", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"]
 GAP_NS = 10.0                      # time between the set-up steps of a delay probe
 T_EDGE_NS = 40.0                   # the measured edge
-T_AFTER_NS = 20.0                  # simulated time after it
-HOLD_NS = 1.0e6                    # leakage: hold time after the state is written (1 ms)
+T_AFTER_NS = 20.0                  # simulated time after it (delay runs into the bit-line load)
+T_AFTER_LONG_NS = 40.0             # simulated time after it when a load is larger than 0.05 pF
+HOLD_NS = 2.0e6                    # leakage: hold time after the state is written (2 ms)
+HOLD_STEP_NS = 1.0e4               # leakage: largest time step (10 us; unlimited or 20 us, the last steps are
+                                   # so long that the current at its end moved by about 1% at 27 C)
 # Transient accuracy of the delay runs: gear, reltol 1e-4 and trtol 1, no step limit. `--step-check` (what
-# `make datasheet` runs; CI does not, for its time budget) runs the delay probes of both delay corners, ours and
-# the kit pair, again with a 5 ps step limit (STEP_OPTIONS) and fails unless every delay lies within STEP_REL
-# (0.2%) and every transition within STEP_REL_TR (1%) of those runs; the step-limited runs take about seven
-# times as long. CI tests the comparison (step_offs) at its limits on made-up figures.
+# `make datasheet` runs; CI does not, for its time budget) runs the delay probes of every delay run again with a
+# 5 ps step limit (STEP_OPTIONS) and fails unless every delay lies within STEP_REL (0.2%) and every transition
+# within STEP_REL_TR (1%) of those runs. CI tests the comparison (step_offs) at its limits on made-up figures.
 TRAN_OPTIONS = "method=gear reltol=1e-4 trtol=1"
 STEP_T_MAX_NS = 0.005
 STEP_OPTIONS = "method=gear reltol=1e-4"
 STEP_REL = 0.002
 STEP_REL_TR = 0.01
-LEAK_TEMPS = (27.0, 125.0)
+# Leakage corners: (corner role, temperature C)
+LEAK_POINTS = (("typical", 27.0), ("typical", 125.0), ("leaky-hot", 125.0))
+# Drive currents: Z held at the opposite rail this long after GATE closed (TE=1 from the start)
+DRIVE_NS = 10.0
+# Disabled Z capacitance: Z ramps 0 -> VDD from ZCAP_T0_NS over ZCAP_RAMP_NS; the charge its source delivers
+# up to ZCAP_SETTLE_NS after the ramp's end, over VDD
+ZCAP_T0_NS = 5.0
+ZCAP_RAMP_NS = 1.0
+ZCAP_SETTLE_NS = 4.0
+# The strong latch's read bit-line: BITLINE_DRIVERS disabled copies plus BITLINE_DRIVERS x BITLINE_UM_PER_DRIVER
+# of met2 at BITLINE_AF_PER_UM: minimum-width met2 (0.14 um) over local interconnect, with the nominal figures
+# of the ngspice extraction style of Magic's sky130A technology file (metal2 over locali: overlap 37.56
+# aF/um^2, side overlap 46.28 aF/um per edge): 0.14 x 37.56 + 2 x 46.28 = 97.8 aF/um. The spec's
+# characterisation.bitline_wire, where it exists, takes their place.
+BITLINE_DRIVERS = 128
+BITLINE_UM_PER_DRIVER = 3.33
+BITLINE_AF_PER_UM = 97.8
 
 
 class DatasheetError(RuntimeError):
@@ -155,6 +184,11 @@ def kit_netlists(sp: dict, cells: list[str], folder: Path, command: str) -> tupl
     return out, runs
 
 
+def pair_name(einv: str) -> str:
+    """The wrapper subcircuit of dlxtp_1 and one einvp (written in the run folder)."""
+    return "pair_dlxtp_" + einv.split("__")[1]
+
+
 def pair_wrapper(folder: Path, latch: str, latch_nl: Path, einv: str, einv_nl: Path) -> Path:
     """The two kit cells as one subcircuit with our pin list: latch Q drives the 3-state inverter's A."""
     lp = spice.subckt_ports(latch_nl, latch)
@@ -165,12 +199,12 @@ def pair_wrapper(folder: Path, latch: str, latch_nl: Path, einv: str, einv_nl: P
         if sorted(ports) != sorted(m):
             raise DatasheetError(f"{c}: extracted ports {ports} are not {sorted(m)}")
     text = (f"* The kit's latch followed by its 3-state inverter, for the datasheet bench.\n"
-            f".subckt {PAIR} {' '.join(PINS)}\n"
+            f".subckt {pair_name(einv)} {' '.join(PINS)}\n"
             f"xlatch {' '.join(lmap[p] for p in lp)} {latch}\n"
             f"xeinv {' '.join(emap[p] for p in ep)} {einv}\n"
             f".ends\n")
     folder.mkdir(parents=True, exist_ok=True)
-    p = folder / f"{PAIR}.sp"
+    p = folder / f"{pair_name(einv)}.sp"
     p.write_text(text)
     return p
 
@@ -180,29 +214,38 @@ def z_level(design: str, stored: int) -> int:
     return stored if design == "ours" else 1 - stored
 
 
-def delay_probes(design: str, cell: str, ports: list[str], slew: float, ramp: float, load: float):
+def short(cell: str) -> str:
+    """A short tag of a cell for probe names: llsc__dlxz_4 -> x4, pair_dlxtp_einvp_2 -> e2."""
+    return ("e" if cell.startswith("pair_") else "x") + cell.rsplit("_", 1)[1]
+
+
+def delay_probes(design: str, cell: str, ports: list[str], slew: float, ramp: float, load: float,
+                 latch: str = OURS, tag: str = ""):
+    """The six delay probes (write, transparent, read; each Z edge) of one design into one load."""
     probes = []
     g = GAP_NS
+    tag = tag or design
+    base = {"design": design, "latch": latch, "load_pf": load}
     for s in (0, 1):
         n = 1 - s
         # write: store s, close, present !s, open GATE (the measured edge)
-        p = bench.Probe(f"{design}_w{s}", cell, ports, {"D": s, "GATE": 1, "TE": 1},
+        p = bench.Probe(f"{tag}_w{s}", cell, ports, {"D": s, "GATE": 1, "TE": 1},
                         [(g, "GATE", 0, ramp), (2 * g, "D", n, ramp), (T_EDGE_NS, "GATE", 1, ramp)],
                         {"Z": load})
-        p.info = {"kind": "write GATE->Z", "design": design, "in": "GATE", "in_rising": True,
+        p.info = {**base, "kind": "write GATE->Z", "in": "GATE", "in_rising": True,
                   "z0": z_level(design, s), "z1": z_level(design, n)}
         probes.append(p)
         # transparent: GATE=1, D changes
-        p = bench.Probe(f"{design}_t{s}", cell, ports, {"D": s, "GATE": 1, "TE": 1},
+        p = bench.Probe(f"{tag}_t{s}", cell, ports, {"D": s, "GATE": 1, "TE": 1},
                         [(T_EDGE_NS, "D", n, ramp)], {"Z": load})
-        p.info = {"kind": "transparent D->Z", "design": design, "in": "D", "in_rising": n == 1,
+        p.info = {**base, "kind": "transparent D->Z", "in": "D", "in_rising": n == 1,
                   "z0": z_level(design, s), "z1": z_level(design, n)}
         probes.append(p)
         # read: the line is left at the level of the opposite bit, then TE rises on stored bit s
-        p = bench.Probe(f"{design}_r{s}", cell, ports, {"D": n, "GATE": 1, "TE": 1},
+        p = bench.Probe(f"{tag}_r{s}", cell, ports, {"D": n, "GATE": 1, "TE": 1},
                         [(g, "TE", 0, ramp), (2 * g, "D", s, ramp), (3 * g, "GATE", 0, ramp),
                          (T_EDGE_NS, "TE", 1, ramp)], {"Z": load})
-        p.info = {"kind": "read TE->Z", "design": design, "in": "TE", "in_rising": True,
+        p.info = {**base, "kind": "read TE->Z", "in": "TE", "in_rising": True,
                   "z0": z_level(design, n), "z1": z_level(design, s)}
         probes.append(p)
     return probes
@@ -211,30 +254,105 @@ def delay_probes(design: str, cell: str, ports: list[str], slew: float, ramp: fl
 LEAK_MODES = ("TE=1", "TE=0, line at 0", "TE=0, line at VDD")
 
 
-def leak_probes(design: str, cell: str, ports: list[str], load: float):
+def leak_probes(design: str, cell: str, ports: list[str], load: float, latch: str = OURS, tag: str = ""):
     probes = []
+    tag = tag or design
     for s in (0, 1):
         for d in (0, 1):
             for k, mode in enumerate(LEAK_MODES):
                 te = 1 if k == 0 else 0
-                p = bench.Probe(f"{design}_l{s}{d}{k}", cell, ports, {"D": s, "GATE": 1, "TE": te},
+                p = bench.Probe(f"{tag}_l{s}{d}{k}", cell, ports, {"D": s, "GATE": 1, "TE": te},
                                 [(1.0, "GATE", 0, 0.1), (2.0, "D", d, 0.1)])
                 if te:
                     p.loads = {"Z": load}
                 else:
                     p.holds = {"Z": k - 1}
-                p.info = {"design": design, "stored": s, "D": d, "mode": mode}
+                p.info = {"design": design, "latch": latch, "stored": s, "D": d, "mode": mode}
                 probes.append(p)
     return probes
+
+
+def drive_probes(design: str, cell: str, ports: list[str], what: str):
+    """The enabled output's pull-down current (Z held at VDD while the cell drives 0) and pull-up current (Z held
+    at 0 while it drives 1); TE=1 throughout, the bit written while GATE=1 and held after GATE falls."""
+    probes = []
+    for drives in (0, 1):
+        s = drives if design == "ours" else 1 - drives
+        p = bench.Probe(f"{short(cell)}_i{drives}", cell, ports, {"D": s, "GATE": 1, "TE": 1},
+                        [(1.0, "GATE", 0, 0.1)])
+        p.holds = {"Z": 1 - drives}
+        p.info = {"design": design, "cell": what, "drives": drives}
+        probes.append(p)
+    return probes
+
+
+def zcap_probes(cell: str, ports: list[str]):
+    """Z of a disabled copy (TE=0, bit 0 or 1 held with GATE=0) driven by a source ramping 0 -> VDD."""
+    probes = []
+    for s in (0, 1):
+        p = bench.Probe(f"{short(cell)}_c{s}", cell, ports, {"D": s, "GATE": 1, "TE": 0, "Z": 0},
+                        [(1.0, "GATE", 0, 0.1), (ZCAP_T0_NS, "Z", 1, ZCAP_RAMP_NS)])
+        p.save_inputs = ("Z",)
+        p.info = {"cell": cell, "stored": s}
+        probes.append(p)
+    return probes
+
+
+# ------------------------------------------------------------------------------------------ judgements
+def nearest_kit(ours: dict, kits: dict) -> tuple[str, dict]:
+    """The kit cell nearest ours in drive: ours {edge: A}, kits {cell: {edge: A}} (edges 0 pull-down, 1
+    pull-up). Score = sum over the edges of |ln(kit / ours)|; the least wins. Returns (cell, {cell: score})."""
+    if not kits:
+        raise DatasheetError("no kit 3-state cells to choose from")
+    score = {}
+    for cell, cur in kits.items():
+        if sorted(cur) != sorted(ours) or not ours:
+            raise DatasheetError(f"{cell}: drive edges {sorted(cur)} differ from ours {sorted(ours)}")
+        for e in ours:
+            if not (ours[e] > 0 and cur[e] > 0):
+                raise DatasheetError(f"{cell}: drive current not positive (ours {ours[e]}, kit {cur[e]}, edge {e})")
+        score[cell] = sum(abs(math.log(cur[e] / ours[e])) for e in ours)
+    best = min(score, key=lambda c: score[c])
+    return best, score
+
+
+def check_choice(latch: str, best: str, score: dict, spec_einv: str):
+    """DatasheetError unless the simulated nearest kit cell is the one the spec's nearest_kit names."""
+    if best != spec_einv:
+        raise DatasheetError(f"{latch}: the kit 3-state cell nearest in drive is {best} (scores "
+                             + ", ".join(f"{k} {v:.3f}" for k, v in score.items())
+                             + f"), the spec's nearest_kit names {spec_einv}")
+
+
+def bitline_pf(z_caps_pf: list[float], drivers: int, um_per_driver: float, af_per_um: float) -> float:
+    """Capacitance (pF) of a read bit-line: drivers x the greatest one-copy Z capacitance, plus the wire."""
+    if not z_caps_pf:
+        raise DatasheetError("no Z capacitance measured")
+    if any(not c > 0 for c in z_caps_pf):
+        raise DatasheetError(f"Z capacitance not positive: {z_caps_pf}")
+    return drivers * max(z_caps_pf) + drivers * um_per_driver * af_per_um * 1e-6
+
+
+def bitline_wire(sp: dict) -> tuple[float, float, str]:
+    """(um per driver, aF per um, source) of the bit-line wire: the spec's characterisation.bitline_wire if it
+    has one, else this module's figures (BITLINE_UM_PER_DRIVER, BITLINE_AF_PER_UM)."""
+    w = sp["characterisation"].get("bitline_wire")
+    if w is not None:
+        try:
+            return float(w["um_per_driver"]), float(w["af_per_um"]), "spec characterisation.bitline_wire"
+        except (KeyError, TypeError, ValueError):
+            raise DatasheetError(f"spec characterisation.bitline_wire unreadable: {w}")
+    return BITLINE_UM_PER_DRIVER, BITLINE_AF_PER_UM, "char/datasheet.py (BITLINE_AF_PER_UM)"
 
 
 # ------------------------------------------------------------------------------------------ runs
 def run_delay(sp, corner, includes, probes, folder, slew, ramp, t_max_ns=None, options=TRAN_OPTIONS):
     """Delays and transitions of the delay probes in one ngspice run. t_max_ns and options: the step limit
-    and the transient options (the datasheet uses no limit and TRAN_OPTIONS; tests/test_indep_datasheet.py
-    compares them with a run under a step limit)."""
+    and the transient options (the datasheet uses no limit and TRAN_OPTIONS; --step-check compares them with
+    a run under a step limit)."""
     vdd = corner["vdd"]
-    d = bench.deck(sp, corner, includes, probes, T_EDGE_NS + T_AFTER_NS, t_max_ns, options=options,
+    after = T_AFTER_LONG_NS if max(p.info["load_pf"] for p in probes) > 0.05 else T_AFTER_NS
+    d = bench.deck(sp, corner, includes, probes, T_EDGE_NS + after, t_max_ns, options=options,
                    title="datasheet delays")
     date = now()
     raw, log, dt = spice.run(folder, d)
@@ -258,7 +376,7 @@ def run_delay(sp, corner, includes, probes, folder, slew, ramp, t_max_ns=None, o
 def run_leak(sp, corner, includes, probes, folder):
     vdd = corner["vdd"]
     g = sp["characterisation"]["gmin_leakage"]
-    d = bench.deck(sp, corner, includes, probes, HOLD_NS, None,
+    d = bench.deck(sp, corner, includes, probes, HOLD_NS, HOLD_STEP_NS,
                    options=f"method=gear gmin={g:g} abstol=1e-16 reltol=1e-4 vntol=1e-9",
                    title="datasheet leakage")
     date = now()
@@ -275,6 +393,32 @@ def run_leak(sp, corner, includes, probes, folder):
         cur = measure.settled_leakage(raw, p, HOLD_NS)
         res.append({**i, "probe": p.name, "current_a": cur, "power_w": cur * vdd})
     return res, {"date": date, "seconds": round(dt, 1), "folder": rel(folder)}
+
+
+def run_pre(sp, corner, includes, probes, folder, t_max_ns=None, options=TRAN_OPTIONS):
+    """Drive currents (probes with info 'drives') and disabled Z capacitances (info 'stored') in one run."""
+    vdd = corner["vdd"]
+    t_end = max(DRIVE_NS + 1.0, ZCAP_T0_NS + ZCAP_RAMP_NS + ZCAP_SETTLE_NS)
+    d = bench.deck(sp, corner, includes, probes, t_end, t_max_ns, options=options,
+                   title="datasheet drive currents and disabled Z capacitance")
+    date = now()
+    raw, log, dt = spice.run(folder, d)
+    drive, zcap = [], []
+    for p in probes:
+        i = p.info
+        if "drives" in i:
+            # the hold source's current is positive into its + terminal: the cell pulling Z down draws current
+            # out of the source (negative), the cell pulling Z up pushes current into it (positive)
+            cur = spice.value_at(raw.time, raw[f"i(vh_{p.name}_z)"], DRIVE_NS * measure.NS)
+            sign = 1.0 if i["drives"] else -1.0
+            if not sign * cur > 0:
+                raise DatasheetError(f"{folder.name}/{p.name}: Z source current {cur:.4g} A has the wrong sign "
+                                     f"(the cell does not drive {i['drives']})")
+            drive.append({**i, "current_a": sign * cur})
+        else:
+            q = measure.input_charge(raw, p, "Z", ZCAP_T0_NS, ZCAP_T0_NS + ZCAP_RAMP_NS + ZCAP_SETTLE_NS)
+            zcap.append({**i, "corner": corner["name"], "cap_pf": q / vdd * 1e12})
+    return (drive, zcap), {"date": date, "seconds": round(dt, 1), "folder": rel(folder)}
 
 
 def leak_row(res: list[dict], c: dict, rid: str) -> dict:
@@ -302,76 +446,133 @@ def fmt_ps(ns):
     return f"{ns * 1000:.1f}"
 
 
+def fmt_pf(pf):
+    return f"{pf:.4f}"
+
+
 def write_report(path: Path, data: dict):
     d = data
     L = []
-    L.append("# Datasheet: llsc__dlxz_1 beside the kit's latch and 3-state inverter")
+    L.append("# Datasheet: the library's latches beside the kit's latch and 3-state inverter")
     L.append("")
-    L.append(f"Made by `{d['command']}` on {d['date']}. Every figure names its run (R... / X...), listed at the "
-             f"end with its command, date and run folder. All simulations: ngspice "
-             f"({d['ngspice']}), models of the kit's combined library, one thread per run, the independent "
-             f"bench of char/indep (its own decks, stimuli and measurements).")
+    L.append(f"Made by `{d['command']}` on {d['date']}. Every figure names its run (R... / X... / A1), listed at "
+             f"the end with its command, date and run folder. All simulations: ngspice ({d['ngspice']}), one "
+             f"thread per run, the independent bench of char/indep (its own decks, stimuli and measurements). "
+             f"Models: the kit's models of the two device types the library and these kit cells use "
+             f"(sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt), read from the subset library that "
+             f"char/models.py writes from the kit's combined library (each corner's parameters and the two "
+             f"devices' model blocks, copied line for line; its gate `python -m char.models --check` holds "
+             f"every value it gives identical to the combined library's).")
     L.append("")
-    L.append("Compared: ours, `llsc__dlxz_1` (one cell: latch and stacked 3-state output), against the kit's "
-             "nearest equivalent, `sky130_fd_sc_hd__dlxtp_1` followed by `sky130_fd_sc_hd__einvp_1` "
-             "(latch Q into the 3-state inverter's A). Ours drives Z with the stored bit, the kit pair with "
-             "its inverse; figures are given per Z edge. Both are simulated from Magic extractions with "
-             "parasitics made the same way (signoff.extract, pex mode): ours from its own GDS, the kit cells "
-             "from GDS copies of their layouts in the kit library.")
+    L.append("Compared: each latch of the library (one cell: latch and stacked 3-state output) against "
+             f"`{KIT_LATCH}` followed by one of the kit's 3-state inverters (latch Q into the inverter's A). "
+             "Ours drives Z with the stored bit, the kit pair with its inverse; figures are given per Z edge. "
+             "All are simulated from Magic extractions with parasitics made the same way (signoff.extract, "
+             "pex mode): ours from their own GDS, the kit cells from GDS copies of their layouts in the kit "
+             "library.")
     L.append("")
-    L.append("## Area")
+    L.append("## Choice of the kit's 3-state inverter")
     L.append("")
-    L.append("| design | cells | width x height (um) | area (um2) | source | run |")
-    L.append("|---|---|---|---|---|---|")
-    for row in d["area"]:
-        L.append(f"| {row['design']} | {row['cells']} | {row['size']} | {row['area']:.3f} | {row['source']} | "
-                 f"{row['run']} |")
+    L.append(f"Each latch is set beside the pair whose 3-state inverter is nearest in drive: the enabled output's "
+             f"pull-down current (Z held at VDD by a source while the cell drives 0) and pull-up current (Z held "
+             f"at 0 while it drives 1), {DRIVE_NS:g} ns after GATE closed, at {d['drive_corner']}. Score of a kit "
+             f"cell: the sum over the two currents of |ln(kit / ours)|; the least score is the nearest. Drive "
+             f"current is chosen as the figure because the read delay into a bit-line is set by it, at any load. "
+             f"Currents in uA.")
     L.append("")
-    a_o = d["area"][0]["area"]
-    a_k = d["area"][-1]["area"]
-    L.append(f"Ours is {a_o / a_k:.2f} times the kit pair's area. The kit cells are 2.72 um high, ours "
-             f"{d['height']} um (the project's template).")
+    L.append("| cell | pull-down (uA) | pull-up (uA) | run |")
+    L.append("|---|---|---|---|")
+    for row in d["drive"]:
+        L.append(f"| {row['cell']} | {row['down'] * 1e6:.2f} | {row['up'] * 1e6:.2f} | {row['run']} |")
     L.append("")
-    L.append("## Delays")
+    L.append("| latch | " + " | ".join(f"score {c.split('__')[1]}" for c in KIT_EINV) + " | nearest | spec "
+             "nearest_kit | run |")
+    L.append("|---|" + "---|" * len(KIT_EINV) + "---|---|---|")
+    for row in d["choice"]:
+        L.append(f"| {row['latch']} | " + " | ".join(f"{row['score'][c]:.3f}" for c in KIT_EINV)
+                 + f" | {row['nearest']} | {row['spec']} | {row['run']} |")
     L.append("")
-    L.append(f"Input slew {d['slew_ns']} ns (20%-80%, linear ramp), load {d['load_pf']} pF (the spec's "
-             f"bit-line load) on Z, delays from 50% of the input to 50% of Z, transitions 20%-80% of Z. "
-             f"Values in ps.")
+    b = d["bitline"]
+    L.append(f"## Read bit-line of {b['drivers']} strong latches")
     L.append("")
-    L.append("| corner | path | Z edge | ours delay | kit pair delay | ours / kit | ours transition | "
-             "kit transition | run |")
-    L.append("|---|---|---|---|---|---|---|---|---|")
-    for row in d["delays"]:
-        L.append(f"| {row['corner']} | {row['kind']} | {row['z_edge']} | {fmt_ps(row['ours'])} | "
-                 f"{fmt_ps(row['kit'])} | {row['ours'] / row['kit']:.2f} | {fmt_ps(row['ours_tr'])} | "
-                 f"{fmt_ps(row['kit_tr'])} | {row['run']} |")
+    L.append(f"Z's capacitance to ground of one disabled `{STRONG}` (TE=0, bit 0 or 1 held): Z driven by a source "
+             f"ramping 0 to VDD in {ZCAP_RAMP_NS:g} ns, the charge it delivers until {ZCAP_SETTLE_NS:g} ns after "
+             f"the ramp's end over VDD, at each delay corner; the greatest is taken. The wire: "
+             f"{b['drivers']} x {b['um']:g} um (one row height per driver) of minimum-width met2 (0.14 um) over "
+             f"local interconnect at {b['af']:g} aF/um, from the nominal figures of the ngspice extraction style "
+             f"of Magic's sky130A technology file (metal2 over locali: overlap 37.56 aF/um2, side overlap "
+             f"46.28 aF/um per edge; 0.14 x 37.56 + 2 x 46.28 = 97.8) (figure from {b['wire_source']}). The "
+             f"line's neighbours and any metal1 under it are not counted.")
     L.append("")
-    L.append("## Leakage of the whole cell")
+    L.append("| corner | stored | Z capacitance (fF) | run |")
+    L.append("|---|---|---|---|")
+    for row in b["caps"]:
+        L.append(f"| {row['corner']} | {row['stored']} | {row['cap_pf'] * 1e3:.3f} | {row['run']} |")
     L.append("")
-    L.append("VPWR + VPB current times VDD, after a hold of "
-             f"{HOLD_NS / 1000:.0f} us with the state written (the current at the end of the hold agrees within "
-             f"1% with the current at half of it). gmin {d['gmin']:g} S. 12 states per design: stored bit 0/1, "
-             "D 0/1, GATE=0, and TE=1 (Z drives the load) or TE=0 with the bit-line held at 0 or at VDD. "
-             "Values in pW.")
+    L.append(f"Bit-line: {b['drivers']} x {b['zmax_pf'] * 1e3:.3f} fF + {b['drivers']} x {b['um']:g} um x "
+             f"{b['af']:g} aF/um = **{fmt_pf(b['pf'])} pF** (runs {b['runs']}).")
     L.append("")
-    L.append("| process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | "
-             "kit mean / ours mean | run |")
-    L.append("|---|---|---|---|---|---|---|---|---|---|")
-    for row in d["leak_summary"]:
-        L.append(f"| {row['label']} | {row['temp']:g} | {row['ours_mean'] * 1e12:.2f} | "
-                 f"{row['ours_min'] * 1e12:.2f} | {row['ours_max'] * 1e12:.2f} | "
-                 f"{row['kit_mean'] * 1e12:.2f} | {row['kit_min'] * 1e12:.2f} | {row['kit_max'] * 1e12:.2f} | "
-                 f"{row['kit_mean'] / row['ours_mean']:.2f} | {row['run']} |")
-    L.append("")
-    L.append("Per state (pW):")
-    L.append("")
-    cols = [f"{r['label']} {r['temp']:g} C ({r['run']})" for r in d["leak_summary"]]
-    L.append("| design | stored | D | TE / line | " + " | ".join(cols) + " |")
-    L.append("|---|---|---|---|" + "---|" * len(cols))
-    for key, vals in d["leak_states"]:
-        L.append(f"| {key[0]} | {key[1]} | {key[2]} | {key[3]} | " + " | ".join(f"{v * 1e12:.2f}" for v in vals)
-                 + " |")
-    L.append("")
+    for sec in d["latches"]:
+        cell, einv = sec["latch"], sec["einv"]
+        L.append(f"## {cell} ({sec['role']}) beside {KIT_LATCH} + {einv}")
+        L.append("")
+        L.append(f"### Area: {cell}")
+        L.append("")
+        L.append("| design | cells | width x height (um) | area (um2) | source | run |")
+        L.append("|---|---|---|---|---|---|")
+        for row in sec["area"]:
+            L.append(f"| {row['design']} | {row['cells']} | {row['size']} | {row['area']:.3f} | {row['source']} | "
+                     f"{row['run']} |")
+        L.append("")
+        a_o = sec["area"][0]["area"]
+        a_k = sec["area"][-1]["area"]
+        L.append(f"Ours is {a_o / a_k:.2f} times the kit pair's area. The kit cells are 2.72 um high, ours "
+                 f"{d['height']} um (the project's template).")
+        L.append("")
+        L.append(f"### Delays: {cell}")
+        L.append("")
+        loads = sorted({r["load_pf"] for r in sec["delays"]})
+        L.append(f"Input slew {d['slew_ns']} ns (20%-80%, linear ramp), loads on Z: "
+                 + ", ".join(f"{fmt_pf(x)} pF" + (" (the spec's bit-line load)" if x == d["load_pf"] else
+                                                   f" (the read bit-line of {b['drivers']} strong latches)")
+                             for x in loads)
+                 + ". Delays from 50% of the input to 50% of Z, transitions 20%-80% of Z. Values in ps.")
+        L.append("")
+        L.append("| corner | load (pF) | path | Z edge | ours delay | kit pair delay | ours / kit | ours transition | "
+                 "kit transition | run |")
+        L.append("|---|---|---|---|---|---|---|---|---|---|")
+        for row in sec["delays"]:
+            L.append(f"| {row['corner']} | {fmt_pf(row['load_pf'])} | {row['kind']} | {row['z_edge']} | "
+                     f"{fmt_ps(row['ours'])} | {fmt_ps(row['kit'])} | {row['ours'] / row['kit']:.2f} | "
+                     f"{fmt_ps(row['ours_tr'])} | {fmt_ps(row['kit_tr'])} | {row['run']} |")
+        L.append("")
+        L.append(f"### Leakage: {cell}")
+        L.append("")
+        L.append("Whole cell (kit: both cells of the pair): VPWR + VPB current times VDD, after a hold of "
+                 f"{HOLD_NS / 1000:.0f} us with the state written, time steps at most {HOLD_STEP_NS / 1000:g} us (the "
+                 f"current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a "
+                 f"run where it does not fails). gmin {d['gmin']:g} S. 12 states per design: stored "
+                 "bit 0/1, D 0/1, GATE=0, and TE=1 (Z drives the spec's bit-line load) or TE=0 with the bit-line "
+                 "held at 0 or at VDD. Values in pW.")
+        L.append("")
+        L.append("| process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | "
+                 "kit mean / ours mean | run |")
+        L.append("|---|---|---|---|---|---|---|---|---|---|")
+        for row in sec["leak_summary"]:
+            L.append(f"| {row['label']} | {row['temp']:g} | {row['ours_mean'] * 1e12:.2f} | "
+                     f"{row['ours_min'] * 1e12:.2f} | {row['ours_max'] * 1e12:.2f} | "
+                     f"{row['kit_mean'] * 1e12:.2f} | {row['kit_min'] * 1e12:.2f} | {row['kit_max'] * 1e12:.2f} | "
+                     f"{row['kit_mean'] / row['ours_mean']:.2f} | {row['run']} |")
+        L.append("")
+        L.append(f"### Leakage per state: {cell}")
+        L.append("")
+        cols = [f"{r['label']} {r['temp']:g} C ({r['run']})" for r in sec["leak_summary"]]
+        L.append("| design | stored | D | TE / line | " + " | ".join(cols) + " |")
+        L.append("|---|---|---|---|" + "---|" * len(cols))
+        for key, vals in sec["leak_states"]:
+            L.append(f"| {key[0]} | {key[1]} | {key[2]} | {key[3]} | "
+                     + " | ".join(f"{v * 1e12:.2f}" for v in vals) + " |")
+        L.append("")
     L.append("## Not measured")
     L.append("")
     for n in d["not_measured"]:
@@ -393,12 +594,15 @@ NOT_MEASURED = [
     "3-state output, not to an internal Q; the kit pair is measured at the same pin Z for the same reason.",
     "Switching energy and input capacitance are not in this datasheet (the Liberty files carry them; this "
     "report does not compare them).",
-    "Leakage at the slow corner and at -40 C is not reported here (the request asks for 27 C and 125 C).",
+    "Leakage at the slow corner, at -40 C and at ff 1.95 V 27 C is not reported here (the request asks for "
+    "tt 27 C, tt 125 C and ff 1.95 V 125 C).",
     "The bit-line current into Z with TE=0 is not counted in the cell's leakage (it is drawn from the line's "
     "driver); the 3-state output's off leakage as seen by a shared bit-line is a macro figure, not made here.",
+    "The read bit-line of 128 strong latches is a lumped capacitance (its wire resistance and the other "
+    "drivers' off currents are not in the delay runs).",
     "Only the nominal RC extraction exists (no min/max RC corners).",
-    "The other cells the request places beside kit cells (the strong latch, NAND2, AOI22, OAI21) are not drawn "
-    "yet and are not in this datasheet.",
+    "The other cells the request places beside kit cells (NAND2, AOI22, OAI21) are not drawn yet and are not "
+    "in this datasheet.",
 ]
 
 
@@ -417,38 +621,48 @@ def step_offs(base: dict, fine: dict) -> list[str]:
     return off
 
 
+def delay_key(r: dict, design: str) -> tuple:
+    return (r["latch"], r["corner"].split()[0], round(r["load_pf"], 6), r["kind"], r["z_edge"], design)
+
+
 def step_check(a, p: dict) -> str:
-    """The delay probes of both delay corners again with a 5 ps step limit (two ngspice runs at once, on the
-    same prepared inputs p), compared with the datasheet run just made in a.build (its results.json). Returns a
-    summary; raises on a miss."""
+    """Every delay run of the datasheet again with a 5 ps step limit (a.jobs ngspice runs at once, at most 2, on
+    the same prepared inputs p and the loads the datasheet run used), compared with the datasheet run just made
+    in a.build (its results.json). Returns a summary; raises on a miss."""
     data = json.loads((Path(a.build) / "results.json").read_text())
     runs = {r["id"]: r for r in data["runs"]}
     base = {}
     for r in data["delays"]:
         cn = r["corner"].split()[0]
-        if not runs[r["run"]]["folder"].endswith(f"delay_{cn}"):
-            raise DatasheetError(f"results.json: delay row {r} does not come from a delay_{cn} run")
-        base[(cn, r["kind"], r["z_edge"], "ours")] = (r["ours"], r["ours_tr"])
-        base[(cn, r["kind"], r["z_edge"], "kit")] = (r["kit"], r["kit_tr"])
-    corners = sorted({k[0] for k in base})
+        if f"/delay_{short(r['latch'])}_{cn}_" not in runs[r["run"]]["folder"] + "/":
+            raise DatasheetError(f"results.json: delay row {r} does not come from a delay_{short(r['latch'])}_{cn} "
+                                 f"run")
+        base[delay_key(r, "ours")] = (r["ours"], r["ours_tr"])
+        base[delay_key(r, "kit")] = (r["kit"], r["kit_tr"])
+    jobs = [j for j in delay_jobs(p, data["bitline"]["pf"])]
 
-    def go(cn):
-        c = spice.corner(p["sp"], cn)
-        res, _ = run_delay(p["sp"], c, p["includes"], both_delay_probes(p), p["build"] / f"step_{cn}",
+    def go(job):
+        latch, cn, c, probes, tag = job
+        res, _ = run_delay(p["sp"], c, inc(p, c), probes, p["build"] / f"step_{tag}",
                            p["slew"], p["ramp"], t_max_ns=STEP_T_MAX_NS, options=STEP_OPTIONS)
         return cn, res
 
     with ThreadPoolExecutor(max_workers=max(1, min(2, a.jobs))) as ex:
-        outs = list(ex.map(go, corners))
-    fine = {(cn, r["kind"], r["z_edge"], r["design"]): (r["delay_ns"], r["transition_ns"])
-            for cn, res in outs for r in res}
+        outs = list(ex.map(go, jobs))
+    fine = {}
+    for cn, res in outs:
+        for r in res:
+            fine[(r["latch"], cn, round(r["load_pf"], 6), r["kind"], r["z_edge"], r["design"])] = (
+                r["delay_ns"], r["transition_ns"])
     off = step_offs(base, fine)
     if off:
         raise DatasheetError("delays of the datasheet's runs off the 5 ps step runs: " + "; ".join(off))
     dmax = max(abs(base[k][0] - fine[k][0]) / abs(fine[k][0]) for k in base)
     tmax = max(abs(base[k][1] - fine[k][1]) / abs(fine[k][1]) for k in base)
-    return (f"step check at {', '.join(corners)}: delays within {dmax * 100:.2f}% (limit {STEP_REL * 100:g}%), "
-            f"transitions within {tmax * 100:.2f}% (limit {STEP_REL_TR * 100:g}%) of 5 ps step runs")
+    corners = sorted({k[1] for k in base})
+    return (f"step check of {len(jobs)} delay runs at {', '.join(corners)}: delays within {dmax * 100:.2f}% "
+            f"(limit {STEP_REL * 100:g}%), transitions within {tmax * 100:.2f}% (limit {STEP_REL_TR * 100:g}%) "
+            f"of 5 ps step runs")
 
 
 def main(argv=None):
@@ -458,7 +672,9 @@ def main(argv=None):
     ap.add_argument("--report", type=Path, default=ROOT / "reports" / "datasheet.md")
     ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (each on one thread)")
     ap.add_argument("--netlist", type=Path, default=ROOT / "build" / "pex" / f"{OURS}.spice",
-                    help="netlist of llsc__dlxz_1 (default the pex extraction)")
+                    help=f"netlist of {OURS} (default the pex extraction)")
+    ap.add_argument("--netlist-strong", type=Path, default=ROOT / "build" / "pex" / f"{STRONG}.spice",
+                    help=f"netlist of {STRONG} (default the pex extraction)")
     ap.add_argument("--build", type=Path, default=ROOT / "build" / "indep" / "datasheet")
     a = ap.parse_args(argv)
     command = "python -m char.datasheet" + ("" if argv is None and len(sys.argv) <= 1 else
@@ -478,119 +694,259 @@ def main(argv=None):
     return 0
 
 
+def latches(sp: dict) -> list[str]:
+    """The latches of the library: the spec's cells with a three_state entry, in the spec's order."""
+    out = [c for c, v in sp["cells"].items() if isinstance(v, dict) and "three_state" in v]
+    if out != [OURS, STRONG]:
+        raise DatasheetError(f"the spec's latches are {out}, this datasheet makes {[OURS, STRONG]}")
+    return out
+
+
 def prepare(a, command) -> dict:
-    """The inputs of every simulation: the spec, the netlists (ours, the two kit cells extracted into
-    a.build, their wrapper), the input slew, its ramp and the load; the kit extractions' run records."""
+    """The inputs of every simulation: the spec, the netlists (ours, the kit cells extracted into a.build, the
+    pair wrappers), the input slew, its ramp and the load; the kit extractions' run records."""
     sp = spice.load_spec()
     cs = sp["characterisation"]
-    kit = list(sp["cells"][OURS]["nearest_kit"])
-    if len(kit) != 2:
-        raise DatasheetError(f"spec nearest_kit of {OURS} is {kit}, expected the latch and the 3-state inverter")
-    latch, einv = kit
-    if not a.netlist.is_file():
-        raise DatasheetError(f"netlist of {OURS} missing: {a.netlist} (run `make pex`)")
-    our_ports = spice.subckt_ports(a.netlist, OURS)
-    if our_ports != PINS:
-        raise DatasheetError(f"{a.netlist}: ports {our_ports}, expected {PINS}")
+    nets_ours = {OURS: a.netlist, STRONG: a.netlist_strong}
+    spec_kit = {}
+    for cell in latches(sp):
+        kit = list(sp["cells"][cell].get("nearest_kit") or [])
+        if len(kit) != 2 or kit[0] != KIT_LATCH or kit[1] not in KIT_EINV:
+            raise DatasheetError(f"spec nearest_kit of {cell} is {kit}, expected {KIT_LATCH} and one of {KIT_EINV}")
+        spec_kit[cell] = kit[1]
+        net = nets_ours[cell]
+        if not net.is_file():
+            raise DatasheetError(f"netlist of {cell} missing: {net} (run `make pex`)")
+        ports = spice.subckt_ports(net, cell)
+        if ports != PINS:
+            raise DatasheetError(f"{net}: ports {ports}, expected {PINS}")
     build = Path(a.build).resolve()
     build.mkdir(parents=True, exist_ok=True)
-    runs = []
-    nets, xruns = kit_netlists(sp, kit, build / "kit", command)
-    runs += xruns
-    wrapper = pair_wrapper(build / "kit", latch, nets[latch], einv, nets[einv])
-    includes = [a.netlist, nets[latch], nets[einv], wrapper]
+    nets, runs = kit_netlists(sp, [KIT_LATCH] + KIT_EINV, build / "kit", command)
+    wrappers = [pair_wrapper(build / "kit", KIT_LATCH, nets[KIT_LATCH], e, nets[e]) for e in KIT_EINV]
+    includes = [nets_ours[OURS], nets_ours[STRONG]] + [nets[c] for c in [KIT_LATCH] + KIT_EINV] + wrappers
+    procs = sorted({str(c["process"]) for c in sp["corners"].values() if isinstance(c, dict) and "process" in c})
+    extra = other_devices(sp, [nets[c] for c in [KIT_LATCH] + KIT_EINV] + list(nets_ours.values()))
+    extra_models = {proc: kit_device_models(sp, proc, extra) for proc in procs}
     slews = cs["input_slews_ns"]
     slew = sorted(slews)[len(slews) // 2]
     lo, hi = cs["slew_thresholds"]
-    return {"sp": sp, "kit": kit, "build": build, "runs": runs, "includes": includes, "slew": slew,
+    return {"sp": sp, "spec_kit": spec_kit, "build": build, "runs": runs, "includes": includes,
+            "extra_models": extra_models, "extra_devices": extra, "slew": slew,
             "ramp": slew / (hi - lo), "load": float(cs["bitline_load_pf"])}
 
 
-def both_delay_probes(p: dict) -> list:
-    """The delay probes of ours and of the kit pair, for one ngspice run."""
-    return (delay_probes("ours", OURS, PINS, p["slew"], p["ramp"], p["load"])
-            + delay_probes("kit", PAIR, PINS, p["slew"], p["ramp"], p["load"]))
+def inc(p: dict, corner: dict) -> list:
+    """Files every deck of the corner includes: the netlists, then the models of the kit's devices that the
+    spec's model subset does not hold (kit_device_models)."""
+    return list(p["includes"]) + p["extra_models"][corner["process"]]
+
+
+def other_devices(sp: dict, netlists: list) -> list[str]:
+    """The kit device types the netlists instantiate other than the spec's two (devices.nfet, devices.pfet)."""
+    found = set()
+    for n in netlists:
+        found |= set(re.findall(r"\b(sky130_fd_pr__\w+)", Path(n).read_text()))
+    return sorted(found - {sp["devices"]["nfet"], sp["devices"]["pfet"]})
+
+
+def kit_device_models(sp: dict, proc: str, devices: list[str]) -> list[Path]:
+    """The model files of devices outside the spec's model subset, as the kit's combined library reads them in
+    its section of process proc: the `.include` lines of its corners/<proc>.spice whose file is named
+    <device>__<anything>.spice (the device's model of that corner and its mismatch parameters). The kit's
+    sky130_fd_sc_hd__dlxtp_1 uses sky130_fd_pr__special_nfet_01v8 (three 0.36 um devices in its CDL)."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise DatasheetError("environment variable PDK_ROOT is not set")
+    base = Path(pdk) / sp["library"]["process"] / "libs.tech" / "combined"
+    corner_file = base / "corners" / f"{proc}.spice"
+    if devices and not corner_file.is_file():
+        raise DatasheetError(f"kit file missing: $PDK_ROOT/{sp['library']['process']}/libs.tech/combined/corners/"
+                             f"{proc}.spice")
+    out = []
+    for dev in devices:
+        hits = []
+        for line in corner_file.read_text().splitlines():
+            t = line.split()
+            if t[:1] and t[0].lower() == ".include" and len(t) > 1:
+                f = t[1].strip('"')
+                if re.fullmatch(re.escape(dev) + r"__\w+(\.\w+)*\.spice", Path(f).name):
+                    hits.append((corner_file.parent / f).resolve())
+        if len(hits) != 2 or not all(h.is_file() for h in hits):
+            raise DatasheetError(f"{dev}: the kit's corners/{proc}.spice includes {len(hits)} model files of it "
+                                 f"({[h.name for h in hits]}), expected 2 (its model and its mismatch parameters)")
+        out += hits
+    return out
+
+
+def delay_jobs(p: dict, bitline: float) -> list[tuple]:
+    """(latch, corner name, corner, probes, folder tag) of every delay run: per latch, delay corner and load one
+    run holding ours and the kit pair; the loads are the spec's bit-line load and, for the strong latch, the
+    128-driver line."""
+    sp = p["sp"]
+    out = []
+    for cn in (corner_by_role(sp, "typical"), corner_by_role(sp, "slow")):
+        c = spice.corner(sp, cn)
+        for latch in (OURS, STRONG):
+            loads = [p["load"]] + ([bitline] if latch == STRONG else [])
+            pair = pair_name(p["spec_kit"][latch])
+            for k, load in enumerate(loads):
+                probes = (delay_probes("ours", latch, PINS, p["slew"], p["ramp"], load, latch, f"{short(latch)}o{k}")
+                          + delay_probes("kit", pair, PINS, p["slew"], p["ramp"], load, latch, f"{short(latch)}k{k}"))
+                out.append((latch, cn, c, probes, f"{short(latch)}_{cn}_l{k}"))
+    return out
 
 
 def make(a, command, p: dict) -> int:
     """Runs every simulation of the datasheet on the prepared inputs p (prepare) and writes the report."""
-    sp, kit, build, runs, includes = p["sp"], p["kit"], p["build"], p["runs"], p["includes"]
+    sp, build, runs = p["sp"], p["build"], p["runs"]
     cs = sp["characterisation"]
-    latch, einv = kit
     slew, ramp, load = p["slew"], p["ramp"], p["load"]
+    nfig = 0
+    rid_n = [0]
 
-    jobs = []
-    delay_corners = [corner_by_role(sp, "typical"), corner_by_role(sp, "slow")]
-    for cn in delay_corners:
-        c = spice.corner(sp, cn)
-        jobs.append(("delay", cn, c, both_delay_probes(p), build / f"delay_{cn}"))
-    leak_corners = [corner_by_role(sp, "typical"), corner_by_role(sp, "leaky-hot")]
-    for cn in leak_corners:
-        for temp in LEAK_TEMPS:
-            c = dict(spice.corner(sp, cn))
-            c["temp"] = temp
-            probes = leak_probes("ours", OURS, PINS, load) + leak_probes("kit", PAIR, PINS, load)
-            jobs.append(("leak", cn, c, probes, build / f"leak_{cn}_{temp:g}C"))
+    def rid():
+        rid_n[0] += 1
+        return f"R{rid_n[0]}"
+
+    # 1. drive currents (typical corner) and the strong latch's disabled Z capacitance (each delay corner)
+    tt, ss = corner_by_role(sp, "typical"), corner_by_role(sp, "slow")
+    pre = []
+    for cn in (tt, ss):
+        probes = zcap_probes(STRONG, PINS)
+        if cn == tt:
+            probes += drive_probes("ours", OURS, PINS, OURS) + drive_probes("ours", STRONG, PINS, STRONG)
+            for e in KIT_EINV:
+                probes += drive_probes("kit", pair_name(e), PINS, e)
+        pre.append((cn, spice.corner(sp, cn), probes))
+    with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
+        pre_out = list(ex.map(lambda j: run_pre(sp, j[1], inc(p, j[1]), j[2], build / f"pre_{j[0]}"), pre))
+    drive, caps, cap_runs = [], [], []
+    for (cn, c, _), ((dr, zc), info) in zip(pre, pre_out):
+        r = rid()
+        what = (f"drive currents and Z capacitance of the disabled strong latch at {cn} "
+                f"({c['process']}, {c['vdd']:g} V, {c['temp']:g} C)" if dr else
+                f"Z capacitance of the disabled strong latch at {cn} ({c['process']}, {c['vdd']:g} V, "
+                f"{c['temp']:g} C)")
+        runs.append({"id": r, "what": what, "command": command, **info})
+        if dr:
+            drive_run = r
+        drive += [{**x, "run": r} for x in dr]
+        caps += [{**x, "run": r} for x in zc]
+        cap_runs.append(r)
+    cur = {}
+    for x in drive:
+        cur.setdefault(x["cell"], {})[x["drives"]] = x["current_a"]
+    for cell in [OURS, STRONG] + KIT_EINV:
+        if sorted(cur.get(cell, {})) != [0, 1]:
+            raise DatasheetError(f"drive currents of {cell}: {cur.get(cell)}")
+    drive_rows = [{"cell": cell, "down": cur[cell][0], "up": cur[cell][1], "run": drive_run}
+                  for cell in [OURS, STRONG] + KIT_EINV]
+    nfig += 2 * len(drive_rows)
+    choice = []
+    for latch in (OURS, STRONG):
+        best, score = nearest_kit(cur[latch], {e: cur[e] for e in KIT_EINV})
+        check_choice(latch, best, score, p["spec_kit"][latch])
+        choice.append({"latch": latch, "score": score, "nearest": best, "spec": p["spec_kit"][latch],
+                       "run": drive_run})
+    um, af, wsrc = bitline_wire(sp)
+    if len(caps) != 4:
+        raise DatasheetError(f"{len(caps)} Z capacitances of the strong latch, expected 4 (2 corners x 2 bits)")
+    line = bitline_pf([x["cap_pf"] for x in caps], BITLINE_DRIVERS, um, af)
+    bitline = {"drivers": BITLINE_DRIVERS, "um": um, "af": af, "wire_source": wsrc, "caps": caps,
+               "zmax_pf": max(x["cap_pf"] for x in caps), "pf": line, "runs": ", ".join(cap_runs)}
+    nfig += len(caps) + 1
+
+    # 2. delays (per latch and corner) and leakage (per leakage point, both latches and their pairs)
+    jobs = [("delay",) + j for j in delay_jobs(p, line)]
+    for role, temp in LEAK_POINTS:
+        cn = corner_by_role(sp, role)
+        c = dict(spice.corner(sp, cn))
+        c["temp"] = temp
+        for latch in (OURS, STRONG):
+            probes = (leak_probes("ours", latch, PINS, load, latch, f"{short(latch)}o")
+                      + leak_probes("kit", pair_name(p["spec_kit"][latch]), PINS, load, latch, f"{short(latch)}k"))
+            jobs.append(("leak", latch, cn, c, probes, f"{short(latch)}_{cn}_{temp:g}C"))
 
     def go(job):
-        kind, cn, c, probes, folder = job
+        kind, latch, cn, c, probes, tag = job
         if kind == "delay":
-            return run_delay(sp, c, includes, probes, folder, slew, ramp)
-        return run_leak(sp, c, includes, probes, folder)
+            return run_delay(sp, c, inc(p, c), probes, build / f"delay_{tag}", slew, ramp)
+        return run_leak(sp, c, inc(p, c), probes, build / f"leak_{tag}")
 
+    # the longest runs first (into the 128-driver line, then leakage), results kept in the order of jobs
+    def cost(job):
+        return 3 if job[0] == "delay" and max(x.info["load_pf"] for x in job[4]) > 0.05 else (
+            2 if job[0] == "leak" else 1)
+    order = sorted(range(len(jobs)), key=lambda k: -cost(jobs[k]))
     with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-        outs = list(ex.map(go, jobs))
+        done = dict(zip(order, ex.map(go, [jobs[k] for k in order])))
+    outs = [done[k] for k in range(len(jobs))]
 
     data = {"command": command, "date": now(), "slew_ns": slew, "load_pf": load, "gmin": cs["gmin_leakage"],
-            "height": sp["template"]["height"], "not_measured": NOT_MEASURED}
+            "height": sp["template"]["height"], "not_measured": NOT_MEASURED, "drive": drive_rows,
+            "choice": choice, "bitline": bitline,
+            "drive_corner": f"{tt} ({spice.corner(sp, tt)['process']}, {spice.corner(sp, tt)['vdd']:g} V, "
+                            f"{spice.corner(sp, tt)['temp']:g} C)"}
     data["ngspice"] = spice.version()
-    # area
     t0 = time.monotonic()
     adate = now()
-    w, h, src = our_area(sp, OURS)
-    kw = [kit_lef_size(c) for c in kit]
-    data["area"] = [
-        {"design": "ours", "cells": OURS, "size": f"{w:.2f} x {h:.2f}", "area": w * h, "source": src},
-        {"design": "kit", "cells": latch, "size": f"{kw[0][0]:.2f} x {kw[0][1]:.2f}",
-         "area": kw[0][0] * kw[0][1], "source": "kit LEF SIZE"},
-        {"design": "kit", "cells": einv, "size": f"{kw[1][0]:.2f} x {kw[1][1]:.2f}",
-         "area": kw[1][0] * kw[1][1], "source": "kit LEF SIZE"},
-        {"design": "kit pair", "cells": f"{latch} + {einv}", "size": "-",
-         "area": sum(x * y for x, y in kw), "source": "sum of the two"},
-    ]
-    for row in data["area"]:
-        row["run"] = "A1"
+    secs = {}
+    for latch, role in ((OURS, "weak latch"), (STRONG, "strong latch")):
+        einv = p["spec_kit"][latch]
+        w, h, src = our_area(sp, latch)
+        kw = [kit_lef_size(c) for c in (KIT_LATCH, einv)]
+        area = [
+            {"design": "ours", "cells": latch, "size": f"{w:.2f} x {h:.2f}", "area": w * h, "source": src},
+            {"design": "kit", "cells": KIT_LATCH, "size": f"{kw[0][0]:.2f} x {kw[0][1]:.2f}",
+             "area": kw[0][0] * kw[0][1], "source": "kit LEF SIZE"},
+            {"design": "kit", "cells": einv, "size": f"{kw[1][0]:.2f} x {kw[1][1]:.2f}",
+             "area": kw[1][0] * kw[1][1], "source": "kit LEF SIZE"},
+            {"design": "kit pair", "cells": f"{KIT_LATCH} + {einv}", "size": "-",
+             "area": sum(x * y for x, y in kw), "source": "sum of the two"},
+        ]
+        for row in area:
+            row["run"] = "A1"
+        nfig += 4
+        secs[latch] = {"latch": latch, "role": role, "einv": einv, "area": area, "delays": [],
+                       "leak_summary": [], "leak_states": {}}
     runs.insert(0, {"id": "A1", "what": "cell sizes read (our GDS, the kit LEF); no simulation", "command": command,
                     "date": adate, "folder": "-", "seconds": round(time.monotonic() - t0, 1)})
-    nfig = 4
-    delays, leak_summary, states = [], [], {}
-    for k, (job, (res, rinfo)) in enumerate(zip(jobs, outs), start=1):
-        kind, cn, c, probes, folder = job
-        rid = f"R{k}"
-        what = (f"delays at {cn} ({c['process']}, {c['vdd']:g} V, {c['temp']:g} C)" if kind == "delay" else
-                f"leakage at {c['process']}, {c['vdd']:g} V, {c['temp']:g} C")
-        runs.append({"id": rid, "what": what, "command": command, **rinfo})
+    for job, (res, rinfo) in zip(jobs, outs):
+        kind, latch, cn, c, probes, _ = job
+        r = rid()
+        what = (f"delays of {latch} and its kit pair into {fmt_pf(probes[0].info['load_pf'])} pF at {cn} "
+                f"({c['process']}, {c['vdd']:g} V, {c['temp']:g} C)" if kind == "delay" else
+                f"leakage of {latch} and its kit pair at {c['process']}, {c['vdd']:g} V, {c['temp']:g} C")
+        runs.append({"id": r, "what": what, "command": command, **rinfo})
         if kind == "delay":
-            for kname in ("write GATE->Z", "transparent D->Z", "read TE->Z"):
-                for edge in ("rise", "fall"):
-                    o = [r for r in res if r["design"] == "ours" and r["kind"] == kname and r["z_edge"] == edge]
-                    q = [r for r in res if r["design"] == "kit" and r["kind"] == kname and r["z_edge"] == edge]
-                    if len(o) != 1 or len(q) != 1:
-                        raise DatasheetError(f"{rid}: {kname} {edge}: {len(o)} / {len(q)} results")
-                    delays.append({"corner": f"{cn} ({c['process']}, {c['vdd']:g} V, {c['temp']:g} C)",
-                                   "kind": kname, "z_edge": edge, "ours": o[0]["delay_ns"],
-                                   "kit": q[0]["delay_ns"], "ours_tr": o[0]["transition_ns"],
-                                   "kit_tr": q[0]["transition_ns"], "run": rid})
-                    nfig += 4
+            sec = secs[latch]
+            for ld in sorted({x["load_pf"] for x in res}):
+                for kname in ("write GATE->Z", "transparent D->Z", "read TE->Z"):
+                    for edge in ("rise", "fall"):
+                        sel = [x for x in res if x["load_pf"] == ld and x["kind"] == kname and x["z_edge"] == edge]
+                        o = [x for x in sel if x["design"] == "ours"]
+                        q = [x for x in sel if x["design"] == "kit"]
+                        if len(o) != 1 or len(q) != 1:
+                            raise DatasheetError(f"{r}: {latch} {kname} {edge} {ld} pF: {len(o)} / {len(q)} results")
+                        sec["delays"].append({"latch": latch,
+                                              "corner": f"{cn} ({c['process']}, {c['vdd']:g} V, {c['temp']:g} C)",
+                                              "load_pf": ld, "kind": kname, "z_edge": edge,
+                                              "ours": o[0]["delay_ns"], "kit": q[0]["delay_ns"],
+                                              "ours_tr": o[0]["transition_ns"], "kit_tr": q[0]["transition_ns"],
+                                              "run": r})
+                        nfig += 4
         else:
-            leak_summary.append(leak_row(res, c, rid))
+            sec = secs[latch]
+            sec["leak_summary"].append(leak_row(res, c, r))
             nfig += 6
-            for r in res:
-                key = (r["design"], r["stored"], r["D"], r["mode"])
-                states.setdefault(key, []).append(r["power_w"])
-    data["delays"] = delays
-    data["leak_summary"] = leak_summary
-    data["leak_states"] = sorted(states.items())
+            for x in res:
+                key = (x["design"], x["stored"], x["D"], x["mode"])
+                sec["leak_states"].setdefault(key, []).append(x["power_w"])
+    for sec in secs.values():
+        sec["leak_states"] = sorted(sec["leak_states"].items())
+    data["latches"] = [secs[OURS], secs[STRONG]]
+    data["delays"] = secs[OURS]["delays"] + secs[STRONG]["delays"]
     data["runs"] = runs
     (build / "results.json").write_text(json.dumps(data, indent=1, default=str))
     write_report(a.report, data)

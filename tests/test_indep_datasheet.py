@@ -1,22 +1,27 @@
-"""The datasheet (char/datasheet.py, reports/datasheet.md): llsc__dlxz_1 beside the kit's latch and 3-state
-inverter, simulated by the independent bench.
+"""The datasheet (char/datasheet.py, reports/datasheet.md): each latch of the library (llsc__dlxz_1, llsc__dlxz_4)
+beside the kit's latch and the kit 3-state inverter nearest in drive, simulated by the independent bench.
 
-- The committed report names, for every figure row, a run that is listed with its command and date.
+- The committed report names, for every figure row, a run that is listed with its command and date; it has a
+  section per latch (area, delays, leakage, leakage per state) and the table of the kit cell chosen per latch.
 - The committed report is current: a fresh run (into a temporary folder) gives every delay within 1% and every
-  leakage figure within 2% of the committed ones (the runs are deterministic; a difference means the netlists
-  changed and the report must be made again with `python -m char.datasheet`).
+  leakage, drive-current and capacitance figure within 2% of the committed ones (the runs are deterministic; a
+  difference means the netlists changed and the report must be made again with `python -m char.datasheet`).
 - The comparison behind `python -m char.datasheet --step-check` (char.datasheet.step_offs: every delay within
   0.2% and every transition within 1% of runs with a 5 ps step limit) at its limits on made-up figures. The
-  step-limited runs themselves are made by `make datasheet`, not here (about 4 minutes on 2 cores).
-- A removed netlist of ours and a garbled one (ports changed) each fail the datasheet run.
-- The leakage summary's least and greatest (char.datasheet.leak_row and the report's table) on unequal states
-  in rising, falling and mixed order (under a second, no simulation).
+  step-limited runs themselves are made by `make datasheet`, not here.
+- A removed netlist of either latch and a garbled one (ports changed) each fail the datasheet run.
+- The leakage summary's least and greatest (char.datasheet.leak_row and the report's table), the choice of the
+  nearest kit cell (char.datasheet.nearest_kit) and the greatest Z capacitance behind the 128-driver bit-line
+  (char.datasheet.bitline_pf) on unequal inputs in rising, falling and mixed order (no simulation); the choice
+  just on each side of a tie, and its check against the spec's nearest_kit.
+- A kit device whose model files the kit's corner file does not name fails (char.datasheet.kit_device_models).
 
-Needs build/pex/llsc__dlxz_1.spice and build/gds/llsc__dlxz_1.gds (make pex). Run time: about 2 minutes on
-2 cores for the fresh run, the failing cases a few seconds.
+Needs build/pex/llsc__dlxz_1.spice, build/pex/llsc__dlxz_4.spice and their GDS in build/gds (make pex). Run time:
+see the fresh fixture (about 2 minutes on 2 cores on an idle machine), the failing cases a few seconds.
 """
 from __future__ import annotations
 
+import math
 import re
 
 import pytest
@@ -26,6 +31,8 @@ from conftest import PY, ROOT, run
 
 REPORT = ROOT / "reports" / "datasheet.md"
 NET = ROOT / "build" / "pex" / "llsc__dlxz_1.spice"
+NET4 = ROOT / "build" / "pex" / "llsc__dlxz_4.spice"
+LATCHES = ("llsc__dlxz_1", "llsc__dlxz_4")
 TIMEOUT_S = 3600
 
 
@@ -53,42 +60,69 @@ def tables(text: str) -> dict[str, list[list[str]]]:
 def figures(text: str) -> dict[tuple, float]:
     t = tables(text)
     figs = {}
-    for rows in t.get("Delays", [[]])[0:1]:
+    for cell in LATCHES:
+        rows = t.get(f"Delays: {cell}", [[]])[0]
+        loads = sorted({float(r[1]) for r in rows})          # keyed by rank: the 128-driver line is computed
         for r in rows:
-            for k, col in ((3, "ours"), (4, "kit"), (6, "ours_tr"), (7, "kit_tr")):
-                figs[("delay", r[0], r[1], r[2], col)] = float(r[k])
-    for rows in t.get("Leakage of the whole cell", [[]])[0:1]:
-        for r in rows:
+            for k, col in ((4, "ours"), (5, "kit"), (7, "ours_tr"), (8, "kit_tr")):
+                figs[("delay", cell, r[0], f"load {loads.index(float(r[1]))}", r[2], r[3], col)] = float(r[k])
+        for r in t.get(f"Leakage: {cell}", [[]])[0]:
             for k, col in enumerate(("ours_mean", "ours_min", "ours_max", "kit_mean", "kit_min", "kit_max"), start=2):
-                figs[("leak", r[0], r[1], col)] = float(r[k])
+                figs[("leak", cell, r[0], r[1], col)] = float(r[k])
+    choice = [h for h in t if h.startswith("Choice of the kit")]
+    if choice:
+        for r in t[choice[0]][0]:
+            figs[("drive", r[0], "down")] = float(r[1])
+            figs[("drive", r[0], "up")] = float(r[2])
+    line = [h for h in t if h.startswith("Read bit-line of")]
+    if line:
+        for r in t[line[0]][0]:
+            figs[("zcap", r[0], r[1])] = float(r[2])
+    m = re.search(r"= \*\*([0-9.]+) pF\*\*", text)
+    if m:
+        figs[("bitline",)] = float(m.group(1))
     return figs
 
 
 def test_committed_report_names_its_runs():
     assert REPORT.is_file(), f"{REPORT} missing (python -m char.datasheet)"
-    t = tables(REPORT.read_text())
+    text = REPORT.read_text()
+    t = tables(text)
     runs = {r[0]: r for r in t["Runs"][0]}
     assert runs, "no runs listed"
     for rid, r in runs.items():
         assert r[2].startswith("`python -m char.datasheet"), r
         assert re.fullmatch(r"\d{4}-\d\d-\d\d \d\d:\d\d UTC", r[3]), r
-    for head in ("Area", "Delays", "Leakage of the whole cell"):
-        rows = t[head][0]
-        assert rows, head
-        for r in rows:
-            assert r[-1] in runs, f"{head}: row {r} names no listed run"
-    per_state = [l for l in REPORT.read_text().splitlines() if l.startswith("| design | stored |")]
-    assert len(per_state) == 1
-    cols = [c.strip() for c in per_state[0].strip("|").split("|")][4:]
-    assert cols and all(re.search(r"\((R\d+)\)$", c) and re.search(r"\((R\d+)\)$", c).group(1) in runs
-                        for c in cols), cols
-    assert "## Not measured" in REPORT.read_text()
+    heads = [f"{h}: {c}" for c in LATCHES for h in ("Area", "Delays", "Leakage")]
+    heads += [h for h in t if h.startswith(("Choice of the kit", "Read bit-line of"))]
+    assert len(heads) == 3 * len(LATCHES) + 2, heads
+    for head in heads:
+        for rows in t[head]:
+            assert rows, head
+            for r in rows:
+                assert r[-1] in runs, f"{head}: row {r} names no listed run"
+    per_state = [l for l in text.splitlines() if l.startswith("| design | stored |")]
+    assert len(per_state) == len(LATCHES)
+    for line in per_state:
+        cols = [c.strip() for c in line.strip("|").split("|")][4:]
+        assert len(cols) == 3 and all(re.search(r"\((R\d+)\)$", c) and re.search(r"\((R\d+)\)$", c).group(1)
+                                      in runs for c in cols), cols
+    choice = t[[h for h in t if h.startswith("Choice")][0]]
+    assert len(choice) == 2, "drive-current table and choice table expected"
+    for cell in LATCHES:
+        rows = [r for r in choice[1] if r[0] == cell]
+        assert len(rows) == 1 and rows[0][-3] == rows[0][-2], f"choice of {cell}: {rows}"
+    # the 128-driver bit-line load appears in the strong latch's delay table at both corners
+    line = figures(text)[("bitline",)]
+    loads = {float(r[1]) for r in t["Delays: llsc__dlxz_4"][0]}
+    assert any(abs(x - line) < 1e-4 for x in loads), (line, loads)
+    assert "## Not measured" in text
 
 
 @pytest.fixture(scope="module")
 def fresh(tmp_path_factory):
     """One fresh datasheet run into a temporary folder: (exit code, output, report, build folder)."""
-    assert REPORT.is_file() and NET.is_file(), "committed report or build/pex/llsc__dlxz_1.spice missing"
+    assert REPORT.is_file() and NET.is_file() and NET4.is_file(), "committed report or a build/pex netlist missing"
     d = tmp_path_factory.mktemp("datasheet")
     new, build = d / "datasheet.md", d / "build"
     rc, out = run([PY, "-m", "char.datasheet", "--report", str(new), "--build", str(build)], timeout=TIMEOUT_S)
@@ -101,9 +135,10 @@ def test_committed_report_is_current(fresh):
     old_f, new_f = figures(REPORT.read_text()), figures(new.read_text())
     assert old_f.keys() == new_f.keys() and old_f
     off = []
+    half_digit = {"delay": 0.05, "leak": 0.005, "drive": 0.005, "zcap": 0.0005, "bitline": 0.00005}
     for k, v in old_f.items():
         tol = 0.01 if k[0] == "delay" else 0.02
-        if abs(new_f[k] - v) > tol * abs(v) + 0.05:          # + half a unit of the printed last digit
+        if abs(new_f[k] - v) > tol * abs(v) + half_digit[k[0]]:   # + half a unit of the printed last digit
             off.append(f"{k}: committed {v}, now {new_f[k]}")
     assert not off, "the committed datasheet is not current:\n" + "\n".join(off)
 
@@ -136,6 +171,13 @@ def test_missing_netlist_fails(tmp_path):
     assert not (tmp_path / "r.md").exists()
 
 
+def test_missing_strong_netlist_fails(tmp_path):
+    rc, out = run([PY, "-m", "char.datasheet", "--netlist-strong", str(tmp_path / "none4.spice"),
+                   "--report", str(tmp_path / "r.md"), "--build", str(tmp_path / "build")], timeout=600)
+    assert rc != 0 and ("FAIL datasheet: netlist of llsc__dlxz_4 missing: " + str(tmp_path / "none4.spice")) in out, out
+    assert not (tmp_path / "r.md").exists()
+
+
 def test_garbled_netlist_fails(tmp_path):
     assert NET.is_file(), "build/pex/llsc__dlxz_1.spice missing (make pex)"
     bad = tmp_path / "bad.spice"
@@ -148,11 +190,15 @@ def test_garbled_netlist_fails(tmp_path):
 
 
 def _report_data(leak_summary):
-    """The least data write_report needs, with the given leakage rows."""
+    """The least data write_report needs, with the given leakage rows (for both latches)."""
+    from char import datasheet as DS
+    sec = {"role": "r", "einv": "e", "delays": [], "leak_summary": leak_summary, "leak_states": [],
+           "area": [{"design": "ours", "cells": "a", "size": "1 x 1", "area": 1.0, "source": "-", "run": "A1"}]}
     return {"command": "python -m char.datasheet", "date": "2026-01-01 00:00 UTC", "ngspice": "ngspice-45",
-            "area": [{"design": "ours", "cells": "a", "size": "1 x 1", "area": 1.0, "source": "-", "run": "A1"}],
-            "height": 3.33, "slew_ns": 0.2, "load_pf": 0.02, "delays": [], "gmin": 1e-15,
-            "leak_summary": leak_summary, "leak_states": [], "not_measured": [], "runs": []}
+            "height": 3.33, "slew_ns": 0.2, "load_pf": 0.02, "gmin": 1e-15, "drive": [], "choice": [],
+            "drive_corner": "tt", "bitline": {"drivers": 128, "um": 3.33, "af": 97.8, "wire_source": "-",
+                                              "caps": [], "zmax_pf": 0.003, "pf": 0.4, "runs": "R1"},
+            "latches": [{**sec, "latch": c} for c in (DS.OURS, DS.STRONG)], "not_measured": [], "runs": []}
 
 
 def test_leak_least_and_greatest_both_orders(tmp_path):
@@ -174,11 +220,62 @@ def test_leak_least_and_greatest_both_orders(tmp_path):
         rep = tmp_path / f"{name}.md"
         DS.write_report(rep, _report_data([row]))
         f = figures(rep.read_text())
-        key = ("leak", "tt, 1.8 V", "27")
-        got = {col: f[key + (col,)] for col in ("ours_mean", "ours_min", "ours_max", "kit_mean", "kit_min",
-                                                 "kit_max")}
-        assert got == {"ours_mean": 6.5, "ours_min": 1.0, "ours_max": 12.0, "kit_mean": 36.5, "kit_min": 20.0,
-                       "kit_max": 53.0}, (name, got)
+        for cell in LATCHES:
+            key = ("leak", cell, "tt, 1.8 V", "27")
+            got = {col: f[key + (col,)] for col in ("ours_mean", "ours_min", "ours_max", "kit_mean", "kit_min",
+                                                     "kit_max")}
+            assert got == {"ours_mean": 6.5, "ours_min": 1.0, "ours_max": 12.0, "kit_mean": 36.5, "kit_min": 20.0,
+                           "kit_max": 53.0}, (name, cell, got)
     with pytest.raises(DS.DatasheetError, match="11 leakage states for ours"):
         DS.leak_row([{"design": "ours", "power_w": 1e-12}] * 11 + [{"design": "kit", "power_w": 1e-12}] * 12,
                     c, "R9")
+
+
+def test_nearest_kit_both_orders_and_just_past_a_tie():
+    """char.datasheet.nearest_kit on unequal candidates given in rising, falling and mixed order picks the one
+    whose currents are nearest ours every time; moving one candidate just past a tie flips the choice each way;
+    check_choice fails when the spec names another cell and passes when it names the nearest."""
+    from char import datasheet as DS
+    ours = {0: 300e-6, 1: 90e-6}
+    cand = {"k1": {0: 150e-6, 1: 60e-6}, "k2": {0: 280e-6, 1: 110e-6}, "k4": {0: 530e-6, 1: 200e-6},
+            "k8": {0: 900e-6, 1: 380e-6}}
+    for order in (["k1", "k2", "k4", "k8"], ["k8", "k4", "k2", "k1"], ["k4", "k1", "k8", "k2"]):
+        best, score = DS.nearest_kit(ours, {k: cand[k] for k in order})
+        assert best == "k2", (order, score)
+        assert score["k2"] == pytest.approx(abs(math.log(280 / 300)) + abs(math.log(110 / 90)))
+    # a tie between a (scaled by f) and b (scaled by 1/f) around ours: a little nearer either way wins
+    for eps, want in ((1e-4, "b"), (-1e-4, "a")):
+        for order in (("a", "b"), ("b", "a")):
+            f = 1.5
+            kits = {"a": {0: 300e-6 * (f + eps), 1: 90e-6 * (f + eps)}, "b": {0: 300e-6 / f, 1: 90e-6 / f}}
+            best, _ = DS.nearest_kit(ours, {k: kits[k] for k in order})
+            assert best == want, (eps, order)
+    with pytest.raises(DS.DatasheetError, match="not positive"):
+        DS.nearest_kit(ours, {"k1": {0: 0.0, 1: 60e-6}})
+    with pytest.raises(DS.DatasheetError, match="nearest in drive is k2"):
+        DS.check_choice("llsc__dlxz_4", "k2", {"k2": 0.4, "k4": 1.2}, "k4")
+    DS.check_choice("llsc__dlxz_4", "k2", {"k2": 0.4, "k4": 1.2}, "k2")
+
+
+def test_bitline_greatest_z_cap_both_orders():
+    """char.datasheet.bitline_pf takes the greatest Z capacitance of its inputs in any order: 128 x 3 fF plus
+    128 x 3.33 um x 97.8 aF/um; a zero or missing capacitance fails."""
+    from char import datasheet as DS
+    caps = [0.0029, 0.0030, 0.0028, 0.00295]
+    want = 128 * 0.0030 + 128 * 3.33 * 97.8e-6
+    for order in (sorted(caps), sorted(caps, reverse=True), caps):
+        assert DS.bitline_pf(order, 128, 3.33, 97.8) == pytest.approx(want), order
+    for bad in ([], [0.003, 0.0]):
+        with pytest.raises(DS.DatasheetError):
+            DS.bitline_pf(bad, 128, 3.33, 97.8)
+
+
+def test_unknown_kit_device_fails():
+    """A device the kit's corner file does not name (made-up name) fails: its models cannot be read."""
+    from char import datasheet as DS
+    from char.indep import spice
+    sp = spice.load_spec()
+    got = DS.kit_device_models(sp, "tt", ["sky130_fd_pr__special_nfet_01v8"])
+    assert len(got) == 2 and all(p.is_file() for p in got)
+    with pytest.raises(DS.DatasheetError, match="expected 2"):
+        DS.kit_device_models(sp, "tt", ["sky130_fd_pr__nokit_nfet"])

@@ -60,11 +60,13 @@ T_AFTER_LONG_NS = 40.0             # simulated time after it when a load is larg
 HOLD_NS = 2.0e6                    # leakage: hold time after the state is written (2 ms)
 HOLD_STEP_NS = 1.0e4               # leakage: largest time step (10 us; unlimited or 20 us, the last steps are
                                    # so long that the current at its end moved by about 1% at 27 C)
-# Transient accuracy of the delay runs: gear, reltol 1e-4 and trtol 1, no step limit. `--step-check` (what
+# Transient accuracy of the delay runs: gear, reltol 1e-5 and trtol 1, no step limit (at reltol 1e-4 five
+# figures of the strong latch into the spec's bit-line load were off the 5 ps runs by up to 0.24% (delays) and
+# 1.6% (transitions)). `--step-check` (what
 # `make datasheet` runs; CI does not, for its time budget) runs the delay probes of every delay run again with a
 # 5 ps step limit (STEP_OPTIONS) and fails unless every delay lies within STEP_REL (0.2%) and every transition
 # within STEP_REL_TR (1%) of those runs. CI tests the comparison (step_offs) at its limits on made-up figures.
-TRAN_OPTIONS = "method=gear reltol=1e-4 trtol=1"
+TRAN_OPTIONS = "method=gear reltol=1e-5 trtol=1"
 STEP_T_MAX_NS = 0.005
 STEP_OPTIONS = "method=gear reltol=1e-4"
 STEP_REL = 0.002

@@ -1,10 +1,43 @@
-# Datasheet: llsc__dlxz_1 beside the kit's latch and 3-state inverter
+# Datasheet: the library's latches beside the kit's latch and 3-state inverter
 
-Made by `python -m char.datasheet` on 2026-12-17 11:54 UTC. Every figure names its run (R... / X...), listed at the end with its command, date and run folder. All simulations: ngspice (ngspice-45), models of the kit's combined library, one thread per run, the independent bench of char/indep (its own decks, stimuli and measurements).
+Made by `python -m char.datasheet --step-check` on 2026-12-18 00:29 UTC. Every figure names its run (R... / X... / A1), listed at the end with its command, date and run folder. All simulations: ngspice (ngspice-45), one thread per run, the independent bench of char/indep (its own decks, stimuli and measurements). Models: the kit's models of the two device types the library and these kit cells use (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt), read from the subset library that char/models.py writes from the kit's combined library (each corner's parameters and the two devices' model blocks, copied line for line; its gate `python -m char.models --check` holds every value it gives identical to the combined library's).
 
-Compared: ours, `llsc__dlxz_1` (one cell: latch and stacked 3-state output), against the kit's nearest equivalent, `sky130_fd_sc_hd__dlxtp_1` followed by `sky130_fd_sc_hd__einvp_1` (latch Q into the 3-state inverter's A). Ours drives Z with the stored bit, the kit pair with its inverse; figures are given per Z edge. Both are simulated from Magic extractions with parasitics made the same way (signoff.extract, pex mode): ours from its own GDS, the kit cells from GDS copies of their layouts in the kit library.
+Compared: each latch of the library (one cell: latch and stacked 3-state output) against `sky130_fd_sc_hd__dlxtp_1` followed by one of the kit's 3-state inverters (latch Q into the inverter's A). Ours drives Z with the stored bit, the kit pair with its inverse; figures are given per Z edge. All are simulated from Magic extractions with parasitics made the same way (signoff.extract, pex mode): ours from their own GDS, the kit cells from GDS copies of their layouts in the kit library.
 
-## Area
+## Choice of the kit's 3-state inverter
+
+Each latch is set beside the pair whose 3-state inverter is nearest in drive: the enabled output's pull-down current (Z held at VDD by a source while the cell drives 0) and pull-up current (Z held at 0 while it drives 1), 10 ns after GATE closed, at tt (tt, 1.8 V, 27 C). Score of a kit cell: the sum over the two currents of |ln(kit / ours)|; the least score is the nearest. Drive current is chosen as the figure because the read delay into a bit-line is set by it, at any load. Currents in uA.
+
+| cell | pull-down (uA) | pull-up (uA) | run |
+|---|---|---|---|
+| llsc__dlxz_1 | 89.47 | 14.45 | R1 |
+| llsc__dlxz_4 | 353.13 | 89.50 | R1 |
+| sky130_fd_sc_hd__einvp_1 | 160.85 | 59.42 | R1 |
+| sky130_fd_sc_hd__einvp_2 | 284.29 | 109.09 | R1 |
+| sky130_fd_sc_hd__einvp_4 | 526.03 | 205.17 | R1 |
+| sky130_fd_sc_hd__einvp_8 | 896.29 | 378.28 | R1 |
+
+| latch | score einvp_1 | score einvp_2 | score einvp_4 | score einvp_8 | nearest | spec nearest_kit | run |
+|---|---|---|---|---|---|---|---|
+| llsc__dlxz_1 | 2.000 | 3.177 | 4.424 | 5.569 | sky130_fd_sc_hd__einvp_1 | sky130_fd_sc_hd__einvp_1 | R1 |
+| llsc__dlxz_4 | 1.196 | 0.415 | 1.228 | 2.373 | sky130_fd_sc_hd__einvp_2 | sky130_fd_sc_hd__einvp_2 | R1 |
+
+## Read bit-line of 128 strong latches
+
+Z's capacitance to ground of one disabled `llsc__dlxz_4` (TE=0, bit 0 or 1 held): Z driven by a source ramping 0 to VDD in 1 ns, the charge it delivers until 4 ns after the ramp's end over VDD, at each delay corner; the greatest is taken. The wire: 128 x 3.33 um (one row height per driver) of minimum-width met2 (0.14 um) over local interconnect at 97.8 aF/um, from the nominal figures of the ngspice extraction style of Magic's sky130A technology file (metal2 over locali: overlap 37.56 aF/um2, side overlap 46.28 aF/um per edge; 0.14 x 37.56 + 2 x 46.28 = 97.8) (figure from char/datasheet.py (BITLINE_AF_PER_UM)). The line's neighbours and any metal1 under it are not counted.
+
+| corner | stored | Z capacitance (fF) | run |
+|---|---|---|---|
+| tt | 0 | 2.950 | R1 |
+| tt | 1 | 2.950 | R1 |
+| ss | 0 | 3.065 | R2 |
+| ss | 1 | 3.065 | R2 |
+
+Bit-line: 128 x 3.065 fF + 128 x 3.33 um x 97.8 aF/um = **0.4340 pF** (runs R1, R2).
+
+## llsc__dlxz_1 (weak latch) beside sky130_fd_sc_hd__dlxtp_1 + sky130_fd_sc_hd__einvp_1
+
+### Area: llsc__dlxz_1
 
 | design | cells | width x height (um) | area (um2) | source | run |
 |---|---|---|---|---|---|
@@ -15,84 +48,178 @@ Compared: ours, `llsc__dlxz_1` (one cell: latch and stacked 3-state output), aga
 
 Ours is 1.20 times the kit pair's area. The kit cells are 2.72 um high, ours 3.33 um (the project's template).
 
-## Delays
+### Delays: llsc__dlxz_1
 
-Input slew 0.2 ns (20%-80%, linear ramp), load 0.02 pF (the spec's bit-line load) on Z, delays from 50% of the input to 50% of Z, transitions 20%-80% of Z. Values in ps.
+Input slew 0.2 ns (20%-80%, linear ramp), loads on Z: 0.0200 pF (the spec's bit-line load). Delays from 50% of the input to 50% of Z, transitions 20%-80% of Z. Values in ps.
 
-| corner | path | Z edge | ours delay | kit pair delay | ours / kit | ours transition | kit transition | run |
-|---|---|---|---|---|---|---|---|---|
-| tt (tt, 1.8 V, 27 C) | write GATE->Z | rise | 1724.1 | 713.6 | 2.42 | 1837.6 | 499.0 | R1 |
-| tt (tt, 1.8 V, 27 C) | write GATE->Z | fall | 1117.7 | 524.5 | 2.13 | 383.2 | 179.5 | R1 |
-| tt (tt, 1.8 V, 27 C) | transparent D->Z | rise | 1724.4 | 697.0 | 2.47 | 1837.6 | 498.9 | R1 |
-| tt (tt, 1.8 V, 27 C) | transparent D->Z | fall | 1109.7 | 537.0 | 2.07 | 382.7 | 179.6 | R1 |
-| tt (tt, 1.8 V, 27 C) | read TE->Z | rise | 1531.1 | 462.3 | 3.31 | 1833.4 | 498.8 | R1 |
-| tt (tt, 1.8 V, 27 C) | read TE->Z | fall | 310.8 | 208.3 | 1.49 | 322.1 | 181.6 | R1 |
-| ss (ss, 1.6 V, -40 C) | write GATE->Z | rise | 3135.9 | 1351.6 | 2.32 | 3331.0 | 943.1 | R2 |
-| ss (ss, 1.6 V, -40 C) | write GATE->Z | fall | 1847.6 | 880.8 | 2.10 | 477.2 | 223.7 | R2 |
-| ss (ss, 1.6 V, -40 C) | transparent D->Z | rise | 3140.4 | 1301.7 | 2.41 | 3331.2 | 943.1 | R2 |
-| ss (ss, 1.6 V, -40 C) | transparent D->Z | fall | 1847.5 | 919.1 | 2.01 | 477.2 | 223.8 | R2 |
-| ss (ss, 1.6 V, -40 C) | read TE->Z | rise | 2859.1 | 913.0 | 3.13 | 3330.5 | 943.2 | R2 |
-| ss (ss, 1.6 V, -40 C) | read TE->Z | fall | 385.7 | 268.8 | 1.43 | 383.5 | 222.7 | R2 |
+| corner | load (pF) | path | Z edge | ours delay | kit pair delay | ours / kit | ours transition | kit transition | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (tt, 1.8 V, 27 C) | 0.0200 | write GATE->Z | rise | 1698.4 | 713.1 | 2.38 | 1825.2 | 498.7 | R3 |
+| tt (tt, 1.8 V, 27 C) | 0.0200 | write GATE->Z | fall | 1086.2 | 524.2 | 2.07 | 359.6 | 179.1 | R3 |
+| tt (tt, 1.8 V, 27 C) | 0.0200 | transparent D->Z | rise | 1699.8 | 696.9 | 2.44 | 1825.1 | 498.7 | R3 |
+| tt (tt, 1.8 V, 27 C) | 0.0200 | transparent D->Z | fall | 1081.7 | 536.9 | 2.01 | 359.5 | 179.1 | R3 |
+| tt (tt, 1.8 V, 27 C) | 0.0200 | read TE->Z | rise | 1527.3 | 462.6 | 3.30 | 1823.9 | 498.7 | R3 |
+| tt (tt, 1.8 V, 27 C) | 0.0200 | read TE->Z | fall | 306.4 | 208.4 | 1.47 | 306.7 | 181.3 | R3 |
+| ss (ss, 1.6 V, -40 C) | 0.0200 | write GATE->Z | rise | 3100.4 | 1351.4 | 2.29 | 3306.1 | 942.8 | R6 |
+| ss (ss, 1.6 V, -40 C) | 0.0200 | write GATE->Z | fall | 1819.8 | 880.6 | 2.07 | 465.2 | 223.3 | R6 |
+| ss (ss, 1.6 V, -40 C) | 0.0200 | transparent D->Z | rise | 3106.9 | 1301.8 | 2.39 | 3306.2 | 942.8 | R6 |
+| ss (ss, 1.6 V, -40 C) | 0.0200 | transparent D->Z | fall | 1817.7 | 917.8 | 1.98 | 465.3 | 223.3 | R6 |
+| ss (ss, 1.6 V, -40 C) | 0.0200 | read TE->Z | rise | 2852.4 | 912.8 | 3.12 | 3305.9 | 942.8 | R6 |
+| ss (ss, 1.6 V, -40 C) | 0.0200 | read TE->Z | fall | 394.1 | 269.1 | 1.46 | 385.1 | 222.5 | R6 |
 
-## Leakage of the whole cell
+### Leakage: llsc__dlxz_1
 
-VPWR + VPB current times VDD, after a hold of 1000 us with the state written (the current at the end of the hold agrees within 1% with the current at half of it). gmin 1e-15 S. 12 states per design: stored bit 0/1, D 0/1, GATE=0, and TE=1 (Z drives the load) or TE=0 with the bit-line held at 0 or at VDD. Values in pW.
+Whole cell (kit: both cells of the pair): VPWR + VPB current times VDD, after a hold of 2000 us with the state written, time steps at most 10 us (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). gmin 1e-15 S. 12 states per design: stored bit 0/1, D 0/1, GATE=0, and TE=1 (Z drives the spec's bit-line load) or TE=0 with the bit-line held at 0 or at VDD. Values in pW.
 
 | process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | kit mean / ours mean | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V | 27 | 4.53 | 2.73 | 5.54 | 11.49 | 5.93 | 16.73 | 2.54 | R3 |
-| tt, 1.8 V | 125 | 128.35 | 92.92 | 161.28 | 421.94 | 349.20 | 481.28 | 3.29 | R4 |
-| ff, 1.95 V | 27 | 11.50 | 6.81 | 14.38 | 42.21 | 32.88 | 53.51 | 3.67 | R5 |
-| ff, 1.95 V | 125 | 244.87 | 155.88 | 348.02 | 5271.86 | 3924.94 | 6958.59 | 21.53 | R6 |
+| tt, 1.8 V | 27 | 4.33 | 2.60 | 5.19 | 11.47 | 5.91 | 16.71 | 2.65 | R9 |
+| tt, 1.8 V | 125 | 85.16 | 65.77 | 98.73 | 421.95 | 349.20 | 481.29 | 4.95 | R11 |
+| ff, 1.95 V | 125 | 132.04 | 96.35 | 159.89 | 5271.82 | 3924.89 | 6958.55 | 39.93 | R13 |
 
-Per state (pW):
+### Leakage per state: llsc__dlxz_1
 
-| design | stored | D | TE / line | tt, 1.8 V 27 C (R3) | tt, 1.8 V 125 C (R4) | ff, 1.95 V 27 C (R5) | ff, 1.95 V 125 C (R6) |
-|---|---|---|---|---|---|---|---|
-| kit | 0 | 0 | TE=0, line at 0 | 10.12 | 429.45 | 34.07 | 5078.79 |
-| kit | 0 | 0 | TE=0, line at VDD | 9.98 | 349.20 | 32.88 | 3924.94 |
-| kit | 0 | 0 | TE=1 | 14.21 | 413.02 | 43.21 | 4359.88 |
-| kit | 0 | 1 | TE=0, line at 0 | 12.65 | 478.12 | 41.36 | 6216.81 |
-| kit | 0 | 1 | TE=0, line at VDD | 12.51 | 397.87 | 40.17 | 5062.97 |
-| kit | 0 | 1 | TE=1 | 16.73 | 461.70 | 50.50 | 5497.90 |
-| kit | 1 | 0 | TE=0, line at 0 | 8.64 | 406.10 | 44.02 | 4793.09 |
-| kit | 1 | 0 | TE=0, line at VDD | 5.93 | 365.66 | 34.55 | 4670.04 |
-| kit | 1 | 0 | TE=1 | 12.64 | 453.40 | 53.35 | 6681.04 |
-| kit | 1 | 1 | TE=0, line at 0 | 11.08 | 433.97 | 44.17 | 5070.65 |
-| kit | 1 | 1 | TE=0, line at VDD | 8.37 | 393.53 | 34.71 | 4947.60 |
-| kit | 1 | 1 | TE=1 | 15.08 | 481.28 | 53.51 | 6958.59 |
-| ours | 0 | 0 | TE=0, line at 0 | 5.36 | 142.26 | 13.47 | 271.00 |
-| ours | 0 | 0 | TE=0, line at VDD | 2.81 | 125.35 | 7.25 | 248.06 |
-| ours | 0 | 0 | TE=1 | 5.36 | 137.89 | 13.46 | 251.80 |
-| ours | 0 | 1 | TE=0, line at 0 | 5.54 | 161.28 | 14.38 | 348.02 |
-| ours | 0 | 1 | TE=0, line at VDD | 2.98 | 144.37 | 8.16 | 325.08 |
-| ours | 0 | 1 | TE=1 | 5.54 | 156.91 | 14.37 | 328.83 |
-| ours | 1 | 0 | TE=0, line at 0 | 5.28 | 109.94 | 13.04 | 179.95 |
-| ours | 1 | 0 | TE=0, line at VDD | 2.73 | 92.98 | 6.81 | 156.45 |
-| ours | 1 | 0 | TE=1 | 5.40 | 133.25 | 13.61 | 247.26 |
-| ours | 1 | 1 | TE=0, line at 0 | 5.28 | 109.88 | 13.04 | 179.38 |
-| ours | 1 | 1 | TE=0, line at VDD | 2.73 | 92.92 | 6.82 | 155.88 |
-| ours | 1 | 1 | TE=1 | 5.40 | 133.19 | 13.61 | 246.69 |
+| design | stored | D | TE / line | tt, 1.8 V 27 C (R9) | tt, 1.8 V 125 C (R11) | ff, 1.95 V 125 C (R13) |
+|---|---|---|---|---|---|---|
+| kit | 0 | 0 | TE=0, line at 0 | 10.10 | 429.45 | 5078.74 |
+| kit | 0 | 0 | TE=0, line at VDD | 9.96 | 349.20 | 3924.89 |
+| kit | 0 | 0 | TE=1 | 14.19 | 413.03 | 4359.83 |
+| kit | 0 | 1 | TE=0, line at 0 | 12.62 | 478.13 | 6216.77 |
+| kit | 0 | 1 | TE=0, line at VDD | 12.48 | 397.88 | 5062.93 |
+| kit | 0 | 1 | TE=1 | 16.71 | 461.70 | 5497.86 |
+| kit | 1 | 0 | TE=0, line at 0 | 8.61 | 406.11 | 4793.05 |
+| kit | 1 | 0 | TE=0, line at VDD | 5.91 | 365.67 | 4670.00 |
+| kit | 1 | 0 | TE=1 | 12.61 | 453.42 | 6680.99 |
+| kit | 1 | 1 | TE=0, line at 0 | 11.05 | 433.99 | 5070.61 |
+| kit | 1 | 1 | TE=0, line at VDD | 8.34 | 393.54 | 4947.56 |
+| kit | 1 | 1 | TE=1 | 15.05 | 481.29 | 6958.55 |
+| ours | 0 | 0 | TE=0, line at 0 | 5.16 | 93.40 | 145.21 |
+| ours | 0 | 0 | TE=0, line at VDD | 2.60 | 76.50 | 122.27 |
+| ours | 0 | 0 | TE=1 | 5.19 | 98.04 | 145.79 |
+| ours | 0 | 1 | TE=0, line at 0 | 5.16 | 94.10 | 159.30 |
+| ours | 0 | 1 | TE=0, line at VDD | 2.61 | 77.19 | 136.37 |
+| ours | 0 | 1 | TE=1 | 5.19 | 98.73 | 159.89 |
+| ours | 1 | 0 | TE=0, line at 0 | 5.18 | 82.78 | 120.42 |
+| ours | 1 | 0 | TE=0, line at VDD | 2.63 | 65.83 | 96.92 |
+| ours | 1 | 0 | TE=1 | 5.19 | 93.44 | 141.33 |
+| ours | 1 | 1 | TE=0, line at 0 | 5.18 | 82.73 | 119.85 |
+| ours | 1 | 1 | TE=0, line at VDD | 2.63 | 65.77 | 96.35 |
+| ours | 1 | 1 | TE=1 | 5.19 | 93.39 | 140.76 |
+
+## llsc__dlxz_4 (strong latch) beside sky130_fd_sc_hd__dlxtp_1 + sky130_fd_sc_hd__einvp_2
+
+### Area: llsc__dlxz_4
+
+| design | cells | width x height (um) | area (um2) | source | run |
+|---|---|---|---|---|---|
+| ours | llsc__dlxz_4 | 10.08 x 3.33 | 33.566 | areaid.sc box of build/gds/llsc__dlxz_4.gds | A1 |
+| kit | sky130_fd_sc_hd__dlxtp_1 | 5.52 x 2.72 | 15.014 | kit LEF SIZE | A1 |
+| kit | sky130_fd_sc_hd__einvp_2 | 3.22 x 2.72 | 8.758 | kit LEF SIZE | A1 |
+| kit pair | sky130_fd_sc_hd__dlxtp_1 + sky130_fd_sc_hd__einvp_2 | - | 23.773 | sum of the two | A1 |
+
+Ours is 1.41 times the kit pair's area. The kit cells are 2.72 um high, ours 3.33 um (the project's template).
+
+### Delays: llsc__dlxz_4
+
+Input slew 0.2 ns (20%-80%, linear ramp), loads on Z: 0.0200 pF (the spec's bit-line load), 0.4340 pF (the read bit-line of 128 strong latches). Delays from 50% of the input to 50% of Z, transitions 20%-80% of Z. Values in ps.
+
+| corner | load (pF) | path | Z edge | ours delay | kit pair delay | ours / kit | ours transition | kit transition | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (tt, 1.8 V, 27 C) | 0.0200 | write GATE->Z | rise | 590.0 | 560.2 | 1.05 | 379.5 | 276.4 | R4 |
+| tt (tt, 1.8 V, 27 C) | 0.0200 | write GATE->Z | fall | 1158.0 | 493.5 | 2.35 | 205.1 | 110.5 | R4 |
+| tt (tt, 1.8 V, 27 C) | 0.0200 | transparent D->Z | rise | 590.7 | 544.1 | 1.09 | 379.6 | 276.4 | R4 |
+| tt (tt, 1.8 V, 27 C) | 0.0200 | transparent D->Z | fall | 1155.2 | 506.1 | 2.28 | 205.0 | 110.5 | R4 |
+| tt (tt, 1.8 V, 27 C) | 0.0200 | read TE->Z | rise | 419.4 | 313.1 | 1.34 | 374.0 | 276.4 | R4 |
+| tt (tt, 1.8 V, 27 C) | 0.0200 | read TE->Z | fall | 138.0 | 146.8 | 0.94 | 106.9 | 115.1 | R4 |
+| tt (tt, 1.8 V, 27 C) | 0.4340 | write GATE->Z | rise | 4916.4 | 4166.7 | 1.18 | 6266.2 | 5261.4 | R5 |
+| tt (tt, 1.8 V, 27 C) | 0.4340 | write GATE->Z | fall | 2399.1 | 1869.6 | 1.28 | 1605.8 | 2009.1 | R5 |
+| tt (tt, 1.8 V, 27 C) | 0.4340 | transparent D->Z | rise | 4917.2 | 4150.5 | 1.18 | 6266.2 | 5261.3 | R5 |
+| tt (tt, 1.8 V, 27 C) | 0.4340 | transparent D->Z | fall | 2396.3 | 1882.1 | 1.27 | 1605.8 | 2009.0 | R5 |
+| tt (tt, 1.8 V, 27 C) | 0.4340 | read TE->Z | rise | 4752.6 | 3920.3 | 1.21 | 6265.9 | 5261.3 | R5 |
+| tt (tt, 1.8 V, 27 C) | 0.4340 | read TE->Z | fall | 1232.0 | 1524.9 | 0.81 | 1579.7 | 2009.2 | R5 |
+| ss (ss, 1.6 V, -40 C) | 0.0200 | write GATE->Z | rise | 951.8 | 1028.1 | 0.93 | 636.1 | 514.2 | R7 |
+| ss (ss, 1.6 V, -40 C) | 0.0200 | write GATE->Z | fall | 2080.1 | 852.4 | 2.44 | 268.1 | 137.6 | R7 |
+| ss (ss, 1.6 V, -40 C) | 0.0200 | transparent D->Z | rise | 959.0 | 978.5 | 0.98 | 636.2 | 514.0 | R7 |
+| ss (ss, 1.6 V, -40 C) | 0.0200 | transparent D->Z | fall | 2081.7 | 889.5 | 2.34 | 268.1 | 137.6 | R7 |
+| ss (ss, 1.6 V, -40 C) | 0.0200 | read TE->Z | rise | 699.2 | 589.1 | 1.19 | 631.6 | 513.9 | R7 |
+| ss (ss, 1.6 V, -40 C) | 0.0200 | read TE->Z | fall | 176.4 | 193.9 | 0.91 | 115.5 | 135.7 | R7 |
+| ss (ss, 1.6 V, -40 C) | 0.4340 | write GATE->Z | rise | 9038.3 | 8374.7 | 1.08 | 10910.0 | 9995.5 | R8 |
+| ss (ss, 1.6 V, -40 C) | 0.4340 | write GATE->Z | fall | 3744.5 | 2607.8 | 1.44 | 2028.3 | 2453.2 | R8 |
+| ss (ss, 1.6 V, -40 C) | 0.4340 | transparent D->Z | rise | 9045.5 | 8325.0 | 1.09 | 10910.1 | 9994.4 | R8 |
+| ss (ss, 1.6 V, -40 C) | 0.4340 | transparent D->Z | fall | 3746.1 | 2645.0 | 1.42 | 2028.3 | 2453.2 | R8 |
+| ss (ss, 1.6 V, -40 C) | 0.4340 | read TE->Z | rise | 8795.3 | 7937.3 | 1.11 | 10906.1 | 9995.2 | R8 |
+| ss (ss, 1.6 V, -40 C) | 0.4340 | read TE->Z | fall | 1607.3 | 1950.2 | 0.82 | 1986.9 | 2453.4 | R8 |
+
+### Leakage: llsc__dlxz_4
+
+Whole cell (kit: both cells of the pair): VPWR + VPB current times VDD, after a hold of 2000 us with the state written, time steps at most 10 us (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). gmin 1e-15 S. 12 states per design: stored bit 0/1, D 0/1, GATE=0, and TE=1 (Z drives the spec's bit-line load) or TE=0 with the bit-line held at 0 or at VDD. Values in pW.
+
+| process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | kit mean / ours mean | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V | 27 | 7.90 | 2.64 | 15.63 | 11.95 | 5.91 | 16.29 | 1.51 | R10 |
+| tt, 1.8 V | 125 | 106.64 | 65.83 | 139.95 | 465.22 | 349.20 | 569.35 | 4.36 | R12 |
+| ff, 1.95 V | 125 | 248.38 | 96.37 | 399.83 | 6075.96 | 3924.91 | 9382.90 | 24.46 | R14 |
+
+### Leakage per state: llsc__dlxz_4
+
+| design | stored | D | TE / line | tt, 1.8 V 27 C (R10) | tt, 1.8 V 125 C (R12) | ff, 1.95 V 125 C (R14) |
+|---|---|---|---|---|---|---|
+| kit | 0 | 0 | TE=0, line at 0 | 10.24 | 504.53 | 6495.36 |
+| kit | 0 | 0 | TE=0, line at VDD | 9.96 | 349.20 | 3924.91 |
+| kit | 0 | 0 | TE=1 | 12.96 | 492.59 | 5224.89 |
+| kit | 0 | 1 | TE=0, line at 0 | 12.76 | 553.21 | 7633.40 |
+| kit | 0 | 1 | TE=0, line at VDD | 12.48 | 397.88 | 5062.94 |
+| kit | 0 | 1 | TE=1 | 15.48 | 541.26 | 6362.92 |
+| kit | 1 | 0 | TE=0, line at 0 | 11.32 | 423.00 | 4911.89 |
+| kit | 1 | 0 | TE=0, line at VDD | 5.91 | 365.67 | 4670.01 |
+| kit | 1 | 0 | TE=1 | 13.85 | 541.47 | 9105.35 |
+| kit | 1 | 1 | TE=0, line at 0 | 13.75 | 450.88 | 5189.44 |
+| kit | 1 | 1 | TE=0, line at VDD | 8.35 | 393.54 | 4947.57 |
+| kit | 1 | 1 | TE=1 | 16.29 | 569.35 | 9382.90 |
+| ours | 0 | 0 | TE=0, line at 0 | 15.60 | 118.61 | 252.02 |
+| ours | 0 | 0 | TE=0, line at VDD | 2.64 | 76.56 | 122.30 |
+| ours | 0 | 0 | TE=1 | 5.60 | 139.25 | 385.73 |
+| ours | 0 | 1 | TE=0, line at 0 | 15.61 | 119.31 | 266.12 |
+| ours | 0 | 1 | TE=0, line at VDD | 2.64 | 77.26 | 136.40 |
+| ours | 0 | 1 | TE=1 | 5.60 | 139.95 | 399.83 |
+| ours | 1 | 0 | TE=0, line at 0 | 15.63 | 116.39 | 392.13 |
+| ours | 1 | 0 | TE=0, line at VDD | 2.66 | 65.89 | 96.94 |
+| ours | 1 | 0 | TE=1 | 5.26 | 122.19 | 220.89 |
+| ours | 1 | 1 | TE=0, line at 0 | 15.63 | 116.33 | 391.56 |
+| ours | 1 | 1 | TE=0, line at VDD | 2.66 | 65.83 | 96.37 |
+| ours | 1 | 1 | TE=1 | 5.26 | 122.14 | 220.32 |
 
 ## Not measured
 
 - Ours has no pin on its stored node, so its write delay is given as GATE->Z (and D->Z with GATE=1) at the 3-state output, not to an internal Q; the kit pair is measured at the same pin Z for the same reason.
 - Switching energy and input capacitance are not in this datasheet (the Liberty files carry them; this report does not compare them).
-- Leakage at the slow corner and at -40 C is not reported here (the request asks for 27 C and 125 C).
+- Leakage at the slow corner, at -40 C and at ff 1.95 V 27 C is not reported here (the request asks for tt 27 C, tt 125 C and ff 1.95 V 125 C).
 - The bit-line current into Z with TE=0 is not counted in the cell's leakage (it is drawn from the line's driver); the 3-state output's off leakage as seen by a shared bit-line is a macro figure, not made here.
+- The read bit-line of 128 strong latches is a lumped capacitance (its wire resistance and the other drivers' off currents are not in the delay runs).
 - Only the nominal RC extraction exists (no min/max RC corners).
-- The other cells the request places beside kit cells (the strong latch, NAND2, AOI22, OAI21) are not drawn yet and are not in this datasheet.
+- The other cells the request places beside kit cells (NAND2, AOI22, OAI21) are not drawn yet and are not in this datasheet.
 
 ## Runs
 
 | run | what | command | date | folder | seconds |
 |---|---|---|---|---|---|
-| A1 | cell sizes read (our GDS, the kit LEF); no simulation | `python -m char.datasheet` | 2026-12-17 11:54 UTC | - | 0.1 |
-| X-dlxtp_1 | Magic pex extraction of sky130_fd_sc_hd__dlxtp_1 | `python -m char.datasheet (calls signoff.extract, mode pex)` | 2026-12-17 11:53 UTC | build/indep/datasheet/kit/extract/pex | 0.6 |
-| X-einvp_1 | Magic pex extraction of sky130_fd_sc_hd__einvp_1 | `python -m char.datasheet (calls signoff.extract, mode pex)` | 2026-12-17 11:53 UTC | build/indep/datasheet/kit/extract/pex | 0.6 |
-| R1 | delays at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet` | 2026-12-17 11:53 UTC | build/indep/datasheet/delay_tt | 20.9 |
-| R2 | delays at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet` | 2026-12-17 11:53 UTC | build/indep/datasheet/delay_ss | 16.5 |
-| R3 | leakage at tt, 1.8 V, 27 C | `python -m char.datasheet` | 2026-12-17 11:54 UTC | build/indep/datasheet/leak_tt_27C | 16.5 |
-| R4 | leakage at tt, 1.8 V, 125 C | `python -m char.datasheet` | 2026-12-17 11:54 UTC | build/indep/datasheet/leak_tt_125C | 14.6 |
-| R5 | leakage at ff, 1.95 V, 27 C | `python -m char.datasheet` | 2026-12-17 11:54 UTC | build/indep/datasheet/leak_ffhot_27C | 15.2 |
-| R6 | leakage at ff, 1.95 V, 125 C | `python -m char.datasheet` | 2026-12-17 11:54 UTC | build/indep/datasheet/leak_ffhot_125C | 14.0 |
+| A1 | cell sizes read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check` | 2026-12-18 00:29 UTC | - | 0.1 |
+| X-dlxtp_1 | Magic pex extraction of sky130_fd_sc_hd__dlxtp_1 | `python -m char.datasheet --step-check (calls signoff.extract, mode pex)` | 2026-12-18 00:25 UTC | build/indep/datasheet/kit/extract/pex | 0.8 |
+| X-einvp_1 | Magic pex extraction of sky130_fd_sc_hd__einvp_1 | `python -m char.datasheet --step-check (calls signoff.extract, mode pex)` | 2026-12-18 00:25 UTC | build/indep/datasheet/kit/extract/pex | 0.7 |
+| X-einvp_2 | Magic pex extraction of sky130_fd_sc_hd__einvp_2 | `python -m char.datasheet --step-check (calls signoff.extract, mode pex)` | 2026-12-18 00:25 UTC | build/indep/datasheet/kit/extract/pex | 0.8 |
+| X-einvp_4 | Magic pex extraction of sky130_fd_sc_hd__einvp_4 | `python -m char.datasheet --step-check (calls signoff.extract, mode pex)` | 2026-12-18 00:25 UTC | build/indep/datasheet/kit/extract/pex | 0.8 |
+| X-einvp_8 | Magic pex extraction of sky130_fd_sc_hd__einvp_8 | `python -m char.datasheet --step-check (calls signoff.extract, mode pex)` | 2026-12-18 00:25 UTC | build/indep/datasheet/kit/extract/pex | 0.7 |
+| R1 | drive currents and Z capacitance of the disabled strong latch at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check` | 2026-12-18 00:25 UTC | build/indep/datasheet/pre_tt | 12.4 |
+| R2 | Z capacitance of the disabled strong latch at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check` | 2026-12-18 00:25 UTC | build/indep/datasheet/pre_ss | 0.8 |
+| R3 | delays of llsc__dlxz_1 and its kit pair into 0.0200 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check` | 2026-12-18 00:27 UTC | build/indep/datasheet/delay_x1_tt_l0 | 25.4 |
+| R4 | delays of llsc__dlxz_4 and its kit pair into 0.0200 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check` | 2026-12-18 00:27 UTC | build/indep/datasheet/delay_x4_tt_l0 | 45.6 |
+| R5 | delays of llsc__dlxz_4 and its kit pair into 0.4340 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check` | 2026-12-18 00:25 UTC | build/indep/datasheet/delay_x4_tt_l1 | 42.8 |
+| R6 | delays of llsc__dlxz_1 and its kit pair into 0.0200 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check` | 2026-12-18 00:27 UTC | build/indep/datasheet/delay_x1_ss_l0 | 24.6 |
+| R7 | delays of llsc__dlxz_4 and its kit pair into 0.0200 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check` | 2026-12-18 00:28 UTC | build/indep/datasheet/delay_x4_ss_l0 | 52.4 |
+| R8 | delays of llsc__dlxz_4 and its kit pair into 0.4340 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check` | 2026-12-18 00:25 UTC | build/indep/datasheet/delay_x4_ss_l1 | 43.5 |
+| R9 | leakage of llsc__dlxz_1 and its kit pair at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check` | 2026-12-18 00:26 UTC | build/indep/datasheet/leak_x1_tt_27C | 16.4 |
+| R10 | leakage of llsc__dlxz_4 and its kit pair at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check` | 2026-12-18 00:26 UTC | build/indep/datasheet/leak_x4_tt_27C | 30.9 |
+| R11 | leakage of llsc__dlxz_1 and its kit pair at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check` | 2026-12-18 00:26 UTC | build/indep/datasheet/leak_x1_tt_125C | 17.6 |
+| R12 | leakage of llsc__dlxz_4 and its kit pair at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check` | 2026-12-18 00:26 UTC | build/indep/datasheet/leak_x4_tt_125C | 27.3 |
+| R13 | leakage of llsc__dlxz_1 and its kit pair at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check` | 2026-12-18 00:26 UTC | build/indep/datasheet/leak_x1_ffhot_125C | 16.5 |
+| R14 | leakage of llsc__dlxz_4 and its kit pair at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check` | 2026-12-18 00:27 UTC | build/indep/datasheet/leak_x4_ffhot_125C | 28.3 |

@@ -17,7 +17,8 @@ beside the kit's latch and the kit 3-state inverter nearest in drive, simulated 
 - A kit device whose model files the kit's corner file does not name fails (char.datasheet.kit_device_models).
 
 Needs build/pex/llsc__dlxz_1.spice, build/pex/llsc__dlxz_4.spice and their GDS in build/gds (make pex). Run time:
-see the fresh fixture (about 2 minutes on 2 cores on an idle machine), the failing cases a few seconds.
+the whole file took 246 s (2026-12-18 00:50 UTC, the fresh run's two ngspice jobs at once on a shared 8-core machine
+with a load average near 15); the failing cases and the judgement tests a few seconds.
 """
 from __future__ import annotations
 

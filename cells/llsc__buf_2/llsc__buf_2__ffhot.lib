@@ -67,15 +67,15 @@ library ("llsc__buf_2__ffhot") {
   }
   cell ("llsc__buf_2") {
     area : 7.992;
-    cell_leakage_power : 2.57827;
+    cell_leakage_power : 2.57825;
     leakage_power () {
       when : "!A";
-      value : 3.70248;
+      value : 3.70247;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A";
-      value : 1.45405;
+      value : 1.45404;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {

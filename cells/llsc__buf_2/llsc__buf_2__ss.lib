@@ -67,15 +67,15 @@ library ("llsc__buf_2__ss") {
   }
   cell ("llsc__buf_2") {
     area : 7.992;
-    cell_leakage_power : 0.000695576;
+    cell_leakage_power : 0.000672654;
     leakage_power () {
       when : "!A";
-      value : 0.000814008;
+      value : 0.000796818;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A";
-      value : 0.000577144;
+      value : 0.000548491;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {

@@ -67,15 +67,15 @@ library ("llsc__buf_2__tt") {
   }
   cell ("llsc__buf_2") {
     area : 7.992;
-    cell_leakage_power : 0.00429079;
+    cell_leakage_power : 0.00427478;
     leakage_power () {
       when : "!A";
-      value : 0.00550361;
+      value : 0.00548433;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A";
-      value : 0.00307796;
+      value : 0.00306524;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {

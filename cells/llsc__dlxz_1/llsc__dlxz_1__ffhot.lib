@@ -76,65 +76,65 @@ library ("llsc__dlxz_1__ffhot") {
   }
   cell ("llsc__dlxz_1") {
     area : 25.5744;
-    cell_leakage_power : 0.137946;
+    cell_leakage_power : 0.137936;
     leakage_power () {
       when : "!D&GATE&!TE&!IQ";
-      value : 0.140741;
+      value : 0.140732;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&GATE&!TE&IQ";
-      value : 0.114297;
+      value : 0.114287;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&GATE&TE&!IQ";
-      value : 0.145268;
+      value : 0.145256;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&GATE&TE&IQ";
-      value : 0.140233;
+      value : 0.140227;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&!TE&!IQ";
-      value : 0.14129;
+      value : 0.141282;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&!TE&IQ";
-      value : 0.115417;
+      value : 0.115406;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&!TE&!IQ";
-      value : 0.155387;
+      value : 0.155375;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&!TE&IQ";
-      value : 0.114847;
+      value : 0.114836;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&TE&!IQ";
-      value : 0.145818;
+      value : 0.145806;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&TE&IQ";
-      value : 0.141356;
+      value : 0.141347;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&!IQ";
-      value : 0.159914;
+      value : 0.159902;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&IQ";
-      value : 0.140784;
+      value : 0.140773;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {

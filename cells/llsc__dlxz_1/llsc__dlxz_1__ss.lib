@@ -76,65 +76,65 @@ library ("llsc__dlxz_1__ss") {
   }
   cell ("llsc__dlxz_1") {
     area : 25.5744;
-    cell_leakage_power : 0.00111293;
+    cell_leakage_power : 0.00110505;
     leakage_power () {
       when : "!D&GATE&!TE&!IQ";
-      value : 0.00120894;
+      value : 0.00120194;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&GATE&!TE&IQ";
-      value : 0.00120773;
+      value : 0.00119932;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&GATE&TE&!IQ";
-      value : 0.00179813;
+      value : 0.00178966;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&GATE&TE&IQ";
-      value : 0.00179958;
+      value : 0.00178824;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&!TE&!IQ";
-      value : 0.00062293;
+      value : 0.000615926;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&!TE&IQ";
-      value : 0.00062311;
+      value : 0.000616102;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&!TE&!IQ";
-      value : 0.000622987;
+      value : 0.000615928;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&!TE&IQ";
-      value : 0.000623152;
+      value : 0.000616048;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&TE&!IQ";
-      value : 0.00121211;
+      value : 0.00120508;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&TE&IQ";
-      value : 0.00121213;
+      value : 0.00120366;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&!IQ";
-      value : 0.00121217;
+      value : 0.00120508;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&IQ";
-      value : 0.00121218;
+      value : 0.00120366;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {

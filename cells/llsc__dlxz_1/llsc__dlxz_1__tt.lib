@@ -76,65 +76,65 @@ library ("llsc__dlxz_1__tt") {
   }
   cell ("llsc__dlxz_1") {
     area : 25.5744;
-    cell_leakage_power : 0.00476056;
+    cell_leakage_power : 0.00475143;
     leakage_power () {
       when : "!D&GATE&!TE&!IQ";
-      value : 0.00516352;
+      value : 0.00515266;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&GATE&!TE&IQ";
-      value : 0.00518285;
+      value : 0.00517507;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&GATE&TE&!IQ";
-      value : 0.00774272;
+      value : 0.00773167;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&GATE&TE&IQ";
-      value : 0.00774144;
+      value : 0.00773192;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&!TE&!IQ";
-      value : 0.00261594;
+      value : 0.00260512;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&!TE&IQ";
-      value : 0.00263677;
+      value : 0.00263057;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&!TE&!IQ";
-      value : 0.0026192;
+      value : 0.0026131;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&!TE&IQ";
-      value : 0.00263682;
+      value : 0.00263068;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&TE&!IQ";
-      value : 0.00519674;
+      value : 0.00518411;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&TE&IQ";
-      value : 0.00519532;
+      value : 0.00518582;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&!IQ";
-      value : 0.0052;
+      value : 0.0051905;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&IQ";
-      value : 0.00519538;
+      value : 0.00518591;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {

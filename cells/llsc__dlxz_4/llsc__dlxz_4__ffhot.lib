@@ -76,65 +76,65 @@ library ("llsc__dlxz_4__ffhot") {
   }
   cell ("llsc__dlxz_4") {
     area : 33.5664;
-    cell_leakage_power : 0.240502;
+    cell_leakage_power : 0.240496;
     leakage_power () {
       when : "!D&GATE&!TE&!IQ";
-      value : 0.201782;
+      value : 0.201776;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&GATE&!TE&IQ";
-      value : 0.143924;
+      value : 0.14392;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&GATE&TE&!IQ";
-      value : 0.385232;
+      value : 0.385226;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&GATE&TE&IQ";
-      value : 0.21982;
+      value : 0.219818;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&!TE&!IQ";
-      value : 0.202338;
+      value : 0.202328;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&!TE&IQ";
-      value : 0.145044;
+      value : 0.145038;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&!TE&!IQ";
-      value : 0.21643;
+      value : 0.216425;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&!TE&IQ";
-      value : 0.144472;
+      value : 0.144468;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&TE&!IQ";
-      value : 0.385782;
+      value : 0.385778;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&TE&IQ";
-      value : 0.220943;
+      value : 0.220935;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&!IQ";
-      value : 0.399879;
+      value : 0.399875;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&IQ";
-      value : 0.220373;
+      value : 0.220366;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {
@@ -165,9 +165,9 @@ library ("llsc__dlxz_4__ffhot") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00238491;
-      rise_capacitance : 0.00238915;
-      fall_capacitance : 0.00238067;
+      capacitance : 0.00238489;
+      rise_capacitance : 0.00238919;
+      fall_capacitance : 0.00238059;
       max_transition : 1.5;
       internal_power () {
         when : "!GATE";
@@ -222,9 +222,9 @@ library ("llsc__dlxz_4__ffhot") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00669315;
-      rise_capacitance : 0.00668436;
-      fall_capacitance : 0.00670195;
+      capacitance : 0.00669336;
+      rise_capacitance : 0.00668472;
+      fall_capacitance : 0.006702;
       clock : true;
       max_transition : 1.5;
       internal_power () {
@@ -243,9 +243,9 @@ library ("llsc__dlxz_4__ffhot") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00781723;
+      capacitance : 0.00781731;
       rise_capacitance : 0.00780928;
-      fall_capacitance : 0.00782518;
+      fall_capacitance : 0.00782533;
       max_transition : 1.5;
       internal_power () {
         related_pg_pin : "VPWR";
@@ -376,20 +376,20 @@ library ("llsc__dlxz_4__ffhot") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.1498, 0.1894, 0.4821, 1.5472, 3.6701", \
-"0.1675, 0.2072, 0.4997, 1.5647, 3.6877", \
-"0.1947, 0.2349, 0.5275, 1.5925, 3.715", \
-"0.2267, 0.2667, 0.5579, 1.6232, 3.7456", \
-"0.2438, 0.2861, 0.58, 1.6441, 3.767" );
+          values ( "0.1498, 0.1895, 0.4821, 1.5464, 3.6686", \
+"0.1675, 0.2072, 0.4997, 1.5641, 3.6863", \
+"0.1947, 0.2349, 0.5275, 1.5918, 3.714", \
+"0.2267, 0.2667, 0.5579, 1.6224, 3.7446", \
+"0.2438, 0.2861, 0.5801, 1.6433, 3.7656" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.1284, 0.1787, 0.5988, 2.1725, 5.3154", \
-"0.1285, 0.1786, 0.599, 2.1719, 5.3155", \
-"0.1264, 0.1787, 0.599, 2.1718, 5.3155", \
-"0.1189, 0.1723, 0.5979, 2.1717, 5.3155", \
-"0.1177, 0.1674, 0.5904, 2.1717, 5.3156" );
+          values ( "0.1285, 0.1786, 0.5988, 2.1707, 5.3128", \
+"0.1286, 0.1786, 0.5992, 2.1707, 5.313", \
+"0.1264, 0.1787, 0.5988, 2.1708, 5.3129", \
+"0.119, 0.1723, 0.5979, 2.1706, 5.3129", \
+"0.1177, 0.1674, 0.5903, 2.1706, 5.3128" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
@@ -403,11 +403,11 @@ library ("llsc__dlxz_4__ffhot") {
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.0312, 0.0459, 0.1832, 0.689, 1.687", \
-"0.042, 0.0568, 0.1829, 0.689, 1.687", \
-"0.0592, 0.0772, 0.1937, 0.688, 1.686", \
-"0.0888, 0.1116, 0.2389, 0.689, 1.687", \
-"0.1381, 0.1689, 0.3299, 0.74, 1.685" );
+          values ( "0.0311, 0.0459, 0.1831, 0.688, 1.686", \
+"0.042, 0.0568, 0.1829, 0.688, 1.686", \
+"0.0593, 0.0773, 0.1937, 0.688, 1.685", \
+"0.0888, 0.1116, 0.2389, 0.689, 1.686", \
+"0.138, 0.1692, 0.3299, 0.74, 1.684" );
         }
       }
       internal_power () {
@@ -460,20 +460,20 @@ library ("llsc__dlxz_4__ffhot") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.0169348, 0.0176381, 0.0191685, 0.0196365, 0.0206836", \
-"0.0168069, 0.017511, 0.0190437, 0.0195019, 0.0205589", \
-"0.0166, 0.0173094, 0.0188506, 0.0193264, 0.0203717", \
-"0.016483, 0.017193, 0.0187317, 0.0191997, 0.0202586", \
-"0.01666, 0.0173958, 0.0189345, 0.0193967, 0.0204613" );
+          values ( "0.0169447, 0.0176574, 0.0195683, 0.0204984, 0.0207617", \
+"0.0168189, 0.0175311, 0.0194435, 0.0203736, 0.0206369", \
+"0.0166107, 0.0173279, 0.0192465, 0.0201844, 0.0204477", \
+"0.0164943, 0.0172121, 0.0191276, 0.0200694, 0.0203327", \
+"0.0166666, 0.0174039, 0.0193342, 0.0202722, 0.0205374" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.00463402, 0.00459381, 0.0045036, 0.00453628, 0.00461111", \
-"0.00454098, 0.00449317, 0.00438957, 0.00441593, 0.00448968", \
-"0.0043907, 0.00433436, 0.00421582, 0.00423753, 0.00430946", \
-"0.00429402, 0.00422976, 0.00410662, 0.00412195, 0.00419104", \
-"0.00455079, 0.00447429, 0.00432877, 0.00433263, 0.00439778" );
+          values ( "0.00463901, 0.00459822, 0.00450583, 0.00453767, 0.00461111", \
+"0.00454609, 0.00449709, 0.00439159, 0.00441618, 0.00448956", \
+"0.00439643, 0.00433926, 0.00421832, 0.00423805, 0.00430833", \
+"0.00429983, 0.0042346, 0.00410924, 0.00412265, 0.00419059", \
+"0.00455487, 0.00447839, 0.00433027, 0.00433329, 0.00439939" );
         }
       }
     }

@@ -76,65 +76,65 @@ library ("llsc__dlxz_4__ss") {
   }
   cell ("llsc__dlxz_4") {
     area : 33.5664;
-    cell_leakage_power : 0.00116052;
+    cell_leakage_power : 0.00115252;
     leakage_power () {
       when : "!D&GATE&!TE&!IQ";
-      value : 0.00124949;
+      value : 0.00124079;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&GATE&!TE&IQ";
-      value : 0.00124812;
+      value : 0.00124092;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&GATE&TE&!IQ";
-      value : 0.00185312;
+      value : 0.00184248;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&GATE&TE&IQ";
-      value : 0.00185344;
+      value : 0.00184379;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&!TE&!IQ";
-      value : 0.000663486;
+      value : 0.000654808;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&!TE&IQ";
-      value : 0.000663491;
+      value : 0.00065493;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&!TE&!IQ";
-      value : 0.000663557;
+      value : 0.000654806;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&!TE&IQ";
-      value : 0.00066353;
+      value : 0.000654931;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&TE&!IQ";
-      value : 0.00126792;
+      value : 0.00126218;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&TE&IQ";
-      value : 0.00126606;
+      value : 0.00125922;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&!IQ";
-      value : 0.00126798;
+      value : 0.00126218;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&IQ";
-      value : 0.00126601;
+      value : 0.00125922;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {
@@ -165,9 +165,9 @@ library ("llsc__dlxz_4__ss") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00209535;
-      rise_capacitance : 0.00210405;
-      fall_capacitance : 0.00208666;
+      capacitance : 0.00209549;
+      rise_capacitance : 0.00210398;
+      fall_capacitance : 0.002087;
       max_transition : 1.5;
       internal_power () {
         when : "!GATE";
@@ -222,9 +222,9 @@ library ("llsc__dlxz_4__ss") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00595475;
-      rise_capacitance : 0.00593848;
-      fall_capacitance : 0.00597103;
+      capacitance : 0.00595482;
+      rise_capacitance : 0.00593858;
+      fall_capacitance : 0.00597106;
       clock : true;
       max_transition : 1.5;
       internal_power () {
@@ -243,9 +243,9 @@ library ("llsc__dlxz_4__ss") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00697728;
-      rise_capacitance : 0.00696263;
-      fall_capacitance : 0.00699194;
+      capacitance : 0.00697741;
+      rise_capacitance : 0.00696275;
+      fall_capacitance : 0.00699206;
       max_transition : 1.5;
       internal_power () {
         related_pg_pin : "VPWR";
@@ -376,38 +376,38 @@ library ("llsc__dlxz_4__ss") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.3229, 0.4286, 1.2248, 4.1548, 10.0032", \
-"0.3498, 0.4554, 1.2513, 4.1812, 10.0295", \
-"0.4028, 0.5082, 1.3039, 4.2336, 10.0818", \
-"0.5001, 0.6054, 1.4009, 4.3306, 10.1787", \
-"0.6525, 0.7591, 1.5546, 4.4843, 10.3324" );
+          values ( "0.3229, 0.4286, 1.2248, 4.1547, 10.0032", \
+"0.3498, 0.4554, 1.2513, 4.1811, 10.0294", \
+"0.4028, 0.5082, 1.3039, 4.2335, 10.0817", \
+"0.5001, 0.6054, 1.4009, 4.3304, 10.1786", \
+"0.6524, 0.7591, 1.5546, 4.4842, 10.3323" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.2558, 0.3824, 1.3783, 5.1015, 12.5374", \
-"0.2555, 0.3821, 1.3782, 5.1015, 12.5371", \
-"0.2554, 0.382, 1.3781, 5.1012, 12.5372", \
-"0.256, 0.3821, 1.3781, 5.1012, 12.5368", \
-"0.2474, 0.3758, 1.3781, 5.1011, 12.5371" );
+          values ( "0.2558, 0.3824, 1.3777, 5.098, 12.5358", \
+"0.2555, 0.3821, 1.3777, 5.0978, 12.5357", \
+"0.2555, 0.382, 1.3776, 5.0977, 12.5356", \
+"0.256, 0.3821, 1.3776, 5.0976, 12.5355", \
+"0.2474, 0.3758, 1.3776, 5.0977, 12.5355" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.0573, 0.0737, 0.2116, 0.728, 1.764", \
-"0.0799, 0.0968, 0.2352, 0.753, 1.789", \
+          values ( "0.0573, 0.0737, 0.2117, 0.728, 1.764", \
+"0.08, 0.0968, 0.2352, 0.753, 1.789", \
 "0.1158, 0.1398, 0.2814, 0.799, 1.835", \
-"0.17, 0.2052, 0.3734, 0.89, 1.927", \
-"0.2494, 0.3022, 0.5434, 1.071, 2.107" );
+"0.1699, 0.2052, 0.3734, 0.89, 1.927", \
+"0.2495, 0.3022, 0.5434, 1.071, 2.107" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.0357, 0.0576, 0.2465, 0.928, 2.286", \
-"0.0423, 0.0609, 0.2471, 0.928, 2.286", \
-"0.0601, 0.0776, 0.2472, 0.928, 2.287", \
-"0.089, 0.1116, 0.2615, 0.928, 2.286", \
-"0.1363, 0.1674, 0.3291, 0.928, 2.287" );
+          values ( "0.0357, 0.0576, 0.2465, 0.927, 2.285", \
+"0.0423, 0.0609, 0.247, 0.928, 2.285", \
+"0.0601, 0.0775, 0.2473, 0.928, 2.285", \
+"0.0889, 0.1116, 0.2616, 0.928, 2.285", \
+"0.1362, 0.1674, 0.3291, 0.928, 2.285" );
         }
       }
       internal_power () {
@@ -460,20 +460,20 @@ library ("llsc__dlxz_4__ss") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.0111962, 0.0115542, 0.0121475, 0.0126416, 0.0127616", \
-"0.011139, 0.0114979, 0.0121022, 0.0125872, 0.0127056", \
-"0.0110606, 0.0114198, 0.0120299, 0.0125072, 0.0126256", \
-"0.010955, 0.0113138, 0.011908, 0.0124016, 0.0125168", \
-"0.0108299, 0.0111907, 0.0117883, 0.0122784, 0.012392" );
+          values ( "0.0112054, 0.0115706, 0.0123853, 0.0126688, 0.0127648", \
+"0.0111483, 0.0115146, 0.0123296, 0.0126128, 0.0127088", \
+"0.0110699, 0.0114362, 0.0122515, 0.0125344, 0.0126272", \
+"0.0109642, 0.0113293, 0.0121453, 0.0124272, 0.01252", \
+"0.0108384, 0.0112066, 0.0120248, 0.0123056, 0.0123936" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.00356123, 0.00354408, 0.00349035, 0.0035163, 0.00356506", \
-"0.00350522, 0.00348502, 0.0034315, 0.00345736, 0.0035056", \
-"0.00342653, 0.00340549, 0.0033533, 0.00337733, 0.00342598", \
-"0.00332347, 0.00329906, 0.0032489, 0.00327272, 0.00331946", \
-"0.00319182, 0.00316682, 0.00311779, 0.00313949, 0.00318587" );
+          values ( "0.00356373, 0.00354634, 0.00349112, 0.00351616, 0.00356379", \
+"0.00350784, 0.0034873, 0.00343259, 0.00345709, 0.00350486", \
+"0.00342866, 0.00340747, 0.00335448, 0.00337699, 0.00342582", \
+"0.0033259, 0.00330141, 0.00324995, 0.0032729, 0.00331901", \
+"0.00319376, 0.00316802, 0.00311779, 0.0031384, 0.00318448" );
         }
       }
     }

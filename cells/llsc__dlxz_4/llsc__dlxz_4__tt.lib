@@ -76,65 +76,65 @@ library ("llsc__dlxz_4__tt") {
   }
   cell ("llsc__dlxz_4") {
     area : 33.5664;
-    cell_leakage_power : 0.00491595;
+    cell_leakage_power : 0.00490731;
     leakage_power () {
       when : "!D&GATE&!TE&!IQ";
-      value : 0.00521741;
+      value : 0.00521172;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&GATE&!TE&IQ";
-      value : 0.00524126;
+      value : 0.00523073;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&GATE&TE&!IQ";
-      value : 0.00816138;
+      value : 0.00815233;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&GATE&TE&IQ";
-      value : 0.00783207;
+      value : 0.00782419;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&!TE&!IQ";
-      value : 0.00266978;
+      value : 0.0026626;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&!TE&IQ";
-      value : 0.00269354;
+      value : 0.00268472;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&!TE&!IQ";
-      value : 0.00267777;
+      value : 0.00266899;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&!TE&IQ";
-      value : 0.00269361;
+      value : 0.00268483;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&TE&!IQ";
-      value : 0.00561377;
+      value : 0.0056048;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!D&!GATE&TE&IQ";
-      value : 0.00528439;
+      value : 0.00527657;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&!IQ";
-      value : 0.00562176;
+      value : 0.00560959;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&IQ";
-      value : 0.00528467;
+      value : 0.00527668;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {
@@ -165,9 +165,9 @@ library ("llsc__dlxz_4__tt") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00224688;
-      rise_capacitance : 0.002256;
-      fall_capacitance : 0.00223775;
+      capacitance : 0.00224703;
+      rise_capacitance : 0.00225614;
+      fall_capacitance : 0.00223792;
       max_transition : 1.5;
       internal_power () {
         when : "!GATE";
@@ -222,9 +222,9 @@ library ("llsc__dlxz_4__tt") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00632747;
-      rise_capacitance : 0.00631389;
-      fall_capacitance : 0.00634106;
+      capacitance : 0.00632761;
+      rise_capacitance : 0.00631411;
+      fall_capacitance : 0.00634111;
       clock : true;
       max_transition : 1.5;
       internal_power () {
@@ -243,9 +243,9 @@ library ("llsc__dlxz_4__tt") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00741333;
-      rise_capacitance : 0.00740039;
-      fall_capacitance : 0.00742628;
+      capacitance : 0.00741328;
+      rise_capacitance : 0.00740033;
+      fall_capacitance : 0.00742622;
       max_transition : 1.5;
       internal_power () {
         related_pg_pin : "VPWR";
@@ -376,38 +376,38 @@ library ("llsc__dlxz_4__tt") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.1984, 0.2556, 0.6843, 2.2522, 5.3798", \
-"0.2203, 0.2775, 0.7059, 2.2738, 5.4014", \
-"0.261, 0.3181, 0.7464, 2.3142, 5.4418", \
-"0.3199, 0.377, 0.8056, 2.3733, 5.5009", \
-"0.3931, 0.4515, 0.8802, 2.4481, 5.5756" );
+          values ( "0.1984, 0.2556, 0.6842, 2.2519, 5.3795", \
+"0.2204, 0.2775, 0.7059, 2.2735, 5.4011", \
+"0.261, 0.3181, 0.7464, 2.3139, 5.4414", \
+"0.3199, 0.377, 0.8056, 2.373, 5.5005", \
+"0.3931, 0.4515, 0.8802, 2.4477, 5.5752" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.1595, 0.2309, 0.8034, 2.9395, 7.2059", \
-"0.1592, 0.2307, 0.8032, 2.9397, 7.2052", \
-"0.1599, 0.2307, 0.803, 2.9393, 7.2061", \
-"0.1544, 0.2271, 0.803, 2.9392, 7.2059", \
-"0.1456, 0.2178, 0.7975, 2.9376, 7.2059" );
+          values ( "0.1594, 0.2307, 0.8032, 2.937, 7.2035", \
+"0.1592, 0.2306, 0.8032, 2.937, 7.2035", \
+"0.1599, 0.2307, 0.8031, 2.9368, 7.2035", \
+"0.1544, 0.2271, 0.803, 2.9369, 7.2034", \
+"0.1457, 0.2178, 0.7973, 2.9368, 7.2033" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
           values ( "0.0466, 0.0592, 0.165, 0.559, 1.349", \
 "0.0611, 0.0773, 0.1838, 0.579, 1.369", \
-"0.0781, 0.1019, 0.2211, 0.616, 1.406", \
-"0.0945, 0.1298, 0.2937, 0.689, 1.48", \
-"0.0982, 0.1514, 0.3916, 0.837, 1.626" );
+"0.0782, 0.1019, 0.2211, 0.616, 1.406", \
+"0.0945, 0.1297, 0.2937, 0.689, 1.48", \
+"0.0982, 0.1513, 0.3916, 0.836, 1.626" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.0308, 0.0472, 0.1965, 0.739, 1.818", \
-"0.0413, 0.0549, 0.1967, 0.739, 1.818", \
-"0.0583, 0.0755, 0.2014, 0.74, 1.818", \
-"0.0871, 0.1093, 0.2354, 0.74, 1.818", \
-"0.1349, 0.1653, 0.3235, 0.762, 1.818" );
+          values ( "0.0308, 0.0472, 0.1965, 0.739, 1.816", \
+"0.0413, 0.0549, 0.1967, 0.739, 1.816", \
+"0.0583, 0.0755, 0.2014, 0.739, 1.816", \
+"0.0871, 0.1093, 0.2354, 0.739, 1.816", \
+"0.1349, 0.1653, 0.3235, 0.761, 1.815" );
         }
       }
       internal_power () {
@@ -460,20 +460,20 @@ library ("llsc__dlxz_4__tt") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.0144162, 0.014938, 0.0159412, 0.0164376, 0.0170838", \
-"0.0142888, 0.0148122, 0.0158179, 0.0163152, 0.0169614", \
-"0.0140868, 0.0146115, 0.0156152, 0.0161118, 0.0167688", \
-"0.0138451, 0.0143728, 0.0153904, 0.0158832, 0.0165384", \
-"0.0136442, 0.0141971, 0.0151634, 0.0156618, 0.0163008" );
+          values ( "0.0144266, 0.0149573, 0.0163415, 0.0169434, 0.0171198", \
+"0.0142999, 0.0148329, 0.016216, 0.016821, 0.0169974", \
+"0.014098, 0.0146304, 0.0160164, 0.016623, 0.0167994", \
+"0.0138575, 0.0143919, 0.0157892, 0.0163944, 0.0165708", \
+"0.0136543, 0.0142169, 0.015563, 0.0161676, 0.016344" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.00439274, 0.00436435, 0.00428888, 0.00431278, 0.0043663", \
-"0.00427883, 0.00424953, 0.0041713, 0.00419123, 0.00424417", \
-"0.00409255, 0.00406082, 0.00398138, 0.00400513, 0.00405814", \
-"0.00385587, 0.00381902, 0.00374369, 0.00376202, 0.00381562", \
-"0.00363636, 0.00359867, 0.00351968, 0.00354074, 0.00359323" );
+          values ( "0.00439607, 0.00436801, 0.00429079, 0.00431264, 0.00436439", \
+"0.00428283, 0.00425302, 0.00417314, 0.00419134, 0.0042426", \
+"0.00409694, 0.00406411, 0.00398344, 0.00400583, 0.00405619", \
+"0.00385954, 0.00382225, 0.00374528, 0.00376227, 0.00381335", \
+"0.00363926, 0.00360104, 0.00352085, 0.00354046, 0.00359239" );
         }
       }
     }

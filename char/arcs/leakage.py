@@ -15,7 +15,10 @@ from char.arcs.common import PREP_GAP_NS, PREP_SLEW_NS, Job, check_settled, leve
 from char.bench import Bench
 from char.run import CharError
 
-T_END_S = 1.0
+T_END_S = 16.0         # at ss (-40 C) the stack nodes settle over seconds: the buffer's two states gave 0.814 and
+                       # 0.577 pW with a 1 s run, 0.791 and 0.5485 pW with 4 s and 0.7968 and 0.5485 pW with 16 s
+                       # (the weak latch's 12 states moved by 0.5% to 1% from 1 s to 16 s), and the independent
+                       # bench's settle check failed the strong latch's states after a 1 s hold
 SETTLE_REL = 0.02
 SETTLE_ABS = 1e-16
 

@@ -38,7 +38,8 @@ CHECK_NS = 5.0
 DISABLE_FRAC = 0.1
 DISABLE_TMAX_NS = 0.002    # largest time step of the disable runs (their figure is read off a current)
 DISABLE_AFTER_NS = 5.0
-LEAK_END_NS = 1.0e9        # 1 s: a floating output with a small load settles within it
+LEAK_END_NS = 16.0e9       # 16 s: at ss (-40 C) the stack nodes of the strong latch had not settled within 1 %
+                           # between half of a 1 s hold and its end (7.797e-13 A against 7.607e-13 A)
 PRE_TOL = 0.05             # driven output before an edge: within 5% of VDD of its rail
 FLOAT_TOL = 0.15           # floating (3-state) output before an enable: within 15% of VDD of its level
 END_TOL = 0.05

@@ -52,6 +52,7 @@ foreach col $llsc_cols {
     if { $inst == "NULL" } {
       puts "LLSC: column instance $name not in the netlist"
       lappend insts NULL
+      lappend llsc_ws 0
       continue
     }
     set cw [[$inst getMaster] getWidth]

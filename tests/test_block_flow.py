@@ -388,7 +388,7 @@ def test_bitline_columns_product():
 
 
 def test_gen_strong_words_standin():
-    """Stand-in until the strong latch's views are in the library: a spec copy naming word 3 strong writes
+    """Strong words: a spec copy naming word 3 strong writes
     llsc__dlxz_4 for word 3 only, the flow's cell list gains it, and the final-DEF instance check wants that
     master there (the product DEF, weak in word 3, fails; with word 3's masters renamed it passes). Words out of
     range, repeated or not numbers are refused."""
@@ -398,7 +398,7 @@ def test_gen_strong_words_standin():
     from block.library import ROLES, load_spec, used_cells
     from block.run import Fail, check_instances, parse_def
     spec = load_spec()
-    assert spec["block"]["strong_words"] == [] and ROLES["latch_strong"] not in used_cells(spec)
+    assert spec["block"]["strong_words"] == []
     strong = copy.deepcopy(spec)
     strong["block"]["strong_words"] = [3]
     text = gen.netlist_text(strong)

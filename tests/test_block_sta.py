@@ -544,7 +544,8 @@ STEP = 0.01
 # (kind, Liberty cell, pin whose limit moves, the attribute, the pins (by instance name prefix and pin) the
 # limit applies to in the block)
 LIB_LIMITS = {
-    "capacitance": ("max_capacitance", "llsc__dlxz_1", "Z", "max_capacitance", (("lat_", "rep_"), "/Z")),
+    "capacitance": ("max_capacitance", "llsc__dlxz_1", "Z", "max_capacitance", (("lat_",), "/Z")),
+    "capacitance_strong": ("max_capacitance", "llsc__dlxz_4", "Z", "max_capacitance", (("rep_",), "/Z")),
     "transition": ("max_transition", "llsc__buf_2", "A", "max_transition", (("rbuf_",), "/A")),
 }
 

@@ -82,36 +82,54 @@ Every gate ends in one line that starts with PASS or FAIL and exits nonzero on F
 | `tech/` | layer map, design-rule numbers, cross-sections, the template, drawing primitives, GDS writer |
 | `cells/<cell>/` | each cell's views side by side: gdsfactory source, CDL schematic, LEF, Verilog, Liberty per corner |
 | `signoff/` | Magic DRC (full style), the kit's KLayout deck, Netgen LVS with a port-order check, XOR against kit cells, extraction |
-| `char/` | ngspice: Ioff sweep, functional test on the extracted netlist, one measurement procedure per arc kind, Liberty writer; `char/indep/` the independent re-simulation |
+| `char/` | ngspice: the kit models' subset every bench reads, Ioff and length sweeps, the strong driver's sizing, functional test on the extracted netlist, one measurement procedure per arc kind, Liberty writer, step study; `char/indep/` the independent re-simulation and the datasheet bench |
 | `views/` | LEF from layout, Verilog from Liberty, merged library views, their gates |
 | `block/` | the routed block: platform made at run time from sky130hs with our site and cells, SDC, sign-off of the merged GDS |
 | `tests/` | pytest; `tests/cases/` deliberate-bug patches and inputs the project writes; `tests/fixtures/` files taken from elsewhere (none today: its page says why) |
-| `reports/` | short committed reports (Ioff sweep, slow corner, datasheet, block STA) |
+| `reports/` | short committed reports (Ioff and length sweeps, strong driver sizing, step study, slow corner, datasheet, interpolation study, block STA) |
 | `scripts/` | set-up, the step timer, the lint gate, the closing summary of `make all` |
 
 ## The cells
 | cell | what | size |
 |---|---|---|
-| `llsc__dlxz_1` | weak D-latch with a stacked 3-state output (24 devices, all stacks of two; nfet L 0.225 um, hvt pfet L 0.30 um, W 0.42 um) | 16 sites, 7.68 x 3.33 um |
+| `llsc__dlxz_1` | weak D-latch with a stacked 3-state output (24 devices, all stacks of two; nfet L 0.18 um, hvt pfet L 0.30 um, W 0.42 um) | 16 sites, 7.68 x 3.33 um |
+| `llsc__dlxz_4` | strong D-latch: the weak latch's core, its stacked 3-state output as four fingers of W 0.42 um at L 0.18 um (36 devices) | 21 sites, 10.08 x 3.33 um |
 | `llsc__buf_2` | buffer, drive 2 (hvt pfet pull-ups) | 5 sites |
 | `llsc__conb_1` | tie cell, HI and LO through devices | 2 sites |
 | `llsc__tap_1` | nwell and substrate tap | see its LEF |
 | `llsc__fill_1`, `llsc__fill_2` | fillers | 1 and 2 sites |
 
-Pins, template and corners: `spec/SPEC.md`. Channel lengths: `reports/ioff_sweep.md`. Slow-corner temperature
-(-40 C): `reports/slow_corner.md`.
+Pins, template and corners: `spec/SPEC.md`. Channel lengths: `reports/latch_l_sweep.md` (the whole weak latch's
+leakage against its nfet and pfet lengths; device level: `reports/ioff_sweep.md`). The strong latch's output
+fingers and length: `reports/strong_latch_sizing.md`. Slow-corner temperature (-40 C): `reports/slow_corner.md`.
+
+Channel lengths, the paper's and ours: the paper stretches the channel to 1.5 to 2 times the minimum on its
+65 nm process (section II), where a longer channel leaks less. On SKY130's model bins the nfet_01v8's off current
+is not monotonic in L: at ff 1.95 V 125 C it is 72.2 pA at 0.15 um, 11.6 pA at 0.18 um (1.2x minimum) and
+54.5 pA at 0.225 um (1.5x) (`reports/ioff_sweep.md`), and the whole weak latch leaks least with its nfets at
+0.18 um at every pfet length swept (41.8 pW mean at ffhot with the pfets at 0.30 um, against 150 pW at
+0.225 um; `reports/latch_l_sweep.md`, on the CDL). So the nfets take 0.18 um, below the request's range; the
+hvt pfets take 0.30 um (2x), the least product of that leakage and the TE-to-Z delay (their leakage keeps
+falling to 0.50 um, 31.9 pW, but the pull-up slows in proportion). `spec/SPEC.md`, section Devices, gives the
+rule of each choice.
 
 ## Figures
-The weak latch beside the kit's `sky130_fd_sc_hd__dlxtp_1` followed by `sky130_fd_sc_hd__einvp_1`, both
-extracted from layout the same way and simulated by the same independent bench: `reports/datasheet.md`
-(`make datasheet`, i.e. `python -m char.datasheet`, run 2026-12-17 11:54 UTC). From that report: area
-25.57 um2 against 21.27 um2 (1.20 times); read delay TE->Z at tt into 20 fF 1531 ps rise and 311 ps fall
-against 462 and 208 ps; cell leakage (mean of 12 states) at tt 27 C 4.53 pW against 11.49 pW, at tt 125 C
-128 pW against 422 pW, at ff 1.95 V 125 C 245 pW against 5272 pW.
+Both latches beside the kit's `sky130_fd_sc_hd__dlxtp_1` followed by its 3-state inverter nearest in drive
+(`einvp_1` for the weak latch, `einvp_2` for the strong one, chosen by simulated drive current), all extracted
+from layout the same way and simulated by the same independent bench: `reports/datasheet.md` (`make datasheet`,
+i.e. `python -m char.datasheet --step-check`, run 2026-12-18 00:29 UTC). From that report:
+- weak latch `llsc__dlxz_1`: area 25.57 um2 against 21.27 um2 (1.20 times); read delay TE->Z at tt into 20 fF
+  1527.3 ps rise and 306.4 ps fall against 462.6 and 208.4 ps; cell leakage (mean of 12 states) at tt 27 C
+  4.33 pW against 11.47 pW, at tt 125 C 85.16 pW against 421.95 pW, at ff 1.95 V 125 C 132.04 pW against
+  5271.82 pW (39.9 times less).
+- strong latch `llsc__dlxz_4`: area 33.57 um2 against 23.77 um2 (1.41 times); read delay TE->Z at tt into 20 fF
+  419.4 ps rise and 138.0 ps fall against 313.1 and 146.8 ps; cell leakage at tt 27 C 7.90 pW against 11.95 pW,
+  at tt 125 C 106.64 pW against 465.22 pW, at ff 1.95 V 125 C 248.38 pW against 6075.96 pW.
 
-Block read delay through a shared bit-line, TE to the output port through the latch, the bit-line and the
-buffer (OpenSTA on the routed block; from `reports/block_sta.md`, made by
-`python -m block.sta --report reports/block_sta.md` on 2026-12-17 20:33 UTC): tt 1148.8 ps, ss 2350.8 ps, ffhot 756.6 ps.
+Block read delay through a shared bit-line, TE to the output port through the latch, its bit-line segment, the
+segment's repeater (the strong latch), the bit-line and the buffer (OpenSTA on the routed block; from
+`reports/block_sta.md`, made by
+`python -m block.sta --report reports/block_sta.md` on 2026-12-18 01:02 UTC): tt 1453.3 ps, ss 2603.0 ps, ffhot 1006.8 ps.
 
 CI run times per step on a 2-core machine are printed by `.ci/run` (from `build/reports/steps.txt`).
 

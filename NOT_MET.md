@@ -6,7 +6,6 @@ yet reached; faults of the request not yet planted; checks of the current issue 
 (test cases that fail and stay in).
 
 ## Cells of the first set not yet built
-- strong latch (3-state output latch, strong drive): not drawn yet; this issue covers the weak drive only.
 - NAND2, AOI22, OAI21 (of the first five cells): not drawn yet.
 - INV x1/x2/x4, BUF x4, NAND3, NAND4, NOR2 x1/x2, NOR3, AOI21, AOI211, OAI22, OAI211, plain 3-state inverter,
   decap cells: not drawn yet.
@@ -30,7 +29,28 @@ yet reached; faults of the request not yet planted; checks of the current issue 
 - min and max RC corners: only one RC corner (nominal) exists, for cells (Magic's sky130A extraction style)
   and for the block (the sky130hs platform's setRC.tcl).
 
-## Checks of the current issue (the weak-latch spine) not met or only in part
+## Figures not reached
+- The strong latch's output driver (4 fingers of 0.42 um at L 0.18 um, the fastest of 1 to 4 fingers) is not
+  within the specification's 1.5 ns max transition on a read bit-line of 128 drivers of its own kind at ss: its
+  worst 20%-80% transition there is 6.22 ns. No count of 1 to 4 fingers at L 0.15 or 0.18 um gets below that:
+  every finger also loads the line through the 127 disabled drivers of its own kind (2 fingers 7.23 ns, 1 finger
+  11.6 ns). On the 16-driver bit-line it is 0.829 ns. Figures from the CDL with estimated junction areas and
+  wire (reports/strong_latch_sizing.md). Its Liberty max_capacitance at ss (0.055 pF) is accordingly far below
+  that bit-line's 0.433 pF.
+- Datasheet figures where ours is worse than the kit's (reports/datasheet.md, run 2026-12-18 00:29 UTC):
+  - weak latch against dlxtp_1 + einvp_1: area 1.20 times; all 12 delays 1.46 to 3.30 times and every
+    transition worse (its stacked hvt pull-up, W 0.42 um at L 0.30 um, gives 14.5 uA against einvp_1's
+    59 uA: drive traded for leakage).
+  - strong latch against dlxtp_1 + einvp_2: area 1.41 times (21 sites); write and transparent fall delays into
+    0.02 pF 2.28 to 2.44 times at tt and ss (the weak core drives the gates of four output fingers through its
+    stacked hvt pfets at L 0.30 um); write and transparent rise at tt into 0.02 pF 1.05 to 1.09 times; read rise
+    into 0.02 pF 1.34 times at tt and 1.19 times at ss; into 0.434 pF rises 1.08 to 1.21 times and write and
+    transparent falls 1.27 to 1.44 times; rise transitions worse at both loads and write/transparent fall
+    transitions into 0.02 pF about 1.9 times (its pull-up gives 89.5 uA against einvp_2's 109 uA).
+- The weak latch's nfet length, 0.18 um (1.2 times minimum), lies outside the request's 1.5 to 2 times stretch:
+  on SKY130's model bins the nfet leaks least at 0.18 um (spec/SPEC.md, section Devices).
+
+## Checks of the issues so far not met or only in part
 - Block STA does not time the latch write checks (D against the falling GATE): the block's GATE lines are
   plain input ports, not clocked, so OpenSTA reports them unclocked. A write-side clock (the clock gate of
   later work) is needed first.
@@ -44,16 +64,42 @@ yet reached; faults of the request not yet planted; checks of the current issue 
   a near-copy would pass it.
 - Tap and fill cells have no devices, and netgen does not compare empty circuits: their LVS gate requires
   zero devices in the layout and checks the ports; an open in a rail of these cells is not caught.
-- The weak latch's max_capacitance at ss is 0.008 pF (derived from its transition tables against the
+- The weak latch's max_capacitance at ss is 0.0081 pF (derived from its transition tables against the
   specification's 1.5 ns max transition): below the specification's 0.02 pF read bit-line load and the
-  block's 0.01 pF output load. Into the bit-line load its output transition at ss exceeds 1.5 ns.
-- Block STA does not gate max-capacitance and max-transition violations. At ss each bit-line (about
-  8.6 fF) is above the weak latch's 0.008 pF max_capacitance, so such a check would fail there today.
+  block's 0.01 pF output load. The block keeps it within that limit by splitting each bit-line into segments
+  of two weak latches joined to the bit-line by a strong latch held transparent.
+- The latches' Liberty gives the 3-state output Z no pin capacitance, so block STA leaves the other drivers'
+  off-state capacitance out of a shared net's load (about 1.2 fF per disabled weak latch, 3.06 fF per disabled
+  strong latch at ss, from ngspice runs of the extracted cells): the block's max capacitance and max transition
+  checks are optimistic by that much (listed misses test_bitline_drivers_have_pin_capacitance below).
+- The block's words are all weak latches (spec block.strong_words is empty); the strong latch is in the block
+  as the bit-line segments' repeater only.
+- The 16-driver bit-line read of the functional gate takes the specification's 0.02 pF as the wire, not an
+  extracted bit-line; a 128-driver read is not simulated. The 128-driver bit-line of the datasheet and of the
+  strong latch's load index is a lumped capacitance (no wire resistance, no off currents of the other
+  drivers), and its wire figure leaves out coupling to neighbouring met2.
+- The abutment arrays put right edge against right edge and left against left (one column mirrored); no array
+  puts one cell's right edge against an unmirrored neighbour's left edge. Two strong latches never abut in the
+  array (two of them and a tap exceed the 20 um tap spacing, so a tap sits between them).
+- Damaged copies of the strong latch: the DRC spacing damage and the functional runs on damaged layouts run on
+  the weak latch only; the strong latch has its CDL W/L and port copies, the layout feedback cut and output
+  gate +-5 nm copies (LVS), a Liberty delay halved and a LEF pin moved.
+- The length sweep (reports/latch_l_sweep.md) runs on the CDL (no parasitics, CDL junctions); the strong
+  driver's sizing study uses junction areas estimated from the weak latch's extraction and an estimated wire.
+  CI's check of the length choice (step latch-l-check) re-runs only the points through the spec's lengths;
+  that the same nfet length wins at every pfet length is checked by `make lengths` only. The sizing study's
+  choice check (`make strong-sizing-check`, 73 s) is not in CI; CI tests its choice on made-up tables only.
+- The step study (reports/char_step.md, `make step-study`) covers the weak latch at tt only and is not in CI:
+  its 5 ps reference runs take about 40 minutes of one core. A test ties the committed report to the
+  characteriser's current options and step limits.
+- The independent bench's leakage reads 12 states in one ngspice run: with one state per run (finer time
+  steps) 1 to 3 of the weak latch's states at ss drifted 1.4% to 3% between half of a 1 s hold and its end.
+  Both the characteriser and the independent bench now hold 16 s (at ss the stack nodes settle over seconds).
 - The characteriser runs over three corners, but no test plants a case in which one corner fails while the
   others pass (planting one needs a bench change or a long simulation). The functional gate has such cases
   (an ss-only supply and an ss-only model fault: tt passes, ss fails, the gate fails).
 - No damaged copy draws one device's W past the LVS tolerance in the layout: the W copies (+-1.1%) change the
-  CDL only, and the layout copies change one device's L (N6A drawn 5 nm longer and shorter, +-2.2%, the smallest
+  CDL only, and the layout copies change one device's L (N6A drawn 5 nm longer and shorter, +-2.8%, the smallest
   step the 5 nm grid allows). Drawing N6A 5 nm wider broke poly.7 (diffusion past the gate) or poly.4 (reaching
   the neighbouring gates) in Magic's full DRC, so it is not a clean just-past-tolerance case yet.
 - The LEF gate reads the pin and obstruction shapes from the GDS with its own code, but it still parses the
@@ -67,9 +113,9 @@ yet reached; faults of the request not yet planted; checks of the current issue 
   of about 1 nA for tens of ns); it is characterised with 15 ns between events, not after a long idle time.
 - The datasheet's step-size check (its delay runs against runs with a 5 ps step limit: delays within 0.2%,
   transitions within 1%) runs with `make datasheet` (`python -m char.datasheet --step-check`), not in CI: the
-  step-limited runs take about 4 minutes on 2 cores, which the specification's 60-minute CI budget on 2 cores
-  does not leave room for next to the finer Liberty grids. CI tests the comparison at its limits on made-up
-  figures only.
+  step-limited runs of both latches took about 20 of its 23 minutes on 2 jobs (2026-12-18 00:25 to 00:48 UTC),
+  which the specification's 60-minute CI budget on 2 cores does not leave room for. CI tests the comparison at
+  its limits on made-up figures only.
 - CI time on 2 cores: a clean clone of commit c37d4b8 run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
   .ci/run` (2026-12-17 21:19 to 22:21 UTC, nothing else running) took 3672 s, 72 s over the specification's
   3600 s budget, so .ci/run failed on its budget check there although every step and test passed (make test

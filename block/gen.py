@@ -121,7 +121,6 @@ def column_instances(spec):
     parities have their taps 10 um apart (a checkerboard), so repeaters in rows of one parity can share the
     column's x with the weak latches (place_columns.tcl checks each instance's own width in its own row)."""
     b = spec["block"]
-    n = segment_words(spec)
     cols = []
     for k in range(int(b["bits"])):
         col = [f"lat_w{w}_b{k}" for w in range(int(b["words"]))]

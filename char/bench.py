@@ -24,9 +24,10 @@ GROUND_PINS = ("VGND", "VNB")
 
 
 class Bench:
-    def __init__(self, sp, corner_name, cell, netlist_path, title, leakage=False, out_elements=None):
+    def __init__(self, sp, corner_name, cell, netlist_path, title, leakage=False, out_elements=None, options=None):
         """out_elements: {output pin: element line template} to replace the default load capacitor, e.g. a
-        voltage source; the template gets {node}."""
+        voltage source; the template gets {node}. options: the deck's .option line instead of netlist.header's
+        (char.netlist.OPTIONS_TRAN, or OPTIONS_LEAK with leakage)."""
         self.sp = sp
         self.corner = corner_name
         self.c = netlist.corner(sp, corner_name)
@@ -38,6 +39,7 @@ class Bench:
         self.netlist_path = Path(netlist_path).resolve()
         self.title = title
         self.leakage = leakage
+        self.options = options
         self.node = {p: p.lower() for p in self.inputs + self.outputs}
         self.lines = []
         for p in self.inputs:
@@ -133,7 +135,7 @@ class Bench:
     def deck(self, control=None):
         if self._point_keys:
             raise RuntimeError("end_point() not called for the last point")
-        head = netlist.header(self.sp, self.corner, self.title, leakage=self.leakage).rstrip()
+        head = netlist.header(self.sp, self.corner, self.title, leakage=self.leakage, options=self.options).rstrip()
         ctl = control if control is not None else self.ctl
         return "\n".join([head, f".include {self.netlist_path}", *self.lines, ".control", *ctl,
                           ".endc", ".end", ""])

@@ -164,7 +164,7 @@ def latch_run(sp, corner, cell, prof, net):
              f".model swpull sw vt=0.5 vh=0.1 ron={R_PULL:.6g} roff=1e16\n"
              "vpull pull 0 pwl(0 0 1 0)\n"
              "vctlp ctlp 0 pwl(0 0 1 0)")
-    b = Bench(sp, corner, cell, net, f"{cell} functional {corner}", out_elements={Z: extra})
+    b = Bench(sp, corner, cell, net, f"{cell} functional {corner}", out_elements={Z: extra}, options=netlist.OPTIONS_FUNCTIONAL)
     ramp = stim.full_ramp(EDGE_SLEW_NS, sp)
     seqs = sequences()
     for n, (name, phases, durs, tran) in enumerate(seqs):
@@ -186,7 +186,7 @@ def latch_run(sp, corner, cell, prof, net):
         if tran:
             b.tran_raw(tran)
         else:
-            b.tran(t_end, 20)
+            b.tran(t_end, 20, 20)
         ends = starts[1:] + [t_end]
         for i, te in enumerate(ends):
             b.meas(f"z{n}_{i}", f"find {b.v(Z)} at={(te - SAMPLE_BEFORE_END_NS) * 1e-9:.9g}")
@@ -238,7 +238,7 @@ def bitline_run(sp, corner, cell, prof, net):
          "vpull pull 0 pwl(0 0 1 0)", "vctlp ctlp 0 pwl(0 0 1 0)",
          "vbl_d bl_d 0 pwl(0 0 1 0)", "vbl_g bl_g 0 pwl(0 0 1 0)"]
         + [f"xbl{k} {conn} {cell}" for k in range(1, BITLINE_DRIVERS)])
-    b = Bench(sp, corner, cell, net, f"{cell} functional bit-line {corner}", out_elements={Z: extra})
+    b = Bench(sp, corner, cell, net, f"{cell} functional bit-line {corner}", out_elements={Z: extra}, options=netlist.OPTIONS_FUNCTIONAL)
     ramp = stim.full_ramp(EDGE_SLEW_NS, sp)
     durs = [BITLINE_PULL_NS if ph[4] is not None else PHASE_NS for ph in BITLINE_PHASES]
     starts, t = [], 1.0
@@ -289,7 +289,7 @@ def comb_run(sp, corner, cell, prof, net):
     vdd = float(sp["corners"][corner]["vdd"])
     ins, outs = prof["inputs"], prof["outputs"]
     combos = [dict(zip(ins, [(g >> (len(ins) - 1 - k)) & 1 for k in range(len(ins))])) for g in gray(len(ins))]
-    b = Bench(sp, corner, cell, net, f"{cell} functional {corner}")
+    b = Bench(sp, corner, cell, net, f"{cell} functional {corner}", options=netlist.OPTIONS_FUNCTIONAL)
     ramp = stim.full_ramp(EDGE_SLEW_NS, sp)
     starts = [1.0 + i * PHASE_NS for i in range(len(combos))]
     for p in ins:
@@ -298,7 +298,7 @@ def comb_run(sp, corner, cell, prof, net):
     for o in outs:
         b.load(o, max(sp["characterisation"]["loads_pf"]))
     t_end = starts[-1] + PHASE_NS
-    b.tran(t_end, 20)
+    b.tran(t_end, 20, 20)
     ends = starts[1:] + [t_end]
     for i, te in enumerate(ends):
         for o in outs:
@@ -317,10 +317,10 @@ def tie_run(sp, corner, cell, prof, net):
     """Cells without inputs (tie cells): a transient from the operating point with the largest grid load on
     each output; each output is read at the end (a DC check: nothing switches)."""
     vdd = float(sp["corners"][corner]["vdd"])
-    b = Bench(sp, corner, cell, net, f"{cell} functional {corner}")
+    b = Bench(sp, corner, cell, net, f"{cell} functional {corner}", options=netlist.OPTIONS_FUNCTIONAL)
     for o in prof["outputs"]:
         b.load(o, max(sp["characterisation"]["loads_pf"]))
-    b.tran(PHASE_NS, 20)
+    b.tran(PHASE_NS, 20, 20)
     for o in prof["outputs"]:
         b.find(f"{o.lower()}0", b.v(o), PHASE_NS - SAMPLE_BEFORE_END_NS)
     b.end_point()

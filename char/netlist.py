@@ -24,6 +24,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # every characterised value with runs at a 5 ps step limit and the default trtol/chgtol.
 OPTIONS_TRAN = ".option abstol=1e-14 reltol=1e-4 vntol=1e-7 gmin=1e-15 method=gear trtol=1 chgtol=1e-16"
 OPTIONS_LEAK = ".option gmin={gmin} abstol=1e-16 reltol=1e-4 vntol=1e-9 method=gear"
+# The functional gate (char/functional.py) keeps ngspice's default trtol and chgtol and its own 20 ps step limit:
+# with chgtol 1e-16 C its run at tt on the extracted weak latch stopped on "timestep too small".
+OPTIONS_FUNCTIONAL = ".option abstol=1e-14 reltol=1e-4 vntol=1e-7 gmin=1e-15 method=gear"
 
 
 class NetlistError(RuntimeError):
@@ -65,11 +68,11 @@ def corner(sp, name) -> dict:
     return c
 
 
-def header(sp, corner_name, title, leakage=False, temp=None, vdd=None) -> str:
+def header(sp, corner_name, title, leakage=False, temp=None, vdd=None, options=None) -> str:
     c = corner(sp, corner_name)
     t = c["temp"] if temp is None else temp
     v = c["vdd"] if vdd is None else vdd
-    opts = OPTIONS_LEAK.format(gmin=sp["characterisation"]["gmin_leakage"]) if leakage else OPTIONS_TRAN
+    opts = options or (OPTIONS_LEAK.format(gmin=sp["characterisation"]["gmin_leakage"]) if leakage else OPTIONS_TRAN)
     return (f"* {title}\n"
             f".lib {model_lib(sp)} {c['process']}\n"
             f".temp {t}\n"

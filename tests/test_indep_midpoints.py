@@ -31,7 +31,15 @@ CORNERS = ("tt", "ss")
 # interpolates 7.96 ps against 5.73 ps simulated (2.2 ps, band 2 ps).
 STUDY_MISSES: list[str] = [
     "llsc__dlxz_1 tt three_state_disable fall_transition Z from TE, three_state_disable, point (9.5,)",
-    "llsc__dlxz_1 ss three_state_disable cell_rise Z from TE, three_state_disable, point (0.5,)",
+    "llsc__dlxz_1 tt setup_falling fall_constraint D against GATE, setup_falling, point (1.5, 0)",
+    "llsc__dlxz_1 tt hold_falling fall_constraint D against GATE, hold_falling, point (1.5, 0)",
+    "llsc__dlxz_4 tt three_state_enable cell_fall Z from TE, three_state_enable, point (2.5, 1.5)",
+    "llsc__dlxz_4 tt three_state_enable cell_fall Z from TE, three_state_enable, point (3, 1.5)",
+    "llsc__dlxz_4 tt three_state_enable cell_fall Z from TE, three_state_enable, point (3.5, 1.5)",
+    "llsc__dlxz_4 tt three_state_enable cell_fall Z from TE, three_state_enable, point (4, 1.5)",
+    "llsc__dlxz_4 tt three_state_enable fall_transition Z from TE, three_state_enable, point (3.5, 1.5)",
+    "llsc__dlxz_4 tt three_state_enable fall_transition Z from TE, three_state_enable, point (4, 1.5)",
+    "llsc__dlxz_4 ss three_state_enable cell_fall Z from TE, three_state_enable, point (3.5, 1.5)",
 ]
 
 

@@ -139,12 +139,17 @@ other edge's value); the latch's values, by point of the table (slew index, load
 - ss, TE->Z three_state_enable fall internal energy at (0, 0), (0, 4) and (4, 4): small and negative, under
   twice the band's floor: halved (and at (0, 4) doubled) is not rejected (three cases).
 
-The interpolation study (`reports/midpoints.md`, `make midpoints`; `tests/test_indep_midpoints.py`, list
-`STUDY_MISSES`) found two midpoints of the 2,952 it simulated outside the re-simulation band; they are listed
-there and do not fail CI:
-- tt, the latch's three_state_disable fall_transition at TE slew 0.65 ns (between the grid points 0.6 and
-  0.7 ns): the table interpolates 188 ps against 175 ps simulated (7%); the curve falls between 0.6 and 0.7 ns
-  and rises again.
-- ss, the latch's three_state_disable cell_rise at 0.05625 ns (between 0.05 and 0.0625 ns): 7.96 ps against
-  5.73 ps (2.2 ps, band 2 ps). A grid point there (and at 0.65 ns) should close both; the latch was not
-  re-characterised with them in this issue.
+The interpolation study (`reports/midpoints.md`, `make midpoints`, run 2026-12-18 01:28 to 01:38 UTC;
+`tests/test_indep_midpoints.py`, list `STUDY_MISSES`) found ten midpoints outside the re-simulation band
+(the worst figure is the deviation over the band, 1.00 = at the band's edge); they are listed there and do not
+fail CI:
+- tt, the weak latch's three_state_disable fall_transition at TE slew 0.65 ns (between 0.6 and 0.7 ns): 1.44 of
+  the band (190 ps interpolated against 178 ps simulated); the curve falls between 0.6 and 0.7 ns and rises
+  again.
+- tt, the weak latch's setup and hold fall_constraint at GATE slew 0.5 ns, D slew 0.05 ns (between the
+  constraint grid's 0.2 and 0.8 ns): 1.03 and 1.05 of the band (283 ps against 270 ps; -281 ps against -267 ps).
+- tt and ss, the strong latch's three_state_enable cell_fall and fall_transition at load 0.03 pF (between its
+  index points 0.01 and 0.05 pF) for TE slews 0.3 to 0.8 ns: six values at tt, worst 1.71 of the band (cell_fall
+  242 ps against 264 ps at 0.6 ns), one at ss (1.10). A load point near 0.02 to 0.03 pF in the strong latch's
+  own index (spec characterisation.cell_loads_pf) should close them; the latch was not re-characterised with
+  it in this issue.

@@ -1,121 +1,209 @@
 # Interpolation study: every midpoint of every table
 
-Run: `python -m char.indep.midpoints` on 2026-12-17 (results under build/indep/midpoints/). Each cell and corner is one run of the re-simulation gate with `--points midpoints`: every point half-way between neighbouring index points of every table (on one axis or both, the other axis on its grid points) is simulated by the independent bench and compared with the table's value interpolated linearly on each axis, within the gate's band (spec tolerances.arc_resim for delays and transitions, tolerances.resim_bands for the others). 'worst' is |interpolated - simulated| over the band's width (at most 1 inside the band); a constraint point's search stops at an eighth of its band (resim STUDY_PLAN), so its 'worst' is known to that step.
+Run: `python -m char.indep.midpoints` on 2026-12-18 (results under build/indep/midpoints/). Each cell and corner is one run of the re-simulation gate with `--points midpoints`: every point half-way between neighbouring index points of every table (on one axis or both, the other axis on its grid points) is simulated by the independent bench and compared with the table's value interpolated linearly on each axis, within the gate's band (spec tolerances.arc_resim for delays and transitions, tolerances.resim_bands for the others). 'worst' is |interpolated - simulated| over the band's width (at most 1 inside the band); a constraint point's search stops at an eighth of its band (resim STUDY_PLAN), so its 'worst' is known to that step.
 
-Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.005, 0.01, 0.02, 0.04], constraint_slews_ns [0.05, 0.2, 0.8], disable_slews_ns [0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8].
+Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.005, 0.01, 0.02, 0.04], constraint_slews_ns [0.05, 0.2, 0.8], disable_slews_ns [0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]. llsc__dlxz_4's own load index (cell_loads_pf): [0.005, 0.01, 0.05, 0.2, 0.5].
 
 ## llsc__dlxz_1 at tt
 
-1139 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (sha256 83e49e684fcd3086); 85 ngspice runs, 1584 s of ngspice time in all.
+1137 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (sha256 20581004664609c7); 1001 ngspice runs, 678 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
-| D internal_power when !GATE rise_power | 4 | 4 | 0.06 at point (0.5,): table -0.0025341, bench -0.00255 |
-| D internal_power when !GATE fall_power | 4 | 4 | 0.33 at point (0.5,): table 0.0026859, bench 0.0026 |
-| GATE internal_power rise_power | 4 | 4 | 0.05 at point (3.5,): table -0.0047421, bench -0.0047665 |
-| GATE internal_power fall_power | 4 | 4 | 0.49 at point (1.5,): table 0.015019, bench 0.014324 |
-| TE internal_power rise_power | 4 | 4 | 0.24 at point (3.5,): table -0.0027506, bench -0.0028173 |
-| TE internal_power fall_power | 4 | 4 | 0.21 at point (1.5,): table 0.0098812, bench 0.0096802 |
-| Z from D combinational cell_rise | 56 | 56 | 0.08 at point (4, 0.5): table 0.76989, bench 0.76675 |
-| Z from D combinational rise_transition | 56 | 56 | 0.16 at point (3.5, 0): table 0.34343, bench 0.34628 |
-| Z from D combinational cell_fall | 56 | 56 | 0.35 at point (1.5, 0.5): table 0.82895, bench 0.84375 |
-| Z from D combinational fall_transition | 56 | 56 | 0.28 at point (0.5, 0): table 0.12679, bench 0.12861 |
-| Z from GATE rising_edge cell_rise | 56 | 56 | 0.11 at point (4, 0.5): table 0.7844, bench 0.7803 |
-| Z from GATE rising_edge rise_transition | 56 | 56 | 0.15 at point (2.5, 0): table 0.34295, bench 0.34553 |
-| Z from GATE rising_edge cell_fall | 56 | 56 | 0.28 at point (3.5, 0.5): table 0.9267, bench 0.93995 |
-| Z from GATE rising_edge fall_transition | 56 | 56 | 0.27 at point (0.5, 0): table 0.12665, bench 0.12835 |
-| Z from TE three_state_disable cell_rise | 11 | 11 | 0.75 at point (0.5,): table 0.01381, bench 0.012302 |
-| Z from TE three_state_disable rise_transition | 11 | 11 | 0.47 at point (0.5,): table 0.048595, bench 0.047479 |
-| Z from TE three_state_disable cell_fall | 11 | 11 | 0.50 at point (9.5,): table 0.51933, bench 0.50665 |
-| Z from TE three_state_disable fall_transition | 11 | 10 | 1.47 at point (9.5,): table 0.18807, bench 0.17522 |
-| Z from TE three_state_enable cell_rise | 56 | 56 | 0.20 at point (3.5, 0): table 0.4345, bench 0.43893 |
-| Z from TE three_state_enable rise_transition | 56 | 56 | 0.23 at point (2.5, 0.5): table 0.46095, bench 0.46633 |
-| Z from TE three_state_enable cell_fall | 56 | 56 | 0.74 at point (3.5, 0.5): table 0.1717, bench 0.17826 |
-| Z from TE three_state_enable fall_transition | 56 | 56 | 0.85 at point (3.5, 0.5): table 0.16145, bench 0.16864 |
-| Z from D internal_power rise_power | 56 | 56 | 0.18 at point (0.5, 0): table 0.021144, bench 0.021339 |
-| Z from D internal_power fall_power | 56 | 56 | 0.29 at point (0, 0.5): table 0.027755, bench 0.028169 |
-| Z from GATE internal_power rise_power | 56 | 56 | 0.18 at point (1.5, 0): table 0.018218, bench 0.018386 |
-| Z from GATE internal_power fall_power | 56 | 56 | 0.29 at point (0.5, 0): table 0.020869, bench 0.021171 |
-| Z from TE internal_power rise_power | 56 | 56 | 0.38 at point (0, 0.5): table 0.0035838, bench 0.0036593 |
-| Z from TE internal_power fall_power | 56 | 56 | 0.19 at point (0.5, 0): table -0.00067816, bench -0.00064057 |
-| D from GATE setup_falling rise_constraint | 16 | 16 | 0.84 at point (1.5, 0): table 0.30884, bench 0.32235 |
-| D from GATE setup_falling fall_constraint | 16 | 16 | 0.38 at point (1.5, 0): table 0.29773, bench 0.29215 |
-| D from GATE hold_falling rise_constraint | 16 | 16 | 0.94 at point (1.5, 0): table -0.3053, bench -0.32031 |
-| D from GATE hold_falling fall_constraint | 16 | 16 | 0.25 at point (1.5, 0): table -0.29419, bench -0.29051 |
+| D internal_power when !GATE rise_power | 4 | 4 | 0.07 at point (0.5,): table -0.0025243, bench -0.0025431 |
+| D internal_power when !GATE fall_power | 4 | 4 | 0.34 at point (0.5,): table 0.0026924, bench 0.0026045 |
+| GATE internal_power rise_power | 4 | 4 | 0.02 at point (0.5,): table -0.00412, bench -0.0041118 |
+| GATE internal_power fall_power | 4 | 4 | 0.49 at point (1.5,): table 0.01462, bench 0.013934 |
+| TE internal_power rise_power | 4 | 4 | 0.19 at point (3.5,): table -0.0027355, bench -0.0027874 |
+| TE internal_power fall_power | 4 | 4 | 0.19 at point (0.5,): table 0.0099361, bench 0.0097503 |
+| Z from D combinational cell_rise | 56 | 56 | 0.09 at point (0.5, 0): table 0.51168, bench 0.50932 |
+| Z from D combinational rise_transition | 56 | 56 | 0.04 at point (2, 0.5): table 0.4589, bench 0.45974 |
+| Z from D combinational cell_fall | 56 | 56 | 0.34 at point (1.5, 0.5): table 0.81261, bench 0.82659 |
+| Z from D combinational fall_transition | 56 | 56 | 0.12 at point (1.5, 0): table 0.11666, bench 0.11599 |
+| Z from GATE rising_edge cell_rise | 56 | 56 | 0.08 at point (3.5, 0): table 0.6373, bench 0.63993 |
+| Z from GATE rising_edge rise_transition | 56 | 56 | 0.04 at point (3, 0.5): table 0.4588, bench 0.45964 |
+| Z from GATE rising_edge cell_fall | 56 | 56 | 0.25 at point (3.5, 0.5): table 0.9176, bench 0.92934 |
+| Z from GATE rising_edge fall_transition | 56 | 56 | 0.11 at point (3.5, 0): table 0.1167, bench 0.11605 |
+| Z from TE three_state_disable cell_rise | 11 | 11 | 0.08 at point (10.5,): table 0.01108, bench 0.010916 |
+| Z from TE three_state_disable rise_transition | 11 | 11 | 0.07 at point (0.5,): table 0.04508, bench 0.044915 |
+| Z from TE three_state_disable cell_fall | 11 | 11 | 0.47 at point (9.5,): table 0.51733, bench 0.50549 |
+| Z from TE three_state_disable fall_transition | 11 | 10 | 1.44 at point (9.5,): table 0.19037, bench 0.17755 |
+| Z from TE three_state_enable cell_rise | 56 | 56 | 0.22 at point (3.5, 0): table 0.4428, bench 0.4478 |
+| Z from TE three_state_enable rise_transition | 56 | 56 | 0.16 at point (2.5, 0): table 0.3256, bench 0.32825 |
+| Z from TE three_state_enable cell_fall | 56 | 56 | 0.73 at point (3.5, 0.5): table 0.18263, bench 0.18958 |
+| Z from TE three_state_enable fall_transition | 56 | 56 | 0.58 at point (3.5, 0.5): table 0.15843, bench 0.16318 |
+| Z from D internal_power rise_power | 56 | 56 | 0.17 at point (1.5, 3): table 0.020309, bench 0.020481 |
+| Z from D internal_power fall_power | 56 | 56 | 0.29 at point (0.5, 0): table 0.026053, bench 0.026437 |
+| Z from GATE internal_power rise_power | 56 | 56 | 0.19 at point (0.5, 3): table 0.017791, bench 0.017957 |
+| Z from GATE internal_power fall_power | 56 | 56 | 0.31 at point (0.5, 0): table 0.019282, bench 0.019581 |
+| Z from TE internal_power rise_power | 56 | 56 | 0.23 at point (1, 1.5): table 0.0035312, bench 0.0035779 |
+| Z from TE internal_power fall_power | 56 | 56 | 0.13 at point (0.5, 0): table -0.00064138, bench -0.0006148 |
+| D from GATE setup_falling rise_constraint | 16 | 16 | 0.92 at point (0.5, 0): table 0.22314, bench 0.21338 |
+| D from GATE setup_falling fall_constraint | 16 | 15 | 1.03 at point (1.5, 0): table 0.28345, bench 0.26953 |
+| D from GATE hold_falling rise_constraint | 16 | 16 | 0.92 at point (1.5, 0): table -0.30371, bench -0.31836 |
+| D from GATE hold_falling fall_constraint | 16 | 15 | 1.05 at point (1.5, 0): table -0.28149, bench -0.26742 |
 
 ## llsc__dlxz_1 at ss
 
-1139 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (sha256 83e49e684fcd3086); 81 ngspice runs, 1360 s of ngspice time in all.
+1140 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (sha256 20581004664609c7); 947 ngspice runs, 677 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
-| D internal_power when !GATE rise_power | 4 | 4 | 0.06 at point (1.5,): table -0.001775, bench -0.001788 |
-| D internal_power when !GATE fall_power | 4 | 4 | 0.36 at point (0.5,): table 0.0018727, bench 0.0018013 |
-| GATE internal_power rise_power | 4 | 4 | 0.06 at point (1.5,): table -0.0030938, bench -0.0031112 |
-| GATE internal_power fall_power | 4 | 4 | 0.48 at point (2.5,): table 0.011094, bench 0.010588 |
-| TE internal_power rise_power | 4 | 4 | 0.12 at point (0.5,): table -0.0014826, bench -0.0015065 |
-| TE internal_power fall_power | 4 | 4 | 0.24 at point (0.5,): table 0.0074685, bench 0.0072903 |
-| Z from D combinational cell_rise | 56 | 56 | 0.11 at point (0.5, 0): table 0.89514, bench 0.89019 |
-| Z from D combinational rise_transition | 56 | 56 | 0.08 at point (3.5, 0): table 0.59273, bench 0.59502 |
-| Z from D combinational cell_fall | 56 | 56 | 0.39 at point (0, 0.5): table 1.4051, bench 1.4329 |
-| Z from D combinational fall_transition | 56 | 56 | 0.27 at point (4, 1.5): table 0.26535, bench 0.26902 |
-| Z from GATE rising_edge cell_rise | 56 | 56 | 0.10 at point (0.5, 0): table 0.8835, bench 0.87924 |
-| Z from GATE rising_edge rise_transition | 56 | 56 | 0.08 at point (0.5, 0): table 0.5926, bench 0.59508 |
-| Z from GATE rising_edge cell_fall | 56 | 56 | 0.28 at point (3.5, 0.5): table 1.6257, bench 1.6485 |
-| Z from GATE rising_edge fall_transition | 56 | 56 | 0.25 at point (0.5, 1.5): table 0.26515, bench 0.26854 |
-| Z from TE three_state_disable cell_rise | 11 | 10 | 1.11 at point (0.5,): table 0.007955, bench 0.005729 |
-| Z from TE three_state_disable rise_transition | 11 | 11 | 0.86 at point (0.5,): table 0.044385, bench 0.04255 |
-| Z from TE three_state_disable cell_fall | 11 | 11 | 0.03 at point (3.5,): table 0.36827, bench 0.36775 |
-| Z from TE three_state_disable fall_transition | 11 | 11 | 1.00 at point (8.5,): table 0.16692, bench 0.15898 |
-| Z from TE three_state_enable cell_rise | 56 | 56 | 0.10 at point (3.5, 0.5): table 0.97785, bench 0.98258 |
-| Z from TE three_state_enable rise_transition | 56 | 56 | 0.25 at point (3.5, 0): table 0.5792, bench 0.58659 |
-| Z from TE three_state_enable cell_fall | 56 | 56 | 0.49 at point (2.5, 0.5): table 0.19327, bench 0.19808 |
-| Z from TE three_state_enable fall_transition | 56 | 56 | 0.74 at point (3.5, 0.5): table 0.1626, bench 0.16885 |
-| Z from D internal_power rise_power | 56 | 56 | 0.18 at point (1.5, 0): table 0.015418, bench 0.015559 |
-| Z from D internal_power fall_power | 56 | 56 | 0.37 at point (0.5, 0): table 0.020141, bench 0.02052 |
-| Z from GATE internal_power rise_power | 56 | 56 | 0.24 at point (0, 0.5): table 0.013745, bench 0.013911 |
-| Z from GATE internal_power fall_power | 56 | 56 | 0.43 at point (0.5, 0): table 0.01526, bench 0.015592 |
-| Z from TE internal_power rise_power | 56 | 56 | 0.25 at point (2, 0.5): table 0.0027485, bench 0.0027993 |
-| Z from TE internal_power fall_power | 56 | 56 | 0.16 at point (2.5, 0): table -0.00044969, bench -0.00041671 |
-| D from GATE setup_falling rise_constraint | 16 | 16 | 0.37 at point (1, 1.5): table 0.46118, bench 0.46983 |
-| D from GATE setup_falling fall_constraint | 16 | 16 | 0.37 at point (1.5, 0): table 0.65637, bench 0.66868 |
-| D from GATE hold_falling rise_constraint | 16 | 16 | 0.37 at point (1.5, 1.5): table -0.54968, bench -0.55999 |
-| D from GATE hold_falling fall_constraint | 16 | 16 | 0.25 at point (1.5, 1.5): table -0.91943, bench -0.90794 |
+| D internal_power when !GATE rise_power | 4 | 4 | 0.07 at point (0.5,): table -0.0017703, bench -0.0017837 |
+| D internal_power when !GATE fall_power | 4 | 4 | 0.31 at point (0.5,): table 0.0018779, bench 0.0018154 |
+| GATE internal_power rise_power | 4 | 4 | 0.02 at point (3.5,): table -0.0033204, bench -0.0033123 |
+| GATE internal_power fall_power | 4 | 4 | 0.48 at point (1.5,): table 0.010957, bench 0.010452 |
+| TE internal_power rise_power | 4 | 4 | 0.02 at point (1.5,): table -0.0015371, bench -0.0015412 |
+| TE internal_power fall_power | 4 | 4 | 0.22 at point (0.5,): table 0.0073403, bench 0.0071817 |
+| Z from D combinational cell_rise | 56 | 56 | 0.11 at point (0.5, 0): table 0.85899, bench 0.85428 |
+| Z from D combinational rise_transition | 56 | 56 | 0.03 at point (3, 0.5): table 0.80581, bench 0.80707 |
+| Z from D combinational cell_fall | 56 | 56 | 0.36 at point (0, 0.5): table 1.3834, bench 1.4087 |
+| Z from D combinational fall_transition | 56 | 56 | 0.15 at point (0.5, 0): table 0.14891, bench 0.1478 |
+| Z from GATE rising_edge cell_rise | 56 | 56 | 0.09 at point (0.5, 0): table 0.84825, bench 0.84425 |
+| Z from GATE rising_edge rise_transition | 56 | 56 | 0.04 at point (1, 0.5): table 0.80585, bench 0.8073 |
+| Z from GATE rising_edge cell_fall | 56 | 56 | 0.24 at point (0.5, 0.5): table 1.4277, bench 1.4449 |
+| Z from GATE rising_edge fall_transition | 56 | 56 | 0.12 at point (0.5, 0): table 0.1487, bench 0.14784 |
+| Z from TE three_state_disable cell_rise | 11 | 11 | 0.33 at point (0.5,): table 0.001275, bench 0.00061617 |
+| Z from TE three_state_disable rise_transition | 11 | 11 | 0.32 at point (0.5,): table 0.039105, bench 0.038469 |
+| Z from TE three_state_disable cell_fall | 11 | 11 | 0.05 at point (2.5,): table 0.3433, bench 0.34247 |
+| Z from TE three_state_disable fall_transition | 11 | 11 | 0.41 at point (8.5,): table 0.16784, bench 0.17137 |
+| Z from TE three_state_enable cell_rise | 56 | 56 | 0.11 at point (3.5, 0.5): table 0.98785, bench 0.99344 |
+| Z from TE three_state_enable rise_transition | 56 | 56 | 0.20 at point (3.5, 0): table 0.567, bench 0.5728 |
+| Z from TE three_state_enable cell_fall | 56 | 56 | 0.50 at point (3.5, 1.5): table 0.3806, bench 0.39031 |
+| Z from TE three_state_enable fall_transition | 56 | 56 | 0.55 at point (3.5, 0.5): table 0.16105, bench 0.16559 |
+| Z from D internal_power rise_power | 56 | 56 | 0.15 at point (1, 0.5): table 0.01478, bench 0.014888 |
+| Z from D internal_power fall_power | 56 | 56 | 0.39 at point (0.5, 0): table 0.01897, bench 0.019347 |
+| Z from GATE internal_power rise_power | 56 | 56 | 0.21 at point (0, 0.5): table 0.013101, bench 0.013238 |
+| Z from GATE internal_power fall_power | 56 | 56 | 0.44 at point (0.5, 0): table 0.014109, bench 0.014428 |
+| Z from TE internal_power rise_power | 56 | 56 | 0.19 at point (1, 0.5): table 0.0027529, bench 0.0027904 |
+| Z from TE internal_power fall_power | 56 | 56 | 0.11 at point (0, 2.5): table -0.0002433, bench -0.00022119 |
+| D from GATE setup_falling rise_constraint | 16 | 16 | 0.51 at point (0.5, 0): table 0.29456, bench 0.28719 |
+| D from GATE setup_falling fall_constraint | 16 | 16 | 0.25 at point (1.5, 1): table 0.73254, bench 0.72339 |
+| D from GATE hold_falling rise_constraint | 16 | 16 | 0.38 at point (0.5, 0.5): table -0.31482, bench -0.30892 |
+| D from GATE hold_falling fall_constraint | 16 | 16 | 0.38 at point (1.5, 2): table -1.0734, bench -1.0532 |
+
+## llsc__dlxz_4 at tt
+
+1134 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_4.spice (sha256 df006da5c4409a82); 947 ngspice runs, 1218 s of ngspice time in all.
+
+| table | midpoints | within band | worst |
+|---|---|---|---|
+| D internal_power when !GATE rise_power | 4 | 4 | 0.08 at point (0.5,): table -0.0025231, bench -0.0025423 |
+| D internal_power when !GATE fall_power | 4 | 4 | 0.34 at point (0.5,): table 0.0026923, bench 0.0026045 |
+| GATE internal_power rise_power | 4 | 4 | 0.02 at point (0.5,): table -0.0041223, bench -0.0041151 |
+| GATE internal_power fall_power | 4 | 4 | 0.49 at point (1.5,): table 0.014633, bench 0.013946 |
+| TE internal_power rise_power | 4 | 4 | 0.31 at point (3.5,): table -0.00066087, bench -0.0007221 |
+| TE internal_power fall_power | 4 | 4 | 0.14 at point (0.5,): table 0.012691, bench 0.012518 |
+| Z from D combinational cell_rise | 56 | 56 | 0.10 at point (0.5, 0): table 0.3926, bench 0.39068 |
+| Z from D combinational rise_transition | 56 | 56 | 0.02 at point (1.5, 0.5): table 0.20234, bench 0.20256 |
+| Z from D combinational cell_fall | 56 | 56 | 0.47 at point (1.5, 1.5): table 1.158, bench 1.1859 |
+| Z from D combinational fall_transition | 56 | 56 | 0.33 at point (4, 1.5): table 0.23795, bench 0.24196 |
+| Z from GATE rising_edge cell_rise | 56 | 56 | 0.15 at point (3.5, 0.5): table 0.57245, bench 0.57667 |
+| Z from GATE rising_edge rise_transition | 56 | 56 | 0.03 at point (4, 0.5): table 0.2051, bench 0.20544 |
+| Z from GATE rising_edge cell_fall | 56 | 56 | 0.42 at point (3.5, 1.5): table 1.2619, bench 1.2891 |
+| Z from GATE rising_edge fall_transition | 56 | 56 | 0.33 at point (1, 1.5): table 0.2379, bench 0.24186 |
+| Z from TE three_state_disable cell_rise | 11 | 11 | 0.10 at point (5.5,): table 0.00679, bench 0.0065928 |
+| Z from TE three_state_disable rise_transition | 11 | 11 | 0.03 at point (3.5,): table 0.093535, bench 0.093413 |
+| Z from TE three_state_disable cell_fall | 11 | 11 | 0.11 at point (2.5,): table 0.31315, bench 0.31142 |
+| Z from TE three_state_disable fall_transition | 11 | 11 | 0.69 at point (5.5,): table 0.17288, bench 0.16713 |
+| Z from TE three_state_enable cell_rise | 56 | 56 | 0.30 at point (3.5, 0.5): table 0.38538, bench 0.39123 |
+| Z from TE three_state_enable rise_transition | 56 | 56 | 0.23 at point (3.5, 0): table 0.15005, bench 0.14833 |
+| Z from TE three_state_enable cell_fall | 56 | 52 | 1.71 at point (3.5, 1.5): table 0.24157, bench 0.26422 |
+| Z from TE three_state_enable fall_transition | 56 | 54 | 1.16 at point (3.5, 1.5): table 0.20838, bench 0.22119 |
+| Z from D internal_power rise_power | 56 | 56 | 0.28 at point (4, 2.5): table 0.038494, bench 0.039059 |
+| Z from D internal_power fall_power | 56 | 56 | 0.25 at point (0.5, 0): table 0.039638, bench 0.040138 |
+| Z from GATE internal_power rise_power | 56 | 56 | 0.27 at point (0.5, 2.5): table 0.036407, bench 0.036956 |
+| Z from GATE internal_power fall_power | 56 | 56 | 0.26 at point (0.5, 0): table 0.032741, bench 0.033166 |
+| Z from TE internal_power rise_power | 56 | 56 | 0.43 at point (3, 1.5): table 0.015091, bench 0.015423 |
+| Z from TE internal_power fall_power | 56 | 56 | 0.25 at point (2, 0.5): table 0.0040805, bench 0.0041328 |
+| D from GATE setup_falling rise_constraint | 16 | 16 | 0.61 at point (1.5, 1.5): table 0.48737, bench 0.5026 |
+| D from GATE setup_falling fall_constraint | 16 | 16 | 0.51 at point (1.5, 1): table 0.63257, bench 0.61675 |
+| D from GATE hold_falling rise_constraint | 16 | 16 | 0.49 at point (1.5, 1.5): table -0.48462, bench -0.49673 |
+| D from GATE hold_falling fall_constraint | 16 | 16 | 0.51 at point (1.5, 1.5): table -0.75519, bench -0.73631 |
+
+## llsc__dlxz_4 at ss
+
+1139 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_4.spice (sha256 df006da5c4409a82); 947 ngspice runs, 1338 s of ngspice time in all.
+
+| table | midpoints | within band | worst |
+|---|---|---|---|
+| D internal_power when !GATE rise_power | 4 | 4 | 0.08 at point (0.5,): table -0.0017696, bench -0.0017851 |
+| D internal_power when !GATE fall_power | 4 | 4 | 0.32 at point (0.5,): table 0.0018777, bench 0.0018142 |
+| GATE internal_power rise_power | 4 | 4 | 0.02 at point (3.5,): table -0.0033227, bench -0.0033169 |
+| GATE internal_power fall_power | 4 | 4 | 0.48 at point (1.5,): table 0.010966, bench 0.01046 |
+| TE internal_power rise_power | 4 | 4 | 0.14 at point (3.5,): table -0.00025537, bench -0.00028364 |
+| TE internal_power fall_power | 4 | 4 | 0.15 at point (1.5,): table 0.0093407, bench 0.0092034 |
+| Z from D combinational cell_rise | 56 | 56 | 0.14 at point (0.5, 0): table 0.61089, bench 0.60656 |
+| Z from D combinational rise_transition | 56 | 56 | 0.04 at point (0, 1.5): table 0.88413, bench 0.88575 |
+| Z from D combinational cell_fall | 56 | 56 | 0.44 at point (0, 1.5): table 2.0228, bench 2.0682 |
+| Z from D combinational fall_transition | 56 | 56 | 0.62 at point (3, 1.5): table 0.30955, bench 0.31951 |
+| Z from GATE rising_edge cell_rise | 56 | 56 | 0.12 at point (0.5, 0): table 0.59825, bench 0.59467 |
+| Z from GATE rising_edge rise_transition | 56 | 56 | 0.04 at point (2.5, 1.5): table 0.8841, bench 0.88571 |
+| Z from GATE rising_edge cell_fall | 56 | 56 | 0.38 at point (0.5, 1.5): table 2.058, bench 2.0976 |
+| Z from GATE rising_edge fall_transition | 56 | 56 | 0.62 at point (1, 1.5): table 0.3094, bench 0.31936 |
+| Z from TE three_state_disable cell_rise | 11 | 11 | 0.11 at point (9.5,): table -0.09144, bench -0.091956 |
+| Z from TE three_state_disable rise_transition | 11 | 11 | 0.08 at point (0.5,): table 0.037185, bench 0.037017 |
+| Z from TE three_state_disable cell_fall | 11 | 11 | 0.13 at point (0.5,): table 0.41755, bench 0.41483 |
+| Z from TE three_state_disable fall_transition | 11 | 11 | 0.25 at point (8.5,): table 0.22457, bench 0.22175 |
+| Z from TE three_state_enable cell_rise | 56 | 56 | 0.19 at point (3.5, 0): table 0.57625, bench 0.58186 |
+| Z from TE three_state_enable rise_transition | 56 | 56 | 0.14 at point (3.5, 1): table 0.37895, bench 0.38153 |
+| Z from TE three_state_enable cell_fall | 56 | 55 | 1.10 at point (3.5, 1.5): table 0.35605, bench 0.3768 |
+| Z from TE three_state_enable fall_transition | 56 | 56 | 0.99 at point (4, 1.5): table 0.24825, bench 0.26123 |
+| Z from D internal_power rise_power | 56 | 56 | 0.17 at point (3.5, 4): table 0.028568, bench 0.027453 |
+| Z from D internal_power fall_power | 56 | 56 | 0.39 at point (0.5, 0): table 0.028384, bench 0.028949 |
+| Z from GATE internal_power rise_power | 56 | 56 | 0.19 at point (0, 1.5): table 0.026215, bench 0.026463 |
+| Z from GATE internal_power fall_power | 56 | 56 | 0.42 at point (0.5, 0): table 0.023444, bench 0.02395 |
+| Z from TE internal_power rise_power | 56 | 56 | 0.42 at point (4, 1.5): table 0.011616, bench 0.011862 |
+| Z from TE internal_power fall_power | 56 | 56 | 0.25 at point (0, 0.5): table 0.003555, bench 0.0036045 |
+| D from GATE setup_falling rise_constraint | 16 | 16 | 0.38 at point (0.5, 0): table 0.38025, bench 0.37312 |
+| D from GATE setup_falling fall_constraint | 16 | 16 | 0.25 at point (1.5, 2): table 1.6069, bench 1.5868 |
+| D from GATE hold_falling rise_constraint | 16 | 16 | 0.25 at point (0.5, 0): table -0.37512, bench -0.37043 |
+| D from GATE hold_falling fall_constraint | 16 | 16 | 0.38 at point (1.5, 0): table -1.1749, bench -1.1529 |
 
 ## llsc__buf_2 at tt
 
-336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (sha256 76c2f188cae6b52d); 11 ngspice runs, 74 s of ngspice time in all.
+336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (sha256 76c2f188cae6b52d); 114 ngspice runs, 30 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
-| X from A combinational cell_rise | 56 | 56 | 0.39 at point (3.5, 0.5): table 0.20484, bench 0.20891 |
-| X from A combinational rise_transition | 56 | 56 | 0.87 at point (0.5, 0): table 0.03297, bench 0.031238 |
-| X from A combinational cell_fall | 56 | 56 | 0.29 at point (3.5, 0.5): table 0.34331, bench 0.34831 |
-| X from A combinational fall_transition | 56 | 56 | 0.81 at point (0.5, 0): table 0.029125, bench 0.027505 |
-| X from A internal_power rise_power | 56 | 56 | 0.76 at point (0, 3.5): table 0.012277, bench 0.011825 |
-| X from A internal_power fall_power | 56 | 56 | 0.07 at point (2.5, 1): table 0.016727, bench 0.016667 |
+| X from A combinational cell_rise | 56 | 56 | 0.38 at point (3.5, 0.5): table 0.20483, bench 0.20884 |
+| X from A combinational rise_transition | 56 | 56 | 0.12 at point (4, 2.5): table 0.11058, bench 0.10995 |
+| X from A combinational cell_fall | 56 | 56 | 0.30 at point (3.5, 0.5): table 0.34343, bench 0.34861 |
+| X from A combinational fall_transition | 56 | 56 | 0.32 at point (2.5, 2): table 0.04925, bench 0.048485 |
+| X from A internal_power rise_power | 56 | 56 | 0.08 at point (2.5, 3): table 0.011238, bench 0.011193 |
+| X from A internal_power fall_power | 56 | 56 | 0.04 at point (3.5, 2): table 0.016995, bench 0.016958 |
 
 ## llsc__buf_2 at ss
 
-336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (sha256 76c2f188cae6b52d); 11 ngspice runs, 75 s of ngspice time in all.
+336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (sha256 76c2f188cae6b52d); 114 ngspice runs, 31 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
-| X from A combinational cell_rise | 56 | 56 | 0.22 at point (3.5, 0.5): table 0.37466, bench 0.37884 |
-| X from A combinational rise_transition | 56 | 56 | 0.17 at point (1, 0.5): table 0.065795, bench 0.065253 |
-| X from A combinational cell_fall | 56 | 56 | 0.13 at point (0.5, 0): table 0.24709, bench 0.24549 |
-| X from A combinational fall_transition | 56 | 56 | 0.53 at point (3.5, 0): table 0.042735, bench 0.041627 |
-| X from A internal_power rise_power | 56 | 56 | 0.47 at point (4, 3.5): table 0.0085648, bench 0.0083666 |
-| X from A internal_power fall_power | 56 | 56 | 0.12 at point (3, 3.5): table 0.013183, bench 0.013105 |
+| X from A combinational cell_rise | 56 | 56 | 0.22 at point (3.5, 0.5): table 0.37434, bench 0.37848 |
+| X from A combinational rise_transition | 56 | 56 | 0.10 at point (2.5, 0.5): table 0.06641, bench 0.066064 |
+| X from A combinational cell_fall | 56 | 56 | 0.06 at point (1, 3.5): table 0.35325, bench 0.35431 |
+| X from A combinational fall_transition | 56 | 56 | 0.40 at point (3.5, 0): table 0.041915, bench 0.041089 |
+| X from A internal_power rise_power | 56 | 56 | 0.09 at point (1, 3.5): table 0.0091096, bench 0.0091506 |
+| X from A internal_power fall_power | 56 | 56 | 0.03 at point (0, 2.5): table 0.013323, bench 0.013345 |
 
 ## Liberty files studied (sha256)
 
-- `cells/llsc__dlxz_1/llsc__dlxz_1__tt.lib` 3ef7fe3d7a665bcf99446b268bc7f5f0e360441e6ce6afeb6ce2fb88a3b5cf58
-- `cells/llsc__dlxz_1/llsc__dlxz_1__ss.lib` 8fef3fae707b160cfffbc3b1960a7a2b5ec61bc45a2a573cd5b0aa21999ac524
-- `cells/llsc__buf_2/llsc__buf_2__tt.lib` ea9d30ed5bf19e2b9d90be3dcaae463d57fb333b26186e5c91b806c7bb7c0260
-- `cells/llsc__buf_2/llsc__buf_2__ss.lib` 094f33abf0280515285da4bf36c1fdfd343d205150c1868eafafdafea09fccb4
+- `cells/llsc__dlxz_1/llsc__dlxz_1__tt.lib` a4cf11870920fe19eb955bf70399f252e27e9cd233d2cc19c4496eefeda47ad5
+- `cells/llsc__dlxz_1/llsc__dlxz_1__ss.lib` 76bb1fd5b4b8b088438a0b0e3a71736d9e49dc1bd4682fd274984fd105d6f0ee
+- `cells/llsc__dlxz_4/llsc__dlxz_4__tt.lib` 2ed4e60ed84503ea2adc11306d4974b2cdab501ef401836fe4cf12df31c9a1ef
+- `cells/llsc__dlxz_4/llsc__dlxz_4__ss.lib` ffbe5bcc6dd36e443d9e7cc6cc1d34de3fefde511fa88a8dee07acd9614d9738
+- `cells/llsc__buf_2/llsc__buf_2__tt.lib` 9098771d4241ecc5e01661d216283793f704acd2456892d42d3a3ea845a3113a
+- `cells/llsc__buf_2/llsc__buf_2__ss.lib` 13bbf8468ab2daedde7281dc4dca77070fc440f7c2fe6959305d03d6be6ee4a2
 
 ## Midpoints outside their band
 
 - llsc__dlxz_1 tt three_state_disable fall_transition Z from TE, three_state_disable, point (9.5,) (slew 0.65 ns, load 0.002 pF)
-- llsc__dlxz_1 ss three_state_disable cell_rise Z from TE, three_state_disable, point (0.5,) (slew 0.05625 ns, load 0.002 pF)
+- llsc__dlxz_1 tt setup_falling fall_constraint D against GATE, setup_falling, point (1.5, 0) (related slew 0.5 ns, constrained slew 0.05 ns); least passing separation, resolution 1.95 ps, wide search
+- llsc__dlxz_1 tt hold_falling fall_constraint D against GATE, hold_falling, point (1.5, 0) (related slew 0.5 ns, constrained slew 0.05 ns); least passing separation, resolution 1.76 ps, narrow search
+- llsc__dlxz_4 tt three_state_enable cell_fall Z from TE, three_state_enable, point (2.5, 1.5) (slew 0.3 ns, load 0.03 pF)
+- llsc__dlxz_4 tt three_state_enable cell_fall Z from TE, three_state_enable, point (3, 1.5) (slew 0.4 ns, load 0.03 pF)
+- llsc__dlxz_4 tt three_state_enable cell_fall Z from TE, three_state_enable, point (3.5, 1.5) (slew 0.6 ns, load 0.03 pF)
+- llsc__dlxz_4 tt three_state_enable cell_fall Z from TE, three_state_enable, point (4, 1.5) (slew 0.8 ns, load 0.03 pF)
+- llsc__dlxz_4 tt three_state_enable fall_transition Z from TE, three_state_enable, point (3.5, 1.5) (slew 0.6 ns, load 0.03 pF)
+- llsc__dlxz_4 tt three_state_enable fall_transition Z from TE, three_state_enable, point (4, 1.5) (slew 0.8 ns, load 0.03 pF)
+- llsc__dlxz_4 ss three_state_enable cell_fall Z from TE, three_state_enable, point (3.5, 1.5) (slew 0.6 ns, load 0.03 pF)

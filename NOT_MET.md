@@ -139,7 +139,7 @@ other edge's value); the latch's values, by point of the table (slew index, load
 - ss, TE->Z three_state_enable fall internal energy at (0, 0), (0, 4) and (4, 4): small and negative, under
   twice the band's floor: halved (and at (0, 4) doubled) is not rejected (three cases).
 
-The interpolation study (`reports/midpoints.md`, `make midpoints`, run 2026-12-18 01:28 to 01:38 UTC;
+The interpolation study (`reports/midpoints.md`, `make midpoints`, run 2026-12-18 01:03 to 01:13 UTC, 7 jobs;
 `tests/test_indep_midpoints.py`, list `STUDY_MISSES`) found ten midpoints outside the re-simulation band
 (the worst figure is the deviation over the band, 1.00 = at the band's edge); they are listed there and do not
 fail CI:

@@ -107,6 +107,15 @@ def ngspice_version():
     raise CharError("ngspice -v printed no version")
 
 
+# Start order of the runs: the longest kinds first, so that the pool's last minutes are not one long run beside
+# idle cores (the results do not depend on the order: every run is its own process and folder).
+LONG_FIRST = ("tristate_enable", "setup", "hold", "edge", "delay", "input_power")
+
+
+def _order(name):
+    return next((i for i, p in enumerate(LONG_FIRST) if name.startswith(p)), len(LONG_FIRST))
+
+
 def characterise(cell, corners, net, jobs_n=None, root=netlist.ROOT, progress=False):
     # the cell's own load index (spec characterisation.cell_loads_pf) stands for loads_pf in every arc
     sp = spec_for_cell(netlist.spec(root), cell, netlist.NetlistError)
@@ -150,9 +159,10 @@ def characterise(cell, corners, net, jobs_n=None, root=netlist.ROOT, progress=Fa
 
     t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=max(1, n)) as ex:
-        futs = [ex.submit(one, w) for w in work]
+        order = sorted(work, key=lambda w: _order(w[1].name))
+        futs = [ex.submit(one, w) for w in order]
         done, errors = [], []
-        for f, w in zip(futs, work):
+        for f, w in zip(futs, order):
             try:
                 done.append(f.result())
             except (CharError, netlist.NetlistError) as e:

@@ -174,3 +174,16 @@ def test_spec_bands_take_precedence():
     assert resim.band("rise_constraint", sp) == (0.03, 0.004)
     with pytest.raises(resim.ResimError):
         resim.band("leakage_power", sp)          # the spec's table must hold every kind the file needs
+
+
+def test_deck_key_reads_the_model_library_by_its_text_and_includes(tmp_path):
+    """Two copies of a model library in different folders, each including its own copy of a model file: the
+    same key; a change in the included file (not in the library's own text) changes it."""
+    keys = []
+    for name, body in (("a", "* m\n"), ("b", "* m\n"), ("c", "* changed\n")):
+        d = tmp_path / name
+        d.mkdir()
+        (d / "fets.spice").write_text(body)
+        (d / "lib.spice").write_text(f'.lib tt\n.include "{d / "fets.spice"}"\n.endl tt\n')
+        keys.append(spice.deck_key(f'.lib "{d / "lib.spice"}" tt\n'))
+    assert keys[0] == keys[1] and keys[0] != keys[2]

@@ -184,10 +184,33 @@ def version() -> str:
     return m.group(0)
 
 
+_DIGESTS: dict = {}
+
+
+def file_digest(p: Path) -> str:
+    """sha256 of a model file's text with each file it includes (`.include "path"`) replaced by that file's
+    digest, so that copies of the model subset in other folders (char/models.py writes it under each tree's
+    build/) give the same digest."""
+    p = Path(p).resolve()
+    st = p.stat()
+    key = (str(p), st.st_size, st.st_mtime_ns)
+    if key not in _DIGESTS:
+        def inc(m):
+            q = Path(m.group(2) or m.group(3))
+            if not q.is_absolute():
+                q = p.parent / q
+            if not q.is_file():
+                raise SpiceError(f"model file {p} includes a missing file: {q}")
+            return f".include sha256:{file_digest(q)}"
+        text = re.sub(r'^\.include\s+("([^"]+)"|(\S+))\s*$', inc, p.read_text(), flags=re.M | re.I)
+        _DIGESTS[key] = hashlib.sha256(text.encode()).hexdigest()
+    return _DIGESTS[key]
+
+
 def deck_key(deck: str) -> str:
     """Hash of what decides a run's result: the deck text (with each included file's path replaced by the
-    hash of its contents, so copies of the same netlist give the same key), the .spiceinit, the ngspice
-    version, and the model library by path, size and date."""
+    hash of its contents, so copies of the same netlist give the same key, and the model library by the
+    digest of its text and of every file it includes), the .spiceinit and the ngspice version."""
     h = hashlib.sha256()
     h.update(spiceinit().encode())
     h.update(version().encode())
@@ -197,8 +220,7 @@ def deck_key(deck: str) -> str:
         if not p.is_file():
             raise SpiceError(f"deck includes a missing file: {p}")
         if m.group(1).lower() == "lib":
-            st = p.stat()
-            return f".lib {p}|{st.st_size}|{st.st_mtime_ns}{m.group(3)}"
+            return f".lib sha256:{file_digest(p)}{m.group(3)}"
         return f".include sha256:{hashlib.sha256(p.read_bytes()).hexdigest()}"
     text = re.sub(r'^\.(include|lib)\s+"([^"]+)"(.*)$', sub, deck, flags=re.M | re.I)
     h.update(text.encode())

@@ -7,7 +7,7 @@ characterisation, the independent re-simulation and the tests spend much of thei
 do not use.
 
 subset_lib() writes build/models/sky130_llsc.lib.spice with one section per process corner the
-specification names (corners.*.process). Each section holds, from the kit's section of the same name:
+specification names (corners.*.process) and the kit holds. Each section holds, from the kit's section of the same name:
   - its `.param` lines, verbatim;
   - its `.include` lines of the continuous model's parameter files (continuous/parameters_*.spice) and of
     continuous/models_global.spice, with their paths made absolute;
@@ -117,7 +117,13 @@ def _subset_lib(sp, kit: Path, root: Path) -> Path:
     _write_if_changed(fet_path, f"* {', '.join(devices)}: subcircuits copied from the kit's {FET_FILE}\n" + fets)
     lines = [f"* Subset of the kit's {kit.name} for {', '.join(devices)} (char/models.py); corners {procs}"]
     for proc in procs:
-        body = kit_section(text, proc)
+        try:
+            body = kit_section(text, proc)
+        except CharError:
+            # a corner whose process the kit does not have gets no section: its runs fail in ngspice
+            # (".lib ... <process>" not found), the other corners' runs are not held up
+            lines.append(f"* no section: the kit's library has no .lib {proc}")
+            continue
         sec, n_fet = [], 0
         for l in body:
             t = l.split()

@@ -122,6 +122,9 @@ LISTED_MISSES = [
      _ENABLE_FALL + " (0.5% of C*VDD^2 = 0.51 fJ at 40 fF): doubled and halved are not rejected"),
     ("llsc__dlxz_1", "ss", "internal_power fall_power", "Z from TE, three_state_enable, point (4, 4)",
      _ENABLE_FALL + " (0.51 fJ at 40 fF): halved is not rejected"),
+    ("llsc__dlxz_1", "ss", "three_state_disable cell_rise", "Z from TE, three_state_disable, point (0,)",
+     "at ss and 0.05 ns the disable delay is 3.5 ps, under twice the band's 2 ps floor: halved (1.8 ps) is not "
+     "rejected"),
 ]
 
 

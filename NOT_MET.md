@@ -138,6 +138,12 @@ other edge's value); the latch's values, by point of the table (slew index, load
   differ by 2.5 ps, under the 5% band (8 ps) (two cases).
 - ss, TE->Z three_state_enable fall internal energy at (0, 0), (0, 4) and (4, 4): small and negative, under
   twice the band's floor: halved (and at (0, 4) doubled) is not rejected (three cases).
+- ss, TE->Z three_state_disable cell_rise at (0,) (0.05 ns): 3.5 ps with the nfets at 0.18 um, under twice the
+  band's 2 ps floor: halved (1.8 ps) is not rejected.
+
+Block STA (`tests/test_block_sta.py::test_bitline_drivers_have_pin_capacitance[tt]`, `[ss]` and `[ffhot]`,
+strict expected failures): the latches' Liberty gives the 3-state output Z no pin capacitance, so STA leaves
+the disabled drivers' off-state capacitance out of each shared net's load.
 
 The interpolation study (`reports/midpoints.md`, `make midpoints`, run 2026-12-18 01:03 to 01:13 UTC, 7 jobs;
 `tests/test_indep_midpoints.py`, list `STUDY_MISSES`) found ten midpoints outside the re-simulation band

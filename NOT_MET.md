@@ -2,7 +2,7 @@
 
 CI prints this list on every run. A row leaves it only when what it names is built and gated in CI.
 No release is cut while it holds a row. Sections: cells and views of the request not yet built; figures not
-yet reached; faults of the request not yet planted; checks of the current issue not met; listed misses
+yet reached; faults of the request not yet planted; checks of the issues so far not met; listed misses
 (test cases that fail and stay in).
 
 ## Cells of the first set not yet built
@@ -116,13 +116,6 @@ yet reached; faults of the request not yet planted; checks of the current issue 
   step-limited runs of both latches took about 20 of its 23 minutes on 2 jobs (2026-12-18 00:25 to 00:48 UTC),
   which the specification's 60-minute CI budget on 2 cores does not leave room for. CI tests the comparison at
   its limits on made-up figures only.
-- CI time on 2 cores: a clean clone of commit c37d4b8 run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
-  .ci/run` (2026-12-17 21:19 to 22:21 UTC, nothing else running) took 3672 s, 72 s over the specification's
-  3600 s budget, so .ci/run failed on its budget check there although every step and test passed (make test
-  exit 0; pytest 698 passed, 10 expected failures, 1171 s in two workers). `make all` took 2499 s of it:
-  characterisation of the latch on the finer grids 1072 s, its re-simulation 396 s (tt) and 421 s (ss). On this 8-core machine
-  the same run is well inside the budget; a 2-core machine needs about 100 s more cut (for example fewer
-  re-simulated points per table or a shorter settle window per characterised point), without loosening a check.
 
 ## Listed misses (test cases that fail, stay in, and do not fail CI)
 Each listed miss of the independent re-simulation is a strict expected failure of its own

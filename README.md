@@ -36,24 +36,30 @@ Everything goes into `build/` (never committed); `make all` ends with a short su
 ## Make targets
 | target | what | run time on 2 cores |
 |---|---|---|
-| `make all` | set-up, lint, cells, sign-off, characterisation, views, block (the main job) | 2594 s |
+| `make all` | set-up, lint, cells, sign-off, characterisation, views, block (the main job) | 2039 s |
 | `make test` | `make all`, then the test suite with every damaged copy (what `.ci/run` calls) | `make all`, then the suite: `.ci/run` prints each step's time |
 | `make lint` | ruff over the whole tree (rules in `ruff.toml`) | under 1 s |
-| `make cells` | every cell's GDS from its source | 11 s |
-| `make drc` | Magic DRC (full style) and the kit's KLayout deck on every cell, between taps and in the abutment array | 98 s |
-| `make lvs` | Netgen LVS of every cell against its CDL, with the port-order check | 9 s |
-| `make pex` | Magic extraction with parasitics of every logic cell | 6 s |
-| `make lib` | `pex`, then characterisation at every Liberty corner and the Liberty files (into `build/char/`) | 1092 s |
+| `make cells` | every cell's GDS from its source | 5 s |
+| `make drc` | Magic DRC (full style) and the kit's KLayout deck on every cell, between taps and in the abutment array | 98 s (with the two latches' mixed arrays) |
+| `make lvs` | Netgen LVS of every cell against its CDL, with the port-order check | 8 s |
+| `make pex` | Magic extraction with parasitics of every logic cell | 4 s |
+| `make lib` | `pex`, then characterisation at every Liberty corner and the Liberty files (into `build/char/`) | 956 s |
 | `make views-write` | rewrites the committed LEF, Liberty and Verilog in `cells/` from a fresh build (never run by CI) | 7 s |
-| `make datasheet` | rewrites `reports/datasheet.md` (our latch beside the kit's cells, one bench) | 265 s with its step check (2 cores) |
-| `make midpoints` | rewrites `reports/midpoints.md`: every midpoint of every table of the committed Liberty at tt and ss against the independent bench (never run by CI) | about 25 minutes |
+| `make datasheet` | rewrites `reports/datasheet.md` (both latches beside the kit's cells, one bench) | 1364 s with its step check (2 jobs) |
+| `make midpoints` | rewrites `reports/midpoints.md`: every midpoint of every table of the committed Liberty at tt and ss against the independent bench (never run by CI) | 595 s (7 jobs) |
+| `make step-study` | rewrites `reports/char_step.md`: the weak latch's characterisation at tt against runs with a 5 ps step limit (never run by CI) | about 18 minutes (4 jobs) |
+| `make lengths` | rewrites `reports/latch_l_sweep.md`: the weak latch's leakage and delays over its nfet and pfet lengths, and the choice | 296 s (2 jobs) |
+| `make strong-sizing` | rewrites `reports/strong_latch_sizing.md`: the strong latch's output fingers and length, and the choice | 283 s (2 jobs) |
+| `make strong-sizing-check` | the sizing study's choice against the spec, on the runs the choice needs (not in CI) | 73 s (2 jobs) |
 | `make clean` | removes `build/` | under 1 s |
 
-Times: each target's steps in a 2-core run of `bash .ci/run` (`taskset -c 0,1`, clean clone of commit 8691988,
-2026-12-17 20:33 to 21:19 UTC); its two cores were shared with a second run for the first 12 minutes (set-up to
-functional-central), so these are upper bounds. `make views-write`: a run on 2026-12-17 21:12 UTC (one core);
-`make datasheet`: `python -m char.datasheet --step-check` on 2 cores, 2026-12-17 20:50 to 20:55 UTC; `make midpoints`:
-the run that wrote `reports/midpoints.md` (its header names it). `.ci/run` prints the step times of every run.
+Times: `make all` and its steps (cells to lib) in a 2-core run of `bash .ci/run` (`taskset -c 0,1`, `CI=true`, empty
+HOME, clean clone of commit eaa3c77, 2026-12-18 02:12 to 02:47 UTC for `make all`, nothing else on those two
+cores). The other targets ran on the 8-core machine shared with other runs (load up to about 14), 2026-12-17 and
+2026-12-18: `make views-write` 2026-12-17 21:12 UTC; `make datasheet` 2026-12-18 00:25 to 00:48 UTC; `make midpoints`
+2026-12-18 01:03 to 01:13 UTC; `make step-study` 2026-12-17 23:49 to 2026-12-18 00:07 UTC (its report was then
+written from those runs' folders with `--reuse`); `make lengths` and `make strong-sizing` 2026-12-18 before 00:45 UTC.
+`.ci/run` prints the step times of every run.
 
 Long steps show that they move: `char.characterise` prints a line per finished ngspice run (`k/N corner job
 (seconds)`), `char.indep.resim` one per run and one per table checked; `--quiet` leaves only the verdict line.
@@ -68,7 +74,7 @@ Every gate ends in one line that starts with PASS or FAIL and exits nonzero on F
   `build/lef/llsc.lef`; GDS per cell in `build/gds/`; the LEF/DEF-to-GDS layer map
   `build/block/platform/llsc.map`.
 - Yosys: `read_liberty -lib build/lib/llsc__tt.lib` for the cells as black boxes, and `abc -liberty` with the
-  same file to map. The library holds a buffer, a tie cell and the 3-state latch today: general logic does not
+  same file to map. The library holds a buffer, a tie cell and two 3-state latch drives today: general logic does not
   map onto it yet (the first set's gates are on the list of what is not met).
 - OpenSTA: `read_liberty build/lib/llsc__<corner>.lib` for each of tt, ss and ffhot (`spec/SPEC.md` says what
   each corner is).

@@ -92,6 +92,11 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
 - The step study (reports/char_step.md, `make step-study`) covers the weak latch at tt only and is not in CI:
   its 5 ps reference runs take about 40 minutes of one core. A test ties the committed report to the
   characteriser's current options and step limits.
+- The independent re-simulation runs one table point per ngspice run (its edges, toggles and constraint
+  searches), not several points per run as the issue on the two latch drives asks: with the model subset a
+  model load takes about 0.12 s, and one point per run took 148 s against 438 s for 12 points per run (the weak
+  latch at tt on 2 cores), because a run takes time steps at the events of every point it holds. The
+  characteriser runs all points of an arc kind in one run.
 - The independent bench's leakage reads 12 states in one ngspice run: with one state per run (finer time
   steps) 1 to 3 of the weak latch's states at ss drifted 1.4% to 3% between half of a 1 s hold and its end.
   Both the characteriser and the independent bench now hold 16 s (at ss the stack nodes settle over seconds).

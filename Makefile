@@ -15,8 +15,10 @@ CENTRAL := llsc__dlxz_1
 STRONG  := llsc__dlxz_4
 LATCHES := $(CENTRAL) $(STRONG)
 ROW     := llsc__buf_2 llsc__conb_1 llsc__tap_1 llsc__fill_1 llsc__fill_2
-CELLS   := $(LATCHES) $(ROW)
-LOGIC   := $(LATCHES) llsc__buf_2 llsc__conb_1
+# the request's first five cells are the two latches and these three gates; they follow the row cells
+GATES   := llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1
+CELLS   := $(LATCHES) $(ROW) $(GATES)
+LOGIC   := $(LATCHES) llsc__buf_2 llsc__conb_1 $(GATES)
 TAP     := llsc__tap_1
 FILLS   := llsc__fill_1 llsc__fill_2
 PLACE   := --tap $(TAP) --fill $(FILLS)
@@ -35,7 +37,7 @@ JOBS    ?= $(shell nproc 2>/dev/null || echo 2)
 # at the end if any failed (so one run shows every cell's verdict).
 each = $(T) $(1) bash -c 'rc=0; for c in $(2); do $(subst {},$$c,$(3)) || rc=1; done; exit $$rc'
 
-.PHONY: all test start setup lint summary cells central row views block views-write datasheet midpoints step-study clean drc lvs pex \
+.PHONY: all test start setup lint summary cells central row gates views block views-write datasheet midpoints step-study clean drc lvs pex \
         lib lengths strong-sizing strong-sizing-check
 all: setup lint cells central row views block summary
 
@@ -94,7 +96,16 @@ row: central
 	$(call each,resim-row-tt,llsc__buf_2 llsc__conb_1,$(PY) -m char.indep.resim --cell {} --corner tt --jobs $(JOBS))
 	$(call each,resim-row-ss,llsc__buf_2 llsc__conb_1,$(PY) -m char.indep.resim --cell {} --corner ss --jobs $(JOBS))
 
-views: row
+gates: row
+	$(call signoff_steps,gates,$(GATES))
+	$(call each,pex-gates,$(GATES),$(PY) -m signoff.extract --cell {} --mode pex)
+	$(call each,functional-gates,$(GATES),$(PY) -m char.functional --cell {} --pex)
+	$(call each,characterise-gates,$(GATES),$(PY) -m char.characterise --cell {} --pex --jobs $(JOBS))
+	$(call each,liberty-gates,$(GATES),$(PY) -m char.liberty --cell {} --out-dir build/char/{})
+	$(call each,resim-gates-tt,$(GATES),$(PY) -m char.indep.resim --cell {} --corner tt --jobs $(JOBS))
+	$(call each,resim-gates-ss,$(GATES),$(PY) -m char.indep.resim --cell {} --corner ss --jobs $(JOBS))
+
+views: gates
 	$(T) lef-gate $(PY) -m views.lef_gate $(CELLS)
 	$(T) liberty-gate $(PY) -m views.liberty_gate $(LOGIC)
 	$(T) verilog-gate $(PY) -m views.verilog_gate $(CELLS)

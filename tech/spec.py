@@ -27,6 +27,7 @@ BUILD_KEYS = (
     "devices.latch_strong.l_nfet", "devices.latch_strong.l_pfet", "devices.latch_strong.w",
     "devices.latch_strong.out_fingers", "devices.latch_strong.l_out_nfet", "devices.latch_strong.l_out_pfet",
     "devices.latch_strong.w_out",
+    "devices.gates.l_nfet", "devices.gates.l_pfet",
 )
 
 

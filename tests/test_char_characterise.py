@@ -34,6 +34,33 @@ def test_fails_on_truncated_netlist(tmp_path):
     assert rc != 0 and "truncated" in out, out
 
 
+def test_o21ai_json():
+    """The OAI21 (three inputs, an OR-AND-invert): one negative-unate arc per input, each held in a state where
+    that input alone turns Y (A1: A2=0, B1=1; A2: A1=0, B1=1; B1: A1 or A2 high), the leakage of all eight input
+    states, every delay slower at ss than at tt and every state leakier at ffhot than at tt."""
+    res = {c: load("llsc__o21ai_1", c)["results"] for c in CORNERS}
+    for c, d in res.items():
+        assert set(d) == {"delay_A1_Y", "delay_A2_Y", "delay_B1_Y", "pin_capacitance", "leakage"}, (c, set(d))
+        for pin in ("A1", "A2", "B1"):
+            arc = d[f"delay_{pin}_Y"]
+            assert arc["timing_sense"] == "negative_unate", (c, pin)
+            held = arc["held"]
+            assert held["B1" if pin != "B1" else "A1"] in (0, 1)
+            if pin != "B1":
+                assert held["B1"] == 1 and held["A2" if pin == "A1" else "A1"] == 0, (c, pin, held)
+            else:
+                assert held["A1"] or held["A2"], (c, pin, held)
+        assert len({s["when"] for s in d["leakage"]["states"]}) == 8, c
+    for pin in ("A1", "A2", "B1"):
+        for q in ("cell_rise", "cell_fall"):
+            tt = sum(res["tt"][f"delay_{pin}_Y"][q], [])
+            ss = sum(res["ss"][f"delay_{pin}_Y"][q], [])
+            assert all(b > a for a, b in zip(tt, ss)), (pin, q)
+    lt = {s["when"]: s["power_nw"] for s in res["tt"]["leakage"]["states"]}
+    lf = {s["when"]: s["power_nw"] for s in res["ffhot"]["leakage"]["states"]}
+    assert set(lt) == set(lf) and all(lf[k] > lt[k] for k in lt)
+
+
 def test_fails_on_missing_pex(tmp_path):
     repo = make_copy(tmp_path / "repo")
     rc, out = run([PY, "-m", "char.characterise", "--cell", LATCH, "--pex"], cwd=repo, timeout=120)

@@ -114,6 +114,12 @@ def test_fails_on_garbled_netlist(tmp_path):
     assert "unknown subckt" in log.read_text() and "nokit_nfet" in log.read_text(), log.read_text()[-2000:]
 
 
+def test_o21ai_passes():
+    """The OAI21 on its schematic (every one of the eight input states, tt and ss)."""
+    rc, out = run([PY, "-m", "char.functional", "--cell", "llsc__o21ai_1"], cwd=ROOT, timeout=900)
+    assert rc == 0 and verdict(out)[-1].startswith("PASS") and "8 checks per corner" in verdict(out)[-1], out
+
+
 def test_tie_cell_passes():
     rc, out = run([PY, "-m", "char.functional", "--cell", "llsc__conb_1"], cwd=ROOT, timeout=900)
     assert rc == 0 and verdict(out)[-1].startswith("PASS"), out

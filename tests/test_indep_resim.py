@@ -1,6 +1,6 @@
 """Gate j, the re-simulation gate (char/indep/resim.py), on the committed Liberty files and on damaged copies.
 
-- Each committed Liberty (llsc__dlxz_1, llsc__buf_2, llsc__conb_1 at tt and ss) must pass, re-simulated on a copy
+- Each committed Liberty (llsc__dlxz_1, llsc__buf_2, llsc__conb_1, llsc__o21ai_1 at tt and ss) must pass, re-simulated on a copy
   of the repository that holds build/pex/<cell>.spice. A missing Liberty or netlist is a failure, not a skip.
 - Every table of the latch's tt file is checked at its fixed list of points (four corners, two ends of a
   one-axis table, and one interior point half-way between grid points, interpolated), the named arc too.
@@ -21,7 +21,7 @@
   relative band on each side, and a short disable delay at 1.02 and 0.98 times the 2 ps absolute floor.
 
 ngspice runs are kept by deck hash in build/indep/cache ($LLSC_INDEP_CACHE): a damaged copy re-runs only the
-decks its damage changes. Run time: about 6 minutes on 2 cores with an empty cache (the six committed runs),
+decks its damage changes. Run time: about 6 minutes on 2 cores with an empty cache (the eight committed runs),
 under a minute when the cache holds them (make resim fills it).
 """
 from __future__ import annotations
@@ -40,7 +40,7 @@ ENV = {"LLSC_INDEP_CACHE": str(CACHE)}
 JOBS = os.environ.get("LLSC_CHAR_JOBS") or "2"
 TIMEOUT_S = 3600                         # safety net for one gate run; a time-out is a failure
 LATCH = "llsc__dlxz_1"
-COMMITTED = [(c, k) for c in ("llsc__dlxz_1", "llsc__buf_2", "llsc__conb_1") for k in ("tt", "ss")]
+COMMITTED = [(c, k) for c in ("llsc__dlxz_1", "llsc__buf_2", "llsc__conb_1", "llsc__o21ai_1") for k in ("tt", "ss")]
 INSEPARABLE = {"capacitance", "rise_capacitance", "fall_capacitance"}   # rise and fall charge are nearly equal
 EXACT = {"area", "max_transition", "max_capacitance"}                  # compared with the LEF / spec exactly
 
@@ -125,6 +125,29 @@ LISTED_MISSES = [
     ("llsc__dlxz_1", "ss", "three_state_disable cell_rise", "Z from TE, three_state_disable, point (0,)",
      "at ss and 0.05 ns the disable delay is 3.5 ps, under twice the band's 2 ps floor: halved (1.8 ps) is not "
      "rejected"),
+] + [
+    # the OAI21 at the spec's provisional gate sizes (before the gates' sizing study): the falling-output
+    # internal energy of the A1 arc (held A2=0, B1=1) and of the A2 arc at its slowest corner lie within about
+    # twice the band's floor (2e-4 pJ, or 0.5% of C*VDD^2 at the point's load), and at ss (-40 C) five of the
+    # eight leakage states are 2.5 to 8.4 fW, under the band's 1e-5 nW (10 fW) floor
+    ("llsc__o21ai_1", k, "internal_power fall_power", f"Y from {pin}, combinational, point {pt}",
+     f"{pin}->Y fall internal energy at {pt} ({e} fJ) within twice the band's floor ({f} fJ): {what}")
+    for k, pin, pt, e, f, what in (
+        ("tt", "A1", "(0, 0)", 0.22, 0.2, "halved is not rejected"),
+        ("tt", "A1", "(0, 4)", 0.46, 0.65, "doubled and halved are not rejected"),
+        ("tt", "A1", "(4, 4)", 0.23, 0.65, "doubled and halved are not rejected"),
+        ("tt", "A1", "(2.5, 2.5)", 0.21, 0.24, "doubled and halved are not rejected"),
+        ("tt", "A2", "(4, 4)", 1.13, 0.65, "halved is not rejected"),
+        ("ss", "A1", "(0, 4)", 0.47, 0.51, "doubled and halved are not rejected"),
+        ("ss", "A1", "(4, 0)", 0.04, 0.2, "doubled and halved are not rejected"),
+        ("ss", "A1", "(4, 4)", 0.49, 0.51, "doubled and halved are not rejected"),
+    )
+] + [
+    ("llsc__o21ai_1", "ss", "leakage_power", f"when {w}",
+     f"ss leakage in state {w} ({v} fW) under the band's 1e-5 nW (10 fW) floor: doubled and halved are not "
+     "rejected")
+    for w, v in (("!A1&!A2&!B1", 2.5), ("!A1&!A2&B1", 8.4), ("!A1&A2&!B1", 2.5), ("A1&!A2&!B1", 2.5),
+                 ("A1&A2&!B1", 2.7))
 ]
 
 

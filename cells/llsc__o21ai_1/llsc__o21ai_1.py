@@ -24,16 +24,21 @@ max(l_nfet, l_pfet) + 0.28 (a contact between gates). Five contact columns x_l, 
   p row (top 3.05):    [Y  | A1 | p1   | A2 | VPWR | B1 | Y ]    (p1 uncontacted)
 
   - VGND (x_v) and VPWR (x_m): one licon each, at the rail end of the region, li1 straight to the rail strip;
-  - n1 join: li1 from the n1 column x_l to the n1 column x_m at y 0.74..0.91, over the A1 and A2 n gates and
+  - n1 join: li1 from the n1 column x_l to the n1 column x_m at y 0.76..0.93, over the A1 and A2 n gates and
     above the short VGND li1 (inside the n diffusion for wide nfets, just above it for narrow ones);
-  - Y join: li1 from the p Y column x_l to the Y strap x_r at y 2.42..2.59, below the short VPWR li1;
+  - Y join: li1 from the p Y column x_l to the Y strap x_r at y 2.40..2.57, below the short VPWR li1 (inside
+    the p diffusion for pfets wider than 0.48, just below it for narrower ones);
   - Y strap: li1 column x_r from the n Y contacts to the p Y contacts, widened rightwards to the nearest li1
     x track on or right of it (pin Y, the whole strap);
   - inputs: each gate column holds a poly contact at y = met1 track 4 (1.665) in the band between the rows,
     with an li1 piece (pins A1, A2, B1) reaching an li1 x track; the B1 contact sits left of the B1 gate centre
     (its pad over the x_m column, which holds no li1 in the band) so that its li1 keeps li.3 from the Y strap.
 The cell width is the fewest sites in which both strips and the pin pieces fit (placement searched below:
-the strips' left end and the column width in 5 nm steps). met1: the template's rails only.
+the strips' left end in 5 nm steps, the column width in 10 nm steps): five sites (2.40 um) for every l_pfet up
+to 0.30, six (2.88 um) at 0.35, where the p strip (2 x 0.265 + 3 x 0.35 + 2 x 0.28) and half of diff/tap.3 at
+each end need 2.41 um. Widths move only the rows' inner edges (n diffusion 0.28 up, p diffusion 3.05 down);
+the asserts in cell() stop the build where the n row would come within diff/tap.9 of the nwell (nfet W above
+0.96) or the p row within licon.9 of the input contacts (pfet W above 1.06). met1: the template's rails only.
 Drawing helpers of this file (not in tech.prims): _strip draws one diffusion strip on given gate columns.
 """
 import math
@@ -164,7 +169,7 @@ def plan(x0: float, lc: float, width: float, ln: float, lp: float) -> dict | Non
 def place(ln: float, lp: float) -> tuple:
     """Fewest sites, then the narrowest column width and the leftmost strip start that give a plan."""
     site = float(load_spec()["template"]["site"]["width"])
-    lc0 = max(ln, lp)
+    lc0 = round(math.ceil(round(max(ln, lp) / 0.01, 6)) * 0.01, 3)   # 10 nm steps keep column centres on grid
     n0 = math.ceil(round((2 * P.END_CONTACTED + 3 * lc0 + 2 * P.GAP_CONTACTED + R.DIFF_S) / site, 6))
     for n_sites in range(n0, n0 + 3):
         width = round(n_sites * site, 3)
@@ -176,7 +181,7 @@ def place(ln: float, lp: float) -> tuple:
                 if p is not None:
                     return n_sites, lc, x0, p
                 x0 = _s(x0 + 0.005)
-            lc = _s(lc + 0.005)
+            lc = _s(lc + 0.01)
     raise AssertionError(f"no placement of {NAME} for l_nfet {ln}, l_pfet {lp}")
 
 

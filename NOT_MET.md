@@ -138,6 +138,15 @@ other edge's value); the latch's values, by point of the table (slew index, load
   twice the band's floor: halved (and at (0, 4) doubled) is not rejected (three cases).
 - ss, TE->Z three_state_disable cell_rise at (0,) (0.05 ns): 3.5 ps with the nfets at 0.18 um, under twice the
   band's 2 ps floor: halved (1.8 ps) is not rejected.
+The OAI21 (llsc__o21ai_1, at the spec's provisional gate sizes, before the gates' sizing study; re-simulation of
+2026-12-18 03:43 UTC, `python -m char.indep.resim --cell llsc__o21ai_1 --corner tt|ss --jobs 2`):
+- tt, fall internal energy of the A1 arc at (0, 0), (0, 4), (4, 4) and (2.5, 2.5) and of the A2 arc at (4, 4):
+  0.21 to 1.13 fJ, within about twice the band's floor (0.2 fJ, or 0.5% of C*VDD^2 at the point's load): halved
+  (and at three of the points doubled) is not rejected (five cases).
+- ss, fall internal energy of the A1 arc at (0, 4), (4, 0) and (4, 4): 0.04 to 0.49 fJ, under the floor:
+  doubled and halved are not rejected (three cases).
+- ss (-40 C), leakage of the states !A1&!A2&!B1, !A1&!A2&B1, !A1&A2&!B1, A1&!A2&!B1 and A1&A2&!B1: 2.5 to 8.4 fW,
+  under the band's 1e-5 nW (10 fW) floor: doubled and halved are not rejected (five cases).
 
 Block STA (`tests/test_block_sta.py::test_bitline_drivers_have_pin_capacitance[tt]`, `[ss]` and `[ffhot]`,
 strict expected failures): the latches' Liberty gives the 3-state output Z no pin capacitance, so STA leaves

@@ -9,7 +9,7 @@ Circuit (the same as llsc__o21ai_1.cdl):
 Sizes: every nfet W = devices.gate_widths.llsc__o21ai_1.nfet at L = devices.gates.l_nfet, every pfet
 W = devices.gate_widths.llsc__o21ai_1.pfet at L = devices.gates.l_pfet (spec/library.yaml; this source reads
 them, nothing here states them). They are chosen at cell level by the gates' leakage-against-delay study
-(report "Gate sizing", section on the OAI21); the values in the spec are provisional until it lands. Why these
+(report "Gate sizing"); the values in the spec are provisional until that study lands. Why these
 kinds of numbers: the gates take the stretched lengths of the latches because at the leaky-hot corner the
 off-state current of a stack falls faster with L than its drive; the pfet is wider than the nfet because the
 hvt pfet conducts less per um and the pull-up holds a two-device stack (A1, A2) against a pull-down whose

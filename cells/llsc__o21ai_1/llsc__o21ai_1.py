@@ -9,11 +9,11 @@ Circuit (the same as llsc__o21ai_1.cdl):
 Sizes: every nfet W = devices.gate_widths.llsc__o21ai_1.nfet at L = devices.gates.l_nfet, every pfet
 W = devices.gate_widths.llsc__o21ai_1.pfet at L = devices.gates.l_pfet (spec/library.yaml; this source reads
 them, nothing here states them). They are chosen at cell level by the gates' leakage-against-delay study
-(report "Gate sizing"); the values in the spec are provisional until that study lands. Why these
-kinds of numbers: the gates take the stretched lengths of the latches because at the leaky-hot corner the
-off-state current of a stack falls faster with L than its drive; the pfet is wider than the nfet because the
-hvt pfet conducts less per um and the pull-up holds a two-device stack (A1, A2) against a pull-down whose
-worst path is also two devices (B1 and one of A1/A2).
+(report "Gate sizing"); the values in the spec are provisional until that study lands: the latches'
+stretched lengths (l_nfet 0.18, l_pfet 0.30) and a pfet wider than the nfet (0.84 against 0.64), since the hvt
+pfet conducts less per um and the pull-up's A1-A2 path is a stack of two. At these numbers the pull-up is still
+the slow side: at tt, 0.2 ns and 0.01 pF the Liberty gives A1->Y rise 0.70 ns against fall 0.16 ns (Liberty of
+2026-12-18 03:47 UTC, python -m char.characterise --cell llsc__o21ai_1 --pex --jobs 2).
 
 Floor plan (origin at the lower-left corner of the cell box; vertical poly gates, L along x, W along y).
 Three gate columns, left to right A1, A2, B1, each one poly line of its own from the n gate to the p gate

@@ -17,8 +17,10 @@ the slow side: at tt, 0.2 ns and 0.01 pF the Liberty gives A1->Y rise 0.70 ns ag
 
 Floor plan (origin at the lower-left corner of the cell box; vertical poly gates, L along x, W along y).
 Three gate columns, left to right A1, A2, B1, each one poly line of its own from the n gate to the p gate
-(no poly is shared between inputs); the n gate is l_nfet wide, the p gate l_pfet, the column pitch
-max(l_nfet, l_pfet) + 0.28 (a contact between gates). Five contact columns x_l, x_v, x_m, x_r around them:
+(no poly is shared between inputs); the n gate is l_nfet wide, the p gate l_pfet, in columns lc wide at a
+pitch of lc + 0.28 (a contact between gates); lc is max(l_nfet, l_pfet) or, where the input contacts' poly
+pads and li1 pieces need more room, wider (0.27 for every length up to 0.25). Four contact columns x_l, x_v,
+x_m, x_r around them:
 
   n row (y 0.28 up):   [n1 | A1 | VGND | A2 | n1 | B1 | Y ]
   p row (top 3.05):    [Y  | A1 | p1   | A2 | VPWR | B1 | Y ]    (p1 uncontacted)

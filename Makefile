@@ -28,6 +28,13 @@ PLACE   := --tap $(TAP) --fill $(FILLS)
 # column-to-column abutments (taps inserted for the tap spacing would separate the latches)
 MIXED_RR := --array "llsc__dlxz_4,llsc__dlxz_1,llsc__dlxz_4;llsc__dlxz_1,llsc__dlxz_4,llsc__dlxz_1" --min-abutments 2
 MIXED_LL := --array "llsc__fill_1,llsc__dlxz_1,llsc__dlxz_4;llsc__fill_1,llsc__dlxz_4,llsc__dlxz_1" --min-abutments 4
+# the pairs array of the DRC gates (signoff/pairs.py): every side of every logic cell against every side of every
+# logic cell (itself too), each meeting once in an unflipped and once in a flipped row, segments between taps
+PAIRS   := $(LOGIC)
+comma   := ,
+empty   :=
+space   := $(empty) $(empty)
+PAIRS_ARG := --pairs $(subst $(space),$(comma),$(strip $(PAIRS))) --tap $(TAP)
 KITGDS  := --kit-gds $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 # parallel ngspice runs within one step, one thread each: as many as the cores this run may use (nproc
 # honours taskset: a 2-core machine runs 2)
@@ -74,6 +81,12 @@ define mixed_drc
 	$(T) drc-klayout-mixed-ll $(PY) -m signoff.klayout_drc --cell $(STRONG) $(PLACE) $(MIXED_LL) --run-name mixed_latches_ll
 endef
 
+# both DRC decks on the pairs array of PAIRS
+define pairs_drc
+	$(T) drc-magic-pairs $(PY) -m signoff.magic_drc $(PAIRS_ARG) --run-name pairs
+	$(T) drc-klayout-pairs $(PY) -m signoff.klayout_drc $(PAIRS_ARG) --run-name pairs
+endef
+
 central: cells
 	$(T) latch-l-check $(PY) -m char.latch_l_sweep --check --jobs 2
 	$(call signoff_steps,central,$(LATCHES))
@@ -98,6 +111,7 @@ row: central
 
 gates: row
 	$(call signoff_steps,gates,$(GATES))
+	$(pairs_drc)
 	$(call each,pex-gates,$(GATES),$(PY) -m signoff.extract --cell {} --mode pex)
 	$(call each,functional-gates,$(GATES),$(PY) -m char.functional --cell {} --pex)
 	$(call each,characterise-gates,$(GATES),$(PY) -m char.characterise --cell {} --pex --jobs $(JOBS))
@@ -132,6 +146,7 @@ drc: cells
 	$(call each,drc-magic,$(CELLS),$(PY) -m signoff.magic_drc --cell {} $(PLACE))
 	$(call each,drc-klayout,$(CELLS),$(PY) -m signoff.klayout_drc --cell {} $(PLACE))
 	$(mixed_drc)
+	$(pairs_drc)
 lvs: cells
 	$(call each,lvs,$(CELLS),$(PY) -m signoff.lvs --cell {})
 pex: cells

@@ -17,7 +17,8 @@ from pathlib import Path
 
 from signoff.common import (GateError, load_spec, magicrc, main_exit, require_tool, run_dir,
                             run_tool, tcl_quote, verdict)
-from signoff.place import add_common_args, build_layouts, check_abutments
+from signoff.pairs import pairs_layout, parse_pairs, violations_text
+from signoff.place import add_common_args, build_layouts, check_abutments, check_mode, run_label
 
 END = "END_OF_MAGIC_DRC_LISTING"
 STYLE = "drc(full)"
@@ -59,8 +60,9 @@ quit -noprompt
 """
 
 
-def parse_listing(path: Path, top: str) -> tuple[int, dict[str, int]]:
-    """Return (number of error boxes, boxes per rule text). Raises GateError on an incomplete report."""
+def parse_listing(path: Path, top: str, boxes_out: list | None = None) -> tuple[int, dict[str, int]]:
+    """Return (number of error boxes, boxes per rule text); with boxes_out, append each box to it as
+    (x0, y0, x1, y1, rule text) in um. Raises GateError on an incomplete report."""
     if not path.is_file():
         raise GateError(f"Magic wrote no DRC listing {path}")
     lines = path.read_text(errors="replace").splitlines()
@@ -79,8 +81,14 @@ def parse_listing(path: Path, top: str) -> tuple[int, dict[str, int]]:
             parts = ln.split("\t")
             if len(parts) != 3 or len(parts[1].split()) != 4:
                 raise GateError(f"{path}: unparsed box line {ln!r}")
+            try:
+                xy = [float(v) for v in parts[1].split()]
+            except ValueError:
+                raise GateError(f"{path}: unparsed box line {ln!r}")
             boxes += 1
             per_rule[parts[2]] = per_rule.get(parts[2], 0) + 1
+            if boxes_out is not None:
+                boxes_out.append((*xy, parts[2]))
         elif ln.startswith(END):
             m = re.fullmatch(rf"{END} rules=(\d+) boxes=(\d+)", ln)
             if not m:
@@ -99,7 +107,8 @@ def parse_listing(path: Path, top: str) -> tuple[int, dict[str, int]]:
     return boxes, per_rule
 
 
-def run_magic_drc(gds: Path, top: str, folder: Path, tag: str, timeout: int) -> tuple[int, dict[str, int], float]:
+def run_magic_drc(gds: Path, top: str, folder: Path, tag: str, timeout: int,
+                  boxes_out: list | None = None) -> tuple[int, dict[str, int], float]:
     magic = require_tool("magic")
     listing = folder / f"{tag}.drc.txt"
     tcl = folder / f"{tag}.tcl"
@@ -113,7 +122,7 @@ def run_magic_drc(gds: Path, top: str, folder: Path, tag: str, timeout: int) -> 
     if read_errors:
         raise GateError(f"Magic could not read all of {gds.name} ({len(read_errors)} lines), first: "
                         f"{read_errors[0].strip()}")
-    n, per = parse_listing(listing, top)
+    n, per = parse_listing(listing, top, boxes_out)
     return n, per, dt
 
 
@@ -122,10 +131,23 @@ def main(argv=None):
     add_common_args(ap)
     ap.add_argument("--timeout", type=int, default=600, help="safety net per Magic run, seconds (a time-out fails)")
     a = ap.parse_args(argv)
+    check_mode(ap, a)
+
+    def pairs():
+        spec = load_spec(a.spec)
+        folder = run_dir("magic_drc", run_label(a))
+        gds, top, found, summary = pairs_layout(parse_pairs(a.pairs), a.tap, folder, a.gds_dir, a.lib_gds, spec)
+        boxes: list = []
+        n, per, dt = run_magic_drc(gds, top, folder, "pairs", a.timeout, boxes)
+        if n:
+            pts = [((x0 + x1) / 2, (y0 + y1) / 2, why) for x0, y0, x1, y1, why in boxes]
+            raise GateError(f"pairs: {n} error boxes: " + "; ".join(f"{k} x{v}" for k, v in sorted(per.items()))
+                            + f"; by segment: {violations_text(found, pts, folder)} (listings in {folder})")
+        return f"{STYLE}: pairs 0 error boxes ({dt:.1f} s); {summary}"
 
     def go():
         spec = load_spec(a.spec)
-        folder = run_dir("magic_drc", a.run_name or a.cell)
+        folder = run_dir("magic_drc", run_label(a))
         lay, info = build_layouts(a.cell, a.tap, a.fill, folder, a.gds_dir, a.lib_gds, spec, a.array)
         check_abutments(info, a.min_abutments)
         msgs, bad = [], []
@@ -139,7 +161,7 @@ def main(argv=None):
             raise GateError(" | ".join(bad) + f" (listings in {folder})")
         return f"{STYLE}: " + ", ".join(msgs) + f"; column-to-column abutments in the array: {info['abutments']} of 4"
 
-    main_exit(verdict("magic_drc", a.cell, go))
+    main_exit(verdict("magic_drc", run_label(a) if a.pairs else a.cell, pairs if a.pairs else go))
 
 
 if __name__ == "__main__":

@@ -231,7 +231,7 @@ def build_layouts(cell: str, tap: str, fills: list[str], out_dir: Path, gds_dir:
 
 
 def add_common_args(ap: argparse.ArgumentParser):
-    ap.add_argument("--cell", required=True, help="cell under test")
+    ap.add_argument("--cell", default=None, help="cell under test (required unless --pairs is given)")
     ap.add_argument("--tap", required=True, help="tap cell name (pins VGND VPWR)")
     ap.add_argument("--fill", nargs="+", default=[], help="fill cell names, placed next to the row-end taps")
     ap.add_argument("--gds-dir", type=Path, default=BUILD / "gds", help="folder of <cell>.gds files")
@@ -244,7 +244,24 @@ def add_common_args(ap: argparse.ArgumentParser):
                     help="fail unless the array holds at least this many column-to-column abutments (taps "
                          "inserted for the tap spacing can separate the columns)")
     ap.add_argument("--run-name", default=None,
-                    help="name of the run folder under build/signoff/<gate>/ (default: the cell's name)")
+                    help="name of the run folder under build/signoff/<gate>/ (default: the cell's name; "
+                         "'pairs' with --pairs)")
+    ap.add_argument("--pairs", default=None, metavar="CELL,CELL,...",
+                    help="check the pairs array of these cells instead of one cell (signoff/pairs.py): every side "
+                         "of every listed cell against every side of every listed cell, unflipped and flipped")
+
+
+def check_mode(ap: argparse.ArgumentParser, a) -> None:
+    """--cell or --pairs, not both; --array and --min-abutments belong to --cell."""
+    if bool(a.cell) == bool(a.pairs):
+        ap.error("give either --cell or --pairs")
+    if a.pairs and (a.array or a.min_abutments):
+        ap.error("--array and --min-abutments go with --cell, not with --pairs")
+
+
+def run_label(a) -> str:
+    """The run folder's name and the verdict's subject: --run-name, else the cell, else 'pairs'."""
+    return a.run_name or a.cell or "pairs"
 
 
 def check_abutments(info: dict, minimum: int) -> None:
@@ -260,16 +277,21 @@ def main(argv=None):
     add_common_args(ap)
     ap.add_argument("--out-dir", type=Path, default=None, help="default build/signoff/place/<cell>")
     a = ap.parse_args(argv)
+    check_mode(ap, a)
 
     def go():
         spec = load_spec(a.spec)
-        out = a.out_dir or run_dir("place", a.run_name or a.cell)
+        out = a.out_dir or run_dir("place", run_label(a))
+        if a.pairs:
+            from signoff.pairs import pairs_layout, parse_pairs
+            gds, top, _, summary = pairs_layout(parse_pairs(a.pairs), a.tap, out, a.gds_dir, a.lib_gds, spec)
+            return f"{gds} top {top}: {summary}"
         res, info = build_layouts(a.cell, a.tap, a.fill, out, a.gds_dir, a.lib_gds, spec, a.array)
         check_abutments(info, a.min_abutments)
         return ("; ".join(f"{k}: {v[0]} top {v[1]}" for k, v in res.items())
                 + f"; column-to-column abutments in the array: {info['abutments']} of 4")
 
-    main_exit(verdict("place", a.cell, go))
+    main_exit(verdict("place", run_label(a) if a.pairs else a.cell, go))
 
 
 if __name__ == "__main__":

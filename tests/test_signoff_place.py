@@ -11,7 +11,8 @@ import klayout.db as db
 import pytest
 import yaml
 
-from conftest import ROOT, make_copy
+from conftest import ROOT, apply_patch, make_copy, record_damage
+from damage_helpers import gate_verdict
 from signoff_helpers import HS_DRC_CASE, copy_kit_cell, drc_args, failed, gate, hd_gds, hs_lib, passed
 
 CASE = HS_DRC_CASE          # development stand-in (sky130hs kit cells)
@@ -179,3 +180,207 @@ def test_mixed_latch_array_abutments(our_repo, kind):
         assert {r[0] for r in rows if r[4] == y} >= {"llsc__dlxz_1", "llsc__dlxz_4"}, rows
     rc, out = gate("place", args + ["--min-abutments", str(count + 1)], our_repo)
     assert failed(rc, out, f"holds {count} column-to-column abutments", f"fewer than the {count + 1}"), out
+
+
+# ---- the pairs array (signoff/pairs.py, --pairs): every side of every listed cell against every side of every
+# listed cell, each meeting in an unflipped and in a flipped row, segments of two cells between taps
+PAIRS4 = ["llsc__dlxz_1", "llsc__dlxz_4", "llsc__buf_2", "llsc__conb_1"]
+PAIRS3 = ["llsc__dlxz_1", "llsc__buf_2", "llsc__conb_1"]
+TAP = "llsc__tap_1"
+
+
+@pytest.fixture(scope="module")
+def pairs_repo(tmp_path_factory):
+    names = PAIRS4 + [TAP]
+    missing = [n for n in names if not (ROOT / "build" / "gds" / f"{n}.gds").is_file()]
+    assert not missing, f"missing build/gds/<cell>.gds for {missing} (run the cell build first)"
+    return make_copy(tmp_path_factory.mktemp("place_pairs") / "repo",
+                     with_build=tuple(f"gds/{n}.gds" for n in names))
+
+
+def pairs_args(cells, *more):
+    return ["--pairs", ",".join(cells), "--tap", TAP, *more]
+
+
+def placed_rows(ly, top):
+    """{row: [(name, mirrored about its vertical axis, x0, x1)]} read with this test's own code: the row from the
+    instance's outline bottom, flipped rows from the transformation (KLayout: M0 = (0, mirror), R180 = (2, no
+    mirror)), MY = M90 (2, mirror) or R180."""
+    rows = {}
+    for i in top.each_inst():
+        t = i.dtrans
+        b = i.cell.dbbox_per_layer(ly.layer(81, 4)).transformed(t)
+        k = round(b.bottom / H)
+        assert abs(b.bottom - k * H) < 1e-6, (i.cell.name, b)
+        flipped = (t.angle == 0 and t.is_mirror()) or (t.angle == 2 and not t.is_mirror())
+        assert flipped == (k % 2 == 1), (i.cell.name, k, str(t))
+        rows.setdefault(k, []).append((i.cell.name, t.angle == 2, round(b.left, 4), round(b.right, 4)))
+    return {k: sorted(v, key=lambda r: r[2]) for k, v in rows.items()}
+
+
+def expected_meetings(cells, widths, tap_w):
+    """Every pair of sides (cell, L/R) of the list, itself included, whose two cells and a tap fit the tap
+    spacing, as sorted 'A.s|B.t' texts."""
+    sides = [(c, s) for c in cells for s in "LR"]
+    out = set()
+    for a in sides:
+        for b in sides:
+            if widths[a[0]] + widths[b[0]] + tap_w <= PITCH + 1e-9:
+                x, y = sorted([a, b])
+                out.add(f"{x[0]}.{x[1]}|{y[0]}.{y[1]}")
+    return out
+
+
+def test_pairs_array(pairs_repo):
+    """The four cells that exist: every meeting once in an unflipped and once in a flipped row, two cells per
+    segment with taps around it, tap centres within the limit; the three meetings of the strong latch with
+    itself (20.16 um + a tap) are named as not placeable."""
+    rc, out = gate("place", pairs_args(PAIRS4), pairs_repo)
+    assert passed(rc, out), out
+    assert "every required meeting present unflipped and flipped" in out
+    for m in ("llsc__dlxz_4.L|llsc__dlxz_4.L", "llsc__dlxz_4.L|llsc__dlxz_4.R", "llsc__dlxz_4.R|llsc__dlxz_4.R"):
+        assert m in out.split("not placed:", 1)[1], out
+    ly, top = read(pairs_repo, "pairs", "pairs")
+    rows = placed_rows(ly, top)
+    widths = {n: ly.cell(n).dbbox_per_layer(ly.layer(81, 4)).width() for n in PAIRS4 + [TAP]}
+    seen = []
+    for k, row in rows.items():
+        assert row[0][0] == TAP and row[-1][0] == TAP
+        for a, b in zip(row, row[1:]):
+            assert abs(a[3] - b[2]) < 1e-6, (k, a, b)                   # abutting, no gap
+        taps = [(r[2] + r[3]) / 2 for r in row if r[0] == TAP]
+        assert all(b - a <= PITCH + 1e-9 for a, b in zip(taps, taps[1:])), (k, taps)
+        # runs of non-tap cells: exactly two each
+        names = [r[0] for r in row]
+        runs = "".join("T" if n == TAP else "c" for n in names).split("T")
+        assert all(len(r) in (0, 2) for r in runs), (k, names)
+        for a, b in zip(row, row[1:]):
+            if a[0] != TAP and b[0] != TAP:
+                sa = "L" if a[1] else "R"
+                sb = "R" if b[1] else "L"
+                x, y = sorted([(a[0], sa), (b[0], sb)])
+                seen.append((f"{x[0]}.{x[1]}|{y[0]}.{y[1]}", k % 2 == 1))
+    want = expected_meetings(PAIRS4, widths, widths[TAP])
+    assert len(want) == 36 - 3
+    assert sorted(seen) == sorted((m, f) for m in want for f in (False, True))      # each exactly once per row kind
+    lines = (pairs_repo / "build" / "signoff" / "place" / "pairs" / "pairs_segments.txt").read_text().splitlines()
+    assert len([ln for ln in lines if ln.startswith("row ")]) == 2 * len(want)
+    assert len([ln for ln in lines if ln.startswith("unplaceable ")]) == 3
+
+
+def test_pairs_missing_gds(pairs_repo, tmp_path):
+    rc, out = gate("place", pairs_args(["llsc__dlxz_1", "llsc__nand2_1"], "--gds-dir", str(tmp_path)), pairs_repo)
+    assert failed(rc, out, "no GDS found"), out
+    rc, out = gate("place", pairs_args(["llsc__buf_2", "llsc__nand2_1"]), pairs_repo)
+    assert failed(rc, out, "cell llsc__nand2_1: no GDS found", "llsc__nand2_1.gds missing"), out
+
+
+@pytest.mark.parametrize("text, why", [("llsc__buf_2,,llsc__conb_1", "comma-separated list"),
+                                       ("llsc__buf_2,llsc__conb_1,llsc__buf_2", "names llsc__buf_2 more than once"),
+                                       ("llsc__buf_2,llsc__tap_1", "lists the tap cell")])
+def test_pairs_bad_list(pairs_repo, text, why):
+    rc, out = gate("place", ["--pairs", text, "--tap", TAP], pairs_repo)
+    assert failed(rc, out, why), out
+
+
+def test_pairs_truncated_gds(pairs_repo, tmp_path):
+    for n in ("llsc__buf_2", TAP):
+        (tmp_path / f"{n}.gds").write_bytes((ROOT / "build" / "gds" / f"{n}.gds").read_bytes())
+    g = tmp_path / "llsc__conb_1.gds"
+    g.write_bytes((ROOT / "build" / "gds" / "llsc__conb_1.gds").read_bytes()[:600])
+    rc, out = gate("place", pairs_args(["llsc__buf_2", "llsc__conb_1"], "--gds-dir", str(tmp_path)), pairs_repo)
+    assert failed(rc, out, "GDS file does not read", "llsc__conb_1.gds"), out
+
+
+def test_pairs_cell_or_pairs(pairs_repo):
+    """--cell and --pairs exclude each other; one of them is needed."""
+    rc, out = gate("place", ["--tap", TAP], pairs_repo)
+    assert rc != 0 and "give either --cell or --pairs" in out, out
+    rc, out = gate("place", ["--cell", "llsc__buf_2", *pairs_args(PAIRS3)], pairs_repo)
+    assert rc != 0 and "give either --cell or --pairs" in out, out
+
+
+# One meeting left out by a deliberate bug in the placer (tests/cases/dmg_pairs_missing_*.patch); the gate reads
+# the meetings back from the GDS and names the missing one. The list is PAIRS3, its first pair {dlxz_1, buf_2}; the
+# flipped case drops segment 10 of 21 (half the list) from the flipped rows: [dlxz_1(MY)][conb_1].
+MISSING = {"rl": ["llsc__buf_2.R|llsc__dlxz_1.L (unflipped row)", "llsc__buf_2.R|llsc__dlxz_1.L (flipped row)"],
+           "rr": ["llsc__buf_2.R|llsc__dlxz_1.R (unflipped row)", "llsc__buf_2.R|llsc__dlxz_1.R (flipped row)"],
+           "ll": ["llsc__buf_2.L|llsc__dlxz_1.L (unflipped row)", "llsc__buf_2.L|llsc__dlxz_1.L (flipped row)"],
+           "flipped": ["llsc__conb_1.L|llsc__dlxz_1.L (flipped row)"]}
+
+
+@pytest.mark.parametrize("kind", sorted(MISSING))
+def test_pairs_missing_meeting(tmp_path, kind):
+    names = PAIRS3 + [TAP]
+    repo = make_copy(tmp_path / "repo", with_build=tuple(f"gds/{n}.gds" for n in names))
+    apply_patch(repo, f"dmg_pairs_missing_{kind}.patch")
+    rc, out = gate("place", pairs_args(PAIRS3), repo)
+    want = MISSING[kind]
+    caught = failed(rc, out, f"lacks {len(want)} required meeting(s): " + "; ".join(want))
+    record_damage(f"dmg_pairs_missing_{kind}: one meeting left out", "signoff.place --pairs", caught,
+                  gate_verdict(out))
+    assert caught, out
+
+
+def test_pairs_unpatched_holds_the_dropped_meetings(pairs_repo):
+    """The meetings the patches leave out are there without them (the cases above fail for the patch alone)."""
+    rc, out = gate("place", pairs_args(PAIRS3, "--run-name", "pairs3"), pairs_repo)
+    assert passed(rc, out), out
+    text = (pairs_repo / "build" / "signoff" / "place" / "pairs3" / "pairs_segments.txt").read_text()
+    for ms in MISSING.values():
+        for m in ms:
+            meet, kind = m.split(" (")
+            row_kind = kind.split()[0]
+            assert any(ln.endswith(f"meets {meet}") and f" {row_kind} " in ln for ln in text.splitlines()), m
+
+
+# Segment widths at the tap limit: tap 0.48 um, tap_spacing_max 20 um, so two cells of 19.52 um together are the
+# widest segment (tap centres exactly 20 um apart). Synthetic cells (outline only) of 9.755, 9.76 and 9.765 um:
+# under 9.755+9.76 = 19.515 and at 9.76+9.76 = 19.52 are placed; just over 9.76+9.765 = 19.525 is not, in either
+# order of the list, and is named.
+def synthetic_pairs_dir(tmp_path, cells):
+    for n, w in cells.items():
+        synthetic(tmp_path, n, w)
+    (tmp_path / f"{TAP}.gds").write_bytes((ROOT / "build" / "gds" / f"{TAP}.gds").read_bytes())
+    return tmp_path
+
+
+@pytest.mark.parametrize("order", [("w_under", "w_at"), ("w_at", "w_under")])
+def test_pairs_widths_just_under_the_tap_limit(pairs_repo, tmp_path, order):
+    d = synthetic_pairs_dir(tmp_path, {"w_under": 9.755, "w_at": 9.76})
+    rc, out = gate("place", pairs_args(list(order), "--gds-dir", str(d), "--run-name", "under"), pairs_repo)
+    assert passed(rc, out) and "not placed" not in out, out
+    ly, top = read(pairs_repo, "under", "pairs")
+    gaps = []
+    for row in placed_rows(ly, top).values():
+        taps = [(r[2] + r[3]) / 2 for r in row if r[0] == TAP]
+        gaps += [round(b - a, 4) for a, b in zip(taps, taps[1:])]
+    assert max(gaps) == PITCH and gaps.count(PITCH) == 6, gaps       # the 3 segments of w_at with itself, twice
+
+
+@pytest.mark.parametrize("order", [("w_at", "w_over"), ("w_over", "w_at")])
+def test_pairs_widths_just_over_the_tap_limit(pairs_repo, tmp_path, order):
+    d = synthetic_pairs_dir(tmp_path, {"w_at": 9.76, "w_over": 9.765})
+    rc, out = gate("place", pairs_args(list(order), "--gds-dir", str(d), "--run-name", "over"), pairs_repo)
+    assert passed(rc, out), out
+    not_placed = out.split("not placed:", 1)[1]
+    for m in ("w_at.L|w_over.L", "w_at.L|w_over.R", "w_at.R|w_over.L", "w_at.R|w_over.R",
+              "w_over.L|w_over.L", "w_over.L|w_over.R", "w_over.R|w_over.R"):
+        assert m in not_placed, (m, out)
+    assert "w_at.L|w_at.R" not in not_placed and "(19.525 um + tap 0.480 um > 20 um)" in not_placed, out
+    ly, top = read(pairs_repo, "over", "pairs")
+    assert {r[0] for row in placed_rows(ly, top).values() for r in row} == {"w_at", TAP}
+
+
+def test_pairs_too_wide_segment_fails_loudly(tmp_path):
+    """The row builder itself, handed a segment 0.005 um past the limit, fails naming it and the spec key."""
+    from signoff.common import GateError
+    from signoff.pairs import Segment, place_row
+    from signoff.place import CellSources, Placer
+    d = synthetic_pairs_dir(tmp_path, {"w_at": 9.76, "w_over": 9.765})
+    p = Placer(SPEC, CellSources(d, []), [TAP, "w_at", "w_over"])
+    top = p.out.create_cell("t")
+    place_row(p, top, [Segment("w_at", False, "w_at", True)], TAP, 0)               # at the limit: placed
+    with pytest.raises(GateError, match=r"segment w_at w_over\(MY\) .* is 19.525 um wide: the taps around it would "
+                                        r"be 20.005 um apart .* more than 20.0 um \(spec template.tap_spacing_max\)"):
+        place_row(p, top, [Segment("w_at", False, "w_over", True)], TAP, 1)

@@ -1,12 +1,15 @@
 """Writes the deliberate-bug patches tests/cases/dmg_*.patch from the current project files.
 
-Each patch damages our own latch llsc__dlxz_1 (the latch plan it is drawn by, tech/latch.py, which the strong
+Most patches damage our own latch llsc__dlxz_1 (the latch plan it is drawn by, tech/latch.py, which the strong
 latch shares; its committed LEF or its tt Liberty); the
 tests tests/test_damage_*.py (and the array test of tests/test_signoff_{magic,klayout}_drc.py) apply it to a
 copy of the repository, rebuild what it touches there and run the gates its header names: the gate that must
 catch it fails, and the gates the header says must pass on it pass. One patch,
 dmg_spacing_at_rule.patch, is no damage: it is the just-inside twin of dmg_spacing_cut.patch (same shapes,
-gap exactly at the rule), on which both DRC gates must pass. The edits are anchored on
+gap exactly at the rule), on which both DRC gates must pass. The dmg_pairs_* patches damage the pairs array
+of the DRC gates (signoff/pairs.py: one meeting left out) or draw a tie cell's li1 past its edge (a violation
+that only its neighbours in the pairs array show); tests/test_signoff_place.py and the pairs tests of
+tests/test_signoff_{magic,klayout}_drc.py apply them. The edits are anchored on
 exact lines of the current files: when a file changes so that an anchor is gone, this script stops with the
 anchor it could not find (then adapt the edit below). When only line numbers moved, re-run it.
 
@@ -39,6 +42,39 @@ PIN_TRACK_CONTACTS = ('    for col in ("a2", "a3", "a6", "tA"):                 
 LEF_D_PORT = ("  PIN D\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER li1 ;\n"
               "        RECT {rect} ;\n    END\n  END D\n")
 LEF_SHIFT_UM = 0.5
+# --- anchors in the pairs array (signoff/pairs.py) and in the tie cell's source --------------------------------
+PAIRS = "signoff/pairs.py"
+PAIR_SEGMENTS = ("                out += [Segment(x, False, y, False), Segment(y, False, x, False),\n"
+                 "                        Segment(x, False, y, True), Segment(x, True, y, False)]\n")
+PAIR_ODD_ROWS = "    odd = pack(segs[half:] + segs[:half])\n"
+# the segment each dmg_pairs_missing_* patch leaves out for the list's first pair {X, Y} (X first in the list)
+PAIR_DROPS = {"rl": ("Segment(y, False, x, False)", "[Y][X] (meeting Y.R|X.L)"),
+              "rr": ("Segment(x, False, y, True)", "[X][Y(MY)] (meeting X.R|Y.R)"),
+              "ll": ("Segment(x, True, y, False)", "[X(MY)][Y] (meeting X.L|Y.L)")}
+CONB = "cells/llsc__conb_1/llsc__conb_1.py"
+CONB_LO_COLUMN = '    P.rect(c, "li1", lo_x0, n.sd_li[1][1], lo_x1, pcp["li1"][3])\n'
+PAST_EDGE_UM = 0.04
+
+
+def _pairs_drop(kind: str) -> str:
+    seg, what = PAIR_DROPS[kind]
+    name = f"dmg_pairs_missing_{kind}.patch"
+    return (f"                # DELIBERATE TEST BUG (tests/cases/{name}): the segment {what} of the\n"
+            f"                # list's first pair is left out of the array\n"
+            f"                first = i == 0 and y == cells[1]\n"
+            f"                out += [s for s in (Segment(x, False, y, False), Segment(y, False, x, False),\n"
+            f"                                    Segment(x, False, y, True), Segment(x, True, y, False))\n"
+            f"                        if not (first and s == {seg})]\n")
+
+
+PAIR_ODD_DROP = ("    # DELIBERATE TEST BUG (tests/cases/dmg_pairs_missing_flipped.patch): the segment at half the list is left\n"
+                 "    # out of the flipped rows (it stays in an unflipped row)\n"
+                 "    odd = pack(segs[half + 1:] + segs[:half])\n")
+CONB_PAST_EDGE = (CONB_LO_COLUMN +
+                  "    # DELIBERATE TEST BUG (tests/cases/dmg_pairs_conb_past_edge.patch): the LO column's li1 is widened\n"
+                  f"    # right to {PAST_EDGE_UM} um past the cell's right edge: clean inside the cell, a li.3 violation against a\n"
+                  f"    # neighbour whose li1 lies within li.3 + {PAST_EDGE_UM} um of its side at that height\n"
+                  f'    P.rect(c, "li1", lo_x1, n.sd_li[1][1], round(g["width"] + {PAST_EDGE_UM}, 3), pcp["li1"][3])\n')
 # --- anchor in the latch plan: the n gates of the full-height columns (oA1 is the n gate of device N6A) -----
 N_GATES = '        _gate(x, lnx[col], ybar_b[0] if nb == "bar" else yn_end, yn_stub)\n'
 L_STEP_UM = 0.005                # one step of the 5 nm grid
@@ -273,6 +309,28 @@ DAMAGES += [
         "(above li.3, so both DRC gates must pass on this copy). LVS (signoff.lvs) must fail, and so must the "
         "functional simulation (char.functional) of the pex netlist extracted from the damaged layout.",
         lambda t: _replace_once(t, PLAN_Q_ROUTE, STRONG_FEEDBACK_CUT, "the q route of the latch plan")),
+]
+
+DAMAGES += [
+    Dmg(f"dmg_pairs_missing_{kind}.patch", PAIRS, "tests/test_signoff_place.py and the pairs tests of "
+        "tests/test_signoff_magic_drc.py, tests/test_signoff_klayout_drc.py",
+        f"the pairs array leaves out the segment {PAIR_DROPS[kind][1]} of the list's first pair {{X, Y}}, in both "
+        "row kinds: the pairs gates (signoff.place, signoff.magic_drc, signoff.klayout_drc with --pairs) must fail "
+        "naming that meeting, unflipped and flipped.",
+        (lambda k: lambda t: _replace_once(t, PAIR_SEGMENTS, _pairs_drop(k), "the segments of a pair"))(kind))
+    for kind in PAIR_DROPS
+] + [
+    Dmg("dmg_pairs_missing_flipped.patch", PAIRS, "tests/test_signoff_place.py",
+        "the pairs array leaves the segment at half the list out of the flipped rows (it stays in an unflipped "
+        "row): the pairs gate must fail naming that meeting '(flipped row)' only.",
+        lambda t: _replace_once(t, PAIR_ODD_ROWS, PAIR_ODD_DROP, "the flipped rows of the pairs array")),
+    Dmg("dmg_pairs_conb_past_edge.patch", CONB, "the pairs tests of tests/test_signoff_magic_drc.py and "
+        "tests/test_signoff_klayout_drc.py",
+        f"llsc__conb_1's LO column li1 is widened right to {PAST_EDGE_UM} um past the cell's right edge (a shape "
+        "past its edge): clean inside the cell, li.3 against a neighbour (or tap) whose li1 lies within "
+        f"li.3 + {PAST_EDGE_UM} um of its side there. Both DRC gates on the pairs array must fail, naming only "
+        "segments that hold the tie cell, and not the one where its right side meets the weak latch's right side.",
+        lambda t: _replace_once(t, CONB_LO_COLUMN, CONB_PAST_EDGE, "the tie cell's LO column")),
 ]
 
 

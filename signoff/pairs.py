@@ -239,7 +239,8 @@ class Placed:
 @dataclass
 class FoundSegment:
     """A run of non-tap placements between two taps, as read from the GDS. lo..hi is its zone for placing a
-    violation: from the middle of the tap before it to the middle of the tap after it."""
+    violation: from the middle of the tap before it to the middle of the tap after it (a row's end tap belongs
+    wholly to the segment beside it)."""
     row: int
     x0: float
     lo: float
@@ -312,8 +313,10 @@ def read_array(gds: Path, top: str, tap: str, height: float) -> Found:
             j = i
             while j + 1 < len(r) and r[j + 1].name != tap:
                 j += 1
-            lo = (r[i - 1].x0 + r[i - 1].x1) / 2 if i > 0 else r[i].x0
-            hi = (r[j + 1].x0 + r[j + 1].x1) / 2 if j + 1 < len(r) else r[j].x1
+            # the tap at a row's end belongs wholly to the segment beside it
+            lo = r[i].x0 if i == 0 else r[i - 1].x0 if i == 1 else (r[i - 1].x0 + r[i - 1].x1) / 2
+            hi = (r[j].x1 if j + 1 == len(r) else r[j + 1].x1 if j + 2 == len(r)
+                  else (r[j + 1].x0 + r[j + 1].x1) / 2)
             text = " ".join(q.name + ("(MY)" if q.mirror else "") for q in r[i:j + 1])
             meets = None
             if j == i + 1:
@@ -382,7 +385,7 @@ def check_list_file(path: Path, found: Found) -> None:
 def segment_of(found: Found, x: float, y: float) -> tuple[tuple[int, float], str]:
     """The segment whose zone holds the point (um, top-cell coordinates), as (sort key, text); the row is the one
     whose band kH..(k+1)H holds y (a point on a shared rail goes to the row above it); a point outside every
-    segment is named as such."""
+    segment (past a row's end, or in a row of no segment) is named as such."""
     k = math.floor(y / found.height + EPS)
     for g in found.segments:
         if g.row == k and g.lo - EPS <= x <= g.hi + EPS:

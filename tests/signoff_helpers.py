@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -128,6 +129,69 @@ class DrcCells:
         name = LATCH + "_cut"
         copy_kit_cell(dmg, LATCH, self.gds_dir_with(tmp) / f"{name}.gds", new_name=name)
         return name, tmp / "gds"
+
+
+# ---- the pairs array of the DRC gates (signoff/pairs.py, --pairs) ----
+# The logic cells drawn before the three new gates; the Makefile's PAIRS names all seven.
+PAIRS_CELLS = ["llsc__dlxz_1", "llsc__dlxz_4", "llsc__buf_2", "llsc__conb_1"]
+PAIRS3 = ["llsc__dlxz_1", "llsc__buf_2", "llsc__conb_1"]      # a smaller list for the damaged copies
+PAIRS_TAP = "llsc__tap_1"
+PAST_EDGE_UM = 0.04          # how far the patch draws the tie cell's LO li1 past its right edge
+PAST_EDGE_Y = (0.31, 2.0)    # the height of that li1 (the LO column, nfet drain to the p gate contact)
+
+
+def pairs_args(cells: list[str], *more: str) -> list[str]:
+    return ["--pairs", ",".join(cells), "--tap", PAIRS_TAP, *more]
+
+
+def pairs_repo(tmp_path_factory, tag: str) -> Path:
+    """A repository copy with build/gds/ of PAIRS_CELLS and the tap (a missing GDS fails)."""
+    names = PAIRS_CELLS + [PAIRS_TAP]
+    missing = [n for n in names if not (ROOT / "build" / "gds" / f"{n}.gds").is_file()]
+    assert not missing, f"missing build/gds/<cell>.gds for {missing} (run the cell build first: make cells)"
+    return make_copy(tmp_path_factory.mktemp(tag) / "repo", with_build=tuple(f"gds/{n}.gds" for n in names))
+
+
+def past_edge_copy(tmp_path_factory, patch: str) -> Path:
+    """The damaged copy of the patch (tests/cases/dmg_pairs_conb_past_edge.patch: llsc__conb_1 rebuilt with its LO
+    li1 past its right edge), with the clean weak latch and buffer GDS copied in beside it."""
+    repo = damaged_copy(tmp_path_factory, patch, cell="llsc__conb_1")
+    for n in ("llsc__dlxz_1", "llsc__buf_2"):
+        shutil.copy2(ROOT / "build" / "gds" / f"{n}.gds", repo / "build" / "gds" / f"{n}.gds")
+    return repo
+
+
+def li1_distance_from_side(gds: Path, cell: str, side: str, y0: float, y1: float) -> float:
+    """The least distance (um) from the cell's left or right outline edge to its li1 within the height y0..y1."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    w = c.dbbox_per_layer(ly.layer(81, 4)).width()
+    band = db.Region(db.DBox(0, y0, w, y1).to_itype(ly.dbu))
+    li = (db.Region(c.begin_shapes_rec(ly.layer(67, 20))) & band).merged()
+    assert not li.is_empty(), f"{cell} has no li1 at {y0}..{y1}"
+    b = li.bbox().to_dtype(ly.dbu)
+    return round(b.left if side == "L" else w - b.right, 4)
+
+
+def pairs_named(repo: Path, gate_dir: str, run: str) -> list[str]:
+    """The segments a pairs gate named in its run folder's pairs_by_segment.txt (one line each)."""
+    p = repo / "build" / "signoff" / gate_dir / run / "pairs_by_segment.txt"
+    assert p.is_file(), f"the gate wrote no {p}"
+    return p.read_text().splitlines()
+
+
+def past_edge_named_right(named: list[str]) -> bool:
+    """What the past-edge tie cell must give: every named segment holds the tie cell; its right side against the
+    weak latch's left side (li1 0.175 um inside the latch: 0.135 um from the protrusion) is named in an unflipped
+    and a flipped row; its right side against the latch's right side (0.275 um: 0.235 um) is named in neither:
+    the segment that holds the damaged cell and passes."""
+    hit = "meets llsc__conb_1.R|llsc__dlxz_1.L"
+    clean = "meets llsc__conb_1.R|llsc__dlxz_1.R"
+    return (bool(named) and all("llsc__conb_1" in ln.split(": ", 2)[1] for ln in named)
+            and any(" unflipped " in ln and hit + ":" in ln for ln in named)
+            and any(" flipped " in ln and hit + ":" in ln for ln in named)
+            and not any(clean + ":" in ln for ln in named))
 
 
 def drc_args(case: dict, lib_gds: list[Path] = (), gds_dir: Path | None = None, array: str | None = None,

@@ -15,10 +15,12 @@ import xml.etree.ElementTree as ET
 
 import pytest
 
-from conftest import record_damage
+from conftest import ROOT, apply_patch, make_copy, record_damage
 from damage_helpers import gate_verdict
-from signoff_helpers import (HS_DRC_CASE, OUR_DRC_CASE, DrcCells, drc_args, failed, fake_tool, gate,  # noqa: F401
-                             hs_lib, passed, path_with)
+from signoff_helpers import (HS_DRC_CASE, OUR_DRC_CASE, PAIRS3, PAIRS_CELLS, PAIRS_TAP,  # noqa: F401
+                             PAST_EDGE_UM, PAST_EDGE_Y, DrcCells, drc_args, failed, fake_tool, gate, hs_lib,
+                             li1_distance_from_side, pairs_args, pairs_named, pairs_repo, passed,
+                             past_edge_copy, past_edge_named_right, path_with)
 
 CASE = OUR_DRC_CASE         # development stand-in: HS_DRC_CASE
 LIB = []                    # development stand-in: [hs_lib()]
@@ -130,3 +132,108 @@ def test_fail_missing_tool(repo, tmp_path):
     empty.mkdir()
     rc, out = gate("klayout_drc", drc_args(CASE, LIB), repo, env={"PATH": str(empty)})
     assert failed(rc, out, "tool 'klayout' not found on PATH"), out
+
+
+# ---- the pairs array (--pairs, signoff/pairs.py): the logic cells drawn so far, every side against every side
+@pytest.fixture(scope="module")
+def prepo(tmp_path_factory):
+    return pairs_repo(tmp_path_factory, "klayout_pairs")
+
+
+def test_pairs_pass_on_our_cells(prepo):
+    rc, out = gate("klayout_drc", pairs_args(PAIRS_CELLS), prepo)
+    assert passed(rc, out), out
+    assert "pairs 0 items" in out and "every required meeting present unflipped and flipped" in out
+    assert "not placed: llsc__dlxz_4.L|llsc__dlxz_4.L" in out        # two strong latches exceed the tap spacing
+    root = ET.parse(prepo / "build" / "signoff" / "klayout_drc" / "pairs" / "pairs.lyrdb").getroot()
+    assert root.findtext("top-cell") == "llsc_pairs" and len(root.find("items")) == 0
+
+
+def test_pairs_shape_past_edge(tmp_path_factory):
+    """The tie cell's LO li1 drawn 0.04 um past its right edge: the deck sees it where two placements interact
+    (items in the top cell); the gate names only segments that hold the tie cell, and not the one where its right
+    side meets the weak latch's right side (which passes)."""
+    latch = ROOT / "build" / "gds" / "llsc__dlxz_1.gds"
+    assert li1_distance_from_side(latch, "llsc__dlxz_1", "L", *PAST_EDGE_Y) < 0.17 + PAST_EDGE_UM
+    assert li1_distance_from_side(latch, "llsc__dlxz_1", "R", *PAST_EDGE_Y) >= 0.17 + PAST_EDGE_UM
+    repo = past_edge_copy(tmp_path_factory, "dmg_pairs_conb_past_edge.patch")
+    rc, out = gate("klayout_drc", pairs_args(PAIRS3, "--run-name", "past_edge"), repo)
+    named = pairs_named(repo, "klayout_drc", "past_edge") if rc else []
+    caught = failed(rc, out, "li.3", "by segment") and "inside cell" not in out and past_edge_named_right(named)
+    record_damage("dmg_pairs_conb_past_edge: li1 past the tie cell's edge", "signoff.klayout_drc --pairs", caught,
+                  gate_verdict(out))
+    assert caught, (named, out)
+
+
+def test_pairs_bad_latch_inside(prepo, tmp_path, tmp_path_factory):
+    """The damaged latch of dmg_spacing_cut.patch (a violation inside the cell) in the pairs array with the buffer:
+    the deck reports it inside that cell (and, in deep mode, where the hierarchy puts it in the top cell); every
+    segment named holds the damaged latch."""
+    name, gdir = CELLS.bad_cell(tmp_path, tmp_path_factory)
+    for n in ("llsc__buf_2", "llsc__tap_1"):
+        (gdir / f"{n}.gds").write_bytes((ROOT / "build" / "gds" / f"{n}.gds").read_bytes())
+    rc, out = gate("klayout_drc", pairs_args([name, "llsc__buf_2"], "--gds-dir", str(gdir), "--run-name", "cut"),
+                   prepo)
+    named = pairs_named(prepo, "klayout_drc", "cut") if rc and "by segment" in out else []
+    caught = (failed(rc, out, "li.3", f"inside cell {name} (every placement): li.3")
+              and all(name in ln.split(": ", 2)[1] for ln in named))
+    record_damage("dmg_spacing_cut: bad latch in the pairs array", "signoff.klayout_drc --pairs", caught,
+                  gate_verdict(out))
+    assert caught, (named, out)
+
+
+def test_pairs_missing_gds(prepo):
+    rc, out = gate("klayout_drc", pairs_args(["llsc__dlxz_1", "llsc__nand2_1"]), prepo)
+    assert failed(rc, out, "cell llsc__nand2_1: no GDS found", "llsc__nand2_1.gds missing"), out
+
+
+def test_pairs_missing_meeting(tmp_path):
+    """A placer that leaves one meeting out (tests/cases/dmg_pairs_missing_ll.patch) fails the gate before the deck."""
+    names = PAIRS3 + [PAIRS_TAP]
+    repo = make_copy(tmp_path / "repo", with_build=tuple(f"gds/{n}.gds" for n in names))
+    apply_patch(repo, "dmg_pairs_missing_ll.patch")
+    rc, out = gate("klayout_drc", pairs_args(PAIRS3), repo)
+    caught = failed(rc, out, "lacks 2 required meeting(s): llsc__buf_2.L|llsc__dlxz_1.L (unflipped row); "
+                             "llsc__buf_2.L|llsc__dlxz_1.L (flipped row)")
+    record_damage("dmg_pairs_missing_ll: one meeting left out", "signoff.klayout_drc --pairs", caught,
+                  gate_verdict(out))
+    assert caught, out
+
+
+FAKE_REPORT = r'''
+import sys
+rep = [x.split("=", 1)[1] for x in sys.argv if x.startswith("report=")][0]
+top = [x.split("=", 1)[1] for x in sys.argv if x.startswith("top_cell=")][0]
+open(rep, "w").write(f"<report-database><top-cell>{top}</top-cell><categories><category><name>li.3</name>"
+                     f"</category></categories><items><item><category>'li.3'</category><cell>{top}</cell>"
+                     "VALUES</item></items></report-database>")
+print("FEOL section\nBEOL section\nOFFGRID-ANGLES section")
+'''
+
+
+def test_pairs_item_without_coordinates(prepo, tmp_path):
+    """An item in the top cell that gives no coordinates cannot be placed in a segment: the gate fails on it."""
+    b = tmp_path / "bin"
+    fake_tool(b, "klayout", FAKE_REPORT.replace("VALUES", "<values><value>text: nothing</value></values>"))
+    rc, out = gate("klayout_drc", pairs_args(PAIRS3), prepo, env=path_with(b))
+    assert failed(rc, out, "item li.3 in llsc_pairs without coordinates"), out
+
+
+def test_pairs_item_placed(prepo, tmp_path):
+    """A made-up item in the top cell at the first segment of row 0 (x 0.48 to 15.84, the weak latch with itself)
+    is named there."""
+    b = tmp_path / "bin"
+    fake_tool(b, "klayout", FAKE_REPORT.replace(
+        "VALUES", "<values><value>edge-pair: (7.9,1.2;7.9,1.5)|(8.0,1.5;8.0,1.2)</value></values>"))
+    rc, out = gate("klayout_drc", pairs_args(PAIRS3), prepo, env=path_with(b))
+    assert failed(rc, out, "1 segment(s)", "row 0 unflipped x 0.480: llsc__dlxz_1 llsc__dlxz_1 meets "
+                  "llsc__dlxz_1.L|llsc__dlxz_1.R: li.3 x1"), out
+
+
+@pytest.mark.parametrize("value", ["edge-pair: (1,2;3,4)|(0.5,5;2,1)", "edge-pair: (0.5,5;2,1)|(3,4;1,2)",
+                                   "polygon: (3,1;0.5,1;0.5,5;3,5)", "box: (0.5,1;3,5)"])
+def test_item_centre(value):
+    """The centre of every coordinate of an item's values, whatever their order: x 0.5..3, y 1..5."""
+    from signoff.klayout_drc import item_centre
+    assert item_centre([value]) == (1.75, 3.0)
+    assert item_centre(["text: none"]) is None

@@ -12,10 +12,12 @@ shared with the other damage tests of the session).
 """
 import pytest
 
-from conftest import record_damage
+from conftest import ROOT, apply_patch, make_copy, record_damage
 from damage_helpers import gate_verdict
-from signoff_helpers import (HS_DRC_CASE, OUR_DRC_CASE, DrcCells, drc_args, failed, fake_tool, gate,  # noqa: F401
-                             hs_lib, passed, path_with)
+from signoff_helpers import (HS_DRC_CASE, OUR_DRC_CASE, PAIRS3, PAIRS_CELLS, PAIRS_TAP,  # noqa: F401
+                             PAST_EDGE_UM, PAST_EDGE_Y, DrcCells, drc_args, failed, fake_tool, gate, hs_lib,
+                             li1_distance_from_side, pairs_args, pairs_named, pairs_repo, passed,
+                             past_edge_copy, past_edge_named_right, path_with)
 
 CASE = OUR_DRC_CASE         # development stand-in: HS_DRC_CASE
 LIB = []                    # development stand-in: [hs_lib()]
@@ -116,3 +118,94 @@ def test_fail_missing_tool(repo, tmp_path):
     rc, out = gate("magic_drc", drc_args(CASE, LIB), repo, env={"PATH": str(empty)})
     assert failed(rc, out, "tool 'magic' not found on PATH"), out
     assert "not found on PATH" in out
+
+
+# ---- the pairs array (--pairs, signoff/pairs.py): the logic cells drawn so far, every side against every side
+@pytest.fixture(scope="module")
+def prepo(tmp_path_factory):
+    return pairs_repo(tmp_path_factory, "magic_pairs")
+
+
+def test_pairs_pass_on_our_cells(prepo):
+    rc, out = gate("magic_drc", pairs_args(PAIRS_CELLS), prepo)
+    assert passed(rc, out), out
+    assert "pairs 0 error boxes" in out and "every required meeting present unflipped and flipped" in out
+    assert "not placed: llsc__dlxz_4.L|llsc__dlxz_4.L" in out        # two strong latches exceed the tap spacing
+
+
+def test_pairs_shape_past_edge(tmp_path_factory):
+    """The tie cell's LO li1 drawn 0.04 um past its right edge: the gate fails, naming only segments that hold the
+    tie cell, and not the one where its right side meets the weak latch's right side (which passes)."""
+    latch = ROOT / "build" / "gds" / "llsc__dlxz_1.gds"
+    assert li1_distance_from_side(latch, "llsc__dlxz_1", "L", *PAST_EDGE_Y) < 0.17 + PAST_EDGE_UM
+    assert li1_distance_from_side(latch, "llsc__dlxz_1", "R", *PAST_EDGE_Y) >= 0.17 + PAST_EDGE_UM
+    repo = past_edge_copy(tmp_path_factory, "dmg_pairs_conb_past_edge.patch")
+    rc, out = gate("magic_drc", pairs_args(PAIRS3, "--run-name", "past_edge"), repo)
+    named = pairs_named(repo, "magic_drc", "past_edge") if rc else []
+    caught = failed(rc, out, "(li.3)", "by segment") and past_edge_named_right(named)
+    record_damage("dmg_pairs_conb_past_edge: li1 past the tie cell's edge", "signoff.magic_drc --pairs", caught,
+                  gate_verdict(out))
+    assert caught, (named, out)
+
+
+def test_pairs_bad_latch_inside(prepo, tmp_path, tmp_path_factory):
+    """The damaged latch of dmg_spacing_cut.patch (a violation inside the cell) in the pairs array with the buffer:
+    every segment that holds it is named, no other."""
+    name, gdir = CELLS.bad_cell(tmp_path, tmp_path_factory)
+    for n in ("llsc__buf_2", "llsc__tap_1"):
+        (gdir / f"{n}.gds").write_bytes((ROOT / "build" / "gds" / f"{n}.gds").read_bytes())
+    rc, out = gate("magic_drc", pairs_args([name, "llsc__buf_2"], "--gds-dir", str(gdir), "--run-name", "cut"), prepo)
+    named = pairs_named(prepo, "magic_drc", "cut") if rc else []
+    segs = [ln for ln in (prepo / "build" / "signoff" / "magic_drc" / "cut" / "pairs_segments.txt").read_text()
+            .splitlines() if ln.startswith("row ") and name in ln]
+    caught = (failed(rc, out, "(li.3)") and len(named) == len(segs) == 14
+              and all(name in ln.split(": ", 2)[1] for ln in named))
+    record_damage("dmg_spacing_cut: bad latch in the pairs array", "signoff.magic_drc --pairs", caught,
+                  gate_verdict(out))
+    assert caught, (named, out)
+
+
+def test_pairs_missing_gds(prepo):
+    rc, out = gate("magic_drc", pairs_args(["llsc__dlxz_1", "llsc__nand2_1"]), prepo)
+    assert failed(rc, out, "cell llsc__nand2_1: no GDS found", "llsc__nand2_1.gds missing"), out
+
+
+def test_pairs_missing_meeting(tmp_path):
+    """A placer that leaves one meeting out (tests/cases/dmg_pairs_missing_rr.patch) fails the gate before Magic."""
+    names = PAIRS3 + [PAIRS_TAP]
+    repo = make_copy(tmp_path / "repo", with_build=tuple(f"gds/{n}.gds" for n in names))
+    apply_patch(repo, "dmg_pairs_missing_rr.patch")
+    rc, out = gate("magic_drc", pairs_args(PAIRS3), repo)
+    caught = failed(rc, out, "lacks 2 required meeting(s): llsc__buf_2.R|llsc__dlxz_1.R (unflipped row); "
+                             "llsc__buf_2.R|llsc__dlxz_1.R (flipped row)")
+    record_damage("dmg_pairs_missing_rr: one meeting left out", "signoff.magic_drc --pairs", caught, gate_verdict(out))
+    assert caught, out
+
+
+def test_pairs_listing_without_end_marker(prepo, tmp_path):
+    script = r'''
+import re, sys
+tcl = open(sys.argv[-1]).read()
+path = re.search(r"open \{([^}]*)\} w", tcl).group(1)
+top = re.search(r"load (\S+)", tcl).group(1)
+open(path, "w").write(f"MAGIC_DRC_LISTING top={top}\nSTYLE drc(full)\n")
+'''
+    b = tmp_path / "bin"
+    fake_tool(b, "magic", script)
+    rc, out = gate("magic_drc", pairs_args(PAIRS3), prepo, env=path_with(b))
+    assert failed(rc, out, "pairs.drc.txt: end marker missing"), out
+
+
+def test_pairs_garbled_box(prepo, tmp_path):
+    script = r'''
+import re, sys
+tcl = open(sys.argv[-1]).read()
+path = re.search(r"open \{([^}]*)\} w", tcl).group(1)
+top = re.search(r"load (\S+)", tcl).group(1)
+open(path, "w").write(f"MAGIC_DRC_LISTING top={top}\nSTYLE drc(full)\nBOX\t1.0 2.0 x 3.0\tsome rule\n"
+                      "END_OF_MAGIC_DRC_LISTING rules=1 boxes=1\n")
+'''
+    b = tmp_path / "bin"
+    fake_tool(b, "magic", script)
+    rc, out = gate("magic_drc", pairs_args(PAIRS3), prepo, env=path_with(b))
+    assert failed(rc, out, "unparsed box line"), out

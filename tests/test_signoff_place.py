@@ -303,21 +303,21 @@ def test_pairs_cell_or_pairs(pairs_repo):
 # One meeting left out by a deliberate bug in the placer (tests/cases/dmg_pairs_missing_*.patch); the gate reads
 # the meetings back from the GDS and names the missing one. The list is PAIRS3, its first pair {dlxz_1, buf_2}; the
 # flipped case drops segment 10 of 21 (half the list) from the flipped rows: [dlxz_1(MY)][conb_1].
-MISSING = {"rl": ["llsc__buf_2.R|llsc__dlxz_1.L (unflipped row)", "llsc__buf_2.R|llsc__dlxz_1.L (flipped row)"],
-           "rr": ["llsc__buf_2.R|llsc__dlxz_1.R (unflipped row)", "llsc__buf_2.R|llsc__dlxz_1.R (flipped row)"],
-           "ll": ["llsc__buf_2.L|llsc__dlxz_1.L (unflipped row)", "llsc__buf_2.L|llsc__dlxz_1.L (flipped row)"],
-           "flipped": ["llsc__conb_1.L|llsc__dlxz_1.L (flipped row)"]}
+MISSING = {"dmg_pairs_missing_rl.patch": ["llsc__buf_2.R|llsc__dlxz_1.L (unflipped row)", "llsc__buf_2.R|llsc__dlxz_1.L (flipped row)"],
+           "dmg_pairs_missing_rr.patch": ["llsc__buf_2.R|llsc__dlxz_1.R (unflipped row)", "llsc__buf_2.R|llsc__dlxz_1.R (flipped row)"],
+           "dmg_pairs_missing_ll.patch": ["llsc__buf_2.L|llsc__dlxz_1.L (unflipped row)", "llsc__buf_2.L|llsc__dlxz_1.L (flipped row)"],
+           "dmg_pairs_missing_flipped.patch": ["llsc__conb_1.L|llsc__dlxz_1.L (flipped row)"]}
 
 
-@pytest.mark.parametrize("kind", sorted(MISSING))
-def test_pairs_missing_meeting(tmp_path, kind):
+@pytest.mark.parametrize("patch", sorted(MISSING))
+def test_pairs_missing_meeting(tmp_path, patch):
     names = PAIRS3 + [TAP]
     repo = make_copy(tmp_path / "repo", with_build=tuple(f"gds/{n}.gds" for n in names))
-    apply_patch(repo, f"dmg_pairs_missing_{kind}.patch")
+    apply_patch(repo, patch)
     rc, out = gate("place", pairs_args(PAIRS3), repo)
-    want = MISSING[kind]
+    want = MISSING[patch]
     caught = failed(rc, out, f"lacks {len(want)} required meeting(s): " + "; ".join(want))
-    record_damage(f"dmg_pairs_missing_{kind}: one meeting left out", "signoff.place --pairs", caught,
+    record_damage(f"{patch.removesuffix('.patch')}: one meeting left out", "signoff.place --pairs", caught,
                   gate_verdict(out))
     assert caught, out
 
@@ -384,3 +384,171 @@ def test_pairs_too_wide_segment_fails_loudly(tmp_path):
     with pytest.raises(GateError, match=r"segment w_at w_over\(MY\) .* is 19.525 um wide: the taps around it would "
                                         r"be 20.005 um apart .* more than 20.0 um \(spec template.tap_spacing_max\)"):
         place_row(p, top, [Segment("w_at", False, "w_over", True)], TAP, 1)
+
+
+# The pairs gate's reader (signoff.pairs.read_array and its checks) on arrays drawn here by hand, without the
+# placer: two outline-only cells A (1.44 um) and B (0.96 um) and a tap (0.48 um).
+def hand_array(tmp_path, rows, name="hand.gds"):
+    """rows: [[(cell, transformation code, x0)]] bottom-up; codes as KLayout's DTrans: R0, M0 (flipped row),
+    M90 (mirrored about its vertical axis), R180 (both). Returns the GDS path (top cell 'top')."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    widths = {"A": 1.44, "B": 0.96, "T": 0.48}
+    cells = {}
+    for n, w in widths.items():
+        c = ly.create_cell(n)
+        c.shapes(ly.layer(81, 4)).insert(db.DBox(0, 0, w, H))
+        cells[n] = c
+    top = ly.create_cell("top")
+    for k, row in enumerate(rows):
+        for n, code, x in row:
+            w = widths[n]
+            t = {"R0": db.DTrans(db.DTrans.R0, db.DVector(x, k * H)),
+                 "M0": db.DTrans(db.DTrans.M0, db.DVector(x, (k + 1) * H)),
+                 "M90": db.DTrans(db.DTrans.M90, db.DVector(x + w, k * H)),
+                 "R180": db.DTrans(db.DTrans.R180, db.DVector(x + w, (k + 1) * H))}[code]
+            top.insert(db.DCellInstArray(cells[n].cell_index(), t))
+    p = tmp_path / name
+    ly.write(str(p))
+    return p
+
+
+def test_reader_sides_and_rows(tmp_path):
+    """Row 0: T A B(MY) T: A's right side meets B's right side, unflipped. Row 1 (flipped): T A(MY) B T: A's left
+    side meets B's left side, flipped. Row 2: T B A T: B.R|A.L. Row 3 (flipped, both MY): T A(MY) B(MY) T:
+    A.L|B.R. A count alone would not tell these apart."""
+    from signoff.pairs import read_array
+    g = hand_array(tmp_path, [[("T", "R0", 0), ("A", "R0", 0.48), ("B", "M90", 1.92), ("T", "R0", 2.88)],
+                              [("T", "M0", 0), ("A", "R180", 0.48), ("B", "M0", 1.92), ("T", "M0", 2.88)],
+                              [("T", "R0", 0), ("B", "R0", 0.48), ("A", "R0", 1.44), ("T", "R0", 2.88)],
+                              [("T", "M0", 0), ("A", "R180", 0.48), ("B", "R180", 1.92), ("T", "M0", 2.88)]])
+    f = read_array(g, "top", "T", H)
+    assert f.meetings == {((("A", "R"), ("B", "R")), False), ((("A", "L"), ("B", "L")), True),
+                          ((("A", "L"), ("B", "R")), False), ((("A", "L"), ("B", "R")), True)}
+    assert [s.meets for s in f.segments] == ["A.R|B.R", "A.L|B.L", "A.L|B.R", "A.L|B.R"]
+
+
+def test_reader_missing_meetings_named(tmp_path):
+    """With list [A, B], the hand array above lacks every other meeting; each is named with its row kind."""
+    from signoff.common import GateError
+    from signoff.pairs import check_meetings, read_array
+    g = hand_array(tmp_path, [[("T", "R0", 0), ("A", "R0", 0.48), ("B", "M90", 1.92), ("T", "R0", 2.88)],
+                              [("T", "M0", 0), ("A", "R180", 0.48), ("B", "M0", 1.92), ("T", "M0", 2.88)]])
+    f = read_array(g, "top", "T", H)
+    with pytest.raises(GateError) as e:
+        check_meetings(["A", "B"], "T", f, {"A": 1.44, "B": 0.96}, 0.48, PITCH)
+    msg = str(e.value)
+    assert "lacks 18 required meeting(s)" in msg                  # 10 meetings x 2 row kinds, 2 present
+    assert "A.R|B.R (flipped row)" in msg and "A.L|B.L (unflipped row)" in msg
+    assert "A.R|B.R (unflipped row)" not in msg and "A.L|B.L (flipped row)" not in msg
+
+
+@pytest.mark.parametrize("rows, why", [
+    ([[("T", "R0", 0), ("A", "R0", 0.48), ("B", "R0", 1.925), ("T", "R0", 2.885)]], "placements must abut"),
+    ([[("T", "R0", 0), ("A", "M0", 0.48), ("T", "R0", 1.92)]], "odd rows are the flipped ones"),
+    ([[("T", "R0", 0), ("A", "R0", 0.48), ("T", "R0", 1.92)], [("T", "R0", 0)]], "odd rows are the flipped ones"),
+])
+def test_reader_faults(tmp_path, rows, why):
+    from signoff.common import GateError
+    from signoff.pairs import read_array
+    with pytest.raises(GateError, match=why):
+        read_array(hand_array(tmp_path, rows), "top", "T", H)
+
+
+def test_reader_rotated_and_off_row(tmp_path):
+    from signoff.common import GateError
+    from signoff.pairs import read_array
+    ly = db.Layout()
+    ly.dbu = 0.001
+    a = ly.create_cell("A")
+    a.shapes(ly.layer(81, 4)).insert(db.DBox(0, 0, 1.44, H))
+    top = ly.create_cell("top")
+    top.insert(db.DCellInstArray(a.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(0, 0))))
+    ly.write(str(tmp_path / "r.gds"))
+    with pytest.raises(GateError, match="placed rotated"):
+        read_array(tmp_path / "r.gds", "top", "T", H)
+    top.clear_insts()
+    top.insert(db.DCellInstArray(a.cell_index(), db.DTrans(db.DVector(0, 0.37))))
+    ly.write(str(tmp_path / "o.gds"))
+    with pytest.raises(GateError, match="is not on a row"):
+        read_array(tmp_path / "o.gds", "top", "T", H)
+    with pytest.raises(GateError, match="holds no top cell"):
+        read_array(tmp_path / "o.gds", "nokit_top", "T", H)
+
+
+@pytest.mark.parametrize("k, gap", [(0, 20.0), (1, 20.005)])
+def test_reader_tap_spacing(tmp_path, k, gap):
+    """Tap centres read from the GDS: exactly tap_spacing_max apart passes, 0.005 um more fails; a row that does
+    not end with a tap fails."""
+    from signoff.common import GateError
+    from signoff.pairs import check_taps, read_array
+    code = "M0" if k else "R0"
+    pad = round(gap - 0.48 - 1.44, 3)             # a run of A then B stretched to set the gap: A + filler B's
+    row = [("T", code, 0), ("A", code, 0.48)]
+    x = 1.92
+    while pad > 0.96 + 1e-9:
+        row.append(("B", code, x))
+        x = round(x + 0.96, 3)
+        pad = round(pad - 0.96, 3)
+    # the last piece is an outline-only cell of the remaining width
+    ly_rows = [[] for _ in range(k)] + [row]
+    g = hand_array(tmp_path, ly_rows)
+    lay = db.Layout()
+    lay.read(str(g))
+    rest = lay.create_cell("C")
+    rest.shapes(lay.layer(81, 4)).insert(db.DBox(0, 0, pad, H))
+    t = db.DTrans(db.DTrans.M0, db.DVector(x, (k + 1) * H)) if k else db.DTrans(db.DVector(x, 0))
+    lay.cell("top").insert(db.DCellInstArray(rest.cell_index(), t))
+    tap_x = round(x + pad, 3)
+    lay.write(str(g))
+    f = read_array(g, "top", "T", H)
+    with pytest.raises(GateError, match=f"row {k} does not start and end with the tap"):
+        check_taps(f, "T", PITCH)
+    t2 = db.DTrans(db.DTrans.M0, db.DVector(tap_x, (k + 1) * H)) if k else db.DTrans(db.DVector(tap_x, 0))
+    lay.cell("top").insert(db.DCellInstArray(lay.cell("T").cell_index(), t2))
+    lay.write(str(g))
+    f = read_array(g, "top", "T", H)
+    if gap <= PITCH:
+        check_taps(f, "T", PITCH)
+    else:
+        with pytest.raises(GateError, match=r"20.005 um apart, more than 20 um \(spec template.tap_spacing_max\)"):
+            check_taps(f, "T", PITCH)
+
+
+def test_reader_list_file(tmp_path):
+    """The placer's list must say what the GDS holds: a garbled line, a line left out or a meeting changed fail."""
+    from signoff.common import GateError
+    from signoff.pairs import check_list_file, read_array
+    g = hand_array(tmp_path, [[("T", "R0", 0), ("A", "R0", 0.48), ("B", "M90", 1.92), ("T", "R0", 2.88)]])
+    f = read_array(g, "top", "T", H)
+    good = "# head\nrow 0 unflipped x 0.480 2.880 A B(MY) meets A.R|B.R\n"
+    lst = tmp_path / "list.txt"
+    lst.write_text(good)
+    check_list_file(lst, f)
+    for text, why in ((good + "row 0 garbled\n", "unparsed line"), ("# head\n", "does not match the GDS"),
+                      (good.replace("A.R|B.R", "A.L|B.L"), "does not match the GDS")):
+        lst.write_text(text)
+        with pytest.raises(GateError, match=why):
+            check_list_file(lst, f)
+    with pytest.raises(GateError, match="wrote no segment list"):
+        check_list_file(tmp_path / "none.txt", f)
+
+
+def test_violation_placed_by_segment(tmp_path):
+    """A point goes to the segment whose zone (middle of the tap before to the middle of the tap after; a row's
+    end tap wholly) and row band hold it; the order of the report is row, then x, whatever the order of the
+    points."""
+    from signoff.pairs import attribute, read_array
+    g = hand_array(tmp_path, [[("T", "R0", 0), ("A", "R0", 0.48), ("B", "M90", 1.92), ("T", "R0", 2.88),
+                               ("B", "R0", 3.36), ("A", "R0", 4.32), ("T", "R0", 5.76)],
+                              [("T", "M0", 0), ("A", "R180", 0.48), ("B", "M0", 1.92), ("T", "M0", 2.88)]])
+    f = read_array(g, "top", "T", H)
+    pts = [(3.1, 1.0, "r1"), (2.9, 1.0, "r1"), (0.1, 4.0, "r3"), (3.2, 0.2, "r2"), (6.2, 0.5, "r2")]
+    for order in (pts, pts[::-1]):
+        got = attribute(f, order)
+        assert list(got) == ["row 0 unflipped x 0.480: A B(MY) meets A.R|B.R",
+                             "row 0 unflipped x 3.360: B A meets A.L|B.R",
+                             "row 1 flipped x 0.480: A(MY) B meets A.L|B.L"], got
+        assert list(got.values()) == [{"r1": 2}, {"r2": 2}, {"r3": 1}]
+    assert list(attribute(f, [(6.3, 1.0, "x"), (1.0, 7.0, "y")])) == ["outside every segment (row 0, x 6.300)",
+                                                                       "outside every segment (row 2, x 1.000)"]

@@ -552,3 +552,22 @@ def test_violation_placed_by_segment(tmp_path):
         assert list(got.values()) == [{"r1": 2}, {"r2": 2}, {"r3": 1}]
     assert list(attribute(f, [(6.3, 1.0, "x"), (1.0, 7.0, "y")])) == ["outside every segment (row 0, x 6.300)",
                                                                        "outside every segment (row 2, x 1.000)"]
+
+
+def test_makefile_pairs_names_every_logic_cell(tmp_path):
+    """The Makefile's pairs steps run on every logic cell of the spec (its cells less the tap and fill cells),
+    in the gates step group after the gates' own sign-off, with both decks."""
+    import subprocess
+    extra = tmp_path / "show.mk"
+    extra.write_text("show-pairs:\n\t@echo $(PAIRS_ARG)\n")
+    r = subprocess.run(["make", "-s", "-f", "Makefile", "-f", str(extra), "show-pairs"], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    words = r.stdout.split()
+    assert words[0] == "--pairs" and words[2:] == ["--tap", SPEC["template"]["tap_cell"]], words
+    logic = [c for c in SPEC["cells"] if c != SPEC["template"]["tap_cell"] and c not in SPEC["template"]["fill_cells"]]
+    assert sorted(words[1].split(",")) == sorted(logic) and len(logic) == 7, (words, logic)
+    r = subprocess.run(["make", "-n", "gates"], cwd=ROOT, capture_output=True, text=True)
+    steps = [ln.split()[1] for ln in r.stdout.splitlines() if ln.startswith("scripts/timed ")]
+    assert "drc-magic-pairs" in steps and "drc-klayout-pairs" in steps, steps
+    assert steps.index("xor-kit-gates") < steps.index("drc-magic-pairs") < steps.index("pex-gates"), steps

@@ -7,8 +7,17 @@ groups explicitly, gives an absolute report path, requires the log to show each 
 requires the report to exist and parse as a KLayout report database (lyrdb XML) whose top cell is the
 layout's. Every <item> is one violation; PASS only at zero items in both reports.
 
+With --pairs CELL,CELL,... the gate checks the pairs array of signoff/pairs.py instead (every side of every
+listed cell against every side of every listed cell, unflipped and flipped): it first reads the array back and
+fails naming any required meeting it lacks, then runs the deck on it. The deck runs in deep (hierarchical)
+mode: an item in a placed cell is inside that cell, in every placement; an item in the top cell lies where
+placements interact and is placed in its segment by its coordinates (all such segments in
+pairs_by_segment.txt).
+
 Run: python -m signoff.klayout_drc --cell llsc__dlxz_1 --tap llsc__tap_1 --fill llsc__fill_1 llsc__fill_2
-Output: build/signoff/klayout_drc/<cell>/{between_taps,array,both}.gds, both.log, both.lyrdb
+     python -m signoff.klayout_drc --pairs llsc__dlxz_1,llsc__buf_2,llsc__conb_1 --tap llsc__tap_1
+Output: build/signoff/klayout_drc/<cell>/{between_taps,array,both}.gds, both.log, both.lyrdb; with --pairs
+build/signoff/klayout_drc/pairs/ (or the --run-name): pairs.gds, pairs_segments.txt, pairs.log, pairs.lyrdb
 """
 from __future__ import annotations
 

@@ -6,8 +6,15 @@ file, then an end marker with its own counts. The gate parses the listing and pa
 listings are complete (end marker present, counts agree with the lines read, no unparsed line) and hold
 zero error boxes.
 
+With --pairs CELL,CELL,... the gate checks the pairs array of signoff/pairs.py instead (every side of every
+listed cell against every side of every listed cell, unflipped and flipped): it first reads the array back and
+fails naming any required meeting it lacks, then runs Magic on it and names each segment that holds an error
+box (all of them in pairs_by_segment.txt).
+
 Run: python -m signoff.magic_drc --cell llsc__dlxz_1 --tap llsc__tap_1 --fill llsc__fill_1 llsc__fill_2
-Output: build/signoff/magic_drc/<cell>/{between_taps,array}.{gds,tcl,log,drc.txt}
+     python -m signoff.magic_drc --pairs llsc__dlxz_1,llsc__buf_2,llsc__conb_1 --tap llsc__tap_1
+Output: build/signoff/magic_drc/<cell>/{between_taps,array}.{gds,tcl,log,drc.txt}; with --pairs
+build/signoff/magic_drc/pairs/ (or the --run-name): pairs.gds, pairs_segments.txt, pairs.{tcl,log,drc.txt}
 """
 from __future__ import annotations
 

@@ -12,8 +12,10 @@ an unflipped row and once in a flipped row (flipped about the rail it shares wit
 The array: each meeting is a segment of two cells abutting with no tap between them ([X][Y], [Y][X],
 [X][Y(MY)], [X(MY)][Y]; [X][X], [X][X(MY)], [X(MY)][X]); in a row, segments are separated by one tap cell, and a
 tap starts and ends every row, so tap centres are a segment's width plus a tap's width apart: a segment wider
-than template.tap_spacing_max less a tap's width cannot be placed (the placer fails; a required meeting that no
-row keeping the tap spacing can hold is named as such, see plan()). Rows are at most ROW_MAX_UM long and stacked,
+than template.tap_spacing_max less a tap's width cannot be placed, and the row builder fails loudly when handed
+one. A required meeting whose two cells are that wide cannot occur in any row that keeps the tap spacing (nor in
+a block, whose rows keep it too): plan() leaves it out and every verdict names it as not placed (today the strong
+latch with itself: 2 x 10.08 um + a 0.48 um tap > 20 um, its three meetings). Rows are at most ROW_MAX_UM long and stacked,
 odd rows flipped about the shared rail (VPWR between rows 2k and 2k+1, VGND between rows 2k+1 and 2k+2), so
 cells also meet the row above and below across the rails. The even rows hold every segment in the list's order,
 the odd rows every segment again in an order rotated by half the list, so each meeting is seen once unflipped and

@@ -78,9 +78,9 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   extracted bit-line; a 128-driver read is not simulated. The 128-driver bit-line of the datasheet and of the
   strong latch's load index is a lumped capacitance (no wire resistance, no off currents of the other
   drivers), and its wire figure leaves out coupling to neighbouring met2.
-- The abutment arrays put right edge against right edge and left against left (one column mirrored); no array
-  puts one cell's right edge against an unmirrored neighbour's left edge. Two strong latches never abut in the
-  array (two of them and a tap exceed the 20 um tap spacing, so a tap sits between them).
+- Two strong latches never abut in the DRC arrays: two of them (20.16 um) and a tap exceed the 20 um tap spacing,
+  so no row that keeps it holds that meeting; the pairs array names the strong latch's three meetings with itself
+  (R|L, R|R, L|L) as not placed, and no deck checks them.
 - Damaged copies of the strong latch: the DRC spacing damage and the functional runs on damaged layouts run on
   the weak latch only; the strong latch has its CDL W/L and port copies, the layout feedback cut and output
   gate +-5 nm copies (LVS), a Liberty delay halved and a LEF pin moved.

@@ -40,7 +40,7 @@ Everything goes into `build/` (never committed); `make all` ends with a short su
 | `make test` | `make all`, then the test suite with every damaged copy (what `.ci/run` calls) | `make all`, then the suite: `.ci/run` prints each step's time |
 | `make lint` | ruff over the whole tree (rules in `ruff.toml`) | under 1 s |
 | `make cells` | every cell's GDS from its source | 5 s |
-| `make drc` | Magic DRC (full style) and the kit's KLayout deck on every cell, between taps and in the abutment array | 98 s (with the two latches' mixed arrays) |
+| `make drc` | Magic DRC (full style) and the kit's KLayout deck on every cell, between taps and in the abutment array; then both decks on the pairs array of every logic cell (below) | 98 s (with the two latches' mixed arrays, before the pairs array) |
 | `make lvs` | Netgen LVS of every cell against its CDL, with the port-order check | 8 s |
 | `make pex` | Magic extraction with parasitics of every logic cell | 4 s |
 | `make lib` | `pex`, then characterisation at every Liberty corner and the Liberty files (into `build/char/`) | 956 s |
@@ -87,13 +87,26 @@ Every gate ends in one line that starts with PASS or FAIL and exits nonzero on F
 | `spec/` | the specification: `library.yaml` (read by every script) and `SPEC.md` |
 | `tech/` | layer map, design-rule numbers, cross-sections, the template, drawing primitives, GDS writer |
 | `cells/<cell>/` | each cell's views side by side: gdsfactory source, CDL schematic, LEF, Verilog, Liberty per corner |
-| `signoff/` | Magic DRC (full style), the kit's KLayout deck, Netgen LVS with a port-order check, XOR against kit cells, extraction |
+| `signoff/` | Magic DRC (full style), the kit's KLayout deck (each cell between taps, in an abutment array, and every logic cell beside every other in the pairs array), Netgen LVS with a port-order check, XOR against kit cells, extraction |
 | `char/` | ngspice: the kit models' subset every bench reads, Ioff and length sweeps, the strong driver's sizing, functional test on the extracted netlist, one measurement procedure per arc kind, Liberty writer, step study; `char/indep/` the independent re-simulation and the datasheet bench |
 | `views/` | LEF from layout, Verilog from Liberty, merged library views, their gates |
 | `block/` | the routed block: platform made at run time from sky130hs with our site and cells, SDC, sign-off of the merged GDS |
 | `tests/` | pytest; `tests/cases/` deliberate-bug patches and inputs the project writes; `tests/fixtures/` files taken from elsewhere (none today: its page says why) |
 | `reports/` | short committed reports (Ioff and length sweeps, strong driver sizing, step study, slow corner, datasheet, interpolation study, block STA) |
 | `scripts/` | set-up, the step timer, the lint gate, the closing summary of `make all` |
+
+## Abutment: the pairs array
+Both DRC decks also run on the pairs array of `signoff/pairs.py` (Makefile variable `PAIRS`, every logic cell;
+steps `drc-magic-pairs` and `drc-klayout-pairs` after the gates' own sign-off): each side (left, right) of each
+logic cell meets each side of each logic cell, itself included, as a segment of two abutting cells between tap
+cells, once in an unflipped row and once in a row flipped about the shared rail. The gates read the meetings back
+from the array's GDS and fail naming any that is missing, and name the segment of every violation. The strong
+latch cannot meet itself: two of them and a tap exceed the 20 um tap spacing, so no row that keeps it (here or in a
+block) holds that meeting; the verdicts name its three meetings as not placed. Run time on one core
+(`taskset -c 5 .venv/bin/python -m signoff.magic_drc --pairs <the seven logic cells> --tap llsc__tap_1`, the same
+with `signoff.klayout_drc`; 2026-12-18 03:52 UTC, machine load about 11, with draft GDS of the three new gates):
+Magic 2.6 s, the KLayout deck 4.3 s (102 segments in 16 rows); with the four cells drawn before them 1.4 s and
+3.5 s.
 
 ## The cells
 | cell | what | size |

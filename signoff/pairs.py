@@ -196,9 +196,9 @@ def place_row(p: Placer, top: db.Cell, segs: list[Segment], tap: str, k: int) ->
         put(s.right, s.right_mirror, x + p.width(s.left))
         lines.append(f"row {k} {'flipped' if flipped else 'unflipped'} x {x:.3f} {x + w:.3f} "
                      f"{s.text()} meets {meeting_text(s.meets)}")
-        x += w
+        x = round(x + w, 3)               # widths are on the 0.005 um grid: no drift over a long row
         put(tap, False, x)
-        x += tw
+        x = round(x + tw, 3)
     return lines
 
 

@@ -12,7 +12,11 @@ given with --lib-gds, for development stand-ins); the copy's own subcells, if an
 (see Placer). Cell outline: areaid.sc 81/4 (else 235/4, 236/0); it must be the spec's template height,
 start at x = 0 and have a width on the 0.005 um grid.
 
+(3) with --pairs CELL,CELL,...: the pairs array of signoff/pairs.py (every side of every listed cell against every
+    side of every listed cell, unflipped and flipped), read back and checked for every required meeting.
+
 Run: python -m signoff.place --cell llsc__dlxz_1 --tap llsc__tap_1 --fill llsc__fill_1 llsc__fill_2
+     python -m signoff.place --pairs llsc__dlxz_1,llsc__buf_2,llsc__conb_1 --tap llsc__tap_1
 """
 from __future__ import annotations
 

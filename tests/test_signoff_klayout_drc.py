@@ -8,6 +8,9 @@ single bad cell in the array, the latch rebuilt from tests/cases/dmg_spacing_cut
 repository copy (tests/damage_helpers.py), renamed llsc__dlxz_1_cut.
 Development stand-in (before our cells existed): CASE = HS_DRC_CASE and LIB = [hs_lib()] (sky130hs kit
 cells read from the sky130hs platform GDS).
+The pairs tests (--pairs) run on the four logic cells drawn before the three new gates, on
+the tie cell rebuilt from tests/cases/dmg_pairs_conb_past_edge.patch (its LO li1 0.04 um past its right edge) and
+on the damaged latch above; about 15 s more.
 Run time: about 55 s (each deck run takes about 7 s, 6 s of it start-up; the damaged latch build about 6 s,
 shared with the other damage tests of the session).
 """

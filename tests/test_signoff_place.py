@@ -5,7 +5,10 @@ template.tap_spacing_max needs one).
 Development stand-in: uses sky130hs kit cells (HS_DRC_CASE, plus sky130_fd_sc_hs__dlxtp_1 as a wide cell)
 from the sky130hs platform GDS, and a sky130_fd_sc_hd cell as a wrong-height cell. Synthetic cells are made
 under pytest's tmp folder. To switch to our cells, set CASE = OUR_DRC_CASE and LIB = [].
-Run time: about 5 s.
+The pairs array (--pairs, signoff/pairs.py) runs on our logic cells from build/gds/ (a missing GDS fails), on
+synthetic outline-only cells at the tap limit, and its reader on arrays drawn by hand in the test; the
+deliberate-bug patches tests/cases/dmg_pairs_missing_*.patch each leave one meeting out of the placer.
+Run time: about 10 s.
 """
 import klayout.db as db
 import pytest

@@ -13,8 +13,8 @@ The array: each meeting is a segment of two cells abutting with no tap between t
 [X][Y(MY)], [X(MY)][Y]; [X][X], [X][X(MY)], [X(MY)][X]); in a row, segments are separated by one tap cell, and a
 tap starts and ends every row, so tap centres are a segment's width plus a tap's width apart: a segment wider
 than template.tap_spacing_max less a tap's width cannot be placed, and the row builder fails loudly when handed
-one. A required meeting whose two cells are that wide cannot occur in any row that keeps the tap spacing (nor in
-a block, whose rows keep it too): plan() leaves it out and every verdict names it as not placed (today the strong
+one. A required meeting whose two cells are that wide cannot occur between two taps of any row that keeps the tap
+spacing (a block's rows keep it too): plan() leaves it out and every verdict names it as not placed (today the strong
 latch with itself: 2 x 10.08 um + a 0.48 um tap > 20 um, its three meetings). Rows are at most ROW_MAX_UM long and stacked,
 odd rows flipped about the shared rail (VPWR between rows 2k and 2k+1, VGND between rows 2k+1 and 2k+2), so
 cells also meet the row above and below across the rails. The even rows hold every segment in the list's order,
@@ -129,9 +129,9 @@ class Plan:
 def plan(cells: list[str], widths: dict[str, float], tap_w: float, pitch: float,
          row_max: float = ROW_MAX_UM) -> Plan:
     """Segments and rows of the pairs array. A meeting whose two cells are wider together than tap_spacing_max
-    less a tap's width cannot occur in any row that keeps the tap spacing (in this array or in a block: two tap
-    centres around the pair would be farther apart than the limit); it is not placed and is listed as
-    unplaceable, by name, for the gate's verdict."""
+    less a tap's width cannot occur between two taps of any row that keeps the tap spacing (in this array or in a
+    block's row: the two tap centres around the pair would be farther apart than the limit); it is not placed and
+    is listed as unplaceable, by name, for the gate's verdict."""
     segs, bad = [], []
     for s in segments_for(cells):
         w = widths[s.left] + widths[s.right]

@@ -101,9 +101,9 @@ steps `drc-magic-pairs` and `drc-klayout-pairs` after the gates' own sign-off): 
 logic cell meets each side of each logic cell, itself included, as a segment of two abutting cells between tap
 cells, once in an unflipped row and once in a row flipped about the shared rail. The gates read the meetings back
 from the array's GDS and fail naming any that is missing, and name the segment of every violation. The strong
-latch cannot meet itself: two of them and a tap exceed the 20 um tap spacing, so it cannot lie between two taps
-of a row that keeps that spacing (here or in a block); the verdicts name its three meetings as not placed. Run time on one core
-(`taskset -c 5 .venv/bin/python -m signoff.magic_drc --pairs <the seven logic cells> --tap llsc__tap_1`, the same
+latch cannot meet itself: two of them and a tap exceed the 20 um tap spacing, so it cannot lie between two
+taps of a row that keeps that spacing (here or in a block); the verdicts name its three meetings as not placed.
+Run time on one core (`taskset -c 5 .venv/bin/python -m signoff.magic_drc --pairs <the seven logic cells> --tap llsc__tap_1`, the same
 with `signoff.klayout_drc`; 2026-12-18 03:52 UTC, machine load about 11, with draft GDS of the three new gates):
 Magic 2.6 s, the KLayout deck 4.3 s (102 segments in 16 rows); with the four cells drawn before them 1.4 s and
 3.5 s.

@@ -256,11 +256,12 @@ def add_common_args(ap: argparse.ArgumentParser):
 
 
 def check_mode(ap: argparse.ArgumentParser, a) -> None:
-    """--cell or --pairs, not both; --array and --min-abutments belong to --cell."""
+    """--cell or --pairs, not both; --array, --min-abutments and --fill belong to --cell (the pairs array has no
+    fill cells: an option it would not use is refused, not ignored)."""
     if bool(a.cell) == bool(a.pairs):
         ap.error("give either --cell or --pairs")
-    if a.pairs and (a.array or a.min_abutments):
-        ap.error("--array and --min-abutments go with --cell, not with --pairs")
+    if a.pairs and (a.array or a.min_abutments or a.fill):
+        ap.error("--array, --min-abutments and --fill go with --cell, not with --pairs")
 
 
 def run_label(a) -> str:

@@ -296,11 +296,13 @@ def test_pairs_truncated_gds(pairs_repo, tmp_path):
 
 
 def test_pairs_cell_or_pairs(pairs_repo):
-    """--cell and --pairs exclude each other; one of them is needed."""
+    """--cell and --pairs exclude each other; one of them is needed; --pairs refuses the array's options."""
     rc, out = gate("place", ["--tap", TAP], pairs_repo)
     assert rc != 0 and "give either --cell or --pairs" in out, out
     rc, out = gate("place", ["--cell", "llsc__buf_2", *pairs_args(PAIRS3)], pairs_repo)
     assert rc != 0 and "give either --cell or --pairs" in out, out
+    rc, out = gate("place", [*pairs_args(PAIRS3), "--fill", "llsc__fill_1"], pairs_repo)
+    assert rc != 0 and "--fill go with --cell, not with --pairs" in out, out
 
 
 # One meeting left out by a deliberate bug in the placer (tests/cases/dmg_pairs_missing_*.patch); the gate reads

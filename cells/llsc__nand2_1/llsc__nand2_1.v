@@ -1,0 +1,34 @@
+// llsc__nand2_1: behavioural model with specify delays, written by views/verilog.py.
+// Specify numbers: the tt Liberty's table entries at input slew 0.2 ns and load 0.01 pF (spec views.verilog_delay_point).
+`timescale 1ns / 1ps
+`celldefine
+module llsc__nand2_1 (
+    A, B,
+`ifdef USE_POWER_PINS
+    VGND, VNB, VPB, VPWR,
+`endif
+    Y
+);
+    input A;
+    input B;
+    output Y;
+`ifdef USE_POWER_PINS
+    input VGND;
+    input VNB;
+    input VPB;
+    input VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    wire Y_fn;
+    assign Y_fn = (~((A & B)));
+    buf (Y, Y_fn);
+    specify
+        (A -=> Y) = (0.399, 0.15335);
+        (B -=> Y) = (0.4348, 0.14671);
+    endspecify
+endmodule
+`endcelldefine

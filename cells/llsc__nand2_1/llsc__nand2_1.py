@@ -176,7 +176,8 @@ def cell():
         assert m.x0 >= EDGE - 1e-9 and m.x1 <= W - EDGE + 1e-9, "diffusion closer to the cell edge than diff/tap.3/2"
     n_top, p_bot = round(Y_N + wn, 3), y_p
 
-    # gates: one poly column per input from the n gate to the p gate, min(L) wide on the common centre
+    # gates: one poly column per input from the n gate to the p gate, min(L) wide on the common centre (the
+    # part above the poly contact is widened to the p gate's L below)
     lc = min(ln, lp)
     cols = []
     for gn, gp, gxx in zip(nr.gates, pr.gates, pr.gate_x):
@@ -209,8 +210,11 @@ def cell():
     for name, xc, col, track in (("A", pl["xa"], cols[0], li1_track_x(0)), ("B", pl["xb"], cols[1], pl["tb"])):
         pc = P.poly_contact(c, xc, Y_PC, pad="v", li="v")
         pad = pc["poly"]
-        # poly bridge from the pad over the gate column
-        P.rect(c, "poly", min(pad[0], col[0]), pad[1], max(pad[2], col[2]), pad[3])
+        # from the pad's bottom up, the column is the p gate's width (a narrower column under a wider p gate
+        # would leave a notch below poly.2 between the pad and the p gate); a poly bridge from the pad over it
+        gp = pr.gates[0 if name == "A" else 1]
+        P.rect(c, "poly", gp[0], pad[1], gp[2], gp[1])
+        P.rect(c, "poly", min(pad[0], col[0], gp[0]), pad[1], max(pad[2], col[2], gp[2]), pad[3])
         lib = pc["li1"]
         box = (round(min(lib[0], track - hl), 3), lib[1], round(max(lib[2], track + hl), 3), lib[3])
         assert box[0] >= EDGE_LI - 1e-9 and box[2] <= W - EDGE_LI + 1e-9, f"{name} li1 too near the cell edge"

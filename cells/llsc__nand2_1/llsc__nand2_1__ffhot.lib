@@ -1,6 +1,6 @@
 /* llsc__nand2_1 at corner ffhot (ff, 1.95 V, 125 C).
    Written by char/liberty.py from build/char/llsc__nand2_1/ffhot.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__nand2_1.spice (sha256 of its sorted cards 964643729622719d).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__nand2_1.spice (sha256 of its sorted cards 6d6ee7c58d836513).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
    max_capacitance: least load, over the pin's transition tables with a load axis and their input
@@ -67,20 +67,20 @@ library ("llsc__nand2_1__ffhot") {
   }
   cell ("llsc__nand2_1") {
     area : 6.3936;
-    cell_leakage_power : 0.0622157;
+    cell_leakage_power : 0.0622174;
     leakage_power () {
       when : "!A&!B";
-      value : 0.037978;
+      value : 0.0379813;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B";
-      value : 0.097486;
+      value : 0.0974877;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B";
-      value : 0.0971067;
+      value : 0.0971084;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
@@ -112,18 +112,18 @@ library ("llsc__nand2_1__ffhot") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00338107;
-      rise_capacitance : 0.00338218;
-      fall_capacitance : 0.00337995;
+      capacitance : 0.00342337;
+      rise_capacitance : 0.0034245;
+      fall_capacitance : 0.00342224;
       max_transition : 1.5;
     }
     pin ("B") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00323366;
-      rise_capacitance : 0.00323981;
-      fall_capacitance : 0.00322751;
+      capacitance : 0.00327165;
+      rise_capacitance : 0.00327761;
+      fall_capacitance : 0.0032657;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -139,38 +139,38 @@ library ("llsc__nand2_1__ffhot") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.09443, 0.14236, 0.2198, 0.3716, 0.6719", \
-"0.1147, 0.16154, 0.2388, 0.3909, 0.6921", \
-"0.15828, 0.20456, 0.2805, 0.432, 0.7337", \
-"0.22762, 0.29009, 0.3694, 0.519, 0.8191", \
-"0.33991, 0.4243, 0.5344, 0.6991, 0.996" );
+          values ( "0.09465, 0.14259, 0.22, 0.3718, 0.6721", \
+"0.11493, 0.16175, 0.2389, 0.3911, 0.6923", \
+"0.15852, 0.20475, 0.2807, 0.4322, 0.7338", \
+"0.22791, 0.29031, 0.3696, 0.5192, 0.8194", \
+"0.34033, 0.4248, 0.5346, 0.6993, 0.9963" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.08197, 0.1458, 0.2521, 0.4649, 0.89", \
-"0.08262, 0.14589, 0.2521, 0.4647, 0.8904", \
-"0.09762, 0.15089, 0.2521, 0.4648, 0.8904", \
-"0.13422, 0.18408, 0.2693, 0.4658, 0.8898", \
-"0.1806, 0.2514, 0.3404, 0.5075, 0.8947" );
+          values ( "0.08234, 0.14607, 0.2524, 0.4651, 0.8906", \
+"0.08281, 0.14614, 0.2525, 0.4654, 0.8903", \
+"0.09792, 0.15114, 0.2526, 0.4653, 0.8906", \
+"0.13446, 0.18434, 0.2696, 0.4662, 0.8901", \
+"0.18096, 0.2517, 0.3403, 0.5076, 0.8946" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.04519, 0.0632, 0.09264, 0.15104, 0.26739", \
-"0.05432, 0.07681, 0.10671, 0.16512, 0.28156", \
-"0.05981, 0.09184, 0.13212, 0.19382, 0.31015", \
-"0.05459, 0.09948, 0.15634, 0.24168, 0.36808", \
-"0.02313, 0.08528, 0.16443, 0.28428, 0.4602" );
+          values ( "0.04532, 0.06331, 0.09277, 0.15118, 0.26752", \
+"0.05448, 0.07695, 0.10684, 0.16527, 0.28169", \
+"0.06001, 0.09199, 0.13226, 0.19395, 0.31028", \
+"0.05485, 0.09964, 0.1565, 0.24183, 0.3682", \
+"0.02347, 0.08555, 0.16465, 0.28452, 0.46034" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.03501, 0.05787, 0.09864, 0.18028, 0.34358", \
-"0.04591, 0.06557, 0.10128, 0.18042, 0.34382", \
-"0.06318, 0.08774, 0.12126, 0.18934, 0.34415", \
-"0.09242, 0.12349, 0.165, 0.23301, 0.3664", \
-"0.1408, 0.18179, 0.23525, 0.32007, 0.45672" );
+          values ( "0.03511, 0.0579, 0.09875, 0.18041, 0.34394", \
+"0.04601, 0.06565, 0.10135, 0.18045, 0.34417", \
+"0.06328, 0.08783, 0.12131, 0.18949, 0.34407", \
+"0.09257, 0.12365, 0.16511, 0.23307, 0.36647", \
+"0.14099, 0.18194, 0.23536, 0.32017, 0.45679" );
         }
       }
       timing () {
@@ -180,38 +180,38 @@ library ("llsc__nand2_1__ffhot") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.1172, 0.16371, 0.2397, 0.3902, 0.6895", \
-"0.13769, 0.18393, 0.26, 0.4107, 0.7104", \
-"0.18202, 0.22738, 0.3028, 0.4533, 0.7531", \
-"0.26259, 0.31695, 0.3923, 0.5413, 0.8402", \
-"0.38935, 0.4637, 0.5645, 0.7223, 1.0183" );
+          values ( "0.11739, 0.16391, 0.2399, 0.3904, 0.6897", \
+"0.13788, 0.18412, 0.2602, 0.4109, 0.7106", \
+"0.1822, 0.22757, 0.3029, 0.4535, 0.7533", \
+"0.26285, 0.31715, 0.3925, 0.5414, 0.8403", \
+"0.38969, 0.464, 0.5647, 0.7225, 1.0185" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.1046, 0.16853, 0.2749, 0.4876, 0.913", \
-"0.10452, 0.16853, 0.2749, 0.4876, 0.9131", \
-"0.11347, 0.17076, 0.2749, 0.4877, 0.9134", \
-"0.1493, 0.19834, 0.2878, 0.4881, 0.9133", \
-"0.20154, 0.2675, 0.353, 0.5251, 0.9161" );
+          values ( "0.10483, 0.16874, 0.2751, 0.488, 0.9133", \
+"0.1048, 0.16874, 0.2753, 0.4879, 0.9136", \
+"0.11367, 0.17103, 0.2753, 0.4881, 0.9133", \
+"0.14952, 0.19851, 0.288, 0.4884, 0.9133", \
+"0.20195, 0.2677, 0.3532, 0.5254, 0.9166" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.04794, 0.06603, 0.09545, 0.15381, 0.27014", \
-"0.05384, 0.07458, 0.1048, 0.16332, 0.27979", \
-"0.05775, 0.08444, 0.12043, 0.18213, 0.29882", \
-"0.05078, 0.08839, 0.13633, 0.21152, 0.33673", \
-"0.01528, 0.06908, 0.13695, 0.23883, 0.39345" );
+          values ( "0.04805, 0.06614, 0.09557, 0.15393, 0.27025", \
+"0.05396, 0.0747, 0.10491, 0.16344, 0.27991", \
+"0.0579, 0.08457, 0.12053, 0.18223, 0.29892", \
+"0.05098, 0.08855, 0.13646, 0.21164, 0.33684", \
+"0.01555, 0.06929, 0.13711, 0.23899, 0.39356" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.03435, 0.05793, 0.09865, 0.18047, 0.3438", \
-"0.04126, 0.0625, 0.10051, 0.18053, 0.3439", \
-"0.05586, 0.07783, 0.11287, 0.1864, 0.34451", \
-"0.08255, 0.10753, 0.14465, 0.21483, 0.35853", \
-"0.12887, 0.15931, 0.20266, 0.27873, 0.41869" );
+          values ( "0.03445, 0.05804, 0.09875, 0.18034, 0.34366", \
+"0.04136, 0.0626, 0.10073, 0.18054, 0.34403", \
+"0.05595, 0.07792, 0.11294, 0.18652, 0.34464", \
+"0.08265, 0.10763, 0.14475, 0.21493, 0.35817", \
+"0.12901, 0.15947, 0.20261, 0.27896, 0.41868" );
         }
       }
       internal_power () {
@@ -220,20 +220,20 @@ library ("llsc__nand2_1__ffhot") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0108479, 0.0112382, 0.011575, 0.0118283, 0.0119176", \
-"0.0106342, 0.0108837, 0.0111924, 0.0115079, 0.0117236", \
-"0.0107607, 0.0107985, 0.0109354, 0.0111784, 0.0114358", \
-"0.0114923, 0.0113051, 0.0111638, 0.0111285, 0.011216", \
-"0.0133538, 0.0129478, 0.0124888, 0.0119732, 0.0115896" );
+          values ( "0.0109155, 0.0113075, 0.0116452, 0.011896, 0.0119952", \
+"0.0106989, 0.0109508, 0.0112597, 0.0115818, 0.0117833", \
+"0.0108248, 0.0108631, 0.0110046, 0.0112521, 0.0115031", \
+"0.0115555, 0.0113706, 0.0112312, 0.0112033, 0.0112847", \
+"0.0134156, 0.0130088, 0.012552, 0.0120387, 0.0116468" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.00188854, -0.00169491, -0.00156828, -0.00148145, -0.00142919", \
-"-0.00205397, -0.00184466, -0.00168011, -0.00155182, -0.00146984", \
-"-0.00202671, -0.00189181, -0.00174513, -0.00160499, -0.00150263", \
-"-0.00142281, -0.00150289, -0.00151132, -0.001473, -0.00142679", \
-"0.000457423, 2.89501e-05, -0.000334965, -0.000648818, -0.000884686" );
+          values ( "-0.00189638, -0.00170238, -0.001575, -0.00148766, -0.00143526", \
+"-0.00206406, -0.00185348, -0.00168776, -0.00155882, -0.00147613", \
+"-0.00203902, -0.00190257, -0.00175441, -0.00161312, -0.00150978", \
+"-0.00143783, -0.00151646, -0.00152309, -0.00148324, -0.00143522", \
+"0.000439961, 1.33225e-05, -0.000348828, -0.000661046, -0.000894559" );
         }
       }
       internal_power () {
@@ -242,20 +242,20 @@ library ("llsc__nand2_1__ffhot") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0150413, 0.0152106, 0.0153529, 0.0154436, 0.0154397", \
-"0.0148613, 0.0149937, 0.0151439, 0.0152786, 0.0153291", \
-"0.0149569, 0.014977, 0.0150333, 0.0151322, 0.0151973", \
-"0.0156271, 0.0154732, 0.0153412, 0.0152354, 0.0151829", \
-"0.0174488, 0.0171011, 0.0166752, 0.0161848, 0.0157057" );
+          values ( "0.0151045, 0.0152757, 0.0154192, 0.0155101, 0.0155085", \
+"0.0149241, 0.0150575, 0.0152082, 0.0153451, 0.0153954", \
+"0.0150185, 0.0150396, 0.0150969, 0.0151971, 0.0152667", \
+"0.0156881, 0.0155347, 0.0154031, 0.0152999, 0.0152398", \
+"0.017509, 0.0171612, 0.0167361, 0.0162482, 0.01577" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.00184111, -0.0016557, -0.00154102, -0.0014651, -0.00142073", \
-"-0.00205692, -0.00183333, -0.0016664, -0.00154143, -0.00146303", \
-"-0.00214783, -0.00195895, -0.00177992, -0.00162179, -0.00151054", \
-"-0.00177326, -0.00174461, -0.00166809, -0.00156283, -0.00147533", \
-"-0.000244573, -0.00051847, -0.000739095, -0.000913318, -0.001034" );
+          values ( "-0.00184815, -0.00166247, -0.00154702, -0.00147096, -0.00142656", \
+"-0.00206544, -0.00184058, -0.00167358, -0.00154792, -0.00146913", \
+"-0.00215793, -0.00196806, -0.00178833, -0.00162909, -0.00151718", \
+"-0.00178566, -0.00175552, -0.00167791, -0.00157145, -0.0014828", \
+"-0.000259176, -0.000531648, -0.000751064, -0.000923204, -0.0010429" );
         }
       }
     }

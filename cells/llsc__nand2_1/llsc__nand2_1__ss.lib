@@ -1,6 +1,6 @@
 /* llsc__nand2_1 at corner ss (ss, 1.6 V, -40 C).
    Written by char/liberty.py from build/char/llsc__nand2_1/ss.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__nand2_1.spice (sha256 of its sorted cards 964643729622719d).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__nand2_1.spice (sha256 of its sorted cards 6d6ee7c58d836513).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
    max_capacitance: least load, over the pin's transition tables with a load axis and their input
@@ -67,25 +67,25 @@ library ("llsc__nand2_1__ss") {
   }
   cell ("llsc__nand2_1") {
     area : 6.3936;
-    cell_leakage_power : 0.000171345;
+    cell_leakage_power : 0.000171336;
     leakage_power () {
       when : "!A&!B";
-      value : 3.62488e-06;
+      value : 3.62072e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B";
-      value : 3.64154e-06;
+      value : 3.63738e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B";
-      value : 7.90339e-06;
+      value : 7.90062e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&B";
-      value : 0.00067021;
+      value : 0.000670186;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {
@@ -112,18 +112,18 @@ library ("llsc__nand2_1__ss") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00297281;
-      rise_capacitance : 0.00297352;
-      fall_capacitance : 0.0029721;
+      capacitance : 0.0030153;
+      rise_capacitance : 0.00301632;
+      fall_capacitance : 0.00301428;
       max_transition : 1.5;
     }
     pin ("B") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00280871;
-      rise_capacitance : 0.0028229;
-      fall_capacitance : 0.00279451;
+      capacitance : 0.00284648;
+      rise_capacitance : 0.00286076;
+      fall_capacitance : 0.00283219;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -131,7 +131,7 @@ library ("llsc__nand2_1__ss") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "!(A & B)";
-      max_capacitance : 0.0205957;
+      max_capacitance : 0.0205834;
       timing () {
         related_pin : "A";
         timing_type : combinational;
@@ -139,38 +139,38 @@ library ("llsc__nand2_1__ss") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.27731, 0.43571, 0.6931, 1.201, 2.2103", \
-"0.30259, 0.46044, 0.7189, 1.2289, 2.2401", \
-"0.36219, 0.51797, 0.7758, 1.2866, 2.2998", \
-"0.48815, 0.64246, 0.8985, 1.4079, 2.4222", \
-"0.74458, 0.8979, 1.1526, 1.6602, 2.6729" );
+          values ( "0.27829, 0.43672, 0.6942, 1.2021, 2.2115", \
+"0.30364, 0.46138, 0.72, 1.2299, 2.2411", \
+"0.36292, 0.51887, 0.7768, 1.2875, 2.3008", \
+"0.489, 0.64327, 0.8994, 1.4092, 2.4231", \
+"0.74543, 0.8987, 1.1534, 1.6611, 2.6738" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.24687, 0.44001, 0.7622, 1.4064, 2.6923", \
-"0.24692, 0.43994, 0.7622, 1.4063, 2.693", \
-"0.24685, 0.44, 0.7622, 1.4063, 2.6929", \
-"0.24684, 0.44001, 0.7622, 1.4064, 2.693", \
-"0.25432, 0.44, 0.7621, 1.4061, 2.6927" );
+          values ( "0.24765, 0.44077, 0.763, 1.4069, 2.6936", \
+"0.24765, 0.44076, 0.7627, 1.407, 2.6941", \
+"0.24772, 0.44086, 0.763, 1.4071, 2.6937", \
+"0.24768, 0.44099, 0.763, 1.4066, 2.6932", \
+"0.25492, 0.4408, 0.7628, 1.407, 2.6935" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.06111, 0.08478, 0.1239, 0.20186, 0.35768", \
-"0.0825, 0.10617, 0.14531, 0.22334, 0.37914", \
-"0.11646, 0.14779, 0.18837, 0.26637, 0.42216", \
-"0.16412, 0.21032, 0.26747, 0.35282, 0.50838", \
-"0.22842, 0.29808, 0.38213, 0.50452, 0.68172" );
+          values ( "0.06129, 0.08496, 0.12409, 0.20204, 0.35786", \
+"0.08269, 0.10635, 0.14549, 0.22352, 0.37935", \
+"0.1167, 0.14799, 0.18855, 0.26654, 0.42234", \
+"0.16459, 0.21059, 0.26765, 0.35301, 0.50859", \
+"0.22889, 0.29843, 0.38271, 0.50509, 0.68192" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.04085, 0.07172, 0.1228, 0.2249, 0.42872", \
-"0.04526, 0.07275, 0.12276, 0.22488, 0.42888", \
-"0.06218, 0.08631, 0.12876, 0.22508, 0.42869", \
-"0.09165, 0.12228, 0.16247, 0.24253, 0.43031", \
-"0.1424, 0.18288, 0.235, 0.3171, 0.4706" );
+          values ( "0.04098, 0.07184, 0.12291, 0.22502, 0.42893", \
+"0.04537, 0.07285, 0.12289, 0.225, 0.429", \
+"0.06224, 0.08638, 0.12895, 0.22505, 0.42905", \
+"0.09195, 0.12241, 0.16256, 0.24266, 0.43041", \
+"0.14252, 0.18294, 0.23499, 0.31714, 0.47099" );
         }
       }
       timing () {
@@ -180,38 +180,38 @@ library ("llsc__nand2_1__ss") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.35358, 0.50861, 0.7636, 1.2701, 2.2793", \
-"0.38135, 0.53668, 0.7924, 1.2998, 2.3098", \
-"0.44211, 0.59704, 0.8528, 1.3609, 2.372", \
-"0.56859, 0.72297, 0.9783, 1.4862, 2.4979", \
-"0.8252, 0.9791, 1.2339, 1.741, 2.7525" );
+          values ( "0.35446, 0.50951, 0.7645, 1.271, 2.2802", \
+"0.38218, 0.53754, 0.7933, 1.3007, 2.3107", \
+"0.44292, 0.59785, 0.8537, 1.3618, 2.373", \
+"0.5694, 0.72377, 0.9791, 1.4871, 2.4988", \
+"0.82599, 0.9799, 1.2347, 1.7418, 2.7533" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.29902, 0.49333, 0.8165, 1.4616, 2.7498", \
-"0.29894, 0.49336, 0.8165, 1.4616, 2.7505", \
-"0.29899, 0.49335, 0.8164, 1.4616, 2.7509", \
-"0.29895, 0.49319, 0.8164, 1.4616, 2.7505", \
-"0.29928, 0.4933, 0.8164, 1.4616, 2.7503" );
+          values ( "0.29984, 0.49417, 0.8173, 1.4622, 2.7512", \
+"0.2998, 0.49416, 0.8173, 1.4624, 2.7512", \
+"0.29977, 0.49401, 0.8173, 1.4623, 2.7519", \
+"0.29968, 0.49397, 0.8172, 1.4624, 2.7514", \
+"0.29987, 0.494, 0.8172, 1.4619, 2.7514" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.06882, 0.09241, 0.13149, 0.20941, 0.36524", \
-"0.08797, 0.11174, 0.15086, 0.22886, 0.38468", \
-"0.12036, 0.14828, 0.18879, 0.26699, 0.42292", \
-"0.1709, 0.20837, 0.25837, 0.34254, 0.49886", \
-"0.24454, 0.30023, 0.36998, 0.47678, 0.64955" );
+          values ( "0.06898, 0.09257, 0.13162, 0.20958, 0.36544", \
+"0.08813, 0.1119, 0.15101, 0.22903, 0.38482", \
+"0.12054, 0.14844, 0.18895, 0.26714, 0.42303", \
+"0.17114, 0.20856, 0.25858, 0.34269, 0.49899", \
+"0.24489, 0.30051, 0.3702, 0.47699, 0.64969" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.04111, 0.07176, 0.12281, 0.22489, 0.42886", \
-"0.04309, 0.07233, 0.12284, 0.22477, 0.42888", \
-"0.05281, 0.07972, 0.1264, 0.22509, 0.42895", \
-"0.07353, 0.10276, 0.14661, 0.2358, 0.43036", \
-"0.11259, 0.14745, 0.19602, 0.28256, 0.45611" );
+          values ( "0.04121, 0.07187, 0.12296, 0.22491, 0.42903", \
+"0.04318, 0.07245, 0.12293, 0.22502, 0.42901", \
+"0.05292, 0.07977, 0.1265, 0.2252, 0.42906", \
+"0.07372, 0.10288, 0.14686, 0.23596, 0.4305", \
+"0.11262, 0.14753, 0.1961, 0.28286, 0.4562" );
         }
       }
       internal_power () {
@@ -220,20 +220,20 @@ library ("llsc__nand2_1__ss") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00695158, 0.00712928, 0.00726368, 0.00736032, 0.0074032", \
-"0.00676667, 0.00692864, 0.0070912, 0.00723536, 0.0073296", \
-"0.0066273, 0.0067408, 0.00688256, 0.00705312, 0.00720224", \
-"0.00653354, 0.00660752, 0.00670256, 0.0068464, 0.00701616", \
-"0.00646669, 0.00651664, 0.00657568, 0.00666976, 0.0068048" );
+          values ( "0.00699883, 0.00717712, 0.00731248, 0.00740992, 0.00745296", \
+"0.00681251, 0.00697552, 0.00713792, 0.00728432, 0.00737696", \
+"0.00667283, 0.006788, 0.00692976, 0.00710192, 0.00725232", \
+"0.00657792, 0.00665312, 0.00674816, 0.00689392, 0.00706304", \
+"0.00651032, 0.00656112, 0.00661968, 0.00671296, 0.00685616" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.000684882, -0.000653765, -0.00063863, -0.00062971, -0.000624936", \
-"-0.00074276, -0.000686984, -0.000657701, -0.000639838, -0.000630053", \
-"-0.00083435, -0.000746629, -0.000694013, -0.000660075, -0.000641106", \
-"-0.000958528, -0.000841379, -0.000758398, -0.000697922, -0.000661085", \
-"-0.00109213, -0.000969701, -0.000860019, -0.000764715, -0.000699955" );
+          values ( "-0.000688806, -0.000657611, -0.000642133, -0.00063353, -0.000628699", \
+"-0.00074684, -0.000691008, -0.000661456, -0.000643768, -0.000633973", \
+"-0.000838944, -0.000750954, -0.000697771, -0.000663957, -0.000644915", \
+"-0.00096377, -0.000846096, -0.00076267, -0.000702078, -0.000665158", \
+"-0.00109813, -0.000975182, -0.000864563, -0.000769314, -0.000704234" );
         }
       }
       internal_power () {
@@ -242,20 +242,20 @@ library ("llsc__nand2_1__ss") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00930224, 0.00936752, 0.0094216, 0.00945856, 0.00948496", \
-"0.00918054, 0.00925456, 0.00932896, 0.00939184, 0.00943968", \
-"0.00907435, 0.00914304, 0.00921504, 0.00929872, 0.0093816", \
-"0.00899883, 0.00904976, 0.00911056, 0.00918752, 0.00927984", \
-"0.00893718, 0.00898144, 0.00902416, 0.00908416, 0.00917024" );
+          values ( "0.0093468, 0.00941264, 0.0094672, 0.00950752, 0.00952976", \
+"0.00922382, 0.00929872, 0.00937328, 0.00943824, 0.00948592", \
+"0.00911678, 0.00918688, 0.00926048, 0.00934192, 0.00942336", \
+"0.00904078, 0.00909168, 0.0091536, 0.00923104, 0.00932448", \
+"0.00897885, 0.00902352, 0.00906672, 0.00913328, 0.00921072" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.000667664, -0.000646496, -0.000635552, -0.000629021, -0.000625552", \
-"-0.000710358, -0.000671514, -0.000650051, -0.000637171, -0.000629688", \
-"-0.000780654, -0.00071664, -0.000677709, -0.000652203, -0.00063767", \
-"-0.000879506, -0.000790744, -0.000727299, -0.000681494, -0.000653778", \
-"-0.000987384, -0.000893906, -0.000808254, -0.000733787, -0.000683822" );
+          values ( "-0.000671648, -0.000650242, -0.000639256, -0.00063281, -0.000629107", \
+"-0.000714672, -0.000675326, -0.000654138, -0.000641051, -0.000633608", \
+"-0.000784907, -0.000720968, -0.000681787, -0.000656122, -0.000641542", \
+"-0.00088416, -0.000795608, -0.000731806, -0.000685589, -0.000657534", \
+"-0.000992701, -0.000898835, -0.00081285, -0.000738296, -0.00068796" );
         }
       }
     }

@@ -1,6 +1,6 @@
 /* llsc__nand2_1 at corner tt (tt, 1.8 V, 27 C).
    Written by char/liberty.py from build/char/llsc__nand2_1/tt.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__nand2_1.spice (sha256 of its sorted cards 964643729622719d).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__nand2_1.spice (sha256 of its sorted cards 6d6ee7c58d836513).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
    max_capacitance: least load, over the pin's transition tables with a load axis and their input
@@ -67,20 +67,20 @@ library ("llsc__nand2_1__tt") {
   }
   cell ("llsc__nand2_1") {
     area : 6.3936;
-    cell_leakage_power : 0.000687096;
+    cell_leakage_power : 0.000687093;
     leakage_power () {
       when : "!A&!B";
-      value : 2.7403e-05;
+      value : 2.73983e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B";
-      value : 0.000204876;
+      value : 0.000204874;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B";
-      value : 0.000156917;
+      value : 0.000156912;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
@@ -112,18 +112,18 @@ library ("llsc__nand2_1__tt") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00318553;
-      rise_capacitance : 0.00318673;
-      fall_capacitance : 0.00318433;
+      capacitance : 0.00322827;
+      rise_capacitance : 0.00322973;
+      fall_capacitance : 0.00322681;
       max_transition : 1.5;
     }
     pin ("B") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00303196;
-      rise_capacitance : 0.00304393;
-      fall_capacitance : 0.00301999;
+      capacitance : 0.00307021;
+      rise_capacitance : 0.00308228;
+      fall_capacitance : 0.00305813;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -139,38 +139,38 @@ library ("llsc__nand2_1__tt") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.13724, 0.20964, 0.3267, 0.5566, 1.0125", \
-"0.16061, 0.23222, 0.3495, 0.5807, 1.0374", \
-"0.21201, 0.28249, 0.399, 0.63, 1.0881", \
-"0.31685, 0.38799, 0.5034, 0.7333, 1.1921", \
-"0.492, 0.5938, 0.717, 0.946, 1.4028" );
+          values ( "0.13752, 0.21012, 0.3271, 0.5575, 1.0129", \
+"0.16097, 0.23268, 0.3501, 0.5811, 1.0379", \
+"0.21241, 0.28284, 0.3994, 0.6304, 1.0892", \
+"0.31737, 0.38828, 0.504, 0.734, 1.1922", \
+"0.49253, 0.5941, 0.7174, 0.9464, 1.4037" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.1165, 0.20771, 0.3596, 0.6634, 1.2715", \
-"0.11654, 0.2077, 0.3597, 0.6633, 1.2715", \
-"0.11778, 0.2077, 0.3597, 0.6633, 1.2715", \
-"0.1427, 0.21598, 0.3596, 0.6633, 1.2715", \
-"0.21222, 0.2738, 0.3877, 0.6657, 1.2714" );
+          values ( "0.1169, 0.20807, 0.36, 0.664, 1.2719", \
+"0.11694, 0.2081, 0.3601, 0.664, 1.2718", \
+"0.11815, 0.2081, 0.36, 0.6639, 1.2718", \
+"0.14275, 0.21635, 0.36, 0.6636, 1.2719", \
+"0.21251, 0.2745, 0.3883, 0.6654, 1.2717" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.05033, 0.06969, 0.10144, 0.16444, 0.29021", \
-"0.06524, 0.08706, 0.11885, 0.18194, 0.30777", \
-"0.08196, 0.1138, 0.15335, 0.21716, 0.34302", \
-"0.09583, 0.14277, 0.20028, 0.28455, 0.41379", \
-"0.09452, 0.16431, 0.24897, 0.37122, 0.54611" );
+          values ( "0.05047, 0.06984, 0.10156, 0.16461, 0.29038", \
+"0.06542, 0.08721, 0.119, 0.18209, 0.30791", \
+"0.08218, 0.11398, 0.15351, 0.21731, 0.34314", \
+"0.09607, 0.14315, 0.2005, 0.28472, 0.41394", \
+"0.09484, 0.1647, 0.24928, 0.37131, 0.54629" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.03514, 0.05994, 0.1027, 0.18782, 0.35816", \
-"0.04417, 0.06471, 0.10353, 0.18782, 0.35819", \
-"0.0619, 0.08533, 0.1182, 0.19204, 0.35817", \
-"0.09274, 0.12227, 0.1614, 0.22685, 0.37005", \
-"0.14416, 0.18381, 0.23486, 0.31443, 0.44446" );
+          values ( "0.03524, 0.06006, 0.10278, 0.18794, 0.35832", \
+"0.04424, 0.06484, 0.10358, 0.18794, 0.35826", \
+"0.06198, 0.08541, 0.1183, 0.19232, 0.35826", \
+"0.0929, 0.1223, 0.16144, 0.22673, 0.37039", \
+"0.14433, 0.184, 0.2348, 0.31473, 0.44432" );
         }
       }
       timing () {
@@ -180,38 +180,38 @@ library ("llsc__nand2_1__tt") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.17316, 0.24349, 0.3587, 0.5872, 1.042", \
-"0.19748, 0.26785, 0.3834, 0.6124, 1.0677", \
-"0.24931, 0.31934, 0.4348, 0.664, 1.12", \
-"0.35584, 0.42537, 0.5405, 0.7694, 1.2255", \
-"0.55249, 0.6384, 0.7547, 0.9827, 1.4385" );
+          values ( "0.1735, 0.24384, 0.3591, 0.5876, 1.0423", \
+"0.19781, 0.26818, 0.3838, 0.6128, 1.0681", \
+"0.24962, 0.31966, 0.4351, 0.6643, 1.1204", \
+"0.35614, 0.42568, 0.5407, 0.7697, 1.2258", \
+"0.55293, 0.6387, 0.755, 0.9831, 1.4388" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.14555, 0.23698, 0.3892, 0.6933, 1.3006", \
-"0.14559, 0.23709, 0.3894, 0.6934, 1.3006", \
-"0.14545, 0.23706, 0.3894, 0.6936, 1.3007", \
-"0.15927, 0.24061, 0.3891, 0.6936, 1.3011", \
-"0.22283, 0.2868, 0.4095, 0.6939, 1.3013" );
+          values ( "0.14592, 0.23739, 0.3897, 0.6939, 1.3008", \
+"0.1459, 0.23747, 0.3897, 0.6939, 1.301", \
+"0.14587, 0.23742, 0.3897, 0.6939, 1.3008", \
+"0.15961, 0.24089, 0.3898, 0.6938, 1.3016", \
+"0.22312, 0.2871, 0.4099, 0.6941, 1.301" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.05539, 0.07467, 0.10632, 0.16931, 0.29502", \
-"0.06749, 0.08842, 0.12028, 0.18338, 0.30919", \
-"0.08377, 0.11019, 0.14671, 0.21109, 0.33712", \
-"0.10014, 0.13792, 0.18594, 0.2623, 0.39254", \
-"0.10484, 0.16192, 0.23205, 0.33549, 0.49294" );
+          values ( "0.05551, 0.0748, 0.10645, 0.16941, 0.29513", \
+"0.06762, 0.08854, 0.12041, 0.18349, 0.30931", \
+"0.08393, 0.11033, 0.14683, 0.21121, 0.33723", \
+"0.10036, 0.1381, 0.18606, 0.26244, 0.3927", \
+"0.10515, 0.16216, 0.23225, 0.33563, 0.49307" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.03486, 0.06009, 0.1027, 0.1879, 0.35813", \
-"0.03968, 0.06275, 0.1034, 0.18788, 0.35821", \
-"0.05229, 0.07524, 0.11181, 0.19078, 0.35807", \
-"0.07704, 0.10249, 0.14028, 0.21199, 0.36623", \
-"0.12055, 0.15246, 0.19644, 0.27168, 0.41306" );
+          values ( "0.03497, 0.06017, 0.10281, 0.18787, 0.35825", \
+"0.03977, 0.06282, 0.10345, 0.1878, 0.3583", \
+"0.05239, 0.07533, 0.11186, 0.19089, 0.35816", \
+"0.07717, 0.10262, 0.14044, 0.21196, 0.36638", \
+"0.12066, 0.15263, 0.19655, 0.27223, 0.41318" );
         }
       }
       internal_power () {
@@ -220,20 +220,20 @@ library ("llsc__nand2_1__tt") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00900488, 0.00930294, 0.00954126, 0.00970506, 0.00977742", \
-"0.00873558, 0.00897984, 0.00923616, 0.00948546, 0.00963648", \
-"0.0085531, 0.00871182, 0.00891324, 0.00916866, 0.00940716", \
-"0.00846328, 0.0085419, 0.00866106, 0.00884502, 0.00908424", \
-"0.00849339, 0.00849708, 0.0085284, 0.00861228, 0.0087651" );
+          values ( "0.00906244, 0.00936342, 0.00960192, 0.00977436, 0.0098406", \
+"0.00879262, 0.00903816, 0.00929844, 0.00953856, 0.0096984", \
+"0.00860812, 0.00876852, 0.00897066, 0.009225, 0.00946818", \
+"0.008519, 0.00859842, 0.00872082, 0.00890676, 0.0091431", \
+"0.00854689, 0.00855162, 0.00858204, 0.00867438, 0.00883548" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.00125337, -0.0011306, -0.00106165, -0.00101945, -0.000995567", \
-"-0.00143767, -0.00125986, -0.00114456, -0.00106661, -0.00102142", \
-"-0.00165566, -0.00144588, -0.00127907, -0.00114951, -0.00106756", \
-"-0.00183569, -0.00165321, -0.00146296, -0.00128206, -0.00114774", \
-"-0.0018842, -0.00178713, -0.00163977, -0.00144584, -0.00126714" );
+          values ( "-0.00125894, -0.00113612, -0.0010668, -0.00102437, -0.0010006", \
+"-0.0014442, -0.00126615, -0.00114991, -0.00107169, -0.00102607", \
+"-0.00166361, -0.00145284, -0.00128584, -0.00115528, -0.00107317", \
+"-0.00184484, -0.00166197, -0.00147042, -0.001288, -0.0011534", \
+"-0.00189482, -0.00179712, -0.0016488, -0.00145416, -0.00127372" );
         }
       }
       internal_power () {
@@ -242,20 +242,20 @@ library ("llsc__nand2_1__tt") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0123619, 0.0124736, 0.0125642, 0.012616, 0.0125874", \
-"0.0121673, 0.0122839, 0.0124009, 0.0124945, 0.012524", \
-"0.0120128, 0.0121095, 0.0122144, 0.0123304, 0.012386", \
-"0.0119246, 0.011981, 0.0120523, 0.0121509, 0.0122224", \
-"0.0119291, 0.0119428, 0.0119689, 0.0120103, 0.0120469" );
+          values ( "0.0124175, 0.0125305, 0.012623, 0.0126754, 0.0126614", \
+"0.0122211, 0.012339, 0.0124564, 0.0125509, 0.0125813", \
+"0.0120658, 0.0121631, 0.0122686, 0.012386, 0.0124582", \
+"0.0119768, 0.0120337, 0.0121095, 0.0122036, 0.0122954", \
+"0.011981, 0.0119956, 0.0120199, 0.0120638, 0.0121172" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.00118073, -0.00109043, -0.00104041, -0.00100896, -0.000991409", \
-"-0.00133501, -0.00119455, -0.0011058, -0.00104622, -0.00101122", \
-"-0.0015349, -0.00135469, -0.00121837, -0.0011143, -0.00104889", \
-"-0.00172768, -0.0015546, -0.00138523, -0.0012297, -0.00111749", \
-"-0.00184817, -0.00172701, -0.00157447, -0.00139192, -0.00122878" );
+          values ( "-0.00118577, -0.0010958, -0.00104558, -0.00101426, -0.000996266", \
+"-0.00134123, -0.00120066, -0.00111116, -0.00105126, -0.00101627", \
+"-0.00154184, -0.00136108, -0.00122435, -0.00111972, -0.00105396", \
+"-0.00173582, -0.00156208, -0.00139185, -0.00123547, -0.001123", \
+"-0.0018569, -0.00173522, -0.00158204, -0.00139888, -0.00123515" );
         }
       }
     }

@@ -28,6 +28,7 @@ BUILD_KEYS = (
     "devices.latch_strong.out_fingers", "devices.latch_strong.l_out_nfet", "devices.latch_strong.l_out_pfet",
     "devices.latch_strong.w_out",
     "devices.gates.l_nfet", "devices.gates.l_pfet",
+    "devices.gate_widths.llsc__nand2_1.nfet", "devices.gate_widths.llsc__nand2_1.pfet",
 )
 
 

@@ -34,6 +34,15 @@ def test_fails_on_truncated_netlist(tmp_path):
     assert rc != 0 and "truncated" in out, out
 
 
+def test_nand2_json():
+    """Two arcs, one per input, each negative unate; leakage in all four input states."""
+    for c in CORNERS:
+        d = load("llsc__nand2_1", c)["results"]
+        assert set(d) == {"delay_A_Y", "delay_B_Y", "pin_capacitance", "leakage"}
+        assert d["delay_A_Y"]["timing_sense"] == d["delay_B_Y"]["timing_sense"] == "negative_unate"
+        assert sorted(s["when"] for s in d["leakage"]["states"]) == ["!A&!B", "!A&B", "A&!B", "A&B"]
+
+
 def test_fails_on_missing_pex(tmp_path):
     repo = make_copy(tmp_path / "repo")
     rc, out = run([PY, "-m", "char.characterise", "--cell", LATCH, "--pex"], cwd=repo, timeout=120)

@@ -2,8 +2,9 @@
 node cut (tests/cases/latch_feedback_cut_sim.patch), on a missing, a truncated, a garbled and a port-swapped
 netlist, on a missing extracted netlist and on a missing Verilog model of the latch (one FAIL line naming the
 file); the latch's expected values come from the Python model and the Verilog model together (a test model,
-tests/cases/char_latch_model.v, passes, and the same model with an inverted enable is reported); the buffer and
-the tie cell pass; the swing rule at its limit. One corner failing while the other passes, planted in a copy's
+tests/cases/char_latch_model.v, passes, and the same model with an inverted enable is reported); the buffer, the
+NAND2 and the tie cell pass; the NAND2 with its VGND-side pull-down on the wrong input
+(tests/cases/functional_nand2_b_gate_on_a.patch) fails; the swing rule at its limit. One corner failing while the other passes, planted in a copy's
 spec (tests/cases/functional_ss_vdd_low.patch: checks fail at ss; functional_ss_model_missing.patch: the ss run
 stops): the gate runs both corners, prints tt's PASS and ss's FAIL, and fails.
 Every latch run includes the read of both values into a bit-line of 16 drivers (15 disabled copies of the same
@@ -99,6 +100,27 @@ def test_fails_on_missing_pex(tmp_path):
 def test_buffer_passes():
     rc, out = run([PY, "-m", "char.functional", "--cell", "llsc__buf_2"], cwd=ROOT, timeout=900)
     assert rc == 0 and verdict(out)[-1].startswith("PASS"), out
+
+
+def test_nand2_passes():
+    """The NAND2 on its CDL: all four input combinations at both corners."""
+    rc, out = run([PY, "-m", "char.functional", "--cell", "llsc__nand2_1"], cwd=ROOT, timeout=900)
+    assert rc == 0 and verdict(out)[-1].startswith("PASS"), out
+    assert "corner tt: PASS (4 checks)" in out.splitlines() and "corner ss: PASS (4 checks)" in out.splitlines()
+
+
+def test_nand2_b_gate_on_a_fails(tmp_path):
+    """tests/cases/functional_nand2_b_gate_on_a.patch: the pull-down next to VGND takes A instead of B; with A=1,
+    B=0 it fights the pull-up and Y stays low (0.15 V at tt) at both corners."""
+    repo = apply_patch(make_copy(tmp_path / "repo"), "functional_nand2_b_gate_on_a.patch")
+    rc, out = run([PY, "-m", "char.functional", "--cell", "llsc__nand2_1"], cwd=repo, timeout=900)
+    v = verdict(out)
+    rows = [l for l in out.splitlines() if l.lstrip()[:1].isdigit() and "A=1 B=0 -> Y" in l]
+    caught = rc != 0 and bool(v) and v[-1].startswith("FAIL") and len(rows) == 2 and \
+        all(not l.endswith(" ok") for l in rows)
+    record_damage("functional_nand2_b_gate_on_a: CDL XMNB gate on A", "char.functional", caught,
+                  "; ".join(r.strip() for r in rows)[:200] or (v or ["no verdict line"])[-1][:200])
+    assert caught, out
 
 
 def test_fails_on_garbled_netlist(tmp_path):

@@ -1,6 +1,6 @@
 """Gate j, the re-simulation gate (char/indep/resim.py), on the committed Liberty files and on damaged copies.
 
-- Each committed Liberty (llsc__dlxz_1, llsc__buf_2, llsc__conb_1 at tt and ss) must pass, re-simulated on a copy
+- Each committed Liberty (llsc__dlxz_1, llsc__buf_2, llsc__conb_1, llsc__nand2_1 at tt and ss) must pass, re-simulated on a copy
   of the repository that holds build/pex/<cell>.spice. A missing Liberty or netlist is a failure, not a skip.
 - Every table of the latch's tt file is checked at its fixed list of points (four corners, two ends of a
   one-axis table, and one interior point half-way between grid points, interpolated), the named arc too.
@@ -21,7 +21,7 @@
   relative band on each side, and a short disable delay at 1.02 and 0.98 times the 2 ps absolute floor.
 
 ngspice runs are kept by deck hash in build/indep/cache ($LLSC_INDEP_CACHE): a damaged copy re-runs only the
-decks its damage changes. Run time: about 6 minutes on 2 cores with an empty cache (the six committed runs),
+decks its damage changes. Run time: about 6 minutes on 2 cores with an empty cache (the eight committed runs),
 under a minute when the cache holds them (make resim fills it).
 """
 from __future__ import annotations
@@ -40,7 +40,7 @@ ENV = {"LLSC_INDEP_CACHE": str(CACHE)}
 JOBS = os.environ.get("LLSC_CHAR_JOBS") or "2"
 TIMEOUT_S = 3600                         # safety net for one gate run; a time-out is a failure
 LATCH = "llsc__dlxz_1"
-COMMITTED = [(c, k) for c in ("llsc__dlxz_1", "llsc__buf_2", "llsc__conb_1") for k in ("tt", "ss")]
+COMMITTED = [(c, k) for c in ("llsc__dlxz_1", "llsc__buf_2", "llsc__conb_1", "llsc__nand2_1") for k in ("tt", "ss")]
 INSEPARABLE = {"capacitance", "rise_capacitance", "fall_capacitance"}   # rise and fall charge are nearly equal
 EXACT = {"area", "max_transition", "max_capacitance"}                  # compared with the LEF / spec exactly
 
@@ -101,6 +101,10 @@ _SLOW_SETUP = ("at the slowest GATE and D slews (0.8 ns) the rise and fall {0} d
                "band (23 ps): the band does not reject the other edge's value")
 _DIS_TR = ("at ss and 0.25 ns the 0-to-Z and 1-to-Z disable transitions differ by 2.5 ps, under the 5% band (8 ps): "
            "the band does not reject the other edge's value")
+_NAND_FALL = ("Y fall internal energy of the NAND2 (a small negative value, about 1 fJ at tt) within twice the "
+              "band's floor (0.5% of C*VDD^2 = {0} fJ at 40 fF): halved is not rejected")
+_NAND_LEAK = ("at ss (-40 C) the NAND2's leakage in state {0} is a few fW, under the band's 10 fW floor: {1} not "
+              "rejected")
 LISTED_MISSES = [
     ("llsc__dlxz_1", "tt", "internal_power fall_power", "Z from TE, three_state_enable, point (0, 4)",
      _ENABLE_FALL + " (0.5% of C*VDD^2 = 0.65 fJ at 40 fF): halved is not rejected"),
@@ -125,6 +129,12 @@ LISTED_MISSES = [
     ("llsc__dlxz_1", "ss", "three_state_disable cell_rise", "Z from TE, three_state_disable, point (0,)",
      "at ss and 0.05 ns the disable delay is 3.5 ps, under twice the band's 2 ps floor: halved (1.8 ps) is not "
      "rejected"),
+] + [("llsc__nand2_1", k, "internal_power fall_power", f"Y from {pin}, combinational, point {pt}",
+      _NAND_FALL.format(fj)) for k, fj in (("tt", "0.65"), ("ss", "0.51")) for pin in ("A", "B")
+     for pt in ("(0, 4)", "(4, 4)")] + [
+    ("llsc__nand2_1", "ss", "leakage_power", "when !A&!B", _NAND_LEAK.format("!A&!B", "doubled and halved are")),
+    ("llsc__nand2_1", "ss", "leakage_power", "when !A&B", _NAND_LEAK.format("!A&B", "doubled and halved are")),
+    ("llsc__nand2_1", "ss", "leakage_power", "when A&!B", _NAND_LEAK.format("A&!B", "halved is")),
 ]
 
 

@@ -138,6 +138,12 @@ other edge's value); the latch's values, by point of the table (slew index, load
   twice the band's floor: halved (and at (0, 4) doubled) is not rejected (three cases).
 - ss, TE->Z three_state_disable cell_rise at (0,) (0.05 ns): 3.5 ps with the nfets at 0.18 um, under twice the
   band's 2 ps floor: halved (1.8 ps) is not rejected.
+The NAND2's (llsc__nand2_1, at the spec's provisional gate sizes), by point of the table:
+- tt and ss, Y fall internal energy from A and from B at (0, 4) and (4, 4) (load 0.04 pF): small and negative
+  (about -1.0 fJ at tt, -0.6 fJ at ss), under twice the band's floor (0.5% of C*VDD^2 = 0.65 fJ at tt, 0.51 fJ
+  at ss): halved is not rejected (eight cases).
+- ss, leakage in states !A&!B, !A&B and A&!B: 3 to 8 fW at -40 C, under the band's 10 fW floor: doubled and
+  halved (A&!B: halved) are not rejected (three cases).
 
 Block STA (`tests/test_block_sta.py::test_bitline_drivers_have_pin_capacitance[tt]`, `[ss]` and `[ffhot]`,
 strict expected failures): the latches' Liberty gives the 3-state output Z no pin capacitance, so STA leaves

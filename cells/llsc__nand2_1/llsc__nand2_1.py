@@ -222,9 +222,12 @@ def cell():
         P.pin(c, name, "li1", *box, text_xy=(track, ya))
         boxes[name] = box
         # licon.14 / licon.9+psdm.5a: poly contact to n and p diffusion
-        assert Y_PC - R.LICON_W / 2 - n_top >= R.PC_DIFF_S - 1e-9, f"{name} contact too near the n row"
-        assert p_bot - (Y_PC + R.LICON_W / 2) >= R.PC_PDIFF_S - 1e-9, f"{name} contact too near the p row"
-        assert pad[1] - n_top >= R.POLY_DIFF_S - 1e-9 and p_bot - pad[3] >= R.POLY_DIFF_S - 1e-9
+        assert Y_PC - R.LICON_W / 2 - n_top >= R.PC_DIFF_S - 1e-9, \
+            f"{name} contact too near the n row ({R.PC_DIFF_S.rule})"
+        assert p_bot - (Y_PC + R.LICON_W / 2) >= R.PC_PDIFF_S - 1e-9, \
+            f"{name} contact too near the p row ({R.PC_PDIFF_S.rule})"
+        assert pad[1] - n_top >= R.POLY_DIFF_S - 1e-9 and p_bot - pad[3] >= R.POLY_DIFF_S - 1e-9, \
+            f"{name} poly pad too near a diffusion ({R.POLY_DIFF_S.rule})"
 
     # ---- li.3 between the nets' li1 (drawn boxes), checked here so a size change fails at build time
     nets = {

@@ -221,10 +221,10 @@ library ("llsc__nand2_1__ss") {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
           values ( "0.00699883, 0.00717712, 0.00731248, 0.00740992, 0.00745296", \
-"0.00681251, 0.00697552, 0.00713792, 0.00728432, 0.00737696", \
+"0.00681251, 0.00697552, 0.00713792, 0.00728432, 0.0073768", \
 "0.00667283, 0.006788, 0.00692976, 0.00710192, 0.00725232", \
 "0.00657792, 0.00665312, 0.00674816, 0.00689392, 0.00706304", \
-"0.00651032, 0.00656112, 0.00661968, 0.00671296, 0.00685616" );
+"0.00651032, 0.00656112, 0.00661968, 0.00671296, 0.00685312" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");

@@ -102,6 +102,7 @@ Every gate ends in one line that starts with PASS or FAIL and exits nonzero on F
 | `llsc__dlxz_4` | strong D-latch: the weak latch's core, its stacked 3-state output as four fingers of W 0.42 um at L 0.18 um (36 devices) | 21 sites, 10.08 x 3.33 um |
 | `llsc__buf_2` | buffer, drive 2 (hvt pfet pull-ups) | 5 sites |
 | `llsc__conb_1` | tie cell, HI and LO through devices | 2 sites |
+| `llsc__nand2_1` | 2-input NAND, drive 1 (hvt pfet pull-ups; lengths and widths from spec devices.gates and devices.gate_widths, drawn from them) | 3 sites up to a pfet L of 0.18 um, else 4; 4 sites, 1.92 x 3.33 um at the spec's provisional sizes |
 | `llsc__tap_1` | nwell and substrate tap | see its LEF |
 | `llsc__fill_1`, `llsc__fill_2` | fillers | 1 and 2 sites |
 

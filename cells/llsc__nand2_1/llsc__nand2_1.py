@@ -1,6 +1,5 @@
-"""llsc__nand2_1: two-input NAND Y = !(A & B), drive 1; three sites (1.44 um) wide at the shortest pull-up
-lengths, four sites (1.92 um) from a pull-up length of 0.19 um on (the width is computed from the sizes, see
-n_sites()).
+"""llsc__nand2_1: two-input NAND Y = !(A & B), drive 1; three sites (1.44 um) wide up to a pull-up length of
+0.18 um, four sites (1.92 um) above it (n_sites() computes the width from the sizes).
 
 Circuit (the same as llsc__nand2_1.cdl): two series pull-downs from Y to VGND, MNA (gate A, drain Y) and MNB
 (gate B, source VGND), joined by the internal node N1; two parallel pull-ups MPA (gate A) and MPB (gate B)
@@ -8,16 +7,15 @@ from VPWR to Y. Pull-ups sky130_fd_pr__pfet_01v8_hvt (under the template's hvtp)
 sky130_fd_pr__nfet_01v8.
 
 Sizes, and why: every size is read from the specification, so that a change there rebuilds the cell without
-an edit here:
-  - channel lengths: devices.gates.l_nfet and devices.gates.l_pfet, the lengths the logic gates share. The
-    gates' sizing study (report "Gate sizing", leakage against delay at cell level) chooses them: a length
-    stretched past the minimum cuts the off-state leakage of the stack and of the hvt pull-ups, at the cost
-    of drive.
+an edit here (the CDL states them literally; tests/test_gates_cdl_sizes.py fails when the two differ):
+  - channel lengths: devices.gates.l_nfet and devices.gates.l_pfet, the lengths the logic gates share;
   - widths: devices.gate_widths.llsc__nand2_1.nfet (both pull-downs the same) and .pfet (both pull-ups the
-    same), from the same study. The two series pull-downs each carry the full pull-down current, so the
-    nfet is drawn at least as wide as a single inverter's would be; the pull-ups act alone (one input low
-    is enough to raise Y), so each is sized as an inverter's pull-up. No width is below spec
-    devices.w_min_long (0.42 um; below it Magic extracts special_* devices under areaid.sc).
+    same).
+The gates' sizing study (leakage against delay at cell level) chooses these values; until it lands, the spec's
+values are provisional (nfet L 0.18, hvt pfet L 0.30, both W 0.64 at this writing), lengths stretched past the
+minimum, as for the latch, to cut the off-state leakage at the cost of drive. No width is below spec
+devices.w_min_long (0.42 um; below it Magic extracts special_* devices under areaid.sc). A drives the pull-down
+next to Y, B the one next to VGND.
 The drawing holds for nfet L 0.15 to 0.18, pfet L 0.15 to 0.35, nfet W 0.42 to 0.84 and pfet W 0.42 to 1.00
 (asserts below name the rule that fails outside it).
 

@@ -148,6 +148,13 @@ The OAI21 (llsc__o21ai_1, at the spec's provisional gate sizes, before the gates
 - ss (-40 C), leakage of the states !A1&!A2&!B1, !A1&!A2&B1, !A1&A2&!B1, A1&!A2&!B1 and A1&A2&!B1: 2.5 to 8.4 fW,
   under the band's 1e-5 nW (10 fW) floor: doubled and halved are not rejected (five cases).
 
+The NAND2's (llsc__nand2_1, at the spec's provisional gate sizes), by point of the table:
+- tt and ss, Y fall internal energy from A and from B at (0, 4) and (4, 4) (load 0.04 pF): small and negative
+  (about -1.0 fJ at tt, -0.6 fJ at ss), under twice the band's floor (0.5% of C*VDD^2 = 0.65 fJ at tt, 0.51 fJ
+  at ss): halved is not rejected (eight cases).
+- ss, leakage in states !A&!B, !A&B and A&!B: 3 to 8 fW at -40 C, under the band's 10 fW floor: doubled and
+  halved (A&!B: halved) are not rejected (three cases).
+
 Block STA (`tests/test_block_sta.py::test_bitline_drivers_have_pin_capacitance[tt]`, `[ss]` and `[ffhot]`,
 strict expected failures): the latches' Liberty gives the 3-state output Z no pin capacitance, so STA leaves
 the disabled drivers' off-state capacitance out of each shared net's load.

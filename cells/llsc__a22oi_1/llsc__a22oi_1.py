@@ -1,0 +1,322 @@
+"""llsc__a22oi_1: 2-2 AND-OR-invert Y = !((A1 & A2) | (B1 & B2)), drive 1.
+
+Circuit (the same as llsc__a22oi_1.cdl): pull-down two series pairs in parallel from Y to VGND, Y - A1 - na -
+A2 - VGND (MNA1, MNA2) and Y - B1 - nb - B2 - VGND (MNB1, MNB2); pull-up the parallel pair A1 || A2 (MPA1,
+MPA2) from VPWR to the node p, in series with the parallel pair B1 || B2 (MPB1, MPB2) from p to Y. Pull-ups
+sky130_fd_pr__pfet_01v8_hvt (under the template's hvtp), pull-downs sky130_fd_pr__nfet_01v8.
+
+Sizes: read from spec/library.yaml when the cell is built, never typed here: every nfet at devices.gates.l_nfet
+and devices.gate_widths.llsc__a22oi_1.nfet, every pfet at devices.gates.l_pfet and
+devices.gate_widths.llsc__a22oi_1.pfet. The lengths and widths are chosen at cell level by the gates'
+leakage-against-delay study (reports/gate_sizing.md); until it lands the spec's numbers are provisional
+(nfet L 0.18, hvt pfet L 0.30, nfet W 0.64, pfet W 0.84). The floor plan below is parametric: it is laid out
+for the spec's numbers each build, and the site count is the fewest that hold it (six sites, 2.88 um, at the
+provisional sizes). The CDL states the same numbers literally; tests/test_gates_a22oi.py fails when they
+differ from the spec's.
+
+Floor plan (origin at the lower-left corner of the cell box; vertical poly gates, L along x). Four gate
+columns, left to right A2, A1, B1, B2, shared by both rows (each row's gate at its own L on the column's
+centre line; between the rows the column is l_nfet wide):
+  n row (one strip):  [VGND] A2 (na) A1 [Y] B1 (nb) B2 [VGND]      ( ) plain diffusion, [ ] contacted
+  p row (one strip):  [p]  A2 [VPWR] A1 [p]  B1 [Y]  B2 [p]
+The series nodes na and nb are plain diffusion between their two gates (nameable regions of their own).
+The column pitch is max(l_nfet, l_pfet) + 0.28 (a contact between gates, licon.11 + licon.1 + licon.11),
+except B1 to B2, which is wider where needed so that the Y strap passes between the B1 and B2 poly contacts
+(li.3 from both pads, whose poly keeps poly.2 from the neighbouring columns).
+Routing, all on li1 (met1: the template's rails only):
+  - VGND: the two end contacts of the n row down to the rail; VPWR: the p contact between A2 and A1 up to
+    the rail (its licons in the upper part of the strip);
+  - p: the three p contacts joined by a link below the VPWR contact (first and second) and a link above the
+    strip, under the VPWR rail, over the Y contact (second and third);
+  - Y: the n contact between A1 and B1 runs right on a bar along met1 track 2 (over the n row) to the plain
+    nb region's centre line, and from there a strap goes straight up to the p contact between B1 and B2
+    (its licons in the lower part of the strip, under the upper p link);
+  - inputs: one poly contact per column between the rows (at one height, li.3 above the n row's li1); its
+    li1 pad rises to a bar on met1 track 4 that reaches an li1 x track.
+Pins (li1 pin shapes, each holding an li1 x track / met1 y track crossing with an mcon and 0.02 um of li1 to
+spare): A1, A2, B1, B2 on met1 track 4 (y 1.665), Y on met1 track 2 (y 0.925). VGND, VPWR, VPB, VNB from the
+template. The vertical plan (rows, contact height, links) is computed from the widths, with asserts where it
+no longer holds; tests/test_gates_a22oi.py builds the cell at the corners of the study's size ranges.
+"""
+from __future__ import annotations
+
+import math
+
+import tech  # noqa: F401
+from tech import prims as P
+from tech import rules as R
+from tech.spec import load as load_spec
+from tech.template import geometry, li1_track_x, llsc_cell, met1_track_y, new_cell
+
+NAME = "llsc__a22oi_1"
+INPUTS = ("A2", "A1", "B1", "B2")          # gate columns, left to right
+
+# drawing numbers (um), from the kit rules in tech.rules
+HL = R.LI_W / 2                            # half li1 width (0.085)
+HC = R.LICON_W / 2                         # half licon (0.085)
+SP_LI = float(R.LI_S)                      # li.3
+SP_PO = float(R.POLY_S)                    # poly.2
+PAD_HX = HC + R.POLY_ENC_LICON             # poly pad half width across (0.135)
+PAD_HY = HC + R.POLY_ENC_LICON_DIR         # poly pad half height along (0.165)
+ACCESS = R.MCON_W / 2 + 0.02               # li1 half width around an access point (mcon + 0.02 to spare)
+BAR_H = 0.115                              # pin bars 0.23 tall around their met1 track
+END = float(R.DIFF_EXT_CONTACTED)          # 0.265: contacted diffusion end past the gate
+GAP_C = P.GAP_CONTACTED                    # 0.28: gate to gate across a contact
+EDGE_DIFF = float(R.DIFF_S) / 2            # 0.135: diffusion from the cell edge (half of diff/tap.3)
+EDGE_PO = SP_PO / 2                        # poly from the cell edge
+EDGE_LI = SP_LI / 2                        # li1 from the cell edge
+POLY_EDGE_Y = SP_PO / 2                    # poly ends from the top / bottom cell edge (flipped rows)
+SLOT_P = R.LICON_W + R.LICON_S             # licon pitch in a contact column (0.34)
+K_PIN = 4                                  # met1 track of the input pin bars
+K_Y = 2                                    # met1 track of the Y bar
+
+
+def _s(v: float) -> float:
+    """Round to the 5 nm grid."""
+    return round(round(v / 0.005) * 0.005, 3)
+
+
+def _up(v: float) -> float:
+    return round(math.ceil(round(v / 0.005, 6)) * 0.005, 3)
+
+
+def _dn(v: float) -> float:
+    return round(math.floor(round(v / 0.005, 6)) * 0.005, 3)
+
+
+def sizes() -> dict:
+    """Lengths and widths from the spec (devices.gates, devices.gate_widths.llsc__a22oi_1)."""
+    d = load_spec()["devices"]
+    w = d["gate_widths"][NAME]
+    return {"ln": float(d["gates"]["l_nfet"]), "lp": float(d["gates"]["l_pfet"]),
+            "wn": float(w["nfet"]), "wp": float(w["pfet"])}
+
+
+def _slots(y0: float, w: float) -> list[float]:
+    """Bottom y of each licon of a full contact column over the diffusion y0..y0+w (centred, licon.5c)."""
+    return [_s(y0 + o - HC) for o in P._licon_column(w)]
+
+
+def _column(c, x: float, licon_bottoms: list[float], li_lo: float, li_hi: float) -> None:
+    """licons at x with the given bottoms, and an li1 strip x +- 0.085 from li_lo to li_hi over them."""
+    for yb in licon_bottoms:
+        P.rect(c, "licon1", x - HC, yb, x + HC, yb + R.LICON_W)
+    assert li_lo <= min(licon_bottoms) - R.LI_ENC_LICON_DIR + 1e-9
+    assert li_hi >= max(licon_bottoms) + R.LICON_W + R.LI_ENC_LICON_DIR - 1e-9
+    P.rect(c, "li1", x - HL, li_lo, x + HL, li_hi)
+
+
+def _gap(a: tuple, b: tuple) -> float:
+    """Distance between two x intervals (negative if they overlap)."""
+    return max(a[0], b[0]) - min(a[1], b[1])
+
+
+def vertical_plan(z: dict, H: float) -> dict:
+    """The y numbers of the rows, the input contacts, the pin bars and the p links."""
+    rail_li_top = geometry()["rail_li_w"] / 2                       # 0.085
+    rail_li_bot_top = H - geometry()["rail_li_w"] / 2                 # 3.245
+    v = {}
+    # n row: as low as poly.8 below it allows, with the Y contact's li1 li.3 above the VGND rail li1
+    first = P._licon_column(z["wn"])[0] - HC
+    yn0 = max(POLY_EDGE_Y + R.POLY_EXT_GATE, rail_li_top + SP_LI - (first - R.LI_ENC_LICON_DIR))
+    v["yn0"] = _up(yn0)
+    v["yn1"] = _s(v["yn0"] + z["wn"])
+    v["n_slots"] = _slots(v["yn0"], z["wn"])
+    v["n_li_top"] = _s(v["n_slots"][-1] + R.LICON_W + R.LI_ENC_LICON_DIR)
+    v["n_li_bot"] = _s(v["n_slots"][0] - R.LI_ENC_LICON_DIR)
+    # Y bar on met1 track 2
+    yk2 = met1_track_y(K_Y)
+    v["ybar"] = (_s(yk2 - BAR_H), _s(yk2 + BAR_H))
+    # input contacts: licon.14 above the n diffusion, their li1 pads li.3 above the n row's li1 and the Y bar
+    yc = max(v["yn1"] + R.PC_DIFF_S + HC, v["n_li_top"] + SP_LI + PAD_HY, v["ybar"][1] + SP_LI + PAD_HY)
+    v["yc"] = _up(yc)
+    yk4 = met1_track_y(K_PIN)
+    v["pbar"] = (_s(yk4 - BAR_H), _s(yk4 + BAR_H))
+    assert v["yc"] + HC <= v["pbar"][1], "input contact above its pin bar"
+    # p row: the highest position (5 nm steps) where every condition holds
+    top_link = (_s(rail_li_bot_top - SP_LI - R.LI_W), _s(rail_li_bot_top - SP_LI))     # 2.905 .. 3.075
+    y_li_min = v["pbar"][1] + SP_LI                                  # p-row li1 above the pin bars
+    y_top_max = H - POLY_EDGE_Y - R.POLY_EXT_GATE                    # p gate ends 0.105 below the cell top
+    yp0 = _dn(y_top_max - z["wp"])
+    found = None
+    while yp0 >= v["yc"] + HC + R.PC_PDIFF_S - 1e-9:
+        slots = _slots(yp0, z["wp"])
+        y_slots = [s for s in slots if s + R.LICON_W + R.LI_ENC_LICON_DIR <= top_link[0] - SP_LI + 1e-9]
+        vp_slots = [s for s in slots
+                    if s - R.LI_ENC_LICON_DIR - SP_LI - R.LI_W >= y_li_min - 1e-9]
+        ok = (y_slots and vp_slots and slots[0] - R.LI_ENC_LICON_DIR >= y_li_min - 1e-9)
+        if ok:
+            found = (yp0, slots, y_slots, vp_slots)
+            break
+        yp0 = _s(yp0 - 0.005)
+    assert found, f"no p-row position holds the Y and VPWR contacts and the p links for pfet W {z['wp']}"
+    yp0, slots, y_slots, vp_slots = found
+    v["yp0"], v["yp1"] = yp0, _s(yp0 + z["wp"])
+    v["p_slots"], v["y_slots"], v["vp_slots"] = slots, y_slots, vp_slots
+    v["vp_li_bot"] = _s(min(vp_slots) - R.LI_ENC_LICON_DIR)
+    v["low_link"] = (_s(v["vp_li_bot"] - SP_LI - R.LI_W), _s(v["vp_li_bot"] - SP_LI))
+    v["top_link"] = top_link
+    v["p_li_bot"] = _s(slots[0] - R.LI_ENC_LICON_DIR)
+    v["p_li_top"] = _s(slots[-1] + R.LICON_W + R.LI_ENC_LICON_DIR)
+    v["y_li_top"] = _s(max(y_slots) + R.LICON_W + R.LI_ENC_LICON_DIR)
+    assert v["p_li_top"] <= top_link[1] + 1e-9
+    # the pads keep poly.2 from the p gates (which are l_pfet wide) and the n gates are as wide as the band poly
+    assert v["yc"] + PAD_HY + SP_PO <= v["yp0"] - R.POLY_EXT_GATE + 1e-9, "input pads too near the p gates"
+    return v
+
+
+def _tracks_near(x: float, W: float) -> list[float]:
+    k = int((x - li1_track_x(0)) // (li1_track_x(1) - li1_track_x(0)))
+    out = []
+    for kk in (k - 1, k, k + 1, k + 2):
+        t = li1_track_x(kk)
+        if kk >= 0 and t + ACCESS <= W - EDGE_LI + 1e-9:
+            out.append(t)
+    return out
+
+
+def horizontal_plan(z: dict, site_w: float, n_max: int = 12) -> dict:
+    """Column centres, input contact x, pin tracks and site count: the fewest sites, then the leftmost
+    position (5 nm steps), that satisfy the rules listed in the asserts of _try."""
+    lmax = max(z["ln"], z["lp"])
+    base = _up(lmax + GAP_C)
+    half_end = _s(lmax / 2 + END)                 # column centre to the diffusion end (either row)
+    for n in range(1, n_max + 1):
+        W = round(n * site_w, 3)
+        for extra in range(0, 41):                # B1..B2 pitch widening, 5 nm steps
+            p23 = _s(base + 0.005 * extra)
+            span = 2 * base + p23
+            xs = _s(EDGE_DIFF + half_end)
+            while xs + span + half_end <= W - EDGE_DIFF + 1e-9:
+                h = _try(z, W, xs, (base, base, p23))
+                if h:
+                    h["n_sites"] = n
+                    return h
+                xs = _s(xs + 0.005)
+    raise AssertionError(f"no floor plan in {n_max} sites for {z}")
+
+
+def _try(z: dict, W: float, x0: float, pitches: tuple) -> dict | None:
+    X = [x0]
+    for p in pitches:
+        X.append(_s(X[-1] + p))
+    lb = z["ln"]                                  # band poly width (the n gate's)
+    xy = _s((X[2] + X[3]) / 2)                    # Y strap (p contact between B1 and B2)
+    y_li = (xy - HL, xy + HL)
+    # contact x: on the column, except B1 / B2, pushed off the Y strap by li.3
+    cx = list(X)
+    cx[2] = min(X[2], _dn(xy - HL - SP_LI - HL))
+    cx[3] = max(X[3], _up(xy + HL + SP_LI + HL))
+    poly = []
+    for i in range(4):
+        lo = min(X[i] - lb / 2, cx[i] - PAD_HX)
+        hi = max(X[i] + lb / 2, cx[i] + PAD_HX)
+        if lo < EDGE_PO - 1e-9 or hi > W - EDGE_PO + 1e-9:
+            return None
+        poly.append((lo, hi))
+    lmax = max(z["ln"], z["lp"])
+    for i in range(4):
+        for j in range(4):
+            if i != j and _gap(poly[i], (X[j] - lmax / 2, X[j] + lmax / 2)) < SP_PO - 1e-9:
+                return None
+            if i < j and _gap(poly[i], poly[j]) < SP_PO - 1e-9:
+                return None
+    # pin bars: each from its contact pad to a track, li.3 from each other and from the Y strap
+    pads = [(cx[i] - HL, cx[i] + HL) for i in range(4)]
+    best = None
+    cands = [_tracks_near(cx[i], W) for i in range(4)]
+    for t0 in cands[0]:
+        for t1 in cands[1]:
+            for t2 in cands[2]:
+                for t3 in cands[3]:
+                    ts = (t0, t1, t2, t3)
+                    bars = [(min(pads[i][0], ts[i] - ACCESS), max(pads[i][1], ts[i] + ACCESS)) for i in range(4)]
+                    if bars[0][0] < EDGE_LI - 1e-9 or bars[3][1] > W - EDGE_LI + 1e-9:
+                        continue
+                    segs = bars + [y_li]
+                    if any(_gap(a, b) < SP_LI - 1e-9 for k, a in enumerate(segs) for b in segs[k + 1:]):
+                        continue
+                    cost = sum(b[1] - b[0] for b in bars)
+                    if best is None or cost < best[0] - 1e-9:
+                        best = (cost, ts, bars)
+    if best is None:
+        return None
+    return {"X": X, "cx": cx, "xy": xy, "tracks": best[1], "bars": best[2], "W": W}
+
+
+@llsc_cell(NAME)
+def cell():
+    z = sizes()
+    g0 = geometry()
+    v = vertical_plan(z, g0["height"])
+    h = horizontal_plan(z, g0["site_w"])
+    c, g = new_cell(NAME, h["n_sites"])
+    H, W = g["height"], g["width"]
+    assert abs(W - h["W"]) < 1e-9
+    X, cx, xy = h["X"], h["cx"], h["xy"]
+    ln, lp = z["ln"], z["lp"]
+
+    # ---- diffusion strips and gates
+    P.rect(c, "diff", _s(X[0] - ln / 2 - END), v["yn0"], _s(X[3] + ln / 2 + END), v["yn1"])
+    P.rect(c, "diff", _s(X[0] - lp / 2 - END), v["yp0"], _s(X[3] + lp / 2 + END), v["yp1"])
+    for x in X:
+        P.rect(c, "poly", _s(x - ln / 2), _s(v["yn0"] - R.POLY_EXT_GATE), _s(x + ln / 2), _s(v["yp0"] - R.POLY_EXT_GATE))
+        P.rect(c, "poly", _s(x - lp / 2), _s(v["yp0"] - R.POLY_EXT_GATE), _s(x + lp / 2), _s(v["yp1"] + R.POLY_EXT_GATE))
+    # contact columns' centres: ends licon.11 from the gate, inner ones half-way between the gates
+    def sd_x(l):
+        return [_s(X[0] - l / 2 - R.LICON_GATE_S - HC)] + [_s((a + b) / 2) for a, b in zip(X[:-1], X[1:])] \
+            + [_s(X[3] + l / 2 + R.LICON_GATE_S + HC)]
+    nx, px = sd_x(ln), sd_x(lp)
+    assert abs(nx[2] - px[2]) < 1e-9 and abs(px[3] - xy) < 1e-9
+
+    # ---- n row: VGND at both ends, Y between A1 and B1; na, nb plain
+    for i in (0, 4):
+        _column(c, nx[i], v["n_slots"], 0.0, v["n_li_top"])
+    # Y bar on met1 track 2: from the Y contact to the strap, widened to reach an li1 x track
+    lo, hi = _s(nx[2] - HL), _s(xy + HL)
+    t_y = None
+    left_lim, right_lim = _s(nx[0] + HL + SP_LI), _s(nx[4] - HL - SP_LI)
+    for k in range(0, 40):
+        t = li1_track_x(k)
+        if t - ACCESS >= left_lim - 1e-9 and t + ACCESS <= right_lim + 1e-9:
+            cand = (min(lo, _s(t - ACCESS)), max(hi, _s(t + ACCESS)))
+            if t_y is None or cand[1] - cand[0] < t_y[1][1] - t_y[1][0]:
+                t_y = (t, cand)
+    assert t_y is not None, "no li1 x track for the Y pin between the VGND contacts"
+    ybar = t_y[1]
+    _column(c, nx[2], v["n_slots"], v["n_li_bot"], max(v["n_li_top"], v["ybar"][1]))
+    P.rect(c, "li1", ybar[0], v["ybar"][0], ybar[1], v["ybar"][1])
+    P.pin(c, "Y", "li1", ybar[0], v["ybar"][0], ybar[1], v["ybar"][1], text_xy=(t_y[0], met1_track_y(K_Y)))
+
+    # ---- p row
+    ps = v["p_slots"]
+    # VPWR between A2 and A1: upper licons, li1 up to the rail
+    _column(c, px[1], v["vp_slots"], v["vp_li_bot"], H)
+    # p: first and second contact joined by the low link, second and third by the top link
+    low, top = v["low_link"], v["top_link"]
+    _column(c, px[0], ps, min(low[0], v["p_li_bot"]), v["p_li_top"])
+    _column(c, px[2], ps, min(low[0], v["p_li_bot"]), top[1])
+    _column(c, px[4], ps, v["p_li_bot"], top[1])
+    P.rect(c, "li1", _s(px[0] - HL), low[0], _s(px[2] + HL), low[1])
+    P.rect(c, "li1", _s(px[2] - HL), top[0], _s(px[4] + HL), top[1])
+    # Y contact between B1 and B2: lower licons; the strap runs down to the Y bar
+    _column(c, px[3], v["y_slots"], v["ybar"][0], v["y_li_top"])
+
+    # ---- inputs: poly contact per column, li1 pad up to the pin bar on met1 track 4
+    yc = v["yc"]
+    pb = v["pbar"]
+    for i, name in enumerate(INPUTS):
+        pc = P.poly_contact(c, cx[i], yc, pad="v", li="v")
+        if abs(cx[i] - X[i]) > 1e-9:            # poly bridge from the column to the pad
+            P.rect(c, "poly", min(X[i] - ln / 2, cx[i]), pc["poly"][1], max(X[i] + ln / 2, cx[i]), pc["poly"][3])
+        P.rect(c, "li1", _s(cx[i] - HL), pc["li1"][1], _s(cx[i] + HL), pb[1])
+        b0, b1 = h["bars"][i]
+        P.rect(c, "li1", _s(b0), pb[0], _s(b1), pb[1])
+        P.pin(c, name, "li1", _s(b0), pb[0], _s(b1), pb[1], text_xy=(h["tracks"][i], met1_track_y(K_PIN)))
+
+    P.finish(c)
+    return c
+
+
+if __name__ == "__main__":
+    cell().show()

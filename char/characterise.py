@@ -21,7 +21,7 @@ from pathlib import Path
 
 from char import bitline, cells, netlist
 from char.arcs import constraint, delay, edge, leakage, pincap, power, tristate
-from char.arcs.common import PREP_GAP_NS, T_FIRST
+from char.arcs.common import PREP_GAP_NS, T_FIRST, WINDOW_NS
 from char.run import CharError, parse_results, run_deck
 from signoff.common import spec_for_cell
 
@@ -72,7 +72,8 @@ def comb_jobs(sp, corner, prof, net):
     for out, expr in prof["functions"].items():
         for pin in prof["inputs"]:
             held, positive, sense = cells.sensitise(expr, prof["inputs"], pin)
-            jobs.append(delay.build(sp, corner, prof["cell"], net, pin, out, held, positive, "combinational", sense))
+            jobs.append(delay.build(sp, corner, prof["cell"], net, pin, out, held, positive, "combinational", sense,
+                                    min_window_ns=WINDOW_NS, from_op=True))
     for pin in prof["inputs"]:
         expr = next(iter(prof["functions"].values()))
         held, _, _ = cells.sensitise(expr, prof["inputs"], pin)

@@ -1,7 +1,8 @@
 """Gate j, the re-simulation gate (char/indep/resim.py), on the committed Liberty files and on damaged copies.
 
-- Each committed Liberty (llsc__dlxz_1, llsc__buf_2, llsc__conb_1 at tt and ss) must pass, re-simulated on a copy
-  of the repository that holds build/pex/<cell>.spice. A missing Liberty or netlist is a failure, not a skip.
+- Each committed Liberty (llsc__dlxz_1, llsc__buf_2, llsc__conb_1, llsc__a22oi_1 at tt and ss) must pass,
+  re-simulated on a copy of the repository that holds build/pex/<cell>.spice. A missing Liberty or netlist is
+  a failure, not a skip.
 - Every table of the latch's tt file is checked at its fixed list of points (four corners, two ends of a
   one-axis table, and one interior point half-way between grid points, interpolated), the named arc too.
 - On the results of those runs: every checked value's band rejects the value doubled and halved, the other
@@ -40,7 +41,7 @@ ENV = {"LLSC_INDEP_CACHE": str(CACHE)}
 JOBS = os.environ.get("LLSC_CHAR_JOBS") or "2"
 TIMEOUT_S = 3600                         # safety net for one gate run; a time-out is a failure
 LATCH = "llsc__dlxz_1"
-COMMITTED = [(c, k) for c in ("llsc__dlxz_1", "llsc__buf_2", "llsc__conb_1") for k in ("tt", "ss")]
+COMMITTED = [(c, k) for c in ("llsc__dlxz_1", "llsc__buf_2", "llsc__conb_1", "llsc__a22oi_1") for k in ("tt", "ss")]
 INSEPARABLE = {"capacitance", "rise_capacitance", "fall_capacitance"}   # rise and fall charge are nearly equal
 EXACT = {"area", "max_transition", "max_capacitance"}                  # compared with the LEF / spec exactly
 
@@ -101,6 +102,8 @@ _SLOW_SETUP = ("at the slowest GATE and D slews (0.8 ns) the rise and fall {0} d
                "band (23 ps): the band does not reject the other edge's value")
 _DIS_TR = ("at ss and 0.25 ns the 0-to-Z and 1-to-Z disable transitions differ by 2.5 ps, under the 5% band (8 ps): "
            "the band does not reject the other edge's value")
+_AOI_FALL = ("AOI22 B1/B2->Y fall internal energy at 0.05 ns into 40 fF (a small negative value, about -1.2 fJ at "
+             "tt and -0.8 fJ at ss) within twice the band's floor (0.5% of C*VDD^2 = {0} fJ): halved is not rejected")
 LISTED_MISSES = [
     ("llsc__dlxz_1", "tt", "internal_power fall_power", "Z from TE, three_state_enable, point (0, 4)",
      _ENABLE_FALL + " (0.5% of C*VDD^2 = 0.65 fJ at 40 fF): halved is not rejected"),
@@ -125,7 +128,23 @@ LISTED_MISSES = [
     ("llsc__dlxz_1", "ss", "three_state_disable cell_rise", "Z from TE, three_state_disable, point (0,)",
      "at ss and 0.05 ns the disable delay is 3.5 ps, under twice the band's 2 ps floor: halved (1.8 ps) is not "
      "rejected"),
-]
+    ("llsc__a22oi_1", "tt", "internal_power fall_power", "Y from B1, combinational, point (0, 4)",
+     _AOI_FALL.format("0.65")),
+    ("llsc__a22oi_1", "tt", "internal_power fall_power", "Y from B2, combinational, point (0, 4)",
+     _AOI_FALL.format("0.65")),
+    ("llsc__a22oi_1", "ss", "internal_power fall_power", "Y from B1, combinational, point (0, 4)",
+     _AOI_FALL.format("0.51")),
+    ("llsc__a22oi_1", "ss", "internal_power fall_power", "Y from B2, combinational, point (0, 4)",
+     _AOI_FALL.format("0.51")),
+    ("llsc__a22oi_1", "ss", "internal_power fall_power", "Y from B1, combinational, point (4, 4)",
+     _AOI_FALL.format("0.51").replace("0.05 ns", "0.8 ns")),
+    ("llsc__a22oi_1", "ss", "internal_power fall_power", "Y from B2, combinational, point (4, 4)",
+     _AOI_FALL.format("0.51").replace("0.05 ns", "0.8 ns")),
+] + [("llsc__a22oi_1", "ss", "leakage_power", f"when {w}",
+      "AOI22 leakage at ss (-40 C) in ten of its sixteen states: 5 to 13 fW, within twice the band's 0.01 pW floor: "
+      "halved (and under 10 fW doubled) is not rejected")
+     for w in ("!A1&!A2&!B1&!B2", "!A1&!A2&!B1&B2", "!A1&!A2&B1&!B2", "!A1&A2&!B1&!B2", "!A1&A2&!B1&B2",
+               "!A1&A2&B1&!B2", "A1&!A2&!B1&!B2", "A1&!A2&!B1&B2", "A1&!A2&B1&!B2", "A1&A2&!B1&!B2")]
 
 
 def miss_id(m) -> str:

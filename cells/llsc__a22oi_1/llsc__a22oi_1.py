@@ -144,7 +144,8 @@ def vertical_plan(z: dict, H: float) -> dict:
         y_slots = [s for s in slots if s + R.LICON_W + R.LI_ENC_LICON_DIR <= top_link[0] - SP_LI + 1e-9]
         vp_slots = [s for s in slots
                     if s - R.LI_ENC_LICON_DIR - SP_LI - R.LI_W >= y_li_min - 1e-9]
-        ok = (y_slots and vp_slots and slots[0] - R.LI_ENC_LICON_DIR >= y_li_min - 1e-9)
+        ok = (y_slots and vp_slots and slots[0] - R.LI_ENC_LICON_DIR >= y_li_min - 1e-9
+              and slots[-1] + R.LICON_W + R.LI_ENC_LICON_DIR <= top_link[1] + 1e-9)
         if ok:
             found = (yp0, slots, y_slots, vp_slots)
             break
@@ -176,23 +177,32 @@ def _tracks_near(x: float, W: float) -> list[float]:
 
 
 def horizontal_plan(z: dict, site_w: float, n_max: int = 12) -> dict:
-    """Column centres, input contact x, pin tracks and site count: the fewest sites, then the leftmost
-    position (5 nm steps), that satisfy the rules listed in the asserts of _try."""
+    """Column centres, input contact x, pin tracks and site count: the fewest sites, then the narrowest B1..B2
+    pitch, the narrowest A1..B1 pitch and the leftmost position (5 nm steps each) that satisfy the checks of
+    _try. A2..A1 keeps the contacted pitch max(l_nfet, l_pfet) + 0.28, at least the 0.48 that two poly-contact
+    pads side by side need."""
     lmax = max(z["ln"], z["lp"])
     base = _up(lmax + GAP_C)
     half_end = _s(lmax / 2 + END)                 # column centre to the diffusion end (either row)
+    p01 = max(base, _up(2 * PAD_HX + SP_PO))      # A2 and A1 pads side by side keep poly.2
     for n in range(1, n_max + 1):
         W = round(n * site_w, 3)
-        for extra in range(0, 41):                # B1..B2 pitch widening, 5 nm steps
-            p23 = _s(base + 0.005 * extra)
-            span = 2 * base + p23
-            xs = _s(EDGE_DIFF + half_end)
-            while xs + span + half_end <= W - EDGE_DIFF + 1e-9:
-                h = _try(z, W, xs, (base, base, p23))
-                if h:
-                    h["n_sites"] = n
-                    return h
-                xs = _s(xs + 0.005)
+        for e23 in range(0, 61):
+            p23 = _s(base + 0.005 * e23)
+            # B1's contact moves left off the Y strap (half-way between B1 and B2) by li.3; its pad then keeps
+            # poly.2 from the A1 column and from A1's pad
+            d2 = min(0.0, _dn(p23 / 2 - HL - SP_LI - HL))
+            p12_min = _up(max(base, 2 * PAD_HX + SP_PO - d2, lmax / 2 + SP_PO + PAD_HX - d2))
+            for e12 in range(0, 21):
+                p12 = _s(p12_min + 0.005 * e12)
+                span = p01 + p12 + p23
+                xs = _s(EDGE_DIFF + half_end)
+                while xs + span + half_end <= W - EDGE_DIFF + 1e-9:
+                    h = _try(z, W, xs, (p01, p12, p23))
+                    if h:
+                        h["n_sites"] = n
+                        return h
+                    xs = _s(xs + 0.005)
     raise AssertionError(f"no floor plan in {n_max} sites for {z}")
 
 
@@ -221,27 +231,34 @@ def _try(z: dict, W: float, x0: float, pitches: tuple) -> dict | None:
                 return None
             if i < j and _gap(poly[i], poly[j]) < SP_PO - 1e-9:
                 return None
-    # pin bars: each from its contact pad to a track, li.3 from each other and from the Y strap
+    # pin bars: each from its contact pad to a track, li.3 from each other and from the Y strap; chosen left
+    # to right, each the narrowest that keeps li.3 from the one before (and the Y strap)
     pads = [(cx[i] - HL, cx[i] + HL) for i in range(4)]
-    best = None
     cands = [_tracks_near(cx[i], W) for i in range(4)]
-    for t0 in cands[0]:
-        for t1 in cands[1]:
-            for t2 in cands[2]:
-                for t3 in cands[3]:
-                    ts = (t0, t1, t2, t3)
-                    bars = [(min(pads[i][0], ts[i] - ACCESS), max(pads[i][1], ts[i] + ACCESS)) for i in range(4)]
-                    if bars[0][0] < EDGE_LI - 1e-9 or bars[3][1] > W - EDGE_LI + 1e-9:
-                        continue
-                    segs = bars + [y_li]
-                    if any(_gap(a, b) < SP_LI - 1e-9 for k, a in enumerate(segs) for b in segs[k + 1:]):
-                        continue
-                    cost = sum(b[1] - b[0] for b in bars)
-                    if best is None or cost < best[0] - 1e-9:
-                        best = (cost, ts, bars)
-    if best is None:
+
+    def search(i, prev):
+        if i == 4:
+            return []
+        opts = []
+        for t in cands[i]:
+            bar = (min(pads[i][0], t - ACCESS), max(pads[i][1], t + ACCESS))
+            if bar[0] < EDGE_LI - 1e-9 or bar[1] > W - EDGE_LI + 1e-9:
+                continue
+            if prev is not None and _gap(prev, bar) < SP_LI - 1e-9:
+                continue
+            if _gap(bar, y_li) < SP_LI - 1e-9:
+                continue
+            opts.append((bar[1] - bar[0], t, bar))
+        for _, t, bar in sorted(opts):
+            rest = search(i + 1, bar)
+            if rest is not None:
+                return [(t, bar)] + rest
         return None
-    return {"X": X, "cx": cx, "xy": xy, "tracks": best[1], "bars": best[2], "W": W}
+
+    got = search(0, None)
+    if got is None:
+        return None
+    return {"X": X, "cx": cx, "xy": xy, "tracks": tuple(t for t, _ in got), "bars": [b for _, b in got], "W": W}
 
 
 @llsc_cell(NAME)

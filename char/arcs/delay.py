@@ -14,8 +14,14 @@ from char.bench import Bench
 
 
 def build(sp, corner, cell, net, pin, out, held, positive, timing_type="combinational", sense="positive_unate",
-          name=None):
-    """held: {pin: 0/1} for every other input; positive: the output follows pin (else it inverts)."""
+          name=None, min_window_ns=0.0, from_op=False):
+    """held: {pin: 0/1} for every other input; positive: the output follows pin (else it inverts).
+    min_window_ns: the least span after each measured edge (window_ns of the point when that is longer).
+    from_op: each point as two transients, the input's rise and its fall each from the operating point of the
+    levels before it (instead of the fall one window after the rise): an edge then starts from the settled
+    state, also on internal nodes that no state-node check sees (a node between parallel devices that a
+    conducting pair of pfets only pulls down to a threshold above the output, whose level keeps drifting for
+    tens of ns; AOI22 and the like)."""
     ch = sp["characterisation"]
     slews, loads = ch["input_slews_ns"], ch["loads_pf"]
     name = name or f"delay_{pin}_{out}"
@@ -27,8 +33,20 @@ def build(sp, corner, cell, net, pin, out, held, positive, timing_type="combinat
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
             k = f"{i}{j}"
-            win = window_ns(sp, s, c)
+            win = max(window_ns(sp, s, c), min_window_ns)
             t0, t1, t2 = T_FIRST, T_FIRST + win, T_FIRST + 2 * win
+            if from_op:
+                for first, tag, in_e, out_e in ((0, "a", "rise", e1), (1, "b", "fall", e2)):
+                    for p, v in held.items():
+                        b.drive(p, v, ramp(sp, PREP_SLEW_NS))
+                    b.drive(pin, (first, [(t0, 1 - first)]), ramp(sp, s))
+                    b.load(out, c)
+                    b.tran(t1, TRAN_STEP_PS)
+                    for n, t in enumerate((t0, t1)):
+                        b.settle(f"s{tag}{k}{n}", t, b.outputs)
+                    edge_meas(b, f"{tag}{k}", pin, in_e, out, out_e, t0, t1)
+                    b.end_point()
+                continue
             for p, v in held.items():
                 b.drive(p, v, ramp(sp, PREP_SLEW_NS))
             b.drive(pin, (0, [(t0, 1), (t1, 0)]), ramp(sp, s))

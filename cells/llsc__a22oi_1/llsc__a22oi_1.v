@@ -1,0 +1,38 @@
+// llsc__a22oi_1: behavioural model with specify delays, written by views/verilog.py.
+// Specify numbers: the tt Liberty's table entries at input slew 0.2 ns and load 0.01 pF (spec views.verilog_delay_point).
+`timescale 1ns / 1ps
+`celldefine
+module llsc__a22oi_1 (
+    A1, A2, B1, B2,
+`ifdef USE_POWER_PINS
+    VGND, VNB, VPB, VPWR,
+`endif
+    Y
+);
+    input A1;
+    input A2;
+    input B1;
+    input B2;
+    output Y;
+`ifdef USE_POWER_PINS
+    input VGND;
+    input VNB;
+    input VPB;
+    input VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    wire Y_fn;
+    assign Y_fn = (~((((A1 & A2)) | ((B1 & B2)))));
+    buf (Y, Y_fn);
+    specify
+        (A1 -=> Y) = (0.57547, 0.18265);
+        (A2 -=> Y) = (0.63323, 0.17658);
+        (B1 -=> Y) = (0.47414, 0.1579);
+        (B2 -=> Y) = (0.53131, 0.15208);
+    endspecify
+endmodule
+`endcelldefine

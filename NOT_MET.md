@@ -138,6 +138,11 @@ other edge's value); the latch's values, by point of the table (slew index, load
   twice the band's floor: halved (and at (0, 4) doubled) is not rejected (three cases).
 - ss, TE->Z three_state_disable cell_rise at (0,) (0.05 ns): 3.5 ps with the nfets at 0.18 um, under twice the
   band's 2 ps floor: halved (1.8 ps) is not rejected.
+The AOI22's (llsc__a22oi_1) values: tt and ss, B1->Y and B2->Y fall internal energy at (0, 4) (0.05 ns into
+40 fF): small and negative (about -1.2 fJ at tt, -0.8 fJ at ss), under twice the band's floor (0.5% of C*VDD^2 =
+0.65 fJ at tt, 0.51 fJ at ss): halved is not rejected (four cases); the same at ss and (4, 4) (0.8 ns into 40 fF,
+two cases); ss (-40 C), leakage_power of ten of its sixteen states: 5 to 13 fW, within twice the
+band's 0.01 pW floor: halved (and under 10 fW doubled) is not rejected (ten cases).
 
 Block STA (`tests/test_block_sta.py::test_bitline_drivers_have_pin_capacitance[tt]`, `[ss]` and `[ffhot]`,
 strict expected failures): the latches' Liberty gives the 3-state output Z no pin capacitance, so STA leaves

@@ -174,38 +174,39 @@ def test_corner_builds_and_passes_drc_and_lvs(tmp_path, corner):
 
 
 # --------------------------------------------------------------------------------------- the delay bench
-def test_combinational_delay_points_start_from_their_operating_points():
-    from char import cells, netlist
-    from char.arcs import delay
-    from char.arcs.common import T_FIRST
+@pytest.mark.parametrize("cell", [CELL, "llsc__buf_2"])
+def test_combinational_delay_points_start_from_their_operating_points(cell):
+    """The characteriser's plan for a combinational cell (char.characterise.plan): every delay job holds two
+    transients per table point, the input's rise from the operating point with it low and its fall from the
+    one with it high, each at least the 25 ns window long. (With the fall one window after the rise, the AOI22's
+    pull-up middle node had not settled, and the Liberty's A1->Y rise at 0.05 ns / 2 fF came out 3.7% below
+    the independent bench at tt, 4.7% at ss.)"""
+    from char import characterise, netlist
+    from char.arcs.common import T_FIRST, WINDOW_NS
     from signoff.common import spec_for_cell
 
-    net = ROOT / "build" / "pex" / f"{CELL}.spice"
+    net = ROOT / "build" / "pex" / f"{cell}.spice"
     if not net.is_file():
         pytest.fail(f"{net} missing: run make pex first")
-    sp = spec_for_cell(netlist.spec(), CELL, netlist.NetlistError)
-    prof = cells.profile(sp, CELL)
-    held, positive, sense = cells.sensitise(prof["functions"]["Y"], prof["inputs"], "A1")
-    job = delay.build(sp, "tt", CELL, net, "A1", "Y", held, positive, "combinational", sense,
-                      min_window_ns=25.0, from_op=True)
-    ctl = job.deck.splitlines()
-    trans = [l for l in ctl if l.startswith("tran ")]
+    sp = spec_for_cell(netlist.spec(), cell, netlist.NetlistError)
+    prof, jobs = characterise.plan(sp, cell, "tt", net)
+    delays = [j for j in jobs if j.name.startswith("delay_")]
+    assert len(delays) == len(prof["inputs"]) * len(prof["outputs"])
     n_pts = len(sp["characterisation"]["input_slews_ns"]) * len(sp["characterisation"]["loads_pf"])
-    assert len(trans) == 2 * n_pts
-    pwl = [l for l in ctl if l.startswith("alter @va1[pwl]")]
-    assert len(pwl) == 2 * n_pts
     vdd = float(netlist.corner(sp, "tt")["vdd"])
-    for k, line in enumerate(pwl):
-        vals = [float(v) for v in line.split("[", 2)[2].split("]")[0].split()]
-        pts = list(zip(vals[0::2], vals[1::2]))
-        start, end = pts[0][1], pts[-1][1]
-        assert pts[0][0] == 0.0 and abs(pts[1][0] * 1e9 - T_FIRST) < 1e-6, line
-        if k % 2 == 0:
-            assert (start, end) == (0.0, vdd), line          # the rise, from the operating point at 0
-        else:
-            assert (start, end) == (vdd, 0.0), line          # the fall, from the operating point at VDD
-        assert len(pts) == 3, line                          # one edge per transient
-    # each transient spans at least the least window after its edge
-    for line in trans:
-        t_end = float(line.split()[2].rstrip("n"))
-        assert t_end >= T_FIRST + 25.0, line
+    for job in delays:
+        pin = job.name.split("_")[1]
+        ctl = job.deck.splitlines()
+        trans = [l for l in ctl if l.startswith("tran ")]
+        assert len(trans) == 2 * n_pts, job.name
+        pwl = [l for l in ctl if l.startswith(f"alter @v{pin.lower()}[pwl]")]
+        assert len(pwl) == 2 * n_pts, job.name
+        for k, line in enumerate(pwl):
+            vals = [float(v) for v in line.split("[", 2)[2].split("]")[0].split()]
+            pts = list(zip(vals[0::2], vals[1::2]))
+            assert len(pts) == 3, line                          # one edge per transient
+            assert pts[0][0] == 0.0 and abs(pts[1][0] * 1e9 - T_FIRST) < 1e-6, line
+            want = (0.0, vdd) if k % 2 == 0 else (vdd, 0.0)     # rise from low, then fall from high
+            assert (pts[0][1], pts[-1][1]) == want, line
+        for line in trans:
+            assert float(line.split()[2].rstrip("n")) >= T_FIRST + WINDOW_NS, line

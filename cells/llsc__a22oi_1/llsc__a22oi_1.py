@@ -20,9 +20,12 @@ centre line; between the rows the column is l_nfet wide):
   n row (one strip):  [VGND] A2 (na) A1 [Y] B1 (nb) B2 [VGND]      ( ) plain diffusion, [ ] contacted
   p row (one strip):  [p]  A2 [VPWR] A1 [p]  B1 [Y]  B2 [p]
 The series nodes na and nb are plain diffusion between their two gates (nameable regions of their own).
-The column pitch is max(l_nfet, l_pfet) + 0.28 (a contact between gates, licon.11 + licon.1 + licon.11),
-except B1 to B2, which is wider where needed so that the Y strap passes between the B1 and B2 poly contacts
-(li.3 from both pads, whose poly keeps poly.2 from the neighbouring columns).
+Column pitches: B1 to B2 is max(l_nfet, l_pfet) + 0.28 (a contact between gates, licon.11 + licon.1 +
+licon.11; the p row's Y contact), A2 to A1 the same but at least 0.48 (two poly-contact pads side by side keep
+poly.2). The Y strap runs up half-way between B1 and B2, so B1's poly contact moves left off it (li.3) and B2's
+right; A1 to B1 is then widened as far as B1's pad needs to keep poly.2 from the A1 gate and A1's pad. The
+columns then sit at the leftmost position (5 nm steps) where every pin bar reaches an li1 x track. At the
+provisional sizes every pitch is 0.58 (no widening) and the columns are at x 0.59, 1.17, 1.75, 2.33.
 Routing, all on li1 (met1: the template's rails only):
   - VGND: the two end contacts of the n row down to the rail; VPWR: the p contact between A2 and A1 up to
     the rail (its licons in the upper part of the strip);
@@ -34,7 +37,8 @@ Routing, all on li1 (met1: the template's rails only):
   - inputs: one poly contact per column between the rows (at one height, li.3 above the n row's li1); its
     li1 pad rises to a bar on met1 track 4 that reaches an li1 x track.
 Pins (li1 pin shapes, each holding an li1 x track / met1 y track crossing with an mcon and 0.02 um of li1 to
-spare): A1, A2, B1, B2 on met1 track 4 (y 1.665), Y on met1 track 2 (y 0.925). VGND, VPWR, VPB, VNB from the
+spare): A1, A2, B1, B2 on met1 track 4 (y 1.665), Y on met1 track 2 (y 0.925); at the provisional sizes A2 at
+x 0.72, A1 1.20, B1 1.68, B2 2.64, Y 1.68. VGND, VPWR, VPB, VNB from the
 template. The vertical plan (rows, contact height, links) is computed from the widths, with asserts where it
 no longer holds; tests/test_gates_a22oi.py builds the cell at the corners of the study's size ranges.
 """

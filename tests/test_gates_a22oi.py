@@ -15,7 +15,11 @@ and the characteriser's delay bench for combinational cells (each edge from its 
 - The delay bench of a combinational cell (char.arcs.delay.build with from_op, as char.characterise plans it):
   every table point is two transients, the input's rise from the operating point with the input low and its
   fall from the one with the input high.
-Needs build/pex/llsc__a22oi_1.spice for the bench case (make pex). Run time: about 15 s per corner.
+- Pin access: each signal pin's li1 pin shape holds a crossing of an li1 x track and a usable met1 y track
+  (template.pin_tracks) where an mcon with 0.02 um of li1 around it fits (the template's pin rule); the check
+  fails on a pin moved half a track, cut 5 nm into its margin, or removed, and passes on one cut to exactly
+  the margin.
+Needs build/gds and build/pex of the cell (make cells, make pex). Run time: about 15 s per corner.
 """
 from __future__ import annotations
 
@@ -210,3 +214,120 @@ def test_combinational_delay_points_start_from_their_operating_points(cell):
             assert (pts[0][1], pts[-1][1]) == want, line
         for line in trans:
             assert float(line.split()[2].rstrip("n")) >= T_FIRST + WINDOW_NS, line
+
+
+# ------------------------------------------------------------------------------------------- pin access
+MARGIN_NM = 20        # li1 past the mcon at an access point on each side (the latch's ACCESS_MARGIN)
+
+
+def pin_regions(gds: Path, cell: str, pins) -> dict:
+    """Pin name -> merged li1_pin region (nm) under the li1_label texts of that name, on drawn li1."""
+    import klayout.db as kdb
+
+    from tech.layers import pair
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    assert top is not None, f"{gds}: no cell {cell}"
+    li_pin = kdb.Region(top.begin_shapes_rec(ly.layer(*pair("li1_pin"))))
+    li = kdb.Region(top.begin_shapes_rec(ly.layer(*pair("li1"))))
+    texts = kdb.Texts(top.begin_shapes_rec(ly.layer(*pair("li1_label"))))
+    out = {}
+    for p in pins:
+        sel = kdb.Texts([t for t in texts.each() if t.string == p])
+        out[p] = li_pin.merged().interacting(sel.polygons(1)) & li
+    return out
+
+
+def access_points(region, width_um: float, spec: dict) -> list[tuple]:
+    """Crossings (x, y) of li1 x tracks and usable met1 y tracks (template.pin_tracks) where an mcon with
+    MARGIN_NM of li1 around it lies inside the region."""
+    import klayout.db as kdb
+    t = spec["template"]["pin_tracks"]
+    xo, xp = round(t["li1_x"]["offset"] * 1000), round(t["li1_x"]["pitch"] * 1000)
+    yo, yp = round(t["met1_y"]["offset"] * 1000), round(t["met1_y"]["pitch"] * 1000)
+    h = 85 + MARGIN_NM
+    pts = []
+    for k in range(0, 64):
+        x = xo + k * xp
+        if x > round(width_um * 1000):
+            break
+        for j in range(int(t["met1_y"]["first_usable"]), int(t["met1_y"]["last_usable"]) + 1):
+            y = yo + j * yp
+            if (kdb.Region(kdb.Box(x - h, y - h, x + h, y + h)) - region).is_empty():
+                pts.append((x / 1000, y / 1000))
+    return pts
+
+
+def _signal_pins(spec):
+    c = spec["cells"][CELL]
+    return [str(p) for p in c["inputs"]] + [str(p) for p in c["outputs"]]
+
+
+def test_every_signal_pin_has_an_access_point():
+    gds = ROOT / "build" / "gds" / f"{CELL}.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} missing: run python -m tech.build {CELL} first")
+    spec = load_spec()
+    n = spec["cells"][CELL]
+    regs = pin_regions(gds, CELL, _signal_pins(spec))
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    width = ly.cell(CELL).dbbox().width()
+    missing = [p for p in _signal_pins(spec) if not access_points(regs[p], width, spec)]
+    assert not missing, f"pins without an access point: {missing}"
+    assert set(regs) == set(n["inputs"]) | set(n["outputs"])
+
+
+@pytest.mark.parametrize("case", ["moved_half_track", "shrunk_past_margin", "removed"])
+def test_access_check_fails_on_damage(case):
+    """The check on one pin (A1) just past its limit: its shape moved half a track (0.24 um) along x, cut back 5 nm
+    on the side of its access point's margin, or removed. Each must leave that pin without an access point
+    while the undamaged shape keeps one."""
+    import klayout.db as kdb
+    gds = ROOT / "build" / "gds" / f"{CELL}.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} missing: run python -m tech.build {CELL} first")
+    spec = load_spec()
+    regs = pin_regions(gds, CELL, _signal_pins(spec))
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    width = ly.cell(CELL).dbbox().width()
+    reg = regs["A1"]                   # a pin bar only a little wider than its access point needs
+    good = access_points(reg, width, spec)
+    assert len(good) >= 1
+    if case == "moved_half_track":
+        bad = reg.moved(240, 0)
+    elif case == "shrunk_past_margin":
+        # cut 5 nm off every access point's margin (both x sides of each point)
+        bad = reg.dup()
+        for x, y in good:
+            xn, yn = round(x * 1000), round(y * 1000)
+            for sx in (-1, 1):
+                edge = xn + sx * (85 + MARGIN_NM)
+                cut = kdb.Box(min(edge, edge - sx * 5), yn - 200, max(edge, edge - sx * 5), yn + 200)
+                bad -= kdb.Region(cut)
+    else:
+        bad = kdb.Region()
+    pts = access_points(bad, width, spec)
+    record_damage(f"a22oi_pin_access_{case}", "test_gates_a22oi.access_points", not pts, f"{len(pts)} left")
+    assert not pts
+
+
+def test_access_check_passes_just_inside():
+    """A1's shape cut down to exactly the mcon and its margin around its first access point still has it."""
+    import klayout.db as kdb
+    gds = ROOT / "build" / "gds" / f"{CELL}.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} missing: run python -m tech.build {CELL} first")
+    spec = load_spec()
+    reg = pin_regions(gds, CELL, ["A1"])["A1"]
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    width = ly.cell(CELL).dbbox().width()
+    x, y = access_points(reg, width, spec)[0]
+    h = 85 + MARGIN_NM
+    tight = reg & kdb.Region(kdb.Box(round(x * 1000) - h, round(y * 1000) - h, round(x * 1000) + h,
+                                     round(y * 1000) + h))
+    assert access_points(tight, width, spec) == [(x, y)]

@@ -155,6 +155,12 @@ The NAND2's (llsc__nand2_1, at the spec's provisional gate sizes), by point of t
 - ss, leakage in states !A&!B, !A&B and A&!B: 3 to 8 fW at -40 C, under the band's 10 fW floor: doubled and
   halved (A&!B: halved) are not rejected (three cases).
 
+The AOI22's (llsc__a22oi_1) values: tt and ss, B1->Y and B2->Y fall internal energy at (0, 4) (0.05 ns into
+40 fF): small and negative (about -1.2 fJ at tt, -0.8 fJ at ss), under twice the band's floor (0.5% of C*VDD^2 =
+0.65 fJ at tt, 0.51 fJ at ss): halved is not rejected (four cases); the same at ss and (4, 4) (0.8 ns into 40 fF,
+two cases); ss (-40 C), leakage_power of ten of its sixteen states: 5 to 13 fW, within twice the
+band's 0.01 pW floor: halved (and under 10 fW doubled) is not rejected (ten cases).
+
 Block STA (`tests/test_block_sta.py::test_bitline_drivers_have_pin_capacitance[tt]`, `[ss]` and `[ffhot]`,
 strict expected failures): the latches' Liberty gives the 3-state output Z no pin capacitance, so STA leaves
 the disabled drivers' off-state capacitance out of each shared net's load.

@@ -38,8 +38,11 @@ CHECK_NS = 5.0
 DISABLE_FRAC = 0.1
 DISABLE_TMAX_NS = 0.002    # largest time step of the disable runs (their figure is read off a current)
 DISABLE_AFTER_NS = 5.0
-LEAK_END_NS = 16.0e9       # 16 s: at ss (-40 C) the stack nodes of the strong latch had not settled within 1 %
-                           # between half of a 1 s hold and its end (7.797e-13 A against 7.607e-13 A)
+LEAK_END_NS = 32.0e9       # 32 s: at ss (-40 C) the stack nodes of the strong latch had not settled within 1 %
+                           # between half of a 1 s hold and its end (7.797e-13 A against 7.607e-13 A); with a 16 s
+                           # hold the weak latch's 12 states still moved by 0.8% to 2.4% between 8 s and 16 s (a
+                           # re-extraction that only reordered the netlist's elements then failed the 1% / 10 fA
+                           # check), with 32 s by at most 0.22% (the same deck at 16, 32 and 64 s, 2026-12-18)
 PRE_TOL = 0.05             # driven output before an edge: within 5% of VDD of its rail
 FLOAT_TOL = 0.15           # floating (3-state) output before an enable: within 15% of VDD of its level
 END_TOL = 0.05

@@ -99,7 +99,8 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   characteriser runs all points of an arc kind in one run.
 - The independent bench's leakage reads 12 states in one ngspice run: with one state per run (finer time
   steps) 1 to 3 of the weak latch's states at ss drifted 1.4% to 3% between half of a 1 s hold and its end.
-  Both the characteriser and the independent bench now hold 16 s (at ss the stack nodes settle over seconds).
+  The characteriser holds 16 s and the independent bench 32 s (at ss the stack nodes settle over seconds; with
+  16 s the bench's states still moved by up to 2.4% over the second half of the hold).
 - The characteriser runs over three corners, but no test plants a case in which one corner fails while the
   others pass (planting one needs a bench change or a long simulation). The functional gate has such cases
   (an ss-only supply and an ss-only model fault: tt passes, ss fails, the gate fails).

@@ -2,19 +2,47 @@
   block/src/llsc_blk.v   structural netlist (llsc cells), given to the flow as SYNTH_NETLIST_FILES
   block/constraint.sdc   timing constraints
 
-The block (spec block.words x block.bits):
+The block (spec block.words x block.bits; words a power of 2, at least 4; A = log2(words) address bits):
+  ports  clk, d[B], we, waddr[A], re, raddr[A], q[B], hi, lo;
   - one latch per word and bit, instance lat_w<w>_b<b>: the weak latch llsc__dlxz_1, or the strong latch
     llsc__dlxz_4 in the words spec block.strong_words names (both kinds then share each bit-line);
-  - write data d[b] drives the D pins of column b, gate[w] drives the GATE pins of word w,
-    te[w] drives the TE (read enable) pins of word w;
+  - write data d[b] drives the D pins of column b; the decoded write enable gate_w<w> drives the GATE pins of
+    word w, the decoded read enable te_w<w> the TE (read enable) pins of word w;
   - the Z pins of the column-b latches drive a shared read bit-line (3-state drivers on one net, as in the
     macro); a llsc__buf_2 (rbuf_b<b>) drives output port q[b] from bit-line bl<b>;
   - with spec block.segment_words = n below block.words, each bit-line is split: the latches of words
     s*n .. s*n+n-1 drive the segment net bl<b>_s<s>, and a repeater rep_s<s>_b<b> (a latch of the repeater
     role, block/library.py: held transparent by GATE on the tie cell's HI, its D on the segment, its TE on
-    the segment's read enable port ts[s]) drives the bit-line bl<b>; a read of word w needs te[w] and
-    ts[w / n]. Without it (n = words) the latches drive bl<b> themselves;
-  - one llsc__conb_1 (tie0) drives output ports hi and lo, so that the block uses the tie cell.
+    the decoded segment read enable ts_s<s>) drives the bit-line bl<b>; a read of word w needs te_w<w> and
+    ts_s<w / n>. Without it (n = words) the latches drive bl<b> themselves;
+  - one llsc__conb_1 (tie0) drives output ports hi and lo; its HI also ties the repeaters' GATE pins and the
+    spare inputs of the decoder's NOR gates.
+Decoder (select logic, built of the library's three gates; every select is the AND of its literals):
+  a literal is an address bit or its complement for the word's (or segment's) code, then re or we;
+  complements: <x>_n = NAND2(x, x) (instance inv_<x>; a NAND2 with both inputs tied is an inverter: the
+  library has no inverter), made only where a tree needs one;
+  AND of a literal list L (high address bit first, the enable last), split at len(L) // 2 into L1, L2:
+    and(L)  = NOR2(nand(L1), nand(L2)),  and([x]) = x
+    nand(L) = NAND2(and(L1), and(L2)),   nand([x]) = x_n
+  NOR2 is llsc__a22oi_1 with A2 and B2 on HI (Y = !(A1 | B1)) in the read word selects te_w<w>, and
+  llsc__o21ai_1 with B1 on HI (Y = !(A1 | A2)) in the segment selects ts_s<s> and the write enables
+  gate_w<w>; a NAND node of one literal list is made once and shared. For 4 words and segments of 2:
+    p_w = NAND2(s0_w, re); te_w<w> = AOI22(A1 = !s1_w, A2 = HI, B1 = p_w, B2 = HI) = s1 & s0 & re;
+    ts_s<s> = OAI21(A1 = !s1_s, A2 = re_n, B1 = HI) = s1 & re;
+    g_w = NAND2(s0_w, we); gate_w<w> = OAI21(A1 = !s1_w, A2 = g_w, B1 = HI) = s1 & s0 & we.
+  Every latch, repeater, buffer, tie and gate instance is kept as written (the flow sets dont_touch on every
+  instance and signal net: block/pre_floorplan.tcl).
+Write timing (what the decoder assumes): a write of word w is the pulse of we while waddr = w; waddr must be
+  stable from before we rises until after we falls (by the decoder's delays), and d meets the latch's setup
+  and hold against the falling edge of gate_w<w>, which follows the falling edge of we. With we low every write
+  enable is held low whatever waddr does (we enters each tree at a gate whose other inputs cannot override it:
+  a NAND2 input at 0, or the NOR2 input at 1), so waddr may change then. A change of waddr while we is high
+  makes a glitch on a decoded GATE, and a glitch on a decoded GATE while we is high writes that word.
+Read timing: q[b] gives word raddr's bit b a read delay (block/sta.py) after the last change of raddr or
+  the rise of re, while re stays high; with re low no latch or repeater drives a bit-line (the lines float, no
+  keeper) and q is not defined. A change of raddr while re is high can let two decoded selects overlap for the
+  decoder's skew: two drivers then fight on a segment or bit-line for that time (q glitches; no latch is
+  written by a read).
 Why the bit-lines are split (figures from make block and python -m block.sta on 2026-12-17, global-route
 parasitics, slow corner ss): the weak latch's Liberty max_capacitance there is about 8.0 fF (its transition
 tables against the spec's 1.5 ns max transition: 7.97 fF with nfets of 0.225 um, 8.06 fF at 0.18 um). With the
@@ -30,7 +58,8 @@ sees the whole net, so the weak latches bind while they share it; a buffer canno
 ROLES['repeater'], the weak latch until its views are in the library).
 Clock: the port named by spec block.clock.port drives nothing inside the block. It is the SDC's
 reference clock: input and output delays are stated against it, and the read path
-te -> Z -> bl -> buffer -> q is timed against its period. The GATE lines are ports, not gated by it.
+raddr / re -> decoder -> TE -> Z -> (segment -> repeater ->) bl -> buffer -> q is timed against its period. The
+write enables are decoded from we and waddr, not gated by it.
 
 Run: python -m block.gen            (writes both files)
      python -m block.gen --check    (FAIL if the committed files differ from what the spec gives)
@@ -59,14 +88,132 @@ def segments(spec):
     return int(spec["block"]["words"]) // segment_words(spec)
 
 
+def address_bits(spec):
+    """A = log2(spec block.words): words must be a power of 2, at least 4 (the decoder's address width)."""
+    W = spec["block"]["words"]
+    if not isinstance(W, int) or isinstance(W, bool) or W < 4 or W & (W - 1):
+        raise SystemExit(f"FAIL: spec block.words {W!r}: the decoder needs a power of 2, at least 4")
+    return W.bit_length() - 1
+
+
 def block_ports(spec):
     b = spec["block"]
-    W, B = int(b["words"]), int(b["bits"])
+    B = int(b["bits"])
+    A = address_bits(spec)
     clk = b["clock"]["port"]
     # (name, direction, width or None for scalar)
-    seg = [("ts", "input", segments(spec))] if segments(spec) > 1 else []
-    return [(clk, "input", None), ("d", "input", B), ("gate", "input", W), ("te", "input", W)] + seg + \
-           [("q", "output", B), ("hi", "output", None), ("lo", "output", None)]
+    return [(clk, "input", None), ("d", "input", B), ("we", "input", None), ("waddr", "input", A),
+            ("re", "input", None), ("raddr", "input", A),
+            ("q", "output", B), ("hi", "output", None), ("lo", "output", None)]
+
+
+# ------------------------------------------------------------------ decoder
+# the NOR2 of each select kind: (cell role, {pin: first input, second input, or "hi"})
+NOR_PINS = {"te": ("aoi22", {"A1": 0, "A2": "hi", "B1": 1, "B2": "hi"}),
+            "ts": ("oai21", {"A1": 0, "A2": 1, "B1": "hi"}),
+            "gate": ("oai21", {"A1": 0, "A2": 1, "B1": "hi"})}
+NAND_PINS = {"A": 0, "B": 1}
+
+
+def te_net(w):
+    return f"te_w{w}"
+
+
+def gate_net(w):
+    return f"gate_w{w}"
+
+
+def ts_net(s):
+    return f"ts_s{s}"
+
+
+def _short(port, i=None):
+    """Short name of a decoder input: raddr[i] -> ra<i>, waddr[i] -> wa<i>, re, we."""
+    return {"raddr": "ra", "waddr": "wa"}[port] + str(i) if i is not None else port
+
+
+def select_literals(spec, kind, idx):
+    """The literals whose AND is select `kind` ('te' word, 'ts' segment, 'gate' word) number idx: [(net, short
+    name, positive)], high address bit first, the enable (re or we) last."""
+    A = address_bits(spec)
+    port, en = ("waddr", "we") if kind == "gate" else ("raddr", "re")
+    low = 0
+    if kind == "ts":
+        low = segment_words(spec).bit_length() - 1
+        idx <<= low
+    lits = [(f"{port}[{i}]", _short(port, i), bool((idx >> i) & 1)) for i in range(A - 1, low - 1, -1)]
+    return lits + [(en, en, True)]
+
+
+class Decoder:
+    """The select logic as instances (cell, name, {pin: net}) and wires, built by and(L) / nand(L) of the module
+    text; NAND nodes and complements are made once per literal list and shared."""
+
+    def __init__(self, spec):
+        self.spec = spec
+        self.insts, self.wires = [], []
+        self._nand, self._inv = {}, {}
+
+    def _add(self, role, name, pins, out):
+        self.insts.append((ROLES[role], name, {**pins, "Y": out}))
+        self.wires.append(out)
+        return out
+
+    def complement(self, lit):
+        net, short, pos = lit
+        if not pos:
+            return net
+        if short not in self._inv:
+            self._inv[short] = self._add("nand2", f"inv_{short}", {"A": net, "B": net}, f"{short}_n")
+        return self._inv[short]
+
+    def literal(self, lit):
+        return lit[0] if lit[2] else self.complement((lit[0], lit[1], True))
+
+    @staticmethod
+    def _name(lits):
+        return "_".join(s + ("" if p else "_n") for _, s, p in lits)
+
+    def nand(self, lits, kind):
+        if len(lits) == 1:
+            return self.complement(lits[0]) if lits[0][2] else lits[0][0]
+        key = tuple(lits)
+        if key not in self._nand:
+            h = len(lits) // 2
+            a, b = self.and_(lits[:h], kind), self.and_(lits[h:], kind)
+            name = f"nand_{self._name(lits)}"
+            self._nand[key] = self._add("nand2", f"dec_{name}", {"A": a, "B": b}, name)
+        return self._nand[key]
+
+    def and_(self, lits, kind, out=None):
+        if len(lits) == 1:
+            return self.literal(lits[0])
+        h = len(lits) // 2
+        ins = (self.nand(lits[:h], kind), self.nand(lits[h:], kind))
+        role, pins = NOR_PINS[kind]
+        out = out or f"and_{self._name(lits)}"
+        if out in self.wires:
+            return out
+        return self._add(role, f"dec_{out}", {p: ("hi" if v == "hi" else ins[v]) for p, v in pins.items()}, out)
+
+
+def decoder(spec):
+    """(instances, wires) of the select logic: te_w<w> and gate_w<w> per word, ts_s<s> per segment (split bit-lines
+    only)."""
+    dec = Decoder(spec)
+    W = int(spec["block"]["words"])
+    for w in range(W):
+        dec.and_(select_literals(spec, "te", w), "te", te_net(w))
+    if segments(spec) > 1:
+        for s in range(segments(spec)):
+            dec.and_(select_literals(spec, "ts", s), "ts", ts_net(s))
+    for w in range(W):
+        dec.and_(select_literals(spec, "gate", w), "gate", gate_net(w))
+    return dec.insts, dec.wires
+
+
+def decoder_instances(spec):
+    return [i for _, i, _ in decoder(spec)[0]]
 
 
 def latch_net(spec, w, k):
@@ -135,8 +282,9 @@ def netlist_text(spec):
     b = spec["block"]
     name = b["name"]
     W, B = int(b["words"]), int(b["bits"])
-    if W < 2 or B < 1:
-        raise SystemExit(f"FAIL: spec block words={W} bits={B}: need at least 2 words (shared bit-line) and 1 bit")
+    if B < 1:
+        raise SystemExit(f"FAIL: spec block bits={B}: need at least 1 bit")
+    A = address_bits(spec)
     buf, tie = ROLES["buf"], ROLES["tie"]
     ports = block_ports(spec)
     strong = strong_words(spec)
@@ -146,19 +294,28 @@ def netlist_text(spec):
     n = segment_words(spec)
     share = ("one read bit-line" if segments(spec) < 2 else
              f"one read bit-line in segments of {n} words, each joined to it by a repeater {ROLES['repeater']}")
+    dec_insts, dec_wires = decoder(spec)
     L = [f"// {name}: {W} words x {B} bits of {kinds}; the latches of each bit share {share}.",
+         f"// Word and segment selects and write enables decoded from raddr[{A - 1}:0] / re and waddr[{A - 1}:0] / we "
+         f"by {ROLES['nand2']}, {ROLES['aoi22']} and {ROLES['oai21']} (block/gen.py).",
+         "// Write: waddr stable while we is high; with we low no write enable rises; a glitch on a decoded GATE "
+         "while we is high writes.",
+         "// Read: q valid a read delay after raddr / re settle, while re is high; with re low the bit-lines float.",
          "// Written by block/gen.py from spec/library.yaml (block); do not edit, regenerate.",
          f"module {name} ({', '.join(p[0] for p in ports)});"]
     for pn, d, w in ports:
         L.append(f"  {d} {'' if w is None else f'[{w - 1}:0] '}{pn};")
     L.append(f"  wire {', '.join(bitline_nets(spec))};")
+    L.append(f"  wire {', '.join(dec_wires)};")
+    for cell, inst, pins in dec_insts:
+        L.append(f"  {cell} {inst} ({', '.join(f'.{p}({n})' for p, n in pins.items())});")
     for w in range(W):
         for k in range(B):
-            L.append(f"  {word_latch(spec, w)} lat_w{w}_b{k} (.D(d[{k}]), .GATE(gate[{w}]), .TE(te[{w}]), "
+            L.append(f"  {word_latch(spec, w)} lat_w{w}_b{k} (.D(d[{k}]), .GATE({gate_net(w)}), .TE({te_net(w)}), "
                      f".Z({latch_net(spec, w, k)}));")
     for s in range(segments(spec) if segments(spec) > 1 else 0):
         for k in range(B):
-            L.append(f"  {ROLES['repeater']} {repeater_name(s, k)} (.D(bl{k}_s{s}), .GATE(hi), .TE(ts[{s}]), "
+            L.append(f"  {ROLES['repeater']} {repeater_name(s, k)} (.D(bl{k}_s{s}), .GATE(hi), .TE({ts_net(s)}), "
                      f".Z(bl{k}));")
     for k in range(B):
         L.append(f"  {buf} rbuf_b{k} (.A(bl{k}), .X(q[{k}]));")

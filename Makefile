@@ -112,7 +112,9 @@ views: gates
 	$(T) merge $(PY) -m views.merge
 	$(T) sta-read $(PY) -m views.sta_read --all-cells
 
+# the block's netlist simulated at gate level with the cells' Verilog models against a behavioural model first
 block: views
+	$(T) block-sim $(PY) -m block.gatesim
 	$(T) block $(PY) -m block.run
 	$(T) block-sta $(PY) -m block.sta
 	$(T) block-spec $(PY) -m block.spec_check

@@ -1,5 +1,5 @@
 """Static timing of the routed block with OpenSTA (sta) on the llsc merged Liberty at every spec liberty corner,
-and the read delay through a shared bit-line per corner.
+and the read delay from the read address and enable through the decoder and a shared bit-line per corner.
 
 1. Parasitics per rc corner (spec corners.<c>.rc): OpenROAD reads the routed database 6_final.odb (with the
    typical corner's merged Liberty, which only links the design here), sources the rc corner's layer RC
@@ -10,15 +10,19 @@ and the read delay through a shared bit-line per corner.
    Liberty build/lib/<library>__<corner>.lib (python -m views.merge), read_verilog the flow's 6_final.v,
    link, read_sdc block/constraint.sdc, read_spef the corner's rc SPEF; then report_parasitic_annotation,
    check_setup, the worst setup and hold slack, every pin's max transition and max capacitance check (below),
-   and for every word w, bit b and read value (Z rising = a 1
-   read, Z falling = a 0 read) the read path
-       te[w] rising -> lat_w<w>_b<b>/TE -> Z (three_state_enable arc) -> bit-line bl<b> -> rbuf_b<b>/A -> X -> q[b]
-   or, when the bit-line is split into segments (spec block.segment_words, block/gen.py),
-       te[w] rising -> lat_w<w>_b<b>/TE -> Z -> segment bl<b>_s<s> -> rep_s<s>_b<b>/D -> Z (combinational arc of
-       the transparent repeater) -> bit-line bl<b> -> rbuf_b<b>/A -> X -> q[b]
-   as a full report_checks report (max delay, with slews and capacitances) that is parsed line by line.
-   Read delay of a path D = its arrival at q[b] minus the input delay the SDC puts on te[w]. The corner's
-   read delay is the largest D over all words, bits and read values.
+   and the read paths. The block decodes its selects (block/gen.py): raddr[A-1:0] and re drive the decoder's
+   gates (NAND2, AOI22, OAI21), whose outputs te_w<w> enable the latches of word w and, on split bit-lines
+   (spec block.segment_words), ts_s<s> the repeaters of segment s. For every word w, bit b and read value (Z
+   rising = a 1 read, Z falling = a 0 read) the worst path from any of raddr[*], re to q[b]
+       raddr[i] / re -> decoder gates -> lat_w<w>_b<b>/TE rising -> Z (three_state_enable arc) -> [segment
+       bl<b>_s<s> -> rep_s<s>_b<b>/D -> Z (combinational arc of the transparent repeater) ->] bit-line bl<b>
+       -> rbuf_b<b>/A -> X -> q[b]
+   and on split bit-lines, for every segment s, bit b and read value, the worst path through the repeater's
+   own enable (a read needs both)
+       raddr[i] / re -> decoder gates -> rep_s<s>_b<b>/TE rising -> Z -> bl<b> -> rbuf_b<b>/A -> X -> q[b],
+   each as a full report_checks report (max delay, with slews and capacitances) parsed line by line.
+   Read delay of a path D = its arrival at q[b] minus the input delay the SDC puts on raddr and re. The
+   corner's read delay is the largest D over all words, segments, bits and read values.
 
 Max transition and max capacitance, per corner: report_check_types -max_slew -max_capacitance -verbose with a
 -max_count above the pin count lists every pin OpenSTA checks with its limit, its value and the slack, and
@@ -32,20 +36,24 @@ capacitance at every instance output with a Liberty limit and every input port b
 value is above its limit, or that OpenSTA marks VIOLATED, fails the corner (a value equal to the limit passes). Each corner's line gives the
 worst slack of each check, the pin and figures there, and the nets of the pins over a limit.
 
-Plausibility check of every read path, against the Liberty tables read here from the same merged Liberty:
-   L = the latch's three_state_enable TE->Z table (cell_rise for a 1 read, cell_fall for a 0 read) at the
-       slew STA reports at lat/TE and the capacitance it reports on lat/Z (the bit-line),
-   R = the repeater's D->Z table (by the edge at its Z) at the slew at rep/D and the capacitance on rep/Z
-       (split bit-lines only),
-   B = the buffer's A->X table (cell_rise or cell_fall by the edge at X) at the slew at rbuf/A and the
-       capacitance on rbuf/X,
-   all interpolated bilinearly and extrapolated linearly beyond the table as OpenSTA does. Checks:
-   (a) D >= L (+ R) + B (the late derate, spec block.derates.late >= 1, and the wire delays only add);
-   (b) STA's TE->Z, D->Z and A->X delays each equal late x their table within spec tolerances.liberty_regen
-       (rel of that value, or abs, whichever is larger);
+Plausibility check of every read path, against the Liberty tables read here from the same merged Liberty,
+each at the slew STA reports at the arc's input pin and the capacitance it reports on its output pin (the
+cell_rise or cell_fall table by the edge at the output), interpolated bilinearly and extrapolated linearly
+beyond the table as OpenSTA does:
+   G = each decoder gate's combinational table from the input pin the path enters by to Y,
+   L = the enabled driver's three_state_enable TE->Z table (latch, or repeater on its own enable path),
+   R = the repeater's D->Z table (latch paths on split bit-lines),
+   B = the buffer's A->X table. Checks:
+   (a) D >= sum G + L (+ R) + B (the late derate, spec block.derates.late >= 1, and the wire delays only add);
+   (b) STA's delay of every arc equals late x its table within spec tolerances.liberty_regen (rel of that
+       value, or abs, whichever is larger);
    (c) D equals the sum of the path's delays as the report lists them (within 1e-5 ns: 6-digit rounding);
-   (d) the edges agree with the arcs: te rising, every edge from the latch's Z to q the same (the repeater's
-       D->Z and the buffer are positive unate).
+   (d) the edges agree with the arcs: every decoder gate inverts (all three are negative unate), the enable
+       rises, and every edge from Z to q is the read's (the repeater's D->Z and the buffer are positive unate);
+   (e) the path is connected as the source netlist (block/src/llsc_blk.v) connects it: it starts at raddr[i] or
+       re, each point pair is one instance's input and output, each input is on the net the previous output
+       drives, the instances after the decoder's gates are the enabled driver then its read chain, the last
+       output drives q[b].
 
 FAIL on: a pin over its max transition or max capacitance, a limit other than the least of the Liberty's and
 the spec's, a pin that must be checked and is not, a missing input, a tool exit other than 0, any line of the sta log starting with "Error" or
@@ -56,8 +64,9 @@ Every corner runs, also after another corner failed: one line per corner with it
 why), then the run's verdict (PASS only when every corner passed). An input that every corner needs (the
 routed database, the SDC, the spec) fails the run at once; a missing Liberty of one corner fails that corner
 (the typical corner's Liberty also links the design for the parasitics, so without it every corner fails).
-Not timed: the latch write checks (D against the GATE falling edge): the GATE lines are ports with input
-delays, not clocks, in this SDC (check_setup counts them as unclocked latch pins; the PASS line lists them).
+Not timed: the latch write checks (D against the GATE falling edge): the decoded GATE lines (we, waddr ->
+decoder -> gate_w<w>) are not clocks in this SDC (check_setup counts them as unclocked latch pins; the PASS
+line lists them).
 
 Run: python -m block.sta [--report reports/block_sta.md]
 Output: build/block/sta/{rc_<rc>.tcl,<rc>.spef,<corner>.tcl,<corner>.log}, sta_summary.json (written only when
@@ -139,13 +148,40 @@ exit
 
 
 def read_paths(spec):
-    """[(word, bit)] of every latch lat_w<w>_b<b>: its read path is te[w] -> Z -> bl<b> -> rbuf_b<b> -> q[b]."""
+    """[(kind, index, bit)] of every read path: ('w', w, k) through the enable (TE -> Z) of latch lat_w<w>_b<k>,
+    and on split bit-lines ('s', s, k) through the enable of repeater rep_s<s>_b<k>; each starts at the decoder's
+    inputs (raddr bits, re) and ends at q[k]."""
     b = spec["block"]
-    return [(w, k) for w in range(int(b["words"])) for k in range(int(b["bits"]))]
+    out = [("w", w, k) for w in range(int(b["words"])) for k in range(int(b["bits"]))]
+    if gen.segments(spec) > 1:
+        out += [("s", s, k) for s in range(gen.segments(spec)) for k in range(int(b["bits"]))]
+    return out
 
 
-def path_names(w, k):
-    return f"te[{w}]", f"lat_w{w}_b{k}", f"rbuf_b{k}", f"q[{k}]"
+def start_ports(spec):
+    """The decoder's read inputs, the start points of every read path."""
+    return [f"raddr[{i}]" for i in range(gen.address_bits(spec))] + ["re"]
+
+
+def enable_inst(key):
+    kind, i, k = key
+    return f"lat_w{i}_b{k}" if kind == "w" else gen.repeater_name(i, k)
+
+
+def enable_cell(spec, key):
+    return word_latch(spec, key[1]) if key[0] == "w" else ROLES["repeater"]
+
+
+def tail_chain(spec, key):
+    """The instances after the enabled driver: the repeater of the word's segment (split bit-lines, latch paths
+    only), then the bit's read buffer."""
+    kind, i, k = key
+    return gen.read_chain(spec, i, k)[1:] if kind == "w" else [f"rbuf_b{k}"]
+
+
+def key_text(key):
+    kind, i, k = key
+    return f"{'word' if kind == 'w' else 'segment'} {i} bit {k}"
 
 
 def sta_tcl(spec, corner, lib, verilog, spef, rc):
@@ -166,12 +202,15 @@ def sta_tcl(spec, corner, lib, verilog, spef, rc):
          'puts "LLSC_WNS_SETUP [sta::format_time [sta::worst_slack_cmd max] 6]"',
          'puts "LLSC_WNS_HOLD [sta::format_time [sta::worst_slack_cmd min] 6]"']
     L += limits_tcl()
-    for w, k in read_paths(spec):
-        te, lat, buf, q = path_names(w, k)
+    starts = " ".join(start_ports(spec))
+    for key in read_paths(spec):
+        kind, i, k = key
+        en = enable_inst(key)
         for edge in EDGES:
-            L += [f'puts "{PATH_BEGIN} {w} {k} {edge}"',
-                  f"report_checks -rise_from [get_ports {{{te}}}] -{edge}_through [get_pins {{{lat}/{LATCH_OUT}}}] "
-                  f"-to [get_ports {{{q}}}] -path_delay max -format full -fields {{slew cap input_pins}} -digits 6",
+            L += [f'puts "{PATH_BEGIN} {kind} {i} {k} {edge}"',
+                  f"report_checks -from [get_ports {{{starts}}}] -rise_through [get_pins {{{en}/{LATCH_EN}}}] "
+                  f"-{edge}_through [get_pins {{{en}/{LATCH_OUT}}}] -to [get_ports {{q[{k}]}}] -path_delay max "
+                  "-format full -fields {slew cap input_pins} -digits 6",
                   f'puts "{PATH_END}"']
     L += [f'puts "{END}"', "exit"]
     return "\n".join(L) + "\n"
@@ -456,61 +495,101 @@ def parse_path_report(text):
     return {"points": points, "arrival": arrival, "slack": float(slacks[0])}
 
 
-def check_read_path(spec, rep, w, k, edge, tables, tol):
-    """Checks (a) to (d) of the module text on one parsed read path; returns its figures (ns).
-    tables: {'latch': the word's latch TE->Z enable tables, 'buf': the buffer's A->X tables, and when the
-    bit-line is split 'rep': the repeater's D->Z tables}, each {'rise': table, 'fall': table}."""
-    te, lat, buf, q = path_names(w, k)
-    chain = gen.read_chain(spec, w, k)
-    reps = chain[1:-1]
+def _flip(e):
+    return "v" if e == "^" else "^"
+
+
+def check_read_path(spec, mod, rep, key, edge, table_of, tol):
+    """Checks (a) to (e) of the module text on one parsed read path; returns its figures (ns).
+    key: (kind, index, bit) of read_paths(); edge: the edge at the enabled driver's Z; table_of(cell, out_pin,
+    in_pin, timing_type) -> {'rise': table, 'fall': table} from the corner's merged Liberty."""
+    kind, i, k = key
+    q = f"q[{k}]"
+    en = enable_inst(key)
     pts = rep["points"]
-    cell = word_latch(spec, w)
-    want = [(te, "in"), (f"{lat}/{LATCH_EN}", cell), (f"{lat}/{LATCH_OUT}", cell)]
-    for r in reps:
-        want += [(f"{r}/{REP_IN}", ROLES["repeater"]), (f"{r}/{LATCH_OUT}", ROLES["repeater"])]
-    want += [(f"{buf}/{BUF_IN}", ROLES["buf"]), (f"{buf}/{BUF_OUT}", ROLES["buf"]), (q, "out")]
-    got = [(p["pin"], p["cell"]) for p in pts]
-    if got != want:
-        raise Fail(f"path {te}->{q} {edge}: pins {got}, expected {want}")
+    where = f"path {key_text(key)} ({edge} at Z)"
+    nets = pin_nets(mod)
+    cells = {inst: cell for cell, inst, _ in mod.insts}
+    dec = set(gen.decoder_instances(spec))
+    if len(pts) < 6 or pts[0]["pin"] not in start_ports(spec) or pts[0]["cell"] != "in" \
+            or pts[-1]["pin"] != q or pts[-1]["cell"] != "out" or (len(pts) - 2) % 2:
+        raise Fail(f"{where}: pins {[(p['pin'], p['cell']) for p in pts]}: not a path from a read input "
+                   f"{start_ports(spec)} to {q} through instance input/output pairs")
+    pairs = [(pts[j], pts[j + 1]) for j in range(1, len(pts) - 1, 2)]
+    arcs, prev = [], pts[0]["pin"]
+    for a, o in pairs:
+        ia, pa = a["pin"].rsplit("/", 1) if "/" in a["pin"] else (a["pin"], "")
+        io, po = o["pin"].rsplit("/", 1) if "/" in o["pin"] else (o["pin"], "")
+        cell = cells.get(ia)
+        if ia != io or cell is None or a["cell"] != cell or o["cell"] != cell:
+            raise Fail(f"{where}: {a['pin']} ({a['cell']}) -> {o['pin']} ({o['cell']}) is not one source instance's "
+                       "input and output")
+        cs = spec["cells"][cell]
+        if pa not in cs["inputs"] or po not in cs["outputs"]:
+            raise Fail(f"{where}: {a['pin']} -> {o['pin']}: not an input and an output of {cell}")
+        if nets.get(a["pin"]) != prev:
+            raise Fail(f"{where}: {a['pin']} is on net {nets.get(a['pin'])}, the path's previous point drives {prev}")
+        prev = nets[o["pin"]]
+        arcs.append((ia, cell, pa, po, a, o))
+    if prev != q:
+        raise Fail(f"{where}: the last instance drives {prev}, not {q}")
+    insts = [x[0] for x in arcs]
+    j = next((n for n, x in enumerate(insts) if x not in dec), len(insts))
+    want_tail = [en] + tail_chain(spec, key)
+    if j == 0 or insts[j:] != want_tail or enable_cell(spec, key) != arcs[j][1]:
+        raise Fail(f"{where}: instances {insts}, expected decoder gates then {want_tail}")
+    want_pins = [(LATCH_EN, LATCH_OUT)] + [(REP_IN, LATCH_OUT)] * (len(want_tail) - 2) + [(BUF_IN, BUF_OUT)]
+    if [(x[2], x[3]) for x in arcs[j:]] != want_pins:
+        raise Fail(f"{where}: pins {[(x[2], x[3]) for x in arcs[j:]]} after the decoder, expected {want_pins}")
+    # (d) edges: every decoder gate inverts (NAND2, AOI22, OAI21 are negative unate), the enable rises, and
+    # from Z on every edge is the read's
     e = EDGES[edge]
+    want_e, cur = [pts[0]["edge"]], pts[0]["edge"]
+    for _ in range(j):
+        want_e += [cur, _flip(cur)]
+        cur = _flip(cur)
+    want_e += ["^", e] + [e] * (len(pts) - len(want_e) - 2)
     edges = [p["edge"] for p in pts]
-    if edges != ["^", "^"] + [e] * (len(pts) - 2):
-        raise Fail(f"path {te}->{q} {edge}: edges {edges}, expected te rising and {e} from Z on")
-    # the arcs: (name, input point, output point, tables)
-    arcs = [("TE->Z", pts[1], pts[2], tables["latch"])]
-    for i in range(len(reps)):
-        arcs.append(("repeater D->Z", pts[3 + 2 * i], pts[4 + 2 * i], tables["rep"]))
-    arcs.append(("buffer A->X", pts[-3], pts[-2], tables["buf"]))
-    for _, _, o, _ in arcs:
+    if edges != want_e or cur != "^":
+        raise Fail(f"{where}: edges {edges}, expected {want_e} (decoder gates inverting, the enable rising, "
+                   f"then {e} from Z on)")
+    late = float(spec["block"]["derates"]["late"])
+    d = rep["arrival"] - float(spec["block"]["input_delay_ns"])
+    tabs = []
+    for n, (inst, cell, pa, po, a, o) in enumerate(arcs):
         if o["cap"] is None:
-            raise Fail(f"path {te}->{q} {edge}: no capacitance on {o['pin']}")
-    b = spec["block"]
-    late = float(b["derates"]["late"])
-    d = rep["arrival"] - float(b["input_delay_ns"])
-    tabs = [table_value(t[edge], i["slew"], o["cap"]) for _, i, o, t in arcs]
-    via = "".join(f"->bl{k}_s{r.split('_')[1][1:]}->{r}" for r in reps)
-    name = f"{te}->{lat}/{LATCH_OUT}{via}->bl{k}->{buf}->{q} ({'1' if edge == 'rise' else '0'} read)"
+            raise Fail(f"{where}: no capacitance on {o['pin']}")
+        ttype = "three_state_enable" if n == j else "combinational"
+        tabs.append(table_value(table_of(cell, po, pa, ttype)["rise" if o["edge"] == "^" else "fall"],
+                                a["slew"], o["cap"]))
     probs = []
+    names = [f"{x[1]} {x[2]}->{x[3]} ({x[0]})" for x in arcs]
     if d < sum(tabs):
         probs.append(f"read delay {d:.6f} ns < sum of the arcs' tables {sum(tabs):.6f} ns ("
-                     + " + ".join(f"{what} table {t:.6f}" for (what, _, _, _), t in zip(arcs, tabs)) + ")")
-    for (what, _, o, _), tab in zip(arcs, tabs):
+                     + " + ".join(f"{nm} table {t:.6f}" for nm, t in zip(names, tabs)) + ")")
+    for nm, x, tab in zip(names, arcs, tabs):
+        o = x[5]
         lim = max(tol["rel"] * late * tab, tol["abs_ns"])
         if abs(o["delay"] - late * tab) > lim:
-            probs.append(f"STA {what} delay {o['delay']:.6f} ns, late derate x table = {late * tab:.6f} ns "
+            probs.append(f"STA {nm} delay {o['delay']:.6f} ns, late derate x table = {late * tab:.6f} ns "
                          f"(off by more than {lim:.6f})")
     total = sum(p["delay"] for p in pts)
     if abs(total - d) > SUM_TOL_NS:
         probs.append(f"delays of the report add up to {total:.6f} ns, arrival - input delay = {d:.6f} ns")
+    name = (f"{pts[0]['pin']}->{'->'.join(insts[:j])}->{en}/{LATCH_EN}->{LATCH_OUT}"
+            f"{''.join('->' + r for r in tail_chain(spec, key)[:-1])}->{tail_chain(spec, key)[-1]}->{q} "
+            f"({'1' if edge == 'rise' else '0'} read)")
     if probs:
         raise Fail(f"{name}: " + "; ".join(probs))
-    out = {"path": name, "read_delay_ns": d, "slack_ns": rep["slack"], "te_z_ns": pts[2]["delay"],
-           "te_z_table_ns": tabs[0], "buf_ns": pts[-2]["delay"], "buf_table_ns": tabs[-1],
-           "rep_ns": sum(o["delay"] for _, _, o, _ in arcs[1:-1]) if reps else None,
-           "rep_table_ns": sum(tabs[1:-1]) if reps else None,
-           "te_slew_ns": pts[1]["slew"], "latch_load_pf": pts[2]["cap"],
-           "bitline_cap_pf": pts[-4]["cap"], "bitline_slew_ns": pts[-3]["slew"], "q_cap_pf": pts[-2]["cap"]}
-    return out
+    reps = arcs[j + 1:-1]
+    return {"path": name, "key": list(key), "read_delay_ns": d, "slack_ns": rep["slack"],
+            "decoder_gates": j, "decoder_ns": sum(x[5]["delay"] for x in arcs[:j]), "decoder_table_ns": sum(tabs[:j]),
+            "te_z_ns": arcs[j][5]["delay"], "te_z_table_ns": tabs[j],
+            "buf_ns": pts[-2]["delay"], "buf_table_ns": tabs[-1],
+            "rep_ns": sum(x[5]["delay"] for x in reps) if reps else None,
+            "rep_table_ns": sum(tabs[j + 1:-1]) if reps else None,
+            "te_slew_ns": arcs[j][4]["slew"], "latch_load_pf": arcs[j][5]["cap"],
+            "bitline_cap_pf": pts[-4]["cap"], "bitline_slew_ns": pts[-3]["slew"], "q_cap_pf": pts[-2]["cap"]}
 
 
 def worst_read(paths):
@@ -565,12 +644,12 @@ def parse_sta_log(text, spec):
         except ValueError:
             raise Fail(f"worst {key.lower()} slack {m.group(1)!r} is not a number")
     reports = {}
-    for m in re.finditer(rf"^{PATH_BEGIN} (\d+) (\d+) (rise|fall)\n(.*?)^{PATH_END}$", text, re.M | re.S):
-        key = (int(m.group(1)), int(m.group(2)), m.group(3))
+    for m in re.finditer(rf"^{PATH_BEGIN} ([ws]) (\d+) (\d+) (rise|fall)\n(.*?)^{PATH_END}$", text, re.M | re.S):
+        key = ((m.group(1), int(m.group(2)), int(m.group(3))), m.group(4))
         if key in reports:
             raise Fail(f"read path {key} reported twice")
-        reports[key] = m.group(4)
-    want = [(w, k, e) for w, k in read_paths(spec) for e in EDGES]
+        reports[key] = m.group(5)
+    want = [(key, e) for key in read_paths(spec) for e in EDGES]
     missing = [k for k in want if k not in reports]
     if missing or len(reports) != len(want):
         raise Fail(f"{len(reports)} read path reports, expected {len(want)}; missing {missing[:4]}")
@@ -599,22 +678,14 @@ def corner_result(spec, corner, lib, text, tol, mod):
     reads = []
     try:
         parsed = {}
-        for (w, k, edge), rep in sorted(r["reports"].items()):
+        for (key, edge), rep in sorted(r["reports"].items()):
             try:
-                parsed[(w, k, edge)] = parse_path_report(rep)
+                parsed[(key, edge)] = parse_path_report(rep)
             except Fail as e:
-                raise Fail(f"read path te[{w}] -> q[{k}] ({edge} at Z): {e}")
-        buf = arc_tables(lib, ROLES["buf"], BUF_OUT, BUF_IN, "combinational")
-        latch = {c: arc_tables(lib, c, LATCH_OUT, LATCH_EN, "three_state_enable")
-                 for c in sorted({word_latch(spec, w) for w, _ in read_paths(spec)})}
-        rep_t = (arc_tables(lib, ROLES["repeater"], LATCH_OUT, REP_IN, "combinational")
-                 if gen.repeater_instances(spec) else None)
-        for (w, k, edge), rep in parsed.items():
-            try:
-                tables = {"latch": latch[word_latch(spec, w)], "buf": buf, "rep": rep_t}
-                reads.append(check_read_path(spec, rep, w, k, edge, tables, tol))
-            except Fail as e:
-                raise Fail(f"read path te[{w}] -> q[{k}] ({edge} at Z): {e}")
+                raise Fail(f"read path {key_text(key)} ({edge} at Z): {e}")
+        table_of = lib_tables(lib)
+        for (key, edge), rep in parsed.items():
+            reads.append(check_read_path(spec, mod, rep, key, edge, table_of, tol))
         worst = worst_read(reads)
         check_slack(corner, r["setup_wns_ns"], r["hold_wns_ns"])
     except Fail as e:
@@ -624,6 +695,19 @@ def corner_result(spec, corner, lib, text, tol, mod):
     return {"liberty": str(lib), "check_setup": r["check_setup"], "setup_wns_ns": r["setup_wns_ns"],
             "hold_wns_ns": r["hold_wns_ns"], "read_delay_worst_ns": worst["read_delay_ns"], "worst": worst,
             "reads": reads, "limits": lim}
+
+
+def lib_tables(lib):
+    """table_of(cell, out_pin, in_pin, timing_type) for check_read_path: arc_tables of one merged Liberty, each
+    arc read once."""
+    cache = {}
+
+    def table_of(cell, out_pin, in_pin, ttype):
+        k = (cell, out_pin, in_pin, ttype)
+        if k not in cache:
+            cache[k] = arc_tables(lib, cell, out_pin, in_pin, ttype)
+        return cache[k]
+    return table_of
 
 
 def tool_version(tool):
@@ -646,9 +730,10 @@ def corner_line(c, v):
     """The figures of one passing corner, as printed and as the report's row gives them."""
     wr = v["worst"]
     rep = "" if wr.get("rep_table_ns") is None else f" + repeater table {wr['rep_table_ns'] * 1000:.1f}"
-    return (f"read delay {wr['read_delay_ns'] * 1000:.1f} ps ({wr['path']}; TE->Z table "
-            f"{wr['te_z_table_ns'] * 1000:.1f}{rep} + buffer table {wr['buf_table_ns'] * 1000:.1f} ps at latch "
-            f"load {wr['latch_load_pf'] * 1000:.2f} fF, bit-line {wr['bitline_cap_pf'] * 1000:.2f} fF), setup WNS "
+    return (f"read delay {wr['read_delay_ns'] * 1000:.1f} ps ({wr['path']}; decoder tables "
+            f"{wr['decoder_table_ns'] * 1000:.1f} ({wr['decoder_gates']} gates) + TE->Z table "
+            f"{wr['te_z_table_ns'] * 1000:.1f}{rep} + buffer table {wr['buf_table_ns'] * 1000:.1f} ps at enabled "
+            f"driver load {wr['latch_load_pf'] * 1000:.2f} fF, bit-line {wr['bitline_cap_pf'] * 1000:.2f} fF), setup WNS "
             f"{v['setup_wns_ns']:.3f} ns, hold WNS "
             f"{v['hold_wns_ns']:.3f} ns, {len(v['reads'])} read paths checked; {limits_text(v['limits'])}")
 
@@ -656,18 +741,19 @@ def corner_line(c, v):
 def _design_text(spec):
     b = spec["block"]
     n, S = gen.segment_words(spec), gen.segments(spec)
+    dec = (f"The word selects (te), segment selects (ts) and write enables are decoded inside the block from raddr / re "
+           f"and waddr / we by {ROLES['nand2']}, {ROLES['aoi22']} and {ROLES['oai21']} (block/gen.py).")
     if S < 2:
-        return f"The {b['words']} latches of each bit drive its bit-line."
+        return f"The {b['words']} latches of each bit drive its bit-line. {dec}"
     return (f"Each bit-line is split into {S} segments of {n} latches; a repeater ({ROLES['repeater']}, held "
-            "transparent, enabled by the segment's ts port) joins each segment to the bit-line.")
+            f"transparent, enabled by the segment's decoded select) joins each segment to the bit-line. {dec}")
 
 
 def _no_pin_cap_text(spec, results):
     """A sentence naming the 3-state drivers whose output pin has no capacitance in a corner's Liberty (their
     off-state capacitance is then left out of every shared net's load), or nothing."""
     from views import liberty as LB
-    cells = sorted({word_latch(spec, w) for w, _ in read_paths(spec)}
-                   | ({ROLES["repeater"]} if gen.repeater_instances(spec) else set()))
+    cells = sorted({enable_cell(spec, key) for key in read_paths(spec)})
     bare = set()
     for v in results.values():
         try:
@@ -695,24 +781,28 @@ def write_report(path, spec, results, info):
          f"(not an extraction of the detailed routes). Each bit's latches, repeaters and read buffer are placed as "
          f"one column (block/place_columns.tcl), so each bit-line and segment is a short line. "
          f"{_design_text(spec)}", "",
-         "Read delay of a path: its arrival at q[b] minus the SDC input delay on te[w], for the path te[w] "
-         "rising -> latch TE -> Z -> (segment -> repeater D -> Z ->) bit-line -> buffer A -> X -> q[b]. The "
-         "latch load is the capacitance on the latch's Z (its segment, or the bit-line when it is not split). "
-         "The corner's read delay is the "
-         "largest over every word, bit and read value (Z rising and falling); the row gives that worst "
-         "path. Every path was checked against the latch's, the repeater's and the buffer's Liberty tables (block/sta.py, "
-         "checks a to d) before it was counted. The STA columns are OpenSTA's arc delays on that path, with "
+         "Read delay of a path: its arrival at q[b] minus the SDC input delay on raddr and re, for the paths "
+         "raddr[i] or re -> decoder gates -> latch TE rising -> Z -> (segment -> repeater D -> Z ->) bit-line -> "
+         "buffer A -> X -> q[b] of every word, and on split bit-lines raddr[i] or re -> decoder gates -> repeater "
+         "TE rising -> Z -> bit-line -> buffer -> q[b] of every segment (a read needs both enables). The enabled "
+         "driver's load is the capacitance on its Z (the segment, or the bit-line). The corner's read delay is "
+         "the largest over every word, segment, bit and read value (Z rising and falling); the row gives that "
+         "worst path. Every path was checked against the Liberty table of each of its arcs (decoder gates, "
+         "enable, repeater, buffer; block/sta.py, checks a to e) before it was counted. The STA columns are "
+         "OpenSTA's arc delays on that path, with "
          f"the late derate {float(b['derates']['late']):g} (spec block.derates.late); the table "
          "columns are the Liberty tables at the slew and capacitance STA reports there.", "",
-         "| corner | process, VDD, T | rc | read delay (ps) | worst path | TE->Z, STA (ps) | TE->Z table (ps) | "
+         "| corner | process, VDD, T | rc | read delay (ps) | worst path | decoder, STA (ps) | decoder tables (ps) | "
+         "TE->Z, STA (ps) | TE->Z table (ps) | "
          "repeater D->Z, STA (ps) | repeater table (ps) | buffer A->X, STA (ps) | buffer table (ps) | "
-         "latch load (fF) | bit-line cap (fF) | read paths | setup WNS (ns) | hold WNS (ns) |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "enabled driver load (fF) | bit-line cap (fF) | read paths | setup WNS (ns) | hold WNS (ns) |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c, v in results.items():
         wr = v["worst"]
         cs = spec["corners"][c]
         L.append(f"| {c} | {cs.get('process')}, {float(cs.get('vdd')):g} V, {cs.get('temp')} C | {v['rc']} | "
-                 f"{wr['read_delay_ns'] * 1000:.1f} | {wr['path']} | {wr['te_z_ns'] * 1000:.1f} | "
+                 f"{wr['read_delay_ns'] * 1000:.1f} | {wr['path']} | {wr['decoder_ns'] * 1000:.1f} | "
+                 f"{wr['decoder_table_ns'] * 1000:.1f} | {wr['te_z_ns'] * 1000:.1f} | "
                  f"{wr['te_z_table_ns'] * 1000:.1f} | {_rep_ps(wr, 'rep_ns')} | {_rep_ps(wr, 'rep_table_ns')} | "
                  f"{wr['buf_ns'] * 1000:.1f} | {wr['buf_table_ns'] * 1000:.1f} | {wr['latch_load_pf'] * 1000:.2f} "
                  f"| {wr['bitline_cap_pf'] * 1000:.2f} | {len(v['reads'])} | {v['setup_wns_ns']:.3f} | "
@@ -734,7 +824,7 @@ def write_report(path, spec, results, info):
                  f"{k['limit'] * 1000:.3f} | {k['pins']} | {' '.join(over) or 'none'} |")
     notes = sorted({f"{n} {k}" for v in results.values() for k, n in v["check_setup"].items()})
     L += ["", f"Not timed (check_setup): {', '.join(notes) or 'nothing'}; the latch write checks are not "
-          "timed (the GATE lines are plain input ports in this SDC).", ""]
+          "timed (the decoded GATE lines are not clocks in this SDC).", ""]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L))

@@ -46,9 +46,9 @@ def test_product_run_summary():
     b = spec["block"]
     summ = json.loads((ROOT / "build/block/run_summary.json").read_text())
     assert summ["instances"]["latch_drivers"] == b["words"] * b["bits"]
-    # latches, repeaters, read buffers, tie
+    # latches, repeaters, decoder gates, read buffers, tie
     assert summ["instances"]["source_instances"] == (b["words"] * b["bits"] + len(gen.repeater_instances(spec))
-                                                     + b["bits"] + 1)
+                                                     + len(gen.decoder_instances(spec)) + b["bits"] + 1)
     assert summ["instances"]["taps"] > 0
 
 
@@ -89,11 +89,16 @@ def test_gen_check_passes_and_fails_on_spec_change(tmp_path):
     assert rc == 0 and out.startswith("PASS"), out
     d = make_copy(tmp_path / "repo")
     s = d / "spec/library.yaml"
-    # 6 words: still a multiple of the spec's segment_words (2)
-    s.write_text(re.sub(r"^(  words: )4$", r"\g<1>6", s.read_text(), flags=re.M))
+    # 8 words: a power of 2 (the decoder's) and a multiple of the spec's segment_words (2)
+    s.write_text(re.sub(r"^(  words: )4$", r"\g<1>8", s.read_text(), flags=re.M))
     rc, out = run([PY, "-m", "block.gen", "--check"], cwd=d, timeout=60)
-    _caught("block: spec words 4 -> 6, sources not regenerated", "block.gen --check",
+    _caught("block: spec words 4 -> 8, sources not regenerated", "block.gen --check",
             rc != 0 and "llsc_blk.v differs" in out, out)
+    # 6 words: no decoder for it, refused loudly
+    s.write_text(re.sub(r"^(  words: )8$", r"\g<1>6", s.read_text(), flags=re.M))
+    rc, out = run([PY, "-m", "block.gen", "--check"], cwd=d, timeout=60)
+    _caught("block: spec words 6 (not a power of 2)", "block.gen --check",
+            rc != 0 and "power of 2" in out, out)
 
 
 def test_flow_without_dont_touch_loses_drivers_and_is_caught(tmp_path):
@@ -142,6 +147,16 @@ def test_instances_product_passes_and_damage_fails():
     d4["components"]["lat_w0_b1"] = ("some_other_cell",) + d4["components"]["lat_w0_b1"][1:]
     with pytest.raises(Fail, match="masters changed"):
         check_instances(spec, mod, d4)
+    # one decoder gate of each kind missing, or of another master
+    for inst in ("inv_ra0", "dec_te_w1", "dec_gate_w2"):
+        d7 = parse_def(RES / "6_final.def")
+        del d7["components"][inst]
+        with pytest.raises(Fail, match=rf"missing from the final DEF: \['{inst}'\]"):
+            check_instances(spec, mod, d7)
+        d8 = parse_def(RES / "6_final.def")
+        d8["components"][inst] = ("llsc__buf_2",) + d8["components"][inst][1:]
+        with pytest.raises(Fail, match=f"masters changed: \\['{inst} is llsc__buf_2"):
+            check_instances(spec, mod, d8)
     # one driver taken off its shared net (its bit-line segment, or the bit-line), the rest on theirs
     net = gen.latch_net(spec, 1, 1)
     d5 = parse_def(RES / "6_final.def")
@@ -334,8 +349,9 @@ def test_netlist_reader_rejects_garbled():
     spec = load_spec()
     b = spec["block"]
     m = parse(good)
-    # latches, repeaters, read buffers, tie
-    assert len(m.insts) == b["words"] * b["bits"] + len(gen.repeater_instances(spec)) + b["bits"] + 1
+    # latches, repeaters, decoder gates, read buffers, tie
+    assert len(m.insts) == (b["words"] * b["bits"] + len(gen.repeater_instances(spec))
+                            + len(gen.decoder_instances(spec)) + b["bits"] + 1)
     assert re.search(r"^  wire [^;]*;", good, re.M)
     for bad in (good.replace("endmodule", ""),                      # truncated
                 good.replace(".Z(bl0)", ".Z(bl9)", 1),               # undeclared net
@@ -441,9 +457,9 @@ def test_gen_segments():
                 assert chain[1] in drv[f"bl{k}"]
     one = copy.deepcopy(spec)
     one["block"]["segment_words"] = one["block"]["words"]
-    assert gen.repeater_instances(one) == [] and "ts" not in [p[0] for p in gen.block_ports(one)]
+    assert gen.repeater_instances(one) == [] and "ts_s" not in gen.netlist_text(one)
     assert "rep_" not in gen.netlist_text(one)
-    for bad in (3, 1, 0, 8, "2", True):
+    for bad in (3, 1, 0, 8, "2", True):    # 3 does not divide 4, 8 is over the words
         b = copy.deepcopy(spec)
         b["block"]["segment_words"] = bad
         with pytest.raises(SystemExit, match="segment_words"):

@@ -110,14 +110,15 @@ def test_sdc_value_just_inside_passes(tmp_path, pattern, keys, item):
 
 @pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
 def test_one_port_of_several_wrong_fails(tmp_path, side):
-    """The flow's final SDC with the input delay of te[2] alone just past the spec's: FAIL naming only te[2]."""
+    """The flow's final SDC with the input delay of raddr[1] alone just past the spec's: FAIL naming only
+    raddr[1]."""
     d = _copy(tmp_path)
     v = _spec_value(("input_delay_ns",)) + side * 2 * ABS_TOL
-    _edit(d / FINAL_SDC, r"^set_input_delay \S+ (.*\{te\[2\]\}.*)$", rf"set_input_delay {v:.7f} \g<1>")
+    _edit(d / FINAL_SDC, r"^set_input_delay \S+ (.*\{raddr\[1\]\}.*)$", rf"set_input_delay {v:.7f} \g<1>")
     rc, out = _gate(d)
     errs = _errors(out)
-    _caught(f"final SDC input delay of te[2] alone {'+' if side > 0 else '-'}2 x ABS_TOL",
-            rc != 0 and len(errs) == 1 and "te[2]" in errs[0] and "input_delay" in errs[0], out)
+    _caught(f"final SDC input delay of raddr[1] alone {'+' if side > 0 else '-'}2 x ABS_TOL",
+            rc != 0 and len(errs) == 1 and "raddr[1]" in errs[0] and "input_delay" in errs[0], out)
 
 
 def test_one_port_constraint_removed_fails(tmp_path):

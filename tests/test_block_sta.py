@@ -68,7 +68,8 @@ def test_sta_passes_on_product(tmp_path):
     assert rc == 0 and _last(out).startswith("PASS block_sta"), out
     assert _verdicts(out) == {c: "pass" for c in CORNERS}, out
     for c in CORNERS:
-        path = r"te\[\d\]->lat_w\d_b\d/Z->(?:bl\d_s\d->rep_s\d_b\d->)?bl\d->rbuf_b\d->q\[\d\]"
+        path = (r"(?:raddr\[\d\]|re)->(?:(?:inv|dec)_\w+->)+(?:lat_w\d_b\d|rep_s\d_b\d)/TE->Z->(?:rep_s\d_b\d->)?"
+                r"rbuf_b\d->q\[\d\] \([01] read\)")
         assert re.search(rf"\b{c} \(rc nom\): read delay \d+\.\d ps \({path}", _last(out)), out
     # every corner read its own merged Liberty
     for c in CORNERS:
@@ -88,14 +89,17 @@ def test_product_summary_has_every_corner():
     f = ROOT / "build/block/sta/sta_summary.json"
     if not f.is_file():
         pytest.fail(f"{f} missing: run make block first")
-    b = load_spec()["block"]
+    from block import sta
+    spec = load_spec()
     corners = json.loads(f.read_text())["corners"]
     assert sorted(corners) == sorted(CORNERS)
     for c, v in corners.items():
-        assert len(v["reads"]) == 2 * b["words"] * b["bits"]
+        assert len(v["reads"]) == 2 * len(sta.read_paths(spec))
+        assert sorted(tuple(r["key"]) for r in v["reads"]) == sorted(k for k in sta.read_paths(spec) for _ in "rf")
         assert v["read_delay_worst_ns"] == max(r["read_delay_ns"] for r in v["reads"])
-        assert all(r["read_delay_ns"] >= r["te_z_table_ns"] + (r["rep_table_ns"] or 0) + r["buf_table_ns"]
-                   for r in v["reads"])
+        assert all(r["decoder_gates"] >= 1 for r in v["reads"])
+        assert all(r["read_delay_ns"] >= r["decoder_table_ns"] + r["te_z_table_ns"] + (r["rep_table_ns"] or 0)
+                   + r["buf_table_ns"] for r in v["reads"])
 
 
 # ------------------------------------------------------------------ damaged copies
@@ -167,42 +171,52 @@ def test_sta_fails_on_sdc_derate_off_the_spec(tmp_path):
 
 # ------------------------------------------------------------------ single read paths (product report)
 def _product():
-    """(spec, parsed log, Liberty tables, tolerance) of the product's tt corner."""
-    from block import sta
-    from block.library import ROLES, load_spec, paths
+    """(spec, tt log text, table_of, tolerance, source netlist) of the product's tt corner."""
+    from block import gen, sta
+    from block import netlist as vnet
+    from block.library import load_spec, paths
     if not STA_LOG.is_file():
         pytest.fail(f"{STA_LOG} missing: run make block first")
     spec = load_spec()
     text = STA_LOG.read_text()
     lib = paths(spec)["lib"]["tt"]
-    tables = {"latch": sta.arc_tables(lib, ROLES["latch"], "Z", "TE", "three_state_enable"),
-              "buf": sta.arc_tables(lib, ROLES["buf"], "X", "A", "combinational"),
-              "rep": sta.arc_tables(lib, ROLES["repeater"], "Z", "D", "combinational")}
-    return spec, text, tables, spec["tolerances"]["liberty_regen"]
+    return spec, text, sta.lib_tables(lib), spec["tolerances"]["liberty_regen"], vnet.read(gen.NETLIST)
 
 
-# the arcs of a read path by name: (index of the arc's output point in the report, its tables' key); the
-# input point is the one before it. The repeater's arc is there when the product's bit-lines are split.
+KEY = ("w", 3, 1)
+
+
 def _arcs(rep):
-    pins = [p["pin"] for p in rep["points"]]
-    out = {"TE->Z": (2, "latch"), "buffer A->X": (len(pins) - 2, "buf")}
-    reps = [i for i, p in enumerate(pins) if p.startswith("rep_") and p.endswith("/Z")]
-    assert len(reps) <= 1
-    if reps:
-        out["repeater D->Z"] = (reps[0], "rep")
+    """{arc name as check_read_path names it: (index of the arc's output point, kind)} of one read path; kind is
+    'decoder', 'enable', 'repeater' or 'buffer'. The input point of each arc is the one before its output."""
+    pts = rep["points"]
+    out = {}
+    for i in range(2, len(pts) - 1, 2):
+        inst, po = pts[i]["pin"].rsplit("/", 1)
+        pa = pts[i - 1]["pin"].rsplit("/", 1)[1]
+        kind = ("decoder" if inst.startswith(("inv_", "dec_")) else "enable" if pa == "TE" else
+                "repeater" if inst.startswith("rep_") else "buffer")
+        out[f"{pts[i]['cell']} {pa}->{po} ({inst})"] = (i, kind)
     return out
 
 
-def _table_at(tables, rep, what, edge="rise"):
+def _kinds(rep):
+    return {kind: (name, i) for name, (i, kind) in _arcs(rep).items()}
+
+
+def _table_at(table_of, rep, name, edge=None):
     from block import sta
-    i, key = _arcs(rep)[what]
+    i, kind = _arcs(rep)[name]
     pts = rep["points"]
-    return sta.table_value(tables[key][edge], pts[i - 1]["slew"], pts[i]["cap"])
+    cell = pts[i]["cell"]
+    pa, po = pts[i - 1]["pin"].rsplit("/", 1)[1], pts[i]["pin"].rsplit("/", 1)[1]
+    t = table_of(cell, po, pa, "three_state_enable" if kind == "enable" else "combinational")
+    return sta.table_value(t[edge or ("rise" if pts[i]["edge"] == "^" else "fall")], pts[i - 1]["slew"], pts[i]["cap"])
 
 
-def _path(text, w=3, k=1, edge="rise"):
+def _path(text, key=KEY, edge="rise"):
     from block import sta
-    m = re.search(rf"^{sta.PATH_BEGIN} {w} {k} {edge}\n(.*?)^{sta.PATH_END}$", text, re.M | re.S)
+    m = re.search(rf"^{sta.PATH_BEGIN} {key[0]} {key[1]} {key[2]} {edge}\n(.*?)^{sta.PATH_END}$", text, re.M | re.S)
     return sta.parse_path_report(m.group(1))
 
 
@@ -219,63 +233,75 @@ def _set_delay(rep, idx, value):
 
 def test_read_path_product_passes():
     from block import sta
-    spec, text, tables, tol = _product()
-    for edge in ("rise", "fall"):
-        res = sta.check_read_path(spec, _path(text, edge=edge), 3, 1, edge, tables, tol)
-        assert res["read_delay_ns"] >= res["te_z_table_ns"] + res["rep_table_ns"] + res["buf_table_ns"]
+    spec, text, table_of, tol, mod = _product()
+    for key in sta.read_paths(spec):
+        for edge in ("rise", "fall"):
+            res = sta.check_read_path(spec, mod, _path(text, key, edge), key, edge, table_of, tol)
+            assert res["decoder_gates"] >= 1
+            assert res["read_delay_ns"] >= (res["decoder_table_ns"] + res["te_z_table_ns"] + (res["rep_table_ns"] or 0)
+                                            + res["buf_table_ns"])
 
 
-ARC_NAMES = ["TE->Z", "repeater D->Z", "buffer A->X"]
+ARC_KINDS = ["decoder", "enable", "repeater", "buffer"]
 
 
-@pytest.mark.parametrize("what", ARC_NAMES, ids=["te_z", "repeater", "buffer"])
+@pytest.mark.parametrize("kind", ARC_KINDS)
 @pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
-def test_arc_delay_just_past_table_fails(what, side):
-    """One arc's STA delay just past late derate x table (by the spec's liberty_regen tolerance) on either
-    side fails naming that arc only; just inside passes."""
+def test_arc_delay_just_past_table_fails(kind, side):
+    """One arc's STA delay (the first decoder gate, the latch's enable, the repeater, the buffer) just past
+    late derate x table (by the spec's liberty_regen tolerance) on either side fails naming that arc only; just
+    inside passes."""
     from block import sta
-    spec, text, tables, tol = _product()
+    spec, text, table_of, tol, mod = _product()
     rep = _path(text)
-    arcs = _arcs(rep)
-    assert sorted(arcs) == sorted(ARC_NAMES), "the product's read path has no repeater"
+    kinds = _kinds(rep)
+    assert sorted(kinds) == sorted(ARC_KINDS), "the product's read path has no decoder gate or no repeater"
     late = spec["block"]["derates"]["late"]
-    idx = arcs[what][0]
-    tab = _table_at(tables, rep, what)
+    name, idx = kinds[kind]
+    tab = _table_at(table_of, rep, name)
     lim = max(tol["rel"] * late * tab, tol["abs_ns"])
-    sta.check_read_path(spec, _set_delay(rep, idx, late * tab + side * 0.98 * lim), 3, 1, "rise", tables, tol)
+    sta.check_read_path(spec, mod, _set_delay(rep, idx, late * tab + side * 0.98 * lim), KEY, "rise", table_of, tol)
     with pytest.raises(sta.Fail) as e:
-        sta.check_read_path(spec, _set_delay(rep, idx, late * tab + side * 1.02 * lim), 3, 1, "rise",
-                            tables, tol)
-    assert f"STA {what} delay" in str(e.value)
-    for other in ARC_NAMES:
-        if other != what:
+        sta.check_read_path(spec, mod, _set_delay(rep, idx, late * tab + side * 1.02 * lim), KEY, "rise",
+                            table_of, tol)
+    assert f"STA {name} delay" in str(e.value)
+    for other in _arcs(rep):
+        if other != name:
             assert f"STA {other} delay" not in str(e.value)
 
 
 def test_min_delay_for_max_fails():
     """Arc delays with the early derate (what a min path would use) in a max read path: FAIL."""
     from block import sta
-    spec, text, tables, tol = _product()
+    spec, text, table_of, tol, mod = _product()
     rep = _path(text)
     r = copy.deepcopy(rep)
     f = spec["block"]["derates"]["early"] / spec["block"]["derates"]["late"]
     for i, _ in _arcs(rep).values():
         r = _set_delay(r, i, r["points"][i]["delay"] * f)
     with pytest.raises(sta.Fail, match="late derate x table"):
-        sta.check_read_path(spec, r, 3, 1, "rise", tables, tol)
+        sta.check_read_path(spec, mod, r, KEY, "rise", table_of, tol)
 
 
 def test_swapped_edge_fails():
-    """A 1-read report taken as a 0-read (Z, A, X, q edges flipped): the fall tables do not fit: FAIL."""
+    """A 1-read report taken as a 0-read (the edges from the enabled Z on flipped): the fall tables do not fit;
+    the same report checked as a 1-read has the wrong edges; a decoder gate's output edge not inverted: FAIL."""
     from block import sta
-    spec, text, tables, tol = _product()
-    r = copy.deepcopy(_path(text))
-    for p in r["points"][2:]:
+    spec, text, table_of, tol, mod = _product()
+    rep = _path(text)
+    r = copy.deepcopy(rep)
+    z = _kinds(rep)["enable"][1]
+    for p in r["points"][z:]:
         p["edge"] = "v"
     with pytest.raises(sta.Fail, match="late derate x table"):
-        sta.check_read_path(spec, r, 3, 1, "fall", tables, tol)
+        sta.check_read_path(spec, mod, r, KEY, "fall", table_of, tol)
     with pytest.raises(sta.Fail, match="edges"):
-        sta.check_read_path(spec, r, 3, 1, "rise", tables, tol)
+        sta.check_read_path(spec, mod, r, KEY, "rise", table_of, tol)
+    r = copy.deepcopy(rep)
+    g = _kinds(rep)["decoder"][1]
+    r["points"][g]["edge"] = r["points"][g - 1]["edge"]
+    with pytest.raises(sta.Fail, match="edges"):
+        sta.check_read_path(spec, mod, r, KEY, "rise", table_of, tol)
 
 
 def test_lower_bound_just_past_fails():
@@ -283,52 +309,83 @@ def test_lower_bound_just_past_fails():
     arcs can sit just below their tables within check (b)'s tolerance; a read delay 2e-6 ns below the sum
     fails, 2e-6 ns above passes."""
     from block import sta
-    spec, text, tables, tol = _product()
+    spec, text, table_of, tol, mod = _product()
     spec = copy.deepcopy(spec)
     spec["block"]["derates"]["late"] = 1.0
     rep = _path(text)
     exact = rep
     tabs = {}
-    for what, (i, _) in _arcs(rep).items():
-        tabs[what] = _table_at(tables, rep, what)
-        exact = _set_delay(exact, i, tabs[what])
-    lat = tabs["TE->Z"]
+    for name, (i, _) in _arcs(rep).items():
+        tabs[name] = _table_at(table_of, rep, name)
+        exact = _set_delay(exact, i, tabs[name])
+    en, zi = _kinds(rep)["enable"]
+    lat = tabs[en]
     wires = exact["arrival"] - spec["block"]["input_delay_ns"] - sum(tabs.values())
     assert 0 <= wires < 0.01 * lat
-    sta.check_read_path(spec, _set_delay(exact, 2, lat - wires + 2e-6), 3, 1, "rise", tables, tol)
+    sta.check_read_path(spec, mod, _set_delay(exact, zi, lat - wires + 2e-6), KEY, "rise", table_of, tol)
     with pytest.raises(sta.Fail, match=r"read delay .* < sum of the arcs' tables") as e:
-        sta.check_read_path(spec, _set_delay(exact, 2, lat - wires - 2e-6), 3, 1, "rise", tables, tol)
-    assert "STA TE->Z delay" not in str(e.value)
+        sta.check_read_path(spec, mod, _set_delay(exact, zi, lat - wires - 2e-6), KEY, "rise", table_of, tol)
+    assert f"STA {en} delay" not in str(e.value)
 
 
 def test_sum_of_delays_checked():
     from block import sta
-    spec, text, tables, tol = _product()
+    spec, text, table_of, tol, mod = _product()
     rep = _path(text)
     r = copy.deepcopy(rep)
     r["arrival"] += 0.5 * sta.SUM_TOL_NS
-    sta.check_read_path(spec, r, 3, 1, "rise", tables, tol)
+    sta.check_read_path(spec, mod, r, KEY, "rise", table_of, tol)
     r["arrival"] += 2 * sta.SUM_TOL_NS
     with pytest.raises(sta.Fail, match="add up to"):
-        sta.check_read_path(spec, r, 3, 1, "rise", tables, tol)
+        sta.check_read_path(spec, mod, r, KEY, "rise", table_of, tol)
 
 
 def test_path_of_other_pins_fails():
+    """Word 3's report checked as word 2's, as segment 1's, or with one point removed, one decoder gate's input
+    moved to a pin on another net, or a start that is not a read input: FAIL."""
     from block import sta
-    spec, text, tables, tol = _product()
+    spec, text, table_of, tol, mod = _product()
     rep = _path(text)
-    with pytest.raises(sta.Fail, match="pins"):
-        sta.check_read_path(spec, rep, 2, 1, "rise", tables, tol)     # the report is word 3's
+    with pytest.raises(sta.Fail, match="expected decoder gates then"):
+        sta.check_read_path(spec, mod, rep, ("w", 2, 1), "rise", table_of, tol)
+    with pytest.raises(sta.Fail, match="expected decoder gates then"):
+        sta.check_read_path(spec, mod, rep, ("s", 1, 1), "rise", table_of, tol)
     r = copy.deepcopy(rep)
     del r["points"][3]
-    with pytest.raises(sta.Fail, match="pins"):
-        sta.check_read_path(spec, r, 3, 1, "rise", tables, tol)
+    with pytest.raises(sta.Fail, match="not a path|not one source instance|not an input"):
+        sta.check_read_path(spec, mod, r, KEY, "rise", table_of, tol)
+    # the last decoder gate (an AOI22) entered by A2, which is on HI, not on the path's net
+    r = copy.deepcopy(rep)
+    g = _kinds(rep)["enable"][1] - 3
+    inst, pin = r["points"][g]["pin"].rsplit("/", 1)
+    other = {"A1": "A2", "B1": "B2", "A2": "A1", "B2": "B1"}[pin]
+    r["points"][g]["pin"] = f"{inst}/{other}"
+    with pytest.raises(sta.Fail, match="is on net hi"):
+        sta.check_read_path(spec, mod, r, KEY, "rise", table_of, tol)
+    r = copy.deepcopy(rep)
+    r["points"][0]["pin"] = "we"
+    with pytest.raises(sta.Fail, match="not a path from a read input"):
+        sta.check_read_path(spec, mod, r, KEY, "rise", table_of, tol)
+
+
+def test_segment_enable_path_product():
+    """On split bit-lines, the repeater's own enable path (decoded ts) of every segment is checked: decoder gates
+    then the repeater's TE -> Z and the buffer; the report of segment 1 checked as a latch path fails."""
+    from block import gen, sta
+    spec, text, table_of, tol, mod = _product()
+    assert gen.segments(spec) > 1
+    key = ("s", 1, 0)
+    rep = _path(text, key, "fall")
+    res = sta.check_read_path(spec, mod, rep, key, "fall", table_of, tol)
+    assert res["rep_ns"] is None and "rep_s1_b0/TE->Z" in res["path"]
+    with pytest.raises(sta.Fail, match="expected decoder gates then"):
+        sta.check_read_path(spec, mod, rep, ("w", 2, 0), "fall", table_of, tol)
 
 
 def test_parse_path_report_garbled():
     from block import sta
-    _, text, _, _ = _product()
-    m = re.search(rf"^{sta.PATH_BEGIN} 3 1 rise\n(.*?)^{sta.PATH_END}$", text, re.M | re.S)
+    _, text, _, _, _ = _product()
+    m = re.search(rf"^{sta.PATH_BEGIN} w 3 1 rise\n(.*?)^{sta.PATH_END}$", text, re.M | re.S)
     rep = m.group(1)
     with pytest.raises(sta.Fail, match="no path found"):
         sta.parse_path_report("No paths found.\n")
@@ -371,9 +428,9 @@ def test_slack_limit_both_sides():
 
 def test_parse_sta_log_cases():
     from block import sta
-    spec, text, _, _ = _product()
+    spec, text, _, _, _ = _product()
     r = sta.parse_sta_log(text, spec)
-    assert len(r["reports"]) == 2 * spec["block"]["words"] * spec["block"]["bits"]
+    assert len(r["reports"]) == 2 * len(sta.read_paths(spec))
     # every latch and repeater: its GATE is not a clock, its D is not timed (the module text of block/sta.py)
     from block import gen
     n = len(gen.latch_instances(spec)) + len(gen.repeater_instances(spec))
@@ -385,9 +442,9 @@ def test_parse_sta_log_cases():
         sta.parse_sta_log(text.replace("unannotated drivers.\n clk\n", "unannotated drivers.\n bl0\n", 1), spec)
     with pytest.raises(sta.Fail, match="partly"):
         sta.parse_sta_log(text.replace("Found 0 partially", "Found 2 partially", 1), spec)
-    one_less = re.sub(rf"^{sta.PATH_BEGIN} 3 1 fall\n.*?^{sta.PATH_END}\n", "", text, count=1, flags=re.M | re.S)
+    one_less = re.sub(rf"^{sta.PATH_BEGIN} w 3 1 fall\n.*?^{sta.PATH_END}\n", "", text, count=1, flags=re.M | re.S)
     assert one_less != text
-    with pytest.raises(sta.Fail, match=r"read path reports.*\(3, 1, 'fall'\)"):
+    with pytest.raises(sta.Fail, match=r"read path reports.*\(\('w', 3, 1\), 'fall'\)"):
         sta.parse_sta_log(one_less, spec)
     with pytest.raises(sta.Fail, match="not a number"):
         sta.parse_sta_log(re.sub(r"^LLSC_WNS_SETUP \S+$", "LLSC_WNS_SETUP INF?", text, flags=re.M), spec)
@@ -819,20 +876,27 @@ def test_read_path_of_a_strong_word():
     the read path of word 3 must go through llsc__dlxz_4 (the product report's cell name replaced, the weak
     latch's tables standing in); the unchanged report (a weak latch there) then fails, and so does the replaced
     one under the product spec."""
-    from block import sta
-    spec, text, tables, tol = _product()
+    from block import gen, sta
+    from block import netlist as vnet
+    spec, text, table_of, tol, _ = _product()
     strong = copy.deepcopy(spec)
     strong["block"]["strong_words"] = [3]
+    smod = vnet.parse(gen.netlist_text(strong))
+    pmod = vnet.read(gen.NETLIST)
+
+    def weak_tables(cell, out_pin, in_pin, ttype):
+        return table_of("llsc__dlxz_1" if cell == "llsc__dlxz_4" and out_pin == "Z" and in_pin == "TE" else cell,
+                        out_pin, in_pin, ttype)
     rep = _path(text)
     r = copy.deepcopy(rep)
     for p in r["points"]:
         if p["pin"].startswith("lat_w3_"):
             p["cell"] = "llsc__dlxz_4"
-    sta.check_read_path(strong, r, 3, 1, "rise", tables, tol)
-    with pytest.raises(sta.Fail, match="pins"):
-        sta.check_read_path(strong, rep, 3, 1, "rise", tables, tol)
-    with pytest.raises(sta.Fail, match="pins"):
-        sta.check_read_path(spec, r, 3, 1, "rise", tables, tol)
+    sta.check_read_path(strong, smod, r, KEY, "rise", weak_tables, tol)
+    with pytest.raises(sta.Fail, match="not one source instance"):
+        sta.check_read_path(strong, smod, rep, KEY, "rise", weak_tables, tol)
+    with pytest.raises(sta.Fail, match="not one source instance"):
+        sta.check_read_path(spec, pmod, r, KEY, "rise", table_of, tol)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the latch Liberty gives its 3-state output Z no pin capacitance, "

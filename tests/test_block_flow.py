@@ -464,3 +464,14 @@ def test_gen_segments():
         b["block"]["segment_words"] = bad
         with pytest.raises(SystemExit, match="segment_words"):
             gen.netlist_text(b)
+
+
+def test_block_uses_every_cell():
+    """The routed block holds an instance of every cell of the spec: the logic cells from the source netlist,
+    the tap and fill cells from the flow."""
+    _need(RES / "6_final.def")
+    from block.library import load_spec
+    from block.run import parse_def
+    spec = load_spec()
+    masters = {m[0] for m in parse_def(RES / "6_final.def")["components"].values()}
+    assert set(spec["cells"]) <= masters, sorted(set(spec["cells"]) - masters)

@@ -159,3 +159,22 @@ def test_decoder_four_words_is_the_briefed_mapping():
     assert insts["dec_gate_w3"] == (ROLES["oai21"], {"A1": "wa1_n", "A2": "nand_wa0_we", "B1": "hi",
                                                       "Y": "gate_w3"})
     assert len(insts) == 19
+
+
+def test_netlist_header_states_the_timing_assumptions():
+    head = [l for l in gen.NETLIST.read_text().splitlines() if l.startswith("//")]
+    text = " ".join(head)
+    assert "waddr stable while we is high" in text and "a glitch on a decoded GATE while we is high writes" in text
+    assert "while re is high" in text and "with re low the bit-lines float" in text
+    doc = gen.__doc__
+    assert "Write timing" in doc and "Read timing" in doc
+
+
+def test_netlist_uses_every_logic_cell():
+    """Every cell of the spec with an output pin is instantiated in the block's netlist (the tap and fill cells
+    are placed by the flow: tests/test_block_flow.py::test_block_uses_every_cell)."""
+    from block import netlist as vnet
+    spec = load_spec()
+    logic = {c for c, v in spec["cells"].items() if v.get("outputs")}
+    used = {c for c, _, _ in vnet.read(gen.NETLIST).insts}
+    assert logic <= used, sorted(logic - used)

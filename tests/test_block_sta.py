@@ -321,7 +321,7 @@ def test_lower_bound_just_past_fails():
     en, zi = _kinds(rep)["enable"]
     lat = tabs[en]
     wires = exact["arrival"] - spec["block"]["input_delay_ns"] - sum(tabs.values())
-    assert 0 <= wires < 0.01 * lat
+    assert -sta.SUM_TOL_NS <= wires < 0.01 * lat     # the report rounds to 1e-6 ns
     sta.check_read_path(spec, mod, _set_delay(exact, zi, lat - wires + 2e-6), KEY, "rise", table_of, tol)
     with pytest.raises(sta.Fail, match=r"read delay .* < sum of the arcs' tables") as e:
         sta.check_read_path(spec, mod, _set_delay(exact, zi, lat - wires - 2e-6), KEY, "rise", table_of, tol)

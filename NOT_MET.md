@@ -52,8 +52,13 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
 
 ## Checks of the issues so far not met or only in part
 - Block STA does not time the latch write checks (D against the falling GATE): the block's GATE lines are
-  plain input ports, not clocked, so OpenSTA reports them unclocked. A write-side clock (the clock gate of
-  later work) is needed first.
+  decoded from we and waddr (block/gen.py), not clocked, so OpenSTA reports them unclocked. A write-side clock
+  (the clock gate of later work) is needed first. Nor is the write timing the decoder assumes checked by any
+  gate: waddr stable while we is high (a change then glitches a decoded GATE, and a glitch while we is high
+  writes that word).
+- The block's gate-level simulation (block/gatesim.py) runs the cells' Verilog models in zero time (Icarus
+  without specify delays): it checks the decoder's and the bit-lines' logic against the behavioural model, not
+  glitches or overlaps of decoded selects.
 - Block STA uses parasitics estimated from global routing with the platform's setRC.tcl, not an extraction
   of the detailed routes.
 - The Liberty has no min_pulse_width for GATE and no max_transition on output pins; input pins take the

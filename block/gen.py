@@ -21,22 +21,32 @@ Decoder (select logic, built of the library's three gates; every select is the A
   a literal is an address bit or its complement for the word's (or segment's) code, then re or we;
   complements: <x>_n = NAND2(x, x) (instance inv_<x>; a NAND2 with both inputs tied is an inverter: the
   library has no inverter), made only where a tree needs one;
-  AND of a literal list L (high address bit first, the enable last), split at len(L) // 2 into L1, L2:
-    and(L)  = NOR2(nand(L1), nand(L2)),  and([x]) = x
+  with a literal list L (high address bit first, the enable last) split at len(L) // 2 into L1, L2:
+    sel(L)  = NAND2(x, x) with x = nand(L)   (the select te_w<w>, ts_s<s> or gate_w<w> itself)
     nand(L) = NAND2(and(L1), and(L2)),   nand([x]) = x_n
-  NOR2 is llsc__a22oi_1 with A2 and B2 on HI (Y = !(A1 | B1)) in the read word selects te_w<w>, and
-  llsc__o21ai_1 with B1 on HI (Y = !(A1 | A2)) in the segment selects ts_s<s> and the write enables
-  gate_w<w>; a NAND node of one literal list is made once and shared. For 4 words and segments of 2:
-    p_w = NAND2(s0_w, re); te_w<w> = AOI22(A1 = !s1_w, A2 = HI, B1 = p_w, B2 = HI) = s1 & s0 & re;
-    ts_s<s> = OAI21(A1 = !s1_s, A2 = re_n, B1 = HI) = s1 & re;
-    g_w = NAND2(s0_w, we); gate_w<w> = OAI21(A1 = !s1_w, A2 = g_w, B1 = HI) = s1 & s0 & we.
+    and(L)  = NOR2(nand(L1), nand(L2)),  and([x]) = x
+  NOR2 is llsc__a22oi_1 with A2 and B2 on HI (Y = !(A1 | B1)) in the read word selects, and llsc__o21ai_1 with
+  B1 on HI (Y = !(A1 | A2)) in the segment selects and the write enables; a NAND node is made once per select
+  kind and literal list and shared, a NOR node drives one NAND input. For 4 words and segments of 2:
+    te_w<w>   = INV(NAND2(s1_w, AOI22(A1 = !s0_w, A2 = HI, B1 = re_n, B2 = HI)))  = s1 & s0 & re;
+    ts_s<s>   = INV(NAND2(s1_s, re))                                              = s1 & re;
+    gate_w<w> = INV(NAND2(s1_w, OAI21(A1 = !s0_w, A2 = we_n, B1 = HI)))           = s1 & s0 & we
+  (INV = NAND2 with both inputs tied; s_k the address bit or its complement as the code needs).
+  Why each select ends in a NAND2 inverter and not in the NOR2 (the mapping NOR2(!s1, NAND2(s0, en))): each
+  select drives two latch GATE or TE pins or two repeater TE pins, plus the wire, and the NOR2 cells' Liberty
+  max_capacitance at ss (two pfets in series pull up) is below that load. A trial run of python -m block.run
+  and python -m block.sta on 2026-12-18 04:09 UTC with the NOR2 mapping (the OAI21's committed Liberty; for
+  the AOI22, whose views were not made yet, the NAND2's tables under its pin names) gave at ss, global-route
+  parasitics, 15.3 to 17.4 fF on the OAI21 write enables and 19.0 to 19.7 fF on the OAI21 segment selects
+  against the OAI21's max_capacitance of 10.34 fF, and 12.2 to 13.6 fF on the word selects; the NAND2's limit
+  there is 20.58 fF. The NOR2 outputs now drive one NAND2 input each.
   Every latch, repeater, buffer, tie and gate instance is kept as written (the flow sets dont_touch on every
   instance and signal net: block/pre_floorplan.tcl).
 Write timing (what the decoder assumes): a write of word w is the pulse of we while waddr = w; waddr must be
   stable from before we rises until after we falls (by the decoder's delays), and d meets the latch's setup
   and hold against the falling edge of gate_w<w>, which follows the falling edge of we. With we low every write
-  enable is held low whatever waddr does (we enters each tree at a gate whose other inputs cannot override it:
-  a NAND2 input at 0, or the NOR2 input at 1), so waddr may change then. A change of waddr while we is high
+  enable is held low whatever waddr does (each literal enters a tree once, and every gate on we's way to the
+  select has we's side at its controlling value: we_n = 1 at a NOR2, a 0 at a NAND2), so waddr may change then. A change of waddr while we is high
   makes a glitch on a decoded GATE, and a glitch on a decoded GATE while we is high writes that word.
 Read timing: q[b] gives word raddr's bit b a read delay (block/sta.py) after the last change of raddr or
   the rise of re, while re stays high; with re low no latch or repeater drives a bit-line (the lines float, no
@@ -146,8 +156,8 @@ def select_literals(spec, kind, idx):
 
 
 class Decoder:
-    """The select logic as instances (cell, name, {pin: net}) and wires, built by and(L) / nand(L) of the module
-    text; NAND nodes and complements are made once per literal list and shared."""
+    """The select logic as instances (cell, name, {pin: net}) and wires, built by sel(L) / nand(L) / and(L) of
+    the module text; NAND nodes and complements are made once and shared, a NOR node drives one NAND input."""
 
     def __init__(self, spec):
         self.spec = spec
@@ -174,26 +184,29 @@ class Decoder:
     def _name(lits):
         return "_".join(s + ("" if p else "_n") for _, s, p in lits)
 
+    def select(self, lits, kind, out):
+        """sel(L) = NAND2(x, x) with x = nand(L): the select's own inverter drives its latches or repeaters."""
+        x = self.nand(lits, kind)
+        return self._add("nand2", f"dec_{out}", {"A": x, "B": x}, out)
+
     def nand(self, lits, kind):
         if len(lits) == 1:
             return self.complement(lits[0]) if lits[0][2] else lits[0][0]
-        key = tuple(lits)
+        key = (kind, tuple(lits))
         if key not in self._nand:
             h = len(lits) // 2
-            a, b = self.and_(lits[:h], kind), self.and_(lits[h:], kind)
             name = f"nand_{self._name(lits)}"
+            a, b = self.and_(lits[:h], kind, name), self.and_(lits[h:], kind, name)
             self._nand[key] = self._add("nand2", f"dec_{name}", {"A": a, "B": b}, name)
         return self._nand[key]
 
-    def and_(self, lits, kind, out=None):
+    def and_(self, lits, kind, parent):
         if len(lits) == 1:
             return self.literal(lits[0])
         h = len(lits) // 2
         ins = (self.nand(lits[:h], kind), self.nand(lits[h:], kind))
         role, pins = NOR_PINS[kind]
-        out = out or f"and_{self._name(lits)}"
-        if out in self.wires:
-            return out
+        out = f"and_{self._name(lits)}_to_{parent}"
         return self._add(role, f"dec_{out}", {p: ("hi" if v == "hi" else ins[v]) for p, v in pins.items()}, out)
 
 
@@ -203,12 +216,12 @@ def decoder(spec):
     dec = Decoder(spec)
     W = int(spec["block"]["words"])
     for w in range(W):
-        dec.and_(select_literals(spec, "te", w), "te", te_net(w))
+        dec.select(select_literals(spec, "te", w), "te", te_net(w))
     if segments(spec) > 1:
         for s in range(segments(spec)):
-            dec.and_(select_literals(spec, "ts", s), "ts", ts_net(s))
+            dec.select(select_literals(spec, "ts", s), "ts", ts_net(s))
     for w in range(W):
-        dec.and_(select_literals(spec, "gate", w), "gate", gate_net(w))
+        dec.select(select_literals(spec, "gate", w), "gate", gate_net(w))
     return dec.insts, dec.wires
 
 

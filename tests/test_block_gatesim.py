@@ -44,11 +44,11 @@ def test_gatesim_passes_on_product():
 
 
 def test_gatesim_catches_swapped_decoder_inputs(tmp_path):
-    """Deliberate test bug: OAI21 of word 2's write enable with A1 and B1 swapped (gate_w2 = waddr[1])."""
+    """Deliberate test bug: the OAI21 of word 3's write-enable tree with A2 and B1 swapped (gate_w3 = waddr[1] & we)."""
     d = make_copy(tmp_path / "repo")
     apply_patch(d, "block_decoder_inputs_swapped.patch")
     rc, out = run([PY, "-m", "block.gatesim"], cwd=d, timeout=600)
-    _caught("block_decoder_inputs_swapped: write-enable OAI21 A1/B1 swapped",
+    _caught("block_decoder_inputs_swapped: write-enable OAI21 A2/B1 swapped",
             rc != 0 and "FAIL block_gatesim" in out and "mismatches against the behavioural model" in out, out)
 
 
@@ -145,20 +145,32 @@ def test_decoder_refuses_other_word_counts(words):
         gen.address_bits(spec)
 
 
-def test_decoder_four_words_is_the_briefed_mapping():
-    """4 words, segments of 2: te_w<w> = AOI22(!s1, HI, NAND2(s0, re), HI); ts_s<s> = OAI21(!s1, re_n, HI);
-    gate_w<w> = OAI21(!s1, NAND2(s0, we), HI); complements are NAND2(x, x)."""
+def test_decoder_four_words_mapping():
+    """4 words, segments of 2: te_w<w> = INV(NAND2(s1, AOI22(!s0, HI, re_n, HI))); ts_s<s> = INV(NAND2(s1, re));
+    gate_w<w> = INV(NAND2(s1, OAI21(!s0, we_n, HI))); INV and the complements are NAND2(x, x); every NOR2 output
+    drives one NAND2 input."""
     spec = copy.deepcopy(load_spec())
     spec["block"].update(words=4, segment_words=2)
-    insts = {i: (c, p) for c, i, p in gen.decoder(spec)[0]}
-    assert insts["dec_te_w2"] == (ROLES["aoi22"], {"A1": "ra1_n", "A2": "hi", "B1": "nand_ra0_n_re", "B2": "hi",
-                                                    "Y": "te_w2"})
-    assert insts["dec_nand_ra0_n_re"] == (ROLES["nand2"], {"A": "ra0_n", "B": "re", "Y": "nand_ra0_n_re"})
-    assert insts["inv_ra0"] == (ROLES["nand2"], {"A": "raddr[0]", "B": "raddr[0]", "Y": "ra0_n"})
-    assert insts["dec_ts_s0"] == (ROLES["oai21"], {"A1": "raddr[1]", "A2": "re_n", "B1": "hi", "Y": "ts_s0"})
-    assert insts["dec_gate_w3"] == (ROLES["oai21"], {"A1": "wa1_n", "A2": "nand_wa0_we", "B1": "hi",
-                                                      "Y": "gate_w3"})
-    assert len(insts) == 19
+    insts, _ = gen.decoder(spec)
+    by = {i: (c, p) for c, i, p in insts}
+    assert by["dec_te_w2"] == (ROLES["nand2"], {"A": "nand_ra1_ra0_n_re", "B": "nand_ra1_ra0_n_re", "Y": "te_w2"})
+    assert by["dec_nand_ra1_ra0_n_re"] == (ROLES["nand2"], {"A": "raddr[1]", "B": "and_ra0_n_re_to_nand_ra1_ra0_n_re",
+                                                             "Y": "nand_ra1_ra0_n_re"})
+    assert by["dec_and_ra0_n_re_to_nand_ra1_ra0_n_re"] == (
+        ROLES["aoi22"], {"A1": "raddr[0]", "A2": "hi", "B1": "re_n", "B2": "hi", "Y": "and_ra0_n_re_to_nand_ra1_ra0_n_re"})
+    assert by["inv_ra0"] == (ROLES["nand2"], {"A": "raddr[0]", "B": "raddr[0]", "Y": "ra0_n"})
+    assert by["dec_nand_ra1_n_re"] == (ROLES["nand2"], {"A": "ra1_n", "B": "re", "Y": "nand_ra1_n_re"})
+    assert by["dec_ts_s0"] == (ROLES["nand2"], {"A": "nand_ra1_n_re", "B": "nand_ra1_n_re", "Y": "ts_s0"})
+    assert by["dec_and_wa0_we_to_nand_wa1_wa0_we"] == (
+        ROLES["oai21"], {"A1": "wa0_n", "A2": "we_n", "B1": "hi", "Y": "and_wa0_we_to_nand_wa1_wa0_we"})
+    assert by["dec_gate_w3"] == (ROLES["nand2"], {"A": "nand_wa1_wa0_we", "B": "nand_wa1_wa0_we", "Y": "gate_w3"})
+    count = {}
+    for c, _, _ in insts:
+        count[c] = count.get(c, 0) + 1
+    assert count == {ROLES["nand2"]: 26, ROLES["aoi22"]: 4, ROLES["oai21"]: 4}
+    nor_outs = [p["Y"] for c, _, p in insts if c in (ROLES["aoi22"], ROLES["oai21"])]
+    for n in nor_outs:
+        assert sum(1 for _, _, p in insts for pin, v in p.items() if pin != "Y" and v == n) == 1, n
 
 
 def test_netlist_header_states_the_timing_assumptions():

@@ -158,6 +158,11 @@ The OAI21 (llsc__o21ai_1, at the spec's provisional gate sizes, before the gates
   doubled and halved are not rejected (three cases).
 - ss (-40 C), leakage of the states !A1&!A2&!B1, !A1&!A2&B1, !A1&A2&!B1, A1&!A2&!B1 and A1&A2&!B1: 2.5 to 8.4 fW,
   under the band's 1e-5 nW (10 fW) floor: doubled and halved are not rejected (five cases).
+The AOI22's (llsc__a22oi_1) values: tt and ss, B1->Y and B2->Y fall internal energy at (0, 4) (0.05 ns into
+40 fF): small and negative (about -1.2 fJ at tt, -0.8 fJ at ss), under twice the band's floor (0.5% of C*VDD^2 =
+0.65 fJ at tt, 0.51 fJ at ss): halved is not rejected (four cases); the same at ss and (4, 4) (0.8 ns into 40 fF,
+two cases); ss (-40 C), leakage_power of ten of its sixteen states: 5 to 13 fW, within twice the
+band's 0.01 pW floor: halved (and under 10 fW doubled) is not rejected (ten cases).
 
 Block STA (`tests/test_block_sta.py::test_bitline_drivers_have_pin_capacitance[tt]`, `[ss]` and `[ffhot]`,
 strict expected failures): the latches' Liberty gives the 3-state output Z no pin capacitance, so STA leaves

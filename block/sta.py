@@ -772,7 +772,8 @@ def write_report(path, spec, results, info):
     """The committed report of one passing run (reports/block_sta.md): the command, its UTC date, the tools,
     per corner the read delay with the figures behind it, and the worst slack of each limit check."""
     b = spec["block"]
-    L = ["# Block STA: read delay through a shared bit-line, max transition and max capacitance", "",
+    L = ["# Block STA: read delay from the read address through the decoder and a shared bit-line, max transition "
+         "and max capacitance", "",
          f"Made by `{info['command']}` on {info['date']} ({info['seconds']:.1f} s; OpenSTA {info['sta']}, "
          f"OpenROAD {info['openroad']}). Inputs: the routed block of `python -m block.run` "
          f"(build/block/results/.../6_final.odb and 6_final.v), the merged Liberty of each corner "

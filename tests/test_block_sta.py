@@ -354,14 +354,23 @@ def test_path_of_other_pins_fails():
     del r["points"][3]
     with pytest.raises(sta.Fail, match="not a path|not one source instance|not an input"):
         sta.check_read_path(spec, mod, r, KEY, "rise", table_of, tol)
-    # the last decoder gate (an AOI22) entered by A2, which is on HI, not on the path's net
-    r = copy.deepcopy(rep)
-    g = _kinds(rep)["enable"][1] - 3
-    inst, pin = r["points"][g]["pin"].rsplit("/", 1)
-    other = {"A1": "A2", "B1": "B2", "A2": "A1", "B2": "B1"}[pin]
-    r["points"][g]["pin"] = f"{inst}/{other}"
-    with pytest.raises(sta.Fail, match="is on net hi"):
-        sta.check_read_path(spec, mod, r, KEY, "rise", table_of, tol)
+    # a decoder gate entered by another input pin, on another net than the one the path comes from
+    nets = {f"{i}/{pin}": n for _, i, pins in mod.insts for pin, n in pins.items()}
+    moved = 0
+    for name, (i, kind) in _arcs(rep).items():
+        if kind != "decoder":
+            continue
+        inst, pin = rep["points"][i - 1]["pin"].rsplit("/", 1)
+        others = [p for p in spec["cells"][rep["points"][i]["cell"]]["inputs"]
+                  if p != pin and nets.get(f"{inst}/{p}") != nets[f"{inst}/{pin}"]]
+        if not others:
+            continue                      # a NAND2 with both inputs tied (an inverter)
+        r = copy.deepcopy(rep)
+        r["points"][i - 1]["pin"] = f"{inst}/{others[0]}"
+        with pytest.raises(sta.Fail, match=rf"{inst}/{others[0]} is on net {re.escape(nets[f'{inst}/{others[0]}'])}"):
+            sta.check_read_path(spec, mod, r, KEY, "rise", table_of, tol)
+        moved += 1
+    assert moved >= 1
     r = copy.deepcopy(rep)
     r["points"][0]["pin"] = "we"
     with pytest.raises(sta.Fail, match="not a path from a read input"):

@@ -133,10 +133,10 @@ i.e. `python -m char.datasheet --step-check`, run 2026-12-18 00:29 UTC). From th
   419.4 ps rise and 138.0 ps fall against 313.1 and 146.8 ps; cell leakage at tt 27 C 7.90 pW against 11.95 pW,
   at tt 125 C 106.64 pW against 465.22 pW, at ff 1.95 V 125 C 248.38 pW against 6075.96 pW.
 
-Block read delay through a shared bit-line, TE to the output port through the latch, its bit-line segment, the
-segment's repeater (the strong latch), the bit-line and the buffer (OpenSTA on the routed block; from
-`reports/block_sta.md`, made by
-`python -m block.sta --report reports/block_sta.md` on 2026-12-18 01:02 UTC): tt 1453.3 ps, ss 2603.0 ps, ffhot 1006.8 ps.
+Block read delay from the read address and enable to the output port: through the decoder's gates (NAND2,
+AOI22, OAI21), the latch's TE to Z, its bit-line segment, the segment's repeater (the strong latch), the bit-line
+and the buffer (OpenSTA on the routed block; from `reports/block_sta.md`, made by
+`python -m block.sta --report reports/block_sta.md` on 2026-12-18 04:14 UTC): tt 2754.6 ps, ss 5405.3 ps, ffhot 1932.2 ps.
 
 CI run times per step on a 2-core machine are printed by `.ci/run` (from `build/reports/steps.txt`).
 

@@ -148,12 +148,13 @@ views-write: cells
 	$(PY) -m views.verilog $(CELLS)
 
 # The datasheet (reports/datasheet.md): each latch (weak and strong) beside the kit's latch and 3-state inverter,
-# simulated by the independent bench. Not part of `all`: it rewrites a committed report with the run's date.
+# and each combinational cell beside its nearest kit cell, simulated by the independent bench. Not part of `all`:
+# it rewrites a committed report with the run's date. `make datasheet ROWS="llsc__nand2_1 ..."` makes only those
+# rows ('latches' for both latches) and keeps the report's other rows with their runs.
+ROWS ?=
 datasheet: cells
-	$(PY) -m tech.build llsc__dlxz_4
-	$(PY) -m signoff.extract --cell $(CENTRAL) --mode pex
-	$(PY) -m signoff.extract --cell llsc__dlxz_4 --mode pex
-	$(PY) -m char.datasheet --step-check
+	for c in $(LATCHES) llsc__buf_2 $(GATES); do $(PY) -m signoff.extract --cell $$c --mode pex; done
+	$(PY) -m char.datasheet --step-check --jobs 2 $(if $(strip $(ROWS)),--cells $(ROWS))
 
 # The interpolation study (reports/midpoints.md): every table of the committed Liberty of the logic cells at
 # every point half-way between its index points, tt and ss, against the independent bench. Not part of `all`:

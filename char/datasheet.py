@@ -1,4 +1,9 @@
-"""Datasheet: the library's latches beside the kit's latch and 3-state inverter, one bench for all.
+"""Datasheet: the library's cells beside their nearest kit cells, one bench for all.
+
+Rows: the two latches (below) and every combinational cell of the spec that names a nearest_kit (see
+"combinational rows": area, delay and transition of every arc into two of the spec's loads at the typical and
+the slow corner, leakage mean, least and greatest over every input state at the three leakage points, and the
+list of figures where ours is worse than the kit's).
 
 One section per latch of the library (the spec's cells with a three_state entry): the weak latch llsc__dlxz_1
 and the strong latch llsc__dlxz_4, each beside sky130_fd_sc_hd__dlxtp_1 whose Q drives one of the kit's 3-state
@@ -28,7 +33,10 @@ Figures, all from the independent bench (char/indep), one ngspice, the spec's co
   and either TE=1 (Z drives the bit-line load) or TE=0 with the bit-line held at 0 or at VDD by a source (its
   current into Z is the line driver's, not counted).
 
-Run: python -m char.datasheet [--report reports/datasheet.md] [--jobs 2] [--step-check]
+Run: python -m char.datasheet [--report reports/datasheet.md] [--jobs 2] [--step-check] [--cells ROW ...]
+--cells makes only the named rows ('latches' or a combinational cell) and keeps every other row of the existing
+report as it is, with its runs; the report's table "Rows and their runs" says which invocation made which rows.
+A report that lacks that table or the runs table, or a group it names without its sections or runs, fails.
 Prints one line starting PASS or FAIL; nonzero exit when any figure could not be made.
 """
 from __future__ import annotations
@@ -423,13 +431,14 @@ def run_pre(sp, corner, includes, probes, folder, t_max_ns=None, options=TRAN_OP
     return (drive, zcap), {"date": date, "seconds": round(dt, 1), "folder": rel(folder)}
 
 
-def leak_row(res: list[dict], c: dict, rid: str) -> dict:
-    """One row of the leakage summary: per design the mean, least and greatest power of its 12 states."""
+def leak_row(res: list[dict], c: dict, rid: str, n_states: int = 12) -> dict:
+    """One row of the leakage summary: per design the mean, least and greatest power of its n_states states
+    (12 for a latch)."""
     row = {"label": f"{c['process']}, {c['vdd']:g} V", "temp": c["temp"], "run": rid}
     for des in ("ours", "kit"):
         v = [r["power_w"] for r in res if r["design"] == des]
-        if len(v) != 12:
-            raise DatasheetError(f"{rid}: {len(v)} leakage states for {des}, expected 12")
+        if len(v) != n_states:
+            raise DatasheetError(f"{rid}: {len(v)} leakage states for {des}, expected {n_states}")
         row[f"{des}_mean"] = sum(v) / len(v)
         row[f"{des}_min"] = min(v)
         row[f"{des}_max"] = max(v)
@@ -452,27 +461,10 @@ def fmt_pf(pf):
     return f"{pf:.4f}"
 
 
-def write_report(path: Path, data: dict):
+def latch_lines(data: dict) -> list[str]:
+    """The latches' sections of the report (the kit-inverter choice, the bit-line, one section per latch)."""
     d = data
     L = []
-    L.append("# Datasheet: the library's latches beside the kit's latch and 3-state inverter")
-    L.append("")
-    L.append(f"Made by `{d['command']}` on {d['date']}. Every figure names its run (R... / X... / A1), listed at "
-             f"the end with its command, date and run folder. All simulations: ngspice ({d['ngspice']}), one "
-             f"thread per run, the independent bench of char/indep (its own decks, stimuli and measurements). "
-             f"Models: the kit's models of the two device types the library and these kit cells use "
-             f"(sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt), read from the subset library that "
-             f"char/models.py writes from the kit's combined library (each corner's parameters and the two "
-             f"devices' model blocks, copied line for line; its gate `python -m char.models --check` holds "
-             f"every value it gives identical to the combined library's).")
-    L.append("")
-    L.append("Compared: each latch of the library (one cell: latch and stacked 3-state output) against "
-             f"`{KIT_LATCH}` followed by one of the kit's 3-state inverters (latch Q into the inverter's A). "
-             "Ours drives Z with the stored bit, the kit pair with its inverse; figures are given per Z edge. "
-             "All are simulated from Magic extractions with parasitics made the same way (signoff.extract, "
-             "pex mode): ours from their own GDS, the kit cells from GDS copies of their layouts in the kit "
-             "library.")
-    L.append("")
     L.append("## Choice of the kit's 3-state inverter")
     L.append("")
     L.append(f"Each latch is set beside the pair whose 3-state inverter is nearest in drive: the enabled output's "
@@ -575,20 +567,138 @@ def write_report(path: Path, data: dict):
             L.append(f"| {key[0]} | {key[1]} | {key[2]} | {key[3]} | "
                      + " | ".join(f"{v * 1e12:.2f}" for v in vals) + " |")
         L.append("")
-    L.append("## Not measured")
+    return L
+
+
+def run_line(r: dict) -> str:
+    return f"| {r['id']} | {r['what']} | `{r['command']}` | {r['date']} | {r['folder']} | {r['seconds']} |"
+
+
+ROWS_HEAD = "Rows and their runs"
+LATCH_LABEL = f"latches ({OURS}, {STRONG})"
+
+
+def group_label(key: str) -> str:
+    return LATCH_LABEL if key == "latches" else key
+
+
+def made_line(key: str, command: str, date: str, jobs, wall) -> str:
+    return f"| {group_label(key)} | `{command}` | {date} | {jobs} | {wall} |"
+
+
+def write_report(path: Path, groups: list[dict], ngspice: str, not_measured: list[str]):
+    """The whole report from its row groups, in the given order. Each group: key ('latches' or a combinational
+    cell), lines (its sections), runs (lines of the runs table), made (its line of the rows-and-runs table)."""
+    L = ["# Datasheet: the library's cells beside their nearest kit cells", ""]
+    L.append("Every figure names its run (an id in its row's last column, listed at the end with its command, date "
+             "and run folder). The rows of each cell (the two latches together) are made by one invocation of "
+             "`python -m char.datasheet`; a run with `--cells` makes only the rows it names and keeps the others "
+             f"as they were, with their own runs. The table \"{ROWS_HEAD}\" says which invocation made which rows. "
+             f"All simulations: ngspice ({ngspice}), one thread per run, the independent bench of char/indep (its "
+             "own decks, stimuli and measurements). Models: the kit's models of the two device types of the "
+             "library (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt), read from the subset library that "
+             "char/models.py writes from the kit's combined library (each corner's parameters and the two "
+             "devices' model blocks, copied line for line; its gate `python -m char.models --check` holds every "
+             "value it gives identical to the combined library's); any other kit device a kit cell uses (the "
+             "latch dlxtp_1's sky130_fd_pr__special_nfet_01v8) from the files the kit's corner file of that "
+             "process includes for it.")
     L.append("")
-    for n in d["not_measured"]:
-        L.append(f"- {n}")
+    L.append("Compared: each latch of the library (one cell: latch and stacked 3-state output) against "
+             f"`{KIT_LATCH}` followed by one of the kit's 3-state inverters (latch Q into the inverter's A); ours drives Z "
+             "with the stored bit, the kit pair with its inverse, so the latches' figures are given per Z edge. Each "
+             "combinational cell is set against the kit cell the spec names as its nearest_kit. All are simulated from "
+             "Magic extractions with parasitics made the same way (signoff.extract, pex mode): ours from their "
+             "own GDS, the kit cells from GDS copies of their layouts in the kit library.")
+    L += ["", f"## {ROWS_HEAD}", "", "| rows | command | date | ngspice jobs at once | wall time of the command (s) |",
+          "|---|---|---|---|---|"]
+    L += [g["made"] for g in groups]
     L.append("")
-    L.append("## Runs")
+    for g in groups:
+        L += g["lines"]
+    L += ["## Not measured", ""]
+    L += [f"- {n}" for n in not_measured]
+    L += ["", "## Runs", "", "| run | what | command | date | folder | seconds |", "|---|---|---|---|---|---|"]
+    for g in groups:
+        L += g["runs"]
     L.append("")
-    L.append("| run | what | command | date | folder | seconds |")
-    L.append("|---|---|---|---|---|---|")
-    for r in d["runs"]:
-        L.append(f"| {r['id']} | {r['what']} | `{r['command']}` | {r['date']} | {r['folder']} | {r['seconds']} |")
-    L.append("")
+    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L))
+
+
+def section_key(head: str, gates: list[str]) -> str | None:
+    """The row group a section heading of the report belongs to ('latches' or a combinational cell), None for the
+    generated sections; DatasheetError for a heading this report does not write."""
+    if head in (ROWS_HEAD, "Not measured", "Runs"):
+        return None
+    if head.startswith(("Choice of the kit's 3-state inverter", "Read bit-line of ", f"{OURS} ", f"{STRONG} ")):
+        return "latches"
+    m = re.fullmatch(r"(\S+) beside (\S+)", head)
+    if m and m.group(1) in gates:
+        return m.group(1)
+    raise DatasheetError(f"section '## {head}' is not one this datasheet writes")
+
+
+def run_key(rid: str, gates: list[str]) -> str:
+    for c in gates:
+        if rid.startswith(gate_tag(c) + "-"):
+            return c
+    if re.fullmatch(r"A1|R\d+|X-\w+", rid):
+        return "latches"
+    raise DatasheetError(f"run id {rid!r} belongs to no row group")
+
+
+def read_groups(path: Path, gates: list[str]) -> dict[str, dict]:
+    """The row groups of an existing report, to keep those a run with --cells does not make again: per key its
+    section lines, its lines of the runs table and its line of the rows-and-runs table. DatasheetError when the
+    report is missing, lacks the rows-and-runs table or the runs table, or a group that table names lacks its
+    sections or runs, or a row of its figures names a run it does not list."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"report {path} missing: nothing to keep (run without --cells)")
+    lines = path.read_text().splitlines()
+    heads = [k for k, ln in enumerate(lines) if ln.startswith("## ")]
+    if not heads:
+        raise DatasheetError(f"{path}: no sections")
+    out: dict[str, dict] = {}
+    made, runs = {}, {}
+    seen = set()
+    for n, k in enumerate(heads):
+        head = lines[k][3:].strip()
+        body = lines[k:heads[n + 1] if n + 1 < len(heads) else len(lines)]
+        seen.add(head)
+        key = section_key(head, gates)
+        if key is not None:
+            out.setdefault(key, {"lines": [], "runs": [], "made": None})["lines"] += body
+            continue
+        rows = [ln for ln in body if ln.startswith("| ") and not ln.startswith(("| rows |", "| run |"))]
+        if head == ROWS_HEAD:
+            for ln in rows:
+                label = ln.split("|")[1].strip()
+                key = "latches" if label == LATCH_LABEL else label
+                if key != "latches" and key not in gates:
+                    raise DatasheetError(f"{path}: rows-and-runs line of an unknown group: {ln}")
+                made[key] = ln
+        elif head == "Runs":
+            for ln in rows:
+                rid = ln.split("|")[1].strip()
+                runs.setdefault(run_key(rid, gates), []).append(ln)
+    for need in (ROWS_HEAD, "Runs"):
+        if need not in seen:
+            raise DatasheetError(f"{path}: section '## {need}' missing")
+    for key in set(out) | set(made) | set(runs):
+        if key not in made or key not in out or key not in runs:
+            raise DatasheetError(f"{path}: rows of {group_label(key)} incomplete (sections {key in out}, line in "
+                                 f"'{ROWS_HEAD}' {key in made}, runs {key in runs})")
+        out[key]["made"], out[key]["runs"] = made[key], runs[key]
+        ids = {ln.split("|")[1].strip() for ln in runs[key]}
+        for ln in out[key]["lines"]:
+            if ln.startswith("| ") and not ln.startswith("| design |"):
+                last = ln.rstrip().rstrip("|").rsplit("|", 1)[-1].strip()
+                if re.fullmatch(r"A1|R\d+|X-\w+|\w+-(A|X|R\d+)", last) and last not in ids:
+                    raise DatasheetError(f"{path}: row names run {last}, not listed among the runs of "
+                                         f"{group_label(key)}: {ln}")
+    return out
 
 
 NOT_MEASURED = [
@@ -603,9 +713,382 @@ NOT_MEASURED = [
     "The read bit-line of 128 strong latches is a lumped capacitance (its wire resistance and the other "
     "drivers' off currents are not in the delay runs).",
     "Only the nominal RC extraction exists (no min/max RC corners).",
-    "The other cells the request places beside kit cells (NAND2, AOI22, OAI21) are not drawn yet and are not "
-    "in this datasheet.",
+    "Combinational cells: one assignment of the other inputs per arc (the first in binary order under which "
+    "the input toggles the output, as the Liberty arcs take it); other assignments (e.g. AOI22's A1 with B1=1, "
+    "B2=0) are not measured.",
 ]
+
+
+# ------------------------------------------------------------------------------------------ combinational rows
+# Each combinational cell of the spec (a `function`, no three_state entry, a nearest_kit) beside its one kit
+# cell: every arc (each input, the other inputs at the first assignment in binary order under which it toggles
+# the output, as char/cells.py sensitise() picks it), input rising and falling, into GATE_LOAD_PICKS of the
+# spec's loads_pf, at the typical and the slow corner; leakage over every input state at LEAK_POINTS.
+GATE_LOAD_PICKS = ("middle", "last")   # of characterisation.loads_pf: 0.01 and 0.04 pF in the spec
+GATE_T_EDGE_NS = 5.0                   # the measured input edge (the state is the operating point before it)
+GATE_T_AFTER_NS = 20.0                 # simulated time after it
+
+
+def gate_cells(sp: dict) -> list[str]:
+    """The combinational cells of the spec with a nearest_kit, in the spec's order."""
+    from char.cells import profile
+    from char.netlist import NetlistError
+    out = []
+    for c, v in sp["cells"].items():
+        if not (isinstance(v, dict) and v.get("function") and v.get("inputs") and "three_state" not in v):
+            continue
+        try:
+            prof = profile(sp, c)
+        except NetlistError as e:
+            raise DatasheetError(f"spec cells.{c}: {e}")
+        if prof["kind"] == "combinational" and v.get("nearest_kit"):
+            out.append(c)
+    return out
+
+
+def gate_tag(cell: str) -> str:
+    """Run ids of a combinational cell's rows start with this: llsc__nand2_1 -> nand2_1."""
+    return cell.split("__", 1)[1]
+
+
+def gate_loads(sp: dict) -> list[float]:
+    ls = [float(x) for x in sp["characterisation"]["loads_pf"]]
+    if not ls:
+        raise DatasheetError("spec characterisation.loads_pf is empty")
+    pick = {"middle": ls[len(ls) // 2], "last": ls[-1]}
+    return sorted({pick[k] for k in GATE_LOAD_PICKS})
+
+
+def gate_arcs(sp: dict, cell: str) -> list[dict]:
+    """Every arc of a combinational cell: (output, input, the other inputs' values, input edge, the output's
+    level before and after the edge), both input edges per input, from the spec's function."""
+    from char.cells import evaluate, profile, sensitise
+    from char.netlist import NetlistError
+    try:
+        prof = profile(sp, cell)
+        arcs = []
+        for out, f in prof["functions"].items():
+            for pin in prof["inputs"]:
+                side, _, _ = sensitise(f, prof["inputs"], pin)
+                for rising in (True, False):
+                    v0 = {**side, pin: 0 if rising else 1}
+                    v1 = {**side, pin: 1 if rising else 0}
+                    arcs.append({"out": out, "pin": pin, "side": dict(side), "in_rising": rising,
+                                 "start": v0, "z0": evaluate(f, v0), "z1": evaluate(f, v1)})
+    except NetlistError as e:
+        raise DatasheetError(f"{cell}: {e}")
+    for a in arcs:
+        if a["z0"] == a["z1"]:
+            raise DatasheetError(f"{cell}: arc {a['pin']} -> {a['out']} does not toggle the output")
+    return arcs
+
+
+def arc_label(a: dict) -> str:
+    side = " ".join(f"{k}={v}" for k, v in sorted(a["side"].items()))
+    return f"{a['pin']} {'rise' if a['in_rising'] else 'fall'}" + (f" ({side})" if side else "") + f" -> {a['out']}"
+
+
+def gate_delay_probes(sp: dict, cell: str, design: str, subckt: str, ports: list[str], loads: list[float],
+                      ramp: float) -> list:
+    probes = []
+    outs = sp["cells"][cell]["outputs"]
+    for a in gate_arcs(sp, cell):
+        for k, load in enumerate(loads):
+            name = f"{design[0]}{k}_{a['out']}_{a['pin']}{'r' if a['in_rising'] else 'f'}"
+            p = bench.Probe(name, subckt, ports, dict(a["start"]),
+                            [(GATE_T_EDGE_NS, a["pin"], 1 - a["start"][a["pin"]], ramp)],
+                            {o: load for o in outs})
+            p.info = {"design": design, "cell": cell, "load_pf": load, "arc": arc_label(a), "out": a["out"],
+                      "in": a["pin"], "in_rising": a["in_rising"], "z0": a["z0"], "z1": a["z1"]}
+            probes.append(p)
+    return probes
+
+
+def gate_states(sp: dict, cell: str) -> list[dict]:
+    """Every input state of the cell, in binary order of the spec's inputs, with each output's level."""
+    import itertools
+
+    from char.cells import evaluate, profile
+    prof = profile(sp, cell)
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(prof["inputs"])):
+        v = dict(zip(prof["inputs"], bits))
+        out.append({"inputs": v, "outs": {o: evaluate(f, v) for o, f in prof["functions"].items()}})
+    return out
+
+
+def gate_leak_probes(sp: dict, cell: str, design: str, subckt: str, ports: list[str], load: float) -> list:
+    probes = []
+    outs = sp["cells"][cell]["outputs"]
+    for k, s in enumerate(gate_states(sp, cell)):
+        p = bench.Probe(f"{design[0]}l{k}", subckt, ports, dict(s["inputs"]), [], {o: load for o in outs})
+        p.info = {"design": design, "cell": cell, "state": " ".join(f"{q}={b}" for q, b in s["inputs"].items()),
+                  "outs": s["outs"]}
+        probes.append(p)
+    return probes
+
+
+def run_gate_delay(sp, corner, includes, probes, folder, ramp, t_max_ns=None, options=TRAN_OPTIONS):
+    """Delays and transitions of a combinational cell's delay probes in one ngspice run; the output must sit at
+    the function's level before the edge and reach the other level after it."""
+    vdd = corner["vdd"]
+    t_end = GATE_T_EDGE_NS + GATE_T_AFTER_NS
+    d = bench.deck(sp, corner, includes, probes, t_end, t_max_ns, options=options, title="datasheet gate delays")
+    date = now()
+    raw, log, dt = spice.run(folder, d)
+    cs = sp["characterisation"]
+    lo, hi = cs["slew_thresholds"]
+    res = []
+    for p in probes:
+        i = p.info
+        for when, want in ((GATE_T_EDGE_NS - 0.01, i["z0"]), (t_end, i["z1"])):
+            lvl = measure.level(raw, p, i["out"], when)
+            if abs(lvl - vdd * want) > 0.1 * vdd:
+                raise DatasheetError(f"{folder.name}/{p.name}: {i['out']} at {lvl:.3f} V at {when:g} ns, expected "
+                                     f"{vdd * want:.2f} V ({i['design']} cell {p.cell}, arc {i['arc']})")
+        rising = i["z1"] == 1
+        dly = measure.delay(raw, p, GATE_T_EDGE_NS, ramp, i["in_rising"], i["out"], rising, vdd,
+                            cs["delay_threshold"])
+        tr = measure.transition(raw, p, GATE_T_EDGE_NS, i["out"], rising, vdd, lo, hi)
+        res.append({**i, "probe": p.name, "z_edge": "rise" if rising else "fall", "delay_ns": dly,
+                    "transition_ns": tr})
+    return res, {"date": date, "seconds": round(dt, 1), "folder": rel(folder)}
+
+
+def run_gate_leak(sp, corner, includes, probes, folder):
+    """Leakage power of every input state of a combinational cell (both designs) in one ngspice run; every
+    output must hold the function's level at the end of the hold."""
+    vdd = corner["vdd"]
+    g = sp["characterisation"]["gmin_leakage"]
+    d = bench.deck(sp, corner, includes, probes, HOLD_NS, HOLD_STEP_NS,
+                   options=f"method=gear gmin={g:g} abstol=1e-16 reltol=1e-4 vntol=1e-9",
+                   title="datasheet gate leakage")
+    date = now()
+    raw, log, dt = spice.run(folder, d)
+    res = []
+    for p in probes:
+        i = p.info
+        for o, want in i["outs"].items():
+            lvl = measure.level(raw, p, o, HOLD_NS)
+            if abs(lvl - vdd * want) > 0.1 * vdd:
+                raise DatasheetError(f"{folder.name}/{p.name}: {o} at {lvl:.3f} V with {i['state']}, expected "
+                                     f"{vdd * want:.2f} V ({i['design']} cell {p.cell})")
+        cur = measure.settled_leakage(raw, p, HOLD_NS)
+        res.append({**i, "probe": p.name, "current_a": cur, "power_w": cur * vdd})
+    return res, {"date": date, "seconds": round(dt, 1), "folder": rel(folder)}
+
+
+def prepare_gate(a, command, sp: dict, cell: str, net: Path) -> dict:
+    """Inputs of one combinational cell's rows: our netlist (checked against the spec's pins), the kit cell
+    extracted from its GDS copy (checked to have the same pins), the models of any other kit device."""
+    v = sp["cells"][cell]
+    kit = list(v.get("nearest_kit") or [])
+    if len(kit) != 1 or not str(kit[0]).startswith("sky130_fd_sc_hd__"):
+        raise DatasheetError(f"spec nearest_kit of {cell} is {kit}, expected one sky130_fd_sc_hd cell")
+    kit = kit[0]
+    if not net.is_file():
+        raise DatasheetError(f"netlist of {cell} missing: {net} (run `make pex`)")
+    ports = spice.subckt_ports(net, cell)
+    if ports != list(v["pins"]):
+        raise DatasheetError(f"{net}: ports {ports}, expected {list(v['pins'])}")
+    build = Path(a.build).resolve() / gate_tag(cell)
+    build.mkdir(parents=True, exist_ok=True)
+    nets, runs = kit_netlists(sp, [kit], build / "kit", command)
+    kports = spice.subckt_ports(nets[kit], kit)
+    if sorted(kports) != sorted(ports):
+        raise DatasheetError(f"{kit}: extracted ports {kports} are not {cell}'s {ports}")
+    for r in runs:
+        r["id"] = f"{gate_tag(cell)}-X"
+    procs = sorted({str(c["process"]) for c in sp["corners"].values() if isinstance(c, dict) and "process" in c})
+    extra = other_devices(sp, [nets[kit], net])
+    cs = sp["characterisation"]
+    slews = cs["input_slews_ns"]
+    slew = sorted(slews)[len(slews) // 2]
+    lo, hi = cs["slew_thresholds"]
+    return {"sp": sp, "cell": cell, "kit": kit, "build": build, "runs": runs, "ports": ports, "kports": kports,
+            "includes": [net, nets[kit]], "extra_devices": extra,
+            "extra_models": {proc: kit_device_models(sp, proc, extra) for proc in procs},
+            "slew": slew, "ramp": slew / (hi - lo), "loads": gate_loads(sp)}
+
+
+def gate_delay_jobs(g: dict) -> list[tuple]:
+    """(corner name, corner, probes, folder tag) of a combinational cell's delay runs: one per delay corner,
+    ours and the kit cell at every load in it."""
+    sp = g["sp"]
+    out = []
+    for cn in (corner_by_role(sp, "typical"), corner_by_role(sp, "slow")):
+        probes = (gate_delay_probes(sp, g["cell"], "ours", g["cell"], g["ports"], g["loads"], g["ramp"])
+                  + gate_delay_probes(sp, g["cell"], "kit", g["kit"], g["kports"], g["loads"], g["ramp"]))
+        out.append((cn, spice.corner(sp, cn), probes, f"delay_{cn}"))
+    return out
+
+
+def gate_jobs(g: dict) -> list[tuple]:
+    """Every ngspice run of one combinational cell's rows: (cost, kind, corner name, corner, probes, folder)."""
+    sp = g["sp"]
+    jobs = [(1, "delay", cn, c, probes, g["build"] / tag) for cn, c, probes, tag in gate_delay_jobs(g)]
+    for role, temp in LEAK_POINTS:
+        cn = corner_by_role(sp, role)
+        c = dict(spice.corner(sp, cn))
+        c["temp"] = temp
+        probes = (gate_leak_probes(sp, g["cell"], "ours", g["cell"], g["ports"], g["loads"][0])
+                  + gate_leak_probes(sp, g["cell"], "kit", g["kit"], g["kports"], g["loads"][0]))
+        jobs.append((1, "leak", cn, c, probes, g["build"] / f"leak_{cn}_{temp:g}C"))
+    return jobs
+
+
+def gate_run(g: dict, job: tuple):
+    _, kind, cn, c, probes, folder = job
+    incs = list(g["includes"]) + g["extra_models"][c["process"]]
+    if kind == "delay":
+        return run_gate_delay(g["sp"], c, incs, probes, folder, g["ramp"])
+    return run_gate_leak(g["sp"], c, incs, probes, folder)
+
+
+def gate_rows(a, command, g: dict, jobs: list[tuple], outs: list) -> dict:
+    """The rows of one combinational cell from its runs (outs in the order of jobs): area, delays, leakage
+    summary and per state, and the list of figures where ours is worse than the kit's."""
+    sp, cell, kit, tag = g["sp"], g["cell"], g["kit"], gate_tag(g["cell"])
+    runs = list(g["runs"])
+    t0 = time.monotonic()
+    adate = now()
+    w, h, src = our_area(sp, cell)
+    kw, kh = kit_lef_size(kit)
+    area = [{"design": "ours", "cells": cell, "size": f"{w:.2f} x {h:.2f}", "area": w * h, "source": src,
+             "run": f"{tag}-A"},
+            {"design": "kit", "cells": kit, "size": f"{kw:.2f} x {kh:.2f}", "area": kw * kh,
+             "source": "kit LEF SIZE", "run": f"{tag}-A"}]
+    runs.insert(0, {"id": f"{tag}-A", "what": f"cell sizes of {cell} and {kit} read (our GDS, the kit LEF); no "
+                    "simulation", "command": command, "date": adate, "folder": "-",
+                    "seconds": round(time.monotonic() - t0, 1)})
+    delays, leak_summary, leak_states = [], [], {}
+    for n, (job, (res, rinfo)) in enumerate(zip(jobs, outs), start=1):
+        _, kind, cn, c, probes, _ = job
+        r = f"{tag}-R{n}"
+        what = (f"delays of {cell} and {kit} at {cn} ({c['process']}, {c['vdd']:g} V, {c['temp']:g} C)"
+                if kind == "delay" else
+                f"leakage of {cell} and {kit} at {c['process']}, {c['vdd']:g} V, {c['temp']:g} C")
+        runs.append({"id": r, "what": what, "command": command, **rinfo})
+        if kind == "delay":
+            keyed = {}
+            for x in res:
+                keyed.setdefault((x["load_pf"], x["arc"]), {})[x["design"]] = x
+            for (ld, arc), both in keyed.items():
+                if sorted(both) != ["kit", "ours"] or both["kit"]["z_edge"] != both["ours"]["z_edge"]:
+                    raise DatasheetError(f"{r}: {cell} {arc} {ld} pF: results {sorted(both)}")
+                o, q = both["ours"], both["kit"]
+                delays.append({"cell": cell, "corner": f"{cn} ({c['process']}, {c['vdd']:g} V, {c['temp']:g} C)",
+                               "load_pf": ld, "kind": arc, "z_edge": o["z_edge"], "ours": o["delay_ns"],
+                               "kit": q["delay_ns"], "ours_tr": o["transition_ns"], "kit_tr": q["transition_ns"],
+                               "run": r})
+        else:
+            leak_summary.append(leak_row(res, c, r, n_states=len(gate_states(sp, cell))))
+            for x in res:
+                leak_states.setdefault((x["design"], x["state"]), []).append(x["power_w"])
+    order = {s: k for k, s in enumerate(" ".join(f"{q}={b}" for q, b in st["inputs"].items())
+                                        for st in gate_states(sp, cell))}
+    states = sorted(leak_states.items(), key=lambda kv: (kv[0][0] != "ours", order[kv[0][1]]))
+    sec = {"cell": cell, "kit": kit, "function": sp["cells"][cell]["function"], "area": area, "delays": delays,
+           "leak_summary": leak_summary, "leak_states": states, "loads": g["loads"], "slew_ns": g["slew"],
+           "extra_devices": g["extra_devices"]}
+    sec["worse"] = worse_than_kit(sec)
+    return {"key": cell, "section": sec, "runs": runs, "command": command}
+
+
+def worse_than_kit(sec: dict) -> list[dict]:
+    """Every figure of a cell's rows where ours is worse than the kit's: a greater area, delay, transition or
+    leakage (mean, least or greatest). Each: {figure, point, ours, kit, unit, run}."""
+    out = []
+    o, k = sec["area"][0], sec["area"][-1]
+    if o["area"] > k["area"]:
+        out.append({"figure": "area", "point": "-", "ours": o["area"], "kit": k["area"], "unit": "um2",
+                    "run": o["run"]})
+    for r in sec["delays"]:
+        pt = f"{r['corner'].split()[0]}, {fmt_pf(r['load_pf'])} pF, {r['kind']} {r['z_edge']}"
+        if r["ours"] > r["kit"]:
+            out.append({"figure": "delay", "point": pt, "ours": r["ours"] * 1e3, "kit": r["kit"] * 1e3,
+                        "unit": "ps", "run": r["run"]})
+        if r["ours_tr"] > r["kit_tr"]:
+            out.append({"figure": "transition", "point": pt, "ours": r["ours_tr"] * 1e3, "kit": r["kit_tr"] * 1e3,
+                        "unit": "ps", "run": r["run"]})
+    for r in sec["leak_summary"]:
+        for col in ("mean", "min", "max"):
+            if r[f"ours_{col}"] > r[f"kit_{col}"]:
+                out.append({"figure": f"leakage {col}", "point": f"{r['label']}, {r['temp']:g} C",
+                            "ours": r[f"ours_{col}"] * 1e12, "kit": r[f"kit_{col}"] * 1e12, "unit": "pW",
+                            "run": r["run"]})
+    return out
+
+
+def worse_summary(worse: list[dict]) -> str:
+    """One line: per kind of figure, how many are worse and the range of ours / kit."""
+    if not worse:
+        return "none"
+    parts = []
+    for kind in ("area", "delay", "transition", "leakage mean", "leakage min", "leakage max"):
+        w = [x for x in worse if x["figure"] == kind]
+        if w:
+            q = [x["ours"] / x["kit"] for x in w]
+            parts.append(f"{kind}: {len(w)} figure{'s' if len(w) > 1 else ''}, {min(q):.2f} to {max(q):.2f} times"
+                         if len(w) > 1 else f"{kind}: 1 figure, {q[0]:.2f} times")
+    return "; ".join(parts)
+
+
+def gate_lines(sec: dict) -> list[str]:
+    cell, kit = sec["cell"], sec["kit"]
+    L = [f"## {cell} beside {kit}", ""]
+    L.append(f"Function `{sec['function']}` (the spec's). Ours from its Magic extraction with parasitics "
+             f"(build/pex/{cell}.spice), the kit cell extracted the same way from a GDS copy of its layout in the "
+             "kit library" + (f" (it uses {', '.join(sec['extra_devices'])}, read from the kit's corner files)"
+                               if sec["extra_devices"] else "") + ".")
+    L += ["", f"### Area: {cell}", "", "| design | cells | width x height (um) | area (um2) | source | run |",
+          "|---|---|---|---|---|---|"]
+    for row in sec["area"]:
+        L.append(f"| {row['design']} | {row['cells']} | {row['size']} | {row['area']:.3f} | {row['source']} | "
+                 f"{row['run']} |")
+    L += ["", f"Ours is {sec['area'][0]['area'] / sec['area'][-1]['area']:.2f} times the kit cell's area.", ""]
+    L += [f"### Delays: {cell}", ""]
+    L.append(f"Every arc: each input toggled with the other inputs at the first assignment (binary order of the "
+             f"spec's inputs) under which it toggles the output (char/cells.py sensitise), input rising and "
+             f"falling. Input slew {sec['slew_ns']} ns (20%-80%, linear ramp), loads on the output: "
+             + ", ".join(f"{fmt_pf(x)} pF" for x in sec["loads"])
+             + " (the middle and the last of the spec's loads_pf). Delays from 50% of the input to 50% of the "
+             "output, transitions 20%-80% of the output. Values in ps.")
+    L += ["", "| corner | load (pF) | arc | output edge | ours delay | kit delay | ours / kit | ours transition | "
+          "kit transition | run |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in sec["delays"]:
+        L.append(f"| {row['corner']} | {fmt_pf(row['load_pf'])} | {row['kind']} | {row['z_edge']} | "
+                 f"{fmt_ps(row['ours'])} | {fmt_ps(row['kit'])} | {row['ours'] / row['kit']:.2f} | "
+                 f"{fmt_ps(row['ours_tr'])} | {fmt_ps(row['kit_tr'])} | {row['run']} |")
+    n = len(sec["leak_states"]) // 2
+    L += ["", f"### Leakage: {cell}", ""]
+    L.append(f"Whole cell: VPWR + VPB current times VDD, after a hold of {HOLD_NS / 1000:.0f} us in the state, time "
+             f"steps at most {HOLD_STEP_NS / 1000:g} us (the current at the end of the hold agrees within 1% or "
+             f"10 fA with the current at half of it; a run where it does not fails). {n} states per design: every "
+             f"input state, the output at the function's level (checked) into {fmt_pf(sec['loads'][0])} pF. "
+             "Values in pW.")
+    L += ["", "| process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | "
+          "kit mean / ours mean | run |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in sec["leak_summary"]:
+        L.append(f"| {row['label']} | {row['temp']:g} | {row['ours_mean'] * 1e12:.2f} | "
+                 f"{row['ours_min'] * 1e12:.2f} | {row['ours_max'] * 1e12:.2f} | "
+                 f"{row['kit_mean'] * 1e12:.2f} | {row['kit_min'] * 1e12:.2f} | {row['kit_max'] * 1e12:.2f} | "
+                 f"{row['kit_mean'] / row['ours_mean']:.2f} | {row['run']} |")
+    L += ["", f"### Leakage per state: {cell}", ""]
+    cols = [f"{r['label']} {r['temp']:g} C ({r['run']})" for r in sec["leak_summary"]]
+    L.append("| design | inputs | " + " | ".join(cols) + " |")
+    L.append("|---|---|" + "---|" * len(cols))
+    for key, vals in sec["leak_states"]:
+        L.append(f"| {key[0]} | {key[1]} | " + " | ".join(f"{v * 1e12:.2f}" for v in vals) + " |")
+    L += ["", f"### Worse than the kit: {cell}", ""]
+    L.append(f"Summary: {worse_summary(sec['worse'])}.")
+    if sec["worse"]:
+        L += ["", "| figure | point | ours | kit | ours / kit | unit | run |", "|---|---|---|---|---|---|---|"]
+        for x in sec["worse"]:
+            L.append(f"| {x['figure']} | {x['point']} | {x['ours']:.3f} | {x['kit']:.3f} | "
+                     f"{x['ours'] / x['kit']:.2f} | {x['unit']} | {x['run']} |")
+    L.append("")
+    return L
 
 
 def step_offs(base: dict, fine: dict) -> list[str]:
@@ -627,10 +1110,46 @@ def delay_key(r: dict, design: str) -> tuple:
     return (r["latch"], r["corner"].split()[0], round(r["load_pf"], 6), r["kind"], r["z_edge"], design)
 
 
-def step_check(a, p: dict) -> str:
-    """Every delay run of the datasheet again with a 5 ps step limit (a.jobs ngspice runs at once, at most 2, on
-    the same prepared inputs p and the loads the datasheet run used), compared with the datasheet run just made
-    in a.build (its results.json). Returns a summary; raises on a miss."""
+def step_check(a, p: dict | None, gs: list[dict], made: dict) -> str:
+    """Every delay run of the rows just made (latches: p; combinational cells: gs, their rows in made) again
+    with a 5 ps step limit (a.jobs ngspice runs at once, at most 2, on the same prepared inputs), compared with
+    the datasheet's runs. Returns a summary; raises on a miss."""
+    base, jobs = {}, []
+    if p is not None:
+        b, j = latch_step_jobs(a, p)
+        base.update(b)
+        jobs += j
+    for g in gs:
+        for r in made[g["cell"]]["section"]["delays"]:
+            for des in ("ours", "kit"):
+                base[(g["cell"], r["corner"].split()[0], round(r["load_pf"], 6), r["kind"], r["z_edge"], des)] = (
+                    r[des], r[f"{des}_tr"])
+        for cn, c, probes, tag in gate_delay_jobs(g):
+            jobs.append(lambda g=g, cn=cn, c=c, probes=probes, tag=tag: (cn, run_gate_delay(
+                g["sp"], c, list(g["includes"]) + g["extra_models"][c["process"]], probes,
+                g["build"] / f"step_{tag}", g["ramp"], t_max_ns=STEP_T_MAX_NS, options=STEP_OPTIONS)[0]))
+    outs = pool([(1, f) for f in jobs], min(2, a.jobs))
+    fine = {}
+    for cn, res in outs:
+        for r in res:
+            who = r["cell"] if "cell" in r and "latch" not in r else r["latch"]
+            kind = r["arc"] if "arc" in r else r["kind"]
+            fine[(who, cn, round(r["load_pf"], 6), kind, r["z_edge"], r["design"])] = (r["delay_ns"],
+                                                                                       r["transition_ns"])
+    off = step_offs(base, fine)
+    if off:
+        raise DatasheetError("delays of the datasheet's runs off the 5 ps step runs: " + "; ".join(off))
+    dmax = max(abs(base[k][0] - fine[k][0]) / abs(fine[k][0]) for k in base)
+    tmax = max(abs(base[k][1] - fine[k][1]) / abs(fine[k][1]) for k in base)
+    corners = sorted({k[1] for k in base})
+    return (f"step check of {len(jobs)} delay runs at {', '.join(corners)}: delays within {dmax * 100:.2f}% "
+            f"(limit {STEP_REL * 100:g}%), transitions within {tmax * 100:.2f}% (limit {STEP_REL_TR * 100:g}%) "
+            f"of 5 ps step runs")
+
+
+def latch_step_jobs(a, p: dict) -> tuple[dict, list]:
+    """The latches' delay figures of the run just made in a.build (its results.json) and the callables of
+    their step-limited runs."""
     data = json.loads((Path(a.build) / "results.json").read_text())
     runs = {r["id"]: r for r in data["runs"]}
     base = {}
@@ -649,22 +1168,7 @@ def step_check(a, p: dict) -> str:
                            p["slew"], p["ramp"], t_max_ns=STEP_T_MAX_NS, options=STEP_OPTIONS)
         return cn, res
 
-    with ThreadPoolExecutor(max_workers=max(1, min(2, a.jobs))) as ex:
-        outs = list(ex.map(go, jobs))
-    fine = {}
-    for cn, res in outs:
-        for r in res:
-            fine[(r["latch"], cn, round(r["load_pf"], 6), r["kind"], r["z_edge"], r["design"])] = (
-                r["delay_ns"], r["transition_ns"])
-    off = step_offs(base, fine)
-    if off:
-        raise DatasheetError("delays of the datasheet's runs off the 5 ps step runs: " + "; ".join(off))
-    dmax = max(abs(base[k][0] - fine[k][0]) / abs(fine[k][0]) for k in base)
-    tmax = max(abs(base[k][1] - fine[k][1]) / abs(fine[k][1]) for k in base)
-    corners = sorted({k[1] for k in base})
-    return (f"step check of {len(jobs)} delay runs at {', '.join(corners)}: delays within {dmax * 100:.2f}% "
-            f"(limit {STEP_REL * 100:g}%), transitions within {tmax * 100:.2f}% (limit {STEP_REL_TR * 100:g}%) "
-            f"of 5 ps step runs")
+    return base, [(lambda j=j: go(j)) for j in jobs]
 
 
 def main(argv=None):
@@ -672,20 +1176,24 @@ def main(argv=None):
     ap.add_argument("--step-check", action="store_true",
                     help="also run the delay probes with a 5 ps step limit and fail unless the figures agree")
     ap.add_argument("--report", type=Path, default=ROOT / "reports" / "datasheet.md")
+    ap.add_argument("--cells", nargs="+", default=None,
+                    help="rows to make: 'latches' (both latches' rows; a latch's name means the same) and/or "
+                         "combinational cells; the other rows are kept from the existing --report as they are "
+                         "(default: every row, nothing kept)")
     ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (each on one thread)")
     ap.add_argument("--netlist", type=Path, default=ROOT / "build" / "pex" / f"{OURS}.spice",
                     help=f"netlist of {OURS} (default the pex extraction)")
     ap.add_argument("--netlist-strong", type=Path, default=ROOT / "build" / "pex" / f"{STRONG}.spice",
                     help=f"netlist of {STRONG} (default the pex extraction)")
+    ap.add_argument("--pex-dir", type=Path, default=ROOT / "build" / "pex",
+                    help="folder of the combinational cells' netlists <cell>.spice (default the pex extractions)")
     ap.add_argument("--build", type=Path, default=ROOT / "build" / "indep" / "datasheet")
     a = ap.parse_args(argv)
     command = "python -m char.datasheet" + ("" if argv is None and len(sys.argv) <= 1 else
                                             " " + " ".join(shlex.quote(x) for x in (argv or sys.argv[1:])))
     t0 = time.monotonic()
     try:
-        p = prepare(a, command)
-        n = make(a, command, p)
-        step = ("; " + step_check(a, p)) if a.step_check else ""
+        n, step = run(a, command, t0)
     except (DatasheetError, spice.SpiceError) as e:
         print(f"FAIL datasheet: {e} ({time.monotonic() - t0:.1f} s)")
         return 1
@@ -694,6 +1202,75 @@ def main(argv=None):
         return 2
     print(f"PASS datasheet: {n} figures written to {a.report}{step} ({time.monotonic() - t0:.1f} s)")
     return 0
+
+
+def selection(sp: dict, cells) -> tuple[list[str], list[str]]:
+    """(every row group of the datasheet in report order, the groups this run makes): 'latches' and the spec's
+    combinational cells with a nearest_kit; cells None means all of them."""
+    latches(sp)
+    gates = gate_cells(sp)
+    keys = ["latches"] + gates
+    if cells is None:
+        return keys, keys
+    sel = set()
+    for c in cells:
+        if c in ("latches", OURS, STRONG):
+            sel.add("latches")
+        elif c in gates:
+            sel.add(c)
+        else:
+            raise DatasheetError(f"--cells {c}: not a row of this datasheet (rows: latches, {', '.join(gates)})")
+    return keys, [k for k in keys if k in sel]
+
+
+def run(a, command: str, t0: float) -> tuple[int, str]:
+    """Makes the selected rows, keeps the others from the existing report, writes the report; returns (figures
+    made, the step check's summary or '')."""
+    sp = spice.load_spec()
+    keys, sel = selection(sp, a.cells)
+    kept = read_groups(a.report, keys[1:]) if a.cells is not None else {}
+    p = prepare(a, command) if "latches" in sel else None
+    gs = [prepare_gate(a, command, sp, c, a.pex_dir / f"{c}.spice") for c in sel if c != "latches"]
+    gjobs = [gate_jobs(g) for g in gs]
+    extra = [(job[0], (lambda g=g, job=job: gate_run(g, job))) for g, js in zip(gs, gjobs) for job in js]
+    if p is not None:
+        n, ldata, outs = make(a, command, p, extra)
+    else:
+        n, ldata, outs = 0, None, pool(extra, a.jobs)
+    made = {}
+    k = 0
+    for g, js in zip(gs, gjobs):
+        made[g["cell"]] = gate_rows(a, command, g, js, outs[k:k + len(js)])
+        k += len(js)
+        sec = made[g["cell"]]["section"]
+        n += len(sec["area"]) + 4 * len(sec["delays"]) + 6 * len(sec["leak_summary"])
+    step = ""
+    if a.step_check:
+        step = "; " + step_check(a, p, gs, made)
+    date = now()
+    wall = f"{time.monotonic() - t0:.1f}"
+    groups = []
+    for key in keys:
+        if key in sel:
+            if key == "latches":
+                lines, runs = latch_lines(ldata), ldata["runs"]
+            else:
+                lines, runs = gate_lines(made[key]["section"]), made[key]["runs"]
+            groups.append({"key": key, "lines": lines, "runs": [run_line(r) for r in runs],
+                           "made": made_line(key, command, date, a.jobs, wall)})
+        elif key in kept:
+            groups.append({"key": key, **kept[key]})
+    missing = [k for k in keys if k not in {g["key"] for g in groups}]
+    if "latches" in missing:
+        raise DatasheetError(f"the latches' rows are neither made by this run nor in {a.report} to keep")
+    nm = list(NOT_MEASURED) + [
+        f"{c} beside {sp['cells'][c]['nearest_kit'][0]}: no rows yet (no run of char.datasheet has made them; "
+        f"they need build/pex/{c}.spice and build/gds/{c}.gds)" for c in missing]
+    if kept:
+        nm.append("Rows kept from the report's earlier runs (see the table \"" + ROWS_HEAD + "\") were not "
+                  "simulated again by the latest run; its wall time covers only the rows it made.")
+    write_report(a.report, groups, spice.version(), nm)
+    return n, step
 
 
 def latches(sp: dict) -> list[str]:
@@ -799,8 +1376,10 @@ def delay_jobs(p: dict, bitline: float) -> list[tuple]:
     return out
 
 
-def make(a, command, p: dict) -> int:
-    """Runs every simulation of the datasheet on the prepared inputs p (prepare) and writes the report."""
+def make(a, command, p: dict, extra=()) -> tuple[int, dict, list]:
+    """Runs every simulation of the latches' rows on the prepared inputs p (prepare); extra: (cost, callable)
+    of other runs (the combinational cells') to run in the same pool after the latches' longer runs. Returns
+    (figure count, the latches' data, the results of extra in its order)."""
     sp, build, runs = p["sp"], p["build"], p["runs"]
     cs = sp["characterisation"]
     slew, ramp, load = p["slew"], p["ramp"], p["load"]
@@ -880,10 +1459,10 @@ def make(a, command, p: dict) -> int:
     def cost(job):
         return 3 if job[0] == "delay" and max(x.info["load_pf"] for x in job[4]) > 0.05 else (
             2 if job[0] == "leak" else 1)
-    order = sorted(range(len(jobs)), key=lambda k: -cost(jobs[k]))
-    with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-        done = dict(zip(order, ex.map(go, [jobs[k] for k in order])))
-    outs = [done[k] for k in range(len(jobs))]
+    # the combinational cells' runs (short) after them, filling the tail of the pool
+    work = [(cost(j), (lambda j=j: go(j))) for j in jobs] + [(0.5 * c, f) for c, f in extra]
+    done = pool(work, a.jobs)
+    outs, extra_outs = done[:len(jobs)], done[len(jobs):]
 
     data = {"command": command, "date": now(), "slew_ns": slew, "load_pf": load, "gmin": cs["gmin_leakage"],
             "height": sp["template"]["height"], "not_measured": NOT_MEASURED, "drive": drive_rows,
@@ -951,8 +1530,16 @@ def make(a, command, p: dict) -> int:
     data["delays"] = secs[OURS]["delays"] + secs[STRONG]["delays"]
     data["runs"] = runs
     (build / "results.json").write_text(json.dumps(data, indent=1, default=str))
-    write_report(a.report, data)
-    return nfig
+    return nfig, data, extra_outs
+
+
+def pool(work: list[tuple], jobs: int) -> list:
+    """Runs the callables of work [(cost, callable)] with `jobs` at once, the costliest first; the results in
+    the order of work."""
+    order = sorted(range(len(work)), key=lambda k: -work[k][0])
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        done = dict(zip(order, ex.map(lambda k: work[k][1](), order)))
+    return [done[k] for k in range(len(work))]
 
 
 if __name__ == "__main__":

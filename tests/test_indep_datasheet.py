@@ -16,6 +16,20 @@ beside the kit's latch and the kit 3-state inverter nearest in drive, simulated 
   just on each side of a tie, and its check against the spec's nearest_kit.
 - A kit device whose model files the kit's corner file does not name fails (char.datasheet.kit_device_models).
 
+Combinational rows (each spec cell with a function and a nearest_kit, beside that kit cell):
+- Every row of the committed report names a run of its own row group, whose command is the one the table "Rows
+  and their runs" gives for that group and whose date is not after that line's date.
+- Each combinational cell's list "Worse than the kit" holds exactly the figures of its tables where ours is
+  worse, and NOT_MET.md's datasheet entry under "Figures not reached" has a line for each cell with such figures
+  naming each kind (area, delay, transition, leakage), and none for a cell without.
+- The fresh run makes the rows the committed report holds (`--cells` with every group it names) and compares
+  the combinational figures the same way as the latches'.
+- A report to keep rows from that is missing, lacks "Rows and their runs" or "Runs", lacks a named group's
+  sections or runs, has a row naming an unlisted run or an unknown section fails (char.datasheet.read_groups,
+  and one command-line run); a missing or garbled combinational netlist fails the run.
+- The leakage least and greatest of a combinational cell (leak_row with its state count, the report's table,
+  and the worse-than-kit list) on unequal inputs in rising, falling and mixed order.
+
 Needs build/pex/llsc__dlxz_1.spice, build/pex/llsc__dlxz_4.spice and their GDS in build/gds (make pex). Run time:
 the whole file took 246 s (2026-12-18 00:50 UTC, the fresh run's two ngspice jobs at once on a shared 8-core machine
 with a load average near 15); the failing cases and the judgement tests a few seconds.
@@ -58,10 +72,19 @@ def tables(text: str) -> dict[str, list[list[str]]]:
     return out
 
 
+def row_cells(text: str) -> list[str]:
+    """The cells with rows in a report: the latches and every cell with a 'Delays: <cell>' section."""
+    return [h.split(": ", 1)[1] for h in tables(text) if h.startswith("Delays: ")]
+
+
+def gate_cells_of(text: str) -> list[str]:
+    return [c for c in row_cells(text) if c not in LATCHES]
+
+
 def figures(text: str) -> dict[tuple, float]:
     t = tables(text)
     figs = {}
-    for cell in LATCHES:
+    for cell in row_cells(text):
         rows = t.get(f"Delays: {cell}", [[]])[0]
         loads = sorted({float(r[1]) for r in rows})          # keyed by rank: the 128-driver line is computed
         for r in rows:
@@ -70,6 +93,8 @@ def figures(text: str) -> dict[tuple, float]:
         for r in t.get(f"Leakage: {cell}", [[]])[0]:
             for k, col in enumerate(("ours_mean", "ours_min", "ours_max", "kit_mean", "kit_min", "kit_max"), start=2):
                 figs[("leak", cell, r[0], r[1], col)] = float(r[k])
+        for r in t.get(f"Area: {cell}", [[]])[0]:
+            figs[("area", cell, r[0], r[1])] = float(r[3])
     choice = [h for h in t if h.startswith("Choice of the kit")]
     if choice:
         for r in t[choice[0]][0]:
@@ -120,23 +145,213 @@ def test_committed_report_names_its_runs():
     assert "## Not measured" in text
 
 
+def group_of(rid: str, gates: list[str]) -> str:
+    for c in gates:
+        if rid.startswith(c.split("__", 1)[1] + "-"):
+            return c
+    assert re.fullmatch(r"A1|R\d+|X-\w+", rid), rid
+    return "latches"
+
+
+def test_rows_tied_to_their_groups_runs():
+    """Every figure row names a run of its own group; the run's command is that group's command in "Rows and
+    their runs" (kit extractions: that command and the note of the call) and its date is not after the
+    group's date; every group of that table has its sections, and every cell with rows is in it."""
+    text = REPORT.read_text()
+    t = tables(text)
+    gates = gate_cells_of(text)
+    made = {}
+    for r in t["Rows and their runs"][0]:
+        key = "latches" if r[0] == "latches (llsc__dlxz_1, llsc__dlxz_4)" else r[0]
+        assert key == "latches" or key in gates, r
+        assert re.fullmatch(r"`python -m char\.datasheet[^`]*`", r[1]) and re.fullmatch(
+            r"\d{4}-\d\d-\d\d \d\d:\d\d UTC", r[2]), r
+        made[key] = r
+    assert set(made) == {"latches", *gates}, (sorted(made), gates)
+    runs = {r[0]: r for r in t["Runs"][0]}
+    for rid, r in runs.items():
+        g = made[group_of(rid, gates)]
+        assert r[2] in (g[1], g[1][:-1] + " (calls signoff.extract, mode pex)`"), (rid, r[2], g[1])
+        assert r[3] <= g[2], (rid, r[3], g[2])
+    for cell in gates:
+        heads = [f"{h}: {cell}" for h in ("Area", "Delays", "Leakage", "Leakage per state")]
+        for head in heads[:3]:
+            assert t.get(head) and t[head][0], f"section {head} missing or empty"
+            for r in t[head][0]:
+                assert r[-1] in runs and group_of(r[-1], gates) == cell, (head, r)
+        per_state = t[heads[3]][0]
+        n_in = len(per_state[0][1].split())
+        assert len(per_state) == 2 * 2 ** n_in, (cell, len(per_state))
+        for rows in t.get(f"Worse than the kit: {cell}", []):
+            for r in rows:
+                assert r[-1] in runs and group_of(r[-1], gates) == cell, r
+
+
+WORSE_KINDS = ("area", "delay", "transition", "leakage mean", "leakage min", "leakage max")
+
+
+def worse_from_tables(t: dict, cell: str) -> tuple[set, set]:
+    """(figure, point) of every figure of a cell's tables where ours is greater than the kit's, and of those
+    where the two print equal (a tie within the printed digits, which the unrounded list may hold either way)."""
+    worse, ties = set(), set()
+
+    def judge(kind, pt, ours, kit):
+        if float(ours) > float(kit):
+            worse.add((kind, pt))
+        elif float(ours) == float(kit):
+            ties.add((kind, pt))
+    area = t[f"Area: {cell}"][0]
+    judge("area", "-", area[0][3], area[-1][3])
+    for r in t[f"Delays: {cell}"][0]:
+        pt = f"{r[0].split()[0]}, {r[1]} pF, {r[2]} {r[3]}"
+        judge("delay", pt, r[4], r[5])
+        judge("transition", pt, r[7], r[8])
+    for r in t[f"Leakage: {cell}"][0]:
+        for k, col in ((2, "mean"), (3, "min"), (4, "max")):
+            judge(f"leakage {col}", f"{r[0]}, {r[1]} C", r[k], r[k + 3])
+    return worse, ties
+
+
+def not_met_datasheet_items() -> list[str]:
+    """The sub-items of NOT_MET.md's datasheet entry under 'Figures not reached', each as one line of text."""
+    text = (ROOT / "NOT_MET.md").read_text()
+    assert "## Figures not reached" in text, "NOT_MET.md: section 'Figures not reached' missing"
+    sec = text.split("## Figures not reached", 1)[1].split("\n## ", 1)[0].splitlines()
+    start = [k for k, ln in enumerate(sec) if ln.startswith("- Datasheet figures where ours is worse")]
+    assert len(start) == 1, "NOT_MET.md: no datasheet entry under 'Figures not reached'"
+    items = []
+    for ln in sec[start[0] + 1:]:
+        if ln.startswith("  - "):
+            items.append(ln[4:].strip())
+        elif ln.startswith("    ") and items:
+            items[-1] += " " + ln.strip()
+        elif ln.startswith("  ") and not items:            # the entry's own continuation lines
+            continue
+        else:
+            break
+    return items
+
+
+def test_worse_than_kit_listed():
+    """Each combinational cell's 'Worse than the kit' table holds the figures of its tables where ours is worse
+    and no other (beyond those, only figures that print equal: the list judges unrounded values), and NOT_MET.md's
+    datasheet entry has one item '<cell> against <kit>' naming every kind of worse figure (area, delay,
+    transition, leakage) for each such cell, and none for a cell without."""
+    text = REPORT.read_text()
+    t = tables(text)
+    items = not_met_datasheet_items()
+    for cell in gate_cells_of(text):
+        kit = t[f"Area: {cell}"][0][-1][1]
+        listed = {(r[0], r[1]) for rows in t.get(f"Worse than the kit: {cell}", []) for r in rows}
+        worse, ties = worse_from_tables(t, cell)
+        assert worse <= listed, f"{cell}: worse in the tables, not listed: {sorted(worse - listed)}"
+        assert listed <= worse | ties, f"{cell}: listed, not worse in the tables: {sorted(listed - worse - ties)}"
+        m = re.search(rf"### Worse than the kit: {re.escape(cell)}\n\nSummary: (.*)\.\n", text)
+        assert m, f"{cell}: worse-than-kit summary missing"
+        assert (m.group(1) == "none") == (not listed), (cell, m.group(1))
+        mine = [it for it in items if it.startswith(f"{cell} against {kit}")]
+        if listed:
+            assert len(mine) == 1, f"NOT_MET.md: {len(mine)} datasheet items '{cell} against {kit}', expected 1"
+            for word in sorted({f.split()[0] for f, _ in listed}):
+                assert word in mine[0], f"NOT_MET.md item of {cell} names no {word} figure: {mine[0]}"
+        else:
+            assert not mine, f"NOT_MET.md lists {cell}, which has no figure worse than the kit's"
+
+
+def _keep_case(tmp_path, edit):
+    """A copy of the committed report changed by edit(text); read_groups on it."""
+    from char import datasheet as DS
+    bad = tmp_path / "r.md"
+    text = REPORT.read_text()
+    new = edit(text)
+    assert new != text
+    bad.write_text(new)
+    return DS.read_groups(bad, ["llsc__buf_2", "llsc__nand2_1", "llsc__a22oi_1", "llsc__o21ai_1"])
+
+
+def test_keep_report_garbled_or_missing_fails(tmp_path):
+    """The report a run with --cells keeps rows from: each garbled or missing part fails read_groups; the
+    committed one reads whole (every group of its rows-and-runs table with sections and runs)."""
+    from char import datasheet as DS
+    whole = DS.read_groups(REPORT, ["llsc__buf_2", "llsc__nand2_1", "llsc__a22oi_1", "llsc__o21ai_1"])
+    assert "latches" in whole and all(v["lines"] and v["runs"] and v["made"] for v in whole.values())
+    text = REPORT.read_text()
+    first_run = [ln for ln in text.splitlines() if ln.startswith("| R1 |")][0]
+    cases = [  # (what is changed, the words of the failure)
+        (lambda x: re.sub(r"\n## Rows and their runs\n.*?(?=\n## )", "\n", x, flags=re.S),
+         "'## Rows and their runs' missing"),
+        (lambda x: x.replace("## Rows and their runs", "## Rows and runs"), "'## Rows and runs' is not one"),
+        (lambda x: x.replace("\n## Runs\n", "\n## Run list\n"), "'## Run list' is not one this datasheet writes"),
+        (lambda x: re.sub(r"\n## Runs\n.*", "\n", x, flags=re.S), "'## Runs' missing"),
+        (lambda x: re.sub(r"\n## Choice of the kit.*?(?=\n## llsc__)", "\n", x, flags=re.S)
+         .replace("\n## llsc__dlxz_1 ", "\n## llsc__dlxz_1x ", 1), "'## llsc__dlxz_1x"),
+        (lambda x: re.sub(r"\n## Choice of the kit.*?(?=\n## (llsc__buf_2|Not measured))", "\n", x, flags=re.S),
+         "rows of latches (llsc__dlxz_1, llsc__dlxz_4) incomplete (sections False"),
+        (lambda x: "\n".join(ln for ln in x.splitlines() if not re.match(r"\| (A1|R\d+|X-\w+) \|", ln)),
+         "rows of latches (llsc__dlxz_1, llsc__dlxz_4) incomplete (sections True, line in 'Rows and their runs' "
+         "True, runs False)"),
+        (lambda x: x.replace(first_run + "\n", ""), "row names run R1, not listed among the runs of latches"),
+        (lambda x: x.replace("## Not measured", "## Notes\n\n## Not measured"), "'## Notes' is not one"),
+    ]
+    for edit, want in cases:
+        with pytest.raises(DS.DatasheetError) as e:
+            _keep_case(tmp_path, edit)
+        assert want in str(e.value), (want, str(e.value))
+    with pytest.raises(DS.DatasheetError, match="missing: nothing to keep"):
+        DS.read_groups(tmp_path / "none.md", [])
+
+
+def test_keep_report_missing_fails_the_run(tmp_path):
+    """--cells with no report to keep the other rows from fails and writes nothing."""
+    rc, out = run([PY, "-m", "char.datasheet", "--cells", "llsc__buf_2", "--report", str(tmp_path / "r.md"),
+                   "--build", str(tmp_path / "build")], timeout=600)
+    assert rc != 0 and "FAIL datasheet: report " in out and "missing: nothing to keep" in out, out
+    assert not (tmp_path / "r.md").exists()
+
+
+def test_gate_netlist_missing_or_garbled_fails(tmp_path):
+    """A combinational cell's netlist missing, or with its ports changed, fails the run; the report is kept."""
+    src = ROOT / "build" / "pex" / "llsc__buf_2.spice"
+    assert src.is_file(), "build/pex/llsc__buf_2.spice missing (make pex)"
+    rep = tmp_path / "r.md"
+    rep.write_text(REPORT.read_text())
+    rc, out = run([PY, "-m", "char.datasheet", "--cells", "llsc__buf_2", "--pex-dir", str(tmp_path / "none"),
+                   "--report", str(rep), "--build", str(tmp_path / "build")], timeout=600)
+    assert rc != 0 and "FAIL datasheet: netlist of llsc__buf_2 missing: " in out, out
+    bad = tmp_path / "pex" / "llsc__buf_2.spice"
+    bad.parent.mkdir()
+    bad.write_text(re.sub(r"(\.subckt llsc__buf_2) A ", r"\1 AX ", src.read_text(), flags=re.I))
+    assert bad.read_text() != src.read_text()
+    rc, out = run([PY, "-m", "char.datasheet", "--cells", "llsc__buf_2", "--pex-dir", str(bad.parent),
+                   "--report", str(rep), "--build", str(tmp_path / "build")], timeout=600)
+    assert rc != 0 and "FAIL datasheet: " in out and "'AX'" in out, out
+    assert rep.read_text() == REPORT.read_text()
+
+
 @pytest.fixture(scope="module")
 def fresh(tmp_path_factory):
     """One fresh datasheet run into a temporary folder: (exit code, output, report, build folder)."""
     assert REPORT.is_file() and NET.is_file() and NET4.is_file(), "committed report or a build/pex netlist missing"
     d = tmp_path_factory.mktemp("datasheet")
     new, build = d / "datasheet.md", d / "build"
-    rc, out = run([PY, "-m", "char.datasheet", "--report", str(new), "--build", str(build)], timeout=TIMEOUT_S)
+    # every row group the committed report holds is made again (the copy only gives --cells something to keep
+    # of groups the report does not hold: none, so every figure compared is fresh)
+    new.write_text(REPORT.read_text())
+    groups = ["latches"] + gate_cells_of(REPORT.read_text())
+    rc, out = run([PY, "-m", "char.datasheet", "--report", str(new), "--build", str(build), "--cells", *groups],
+                  timeout=TIMEOUT_S)
     return rc, out, new, build
 
 
 def test_committed_report_is_current(fresh):
     rc, out, new, _ = fresh
     assert rc == 0 and out.strip().splitlines()[-1].startswith("PASS"), out[-3000:]
+    made = {r[0]: r for r in tables(new.read_text())["Rows and their runs"][0]}
+    assert all(r[1].startswith("`python -m char.datasheet --report ") for r in made.values()), made
     old_f, new_f = figures(REPORT.read_text()), figures(new.read_text())
     assert old_f.keys() == new_f.keys() and old_f
     off = []
-    half_digit = {"delay": 0.05, "leak": 0.005, "drive": 0.005, "zcap": 0.0005, "bitline": 0.00005}
+    half_digit = {"delay": 0.05, "leak": 0.005, "drive": 0.005, "zcap": 0.0005, "bitline": 0.00005, "area": 0.0005}
     for k, v in old_f.items():
         tol = 0.01 if k[0] == "delay" else 0.02
         if abs(new_f[k] - v) > tol * abs(v) + half_digit[k[0]]:   # + half a unit of the printed last digit
@@ -191,7 +406,7 @@ def test_garbled_netlist_fails(tmp_path):
 
 
 def _report_data(leak_summary):
-    """The least data write_report needs, with the given leakage rows (for both latches)."""
+    """The least data the latches' sections need, with the given leakage rows (for both latches)."""
     from char import datasheet as DS
     sec = {"role": "r", "einv": "e", "delays": [], "leak_summary": leak_summary, "leak_states": [],
            "area": [{"design": "ours", "cells": "a", "size": "1 x 1", "area": 1.0, "source": "-", "run": "A1"}]}
@@ -200,6 +415,14 @@ def _report_data(leak_summary):
             "drive_corner": "tt", "bitline": {"drivers": 128, "um": 3.33, "af": 97.8, "wire_source": "-",
                                               "caps": [], "zmax_pf": 0.003, "pf": 0.4, "runs": "R1"},
             "latches": [{**sec, "latch": c} for c in (DS.OURS, DS.STRONG)], "not_measured": [], "runs": []}
+
+
+def _write(path, groups):
+    """write_report with the given groups [(key, section lines)]."""
+    from char import datasheet as DS
+    DS.write_report(path, [{"key": k, "lines": lines, "runs": [],
+                            "made": DS.made_line(k, "python -m char.datasheet", "2026-01-01 00:00 UTC", 2, "1.0")}
+                           for k, lines in groups], "ngspice-45", [])
 
 
 def test_leak_least_and_greatest_both_orders(tmp_path):
@@ -219,7 +442,7 @@ def test_leak_least_and_greatest_both_orders(tmp_path):
                                                                                       53e-12), name
         assert row["ours_mean"] == pytest.approx(6.5e-12) and row["kit_mean"] == pytest.approx(36.5e-12)
         rep = tmp_path / f"{name}.md"
-        DS.write_report(rep, _report_data([row]))
+        _write(rep, [("latches", DS.latch_lines(_report_data([row])))])
         f = figures(rep.read_text())
         for cell in LATCHES:
             key = ("leak", cell, "tt, 1.8 V", "27")
@@ -280,3 +503,63 @@ def test_unknown_kit_device_fails():
     assert len(got) == 2 and all(p.is_file() for p in got)
     with pytest.raises(DS.DatasheetError, match="expected 2"):
         DS.kit_device_models(sp, "tt", ["sky130_fd_pr__nokit_nfet"])
+
+
+def _gate_section(leak_summary, area=(2.0, 3.0)):
+    return {"cell": "llsc__nand2_1", "kit": "sky130_fd_sc_hd__nand2_1", "function": "Y = !(A & B)",
+            "area": [{"design": "ours", "cells": "llsc__nand2_1", "size": "-", "area": area[0], "source": "-",
+                      "run": "nand2_1-A"},
+                     {"design": "kit", "cells": "sky130_fd_sc_hd__nand2_1", "size": "-", "area": area[1],
+                      "source": "-", "run": "nand2_1-A"}],
+            "delays": [], "leak_summary": leak_summary, "leak_states": [], "loads": [0.01, 0.04], "slew_ns": 0.2,
+            "extra_devices": []}
+
+
+def test_gate_leak_least_and_greatest_both_orders(tmp_path):
+    """A combinational cell's leakage row (leak_row with its 4 states), the report's table and the worse-than-kit
+    list on unequal states given in rising, falling and mixed order: ours 1, 2, 7, 30 pW (mean 10), the kit 3, 4,
+    5, 20 pW (mean 8): our least is below the kit's and our greatest above it, so the list holds 'leakage max' and
+    'leakage mean' and not 'leakage min' every time; swapping the designs turns that round; 3 or 5 states fail."""
+    from char import datasheet as DS
+    ours = [1e-12, 2e-12, 7e-12, 30e-12]
+    kit = [3e-12, 4e-12, 5e-12, 20e-12]
+    c = {"process": "tt", "vdd": 1.8, "temp": 27.0}
+    for name, order in (("rising", [0, 1, 2, 3]), ("falling", [3, 2, 1, 0]), ("mixed", [2, 0, 3, 1])):
+        for swap in (False, True):
+            o, k = (kit, ours) if swap else (ours, kit)
+            res = ([{"design": "ours", "power_w": o[i]} for i in order]
+                   + [{"design": "kit", "power_w": k[i]} for i in order])
+            row = DS.leak_row(res, c, "nand2_1-R3", n_states=4)
+            assert (row["ours_min"], row["ours_max"], row["kit_min"], row["kit_max"]) == (
+                min(o), max(o), min(k), max(k)), (name, swap)
+            sec = _gate_section([row])
+            sec["worse"] = DS.worse_than_kit(sec)
+            kinds = {w["figure"] for w in sec["worse"]} - {"area"}
+            assert kinds == ({"leakage min"} if swap else {"leakage mean", "leakage max"}), (name, swap, kinds)
+            rep = tmp_path / f"{name}{swap}.md"
+            _write(rep, [("llsc__nand2_1", DS.gate_lines(sec))])
+            f = figures(rep.read_text())
+            key = ("leak", "llsc__nand2_1", "tt, 1.8 V", "27")
+            got = [f[key + (col,)] for col in ("ours_mean", "ours_min", "ours_max", "kit_mean", "kit_min", "kit_max")]
+            want = [sum(o) * 1e12 / 4, min(o) * 1e12, max(o) * 1e12, sum(k) * 1e12 / 4, min(k) * 1e12, max(k) * 1e12]
+            assert got == pytest.approx(want), (name, swap, got)
+            t = tables(rep.read_text())
+            listed = {(r[0], r[1]) for rows in t.get("Worse than the kit: llsc__nand2_1", []) for r in rows}
+            assert {x for x, _ in listed} == kinds, (name, swap, listed)
+    for n in (3, 5):
+        res = [{"design": d, "power_w": 1e-12} for d in ("ours", "kit") for _ in range(n)]
+        with pytest.raises(DS.DatasheetError, match=f"{n} leakage states for ours, expected 4"):
+            DS.leak_row(res, c, "nand2_1-R3", n_states=4)
+
+
+def test_gate_worse_area_and_delay_each_side():
+    """worse_than_kit lists a figure just greater than the kit's and not one just less, for the area, a delay and
+    a transition (each side of equality)."""
+    from char import datasheet as DS
+    for eps, listed in ((1e-6, True), (-1e-6, False)):
+        sec = _gate_section([], area=(3.0 + eps, 3.0))
+        sec["delays"] = [{"corner": "tt (tt, 1.8 V, 27 C)", "load_pf": 0.01, "kind": "A rise (B=1) -> Y",
+                          "z_edge": "fall", "ours": 0.05 + eps, "kit": 0.05, "ours_tr": 0.04 + eps, "kit_tr": 0.04,
+                          "run": "nand2_1-R1"}]
+        kinds = sorted(w["figure"] for w in DS.worse_than_kit(sec))
+        assert kinds == (["area", "delay", "transition"] if listed else []), (eps, kinds)

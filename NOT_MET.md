@@ -37,7 +37,9 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   11.6 ns). On the 16-driver bit-line it is 0.829 ns. Figures from the CDL with estimated junction areas and
   wire (reports/strong_latch_sizing.md). Its Liberty max_capacitance at ss (0.055 pF) is accordingly far below
   that bit-line's 0.433 pF.
-- Datasheet figures where ours is worse than the kit's (reports/datasheet.md, run 2026-12-18 00:29 UTC):
+- Datasheet figures where ours is worse than the kit's (the datasheet report; the latches' rows from its run of
+  2026-12-18 00:29 UTC, each other cell's from the run its item names; every such figure is in the report's
+  list "Worse than the kit" of that cell):
   - weak latch against dlxtp_1 + einvp_1: area 1.20 times; all 12 delays 1.46 to 3.30 times and every
     transition worse (its stacked hvt pull-up, W 0.42 um at L 0.30 um, gives 14.5 uA against einvp_1's
     59 uA: drive traded for leakage).
@@ -47,6 +49,11 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
     into 0.02 pF 1.34 times at tt and 1.19 times at ss; into 0.434 pF rises 1.08 to 1.21 times and write and
     transparent falls 1.27 to 1.44 times; rise transitions worse at both loads and write/transparent fall
     transitions into 0.02 pF about 1.9 times (its pull-up gives 89.5 uA against einvp_2's 109 uA).
+  - llsc__buf_2 against sky130_fd_sc_hd__buf_2 (run 2026-12-18 03:42 UTC): area 1.60 times (the project's
+    3.33 um template and 0.48 um site against the kit's 2.72 um and 0.46 um); 7 of 8 delays 1.00 to 1.01
+    times and leakage mean, least and greatest 1.00 times (within 0.4%) at all three points: the same
+    device sizes as the kit's, with unshared input-stage diffusions (larger junctions: a little more
+    capacitance and junction leakage); no transition worse.
 - The weak latch's nfet length, 0.18 um (1.2 times minimum), lies outside the request's 1.5 to 2 times stretch:
   on SKY130's model bins the nfet leaks least at 0.18 um (spec/SPEC.md, section Devices).
 

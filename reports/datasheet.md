@@ -1,8 +1,15 @@
-# Datasheet: the library's latches beside the kit's latch and 3-state inverter
+# Datasheet: the library's cells beside their nearest kit cells
 
-Made by `python -m char.datasheet --step-check` on 2026-12-18 00:29 UTC. Every figure names its run (R... / X... / A1), listed at the end with its command, date and run folder. All simulations: ngspice (ngspice-45), one thread per run, the independent bench of char/indep (its own decks, stimuli and measurements). Models: the kit's models of the two device types the library and these kit cells use (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt), read from the subset library that char/models.py writes from the kit's combined library (each corner's parameters and the two devices' model blocks, copied line for line; its gate `python -m char.models --check` holds every value it gives identical to the combined library's).
+Every figure names its run (an id in its row's last column, listed at the end with its command, date and run folder). The rows of each cell (the two latches together) are made by one invocation of `python -m char.datasheet`; a run with `--cells` makes only the rows it names and keeps the others as they were, with their own runs. The table "Rows and their runs" says which invocation made which rows. All simulations: ngspice (ngspice-45), one thread per run, the independent bench of char/indep (its own decks, stimuli and measurements). Models: the kit's models of the two device types of the library (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt), read from the subset library that char/models.py writes from the kit's combined library (each corner's parameters and the two devices' model blocks, copied line for line; its gate `python -m char.models --check` holds every value it gives identical to the combined library's); any other kit device a kit cell uses (the latch dlxtp_1's sky130_fd_pr__special_nfet_01v8) from the files the kit's corner file of that process includes for it.
 
-Compared: each latch of the library (one cell: latch and stacked 3-state output) against `sky130_fd_sc_hd__dlxtp_1` followed by one of the kit's 3-state inverters (latch Q into the inverter's A). Ours drives Z with the stored bit, the kit pair with its inverse; figures are given per Z edge. All are simulated from Magic extractions with parasitics made the same way (signoff.extract, pex mode): ours from their own GDS, the kit cells from GDS copies of their layouts in the kit library.
+Compared: each latch of the library (one cell: latch and stacked 3-state output) against `sky130_fd_sc_hd__dlxtp_1` followed by one of the kit's 3-state inverters (latch Q into the inverter's A); each combinational cell against the kit cell the spec names as its nearest_kit. All are simulated from Magic extractions with parasitics made the same way (signoff.extract, pex mode): ours from their own GDS, the kit cells from GDS copies of their layouts in the kit library.
+
+## Rows and their runs
+
+| rows | command | date | ngspice jobs at once | wall time of the command (s) |
+|---|---|---|---|---|
+| latches (llsc__dlxz_1, llsc__dlxz_4) | `python -m char.datasheet --step-check` | 2026-12-18 00:29 UTC | 2 | not recorded |
+| llsc__buf_2 | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | 2 | 1 |
 
 ## Choice of the kit's 3-state inverter
 
@@ -189,6 +196,77 @@ Whole cell (kit: both cells of the pair): VPWR + VPB current times VDD, after a 
 | ours | 1 | 1 | TE=0, line at VDD | 2.66 | 65.83 | 96.37 |
 | ours | 1 | 1 | TE=1 | 5.26 | 122.14 | 220.32 |
 
+## llsc__buf_2 beside sky130_fd_sc_hd__buf_2
+
+Function `X = A` (the spec's). Ours from its Magic extraction with parasitics (build/pex/llsc__buf_2.spice), the kit cell extracted the same way from a GDS copy of its layout in the kit library.
+
+### Area: llsc__buf_2
+
+| design | cells | width x height (um) | area (um2) | source | run |
+|---|---|---|---|---|---|
+| ours | llsc__buf_2 | 2.40 x 3.33 | 7.992 | areaid.sc box of build/gds/llsc__buf_2.gds | buf_2-A |
+| kit | sky130_fd_sc_hd__buf_2 | 1.84 x 2.72 | 5.005 | kit LEF SIZE | buf_2-A |
+
+Ours is 1.60 times the kit cell's area.
+
+### Delays: llsc__buf_2
+
+Every arc: each input toggled with the other inputs at the first assignment (binary order of the spec's inputs) under which it toggles the output (char/cells.py sensitise), input rising and falling. Input slew 0.2 ns (20%-80%, linear ramp), loads on the output: 0.0100 pF, 0.0400 pF (the middle and the last of the spec's loads_pf). Delays from 50% of the input to 50% of the output, transitions 20%-80% of the output. Values in ps.
+
+| corner | load (pF) | arc | output edge | ours delay | kit delay | ours / kit | ours transition | kit transition | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A rise -> X | rise | 176.5 | 175.5 | 1.01 | 75.8 | 76.2 | buf_2-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A rise -> X | rise | 297.1 | 296.9 | 1.00 | 245.2 | 247.5 | buf_2-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A fall -> X | fall | 222.3 | 221.3 | 1.00 | 46.6 | 47.1 | buf_2-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A fall -> X | fall | 284.8 | 284.6 | 1.00 | 111.4 | 114.2 | buf_2-R1 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A rise -> X | rise | 278.2 | 277.2 | 1.00 | 129.8 | 130.4 | buf_2-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A rise -> X | rise | 503.5 | 503.9 | 1.00 | 433.1 | 436.6 | buf_2-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A fall -> X | fall | 355.5 | 353.7 | 1.01 | 65.0 | 65.4 | buf_2-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A fall -> X | fall | 437.3 | 436.7 | 1.00 | 143.7 | 146.3 | buf_2-R2 |
+
+### Leakage: llsc__buf_2
+
+Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, time steps at most 10 us (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). 2 states per design: every input state, the output at the function's level (checked) into 0.0100 pF. Values in pW.
+
+| process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | kit mean / ours mean | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V | 27 | 4.29 | 3.08 | 5.50 | 4.28 | 3.07 | 5.49 | 1.00 | buf_2-R3 |
+| tt, 1.8 V | 125 | 167.75 | 162.34 | 173.17 | 167.24 | 161.87 | 172.60 | 1.00 | buf_2-R4 |
+| ff, 1.95 V | 125 | 2578.26 | 1454.05 | 3702.48 | 2577.71 | 1453.43 | 3701.99 | 1.00 | buf_2-R5 |
+
+### Leakage per state: llsc__buf_2
+
+| design | inputs | tt, 1.8 V 27 C (buf_2-R3) | tt, 1.8 V 125 C (buf_2-R4) | ff, 1.95 V 125 C (buf_2-R5) |
+|---|---|---|---|---|
+| ours | A=0 | 5.50 | 162.34 | 3702.48 |
+| ours | A=1 | 3.08 | 173.17 | 1454.05 |
+| kit | A=0 | 5.49 | 161.87 | 3701.99 |
+| kit | A=1 | 3.07 | 172.60 | 1453.43 |
+
+### Worse than the kit: llsc__buf_2
+
+Summary: area: 1 figure, 1.60 times; delay: 7 figures, 1.00 to 1.01 times; leakage mean: 3 figures, 1.00 to 1.00 times; leakage min: 3 figures, 1.00 to 1.00 times; leakage max: 3 figures, 1.00 to 1.00 times.
+
+| figure | point | ours | kit | ours / kit | unit | run |
+|---|---|---|---|---|---|---|
+| area | - | 7.992 | 5.005 | 1.60 | um2 | buf_2-A |
+| delay | tt, 0.0100 pF, A rise -> X rise | 176.529 | 175.532 | 1.01 | ps | buf_2-R1 |
+| delay | tt, 0.0400 pF, A rise -> X rise | 297.058 | 296.861 | 1.00 | ps | buf_2-R1 |
+| delay | tt, 0.0100 pF, A fall -> X fall | 222.325 | 221.262 | 1.00 | ps | buf_2-R1 |
+| delay | tt, 0.0400 pF, A fall -> X fall | 284.795 | 284.620 | 1.00 | ps | buf_2-R1 |
+| delay | ss, 0.0100 pF, A rise -> X rise | 278.208 | 277.152 | 1.00 | ps | buf_2-R2 |
+| delay | ss, 0.0100 pF, A fall -> X fall | 355.454 | 353.683 | 1.01 | ps | buf_2-R2 |
+| delay | ss, 0.0400 pF, A fall -> X fall | 437.296 | 436.661 | 1.00 | ps | buf_2-R2 |
+| leakage mean | tt, 1.8 V, 27 C | 4.289 | 4.279 | 1.00 | pW | buf_2-R3 |
+| leakage min | tt, 1.8 V, 27 C | 3.078 | 3.065 | 1.00 | pW | buf_2-R3 |
+| leakage max | tt, 1.8 V, 27 C | 5.500 | 5.492 | 1.00 | pW | buf_2-R3 |
+| leakage mean | tt, 1.8 V, 125 C | 167.753 | 167.236 | 1.00 | pW | buf_2-R4 |
+| leakage min | tt, 1.8 V, 125 C | 162.337 | 161.871 | 1.00 | pW | buf_2-R4 |
+| leakage max | tt, 1.8 V, 125 C | 173.169 | 172.601 | 1.00 | pW | buf_2-R4 |
+| leakage mean | ff, 1.95 V, 125 C | 2578.261 | 2577.710 | 1.00 | pW | buf_2-R5 |
+| leakage min | ff, 1.95 V, 125 C | 1454.046 | 1453.435 | 1.00 | pW | buf_2-R5 |
+| leakage max | ff, 1.95 V, 125 C | 3702.476 | 3701.986 | 1.00 | pW | buf_2-R5 |
+
 ## Not measured
 
 - Ours has no pin on its stored node, so its write delay is given as GATE->Z (and D->Z with GATE=1) at the 3-state output, not to an internal Q; the kit pair is measured at the same pin Z for the same reason.
@@ -197,7 +275,11 @@ Whole cell (kit: both cells of the pair): VPWR + VPB current times VDD, after a 
 - The bit-line current into Z with TE=0 is not counted in the cell's leakage (it is drawn from the line's driver); the 3-state output's off leakage as seen by a shared bit-line is a macro figure, not made here.
 - The read bit-line of 128 strong latches is a lumped capacitance (its wire resistance and the other drivers' off currents are not in the delay runs).
 - Only the nominal RC extraction exists (no min/max RC corners).
-- The other cells the request places beside kit cells (NAND2, AOI22, OAI21) are not drawn yet and are not in this datasheet.
+- Combinational cells: one assignment of the other inputs per arc (the first in binary order under which the input toggles the output, as the Liberty arcs take it); other assignments (e.g. AOI22's A1 with B1=1, B2=0) are not measured.
+- llsc__nand2_1 beside sky130_fd_sc_hd__nand2_1: no rows yet (no run of char.datasheet has made them; they need build/pex/llsc__nand2_1.spice and build/gds/llsc__nand2_1.gds)
+- llsc__a22oi_1 beside sky130_fd_sc_hd__a22oi_1: no rows yet (no run of char.datasheet has made them; they need build/pex/llsc__a22oi_1.spice and build/gds/llsc__a22oi_1.gds)
+- llsc__o21ai_1 beside sky130_fd_sc_hd__o21ai_1: no rows yet (no run of char.datasheet has made them; they need build/pex/llsc__o21ai_1.spice and build/gds/llsc__o21ai_1.gds)
+- Rows kept from the report's earlier runs (see the table "Rows and their runs") were not simulated again by the latest run; its wall time covers only the rows it made.
 
 ## Runs
 
@@ -223,3 +305,10 @@ Whole cell (kit: both cells of the pair): VPWR + VPB current times VDD, after a 
 | R12 | leakage of llsc__dlxz_4 and its kit pair at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check` | 2026-12-18 00:26 UTC | build/indep/datasheet/leak_x4_tt_125C | 27.3 |
 | R13 | leakage of llsc__dlxz_1 and its kit pair at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check` | 2026-12-18 00:26 UTC | build/indep/datasheet/leak_x1_ffhot_125C | 16.5 |
 | R14 | leakage of llsc__dlxz_4 and its kit pair at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check` | 2026-12-18 00:27 UTC | build/indep/datasheet/leak_x4_ffhot_125C | 28.3 |
+| buf_2-A | cell sizes of llsc__buf_2 and sky130_fd_sc_hd__buf_2 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | - | 0.0 |
+| buf_2-X | Magic pex extraction of sky130_fd_sc_hd__buf_2 | `python -m char.datasheet --cells llsc__buf_2 --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/kit/extract/pex | 0.4 |
+| buf_2-R1 | delays of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/delay_tt | 0.3 |
+| buf_2-R2 | delays of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/delay_ss | 0.4 |
+| buf_2-R3 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 27 C | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/leak_tt_27C | 0.2 |
+| buf_2-R4 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 125 C | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/leak_tt_125C | 0.2 |
+| buf_2-R5 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at ff, 1.95 V, 125 C | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/leak_ffhot_125C | 0.2 |

@@ -2,7 +2,7 @@
 
 Every figure names its run (an id in its row's last column, listed at the end with its command, date and run folder). The rows of each cell (the two latches together) are made by one invocation of `python -m char.datasheet`; a run with `--cells` makes only the rows it names and keeps the others as they were, with their own runs. The table "Rows and their runs" says which invocation made which rows. All simulations: ngspice (ngspice-45), one thread per run, the independent bench of char/indep (its own decks, stimuli and measurements). Models: the kit's models of the two device types of the library (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt), read from the subset library that char/models.py writes from the kit's combined library (each corner's parameters and the two devices' model blocks, copied line for line; its gate `python -m char.models --check` holds every value it gives identical to the combined library's); any other kit device a kit cell uses (the latch dlxtp_1's sky130_fd_pr__special_nfet_01v8) from the files the kit's corner file of that process includes for it.
 
-Compared: each latch of the library (one cell: latch and stacked 3-state output) against `sky130_fd_sc_hd__dlxtp_1` followed by one of the kit's 3-state inverters (latch Q into the inverter's A); each combinational cell against the kit cell the spec names as its nearest_kit. All are simulated from Magic extractions with parasitics made the same way (signoff.extract, pex mode): ours from their own GDS, the kit cells from GDS copies of their layouts in the kit library.
+Compared: each latch of the library (one cell: latch and stacked 3-state output) against `sky130_fd_sc_hd__dlxtp_1` followed by one of the kit's 3-state inverters (latch Q into the inverter's A); ours drives Z with the stored bit, the kit pair with its inverse, so the latches' figures are given per Z edge. Each combinational cell is set against the kit cell the spec names as its nearest_kit. All are simulated from Magic extractions with parasitics made the same way (signoff.extract, pex mode): ours from their own GDS, the kit cells from GDS copies of their layouts in the kit library.
 
 ## Rows and their runs
 
@@ -10,6 +10,8 @@ Compared: each latch of the library (one cell: latch and stacked 3-state output)
 |---|---|---|---|---|
 | latches (llsc__dlxz_1, llsc__dlxz_4) | `python -m char.datasheet --step-check` | 2026-12-18 00:29 UTC | 2 | not recorded |
 | llsc__buf_2 | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | 2 | 1 |
+| llsc__nand2_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:44 UTC | 2 | 14.1 |
+| llsc__o21ai_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:44 UTC | 2 | 14.1 |
 
 ## Choice of the kit's 3-state inverter
 
@@ -267,6 +269,238 @@ Summary: area: 1 figure, 1.60 times; delay: 7 figures, 1.00 to 1.01 times; leaka
 | leakage min | ff, 1.95 V, 125 C | 1454.046 | 1453.435 | 1.00 | pW | buf_2-R5 |
 | leakage max | ff, 1.95 V, 125 C | 3702.476 | 3701.986 | 1.00 | pW | buf_2-R5 |
 
+## llsc__nand2_1 beside sky130_fd_sc_hd__nand2_1
+
+Function `Y = !(A & B)` (the spec's). Ours from its Magic extraction with parasitics (build/pex/llsc__nand2_1.spice), the kit cell extracted the same way from a GDS copy of its layout in the kit library.
+
+### Area: llsc__nand2_1
+
+| design | cells | width x height (um) | area (um2) | source | run |
+|---|---|---|---|---|---|
+| ours | llsc__nand2_1 | 1.92 x 3.33 | 6.394 | areaid.sc box of build/gds/llsc__nand2_1.gds | nand2_1-A |
+| kit | sky130_fd_sc_hd__nand2_1 | 1.38 x 2.72 | 3.754 | kit LEF SIZE | nand2_1-A |
+
+Ours is 1.70 times the kit cell's area.
+
+### Delays: llsc__nand2_1
+
+Every arc: each input toggled with the other inputs at the first assignment (binary order of the spec's inputs) under which it toggles the output (char/cells.py sensitise), input rising and falling. Input slew 0.2 ns (20%-80%, linear ramp), loads on the output: 0.0100 pF, 0.0400 pF (the middle and the last of the spec's loads_pf). Delays from 50% of the input to 50% of the output, transitions 20%-80% of the output. Values in ps.
+
+| corner | load (pF) | arc | output edge | ours delay | kit delay | ours / kit | ours transition | kit transition | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A rise (B=1) -> Y | fall | 153.3 | 146.0 | 1.05 | 118.0 | 113.6 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A rise (B=1) -> Y | fall | 342.9 | 317.8 | 1.08 | 357.7 | 324.9 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A fall (B=1) -> Y | rise | 398.8 | 196.4 | 2.03 | 359.1 | 143.6 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A fall (B=1) -> Y | rise | 1087.4 | 432.4 | 2.51 | 1270.2 | 473.6 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | B rise (A=1) -> Y | fall | 146.2 | 140.7 | 1.04 | 111.8 | 106.1 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | B rise (A=1) -> Y | fall | 336.5 | 313.4 | 1.07 | 357.6 | 324.9 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | B fall (A=1) -> Y | rise | 434.8 | 206.5 | 2.11 | 389.1 | 150.9 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | B fall (A=1) -> Y | rise | 1119.8 | 441.7 | 2.54 | 1300.5 | 482.4 | nand2_1-R1 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A rise (B=1) -> Y | fall | 188.4 | 185.8 | 1.01 | 128.7 | 125.0 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A rise (B=1) -> Y | fall | 422.0 | 404.5 | 1.04 | 428.4 | 403.9 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A fall (B=1) -> Y | rise | 775.5 | 315.6 | 2.46 | 761.0 | 247.0 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A fall (B=1) -> Y | rise | 2299.6 | 761.2 | 3.02 | 2692.1 | 848.2 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | B rise (A=1) -> Y | fall | 187.8 | 185.9 | 1.01 | 126.6 | 122.4 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | B rise (A=1) -> Y | fall | 421.7 | 404.9 | 1.04 | 428.4 | 403.9 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | B fall (A=1) -> Y | rise | 853.0 | 333.6 | 2.56 | 815.8 | 259.8 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | B fall (A=1) -> Y | rise | 2372.0 | 778.2 | 3.05 | 2749.3 | 861.5 | nand2_1-R2 |
+
+### Leakage: llsc__nand2_1
+
+Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, time steps at most 10 us (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). 4 states per design: every input state, the output at the function's level (checked) into 0.0100 pF. Values in pW.
+
+| process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | kit mean / ours mean | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V | 27 | 0.69 | 0.03 | 2.36 | 1.47 | 0.03 | 5.43 | 2.15 | nand2_1-R3 |
+| tt, 1.8 V | 125 | 39.32 | 11.40 | 61.58 | 70.76 | 27.92 | 132.64 | 1.80 | nand2_1-R4 |
+| ff, 1.95 V | 125 | 62.22 | 16.29 | 97.49 | 999.28 | 43.54 | 3548.47 | 16.06 | nand2_1-R5 |
+
+### Leakage per state: llsc__nand2_1
+
+| design | inputs | tt, 1.8 V 27 C (nand2_1-R3) | tt, 1.8 V 125 C (nand2_1-R4) | ff, 1.95 V 125 C (nand2_1-R5) |
+|---|---|---|---|---|
+| ours | A=0 B=0 | 0.03 | 29.79 | 37.98 |
+| ours | A=0 B=1 | 0.20 | 54.51 | 97.49 |
+| ours | A=1 B=0 | 0.16 | 61.58 | 97.11 |
+| ours | A=1 B=1 | 2.36 | 11.40 | 16.29 |
+| kit | A=0 B=0 | 0.03 | 27.92 | 43.54 |
+| kit | A=0 B=1 | 0.24 | 60.49 | 217.64 |
+| kit | A=1 B=0 | 0.19 | 62.00 | 187.45 |
+| kit | A=1 B=1 | 5.43 | 132.64 | 3548.47 |
+
+### Worse than the kit: llsc__nand2_1
+
+Summary: area: 1 figure, 1.70 times; delay: 16 figures, 1.01 to 3.05 times; transition: 16 figures, 1.03 to 3.19 times; leakage min: 1 figure, 1.02 times.
+
+| figure | point | ours | kit | ours / kit | unit | run |
+|---|---|---|---|---|---|---|
+| area | - | 6.394 | 3.754 | 1.70 | um2 | nand2_1-A |
+| delay | tt, 0.0100 pF, A rise (B=1) -> Y fall | 153.338 | 146.013 | 1.05 | ps | nand2_1-R1 |
+| transition | tt, 0.0100 pF, A rise (B=1) -> Y fall | 117.982 | 113.566 | 1.04 | ps | nand2_1-R1 |
+| delay | tt, 0.0400 pF, A rise (B=1) -> Y fall | 342.903 | 317.778 | 1.08 | ps | nand2_1-R1 |
+| transition | tt, 0.0400 pF, A rise (B=1) -> Y fall | 357.672 | 324.909 | 1.10 | ps | nand2_1-R1 |
+| delay | tt, 0.0100 pF, A fall (B=1) -> Y rise | 398.792 | 196.406 | 2.03 | ps | nand2_1-R1 |
+| transition | tt, 0.0100 pF, A fall (B=1) -> Y rise | 359.054 | 143.633 | 2.50 | ps | nand2_1-R1 |
+| delay | tt, 0.0400 pF, A fall (B=1) -> Y rise | 1087.384 | 432.406 | 2.51 | ps | nand2_1-R1 |
+| transition | tt, 0.0400 pF, A fall (B=1) -> Y rise | 1270.228 | 473.604 | 2.68 | ps | nand2_1-R1 |
+| delay | tt, 0.0100 pF, B rise (A=1) -> Y fall | 146.169 | 140.686 | 1.04 | ps | nand2_1-R1 |
+| transition | tt, 0.0100 pF, B rise (A=1) -> Y fall | 111.847 | 106.101 | 1.05 | ps | nand2_1-R1 |
+| delay | tt, 0.0400 pF, B rise (A=1) -> Y fall | 336.508 | 313.448 | 1.07 | ps | nand2_1-R1 |
+| transition | tt, 0.0400 pF, B rise (A=1) -> Y fall | 357.629 | 324.865 | 1.10 | ps | nand2_1-R1 |
+| delay | tt, 0.0100 pF, B fall (A=1) -> Y rise | 434.798 | 206.468 | 2.11 | ps | nand2_1-R1 |
+| transition | tt, 0.0100 pF, B fall (A=1) -> Y rise | 389.055 | 150.852 | 2.58 | ps | nand2_1-R1 |
+| delay | tt, 0.0400 pF, B fall (A=1) -> Y rise | 1119.836 | 441.712 | 2.54 | ps | nand2_1-R1 |
+| transition | tt, 0.0400 pF, B fall (A=1) -> Y rise | 1300.521 | 482.411 | 2.70 | ps | nand2_1-R1 |
+| delay | ss, 0.0100 pF, A rise (B=1) -> Y fall | 188.357 | 185.783 | 1.01 | ps | nand2_1-R2 |
+| transition | ss, 0.0100 pF, A rise (B=1) -> Y fall | 128.654 | 125.011 | 1.03 | ps | nand2_1-R2 |
+| delay | ss, 0.0400 pF, A rise (B=1) -> Y fall | 422.000 | 404.457 | 1.04 | ps | nand2_1-R2 |
+| transition | ss, 0.0400 pF, A rise (B=1) -> Y fall | 428.431 | 403.908 | 1.06 | ps | nand2_1-R2 |
+| delay | ss, 0.0100 pF, A fall (B=1) -> Y rise | 775.453 | 315.629 | 2.46 | ps | nand2_1-R2 |
+| transition | ss, 0.0100 pF, A fall (B=1) -> Y rise | 761.023 | 246.961 | 3.08 | ps | nand2_1-R2 |
+| delay | ss, 0.0400 pF, A fall (B=1) -> Y rise | 2299.636 | 761.217 | 3.02 | ps | nand2_1-R2 |
+| transition | ss, 0.0400 pF, A fall (B=1) -> Y rise | 2692.114 | 848.195 | 3.17 | ps | nand2_1-R2 |
+| delay | ss, 0.0100 pF, B rise (A=1) -> Y fall | 187.809 | 185.850 | 1.01 | ps | nand2_1-R2 |
+| transition | ss, 0.0100 pF, B rise (A=1) -> Y fall | 126.556 | 122.382 | 1.03 | ps | nand2_1-R2 |
+| delay | ss, 0.0400 pF, B rise (A=1) -> Y fall | 421.725 | 404.943 | 1.04 | ps | nand2_1-R2 |
+| transition | ss, 0.0400 pF, B rise (A=1) -> Y fall | 428.428 | 403.907 | 1.06 | ps | nand2_1-R2 |
+| delay | ss, 0.0100 pF, B fall (A=1) -> Y rise | 852.957 | 333.650 | 2.56 | ps | nand2_1-R2 |
+| transition | ss, 0.0100 pF, B fall (A=1) -> Y rise | 815.775 | 259.806 | 3.14 | ps | nand2_1-R2 |
+| delay | ss, 0.0400 pF, B fall (A=1) -> Y rise | 2372.041 | 778.207 | 3.05 | ps | nand2_1-R2 |
+| transition | ss, 0.0400 pF, B fall (A=1) -> Y rise | 2749.286 | 861.521 | 3.19 | ps | nand2_1-R2 |
+| leakage min | tt, 1.8 V, 27 C | 0.026 | 0.025 | 1.02 | pW | nand2_1-R3 |
+
+## llsc__o21ai_1 beside sky130_fd_sc_hd__o21ai_1
+
+Function `Y = !((A1 | A2) & B1)` (the spec's). Ours from its Magic extraction with parasitics (build/pex/llsc__o21ai_1.spice), the kit cell extracted the same way from a GDS copy of its layout in the kit library.
+
+### Area: llsc__o21ai_1
+
+| design | cells | width x height (um) | area (um2) | source | run |
+|---|---|---|---|---|---|
+| ours | llsc__o21ai_1 | 2.40 x 3.33 | 7.992 | areaid.sc box of build/gds/llsc__o21ai_1.gds | o21ai_1-A |
+| kit | sky130_fd_sc_hd__o21ai_1 | 1.84 x 2.72 | 5.005 | kit LEF SIZE | o21ai_1-A |
+
+Ours is 1.60 times the kit cell's area.
+
+### Delays: llsc__o21ai_1
+
+Every arc: each input toggled with the other inputs at the first assignment (binary order of the spec's inputs) under which it toggles the output (char/cells.py sensitise), input rising and falling. Input slew 0.2 ns (20%-80%, linear ramp), loads on the output: 0.0100 pF, 0.0400 pF (the middle and the last of the spec's loads_pf). Delays from 50% of the input to 50% of the output, transitions 20%-80% of the output. Values in ps.
+
+| corner | load (pF) | arc | output edge | ours delay | kit delay | ours / kit | ours transition | kit transition | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A1 rise (A2=0 B1=1) -> Y | fall | 163.6 | 159.5 | 1.03 | 123.2 | 120.2 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A1 rise (A2=0 B1=1) -> Y | fall | 366.0 | 349.6 | 1.05 | 390.1 | 371.9 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A1 fall (A2=0 B1=1) -> Y | rise | 704.6 | 328.5 | 2.14 | 705.7 | 292.6 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A1 fall (A2=0 B1=1) -> Y | rise | 1857.0 | 799.9 | 2.32 | 2189.5 | 941.0 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A2 rise (A1=0 B1=1) -> Y | fall | 171.5 | 147.7 | 1.16 | 125.7 | 106.1 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A2 rise (A1=0 B1=1) -> Y | fall | 365.7 | 323.8 | 1.13 | 379.5 | 333.6 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A2 fall (A1=0 B1=1) -> Y | rise | 749.6 | 318.1 | 2.36 | 705.8 | 292.7 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A2 fall (A1=0 B1=1) -> Y | rise | 1900.8 | 790.4 | 2.40 | 2188.7 | 941.1 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | B1 rise (A1=0 A2=1) -> Y | fall | 173.1 | 144.8 | 1.20 | 129.1 | 115.2 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | B1 rise (A1=0 A2=1) -> Y | fall | 367.2 | 319.8 | 1.15 | 379.5 | 333.5 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | B1 fall (A1=0 A2=1) -> Y | rise | 364.3 | 234.9 | 1.55 | 343.3 | 192.8 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | B1 fall (A1=0 A2=1) -> Y | rise | 929.5 | 569.7 | 1.63 | 1090.6 | 668.0 | o21ai_1-R1 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A1 rise (A2=0 B1=1) -> Y | fall | 207.9 | 205.4 | 1.01 | 142.0 | 137.0 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A1 rise (A2=0 B1=1) -> Y | fall | 457.2 | 447.3 | 1.02 | 466.1 | 452.2 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A1 fall (A2=0 B1=1) -> Y | rise | 1471.7 | 617.2 | 2.38 | 1463.5 | 550.3 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A1 fall (A2=0 B1=1) -> Y | rise | 4032.2 | 1587.8 | 2.54 | 4617.5 | 1802.6 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A2 rise (A1=0 B1=1) -> Y | fall | 212.7 | 193.5 | 1.10 | 140.8 | 122.7 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A2 rise (A1=0 B1=1) -> Y | fall | 452.4 | 417.0 | 1.09 | 449.8 | 412.4 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A2 fall (A1=0 B1=1) -> Y | rise | 1542.5 | 593.7 | 2.60 | 1463.6 | 550.3 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A2 fall (A1=0 B1=1) -> Y | rise | 4102.0 | 1566.2 | 2.62 | 4618.0 | 1802.7 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | B1 rise (A1=0 A2=1) -> Y | fall | 206.9 | 184.2 | 1.12 | 141.1 | 126.3 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | B1 rise (A1=0 A2=1) -> Y | fall | 446.6 | 406.9 | 1.10 | 449.7 | 412.3 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | B1 fall (A1=0 A2=1) -> Y | rise | 675.5 | 405.0 | 1.67 | 647.0 | 363.9 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | B1 fall (A1=0 A2=1) -> Y | rise | 1880.4 | 1074.9 | 1.75 | 2163.6 | 1268.3 | o21ai_1-R2 |
+
+### Leakage: llsc__o21ai_1
+
+Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, time steps at most 10 us (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). 8 states per design: every input state, the output at the function's level (checked) into 0.0100 pF. Values in pW.
+
+| process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | kit mean / ours mean | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V | 27 | 0.34 | 0.04 | 0.72 | 1.82 | 0.04 | 5.32 | 5.27 | o21ai_1-R3 |
+| tt, 1.8 V | 125 | 56.50 | 38.95 | 110.65 | 85.45 | 36.13 | 136.76 | 1.51 | o21ai_1-R4 |
+| ff, 1.95 V | 125 | 85.08 | 46.41 | 179.55 | 966.66 | 66.25 | 2992.64 | 11.36 | o21ai_1-R5 |
+
+### Leakage per state: llsc__o21ai_1
+
+| design | inputs | tt, 1.8 V 27 C (o21ai_1-R3) | tt, 1.8 V 125 C (o21ai_1-R4) | ff, 1.95 V 125 C (o21ai_1-R5) |
+|---|---|---|---|---|
+| ours | A1=0 A2=0 B1=0 | 0.04 | 38.95 | 53.16 |
+| ours | A1=0 A2=0 B1=1 | 0.30 | 110.65 | 179.55 |
+| ours | A1=0 A2=1 B1=0 | 0.20 | 56.92 | 100.10 |
+| ours | A1=0 A2=1 B1=1 | 0.37 | 49.10 | 54.67 |
+| ours | A1=1 A2=0 B1=0 | 0.20 | 56.92 | 100.10 |
+| ours | A1=1 A2=0 B1=1 | 0.72 | 41.25 | 46.51 |
+| ours | A1=1 A2=1 B1=0 | 0.20 | 56.92 | 100.10 |
+| ours | A1=1 A2=1 B1=1 | 0.72 | 41.24 | 46.41 |
+| kit | A1=0 A2=0 B1=0 | 0.04 | 36.13 | 66.25 |
+| kit | A1=0 A2=0 B1=1 | 0.37 | 111.50 | 356.35 |
+| kit | A1=0 A2=1 B1=0 | 0.25 | 60.49 | 217.63 |
+| kit | A1=0 A2=1 B1=1 | 5.32 | 136.76 | 2992.64 |
+| kit | A1=1 A2=0 B1=0 | 0.25 | 60.49 | 217.64 |
+| kit | A1=1 A2=0 B1=1 | 2.75 | 127.74 | 2347.62 |
+| kit | A1=1 A2=1 B1=0 | 0.24 | 60.49 | 217.64 |
+| kit | A1=1 A2=1 B1=1 | 5.32 | 90.01 | 1317.50 |
+
+### Worse than the kit: llsc__o21ai_1
+
+Summary: area: 1 figure, 1.60 times; delay: 24 figures, 1.01 to 2.62 times; transition: 24 figures, 1.03 to 2.66 times; leakage min: 1 figure, 1.08 times.
+
+| figure | point | ours | kit | ours / kit | unit | run |
+|---|---|---|---|---|---|---|
+| area | - | 7.992 | 5.005 | 1.60 | um2 | o21ai_1-A |
+| delay | tt, 0.0100 pF, A1 rise (A2=0 B1=1) -> Y fall | 163.647 | 159.490 | 1.03 | ps | o21ai_1-R1 |
+| transition | tt, 0.0100 pF, A1 rise (A2=0 B1=1) -> Y fall | 123.250 | 120.242 | 1.03 | ps | o21ai_1-R1 |
+| delay | tt, 0.0400 pF, A1 rise (A2=0 B1=1) -> Y fall | 366.037 | 349.580 | 1.05 | ps | o21ai_1-R1 |
+| transition | tt, 0.0400 pF, A1 rise (A2=0 B1=1) -> Y fall | 390.098 | 371.907 | 1.05 | ps | o21ai_1-R1 |
+| delay | tt, 0.0100 pF, A1 fall (A2=0 B1=1) -> Y rise | 704.590 | 328.534 | 2.14 | ps | o21ai_1-R1 |
+| transition | tt, 0.0100 pF, A1 fall (A2=0 B1=1) -> Y rise | 705.690 | 292.639 | 2.41 | ps | o21ai_1-R1 |
+| delay | tt, 0.0400 pF, A1 fall (A2=0 B1=1) -> Y rise | 1856.985 | 799.874 | 2.32 | ps | o21ai_1-R1 |
+| transition | tt, 0.0400 pF, A1 fall (A2=0 B1=1) -> Y rise | 2189.500 | 940.984 | 2.33 | ps | o21ai_1-R1 |
+| delay | tt, 0.0100 pF, A2 rise (A1=0 B1=1) -> Y fall | 171.548 | 147.661 | 1.16 | ps | o21ai_1-R1 |
+| transition | tt, 0.0100 pF, A2 rise (A1=0 B1=1) -> Y fall | 125.733 | 106.064 | 1.19 | ps | o21ai_1-R1 |
+| delay | tt, 0.0400 pF, A2 rise (A1=0 B1=1) -> Y fall | 365.682 | 323.796 | 1.13 | ps | o21ai_1-R1 |
+| transition | tt, 0.0400 pF, A2 rise (A1=0 B1=1) -> Y fall | 379.490 | 333.588 | 1.14 | ps | o21ai_1-R1 |
+| delay | tt, 0.0100 pF, A2 fall (A1=0 B1=1) -> Y rise | 749.610 | 318.066 | 2.36 | ps | o21ai_1-R1 |
+| transition | tt, 0.0100 pF, A2 fall (A1=0 B1=1) -> Y rise | 705.782 | 292.663 | 2.41 | ps | o21ai_1-R1 |
+| delay | tt, 0.0400 pF, A2 fall (A1=0 B1=1) -> Y rise | 1900.815 | 790.425 | 2.40 | ps | o21ai_1-R1 |
+| transition | tt, 0.0400 pF, A2 fall (A1=0 B1=1) -> Y rise | 2188.747 | 941.120 | 2.33 | ps | o21ai_1-R1 |
+| delay | tt, 0.0100 pF, B1 rise (A1=0 A2=1) -> Y fall | 173.085 | 144.810 | 1.20 | ps | o21ai_1-R1 |
+| transition | tt, 0.0100 pF, B1 rise (A1=0 A2=1) -> Y fall | 129.137 | 115.199 | 1.12 | ps | o21ai_1-R1 |
+| delay | tt, 0.0400 pF, B1 rise (A1=0 A2=1) -> Y fall | 367.167 | 319.800 | 1.15 | ps | o21ai_1-R1 |
+| transition | tt, 0.0400 pF, B1 rise (A1=0 A2=1) -> Y fall | 379.475 | 333.453 | 1.14 | ps | o21ai_1-R1 |
+| delay | tt, 0.0100 pF, B1 fall (A1=0 A2=1) -> Y rise | 364.316 | 234.862 | 1.55 | ps | o21ai_1-R1 |
+| transition | tt, 0.0100 pF, B1 fall (A1=0 A2=1) -> Y rise | 343.298 | 192.808 | 1.78 | ps | o21ai_1-R1 |
+| delay | tt, 0.0400 pF, B1 fall (A1=0 A2=1) -> Y rise | 929.473 | 569.705 | 1.63 | ps | o21ai_1-R1 |
+| transition | tt, 0.0400 pF, B1 fall (A1=0 A2=1) -> Y rise | 1090.563 | 667.981 | 1.63 | ps | o21ai_1-R1 |
+| delay | ss, 0.0100 pF, A1 rise (A2=0 B1=1) -> Y fall | 207.853 | 205.430 | 1.01 | ps | o21ai_1-R2 |
+| transition | ss, 0.0100 pF, A1 rise (A2=0 B1=1) -> Y fall | 141.957 | 137.002 | 1.04 | ps | o21ai_1-R2 |
+| delay | ss, 0.0400 pF, A1 rise (A2=0 B1=1) -> Y fall | 457.203 | 447.347 | 1.02 | ps | o21ai_1-R2 |
+| transition | ss, 0.0400 pF, A1 rise (A2=0 B1=1) -> Y fall | 466.131 | 452.245 | 1.03 | ps | o21ai_1-R2 |
+| delay | ss, 0.0100 pF, A1 fall (A2=0 B1=1) -> Y rise | 1471.728 | 617.166 | 2.38 | ps | o21ai_1-R2 |
+| transition | ss, 0.0100 pF, A1 fall (A2=0 B1=1) -> Y rise | 1463.527 | 550.306 | 2.66 | ps | o21ai_1-R2 |
+| delay | ss, 0.0400 pF, A1 fall (A2=0 B1=1) -> Y rise | 4032.214 | 1587.751 | 2.54 | ps | o21ai_1-R2 |
+| transition | ss, 0.0400 pF, A1 fall (A2=0 B1=1) -> Y rise | 4617.495 | 1802.576 | 2.56 | ps | o21ai_1-R2 |
+| delay | ss, 0.0100 pF, A2 rise (A1=0 B1=1) -> Y fall | 212.722 | 193.519 | 1.10 | ps | o21ai_1-R2 |
+| transition | ss, 0.0100 pF, A2 rise (A1=0 B1=1) -> Y fall | 140.778 | 122.724 | 1.15 | ps | o21ai_1-R2 |
+| delay | ss, 0.0400 pF, A2 rise (A1=0 B1=1) -> Y fall | 452.443 | 416.975 | 1.09 | ps | o21ai_1-R2 |
+| transition | ss, 0.0400 pF, A2 rise (A1=0 B1=1) -> Y fall | 449.823 | 412.380 | 1.09 | ps | o21ai_1-R2 |
+| delay | ss, 0.0100 pF, A2 fall (A1=0 B1=1) -> Y rise | 1542.479 | 593.666 | 2.60 | ps | o21ai_1-R2 |
+| transition | ss, 0.0100 pF, A2 fall (A1=0 B1=1) -> Y rise | 1463.593 | 550.278 | 2.66 | ps | o21ai_1-R2 |
+| delay | ss, 0.0400 pF, A2 fall (A1=0 B1=1) -> Y rise | 4102.047 | 1566.213 | 2.62 | ps | o21ai_1-R2 |
+| transition | ss, 0.0400 pF, A2 fall (A1=0 B1=1) -> Y rise | 4618.036 | 1802.749 | 2.56 | ps | o21ai_1-R2 |
+| delay | ss, 0.0100 pF, B1 rise (A1=0 A2=1) -> Y fall | 206.893 | 184.186 | 1.12 | ps | o21ai_1-R2 |
+| transition | ss, 0.0100 pF, B1 rise (A1=0 A2=1) -> Y fall | 141.060 | 126.277 | 1.12 | ps | o21ai_1-R2 |
+| delay | ss, 0.0400 pF, B1 rise (A1=0 A2=1) -> Y fall | 446.609 | 406.948 | 1.10 | ps | o21ai_1-R2 |
+| transition | ss, 0.0400 pF, B1 rise (A1=0 A2=1) -> Y fall | 449.710 | 412.314 | 1.09 | ps | o21ai_1-R2 |
+| delay | ss, 0.0100 pF, B1 fall (A1=0 A2=1) -> Y rise | 675.503 | 404.971 | 1.67 | ps | o21ai_1-R2 |
+| transition | ss, 0.0100 pF, B1 fall (A1=0 A2=1) -> Y rise | 647.001 | 363.934 | 1.78 | ps | o21ai_1-R2 |
+| delay | ss, 0.0400 pF, B1 fall (A1=0 A2=1) -> Y rise | 1880.387 | 1074.918 | 1.75 | ps | o21ai_1-R2 |
+| transition | ss, 0.0400 pF, B1 fall (A1=0 A2=1) -> Y rise | 2163.630 | 1268.332 | 1.71 | ps | o21ai_1-R2 |
+| leakage min | tt, 1.8 V, 125 C | 38.955 | 36.130 | 1.08 | pW | o21ai_1-R4 |
+
 ## Not measured
 
 - Ours has no pin on its stored node, so its write delay is given as GATE->Z (and D->Z with GATE=1) at the 3-state output, not to an internal Q; the kit pair is measured at the same pin Z for the same reason.
@@ -276,9 +510,7 @@ Summary: area: 1 figure, 1.60 times; delay: 7 figures, 1.00 to 1.01 times; leaka
 - The read bit-line of 128 strong latches is a lumped capacitance (its wire resistance and the other drivers' off currents are not in the delay runs).
 - Only the nominal RC extraction exists (no min/max RC corners).
 - Combinational cells: one assignment of the other inputs per arc (the first in binary order under which the input toggles the output, as the Liberty arcs take it); other assignments (e.g. AOI22's A1 with B1=1, B2=0) are not measured.
-- llsc__nand2_1 beside sky130_fd_sc_hd__nand2_1: no rows yet (no run of char.datasheet has made them; they need build/pex/llsc__nand2_1.spice and build/gds/llsc__nand2_1.gds)
 - llsc__a22oi_1 beside sky130_fd_sc_hd__a22oi_1: no rows yet (no run of char.datasheet has made them; they need build/pex/llsc__a22oi_1.spice and build/gds/llsc__a22oi_1.gds)
-- llsc__o21ai_1 beside sky130_fd_sc_hd__o21ai_1: no rows yet (no run of char.datasheet has made them; they need build/pex/llsc__o21ai_1.spice and build/gds/llsc__o21ai_1.gds)
 - Rows kept from the report's earlier runs (see the table "Rows and their runs") were not simulated again by the latest run; its wall time covers only the rows it made.
 
 ## Runs
@@ -312,3 +544,17 @@ Summary: area: 1 figure, 1.60 times; delay: 7 figures, 1.00 to 1.01 times; leaka
 | buf_2-R3 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 27 C | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/leak_tt_27C | 0.2 |
 | buf_2-R4 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 125 C | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/leak_tt_125C | 0.2 |
 | buf_2-R5 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at ff, 1.95 V, 125 C | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/leak_ffhot_125C | 0.2 |
+| nand2_1-A | cell sizes of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | - | 0.0 |
+| nand2_1-X | Magic pex extraction of sky130_fd_sc_hd__nand2_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check (calls signoff.extract, mode pex)` | 2026-12-18 03:43 UTC | build/indep/datasheet/nand2_1/kit/extract/pex | 0.4 |
+| nand2_1-R1 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/nand2_1/delay_tt | 0.4 |
+| nand2_1-R2 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/nand2_1/delay_ss | 0.4 |
+| nand2_1-R3 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/nand2_1/leak_tt_27C | 0.2 |
+| nand2_1-R4 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/nand2_1/leak_tt_125C | 0.2 |
+| nand2_1-R5 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/nand2_1/leak_ffhot_125C | 0.2 |
+| o21ai_1-A | cell sizes of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | - | 0.0 |
+| o21ai_1-X | Magic pex extraction of sky130_fd_sc_hd__o21ai_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check (calls signoff.extract, mode pex)` | 2026-12-18 03:43 UTC | build/indep/datasheet/o21ai_1/kit/extract/pex | 0.6 |
+| o21ai_1-R1 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/o21ai_1/delay_tt | 1.0 |
+| o21ai_1-R2 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/o21ai_1/delay_ss | 1.1 |
+| o21ai_1-R3 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/o21ai_1/leak_tt_27C | 0.6 |
+| o21ai_1-R4 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/o21ai_1/leak_tt_125C | 0.6 |
+| o21ai_1-R5 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/o21ai_1/leak_ffhot_125C | 0.4 |

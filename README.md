@@ -132,6 +132,19 @@ i.e. `python -m char.datasheet --step-check`, run 2026-12-18 00:29 UTC). From th
   419.4 ps rise and 138.0 ps fall against 313.1 and 146.8 ps; cell leakage at tt 27 C 7.90 pW against 11.95 pW,
   at tt 125 C 106.64 pW against 465.22 pW, at ff 1.95 V 125 C 248.38 pW against 6075.96 pW.
 
+The combinational cells beside the kit cell the spec names as their nearest (same report and bench; rows made by
+`python -m char.datasheet --cells llsc__buf_2 --jobs 2` on 2026-12-18 03:42 UTC and `python -m char.datasheet
+--cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` on 2026-12-18 03:44 UTC; NAND2 and OAI21 at the spec's
+provisional sizes):
+- `llsc__buf_2` against `sky130_fd_sc_hd__buf_2`: area 7.99 um2 against 5.00 um2 (1.60 times); delays and
+  leakage within 1% of the kit's (the same device sizes).
+- `llsc__nand2_1` against `sky130_fd_sc_hd__nand2_1`: area 6.39 um2 against 3.75 um2 (1.70 times); output rise
+  2.03 to 3.05 times the kit's delay, fall 1.01 to 1.08 times; leakage mean at tt 27 C 0.69 pW against 1.47 pW,
+  at tt 125 C 39.32 pW against 70.76 pW, at ff 1.95 V 125 C 62.22 pW against 999.28 pW (16.1 times less).
+- `llsc__o21ai_1` against `sky130_fd_sc_hd__o21ai_1`: area 7.99 um2 against 5.00 um2 (1.60 times); output rise
+  1.55 to 2.62 times the kit's delay, fall 1.01 to 1.20 times; leakage mean at tt 27 C 0.34 pW against 1.82 pW,
+  at tt 125 C 56.50 pW against 85.45 pW, at ff 1.95 V 125 C 85.08 pW against 966.66 pW (11.4 times less).
+
 Block read delay through a shared bit-line, TE to the output port through the latch, its bit-line segment, the
 segment's repeater (the strong latch), the bit-line and the buffer (OpenSTA on the routed block; from
 `reports/block_sta.md`, made by

@@ -45,7 +45,7 @@ Everything goes into `build/` (never committed); `make all` ends with a short su
 | `make pex` | Magic extraction with parasitics of every logic cell | 4 s |
 | `make lib` | `pex`, then characterisation at every Liberty corner and the Liberty files (into `build/char/`) | 956 s |
 | `make views-write` | rewrites the committed LEF, Liberty and Verilog in `cells/` from a fresh build (never run by CI) | 7 s |
-| `make datasheet` | rewrites `reports/datasheet.md` (both latches and each combinational cell beside the kit's cells, one bench); `make datasheet ROWS="llsc__nand2_1 ..."` makes only those rows and keeps the others with their runs | 1364 s with its step check (2 jobs), the latches' rows; the combinational rows of llsc__nand2_1 and llsc__o21ai_1 together 14.1 s with their step check (2 jobs) |
+| `make datasheet` | rewrites `reports/datasheet.md` (both latches and each combinational cell beside the kit's cells, one bench); `make datasheet ROWS="llsc__nand2_1 ..."` makes only those rows and keeps the others with their runs | 1364 s with its step check (2 jobs), the latches' rows; the combinational rows of llsc__nand2_1, llsc__a22oi_1 and llsc__o21ai_1 together 40.6 s with their step check (2 jobs) |
 | `make midpoints` | rewrites `reports/midpoints.md`: every midpoint of every table of the committed Liberty at tt and ss against the independent bench (never run by CI) | 595 s (7 jobs) |
 | `make step-study` | rewrites `reports/char_step.md`: the weak latch's characterisation at tt against runs with a 5 ps step limit (never run by CI) | about 18 minutes (4 jobs) |
 | `make lengths` | rewrites `reports/latch_l_sweep.md`: the weak latch's leakage and delays over its nfet and pfet lengths, and the choice | 296 s (2 jobs) |
@@ -56,7 +56,7 @@ Everything goes into `build/` (never committed); `make all` ends with a short su
 Times: `make all` and its steps (cells to lib) in a 2-core run of `bash .ci/run` (`taskset -c 0,1`, `CI=true`, empty
 HOME, clean clone of commit eaa3c77, 2026-12-18 02:12 to 02:47 UTC for `make all`, nothing else on those two
 cores). The other targets ran on the 8-core machine shared with other runs (load up to about 14), 2026-12-17 and
-2026-12-18: `make views-write` 2026-12-17 21:12 UTC; `make datasheet` 2026-12-18 00:25 to 00:48 UTC (the combinational rows: `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` 2026-12-18 03:44 UTC); `make midpoints`
+2026-12-18: `make views-write` 2026-12-17 21:12 UTC; `make datasheet` 2026-12-18 00:25 to 00:48 UTC (the combinational rows: `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` 2026-12-18 03:48 UTC); `make midpoints`
 2026-12-18 01:03 to 01:13 UTC; `make step-study` 2026-12-17 23:49 to 2026-12-18 00:07 UTC (its report was then
 written from those runs' folders with `--reuse`); `make lengths` and `make strong-sizing` 2026-12-18 before 00:45 UTC.
 `.ci/run` prints the step times of every run.
@@ -134,13 +134,16 @@ i.e. `python -m char.datasheet --step-check`, run 2026-12-18 00:29 UTC). From th
 
 The combinational cells beside the kit cell the spec names as their nearest (same report and bench; rows made by
 `python -m char.datasheet --cells llsc__buf_2 --jobs 2` on 2026-12-18 03:42 UTC and `python -m char.datasheet
---cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` on 2026-12-18 03:44 UTC; NAND2 and OAI21 at the spec's
-provisional sizes):
+--cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` on 2026-12-18 03:48 UTC; the three
+gates at the spec's provisional sizes):
 - `llsc__buf_2` against `sky130_fd_sc_hd__buf_2`: area 7.99 um2 against 5.00 um2 (1.60 times); delays and
   leakage within 1% of the kit's (the same device sizes).
 - `llsc__nand2_1` against `sky130_fd_sc_hd__nand2_1`: area 6.39 um2 against 3.75 um2 (1.70 times); output rise
   2.03 to 3.05 times the kit's delay, fall 1.01 to 1.08 times; leakage mean at tt 27 C 0.69 pW against 1.47 pW,
   at tt 125 C 39.32 pW against 70.76 pW, at ff 1.95 V 125 C 62.22 pW against 999.28 pW (16.1 times less).
+- `llsc__a22oi_1` against `sky130_fd_sc_hd__a22oi_1`: area 9.59 um2 against 7.51 um2 (1.28 times); output rise
+  1.64 to 2.22 times the kit's delay, fall 0.95 to 1.05 times; leakage mean at tt 27 C 0.37 pW against 1.92 pW,
+  at tt 125 C 58.99 pW against 120.90 pW, at ff 1.95 V 125 C 92.55 pW against 1278.45 pW (13.8 times less).
 - `llsc__o21ai_1` against `sky130_fd_sc_hd__o21ai_1`: area 7.99 um2 against 5.00 um2 (1.60 times); output rise
   1.55 to 2.62 times the kit's delay, fall 1.01 to 1.20 times; leakage mean at tt 27 C 0.34 pW against 1.82 pW,
   at tt 125 C 56.50 pW against 85.45 pW, at ff 1.95 V 125 C 85.08 pW against 966.66 pW (11.4 times less).

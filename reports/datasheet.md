@@ -10,8 +10,9 @@ Compared: each latch of the library (one cell: latch and stacked 3-state output)
 |---|---|---|---|---|
 | latches (llsc__dlxz_1, llsc__dlxz_4) | `python -m char.datasheet --step-check` | 2026-12-18 00:29 UTC | 2 | not recorded |
 | llsc__buf_2 | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | 2 | 1 |
-| llsc__nand2_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:44 UTC | 2 | 14.1 |
-| llsc__o21ai_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:44 UTC | 2 | 14.1 |
+| llsc__nand2_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | 2 | 40.6 |
+| llsc__a22oi_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | 2 | 40.6 |
+| llsc__o21ai_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | 2 | 40.6 |
 
 ## Choice of the kit's 3-state inverter
 
@@ -288,22 +289,22 @@ Every arc: each input toggled with the other inputs at the first assignment (bin
 
 | corner | load (pF) | arc | output edge | ours delay | kit delay | ours / kit | ours transition | kit transition | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt (tt, 1.8 V, 27 C) | 0.0100 | A rise (B=1) -> Y | fall | 153.3 | 146.0 | 1.05 | 118.0 | 113.6 | nand2_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | A rise (B=1) -> Y | fall | 342.9 | 317.8 | 1.08 | 357.7 | 324.9 | nand2_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0100 | A fall (B=1) -> Y | rise | 398.8 | 196.4 | 2.03 | 359.1 | 143.6 | nand2_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | A fall (B=1) -> Y | rise | 1087.4 | 432.4 | 2.51 | 1270.2 | 473.6 | nand2_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0100 | B rise (A=1) -> Y | fall | 146.2 | 140.7 | 1.04 | 111.8 | 106.1 | nand2_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | B rise (A=1) -> Y | fall | 336.5 | 313.4 | 1.07 | 357.6 | 324.9 | nand2_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0100 | B fall (A=1) -> Y | rise | 434.8 | 206.5 | 2.11 | 389.1 | 150.9 | nand2_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | B fall (A=1) -> Y | rise | 1119.8 | 441.7 | 2.54 | 1300.5 | 482.4 | nand2_1-R1 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | A rise (B=1) -> Y | fall | 188.4 | 185.8 | 1.01 | 128.7 | 125.0 | nand2_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | A rise (B=1) -> Y | fall | 422.0 | 404.5 | 1.04 | 428.4 | 403.9 | nand2_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | A fall (B=1) -> Y | rise | 775.5 | 315.6 | 2.46 | 761.0 | 247.0 | nand2_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | A fall (B=1) -> Y | rise | 2299.6 | 761.2 | 3.02 | 2692.1 | 848.2 | nand2_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | B rise (A=1) -> Y | fall | 187.8 | 185.9 | 1.01 | 126.6 | 122.4 | nand2_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | B rise (A=1) -> Y | fall | 421.7 | 404.9 | 1.04 | 428.4 | 403.9 | nand2_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | B fall (A=1) -> Y | rise | 853.0 | 333.6 | 2.56 | 815.8 | 259.8 | nand2_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | B fall (A=1) -> Y | rise | 2372.0 | 778.2 | 3.05 | 2749.3 | 861.5 | nand2_1-R2 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A rise (B=1) -> Y | fall | 153.5 | 146.0 | 1.05 | 118.1 | 113.6 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A rise (B=1) -> Y | fall | 343.0 | 317.8 | 1.08 | 357.7 | 324.8 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A fall (B=1) -> Y | rise | 399.2 | 196.4 | 2.03 | 359.5 | 143.6 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A fall (B=1) -> Y | rise | 1087.8 | 432.4 | 2.52 | 1270.2 | 473.6 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | B rise (A=1) -> Y | fall | 146.3 | 140.7 | 1.04 | 112.0 | 106.0 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | B rise (A=1) -> Y | fall | 336.6 | 313.5 | 1.07 | 357.8 | 325.0 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | B fall (A=1) -> Y | rise | 435.1 | 206.5 | 2.11 | 389.4 | 150.8 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | B fall (A=1) -> Y | rise | 1120.2 | 441.7 | 2.54 | 1301.8 | 482.4 | nand2_1-R1 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A rise (B=1) -> Y | fall | 188.5 | 185.8 | 1.01 | 128.8 | 125.0 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A rise (B=1) -> Y | fall | 422.2 | 404.4 | 1.04 | 428.6 | 403.9 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A fall (B=1) -> Y | rise | 776.4 | 315.6 | 2.46 | 761.9 | 247.0 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A fall (B=1) -> Y | rise | 2300.7 | 761.2 | 3.02 | 2692.6 | 848.3 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | B rise (A=1) -> Y | fall | 188.0 | 185.8 | 1.01 | 126.6 | 122.4 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | B rise (A=1) -> Y | fall | 421.9 | 404.9 | 1.04 | 428.6 | 403.9 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | B fall (A=1) -> Y | rise | 853.8 | 333.7 | 2.56 | 816.6 | 259.8 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | B fall (A=1) -> Y | rise | 2372.9 | 778.2 | 3.05 | 2750.5 | 861.5 | nand2_1-R2 |
 
 ### Leakage: llsc__nand2_1
 
@@ -311,7 +312,7 @@ Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, 
 
 | process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | kit mean / ours mean | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V | 27 | 0.69 | 0.03 | 2.36 | 1.47 | 0.03 | 5.43 | 2.15 | nand2_1-R3 |
+| tt, 1.8 V | 27 | 0.69 | 0.03 | 2.36 | 1.47 | 0.03 | 5.43 | 2.14 | nand2_1-R3 |
 | tt, 1.8 V | 125 | 39.32 | 11.40 | 61.58 | 70.76 | 27.92 | 132.64 | 1.80 | nand2_1-R4 |
 | ff, 1.95 V | 125 | 62.22 | 16.29 | 97.49 | 999.28 | 43.54 | 3548.47 | 16.06 | nand2_1-R5 |
 
@@ -320,7 +321,7 @@ Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, 
 | design | inputs | tt, 1.8 V 27 C (nand2_1-R3) | tt, 1.8 V 125 C (nand2_1-R4) | ff, 1.95 V 125 C (nand2_1-R5) |
 |---|---|---|---|---|
 | ours | A=0 B=0 | 0.03 | 29.79 | 37.98 |
-| ours | A=0 B=1 | 0.20 | 54.51 | 97.49 |
+| ours | A=0 B=1 | 0.21 | 54.51 | 97.49 |
 | ours | A=1 B=0 | 0.16 | 61.58 | 97.11 |
 | ours | A=1 B=1 | 2.36 | 11.40 | 16.29 |
 | kit | A=0 B=0 | 0.03 | 27.92 | 43.54 |
@@ -330,44 +331,196 @@ Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, 
 
 ### Worse than the kit: llsc__nand2_1
 
-Summary: area: 1 figure, 1.70 times; delay: 16 figures, 1.01 to 3.05 times; transition: 16 figures, 1.03 to 3.19 times; leakage min: 1 figure, 1.02 times.
+Summary: area: 1 figure, 1.70 times; delay: 16 figures, 1.01 to 3.05 times; transition: 16 figures, 1.03 to 3.19 times; leakage min: 1 figure, 1.08 times.
 
 | figure | point | ours | kit | ours / kit | unit | run |
 |---|---|---|---|---|---|---|
 | area | - | 6.394 | 3.754 | 1.70 | um2 | nand2_1-A |
-| delay | tt, 0.0100 pF, A rise (B=1) -> Y fall | 153.338 | 146.013 | 1.05 | ps | nand2_1-R1 |
-| transition | tt, 0.0100 pF, A rise (B=1) -> Y fall | 117.982 | 113.566 | 1.04 | ps | nand2_1-R1 |
-| delay | tt, 0.0400 pF, A rise (B=1) -> Y fall | 342.903 | 317.778 | 1.08 | ps | nand2_1-R1 |
-| transition | tt, 0.0400 pF, A rise (B=1) -> Y fall | 357.672 | 324.909 | 1.10 | ps | nand2_1-R1 |
-| delay | tt, 0.0100 pF, A fall (B=1) -> Y rise | 398.792 | 196.406 | 2.03 | ps | nand2_1-R1 |
-| transition | tt, 0.0100 pF, A fall (B=1) -> Y rise | 359.054 | 143.633 | 2.50 | ps | nand2_1-R1 |
-| delay | tt, 0.0400 pF, A fall (B=1) -> Y rise | 1087.384 | 432.406 | 2.51 | ps | nand2_1-R1 |
-| transition | tt, 0.0400 pF, A fall (B=1) -> Y rise | 1270.228 | 473.604 | 2.68 | ps | nand2_1-R1 |
-| delay | tt, 0.0100 pF, B rise (A=1) -> Y fall | 146.169 | 140.686 | 1.04 | ps | nand2_1-R1 |
-| transition | tt, 0.0100 pF, B rise (A=1) -> Y fall | 111.847 | 106.101 | 1.05 | ps | nand2_1-R1 |
-| delay | tt, 0.0400 pF, B rise (A=1) -> Y fall | 336.508 | 313.448 | 1.07 | ps | nand2_1-R1 |
-| transition | tt, 0.0400 pF, B rise (A=1) -> Y fall | 357.629 | 324.865 | 1.10 | ps | nand2_1-R1 |
-| delay | tt, 0.0100 pF, B fall (A=1) -> Y rise | 434.798 | 206.468 | 2.11 | ps | nand2_1-R1 |
-| transition | tt, 0.0100 pF, B fall (A=1) -> Y rise | 389.055 | 150.852 | 2.58 | ps | nand2_1-R1 |
-| delay | tt, 0.0400 pF, B fall (A=1) -> Y rise | 1119.836 | 441.712 | 2.54 | ps | nand2_1-R1 |
-| transition | tt, 0.0400 pF, B fall (A=1) -> Y rise | 1300.521 | 482.411 | 2.70 | ps | nand2_1-R1 |
-| delay | ss, 0.0100 pF, A rise (B=1) -> Y fall | 188.357 | 185.783 | 1.01 | ps | nand2_1-R2 |
-| transition | ss, 0.0100 pF, A rise (B=1) -> Y fall | 128.654 | 125.011 | 1.03 | ps | nand2_1-R2 |
-| delay | ss, 0.0400 pF, A rise (B=1) -> Y fall | 422.000 | 404.457 | 1.04 | ps | nand2_1-R2 |
-| transition | ss, 0.0400 pF, A rise (B=1) -> Y fall | 428.431 | 403.908 | 1.06 | ps | nand2_1-R2 |
-| delay | ss, 0.0100 pF, A fall (B=1) -> Y rise | 775.453 | 315.629 | 2.46 | ps | nand2_1-R2 |
-| transition | ss, 0.0100 pF, A fall (B=1) -> Y rise | 761.023 | 246.961 | 3.08 | ps | nand2_1-R2 |
-| delay | ss, 0.0400 pF, A fall (B=1) -> Y rise | 2299.636 | 761.217 | 3.02 | ps | nand2_1-R2 |
-| transition | ss, 0.0400 pF, A fall (B=1) -> Y rise | 2692.114 | 848.195 | 3.17 | ps | nand2_1-R2 |
-| delay | ss, 0.0100 pF, B rise (A=1) -> Y fall | 187.809 | 185.850 | 1.01 | ps | nand2_1-R2 |
-| transition | ss, 0.0100 pF, B rise (A=1) -> Y fall | 126.556 | 122.382 | 1.03 | ps | nand2_1-R2 |
-| delay | ss, 0.0400 pF, B rise (A=1) -> Y fall | 421.725 | 404.943 | 1.04 | ps | nand2_1-R2 |
-| transition | ss, 0.0400 pF, B rise (A=1) -> Y fall | 428.428 | 403.907 | 1.06 | ps | nand2_1-R2 |
-| delay | ss, 0.0100 pF, B fall (A=1) -> Y rise | 852.957 | 333.650 | 2.56 | ps | nand2_1-R2 |
-| transition | ss, 0.0100 pF, B fall (A=1) -> Y rise | 815.775 | 259.806 | 3.14 | ps | nand2_1-R2 |
-| delay | ss, 0.0400 pF, B fall (A=1) -> Y rise | 2372.041 | 778.207 | 3.05 | ps | nand2_1-R2 |
-| transition | ss, 0.0400 pF, B fall (A=1) -> Y rise | 2749.286 | 861.521 | 3.19 | ps | nand2_1-R2 |
-| leakage min | tt, 1.8 V, 27 C | 0.026 | 0.025 | 1.02 | pW | nand2_1-R3 |
+| delay | tt, 0.0100 pF, A rise (B=1) -> Y fall | 153.488 | 146.008 | 1.05 | ps | nand2_1-R1 |
+| transition | tt, 0.0100 pF, A rise (B=1) -> Y fall | 118.111 | 113.610 | 1.04 | ps | nand2_1-R1 |
+| delay | tt, 0.0400 pF, A rise (B=1) -> Y fall | 343.045 | 317.773 | 1.08 | ps | nand2_1-R1 |
+| transition | tt, 0.0400 pF, A rise (B=1) -> Y fall | 357.743 | 324.849 | 1.10 | ps | nand2_1-R1 |
+| delay | tt, 0.0100 pF, A fall (B=1) -> Y rise | 399.152 | 196.402 | 2.03 | ps | nand2_1-R1 |
+| transition | tt, 0.0100 pF, A fall (B=1) -> Y rise | 359.484 | 143.609 | 2.50 | ps | nand2_1-R1 |
+| delay | tt, 0.0400 pF, A fall (B=1) -> Y rise | 1087.807 | 432.416 | 2.52 | ps | nand2_1-R1 |
+| transition | tt, 0.0400 pF, A fall (B=1) -> Y rise | 1270.210 | 473.567 | 2.68 | ps | nand2_1-R1 |
+| delay | tt, 0.0100 pF, B rise (A=1) -> Y fall | 146.296 | 140.687 | 1.04 | ps | nand2_1-R1 |
+| transition | tt, 0.0100 pF, B rise (A=1) -> Y fall | 111.971 | 106.015 | 1.06 | ps | nand2_1-R1 |
+| delay | tt, 0.0400 pF, B rise (A=1) -> Y fall | 336.629 | 313.451 | 1.07 | ps | nand2_1-R1 |
+| transition | tt, 0.0400 pF, B rise (A=1) -> Y fall | 357.758 | 324.999 | 1.10 | ps | nand2_1-R1 |
+| delay | tt, 0.0100 pF, B fall (A=1) -> Y rise | 435.130 | 206.469 | 2.11 | ps | nand2_1-R1 |
+| transition | tt, 0.0100 pF, B fall (A=1) -> Y rise | 389.377 | 150.784 | 2.58 | ps | nand2_1-R1 |
+| delay | tt, 0.0400 pF, B fall (A=1) -> Y rise | 1120.187 | 441.716 | 2.54 | ps | nand2_1-R1 |
+| transition | tt, 0.0400 pF, B fall (A=1) -> Y rise | 1301.817 | 482.430 | 2.70 | ps | nand2_1-R1 |
+| delay | ss, 0.0100 pF, A rise (B=1) -> Y fall | 188.525 | 185.779 | 1.01 | ps | nand2_1-R2 |
+| transition | ss, 0.0100 pF, A rise (B=1) -> Y fall | 128.750 | 125.016 | 1.03 | ps | nand2_1-R2 |
+| delay | ss, 0.0400 pF, A rise (B=1) -> Y fall | 422.180 | 404.450 | 1.04 | ps | nand2_1-R2 |
+| transition | ss, 0.0400 pF, A rise (B=1) -> Y fall | 428.574 | 403.912 | 1.06 | ps | nand2_1-R2 |
+| delay | ss, 0.0100 pF, A fall (B=1) -> Y rise | 776.429 | 315.633 | 2.46 | ps | nand2_1-R2 |
+| transition | ss, 0.0100 pF, A fall (B=1) -> Y rise | 761.928 | 246.965 | 3.09 | ps | nand2_1-R2 |
+| delay | ss, 0.0400 pF, A fall (B=1) -> Y rise | 2300.667 | 761.227 | 3.02 | ps | nand2_1-R2 |
+| transition | ss, 0.0400 pF, A fall (B=1) -> Y rise | 2692.565 | 848.292 | 3.17 | ps | nand2_1-R2 |
+| delay | ss, 0.0100 pF, B rise (A=1) -> Y fall | 187.956 | 185.848 | 1.01 | ps | nand2_1-R2 |
+| transition | ss, 0.0100 pF, B rise (A=1) -> Y fall | 126.642 | 122.399 | 1.03 | ps | nand2_1-R2 |
+| delay | ss, 0.0400 pF, B rise (A=1) -> Y fall | 421.880 | 404.937 | 1.04 | ps | nand2_1-R2 |
+| transition | ss, 0.0400 pF, B rise (A=1) -> Y fall | 428.573 | 403.908 | 1.06 | ps | nand2_1-R2 |
+| delay | ss, 0.0100 pF, B fall (A=1) -> Y rise | 853.820 | 333.652 | 2.56 | ps | nand2_1-R2 |
+| transition | ss, 0.0100 pF, B fall (A=1) -> Y rise | 816.564 | 259.819 | 3.14 | ps | nand2_1-R2 |
+| delay | ss, 0.0400 pF, B fall (A=1) -> Y rise | 2372.950 | 778.209 | 3.05 | ps | nand2_1-R2 |
+| transition | ss, 0.0400 pF, B fall (A=1) -> Y rise | 2750.473 | 861.468 | 3.19 | ps | nand2_1-R2 |
+| leakage min | tt, 1.8 V, 27 C | 0.027 | 0.025 | 1.08 | pW | nand2_1-R3 |
+
+## llsc__a22oi_1 beside sky130_fd_sc_hd__a22oi_1
+
+Function `Y = !((A1 & A2) | (B1 & B2))` (the spec's). Ours from its Magic extraction with parasitics (build/pex/llsc__a22oi_1.spice), the kit cell extracted the same way from a GDS copy of its layout in the kit library.
+
+### Area: llsc__a22oi_1
+
+| design | cells | width x height (um) | area (um2) | source | run |
+|---|---|---|---|---|---|
+| ours | llsc__a22oi_1 | 2.88 x 3.33 | 9.590 | areaid.sc box of build/gds/llsc__a22oi_1.gds | a22oi_1-A |
+| kit | sky130_fd_sc_hd__a22oi_1 | 2.76 x 2.72 | 7.507 | kit LEF SIZE | a22oi_1-A |
+
+Ours is 1.28 times the kit cell's area.
+
+### Delays: llsc__a22oi_1
+
+Every arc: each input toggled with the other inputs at the first assignment (binary order of the spec's inputs) under which it toggles the output (char/cells.py sensitise), input rising and falling. Input slew 0.2 ns (20%-80%, linear ramp), loads on the output: 0.0100 pF, 0.0400 pF (the middle and the last of the spec's loads_pf). Delays from 50% of the input to 50% of the output, transitions 20%-80% of the output. Values in ps.
+
+| corner | load (pF) | arc | output edge | ours delay | kit delay | ours / kit | ours transition | kit transition | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A1 rise (A2=1 B1=0 B2=0) -> Y | fall | 182.7 | 181.0 | 1.01 | 132.7 | 138.2 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A1 rise (A2=1 B1=0 B2=0) -> Y | fall | 375.2 | 357.2 | 1.05 | 379.9 | 369.2 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A1 fall (A2=1 B1=0 B2=0) -> Y | rise | 568.4 | 337.0 | 1.69 | 494.7 | 301.6 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A1 fall (A2=1 B1=0 B2=0) -> Y | rise | 1454.6 | 781.6 | 1.86 | 1624.6 | 902.2 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A2 rise (A1=1 B1=0 B2=0) -> Y | fall | 176.1 | 177.0 | 1.00 | 130.8 | 135.1 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A2 rise (A1=1 B1=0 B2=0) -> Y | fall | 369.1 | 353.9 | 1.04 | 379.9 | 369.2 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A2 fall (A1=1 B1=0 B2=0) -> Y | rise | 626.1 | 340.0 | 1.84 | 545.5 | 298.1 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A2 fall (A1=1 B1=0 B2=0) -> Y | rise | 1528.2 | 756.4 | 2.02 | 1702.8 | 863.2 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | B1 rise (A1=0 A2=0 B2=1) -> Y | fall | 157.9 | 160.2 | 0.99 | 119.5 | 127.4 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | B1 rise (A1=0 A2=0 B2=1) -> Y | fall | 347.3 | 334.7 | 1.04 | 360.5 | 352.4 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | B1 fall (A1=0 A2=0 B2=1) -> Y | rise | 474.1 | 289.0 | 1.64 | 457.3 | 274.5 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | B1 fall (A1=0 A2=0 B2=1) -> Y | rise | 1325.3 | 698.1 | 1.90 | 1559.2 | 851.0 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | B2 rise (A1=0 A2=0 B1=1) -> Y | fall | 151.5 | 154.9 | 0.98 | 114.1 | 121.6 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | B2 rise (A1=0 A2=0 B1=1) -> Y | fall | 341.7 | 330.7 | 1.03 | 360.5 | 352.5 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | B2 fall (A1=0 A2=0 B1=1) -> Y | rise | 531.4 | 304.5 | 1.74 | 508.7 | 283.6 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | B2 fall (A1=0 A2=0 B1=1) -> Y | rise | 1403.2 | 709.1 | 1.98 | 1643.2 | 847.1 | a22oi_1-R1 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A1 rise (A2=1 B1=0 B2=0) -> Y | fall | 212.9 | 221.2 | 0.96 | 141.0 | 152.6 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A1 rise (A2=1 B1=0 B2=0) -> Y | fall | 450.1 | 446.6 | 1.01 | 444.2 | 446.3 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A1 fall (A2=1 B1=0 B2=0) -> Y | rise | 1126.7 | 612.3 | 1.84 | 1005.4 | 540.7 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A1 fall (A2=1 B1=0 B2=0) -> Y | rise | 3104.9 | 1499.1 | 2.07 | 3418.6 | 1660.9 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A2 rise (A1=1 B1=0 B2=0) -> Y | fall | 212.7 | 222.9 | 0.95 | 141.4 | 152.5 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A2 rise (A1=1 B1=0 B2=0) -> Y | fall | 450.4 | 448.6 | 1.00 | 444.2 | 446.3 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A2 fall (A1=1 B1=0 B2=0) -> Y | rise | 1246.9 | 622.8 | 2.00 | 1093.2 | 537.6 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A2 fall (A1=1 B1=0 B2=0) -> Y | rise | 3250.1 | 1463.2 | 2.22 | 3546.6 | 1603.2 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | B1 rise (A1=0 A2=0 B2=1) -> Y | fall | 193.1 | 202.2 | 0.95 | 131.9 | 144.3 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | B1 rise (A1=0 A2=0 B2=1) -> Y | fall | 426.8 | 425.5 | 1.00 | 432.5 | 434.7 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | B1 fall (A1=0 A2=0 B2=1) -> Y | rise | 947.2 | 511.2 | 1.85 | 950.0 | 494.7 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | B1 fall (A1=0 A2=0 B2=1) -> Y | rise | 2817.0 | 1307.8 | 2.15 | 3260.6 | 1537.0 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | B2 rise (A1=0 A2=0 B1=1) -> Y | fall | 193.7 | 202.6 | 0.96 | 130.4 | 142.8 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | B2 rise (A1=0 A2=0 B1=1) -> Y | fall | 427.6 | 426.3 | 1.00 | 432.6 | 434.7 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | B2 fall (A1=0 A2=0 B1=1) -> Y | rise | 1063.5 | 542.1 | 1.96 | 1038.2 | 514.1 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | B2 fall (A1=0 A2=0 B1=1) -> Y | rise | 2966.5 | 1334.8 | 2.22 | 3399.9 | 1549.8 | a22oi_1-R2 |
+
+### Leakage: llsc__a22oi_1
+
+Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, time steps at most 10 us (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). 16 states per design: every input state, the output at the function's level (checked) into 0.0100 pF. Values in pW.
+
+| process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | kit mean / ours mean | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V | 27 | 0.37 | 0.02 | 0.72 | 1.92 | 0.05 | 5.43 | 5.18 | a22oi_1-R3 |
+| tt, 1.8 V | 125 | 58.99 | 9.51 | 107.50 | 120.90 | 53.76 | 169.04 | 2.05 | a22oi_1-R4 |
+| ff, 1.95 V | 125 | 92.55 | 12.05 | 178.00 | 1278.45 | 83.91 | 3587.36 | 13.81 | a22oi_1-R5 |
+
+### Leakage per state: llsc__a22oi_1
+
+| design | inputs | tt, 1.8 V 27 C (a22oi_1-R3) | tt, 1.8 V 125 C (a22oi_1-R4) | ff, 1.95 V 125 C (a22oi_1-R5) |
+|---|---|---|---|---|
+| ours | A1=0 A2=0 B1=0 B2=0 | 0.05 | 43.91 | 58.98 |
+| ours | A1=0 A2=0 B1=0 B2=1 | 0.23 | 68.63 | 118.49 |
+| ours | A1=0 A2=0 B1=1 B2=0 | 0.18 | 75.70 | 118.11 |
+| ours | A1=0 A2=0 B1=1 B2=1 | 0.72 | 9.52 | 12.12 |
+| ours | A1=0 A2=1 B1=0 B2=0 | 0.23 | 68.63 | 118.49 |
+| ours | A1=0 A2=1 B1=0 B2=1 | 0.40 | 93.35 | 178.00 |
+| ours | A1=0 A2=1 B1=1 B2=0 | 0.36 | 100.42 | 177.62 |
+| ours | A1=0 A2=1 B1=1 B2=1 | 0.72 | 9.52 | 12.12 |
+| ours | A1=1 A2=0 B1=0 B2=0 | 0.18 | 75.70 | 118.11 |
+| ours | A1=1 A2=0 B1=0 B2=1 | 0.36 | 100.42 | 177.62 |
+| ours | A1=1 A2=0 B1=1 B2=0 | 0.31 | 107.50 | 177.24 |
+| ours | A1=1 A2=0 B1=1 B2=1 | 0.72 | 9.52 | 12.12 |
+| ours | A1=1 A2=1 B1=0 B2=0 | 0.02 | 56.95 | 62.80 |
+| ours | A1=1 A2=1 B1=0 B2=1 | 0.38 | 57.30 | 63.48 |
+| ours | A1=1 A2=1 B1=1 B2=0 | 0.38 | 57.30 | 63.48 |
+| ours | A1=1 A2=1 B1=1 B2=1 | 0.72 | 9.51 | 12.05 |
+| kit | A1=0 A2=0 B1=0 B2=0 | 0.05 | 53.76 | 83.91 |
+| kit | A1=0 A2=0 B1=0 B2=1 | 0.26 | 87.15 | 259.27 |
+| kit | A1=0 A2=0 B1=1 B2=0 | 0.21 | 87.07 | 227.37 |
+| kit | A1=0 A2=0 B1=1 B2=1 | 5.43 | 169.04 | 3587.36 |
+| kit | A1=0 A2=1 B1=0 B2=0 | 0.26 | 87.58 | 259.91 |
+| kit | A1=0 A2=1 B1=0 B2=1 | 0.48 | 120.97 | 435.27 |
+| kit | A1=0 A2=1 B1=1 B2=0 | 0.43 | 120.90 | 403.37 |
+| kit | A1=0 A2=1 B1=1 B2=1 | 5.43 | 169.04 | 3586.97 |
+| kit | A1=1 A2=0 B1=0 B2=0 | 0.21 | 86.71 | 227.16 |
+| kit | A1=1 A2=0 B1=0 B2=1 | 0.43 | 120.10 | 402.52 |
+| kit | A1=1 A2=0 B1=1 B2=0 | 0.38 | 120.03 | 370.62 |
+| kit | A1=1 A2=0 B1=1 B2=1 | 5.43 | 169.04 | 3587.06 |
+| kit | A1=1 A2=1 B1=0 B2=0 | 0.28 | 154.45 | 2301.22 |
+| kit | A1=1 A2=1 B1=0 B2=1 | 3.03 | 155.53 | 2241.34 |
+| kit | A1=1 A2=1 B1=1 B2=0 | 3.03 | 155.53 | 2241.34 |
+| kit | A1=1 A2=1 B1=1 B2=1 | 5.41 | 77.46 | 240.48 |
+
+### Worse than the kit: llsc__a22oi_1
+
+Summary: area: 1 figure, 1.28 times; delay: 25 figures, 1.00 to 2.22 times; transition: 20 figures, 1.02 to 2.21 times.
+
+| figure | point | ours | kit | ours / kit | unit | run |
+|---|---|---|---|---|---|---|
+| area | - | 9.590 | 7.507 | 1.28 | um2 | a22oi_1-A |
+| delay | tt, 0.0100 pF, A1 rise (A2=1 B1=0 B2=0) -> Y fall | 182.736 | 180.998 | 1.01 | ps | a22oi_1-R1 |
+| delay | tt, 0.0400 pF, A1 rise (A2=1 B1=0 B2=0) -> Y fall | 375.150 | 357.165 | 1.05 | ps | a22oi_1-R1 |
+| transition | tt, 0.0400 pF, A1 rise (A2=1 B1=0 B2=0) -> Y fall | 379.903 | 369.214 | 1.03 | ps | a22oi_1-R1 |
+| delay | tt, 0.0100 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 568.388 | 336.961 | 1.69 | ps | a22oi_1-R1 |
+| transition | tt, 0.0100 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 494.699 | 301.640 | 1.64 | ps | a22oi_1-R1 |
+| delay | tt, 0.0400 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 1454.606 | 781.560 | 1.86 | ps | a22oi_1-R1 |
+| transition | tt, 0.0400 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 1624.596 | 902.234 | 1.80 | ps | a22oi_1-R1 |
+| delay | tt, 0.0400 pF, A2 rise (A1=1 B1=0 B2=0) -> Y fall | 369.084 | 353.900 | 1.04 | ps | a22oi_1-R1 |
+| transition | tt, 0.0400 pF, A2 rise (A1=1 B1=0 B2=0) -> Y fall | 379.948 | 369.161 | 1.03 | ps | a22oi_1-R1 |
+| delay | tt, 0.0100 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 626.145 | 340.008 | 1.84 | ps | a22oi_1-R1 |
+| transition | tt, 0.0100 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 545.460 | 298.080 | 1.83 | ps | a22oi_1-R1 |
+| delay | tt, 0.0400 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 1528.166 | 756.437 | 2.02 | ps | a22oi_1-R1 |
+| transition | tt, 0.0400 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 1702.755 | 863.247 | 1.97 | ps | a22oi_1-R1 |
+| delay | tt, 0.0400 pF, B1 rise (A1=0 A2=0 B2=1) -> Y fall | 347.252 | 334.690 | 1.04 | ps | a22oi_1-R1 |
+| transition | tt, 0.0400 pF, B1 rise (A1=0 A2=0 B2=1) -> Y fall | 360.515 | 352.425 | 1.02 | ps | a22oi_1-R1 |
+| delay | tt, 0.0100 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 474.093 | 288.984 | 1.64 | ps | a22oi_1-R1 |
+| transition | tt, 0.0100 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 457.315 | 274.504 | 1.67 | ps | a22oi_1-R1 |
+| delay | tt, 0.0400 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 1325.331 | 698.094 | 1.90 | ps | a22oi_1-R1 |
+| transition | tt, 0.0400 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 1559.208 | 851.007 | 1.83 | ps | a22oi_1-R1 |
+| delay | tt, 0.0400 pF, B2 rise (A1=0 A2=0 B1=1) -> Y fall | 341.698 | 330.736 | 1.03 | ps | a22oi_1-R1 |
+| transition | tt, 0.0400 pF, B2 rise (A1=0 A2=0 B1=1) -> Y fall | 360.533 | 352.477 | 1.02 | ps | a22oi_1-R1 |
+| delay | tt, 0.0100 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 531.353 | 304.533 | 1.74 | ps | a22oi_1-R1 |
+| transition | tt, 0.0100 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 508.738 | 283.640 | 1.79 | ps | a22oi_1-R1 |
+| delay | tt, 0.0400 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 1403.169 | 709.127 | 1.98 | ps | a22oi_1-R1 |
+| transition | tt, 0.0400 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 1643.157 | 847.104 | 1.94 | ps | a22oi_1-R1 |
+| delay | ss, 0.0400 pF, A1 rise (A2=1 B1=0 B2=0) -> Y fall | 450.138 | 446.650 | 1.01 | ps | a22oi_1-R2 |
+| delay | ss, 0.0100 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 1126.667 | 612.277 | 1.84 | ps | a22oi_1-R2 |
+| transition | ss, 0.0100 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 1005.400 | 540.688 | 1.86 | ps | a22oi_1-R2 |
+| delay | ss, 0.0400 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 3104.928 | 1499.097 | 2.07 | ps | a22oi_1-R2 |
+| transition | ss, 0.0400 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 3418.550 | 1660.862 | 2.06 | ps | a22oi_1-R2 |
+| delay | ss, 0.0400 pF, A2 rise (A1=1 B1=0 B2=0) -> Y fall | 450.363 | 448.571 | 1.00 | ps | a22oi_1-R2 |
+| delay | ss, 0.0100 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 1246.860 | 622.776 | 2.00 | ps | a22oi_1-R2 |
+| transition | ss, 0.0100 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 1093.240 | 537.554 | 2.03 | ps | a22oi_1-R2 |
+| delay | ss, 0.0400 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 3250.131 | 1463.174 | 2.22 | ps | a22oi_1-R2 |
+| transition | ss, 0.0400 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 3546.562 | 1603.206 | 2.21 | ps | a22oi_1-R2 |
+| delay | ss, 0.0400 pF, B1 rise (A1=0 A2=0 B2=1) -> Y fall | 426.826 | 425.482 | 1.00 | ps | a22oi_1-R2 |
+| delay | ss, 0.0100 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 947.194 | 511.191 | 1.85 | ps | a22oi_1-R2 |
+| transition | ss, 0.0100 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 949.982 | 494.652 | 1.92 | ps | a22oi_1-R2 |
+| delay | ss, 0.0400 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 2816.962 | 1307.808 | 2.15 | ps | a22oi_1-R2 |
+| transition | ss, 0.0400 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 3260.650 | 1537.017 | 2.12 | ps | a22oi_1-R2 |
+| delay | ss, 0.0400 pF, B2 rise (A1=0 A2=0 B1=1) -> Y fall | 427.611 | 426.275 | 1.00 | ps | a22oi_1-R2 |
+| delay | ss, 0.0100 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 1063.541 | 542.108 | 1.96 | ps | a22oi_1-R2 |
+| transition | ss, 0.0100 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 1038.222 | 514.134 | 2.02 | ps | a22oi_1-R2 |
+| delay | ss, 0.0400 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 2966.477 | 1334.807 | 2.22 | ps | a22oi_1-R2 |
+| transition | ss, 0.0400 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 3399.947 | 1549.802 | 2.19 | ps | a22oi_1-R2 |
 
 ## llsc__o21ai_1 beside sky130_fd_sc_hd__o21ai_1
 
@@ -510,7 +663,6 @@ Summary: area: 1 figure, 1.60 times; delay: 24 figures, 1.01 to 2.62 times; tran
 - The read bit-line of 128 strong latches is a lumped capacitance (its wire resistance and the other drivers' off currents are not in the delay runs).
 - Only the nominal RC extraction exists (no min/max RC corners).
 - Combinational cells: one assignment of the other inputs per arc (the first in binary order under which the input toggles the output, as the Liberty arcs take it); other assignments (e.g. AOI22's A1 with B1=1, B2=0) are not measured.
-- llsc__a22oi_1 beside sky130_fd_sc_hd__a22oi_1: no rows yet (no run of char.datasheet has made them; they need build/pex/llsc__a22oi_1.spice and build/gds/llsc__a22oi_1.gds)
 - Rows kept from the report's earlier runs (see the table "Rows and their runs") were not simulated again by the latest run; its wall time covers only the rows it made.
 
 ## Runs
@@ -544,17 +696,24 @@ Summary: area: 1 figure, 1.60 times; delay: 24 figures, 1.01 to 2.62 times; tran
 | buf_2-R3 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 27 C | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/leak_tt_27C | 0.2 |
 | buf_2-R4 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 125 C | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/leak_tt_125C | 0.2 |
 | buf_2-R5 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at ff, 1.95 V, 125 C | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/leak_ffhot_125C | 0.2 |
-| nand2_1-A | cell sizes of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | - | 0.0 |
-| nand2_1-X | Magic pex extraction of sky130_fd_sc_hd__nand2_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check (calls signoff.extract, mode pex)` | 2026-12-18 03:43 UTC | build/indep/datasheet/nand2_1/kit/extract/pex | 0.4 |
-| nand2_1-R1 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/nand2_1/delay_tt | 0.4 |
-| nand2_1-R2 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/nand2_1/delay_ss | 0.4 |
-| nand2_1-R3 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/nand2_1/leak_tt_27C | 0.2 |
-| nand2_1-R4 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/nand2_1/leak_tt_125C | 0.2 |
-| nand2_1-R5 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/nand2_1/leak_ffhot_125C | 0.2 |
-| o21ai_1-A | cell sizes of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | - | 0.0 |
-| o21ai_1-X | Magic pex extraction of sky130_fd_sc_hd__o21ai_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check (calls signoff.extract, mode pex)` | 2026-12-18 03:43 UTC | build/indep/datasheet/o21ai_1/kit/extract/pex | 0.6 |
-| o21ai_1-R1 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/o21ai_1/delay_tt | 1.0 |
-| o21ai_1-R2 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/o21ai_1/delay_ss | 1.1 |
-| o21ai_1-R3 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/o21ai_1/leak_tt_27C | 0.6 |
-| o21ai_1-R4 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/o21ai_1/leak_tt_125C | 0.6 |
-| o21ai_1-R5 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:43 UTC | build/indep/datasheet/o21ai_1/leak_ffhot_125C | 0.4 |
+| nand2_1-A | cell sizes of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | - | 0.0 |
+| nand2_1-X | Magic pex extraction of sky130_fd_sc_hd__nand2_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check (calls signoff.extract, mode pex)` | 2026-12-18 03:48 UTC | build/indep/datasheet/nand2_1/kit/extract/pex | 0.4 |
+| nand2_1-R1 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/nand2_1/delay_tt | 0.5 |
+| nand2_1-R2 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/nand2_1/delay_ss | 0.5 |
+| nand2_1-R3 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/nand2_1/leak_tt_27C | 0.3 |
+| nand2_1-R4 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/nand2_1/leak_tt_125C | 0.3 |
+| nand2_1-R5 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/nand2_1/leak_ffhot_125C | 0.2 |
+| a22oi_1-A | cell sizes of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | - | 0.0 |
+| a22oi_1-X | Magic pex extraction of sky130_fd_sc_hd__a22oi_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check (calls signoff.extract, mode pex)` | 2026-12-18 03:48 UTC | build/indep/datasheet/a22oi_1/kit/extract/pex | 0.5 |
+| a22oi_1-R1 | delays of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/a22oi_1/delay_tt | 2.3 |
+| a22oi_1-R2 | delays of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/a22oi_1/delay_ss | 1.9 |
+| a22oi_1-R3 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/a22oi_1/leak_tt_27C | 1.3 |
+| a22oi_1-R4 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/a22oi_1/leak_tt_125C | 1.1 |
+| a22oi_1-R5 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/a22oi_1/leak_ffhot_125C | 1.3 |
+| o21ai_1-A | cell sizes of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | - | 0.0 |
+| o21ai_1-X | Magic pex extraction of sky130_fd_sc_hd__o21ai_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check (calls signoff.extract, mode pex)` | 2026-12-18 03:48 UTC | build/indep/datasheet/o21ai_1/kit/extract/pex | 0.4 |
+| o21ai_1-R1 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/o21ai_1/delay_tt | 1.0 |
+| o21ai_1-R2 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/o21ai_1/delay_ss | 1.0 |
+| o21ai_1-R3 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/o21ai_1/leak_tt_27C | 0.5 |
+| o21ai_1-R4 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/o21ai_1/leak_tt_125C | 0.4 |
+| o21ai_1-R5 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/o21ai_1/leak_ffhot_125C | 0.4 |

@@ -33,9 +33,9 @@ Combinational rows (each spec cell with a function and a nearest_kit, beside tha
 Needs build/pex/llsc__dlxz_1.spice, build/pex/llsc__dlxz_4.spice, the netlists of the combinational cells with rows
 in the committed report, and their GDS in build/gds (make pex). Run time: the whole file took 246 s (2026-12-18
 00:50 UTC, the fresh run's two ngspice jobs at once on a shared 8-core machine with a load average near 15); with
-the combinational rows of llsc__buf_2, llsc__nand2_1 and llsc__o21ai_1 and their tests, 126 s under `taskset -c 4,5`
-against 132 s for the file without them under `taskset -c 2,3`, the two at once (2026-12-18 03:45 UTC, load average
-near 8): the combinational runs are under a second each and fill the tail of the latches' runs.
+the combinational rows of llsc__buf_2, llsc__nand2_1, llsc__a22oi_1 and llsc__o21ai_1 and their tests, 190 s
+under `taskset -c 4,5` against 173 s for the file without them under `taskset -c 2,3`, the two at once
+(2026-12-18 03:50 UTC, load average near 10): 17 s more; the four cells' rows alone take 14.2 s on 2 cores.
 """
 from __future__ import annotations
 

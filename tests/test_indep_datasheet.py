@@ -33,9 +33,11 @@ Combinational rows (each spec cell with a function and a nearest_kit, beside tha
 Needs build/pex/llsc__dlxz_1.spice, build/pex/llsc__dlxz_4.spice, the netlists of the combinational cells with rows
 in the committed report, and their GDS in build/gds (make pex). Run time: the whole file took 246 s (2026-12-18
 00:50 UTC, the fresh run's two ngspice jobs at once on a shared 8-core machine with a load average near 15); with
-the combinational rows of llsc__buf_2, llsc__nand2_1, llsc__a22oi_1 and llsc__o21ai_1 and their tests, 190 s
-under `taskset -c 4,5` against 173 s for the file without them under `taskset -c 2,3`, the two at once
-(2026-12-18 03:50 UTC, load average near 10): 17 s more; the four cells' rows alone take 14.2 s on 2 cores.
+the combinational rows of llsc__buf_2, llsc__nand2_1, llsc__a22oi_1 and llsc__o21ai_1 and their tests, 84 s
+under `taskset -c 0,1` (2026-12-18 04:02 UTC, load average near 5), then the file without them 93 s on the
+same two cores (04:04 UTC); run at once on two other core pairs (03:50 UTC, load average near 10) 190 s
+against 173 s. The four cells' rows alone take 14.2 s on 2 cores; in the fresh run they fill the tail of the
+latches' runs.
 """
 from __future__ import annotations
 

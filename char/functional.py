@@ -17,8 +17,17 @@ cells/<cell>/<cell>.v simulated with iverilog; the two models must agree, and a 
 before any simulation runs):
   expected 1: Z >= swing_fraction*VDD;  expected 0: Z <= (1-swing_fraction)*VDD  (spec characterisation);
   expected z: Z within (1-swing_fraction)*VDD of the pull level (the output follows the weak pull).
-Combinational cells: every input combination in Gray-code order, output checked with the same swing rule into
-the largest grid load, against the spec's function. Cells without inputs (tie cells): the DC level of each
+Combinational cells: the expected values come from the spec's function and from the cell's Verilog model
+cells/<cell>/<cell>.v simulated with iverilog over the same vectors in the same order; the two must agree on
+every vector (else FAIL naming each vector that differs), and a missing model file, a model that iverilog cannot
+compile or whose signal ports are not the spec's inputs and outputs fails; all of this before any simulation.
+The vectors (vector_order): a Gray pass (every input vector once, each entered by a change of one input), then
+a toggle pass per output (every vector once more, each entered from a vector of the opposite expected output:
+a damaged cell whose output floats in a vector keeps the value of the vector before, which the Gray pass may
+hide, e.g. a NAND2 whose pfet A is open, tests/cases/functional_nand2_ref_pa_open.patch); 2^n + 2*max(n0, n1)
+vectors of PHASE_NS each in one ngspice run per corner (n0, n1: vectors of expected output 0 and 1). Output
+checked with the same swing rule into the largest grid load, SAMPLE_BEFORE_END_NS before each vector ends.
+Cells without inputs (tie cells): the DC level of each
 output with the largest grid load, same swing rule.
 Every corner runs to its end (a corner whose run fails does not stop the others); each gets a table and a
 verdict line `corner <name>: PASS|FAIL`, then one line starting PASS or FAIL for the gate: FAIL when any
@@ -84,21 +93,17 @@ def verilog_model(cell, root=netlist.ROOT):
     """cells/<cell>/<cell>.v; a CharError naming the file when it does not exist."""
     v = Path(root) / "cells" / cell / f"{cell}.v"
     if not v.is_file():
-        raise CharError(f"Verilog model cells/{cell}/{cell}.v not found (the latch's expected values need it)")
+        raise CharError(f"Verilog model cells/{cell}/{cell}.v not found (the expected values need it)")
     return v
 
 
-def verilog_expect(cell, phases, root=netlist.ROOT):
-    """Simulate cells/<cell>/<cell>.v with iverilog over the phases (a missing file is a CharError)."""
-    v = verilog_model(cell, root)
-    if not shutil.which("iverilog") or not shutil.which("vvp"):
-        raise CharError("cells/<cell>/<cell>.v exists but iverilog/vvp is not on PATH")
+def _model_ports(cell, v):
+    """The signal ports of module <cell> in the model file v (the supply pins under `ifdef USE_POWER_PINS
+    left out: compiled without USE_POWER_PINS, the model ties them inside)."""
     text = v.read_text()
     m = re.search(rf"module\s+{re.escape(cell)}\s*\((.*?)\)\s*;", text, re.S)
     if not m:
         raise CharError(f"{v}: no module {cell}")
-    # the port list without its preprocessor lines: compiled without USE_POWER_PINS, the supply pins are
-    # not ports (the model ties them inside)
     kept, skip = [], False
     for l in m.group(1).splitlines():
         w = l.strip()
@@ -111,16 +116,14 @@ def verilog_expect(cell, phases, root=netlist.ROOT):
         elif not skip:
             kept.append(l)
     port_text = "\n".join(kept)
-    ports = re.findall(r"[A-Za-z_][A-Za-z0-9_]*", re.sub(r"\b(input|output|inout|wire|reg|supply0|supply1)\b", "",
-                                                          port_text))
-    tb = ["`timescale 1ns/1ps", "module tb;", "reg D, GATE, TE;", "wire Z;", "supply1 VPWR, VPB;",
-          "supply0 VGND, VNB;"]
-    conn = ", ".join(f".{p}({p})" for p in ports)
-    tb.append(f"{cell} dut ({conn});")
-    tb.append("initial begin")
-    for i, (_, d, g, t, _) in enumerate(phases):
-        tb.append(f"  D = {d}; GATE = {g}; TE = {t}; #100; $display(\"@@ %0d %b\", {i}, Z);")
-    tb += ["  $finish;", "end", "endmodule"]
+    return re.findall(r"[A-Za-z_][A-Za-z0-9_]*", re.sub(r"\b(input|output|inout|wire|reg|supply0|supply1)\b", "",
+                                                         port_text))
+
+
+def _iverilog(v, tb):
+    """Compile the test bench lines tb with the model v and run it; returns vvp's standard output."""
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        raise CharError(f"{v} exists but iverilog/vvp is not on PATH")
     with tempfile.TemporaryDirectory() as td:
         tbp = Path(td) / "tb.v"
         tbp.write_text("\n".join(tb) + "\n")
@@ -131,8 +134,24 @@ def verilog_expect(cell, phases, root=netlist.ROOT):
         r = subprocess.run(["vvp", str(Path(td) / "sim")], capture_output=True, text=True, timeout=120)
         if r.returncode:
             raise CharError(f"vvp failed: {r.stderr[-500:]}")
+    return r.stdout
+
+
+def verilog_expect(cell, phases, root=netlist.ROOT):
+    """Simulate cells/<cell>/<cell>.v with iverilog over the phases (a missing file is a CharError)."""
+    v = verilog_model(cell, root)
+    ports = _model_ports(cell, v)
+    tb = ["`timescale 1ns/1ps", "module tb;", "reg D, GATE, TE;", "wire Z;", "supply1 VPWR, VPB;",
+          "supply0 VGND, VNB;"]
+    conn = ", ".join(f".{p}({p})" for p in ports)
+    tb.append(f"{cell} dut ({conn});")
+    tb.append("initial begin")
+    for i, (_, d, g, t, _) in enumerate(phases):
+        tb.append(f"  D = {d}; GATE = {g}; TE = {t}; #100; $display(\"@@ %0d %b\", {i}, Z);")
+    tb += ["  $finish;", "end", "endmodule"]
+    out = _iverilog(v, tb)
     got = {}
-    for l in r.stdout.splitlines():
+    for l in out.splitlines():
         mm = re.match(r"@@ (\d+) ([01xzXZ])$", l.strip())
         if mm:
             got[int(mm.group(1))] = mm.group(2).lower()
@@ -285,10 +304,97 @@ def gray(n):
     return [i ^ (i >> 1) for i in range(2 ** n)]
 
 
-def comb_run(sp, corner, cell, prof, net):
+def vector(ins, code):
+    """The input vector {pin: 0/1} of an integer code (first input = most significant bit)."""
+    return {p: (code >> (len(ins) - 1 - k)) & 1 for k, p in enumerate(ins)}
+
+
+def vector_name(ins, vec):
+    return " ".join(f"{p}={vec[p]}" for p in ins)
+
+
+def vector_order(ins, outs, funcs):
+    """The input vectors of the combinational check, in order: (pass name, vector) pairs.
+
+    Gray pass: every vector once, in Gray-code order (each vector entered by a change of one input).
+    Toggle pass, per output whose function is not constant: every vector once more, each entered from a vector
+    whose expected output is the opposite (a damaged cell whose output floats in some vector keeps the value
+    of the vector before it, so that vector must have driven the other value). The pass alternates the
+    vectors of expected output 0 and of expected output 1, each list in Gray order and the shorter one
+    repeated from its start, beginning with the value opposite to the vector before the pass:
+    2 * max(n0, n1) vectors, where n0 and n1 count the vectors of each expected value."""
+    codes = gray(len(ins))
+    seq = [("gray", vector(ins, g)) for g in codes]
+    for o in outs:
+        by = {0: [], 1: []}
+        for g in codes:
+            vec = vector(ins, g)
+            by[cells.evaluate(funcs[o], vec)].append(vec)
+        if not by[0] or not by[1]:
+            continue
+        first = 1 - cells.evaluate(funcs[o], seq[-1][1])
+        m = max(len(by[0]), len(by[1]))
+        for i in range(m):
+            for val in (first, 1 - first):
+                seq.append((f"toggle {o}", by[val][i % len(by[val])]))
+    return seq
+
+
+def verilog_comb_expect(cell, ins, outs, vectors, root=netlist.ROOT):
+    """Simulate cells/<cell>/<cell>.v with iverilog over the vectors (in their order); returns one
+    {output: '0'|'1'|'x'|'z'} per vector. A missing file, a model whose signal ports are not the spec's inputs
+    and outputs, a compile or run failure, or a missing value is a CharError."""
+    v = verilog_model(cell, root)
+    ports = _model_ports(cell, v)
+    if sorted(ports) != sorted(ins + outs):
+        raise CharError(f"{v}: module {cell} has signal ports {ports}, the spec's inputs and outputs are "
+                        f"{ins + outs}")
+    tb = ["`timescale 1ns/1ps", "module tb;", f"reg {', '.join(ins)};", f"wire {', '.join(outs)};",
+          "supply1 VPWR, VPB;", "supply0 VGND, VNB;",
+          f"{cell} dut ({', '.join(f'.{p}({p})' for p in ports)});", "initial begin"]
+    fmt = " ".join(["%b"] * len(outs))
+    for i, vec in enumerate(vectors):
+        tb.append("  " + " ".join(f"{p} = {vec[p]};" for p in ins)
+                  + f" #100; $display(\"@@ %0d {fmt}\", {i}, {', '.join(outs)});")
+    tb += ["  $finish;", "end", "endmodule"]
+    got = {}
+    for l in _iverilog(v, tb).splitlines():
+        w = l.split()
+        if len(w) == 2 + len(outs) and w[0] == "@@" and w[1].isdigit() and \
+                all(x.lower() in ("0", "1", "x", "z") for x in w[2:]):
+            got[int(w[1])] = dict(zip(outs, (x.lower() for x in w[2:])))
+    if sorted(got) != list(range(len(vectors))):
+        raise CharError(f"{v}: the Verilog model printed {len(got)} of {len(vectors)} vector values")
+    return [got[i] for i in range(len(vectors))]
+
+
+def comb_expect(cell, prof, root=netlist.ROOT):
+    """The vectors of the combinational check and their expected outputs, from the spec's function and from
+    the cell's Verilog model together: [(pass, vector, {output: '0'|'1'})]. A CharError naming the vector(s)
+    when the two disagree (before any simulation)."""
+    ins, outs = prof["inputs"], prof["outputs"]
+    order = vector_order(ins, outs, prof["functions"])
+    model = verilog_comb_expect(cell, ins, outs, [vec for _, vec in order], root)
+    out, diff = [], []
+    for (pname, vec), got in zip(order, model):
+        exp = {o: str(cells.evaluate(prof["functions"][o], vec)) for o in outs}
+        for o in outs:
+            d = f"{vector_name(ins, vec)} -> {o}: spec function {exp[o]}, Verilog model {got[o]}"
+            if got[o] != exp[o] and d not in diff:
+                diff.append(d)
+        out.append((pname, vec, exp))
+    if diff:
+        raise CharError(f"the Verilog model cells/{cell}/{cell}.v disagrees with the spec function at "
+                        f"{len(diff)} vector(s): {'; '.join(diff)}")
+    return out
+
+
+def comb_run(sp, corner, cell, prof, net, expect):
+    """One ngspice run: the vectors of expect (comb_expect) in their order, PHASE_NS each, the largest grid
+    load on each output; each output read SAMPLE_BEFORE_END_NS before the end of each vector."""
     vdd = float(sp["corners"][corner]["vdd"])
     ins, outs = prof["inputs"], prof["outputs"]
-    combos = [dict(zip(ins, [(g >> (len(ins) - 1 - k)) & 1 for k in range(len(ins))])) for g in gray(len(ins))]
+    combos = [vec for _, vec, _ in expect]
     b = Bench(sp, corner, cell, net, f"{cell} functional {corner}", options=netlist.OPTIONS_FUNCTIONAL)
     ramp = stim.full_ramp(EDGE_SLEW_NS, sp)
     starts = [1.0 + i * PHASE_NS for i in range(len(combos))]
@@ -306,10 +412,11 @@ def comb_run(sp, corner, cell, prof, net):
     b.end_point()
     r = parse_results(run_deck(netlist.run_dir(cell, corner, "functional"), b.deck(), timeout=900), b.keys)
     rows = []
-    for i, c in enumerate(combos):
+    for i, (pname, c, exp) in enumerate(expect):
+        prev = "DC start" if i == 0 else "".join(str(expect[i - 1][1][p]) for p in ins)
         for o in outs:
-            rows.append((" ".join(f"{p}={c[p]}" for p in ins) + f" -> {o}", str(cells.evaluate(prof["functions"][o], c)),
-                         None, r[f"{o.lower()}{i}"]))
+            rows.append((f"{pname}: {vector_name(ins, c)} -> {o} (after {prev})", exp[o], None,
+                         r[f"{o.lower()}{i}"]))
     return vdd, rows
 
 
@@ -349,6 +456,9 @@ def main(argv=None):
             netlist.corner(sp, c)
         if prof["kind"] == "latch_tristate":
             verilog_model(a.cell)
+        elif prof["kind"] == "combinational":
+            # both expectations (spec function, Verilog model) before any simulation
+            comb = comb_expect(a.cell, prof)
 
         def one(c):
             if prof["kind"] == "latch_tristate":
@@ -378,8 +488,8 @@ def main(argv=None):
                 vdd, rows = tie_run(sp, c, a.cell, prof, net)
                 src = "spec function (DC levels of a cell without inputs)"
             else:
-                vdd, rows = comb_run(sp, c, a.cell, prof, net)
-                src = "spec function"
+                vdd, rows = comb_run(sp, c, a.cell, prof, net, comb)
+                src = "spec function and Verilog model (iverilog), which agree"
             return vdd, rows, src
 
         def one_caught(c):

@@ -9,8 +9,19 @@ stops): the gate runs both corners, prints tt's PASS and ss's FAIL, and fails.
 Every latch run includes the read of both values into a bit-line of 16 drivers (15 disabled copies of the same
 netlist holding the other value, plus the wire); a copy whose output stack never turns off its n side
 (tests/cases/functional_bitline_n6b_on.patch) fails that read.
+Combinational cells: llsc__buf_2's extracted netlist (build/pex/, made by tech.build and signoff.extract --mode
+pex) passes at tt and ss with its expected values from the spec function and the Verilog model together. Before
+any ngspice run, the gate fails on: the model inverted (tests/cases/functional_buf_2_model_inverted.patch, both
+vectors named), the model missing, a model iverilog cannot compile, without the cell's module, with a port the
+spec lacks, or leaving the output undriven; and on a planted AOI22 model (tests/cases/char_a22oi_model.v) wrong
+on one vector only (char_a22oi_model_one_vector.patch: that vector named, no other). On reference transistor
+netlists (tests/cases/char_nand2_ref.cdl, char_a22oi_ref.cdl, for these tests only): both pass; NAND2 with its
+pfet A cut off Y (functional_nand2_ref_pa_open.patch) fails only in the toggle pass, at A=0 B=1 entered from
+A=1 B=1 (the Gray pass enters it from A=0 B=0 and sees nothing); AOI22 with its A1-A2 series node cut
+(functional_a22oi_ref_series_cut.patch) fails on the three vectors where Y then floats.
 Each deliberate-bug patch writes its line to the damage list (conftest.record_damage).
-Run time: about 3 minutes on 2 cores (each case is one ngspice run per corner, corners in parallel)."""
+Run time: about 1 minute on 2 cores (each case is one ngspice run per corner, corners in parallel; the
+combinational cases a few seconds each)."""
 from pathlib import Path
 
 import pytest
@@ -181,4 +192,154 @@ def test_one_corner_fails_other_passes(tmp_path, patch, ss_verdict, fault):
     caught = (rc != 0 and len(v) == 1 and v[0].startswith("FAIL") and "corner(s) ss failed of tt ss" in v[0]
               and "corner tt: PASS (28 checks)" in lines and ss_verdict in lines)
     record_damage(f"{patch.removesuffix('.patch')}: {fault}", "char.functional", caught, gate_verdict(out))
+    assert caught, out
+
+
+# ----------------------------------------------------------------------------- combinational cells
+BUF = "llsc__buf_2"
+BUF_MODEL = Path("cells") / BUF / f"{BUF}.v"
+BUF_PEX = Path("pex") / f"{BUF}.spice"
+
+
+def comb_gate(cwd, cell, *extra):
+    return run([PY, "-m", "char.functional", "--cell", cell, *extra], cwd=cwd, timeout=900)
+
+
+def no_simulation(repo, cell):
+    """True when no ngspice run folder of the cell exists in the copy (the gate stopped before simulating)."""
+    return not (repo / "build" / "char" / cell).exists()
+
+
+def buf_copy(tmp_path):
+    assert (ROOT / "build" / BUF_PEX).is_file(), \
+        f"missing build/{BUF_PEX} (run python -m tech.build {BUF} and python -m signoff.extract --cell {BUF} --mode pex)"
+    return make_copy(tmp_path / "repo", with_build=(str(BUF_PEX),))
+
+
+def test_buffer_pex_against_verilog_model():
+    """llsc__buf_2's extracted netlist at tt and ss: expected values from the spec function and the Verilog
+    model together; the Gray pass (2 vectors) and the toggle pass (2 vectors): 4 checks per corner."""
+    rc, out = comb_gate(ROOT, BUF, "--pex")
+    lines = out.splitlines()
+    assert rc == 0 and verdict(out)[-1].startswith("PASS"), out
+    assert "corner tt: PASS (4 checks)" in lines and "corner ss: PASS (4 checks)" in lines, out
+    assert out.count("spec function and Verilog model (iverilog), which agree") == 2, out
+    assert sum(1 for l in lines if "toggle X: A=0 -> X (after 1)" in l and l.endswith(" ok")) == 2, out
+
+
+def test_buffer_model_inverted_fails_before_simulation(tmp_path):
+    """tests/cases/functional_buf_2_model_inverted.patch: the model disagrees with the spec on both vectors; the
+    gate fails before any ngspice run and names both vectors."""
+    repo = apply_patch(buf_copy(tmp_path), "functional_buf_2_model_inverted.patch")
+    rc, out = comb_gate(repo, BUF, "--pex")
+    v = verdict(out)
+    caught = (rc != 0 and len(v) == 1 and v[0].startswith("FAIL") and "disagrees with the spec function at 2" in v[0]
+              and "A=0 -> X: spec function 0, Verilog model 1" in v[0]
+              and "A=1 -> X: spec function 1, Verilog model 0" in v[0] and no_simulation(repo, BUF))
+    record_damage("functional_buf_2_model_inverted: buf_2 model X=~A", "char.functional", caught, gate_verdict(out))
+    assert caught, out
+
+
+def test_buffer_model_missing_fails_before_simulation(tmp_path):
+    repo = buf_copy(tmp_path)
+    (repo / BUF_MODEL).unlink()
+    rc, out = comb_gate(repo, BUF, "--pex")
+    fails = [l for l in out.splitlines() if l.startswith("FAIL")]
+    caught = (rc != 0 and len(fails) == 1 and str(BUF_MODEL) in fails[0] and "not found" in fails[0]
+              and not any(l.startswith("PASS") for l in out.splitlines()) and no_simulation(repo, BUF))
+    record_damage("functional: buf_2 Verilog model removed", "char.functional", caught, gate_verdict(out))
+    assert caught, out
+
+
+@pytest.mark.parametrize("old,new,words", [
+    ("endmodule", "", "iverilog failed"),                                  # truncated: no endmodule
+    ("    buf (X, X_fn);", "    buf (X, X_fn)", "iverilog failed"),         # a missing semicolon
+    (f"module {BUF} (", f"module {BUF}_other (", f"no module {BUF}"),       # another module name
+    ("    A,\n", "    A, B,\n", "signal ports ['A', 'B', 'X']"),            # a port the spec lacks
+    ("    assign X_fn = A;\n", "", "A=0 -> X: spec function 0, Verilog model z"),   # X undriven
+], ids=["no-endmodule", "syntax", "module-name", "extra-port", "undriven"])
+def test_buffer_model_unparsable_fails_before_simulation(tmp_path, old, new, words):
+    """A model iverilog cannot compile, without the cell's module, with other ports or that leaves the output
+    undriven: one FAIL line naming the fault, no ngspice run."""
+    repo = buf_copy(tmp_path)
+    p = repo / BUF_MODEL
+    text = p.read_text()
+    assert old in text
+    p.write_text(text.replace(old, new, 1))
+    rc, out = comb_gate(repo, BUF, "--pex")
+    v = verdict(out)
+    assert rc != 0 and len(v) == 1 and v[0].startswith("FAIL") and words in v[0] and no_simulation(repo, BUF), out
+
+
+AOI = "llsc__a22oi_1"
+NAND = "llsc__nand2_1"
+
+
+def planted(tmp_path, cell, model, netlist_case):
+    """A copy with tests/cases/<model> as cells/<cell>/<cell>.v; returns (copy, --netlist argument)."""
+    repo = make_copy(tmp_path / "repo")
+    dest = repo / "cells" / cell / f"{cell}.v"
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    dest.write_text((repo / "tests" / "cases" / model).read_text())
+    return repo, str(repo / "tests" / "cases" / netlist_case)
+
+
+def test_planted_aoi22_model_passes(tmp_path):
+    """The AOI22 test model (its truth table row by row) agrees with the spec; on the reference netlist
+    tests/cases/char_a22oi_ref.cdl the gate passes at tt and ss: 16 Gray + 18 toggle vectors."""
+    repo, net = planted(tmp_path, AOI, "char_a22oi_model.v", "char_a22oi_ref.cdl")
+    rc, out = comb_gate(repo, AOI, "--netlist", net)
+    lines = out.splitlines()
+    assert rc == 0 and "corner tt: PASS (34 checks)" in lines and "corner ss: PASS (34 checks)" in lines, out
+
+
+def test_planted_model_wrong_on_one_vector(tmp_path):
+    """tests/cases/char_a22oi_model_one_vector.patch: the model is wrong on A1=0 A2=1 B1=1 B2=0 only; the
+    gate fails before any simulation and names that vector, and no other."""
+    repo, net = planted(tmp_path, AOI, "char_a22oi_model.v", "char_a22oi_ref.cdl")
+    apply_patch(repo, "char_a22oi_model_one_vector.patch")
+    (repo / "cells" / AOI / f"{AOI}.v").write_text((repo / "tests" / "cases" / "char_a22oi_model.v").read_text())
+    rc, out = comb_gate(repo, AOI, "--netlist", net)
+    v = verdict(out)
+    caught = (rc != 0 and len(v) == 1 and v[0].startswith("FAIL") and
+              v[0].endswith("disagrees with the spec function at 1 vector(s): "
+                            "A1=0 A2=1 B1=1 B2=0 -> Y: spec function 1, Verilog model 0")
+              and no_simulation(repo, AOI))
+    record_damage("char_a22oi_model_one_vector: model wrong on 0110", "char.functional", caught, gate_verdict(out))
+    assert caught, out
+
+
+def test_nand2_open_pfet_caught_by_toggle_pass(tmp_path):
+    """tests/cases/functional_nand2_ref_pa_open.patch: pfet A of the reference NAND2 is cut off Y, so Y floats
+    at A=0 B=1. The Gray pass enters that vector from A=0 B=0 (Y=1) and sees nothing; the toggle pass enters it
+    from A=1 B=1 (Y=0) and fails there, at both corners, and nowhere else. The same copy unpatched passes."""
+    repo, net = planted(tmp_path, NAND, "char_nand2_model.v", "char_nand2_ref.cdl")
+    rc, out = comb_gate(repo, NAND, "--netlist", net)
+    assert rc == 0 and "corner tt: PASS (10 checks)" in out.splitlines(), out
+    apply_patch(repo, "functional_nand2_ref_pa_open.patch")
+    rc, out = comb_gate(repo, NAND, "--netlist", net)
+    rows = [l for l in out.splitlines() if l.lstrip()[:1].isdigit()]
+    bad = [l for l in rows if l.endswith("FAIL")]
+    gray_ok = [l for l in rows if "gray: A=0 B=1 -> Y (after 00)" in l and l.endswith(" ok")]
+    caught = (rc != 0 and len(rows) == 20 and len(bad) == 2 and len(gray_ok) == 2
+              and all("toggle Y: A=0 B=1 -> Y (after 11)" in l for l in bad))
+    record_damage("functional_nand2_ref_pa_open: ref NAND2 pfet A open", "char.functional", caught,
+                  "; ".join(l.strip() for l in bad)[:200] or gate_verdict(out))
+    assert caught, out
+
+
+def test_aoi22_series_node_cut(tmp_path):
+    """tests/cases/functional_a22oi_ref_series_cut.patch: the series node of the A1-A2 nfet stack of the
+    reference AOI22 is cut; Y floats at A1=A2=1 with B1 B2 not both 1 (it stays high): each of those three
+    vectors fails in the toggle pass at both corners."""
+    repo, net = planted(tmp_path, AOI, "char_a22oi_model.v", "char_a22oi_ref.cdl")
+    apply_patch(repo, "functional_a22oi_ref_series_cut.patch")
+    rc, out = comb_gate(repo, AOI, "--netlist", net)
+    bad = [l for l in out.splitlines() if l.lstrip()[:1].isdigit() and l.endswith("FAIL")]
+    want = {f"toggle Y: A1=1 A2=1 {b} -> Y" for b in ("B1=0 B2=0", "B1=0 B2=1", "B1=1 B2=0")}
+    seen = {w for w in want for l in bad if w in l}
+    caught = (rc != 0 and seen == want and all("A1=1 A2=1" in l for l in bad)
+              and verdict(out)[-1].startswith("FAIL"))
+    record_damage("functional_a22oi_ref_series_cut: ref AOI22 A1-A2 node cut", "char.functional", caught,
+                  gate_verdict(out))
     assert caught, out

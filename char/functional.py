@@ -27,6 +27,16 @@ a damaged cell whose output floats in a vector keeps the value of the vector bef
 hide, e.g. a NAND2 whose pfet A is open, tests/cases/functional_nand2_ref_pa_open.patch); 2^n + 2*max(n0, n1)
 vectors of PHASE_NS each in one ngspice run per corner (n0, n1: vectors of expected output 0 and 1). Output
 checked with the same swing rule into the largest grid load, SAMPLE_BEFORE_END_NS before each vector ends.
+Why this second pass and not the reverse Gray order: entering each vector from one of the opposite output
+catches any set of vectors in which the output floats (either the vector before was driven, and the output
+keeps its opposite value, or it floated too and already failed); the reverse Gray order gives each vector a
+second neighbour but no such guarantee (tests/test_char_functional_order.py, switch-level).
+Its cost in time: the transient grows from 2^n to 2^n + 2*max(n0, n1) vectors (buffer 2 to 4, NAND2 4 to 10,
+OAI21 8 to 18, AOI22 16 to 34), and ngspice's time per corner with it: 0.16 to 0.24 s on the buffer's
+extracted netlist, 0.15 to 0.32 s on the reference NAND2 and 0.68 to 1.43 s on the reference AOI22 netlist of
+tests/cases (runs of comb_run on the Gray vectors alone and on the whole order, one thread per run, 2026-12-18
+03:43 UTC). The whole gate on the buffer's extracted netlist (`python -m char.functional --cell llsc__buf_2
+--pex`, tt and ss side by side) took 0.46 to 0.68 s in three runs the same day.
 Cells without inputs (tie cells): the DC level of each
 output with the largest grid load, same swing rule.
 Every corner runs to its end (a corner whose run fails does not stop the others); each gets a table and a

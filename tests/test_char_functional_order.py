@@ -5,7 +5,7 @@ expected output, and the count is 2^n + 2*max(n0, n1) per output. A switch-level
 and OAI21 (an output whose networks both are off keeps its value) shows what that buys: every single open
 device is caught by the whole order, while the Gray pass alone misses some (NAND2's pfet A; OAI21's nfet A1
 and its A1-A2 pfet stack), and any set of floating vectors (all sets for up to 3 inputs, every single vector
-for 4) is caught. Run time: under 2 s."""
+for 4) is caught, which the reverse Gray order as a second pass does not give. Run time: under 2 s."""
 import itertools
 
 import pytest
@@ -145,3 +145,16 @@ def test_open_devices_switch_level(gate, gray_misses):
         if not switch_run(seq, ins, f, floats):
             missed_all.add(name)
     assert missed_all == set() and missed_gray == gray_misses
+
+
+def test_reverse_gray_gives_no_such_guarantee():
+    """The other second pass considered: the Gray order, then the same vectors in reverse. On a 3-input NAND it
+    misses a single floating vector (each of those is entered only from vectors of its own output), which the
+    toggle pass catches."""
+    ins, fns = functions(3)
+    funcs = cells.parse_functions(f"Y = {fns['nand']}", ins, ["Y"])
+    f = lambda v: cells.evaluate(funcs["Y"], v)
+    g = [vector(ins, c) for c in gray(3)]
+    back = g + g[::-1][1:]
+    ours = [v for _, v in vector_order(ins, ["Y"], funcs)]
+    assert switch_run(back, ins, f, {(0, 0, 1)}) == 0 and switch_run(ours, ins, f, {(0, 0, 1)}) > 0

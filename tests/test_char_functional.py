@@ -114,20 +114,21 @@ def test_buffer_passes():
 
 
 def test_nand2_passes():
-    """The NAND2 on its CDL: all four input combinations at both corners."""
+    """The NAND2 on its CDL: all four input combinations (Gray pass) and the toggle pass (6 more) at both
+    corners."""
     rc, out = run([PY, "-m", "char.functional", "--cell", "llsc__nand2_1"], cwd=ROOT, timeout=900)
     assert rc == 0 and verdict(out)[-1].startswith("PASS"), out
-    assert "corner tt: PASS (4 checks)" in out.splitlines() and "corner ss: PASS (4 checks)" in out.splitlines()
+    assert "corner tt: PASS (10 checks)" in out.splitlines() and "corner ss: PASS (10 checks)" in out.splitlines()
 
 
 def test_nand2_b_gate_on_a_fails(tmp_path):
     """tests/cases/functional_nand2_b_gate_on_a.patch: the pull-down next to VGND takes A instead of B; with A=1,
-    B=0 it fights the pull-up and Y stays low (0.15 V at tt) at both corners."""
+    B=0 it fights the pull-up and Y stays low (0.15 V at tt) at both corners, in the Gray and the toggle pass."""
     repo = apply_patch(make_copy(tmp_path / "repo"), "functional_nand2_b_gate_on_a.patch")
     rc, out = run([PY, "-m", "char.functional", "--cell", "llsc__nand2_1"], cwd=repo, timeout=900)
     v = verdict(out)
     rows = [l for l in out.splitlines() if l.lstrip()[:1].isdigit() and "A=1 B=0 -> Y" in l]
-    caught = rc != 0 and bool(v) and v[-1].startswith("FAIL") and len(rows) == 2 and \
+    caught = rc != 0 and bool(v) and v[-1].startswith("FAIL") and len(rows) == 4 and \
         all(not l.endswith(" ok") for l in rows)
     record_damage("functional_nand2_b_gate_on_a: CDL XMNB gate on A", "char.functional", caught,
                   "; ".join(r.strip() for r in rows)[:200] or (v or ["no verdict line"])[-1][:200])
@@ -247,6 +248,23 @@ def test_buffer_pex_against_verilog_model():
     assert "corner tt: PASS (4 checks)" in lines and "corner ss: PASS (4 checks)" in lines, out
     assert out.count("spec function and Verilog model (iverilog), which agree") == 2, out
     assert sum(1 for l in lines if "toggle X: A=0 -> X (after 1)" in l and l.endswith(" ok")) == 2, out
+
+
+GATE_CELLS = {"llsc__nand2_1": 10}       # logic gates merged so far: checks per corner (Gray + toggle pass)
+
+
+@pytest.mark.parametrize("cell", list(GATE_CELLS))
+def test_gate_pex_against_verilog_model(cell):
+    """Each logic gate's extracted netlist (build/pex/, made by make pex or tech.build and signoff.extract --mode
+    pex) at tt and ss against the spec function and its Verilog model."""
+    pex = ROOT / "build" / "pex" / f"{cell}.spice"
+    assert pex.is_file(), f"missing {pex} (run python -m tech.build {cell} and signoff.extract --cell {cell} --mode pex)"
+    rc, out = comb_gate(ROOT, cell, "--pex")
+    lines = out.splitlines()
+    n = GATE_CELLS[cell]
+    assert rc == 0 and verdict(out)[-1].startswith("PASS"), out
+    assert f"corner tt: PASS ({n} checks)" in lines and f"corner ss: PASS ({n} checks)" in lines, out
+    assert out.count("spec function and Verilog model (iverilog), which agree") == 2, out
 
 
 def test_buffer_model_inverted_fails_before_simulation(tmp_path):

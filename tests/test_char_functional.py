@@ -148,6 +148,13 @@ def test_fails_on_garbled_netlist(tmp_path):
     assert "unknown subckt" in log.read_text() and "nokit_nfet" in log.read_text(), log.read_text()[-2000:]
 
 
+def test_o21ai_passes():
+    """The OAI21 on its schematic (every one of the eight input states in the Gray pass and 10 more in the toggle
+    pass, tt and ss)."""
+    rc, out = run([PY, "-m", "char.functional", "--cell", "llsc__o21ai_1"], cwd=ROOT, timeout=900)
+    assert rc == 0 and verdict(out)[-1].startswith("PASS") and "18 checks per corner" in verdict(out)[-1], out
+
+
 def test_tie_cell_passes():
     rc, out = run([PY, "-m", "char.functional", "--cell", "llsc__conb_1"], cwd=ROOT, timeout=900)
     assert rc == 0 and verdict(out)[-1].startswith("PASS"), out
@@ -250,7 +257,7 @@ def test_buffer_pex_against_verilog_model():
     assert sum(1 for l in lines if "toggle X: A=0 -> X (after 1)" in l and l.endswith(" ok")) == 2, out
 
 
-GATE_CELLS = {"llsc__nand2_1": 10}       # logic gates merged so far: checks per corner (Gray + toggle pass)
+GATE_CELLS = {"llsc__nand2_1": 10, "llsc__o21ai_1": 18}       # logic gates merged so far: checks per corner (Gray + toggle pass)
 
 
 @pytest.mark.parametrize("cell", list(GATE_CELLS))

@@ -1,7 +1,7 @@
 """Writes the deliberate-bug patches tests/cases/dmg_*.patch from the current project files.
 
 Each patch damages our own latch llsc__dlxz_1 (the latch plan it is drawn by, tech/latch.py, which the strong
-latch shares; its committed LEF or its tt Liberty); the
+latch shares; its committed LEF or its tt Liberty) or the layout source of a logic gate (AOI22, OAI21); the
 tests tests/test_damage_*.py (and the array test of tests/test_signoff_{magic,klayout}_drc.py) apply it to a
 copy of the repository, rebuild what it touches there and run the gates its header names: the gate that must
 catch it fails, and the gates the header says must pass on it pass. One patch,
@@ -119,6 +119,36 @@ def _l_edit(sign: int, patch_name: str) -> str:
             f"        # past the netgen setup's 1% tolerance; the CDL keeps {ln:.3f}. LVS must fail; the design rules hold.\n"
             f"        _gate(x, lnx[col] + ({sign * L_STEP_UM:+g} if col == \"oA1\" else 0), "
             "ybar_b[0] if nb == \"bar\" else yn_end, yn_stub)\n")
+
+
+# --- the logic gates' layout sources: the input pins, and the AOI22's n diffusion strip ----------------------
+A22OI = "llsc__a22oi_1"
+O21AI = "llsc__o21ai_1"
+A22OI_SRC = f"cells/{A22OI}/{A22OI}.py"
+O21AI_SRC = f"cells/{O21AI}/{O21AI}.py"
+A22OI_PIN = ('        P.pin(c, name, "li1", _s(b0), pb[0], _s(b1), pb[1], '
+             'text_xy=(h["tracks"][i], met1_track_y(K_PIN)))\n')
+O21AI_PIN = '        P.pin(c, name, "li1", a, r0, b, r1, text_xy=(p["access"][name], yc))\n'
+A22OI_NDIFF = '    P.rect(c, "diff", _s(X[0] - ln / 2 - END), v["yn0"], _s(X[3] + ln / 2 + END), v["yn1"])\n'
+SERIES_SLOT_UM = 0.10            # the gap cut into the n diffusion in the middle of the series node na
+
+
+def _pins_exchanged(anchor: str, patch_name: str) -> str:
+    """The input-pin line of a gate's layout source with the names A1 and B1 exchanged: the pin shape and label
+    drawn on A1's poly contact are named B1, and those on B1's are named A1 (the other pins keep theirs)."""
+    ind = anchor[:len(anchor) - len(anchor.lstrip())]
+    return (f"{ind}# DELIBERATE TEST BUG (tests/cases/{patch_name}): the input pins A1 and B1 are exchanged: the pin\n"
+            f"{ind}# shape and label on A1's poly contact are named B1, and those on B1's are named A1.\n"
+            + anchor.replace("P.pin(c, name,", 'P.pin(c, {"A1": "B1", "B1": "A1"}.get(name, name),'))
+
+
+SERIES_CUT = (
+    '    # DELIBERATE TEST BUG (tests/cases/dmg_a22oi_series_cut.patch): the n diffusion strip is drawn in two\n'
+    f'    # pieces, {SERIES_SLOT_UM} um apart in the middle of the series node na between the A2 and A1 gates: MNA2 and MNA1\n'
+    '    # keep their own drains, but nothing joins them, so the A1-A2 pull-down is open.\n'
+    '    xm = _s((X[0] + X[1]) / 2)\n'
+    f'    P.rect(c, "diff", _s(X[0] - ln / 2 - END), v["yn0"], _s(xm - {SERIES_SLOT_UM / 2:g}), v["yn1"])\n'
+    f'    P.rect(c, "diff", _s(xm + {SERIES_SLOT_UM / 2:g}), v["yn0"], _s(X[3] + ln / 2 + END), v["yn1"])\n')
 
 
 class DmgPatchError(Exception):
@@ -273,6 +303,17 @@ DAMAGES += [
         "(above li.3, so both DRC gates must pass on this copy). LVS (signoff.lvs) must fail, and so must the "
         "functional simulation (char.functional) of the pex netlist extracted from the damaged layout.",
         lambda t: _replace_once(t, PLAN_Q_ROUTE, STRONG_FEEDBACK_CUT, "the q route of the latch plan")),
+]
+
+# the logic gates' copies (tests/test_damage_gates.py)
+DAMAGES += [
+    Dmg("dmg_o21ai_a1_b1_exchanged.patch", O21AI_SRC, "tests/test_damage_gates.py",
+        "the layout of llsc__o21ai_1 has its input pins A1 and B1 exchanged (the pin shape and label on A1's poly "
+        "contact named B1 and the other way round), so the layout computes Y = !((B1 | A2) & A1). LVS "
+        "(signoff.lvs) must fail, and so must the functional simulation (char.functional) of the pex netlist "
+        "extracted from the damaged layout.",
+        lambda t: _replace_once(t, O21AI_PIN, _pins_exchanged(O21AI_PIN, "dmg_o21ai_a1_b1_exchanged.patch"),
+                                "the OAI21's input pins")),
 ]
 
 

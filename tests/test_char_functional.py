@@ -257,7 +257,8 @@ def test_buffer_pex_against_verilog_model():
     assert sum(1 for l in lines if "toggle X: A=0 -> X (after 1)" in l and l.endswith(" ok")) == 2, out
 
 
-GATE_CELLS = {"llsc__nand2_1": 10, "llsc__o21ai_1": 18}       # logic gates merged so far: checks per corner (Gray + toggle pass)
+# the logic gates: checks per corner (Gray pass 2^n, toggle pass 2*max(n0, n1))
+GATE_CELLS = {"llsc__nand2_1": 10, "llsc__o21ai_1": 18, "llsc__a22oi_1": 34}
 
 
 @pytest.mark.parametrize("cell", list(GATE_CELLS))

@@ -35,7 +35,9 @@ FUNCTIONAL_TIMEOUT_S = 1800      # safety net; a time-out fails the test (confte
 
 # id -> (patch, cell, fault text for the damage list)
 COPIES = {
+    "a22oi_a1_b1": ("dmg_a22oi_a1_b1_exchanged.patch", A22OI, "dmg_a22oi_a1_b1_exchanged: layout pins A1<->B1"),
     "o21ai_a1_b1": ("dmg_o21ai_a1_b1_exchanged.patch", O21AI, "dmg_o21ai_a1_b1_exchanged: layout pins A1<->B1"),
+    "a22oi_series_cut": ("dmg_a22oi_series_cut.patch", A22OI, "dmg_a22oi_series_cut: n diffusion cut in na"),
 }
 _REPOS = {}
 

@@ -307,6 +307,13 @@ DAMAGES += [
 
 # the logic gates' copies (tests/test_damage_gates.py)
 DAMAGES += [
+    Dmg("dmg_a22oi_a1_b1_exchanged.patch", A22OI_SRC, "tests/test_damage_gates.py",
+        "the layout of llsc__a22oi_1 has its input pins A1 and B1 exchanged (the pin shape and label on A1's poly "
+        "contact named B1 and the other way round), so the layout computes Y = !((B1 & A2) | (A1 & B2)). LVS "
+        "(signoff.lvs) must fail, and so must the functional simulation (char.functional) of the pex netlist "
+        "extracted from the damaged layout.",
+        lambda t: _replace_once(t, A22OI_PIN, _pins_exchanged(A22OI_PIN, "dmg_a22oi_a1_b1_exchanged.patch"),
+                                "the AOI22's input pins")),
     Dmg("dmg_o21ai_a1_b1_exchanged.patch", O21AI_SRC, "tests/test_damage_gates.py",
         "the layout of llsc__o21ai_1 has its input pins A1 and B1 exchanged (the pin shape and label on A1's poly "
         "contact named B1 and the other way round), so the layout computes Y = !((B1 | A2) & A1). LVS "
@@ -314,6 +321,14 @@ DAMAGES += [
         "extracted from the damaged layout.",
         lambda t: _replace_once(t, O21AI_PIN, _pins_exchanged(O21AI_PIN, "dmg_o21ai_a1_b1_exchanged.patch"),
                                 "the OAI21's input pins")),
+    Dmg("dmg_a22oi_series_cut.patch", A22OI_SRC, "tests/test_damage_gates.py",
+        "the series node na between the two nfets of the AOI22's A1-A2 pull-down (plain diffusion between the "
+        f"A2 and A1 gates) is cut: the n diffusion strip is drawn in two pieces {SERIES_SLOT_UM} um apart there, "
+        "so with A1 = A2 = 1 and B1, B2 not both 1 nothing drives Y. LVS (signoff.lvs) must fail, and so must "
+        "the functional simulation (char.functional) of the pex netlist extracted from the damaged layout. "
+        "(The slot is narrower than diff/tap.3 and leaves less than poly.7 of diffusion past each gate: both DRC "
+        "gates fail on it too, KLayout's deck on difftap.3, Magic on both rules; not run by the test.)",
+        lambda t: _replace_once(t, A22OI_NDIFF, SERIES_CUT, "the AOI22's n diffusion strip")),
 ]
 
 

@@ -32,11 +32,11 @@ catches any set of vectors in which the output floats (either the vector before 
 keeps its opposite value, or it floated too and already failed); the reverse Gray order gives each vector a
 second neighbour but no such guarantee (tests/test_char_functional_order.py, switch-level).
 Its cost in time: the transient grows from 2^n to 2^n + 2*max(n0, n1) vectors (buffer 2 to 4, NAND2 4 to 10,
-OAI21 8 to 18, AOI22 16 to 34), and ngspice's time per corner with it: 0.16 to 0.24 s on the buffer's
-extracted netlist, 0.15 to 0.32 s on the reference NAND2 and 0.68 to 1.43 s on the reference AOI22 netlist of
-tests/cases (runs of comb_run on the Gray vectors alone and on the whole order, one thread per run, 2026-12-18
-03:43 UTC). The whole gate on the buffer's extracted netlist (`python -m char.functional --cell llsc__buf_2
---pex`, tt and ss side by side) took 0.46 to 0.68 s in three runs the same day.
+OAI21 8 to 18, AOI22 16 to 34), and ngspice's time per corner with it, on the extracted netlists at tt: buffer
+0.16 to 0.24 s, NAND2 0.26 to 0.39 s, OAI21 0.40 to 0.84 s, AOI22 0.94 to 2.02 s (runs of comb_run on the Gray
+vectors alone and on the whole order, one thread each, machine load about 11 on 8 cores, 2026-12-18 04:17 UTC).
+The whole gate (`python -m char.functional --cell <cell> --pex`, tt and ss side by side, three runs per cell at
+the same load and time): buffer 0.60 to 0.86 s, NAND2 0.69 to 0.88 s, OAI21 1.40 to 1.99 s, AOI22 2.92 to 4.24 s.
 Cells without inputs (tie cells): the DC level of each
 output with the largest grid load, same swing rule.
 Every corner runs to its end (a corner whose run fails does not stop the others); each gets a table and a

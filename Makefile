@@ -38,7 +38,7 @@ JOBS    ?= $(shell nproc 2>/dev/null || echo 2)
 each = $(T) $(1) bash -c 'rc=0; for c in $(2); do $(subst {},$$c,$(3)) || rc=1; done; exit $$rc'
 
 .PHONY: all test start setup lint summary cells central row gates views block views-write datasheet midpoints step-study clean drc lvs pex \
-        lib lengths strong-sizing strong-sizing-check
+        lib lengths strong-sizing strong-sizing-check gate-sizing
 all: setup lint cells central row views block summary
 
 # a new run's step times and damaged-copy lines start from empty files
@@ -97,6 +97,7 @@ row: central
 	$(call each,resim-row-ss,llsc__buf_2 llsc__conb_1,$(PY) -m char.indep.resim --cell {} --corner ss --jobs $(JOBS))
 
 gates: row
+	$(T) gate-sizing-check $(PY) -m char.gate_sizing --check --jobs 2
 	$(call signoff_steps,gates,$(GATES))
 	$(call each,pex-gates,$(GATES),$(PY) -m signoff.extract --cell {} --mode pex)
 	$(call each,functional-gates,$(GATES),$(PY) -m char.functional --cell {} --pex)
@@ -177,6 +178,11 @@ strong-sizing: setup
 	$(PY) -m char.strong_sizing --report reports/strong_latch_sizing.md --jobs 2
 strong-sizing-check: setup
 	$(T) strong-sizing-check $(PY) -m char.strong_sizing --check --jobs 2
+# The logic gates' sizing study (reports/gate_sizing.md): lengths for all gates, widths per gate, in full with
+# its choice. Not part of `all` (it rewrites a committed report); `make all` runs its check first in `gates`
+# (step gate-sizing-check: the points the choice needs).
+gate-sizing: setup
+	$(PY) -m char.gate_sizing --report reports/gate_sizing.md --jobs 3
 
 clean:
 	rm -rf build

@@ -1,0 +1,600 @@
+"""The logic gates' sizing study (char.gate_sizing): the choice functions on unequal tables in both orders, ties
+and near-ties (undecided), the delay-ratio limit just past it on each side, missing and garbled figures; the
+post-processing of a run's results (levels, worst over arcs, mean / least / greatest over states); the gate's
+verdict on the spec's lengths and widths, run in-process with the simulation replaced by made-up figures (the
+simulation itself runs in `make all`, step gate-sizing-check): the spec's point passes, neighbouring points
+fail; removed spec keys fail; and the committed report tied to the spec's values. Run time: a few seconds (no
+ngspice)."""
+import copy
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from char import gate_sizing as gs
+from char.run import CharError
+
+NL, PL = gs.NL_POINTS, gs.PL_POINTS
+GATES = list(gs.GATES)
+WPTS = [(wn, wp) for wn in gs.NW_POINTS for wp in gs.PW_POINTS]
+ROOT = Path(__file__).resolve().parents[1]
+
+
+# ---------------------------------------------------------------- stage 1
+
+
+def table1(best_n=0.18, best_p=0.30):
+    """Made-up stage-1 tables: pull-down-off leakage least at best_n at every pfet point (20% more per step
+    away); mean leakage falling with pfet L; worst delays such that the summed product is least at best_p (10%
+    more per step away)."""
+    noff, leak, delay = {}, {}, {}
+    for k, c in enumerate(GATES):
+        noff[c], leak[c], delay[c] = {}, {}, {}
+        for a in NL:
+            for i, b in enumerate(PL):
+                noff[c][(a, b)] = (10.0 + k) * (1.0 + 0.2 * abs(NL.index(a) - NL.index(best_n)))
+                leak[c][(a, b)] = (100.0 - 10 * i) * (1 + k)
+                prod = 1000.0 * (1.0 + 0.1 * abs(i - PL.index(best_p)))
+                delay[c][(a, b)] = {"rise": prod / leak[c][(a, b)], "fall": 0.5 * prod / leak[c][(a, b)]}
+    return noff, leak, delay
+
+
+@pytest.mark.parametrize("best_n", NL)
+@pytest.mark.parametrize("best_p", [0.15, 0.30, 0.50])
+def test_lengths_follow_the_least(best_n, best_p):
+    noff, leak, delay = table1(best_n, best_p)
+    ln, _ = gs.choose_nfet(noff, GATES)
+    lp, fig = gs.choose_pfet(leak, delay, GATES, ln)
+    assert (ln, lp) == (best_n, best_p)
+    assert fig[lp] == min(fig.values()) and max(fig, key=fig.get) != lp
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_nfet_two_points_both_orders(order):
+    lo, hi = (5.0, 9.0) if order else (9.0, 5.0)
+    noff = {c: {(a, b): v for b in PL for a, v in ((0.18, lo), (0.25, hi))} for c in GATES}
+    assert gs.choose_nfet(noff, GATES, nl=[0.18, 0.25])[0] == (0.18 if order else 0.25)
+
+
+def test_nfet_is_chosen_on_the_sum_not_one_gate():
+    """One gate leaks least at 0.25, the sum least at 0.18: the sum decides."""
+    noff = {c: {(a, b): 10.0 for a in NL for b in PL} for c in GATES}
+    for b in PL:
+        noff[GATES[0]][(0.25, b)] = 9.0
+        noff[GATES[1]][(0.18, b)] = 5.0
+    assert gs.choose_nfet(noff, GATES)[0] == 0.18
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pfet_product_both_orders(order):
+    slow, fast = (0.30, 0.35) if order else (0.35, 0.30)
+    leak = {c: {(0.18, slow): 30.0, (0.18, fast): 40.0} for c in GATES}
+    delay = {c: {(0.18, slow): {"rise": 1.2, "fall": 0.3}, (0.18, fast): {"rise": 1.0, "fall": 0.3}} for c in GATES}
+    lp, fig = gs.choose_pfet(leak, delay, GATES, 0.18, pl=[0.30, 0.35])
+    assert lp == slow and fig[slow] == pytest.approx(3 * 36.0)
+    for c in GATES:
+        delay[c][(0.18, slow)]["rise"] = 1.5             # product 45 against 40: the faster point wins
+    assert gs.choose_pfet(leak, delay, GATES, 0.18, pl=[0.30, 0.35])[0] == fast
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_delay_is_the_greater_of_rise_and_fall(order):
+    """The product takes the greater of worst rise and worst fall, in either order."""
+    a, b = (1.0, 3.0) if order else (3.0, 1.0)
+    assert gs.worst({"rise": a, "fall": b}, "x") == 3.0
+    leak = {c: {(0.18, 0.30): 10.0, (0.18, 0.35): 10.0} for c in GATES}
+    delay = {c: {(0.18, 0.30): {"rise": a, "fall": b}, (0.18, 0.35): {"rise": 2.0, "fall": 2.0}} for c in GATES}
+    # 0.30's product uses 3.0 (> 2.0): 0.35 wins; a choice that took the lesser (1.0) would pick 0.30
+    assert gs.choose_pfet(leak, delay, GATES, 0.18, pl=[0.30, 0.35])[0] == 0.35
+
+
+@pytest.mark.parametrize("rel", [0.0, 0.005, 0.0099])
+def test_length_tie_is_undecided(rel):
+    noff, leak, delay = table1()
+    for c in GATES:
+        for b in PL:
+            noff[c][(0.25, b)] = noff[c][(0.18, b)] * (1 + rel)
+    with pytest.raises(gs.ChoiceError, match="undecided"):
+        gs.choose_nfet(noff, GATES)
+
+
+def test_length_just_past_tie_decides():
+    noff, leak, delay = table1()
+    for c in GATES:
+        for b in PL:
+            noff[c][(0.25, b)] = noff[c][(0.18, b)] * 1.0101
+    assert gs.choose_nfet(noff, GATES)[0] == 0.18
+
+
+def test_pfet_tie_is_undecided():
+    leak = {c: {(0.18, 0.30): 10.0, (0.18, 0.35): 10.0 * 1.009} for c in GATES}
+    delay = {c: {p: {"rise": 1.0, "fall": 1.0} for p in leak[c]} for c in GATES}
+    with pytest.raises(gs.ChoiceError, match="undecided"):
+        gs.choose_pfet(leak, delay, GATES, 0.18, pl=[0.30, 0.35])
+
+
+def test_nfet_choice_must_agree_between_pfet_points():
+    noff, _, _ = table1(0.18)
+    for c in GATES:
+        noff[c][(0.25, PL[-1])] = noff[c][(0.18, PL[-1])] / 2
+    with pytest.raises(gs.ChoiceError, match="differs between pfet points"):
+        gs.choose_nfet(noff, GATES)
+
+
+@pytest.mark.parametrize("bad", [None, "12", math.nan, math.inf, -1.0, 0.0, True])
+@pytest.mark.parametrize("where", ["noff", "leak", "rise", "fall"])
+def test_garbled_length_figure_fails(bad, where):
+    noff, leak, delay = table1()
+    c, p = GATES[1], (0.18, 0.30)
+    if where in ("noff", "leak"):
+        t, k = (noff if where == "noff" else leak)[c], p
+    else:
+        t, k = delay[c][p], where
+    if bad is None:
+        del t[k]
+    else:
+        t[k] = bad
+    with pytest.raises(gs.ChoiceError):
+        ln, _ = gs.choose_nfet(noff, GATES)
+        gs.choose_pfet(leak, delay, GATES, ln)
+
+
+def test_missing_gate_fails():
+    noff, leak, delay = table1()
+    del delay[GATES[2]]
+    with pytest.raises(gs.ChoiceError):
+        gs.choose_pfet(leak, delay, GATES, 0.18)
+
+
+# ---------------------------------------------------------------- stage 2
+
+
+def table2(kit=None):
+    """Made-up stage-2 tables: leakage grows with both widths (the pfet's weight 2), rise delay 1/wp, fall
+    0.5/wn. kit: the kit cell's worst delays."""
+    leak = {(wn, wp): 10.0 * wn + 20.0 * wp + 0.001 * wn * wp for wn, wp in WPTS}
+    delay = {(wn, wp): {"rise": 1.0 / wp, "fall": 0.5 / wn} for wn, wp in WPTS}
+    # the kit's delays put the (0.64, 0.84) point 1e-9 inside the 1.5 limit on both edges
+    return leak, delay, dict(kit or {"rise": 1.0 / 1.5 / 0.84 * (1 + 1e-9), "fall": 0.5 / 1.5 / 0.64 * (1 + 1e-9)})
+
+
+def test_widths_least_leakage_within_ratio():
+    """With the kit at 1/1.5 of the (0.64, 0.84) point's delays, the points within 1.5 are wn >= 0.64 and
+    wp >= 0.84; the least leaking of them is (0.64, 0.84)."""
+    leak, delay, kit = table2()
+    w, met, info = gs.choose_widths(leak, delay, kit, 1.5, WPTS)
+    assert met and w == (0.64, 0.84)
+    assert all(wn >= 0.64 and wp >= 0.84 for wn, wp in info["meet"])
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("side", [-1, 1])
+def test_ratio_just_past_the_limit(edge, side):
+    """A point whose rise (or fall) ratio lies just above the limit is out, just below is in: with the kit's
+    figure moved by 1e-6 either way, the (0.64, 0.84) point is in or the next point is chosen."""
+    leak, delay, kit = table2()
+    kit[edge] *= (1 + side * 1e-6)
+    w, met, _ = gs.choose_widths(leak, delay, kit, 1.5, WPTS)
+    assert met
+    if side > 0:
+        assert w == (0.64, 0.84)
+    else:
+        assert w != (0.64, 0.84) and (w[0] > 0.64 if edge == "fall" else w[1] > 0.84)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_widths_two_points_both_orders(order):
+    """Two points within the ratio: the one of less leakage, in either order of the table."""
+    a, b = ((0.42, 0.42), (0.84, 1.26)) if order else ((0.84, 1.26), (0.42, 0.42))
+    leak = {a: 5.0, b: 9.0}
+    delay = {a: {"rise": 1.0, "fall": 1.0}, b: {"rise": 1.0, "fall": 1.0}}
+    w, met, _ = gs.choose_widths(leak, delay, {"rise": 1.0, "fall": 1.0}, 1.5, [a, b])
+    assert met and w == a
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_widths_fastest_when_none_within(order):
+    """No point within the ratio: the fastest (least greater ratio), in either order; never the slowest."""
+    a, b = ((0.42, 0.42), (0.84, 1.26)) if order else ((0.84, 1.26), (0.42, 0.42))
+    leak = {a: 5.0, b: 9.0}
+    delay = {a: {"rise": 3.0, "fall": 1.0}, b: {"rise": 2.0, "fall": 2.5}}
+    w, met, info = gs.choose_widths(leak, delay, {"rise": 1.0, "fall": 1.0}, 1.5, [a, b])
+    assert not met and w == b and info["meet"] == []
+
+
+@pytest.mark.parametrize("rel", [0.0, 0.005, 0.0099])
+def test_widths_tie_is_undecided(rel):
+    a, b = (0.42, 0.52), (0.52, 0.42)
+    leak = {a: 5.0, b: 5.0 * (1 + rel)}
+    delay = {p: {"rise": 1.0, "fall": 1.0} for p in (a, b)}
+    with pytest.raises(gs.ChoiceError, match="undecided"):
+        gs.choose_widths(leak, delay, {"rise": 1.0, "fall": 1.0}, 1.5, [a, b])
+
+
+def test_widths_just_past_tie_decides():
+    a, b = (0.42, 0.52), (0.52, 0.42)
+    leak = {a: 5.0, b: 5.0 * 1.0101}
+    delay = {p: {"rise": 1.0, "fall": 1.0} for p in (a, b)}
+    assert gs.choose_widths(leak, delay, {"rise": 1.0, "fall": 1.0}, 1.5, [a, b])[0] == a
+
+
+def test_widths_fastest_tie_is_undecided():
+    a, b = (0.42, 0.52), (0.52, 0.42)
+    leak = {a: 5.0, b: 9.0}
+    delay = {a: {"rise": 3.0, "fall": 1.0}, b: {"rise": 3.0 * 1.005, "fall": 1.0}}
+    with pytest.raises(gs.ChoiceError, match="undecided"):
+        gs.choose_widths(leak, delay, {"rise": 1.0, "fall": 1.0}, 1.5, [a, b])
+
+
+@pytest.mark.parametrize("bad", [None, "12", math.nan, math.inf, -1.0, 0.0, True])
+@pytest.mark.parametrize("where", ["leak", "rise", "fall", "kit_rise", "kit_fall", "ratio"])
+def test_garbled_width_figure_fails(bad, where):
+    leak, delay, kit = table2()
+    ratio = 1.5
+    p = (0.42, 0.42)                      # the least leaking point: its figures are always needed
+    if where == "ratio":
+        ratio = bad
+    else:
+        t, k = {"leak": (leak, p), "rise": (delay[p], "rise"), "fall": (delay[p], "fall"),
+                "kit_rise": (kit, "rise"), "kit_fall": (kit, "fall")}[where]
+        if bad is None:
+            del t[k]
+        else:
+            t[k] = bad
+    with pytest.raises(gs.ChoiceError):
+        gs.choose_widths(leak, delay, kit, ratio, WPTS)
+
+
+def test_widths_missing_point_fails():
+    leak, delay, kit = table2()
+    del delay[(0.42, 0.42)]
+    with pytest.raises(gs.ChoiceError, match="no tt delays"):
+        gs.choose_widths(leak, delay, kit, 1.5, WPTS)
+    leak, delay, kit = table2()
+    del leak[(0.84, 1.26)]
+    with pytest.raises(gs.ChoiceError, match="no figure"):
+        gs.choose_widths(leak, delay, kit, 1.5, WPTS)
+
+
+# ---------------------------------------------------------------- post-processing of the runs
+
+
+def _leak_results(cell, pts, vdd, cur):
+    """Results of a leakage run: cur(point index, state index) the supply current (negative: out of it)."""
+    f = gs.GATES[cell][2]
+    r = {}
+    for si, st in enumerate(gs.states(cell)):
+        for i in gs.GATES[cell][1]:
+            r[f"in_{i.lower()}_s{si}"] = st[i] * vdd
+        for pi, _ in enumerate(pts):
+            r[f"i_q{pi}_s{si}"] = cur(pi, si)
+            r[f"y_q{pi}_s{si}"] = f(st) * vdd
+    return r
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_leak_post_mean_least_greatest(order):
+    """Unequal state currents in both orders: least, greatest and the means come out in their places."""
+    cell, vdd = "llsc__nand2_1", 1.8
+    cur = [-1e-12, -2e-12, -3e-12, -10e-12]
+    if order:
+        cur = cur[::-1]
+    r = _leak_results(cell, [(0.18, 0.3, 0.42, 0.42)], vdd, lambda pi, si: cur[si])
+    m, lo, hi, off = gs.leak_post(r, cell, [(0.18, 0.3, 0.42, 0.42)], vdd, "ffhot")[(0.18, 0.3, 0.42, 0.42)]
+    pw = [-c * vdd * 1e12 for c in cur]
+    assert lo == pytest.approx(min(pw)) and hi == pytest.approx(max(pw)) and lo < hi
+    assert m == pytest.approx(sum(pw) / 4)
+    assert off == pytest.approx(sum(pw[:3]) / 3)        # states 0..2 have Y high (A & B = 0)
+
+
+def test_leak_post_wrong_level_or_input_fails():
+    cell, vdd, pts = "llsc__nand2_1", 1.8, [(0.18, 0.3, 0.42, 0.42)]
+    r = _leak_results(cell, pts, vdd, lambda pi, si: -1e-12)
+    r["y_q0_s3"] = 0.5                                   # A = B = 1 must give Y low
+    with pytest.raises(CharError, match="Y ="):
+        gs.leak_post(r, cell, pts, vdd, "ffhot")
+    r = _leak_results(cell, pts, vdd, lambda pi, si: -1e-12)
+    r["in_a_s1"] = 0.9
+    with pytest.raises(CharError, match="input A"):
+        gs.leak_post(r, cell, pts, vdd, "ffhot")
+    r = _leak_results(cell, pts, vdd, lambda pi, si: 1e-12)
+    with pytest.raises(CharError, match="into the supply"):
+        gs.leak_post(r, cell, pts, vdd, "ffhot")
+
+
+def _delay_results(cell, n, vdd, d=None):
+    f = gs.GATES[cell][2]
+    vecs, ms = gs.sequence(cell)
+    r = {}
+    for pi in range(n):
+        for s, v in enumerate(vecs):
+            r[f"lv{pi}_{s}"] = f(v) * vdd
+        for k, m in enumerate(ms):
+            r[f"d{pi}_{m[4]}"] = (d or {}).get(m[4], 1e-10 * (1 + 0.01 * k))
+    return r
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_delay_post_worst_over_arcs(order):
+    """The worst rise and fall are the greatest over the arcs, with the slow arc first or last."""
+    cell = "llsc__a22oi_1"
+    _, ms = gs.sequence(cell)
+    rises = [m[4] for m in ms if m[3] == "rise"]
+    slow = rises[0] if order else rises[-1]
+    r = _delay_results(cell, 1, 1.8, {slow: 9e-10})
+    out = gs.delay_post(r, cell, [(0.18, 0.3, 0.42, 0.42)], 1.8, "tt")[(0.18, 0.3, 0.42, 0.42)]
+    assert out["rise"] == pytest.approx(0.9)
+    assert out["fall"] < out["rise"]
+
+
+def test_delay_post_level_and_delay_faults():
+    cell, pts = "llsc__o21ai_1", [(0.18, 0.3, 0.42, 0.42)]
+    r = _delay_results(cell, 1, 1.8)
+    r["lv0_3"] = 0.9
+    with pytest.raises(CharError, match="end of step 3"):
+        gs.delay_post(r, cell, pts, 1.8, "tt")
+    _, ms = gs.sequence(cell)
+    for bad in (-1e-11, 0.0, gs.STEP_NS["tt"] * 1.001e-9):
+        r = _delay_results(cell, 1, 1.8, {ms[0][4]: bad})
+        with pytest.raises(CharError, match="delay"):
+            gs.delay_post(r, cell, pts, 1.8, "tt")
+
+
+def test_arcs_cover_every_sensitised_input():
+    """NAND2 2 arcs, AOI22 12 (each input under 3 settings of the other pair), OAI21 5; the sequence measures
+    each arc rising and falling, and each step changes one input."""
+    assert [len(gs.arcs(c)) for c in GATES] == [2, 12, 5]
+    for c in GATES:
+        vecs, ms = gs.sequence(c)
+        assert len(ms) == 2 * len(gs.arcs(c))
+        for a, b in zip(vecs, vecs[1:]):
+            assert sum(a[k] != b[k] for k in a) == 1
+        f = gs.GATES[c][2]
+        for s, pin, ie, oe, _ in ms:
+            assert vecs[s][pin] == (1 if ie == "rise" else 0)
+            assert f(vecs[s]) == (1 if oe == "rise" else 0) and f(vecs[s - 1]) != f(vecs[s])
+
+
+def test_topologies_compute_their_functions():
+    """Each topology's pull-down conducts exactly when Y is low (the function), found by path search."""
+    for c in GATES:
+        devs = gs.GATES[c][3]
+        for st in gs.states(c):
+            on = [(d, s) for _, t, d, g, s in devs if (st[g] == 1) == (t == "n")]
+
+            def reach(a, b, typ):
+                seen, todo = {a}, [a]
+                while todo:
+                    x = todo.pop()
+                    for _, t, d, g, s in devs:
+                        if t == typ and (st[g] == 1) == (typ == "n"):
+                            for u, v in ((d, s), (s, d)):
+                                if u == x and v not in seen:
+                                    seen.add(v)
+                                    todo.append(v)
+                return b in seen
+            assert on
+            assert reach("Y", "VGND", "n") == (gs.GATES[c][2](st) == 0), (c, st)
+            assert reach("Y", "VPWR", "p") == (gs.GATES[c][2](st) == 1), (c, st)
+
+
+# ---------------------------------------------------------------- the gate's verdict (in-process)
+
+
+def fake_model(ln_best=0.18, lp_best=0.30, w_best=None):
+    """Made-up figures for any point: pull-down-off leakage least at ln_best; the summed leakage x delay least
+    at lp_best; per gate the widths of least leakage within 1.5 times the kit at w_best[cell]."""
+    w_best = w_best or {c: (0.52, 0.84) for c in GATES}
+
+    def leak(cell, p):
+        if p == ("kit",):
+            return (1000.0, 10.0, 3000.0, 1000.0)
+        ln, lp, wn, wp = p
+        base = 100.0 - 10 * PL.index(lp) if lp in PL else 50.0
+        off = 10.0 * (1 + 0.2 * abs(NL.index(ln) - NL.index(ln_best))) if ln in NL else 50.0
+        m = base + off + 10 * wn + 20 * wp
+        return (m, m / 2, 2 * m, off)
+
+    def delay(cell, p):
+        wb = w_best[cell]
+        if p == ("kit",):
+            return {"rise": 1.0 / wb[1] / 1.5, "fall": 0.5 / wb[0] / 1.5, "arcs": {}}
+        ln, lp, wn, wp = p
+        i = PL.index(lp) if lp in PL else 0
+        prod = 1000.0 * (1.0 + 0.1 * abs(i - PL.index(lp_best)))
+        scale = prod / (100.0 - 10 * i)
+        if (wn, wp) == (gs.REF_W["nfet"], gs.REF_W["pfet"]):
+            return {"rise": scale, "fall": scale / 2, "arcs": {}}
+        return {"rise": 1.0 / wp, "fall": 0.5 / wn, "arcs": {}}
+
+    calls = []
+
+    def run_points(sp, want, jobs=3, tag="run"):
+        calls.append((tag, [(k, c, n, len(p)) for k, c, n, p in want]))
+        out = {}
+        for kind, cell, name, pts in want:
+            fn = leak if kind == "leak" else delay
+            out.setdefault((kind, cell, name), {}).update({p: fn(cell, p) for p in pts})
+        return out
+    return run_points, calls
+
+
+def _spec_with(monkeypatch, gates=None, widths=None, drop=None):
+    import char.netlist as nl
+    sp = copy.deepcopy(nl.spec())
+    sp["devices"]["gates"] = dict(gates or {"l_nfet": 0.18, "l_pfet": 0.30})
+    sp["devices"]["gate_widths"] = {c: {"nfet": 0.52, "pfet": 0.84} for c in GATES}
+    sp["devices"].setdefault("gate_sizing", {"delay_ratio": 1.5})["delay_ratio"] = 1.5
+    for c, w in (widths or {}).items():
+        sp["devices"]["gate_widths"][c] = w
+    if drop:
+        d = sp
+        for k in drop[:-1]:
+            d = d[k]
+        del d[drop[-1]]
+    monkeypatch.setattr(gs.netlist, "spec", lambda *a, **k: sp)
+    return sp
+
+
+def _gate(monkeypatch, capsys, argv=("--check",), **kw):
+    _spec_with(monkeypatch, **kw)
+    fake, calls = fake_model()
+    monkeypatch.setattr(gs, "run_points", fake)
+    rc = gs.main(list(argv))
+    return rc, capsys.readouterr().out.strip().splitlines(), calls
+
+
+def test_gate_passes_on_the_choice(monkeypatch, capsys):
+    rc, lines, calls = _gate(monkeypatch, capsys)
+    assert rc == 0 and len(lines) == 1 and lines[0].startswith(
+        "PASS gate_sizing: L nfet 0.18 um, pfet 0.3 um; widths nand2 0.52/0.84, aoi22 0.52/0.84, oai21 0.52/0.84"), \
+        lines
+    # --check asks only for ffhot leakage (no tt 125 C, tt 27 C, ss runs)
+    names = {n for _, w in calls for _, _, n, _ in w}
+    assert names == {"ffhot", "tt"}
+
+
+@pytest.mark.parametrize("l_nfet,l_pfet", [(0.15, 0.30), (0.25, 0.30), (0.18, 0.25), (0.18, 0.35), (0.19, 0.30)])
+def test_gate_fails_next_to_the_lengths(monkeypatch, capsys, l_nfet, l_pfet):
+    rc, lines, _ = _gate(monkeypatch, capsys, gates={"l_nfet": l_nfet, "l_pfet": l_pfet})
+    assert rc != 0 and len(lines) == 1 and lines[0].startswith(
+        f"FAIL gate_sizing: spec gates l_nfet={l_nfet} l_pfet={l_pfet} differ from the study's choice nfet"), lines
+
+
+@pytest.mark.parametrize("cell", GATES)
+@pytest.mark.parametrize("w", [(0.42, 0.84), (0.64, 0.84), (0.52, 0.64), (0.52, 1.0), (0.55, 0.84)])
+def test_gate_fails_next_to_the_widths(monkeypatch, capsys, cell, w):
+    """One gate's widths moved to a neighbouring sweep point (or off the sweep) while the others stay: FAIL
+    naming that gate only."""
+    rc, lines, _ = _gate(monkeypatch, capsys, widths={cell: {"nfet": w[0], "pfet": w[1]}})
+    assert rc != 0 and len(lines) == 1 and lines[0].startswith(
+        "FAIL gate_sizing: spec gate_widths differ from the study's choice"), lines
+    assert cell in lines[0] and all(c not in lines[0] for c in GATES if c != cell), lines
+
+
+@pytest.mark.parametrize("drop", [("devices", "gates"), ("devices", "gates", "l_pfet"), ("devices", "gate_widths"),
+                                  ("devices", "gate_widths", "llsc__a22oi_1"), ("devices", "gate_sizing"),
+                                  ("devices", "gate_sizing", "delay_ratio"), ("views", "verilog_delay_point")])
+def test_gate_fails_without_its_spec_keys(monkeypatch, capsys, drop):
+    rc, lines, calls = _gate(monkeypatch, capsys, drop=drop)
+    assert rc != 0 and len(lines) == 1 and lines[0].startswith("FAIL gate_sizing:") and "lacks the key" in lines[0]
+    assert not calls
+
+
+def test_gate_fails_on_garbled_spec_value(monkeypatch, capsys):
+    rc, lines, _ = _gate(monkeypatch, capsys, gates={"l_nfet": "0.18", "l_pfet": 0.30})
+    assert rc != 0 and lines[0].startswith("FAIL gate_sizing:") and "devices.gates.l_nfet" in lines[0]
+
+
+def test_gate_fails_when_a_run_fails(monkeypatch, capsys):
+    _spec_with(monkeypatch)
+
+    def broken(*a, **k):
+        raise CharError("ngspice not found on PATH")
+    monkeypatch.setattr(gs, "run_points", broken)
+    assert gs.main(["--check"]) != 0
+    assert capsys.readouterr().out.startswith("FAIL gate_sizing: ngspice not found")
+
+
+def test_gate_fails_on_a_missing_figure(monkeypatch, capsys):
+    """A run that returns no figure for one point: FAIL, never a pass."""
+    _spec_with(monkeypatch)
+    fake, _ = fake_model()
+
+    def holed(sp, want, jobs=3, tag="run"):
+        out = fake(sp, want, jobs, tag)
+        for (kind, cell, name), tab in out.items():
+            if kind == "leak" and cell == "llsc__o21ai_1":
+                tab.pop((0.18, 0.30, 0.42, 0.42), None)
+                tab.pop((0.15, 0.30, gs.REF_W["nfet"], gs.REF_W["pfet"]), None)
+        return out
+    monkeypatch.setattr(gs, "run_points", holed)
+    assert gs.main(["--check"]) != 0
+    assert capsys.readouterr().out.startswith("FAIL gate_sizing:")
+
+
+@pytest.mark.parametrize("jobs", ["0", "4"])
+def test_gate_refuses_more_than_three_jobs(monkeypatch, capsys, jobs):
+    rc, lines, calls = _gate(monkeypatch, capsys, argv=("--check", "--jobs", jobs))
+    assert rc != 0 and lines[0].startswith("FAIL gate_sizing: --jobs") and not calls
+
+
+def test_kit_cell_of_a_wrong_kit_fails(monkeypatch, tmp_path):
+    """The kit's spice netlists looked up under a made-up process name: a failure naming the missing file."""
+    import char.netlist as nl
+    sp = copy.deepcopy(nl.spec())
+    sp["library"]["process"] = "nokit"
+    with pytest.raises(CharError, match="kit spice netlists missing"):
+        gs.kit_subckt(sp, "llsc__nand2_1")
+
+
+def test_kit_cell_pins_must_match(monkeypatch, tmp_path):
+    """A kit netlist whose cell lists its pins in another order is refused (a wrong pin order would measure the
+    wrong arcs)."""
+    import char.netlist as nl
+    sp = copy.deepcopy(nl.spec())
+    f = tmp_path / "sky130_fd_sc_hd.spice"
+    f.write_text(".subckt sky130_fd_sc_hd__nand2_1 B A VGND VNB VPB VPWR Y\n"
+                 "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n")
+    monkeypatch.setattr(gs, "kit_spice", lambda sp: f)
+    with pytest.raises(CharError, match="pins"):
+        gs.kit_subckt(sp, "llsc__nand2_1")
+    f.write_text(".subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y\n"
+                 "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n")
+    with pytest.raises(CharError, match="not found"):
+        gs.kit_subckt(sp, "llsc__nand2_1")
+
+
+# ---------------------------------------------------------------- the committed report and the spec
+
+
+REPORT = ROOT / "reports" / "gate_sizing.md"
+
+
+def _report_choice(text):
+    m = re.search(r"^- Lengths: nfet ([0-9.]+) um, pfet ([0-9.]+) um; the spec's devices\.gates: l_nfet ([0-9.]+), "
+                  r"l_pfet ([0-9.]+) \((equal to|NOT equal to) the choice\)", text, re.M)
+    assert m, "the report's choice line of the lengths is missing or garbled"
+    widths = {}
+    for c in GATES:
+        mw = re.search(rf"^- {c}: nfet W ([0-9.]+) um, pfet W ([0-9.]+) um; the spec's devices\.gate_widths: "
+                       rf"nfet ([0-9.]+), pfet ([0-9.]+) \((equal to|NOT equal to) the choice\)", text, re.M)
+        assert mw, f"the report's choice line of {c} is missing or garbled"
+        widths[c] = mw
+    return m, widths
+
+
+def test_report_tied_to_the_spec():
+    """The committed report's choice equals the spec's devices.gates and devices.gate_widths, its stated ratio
+    the spec's devices.gate_sizing.delay_ratio, and it names the run that made it."""
+    import char.netlist as nl
+    sp = nl.spec()
+    text = REPORT.read_text()
+    m, widths = _report_choice(text)
+    g = sp["devices"]["gates"]
+    assert (float(m.group(1)), float(m.group(2))) == (g["l_nfet"], g["l_pfet"]) and m.group(5) == "equal to"
+    for c, mw in widths.items():
+        w = sp["devices"]["gate_widths"][c]
+        assert (float(mw.group(1)), float(mw.group(2))) == (w["nfet"], w["pfet"]) and mw.group(5) == "equal to", c
+    ratio = sp["devices"]["gate_sizing"]["delay_ratio"]
+    assert f"each at most {ratio:g} times the nearest kit cell's" in text
+    assert re.search(r"^Run: `python -m char\.gate_sizing --report reports/gate_sizing\.md --jobs \d` on "
+                     r"\d{4}-\d\d-\d\d \d\d:\d\d UTC", text, re.M)
+
+
+@pytest.mark.parametrize("what", ["lengths", "widths", "ratio"])
+def test_report_tie_catches_a_changed_spec(monkeypatch, what):
+    """The tie test above fails when the spec moves away from the report: lengths, one gate's widths, or the
+    ratio."""
+    import char.netlist as nl
+    sp = copy.deepcopy(nl.spec())
+    if what == "lengths":
+        sp["devices"]["gates"]["l_pfet"] += 0.05
+    elif what == "widths":
+        sp["devices"]["gate_widths"]["llsc__o21ai_1"]["nfet"] += 0.1
+    else:
+        sp["devices"]["gate_sizing"]["delay_ratio"] += 0.1
+    monkeypatch.setattr(nl, "spec", lambda *a, **k: sp)
+    with pytest.raises(AssertionError):
+        test_report_tied_to_the_spec()

@@ -65,7 +65,8 @@ CHOICE_LEAK = "ffhot"
 DELAY_CORNER = "tt"
 REPORT_CORNERS = ["tt", "ss"]
 STEP_NS = {"tt": 3.0, "ss": 6.0}   # time between input steps of the delay run, per corner (Y settles within it)
-TRAN_STEP_PS = 20          # transient print step and largest internal step
+TRAN_STEP_PS = 20          # transient print step and largest internal step (stage 2 at tt, every arc of the three
+                           # gates' 30 width points and kit cells: within 0.07% of a run at 10 ps, 2026-12-18)
 LEVEL_FRAC = 0.1
 TIE_REL = 0.01
 ALT_RATIOS = [1.25, 2.0]   # the width rule at these ratios too, reported beside the spec's (not chosen on)
@@ -205,7 +206,8 @@ def leak_deck(sp, cell, corner_name, temp, pts):
     """One instance per point on its own VPWR/VPB source, the inputs from one source per pin shared by every
     instance; the control block sets the sources to each input state in turn (alter) and solves an operating
     point for each (an instance per point and state cost 16 times the instances: the kit models' parameter
-    setup, not the solution, takes the time)."""
+    setup, not the solution, takes the time; AOI22's 31 points at ffhot gave the same means within 1e-6 both
+    ways)."""
     vdd = netlist.corner(sp, corner_name)["vdd"]
     lines = [netlist.header(sp, corner_name, f"{cell} leakage against W and L", leakage=True, temp=temp).rstrip(),
              ".option klu"]
@@ -577,6 +579,12 @@ def report(sp, r1, r2, choice, cmd, secs, jobs, nruns):
           f"- nfet L = {ln:g} um. Summed mean ffhot leakage with the pull-down off (pW) per pfet L: " +
           "; ".join(f"pfet {b:g}: " + ", ".join(f"{a:g} -> {lsums[b][a]:.4g}" for a in NL_POINTS)
                     for b in PL_POINTS) + ".",
+          "- Each gate on its own (reported, not chosen on), mean ffhot leakage with the pull-down off at pfet L "
+          f"{lp:g} um: " + "; ".join(
+              f"{GATES[c][0]} " + ", ".join(f"{a:g} -> {r1[('leak', c, CHOICE_LEAK)][full1([(a, lp)])[0]][3]:.4g}"
+                                            for a in NL_POINTS) +
+              f" (least at {min(NL_POINTS, key=lambda a: r1[('leak', c, CHOICE_LEAK)][full1([(a, lp)])[0]][3]):g})"
+              for c in gates) + " pW.",
           f"- pfet L = {lp:g} um. Summed leakage x worst delay (pW ns) at nfet L {ln:g} um: " +
           ", ".join(f"{b:g} -> {psums[b]:.4g}" for b in PL_POINTS) + ".", ""]
     r += ["## Stage 2: widths per gate at the chosen lengths", "",

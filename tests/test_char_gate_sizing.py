@@ -598,3 +598,29 @@ def test_report_tie_catches_a_changed_spec(monkeypatch, what):
     monkeypatch.setattr(nl, "spec", lambda *a, **k: sp)
     with pytest.raises(AssertionError):
         test_report_tied_to_the_spec()
+
+
+@pytest.mark.parametrize("log,why", [("@@ {k} abc\n", "unparsed value"), ("", "missing results"),
+                                     ("@@ {k} nan\n", "non-finite"),
+                                     ("Error: no such vector y_q0\n", "reports a failure")])
+def test_gate_fails_on_a_garbled_simulator_log(monkeypatch, capsys, tmp_path, log, why):
+    """The real decks of --check, with ngspice replaced by a log that is garbled, empty, holds a NaN or a
+    failure line: FAIL naming the fault, never a pass."""
+    import char.run as run
+    _spec_with(monkeypatch)
+    monkeypatch.setattr(gs, "ROOT", tmp_path)
+    seen = []
+
+    def fake_run_deck(folder, deck, name="deck.sp", timeout=900.0):
+        seen.append(deck)
+        bad = [line for line in log.splitlines() if not line.startswith("@@") and
+               any(p.search(line) for p in run.FAIL_PATTERNS)]
+        if bad:
+            raise CharError(f"{folder}/{name}: ngspice log reports a failure: {bad}")
+        # the deck's first result key, its value garbled
+        return log.format(k=re.search(r'echo "@@ (\S+) ', deck).group(1))
+    monkeypatch.setattr(run, "run_deck", fake_run_deck)
+    assert gs.main(["--check", "--jobs", "1"]) != 0
+    out = capsys.readouterr().out.strip().splitlines()
+    assert len(out) == 1 and out[0].startswith("FAIL gate_sizing:") and why in out[0], out
+    assert seen and all(".subckt" in d and ".control" in d for d in seen)

@@ -1,6 +1,6 @@
 # The logic gates' channel lengths and widths (NAND2, AOI22, OAI21)
 
-Run: `python -m char.gate_sizing --report reports/gate_sizing.md --jobs 3` on 2026-12-18 03:52 UTC; 27 ngspice runs (3 at a time, one thread each) in 78 s wall time. Bench: char/gate_sizing.py.
+Run: `python -m char.gate_sizing --report reports/gate_sizing.md --jobs 3` on 2026-12-18 03:55 UTC; 27 ngspice runs (3 at a time, one thread each) in 74 s wall time. Bench: char/gate_sizing.py.
 Netlists: the study's own subcircuits of the three topologies, every nfet a sky130_fd_pr__nfet_01v8, every pull-up a sky130_fd_pr__pfet_01v8_hvt, one W and L per device type and point. NAND2: pull-down A series B, pull-up A || B. AOI22: pull-down (A1 series A2) || (B1 series B2), pull-up (A1 || A2) series (B1 || B2). OAI21: pull-down (A1 || A2) series B1, pull-up (A1 series A2) || B1. No layout parasitics and no junction areas (none given: the models' defaults); the kit cells (their spice netlists, which carry none either) run in the same decks. So the figures compare sizes, not drawn cells.
 Leakage: operating point, gmin 1e-15 S; power = |I(VPWR and VPB)| x VDD in pW; every input state (NAND2 4, AOI22 16, OAI21 8), Y checked at its logic level; mean / least / greatest over the states. Corners: ffhot (ff 1.95 V 125 C), tt 1.80 V 125 C, tt (1.80 V 27 C).
 Delays: at the spec's Verilog delay point (input slew 0.2 ns 20%-80%, load 10 fF), 50% to 50%, every arc (each input and each setting of the other inputs under which Y follows it), the input rising and falling; worst rise / worst fall = the greatest Y-rise / Y-fall delay over the arcs. tt (1.80 V 27 C); ss (1.60 V -40 C) for stage 2, reported only.
@@ -83,6 +83,7 @@ Widths fixed at nfet 0.64 um, pfet 1 um (the sweep points nearest the kit cells'
 Rule (choose_nfet, choose_pfet): the nfet L of least sum over the three gates of the mean ffhot leakage over the states with the pull-down off (Y high: there the off nfets carry the leakage), the same at every pfet point. One pair for all gates: the sum is the leakage of a library holding one of each. The states with Y low leave it out because there the off pull-up leaks, whatever the nfet L: at pfet L 0.15 um that leakage is some thirty times the rest and would leave the nfet points within 1% of each other though their own leakage differs by more. Then, at that nfet L, the pfet L of least sum over the gates of (mean ffhot leakage x worst tt delay, the greater of worst rise and worst fall). A second-best within 1% of the best is undecided, a failure.
 
 - nfet L = 0.25 um. Summed mean ffhot leakage with the pull-down off (pW) per pfet L: pfet 0.15: 0.15 -> 548.3, 0.18 -> 230.5, 0.25 -> 202.2; pfet 0.18: 0.15 -> 548.3, 0.18 -> 230.5, 0.25 -> 202.2; pfet 0.25: 0.15 -> 548.3, 0.18 -> 230.5, 0.25 -> 202.2; pfet 0.3: 0.15 -> 548.3, 0.18 -> 230.5, 0.25 -> 202.2; pfet 0.35: 0.15 -> 548.3, 0.18 -> 230.5, 0.25 -> 202.2; pfet 0.5: 0.15 -> 548.3, 0.18 -> 230.5, 0.25 -> 202.2.
+- Each gate on its own (reported, not chosen on), mean ffhot leakage with the pull-down off at pfet L 0.25 um: NAND2 0.15 -> 121.8, 0.18 -> 51.3, 0.25 -> 45.58 (least at 0.25); AOI22 0.15 -> 243.5, 0.18 -> 102.6, 0.25 -> 91.15 (least at 0.25); OAI21 0.15 -> 183, 0.18 -> 76.63, 0.25 -> 65.48 (least at 0.25) pW.
 - pfet L = 0.25 um. Summed leakage x worst delay (pW ns) at nfet L 0.25 um: 0.15 -> 872.6, 0.18 -> 71.74, 0.25 -> 58.27, 0.3 -> 66.73, 0.35 -> 76.28, 0.5 -> 103.8.
 
 ## Stage 2: widths per gate at the chosen lengths

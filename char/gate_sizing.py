@@ -787,15 +787,17 @@ def main(argv=None):
         t0 = time.monotonic()
         full = bool(a.report) or not a.check
         if full:
+            # the figures as measured are kept for a look after the run, also when the choice fails (build/ only)
+            fig = Path(ROOT) / "build" / "char" / "gate_sizing" / "figures.txt"
+            fig.parent.mkdir(parents=True, exist_ok=True)
             r1, n1 = stage1(sp, a.jobs)
+            fig.write_text(repr({"stage1": r1}))
             ln, lp, nsums, psums = choose_lengths(r1)
             pts = wpoints(ln, lp) + [("kit",)]
             want = [("leak", c, n, pts) for c in GATES for n, _, _ in LEAK_RUNS]
             want += [("delay", c, cn, pts) for c in GATES for cn in REPORT_CORNERS]
             r2 = run_points(sp, want, a.jobs, tag="stage2")
-            # the figures as measured, for a look after the run (build/ only)
-            (Path(ROOT) / "build" / "char" / "gate_sizing" / "figures.txt").write_text(repr({"stage1": r1,
-                                                                                           "stage2": r2}))
+            fig.write_text(repr({"stage1": r1, "stage2": r2}))
             widths = {c: widths_of(r2, c, ln, lp, ratio) for c in GATES}
             secs = time.monotonic() - t0
             choice = {"ln": ln, "lp": lp, "nsums": nsums, "psums": psums, "widths": widths}

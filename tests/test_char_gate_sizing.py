@@ -624,3 +624,40 @@ def test_gate_fails_on_a_garbled_simulator_log(monkeypatch, capsys, tmp_path, lo
     out = capsys.readouterr().out.strip().splitlines()
     assert len(out) == 1 and out[0].startswith("FAIL gate_sizing:") and why in out[0], out
     assert seen and all(".subckt" in d and ".control" in d for d in seen)
+
+
+@pytest.mark.parametrize("moved", [False, True])
+def test_full_run_writes_a_report_tied_to_its_choice(monkeypatch, capsys, tmp_path, moved):
+    """The full run (--report) on made-up figures writes a report whose choice lines carry the choice and say
+    whether the spec equals it; with one gate's widths moved in the spec, that line says NOT equal."""
+    _spec_with(monkeypatch, widths={"llsc__o21ai_1": {"nfet": 0.64, "pfet": 0.84}} if moved else None)
+    fake, calls = fake_model()
+    monkeypatch.setattr(gs, "run_points", fake)
+    monkeypatch.setattr(gs, "ROOT", tmp_path)
+    rep = tmp_path / "gate_sizing.md"
+    assert gs.main(["--report", str(rep)]) == 0
+    assert capsys.readouterr().out.startswith("PASS gate_sizing: L nfet 0.18 um, pfet 0.3 um")
+    m, widths = _report_choice(rep.read_text())
+    assert (float(m.group(1)), float(m.group(2)), m.group(5)) == (0.18, 0.30, "equal to")
+    for c, mw in widths.items():
+        assert (float(mw.group(1)), float(mw.group(2))) == (0.52, 0.84)
+        assert mw.group(5) == ("NOT equal to" if moved and c == "llsc__o21ai_1" else "equal to"), c
+    # the full run asks for every leakage corner and ss delays too
+    assert {n for _, w in calls for _, _, n, _ in w} == {"ffhot", "tt125", "tt27", "tt", "ss"}
+
+
+def test_spec_page_states_the_spec_values():
+    """spec/SPEC.md's Devices section states the gates' lengths, each gate's widths and the ratio as the spec
+    holds them."""
+    import char.netlist as nl
+    sp = nl.spec()
+    text = (ROOT / "spec" / "SPEC.md").read_text()
+    sec = text[text.index("## Devices"):]
+    sec = sec[:sec.index("\n## ", 5)]
+    g = sp["devices"]["gates"]
+    assert f"nfet L = {g['l_nfet']:g} um" in sec and f"hvt pfet L = {g['l_pfet']:g} um" in sec
+    assert f"`devices.gate_sizing.delay_ratio` = {sp['devices']['gate_sizing']['delay_ratio']:g}" in sec
+    for c in GATES:
+        w = sp["devices"]["gate_widths"][c]
+        name = gs.GATES[c][0]
+        assert re.search(rf"{name}\s+(nfet\s+)?{w['nfet']:g} /\s+(pfet\s+)?{w['pfet']:g} um", sec), (c, w)

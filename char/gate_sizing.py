@@ -23,22 +23,24 @@ defaults), and the same for the kit cells of the comparison (the kit's spice net
   o21ai_1, from the kit's spice netlists) run in the same decks and bench; any kit device outside the spec's
   model subset gets its model files as char/datasheet.py includes them.
 
-Stage 1, lengths (one pair for all gates, at REF_W): nfet L = the nfet point of least SUM over the three gates
-of the mean ffhot leakage over the states with the pull-down off (Y high, where the off nfets leak; with Y low
-the off pull-up leaks whatever the nfet L), the same at every pfet point; then, at that nfet L, the pfet L of least SUM over
-the gates of (mean ffhot leakage x worst tt delay, the greater of worst rise and worst fall).
-Stage 2, widths per gate at the chosen lengths: of the (nfet W, pfet W) points whose worst tt rise and worst tt
-fall are each at most RATIO (spec devices.gate_sizing.delay_ratio) times the kit cell's, the one of least mean
-ffhot leakage; when none is, the fastest (least of the greater of the two ratios), listed as not reached.
+The rule (one pair of lengths for all gates, one nfet and one pfet width per gate):
+1. Stage 1, at REF_W: at each nfet L, the pfet L of least SUM over the gates of (mean ffhot leakage x worst tt
+   delay, the greater of worst rise and worst fall) (choose_pfet; the latch's pfet rule).
+2. Stage 2, at each nfet L with its pfet L, per gate: of the (nfet W, pfet W) points whose worst tt rise and
+   worst tt fall are each at most RATIO (spec devices.gate_sizing.delay_ratio) times the kit cell's, the one of
+   least mean ffhot leakage; when none is, the fastest (least of the greater of the two ratios), listed as not
+   reached (choose_widths).
+3. The nfet L whose gates have fewest widths outside the ratio, then the least SUM over the gates of the chosen
+   widths' mean ffhot leakage (choose_nfet_joint). The nfet L is chosen with the widths, not at REF_W as the
+   latch's was: the models are binned in W as in L, and the nfet L of least leakage changes with W (0.25 um at
+   0.64 um wide, 0.18 um at 0.42 um).
 A missing or garbled figure, or a second-best within TIE_REL of the best: undecided, a failure.
 
 Usage:  python -m char.gate_sizing [--report reports/gate_sizing.md] [--check] [--jobs N]
-  --check  (without --report) runs only what the choice needs at the spec's point: ffhot leakage of the three
-           nfet L at the spec's pfet L and of the pfet L at the spec's nfet L, the tt delays of those pfet
-           points; per gate at the spec's lengths the ffhot leakage of every width point, the kit cell's tt
-           delays and the tt delays of the width points whose leakage is within TIE_REL above the spec's point
-           or below it (every width point when none meets the ratio). Fails unless spec devices.gates and
-           devices.gate_widths equal the choice.
+  --check  (without --report) runs only what the choice needs (check_run): stage 1 at ffhot and tt; the ffhot
+           leakage of every width point at each nfet L with its pfet L; the kit cells' tt delays and the tt delays
+           of the width points that could change the verdict (every point's when the spec's are not decided from
+           those). Fails unless spec devices.gates and devices.gate_widths equal the choice.
 Prints one line starting PASS or FAIL; nonzero exit on failure.
 """
 import argparse
@@ -390,11 +392,8 @@ def run_points(sp, want, jobs=3, tag="run"):
     return out
 
 
-def stage1_points(cross=None):
-    """(ln, lp) points of stage 1: all, or the cross through cross = (ln, lp)."""
-    if cross:
-        ln0, lp0 = cross
-        return sorted({(a, lp0) for a in NL_POINTS} | {(ln0, b) for b in PL_POINTS})
+def stage1_points():
+    """(ln, lp) points of stage 1."""
     return [(a, b) for a in NL_POINTS for b in PL_POINTS]
 
 
@@ -441,19 +440,24 @@ def _get(tab, key, what):
     return _num(tab[key], what)
 
 
-def choose_nfet(leak, gates, nl=None, at=None):
-    """leak: {cell: {(ln, lp): mean ffhot leakage}}. The nfet L of least summed leakage at each pfet point of at
-    (default every pfet point); they must agree. Returns (ln, {lp: {ln: sum}})."""
-    nl, at = list(nl or NL_POINTS), list(at or PL_POINTS)
-    picks, sums = {}, {}
-    for b in at:
-        vals = {a: sum(_get(leak.get(c), (a, b), f"{c} leakage at nfet L {a:g}, pfet L {b:g}") for c in gates)
-                for a in nl}
-        sums[b] = vals
-        picks[b] = _argmin(vals, f"nfet L at pfet L {b:g}")
-    if len(set(picks.values())) != 1:
-        raise ChoiceError(f"the nfet L of least summed leakage differs between pfet points: {picks}")
-    return picks[at[0]], sums
+def choose_nfet_joint(sums, unmet, nl=None):
+    """sums: {nfet L: sum over the gates of the mean ffhot leakage of each gate's chosen widths (at that nfet L
+    with its pfet L)}; unmet: {nfet L: number of gates with no width point within the ratio}. The nfet L of
+    fewest unmet gates, and among those the one of least sum; a second-best within TIE_REL: undecided."""
+    nl = list(nl or NL_POINTS)
+    if not isinstance(sums, dict) or not isinstance(unmet, dict):
+        raise ChoiceError("the summed leakage and unmet-gate tables must be mappings")
+    cnt = {}
+    for a in nl:
+        u = unmet.get(a)
+        if isinstance(u, bool) or not isinstance(u, int) or u < 0:
+            raise ChoiceError(f"unmet gates at nfet L {a:g}: {u!r} is not a count")
+        cnt[a] = u
+    if not cnt:
+        raise ChoiceError("no nfet L to choose from")
+    fewest = min(cnt.values())
+    vals = {a: _get(sums, a, f"summed leakage at nfet L {a:g}") for a in nl if cnt[a] == fewest}
+    return _argmin(vals, "nfet L (with its pfet L and each gate's widths)")
 
 
 def worst(d, what):
@@ -523,14 +527,15 @@ def _g(x):
     return f"{x:.3g}"
 
 
-def report(sp, r1, r2, choice, cmd, secs, jobs, nruns):
+def report(sp, r1, r2, cands, psums, ln, per, cmd, secs, jobs, nruns):
     today = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     nf, pf = sp["devices"]["nfet"], sp["devices"]["pfet"]
     hot, tt, ss = (netlist.corner(sp, c) for c in ("ffhot", "tt", "ss"))
     vp = sp["views"]["verilog_delay_point"]
     gates = list(GATES)
-    ln, lp, lsums, psums = choice["ln"], choice["lp"], choice["nsums"], choice["psums"]
+    lp = per[ln]["lp"]
     ratio = sp["devices"]["gate_sizing"]["delay_ratio"]
+    s1sum = {a: sum(r1[("leak", c, CHOICE_LEAK)][full1([(a, cands[a])])[0]][0] for c in gates) for a in NL_POINTS}
     r = ["# The logic gates' channel lengths and widths (NAND2, AOI22, OAI21)", "",
          f"Run: `{cmd}` on {today}; {nruns} ngspice runs ({jobs} at a time, one thread each) in {secs:.0f} s wall "
          "time. Bench: char/gate_sizing.py.",
@@ -549,10 +554,37 @@ def report(sp, r1, r2, choice, cmd, secs, jobs, nruns):
          "under which Y follows it), the input rising and falling; worst rise / worst fall = the greatest Y-rise / "
          f"Y-fall delay over the arcs. tt ({tt['vdd']:.2f} V {tt['temp']} C); ss ({ss['vdd']:.2f} V {ss['temp']} "
          "C) for stage 2, reported only.", "",
-         "## Stage 1: lengths (one pair for all gates)", "",
-         f"Widths fixed at nfet {REF_W['nfet']:g} um, pfet {REF_W['pfet']:g} um (the sweep points nearest the kit "
-         "cells' widths: nfets 0.65 um, pfets 1.0 um, o21ai_1's B1 pfet 0.7 um). nfet L points 0.15, 0.18, 0.25 um (the nfet's model bin edges 0.15 / 0.18 / 0.25 / "
-         "0.50 um); hvt pfet L points " + ", ".join(f"{b:g}" for b in PL_POINTS) + " um.", ""]
+         "## The rule", "",
+         "One pair of lengths for all gates, one nfet and one pfet width per gate. A second-best within "
+         f"{TIE_REL:.0%} of the best is undecided at every step, a failure; so is a missing or garbled figure.",
+         "1. Stage 1, the pfet L at each nfet L (choose_pfet): at fixed widths (nfet "
+         f"{REF_W['nfet']:g} um, pfet {REF_W['pfet']:g} um, the sweep points nearest the kit cells' widths: nfets "
+         "0.65 um, pfets 1.0 um, o21ai_1's B1 pfet 0.7 um), the pfet L of least sum over the three gates of (mean "
+         "ffhot leakage x worst tt delay, the greater of worst rise and worst fall): the latch's pfet rule.",
+         "2. Stage 2, each gate's widths at each nfet L with its pfet L (choose_widths): of the width points whose "
+         f"worst tt rise and worst tt fall are each at most {ratio:g} times the nearest kit cell's (spec "
+         "devices.gate_sizing.delay_ratio), the one of least mean ffhot leakage; when none is, the fastest (least "
+         "greater ratio), listed as not reached.",
+         "3. The nfet L (choose_nfet_joint): the one whose gates have fewest widths outside the ratio, and among "
+         "those the least sum over the gates of the chosen widths' mean ffhot leakage.",
+         "Why the nfet L is chosen with the widths and not at stage 1's fixed widths as the latch's was: the "
+         "models' parameters are binned in W as in L, and the nfet L of least leakage changes with W. At stage 1's "
+         "0.64 um nfets 0.25 um leaks least (see the stage-1 tables); at 0.42 um, the weak latch's width, 0.18 um "
+         "does (the latch's length study), and the stage-2 tables below show how it goes for the gates. At stage "
+         "1's widths the summed mean ffhot leakage, each nfet L with its pfet L, is " + ", ".join(
+             f"{a:g} um {s1sum[a]:.4g} pW" for a in NL_POINTS) + f" (least at {min(s1sum, key=s1sum.get):g} um); "
+         "the table 'Choice of the nfet L' gives the sums at each gate's chosen widths, on which the rule "
+         "chooses.",
+         f"Why {ratio:g}: the gates give up speed for leakage, as the latches do, but they stand in series on the "
+         "read path (decoder, read mux tree) that the request compares with the synthesised macro on the "
+         f"platform's cells; a gate may take up to {ratio:g} times the kit cell's delay, half again, at the "
+         "Verilog delay point. The number was set before the widths were measured (the issue's proposal); the "
+         "rule's result at other ratios is listed under each gate.", "",
+         "## Stage 1: the pfet L at each nfet L", "",
+         "nfet L points " + ", ".join(f"{a:g}" for a in NL_POINTS) + " um (the nfet's model bin edges 0.15 / 0.18 "
+         "/ 0.25 / 0.50 um); hvt pfet L points " + ", ".join(f"{b:g}" for b in PL_POINTS) + " um; widths nfet "
+         f"{REF_W['nfet']:g} um, pfet {REF_W['pfet']:g} um. The column 'pull-down off' is the mean over the "
+         "states with Y high, where the off nfets carry the leakage (reported, not chosen on).", ""]
     for c in gates:
         r += [f"### {GATES[c][0]} ({c})", "",
               "| nfet L | pfet L | ffhot mean / least / greatest (pW) | ffhot mean, pull-down off (pW) | "
@@ -564,105 +596,47 @@ def report(sp, r1, r2, choice, cmd, secs, jobs, nruns):
                 cells = [" / ".join(_g(x) for x in r1[("leak", c, n)][q][:3]) for n, _, _ in LEAK_RUNS]
                 cells.insert(1, _g(r1[("leak", c, CHOICE_LEAK)][q][3]))
                 d = r1[("delay", c, DELAY_CORNER)][q]
-                mark = " **(chosen)**" if (a, b) == (ln, lp) else ""
+                mark = " **(chosen)**" if (a, b) == (ln, lp) else (" (stage 2)" if cands[a] == b else "")
                 r.append(f"| {a:g} | {b:g}{mark} | " + " | ".join(cells) + f" | {_g(d['rise'])} / {_g(d['fall'])} |")
         r.append("")
-    r += ["### Choice of the lengths", "",
-          "Rule (choose_nfet, choose_pfet): the nfet L of least sum over the three gates of the mean ffhot leakage "
-          "over the states with the pull-down off (Y high: there the off nfets carry the leakage), the same at "
-          "every pfet point. One pair for all gates: the sum is the leakage of a library holding one of each. The "
-          "states with Y low leave it out because there the off pull-up leaks, whatever the nfet L: at pfet L "
-          "0.15 um that leakage is some thirty times the rest and would leave the nfet points within 1% of each "
-          "other though their own leakage differs by more. Then, at that nfet L, the pfet L of least sum over the gates of (mean ffhot leakage x worst "
-          "tt delay, the greater of worst rise and worst fall). A second-best within "
-          f"{TIE_REL:.0%} of the best is undecided, a failure.", "",
-          f"- nfet L = {ln:g} um. Summed mean ffhot leakage with the pull-down off (pW) per pfet L: " +
-          "; ".join(f"pfet {b:g}: " + ", ".join(f"{a:g} -> {lsums[b][a]:.4g}" for a in NL_POINTS)
-                    for b in PL_POINTS) + ".",
-          "- Each gate on its own (reported, not chosen on), mean ffhot leakage with the pull-down off at pfet L "
-          f"{lp:g} um: " + "; ".join(
-              f"{GATES[c][0]} " + ", ".join(f"{a:g} -> {r1[('leak', c, CHOICE_LEAK)][full1([(a, lp)])[0]][3]:.4g}"
-                                            for a in NL_POINTS) +
-              f" (least at {min(NL_POINTS, key=lambda a: r1[('leak', c, CHOICE_LEAK)][full1([(a, lp)])[0]][3]):g})"
-              for c in gates) + " pW.",
-          f"- pfet L = {lp:g} um. Summed leakage x worst delay (pW ns) at nfet L {ln:g} um: " +
-          ", ".join(f"{b:g} -> {psums[b]:.4g}" for b in PL_POINTS) + ".", ""]
-    r += ["## Stage 2: widths per gate at the chosen lengths", "",
-          f"nfet L {ln:g} um, pfet L {lp:g} um; nfet W " + ", ".join(f"{w:g}" for w in NW_POINTS) + " um, pfet W " +
-          ", ".join(f"{w:g}" for w in PW_POINTS) + " um. Rule (choose_widths): of the width points whose worst tt "
-          f"rise and worst tt fall are each at most {ratio:g} times the nearest kit cell's (spec "
-          "devices.gate_sizing.delay_ratio), the one of least mean ffhot leakage; when none is, the fastest (least "
-          "greater ratio), listed as not reached. A second-best within "
-          f"{TIE_REL:.0%} is undecided, a failure.", "",
-          f"Why {ratio:g}: the gates give up speed for leakage, as the latches do, but they stand in series on the "
-          "read path (decoder, read mux tree) that the request compares with the synthesised macro on the "
-          f"platform's cells; a gate may take up to {ratio:g} times the kit cell's delay, half again, at the "
-          "Verilog delay point. The number was set before the widths were measured (the issue's proposal); the "
-          "rule's result at other ratios is listed under each gate.",
-          "The leakage does not grow with W here: the models' parameters are binned in W as in L. " + bins_note(r2, ln, lp),
-          ""]
-    for c in gates:
-        kc = kit_cell(sp, c)
-        kt = {cn: r2[("delay", c, cn)][("kit",)] for cn in REPORT_CORNERS}
-        kl = [r2[("leak", c, n)][("kit",)][:3] for n, _, _ in LEAK_RUNS]
-        ch = choice["widths"][c]
-        r += [f"### {GATES[c][0]} ({c}) against {kc}", "",
-              f"The kit cell ({kc}, L 0.15 um, its own widths): ffhot {' / '.join(_g(x) for x in kl[0])} pW, tt "
-              f"125 C {' / '.join(_g(x) for x in kl[1])} pW, tt 27 C {' / '.join(_g(x) for x in kl[2])} pW; worst "
-              f"rise / fall tt {_g(kt['tt']['rise'])} / {_g(kt['tt']['fall'])} ns, ss {_g(kt['ss']['rise'])} / "
-              f"{_g(kt['ss']['fall'])} ns.", "",
-              "| nfet W | pfet W | ffhot mean / least / greatest (pW) | tt 125 C (pW) | tt 27 C (pW) | "
-              "tt worst rise / fall (ns) | ratio to kit rise / fall | ss worst rise / fall (ns) |",
-              "|---|---|---|---|---|---|---|---|"]
-        for wn in NW_POINTS:
-            for wp in PW_POINTS:
-                p = (ln, lp, wn, wp)
-                cells = [" / ".join(_g(x) for x in r2[("leak", c, n)][p][:3]) for n, _, _ in LEAK_RUNS]
-                d, s = r2[("delay", c, "tt")][p], r2[("delay", c, "ss")][p]
-                ra = (d["rise"] / kt["tt"]["rise"], d["fall"] / kt["tt"]["fall"])
-                mark = " **(chosen)**" if (wn, wp) == ch["w"] else ""
-                r.append(f"| {wn:g} | {wp:g}{mark} | " + " | ".join(cells) + f" | {_g(d['rise'])} / {_g(d['fall'])}"
-                         f" | {ra[0]:.2f} / {ra[1]:.2f} | {_g(s['rise'])} / {_g(s['fall'])} |")
-        lk = {(q[2], q[3]): v[0] for q, v in r2[("leak", c, CHOICE_LEAK)].items() if q != ("kit",)}
-        dt = {(q[2], q[3]): v for q, v in r2[("delay", c, DELAY_CORNER)].items() if q != ("kit",)}
-        rt = {q: max(ratios(dt[q], kt["tt"], f"widths {_fmt(q)}")) for q in dt}
-        least = min(lk, key=lk.get)
-        fast = min(rt, key=rt.get)
-        within = sorted((q for q in rt if rt[q] <= ratio), key=lk.get)
-        r += ["", f"- Within {ratio:g} times the kit cell's worst rise and fall: {len(within)} of {len(rt)} width "
-              f"points. Least leaking point of the sweep: ({least[0]:g}, {least[1]:g}), {lk[least]:.4g} pW, greater "
-              f"ratio {rt[least]:.3f}. Fastest point: ({fast[0]:g}, {fast[1]:g}), greater ratio {rt[fast]:.3f}, "
-              f"{lk[fast]:.4g} pW."]
-        if ch["met"]:
-            near = within[1:3]
-            r.append(f"- Chosen: nfet W {ch['w'][0]:g} um, pfet W {ch['w'][1]:g} um, the least leaking point within "
-                     f"the ratio: mean ffhot leakage {lk[ch['w']]:.4g} pW, ratios to the kit rise / fall "
-                     f"{dt[ch['w']]['rise'] / kt['tt']['rise']:.3f} / {dt[ch['w']]['fall'] / kt['tt']['fall']:.3f}" +
-                     ("; the next within the ratio: " + ", ".join(f"({q[0]:g}, {q[1]:g}) {lk[q]:.4g} pW"
-                                                                   for q in near) if near else "") + ".")
-        else:
-            r.append(f"- No width point is within {ratio:g} times the kit cell's delays; chosen the fastest: nfet W "
-                     f"{ch['w'][0]:g} um, pfet W {ch['w'][1]:g} um (NOT REACHED; listed as not met).")
-        alt = []
-        for x in ALT_RATIOS:
-            try:
-                w, met, _ = choose_widths(lk, dt, kt["tt"], x, list(dt))
-                alt.append(f"{x:g}: ({w[0]:g}, {w[1]:g})" + ("" if met else " (none within: the fastest)"))
-            except ChoiceError:
-                alt.append(f"{x:g}: undecided")
-        r.append("- The same rule at other ratios (for comparison, not chosen on): " + "; ".join(alt) + ".")
-        r.append("")
-    r += ["## The choice and the spec", ""]
+    r += ["### The pfet L at each nfet L", ""]
+    for a in NL_POINTS:
+        r.append(f"- nfet L {a:g} um: pfet L {cands[a]:g} um. Summed leakage x worst delay (pW ns): " +
+                 ", ".join(f"{b:g} -> {psums[a][b]:.4g}" for b in PL_POINTS) + ".")
+    r += ["", "## Stage 2: each gate's widths at each nfet L with its pfet L", "",
+          "nfet W " + ", ".join(f"{w:g}" for w in NW_POINTS) + " um, pfet W " + ", ".join(f"{w:g}" for w in PW_POINTS)
+          + " um. The leakage does not grow with W here: the models' parameters are binned in W as in L. " +
+          bins_note(r2, ln, lp), ""]
+    for a in NL_POINTS:
+        b = cands[a]
+        r += [f"### nfet L {a:g} um, pfet L {b:g} um" + (" (chosen)" if a == ln else ""), ""]
+        for c in gates:
+            r += gate_table(sp, r2, c, a, b, per[a]["widths"][c], ratio)
+    r += ["## Choice of the nfet L", "",
+          "| nfet L | pfet L | " + " | ".join(f"{GATES[c][0]} widths nfet / pfet (um), mean ffhot (pW)" for c in gates)
+          + " | sum (pW) | gates outside the ratio |", "|---" * (len(gates) + 4) + "|"]
+    for a in NL_POINTS:
+        v = per[a]
+        mark = " **(chosen)**" if a == ln else ""
+        r.append(f"| {a:g}{mark} | {v['lp']:g} | " + " | ".join(
+            f"{v['widths'][c]['w'][0]:g} / {v['widths'][c]['w'][1]:g}, {v['widths'][c]['leak']:.4g}"
+            + ("" if v["widths"][c]["met"] else " (not within)") for c in gates) +
+            f" | {v['sum']:.4g} | {v['unmet']} |")
+    r += ["", f"- Chosen: nfet L {ln:g} um with pfet L {lp:g} um: summed leakage {per[ln]['sum']:.4g} pW; the others "
+          + ", ".join(f"{a:g} um {per[a]['sum']:.4g} pW ({per[a]['sum'] / per[ln]['sum']:.2f} times)"
+                      for a in NL_POINTS if a != ln) + ".", "",
+          "## The choice and the spec", ""]
     g = sp["devices"]["gates"]
     gw = sp["devices"]["gate_widths"]
+    widths = per[ln]["widths"]
     r.append(f"- Lengths: nfet {ln:g} um, pfet {lp:g} um; the spec's devices.gates: l_nfet {g['l_nfet']:g}, l_pfet "
              f"{g['l_pfet']:g} ({'equal to' if _same_l(sp, ln, lp) else 'NOT equal to'} the choice).")
     for c in gates:
-        w = choice["widths"][c]["w"]
+        w = widths[c]["w"]
         r.append(f"- {c}: nfet W {w[0]:g} um, pfet W {w[1]:g} um; the spec's devices.gate_widths: nfet "
                  f"{gw[c]['nfet']:g}, pfet {gw[c]['pfet']:g} "
                  f"({'equal to' if _same_w(sp, c, w) else 'NOT equal to'} the choice)" +
-                 ("" if choice["widths"][c]["met"] else f"; the {ratio:g} times ratio is NOT reached") + ".")
+                 ("" if widths[c]["met"] else f"; the {ratio:g} times ratio is NOT reached") + ".")
     r += ["", "## What the study does not model", "",
           "- Layout parasitics and junction areas (of ours and of the kit cells): the drawn cells' extracted "
           "figures come from the characterisation, not from here.",
@@ -670,16 +644,67 @@ def report(sp, r1, r2, choice, cmd, secs, jobs, nruns):
           "study).",
           "- Input capacitance and the load a gate puts on its driver: the delays use ideal input ramps.",
           "- Corners other than tt and ss for delays, and ffhot / tt 125 C / tt 27 C for leakage.",
-          "- Joint points of L and W: the lengths are chosen at the fixed stage-1 widths and the widths at the "
-          "chosen lengths (the rule as the latches'). The nfet L of least leakage depends on W (the weak latch's "
-          "length study, its nfets 0.42 um wide, found 0.18 um; here, at 0.64 um, it is the one stated above), and "
-          "no nfet L other than the chosen one is simulated at the stage-2 widths.",
+          "- The pfet L is chosen at stage 1's fixed widths, per nfet L; other pfet lengths are not simulated at "
+          "the stage-2 widths.",
           "- Cell area: wider devices make a wider cell; the study does not weigh area.",
           f"- Widths past the sweep: the chosen pfet W lies at the sweep's greatest point, {PW_POINTS[-1]:g} um, "
-          "where the pull-up is fastest and leaks least; wider pull-ups are not simulated." if any(
-              choice["widths"][c]["w"][1] == PW_POINTS[-1] for c in gates) else
+          "for " + ", ".join(GATES[c][0] for c in gates if widths[c]["w"][1] == PW_POINTS[-1]) +
+          "; wider pull-ups are not simulated." if any(widths[c]["w"][1] == PW_POINTS[-1] for c in gates) else
           "- Widths past the sweep are not simulated.", ""]
     return "\n".join(r)
+
+
+def gate_table(sp, r2, c, ln, lp, ch, ratio):
+    """One gate's stage-2 table at (ln, lp) and its lines."""
+    kc = kit_cell(sp, c)
+    kt = {cn: r2[("delay", c, cn)][("kit",)] for cn in REPORT_CORNERS}
+    kl = [r2[("leak", c, n)][("kit",)][:3] for n, _, _ in LEAK_RUNS]
+    r = [f"#### {GATES[c][0]} ({c}) against {kc}", "",
+         f"The kit cell ({kc}, L 0.15 um, its own widths): ffhot {' / '.join(_g(x) for x in kl[0])} pW, tt "
+         f"125 C {' / '.join(_g(x) for x in kl[1])} pW, tt 27 C {' / '.join(_g(x) for x in kl[2])} pW; worst "
+         f"rise / fall tt {_g(kt['tt']['rise'])} / {_g(kt['tt']['fall'])} ns, ss {_g(kt['ss']['rise'])} / "
+         f"{_g(kt['ss']['fall'])} ns.", "",
+         "| nfet W | pfet W | ffhot mean / least / greatest (pW) | tt 125 C (pW) | tt 27 C (pW) | "
+         "tt worst rise / fall (ns) | ratio to kit rise / fall | ss worst rise / fall (ns) |",
+         "|---|---|---|---|---|---|---|---|"]
+    for wn in NW_POINTS:
+        for wp in PW_POINTS:
+            p = (ln, lp, wn, wp)
+            cells = [" / ".join(_g(x) for x in r2[("leak", c, n)][p][:3]) for n, _, _ in LEAK_RUNS]
+            d, s = r2[("delay", c, "tt")][p], r2[("delay", c, "ss")][p]
+            ra = (d["rise"] / kt["tt"]["rise"], d["fall"] / kt["tt"]["fall"])
+            mark = " **(chosen)**" if (wn, wp) == ch["w"] else ""
+            r.append(f"| {wn:g} | {wp:g}{mark} | " + " | ".join(cells) + f" | {_g(d['rise'])} / {_g(d['fall'])}"
+                     f" | {ra[0]:.2f} / {ra[1]:.2f} | {_g(s['rise'])} / {_g(s['fall'])} |")
+    lk = {(q[2], q[3]): v[0] for q, v in r2[("leak", c, CHOICE_LEAK)].items() if q != ("kit",) and q[:2] == (ln, lp)}
+    dt = {(q[2], q[3]): v for q, v in r2[("delay", c, DELAY_CORNER)].items() if q != ("kit",) and q[:2] == (ln, lp)}
+    rt = {q: max(ratios(dt[q], kt["tt"], f"widths {_fmt(q)}")) for q in dt}
+    least = min(lk, key=lk.get)
+    fast = min(rt, key=rt.get)
+    within = sorted((q for q in rt if rt[q] <= ratio), key=lk.get)
+    r += ["", f"- Within {ratio:g} times the kit cell's worst rise and fall: {len(within)} of {len(rt)} width "
+          f"points. Least leaking point of the sweep: ({least[0]:g}, {least[1]:g}), {lk[least]:.4g} pW, greater "
+          f"ratio {rt[least]:.3f}. Fastest point: ({fast[0]:g}, {fast[1]:g}), greater ratio {rt[fast]:.3f}, "
+          f"{lk[fast]:.4g} pW."]
+    if ch["met"]:
+        near = within[1:3]
+        r.append(f"- Widths: nfet W {ch['w'][0]:g} um, pfet W {ch['w'][1]:g} um, the least leaking point within "
+                 f"the ratio: mean ffhot leakage {lk[ch['w']]:.4g} pW, ratios to the kit rise / fall "
+                 f"{dt[ch['w']]['rise'] / kt['tt']['rise']:.3f} / {dt[ch['w']]['fall'] / kt['tt']['fall']:.3f}" +
+                 ("; the next within the ratio: " + ", ".join(f"({q[0]:g}, {q[1]:g}) {lk[q]:.4g} pW"
+                                                               for q in near) if near else "") + ".")
+    else:
+        r.append(f"- No width point is within {ratio:g} times the kit cell's delays; the fastest: nfet W "
+                 f"{ch['w'][0]:g} um, pfet W {ch['w'][1]:g} um (NOT REACHED).")
+    alt = []
+    for x in ALT_RATIOS:
+        try:
+            w, met, _ = choose_widths(lk, dt, kt["tt"], x, list(dt))
+            alt.append(f"{x:g}: ({w[0]:g}, {w[1]:g})" + ("" if met else " (none within: the fastest)"))
+        except ChoiceError:
+            alt.append(f"{x:g}: undecided")
+    r += ["- The same rule at other ratios (for comparison, not chosen on): " + "; ".join(alt) + ".", ""]
+    return r
 
 
 def bins_note(r2, ln, lp):
@@ -737,36 +762,60 @@ def _mean_off(tab):
     return {p: v[3] for p, v in tab.items()}
 
 
-def stage1(sp, jobs, cross=None, full=True):
-    lpts = stage1_points(cross)
+def stage1(sp, jobs, full=True):
+    """Every (nfet L, pfet L) point at REF_W: leakage (the three corners, or ffhot only) and tt delays."""
+    pts = full1(stage1_points())
     want = []
     for c in GATES:
         for n, _, _ in (LEAK_RUNS if full else [r for r in LEAK_RUNS if r[0] == CHOICE_LEAK]):
-            want.append(("leak", c, n, full1(lpts)))
-        dl = lpts if not cross else [(cross[0], b) for b in PL_POINTS]
-        want.append(("delay", c, DELAY_CORNER, full1(dl)))
-    res = run_points(sp, want, jobs, tag="stage1" + ("_check" if cross else ""))
-    return res, len(want)
+            want.append(("leak", c, n, pts))
+        want.append(("delay", c, DELAY_CORNER, pts))
+    return run_points(sp, want, jobs, tag="stage1" + ("" if full else "_check")), len(want)
 
 
-def choose_lengths(res, cross=None):
-    leak = {c: {(p[0], p[1]): v for p, v in _mean(res[("leak", c, CHOICE_LEAK)]).items()} for c in GATES}
-    noff = {c: {(p[0], p[1]): v for p, v in _mean_off(res[("leak", c, CHOICE_LEAK)]).items()} for c in GATES}
-    delay = {c: {(p[0], p[1]): v for p, v in res[("delay", c, DELAY_CORNER)].items()} for c in GATES}
-    ln, nsums = choose_nfet(noff, list(GATES), at=[cross[1]] if cross else None)
-    if cross and abs(ln - cross[0]) > 1e-9:
-        return ln, None, nsums, None
-    lp, psums = choose_pfet(leak, delay, list(GATES), ln)
-    return ln, lp, nsums, psums
+def pfet_per_nfet(r1):
+    """{nfet L: the pfet L of least summed leakage x worst delay there}, {nfet L: {pfet L: that sum}}."""
+    leak = {c: {(p[0], p[1]): v for p, v in _mean(r1[("leak", c, CHOICE_LEAK)]).items()} for c in GATES}
+    delay = {c: {(p[0], p[1]): v for p, v in r1[("delay", c, DELAY_CORNER)].items()} for c in GATES}
+    cands, psums = {}, {}
+    for a in NL_POINTS:
+        cands[a], psums[a] = choose_pfet(leak, delay, list(GATES), a)
+    return cands, psums
 
 
 def widths_of(res, c, ln, lp, ratio):
+    """The width rule for gate c at (ln, lp) on the figures of res."""
     pts = [(wn, wp) for wn in NW_POINTS for wp in PW_POINTS]
-    leak = {(p[2], p[3]): v for p, v in _mean(res[("leak", c, CHOICE_LEAK)]).items() if p != ("kit",)}
-    delay = {(p[2], p[3]): v for p, v in res[("delay", c, DELAY_CORNER)].items() if p != ("kit",)}
+    leak = {(p[2], p[3]): v for p, v in _mean(res[("leak", c, CHOICE_LEAK)]).items()
+            if p != ("kit",) and p[:2] == (ln, lp)}
+    delay = {(p[2], p[3]): v for p, v in res[("delay", c, DELAY_CORNER)].items()
+             if p != ("kit",) and p[:2] == (ln, lp)}
     kit = res[("delay", c, DELAY_CORNER)].get(("kit",))
     w, met, info = choose_widths(leak, delay, kit, ratio, pts)
-    return {"w": w, "met": met, "info": info}
+    return {"w": w, "met": met, "info": info, "leak": leak[w]}
+
+
+def joint(res, cands, ratio, nl=None):
+    """Per nfet L of nl (default all): each gate's widths at (nfet L, its pfet L); then the nfet L choice.
+    Returns (ln, {nfet L: {"lp", "widths", "sum", "unmet"}})."""
+    per = {}
+    for a in list(nl or NL_POINTS):
+        ws = {c: widths_of(res, c, a, cands[a], ratio) for c in GATES}
+        per[a] = {"lp": cands[a], "widths": ws, "sum": sum(w["leak"] for w in ws.values()),
+                  "unmet": sum(not w["met"] for w in ws.values())}
+    ln = choose_nfet_joint({a: v["sum"] for a, v in per.items()}, {a: v["unmet"] for a, v in per.items()},
+                           list(per))
+    return ln, per
+
+
+def stage2_want(cands, corners, leak_runs):
+    """One run per gate, nfet L (with its pfet L) and corner, the kit cell in each (its figures are the same)."""
+    want = []
+    for a in NL_POINTS:
+        pts = wpoints(a, cands[a]) + [("kit",)]
+        want += [("leak", c, n, pts) for c in GATES for n in leak_runs]
+        want += [("delay", c, cn, pts) for c in GATES for cn in corners]
+    return want
 
 
 def main(argv=None):
@@ -785,36 +834,26 @@ def main(argv=None):
         ratio = sp["devices"]["gate_sizing"]["delay_ratio"]
         g = sp["devices"]["gates"]
         t0 = time.monotonic()
-        full = bool(a.report) or not a.check
-        if full:
+        if a.report or not a.check:
             # the figures as measured are kept for a look after the run, also when the choice fails (build/ only)
             fig = Path(ROOT) / "build" / "char" / "gate_sizing" / "figures.txt"
             fig.parent.mkdir(parents=True, exist_ok=True)
             r1, n1 = stage1(sp, a.jobs)
             fig.write_text(repr({"stage1": r1}))
-            ln, lp, nsums, psums = choose_lengths(r1)
-            pts = wpoints(ln, lp) + [("kit",)]
-            want = [("leak", c, n, pts) for c in GATES for n, _, _ in LEAK_RUNS]
-            want += [("delay", c, cn, pts) for c in GATES for cn in REPORT_CORNERS]
+            cands, psums = pfet_per_nfet(r1)
+            want = stage2_want(cands, REPORT_CORNERS, [n for n, _, _ in LEAK_RUNS])
             r2 = run_points(sp, want, a.jobs, tag="stage2")
             fig.write_text(repr({"stage1": r1, "stage2": r2}))
-            widths = {c: widths_of(r2, c, ln, lp, ratio) for c in GATES}
+            ln, per = joint(r2, cands, ratio)
             secs = time.monotonic() - t0
-            choice = {"ln": ln, "lp": lp, "nsums": nsums, "psums": psums, "widths": widths}
             if a.report:
-                Path(a.report).write_text(report(sp, r1, r2, choice, cmd, secs, a.jobs, n1 + len(want)))
+                Path(a.report).write_text(report(sp, r1, r2, cands, psums, ln, per, cmd, secs, a.jobs,
+                                                 n1 + len(want)))
         else:
-            cross = (g["l_nfet"], g["l_pfet"])
-            r1, _ = stage1(sp, a.jobs, cross=cross, full=False)
-            ln, lp, _, _ = choose_lengths(r1, cross)
-            if lp is None or not _same_l(sp, ln, lp):
-                print(f"FAIL gate_sizing: spec gates l_nfet={g['l_nfet']} l_pfet={g['l_pfet']} differ from the "
-                      f"study's choice nfet {ln:g}" + (f" pfet {lp:g}" if lp is not None else
-                                                       f" (at pfet L {g['l_pfet']:g})"))
-                return 1
-            widths = check_widths(sp, a.jobs, ln, lp, ratio)
+            ln, per = check_run(sp, a.jobs, ratio)
             secs = time.monotonic() - t0
-        if not _same_l(sp, ln, lp) and a.check:
+        lp, widths = per[ln]["lp"], per[ln]["widths"]
+        if a.check and not _same_l(sp, ln, lp):
             print(f"FAIL gate_sizing: spec gates l_nfet={g['l_nfet']} l_pfet={g['l_pfet']} differ from the study's "
                   f"choice nfet {ln:g} pfet {lp:g}")
             return 1
@@ -836,31 +875,63 @@ def main(argv=None):
     return 0
 
 
-def check_widths(sp, jobs, ln, lp, ratio):
-    """--check's stage 2: ffhot leakage of every width point; the kit's and the needed points' tt delays."""
-    pts = wpoints(ln, lp)
-    r = run_points(sp, [("leak", c, CHOICE_LEAK, pts) for c in GATES], jobs, tag="stage2_check")
-    gw = sp["devices"]["gate_widths"]
-    want = []
-    for c in GATES:
-        lk = _mean(r[("leak", c, CHOICE_LEAK)])
-        sp_pt = (ln, lp, gw[c]["nfet"], gw[c]["pfet"])
-        ref = lk.get(sp_pt)
-        need = [p for p in pts if ref is None or lk[p] <= ref * (1 + TIE_REL) * (1 + TIE_REL)]
-        want.append(("delay", c, DELAY_CORNER, need + [("kit",)]))
-    r.update(run_points(sp, want, jobs, tag="stage2_check_delay"))
-    out = {}
-    for c in GATES:
-        try:
-            out[c] = widths_of(r, c, ln, lp, ratio)
-        except ChoiceError as e:
-            if "no tt delays" not in str(e):
-                raise
-            # the spec's point is not the choice's neighbourhood (or none meets the ratio): every point's delays
-            more = run_points(sp, [("delay", c, DELAY_CORNER, pts + [("kit",)])], jobs, tag="stage2_check_all")
-            r.update(more)
-            out[c] = widths_of(r, c, ln, lp, ratio)
-    return out
+def check_run(sp, jobs, ratio):
+    """--check: the choice from the runs it needs. Stage 1 at ffhot and tt (the pfet L at each nfet L); the
+    ffhot leakage of every width point at each (nfet L, its pfet L) and the kit cells' tt delays; the tt delays
+    of the width points whose leakage is at most (1 + TIE_REL)^2 times the spec's point's (the spec's nfet L)
+    or could still give another nfet L a summed leakage within that of the spec's sum (each other nfet L: a
+    gate's points up to that sum less the other gates' least leakage there, plus TIE_REL). When the spec's
+    point is not decided from those (its widths are not the choice's neighbourhood, or a gate meets no ratio),
+    every point's delays. Returns joint()'s (ln, per); an nfet L left out is one whose sum cannot come within
+    TIE_REL of the spec's nfet L's (or has a gate with no width within the ratio while the spec's has none)."""
+    g, gw = sp["devices"]["gates"], sp["devices"]["gate_widths"]
+    r1, _ = stage1(sp, jobs, full=False)
+    cands, _ = pfet_per_nfet(r1)
+    s_ln = next((a for a in NL_POINTS if abs(a - g["l_nfet"]) < 1e-9), None)
+    if s_ln is None or abs(cands[s_ln] - g["l_pfet"]) > 1e-9:
+        raise ChoiceError(f"spec gates l_nfet={g['l_nfet']} l_pfet={g['l_pfet']} differ from the study's choice: "
+                          "the pfet L of least summed leakage x delay at each nfet L is " +
+                          ", ".join(f"{cands[a]:g} at {a:g}" for a in NL_POINTS))
+    r = run_points(sp, stage2_want(cands, [], [CHOICE_LEAK]), jobs, tag="stage2_check")
+    lk = {c: _mean(r[("leak", c, CHOICE_LEAK)]) for c in GATES}
+    refs = [lk[c].get((s_ln, cands[s_ln], gw[c]["nfet"], gw[c]["pfet"])) for c in GATES]
+    total = sum(refs) if None not in refs else math.inf
+    slack = (1 + TIE_REL) ** 2
+    need = {}
+    for c, ref in zip(GATES, refs):
+        need[c] = [p for p in wpoints(s_ln, cands[s_ln]) if ref is None or lk[c][p] <= ref * slack]
+    for a in NL_POINTS:
+        if a == s_ln:
+            continue
+        least = {c: min(lk[c][p] for p in wpoints(a, cands[a])) for c in GATES}
+        for c in GATES:
+            bound = (total * slack - sum(least[o] for o in GATES if o != c)) * (1 + TIE_REL)
+            need[c] += [p for p in wpoints(a, cands[a]) if lk[c][p] <= bound]
+    r.update(run_points(sp, [("delay", c, DELAY_CORNER, need[c] + [("kit",)]) for c in GATES], jobs,
+                        tag="stage2_check_delay"))
+    try:
+        joint(r, cands, ratio, [s_ln])
+        spec_ok = True
+    except ChoiceError as e:
+        if "no tt delays" not in str(e):
+            raise
+        spec_ok = False
+    if spec_ok and joint(r, cands, ratio, [s_ln])[1][s_ln]["unmet"] == 0:
+        kept = [s_ln]
+        for a in NL_POINTS:
+            if a == s_ln:
+                continue
+            try:
+                joint(r, cands, ratio, [a])
+                kept.append(a)
+            except ChoiceError as e:
+                if "no tt delays" not in str(e):
+                    raise
+        return joint(r, cands, ratio, kept)
+    # not decided from those points: every point's delays
+    want = stage2_want(cands, [DELAY_CORNER], [])
+    r.update(run_points(sp, want, jobs, tag="stage2_check_all"))
+    return joint(r, cands, ratio)
 
 
 if __name__ == "__main__":

@@ -21,49 +21,29 @@ WPTS = [(wn, wp) for wn in gs.NW_POINTS for wp in gs.PW_POINTS]
 ROOT = Path(__file__).resolve().parents[1]
 
 
-# ---------------------------------------------------------------- stage 1
+# ---------------------------------------------------------------- stage 1: the pfet L at each nfet L
 
 
-def table1(best_n=0.18, best_p=0.30):
-    """Made-up stage-1 tables: pull-down-off leakage least at best_n at every pfet point (20% more per step
-    away); mean leakage falling with pfet L; worst delays such that the summed product is least at best_p (10%
-    more per step away)."""
-    noff, leak, delay = {}, {}, {}
+def table1(best_p=0.30):
+    """Made-up stage-1 tables: mean leakage falling with pfet L; worst delays such that the summed product is
+    least at best_p (10% more per step away), at every nfet L."""
+    leak, delay = {}, {}
     for k, c in enumerate(GATES):
-        noff[c], leak[c], delay[c] = {}, {}, {}
+        leak[c], delay[c] = {}, {}
         for a in NL:
             for i, b in enumerate(PL):
-                noff[c][(a, b)] = (10.0 + k) * (1.0 + 0.2 * abs(NL.index(a) - NL.index(best_n)))
-                leak[c][(a, b)] = (100.0 - 10 * i) * (1 + k)
+                leak[c][(a, b)] = (100.0 - 10 * i) * (1 + k) * (1 + NL.index(a))
                 prod = 1000.0 * (1.0 + 0.1 * abs(i - PL.index(best_p)))
                 delay[c][(a, b)] = {"rise": prod / leak[c][(a, b)], "fall": 0.5 * prod / leak[c][(a, b)]}
-    return noff, leak, delay
+    return leak, delay
 
 
-@pytest.mark.parametrize("best_n", NL)
 @pytest.mark.parametrize("best_p", [0.15, 0.30, 0.50])
-def test_lengths_follow_the_least(best_n, best_p):
-    noff, leak, delay = table1(best_n, best_p)
-    ln, _ = gs.choose_nfet(noff, GATES)
-    lp, fig = gs.choose_pfet(leak, delay, GATES, ln)
-    assert (ln, lp) == (best_n, best_p)
-    assert fig[lp] == min(fig.values()) and max(fig, key=fig.get) != lp
-
-
-@pytest.mark.parametrize("order", [0, 1])
-def test_nfet_two_points_both_orders(order):
-    lo, hi = (5.0, 9.0) if order else (9.0, 5.0)
-    noff = {c: {(a, b): v for b in PL for a, v in ((0.18, lo), (0.25, hi))} for c in GATES}
-    assert gs.choose_nfet(noff, GATES, nl=[0.18, 0.25])[0] == (0.18 if order else 0.25)
-
-
-def test_nfet_is_chosen_on_the_sum_not_one_gate():
-    """One gate leaks least at 0.25, the sum least at 0.18: the sum decides."""
-    noff = {c: {(a, b): 10.0 for a in NL for b in PL} for c in GATES}
-    for b in PL:
-        noff[GATES[0]][(0.25, b)] = 9.0
-        noff[GATES[1]][(0.18, b)] = 5.0
-    assert gs.choose_nfet(noff, GATES)[0] == 0.18
+def test_pfet_follows_the_least_at_every_nfet_point(best_p):
+    leak, delay = table1(best_p)
+    for ln in NL:
+        lp, fig = gs.choose_pfet(leak, delay, GATES, ln)
+        assert lp == best_p and fig[lp] == min(fig.values()) and max(fig, key=fig.get) != lp
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -89,24 +69,6 @@ def test_worst_delay_is_the_greater_of_rise_and_fall(order):
     assert gs.choose_pfet(leak, delay, GATES, 0.18, pl=[0.30, 0.35])[0] == 0.35
 
 
-@pytest.mark.parametrize("rel", [0.0, 0.005, 0.0099])
-def test_length_tie_is_undecided(rel):
-    noff, leak, delay = table1()
-    for c in GATES:
-        for b in PL:
-            noff[c][(0.25, b)] = noff[c][(0.18, b)] * (1 + rel)
-    with pytest.raises(gs.ChoiceError, match="undecided"):
-        gs.choose_nfet(noff, GATES)
-
-
-def test_length_just_past_tie_decides():
-    noff, leak, delay = table1()
-    for c in GATES:
-        for b in PL:
-            noff[c][(0.25, b)] = noff[c][(0.18, b)] * 1.0101
-    assert gs.choose_nfet(noff, GATES)[0] == 0.18
-
-
 def test_pfet_tie_is_undecided():
     leak = {c: {(0.18, 0.30): 10.0, (0.18, 0.35): 10.0 * 1.009} for c in GATES}
     delay = {c: {p: {"rise": 1.0, "fall": 1.0} for p in leak[c]} for c in GATES}
@@ -114,34 +76,81 @@ def test_pfet_tie_is_undecided():
         gs.choose_pfet(leak, delay, GATES, 0.18, pl=[0.30, 0.35])
 
 
-def test_nfet_choice_must_agree_between_pfet_points():
-    noff, _, _ = table1(0.18)
-    for c in GATES:
-        noff[c][(0.25, PL[-1])] = noff[c][(0.18, PL[-1])] / 2
-    with pytest.raises(gs.ChoiceError, match="differs between pfet points"):
-        gs.choose_nfet(noff, GATES)
+def test_pfet_just_past_tie_decides():
+    leak = {c: {(0.18, 0.30): 10.0, (0.18, 0.35): 10.0 * 1.0101} for c in GATES}
+    delay = {c: {p: {"rise": 1.0, "fall": 1.0} for p in leak[c]} for c in GATES}
+    assert gs.choose_pfet(leak, delay, GATES, 0.18, pl=[0.30, 0.35])[0] == 0.30
 
 
 @pytest.mark.parametrize("bad", [None, "12", math.nan, math.inf, -1.0, 0.0, True])
-@pytest.mark.parametrize("where", ["noff", "leak", "rise", "fall"])
+@pytest.mark.parametrize("where", ["leak", "rise", "fall"])
 def test_garbled_length_figure_fails(bad, where):
-    noff, leak, delay = table1()
+    leak, delay = table1()
     c, p = GATES[1], (0.18, 0.30)
-    if where in ("noff", "leak"):
-        t, k = (noff if where == "noff" else leak)[c], p
-    else:
-        t, k = delay[c][p], where
+    t, k = (leak[c], p) if where == "leak" else (delay[c][p], where)
     if bad is None:
         del t[k]
     else:
         t[k] = bad
     with pytest.raises(gs.ChoiceError):
-        ln, _ = gs.choose_nfet(noff, GATES)
-        gs.choose_pfet(leak, delay, GATES, ln)
+        gs.choose_pfet(leak, delay, GATES, 0.18)
+
+
+# ---------------------------------------------------------------- step 3: the nfet L with the widths
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_nfet_joint_two_points_both_orders(order):
+    lo, hi = (50.0, 90.0) if order else (90.0, 50.0)
+    sums = {0.18: lo, 0.25: hi}
+    assert gs.choose_nfet_joint(sums, {0.18: 0, 0.25: 0}, nl=[0.18, 0.25]) == (0.18 if order else 0.25)
+
+
+def test_nfet_joint_least_of_three():
+    sums = {0.15: 300.0, 0.18: 60.0, 0.25: 81.0}
+    assert gs.choose_nfet_joint(sums, {a: 0 for a in sums}) == 0.18
+    # the greatest is never taken: with least and greatest swapped the choice follows
+    sums = {0.15: 60.0, 0.18: 300.0, 0.25: 81.0}
+    assert gs.choose_nfet_joint(sums, {a: 0 for a in sums}) == 0.15
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_nfet_joint_fewer_unmet_gates_first(order):
+    """An nfet L with a gate outside the ratio loses to one with none, though its sum is less; both orders."""
+    a, b = (0.18, 0.25) if order else (0.25, 0.18)
+    sums = {a: 10.0, b: 100.0, 0.15: 500.0}
+    assert gs.choose_nfet_joint(sums, {a: 1, b: 0, 0.15: 0}) == b
+    assert gs.choose_nfet_joint(sums, {a: 0, b: 0, 0.15: 0}) == a
+    assert gs.choose_nfet_joint(sums, {a: 2, b: 1, 0.15: 3}) == b
+
+
+@pytest.mark.parametrize("rel", [0.0, 0.005, 0.0099])
+def test_nfet_joint_tie_is_undecided(rel):
+    with pytest.raises(gs.ChoiceError, match="undecided"):
+        gs.choose_nfet_joint({0.18: 60.0, 0.25: 60.0 * (1 + rel), 0.15: 90.0}, {a: 0 for a in NL})
+
+
+def test_nfet_joint_just_past_tie_decides():
+    assert gs.choose_nfet_joint({0.18: 60.0, 0.25: 60.0 * 1.0101, 0.15: 90.0}, {a: 0 for a in NL}) == 0.18
+
+
+@pytest.mark.parametrize("bad", [None, "12", math.nan, math.inf, -1.0, 0.0, True])
+@pytest.mark.parametrize("where", ["sums", "unmet"])
+def test_nfet_joint_garbled_fails(bad, where):
+    sums, unmet = {0.15: 90.0, 0.18: 60.0, 0.25: 81.0}, {a: 0 for a in NL}
+    t = sums if where == "sums" else unmet
+    if bad is None:
+        del t[0.25]
+    elif where == "unmet" and bad == 0.0:
+        t[0.25] = -1                      # a negative count
+    else:
+        t[0.25] = bad
+    with pytest.raises(gs.ChoiceError):
+        gs.choose_nfet_joint(sums, unmet)
 
 
 def test_missing_gate_fails():
-    noff, leak, delay = table1()
+    leak, delay = table1()
     del delay[GATES[2]]
     with pytest.raises(gs.ChoiceError):
         gs.choose_pfet(leak, delay, GATES, 0.18)
@@ -382,31 +391,35 @@ def test_topologies_compute_their_functions():
 # ---------------------------------------------------------------- the gate's verdict (in-process)
 
 
-def fake_model(ln_best=0.18, lp_best=0.30, w_best=None):
-    """Made-up figures for any point: pull-down-off leakage least at ln_best; the summed leakage x delay least
-    at lp_best; per gate the widths of least leakage within 1.5 times the kit at w_best[cell]."""
+def fake_model(ln_best=0.18, lp_best=0.30, w_best=None, off=None):
+    """Made-up figures for any point. Leakage = base(pfet L) + off(nfet L) + 10 wn + 20 wp, off least at
+    ln_best (or as given); rise delay h(pfet L) / wp with h such that the summed leakage x delay at stage 1's
+    widths is least at lp_best at every nfet L; fall 0.5 / wn; the kit's delays put the widths w_best[cell]
+    just within 1.5 times (so each gate's widths are w_best, at every nfet L, and the nfet L is the one of
+    least off)."""
     w_best = w_best or {c: (0.52, 0.84) for c in GATES}
+    off = off or {a: 10.0 * (1 + 0.2 * abs(NL.index(a) - NL.index(ln_best))) for a in NL}
+
+    def base(lp):
+        return 100.0 - 10 * PL.index(lp)
+
+    def h(lp):
+        return 1000.0 * (1.0 + 0.5 * abs(PL.index(lp) - PL.index(lp_best))) / base(lp)
 
     def leak(cell, p):
         if p == ("kit",):
             return (1000.0, 10.0, 3000.0, 1000.0)
         ln, lp, wn, wp = p
-        base = 100.0 - 10 * PL.index(lp) if lp in PL else 50.0
-        off = 10.0 * (1 + 0.2 * abs(NL.index(ln) - NL.index(ln_best))) if ln in NL else 50.0
-        m = base + off + 10 * wn + 20 * wp
-        return (m, m / 2, 2 * m, off)
+        m = base(lp) + off[ln] + 10 * wn + 20 * wp
+        return (m, m / 2, 2 * m, off[ln])
 
     def delay(cell, p):
         wb = w_best[cell]
         if p == ("kit",):
-            return {"rise": 1.0 / wb[1] / 1.5, "fall": 0.5 / wb[0] / 1.5, "arcs": {}}
+            return {"rise": h(lp_best) / wb[1] / 1.5 * (1 + 1e-9), "fall": 0.5 / wb[0] / 1.5 * (1 + 1e-9),
+                    "arcs": {}}
         ln, lp, wn, wp = p
-        i = PL.index(lp) if lp in PL else 0
-        prod = 1000.0 * (1.0 + 0.1 * abs(i - PL.index(lp_best)))
-        scale = prod / (100.0 - 10 * i)
-        if (wn, wp) == (gs.REF_W["nfet"], gs.REF_W["pfet"]):
-            return {"rise": scale, "fall": scale / 2, "arcs": {}}
-        return {"rise": 1.0 / wp, "fall": 0.5 / wn, "arcs": {}}
+        return {"rise": h(lp) / wp, "fall": 0.5 / wn, "arcs": {}}
 
     calls = []
 
@@ -437,9 +450,9 @@ def _spec_with(monkeypatch, gates=None, widths=None, drop=None):
     return sp
 
 
-def _gate(monkeypatch, capsys, argv=("--check",), **kw):
+def _gate(monkeypatch, capsys, argv=("--check",), model=None, **kw):
     _spec_with(monkeypatch, **kw)
-    fake, calls = fake_model()
+    fake, calls = fake_model(**(model or {}))
     monkeypatch.setattr(gs, "run_points", fake)
     rc = gs.main(list(argv))
     return rc, capsys.readouterr().out.strip().splitlines(), calls
@@ -459,7 +472,27 @@ def test_gate_passes_on_the_choice(monkeypatch, capsys):
 def test_gate_fails_next_to_the_lengths(monkeypatch, capsys, l_nfet, l_pfet):
     rc, lines, _ = _gate(monkeypatch, capsys, gates={"l_nfet": l_nfet, "l_pfet": l_pfet})
     assert rc != 0 and len(lines) == 1 and lines[0].startswith(
-        f"FAIL gate_sizing: spec gates l_nfet={l_nfet} l_pfet={l_pfet} differ from the study's choice nfet"), lines
+        f"FAIL gate_sizing: spec gates l_nfet={l_nfet} l_pfet={l_pfet} differ from the study's choice"), lines
+
+
+@pytest.mark.parametrize("ln_best", NL)
+def test_gate_follows_the_best_nfet_length(monkeypatch, capsys, ln_best):
+    """Whichever nfet L leaks least with its gates' widths, --check passes on it and fails on the others."""
+    for a in NL:
+        rc, lines, _ = _gate(monkeypatch, capsys, gates={"l_nfet": a, "l_pfet": 0.30}, model={"ln_best": ln_best})
+        assert (rc == 0) == (a == ln_best), (a, lines)
+
+
+@pytest.mark.parametrize("rel,passes", [(0.015, True), (0.0105, True), (0.0095, False), (0.0, False)])
+def test_gate_near_tie_between_nfet_lengths(monkeypatch, capsys, rel, passes):
+    """Another nfet L whose summed leakage lies rel above the spec's: just past 1% the check decides (and must
+    have simulated that nfet L's points to know), within 1% it is undecided and fails."""
+    # summed leakage at nfet L a: 3 (70 + off[a] + 10 x 0.52 + 20 x 0.84) = 3 (92 + off[a])
+    off = {0.15: 30.0, 0.18: 10.0, 0.25: (92 + 10.0) * (1 + rel) - 92}
+    rc, lines, calls = _gate(monkeypatch, capsys, model={"off": off})
+    assert (rc == 0) == passes, lines
+    if not passes:
+        assert "undecided" in lines[0], lines
 
 
 @pytest.mark.parametrize("cell", GATES)

@@ -51,7 +51,7 @@ Everything goes into `build/` (never committed); `make all` ends with a short su
 | `make lengths` | rewrites `reports/latch_l_sweep.md`: the weak latch's leakage and delays over its nfet and pfet lengths, and the choice | 296 s (2 jobs) |
 | `make strong-sizing` | rewrites `reports/strong_latch_sizing.md`: the strong latch's output fingers and length, and the choice | 283 s (2 jobs) |
 | `make strong-sizing-check` | the sizing study's choice against the spec, on the runs the choice needs (not in CI) | 73 s (2 jobs) |
-| `make gate-sizing` | rewrites `reports/gate_sizing.md`: NAND2, AOI22 and OAI21 over nfet and pfet lengths, then each gate's widths against its nearest kit cell, and the choice (its check, step gate-sizing-check, is the first step of `gates`: 14 s on 2 cores) | 74 s (3 jobs) |
+| `make gate-sizing` | rewrites `reports/gate_sizing.md`: NAND2, AOI22 and OAI21: the pfet length at each nfet length, then each gate's widths at each against its nearest kit cell, the nfet length, and the choice (its check, step gate-sizing-check, is the first step of `gates`: 25 s on 2 cores) | 124 s (3 jobs) |
 | `make clean` | removes `build/` | under 1 s |
 
 Times: `make all` and its steps (cells to lib) in a 2-core run of `bash .ci/run` (`taskset -c 0,1`, `CI=true`, empty
@@ -60,7 +60,7 @@ cores). The other targets ran on the 8-core machine shared with other runs (load
 2026-12-18: `make views-write` 2026-12-17 21:12 UTC; `make datasheet` 2026-12-18 00:25 to 00:48 UTC; `make midpoints`
 2026-12-18 01:03 to 01:13 UTC; `make step-study` 2026-12-17 23:49 to 2026-12-18 00:07 UTC (its report was then
 written from those runs' folders with `--reuse`); `make lengths` and `make strong-sizing` 2026-12-18 before 00:45 UTC;
-`make gate-sizing` 2026-12-18 03:55 UTC.
+`make gate-sizing` 2026-12-18 04:02 UTC.
 `.ci/run` prints the step times of every run.
 
 Long steps show that they move: `char.characterise` prints a line per finished ngspice run (`k/N corner job

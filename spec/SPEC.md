@@ -65,20 +65,21 @@ macro" (cited by paragraph).
   one nfet and one pfet width per gate (`devices.gate_widths`), chosen at cell level by the gates' sizing study
   (`reports/gate_sizing.md`, made by `char/gate_sizing.py` on subcircuits of the three topologies it writes
   itself, no layout parasitics; CI re-checks the choice with `python -m char.gate_sizing --check`, the first
-  step of the gates). Lengths, at fixed widths (nfet 0.64 um, pfet 1.0 um, the sweep points nearest the kit
-  cells' widths): nfet L = 0.25 um, the nfet length of least summed mean ffhot leakage over the three gates'
-  states with the pull-down off, at every pfet length (202 pW against 231 pW at 0.18 um and 548 pW at 0.15 um);
-  hvt pfet L = 0.25 um, the least sum over the gates of mean ffhot leakage times worst tt delay (58.3 pW ns
-  against 66.7 at 0.30 um and 71.7 at 0.18 um). Widths, per gate at those lengths: the least mean ffhot
-  leakage among the widths whose worst tt rise and worst tt fall at the Verilog delay point are each at most
-  `devices.gate_sizing.delay_ratio` = 1.5 times the nearest kit cell's, simulated in the same bench: NAND2
-  nfet 0.84 / pfet 1.26 um (20.4 pW against the kit nand2_1's 979 pW; rise 1.32 times the kit's), AOI22 0.75 /
-  1.26 um (36.5 against 1230 pW; rise 1.50 times), OAI21 0.84 / 1.26 um (24.4 against 942 pW; rise 1.48
-  times). The request asks the gates for hvt pull-ups and stretches L for the latches only ("Size the latches
-  with pfet_01v8_hvt and nfet_01v8 at stretched L, and the gates with pfet_01v8_hvt pull-ups", the design
-  request's second paragraph); on SKY130 the gates' chosen lengths, 0.25 um (1.67 times minimum) for both
-  devices, lie inside the 1.5 to 2 times stretch. At 0.64 um and wider the 0.25 um nfet leaks less than the
-  0.18 um one, the other way round from the weak latch's 0.42 um nfets: the models are binned in W as in L.
+  step of the gates). The rule: (1) at each nfet L (0.15, 0.18, 0.25 um) the hvt pfet L of least sum over the
+  gates of mean ffhot leakage times worst tt delay, at fixed widths (nfet 0.64 um, pfet 1.0 um: the latch's
+  pfet rule); (2) at each nfet L with its pfet L, each gate's widths: the least mean ffhot leakage among the
+  widths whose worst tt rise and worst tt fall at the Verilog delay point are each at most
+  `devices.gate_sizing.delay_ratio` = 1.5 times the nearest kit cell's, simulated in the same bench; (3) the
+  nfet L whose gates' chosen widths leak least in sum. The nfet L is chosen with the widths, not at fixed widths
+  as the latch's was: the models are binned in W as in L, and the nfet L of least leakage changes with W (at
+  0.64 um wide 0.25 um leaks least, at 0.42 um 0.18 um). Chosen: nfet L = 0.18 um with hvt pfet L = 0.25 um
+  (summed 59.9 pW, against 81.3 pW at nfet L 0.25 um and 270 pW at 0.15 um); NAND2 nfet 0.42 / pfet 1.26 um
+  (12.8 pW against the kit nand2_1's 979 pW; fall 1.47 times the kit's), AOI22 0.84 / 1.26 um (25.8 against
+  1230 pW; rise 1.46 times), OAI21 0.84 / 1.26 um (21.4 against 942 pW; rise 1.43 times). The request asks
+  the gates for hvt pull-ups and stretches L for the latches only ("Size the latches with pfet_01v8_hvt and
+  nfet_01v8 at stretched L, and the gates with pfet_01v8_hvt pull-ups", the design request's second
+  paragraph); on SKY130 the gates' nfets take 0.18 um (1.2 times minimum, below the 1.5 to 2 times stretch, as
+  the latches' nfets) and their hvt pfets 0.25 um (1.67 times, inside it).
 - Any device longer than 0.18 um is at least 0.42 um wide (Magic extracts narrower long devices as
   `special_` devices whose models stop at L = 0.18 um).
 

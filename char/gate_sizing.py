@@ -236,7 +236,8 @@ def leak_deck(sp, cell, corner_name, temp, pts):
 
 
 def leak_post(r, cell, pts, vdd, corner):
-    """{point: (mean, least, greatest, mean over the states with the pull-down off (Y high)) power in pW}."""
+    """{point: (mean, least, greatest, mean over the states with the pull-down off (Y high), mean over the states
+    with the pull-up off (Y low)) power in pW}."""
     out = {}
     f = GATES[cell][2]
     for si, st in enumerate(states(cell)):
@@ -256,7 +257,8 @@ def leak_post(r, cell, pts, vdd, corner):
                 raise CharError(f"{corner} {cell} {ptag(p)} inputs {st}: current {i:.3g} A flows into the supply")
             pw.append(-i * vdd * 1e12)
         off = [x for x, st in zip(pw, states(cell)) if f(st) == 1]
-        out[p] = (sum(pw) / len(pw), min(pw), max(pw), sum(off) / len(off))
+        up = [x for x, st in zip(pw, states(cell)) if f(st) == 0]
+        out[p] = (sum(pw) / len(pw), min(pw), max(pw), sum(off) / len(off), sum(up) / len(up))
     return out
 
 
@@ -712,13 +714,14 @@ def bins_note(r2, ln, lp):
     c = "llsc__nand2_1"
     t = r2[("leak", c, CHOICE_LEAK)]
     wn, wp = NW_POINTS, PW_POINTS
-    m = {w: t[(ln, lp, w, wp[-1])][0] for w in wn}
-    lo = {w: t[(ln, lp, wn[-1], w)][1] for w in wp}
-    return (f"NAND2 at pfet W {wp[-1]:g} um: mean ffhot leakage " +
-            ", ".join(f"{m[w]:.3g} pW at nfet W {w:g}" for w in wn) + f" um; at nfet W {wn[-1]:g} um its least state "
-            "(the pull-up off) " + ", ".join(f"{lo[w]:.3g}" for w in wp) + " pW at pfet W " +
-            ", ".join(f"{w:g}" for w in wp) + " um. So the least leaking points lie at or near the wide end of the "
-            "sweep, and the ratio decides where a wide device's drain slows the other edge.")
+    down = {w: t[(ln, lp, w, wp[-1])][3] for w in wn}
+    up = {w: t[(ln, lp, wn[0], w)][4] for w in wp}
+    return (f"NAND2 at these lengths: mean ffhot leakage of the states with the pull-down off (pfet W {wp[-1]:g} um) "
+            + ", ".join(f"{down[w]:.3g}" for w in wn) + " pW at nfet W " + ", ".join(f"{w:g}" for w in wn) +
+            " um; of the state with the pull-up off (nfet W " + f"{wn[0]:g} um) " +
+            ", ".join(f"{up[w]:.3g}" for w in wp) + " pW at pfet W " + ", ".join(f"{w:g}" for w in wp) + " um. "
+            "The least leaking widths are where the bins put them (not always the narrowest); the ratio then decides "
+            "among them.")
 
 
 def _same_l(sp, ln, lp):

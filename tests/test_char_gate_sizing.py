@@ -290,11 +290,12 @@ def test_leak_post_mean_least_greatest(order):
     if order:
         cur = cur[::-1]
     r = _leak_results(cell, [(0.18, 0.3, 0.42, 0.42)], vdd, lambda pi, si: cur[si])
-    m, lo, hi, off = gs.leak_post(r, cell, [(0.18, 0.3, 0.42, 0.42)], vdd, "ffhot")[(0.18, 0.3, 0.42, 0.42)]
+    m, lo, hi, off, up = gs.leak_post(r, cell, [(0.18, 0.3, 0.42, 0.42)], vdd, "ffhot")[(0.18, 0.3, 0.42, 0.42)]
     pw = [-c * vdd * 1e12 for c in cur]
     assert lo == pytest.approx(min(pw)) and hi == pytest.approx(max(pw)) and lo < hi
     assert m == pytest.approx(sum(pw) / 4)
     assert off == pytest.approx(sum(pw[:3]) / 3)        # states 0..2 have Y high (A & B = 0)
+    assert up == pytest.approx(pw[3])                     # state 3 (A = B = 1) has Y low
 
 
 def test_leak_post_wrong_level_or_input_fails():
@@ -408,10 +409,10 @@ def fake_model(ln_best=0.18, lp_best=0.30, w_best=None, off=None):
 
     def leak(cell, p):
         if p == ("kit",):
-            return (1000.0, 10.0, 3000.0, 1000.0)
+            return (1000.0, 10.0, 3000.0, 1000.0, 1000.0)
         ln, lp, wn, wp = p
         m = base(lp) + off[ln] + 10 * wn + 20 * wp
-        return (m, m / 2, 2 * m, off[ln])
+        return (m, m / 2, 2 * m, off[ln], m)
 
     def delay(cell, p):
         wb = w_best[cell]

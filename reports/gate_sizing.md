@@ -1,6 +1,6 @@
 # The logic gates' channel lengths and widths (NAND2, AOI22, OAI21)
 
-Run: `python -m char.gate_sizing --report reports/gate_sizing.md --jobs 3` on 2026-12-18 04:02 UTC; 57 ngspice runs (3 at a time, one thread each) in 124 s wall time. Bench: char/gate_sizing.py.
+Run: `python -m char.gate_sizing --report reports/gate_sizing.md --jobs 3` on 2026-12-18 04:07 UTC; 57 ngspice runs (3 at a time, one thread each) in 117 s wall time. Bench: char/gate_sizing.py.
 Netlists: the study's own subcircuits of the three topologies, every nfet a sky130_fd_pr__nfet_01v8, every pull-up a sky130_fd_pr__pfet_01v8_hvt, one W and L per device type and point. NAND2: pull-down A series B, pull-up A || B. AOI22: pull-down (A1 series A2) || (B1 series B2), pull-up (A1 || A2) series (B1 || B2). OAI21: pull-down (A1 || A2) series B1, pull-up (A1 series A2) || B1. No layout parasitics and no junction areas (none given: the models' defaults); the kit cells (their spice netlists, which carry none either) run in the same decks. So the figures compare sizes, not drawn cells.
 Leakage: operating point, gmin 1e-15 S; power = |I(VPWR and VPB)| x VDD in pW; every input state (NAND2 4, AOI22 16, OAI21 8), Y checked at its logic level; mean / least / greatest over the states. Corners: ffhot (ff 1.95 V 125 C), tt 1.80 V 125 C, tt (1.80 V 27 C).
 Delays: at the spec's Verilog delay point (input slew 0.2 ns 20%-80%, load 10 fF), 50% to 50%, every arc (each input and each setting of the other inputs under which Y follows it), the input rising and falling; worst rise / worst fall = the greatest Y-rise / Y-fall delay over the arcs. tt (1.80 V 27 C); ss (1.60 V -40 C) for stage 2, reported only.
@@ -95,7 +95,7 @@ nfet L points 0.15, 0.18, 0.25 um (the nfet's model bin edges 0.15 / 0.18 / 0.25
 
 ## Stage 2: each gate's widths at each nfet L with its pfet L
 
-nfet W 0.42, 0.52, 0.64, 0.75, 0.84 um, pfet W 0.42, 0.52, 0.64, 0.84, 1, 1.26 um. The leakage does not grow with W here: the models' parameters are binned in W as in L. NAND2 at pfet W 1.26 um: mean ffhot leakage 12.8 pW at nfet W 0.42, 120 pW at nfet W 0.52, 40 pW at nfet W 0.64, 24.2 pW at nfet W 0.75, 17.2 pW at nfet W 0.84 um; at nfet W 0.84 um its least state (the pull-up off) 4.5, 4.5, 4.5, 4.5, 4.5, 4.5 pW at pfet W 0.42, 0.52, 0.64, 0.84, 1, 1.26 um. So the least leaking points lie at or near the wide end of the sweep, and the ratio decides where a wide device's drain slows the other edge.
+nfet W 0.42, 0.52, 0.64, 0.75, 0.84 um, pfet W 0.42, 0.52, 0.64, 0.84, 1, 1.26 um. The leakage does not grow with W here: the models' parameters are binned in W as in L. NAND2 at these lengths: mean ffhot leakage of the states with the pull-down off (pfet W 1.26 um) 15, 158, 51.3, 30.2, 20.9 pW at nfet W 0.42, 0.52, 0.64, 0.75, 0.84 um; of the state with the pull-up off (nfet W 0.42 um) 28.5, 26.1, 14, 8.36, 7.56, 6.17 pW at pfet W 0.42, 0.52, 0.64, 0.84, 1, 1.26 um. The least leaking widths are where the bins put them (not always the narrowest); the ratio then decides among them.
 
 ### nfet L 0.15 um, pfet L 0.18 um
 

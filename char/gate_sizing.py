@@ -58,8 +58,10 @@ from char.run import CharError, echo_lines, run_parallel
 
 NL_POINTS = [0.15, 0.18, 0.25]
 PL_POINTS = [0.15, 0.18, 0.25, 0.30, 0.35, 0.50]
-NW_POINTS = [0.42, 0.52, 0.64, 0.75, 0.84]
-PW_POINTS = [0.42, 0.52, 0.64, 0.84, 1.0, 1.26]
+NW_GRID = [0.42, 0.52, 0.64, 0.75, 0.84]
+PW_GRID = [0.42, 0.52, 0.64, 0.84, 1.0, 1.26]
+# the width points simulated: the grid's points up to spec devices.gate_sizing.w_max_nfet / w_max_pfet, the widths
+# the gates' layout template draws in one finger (grid(sp))
 REF_W = {"nfet": 0.64, "pfet": 1.0}       # stage 1's fixed widths: the sweep points nearest the kit cells' widths
                                           # (nfets 0.65 um, pfets 1.0 um; o21ai_1's B1 pfet 0.7 um)
 LEAK_RUNS = [("ffhot", "ffhot", None), ("tt125", "tt", 125), ("tt27", "tt", None)]
@@ -403,8 +405,24 @@ def full1(lpts):
     return [(a, b, REF_W["nfet"], REF_W["pfet"]) for a, b in lpts]
 
 
-def wpoints(ln, lp):
-    return [(ln, lp, wn, wp) for wn in NW_POINTS for wp in PW_POINTS]
+def grid(sp):
+    """(nfet W points, pfet W points): the grid's points up to the spec's one-finger limits
+    (devices.gate_sizing.w_max_nfet, w_max_pfet). A limit that leaves out stage 1's fixed width fails."""
+    gz = sp["devices"]["gate_sizing"]
+    out = []
+    for typ, g in (("nfet", NW_GRID), ("pfet", PW_GRID)):
+        lim = gz[f"w_max_{typ}"]
+        pts = [w for w in g if w <= lim + 1e-9]
+        if REF_W[typ] not in pts:
+            raise ChoiceError(f"spec devices.gate_sizing.w_max_{typ} = {lim:g} um leaves out stage 1's {typ} W "
+                              f"{REF_W[typ]:g} um (grid {', '.join(f'{w:g}' for w in g)} um)")
+        out.append(pts)
+    return tuple(out)
+
+
+def wpoints(sp, ln, lp):
+    nw, pw = grid(sp)
+    return [(ln, lp, wn, wp) for wn in nw for wp in pw]
 
 
 # ---------------------------------------------------------------- the choice
@@ -606,9 +624,16 @@ def report(sp, r1, r2, cands, psums, ln, per, cmd, secs, jobs, nruns):
         r.append(f"- nfet L {a:g} um: pfet L {cands[a]:g} um. Summed leakage x worst delay (pW ns): " +
                  ", ".join(f"{b:g} -> {psums[a][b]:.4g}" for b in PL_POINTS) + ".")
     r += ["", "## Stage 2: each gate's widths at each nfet L with its pfet L", "",
-          "nfet W " + ", ".join(f"{w:g}" for w in NW_POINTS) + " um, pfet W " + ", ".join(f"{w:g}" for w in PW_POINTS)
-          + " um. The leakage does not grow with W here: the models' parameters are binned in W as in L. " +
-          bins_note(r2, ln, lp), ""]
+          "nfet W " + ", ".join(f"{w:g}" for w in grid(sp)[0]) + " um, pfet W " + ", ".join(f"{w:g}" for w in grid(sp)[1])
+          + f" um: the grid's points up to the spec's one-finger limits (devices.gate_sizing.w_max_nfet "
+          f"{sp['devices']['gate_sizing']['w_max_nfet']:g} um, w_max_pfet {sp['devices']['gate_sizing']['w_max_pfet']:g}"
+          " um; grid nfet " + ", ".join(f"{w:g}" for w in NW_GRID) + " um, pfet " + ", ".join(f"{w:g}" for w in PW_GRID)
+          + " um). Why the limits: the gates' layout template draws each device in one finger with the input poly "
+          "contacts between the n and p rows, under the p diffusion; the drawn NAND2, AOI22 and OAI21 refuse a pfet "
+          "wider than about 1.0 um (NAND2 at 1.05 um: licon.9 and psdm.5a; OAI21 above 1.06 um: too close to the "
+          "input contacts) and an nfet wider than 0.96 um (too close to the nwell); folded (two-finger) devices are "
+          "not drawn. The leakage does not grow with W here: the models' parameters are binned in W as in L. " +
+          bins_note(sp, r2, ln, lp), ""]
     for a in NL_POINTS:
         b = cands[a]
         r += [f"### nfet L {a:g} um, pfet L {b:g} um" + (" (chosen)" if a == ln else ""), ""]
@@ -631,6 +656,7 @@ def report(sp, r1, r2, cands, psums, ln, per, cmd, secs, jobs, nruns):
     g = sp["devices"]["gates"]
     gw = sp["devices"]["gate_widths"]
     widths = per[ln]["widths"]
+    nw, pw = grid(sp)
     r.append(f"- Lengths: nfet {ln:g} um, pfet {lp:g} um; the spec's devices.gates: l_nfet {g['l_nfet']:g}, l_pfet "
              f"{g['l_pfet']:g} ({'equal to' if _same_l(sp, ln, lp) else 'NOT equal to'} the choice).")
     for c in gates:
@@ -649,10 +675,10 @@ def report(sp, r1, r2, cands, psums, ln, per, cmd, secs, jobs, nruns):
           "- The pfet L is chosen at stage 1's fixed widths, per nfet L; other pfet lengths are not simulated at "
           "the stage-2 widths.",
           "- Cell area: wider devices make a wider cell; the study does not weigh area.",
-          f"- Widths past the sweep: the chosen pfet W lies at the sweep's greatest point, {PW_POINTS[-1]:g} um, "
-          "for " + ", ".join(GATES[c][0] for c in gates if widths[c]["w"][1] == PW_POINTS[-1]) +
-          "; wider pull-ups are not simulated." if any(widths[c]["w"][1] == PW_POINTS[-1] for c in gates) else
-          "- Widths past the sweep are not simulated.", ""]
+          f"- Widths past the one-finger limits (nfet {nw[-1]:g} um, pfet {pw[-1]:g} um) and folded (two-finger) "
+          "devices are not simulated; the chosen widths at a limit: " + (", ".join(
+              f"{GATES[c][0]} {t}" for c in gates for t, i, lim in (("nfet", 0, nw[-1]), ("pfet", 1, pw[-1]))
+              if widths[c]["w"][i] == lim) or "none") + ".", ""]
     return "\n".join(r)
 
 
@@ -669,15 +695,14 @@ def gate_table(sp, r2, c, ln, lp, ch, ratio):
          "| nfet W | pfet W | ffhot mean / least / greatest (pW) | tt 125 C (pW) | tt 27 C (pW) | "
          "tt worst rise / fall (ns) | ratio to kit rise / fall | ss worst rise / fall (ns) |",
          "|---|---|---|---|---|---|---|---|"]
-    for wn in NW_POINTS:
-        for wp in PW_POINTS:
-            p = (ln, lp, wn, wp)
-            cells = [" / ".join(_g(x) for x in r2[("leak", c, n)][p][:3]) for n, _, _ in LEAK_RUNS]
-            d, s = r2[("delay", c, "tt")][p], r2[("delay", c, "ss")][p]
-            ra = (d["rise"] / kt["tt"]["rise"], d["fall"] / kt["tt"]["fall"])
-            mark = " **(chosen)**" if (wn, wp) == ch["w"] else ""
-            r.append(f"| {wn:g} | {wp:g}{mark} | " + " | ".join(cells) + f" | {_g(d['rise'])} / {_g(d['fall'])}"
-                     f" | {ra[0]:.2f} / {ra[1]:.2f} | {_g(s['rise'])} / {_g(s['fall'])} |")
+    for p in wpoints(sp, ln, lp):
+        wn, wp = p[2], p[3]
+        cells = [" / ".join(_g(x) for x in r2[("leak", c, n)][p][:3]) for n, _, _ in LEAK_RUNS]
+        d, s = r2[("delay", c, "tt")][p], r2[("delay", c, "ss")][p]
+        ra = (d["rise"] / kt["tt"]["rise"], d["fall"] / kt["tt"]["fall"])
+        mark = " **(chosen)**" if (wn, wp) == ch["w"] else ""
+        r.append(f"| {wn:g} | {wp:g}{mark} | " + " | ".join(cells) + f" | {_g(d['rise'])} / {_g(d['fall'])}"
+                 f" | {ra[0]:.2f} / {ra[1]:.2f} | {_g(s['rise'])} / {_g(s['fall'])} |")
     lk = {(q[2], q[3]): v[0] for q, v in r2[("leak", c, CHOICE_LEAK)].items() if q != ("kit",) and q[:2] == (ln, lp)}
     dt = {(q[2], q[3]): v for q, v in r2[("delay", c, DELAY_CORNER)].items() if q != ("kit",) and q[:2] == (ln, lp)}
     rt = {q: max(ratios(dt[q], kt["tt"], f"widths {_fmt(q)}")) for q in dt}
@@ -709,11 +734,11 @@ def gate_table(sp, r2, c, ln, lp, ch, ratio):
     return r
 
 
-def bins_note(r2, ln, lp):
+def bins_note(sp, r2, ln, lp):
     """What the NAND2's stage-2 table shows of the leakage against W (figures from the run)."""
     c = "llsc__nand2_1"
     t = r2[("leak", c, CHOICE_LEAK)]
-    wn, wp = NW_POINTS, PW_POINTS
+    wn, wp = grid(sp)
     down = {w: t[(ln, lp, w, wp[-1])][3] for w in wn}
     up = {w: t[(ln, lp, wn[0], w)][4] for w in wp}
     return (f"NAND2 at these lengths: mean ffhot leakage of the states with the pull-down off (pfet W {wp[-1]:g} um) "
@@ -746,6 +771,8 @@ def spec_values(sp):
     num(dv.get("gates"), "l_nfet", "devices.gates.l_nfet")
     num(dv.get("gates"), "l_pfet", "devices.gates.l_pfet")
     num(dv.get("gate_sizing"), "delay_ratio", "devices.gate_sizing.delay_ratio")
+    num(dv.get("gate_sizing"), "w_max_nfet", "devices.gate_sizing.w_max_nfet")
+    num(dv.get("gate_sizing"), "w_max_pfet", "devices.gate_sizing.w_max_pfet")
     for c in GATES:
         if c not in sp.get("cells", {}):
             raise netlist.NetlistError(f"spec file {where} has no cell {c}")
@@ -786,9 +813,9 @@ def pfet_per_nfet(r1):
     return cands, psums
 
 
-def widths_of(res, c, ln, lp, ratio):
-    """The width rule for gate c at (ln, lp) on the figures of res."""
-    pts = [(wn, wp) for wn in NW_POINTS for wp in PW_POINTS]
+def widths_of(sp, res, c, ln, lp, ratio):
+    """The width rule for gate c at (ln, lp) on the figures of res, over the width points of grid(sp)."""
+    pts = [(q[2], q[3]) for q in wpoints(sp, ln, lp)]
     leak = {(p[2], p[3]): v for p, v in _mean(res[("leak", c, CHOICE_LEAK)]).items()
             if p != ("kit",) and p[:2] == (ln, lp)}
     delay = {(p[2], p[3]): v for p, v in res[("delay", c, DELAY_CORNER)].items()
@@ -798,12 +825,12 @@ def widths_of(res, c, ln, lp, ratio):
     return {"w": w, "met": met, "info": info, "leak": leak[w]}
 
 
-def joint(res, cands, ratio, nl=None):
+def joint(sp, res, cands, ratio, nl=None):
     """Per nfet L of nl (default all): each gate's widths at (nfet L, its pfet L); then the nfet L choice.
     Returns (ln, {nfet L: {"lp", "widths", "sum", "unmet"}})."""
     per = {}
     for a in list(nl or NL_POINTS):
-        ws = {c: widths_of(res, c, a, cands[a], ratio) for c in GATES}
+        ws = {c: widths_of(sp, res, c, a, cands[a], ratio) for c in GATES}
         per[a] = {"lp": cands[a], "widths": ws, "sum": sum(w["leak"] for w in ws.values()),
                   "unmet": sum(not w["met"] for w in ws.values())}
     ln = choose_nfet_joint({a: v["sum"] for a, v in per.items()}, {a: v["unmet"] for a, v in per.items()},
@@ -811,11 +838,11 @@ def joint(res, cands, ratio, nl=None):
     return ln, per
 
 
-def stage2_want(cands, corners, leak_runs):
+def stage2_want(sp, cands, corners, leak_runs):
     """One run per gate, nfet L (with its pfet L) and corner, the kit cell in each (its figures are the same)."""
     want = []
     for a in NL_POINTS:
-        pts = wpoints(a, cands[a]) + [("kit",)]
+        pts = wpoints(sp, a, cands[a]) + [("kit",)]
         want += [("leak", c, n, pts) for c in GATES for n in leak_runs]
         want += [("delay", c, cn, pts) for c in GATES for cn in corners]
     return want
@@ -834,6 +861,7 @@ def main(argv=None):
             raise CharError(f"--jobs {a.jobs}: 1 to 3 parallel runs")
         sp = netlist.spec()
         spec_values(sp)
+        grid(sp)
         ratio = sp["devices"]["gate_sizing"]["delay_ratio"]
         g = sp["devices"]["gates"]
         t0 = time.monotonic()
@@ -844,10 +872,10 @@ def main(argv=None):
             r1, n1 = stage1(sp, a.jobs)
             fig.write_text(repr({"stage1": r1}))
             cands, psums = pfet_per_nfet(r1)
-            want = stage2_want(cands, REPORT_CORNERS, [n for n, _, _ in LEAK_RUNS])
+            want = stage2_want(sp, cands, REPORT_CORNERS, [n for n, _, _ in LEAK_RUNS])
             r2 = run_points(sp, want, a.jobs, tag="stage2")
             fig.write_text(repr({"stage1": r1, "stage2": r2}))
-            ln, per = joint(r2, cands, ratio)
+            ln, per = joint(sp, r2, cands, ratio)
             secs = time.monotonic() - t0
             if a.report:
                 Path(a.report).write_text(report(sp, r1, r2, cands, psums, ln, per, cmd, secs, a.jobs,
@@ -895,46 +923,46 @@ def check_run(sp, jobs, ratio):
         raise ChoiceError(f"spec gates l_nfet={g['l_nfet']} l_pfet={g['l_pfet']} differ from the study's choice: "
                           "the pfet L of least summed leakage x delay at each nfet L is " +
                           ", ".join(f"{cands[a]:g} at {a:g}" for a in NL_POINTS))
-    r = run_points(sp, stage2_want(cands, [], [CHOICE_LEAK]), jobs, tag="stage2_check")
+    r = run_points(sp, stage2_want(sp, cands, [], [CHOICE_LEAK]), jobs, tag="stage2_check")
     lk = {c: _mean(r[("leak", c, CHOICE_LEAK)]) for c in GATES}
     refs = [lk[c].get((s_ln, cands[s_ln], gw[c]["nfet"], gw[c]["pfet"])) for c in GATES]
     total = sum(refs) if None not in refs else math.inf
     slack = (1 + TIE_REL) ** 2
     need = {}
     for c, ref in zip(GATES, refs):
-        need[c] = [p for p in wpoints(s_ln, cands[s_ln]) if ref is None or lk[c][p] <= ref * slack]
+        need[c] = [p for p in wpoints(sp, s_ln, cands[s_ln]) if ref is None or lk[c][p] <= ref * slack]
     for a in NL_POINTS:
         if a == s_ln:
             continue
-        least = {c: min(lk[c][p] for p in wpoints(a, cands[a])) for c in GATES}
+        least = {c: min(lk[c][p] for p in wpoints(sp, a, cands[a])) for c in GATES}
         for c in GATES:
             bound = (total * slack - sum(least[o] for o in GATES if o != c)) * (1 + TIE_REL)
-            need[c] += [p for p in wpoints(a, cands[a]) if lk[c][p] <= bound]
+            need[c] += [p for p in wpoints(sp, a, cands[a]) if lk[c][p] <= bound]
     r.update(run_points(sp, [("delay", c, DELAY_CORNER, need[c] + [("kit",)]) for c in GATES], jobs,
                         tag="stage2_check_delay"))
     try:
-        joint(r, cands, ratio, [s_ln])
+        joint(sp, r, cands, ratio, [s_ln])
         spec_ok = True
     except ChoiceError as e:
         if "no tt delays" not in str(e):
             raise
         spec_ok = False
-    if spec_ok and joint(r, cands, ratio, [s_ln])[1][s_ln]["unmet"] == 0:
+    if spec_ok and joint(sp, r, cands, ratio, [s_ln])[1][s_ln]["unmet"] == 0:
         kept = [s_ln]
         for a in NL_POINTS:
             if a == s_ln:
                 continue
             try:
-                joint(r, cands, ratio, [a])
+                joint(sp, r, cands, ratio, [a])
                 kept.append(a)
             except ChoiceError as e:
                 if "no tt delays" not in str(e):
                     raise
-        return joint(r, cands, ratio, kept)
+        return joint(sp, r, cands, ratio, kept)
     # not decided from those points: every point's delays
-    want = stage2_want(cands, [DELAY_CORNER], [])
+    want = stage2_want(sp, cands, [DELAY_CORNER], [])
     r.update(run_points(sp, want, jobs, tag="stage2_check_all"))
-    return joint(r, cands, ratio)
+    return joint(sp, r, cands, ratio)
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ from char.run import CharError
 
 NL, PL = gs.NL_POINTS, gs.PL_POINTS
 GATES = list(gs.GATES)
-WPTS = [(wn, wp) for wn in gs.NW_POINTS for wp in gs.PW_POINTS]
+WPTS = [(wn, wp) for wn in gs.NW_GRID for wp in gs.PW_GRID]
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -434,12 +434,12 @@ def fake_model(ln_best=0.18, lp_best=0.30, w_best=None, off=None):
     return run_points, calls
 
 
-def _spec_with(monkeypatch, gates=None, widths=None, drop=None):
+def _spec_with(monkeypatch, gates=None, widths=None, drop=None, limits=None):
     import char.netlist as nl
     sp = copy.deepcopy(nl.spec())
     sp["devices"]["gates"] = dict(gates or {"l_nfet": 0.18, "l_pfet": 0.30})
     sp["devices"]["gate_widths"] = {c: {"nfet": 0.52, "pfet": 0.84} for c in GATES}
-    sp["devices"].setdefault("gate_sizing", {"delay_ratio": 1.5})["delay_ratio"] = 1.5
+    sp["devices"]["gate_sizing"] = {"delay_ratio": 1.5, "w_max_nfet": 0.84, "w_max_pfet": 1.0, **(limits or {})}
     for c, w in (widths or {}).items():
         sp["devices"]["gate_widths"][c] = w
     if drop:
@@ -509,7 +509,9 @@ def test_gate_fails_next_to_the_widths(monkeypatch, capsys, cell, w):
 
 @pytest.mark.parametrize("drop", [("devices", "gates"), ("devices", "gates", "l_pfet"), ("devices", "gate_widths"),
                                   ("devices", "gate_widths", "llsc__a22oi_1"), ("devices", "gate_sizing"),
-                                  ("devices", "gate_sizing", "delay_ratio"), ("views", "verilog_delay_point")])
+                                  ("devices", "gate_sizing", "delay_ratio"),
+                                  ("devices", "gate_sizing", "w_max_nfet"), ("devices", "gate_sizing", "w_max_pfet"),
+                                  ("views", "verilog_delay_point")])
 def test_gate_fails_without_its_spec_keys(monkeypatch, capsys, drop):
     rc, lines, calls = _gate(monkeypatch, capsys, drop=drop)
     assert rc != 0 and len(lines) == 1 and lines[0].startswith("FAIL gate_sizing:") and "lacks the key" in lines[0]
@@ -695,3 +697,75 @@ def test_spec_page_states_the_spec_values():
         w = sp["devices"]["gate_widths"][c]
         name = gs.GATES[c][0]
         assert re.search(rf"{name}\s+(nfet\s+)?{w['nfet']:g} /\s+(pfet\s+)?{w['pfet']:g} um", sec), (c, w)
+
+
+# ---------------------------------------------------------------- the width grid: one-finger limits
+
+
+def test_grid_holds_the_spec_one_finger_widths():
+    """The spec's limits (nfet 0.84, pfet 1.0 um): the grid's points up to them, the pfet's 1.26 um left out."""
+    import char.netlist as nl
+    sp = nl.spec()
+    nw, pw = gs.grid(sp)
+    gz = sp["devices"]["gate_sizing"]
+    assert nw == [w for w in gs.NW_GRID if w <= gz["w_max_nfet"]] and max(nw) <= gz["w_max_nfet"]
+    assert pw == [w for w in gs.PW_GRID if w <= gz["w_max_pfet"]] and max(pw) <= gz["w_max_pfet"]
+    assert 1.26 in gs.PW_GRID and 1.26 not in pw
+
+
+@pytest.mark.parametrize("typ,lim,last", [("nfet", 0.8399, 0.75), ("nfet", 0.8401, 0.84), ("nfet", 0.96, 0.84),
+                                          ("pfet", 1.2599, 1.0), ("pfet", 1.2601, 1.26), ("pfet", 1.0001, 1.0),
+                                          ("pfet", 0.9999, None), ("nfet", 0.6399, None), ("nfet", 0.6401, 0.64)])
+def test_grid_limit_just_past_each_side(monkeypatch, capsys, typ, lim, last):
+    """A limit just under a grid point leaves it out, just over keeps it; one that leaves out stage 1's fixed
+    width (pfet 1.0, nfet 0.64 um) fails before any run."""
+    sp = _spec_with(monkeypatch, limits={f"w_max_{typ}": lim})
+    if last is None:
+        with pytest.raises(gs.ChoiceError, match=f"w_max_{typ}"):
+            gs.grid(sp)
+        rc, lines, calls = _gate(monkeypatch, capsys, limits={f"w_max_{typ}": lim})
+        assert rc != 0 and lines[0].startswith("FAIL gate_sizing:") and f"w_max_{typ}" in lines[0], lines
+        assert not calls
+    else:
+        assert gs.grid(sp)[0 if typ == "nfet" else 1][-1] == last
+
+
+@pytest.mark.parametrize("argv", [("--check",), ("--report", "REP")])
+def test_no_point_past_the_limits_is_simulated(monkeypatch, capsys, tmp_path, argv):
+    """Neither the check nor the full run asks for a width past the spec's limits (nor at a smaller limit)."""
+    _spec_with(monkeypatch, limits={"w_max_nfet": 0.75, "w_max_pfet": 1.0})
+    fake, _ = fake_model()
+    seen = []
+
+    def rec(sp, want, jobs=3, tag="run"):
+        seen.extend(p for _, _, _, pts in want for p in pts if p != ("kit",))
+        return fake(sp, want, jobs, tag)
+    monkeypatch.setattr(gs, "run_points", rec)
+    monkeypatch.setattr(gs, "ROOT", tmp_path)
+    argv = [str(tmp_path / "r.md") if a == "REP" else a for a in argv]
+    assert gs.main(argv) == 0, capsys.readouterr().out
+    assert seen and max(p[2] for p in seen) == 0.75 and max(p[3] for p in seen) == 1.0
+
+
+@pytest.mark.parametrize("w", [(0.52, 1.26), (0.96, 0.84)])
+def test_gate_fails_on_widths_past_the_limits(monkeypatch, capsys, w):
+    """A spec width past the one-finger limit is never the choice: FAIL."""
+    rc, lines, _ = _gate(monkeypatch, capsys, widths={"llsc__nand2_1": {"nfet": w[0], "pfet": w[1]}})
+    assert rc != 0 and lines[0].startswith("FAIL gate_sizing: spec gate_widths differ"), lines
+
+
+def test_gate_fails_on_garbled_limit(monkeypatch, capsys):
+    rc, lines, calls = _gate(monkeypatch, capsys, limits={"w_max_pfet": "1.0"})
+    assert rc != 0 and lines[0].startswith("FAIL gate_sizing:") and "w_max_pfet" in lines[0] and not calls
+
+
+def test_spec_widths_within_the_limits():
+    """The spec's chosen widths lie within its own one-finger limits, and the report states those limits."""
+    import char.netlist as nl
+    sp = nl.spec()
+    gz = sp["devices"]["gate_sizing"]
+    for c in GATES:
+        w = sp["devices"]["gate_widths"][c]
+        assert w["nfet"] <= gz["w_max_nfet"] and w["pfet"] <= gz["w_max_pfet"], c
+    assert (f"devices.gate_sizing.w_max_nfet {gz['w_max_nfet']:g} um, w_max_pfet {gz['w_max_pfet']:g} um"
+            in REPORT.read_text())

@@ -28,6 +28,11 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
 - full corner set behind a make target: only tt, ss and ffhot exist.
 - min and max RC corners: only one RC corner (nominal) exists, for cells (Magic's sky130A extraction style)
   and for the block (the sky130hs platform's setRC.tcl).
+- folded (two-finger) devices in the logic gates: not drawn. The gates' sizing study sweeps only widths the
+  template draws in one finger (nfet W up to 0.84 um, pfet W up to 1.0 um), and there AOI22 and OAI21 reach no
+  better than 1.521 and 1.525 times the kit cells' delays at nfet L 0.18 um, so the rule takes nfet L 0.15 um:
+  the three gates leak 274 pW in sum (mean at ffhot) against 49.0 pW for the 0.18 um point's widths (the gates'
+  sizing report, `make gate-sizing` of 2026-12-18 04:17 UTC).
 
 ## Figures not reached
 - The strong latch's output driver (4 fingers of 0.42 um at L 0.18 um, the fastest of 1 to 4 fingers) is not

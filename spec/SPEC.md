@@ -69,17 +69,26 @@ macro" (cited by paragraph).
   gates of mean ffhot leakage times worst tt delay, at fixed widths (nfet 0.64 um, pfet 1.0 um: the latch's
   pfet rule); (2) at each nfet L with its pfet L, each gate's widths: the least mean ffhot leakage among the
   widths whose worst tt rise and worst tt fall at the Verilog delay point are each at most
-  `devices.gate_sizing.delay_ratio` = 1.5 times the nearest kit cell's, simulated in the same bench; (3) the
-  nfet L whose gates' chosen widths leak least in sum. The nfet L is chosen with the widths, not at fixed widths
-  as the latch's was: the models are binned in W as in L, and the nfet L of least leakage changes with W (at
-  0.64 um wide 0.25 um leaks least, at 0.42 um 0.18 um). Chosen: nfet L = 0.18 um with hvt pfet L = 0.25 um
-  (summed 59.9 pW, against 81.3 pW at nfet L 0.25 um and 270 pW at 0.15 um); NAND2 nfet 0.42 / pfet 1.26 um
-  (12.8 pW against the kit nand2_1's 979 pW; fall 1.47 times the kit's), AOI22 0.84 / 1.26 um (25.8 against
-  1230 pW; rise 1.46 times), OAI21 0.84 / 1.26 um (21.4 against 942 pW; rise 1.43 times). The request asks
-  the gates for hvt pull-ups and stretches L for the latches only ("Size the latches with pfet_01v8_hvt and
-  nfet_01v8 at stretched L, and the gates with pfet_01v8_hvt pull-ups", the design request's second
-  paragraph); on SKY130 the gates' nfets take 0.18 um (1.2 times minimum, below the 1.5 to 2 times stretch, as
-  the latches' nfets) and their hvt pfets 0.25 um (1.67 times, inside it).
+  `devices.gate_sizing.delay_ratio` = 1.5 times the nearest kit cell's, simulated in the same bench; when none
+  is, the fastest, listed as not reached; (3) the nfet L whose gates have fewest widths outside the ratio, then
+  whose gates' chosen widths leak least in sum. The nfet L is chosen with the widths, not at fixed widths as the
+  latch's was: the models are binned in W as in L, and the nfet L of least leakage changes with W (at 0.64 um
+  wide 0.25 um leaks least, at 0.42 um 0.18 um). The widths swept are only those the gates' layout template
+  draws in one finger: nfet W up to `devices.gate_sizing.w_max_nfet` = 0.84 um and pfet W up to
+  `devices.gate_sizing.w_max_pfet` = 1.0 um (grid nfet 0.42 to 0.84 um, pfet 0.42 to 1.0 um; the grid's
+  1.26 um pfet point is left out). The template puts the input poly contacts between the n and p rows, under
+  the p diffusion: the drawn NAND2 refuses a 1.05 um pfet (licon.9, psdm.5a), the drawn OAI21 a pfet above
+  1.06 um (too close to the input contacts), and an nfet above 0.96 um comes too close to the nwell; folded
+  (two-finger) devices are not drawn. Chosen: nfet L = 0.15 um with hvt pfet L = 0.18 um; NAND2 nfet 0.52 /
+  pfet 0.84 um (72.8 pW mean at ffhot against the kit nand2_1's 979 pW; greater delay ratio 1.18), AOI22
+  0.52 / 0.84 um (108 pW against 1230 pW; 1.23), OAI21 0.52 / 0.84 um (92.3 pW against 942 pW; 1.25); summed
+  274 pW. At nfet L 0.18 um (hvt pfet 0.25 um) the gates would leak 49.0 pW in sum, but AOI22 and OAI21 reach
+  no better than 1.521 and 1.525 times the kit's delays with a one-finger pfet of at most 1.0 um, so the rule's
+  first term (fewest gates outside the ratio) takes 0.15 um (`make gate-sizing`, 2026-12-18 04:17 UTC; the
+  gates' sizing report).
+  The request asks the gates for hvt pull-ups and stretches L for the latches only ("Size the latches with
+  pfet_01v8_hvt and nfet_01v8 at stretched L, and the gates with pfet_01v8_hvt pull-ups", the design request's
+  second paragraph); the gates' lengths are the minimum (nfet) and 1.2 times it (hvt pfet).
 - Any device longer than 0.18 um is at least 0.42 um wide (Magic extracts narrower long devices as
   `special_` devices whose models stop at L = 0.18 um).
 

@@ -39,8 +39,10 @@ A missing or garbled figure, or a second-best within TIE_REL of the best: undeci
 Usage:  python -m char.gate_sizing [--report reports/gate_sizing.md] [--check] [--jobs N]
   --check  (without --report) runs only what the choice needs (check_run): stage 1 at ffhot and tt; the ffhot
            leakage of every width point at each nfet L with its pfet L; the kit cells' tt delays and the tt delays
-           of the width points that could change the verdict (every point's when the spec's are not decided from
-           those). Fails unless spec devices.gates and devices.gate_widths equal the choice.
+           of the width points that could change the verdict. Spec widths off the width points fail before any
+           run; a spec width outside the ratio fails as soon as the points run show it is not the choice (fail_fast);
+           every point's delays run only when the spec's lengths hold a gate outside the ratio and no other nfet L is
+           known to hold fewer. Fails unless spec devices.gates and devices.gate_widths equal the choice.
 Prints one line starting PASS or FAIL; nonzero exit on failure.
 """
 import argparse
@@ -907,15 +909,27 @@ def main(argv=None):
 
 
 def check_run(sp, jobs, ratio):
-    """--check: the choice from the runs it needs. Stage 1 at ffhot and tt (the pfet L at each nfet L); the
-    ffhot leakage of every width point at each (nfet L, its pfet L) and the kit cells' tt delays; the tt delays
-    of the width points whose leakage is at most (1 + TIE_REL)^2 times the spec's point's (the spec's nfet L)
-    or could still give another nfet L a summed leakage within that of the spec's sum (each other nfet L: a
-    gate's points up to that sum less the other gates' least leakage there, plus TIE_REL). When the spec's
-    point is not decided from those (its widths are not the choice's neighbourhood, or a gate meets no ratio),
-    every point's delays. Returns joint()'s (ln, per); an nfet L left out is one whose sum cannot come within
-    TIE_REL of the spec's nfet L's (or has a gate with no width within the ratio while the spec's has none)."""
+    """--check: the choice from the runs it needs. Spec widths that are no point of grid(sp) fail before any run.
+    Stage 1 at ffhot and tt (the pfet L at each nfet L); the ffhot leakage of every width point at each (nfet L,
+    its pfet L) and the kit cells' tt delays; the tt delays of the width points whose leakage is at most
+    (1 + TIE_REL)^2 times the spec's point's (the spec's nfet L) or could still give another nfet L a summed
+    leakage within that of the spec's sum (each other nfet L: a gate's points up to that sum less the other gates'
+    least leakage there, plus TIE_REL). When the spec's point is not decided from those (a spec width outside the
+    ratio): the simulated points fail it when one of that gate's points at the spec's lengths is within the ratio;
+    else that gate's other points at the spec's lengths run, and fail it the same way. Left with gates outside
+    the ratio at the spec's lengths (a choice that would be listed as not reached), another nfet L with fewer
+    gates known to have a point within the ratio (its points simulated so far and stage 1's) fails the spec's
+    lengths; only when none does, every point's delays run. Returns joint()'s (ln, per); an nfet L left out is
+    one whose sum cannot come within TIE_REL of the spec's nfet L's (or has a gate with no width within the ratio
+    while the spec's has none)."""
     g, gw = sp["devices"]["gates"], sp["devices"]["gate_widths"]
+    nw, pw = grid(sp)
+    off = [c for c in GATES if not any(abs(gw[c]["nfet"] - a) < 1e-9 for a in nw) or
+           not any(abs(gw[c]["pfet"] - b) < 1e-9 for b in pw)]
+    if off:
+        raise ChoiceError("spec gate_widths differ from the study's choice: " + "; ".join(
+            f"{c} nfet={gw[c]['nfet']} pfet={gw[c]['pfet']} is no width point of the study (nfet "
+            f"{', '.join(f'{w:g}' for w in nw)}; pfet {', '.join(f'{w:g}' for w in pw)} um)" for c in off))
     r1, _ = stage1(sp, jobs, full=False)
     cands, _ = pfet_per_nfet(r1)
     s_ln = next((a for a in NL_POINTS if abs(a - g["l_nfet"]) < 1e-9), None)
@@ -959,10 +973,64 @@ def check_run(sp, jobs, ratio):
                 if "no tt delays" not in str(e):
                     raise
         return joint(sp, r, cands, ratio, kept)
+    unmet = fail_fast(sp, r, r1, cands, s_ln, ratio, jobs)
     # not decided from those points: every point's delays
     want = stage2_want(sp, cands, [DELAY_CORNER], [])
     r.update(run_points(sp, want, jobs, tag="stage2_check_all"))
-    return joint(sp, r, cands, ratio)
+    ln, per = joint(sp, r, cands, ratio)
+    if per[s_ln]["unmet"] != unmet:
+        raise ChoiceError(f"gates outside the ratio at the spec's lengths: {per[s_ln]['unmet']} on every point, "
+                          f"{unmet} before")
+    return ln, per
+
+
+def _within(r, c, p, ratio, kit):
+    d = r.get(("delay", c, DELAY_CORNER), {}).get(p)
+    return d is not None and max(ratios(d, kit, f"{c} widths {_fmt(p)}")) <= ratio
+
+
+def fail_fast(sp, r, r1, cands, s_ln, ratio, jobs):
+    """check_run's spec point at s_ln not decided from the points simulated (a spec width outside the ratio).
+    Fails (ChoiceError) when a gate whose spec widths lie outside the ratio has a point within it at the spec's
+    lengths (first among the points simulated, then after that gate's other points there run); then, the spec's
+    lengths having u gates outside the ratio, when another nfet L has fewer than u gates without a point known
+    to be within the ratio (its points simulated so far, and stage 1's point of r1). Returns u when not decided:
+    the caller runs every point. Adds the runs to r."""
+    g, gw = sp["devices"]["gates"], sp["devices"]["gate_widths"]
+    lp = cands[s_ln]
+    kit = {c: r[("delay", c, DELAY_CORNER)].get(("kit",)) for c in GATES}
+    spec_p = {c: (s_ln, lp, gw[c]["nfet"], gw[c]["pfet"]) for c in GATES}
+    out = [c for c in GATES if not _within(r, c, spec_p[c], ratio, kit[c])]
+
+    def shown(cs):
+        for c in cs:
+            hit = [p for p in wpoints(sp, s_ln, lp) if _within(r, c, p, ratio, kit[c])]
+            if hit:
+                raise ChoiceError(
+                    f"spec gate_widths differ from the study's choice (at the spec's lengths, nfet L {s_ln:g} pfet L "
+                    f"{lp:g} um): {c} nfet={gw[c]['nfet']} pfet={gw[c]['pfet']} lies outside the {ratio:g} times "
+                    f"ratio while widths {_fmt(hit[0][2:])} are within it")
+    shown(out)
+    rest = {c: [p for p in wpoints(sp, s_ln, lp) if p not in r[("delay", c, DELAY_CORNER)]] for c in out}
+    if any(rest.values()):
+        got = run_points(sp, [("delay", c, DELAY_CORNER, rest[c] + [("kit",)]) for c in out if rest[c]], jobs,
+                         tag="stage2_check_spec")
+        for k, v in got.items():
+            r.setdefault(k, {}).update({p: d for p, d in v.items() if p != ("kit",)})
+        shown(out)
+    u = len(out)
+    for a in NL_POINTS:
+        if a == s_ln:
+            continue
+        pts = wpoints(sp, a, cands[a]) + full1([(a, cands[a])])
+        known = [c for c in GATES if any(_within(r, c, p, ratio, kit[c]) or
+                                         _within(r1, c, p, ratio, kit[c]) for p in pts)]
+        if len(GATES) - len(known) < u:
+            raise ChoiceError(
+                f"spec gates l_nfet={g['l_nfet']} l_pfet={g['l_pfet']} differ from the study's choice: there {u} "
+                f"gate(s) have no widths within the {ratio:g} times ratio ({', '.join(out)}), at nfet L {a:g} pfet L "
+                f"{cands[a]:g} um at most {len(GATES) - len(known)}")
+    return u
 
 
 if __name__ == "__main__":

@@ -392,12 +392,13 @@ def test_topologies_compute_their_functions():
 # ---------------------------------------------------------------- the gate's verdict (in-process)
 
 
-def fake_model(ln_best=0.18, lp_best=0.30, w_best=None, off=None):
+def fake_model(ln_best=0.18, lp_best=0.30, w_best=None, off=None, slow=None):
     """Made-up figures for any point. Leakage = base(pfet L) + off(nfet L) + 10 wn + 20 wp, off least at
     ln_best (or as given); rise delay h(pfet L) / wp with h such that the summed leakage x delay at stage 1's
     widths is least at lp_best at every nfet L; fall 0.5 / wn; the kit's delays put the widths w_best[cell]
     just within 1.5 times (so each gate's widths are w_best, at every nfet L, and the nfet L is the one of
-    least off)."""
+    least off). slow: {nfet L: factor} on every width point's delays there (not the kit's)."""
+    slow = slow or {}
     w_best = w_best or {c: (0.52, 0.84) for c in GATES}
     off = off or {a: 10.0 * (1 + 0.2 * abs(NL.index(a) - NL.index(ln_best))) for a in NL}
 
@@ -420,7 +421,8 @@ def fake_model(ln_best=0.18, lp_best=0.30, w_best=None, off=None):
             return {"rise": h(lp_best) / wb[1] / 1.5 * (1 + 1e-9), "fall": 0.5 / wb[0] / 1.5 * (1 + 1e-9),
                     "arcs": {}}
         ln, lp, wn, wp = p
-        return {"rise": h(lp) / wp, "fall": 0.5 / wn, "arcs": {}}
+        k = slow.get(ln, 1.0)
+        return {"rise": k * h(lp) / wp, "fall": k * 0.5 / wn, "arcs": {}}
 
     calls = []
 
@@ -769,3 +771,62 @@ def test_spec_widths_within_the_limits():
         assert w["nfet"] <= gz["w_max_nfet"] and w["pfet"] <= gz["w_max_pfet"], c
     assert (f"devices.gate_sizing.w_max_nfet {gz['w_max_nfet']:g} um, w_max_pfet {gz['w_max_pfet']:g} um"
             in REPORT.read_text())
+
+
+# ---------------------------------------------------------------- --check: a spec point outside the ratio
+
+
+def _tags(calls):
+    return [t for t, _ in calls]
+
+
+# the kit's delays put (0.75, 0.84) just within 1.5x: the greater ratio of (wn, wp) is then 1.5 x max(0.84 / wp,
+# 0.75 / wn), least at (0.84, 1.0), 1.5 x 0.893 = 1.339, a single fastest point; (0.75, 1.0) is at 1.5
+W_FAST = {c: (0.75, 0.84) for c in GATES}
+F_EDGE = 1.5 / (1.5 * 0.75 / 0.84)     # a delay factor that puts (0.84, 1.0) on the ratio
+
+
+def test_check_fails_fast_on_lengths_with_gates_outside_the_ratio(monkeypatch, capsys):
+    """The spec's lengths at an nfet L where every gate is outside the ratio (its widths the fastest there) while
+    at another nfet L points are within it: FAIL naming the lengths, without every point's delays."""
+    rc, lines, calls = _gate(monkeypatch, capsys, gates={"l_nfet": 0.25, "l_pfet": 0.30},
+                             widths={c: {"nfet": 0.84, "pfet": 1.0} for c in GATES},
+                             model={"slow": {0.25: 2.0}, "w_best": W_FAST})
+    assert rc != 0 and lines[0].startswith("FAIL gate_sizing: spec gates l_nfet=0.25 l_pfet=0.3 differ from the "
+                                           "study's choice: there 3 gate(s) have no widths within"), lines
+    assert "stage2_check_all" not in _tags(calls), calls
+
+
+@pytest.mark.parametrize("w,edge,verdict", [((0.84, 1.0), 1.001, "pass unmet"), ((0.84, 1.0), 0.999, "pass"),
+                                            ((0.75, 1.0), 0.999, "fail fast"), ((0.75, 1.0), 1.001, "fail")])
+def test_check_outside_the_ratio_just_past_each_side(monkeypatch, capsys, w, edge, verdict):
+    """Every point's delays a factor just over (edge 1.001) or just under (0.999) the one that puts the fastest
+    point (0.84, 1.0) on the ratio, at every nfet L. Spec (0.84, 1.0): just over, no gate is within and the
+    fastest is the choice, listed as not reached (through every point's delays); just under, it is the only
+    point within, the choice at once. Spec (0.75, 1.0), outside the ratio either way: just under, (0.84, 1.0) is
+    within (and among the points first simulated) and the check fails at once; just over, it fails on every
+    point's delays (not the fastest)."""
+    rc, lines, calls = _gate(monkeypatch, capsys, widths={c: {"nfet": w[0], "pfet": w[1]} for c in GATES},
+                             model={"slow": {a: F_EDGE * edge for a in NL}, "w_best": W_FAST})
+    assert (rc == 0) == verdict.startswith("pass"), lines
+    assert ("stage2_check_all" in _tags(calls)) == (verdict in ("pass unmet", "fail")), (lines, _tags(calls))
+    if verdict == "pass unmet":
+        assert "not reached by" in lines[0], lines
+    elif verdict == "pass":
+        assert "not reached" not in lines[0], lines
+    else:
+        assert lines[0].startswith("FAIL gate_sizing: spec gate_widths differ from the study's choice: "), lines
+
+
+def test_check_fails_fast_on_widths_outside_while_another_within(monkeypatch, capsys):
+    """One gate's spec widths outside the ratio at the spec's lengths, a point within it leaking more than the
+    check first simulated: that gate's other points run, then FAIL naming it, without every point's delays."""
+    rc, lines, calls = _gate(monkeypatch, capsys, widths={"llsc__a22oi_1": {"nfet": 0.42, "pfet": 0.64}})
+    assert rc != 0 and lines[0].startswith("FAIL gate_sizing: spec gate_widths differ from the study's choice (at "
+                                           "the spec's lengths, nfet L 0.18 pfet L 0.3 um): llsc__a22oi_1"), lines
+    assert "stage2_check_all" not in _tags(calls) and "stage2_check_spec" in _tags(calls), (lines, calls)
+
+
+def test_check_fails_on_off_grid_widths_before_any_run(monkeypatch, capsys):
+    rc, lines, calls = _gate(monkeypatch, capsys, widths={"llsc__o21ai_1": {"nfet": 0.52, "pfet": 1.26}})
+    assert rc != 0 and "no width point of the study" in lines[0] and "llsc__o21ai_1" in lines[0] and not calls

@@ -60,7 +60,7 @@ cores). The other targets ran on the 8-core machine shared with other runs (load
 2026-12-18: `make views-write` 2026-12-17 21:12 UTC; `make datasheet` 2026-12-18 00:25 to 00:48 UTC; `make midpoints`
 2026-12-18 01:03 to 01:13 UTC; `make step-study` 2026-12-17 23:49 to 2026-12-18 00:07 UTC (its report was then
 written from those runs' folders with `--reuse`); `make lengths` and `make strong-sizing` 2026-12-18 before 00:45 UTC;
-`make gate-sizing` 2026-12-18 04:07 UTC.
+`make gate-sizing` 2026-12-18 04:17 UTC (its check 04:13 and 04:21 UTC).
 `.ci/run` prints the step times of every run.
 
 Long steps show that they move: `char.characterise` prints a line per finished ngspice run (`k/N corner job

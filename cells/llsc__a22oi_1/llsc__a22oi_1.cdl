@@ -5,12 +5,12 @@
 * spec/library.yaml devices.gates (l_nfet, l_pfet) and devices.gate_widths.llsc__a22oi_1 (nfet, pfet);
 * tests/test_gates_a22oi.py fails when they differ. Pin order as spec/library.yaml cells.llsc__a22oi_1.pins.
 .SUBCKT llsc__a22oi_1 A1 A2 B1 B2 VGND VNB VPB VPWR Y
-XMNA1 Y A1 NA VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.18
-XMNA2 NA A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.18
-XMNB1 Y B1 NB VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.18
-XMNB2 NB B2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.18
-XMPA1 P A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.3
-XMPA2 P A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.3
-XMPB1 Y B1 P VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.3
-XMPB2 Y B2 P VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.3
+XMNA1 Y A1 NA VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMNA2 NA A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMNB1 Y B1 NB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMNB2 NB B2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMPA1 P A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.25
+XMPA2 P A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.25
+XMPB1 Y B1 P VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.25
+XMPB2 Y B2 P VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.25
 .ENDS

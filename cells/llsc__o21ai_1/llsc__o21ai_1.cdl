@@ -5,10 +5,10 @@
 * they must equal spec/library.yaml devices.gates (l_nfet, l_pfet) and devices.gate_widths.llsc__o21ai_1
 * (nfet, pfet), which tests/test_cdl_spec_sizes.py checks. Pin order as the spec's cells.llsc__o21ai_1.pins.
 .SUBCKT llsc__o21ai_1 A1 A2 B1 VGND VNB VPB VPWR Y
-XMN1 n1 A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.18
-XMN2 n1 A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.18
-XMN3 Y B1 n1 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.18
-XMP1 Y A1 p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.3
-XMP2 p1 A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.3
-XMP3 Y B1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.3
+XMN1 n1 A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN2 n1 A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN3 Y B1 n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMP1 Y A1 p1 VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.25
+XMP2 p1 A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.25
+XMP3 Y B1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.25
 .ENDS

@@ -3,7 +3,7 @@
 * VGND (MNB1, MNB2). Pull-up: A1 || A2 from VPWR to P (MPA1, MPA2) in series with B1 || B2 from P to Y (MPB1,
 * MPB2). Pull-ups sky130_fd_pr__pfet_01v8_hvt, pull-downs sky130_fd_pr__nfet_01v8; w and l in um, the numbers of
 * spec/library.yaml devices.gates (l_nfet, l_pfet) and devices.gate_widths.llsc__a22oi_1 (nfet, pfet);
-* tests/test_gates_a22oi.py fails when they differ. Pin order as spec/library.yaml cells.llsc__a22oi_1.pins.
+* tests/test_gates_cdl.py fails when they differ. Pin order as spec/library.yaml cells.llsc__a22oi_1.pins.
 .SUBCKT llsc__a22oi_1 A1 A2 B1 B2 VGND VNB VPB VPWR Y
 XMNA1 Y A1 NA VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.18
 XMNA2 NA A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.18

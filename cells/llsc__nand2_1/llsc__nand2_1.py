@@ -7,7 +7,7 @@ from VPWR to Y. Pull-ups sky130_fd_pr__pfet_01v8_hvt (under the template's hvtp)
 sky130_fd_pr__nfet_01v8.
 
 Sizes, and why: every size is read from the specification, so that a change there rebuilds the cell without
-an edit here (the CDL states them literally; tests/test_gates_cdl_sizes.py fails when the two differ):
+an edit here (the CDL states them literally; tests/test_gates_cdl.py fails when the two differ):
   - channel lengths: devices.gates.l_nfet and devices.gates.l_pfet, the lengths the logic gates share;
   - widths: devices.gate_widths.llsc__nand2_1.nfet (both pull-downs the same) and .pfet (both pull-ups the
     same).

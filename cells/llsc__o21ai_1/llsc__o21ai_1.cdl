@@ -3,7 +3,7 @@
 * Pull-up: MP1 (A1) from Y to p1 and MP2 (A2) from p1 to VPWR in series, MP3 (B1) from Y to VPWR.
 * Pull-ups sky130_fd_pr__pfet_01v8_hvt, pull-downs sky130_fd_pr__nfet_01v8; w and l in um, stated literally:
 * they must equal spec/library.yaml devices.gates (l_nfet, l_pfet) and devices.gate_widths.llsc__o21ai_1
-* (nfet, pfet), which tests/test_cdl_spec_sizes.py checks. Pin order as the spec's cells.llsc__o21ai_1.pins.
+* (nfet, pfet), which tests/test_gates_cdl.py checks. Pin order as the spec's cells.llsc__o21ai_1.pins.
 .SUBCKT llsc__o21ai_1 A1 A2 B1 VGND VNB VPB VPWR Y
 XMN1 n1 A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.18
 XMN2 n1 A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.18

@@ -11,7 +11,7 @@ devices.gate_widths.llsc__a22oi_1.pfet. The lengths and widths are chosen at cel
 leakage-against-delay study (reports/gate_sizing.md); until it lands the spec's numbers are provisional
 (nfet L 0.18, hvt pfet L 0.30, nfet W 0.64, pfet W 0.84). The floor plan below is parametric: it is laid out
 for the spec's numbers each build, and the site count is the fewest that hold it (six sites, 2.88 um, at the
-provisional sizes). The CDL states the same numbers literally; tests/test_gates_a22oi.py fails when they
+provisional sizes). The CDL states the same numbers literally; tests/test_gates_cdl.py fails when they
 differ from the spec's.
 
 Floor plan (origin at the lower-left corner of the cell box; vertical poly gates, L along x). Four gate
@@ -40,7 +40,7 @@ Pins (li1 pin shapes, each holding an li1 x track / met1 y track crossing with a
 spare): A1, A2, B1, B2 on met1 track 4 (y 1.665), Y on met1 track 2 (y 0.925); at the provisional sizes A2 at
 x 0.72, A1 1.20, B1 1.68, B2 2.64, Y 1.68. VGND, VPWR, VPB, VNB from the
 template. The vertical plan (rows, contact height, links) is computed from the widths, with asserts where it
-no longer holds; tests/test_gates_a22oi.py builds the cell at the corners of the study's size ranges.
+no longer holds; tests/test_gates_layout_corners.py builds the cell at the corners of the study's size ranges.
 """
 from __future__ import annotations
 

@@ -1,5 +1,6 @@
-"""Characteriser (char.characterise): input failures (fast) and consistency of the measured JSON that
-`python -m char.characterise --cell <cell>` wrote into build/char (a missing JSON is a failure).
+"""Characteriser (char.characterise): input failures (fast), consistency of the measured JSON that
+`python -m char.characterise --cell <cell>` wrote into build/char (a missing JSON is a failure), and the delay
+plan of a combinational cell (the AOI22 and the buffer; needs build/pex of both, make pex).
 Run time: about 15 s (no characterisation is run here)."""
 import json
 
@@ -132,3 +133,41 @@ def test_buffer_json():
         d = load("llsc__buf_2", c)["results"]
         assert set(d) == {"delay_A_X", "pin_capacitance", "leakage"}
         assert d["delay_A_X"]["timing_sense"] == "positive_unate"
+
+
+@pytest.mark.parametrize("cell", ["llsc__a22oi_1", "llsc__buf_2"])
+def test_combinational_delay_points_start_from_their_operating_points(cell):
+    """The characteriser's plan for a combinational cell (char.characterise.plan): every delay job holds two
+    transients per table point, the input's rise from the operating point with it low and its fall from the
+    one with it high, each at least the 25 ns window long. (With the fall one window after the rise, the AOI22's
+    pull-up middle node had not settled, and the Liberty's A1->Y rise at 0.05 ns / 2 fF came out 3.7% below
+    the independent bench at tt, 4.7% at ss.)"""
+    from char import characterise
+    from char.arcs.common import T_FIRST, WINDOW_NS
+    from signoff.common import spec_for_cell
+
+    net = ROOT / "build" / "pex" / f"{cell}.spice"
+    if not net.is_file():
+        pytest.fail(f"{net} missing: run make pex first")
+    sp = spec_for_cell(netlist.spec(), cell, netlist.NetlistError)
+    prof, jobs = characterise.plan(sp, cell, "tt", net)
+    delays = [j for j in jobs if j.name.startswith("delay_")]
+    assert len(delays) == len(prof["inputs"]) * len(prof["outputs"])
+    n_pts = len(sp["characterisation"]["input_slews_ns"]) * len(sp["characterisation"]["loads_pf"])
+    vdd = float(netlist.corner(sp, "tt")["vdd"])
+    for job in delays:
+        pin = job.name.split("_")[1]
+        ctl = job.deck.splitlines()
+        trans = [l for l in ctl if l.startswith("tran ")]
+        assert len(trans) == 2 * n_pts, job.name
+        pwl = [l for l in ctl if l.startswith(f"alter @v{pin.lower()}[pwl]")]
+        assert len(pwl) == 2 * n_pts, job.name
+        for k, line in enumerate(pwl):
+            vals = [float(v) for v in line.split("[", 2)[2].split("]")[0].split()]
+            pts = list(zip(vals[0::2], vals[1::2]))
+            assert len(pts) == 3, line                          # one edge per transient
+            assert pts[0][0] == 0.0 and abs(pts[1][0] * 1e9 - T_FIRST) < 1e-6, line
+            want = (0.0, vdd) if k % 2 == 0 else (vdd, 0.0)     # rise from low, then fall from high
+            assert (pts[0][1], pts[-1][1]) == want, line
+        for line in trans:
+            assert float(line.split()[2].rstrip("n")) >= T_FIRST + WINDOW_NS, line

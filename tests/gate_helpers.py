@@ -5,7 +5,8 @@ CDL schematics state w and l literally; cdl_faults() holds them to the spec: eve
 subcircuit must read (instance, drain, gate, source, bulk, model, w=, l=), its model must be the spec's
 devices.nfet or devices.pfet, its w and l the spec's (nfet: devices.gate_widths.<cell>.nfet at
 devices.gates.l_nfet; pfet: .pfet at l_pfet), and each input of the spec's cells.<cell>.inputs must gate
-exactly one nfet and one pfet (the gates are static CMOS of drive 1), so a removed device fails too.
+exactly one nfet and one pfet, with as many nfets and pfets as inputs (the gates are static CMOS of drive 1),
+so a removed or an added device fails too.
 sized_copy() makes a repository copy whose spec and CDL hold other sizes (the layout corners).
 """
 from __future__ import annotations
@@ -105,6 +106,10 @@ def cdl_faults(text: str, spec: dict, cell: str) -> list[str]:
     for (p, kind), n in gated.items():
         if n != 1:
             faults.append(f"input {p} gates {n} {kind}s, expected 1")
+    for kind in KINDS:
+        n = sum(1 for d in devs if d[2] == spec["devices"][kind])
+        if n != len(inputs):
+            faults.append(f"{n} {kind}s, expected {len(inputs)} (one per input)")
     return faults
 
 

@@ -8,7 +8,8 @@ a change inside its tolerance through). No size is stated here: the damaged case
 committed CDL and spec.
 Cases that must fail, for each gate: one device's w and one device's l 0.005 um (one grid step) above and
 below the spec's, for the nfet and for the pfet; the spec's value moved 0.005 um up and down with the CDL
-kept (every device of that kind named); one nfet and one pfet removed; a model named nokit; a device line
+kept (every device of that kind named); one nfet and one pfet removed; one nfet and one pfet added (gated by
+the output); a model named nokit; a device line
 with w garbled, with w missing, with "w:" for "w="; the subcircuit renamed; no device line; the pfets
 removed; the spec without the cell's widths; the CDL file missing.
 Run time: under a second (no tool runs).
@@ -88,9 +89,20 @@ def _on_first_pfet(fn):
     return damage
 
 
+def _add_on_output(kind):
+    def damage(text, cell):
+        line = _lines_of(text, cell, kind)[0]
+        tok = line.split()
+        tok[0], tok[2] = "XADDED", str(SPEC["cells"][cell]["outputs"][0])
+        return text.replace(line, line + "\n" + " ".join(tok), 1)
+    return damage
+
+
 DAMAGES = {
     "nfet_removed": (_remove_first("nfet"), "gates 0 nfets"),
     "pfet_removed": (_remove_first("pfet"), "gates 0 pfets"),
+    "nfet_added": (_add_on_output("nfet"), "nfets, expected"),
+    "pfet_added": (_add_on_output("pfet"), "pfets, expected"),
     "model_nokit": (_on_first_pfet(lambda l: l.replace(SPEC["devices"]["pfet"], "nokit_pfet")), "model nokit_pfet"),
     "w_garbled": (_on_first_pfet(lambda l: re.sub(r" w=\S+", " w=0.8x4", l)), "does not read"),
     "w_missing": (_on_first_pfet(lambda l: re.sub(r" w=\S+", "", l)), "does not read"),

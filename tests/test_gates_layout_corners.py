@@ -8,15 +8,15 @@ corner's L along x and W along y (the nfets outside the nwell, the pfets inside,
 holds), and both DRC decks (between taps and in the abutment array) and LVS pass.
 The default run holds each gate's extreme corners: every device at its smallest, every device at its largest,
 and the widest devices with the nfet longer than the pfet. With LLSC_CORNERS=all in the environment the run
-adds the other corners the gates' own tests held before they were merged here (nand2: longest pull-ups
-in three sites, and a mixed one; a22oi: four mixed ones; o21ai: the smallest devices at the longest nfet).
+adds the other corners the gates' own tests held before they were merged here (MORE: nand2 2, o21ai 2,
+a22oi 6).
 More corners were run outside this file on 2026-12-18 between 03:44 and 04:10 UTC while the gates were drawn
 (nand2 50, o21ai 43, a22oi 40 corners, all passing); their lists are not in the repository.
 Just past a limit, each gate's builder refuses the size with one FAIL line naming the rule it would break and
 writes no GDS: the NAND2's pfet W 1.05, the OAI21's pfet W 1.07 and nfet W 0.97, the AOI22's pfet W 1.22
 (1.215 still builds).
 Run time (python -m pytest -n 2, 2026-12-18): the default run (9 corners, 4 refused builds) 85 s; with
-LLSC_CORNERS=all the 18 corners 117 s.
+LLSC_CORNERS=all (19 corners, 4 refused builds) 116 s.
 """
 import os
 
@@ -40,7 +40,7 @@ DEFAULT = [
 MORE = [
     (NAND2, (0.18, 0.18, 0.84, 1.0), 3), (NAND2, (0.18, 0.15, 0.63, 0.97), 3),
     (O21AI, (0.15, 0.35, 0.84, 1.0), 6), (O21AI, (0.18, 0.15, 0.42, 0.42), 5),
-    (A22OI, (0.15, 0.35, 0.84, 1.0), 7), (A22OI, (0.18, 0.25, 0.42, 1.0), 6), (A22OI, (0.18, 0.30, 0.64, 0.84), 6),
+    (A22OI, (0.15, 0.35, 0.84, 1.0), 7), (A22OI, (0.18, 0.18, 0.84, 1.0), 6), (A22OI, (0.18, 0.25, 0.42, 1.0), 6), (A22OI, (0.18, 0.30, 0.64, 0.84), 6),
     (A22OI, (0.18, 0.35, 0.84, 0.42), 7), (A22OI, (0.15, 0.30, 0.55, 0.70), 6),
 ]
 CORNERS = DEFAULT + (MORE if os.environ.get("LLSC_CORNERS") == "all" else [])

@@ -9,14 +9,15 @@ holds), and both DRC decks (between taps and in the abutment array) and LVS pass
 The default run holds each gate's extreme corners: every device at its smallest, every device at its largest,
 and the widest devices with the nfet longer than the pfet. With LLSC_CORNERS=all in the environment the run
 adds the other corners the gates' own tests held before they were merged here (MORE: nand2 2, o21ai 2,
-a22oi 6).
+a22oi 6), and the builders' limits one grid step inside each refused size (nand2 1, o21ai 2, a22oi 1).
 More corners were run outside this file on 2026-12-18 between 03:44 and 04:10 UTC while the gates were drawn
 (nand2 50, o21ai 43, a22oi 40 corners, all passing); their lists are not in the repository.
-Just past a limit, each gate's builder refuses the size with one FAIL line naming the rule it would break and
-writes no GDS: the NAND2's pfet W 1.05, the OAI21's pfet W 1.07 and nfet W 0.97, the AOI22's pfet W 1.22
-(1.215 still builds).
-Run time (python -m pytest -n 2, 2026-12-18): the default run (9 corners, 4 refused builds) 85 s; with
-LLSC_CORNERS=all (19 corners, 4 refused builds) 116 s.
+One grid step (0.005 um) past a limit, each gate's builder refuses the size with one FAIL line naming the
+rule it would break and writes no GDS (at nfet L 0.18, pfet L 0.30): the NAND2's pfet W 1.005 at nfet W 0.64
+(and 1.05, stopped by another rule), the OAI21's pfet W 1.07 at nfet W 0.84 and nfet W 0.965 at pfet W 0.84,
+the AOI22's pfet W 1.22 at nfet W 0.84; one step inside, each builds and passes (the limit corners above).
+Run time (python -m pytest -n 2 tests/test_gates_layout_corners.py, 2026-12-18 04:28 UTC): the default run
+(9 corners, 5 refused builds) 80 s; with LLSC_CORNERS=all (23 corners, 5 refused builds, 04:25 UTC) 169 s.
 """
 import os
 
@@ -40,15 +41,20 @@ DEFAULT = [
 MORE = [
     (NAND2, (0.18, 0.18, 0.84, 1.0), 3), (NAND2, (0.18, 0.15, 0.63, 0.97), 3),
     (O21AI, (0.15, 0.35, 0.84, 1.0), 6), (O21AI, (0.18, 0.15, 0.42, 0.42), 5),
-    (A22OI, (0.15, 0.35, 0.84, 1.0), 7), (A22OI, (0.18, 0.18, 0.84, 1.0), 6), (A22OI, (0.18, 0.25, 0.42, 1.0), 6), (A22OI, (0.18, 0.30, 0.64, 0.84), 6),
-    (A22OI, (0.18, 0.35, 0.84, 0.42), 7), (A22OI, (0.15, 0.30, 0.55, 0.70), 6),
+    (A22OI, (0.15, 0.35, 0.84, 1.0), 7), (A22OI, (0.18, 0.18, 0.84, 1.0), 6), (A22OI, (0.18, 0.25, 0.42, 1.0), 6),
+    (A22OI, (0.18, 0.30, 0.64, 0.84), 6), (A22OI, (0.18, 0.35, 0.84, 0.42), 7), (A22OI, (0.15, 0.30, 0.55, 0.70), 6),
+    # the builders' limits, one grid step inside each refused size of REFUSED
+    (NAND2, (0.18, 0.30, 0.64, 1.0), 4), (O21AI, (0.18, 0.30, 0.84, 1.065), 5),
+    (O21AI, (0.18, 0.30, 0.96, 0.84), 5), (A22OI, (0.18, 0.30, 0.84, 1.215), 6),
 ]
 CORNERS = DEFAULT + (MORE if os.environ.get("LLSC_CORNERS") == "all" else [])
-# (cell, sizes, words of the FAIL line): one device just past the limit the builder asserts
+# (cell, sizes, words of the FAIL line): one device one grid step past the limit the builder asserts (and the
+# NAND2's pfet further past, where another rule stops it)
 REFUSED = [
+    (NAND2, (0.18, 0.30, 0.64, 1.005), "li1 of A and VPWR 0.165 apart < li.3"),
     (NAND2, (0.18, 0.30, 0.64, 1.05), "A contact too near the p row (licon.9 + psdm.5a)"),
     (O21AI, (0.18, 0.30, 0.84, 1.07), "pfet W 1.07: input contacts too close to the p diffusion"),
-    (O21AI, (0.18, 0.30, 0.97, 0.84), "nfet W 0.97: n diffusion too close to the nwell (diff/tap.9)"),
+    (O21AI, (0.18, 0.30, 0.965, 0.84), "nfet W 0.965: n diffusion too close to the nwell (diff/tap.9)"),
     (A22OI, (0.18, 0.30, 0.84, 1.22), "input pads too near the p gates"),
 ]
 

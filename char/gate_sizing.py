@@ -30,19 +30,18 @@ The rule (one pair of lengths for all gates, one nfet and one pfet width per gat
    worst tt fall are each at most RATIO (spec devices.gate_sizing.delay_ratio) times the kit cell's, the one of
    least mean ffhot leakage; when none is, the fastest (least of the greater of the two ratios), listed as not
    reached (choose_widths).
-3. The nfet L whose gates have fewest widths outside the ratio, then the least SUM over the gates of the chosen
-   widths' mean ffhot leakage (choose_nfet_joint). The nfet L is chosen with the widths, not at REF_W as the
-   latch's was: the models are binned in W as in L, and the nfet L of least leakage changes with W (0.25 um at
+3. The nfet L of least SUM over the gates of the chosen widths' mean ffhot leakage (choose_nfet_joint; the
+   latches' rule: whether a gate is within the ratio does not enter, it is reported). The nfet L is chosen
+   with the widths, not at REF_W as the latch's was: the models are binned in W as in L, and the nfet L of least leakage changes with W (0.25 um at
    0.64 um wide, 0.18 um at 0.42 um).
 A missing or garbled figure, or a second-best within TIE_REL of the best: undecided, a failure.
 
 Usage:  python -m char.gate_sizing [--report reports/gate_sizing.md] [--check] [--jobs N]
   --check  (without --report) runs only what the choice needs (check_run): stage 1 at ffhot and tt; the ffhot
-           leakage of every width point at each nfet L with its pfet L; the kit cells' tt delays and the tt delays
-           of the width points that could change the verdict. Spec widths off the width points fail before any
-           run; a spec width outside the ratio fails as soon as the points run show it is not the choice (fail_fast);
-           every point's delays run only when the spec's lengths hold a gate outside the ratio and no other nfet L is
-           known to hold fewer. Fails unless spec devices.gates and devices.gate_widths equal the choice.
+           leakage of every width point at each nfet L with its pfet L; the tt delays of every width point at the
+           spec's lengths and of the kit cells; those of another nfet L only when the least-leaking width points
+           there could bring its sum within TIE_REL of the spec's. Spec widths off the width points fail before
+           any run. Fails unless spec devices.gates and devices.gate_widths equal the choice.
 Prints one line starting PASS or FAIL; nonzero exit on failure.
 """
 import argparse
@@ -462,23 +461,17 @@ def _get(tab, key, what):
     return _num(tab[key], what)
 
 
-def choose_nfet_joint(sums, unmet, nl=None):
+def choose_nfet_joint(sums, nl=None):
     """sums: {nfet L: sum over the gates of the mean ffhot leakage of each gate's chosen widths (at that nfet L
-    with its pfet L)}; unmet: {nfet L: number of gates with no width point within the ratio}. The nfet L of
-    fewest unmet gates, and among those the one of least sum; a second-best within TIE_REL: undecided."""
+    with its pfet L; a gate's widths are the least-leakage point within the ratio, or the fastest point when
+    none is)}. The nfet L of least sum (the latches' rule); a second-best within TIE_REL: undecided. Whether a
+    gate's widths are within the ratio does not enter here (it is reported)."""
     nl = list(nl or NL_POINTS)
-    if not isinstance(sums, dict) or not isinstance(unmet, dict):
-        raise ChoiceError("the summed leakage and unmet-gate tables must be mappings")
-    cnt = {}
-    for a in nl:
-        u = unmet.get(a)
-        if isinstance(u, bool) or not isinstance(u, int) or u < 0:
-            raise ChoiceError(f"unmet gates at nfet L {a:g}: {u!r} is not a count")
-        cnt[a] = u
-    if not cnt:
+    if not isinstance(sums, dict):
+        raise ChoiceError("the summed leakage table must be a mapping")
+    if not nl:
         raise ChoiceError("no nfet L to choose from")
-    fewest = min(cnt.values())
-    vals = {a: _get(sums, a, f"summed leakage at nfet L {a:g}") for a in nl if cnt[a] == fewest}
+    vals = {a: _get(sums, a, f"summed leakage at nfet L {a:g}") for a in nl}
     return _argmin(vals, "nfet L (with its pfet L and each gate's widths)")
 
 
@@ -587,8 +580,13 @@ def report(sp, r1, r2, cands, psums, ln, per, cmd, secs, jobs, nruns):
          f"worst tt rise and worst tt fall are each at most {ratio:g} times the nearest kit cell's (spec "
          "devices.gate_sizing.delay_ratio), the one of least mean ffhot leakage; when none is, the fastest (least "
          "greater ratio), listed as not reached.",
-         "3. The nfet L (choose_nfet_joint): the one whose gates have fewest widths outside the ratio, and among "
-         "those the least sum over the gates of the chosen widths' mean ffhot leakage.",
+         "3. The nfet L (choose_nfet_joint): the one of least sum over the gates of the chosen widths' mean ffhot "
+         "leakage (each gate's widths chosen as in stage 2, within the ratio or, when none is, the fastest): the "
+         "latches' rule. Whether a gate is within the ratio does not enter; a gate outside it is listed as not "
+         "reached.",
+         "Why the leakage alone: the library's purpose is leakage at the hot end, and the gates sit in the macro's "
+         "decoders and read logic, so their leakage adds to every word's. The rule before (fewest gates outside "
+         "the ratio, then least summed leakage) chose " + _prev_note(per, ln) + ".",
          "Why the nfet L is chosen with the widths and not at stage 1's fixed widths as the latch's was: the "
          "models' parameters are binned in W as in L, and the nfet L of least leakage changes with W. At stage 1's "
          "0.64 um nfets 0.25 um leaks least (see the stage-1 tables); at 0.42 um, the weak latch's width, 0.18 um "
@@ -682,6 +680,26 @@ def report(sp, r1, r2, cands, psums, ln, per, cmd, secs, jobs, nruns):
               f"{GATES[c][0]} {t}" for c in gates for t, i, lim in (("nfet", 0, nw[-1]), ("pfet", 1, pw[-1]))
               if widths[c]["w"][i] == lim) or "none") + ".", ""]
     return "\n".join(r)
+
+
+def prev_rule(per):
+    """The rule stage 3 had before (reported only): the nfet L of fewest gates outside the ratio, then of least
+    summed leakage. None when that is undecided."""
+    fewest = min(v["unmet"] for v in per.values())
+    try:
+        return _argmin({a: v["sum"] for a, v in per.items() if v["unmet"] == fewest}, "the former rule's nfet L")
+    except ChoiceError:
+        return None
+
+
+def _prev_note(per, ln):
+    a = prev_rule(per)
+    if a is None:
+        return "no nfet L (undecided)"
+    v = per[a]
+    return (f"nfet L {a:g} um with pfet L {v['lp']:g} um, {v['unmet']} gate(s) outside the ratio, summed leakage "
+            f"{v['sum']:.4g} pW, {v['sum'] / per[ln]['sum']:.1f} times the {per[ln]['sum']:.4g} pW of nfet L "
+            f"{ln:g} um ({per[ln]['unmet']} gate(s) outside the ratio)")
 
 
 def gate_table(sp, r2, c, ln, lp, ch, ratio):
@@ -835,8 +853,7 @@ def joint(sp, res, cands, ratio, nl=None):
         ws = {c: widths_of(sp, res, c, a, cands[a], ratio) for c in GATES}
         per[a] = {"lp": cands[a], "widths": ws, "sum": sum(w["leak"] for w in ws.values()),
                   "unmet": sum(not w["met"] for w in ws.values())}
-    ln = choose_nfet_joint({a: v["sum"] for a, v in per.items()}, {a: v["unmet"] for a, v in per.items()},
-                           list(per))
+    ln = choose_nfet_joint({a: v["sum"] for a, v in per.items()}, list(per))
     return ln, per
 
 
@@ -910,18 +927,13 @@ def main(argv=None):
 
 def check_run(sp, jobs, ratio):
     """--check: the choice from the runs it needs. Spec widths that are no point of grid(sp) fail before any run.
-    Stage 1 at ffhot and tt (the pfet L at each nfet L); the ffhot leakage of every width point at each (nfet L,
-    its pfet L) and the kit cells' tt delays; the tt delays of the width points whose leakage is at most
-    (1 + TIE_REL)^2 times the spec's point's (the spec's nfet L) or could still give another nfet L a summed
-    leakage within that of the spec's sum (each other nfet L: a gate's points up to that sum less the other gates'
-    least leakage there, plus TIE_REL). When the spec's point is not decided from those (a spec width outside the
-    ratio): the simulated points fail it when one of that gate's points at the spec's lengths is within the ratio;
-    else that gate's other points at the spec's lengths run, and fail it the same way. Left with gates outside
-    the ratio at the spec's lengths (a choice that would be listed as not reached), another nfet L with fewer
-    gates known to have a point within the ratio (its points simulated so far and stage 1's) fails the spec's
-    lengths; only when none does, every point's delays run. Returns joint()'s (ln, per); an nfet L left out is
-    one whose sum cannot come within TIE_REL of the spec's nfet L's (or has a gate with no width within the ratio
-    while the spec's has none)."""
+    Stage 1 at ffhot and tt (the pfet L at each nfet L; a spec pfet L that is not the one at the spec's nfet L
+    fails here); the ffhot leakage of every width point at each (nfet L, its pfet L); the tt delays of every
+    width point at the spec's lengths and the kit cells' (each gate's widths there: the least-leakage point within
+    the ratio, or the fastest when none is, which needs every point). Another nfet L whose summed leakage cannot
+    come within TIE_REL of the spec's lengths' sum (the sum over the gates of its least-leaking width point there
+    is above it by more) is left out: it can be neither the least nor a tie. Every other nfet L gets the tt delays
+    of all its points and enters the choice. Returns joint()'s (ln, per) over the nfet L kept."""
     g, gw = sp["devices"]["gates"], sp["devices"]["gate_widths"]
     nw, pw = grid(sp)
     off = [c for c in GATES if not any(abs(gw[c]["nfet"] - a) < 1e-9 for a in nw) or
@@ -939,98 +951,23 @@ def check_run(sp, jobs, ratio):
                           ", ".join(f"{cands[a]:g} at {a:g}" for a in NL_POINTS))
     r = run_points(sp, stage2_want(sp, cands, [], [CHOICE_LEAK]), jobs, tag="stage2_check")
     lk = {c: _mean(r[("leak", c, CHOICE_LEAK)]) for c in GATES}
-    refs = [lk[c].get((s_ln, cands[s_ln], gw[c]["nfet"], gw[c]["pfet"])) for c in GATES]
-    total = sum(refs) if None not in refs else math.inf
-    slack = (1 + TIE_REL) ** 2
-    need = {}
-    for c, ref in zip(GATES, refs):
-        need[c] = [p for p in wpoints(sp, s_ln, cands[s_ln]) if ref is None or lk[c][p] <= ref * slack]
-    for a in NL_POINTS:
-        if a == s_ln:
-            continue
-        least = {c: min(lk[c][p] for p in wpoints(sp, a, cands[a])) for c in GATES}
-        for c in GATES:
-            bound = (total * slack - sum(least[o] for o in GATES if o != c)) * (1 + TIE_REL)
-            need[c] += [p for p in wpoints(sp, a, cands[a]) if lk[c][p] <= bound]
-    r.update(run_points(sp, [("delay", c, DELAY_CORNER, need[c] + [("kit",)]) for c in GATES], jobs,
-                        tag="stage2_check_delay"))
-    try:
-        joint(sp, r, cands, ratio, [s_ln])
-        spec_ok = True
-    except ChoiceError as e:
-        if "no tt delays" not in str(e):
-            raise
-        spec_ok = False
-    if spec_ok and joint(sp, r, cands, ratio, [s_ln])[1][s_ln]["unmet"] == 0:
-        kept = [s_ln]
-        for a in NL_POINTS:
-            if a == s_ln:
-                continue
-            try:
-                joint(sp, r, cands, ratio, [a])
-                kept.append(a)
-            except ChoiceError as e:
-                if "no tt delays" not in str(e):
-                    raise
-        return joint(sp, r, cands, ratio, kept)
-    unmet = fail_fast(sp, r, r1, cands, s_ln, ratio, jobs)
-    # not decided from those points: every point's delays
-    want = stage2_want(sp, cands, [DELAY_CORNER], [])
-    r.update(run_points(sp, want, jobs, tag="stage2_check_all"))
-    ln, per = joint(sp, r, cands, ratio)
-    if per[s_ln]["unmet"] != unmet:
-        raise ChoiceError(f"gates outside the ratio at the spec's lengths: {per[s_ln]['unmet']} on every point, "
-                          f"{unmet} before")
-    return ln, per
-
-
-def _within(r, c, p, ratio, kit):
-    d = r.get(("delay", c, DELAY_CORNER), {}).get(p)
-    return d is not None and max(ratios(d, kit, f"{c} widths {_fmt(p)}")) <= ratio
-
-
-def fail_fast(sp, r, r1, cands, s_ln, ratio, jobs):
-    """check_run's spec point at s_ln not decided from the points simulated (a spec width outside the ratio).
-    Fails (ChoiceError) when a gate whose spec widths lie outside the ratio has a point within it at the spec's
-    lengths (first among the points simulated, then after that gate's other points there run); then, the spec's
-    lengths having u gates outside the ratio, when another nfet L has fewer than u gates without a point known
-    to be within the ratio (its points simulated so far, and stage 1's point of r1). Returns u when not decided:
-    the caller runs every point. Adds the runs to r."""
-    g, gw = sp["devices"]["gates"], sp["devices"]["gate_widths"]
-    lp = cands[s_ln]
-    kit = {c: r[("delay", c, DELAY_CORNER)].get(("kit",)) for c in GATES}
-    spec_p = {c: (s_ln, lp, gw[c]["nfet"], gw[c]["pfet"]) for c in GATES}
-    out = [c for c in GATES if not _within(r, c, spec_p[c], ratio, kit[c])]
-
-    def shown(cs):
-        for c in cs:
-            hit = [p for p in wpoints(sp, s_ln, lp) if _within(r, c, p, ratio, kit[c])]
-            if hit:
-                raise ChoiceError(
-                    f"spec gate_widths differ from the study's choice (at the spec's lengths, nfet L {s_ln:g} pfet L "
-                    f"{lp:g} um): {c} nfet={gw[c]['nfet']} pfet={gw[c]['pfet']} lies outside the {ratio:g} times "
-                    f"ratio while widths {_fmt(hit[0][2:])} are within it")
-    shown(out)
-    rest = {c: [p for p in wpoints(sp, s_ln, lp) if p not in r[("delay", c, DELAY_CORNER)]] for c in out}
-    if any(rest.values()):
-        got = run_points(sp, [("delay", c, DELAY_CORNER, rest[c] + [("kit",)]) for c in out if rest[c]], jobs,
-                         tag="stage2_check_spec")
+    r.update(run_points(sp, [("delay", c, DELAY_CORNER, wpoints(sp, s_ln, cands[s_ln]) + [("kit",)])
+                             for c in GATES], jobs, tag="stage2_check_delay"))
+    total = joint(sp, r, cands, ratio, [s_ln])[1][s_ln]["sum"]
+    kept = [s_ln] + [a for a in NL_POINTS if a != s_ln and least_sum(sp, lk, cands, a) <= total * (1 + TIE_REL)]
+    if len(kept) > 1:
+        got = run_points(sp, [("delay", c, DELAY_CORNER, [p for a in kept[1:] for p in wpoints(sp, a, cands[a])]
+                               + [("kit",)]) for c in GATES], jobs, tag="stage2_check_other")
         for k, v in got.items():
-            r.setdefault(k, {}).update({p: d for p, d in v.items() if p != ("kit",)})
-        shown(out)
-    u = len(out)
-    for a in NL_POINTS:
-        if a == s_ln:
-            continue
-        pts = wpoints(sp, a, cands[a]) + full1([(a, cands[a])])
-        known = [c for c in GATES if any(_within(r, c, p, ratio, kit[c]) or
-                                         _within(r1, c, p, ratio, kit[c]) for p in pts)]
-        if len(GATES) - len(known) < u:
-            raise ChoiceError(
-                f"spec gates l_nfet={g['l_nfet']} l_pfet={g['l_pfet']} differ from the study's choice: there {u} "
-                f"gate(s) have no widths within the {ratio:g} times ratio ({', '.join(out)}), at nfet L {a:g} pfet L "
-                f"{cands[a]:g} um at most {len(GATES) - len(known)}")
-    return u
+            r[k].update(v)
+    return joint(sp, r, cands, ratio, kept)
+
+
+def least_sum(sp, lk, cands, a):
+    """The least the summed leakage at nfet L a (with its pfet L) can be, whatever the widths: the sum over the
+    gates of the least mean ffhot leakage of a width point there. lk: {gate: {point: mean leakage}}."""
+    return sum(_num(min(_get(lk[c], p, f"{c} leakage at {_fmt(p)}") for p in wpoints(sp, a, cands[a])),
+                    f"{c} least leakage at nfet L {a:g}") for c in GATES)
 
 
 if __name__ == "__main__":

@@ -103,50 +103,75 @@ def test_garbled_length_figure_fails(bad, where):
 def test_nfet_joint_two_points_both_orders(order):
     lo, hi = (50.0, 90.0) if order else (90.0, 50.0)
     sums = {0.18: lo, 0.25: hi}
-    assert gs.choose_nfet_joint(sums, {0.18: 0, 0.25: 0}, nl=[0.18, 0.25]) == (0.18 if order else 0.25)
+    assert gs.choose_nfet_joint(sums, nl=[0.18, 0.25]) == (0.18 if order else 0.25)
 
 
 def test_nfet_joint_least_of_three():
     sums = {0.15: 300.0, 0.18: 60.0, 0.25: 81.0}
-    assert gs.choose_nfet_joint(sums, {a: 0 for a in sums}) == 0.18
+    assert gs.choose_nfet_joint(sums) == 0.18
     # the greatest is never taken: with least and greatest swapped the choice follows
     sums = {0.15: 60.0, 0.18: 300.0, 0.25: 81.0}
-    assert gs.choose_nfet_joint(sums, {a: 0 for a in sums}) == 0.15
+    assert gs.choose_nfet_joint(sums) == 0.15
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_nfet_joint_fewer_unmet_gates_first(order):
-    """An nfet L with a gate outside the ratio loses to one with none, though its sum is less; both orders."""
-    a, b = (0.18, 0.25) if order else (0.25, 0.18)
-    sums = {a: 10.0, b: 100.0, 0.15: 500.0}
-    assert gs.choose_nfet_joint(sums, {a: 1, b: 0, 0.15: 0}) == b
-    assert gs.choose_nfet_joint(sums, {a: 0, b: 0, 0.15: 0}) == a
-    assert gs.choose_nfet_joint(sums, {a: 2, b: 1, 0.15: 3}) == b
+def test_nfet_joint_least_leakage_whatever_the_ratio(monkeypatch, order):
+    """The latches' rule: an nfet L whose gates' widths lie outside the ratio still wins on a lesser sum (the
+    project's figures: 49.0 pW at 0.18 um with two gates outside, 273.6 pW at 0.15 um with none); both orders,
+    and through joint() with the gates' widths chosen as in stage 2."""
+    a, b = (0.18, 0.15) if order else (0.15, 0.18)
+    assert gs.choose_nfet_joint({a: 49.04, b: 273.6, 0.25: 271.1}) == a
+    sp = {"devices": {"gate_sizing": {"w_max_nfet": 0.84, "w_max_pfet": 1.0}}}
+    cands = {x: 0.25 for x in NL}
+    pts = [(wn, wp) for wn in gs.NW_GRID[:2] for wp in gs.PW_GRID[:2]]
+    res = {}
+    for c in GATES:
+        lk, dl = {}, {}
+        for x in NL:
+            for k, p in enumerate(pts):
+                out = x == a and c != GATES[0]      # at a, two gates have no point within the ratio
+                lk[(x, 0.25) + p] = [{a: 10.0, b: 100.0}.get(x, 200.0) * (1 + 0.1 * k), 1.0, 1.0, 1.0]
+                dl[(x, 0.25) + p] = {"rise": (1.6 if out else 1.2) + 0.05 * k, "fall": 1.0}
+        res[("leak", c, gs.CHOICE_LEAK)] = lk
+        dl[("kit",)] = {"rise": 1.0, "fall": 1.0}
+        res[("delay", c, gs.DELAY_CORNER)] = dl
+    monkeypatch.setattr(gs, "wpoints", lambda sp_, ln, lp: [(ln, lp) + p for p in pts])
+    ln, per = gs.joint(sp, res, cands, 1.5)
+    assert ln == a and per[a]["unmet"] == 2 and per[b]["unmet"] == 0
+    assert per[a]["sum"] == pytest.approx(30.0) and per[b]["sum"] == pytest.approx(300.0)
+    # the rule before (fewest gates outside the ratio first) took the other, reported only
+    assert gs.prev_rule(per) == b
 
 
 @pytest.mark.parametrize("rel", [0.0, 0.005, 0.0099])
 def test_nfet_joint_tie_is_undecided(rel):
     with pytest.raises(gs.ChoiceError, match="undecided"):
-        gs.choose_nfet_joint({0.18: 60.0, 0.25: 60.0 * (1 + rel), 0.15: 90.0}, {a: 0 for a in NL})
+        gs.choose_nfet_joint({0.18: 60.0, 0.25: 60.0 * (1 + rel), 0.15: 90.0})
+    with pytest.raises(gs.ChoiceError, match="undecided"):
+        gs.choose_nfet_joint({0.25: 60.0, 0.18: 60.0 * (1 + rel), 0.15: 90.0})
 
 
 def test_nfet_joint_just_past_tie_decides():
-    assert gs.choose_nfet_joint({0.18: 60.0, 0.25: 60.0 * 1.0101, 0.15: 90.0}, {a: 0 for a in NL}) == 0.18
+    assert gs.choose_nfet_joint({0.18: 60.0, 0.25: 60.0 * 1.0101, 0.15: 90.0}) == 0.18
+    assert gs.choose_nfet_joint({0.25: 60.0, 0.18: 60.0 * 1.0101, 0.15: 90.0}) == 0.25
 
 
 @pytest.mark.parametrize("bad", [None, "12", math.nan, math.inf, -1.0, 0.0, True])
-@pytest.mark.parametrize("where", ["sums", "unmet"])
-def test_nfet_joint_garbled_fails(bad, where):
-    sums, unmet = {0.15: 90.0, 0.18: 60.0, 0.25: 81.0}, {a: 0 for a in NL}
-    t = sums if where == "sums" else unmet
+def test_nfet_joint_garbled_fails(bad):
+    sums = {0.15: 90.0, 0.18: 60.0, 0.25: 81.0}
     if bad is None:
-        del t[0.25]
-    elif where == "unmet" and bad == 0.0:
-        t[0.25] = -1                      # a negative count
+        del sums[0.25]
     else:
-        t[0.25] = bad
+        sums[0.25] = bad
     with pytest.raises(gs.ChoiceError):
-        gs.choose_nfet_joint(sums, unmet)
+        gs.choose_nfet_joint(sums)
+
+
+def test_nfet_joint_not_a_table_fails():
+    with pytest.raises(gs.ChoiceError):
+        gs.choose_nfet_joint([60.0, 90.0])
+    with pytest.raises(gs.ChoiceError):
+        gs.choose_nfet_joint({}, nl=[])
 
 
 def test_missing_gate_fails():
@@ -392,12 +417,13 @@ def test_topologies_compute_their_functions():
 # ---------------------------------------------------------------- the gate's verdict (in-process)
 
 
-def fake_model(ln_best=0.18, lp_best=0.30, w_best=None, off=None, slow=None):
+def fake_model(ln_best=0.18, lp_best=0.30, w_best=None, off=None, slow=None, slow_cells=None):
     """Made-up figures for any point. Leakage = base(pfet L) + off(nfet L) + 10 wn + 20 wp, off least at
     ln_best (or as given); rise delay h(pfet L) / wp with h such that the summed leakage x delay at stage 1's
     widths is least at lp_best at every nfet L; fall 0.5 / wn; the kit's delays put the widths w_best[cell]
     just within 1.5 times (so each gate's widths are w_best, at every nfet L, and the nfet L is the one of
-    least off). slow: {nfet L: factor} on every width point's delays there (not the kit's)."""
+    least off). slow: {nfet L: factor} on every width point's delays there (not the kit's), of the gates in
+    slow_cells (default all)."""
     slow = slow or {}
     w_best = w_best or {c: (0.52, 0.84) for c in GATES}
     off = off or {a: 10.0 * (1 + 0.2 * abs(NL.index(a) - NL.index(ln_best))) for a in NL}
@@ -421,7 +447,7 @@ def fake_model(ln_best=0.18, lp_best=0.30, w_best=None, off=None, slow=None):
             return {"rise": h(lp_best) / wb[1] / 1.5 * (1 + 1e-9), "fall": 0.5 / wb[0] / 1.5 * (1 + 1e-9),
                     "arcs": {}}
         ln, lp, wn, wp = p
-        k = slow.get(ln, 1.0)
+        k = slow.get(ln, 1.0) if slow_cells is None or cell in slow_cells else 1.0
         return {"rise": k * h(lp) / wp, "fall": k * 0.5 / wn, "arcs": {}}
 
     calls = []
@@ -786,45 +812,66 @@ W_FAST = {c: (0.75, 0.84) for c in GATES}
 F_EDGE = 1.5 / (1.5 * 0.75 / 0.84)     # a delay factor that puts (0.84, 1.0) on the ratio
 
 
-def test_check_fails_fast_on_lengths_with_gates_outside_the_ratio(monkeypatch, capsys):
-    """The spec's lengths at an nfet L where every gate is outside the ratio (its widths the fastest there) while
-    at another nfet L points are within it: FAIL naming the lengths, without every point's delays."""
+def test_check_takes_least_leakage_lengths_with_gates_outside_the_ratio(monkeypatch, capsys):
+    """The latches' rule in the check: at nfet L 0.25 um every gate is outside the ratio (its widths the fastest
+    there, (0.84, 1.0)) but the gates leak least there; spec 0.25 um passes, listed as not reached; spec 0.18 um,
+    where every gate is within the ratio, fails on the lengths. The kit's delays put (0.84, 1.0) on the ratio,
+    rise and fall alike, so it is the single point within (0.18 um) and the single fastest (0.25 um)."""
+    model = {"slow": {0.25: 2.0}, "w_best": {c: (0.84, 1.0) for c in GATES},
+             "off": {0.15: 40.0, 0.18: 40.0, 0.25: 10.0}}
     rc, lines, calls = _gate(monkeypatch, capsys, gates={"l_nfet": 0.25, "l_pfet": 0.30},
-                             widths={c: {"nfet": 0.84, "pfet": 1.0} for c in GATES},
-                             model={"slow": {0.25: 2.0}, "w_best": W_FAST})
-    assert rc != 0 and lines[0].startswith("FAIL gate_sizing: spec gates l_nfet=0.25 l_pfet=0.3 differ from the "
-                                           "study's choice: there 3 gate(s) have no widths within"), lines
-    assert "stage2_check_all" not in _tags(calls), calls
+                             widths={c: {"nfet": 0.84, "pfet": 1.0} for c in GATES}, model=model)
+    assert rc == 0 and lines[0].startswith("PASS gate_sizing: L nfet 0.25 um") and "not reached by" in lines[0], lines
+    rc, lines, calls = _gate(monkeypatch, capsys, gates={"l_nfet": 0.18, "l_pfet": 0.30},
+                             widths={c: {"nfet": 0.84, "pfet": 1.0} for c in GATES}, model=model)
+    assert rc != 0 and lines[0].startswith("FAIL gate_sizing: spec gates l_nfet=0.18 l_pfet=0.3 differ from the "
+                                           "study's choice nfet 0.25 pfet 0.3"), lines
 
 
+def _off_for(rel, widths=(0.52, 0.84)):
+    """off[] of the fake model (lp 0.30 at every nfet L) that puts the other nfet Ls' least possible sum (their
+    least-leaking widths, (0.42, 0.42)) at (1 + TIE_REL) x rel times the spec's lengths' sum at widths."""
+    base = 100.0 - 10 * PL.index(0.30)
+    total = base + 10.0 + 10 * widths[0] + 20 * widths[1]
+    other = total * (1 + gs.TIE_REL) * rel - (base + 10 * 0.42 + 20 * 0.42)
+    return {a: (10.0 if a == 0.18 else other) for a in NL}
+
+
+@pytest.mark.parametrize("rel,runs_other", [(1.001, False), (0.999, True)])
+def test_check_leaves_out_lengths_that_cannot_come_near(monkeypatch, capsys, rel, runs_other):
+    """Another nfet L whose least possible summed leakage is just over (1 + TIE_REL) times the spec's lengths' sum
+    is left out without its delays; just under, its delays run and it enters the choice (the spec still wins:
+    its chosen widths leak more than its least). Both pass."""
+    rc, lines, calls = _gate(monkeypatch, capsys, model={"off": _off_for(rel)})
+    assert rc == 0 and lines[0].startswith("PASS gate_sizing: L nfet 0.18 um"), lines
+    assert ("stage2_check_other" in _tags(calls)) == runs_other, _tags(calls)
+    first = [n for t, w in calls if t == "stage2_check_delay" for k, _, _, n in w]
+    other = [n for t, w in calls if t == "stage2_check_other" for k, _, _, n in w]
+    assert first == [26] * 3 and other == ([51] * 3 if runs_other else []), calls
+
+
+@pytest.mark.parametrize("cell", GATES)
 @pytest.mark.parametrize("w,edge,verdict", [((0.84, 1.0), 1.001, "pass unmet"), ((0.84, 1.0), 0.999, "pass"),
-                                            ((0.75, 1.0), 0.999, "fail fast"), ((0.75, 1.0), 1.001, "fail")])
-def test_check_outside_the_ratio_just_past_each_side(monkeypatch, capsys, w, edge, verdict):
-    """Every point's delays a factor just over (edge 1.001) or just under (0.999) the one that puts the fastest
-    point (0.84, 1.0) on the ratio, at every nfet L. Spec (0.84, 1.0): just over, no gate is within and the
-    fastest is the choice, listed as not reached (through every point's delays); just under, it is the only
-    point within, the choice at once. Spec (0.75, 1.0), outside the ratio either way: just under, (0.84, 1.0) is
-    within (and among the points first simulated) and the check fails at once; just over, it fails on every
-    point's delays (not the fastest)."""
-    rc, lines, calls = _gate(monkeypatch, capsys, widths={c: {"nfet": w[0], "pfet": w[1]} for c in GATES},
-                             model={"slow": {a: F_EDGE * edge for a in NL}, "w_best": W_FAST})
+                                            ((0.75, 1.0), 0.999, "fail"), ((0.75, 1.0), 1.001, "fail")])
+def test_check_outside_the_ratio_just_past_each_side(monkeypatch, capsys, cell, w, edge, verdict):
+    """One gate's delays a factor just over (edge 1.001) or just under (0.999) the one that puts its fastest
+    point (0.84, 1.0) on the ratio, at every nfet L; the other gates at their least-leakage point within it,
+    (0.75, 0.84). Spec (0.84, 1.0): just over, no point of the gate is within and the fastest is its choice,
+    listed as not reached; just under, it is the only point within, the choice. Spec (0.75, 1.0), outside the
+    ratio either way, fails on the widths. The other gates at (0.52, 0.84), their least-leakage point within."""
+    widths = {c: {"nfet": 0.52, "pfet": 0.84} for c in GATES}
+    widths[cell] = {"nfet": w[0], "pfet": w[1]}
+    w_best = {c: (0.52, 0.84) for c in GATES}
+    w_best[cell] = W_FAST[cell]
+    rc, lines, calls = _gate(monkeypatch, capsys, widths=widths,
+                             model={"slow": {a: F_EDGE * edge for a in NL}, "w_best": w_best, "slow_cells": [cell]})
     assert (rc == 0) == verdict.startswith("pass"), lines
-    assert ("stage2_check_all" in _tags(calls)) == (verdict in ("pass unmet", "fail")), (lines, _tags(calls))
     if verdict == "pass unmet":
-        assert "not reached by" in lines[0], lines
+        assert lines[0].endswith(f"not reached by {cell} (0 s)"), lines
     elif verdict == "pass":
         assert "not reached" not in lines[0], lines
     else:
-        assert lines[0].startswith("FAIL gate_sizing: spec gate_widths differ from the study's choice: "), lines
-
-
-def test_check_fails_fast_on_widths_outside_while_another_within(monkeypatch, capsys):
-    """One gate's spec widths outside the ratio at the spec's lengths, a point within it leaking more than the
-    check first simulated: that gate's other points run, then FAIL naming it, without every point's delays."""
-    rc, lines, calls = _gate(monkeypatch, capsys, widths={"llsc__a22oi_1": {"nfet": 0.42, "pfet": 0.64}})
-    assert rc != 0 and lines[0].startswith("FAIL gate_sizing: spec gate_widths differ from the study's choice (at "
-                                           "the spec's lengths, nfet L 0.18 pfet L 0.3 um): llsc__a22oi_1"), lines
-    assert "stage2_check_all" not in _tags(calls) and "stage2_check_spec" in _tags(calls), (lines, calls)
+        assert lines[0].startswith("FAIL gate_sizing: spec gate_widths differ from the study's choice: " + cell), lines
 
 
 def test_check_fails_on_off_grid_widths_before_any_run(monkeypatch, capsys):

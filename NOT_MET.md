@@ -29,12 +29,21 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
 - min and max RC corners: only one RC corner (nominal) exists, for cells (Magic's sky130A extraction style)
   and for the block (the sky130hs platform's setRC.tcl).
 - folded (two-finger) devices in the logic gates: not drawn. The gates' sizing study sweeps only widths the
-  template draws in one finger (nfet W up to 0.84 um, pfet W up to 1.0 um), and there AOI22 and OAI21 reach no
-  better than 1.521 and 1.525 times the kit cells' delays at nfet L 0.18 um, so the rule takes nfet L 0.15 um:
-  the three gates leak 274 pW in sum (mean at ffhot) against 49.0 pW for the 0.18 um point's widths (the gates'
-  sizing report, `make gate-sizing` of 2026-12-18 04:17 UTC).
+  template draws in one finger (nfet W up to 0.84 um, pfet W up to 1.0 um); at the chosen lengths (nfet 0.18,
+  hvt pfet 0.25 um) AOI22 and OAI21 then reach no better than 1.521 and 1.525 times the kit cells' delays
+  (see Figures not reached); folded pull-ups would bring them within 1.5 times (the gates' sizing report,
+  `make gate-sizing` of 2026-12-18 04:31 UTC).
 
 ## Figures not reached
+- AOI22 (llsc__a22oi_1, nfet 0.42 / hvt pfet 1.0 um at L 0.18 / 0.25 um): worst tt fall 1.521 times the kit
+  a22oi_1's at the Verilog delay point (rise 1.49996 times), above the 1.5 times of
+  `devices.gate_sizing.delay_ratio`: the hvt pull-up stack at L 0.25 um within one finger of 1.0 um holds the
+  rise at the ratio only with the least nfet drain load on Y, so the nfets stay at 0.42 um (at 0.52 um the rise
+  is 1.55 times); folded pull-ups would reach it, not drawn (the gates' sizing report, `make gate-sizing` of
+  2026-12-18 04:31 UTC).
+- OAI21 (llsc__o21ai_1, nfet 0.42 / hvt pfet 1.0 um at L 0.18 / 0.25 um): worst tt rise 1.525 times the kit
+  o21ai_1's (fall 1.496 times), above the 1.5 times: the hvt pull-up stack (A1 series A2) at L 0.25 um within
+  one finger of 1.0 um; folded pull-ups would reach it, not drawn (same report and run).
 - The strong latch's output driver (4 fingers of 0.42 um at L 0.18 um, the fastest of 1 to 4 fingers) is not
   within the specification's 1.5 ns max transition on a read bit-line of 128 drivers of its own kind at ss: its
   worst 20%-80% transition there is 6.22 ns. No count of 1 to 4 fingers at L 0.15 or 0.18 um gets below that:

@@ -51,7 +51,7 @@ Everything goes into `build/` (never committed); `make all` ends with a short su
 | `make lengths` | rewrites `reports/latch_l_sweep.md`: the weak latch's leakage and delays over its nfet and pfet lengths, and the choice | 296 s (2 jobs) |
 | `make strong-sizing` | rewrites `reports/strong_latch_sizing.md`: the strong latch's output fingers and length, and the choice | 283 s (2 jobs) |
 | `make strong-sizing-check` | the sizing study's choice against the spec, on the runs the choice needs (not in CI) | 73 s (2 jobs) |
-| `make gate-sizing` | rewrites `reports/gate_sizing.md`: NAND2, AOI22 and OAI21: the pfet length at each nfet length, then each gate's widths at each against its nearest kit cell, the nfet length, and the choice over the widths the template draws in one finger (its check, step gate-sizing-check, is the first step of `gates`: 93 and 96 s on 2 cores on 2026-12-18; of two wrong specs tried, 1.26 um pfets failed in 0 s, lengths 0.18 / 0.25 um with 0.42 / 1.0 um widths in 46 s) | 121 s (3 jobs) |
+| `make gate-sizing` | rewrites `reports/gate_sizing.md`: NAND2, AOI22 and OAI21: the pfet length at each nfet length, then each gate's widths at each against its nearest kit cell, the nfet length, and the choice over the widths the template draws in one finger (its check, step gate-sizing-check, is the first step of `gates`: 49 s on 2 cores on 2026-12-18 04:28 UTC; of two wrong specs tried, a 1.26 um pfet failed in 0 s, the former lengths 0.15 / 0.18 um with 0.52 / 0.84 um widths in 105 s) | 88 s (3 jobs, 2026-12-18 04:31 UTC) |
 | `make clean` | removes `build/` | under 1 s |
 
 Times: `make all` and its steps (cells to lib) in a 2-core run of `bash .ci/run` (`taskset -c 0,1`, `CI=true`, empty

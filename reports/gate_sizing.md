@@ -1,6 +1,6 @@
 # The logic gates' channel lengths and widths (NAND2, AOI22, OAI21)
 
-Run: `python -m char.gate_sizing --report reports/gate_sizing.md --jobs 3` on 2026-12-18 04:17 UTC; 57 ngspice runs (3 at a time, one thread each) in 121 s wall time. Bench: char/gate_sizing.py.
+Run: `python -m char.gate_sizing --report reports/gate_sizing.md --jobs 3` on 2026-12-18 04:31 UTC; 57 ngspice runs (3 at a time, one thread each) in 88 s wall time. Bench: char/gate_sizing.py.
 Netlists: the study's own subcircuits of the three topologies, every nfet a sky130_fd_pr__nfet_01v8, every pull-up a sky130_fd_pr__pfet_01v8_hvt, one W and L per device type and point. NAND2: pull-down A series B, pull-up A || B. AOI22: pull-down (A1 series A2) || (B1 series B2), pull-up (A1 || A2) series (B1 || B2). OAI21: pull-down (A1 || A2) series B1, pull-up (A1 series A2) || B1. No layout parasitics and no junction areas (none given: the models' defaults); the kit cells (their spice netlists, which carry none either) run in the same decks. So the figures compare sizes, not drawn cells.
 Leakage: operating point, gmin 1e-15 S; power = |I(VPWR and VPB)| x VDD in pW; every input state (NAND2 4, AOI22 16, OAI21 8), Y checked at its logic level; mean / least / greatest over the states. Corners: ffhot (ff 1.95 V 125 C), tt 1.80 V 125 C, tt (1.80 V 27 C).
 Delays: at the spec's Verilog delay point (input slew 0.2 ns 20%-80%, load 10 fF), 50% to 50%, every arc (each input and each setting of the other inputs under which Y follows it), the input rising and falling; worst rise / worst fall = the greatest Y-rise / Y-fall delay over the arcs. tt (1.80 V 27 C); ss (1.60 V -40 C) for stage 2, reported only.
@@ -10,7 +10,8 @@ Delays: at the spec's Verilog delay point (input slew 0.2 ns 20%-80%, load 10 fF
 One pair of lengths for all gates, one nfet and one pfet width per gate. A second-best within 1% of the best is undecided at every step, a failure; so is a missing or garbled figure.
 1. Stage 1, the pfet L at each nfet L (choose_pfet): at fixed widths (nfet 0.64 um, pfet 1 um, the sweep points nearest the kit cells' widths: nfets 0.65 um, pfets 1.0 um, o21ai_1's B1 pfet 0.7 um), the pfet L of least sum over the three gates of (mean ffhot leakage x worst tt delay, the greater of worst rise and worst fall): the latch's pfet rule.
 2. Stage 2, each gate's widths at each nfet L with its pfet L (choose_widths): of the width points whose worst tt rise and worst tt fall are each at most 1.5 times the nearest kit cell's (spec devices.gate_sizing.delay_ratio), the one of least mean ffhot leakage; when none is, the fastest (least greater ratio), listed as not reached.
-3. The nfet L (choose_nfet_joint): the one whose gates have fewest widths outside the ratio, and among those the least sum over the gates of the chosen widths' mean ffhot leakage.
+3. The nfet L (choose_nfet_joint): the one of least sum over the gates of the chosen widths' mean ffhot leakage (each gate's widths chosen as in stage 2, within the ratio or, when none is, the fastest): the latches' rule. Whether a gate is within the ratio does not enter; a gate outside it is listed as not reached.
+Why the leakage alone: the library's purpose is leakage at the hot end, and the gates sit in the macro's decoders and read logic, so their leakage adds to every word's. The rule before (fewest gates outside the ratio, then least summed leakage) chose nfet L 0.15 um with pfet L 0.18 um, 0 gate(s) outside the ratio, summed leakage 273.6 pW, 5.6 times the 49.04 pW of nfet L 0.18 um (2 gate(s) outside the ratio).
 Why the nfet L is chosen with the widths and not at stage 1's fixed widths as the latch's was: the models' parameters are binned in W as in L, and the nfet L of least leakage changes with W. At stage 1's 0.64 um nfets 0.25 um leaks least (see the stage-1 tables); at 0.42 um, the weak latch's width, 0.18 um does (the latch's length study), and the stage-2 tables below show how it goes for the gates. At stage 1's widths the summed mean ffhot leakage, each nfet L with its pfet L, is 0.15 um 443.8 pW, 0.18 um 151.2 pW, 0.25 um 133.5 pW (least at 0.25 um); the table 'Choice of the nfet L' gives the sums at each gate's chosen widths, on which the rule chooses.
 Why 1.5: the gates give up speed for leakage, as the latches do, but they stand in series on the read path (decoder, read mux tree) that the request compares with the synthesised macro on the platform's cells; a gate may take up to 1.5 times the kit cell's delay, half again, at the Verilog delay point. The number was set before the widths were measured (the issue's proposal); the rule's result at other ratios is listed under each gate.
 
@@ -23,14 +24,14 @@ nfet L points 0.15, 0.18, 0.25 um (the nfet's model bin edges 0.15 / 0.18 / 0.25
 | nfet L | pfet L | ffhot mean / least / greatest (pW) | ffhot mean, pull-down off (pW) | tt 125 C mean / least / greatest (pW) | tt 27 C mean / least / greatest (pW) | tt worst rise / fall (ns) |
 |---|---|---|---|---|---|---|
 | 0.15 | 0.15 | 976 / 16.9 / 3.54e+03 | 122 | 52.1 / 5.36 / 125 | 1.5 / 0.0644 / 5.46 | 0.187 / 0.133 |
-| 0.15 | 0.18 **(chosen)** | 118 / 16.9 / 194 | 122 | 25.7 / 5.36 / 43.6 | 0.445 / 0.0645 / 1.23 | 0.203 / 0.133 |
+| 0.15 | 0.18 (stage 2) | 118 / 16.9 / 194 | 122 | 25.7 / 5.36 / 43.6 | 0.445 / 0.0645 / 1.23 | 0.203 / 0.133 |
 | 0.15 | 0.25 | 93.2 / 7.56 / 194 | 122 | 21.4 / 1.85 / 43.6 | 0.167 / 0.0645 / 0.249 | 0.259 / 0.135 |
 | 0.15 | 0.3 | 91.8 / 2.1 / 194 | 122 | 21.1 / 0.725 / 43.6 | 0.194 / 0.0645 / 0.249 | 0.298 / 0.136 |
 | 0.15 | 0.35 | 91.7 / 1.6 / 194 | 122 | 21.1 / 0.624 / 43.6 | 0.233 / 0.0645 / 0.383 | 0.333 / 0.137 |
 | 0.15 | 0.5 | 91.9 / 2.54 / 194 | 122 | 21.2 / 1.14 / 43.6 | 0.401 / 0.0645 / 1.06 | 0.425 / 0.14 |
 | 0.18 | 0.15 | 923 / 10.7 / 3.54e+03 | 51.3 | 49.9 / 6.21 / 125 | 1.49 / 0.0641 / 5.46 | 0.188 / 0.139 |
 | 0.18 | 0.18 | 65.5 / 10.7 / 108 | 51.3 | 23.5 / 6.21 / 38.6 | 0.43 / 0.0642 / 1.23 | 0.204 / 0.14 |
-| 0.18 | 0.25 (stage 2) | 40.4 / 7.56 / 80.3 | 51.3 | 19.2 / 1.85 / 38.6 | 0.152 / 0.0643 / 0.219 | 0.262 / 0.141 |
+| 0.18 | 0.25 **(chosen)** | 40.4 / 7.56 / 80.3 | 51.3 | 19.2 / 1.85 / 38.6 | 0.152 / 0.0643 / 0.219 | 0.262 / 0.141 |
 | 0.18 | 0.3 | 39 / 2.1 / 80.3 | 51.3 | 18.9 / 0.725 / 38.6 | 0.179 / 0.0643 / 0.227 | 0.301 / 0.142 |
 | 0.18 | 0.35 | 38.9 / 1.6 / 80.3 | 51.3 | 18.9 / 0.624 / 38.6 | 0.218 / 0.0643 / 0.383 | 0.337 / 0.143 |
 | 0.18 | 0.5 | 39.1 / 2.54 / 80.3 | 51.3 | 19 / 1.14 / 38.6 | 0.386 / 0.0643 / 1.06 | 0.431 / 0.147 |
@@ -46,14 +47,14 @@ nfet L points 0.15, 0.18, 0.25 um (the nfet's model bin edges 0.15 / 0.18 / 0.25
 | nfet L | pfet L | ffhot mean / least / greatest (pW) | ffhot mean, pull-down off (pW) | tt 125 C mean / least / greatest (pW) | tt 27 C mean / least / greatest (pW) | tt worst rise / fall (ns) |
 |---|---|---|---|---|---|---|
 | 0.15 | 0.15 | 1.22e+03 / 33.8 / 3.54e+03 | 244 | 74.1 / 10.7 / 125 | 1.98 / 0.129 / 5.46 | 0.31 / 0.154 |
-| 0.15 | 0.18 **(chosen)** | 176 / 30.9 / 389 | 244 | 38.3 / 5.95 / 87.2 | 0.619 / 0.129 / 1.23 | 0.348 / 0.156 |
+| 0.15 | 0.18 (stage 2) | 176 / 30.9 / 389 | 244 | 38.3 / 5.95 / 87.2 | 0.619 / 0.129 / 1.23 | 0.348 / 0.156 |
 | 0.15 | 0.25 | 140 / 2.42 / 389 | 244 | 32.1 / 0.733 / 87.2 | 0.263 / 0.118 / 0.498 | 0.488 / 0.16 |
 | 0.15 | 0.3 | 138 / 1.19 / 389 | 244 | 31.7 / 0.451 / 87.2 | 0.297 / 0.124 / 0.498 | 0.584 / 0.163 |
 | 0.15 | 0.35 | 138 / 0.818 / 389 | 244 | 31.6 / 0.366 / 87.2 | 0.346 / 0.124 / 0.498 | 0.673 / 0.166 |
 | 0.15 | 0.5 | 138 / 0.449 / 389 | 244 | 31.8 / 0.243 / 87.2 | 0.557 / 0.126 / 1.06 | 0.918 / 0.174 |
 | 0.18 | 0.15 | 1.14e+03 / 21.3 / 3.54e+03 | 103 | 70.9 / 12.4 / 125 | 1.96 / 0.128 / 5.46 | 0.316 / 0.162 |
 | 0.18 | 0.18 | 97.1 / 21.3 / 161 | 103 | 35 / 5.95 / 77.3 | 0.597 / 0.128 / 1.23 | 0.356 / 0.164 |
-| 0.18 | 0.25 (stage 2) | 60.5 / 2.42 / 161 | 103 | 28.8 / 0.733 / 77.3 | 0.241 / 0.118 / 0.438 | 0.499 / 0.168 |
+| 0.18 | 0.25 **(chosen)** | 60.5 / 2.42 / 161 | 103 | 28.8 / 0.733 / 77.3 | 0.241 / 0.118 / 0.438 | 0.499 / 0.168 |
 | 0.18 | 0.3 | 58.5 / 1.19 / 161 | 103 | 28.4 / 0.451 / 77.3 | 0.275 / 0.124 / 0.438 | 0.597 / 0.171 |
 | 0.18 | 0.35 | 58.3 / 0.818 / 161 | 103 | 28.3 / 0.366 / 77.3 | 0.324 / 0.124 / 0.438 | 0.688 / 0.174 |
 | 0.18 | 0.5 | 58.6 / 0.449 / 161 | 103 | 28.5 / 0.243 / 77.3 | 0.534 / 0.126 / 1.06 | 0.939 / 0.183 |
@@ -69,14 +70,14 @@ nfet L points 0.15, 0.18, 0.25 um (the nfet's model bin edges 0.15 / 0.18 / 0.25
 | nfet L | pfet L | ffhot mean / least / greatest (pW) | ffhot mean, pull-down off (pW) | tt 125 C mean / least / greatest (pW) | tt 27 C mean / least / greatest (pW) | tt worst rise / fall (ns) |
 |---|---|---|---|---|---|---|
 | 0.15 | 0.15 | 1.15e+03 / 30.3 / 3.54e+03 | 183 | 64.6 / 9.48 / 125 | 1.89 / 0.0849 / 5.46 | 0.286 / 0.143 |
-| 0.15 | 0.18 **(chosen)** | 149 / 30.3 / 302 | 183 | 32.1 / 9.48 / 67.9 | 0.552 / 0.0851 / 1.23 | 0.321 / 0.145 |
+| 0.15 | 0.18 (stage 2) | 149 / 30.3 / 302 | 183 | 32.1 / 9.48 / 67.9 | 0.552 / 0.0851 / 1.23 | 0.321 / 0.145 |
 | 0.15 | 0.25 | 117 / 4.99 / 302 | 183 | 26.6 / 1.29 / 67.9 | 0.202 / 0.0849 / 0.422 | 0.449 / 0.147 |
 | 0.15 | 0.3 | 115 / 1.64 / 302 | 183 | 26.3 / 0.588 / 67.9 | 0.235 / 0.0849 / 0.422 | 0.538 / 0.149 |
 | 0.15 | 0.35 | 115 / 1.21 / 302 | 183 | 26.2 / 0.495 / 67.9 | 0.284 / 0.0849 / 0.422 | 0.62 / 0.151 |
 | 0.15 | 0.5 | 115 / 1.49 / 302 | 183 | 26.4 / 0.692 / 67.9 | 0.495 / 0.0851 / 1.06 | 0.847 / 0.157 |
 | 0.18 | 0.15 | 1.08e+03 / 18.8 / 3.54e+03 | 76.6 | 61.8 / 10.7 / 125 | 1.87 / 0.0838 / 5.46 | 0.29 / 0.15 |
 | 0.18 | 0.18 | 82.5 / 18.8 / 123 | 76.6 | 29.3 / 10.7 / 58.8 | 0.533 / 0.0839 / 1.23 | 0.325 / 0.152 |
-| 0.18 | 0.25 (stage 2) | 50.3 / 4.99 / 123 | 76.6 | 23.8 / 1.29 / 58.8 | 0.183 / 0.0838 / 0.363 | 0.455 / 0.155 |
+| 0.18 | 0.25 **(chosen)** | 50.3 / 4.99 / 123 | 76.6 | 23.8 / 1.29 / 58.8 | 0.183 / 0.0838 / 0.363 | 0.455 / 0.155 |
 | 0.18 | 0.3 | 48.6 / 1.64 / 123 | 76.6 | 23.4 / 0.588 / 58.8 | 0.217 / 0.0838 / 0.363 | 0.545 / 0.157 |
 | 0.18 | 0.35 | 48.4 / 1.21 / 123 | 76.6 | 23.4 / 0.495 / 58.8 | 0.266 / 0.0838 / 0.383 | 0.629 / 0.159 |
 | 0.18 | 0.5 | 48.7 / 1.49 / 123 | 76.6 | 23.6 / 0.692 / 58.8 | 0.476 / 0.0839 / 1.06 | 0.859 / 0.165 |
@@ -95,9 +96,9 @@ nfet L points 0.15, 0.18, 0.25 um (the nfet's model bin edges 0.15 / 0.18 / 0.25
 
 ## Stage 2: each gate's widths at each nfet L with its pfet L
 
-nfet W 0.42, 0.52, 0.64, 0.75, 0.84 um, pfet W 0.42, 0.52, 0.64, 0.84, 1 um: the grid's points up to the spec's one-finger limits (devices.gate_sizing.w_max_nfet 0.84 um, w_max_pfet 1 um; grid nfet 0.42, 0.52, 0.64, 0.75, 0.84 um, pfet 0.42, 0.52, 0.64, 0.84, 1, 1.26 um). Why the limits: the gates' layout template draws each device in one finger with the input poly contacts between the n and p rows, under the p diffusion; the drawn NAND2, AOI22 and OAI21 refuse a pfet wider than about 1.0 um (NAND2 at 1.05 um: licon.9 and psdm.5a; OAI21 above 1.06 um: too close to the input contacts) and an nfet wider than 0.96 um (too close to the nwell); folded (two-finger) devices are not drawn. The leakage does not grow with W here: the models' parameters are binned in W as in L. NAND2 at these lengths: mean ffhot leakage of the states with the pull-down off (pfet W 1 um) 87.9, 62.6, 122, 162, 191 pW at nfet W 0.42, 0.52, 0.64, 0.75, 0.84 um; of the state with the pull-up off (nfet W 0.42 um) 139, 171, 114, 103, 108 pW at pfet W 0.42, 0.52, 0.64, 0.84, 1 um. The least leaking widths are where the bins put them (not always the narrowest); the ratio then decides among them.
+nfet W 0.42, 0.52, 0.64, 0.75, 0.84 um, pfet W 0.42, 0.52, 0.64, 0.84, 1 um: the grid's points up to the spec's one-finger limits (devices.gate_sizing.w_max_nfet 0.84 um, w_max_pfet 1 um; grid nfet 0.42, 0.52, 0.64, 0.75, 0.84 um, pfet 0.42, 0.52, 0.64, 0.84, 1, 1.26 um). Why the limits: the gates' layout template draws each device in one finger with the input poly contacts between the n and p rows, under the p diffusion; the drawn NAND2, AOI22 and OAI21 refuse a pfet wider than about 1.0 um (NAND2 at 1.05 um: licon.9 and psdm.5a; OAI21 above 1.06 um: too close to the input contacts) and an nfet wider than 0.96 um (too close to the nwell); folded (two-finger) devices are not drawn. The leakage does not grow with W here: the models' parameters are binned in W as in L. NAND2 at these lengths: mean ffhot leakage of the states with the pull-down off (pfet W 1 um) 15, 158, 51.3, 30.2, 20.9 pW at nfet W 0.42, 0.52, 0.64, 0.75, 0.84 um; of the state with the pull-up off (nfet W 0.42 um) 28.5, 26.1, 14, 8.36, 7.56 pW at pfet W 0.42, 0.52, 0.64, 0.84, 1 um. The least leaking widths are where the bins put them (not always the narrowest); the ratio then decides among them.
 
-### nfet L 0.15 um, pfet L 0.18 um (chosen)
+### nfet L 0.15 um, pfet L 0.18 um
 
 #### NAND2 (llsc__nand2_1) against sky130_fd_sc_hd__nand2_1
 
@@ -207,7 +208,7 @@ The kit cell (sky130_fd_sc_hd__o21ai_1, L 0.15 um, its own widths): ffhot 942 / 
 - Widths: nfet W 0.52 um, pfet W 0.84 um, the least leaking point within the ratio: mean ffhot leakage 92.3 pW, ratios to the kit rise / fall 1.249 / 1.164; the next within the ratio: (0.52, 1) 93.61 pW, (0.42, 0.84) 116 pW.
 - The same rule at other ratios (for comparison, not chosen on): 1.25: (0.52, 0.84); 2: (0.52, 0.84).
 
-### nfet L 0.18 um, pfet L 0.25 um
+### nfet L 0.18 um, pfet L 0.25 um (chosen)
 
 #### NAND2 (llsc__nand2_1) against sky130_fd_sc_hd__nand2_1
 
@@ -431,18 +432,18 @@ The kit cell (sky130_fd_sc_hd__o21ai_1, L 0.15 um, its own widths): ffhot 942 / 
 
 | nfet L | pfet L | NAND2 widths nfet / pfet (um), mean ffhot (pW) | AOI22 widths nfet / pfet (um), mean ffhot (pW) | OAI21 widths nfet / pfet (um), mean ffhot (pW) | sum (pW) | gates outside the ratio |
 |---|---|---|---|---|---|---|
-| 0.15 **(chosen)** | 0.18 | 0.52 / 0.84, 72.82 | 0.52 / 0.84, 108.5 | 0.52 / 0.84, 92.3 | 273.6 | 0 |
-| 0.18 | 0.25 | 0.42 / 1, 13.11 | 0.42 / 1, 19.63 (not within) | 0.42 / 1, 16.3 (not within) | 49.04 | 2 |
+| 0.15 | 0.18 | 0.52 / 0.84, 72.82 | 0.52 / 0.84, 108.5 | 0.52 / 0.84, 92.3 | 273.6 | 0 |
+| 0.18 **(chosen)** | 0.25 | 0.42 / 1, 13.11 | 0.42 / 1, 19.63 (not within) | 0.42 / 1, 16.3 (not within) | 49.04 | 2 |
 | 0.25 | 0.25 | 0.84 / 1, 20.72 | 0.42 / 1, 138.3 (not within) | 0.42 / 1, 112.1 (not within) | 271.1 | 2 |
 
-- Chosen: nfet L 0.15 um with pfet L 0.18 um: summed leakage 273.6 pW; the others 0.18 um 49.04 pW (0.18 times), 0.25 um 271.1 pW (0.99 times).
+- Chosen: nfet L 0.18 um with pfet L 0.25 um: summed leakage 49.04 pW; the others 0.15 um 273.6 pW (5.58 times), 0.25 um 271.1 pW (5.53 times).
 
 ## The choice and the spec
 
-- Lengths: nfet 0.15 um, pfet 0.18 um; the spec's devices.gates: l_nfet 0.15, l_pfet 0.18 (equal to the choice).
-- llsc__nand2_1: nfet W 0.52 um, pfet W 0.84 um; the spec's devices.gate_widths: nfet 0.52, pfet 0.84 (equal to the choice).
-- llsc__a22oi_1: nfet W 0.52 um, pfet W 0.84 um; the spec's devices.gate_widths: nfet 0.52, pfet 0.84 (equal to the choice).
-- llsc__o21ai_1: nfet W 0.52 um, pfet W 0.84 um; the spec's devices.gate_widths: nfet 0.52, pfet 0.84 (equal to the choice).
+- Lengths: nfet 0.18 um, pfet 0.25 um; the spec's devices.gates: l_nfet 0.18, l_pfet 0.25 (equal to the choice).
+- llsc__nand2_1: nfet W 0.42 um, pfet W 1 um; the spec's devices.gate_widths: nfet 0.42, pfet 1 (equal to the choice).
+- llsc__a22oi_1: nfet W 0.42 um, pfet W 1 um; the spec's devices.gate_widths: nfet 0.42, pfet 1 (equal to the choice); the 1.5 times ratio is NOT reached.
+- llsc__o21ai_1: nfet W 0.42 um, pfet W 1 um; the spec's devices.gate_widths: nfet 0.42, pfet 1 (equal to the choice); the 1.5 times ratio is NOT reached.
 
 ## What the study does not model
 
@@ -452,4 +453,4 @@ The kit cell (sky130_fd_sc_hd__o21ai_1, L 0.15 um, its own widths): ffhot 942 / 
 - Corners other than tt and ss for delays, and ffhot / tt 125 C / tt 27 C for leakage.
 - The pfet L is chosen at stage 1's fixed widths, per nfet L; other pfet lengths are not simulated at the stage-2 widths.
 - Cell area: wider devices make a wider cell; the study does not weigh area.
-- Widths past the one-finger limits (nfet 0.84 um, pfet 1 um) and folded (two-finger) devices are not simulated; the chosen widths at a limit: none.
+- Widths past the one-finger limits (nfet 0.84 um, pfet 1 um) and folded (two-finger) devices are not simulated; the chosen widths at a limit: NAND2 pfet, AOI22 pfet, OAI21 pfet.

@@ -15,7 +15,7 @@ MACRO llsc__a22oi_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.085 1.550 1.305 1.780 ;
+        RECT 1.095 1.550 1.305 1.780 ;
     END
   END A1
   PIN A2
@@ -23,7 +23,7 @@ MACRO llsc__a22oi_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.505 1.550 0.825 1.780 ;
+        RECT 0.605 1.550 0.825 1.780 ;
     END
   END A2
   PIN B1
@@ -81,27 +81,27 @@ MACRO llsc__a22oi_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.375 0.810 2.125 1.040 ;
+        RECT 1.415 0.810 2.125 1.040 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 2.880 0.085 ;
       RECT 0.000 3.245 2.880 3.415 ;
-      RECT 0.215 2.000 1.375 2.170 ;
-      RECT 0.215 2.170 0.385 3.010 ;
-      RECT 0.275 0.085 0.445 0.925 ;
-      RECT 0.505 1.210 0.675 1.550 ;
-      RECT 0.795 2.340 0.965 3.245 ;
-      RECT 1.085 1.210 1.255 1.550 ;
-      RECT 1.375 0.255 1.545 0.810 ;
-      RECT 1.375 2.000 1.545 2.905 ;
-      RECT 1.375 2.905 2.535 3.075 ;
+      RECT 0.340 2.065 1.415 2.235 ;
+      RECT 0.340 2.235 0.510 3.075 ;
+      RECT 0.375 0.085 0.545 0.610 ;
+      RECT 0.605 1.210 0.775 1.550 ;
+      RECT 0.870 2.405 1.040 3.245 ;
+      RECT 1.135 1.210 1.305 1.550 ;
+      RECT 1.415 0.280 1.585 0.810 ;
+      RECT 1.415 2.065 1.585 2.905 ;
+      RECT 1.415 2.905 2.485 3.075 ;
       RECT 1.615 1.210 1.785 1.550 ;
-      RECT 1.955 1.040 2.125 2.670 ;
+      RECT 1.955 1.040 2.125 2.735 ;
       RECT 2.295 1.210 2.465 1.550 ;
-      RECT 2.475 0.085 2.645 0.925 ;
-      RECT 2.535 2.340 2.705 3.075 ;
+      RECT 2.450 0.085 2.620 0.610 ;
+      RECT 2.485 2.065 2.655 3.075 ;
   END
 END llsc__a22oi_1
 

@@ -1,6 +1,6 @@
 /* llsc__a22oi_1 at corner ffhot (ff, 1.95 V, 125 C).
    Written by char/liberty.py from build/char/llsc__a22oi_1/ffhot.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__a22oi_1.spice (sha256 of its sorted cards 19ef7ceefb21879f).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__a22oi_1.spice (sha256 of its sorted cards d0ec75799c804588).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
    max_capacitance: least load, over the pin's transition tables with a load axis and their input
@@ -67,85 +67,85 @@ library ("llsc__a22oi_1__ffhot") {
   }
   cell ("llsc__a22oi_1") {
     area : 9.5904;
-    cell_leakage_power : 0.0925529;
+    cell_leakage_power : 0.048348;
     leakage_power () {
       when : "!A1&!A2&!B1&!B2";
-      value : 0.058984;
+      value : 0.0304409;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&!B1&B2";
-      value : 0.11849;
+      value : 0.0443217;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&B1&!B2";
-      value : 0.118112;
+      value : 0.0523926;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&B1&B2";
-      value : 0.0121247;
+      value : 0.0164475;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&!B1&!B2";
-      value : 0.11849;
+      value : 0.0443219;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&!B1&B2";
-      value : 0.177996;
+      value : 0.0582028;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&B1&!B2";
-      value : 0.177618;
+      value : 0.0662737;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&B1&B2";
-      value : 0.0121246;
+      value : 0.0164475;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&!B1&!B2";
-      value : 0.118112;
+      value : 0.0523926;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&!B1&B2";
-      value : 0.177618;
+      value : 0.0662737;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&B1&!B2";
-      value : 0.177239;
+      value : 0.0743443;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&B1&B2";
-      value : 0.0121246;
+      value : 0.0164475;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&!B1&!B2";
-      value : 0.0628013;
+      value : 0.073209;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&!B1&B2";
-      value : 0.0634815;
+      value : 0.0732564;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&B1&!B2";
-      value : 0.0634815;
+      value : 0.0732564;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&B1&B2";
-      value : 0.0120502;
+      value : 0.0155394;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {
@@ -172,36 +172,36 @@ library ("llsc__a22oi_1__ffhot") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00360452;
-      rise_capacitance : 0.00360561;
-      fall_capacitance : 0.00360344;
+      capacitance : 0.00325472;
+      rise_capacitance : 0.00325538;
+      fall_capacitance : 0.00325406;
       max_transition : 1.5;
     }
     pin ("A2") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00344181;
-      rise_capacitance : 0.00344773;
-      fall_capacitance : 0.00343589;
+      capacitance : 0.00306489;
+      rise_capacitance : 0.00306935;
+      fall_capacitance : 0.00306042;
       max_transition : 1.5;
     }
     pin ("B1") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00377012;
-      rise_capacitance : 0.00377136;
-      fall_capacitance : 0.00376889;
+      capacitance : 0.0034479;
+      rise_capacitance : 0.0034501;
+      fall_capacitance : 0.0034457;
       max_transition : 1.5;
     }
     pin ("B2") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00356265;
-      rise_capacitance : 0.00356968;
-      fall_capacitance : 0.00355561;
+      capacitance : 0.00322792;
+      rise_capacitance : 0.00323317;
+      fall_capacitance : 0.00322267;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -217,38 +217,38 @@ library ("llsc__a22oi_1__ffhot") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.18161, 0.24353, 0.34402, 0.54139, 0.93262", \
-"0.20048, 0.2619, 0.36247, 0.56064, 0.95277", \
-"0.23818, 0.299, 0.39903, 0.59721, 0.99017", \
-"0.3032, 0.3693, 0.46913, 0.66675, 1.05981", \
-"0.40047, 0.48529, 0.60426, 0.80677, 1.19859" );
+          values ( "0.1357, 0.18005, 0.2521, 0.39432, 0.67724", \
+"0.1544, 0.19877, 0.27113, 0.4138, 0.69708", \
+"0.18923, 0.23384, 0.30619, 0.44916, 0.73296", \
+"0.24132, 0.29629, 0.37349, 0.51655, 0.80067", \
+"0.3159, 0.38881, 0.48795, 0.65103, 0.93613" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.15593, 0.23702, 0.37172, 0.64102, 1.17803", \
-"0.15611, 0.23711, 0.37169, 0.64089, 1.17767", \
-"0.15724, 0.23734, 0.37176, 0.6406, 1.17773", \
-"0.17806, 0.24904, 0.37529, 0.64071, 1.17792", \
-"0.241, 0.30885, 0.41741, 0.65859, 1.17786" );
+          values ( "0.11483, 0.1741, 0.27257, 0.46955, 0.86278", \
+"0.11507, 0.17415, 0.2728, 0.46949, 0.86215", \
+"0.12035, 0.17583, 0.27281, 0.46959, 0.8623", \
+"0.15203, 0.19844, 0.28543, 0.47156, 0.86232", \
+"0.21427, 0.26598, 0.34649, 0.50919, 0.87154" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.07225, 0.09234, 0.12395, 0.18454, 0.30271", \
-"0.08692, 0.10642, 0.13789, 0.19848, 0.31667", \
-"0.10984, 0.13371, 0.16696, 0.22699, 0.34508", \
-"0.12892, 0.16194, 0.20796, 0.28237, 0.40285", \
-"0.1302, 0.17567, 0.23965, 0.34368, 0.50509" );
+          values ( "0.11381, 0.14407, 0.19247, 0.2866, 0.47182", \
+"0.12737, 0.15771, 0.20623, 0.30047, 0.48581", \
+"0.15646, 0.18636, 0.23474, 0.32898, 0.51435", \
+"0.19624, 0.2359, 0.29221, 0.38769, 0.57262", \
+"0.23302, 0.28651, 0.3633, 0.4905, 0.69191" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0644, 0.08951, 0.13001, 0.21066, 0.37297", \
-"0.06787, 0.09033, 0.12941, 0.21049, 0.3729", \
-"0.08644, 0.10754, 0.14115, 0.21396, 0.37284", \
-"0.11889, 0.14581, 0.18388, 0.24962, 0.38817", \
-"0.1727, 0.20811, 0.25694, 0.33755, 0.47117" );
+          values ( "0.09965, 0.13852, 0.20293, 0.33184, 0.59002", \
+"0.09891, 0.13809, 0.20285, 0.33192, 0.59", \
+"0.11063, 0.14515, 0.205, 0.33172, 0.59012", \
+"0.14743, 0.18394, 0.23728, 0.34811, 0.59116", \
+"0.20571, 0.25263, 0.31867, 0.42975, 0.6409" );
         }
       }
       timing () {
@@ -258,38 +258,38 @@ library ("llsc__a22oi_1__ffhot") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.21578, 0.27751, 0.37897, 0.58009, 0.98054", \
-"0.23575, 0.2975, 0.39912, 0.6006, 1.00152", \
-"0.27394, 0.33556, 0.43713, 0.6388, 1.04007", \
-"0.34308, 0.40589, 0.50749, 0.70911, 1.11062", \
-"0.45012, 0.52909, 0.64419, 0.84779, 1.24879" );
+          values ( "0.15111, 0.19559, 0.26862, 0.41355, 0.70239", \
+"0.17051, 0.21509, 0.28825, 0.43338, 0.72239", \
+"0.2059, 0.25063, 0.32391, 0.46922, 0.75844", \
+"0.26229, 0.31494, 0.39107, 0.53651, 0.82602", \
+"0.34397, 0.4123, 0.50845, 0.67049, 0.96032" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.19048, 0.274, 0.41259, 0.68952, 1.24115", \
-"0.19045, 0.27407, 0.41281, 0.68967, 1.24162", \
-"0.19096, 0.27392, 0.41281, 0.6896, 1.24185", \
-"0.20545, 0.28205, 0.41441, 0.68963, 1.24161", \
-"0.26438, 0.33339, 0.45068, 0.70381, 1.24127" );
+          values ( "0.13172, 0.19245, 0.2933, 0.49535, 0.89791", \
+"0.13191, 0.19237, 0.29347, 0.49536, 0.89812", \
+"0.13558, 0.19351, 0.29351, 0.49535, 0.89793", \
+"0.16286, 0.21306, 0.30416, 0.49633, 0.89812", \
+"0.225, 0.27794, 0.36059, 0.53104, 0.90592" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.07535, 0.09545, 0.12704, 0.18762, 0.30579", \
-"0.0849, 0.10476, 0.13634, 0.19701, 0.31524", \
-"0.09889, 0.12136, 0.15483, 0.2158, 0.33421", \
-"0.11153, 0.13985, 0.18027, 0.24988, 0.37214", \
-"0.10585, 0.14496, 0.19977, 0.28922, 0.43465" );
+          values ( "0.1168, 0.14704, 0.19541, 0.28952, 0.47472", \
+"0.12561, 0.156, 0.20456, 0.29883, 0.48418", \
+"0.14354, 0.17458, 0.2232, 0.31772, 0.50328", \
+"0.16826, 0.20443, 0.25864, 0.35614, 0.54198", \
+"0.19134, 0.23752, 0.30428, 0.41927, 0.61942" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.06521, 0.08968, 0.13005, 0.21066, 0.37291", \
-"0.06737, 0.09071, 0.13012, 0.21059, 0.37272", \
-"0.07909, 0.1009, 0.13707, 0.21354, 0.37291", \
-"0.10503, 0.1285, 0.16497, 0.23513, 0.38312", \
-"0.15221, 0.18055, 0.22212, 0.29671, 0.43653" );
+          values ( "0.09964, 0.13855, 0.20289, 0.33185, 0.59033", \
+"0.09967, 0.13821, 0.20293, 0.33182, 0.58973", \
+"0.10699, 0.14339, 0.20512, 0.33197, 0.59025", \
+"0.13186, 0.16792, 0.22504, 0.34306, 0.59247", \
+"0.18031, 0.2207, 0.28167, 0.39593, 0.62337" );
         }
       }
       timing () {
@@ -299,38 +299,38 @@ library ("llsc__a22oi_1__ffhot") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.11901, 0.17983, 0.278, 0.47006, 0.84978", \
-"0.13702, 0.19662, 0.29462, 0.48741, 0.86827", \
-"0.17919, 0.2366, 0.33303, 0.52521, 0.90661", \
-"0.255, 0.3229, 0.41727, 0.60687, 0.98685", \
-"0.37514, 0.46616, 0.5868, 0.77926, 1.15496" );
+          values ( "0.08683, 0.12995, 0.19991, 0.33761, 0.61119", \
+"0.10536, 0.14791, 0.2179, 0.35603, 0.63003", \
+"0.14303, 0.18693, 0.25609, 0.39402, 0.66828", \
+"0.19863, 0.2588, 0.33659, 0.47282, 0.74629", \
+"0.28536, 0.36493, 0.47102, 0.63451, 0.90635" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.12099, 0.20129, 0.33437, 0.59915, 1.12972", \
-"0.12036, 0.2012, 0.33409, 0.59986, 1.12977", \
-"0.12935, 0.20197, 0.33412, 0.59932, 1.129", \
-"0.16541, 0.22705, 0.34267, 0.59931, 1.1295", \
-"0.21158, 0.29381, 0.40103, 0.62432, 1.1299" );
+          values ( "0.08607, 0.1452, 0.2427, 0.43678, 0.8251", \
+"0.08753, 0.14476, 0.24251, 0.43684, 0.82424", \
+"0.10515, 0.15301, 0.24303, 0.43665, 0.82443", \
+"0.1398, 0.19122, 0.26753, 0.44087, 0.82452", \
+"0.18672, 0.2547, 0.34528, 0.49653, 0.83793" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.04911, 0.06723, 0.0968, 0.15523, 0.27152", \
-"0.05991, 0.08134, 0.11096, 0.16949, 0.28589", \
-"0.06755, 0.09807, 0.13718, 0.19814, 0.31452", \
-"0.06439, 0.10768, 0.16313, 0.24703, 0.37235", \
-"0.03486, 0.09512, 0.17277, 0.29102, 0.46548" );
+          values ( "0.06615, 0.09514, 0.14199, 0.23433, 0.41798", \
+"0.0796, 0.1087, 0.15576, 0.24844, 0.43235", \
+"0.09553, 0.13418, 0.18421, 0.27693, 0.46098", \
+"0.10761, 0.16065, 0.22986, 0.33551, 0.51915", \
+"0.10848, 0.17957, 0.27342, 0.41936, 0.63745" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.03703, 0.06049, 0.10155, 0.18297, 0.34615", \
-"0.04731, 0.06681, 0.10334, 0.18292, 0.34613", \
-"0.06467, 0.08866, 0.12177, 0.19074, 0.34582", \
-"0.0943, 0.12459, 0.16557, 0.23319, 0.36693", \
-"0.1435, 0.18353, 0.23627, 0.32035, 0.45664" );
+          values ( "0.05359, 0.09251, 0.157, 0.2865, 0.54502", \
+"0.0597, 0.09407, 0.15711, 0.28606, 0.54518", \
+"0.08027, 0.11265, 0.16647, 0.28721, 0.54503", \
+"0.11209, 0.15329, 0.20993, 0.3136, 0.54885", \
+"0.16335, 0.21625, 0.28765, 0.40351, 0.60912" );
         }
       }
       timing () {
@@ -340,38 +340,38 @@ library ("llsc__a22oi_1__ffhot") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.15257, 0.21357, 0.31321, 0.5101, 0.90146", \
-"0.17086, 0.23155, 0.33132, 0.52868, 0.92062", \
-"0.21237, 0.27196, 0.37091, 0.56805, 0.96022", \
-"0.29727, 0.35843, 0.45553, 0.65072, 1.04191", \
-"0.43366, 0.5162, 0.62992, 0.82356, 1.21089" );
+          values ( "0.10185, 0.14554, 0.21697, 0.35838, 0.64009", \
+"0.12048, 0.16398, 0.23552, 0.3772, 0.65912", \
+"0.16055, 0.20323, 0.27421, 0.41571, 0.69772", \
+"0.22384, 0.27991, 0.35491, 0.49499, 0.77618", \
+"0.32165, 0.39573, 0.49752, 0.65817, 0.93661" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.15525, 0.23801, 0.37538, 0.64955, 1.19657", \
-"0.15498, 0.23799, 0.37527, 0.64944, 1.19676", \
-"0.15783, 0.23723, 0.3753, 0.6495, 1.19717", \
-"0.18674, 0.25545, 0.37944, 0.64936, 1.19679", \
-"0.24234, 0.32105, 0.43079, 0.66846, 1.19636" );
+          values ( "0.10327, 0.16394, 0.26431, 0.46422, 0.86435", \
+"0.10314, 0.16355, 0.26413, 0.46438, 0.86429", \
+"0.11713, 0.16912, 0.26394, 0.46438, 0.86434", \
+"0.15369, 0.20345, 0.28505, 0.46712, 0.86435", \
+"0.20185, 0.26962, 0.36022, 0.51865, 0.87474" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.05248, 0.07079, 0.10036, 0.15878, 0.27504", \
-"0.05922, 0.07969, 0.10979, 0.16845, 0.28488", \
-"0.06454, 0.09039, 0.12586, 0.18721, 0.30396", \
-"0.05963, 0.09587, 0.14275, 0.21718, 0.34179", \
-"0.02642, 0.07831, 0.1448, 0.24543, 0.39897" );
+          values ( "0.06926, 0.09833, 0.14516, 0.23747, 0.42107", \
+"0.07725, 0.10696, 0.15422, 0.24698, 0.431", \
+"0.08698, 0.12207, 0.17246, 0.26565, 0.45008", \
+"0.09379, 0.13904, 0.20008, 0.30288, 0.48842", \
+"0.08604, 0.14761, 0.22812, 0.35526, 0.5633" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.03702, 0.06086, 0.10158, 0.18303, 0.34624", \
-"0.04325, 0.06466, 0.10309, 0.18307, 0.34589", \
-"0.05733, 0.07925, 0.11434, 0.18836, 0.34662", \
-"0.08391, 0.10855, 0.14567, 0.2156, 0.35959", \
-"0.13025, 0.16032, 0.2035, 0.27926, 0.41863" );
+          values ( "0.05377, 0.0925, 0.15697, 0.2863, 0.54523", \
+"0.05781, 0.09409, 0.15706, 0.28655, 0.54526", \
+"0.07221, 0.10572, 0.16336, 0.28727, 0.54479", \
+"0.09951, 0.13557, 0.19215, 0.30397, 0.54825", \
+"0.14706, 0.18948, 0.2515, 0.36509, 0.58704" );
         }
       }
       internal_power () {
@@ -380,20 +380,20 @@ library ("llsc__a22oi_1__ffhot") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0238419, 0.0241078, 0.0243376, 0.0244973, 0.0245382", \
-"0.0235406, 0.0237567, 0.0239985, 0.0242377, 0.0243752", \
-"0.0233017, 0.0234542, 0.0236414, 0.0238861, 0.0240948", \
-"0.0230589, 0.0231878, 0.0233253, 0.0235121, 0.0237266", \
-"0.0233563, 0.0233247, 0.0233253, 0.0233774, 0.0234692" );
+          values ( "0.0230578, 0.0232298, 0.0233425, 0.0233959, 0.0233509", \
+"0.0228271, 0.0230016, 0.0231559, 0.0232695, 0.0232809", \
+"0.0226013, 0.0227491, 0.0229061, 0.0230634, 0.0231453", \
+"0.0224646, 0.0225601, 0.0226814, 0.0228244, 0.022948", \
+"0.0231276, 0.0230311, 0.0229622, 0.022918, 0.0229223" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00256591, 0.0025889, 0.0026083, 0.00262289, 0.00262856", \
-"0.002396, 0.00243545, 0.00247202, 0.00250591, 0.00252995", \
-"0.0022792, 0.00232138, 0.00236673, 0.00241482, 0.00245347", \
-"0.00248637, 0.00247365, 0.00247116, 0.00247882, 0.00248674", \
-"0.00371799, 0.00353551, 0.00335074, 0.00313995, 0.00294741" );
+          values ( "0.00352219, 0.00355483, 0.0035826, 0.00360233, 0.00361598", \
+"0.00331611, 0.003371, 0.00342535, 0.00347593, 0.00351312", \
+"0.00316971, 0.00322518, 0.00328873, 0.00336143, 0.00342461", \
+"0.00340402, 0.00338405, 0.00338153, 0.00340359, 0.0034351", \
+"0.00479569, 0.00457977, 0.00434965, 0.00409874, 0.0038939" );
         }
       }
       internal_power () {
@@ -402,20 +402,20 @@ library ("llsc__a22oi_1__ffhot") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0281726, 0.0282481, 0.0282994, 0.0283083, 0.0282368", \
-"0.0279919, 0.0280679, 0.0281385, 0.0281849, 0.0281566", \
-"0.0278337, 0.0278961, 0.0279607, 0.0280233, 0.0280332", \
-"0.0276387, 0.0277072, 0.0277698, 0.02783, 0.0278632", \
-"0.02783, 0.0277982, 0.027791, 0.0277898, 0.0277618" );
+          values ( "0.0257628, 0.0258061, 0.0258209, 0.0257923, 0.0256991", \
+"0.0256421, 0.0256975, 0.0257338, 0.0257312, 0.0256521", \
+"0.0255044, 0.0255641, 0.0256144, 0.0256384, 0.0255984", \
+"0.025381, 0.0254391, 0.0254922, 0.0255249, 0.0255052", \
+"0.0259783, 0.0258882, 0.0257907, 0.0257053, 0.0255971" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00251234, 0.00252775, 0.00253874, 0.00254631, 0.00254855", \
-"0.00233602, 0.00237214, 0.00240408, 0.00243247, 0.00245121", \
-"0.00216834, 0.00222138, 0.00227567, 0.0023268, 0.00236734", \
-"0.00223452, 0.00225631, 0.00228815, 0.00232965, 0.00236438", \
-"0.00318008, 0.00306825, 0.00295661, 0.00283721, 0.00272511" );
+          values ( "0.00347562, 0.00350142, 0.00352061, 0.00353515, 0.00354444", \
+"0.00325769, 0.00331227, 0.00336338, 0.00340944, 0.00344276", \
+"0.00305869, 0.00312608, 0.00319913, 0.00327871, 0.00334538", \
+"0.00316419, 0.0031794, 0.00321393, 0.00326682, 0.00332321", \
+"0.00435057, 0.00418634, 0.00401725, 0.00384751, 0.00370703" );
         }
       }
       internal_power () {
@@ -424,20 +424,20 @@ library ("llsc__a22oi_1__ffhot") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0133577, 0.0137428, 0.0140786, 0.0143329, 0.0144288", \
-"0.0130816, 0.0133478, 0.0136676, 0.0140006, 0.0142139", \
-"0.0131334, 0.0132056, 0.0133671, 0.0136404, 0.013916", \
-"0.0137637, 0.0136206, 0.0135297, 0.0135318, 0.0136576", \
-"0.0154836, 0.0151158, 0.0147065, 0.0142769, 0.0139456" );
+          values ( "0.0123903, 0.0126662, 0.0128645, 0.012978, 0.0129767", \
+"0.0122015, 0.0124194, 0.0126341, 0.0128123, 0.0128918", \
+"0.0123256, 0.0123679, 0.0124808, 0.0126364, 0.0127538", \
+"0.0131091, 0.0128987, 0.0127575, 0.0126931, 0.0127082", \
+"0.0151866, 0.0146853, 0.0141742, 0.0136225, 0.0131853" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.00217994, -0.0019561, -0.00180251, -0.0016921, -0.00162426", \
-"-0.00235108, -0.00209775, -0.0018913, -0.00172584, -0.0016156", \
-"-0.00240349, -0.00219866, -0.00198812, -0.00178748, -0.001639", \
-"-0.00196942, -0.0019471, -0.00185632, -0.00172205, -0.00159668", \
-"-0.000328659, -0.000632913, -0.000866424, -0.00104188, -0.00114661" );
+          values ( "-0.0020311, -0.00173392, -0.00152216, -0.00136945, -0.00127407", \
+"-0.00227278, -0.00196416, -0.00169026, -0.00145932, -0.0013011", \
+"-0.00232941, -0.00212191, -0.00187054, -0.00159948, -0.00138231", \
+"-0.00177429, -0.00181853, -0.00175993, -0.00160404, -0.0014143", \
+"0.00017202, -0.000259098, -0.000616933, -0.000881306, -0.00100888" );
         }
       }
       internal_power () {
@@ -446,20 +446,20 @@ library ("llsc__a22oi_1__ffhot") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0177212, 0.0178854, 0.018017, 0.0181001, 0.0181003", \
-"0.0174983, 0.0176323, 0.0177787, 0.0179109, 0.0179685", \
-"0.0175287, 0.0175551, 0.0176216, 0.0177292, 0.0178133", \
-"0.0180976, 0.017963, 0.017847, 0.0177661, 0.017745", \
-"0.0197514, 0.0194126, 0.0190306, 0.0185839, 0.0181804" );
+          values ( "0.0150916, 0.0152168, 0.0152977, 0.015329, 0.0152851", \
+"0.0149542, 0.0150628, 0.0151628, 0.015235, 0.0152229", \
+"0.0150797, 0.0150764, 0.0151086, 0.0151527, 0.0151577", \
+"0.0158496, 0.0156341, 0.0154594, 0.0153149, 0.0152094", \
+"0.0179562, 0.0174638, 0.0169289, 0.016341, 0.015809" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.00218041, -0.00194327, -0.00179131, -0.00168705, -0.00162435", \
-"-0.00242607, -0.00213281, -0.00190632, -0.00173245, -0.00162109", \
-"-0.0026007, -0.00232569, -0.00206423, -0.00183091, -0.00166372", \
-"-0.00237409, -0.00224328, -0.0020606, -0.00184566, -0.00166786", \
-"-0.00107466, -0.00123231, -0.00132442, -0.0013487, -0.00133096" );
+          values ( "-0.00203859, -0.00172475, -0.0015125, -0.00136514, -0.00127552", \
+"-0.00235702, -0.0020031, -0.00170544, -0.00146499, -0.00130638", \
+"-0.00252704, -0.0022481, -0.00194483, -0.00163838, -0.00140283", \
+"-0.00214178, -0.00209114, -0.0019443, -0.0017133, -0.00147454", \
+"-0.000399612, -0.000737664, -0.000989494, -0.00113242, -0.00115344" );
         }
       }
     }

@@ -1,6 +1,6 @@
 /* llsc__a22oi_1 at corner ss (ss, 1.6 V, -40 C).
    Written by char/liberty.py from build/char/llsc__a22oi_1/ss.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__a22oi_1.spice (sha256 of its sorted cards 19ef7ceefb21879f).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__a22oi_1.spice (sha256 of its sorted cards d0ec75799c804588).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
    max_capacitance: least load, over the pin's transition tables with a load axis and their input
@@ -67,85 +67,85 @@ library ("llsc__a22oi_1__ss") {
   }
   cell ("llsc__a22oi_1") {
     area : 9.5904;
-    cell_leakage_power : 6.74995e-05;
+    cell_leakage_power : 1.18685e-05;
     leakage_power () {
       when : "!A1&!A2&!B1&!B2";
-      value : 4.93525e-06;
+      value : 5.01226e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&!B1&B2";
-      value : 5.02722e-06;
+      value : 5.02371e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&B1&!B2";
-      value : 8.8828e-06;
+      value : 8.6831e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&B1&B2";
-      value : 0.000196749;
+      value : 1.88072e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&!B1&!B2";
-      value : 5.026e-06;
+      value : 5.02472e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&!B1&B2";
-      value : 5.1157e-06;
+      value : 5.03317e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&B1&!B2";
-      value : 8.97134e-06;
+      value : 8.69288e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&B1&B2";
-      value : 0.00019675;
+      value : 1.88198e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&!B1&!B2";
-      value : 8.86574e-06;
+      value : 8.67834e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&!B1&B2";
-      value : 8.95824e-06;
+      value : 8.68914e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&B1&!B2";
-      value : 1.28125e-05;
+      value : 1.23511e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&B1&B2";
-      value : 0.00019673;
+      value : 1.8804e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&!B1&!B2";
-      value : 1.0994e-05;
+      value : 1.12924e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&!B1&B2";
-      value : 0.000106728;
+      value : 1.80203e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&B1&!B2";
-      value : 0.000106728;
+      value : 1.80384e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&B1&B2";
-      value : 0.000196717;
+      value : 1.89262e-05;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {
@@ -172,36 +172,36 @@ library ("llsc__a22oi_1__ss") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00309353;
-      rise_capacitance : 0.00309421;
-      fall_capacitance : 0.00309286;
+      capacitance : 0.00276449;
+      rise_capacitance : 0.0027655;
+      fall_capacitance : 0.00276348;
       max_transition : 1.5;
     }
     pin ("A2") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00291433;
-      rise_capacitance : 0.00292888;
-      fall_capacitance : 0.00289979;
+      capacitance : 0.00255982;
+      rise_capacitance : 0.00256882;
+      fall_capacitance : 0.00255081;
       max_transition : 1.5;
     }
     pin ("B1") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00327579;
-      rise_capacitance : 0.00327685;
-      fall_capacitance : 0.00327473;
+      capacitance : 0.00297728;
+      rise_capacitance : 0.00297853;
+      fall_capacitance : 0.00297602;
       max_transition : 1.5;
     }
     pin ("B2") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00305134;
-      rise_capacitance : 0.00306573;
-      fall_capacitance : 0.00303696;
+      capacitance : 0.00274247;
+      rise_capacitance : 0.00275156;
+      fall_capacitance : 0.00273339;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -209,7 +209,7 @@ library ("llsc__a22oi_1__ss") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "!((A1 & A2) | (B1 & B2))";
-      max_capacitance : 0.0149714;
+      max_capacitance : 0.0245402;
       timing () {
         related_pin : "A1";
         timing_type : combinational;
@@ -217,38 +217,38 @@ library ("llsc__a22oi_1__ss") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.5242, 0.72771, 1.06078, 1.7198, 3.03142", \
-"0.54859, 0.75191, 1.08613, 1.74719, 3.06097", \
-"0.60715, 0.80868, 1.14222, 1.80453, 3.12061", \
-"0.733, 0.93279, 1.26446, 1.92555, 3.24261", \
-"0.98813, 1.18694, 1.51711, 2.17608, 3.49164" );
+          values ( "0.35344, 0.48675, 0.70594, 1.14188, 2.0117", \
+"0.38194, 0.51572, 0.73573, 1.17245, 2.04293", \
+"0.44247, 0.57596, 0.79636, 1.23409, 2.1054", \
+"0.56782, 0.70042, 0.92039, 1.3583, 2.23058", \
+"0.81559, 0.94756, 1.16675, 1.60404, 2.4765" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.35989, 0.60233, 1.00546, 1.80999, 3.41757", \
-"0.36001, 0.60231, 1.00545, 1.80978, 3.4176", \
-"0.36005, 0.60242, 1.00526, 1.80995, 3.41755", \
-"0.36003, 0.60233, 1.00547, 1.80981, 3.41734", \
-"0.36005, 0.60232, 1.00536, 1.81003, 3.41759" );
+          values ( "0.2347, 0.39715, 0.66713, 1.20606, 2.28232", \
+"0.23471, 0.39715, 0.66714, 1.2059, 2.28234", \
+"0.23475, 0.39718, 0.66712, 1.20594, 2.28231", \
+"0.23475, 0.39718, 0.66709, 1.20589, 2.28218", \
+"0.23515, 0.39721, 0.66719, 1.20593, 2.28217" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.08052, 0.10674, 0.14821, 0.2284, 0.38593", \
-"0.10249, 0.1283, 0.16961, 0.24975, 0.40727", \
-"0.14597, 0.17229, 0.21284, 0.29269, 0.45014", \
-"0.21166, 0.24869, 0.29836, 0.37928, 0.53626", \
-"0.30454, 0.35825, 0.42983, 0.54091, 0.70962" );
+          values ( "0.13381, 0.17796, 0.24877, 0.3873, 0.66118", \
+"0.15578, 0.19995, 0.2708, 0.40935, 0.68324", \
+"0.20035, 0.24433, 0.31519, 0.45378, 0.72771", \
+"0.28826, 0.33466, 0.40469, 0.54314, 0.81709", \
+"0.42374, 0.48994, 0.57945, 0.72316, 0.99653" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.05988, 0.09071, 0.14117, 0.24187, 0.4445", \
-"0.05877, 0.08952, 0.14074, 0.24183, 0.44451", \
-"0.06826, 0.09427, 0.14113, 0.24136, 0.44436", \
-"0.09393, 0.1233, 0.1639, 0.25029, 0.44403", \
-"0.13649, 0.17665, 0.2293, 0.31225, 0.47455" );
+          values ( "0.09848, 0.15141, 0.23921, 0.41534, 0.76852", \
+"0.09823, 0.15127, 0.23916, 0.41532, 0.76865", \
+"0.09726, 0.15031, 0.23902, 0.41534, 0.76852", \
+"0.11605, 0.16122, 0.24185, 0.41501, 0.76843", \
+"0.16374, 0.21762, 0.29007, 0.4375, 0.76958" );
         }
       }
       timing () {
@@ -258,38 +258,38 @@ library ("llsc__a22oi_1__ss") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.63373, 0.83727, 1.17316, 1.84096, 3.1727", \
-"0.6613, 0.86526, 1.2019, 1.87073, 3.20334", \
-"0.72189, 0.92551, 1.2623, 1.9319, 3.26562", \
-"0.84857, 1.05166, 1.38794, 2.05746, 3.3919", \
-"1.10391, 1.30661, 1.64234, 2.31115, 3.64532" );
+          values ( "0.39675, 0.53095, 0.75285, 1.1949, 2.07736", \
+"0.42677, 0.56131, 0.78358, 1.22598, 2.10869", \
+"0.48869, 0.62333, 0.84587, 1.28872, 2.17181", \
+"0.61478, 0.74918, 0.97168, 1.41478, 2.29838", \
+"0.86273, 0.99689, 1.21913, 1.6621, 2.54588" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.43448, 0.68225, 1.09285, 1.91173, 3.54643", \
-"0.4345, 0.68225, 1.09277, 1.91177, 3.54614", \
-"0.43445, 0.68222, 1.09292, 1.91176, 3.54614", \
-"0.43447, 0.68225, 1.09292, 1.91172, 3.54637", \
-"0.43447, 0.68227, 1.09277, 1.91176, 3.54637" );
+          values ( "0.26506, 0.43045, 0.70486, 1.25195, 2.34439", \
+"0.26506, 0.43041, 0.70485, 1.25192, 2.34435", \
+"0.26507, 0.43043, 0.70489, 1.25203, 2.34436", \
+"0.26517, 0.43042, 0.70494, 1.25202, 2.34439", \
+"0.26522, 0.4305, 0.70483, 1.25201, 2.34442" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.08853, 0.11477, 0.15624, 0.23643, 0.39396", \
-"0.10807, 0.13413, 0.17554, 0.25572, 0.41325", \
-"0.1456, 0.17242, 0.2136, 0.29378, 0.45135", \
-"0.20809, 0.24063, 0.28729, 0.36941, 0.52729", \
-"0.30445, 0.34926, 0.41012, 0.50994, 0.67809" );
+          values ( "0.14222, 0.18637, 0.25717, 0.39568, 0.66956", \
+"0.16257, 0.20674, 0.27757, 0.41611, 0.69", \
+"0.20271, 0.24685, 0.31779, 0.45644, 0.73039", \
+"0.28025, 0.32681, 0.39785, 0.53683, 0.81109", \
+"0.41045, 0.46851, 0.55168, 0.69676, 0.97192" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0601, 0.09077, 0.14113, 0.24198, 0.44448", \
-"0.05967, 0.09023, 0.14095, 0.24181, 0.4444", \
-"0.06465, 0.09282, 0.14144, 0.24154, 0.44444", \
-"0.08115, 0.10991, 0.15453, 0.24755, 0.4446", \
-"0.11346, 0.14761, 0.19669, 0.28555, 0.4642" );
+          values ( "0.0985, 0.15137, 0.23917, 0.41529, 0.76852", \
+"0.09828, 0.15132, 0.23919, 0.41534, 0.76853", \
+"0.09804, 0.1507, 0.23912, 0.41532, 0.76853", \
+"0.1088, 0.15763, 0.24153, 0.41508, 0.76852", \
+"0.14004, 0.19217, 0.27104, 0.43048, 0.77031" );
         }
       }
       timing () {
@@ -299,38 +299,38 @@ library ("llsc__a22oi_1__ss") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.36326, 0.55704, 0.87249, 1.49548, 2.73362", \
-"0.3849, 0.57818, 0.89504, 1.52035, 2.76083", \
-"0.44, 0.63115, 0.94742, 1.57374, 2.81701", \
-"0.56068, 0.75, 1.06395, 1.68917, 2.93353", \
-"0.80889, 0.99713, 1.30918, 1.93217, 3.1748" );
+          values ( "0.2351, 0.36093, 0.56714, 0.97618, 1.79134", \
+"0.26116, 0.38761, 0.59466, 1.00481, 1.82069", \
+"0.3185, 0.44449, 0.65209, 1.06302, 1.88038", \
+"0.43869, 0.56364, 0.77055, 1.18209, 2.00041", \
+"0.68381, 0.8073, 1.01328, 1.42367, 2.24245" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.33366, 0.56511, 0.95017, 1.72103, 3.26142", \
-"0.3335, 0.56498, 0.95043, 1.72107, 3.26149", \
-"0.33354, 0.56502, 0.95063, 1.72055, 3.26146", \
-"0.33344, 0.56505, 0.95044, 1.72067, 3.26059", \
-"0.33395, 0.56497, 0.95018, 1.72095, 3.26144" );
+          values ( "0.21408, 0.36892, 0.62621, 1.14072, 2.16954", \
+"0.2141, 0.36869, 0.62614, 1.14076, 2.16877", \
+"0.21385, 0.3687, 0.62618, 1.14044, 2.16887", \
+"0.21296, 0.36873, 0.62618, 1.14084, 2.16955", \
+"0.23314, 0.37127, 0.62625, 1.14059, 2.16928" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.06541, 0.08922, 0.12845, 0.20646, 0.36209", \
-"0.08698, 0.11072, 0.15002, 0.22808, 0.38378", \
-"0.12316, 0.15314, 0.19312, 0.27116, 0.42706", \
-"0.17389, 0.21794, 0.27344, 0.35766, 0.51323", \
-"0.24248, 0.30896, 0.39069, 0.51119, 0.68654" );
+          values ( "0.09546, 0.13697, 0.20528, 0.34135, 0.61301", \
+"0.11711, 0.15902, 0.22764, 0.36382, 0.6356", \
+"0.16082, 0.2031, 0.27198, 0.40846, 0.68045", \
+"0.23108, 0.28826, 0.36115, 0.4978, 0.77001", \
+"0.33428, 0.41816, 0.52253, 0.67737, 0.94916" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.04527, 0.07623, 0.12741, 0.22935, 0.43302", \
-"0.04839, 0.07672, 0.12729, 0.22922, 0.43302", \
-"0.06503, 0.08874, 0.13211, 0.2292, 0.43295", \
-"0.09545, 0.12461, 0.16435, 0.24537, 0.43392", \
-"0.14763, 0.18632, 0.23695, 0.3179, 0.47368" );
+          values ( "0.07434, 0.12752, 0.21594, 0.39294, 0.74656", \
+"0.07409, 0.1275, 0.21604, 0.39286, 0.74653", \
+"0.08349, 0.12999, 0.21593, 0.39281, 0.74655", \
+"0.11718, 0.15778, 0.22952, 0.39365, 0.74659", \
+"0.17554, 0.2278, 0.29821, 0.43208, 0.75123" );
         }
       }
       timing () {
@@ -340,38 +340,38 @@ library ("llsc__a22oi_1__ss") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.46735, 0.66152, 0.98105, 1.61535, 2.87926", \
-"0.49199, 0.68655, 1.007, 1.64258, 2.90764", \
-"0.54885, 0.74291, 1.06344, 1.69993, 2.9664", \
-"0.67017, 0.86349, 1.1833, 1.81962, 3.08691", \
-"0.91835, 1.11118, 1.43026, 2.06555, 3.3325" );
+          values ( "0.27606, 0.40326, 0.61301, 1.03036, 1.86311", \
+"0.30371, 0.43134, 0.64164, 1.05954, 1.89269", \
+"0.36221, 0.48989, 0.70057, 1.11911, 1.95285", \
+"0.48297, 0.61027, 0.82085, 1.23971, 2.07414", \
+"0.72774, 0.85452, 1.06458, 1.48313, 2.31784" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.4065, 0.64416, 1.03883, 1.82688, 3.40125", \
-"0.40651, 0.64391, 1.0388, 1.8269, 3.40124", \
-"0.40638, 0.64399, 1.0389, 1.82693, 3.40124", \
-"0.40646, 0.644, 1.0388, 1.82673, 3.40013", \
-"0.40603, 0.64385, 1.03867, 1.82661, 3.40035" );
+          values ( "0.24454, 0.40297, 0.66586, 1.19186, 2.24261", \
+"0.2446, 0.40286, 0.66619, 1.19125, 2.2426", \
+"0.24453, 0.40286, 0.66617, 1.19194, 2.24264", \
+"0.24422, 0.4029, 0.66618, 1.19139, 2.24275", \
+"0.25403, 0.40331, 0.66617, 1.19196, 2.24193" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.07413, 0.09791, 0.13709, 0.21509, 0.37075", \
-"0.09343, 0.11741, 0.15667, 0.23471, 0.39044", \
-"0.12707, 0.15447, 0.19469, 0.27295, 0.42886", \
-"0.17983, 0.21599, 0.26511, 0.34852, 0.50485", \
-"0.25711, 0.31049, 0.37844, 0.48393, 0.65557" );
+          values ( "0.10417, 0.14555, 0.21374, 0.34975, 0.62125", \
+"0.12439, 0.16609, 0.23465, 0.37067, 0.64253", \
+"0.1635, 0.20594, 0.27483, 0.41124, 0.68339", \
+"0.23026, 0.28158, 0.35437, 0.49152, 0.764", \
+"0.33723, 0.40698, 0.49902, 0.65067, 0.92454" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0459, 0.07646, 0.12745, 0.22933, 0.43296", \
-"0.04717, 0.07673, 0.12742, 0.2293, 0.43307", \
-"0.05624, 0.08319, 0.13042, 0.22932, 0.43294", \
-"0.07685, 0.1054, 0.14946, 0.23934, 0.43392", \
-"0.11638, 0.15034, 0.19845, 0.28527, 0.45916" );
+          values ( "0.07441, 0.12753, 0.21602, 0.39291, 0.74681", \
+"0.07444, 0.12752, 0.21607, 0.39277, 0.74671", \
+"0.07949, 0.1293, 0.21601, 0.39294, 0.74681", \
+"0.09997, 0.14566, 0.22465, 0.39388, 0.74661", \
+"0.14224, 0.19203, 0.26771, 0.41841, 0.75103" );
         }
       }
       internal_power () {
@@ -380,20 +380,20 @@ library ("llsc__a22oi_1__ss") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0125787, 0.0127034, 0.0127987, 0.0128642, 0.0129194", \
-"0.0124194, 0.0125394, 0.0126586, 0.0127662, 0.0128621", \
-"0.0122933, 0.0123792, 0.0124862, 0.012615, 0.0127582", \
-"0.012209, 0.012261, 0.0123309, 0.0124387, 0.012599", \
-"0.0121531, 0.0121858, 0.0122259, 0.0122914, 0.0124245" );
+          values ( "0.0118829, 0.0119488, 0.0119851, 0.0119957, 0.0119771", \
+"0.0117811, 0.0118621, 0.0119227, 0.0119571, 0.0119544", \
+"0.0116811, 0.0117542, 0.0118267, 0.0118869, 0.0119122", \
+"0.0116074, 0.0116562, 0.0117154, 0.0117859, 0.0118371", \
+"0.011559, 0.0115888, 0.0116238, 0.0116754, 0.0117344" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00122266, 0.00122482, 0.00122643, 0.00122777, 0.0012285", \
-"0.00118772, 0.00119204, 0.00119485, 0.00119727, 0.00119927", \
-"0.00113346, 0.00114451, 0.00115333, 0.001161, 0.00116588", \
-"0.00105064, 0.00107401, 0.00109536, 0.00111581, 0.00113011", \
-"0.000930778, 0.000969325, 0.00101023, 0.00105133, 0.00108503" );
+          values ( "0.0018569, 0.00185949, 0.00186176, 0.00186309, 0.00186285", \
+"0.0018124, 0.00181914, 0.00182456, 0.00182856, 0.00183051", \
+"0.00174438, 0.00176072, 0.00177554, 0.00178754, 0.0017955", \
+"0.00164179, 0.00167338, 0.00170403, 0.00173354, 0.00175566", \
+"0.00150342, 0.00154853, 0.00159842, 0.00165413, 0.00170019" );
         }
       }
       internal_power () {
@@ -402,20 +402,20 @@ library ("llsc__a22oi_1__ss") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0150645, 0.015096, 0.0151149, 0.0151165, 0.0151334", \
-"0.0149704, 0.0150102, 0.0150442, 0.0150677, 0.0150984", \
-"0.0148856, 0.0149194, 0.0149566, 0.0149922, 0.0150472", \
-"0.0148198, 0.0148435, 0.014871, 0.0149056, 0.014975", \
-"0.0147714, 0.0147869, 0.014804, 0.0148238, 0.014889" );
+          values ( "0.0133872, 0.0134, 0.0134006, 0.013383, 0.0133458", \
+"0.0133323, 0.013355, 0.0133667, 0.0133597, 0.0133296", \
+"0.0132742, 0.0133, 0.0133194, 0.0133264, 0.0133072", \
+"0.0132251, 0.0132448, 0.013264, 0.0132779, 0.013273", \
+"0.0131888, 0.0132014, 0.0132136, 0.013224, 0.0132242" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00118728, 0.00118873, 0.00118989, 0.00119048, 0.00119061", \
-"0.00115735, 0.00115871, 0.00116004, 0.00116111, 0.00116167", \
-"0.00111083, 0.00111852, 0.00112492, 0.00112866, 0.0011307", \
-"0.00104288, 0.00106022, 0.00107563, 0.00108957, 0.00109949", \
-"0.000945845, 0.000975154, 0.00100543, 0.00103623, 0.00106046" );
+          values ( "0.00182483, 0.00182662, 0.00182771, 0.00182864, 0.00182779", \
+"0.00178542, 0.00178992, 0.00179312, 0.0017952, 0.00179603", \
+"0.00172698, 0.00173912, 0.00174995, 0.00175854, 0.00176323", \
+"0.00163786, 0.00166326, 0.00168838, 0.00171163, 0.00172829", \
+"0.00151715, 0.00155446, 0.00159616, 0.00164203, 0.0016804" );
         }
       }
       internal_power () {
@@ -424,20 +424,20 @@ library ("llsc__a22oi_1__ss") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0085512, 0.00871376, 0.0088376, 0.00892608, 0.00898816", \
-"0.00836021, 0.00851376, 0.00866528, 0.0088072, 0.00891568", \
-"0.00820882, 0.00831872, 0.00845616, 0.00861872, 0.0087856", \
-"0.00810579, 0.00817648, 0.00826784, 0.00840368, 0.00859648", \
-"0.00803294, 0.00808096, 0.00813648, 0.0082232, 0.008384" );
+          values ( "0.00767301, 0.00777296, 0.00783232, 0.0078608, 0.00785648", \
+"0.00753445, 0.0076528, 0.007744, 0.00780656, 0.00782416", \
+"0.00740146, 0.00750656, 0.00761344, 0.0077088, 0.00776992", \
+"0.00730368, 0.00737536, 0.00746384, 0.00757344, 0.00766928", \
+"0.00723642, 0.00728144, 0.00733824, 0.00742128, 0.007528" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.000862856, -0.000822845, -0.000801573, -0.000787771, -0.000780003", \
-"-0.000916101, -0.000844829, -0.000804717, -0.000779142, -0.000764117", \
-"-0.00101726, -0.000903589, -0.000831755, -0.000784011, -0.000755173", \
-"-0.00117337, -0.00102074, -0.000905779, -0.000819902, -0.000766582", \
-"-0.00135691, -0.00119416, -0.0010423, -0.000907394, -0.000812206" );
+          values ( "-0.000598738, -0.000541264, -0.000510699, -0.000491038, -0.000479763", \
+"-0.000677413, -0.000580611, -0.000524186, -0.00048677, -0.000464603", \
+"-0.00081176, -0.000669699, -0.000572942, -0.000505229, -0.000463523", \
+"-0.000990427, -0.000822443, -0.000681166, -0.000566482, -0.000491744", \
+"-0.00116882, -0.00101552, -0.000852707, -0.000688738, -0.000563203" );
         }
       }
       internal_power () {
@@ -446,20 +446,20 @@ library ("llsc__a22oi_1__ss") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0110195, 0.0110752, 0.0111162, 0.0111438, 0.0111672", \
-"0.0108971, 0.0109619, 0.0110211, 0.0110757, 0.0111205", \
-"0.0107862, 0.0108414, 0.0109027, 0.0109725, 0.011052", \
-"0.0107009, 0.0107411, 0.0107893, 0.0108586, 0.0109533", \
-"0.0106345, 0.010665, 0.0106992, 0.010743, 0.0108342" );
+          values ( "0.00915157, 0.00918768, 0.0092064, 0.00921088, 0.00920352", \
+"0.00906656, 0.00911648, 0.00915312, 0.00917296, 0.00917824", \
+"0.00897717, 0.0090288, 0.00907808, 0.0091208, 0.0091424", \
+"0.00890243, 0.00894352, 0.00898928, 0.00903968, 0.00908656", \
+"0.00884576, 0.0088744, 0.0089072, 0.00895296, 0.009" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.00087036, -0.000840586, -0.000823558, -0.000812904, -0.000806888", \
-"-0.000908, -0.000853093, -0.000821667, -0.000800582, -0.00078824", \
-"-0.000987922, -0.000897309, -0.000839869, -0.000800259, -0.000776462", \
-"-0.0011215, -0.00099445, -0.000899405, -0.000828213, -0.00078324", \
-"-0.00128398, -0.00114591, -0.00101666, -0.000901286, -0.000821074" );
+          values ( "-0.000604931, -0.00055864, -0.000532397, -0.000515578, -0.00050593", \
+"-0.000669306, -0.000588262, -0.000540938, -0.000508117, -0.000488709", \
+"-0.000785798, -0.000663574, -0.000580038, -0.000521149, -0.000484434", \
+"-0.000947101, -0.000798682, -0.000674736, -0.000574014, -0.000507643", \
+"-0.00111345, -0.000975005, -0.000828813, -0.000682754, -0.000570374" );
         }
       }
     }

@@ -1,6 +1,6 @@
 /* llsc__a22oi_1 at corner tt (tt, 1.8 V, 27 C).
    Written by char/liberty.py from build/char/llsc__a22oi_1/tt.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__a22oi_1.spice (sha256 of its sorted cards 19ef7ceefb21879f).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__a22oi_1.spice (sha256 of its sorted cards d0ec75799c804588).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
    max_capacitance: least load, over the pin's transition tables with a load axis and their input
@@ -67,85 +67,85 @@ library ("llsc__a22oi_1__tt") {
   }
   cell ("llsc__a22oi_1") {
     area : 9.5904;
-    cell_leakage_power : 0.000370824;
+    cell_leakage_power : 4.06251e-05;
     leakage_power () {
       when : "!A1&!A2&!B1&!B2";
-      value : 4.94343e-05;
+      value : 1.03094e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&!B1&B2";
-      value : 0.000226157;
+      value : 1.49037e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&B1&!B2";
-      value : 0.000178739;
+      value : 2.01296e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&B1&B2";
-      value : 0.000716627;
+      value : 8.27284e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&!B1&!B2";
-      value : 0.000226165;
+      value : 1.49048e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&!B1&B2";
-      value : 0.000402889;
+      value : 1.94987e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&B1&!B2";
-      value : 0.000355471;
+      value : 2.47275e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&B1&B2";
-      value : 0.000716627;
+      value : 8.27253e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&!B1&!B2";
-      value : 0.000178713;
+      value : 2.01211e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&!B1&B2";
-      value : 0.000355433;
+      value : 2.47149e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&B1&!B2";
-      value : 0.000308014;
+      value : 2.99432e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&B1&B2";
-      value : 0.000716621;
+      value : 8.27429e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&!B1&!B2";
-      value : 2.4808e-05;
+      value : 2.14812e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&!B1&B2";
-      value : 0.000380353;
+      value : 5.91775e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&B1&!B2";
-      value : 0.000380354;
+      value : 5.91543e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&B1&B2";
-      value : 0.00071678;
+      value : 8.27393e-05;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {
@@ -172,36 +172,36 @@ library ("llsc__a22oi_1__tt") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00335985;
-      rise_capacitance : 0.00336127;
-      fall_capacitance : 0.00335844;
+      capacitance : 0.0030196;
+      rise_capacitance : 0.00302133;
+      fall_capacitance : 0.00301787;
       max_transition : 1.5;
     }
     pin ("A2") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00319094;
-      rise_capacitance : 0.00320317;
-      fall_capacitance : 0.0031787;
+      capacitance : 0.00282535;
+      rise_capacitance : 0.00283484;
+      fall_capacitance : 0.00281587;
       max_transition : 1.5;
     }
     pin ("B1") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00353346;
-      rise_capacitance : 0.00353506;
-      fall_capacitance : 0.00353186;
+      capacitance : 0.0032224;
+      rise_capacitance : 0.0032242;
+      fall_capacitance : 0.0032206;
       max_transition : 1.5;
     }
     pin ("B2") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00331952;
-      rise_capacitance : 0.00333181;
-      fall_capacitance : 0.00330724;
+      capacitance : 0.00299804;
+      rise_capacitance : 0.00300772;
+      fall_capacitance : 0.00298836;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -209,7 +209,7 @@ library ("llsc__a22oi_1__tt") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "!((A1 & A2) | (B1 & B2))";
-      max_capacitance : 0.0347451;
+      max_capacitance : 0.04;
       timing () {
         related_pin : "A1";
         timing_type : combinational;
@@ -217,38 +217,38 @@ library ("llsc__a22oi_1__tt") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.26142, 0.35336, 0.50327, 0.79885, 1.38604", \
-"0.28451, 0.37594, 0.52617, 0.82282, 1.41119", \
-"0.33565, 0.42598, 0.57547, 0.87232, 1.46185", \
-"0.43646, 0.526, 0.67442, 0.97028, 1.5599", \
-"0.62262, 0.71807, 0.86599, 1.16068, 1.74916" );
+          values ( "0.19085, 0.25503, 0.35995, 0.56789, 0.98228", \
+"0.21525, 0.2795, 0.38485, 0.59334, 1.00816", \
+"0.26537, 0.32925, 0.43459, 0.64351, 1.0589", \
+"0.36116, 0.42489, 0.5298, 0.73863, 1.15444", \
+"0.52497, 0.60348, 0.71512, 0.92355, 1.33934" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.19166, 0.30574, 0.49502, 0.87196, 1.62428", \
-"0.19175, 0.30569, 0.49497, 0.87196, 1.62418", \
-"0.19168, 0.30562, 0.495, 0.87199, 1.62388", \
-"0.19259, 0.3059, 0.49502, 0.87186, 1.62413", \
-"0.21803, 0.32018, 0.49882, 0.87158, 1.62416" );
+          values ( "0.13646, 0.2179, 0.35337, 0.62318, 1.16168", \
+"0.13651, 0.2179, 0.35333, 0.6231, 1.16169", \
+"0.13665, 0.21797, 0.35335, 0.62317, 1.16164", \
+"0.1428, 0.21981, 0.35337, 0.62313, 1.16096", \
+"0.18225, 0.25118, 0.3706, 0.62594, 1.16166" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.07415, 0.09578, 0.12977, 0.19503, 0.32257", \
-"0.09218, 0.1133, 0.14715, 0.21241, 0.33996", \
-"0.12446, 0.14882, 0.18265, 0.24752, 0.37505", \
-"0.16274, 0.19715, 0.24403, 0.31853, 0.44576", \
-"0.19857, 0.24831, 0.3159, 0.42239, 0.58389" );
+          values ( "0.11951, 0.15371, 0.20827, 0.31443, 0.52359", \
+"0.13683, 0.17112, 0.22578, 0.33205, 0.54128", \
+"0.17277, 0.20664, 0.26135, 0.36772, 0.57709", \
+"0.23323, 0.27547, 0.33395, 0.43988, 0.64928", \
+"0.30524, 0.36547, 0.44846, 0.58121, 0.7948" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0589, 0.08498, 0.12712, 0.21118, 0.38031", \
-"0.05997, 0.08436, 0.12632, 0.21111, 0.38031", \
-"0.07522, 0.09658, 0.13289, 0.21173, 0.38013", \
-"0.1044, 0.13175, 0.16957, 0.23678, 0.38688", \
-"0.15335, 0.1908, 0.23996, 0.31918, 0.45128" );
+          values ( "0.09364, 0.13569, 0.20536, 0.34472, 0.62376", \
+"0.09295, 0.13554, 0.20536, 0.34456, 0.62413", \
+"0.09831, 0.13732, 0.20506, 0.34464, 0.62387", \
+"0.13003, 0.16724, 0.22488, 0.35047, 0.62365", \
+"0.18664, 0.23546, 0.3014, 0.4128, 0.64871" );
         }
       }
       timing () {
@@ -258,38 +258,38 @@ library ("llsc__a22oi_1__tt") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.31318, 0.40518, 0.55662, 0.85739, 1.45687", \
-"0.33784, 0.4299, 0.58168, 0.88298, 1.48297", \
-"0.38978, 0.48156, 0.63323, 0.93479, 1.53535", \
-"0.49063, 0.58208, 0.73342, 1.03473, 1.6355", \
-"0.68132, 0.77347, 0.92453, 1.22546, 1.82591" );
+          values ( "0.2134, 0.27801, 0.38444, 0.59611, 1.01839", \
+"0.23873, 0.30348, 0.41013, 0.62203, 1.04449", \
+"0.28945, 0.35415, 0.46088, 0.673, 1.09574", \
+"0.38545, 0.45003, 0.55665, 0.76882, 1.19178", \
+"0.55555, 0.63109, 0.74144, 0.95351, 1.37655" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.23467, 0.35178, 0.54574, 0.9316, 1.7024", \
-"0.23464, 0.35179, 0.54579, 0.93192, 1.70236", \
-"0.23471, 0.35176, 0.54574, 0.93192, 1.70211", \
-"0.23486, 0.35177, 0.54559, 0.93171, 1.70253", \
-"0.25235, 0.3609, 0.54701, 0.93206, 1.70218" );
+          values ( "0.1564, 0.23959, 0.37786, 0.65343, 1.20256", \
+"0.1564, 0.23973, 0.37789, 0.65339, 1.20243", \
+"0.15647, 0.23962, 0.37798, 0.65346, 1.20292", \
+"0.16057, 0.24071, 0.37803, 0.65311, 1.20252", \
+"0.19646, 0.2675, 0.39228, 0.65505, 1.2027" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.07933, 0.10097, 0.13494, 0.2002, 0.32773", \
-"0.09352, 0.11491, 0.14886, 0.21414, 0.34172", \
-"0.11835, 0.1418, 0.17658, 0.24189, 0.36958", \
-"0.15276, 0.18218, 0.22388, 0.29591, 0.42513", \
-"0.18883, 0.23051, 0.28754, 0.37937, 0.52931" );
+          values ( "0.12506, 0.15923, 0.21376, 0.3199, 0.52904", \
+"0.13915, 0.17343, 0.22808, 0.33432, 0.54354", \
+"0.16754, 0.20177, 0.2566, 0.36309, 0.57248", \
+"0.21518, 0.25459, 0.31317, 0.42054, 0.63047", \
+"0.28056, 0.33195, 0.40458, 0.52867, 0.74556" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.05945, 0.0851, 0.12717, 0.2113, 0.38032", \
-"0.06022, 0.08506, 0.12674, 0.21122, 0.38031", \
-"0.06893, 0.09184, 0.13084, 0.2121, 0.38025", \
-"0.09029, 0.11516, 0.15321, 0.22697, 0.38553", \
-"0.1306, 0.16101, 0.20439, 0.28101, 0.42507" );
+          values ( "0.09361, 0.13566, 0.20529, 0.34457, 0.62393", \
+"0.09322, 0.1355, 0.20524, 0.34459, 0.62391", \
+"0.09678, 0.13724, 0.20554, 0.34457, 0.62355", \
+"0.11629, 0.15502, 0.21763, 0.34922, 0.6235", \
+"0.15891, 0.2024, 0.26697, 0.38775, 0.64149" );
         }
       }
       timing () {
@@ -299,38 +299,38 @@ library ("llsc__a22oi_1__tt") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.17389, 0.26324, 0.40789, 0.69187, 1.25508", \
-"0.1946, 0.28324, 0.4282, 0.71354, 1.27827", \
-"0.24275, 0.32997, 0.47414, 0.75963, 1.32573", \
-"0.34477, 0.43033, 0.5731, 0.85745, 1.42367", \
-"0.52726, 0.63473, 0.77764, 1.06028, 1.62501" );
+          values ( "0.12273, 0.18465, 0.28519, 0.48385, 0.879", \
+"0.14501, 0.20696, 0.30803, 0.50736, 0.90321", \
+"0.19313, 0.25432, 0.35533, 0.55519, 0.95182", \
+"0.2872, 0.35283, 0.45295, 0.65255, 1.04964", \
+"0.43542, 0.53273, 0.652, 0.85066, 1.2473" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.1628, 0.27371, 0.45775, 0.82531, 1.56", \
-"0.16267, 0.27366, 0.45771, 0.82525, 1.55936", \
-"0.16176, 0.27353, 0.45775, 0.82525, 1.55981", \
-"0.17777, 0.27581, 0.45759, 0.82526, 1.55959", \
-"0.24368, 0.32181, 0.47328, 0.825, 1.55951" );
+          values ( "0.11261, 0.19217, 0.32379, 0.58618, 1.11109", \
+"0.1122, 0.19202, 0.32369, 0.58641, 1.11139", \
+"0.11579, 0.19133, 0.32361, 0.5863, 1.11119", \
+"0.14656, 0.20696, 0.32564, 0.58632, 1.11111", \
+"0.21326, 0.27644, 0.36966, 0.59627, 1.11113" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.05414, 0.07366, 0.10549, 0.16856, 0.29428", \
-"0.07018, 0.09109, 0.12301, 0.18622, 0.31204", \
-"0.08899, 0.11946, 0.1579, 0.22146, 0.34734", \
-"0.10568, 0.15067, 0.20648, 0.28937, 0.41803", \
-"0.10837, 0.1752, 0.25727, 0.37768, 0.55115" );
+          values ( "0.07509, 0.10749, 0.16004, 0.26399, 0.47116", \
+"0.09192, 0.12464, 0.17761, 0.28196, 0.48931", \
+"0.11998, 0.1594, 0.21284, 0.31755, 0.52534", \
+"0.152, 0.20878, 0.28008, 0.38931, 0.59735", \
+"0.18122, 0.26407, 0.36683, 0.51895, 0.74239" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.03792, 0.06334, 0.10607, 0.191, 0.36088", \
-"0.04555, 0.06692, 0.10649, 0.19096, 0.36096", \
-"0.06397, 0.08664, 0.11974, 0.19455, 0.36088", \
-"0.09547, 0.12374, 0.16223, 0.22771, 0.37185", \
-"0.14827, 0.18645, 0.23623, 0.31531, 0.44478" );
+          values ( "0.05841, 0.10046, 0.17019, 0.31001, 0.58941", \
+"0.06117, 0.10047, 0.17033, 0.31016, 0.58967", \
+"0.08056, 0.11297, 0.17384, 0.30998, 0.58955", \
+"0.1161, 0.15479, 0.20837, 0.32394, 0.58925", \
+"0.17505, 0.22621, 0.29318, 0.40168, 0.62515" );
         }
       }
       timing () {
@@ -340,38 +340,38 @@ library ("llsc__a22oi_1__tt") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.22452, 0.31406, 0.46079, 0.75142, 1.32997", \
-"0.24649, 0.33611, 0.48331, 0.77471, 1.35401", \
-"0.29503, 0.38423, 0.53131, 0.82308, 1.4032", \
-"0.39639, 0.48498, 0.63148, 0.9229, 1.5033", \
-"0.59645, 0.69062, 0.83621, 1.12671, 1.70649" );
+          values ( "0.14487, 0.20744, 0.31006, 0.51371, 0.91966", \
+"0.16787, 0.23067, 0.33364, 0.5377, 0.94399", \
+"0.2162, 0.27882, 0.38191, 0.58633, 0.99305", \
+"0.31482, 0.37754, 0.48027, 0.68464, 1.0917", \
+"0.47733, 0.5662, 0.67971, 0.88332, 1.29005" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.20508, 0.31945, 0.50917, 0.88767, 1.64375", \
-"0.20497, 0.31943, 0.50916, 0.88768, 1.64373", \
-"0.20486, 0.31916, 0.50902, 0.88768, 1.64413", \
-"0.21, 0.31875, 0.50897, 0.8876, 1.64364", \
-"0.2632, 0.35102, 0.5176, 0.88767, 1.64408" );
+          values ( "0.13276, 0.21438, 0.34971, 0.61972, 1.15922", \
+"0.13258, 0.2142, 0.34969, 0.61971, 1.15918", \
+"0.13304, 0.21397, 0.34956, 0.61965, 1.15919", \
+"0.15703, 0.22418, 0.34996, 0.61974, 1.15928", \
+"0.22381, 0.28638, 0.38722, 0.62707, 1.15925" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.05998, 0.0795, 0.11128, 0.17429, 0.29994", \
-"0.07267, 0.09334, 0.12539, 0.18858, 0.31437", \
-"0.09013, 0.11593, 0.15208, 0.21633, 0.34236", \
-"0.10865, 0.14513, 0.19216, 0.26784, 0.39772", \
-"0.11664, 0.1715, 0.24003, 0.34201, 0.4985" );
+          values ( "0.08117, 0.11339, 0.16581, 0.26969, 0.47682", \
+"0.09464, 0.12736, 0.1802, 0.28446, 0.49181", \
+"0.11718, 0.15424, 0.20826, 0.31309, 0.52086", \
+"0.14753, 0.19541, 0.25994, 0.36987, 0.57847", \
+"0.17823, 0.24743, 0.33463, 0.46996, 0.69301" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.03822, 0.06365, 0.1061, 0.19098, 0.36072", \
-"0.04213, 0.06568, 0.10663, 0.19103, 0.36096", \
-"0.05449, 0.07726, 0.11419, 0.1937, 0.36103", \
-"0.07936, 0.10424, 0.14182, 0.21375, 0.36857", \
-"0.12392, 0.15471, 0.19769, 0.27325, 0.41434" );
+          values ( "0.0585, 0.10046, 0.17022, 0.31014, 0.58945", \
+"0.06018, 0.10056, 0.17032, 0.31, 0.58947", \
+"0.07151, 0.1079, 0.17299, 0.30997, 0.58947", \
+"0.09761, 0.13491, 0.19391, 0.31938, 0.58997", \
+"0.14606, 0.18945, 0.2519, 0.36937, 0.61376" );
         }
       }
       internal_power () {
@@ -380,20 +380,20 @@ library ("llsc__a22oi_1__tt") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.018369, 0.0185661, 0.0187295, 0.0188404, 0.0188773", \
-"0.0181395, 0.018308, 0.01849, 0.0186606, 0.0187591", \
-"0.0179753, 0.0180839, 0.0182254, 0.0184068, 0.0185699", \
-"0.0178713, 0.0179341, 0.0180175, 0.0181444, 0.0183172", \
-"0.0178034, 0.0178439, 0.0178877, 0.0179534, 0.0180599" );
+          values ( "0.0176436, 0.0177642, 0.0178385, 0.0178672, 0.0178279", \
+"0.0174766, 0.0176051, 0.0177131, 0.0177854, 0.0177797", \
+"0.0173376, 0.0174362, 0.0175459, 0.0176495, 0.0176942", \
+"0.0172471, 0.0173048, 0.0173817, 0.0174816, 0.0175639", \
+"0.0171941, 0.0172271, 0.0172728, 0.0173288, 0.0173959" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00200754, 0.00201803, 0.00202565, 0.00203198, 0.00203513", \
-"0.00189238, 0.00191704, 0.00193732, 0.0019552, 0.00196679", \
-"0.00172686, 0.00177447, 0.00181949, 0.00186237, 0.00189434", \
-"0.00151303, 0.00158381, 0.00166145, 0.0017412, 0.00180835", \
-"0.00132471, 0.00139235, 0.00147992, 0.00159212, 0.00169998" );
+          values ( "0.00281491, 0.00283016, 0.00284162, 0.00284981, 0.00285395", \
+"0.00267766, 0.00271129, 0.00274108, 0.00276732, 0.00278446", \
+"0.00247912, 0.00254128, 0.00260149, 0.00266026, 0.00270626", \
+"0.00224152, 0.00232056, 0.0024115, 0.0025139, 0.00260321", \
+"0.0020554, 0.00211864, 0.00220891, 0.00233141, 0.00246377" );
         }
       }
       internal_power () {
@@ -402,20 +402,20 @@ library ("llsc__a22oi_1__tt") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0218426, 0.0218977, 0.0219353, 0.0219424, 0.0219031", \
-"0.0217051, 0.0217638, 0.0218189, 0.0218556, 0.0218446", \
-"0.0215921, 0.0216355, 0.0216848, 0.0217363, 0.0217561", \
-"0.0215104, 0.0215375, 0.0215674, 0.021607, 0.0216369", \
-"0.0214535, 0.0214709, 0.0214852, 0.0214985, 0.0215158" );
+          values ( "0.0197896, 0.0198182, 0.0198275, 0.0198047, 0.0197428", \
+"0.0197003, 0.0197404, 0.0197667, 0.0197642, 0.019715", \
+"0.0196173, 0.0196535, 0.0196859, 0.0196997, 0.0196717", \
+"0.0195561, 0.019579, 0.0196029, 0.0196243, 0.0196117", \
+"0.0195131, 0.0195282, 0.0195469, 0.0195511, 0.0195419" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0019629, 0.0019678, 0.00197091, 0.0019737, 0.00197492", \
-"0.00186781, 0.00188206, 0.00189468, 0.00190467, 0.00191119", \
-"0.00172733, 0.00176298, 0.0017975, 0.00182698, 0.00184802", \
-"0.00153289, 0.00159297, 0.00165621, 0.00172188, 0.0017755", \
-"0.00132433, 0.00139283, 0.00147507, 0.00157618, 0.00167163" );
+          values ( "0.00277661, 0.00278615, 0.00279288, 0.00279776, 0.00279954", \
+"0.00265754, 0.00268283, 0.0027049, 0.00272297, 0.00273456", \
+"0.00248342, 0.00253445, 0.00258338, 0.00263083, 0.00266539", \
+"0.00225502, 0.00232861, 0.00240959, 0.0024995, 0.0025749", \
+"0.00203812, 0.00210623, 0.00219659, 0.0023171, 0.00244201" );
         }
       }
       internal_power () {
@@ -424,20 +424,20 @@ library ("llsc__a22oi_1__tt") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0111051, 0.0113859, 0.0116134, 0.0117751, 0.0118501", \
-"0.0108139, 0.0110536, 0.0113036, 0.0115447, 0.0117025", \
-"0.0106056, 0.010766, 0.0109679, 0.0112217, 0.0114723", \
-"0.0104931, 0.0105815, 0.0107033, 0.01089, 0.0111326", \
-"0.0104968, 0.0105161, 0.0105611, 0.0106531, 0.0108074" );
+          values ( "0.0101346, 0.0103347, 0.0104636, 0.0105322, 0.0105165", \
+"0.00989865, 0.0101072, 0.0102825, 0.0104121, 0.0104557", \
+"0.00970918, 0.00986814, 0.0100442, 0.0102193, 0.0103316", \
+"0.00961042, 0.00969696, 0.00981504, 0.00997812, 0.0101281", \
+"0.00963808, 0.00964728, 0.00968742, 0.00976752, 0.0098928" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.00150185, -0.00135209, -0.00126464, -0.00120716, -0.00117425", \
-"-0.0016953, -0.00147507, -0.00132612, -0.00122246, -0.00116", \
-"-0.00196133, -0.00169473, -0.00147589, -0.00130147, -0.00118919", \
-"-0.00222457, -0.00197892, -0.00172018, -0.00147099, -0.00128342", \
-"-0.00235354, -0.00220381, -0.00198684, -0.00171005, -0.00145037" );
+          values ( "-0.00127292, -0.00107634, -0.000957271, -0.00087962, -0.000833857", \
+"-0.0015214, -0.00125358, -0.00106031, -0.000920641, -0.000834428", \
+"-0.00182304, -0.00153272, -0.0012699, -0.00104524, -0.000893131", \
+"-0.00207572, -0.00184486, -0.00157191, -0.00127412, -0.00103323", \
+"-0.0021596, -0.00204408, -0.00185384, -0.00156905, -0.00126224" );
         }
       }
       internal_power () {
@@ -446,20 +446,20 @@ library ("llsc__a22oi_1__tt") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0145985, 0.0147011, 0.0147785, 0.0148162, 0.0148059", \
-"0.0143935, 0.0145013, 0.0146056, 0.01469, 0.014722", \
-"0.0142229, 0.0143075, 0.0144045, 0.0145103, 0.0145915", \
-"0.0141138, 0.0141656, 0.0142306, 0.0143172, 0.0144045", \
-"0.014094, 0.0141068, 0.0141286, 0.0141671, 0.0142301" );
+          values ( "0.0122841, 0.0123601, 0.0124042, 0.012413, 0.0123703", \
+"0.0121248, 0.0122206, 0.0122956, 0.012337, 0.012323", \
+"0.0119808, 0.0120661, 0.0121522, 0.012227, 0.0122407", \
+"0.0118935, 0.0119453, 0.0120092, 0.012085, 0.012134", \
+"0.0119126, 0.0119111, 0.0119264, 0.0119617, 0.0119963" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.00145393, -0.00133253, -0.00126246, -0.00121522, -0.00118831", \
-"-0.00162906, -0.00143487, -0.00130804, -0.00122077, -0.00116793", \
-"-0.00189792, -0.00164163, -0.00144205, -0.00128812, -0.00118969", \
-"-0.00219256, -0.00193696, -0.00168304, -0.00144684, -0.00127554", \
-"-0.00240552, -0.00221881, -0.00198227, -0.00169764, -0.00144289" );
+          values ( "-0.00122668, -0.00105729, -0.000955681, -0.000888098, -0.000848147", \
+"-0.00146266, -0.00121555, -0.00104338, -0.000919514, -0.000843129", \
+"-0.00177149, -0.00148558, -0.00123775, -0.00103187, -0.000894017", \
+"-0.00206478, -0.00181498, -0.00153875, -0.00125188, -0.00102545", \
+"-0.00223808, -0.00208082, -0.00186129, -0.0015595, -0.00125347" );
         }
       }
     }

@@ -65,18 +65,18 @@ MACRO llsc__nand2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.355 1.210 1.045 1.380 ;
-        RECT 0.875 1.380 1.045 3.070 ;
+        RECT 0.380 1.210 1.045 1.380 ;
+        RECT 0.875 1.380 1.045 3.060 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 1.920 0.085 ;
       RECT 0.000 3.245 1.920 3.415 ;
-      RECT 0.295 2.400 0.465 3.245 ;
-      RECT 0.355 0.260 0.525 1.210 ;
-      RECT 1.395 0.085 1.565 0.930 ;
-      RECT 1.455 2.400 1.625 3.245 ;
+      RECT 0.345 2.050 0.515 3.245 ;
+      RECT 0.380 0.320 0.550 1.210 ;
+      RECT 1.370 0.085 1.540 0.650 ;
+      RECT 1.405 2.050 1.575 3.245 ;
   END
 END llsc__nand2_1
 

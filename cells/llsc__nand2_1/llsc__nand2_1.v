@@ -27,8 +27,8 @@ module llsc__nand2_1 (
     assign Y_fn = (~((A & B)));
     buf (Y, Y_fn);
     specify
-        (A -=> Y) = (0.3994, 0.15351);
-        (B -=> Y) = (0.4351, 0.14683);
+        (A -=> Y) = (0.26925, 0.21025);
+        (B -=> Y) = (0.28085, 0.20491);
     endspecify
 endmodule
 `endcelldefine

@@ -1,6 +1,6 @@
 /* llsc__nand2_1 at corner ffhot (ff, 1.95 V, 125 C).
    Written by char/liberty.py from build/char/llsc__nand2_1/ffhot.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__nand2_1.spice (sha256 of its sorted cards 6d6ee7c58d836513).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__nand2_1.spice (sha256 of its sorted cards 34a037b292828e70).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
    max_capacitance: least load, over the pin's transition tables with a load axis and their input
@@ -67,25 +67,25 @@ library ("llsc__nand2_1__ffhot") {
   }
   cell ("llsc__nand2_1") {
     area : 6.3936;
-    cell_leakage_power : 0.0622174;
+    cell_leakage_power : 0.0292831;
     leakage_power () {
       when : "!A&!B";
-      value : 0.0379813;
+      value : 0.0216171;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B";
-      value : 0.0974877;
+      value : 0.0354988;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B";
-      value : 0.0971084;
+      value : 0.0435696;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&B";
-      value : 0.016292;
+      value : 0.016447;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {
@@ -112,18 +112,18 @@ library ("llsc__nand2_1__ffhot") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00342337;
-      rise_capacitance : 0.0034245;
-      fall_capacitance : 0.00342224;
+      capacitance : 0.00336779;
+      rise_capacitance : 0.00336939;
+      fall_capacitance : 0.00336618;
       max_transition : 1.5;
     }
     pin ("B") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00327165;
-      rise_capacitance : 0.00327761;
-      fall_capacitance : 0.0032657;
+      capacitance : 0.00322439;
+      rise_capacitance : 0.00322967;
+      fall_capacitance : 0.00321911;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -139,38 +139,38 @@ library ("llsc__nand2_1__ffhot") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.09465, 0.14259, 0.22, 0.3718, 0.6721", \
-"0.11493, 0.16175, 0.2389, 0.3911, 0.6923", \
-"0.15852, 0.20475, 0.2807, 0.4322, 0.7338", \
-"0.22791, 0.29031, 0.3696, 0.5192, 0.8194", \
-"0.34033, 0.4248, 0.5346, 0.6993, 0.9963" );
+          values ( "0.06633, 0.09421, 0.1395, 0.22881, 0.40616", \
+"0.08699, 0.1145, 0.15983, 0.2493, 0.42702", \
+"0.1202, 0.15589, 0.20172, 0.2911, 0.46881", \
+"0.16852, 0.21869, 0.28181, 0.37631, 0.55363", \
+"0.24405, 0.31172, 0.39968, 0.5326, 0.72561" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.08234, 0.14607, 0.2524, 0.4651, 0.8906", \
-"0.08281, 0.14614, 0.2525, 0.4654, 0.8903", \
-"0.09792, 0.15114, 0.2526, 0.4653, 0.8906", \
-"0.13446, 0.18434, 0.2696, 0.4662, 0.8901", \
-"0.18096, 0.2517, 0.3403, 0.5076, 0.8946" );
+          values ( "0.05162, 0.0901, 0.15408, 0.28229, 0.53819", \
+"0.0577, 0.09125, 0.15412, 0.28206, 0.53833", \
+"0.08034, 0.10753, 0.16038, 0.28219, 0.53862", \
+"0.1118, 0.14999, 0.19742, 0.29973, 0.53894", \
+"0.15929, 0.21079, 0.27767, 0.37789, 0.57941" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.04532, 0.06331, 0.09277, 0.15118, 0.26752", \
-"0.05448, 0.07695, 0.10684, 0.16527, 0.28169", \
-"0.06001, 0.09199, 0.13226, 0.19395, 0.31028", \
-"0.05485, 0.09964, 0.1565, 0.24183, 0.3682", \
-"0.02347, 0.08555, 0.16465, 0.28452, 0.46034" );
+          values ( "0.06385, 0.09279, 0.13968, 0.23212, 0.41591", \
+"0.0769, 0.10613, 0.15314, 0.2459, 0.42992", \
+"0.09225, 0.13127, 0.18165, 0.27425, 0.45842", \
+"0.1048, 0.15791, 0.22709, 0.33312, 0.51663", \
+"0.10879, 0.17881, 0.27185, 0.41729, 0.63541" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.03511, 0.0579, 0.09875, 0.18041, 0.34394", \
-"0.04601, 0.06565, 0.10135, 0.18045, 0.34417", \
-"0.06328, 0.08783, 0.12131, 0.18949, 0.34407", \
-"0.09257, 0.12365, 0.16511, 0.23307, 0.36647", \
-"0.14099, 0.18194, 0.23536, 0.32017, 0.45679" );
+          values ( "0.05208, 0.09097, 0.15581, 0.2853, 0.54441", \
+"0.05933, 0.09318, 0.15556, 0.28538, 0.54427", \
+"0.08, 0.11264, 0.16601, 0.28617, 0.54432", \
+"0.11092, 0.15281, 0.21002, 0.31344, 0.54849", \
+"0.15985, 0.21363, 0.28599, 0.40325, 0.60984" );
         }
       }
       timing () {
@@ -180,38 +180,38 @@ library ("llsc__nand2_1__ffhot") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.11739, 0.16391, 0.2399, 0.3904, 0.6897", \
-"0.13788, 0.18412, 0.2602, 0.4109, 0.7106", \
-"0.1822, 0.22757, 0.3029, 0.4535, 0.7533", \
-"0.26285, 0.31715, 0.3925, 0.5414, 0.8403", \
-"0.38969, 0.464, 0.5647, 0.7225, 1.0185" );
+          values ( "0.07404, 0.10149, 0.14639, 0.23531, 0.41248", \
+"0.09485, 0.12216, 0.16709, 0.25614, 0.43343", \
+"0.13238, 0.16471, 0.20946, 0.29835, 0.47562", \
+"0.18702, 0.23252, 0.29191, 0.38417, 0.56089", \
+"0.27196, 0.3332, 0.41588, 0.5437, 0.73362" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.10483, 0.16874, 0.2751, 0.488, 0.9133", \
-"0.1048, 0.16874, 0.2753, 0.4879, 0.9136", \
-"0.11367, 0.17103, 0.2753, 0.4881, 0.9133", \
-"0.14952, 0.19851, 0.288, 0.4884, 0.9133", \
-"0.20195, 0.2677, 0.3532, 0.5254, 0.9166" );
+          values ( "0.06041, 0.09882, 0.16279, 0.29091, 0.54713", \
+"0.06458, 0.09944, 0.16282, 0.29087, 0.54689", \
+"0.08541, 0.11355, 0.168, 0.29089, 0.54697", \
+"0.11897, 0.15552, 0.20317, 0.30708, 0.54715", \
+"0.16687, 0.21749, 0.283, 0.38315, 0.58642" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.04805, 0.06614, 0.09557, 0.15393, 0.27025", \
-"0.05396, 0.0747, 0.10491, 0.16344, 0.27991", \
-"0.0579, 0.08457, 0.12053, 0.18223, 0.29892", \
-"0.05098, 0.08855, 0.13646, 0.21164, 0.33684", \
-"0.01555, 0.06929, 0.13711, 0.23899, 0.39356" );
+          values ( "0.06636, 0.09529, 0.14213, 0.23451, 0.4182", \
+"0.07403, 0.10376, 0.1509, 0.24368, 0.42771", \
+"0.08352, 0.11868, 0.16918, 0.26229, 0.44682", \
+"0.09053, 0.1358, 0.19679, 0.29962, 0.48518", \
+"0.08541, 0.14618, 0.22602, 0.35267, 0.56048" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.03445, 0.05804, 0.09875, 0.18034, 0.34366", \
-"0.04136, 0.0626, 0.10073, 0.18054, 0.34403", \
-"0.05595, 0.07792, 0.11294, 0.18652, 0.34464", \
-"0.08265, 0.10763, 0.14475, 0.21493, 0.35817", \
-"0.12901, 0.15947, 0.20261, 0.27896, 0.41868" );
+          values ( "0.05226, 0.09095, 0.15575, 0.28495, 0.54425", \
+"0.05696, 0.09289, 0.1557, 0.28537, 0.54421", \
+"0.07181, 0.10539, 0.16283, 0.28675, 0.54439", \
+"0.09888, 0.13529, 0.19175, 0.30392, 0.54832", \
+"0.14515, 0.18778, 0.2504, 0.36469, 0.58589" );
         }
       }
       internal_power () {
@@ -220,20 +220,20 @@ library ("llsc__nand2_1__ffhot") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0109155, 0.0113075, 0.0116452, 0.011896, 0.0119952", \
-"0.0106989, 0.0109508, 0.0112597, 0.0115818, 0.0117833", \
-"0.0108248, 0.0108631, 0.0110046, 0.0112521, 0.0115031", \
-"0.0115555, 0.0113706, 0.0112312, 0.0112033, 0.0112847", \
-"0.0134156, 0.0130088, 0.012552, 0.0120387, 0.0116468" );
+          values ( "0.0116862, 0.0119687, 0.0121733, 0.0122969, 0.0123061", \
+"0.0115299, 0.011739, 0.0119607, 0.0121393, 0.0122066", \
+"0.0117229, 0.0117402, 0.0118326, 0.0119872, 0.0120799", \
+"0.0126122, 0.0123903, 0.0122082, 0.0120968, 0.012058", \
+"0.0149506, 0.014376, 0.0138314, 0.0132222, 0.0126729" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.00189638, -0.00170238, -0.001575, -0.00148766, -0.00143526", \
-"-0.00206406, -0.00185348, -0.00168776, -0.00155882, -0.00147613", \
-"-0.00203902, -0.00190257, -0.00175441, -0.00161312, -0.00150978", \
-"-0.00143783, -0.00151646, -0.00152309, -0.00148324, -0.00143522", \
-"0.000439961, 1.33225e-05, -0.000348828, -0.000661046, -0.000894559" );
+          values ( "-0.00214757, -0.00185098, -0.0016323, -0.00147102, -0.00137165", \
+"-0.00240082, -0.00212146, -0.00185831, -0.00162582, -0.00146376", \
+"-0.00236484, -0.00223125, -0.00202999, -0.00178749, -0.00157896", \
+"-0.00161284, -0.00175509, -0.00179877, -0.00173322, -0.00159722", \
+"0.000639641, 0.000111874, -0.000368917, -0.00079597, -0.00106535" );
         }
       }
       internal_power () {
@@ -242,20 +242,20 @@ library ("llsc__nand2_1__ffhot") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0151045, 0.0152757, 0.0154192, 0.0155101, 0.0155085", \
-"0.0149241, 0.0150575, 0.0152082, 0.0153451, 0.0153954", \
-"0.0150185, 0.0150396, 0.0150969, 0.0151971, 0.0152667", \
-"0.0156881, 0.0155347, 0.0154031, 0.0152999, 0.0152398", \
-"0.017509, 0.0171612, 0.0167361, 0.0162482, 0.01577" );
+          values ( "0.0142999, 0.0144228, 0.0145006, 0.0145273, 0.0144727", \
+"0.0141905, 0.0142882, 0.0143797, 0.0144372, 0.014422", \
+"0.0143787, 0.0143526, 0.0143618, 0.0143859, 0.0143647", \
+"0.0152759, 0.0150345, 0.0148093, 0.0146215, 0.0144594", \
+"0.0176851, 0.0171169, 0.0165257, 0.0158449, 0.0152131" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.00184815, -0.00166247, -0.00154702, -0.00147096, -0.00142656", \
-"-0.00206544, -0.00184058, -0.00167358, -0.00154792, -0.00146913", \
-"-0.00215793, -0.00196806, -0.00178833, -0.00162909, -0.00151718", \
-"-0.00178566, -0.00175552, -0.00167791, -0.00157145, -0.0014828", \
-"-0.000259176, -0.000531648, -0.000751064, -0.000923204, -0.0010429" );
+          values ( "-0.00210604, -0.00180945, -0.00160005, -0.00145127, -0.00136118", \
+"-0.00242765, -0.00211903, -0.00184417, -0.00161185, -0.00145438", \
+"-0.00251848, -0.00231695, -0.00207363, -0.00180307, -0.00158218", \
+"-0.00195938, -0.0020063, -0.00196071, -0.00182191, -0.00163935", \
+"0.000122102, -0.000332502, -0.000720708, -0.00102561, -0.00119259" );
         }
       }
     }

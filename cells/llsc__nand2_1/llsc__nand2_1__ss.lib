@@ -1,6 +1,6 @@
 /* llsc__nand2_1 at corner ss (ss, 1.6 V, -40 C).
    Written by char/liberty.py from build/char/llsc__nand2_1/ss.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__nand2_1.spice (sha256 of its sorted cards 6d6ee7c58d836513).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__nand2_1.spice (sha256 of its sorted cards 34a037b292828e70).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
    max_capacitance: least load, over the pin's transition tables with a load axis and their input
@@ -67,25 +67,25 @@ library ("llsc__nand2_1__ss") {
   }
   cell ("llsc__nand2_1") {
     area : 6.3936;
-    cell_leakage_power : 0.000171336;
+    cell_leakage_power : 5.91366e-06;
     leakage_power () {
       when : "!A&!B";
-      value : 3.62072e-06;
+      value : 6.4948e-07;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B";
-      value : 3.63738e-06;
+      value : 6.60582e-07;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B";
-      value : 7.90062e-06;
+      value : 4.92107e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&B";
-      value : 0.000670186;
+      value : 1.74235e-05;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {
@@ -112,18 +112,18 @@ library ("llsc__nand2_1__ss") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0030153;
-      rise_capacitance : 0.00301632;
-      fall_capacitance : 0.00301428;
+      capacitance : 0.00289634;
+      rise_capacitance : 0.00289754;
+      fall_capacitance : 0.00289514;
       max_transition : 1.5;
     }
     pin ("B") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00284648;
-      rise_capacitance : 0.00286076;
-      fall_capacitance : 0.00283219;
+      capacitance : 0.00273847;
+      rise_capacitance : 0.00274721;
+      fall_capacitance : 0.00272974;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -131,7 +131,7 @@ library ("llsc__nand2_1__ss") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "!(A & B)";
-      max_capacitance : 0.0205834;
+      max_capacitance : 0.04;
       timing () {
         related_pin : "A";
         timing_type : combinational;
@@ -139,38 +139,38 @@ library ("llsc__nand2_1__ss") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.27829, 0.43672, 0.6942, 1.2021, 2.2115", \
-"0.30364, 0.46138, 0.72, 1.2299, 2.2411", \
-"0.36292, 0.51887, 0.7768, 1.2875, 2.3008", \
-"0.489, 0.64327, 0.8994, 1.4092, 2.4231", \
-"0.74543, 0.8987, 1.1534, 1.6611, 2.6738" );
+          values ( "0.15786, 0.23604, 0.36396, 0.61791, 1.12425", \
+"0.1871, 0.26561, 0.39412, 0.64881, 1.15543", \
+"0.24843, 0.32647, 0.45533, 0.71062, 1.2181", \
+"0.37426, 0.45168, 0.58016, 0.83566, 1.34361", \
+"0.62292, 0.70507, 0.83263, 1.08777, 1.5958" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.24765, 0.44077, 0.763, 1.4069, 2.6936", \
-"0.24765, 0.44076, 0.7627, 1.407, 2.6941", \
-"0.24772, 0.44086, 0.763, 1.4071, 2.6937", \
-"0.24768, 0.44099, 0.763, 1.4066, 2.6932", \
-"0.25492, 0.4408, 0.7628, 1.407, 2.6935" );
+          values ( "0.12898, 0.22672, 0.38966, 0.7154, 1.36693", \
+"0.12899, 0.2267, 0.38966, 0.71543, 1.36684", \
+"0.12897, 0.22675, 0.38964, 0.71509, 1.36633", \
+"0.13285, 0.22664, 0.3896, 0.71543, 1.36683", \
+"0.1708, 0.24382, 0.39169, 0.71537, 1.36614" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.06129, 0.08496, 0.12409, 0.20204, 0.35786", \
-"0.08269, 0.10635, 0.14549, 0.22352, 0.37935", \
-"0.1167, 0.14799, 0.18855, 0.26654, 0.42234", \
-"0.16459, 0.21059, 0.26765, 0.35301, 0.50859", \
-"0.22889, 0.29843, 0.38271, 0.50509, 0.68192" );
+          values ( "0.09333, 0.13483, 0.20312, 0.3392, 0.61114", \
+"0.11469, 0.15654, 0.22513, 0.36141, 0.63311", \
+"0.15797, 0.20043, 0.26924, 0.40578, 0.67794", \
+"0.22703, 0.28486, 0.35835, 0.49492, 0.7672", \
+"0.32903, 0.41368, 0.51887, 0.67457, 0.94632" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.04098, 0.07184, 0.12291, 0.22502, 0.42893", \
-"0.04537, 0.07285, 0.12289, 0.225, 0.429", \
-"0.06224, 0.08638, 0.12895, 0.22505, 0.42905", \
-"0.09195, 0.12241, 0.16256, 0.24266, 0.43041", \
-"0.14252, 0.18294, 0.23499, 0.31714, 0.47099" );
+          values ( "0.07169, 0.12484, 0.21337, 0.39049, 0.74451", \
+"0.07168, 0.12482, 0.21337, 0.39039, 0.74443", \
+"0.08195, 0.12791, 0.21337, 0.3905, 0.74438", \
+"0.11587, 0.15703, 0.22785, 0.39157, 0.74455", \
+"0.17355, 0.22667, 0.29716, 0.431, 0.74915" );
         }
       }
       timing () {
@@ -180,38 +180,38 @@ library ("llsc__nand2_1__ss") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.35446, 0.50951, 0.7645, 1.271, 2.2802", \
-"0.38218, 0.53754, 0.7933, 1.3007, 2.3107", \
-"0.44292, 0.59785, 0.8537, 1.3618, 2.373", \
-"0.5694, 0.72377, 0.9791, 1.4871, 2.4988", \
-"0.82599, 0.9799, 1.2347, 1.7418, 2.7533" );
+          values ( "0.17899, 0.25631, 0.38383, 0.63756, 1.14388", \
+"0.20927, 0.28686, 0.4147, 0.66875, 1.17529", \
+"0.27139, 0.34901, 0.47709, 0.7315, 1.23839", \
+"0.39761, 0.47497, 0.60295, 0.85756, 1.36483", \
+"0.65107, 0.72892, 0.85648, 1.11084, 1.61827" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.29984, 0.49417, 0.8173, 1.4622, 2.7512", \
-"0.2998, 0.49416, 0.8173, 1.4624, 2.7512", \
-"0.29977, 0.49401, 0.8173, 1.4623, 2.7519", \
-"0.29968, 0.49397, 0.8172, 1.4624, 2.7514", \
-"0.29987, 0.494, 0.8172, 1.4619, 2.7514" );
+          values ( "0.14447, 0.2425, 0.40568, 0.73176, 1.38374", \
+"0.14445, 0.24249, 0.40568, 0.73174, 1.38311", \
+"0.14454, 0.24242, 0.40555, 0.73174, 1.38329", \
+"0.14563, 0.24257, 0.40556, 0.73175, 1.38373", \
+"0.17476, 0.25415, 0.40619, 0.73187, 1.38356" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.06898, 0.09257, 0.13162, 0.20958, 0.36544", \
-"0.08813, 0.1119, 0.15101, 0.22903, 0.38482", \
-"0.12054, 0.14844, 0.18895, 0.26714, 0.42303", \
-"0.17114, 0.20856, 0.25858, 0.34269, 0.49899", \
-"0.24489, 0.30051, 0.3702, 0.47699, 0.64969" );
+          values ( "0.10105, 0.14238, 0.21065, 0.34663, 0.61863", \
+"0.12096, 0.16262, 0.23108, 0.36731, 0.63905", \
+"0.15968, 0.20221, 0.27103, 0.4076, 0.67956", \
+"0.22576, 0.2774, 0.35055, 0.48763, 0.76022", \
+"0.33168, 0.40225, 0.49465, 0.64677, 0.92074" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.04121, 0.07187, 0.12296, 0.22491, 0.42903", \
-"0.04318, 0.07245, 0.12293, 0.22502, 0.42901", \
-"0.05292, 0.07977, 0.1265, 0.2252, 0.42906", \
-"0.07372, 0.10288, 0.14686, 0.23596, 0.4305", \
-"0.11262, 0.14753, 0.1961, 0.28286, 0.4562" );
+          values ( "0.0717, 0.12488, 0.21337, 0.39039, 0.74474", \
+"0.07176, 0.12483, 0.21335, 0.39043, 0.74459", \
+"0.07738, 0.12694, 0.21343, 0.39047, 0.74465", \
+"0.09826, 0.14411, 0.22271, 0.39177, 0.74461", \
+"0.1403, 0.19086, 0.26626, 0.41703, 0.74933" );
         }
       }
       internal_power () {
@@ -220,20 +220,20 @@ library ("llsc__nand2_1__ss") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00699883, 0.00717712, 0.00731248, 0.00740992, 0.00745296", \
-"0.00681251, 0.00697552, 0.00713792, 0.00728432, 0.0073768", \
-"0.00667283, 0.006788, 0.00692976, 0.00710192, 0.00725232", \
-"0.00657792, 0.00665312, 0.00674816, 0.00689392, 0.00706304", \
-"0.00651032, 0.00656112, 0.00661968, 0.00671296, 0.00685312" );
+          values ( "0.00713069, 0.00723696, 0.00729984, 0.007332, 0.00734096", \
+"0.00699128, 0.00711584, 0.007212, 0.00727728, 0.00731152", \
+"0.00686066, 0.0069712, 0.00708176, 0.0071856, 0.00725312", \
+"0.00676478, 0.00683968, 0.00693248, 0.00704496, 0.0071552", \
+"0.00670109, 0.00674608, 0.00680528, 0.0068904, 0.00701344" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.000688806, -0.000657611, -0.000642133, -0.00063353, -0.000628699", \
-"-0.00074684, -0.000691008, -0.000661456, -0.000643768, -0.000633973", \
-"-0.000838944, -0.000750954, -0.000697771, -0.000663957, -0.000644915", \
-"-0.00096377, -0.000846096, -0.00076267, -0.000702078, -0.000665158", \
-"-0.00109813, -0.000975182, -0.000864563, -0.000769314, -0.000704234" );
+          values ( "-0.000504349, -0.000444461, -0.000412104, -0.000392269, -0.000381261", \
+"-0.000609814, -0.000512283, -0.000454174, -0.000415906, -0.000393765", \
+"-0.000756478, -0.000623347, -0.000528296, -0.00046009, -0.000418078", \
+"-0.000919856, -0.000776626, -0.000647914, -0.000537915, -0.000463122", \
+"-0.00106294, -0.00094207, -0.000807464, -0.000661502, -0.000542845" );
         }
       }
       internal_power () {
@@ -242,20 +242,20 @@ library ("llsc__nand2_1__ss") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0093468, 0.00941264, 0.0094672, 0.00950752, 0.00952976", \
-"0.00922382, 0.00929872, 0.00937328, 0.00943824, 0.00948592", \
-"0.00911678, 0.00918688, 0.00926048, 0.00934192, 0.00942336", \
-"0.00904078, 0.00909168, 0.0091536, 0.00923104, 0.00932448", \
-"0.00897885, 0.00902352, 0.00906672, 0.00913328, 0.00921072" );
+          values ( "0.00854805, 0.0085808, 0.0085984, 0.00860304, 0.00859168", \
+"0.00846397, 0.00851216, 0.00854704, 0.00856592, 0.00856592", \
+"0.00837682, 0.0084272, 0.0084768, 0.00850992, 0.0085264", \
+"0.00830586, 0.00834416, 0.00839024, 0.0084392, 0.00847296", \
+"0.00825245, 0.00827776, 0.0083104, 0.00835408, 0.008396" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.000671648, -0.000650242, -0.000639256, -0.00063281, -0.000629107", \
-"-0.000714672, -0.000675326, -0.000654138, -0.000641051, -0.000633608", \
-"-0.000784907, -0.000720968, -0.000681787, -0.000656122, -0.000641542", \
-"-0.00088416, -0.000795608, -0.000731806, -0.000685589, -0.000657534", \
-"-0.000992701, -0.000898835, -0.00081285, -0.000738296, -0.00068796" );
+          values ( "-0.000481934, -0.000434386, -0.000408211, -0.000391606, -0.000382245", \
+"-0.00057145, -0.000491861, -0.000443546, -0.000411643, -0.000392738", \
+"-0.000697507, -0.000586795, -0.000507099, -0.000448946, -0.000413314", \
+"-0.000840226, -0.00071847, -0.000609723, -0.000516234, -0.000452238", \
+"-0.000968246, -0.000864205, -0.000748352, -0.000623139, -0.000521325" );
         }
       }
     }

@@ -1,6 +1,6 @@
 /* llsc__nand2_1 at corner tt (tt, 1.8 V, 27 C).
    Written by char/liberty.py from build/char/llsc__nand2_1/tt.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__nand2_1.spice (sha256 of its sorted cards 6d6ee7c58d836513).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__nand2_1.spice (sha256 of its sorted cards 34a037b292828e70).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
    max_capacitance: least load, over the pin's transition tables with a load axis and their input
@@ -67,25 +67,25 @@ library ("llsc__nand2_1__tt") {
   }
   cell ("llsc__nand2_1") {
     area : 6.3936;
-    cell_leakage_power : 0.000687093;
+    cell_leakage_power : 2.71131e-05;
     leakage_power () {
       when : "!A&!B";
-      value : 2.73983e-05;
+      value : 3.31454e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B";
-      value : 0.000204874;
+      value : 9.70787e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B";
-      value : 0.000156912;
+      value : 1.45025e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&B";
-      value : 0.00235919;
+      value : 8.09275e-05;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {
@@ -112,18 +112,18 @@ library ("llsc__nand2_1__tt") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00322827;
-      rise_capacitance : 0.00322973;
-      fall_capacitance : 0.00322681;
+      capacitance : 0.00314146;
+      rise_capacitance : 0.00314301;
+      fall_capacitance : 0.00313992;
       max_transition : 1.5;
     }
     pin ("B") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00307021;
-      rise_capacitance : 0.00308228;
-      fall_capacitance : 0.00305813;
+      capacitance : 0.00299416;
+      rise_capacitance : 0.00300366;
+      fall_capacitance : 0.00298467;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -139,38 +139,38 @@ library ("llsc__nand2_1__tt") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.13752, 0.21012, 0.3271, 0.5575, 1.0129", \
-"0.16097, 0.23268, 0.3501, 0.5811, 1.0379", \
-"0.21241, 0.28284, 0.3994, 0.6304, 1.0892", \
-"0.31737, 0.38828, 0.504, 0.734, 1.1922", \
-"0.49253, 0.5941, 0.7174, 0.9464, 1.4037" );
+          values ( "0.08965, 0.12908, 0.19303, 0.31943, 0.5711", \
+"0.11445, 0.15384, 0.21816, 0.34509, 0.59686", \
+"0.16602, 0.20501, 0.26925, 0.39651, 0.64899", \
+"0.25292, 0.30687, 0.37332, 0.50032, 0.7535", \
+"0.39048, 0.47303, 0.57109, 0.71019, 0.96302" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.1169, 0.20807, 0.36, 0.664, 1.2719", \
-"0.11694, 0.2081, 0.3601, 0.664, 1.2718", \
-"0.11815, 0.2081, 0.36, 0.6639, 1.2718", \
-"0.14275, 0.21635, 0.36, 0.6636, 1.2719", \
-"0.21251, 0.2745, 0.3883, 0.6654, 1.2717" );
+          values ( "0.068, 0.11923, 0.20453, 0.3751, 0.71638", \
+"0.06799, 0.11925, 0.2046, 0.37533, 0.71629", \
+"0.079, 0.12195, 0.20459, 0.37512, 0.71641", \
+"0.11623, 0.1502, 0.21658, 0.37521, 0.71648", \
+"0.17803, 0.2242, 0.28235, 0.40731, 0.71908" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.05047, 0.06984, 0.10156, 0.16461, 0.29038", \
-"0.06542, 0.08721, 0.119, 0.18209, 0.30791", \
-"0.08218, 0.11398, 0.15351, 0.21731, 0.34314", \
-"0.09607, 0.14315, 0.2005, 0.28472, 0.41394", \
-"0.09484, 0.1647, 0.24928, 0.37131, 0.54629" );
+          values ( "0.07299, 0.10536, 0.15793, 0.26199, 0.46923", \
+"0.08962, 0.12219, 0.17514, 0.27955, 0.48706", \
+"0.11685, 0.15672, 0.21025, 0.31495, 0.52286", \
+"0.14822, 0.20538, 0.27713, 0.38674, 0.59471", \
+"0.17649, 0.25992, 0.36373, 0.51609, 0.7399" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.03524, 0.06006, 0.10278, 0.18794, 0.35832", \
-"0.04424, 0.06484, 0.10358, 0.18794, 0.35826", \
-"0.06198, 0.08541, 0.1183, 0.19232, 0.35826", \
-"0.0929, 0.1223, 0.16144, 0.22673, 0.37039", \
-"0.14433, 0.184, 0.2348, 0.31473, 0.44432" );
+          values ( "0.05656, 0.09854, 0.1685, 0.30847, 0.5877", \
+"0.06009, 0.09893, 0.16842, 0.30843, 0.58836", \
+"0.08002, 0.11218, 0.17286, 0.30843, 0.58826", \
+"0.11518, 0.15436, 0.20829, 0.32314, 0.58796", \
+"0.17308, 0.22488, 0.29272, 0.40161, 0.62569" );
         }
       }
       timing () {
@@ -180,38 +180,38 @@ library ("llsc__nand2_1__tt") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.1735, 0.24384, 0.3591, 0.5876, 1.0423", \
-"0.19781, 0.26818, 0.3838, 0.6128, 1.0681", \
-"0.24962, 0.31966, 0.4351, 0.6643, 1.1204", \
-"0.35614, 0.42568, 0.5407, 0.7697, 1.2258", \
-"0.55293, 0.6387, 0.755, 0.9831, 1.4388" );
+          values ( "0.10109, 0.13984, 0.20336, 0.32943, 0.58076", \
+"0.1264, 0.16528, 0.22902, 0.35532, 0.60685", \
+"0.17835, 0.21707, 0.28085, 0.40736, 0.65911", \
+"0.2731, 0.3213, 0.38561, 0.51203, 0.76394", \
+"0.42276, 0.49637, 0.58769, 0.72268, 0.9743" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.14592, 0.23739, 0.3897, 0.6939, 1.3008", \
-"0.1459, 0.23747, 0.3897, 0.6939, 1.301", \
-"0.14587, 0.23742, 0.3897, 0.6939, 1.3008", \
-"0.15961, 0.24089, 0.3898, 0.6938, 1.3016", \
-"0.22312, 0.2871, 0.4099, 0.6941, 1.301" );
+          values ( "0.0783, 0.12953, 0.21494, 0.38569, 0.72716", \
+"0.07827, 0.12949, 0.21497, 0.38557, 0.72691", \
+"0.08535, 0.13095, 0.215, 0.38566, 0.72686", \
+"0.1197, 0.15496, 0.2246, 0.38575, 0.72699", \
+"0.182, 0.22731, 0.28528, 0.41543, 0.729" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.05551, 0.0748, 0.10645, 0.16941, 0.29513", \
-"0.06762, 0.08854, 0.12041, 0.18349, 0.30931", \
-"0.08393, 0.11033, 0.14683, 0.21121, 0.33723", \
-"0.10036, 0.1381, 0.18606, 0.26244, 0.3927", \
-"0.10515, 0.16216, 0.23225, 0.33563, 0.49307" );
+          values ( "0.07832, 0.11046, 0.16289, 0.2668, 0.47399", \
+"0.09162, 0.12412, 0.17694, 0.28121, 0.48868", \
+"0.11381, 0.15086, 0.20491, 0.30968, 0.51755", \
+"0.14372, 0.1918, 0.25643, 0.3665, 0.57511", \
+"0.17356, 0.24334, 0.33089, 0.46646, 0.68976" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.03497, 0.06017, 0.10281, 0.18787, 0.35825", \
-"0.03977, 0.06282, 0.10345, 0.1878, 0.3583", \
-"0.05239, 0.07533, 0.11186, 0.19089, 0.35816", \
-"0.07717, 0.10262, 0.14044, 0.21196, 0.36638", \
-"0.12066, 0.15263, 0.19655, 0.27223, 0.41318" );
+          values ( "0.0566, 0.09854, 0.16855, 0.30842, 0.5883", \
+"0.05865, 0.0989, 0.16849, 0.30843, 0.58824", \
+"0.07055, 0.10673, 0.17163, 0.30828, 0.58791", \
+"0.0966, 0.13432, 0.19323, 0.31825, 0.58853", \
+"0.14469, 0.18858, 0.25157, 0.3688, 0.61307" );
         }
       }
       internal_power () {
@@ -220,20 +220,20 @@ library ("llsc__nand2_1__tt") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00906244, 0.00936342, 0.00960192, 0.00977436, 0.0098406", \
-"0.00879262, 0.00903816, 0.00929844, 0.00953856, 0.0096984", \
-"0.00860812, 0.00876852, 0.00897066, 0.009225, 0.00946818", \
-"0.008519, 0.00859842, 0.00872082, 0.00890676, 0.0091431", \
-"0.00854689, 0.00855162, 0.00858204, 0.00867438, 0.00883548" );
+          values ( "0.00948202, 0.00969444, 0.0098325, 0.00991116, 0.00991854", \
+"0.00924962, 0.00946548, 0.00964998, 0.00979002, 0.00984618", \
+"0.00906802, 0.00922806, 0.00941166, 0.00960264, 0.0097209", \
+"0.00898798, 0.00906606, 0.00918162, 0.00935604, 0.00953172", \
+"0.00901804, 0.00904032, 0.00906714, 0.0091395, 0.00928728" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.00125894, -0.00113612, -0.0010668, -0.00102437, -0.0010006", \
-"-0.0014442, -0.00126615, -0.00114991, -0.00107169, -0.00102607", \
-"-0.00166361, -0.00145284, -0.00128584, -0.00115528, -0.00107317", \
-"-0.00184484, -0.00166197, -0.00147042, -0.001288, -0.0011534", \
-"-0.00189482, -0.00179712, -0.0016488, -0.00145416, -0.00127372" );
+          values ( "-0.0012622, -0.00106585, -0.000943061, -0.000861959, -0.00081549", \
+"-0.00153833, -0.00128699, -0.00109712, -0.000954799, -0.000866299", \
+"-0.00181402, -0.00156752, -0.00132833, -0.00111196, -0.000959731", \
+"-0.00199651, -0.00182435, -0.00160405, -0.00134201, -0.00111502", \
+"-0.00201762, -0.00194479, -0.0018146, -0.00159553, -0.00133325" );
         }
       }
       internal_power () {
@@ -242,20 +242,20 @@ library ("llsc__nand2_1__tt") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0124175, 0.0125305, 0.012623, 0.0126754, 0.0126614", \
-"0.0122211, 0.012339, 0.0124564, 0.0125509, 0.0125813", \
-"0.0120658, 0.0121631, 0.0122686, 0.012386, 0.0124582", \
-"0.0119768, 0.0120337, 0.0121095, 0.0122036, 0.0122954", \
-"0.011981, 0.0119956, 0.0120199, 0.0120638, 0.0121172" );
+          values ( "0.0115618, 0.0116356, 0.0116762, 0.0116782, 0.011621", \
+"0.0114058, 0.0114993, 0.0115681, 0.0116078, 0.0115801", \
+"0.011269, 0.0113499, 0.0114314, 0.0114977, 0.011506", \
+"0.0111974, 0.0112365, 0.01129, 0.0113494, 0.0113908", \
+"0.0112207, 0.0112311, 0.0112199, 0.0112374, 0.0112432" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.00118577, -0.0010958, -0.00104558, -0.00101426, -0.000996266", \
-"-0.00134123, -0.00120066, -0.00111116, -0.00105126, -0.00101627", \
-"-0.00154184, -0.00136108, -0.00122435, -0.00111972, -0.00105396", \
-"-0.00173582, -0.00156208, -0.00139185, -0.00123547, -0.001123", \
-"-0.0018569, -0.00173522, -0.00158204, -0.00139888, -0.00123515" );
+          values ( "-0.00118213, -0.00101903, -0.000917132, -0.000849677, -0.000810248", \
+"-0.0014354, -0.00121396, -0.00105104, -0.000929642, -0.000854037", \
+"-0.00170455, -0.00147416, -0.00125908, -0.00106893, -0.000936319", \
+"-0.001921, -0.00173792, -0.00152444, -0.00128254, -0.00107747", \
+"-0.00203324, -0.00192049, -0.00176615, -0.00154038, -0.00128773" );
         }
       }
     }

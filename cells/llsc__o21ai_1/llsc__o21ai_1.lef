@@ -15,7 +15,7 @@ MACRO llsc__o21ai_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.425 1.560 0.825 1.770 ;
+        RECT 0.500 1.560 0.830 1.770 ;
     END
   END A1
   PIN A2
@@ -23,7 +23,7 @@ MACRO llsc__o21ai_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.005 1.560 1.335 1.770 ;
+        RECT 1.050 1.560 1.380 1.770 ;
     END
   END A2
   PIN B1
@@ -74,21 +74,20 @@ MACRO llsc__o21ai_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.955 0.265 2.265 2.965 ;
+        RECT 1.955 0.325 2.265 3.055 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 2.400 0.085 ;
       RECT 0.000 3.245 2.400 3.415 ;
-      RECT 0.215 0.265 0.385 0.760 ;
-      RECT 0.215 0.760 1.375 0.930 ;
-      RECT 0.215 0.930 0.385 0.935 ;
-      RECT 0.215 2.295 0.385 2.965 ;
-      RECT 0.385 2.400 1.955 2.570 ;
-      RECT 0.795 0.085 0.965 0.590 ;
-      RECT 1.375 0.265 1.545 0.935 ;
-      RECT 1.375 2.740 1.545 3.245 ;
+      RECT 0.305 0.325 0.475 0.760 ;
+      RECT 0.305 0.760 1.405 0.930 ;
+      RECT 0.305 2.045 0.475 3.055 ;
+      RECT 0.475 2.400 1.955 2.570 ;
+      RECT 0.855 0.085 1.025 0.590 ;
+      RECT 1.405 0.325 1.575 0.930 ;
+      RECT 1.405 2.740 1.575 3.245 ;
   END
 END llsc__o21ai_1
 

@@ -1,6 +1,6 @@
 /* llsc__o21ai_1 at corner ffhot (ff, 1.95 V, 125 C).
    Written by char/liberty.py from build/char/llsc__o21ai_1/ffhot.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__o21ai_1.spice (sha256 of its sorted cards 387d998c230af12f).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__o21ai_1.spice (sha256 of its sorted cards 7abc003c7f08b69d).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
    max_capacitance: least load, over the pin's transition tables with a load axis and their input
@@ -67,45 +67,45 @@ library ("llsc__o21ai_1__ffhot") {
   }
   cell ("llsc__o21ai_1") {
     area : 7.992;
-    cell_leakage_power : 0.0850754;
+    cell_leakage_power : 0.0492741;
     leakage_power () {
       when : "!A1&!A2&!B1";
-      value : 0.0531623;
+      value : 0.0273269;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&B1";
-      value : 0.179555;
+      value : 0.078196;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&!B1";
-      value : 0.100101;
+      value : 0.0370603;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&B1";
-      value : 0.0546661;
+      value : 0.0654625;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&!B1";
-      value : 0.100101;
+      value : 0.0370603;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&B1";
-      value : 0.0465071;
+      value : 0.0565182;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&!B1";
-      value : 0.100101;
+      value : 0.0370603;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&B1";
-      value : 0.0464106;
+      value : 0.0555083;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {
@@ -132,27 +132,27 @@ library ("llsc__o21ai_1__ffhot") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00347543;
-      rise_capacitance : 0.00348094;
-      fall_capacitance : 0.00346992;
+      capacitance : 0.00310168;
+      rise_capacitance : 0.00310626;
+      fall_capacitance : 0.0030971;
       max_transition : 1.5;
     }
     pin ("A2") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00357714;
-      rise_capacitance : 0.00358321;
-      fall_capacitance : 0.00357107;
+      capacitance : 0.00321363;
+      rise_capacitance : 0.00321829;
+      fall_capacitance : 0.00320897;
       max_transition : 1.5;
     }
     pin ("B1") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00366437;
-      rise_capacitance : 0.00366527;
-      fall_capacitance : 0.00366347;
+      capacitance : 0.0032915;
+      rise_capacitance : 0.00329227;
+      fall_capacitance : 0.00329072;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -160,7 +160,7 @@ library ("llsc__o21ai_1__ffhot") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "!((A1 | A2) & B1)";
-      max_capacitance : 0.0378616;
+      max_capacitance : 0.04;
       timing () {
         related_pin : "A1";
         timing_type : combinational;
@@ -168,38 +168,38 @@ library ("llsc__o21ai_1__ffhot") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.21814, 0.29752, 0.4275, 0.6849, 1.1965", \
-"0.23386, 0.31318, 0.4435, 0.7014, 1.214", \
-"0.272, 0.35027, 0.4799, 0.7377, 1.2508", \
-"0.3556, 0.43203, 0.5597, 0.8157, 1.3275", \
-"0.50841, 0.599, 0.7287, 0.9802, 1.4879" );
+          values ( "0.14588, 0.20326, 0.29736, 0.48391, 0.85557", \
+"0.16255, 0.21997, 0.31429, 0.50118, 0.87312", \
+"0.19966, 0.25632, 0.35022, 0.53704, 0.90913", \
+"0.27244, 0.334, 0.42617, 0.61152, 0.9828", \
+"0.38456, 0.46505, 0.57824, 0.7667, 1.13438" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.23223, 0.33885, 0.5159, 0.8694, 1.5743", \
-"0.23217, 0.33878, 0.5159, 0.8692, 1.5745", \
-"0.23169, 0.33879, 0.516, 0.8686, 1.5743", \
-"0.2493, 0.34536, 0.5158, 0.8694, 1.5748", \
-"0.31012, 0.3978, 0.5485, 0.8745, 1.5744" );
+          values ( "0.16123, 0.23963, 0.36984, 0.63083, 1.15174", \
+"0.16095, 0.23959, 0.3698, 0.63091, 1.15174", \
+"0.16673, 0.24016, 0.37012, 0.63085, 1.15177", \
+"0.20009, 0.26413, 0.37902, 0.63077, 1.15182", \
+"0.25477, 0.33327, 0.44032, 0.66094, 1.15205" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.06116, 0.08049, 0.11189, 0.17399, 0.29762", \
-"0.06861, 0.08934, 0.12103, 0.18335, 0.30713", \
-"0.07548, 0.10086, 0.13699, 0.20112, 0.3252", \
-"0.07331, 0.10839, 0.15484, 0.23065, 0.36086", \
-"0.04271, 0.09334, 0.15915, 0.25999, 0.41691" );
+          values ( "0.08278, 0.11311, 0.16229, 0.25941, 0.45264", \
+"0.09072, 0.12142, 0.17104, 0.26858, 0.46216", \
+"0.10163, 0.13646, 0.18796, 0.286, 0.48", \
+"0.11066, 0.15434, 0.2153, 0.32093, 0.51564", \
+"0.10482, 0.16442, 0.24379, 0.37159, 0.58602" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.04264, 0.06864, 0.11222, 0.19939, 0.37363", \
-"0.04723, 0.07113, 0.11301, 0.19939, 0.37353", \
-"0.06067, 0.08409, 0.12213, 0.2033, 0.37379", \
-"0.08719, 0.11239, 0.1515, 0.22674, 0.38469", \
-"0.13451, 0.16481, 0.20901, 0.2884, 0.43798" );
+          values ( "0.06481, 0.10577, 0.17399, 0.31074, 0.58383", \
+"0.06703, 0.10636, 0.17394, 0.31041, 0.5832", \
+"0.07962, 0.11542, 0.17844, 0.31125, 0.58331", \
+"0.1065, 0.1437, 0.20351, 0.32496, 0.58662", \
+"0.15623, 0.19811, 0.26145, 0.38079, 0.61953" );
         }
       }
       timing () {
@@ -209,38 +209,38 @@ library ("llsc__o21ai_1__ffhot") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.25053, 0.32948, 0.4592, 0.7163, 1.2281", \
-"0.26711, 0.34619, 0.4763, 0.734, 1.2465", \
-"0.29754, 0.37663, 0.5067, 0.7648, 1.2781", \
-"0.35823, 0.43676, 0.5664, 0.8241, 1.3373", \
-"0.46682, 0.5569, 0.6934, 0.9484, 1.459" );
+          values ( "0.17428, 0.23131, 0.32512, 0.51146, 0.883", \
+"0.19071, 0.24788, 0.34193, 0.52856, 0.90027", \
+"0.22012, 0.27728, 0.37142, 0.55835, 0.93043", \
+"0.27133, 0.3346, 0.4292, 0.61589, 0.98813", \
+"0.35553, 0.42959, 0.5399, 0.7347, 1.1055" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.23225, 0.33856, 0.516, 0.8694, 1.5746", \
-"0.23216, 0.33885, 0.5159, 0.8695, 1.5746", \
-"0.23235, 0.33884, 0.5159, 0.8693, 1.5745", \
-"0.24888, 0.34727, 0.5165, 0.8694, 1.5743", \
-"0.29743, 0.3902, 0.5475, 0.8794, 1.5743" );
+          values ( "0.16127, 0.23957, 0.3698, 0.63088, 1.15178", \
+"0.16131, 0.23954, 0.36984, 0.63096, 1.15127", \
+"0.1656, 0.24033, 0.37001, 0.63085, 1.15186", \
+"0.19041, 0.25865, 0.3789, 0.6311, 1.15176", \
+"0.24055, 0.31222, 0.42439, 0.65805, 1.15564" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.06938, 0.0886, 0.1194, 0.17957, 0.29852", \
-"0.07855, 0.09812, 0.12898, 0.18925, 0.30826", \
-"0.08986, 0.11298, 0.14696, 0.20823, 0.32742", \
-"0.09609, 0.12691, 0.16953, 0.24119, 0.36558", \
-"0.07894, 0.12273, 0.18227, 0.2768, 0.42681" );
+          values ( "0.09944, 0.12858, 0.17579, 0.26868, 0.45298", \
+"0.1085, 0.13783, 0.18524, 0.27831, 0.46275", \
+"0.12442, 0.15596, 0.20399, 0.29733, 0.48198", \
+"0.1428, 0.18104, 0.23683, 0.3357, 0.52073", \
+"0.15275, 0.20381, 0.27525, 0.39426, 0.59738" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.05335, 0.07794, 0.11913, 0.20165, 0.36741", \
-"0.0568, 0.07993, 0.11974, 0.20171, 0.36742", \
-"0.07025, 0.09213, 0.12818, 0.20542, 0.36754", \
-"0.09768, 0.12124, 0.15812, 0.229, 0.37888", \
-"0.14709, 0.1752, 0.21712, 0.29271, 0.43403" );
+          values ( "0.08175, 0.12026, 0.18468, 0.31374, 0.57186", \
+"0.08285, 0.12048, 0.18461, 0.31374, 0.57214", \
+"0.09333, 0.12784, 0.1884, 0.31421, 0.5722", \
+"0.12054, 0.15562, 0.21178, 0.32747, 0.57509", \
+"0.17168, 0.21108, 0.27106, 0.38381, 0.60907" );
         }
       }
       timing () {
@@ -250,38 +250,38 @@ library ("llsc__o21ai_1__ffhot") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.09702, 0.1379, 0.204, 0.3336, 0.5898", \
-"0.11758, 0.15773, 0.2237, 0.3537, 0.6106", \
-"0.16182, 0.20135, 0.2663, 0.3958, 0.6532", \
-"0.2328, 0.28676, 0.3563, 0.4842, 0.7405", \
-"0.34621, 0.42, 0.5177, 0.6663, 0.92" );
+          values ( "0.07662, 0.10626, 0.15453, 0.24972, 0.43902", \
+"0.09689, 0.12629, 0.17459, 0.27003, 0.45959", \
+"0.13403, 0.16819, 0.21605, 0.31135, 0.501", \
+"0.18768, 0.2358, 0.29818, 0.39586, 0.58495", \
+"0.27012, 0.33526, 0.42229, 0.55588, 0.75553" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.11387, 0.17036, 0.2624, 0.4439, 0.8056", \
-"0.11424, 0.17037, 0.2623, 0.4439, 0.8056", \
-"0.12915, 0.17624, 0.2624, 0.4439, 0.8059", \
-"0.17283, 0.21067, 0.2827, 0.4465, 0.8062", \
-"0.23394, 0.287, 0.3574, 0.496, 0.8158" );
+          values ( "0.09186, 0.13417, 0.20297, 0.33908, 0.61057", \
+"0.09591, 0.13451, 0.20301, 0.33911, 0.61038", \
+"0.11706, 0.14842, 0.20748, 0.33912, 0.61113", \
+"0.16309, 0.1936, 0.24163, 0.35379, 0.61105", \
+"0.22749, 0.26941, 0.32901, 0.42787, 0.64632" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.06215, 0.08163, 0.11269, 0.17308, 0.29219", \
-"0.07655, 0.0957, 0.12664, 0.1871, 0.30628", \
-"0.09335, 0.11948, 0.15504, 0.21556, 0.33471", \
-"0.10362, 0.14009, 0.18987, 0.26861, 0.39238", \
-"0.09389, 0.14395, 0.21307, 0.32332, 0.4915" );
+          values ( "0.09233, 0.12197, 0.16966, 0.26298, 0.44759", \
+"0.1059, 0.13552, 0.18331, 0.27684, 0.46169", \
+"0.13243, 0.16439, 0.21177, 0.30526, 0.49018", \
+"0.16135, 0.20502, 0.26561, 0.36394, 0.54837", \
+"0.18475, 0.24327, 0.32575, 0.45972, 0.66772" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.05232, 0.07754, 0.11904, 0.20172, 0.36729", \
-"0.0584, 0.08028, 0.11923, 0.20165, 0.36741", \
-"0.07736, 0.10028, 0.13367, 0.20657, 0.36735", \
-"0.1082, 0.13695, 0.17705, 0.24479, 0.3843", \
-"0.15854, 0.19644, 0.24815, 0.33216, 0.4695" );
+          values ( "0.0817, 0.12026, 0.1847, 0.31365, 0.57222", \
+"0.08256, 0.11992, 0.18465, 0.31374, 0.57219", \
+"0.09976, 0.13183, 0.18923, 0.31356, 0.57195", \
+"0.13488, 0.17288, 0.22654, 0.33424, 0.57436", \
+"0.18922, 0.23822, 0.30653, 0.42038, 0.6289" );
         }
       }
       internal_power () {
@@ -290,20 +290,20 @@ library ("llsc__o21ai_1__ffhot") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0191794, 0.0193452, 0.019501, 0.019625, 0.019686", \
-"0.0189232, 0.0190848, 0.0192676, 0.0194442, 0.0195677", \
-"0.0188711, 0.0189643, 0.0190872, 0.0192574, 0.0194167", \
-"0.0193181, 0.019258, 0.019235, 0.0192615, 0.01933", \
-"0.0207326, 0.0205066, 0.0202387, 0.0199382, 0.0196845" );
+          values ( "0.0166481, 0.0167367, 0.016794, 0.0168121, 0.016787", \
+"0.0164892, 0.0165791, 0.0166663, 0.0167255, 0.0167257", \
+"0.0165344, 0.0165526, 0.0165953, 0.0166423, 0.0166657", \
+"0.0171352, 0.0169866, 0.0168599, 0.0167649, 0.0167019", \
+"0.0189599, 0.0185601, 0.0181145, 0.0176379, 0.0172086" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.000207108, 3.96747e-06, 0.000148631, 0.000252139, 0.000315036", \
-"-0.000463189, -0.000178934, 4.13862e-05, 0.000216298, 0.00032986", \
-"-0.000707136, -0.000409026, -0.000135884, 0.000108514, 0.000283743", \
-"-0.000651524, -0.000451055, -0.000212349, 4.62819e-05, 0.00025342", \
-"0.000301911, 0.000270081, 0.000300706, 0.000392014, 0.000497743" );
+          values ( "0.000329181, 0.000592695, 0.000777572, 0.000914603, 0.000998899", \
+"-1.83903e-05, 0.00031917, 0.000598488, 0.00082679, 0.000979089", \
+"-0.000303361, 1.02771e-05, 0.000332106, 0.000644054, 0.000880425", \
+"-0.000164888, -1.03369e-05, 0.000217811, 0.00050996, 0.00078163", \
+"0.00115314, 0.000977845, 0.000885674, 0.000898164, 0.000993894" );
         }
       }
       internal_power () {
@@ -312,20 +312,20 @@ library ("llsc__o21ai_1__ffhot") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0235396, 0.0236697, 0.0238021, 0.0239125, 0.0239698", \
-"0.0233265, 0.0234645, 0.0236237, 0.0237781, 0.0238811", \
-"0.0231122, 0.0232561, 0.0234037, 0.0235856, 0.0237379", \
-"0.0230794, 0.0231566, 0.0232641, 0.0234105, 0.0235663", \
-"0.0240523, 0.0239226, 0.0238066, 0.0237223, 0.0236668" );
+          values ( "0.0213188, 0.0213687, 0.021397, 0.0213944, 0.0213525", \
+"0.0211729, 0.02124, 0.0212938, 0.021325, 0.0212983", \
+"0.0210214, 0.0210885, 0.021155, 0.0212119, 0.0212306", \
+"0.0210707, 0.0210898, 0.0211179, 0.0211491, 0.0211704", \
+"0.0222501, 0.022035, 0.0218201, 0.0216232, 0.0214365" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00126215, 0.00130206, 0.00133903, 0.0013725, 0.00140223", \
-"0.00104576, 0.00112238, 0.00119032, 0.00125119, 0.001299", \
-"0.000853728, 0.000960404, 0.00105551, 0.00114665, 0.00122012", \
-"0.000921921, 0.000985436, 0.00106473, 0.00115054, 0.00121924", \
-"0.00189465, 0.00180089, 0.0017148, 0.00163525, 0.00156271" );
+          values ( "0.00218732, 0.00222895, 0.00226013, 0.00228347, 0.00229757", \
+"0.0019362, 0.00202147, 0.0020935, 0.00215399, 0.00219527", \
+"0.0017171, 0.00182148, 0.00192563, 0.00202601, 0.002103", \
+"0.00182612, 0.00186621, 0.00192839, 0.00200832, 0.00208096", \
+"0.00306308, 0.0028783, 0.00270857, 0.00255577, 0.00243992" );
         }
       }
       internal_power () {
@@ -334,20 +334,20 @@ library ("llsc__o21ai_1__ffhot") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.017224, 0.0176089, 0.0179542, 0.018222, 0.0183214", \
-"0.016965, 0.0172415, 0.017572, 0.0179141, 0.0181223", \
-"0.017037, 0.0171298, 0.0172988, 0.0175767, 0.0178351", \
-"0.017736, 0.017604, 0.0175172, 0.0175198, 0.0176395", \
-"0.0196447, 0.0192625, 0.018837, 0.0183877, 0.0180186" );
+          values ( "0.0170516, 0.0172965, 0.0174786, 0.0175833, 0.0175773", \
+"0.0168772, 0.0170781, 0.0172758, 0.0174365, 0.0174894", \
+"0.0170079, 0.0170477, 0.0171543, 0.0172901, 0.0173628", \
+"0.0178207, 0.0176165, 0.0174802, 0.0174022, 0.017356", \
+"0.020032, 0.0195216, 0.0190092, 0.0184398, 0.0179591" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00138805, 0.00152931, 0.00165506, 0.00176643, 0.00184949", \
-"0.00121256, 0.0013677, 0.00152253, 0.00167193, 0.00179205", \
-"0.00113319, 0.00126453, 0.0014117, 0.00158239, 0.00173024", \
-"0.00150065, 0.0015081, 0.00155978, 0.00165491, 0.00176501", \
-"0.00306464, 0.00283458, 0.00261099, 0.00240938, 0.00226383" );
+          values ( "0.00231301, 0.00246264, 0.00259672, 0.00271343, 0.00279433", \
+"0.00208424, 0.00224552, 0.0024118, 0.00257991, 0.00271087", \
+"0.00197297, 0.00209024, 0.00224455, 0.00243134, 0.00260419", \
+"0.00237738, 0.00235086, 0.00236843, 0.00245413, 0.00258153", \
+"0.00411302, 0.00381925, 0.00352225, 0.00324209, 0.00305179" );
         }
       }
     }

@@ -1,6 +1,6 @@
 /* llsc__o21ai_1 at corner ss (ss, 1.6 V, -40 C).
    Written by char/liberty.py from build/char/llsc__o21ai_1/ss.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__o21ai_1.spice (sha256 of its sorted cards 387d998c230af12f).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__o21ai_1.spice (sha256 of its sorted cards 7abc003c7f08b69d).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
    max_capacitance: least load, over the pin's transition tables with a load axis and their input
@@ -67,45 +67,45 @@ library ("llsc__o21ai_1__ss") {
   }
   cell ("llsc__o21ai_1") {
     area : 7.992;
-    cell_leakage_power : 6.4531e-05;
+    cell_leakage_power : 8.92775e-06;
     leakage_power () {
       when : "!A1&!A2&!B1";
-      value : 2.46786e-06;
+      value : 2.57227e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&B1";
-      value : 8.41264e-06;
+      value : 8.05218e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&!B1";
-      value : 2.52859e-06;
+      value : 2.58306e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&B1";
-      value : 0.000103945;
+      value : 1.50949e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&!B1";
-      value : 2.54334e-06;
+      value : 2.58158e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&B1";
-      value : 0.000196808;
+      value : 1.89738e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&!B1";
-      value : 2.65014e-06;
+      value : 2.58779e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&B1";
-      value : 0.000196893;
+      value : 1.89765e-05;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {
@@ -132,27 +132,27 @@ library ("llsc__o21ai_1__ss") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00296462;
-      rise_capacitance : 0.00297921;
-      fall_capacitance : 0.00295003;
+      capacitance : 0.00261653;
+      rise_capacitance : 0.00262529;
+      fall_capacitance : 0.00260777;
       max_transition : 1.5;
     }
     pin ("A2") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00305031;
-      rise_capacitance : 0.00306508;
-      fall_capacitance : 0.00303554;
+      capacitance : 0.00270899;
+      rise_capacitance : 0.00271835;
+      fall_capacitance : 0.00269963;
       max_transition : 1.5;
     }
     pin ("B1") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00316981;
-      rise_capacitance : 0.00317051;
-      fall_capacitance : 0.00316911;
+      capacitance : 0.00282058;
+      rise_capacitance : 0.00282154;
+      fall_capacitance : 0.00281963;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -160,7 +160,7 @@ library ("llsc__o21ai_1__ss") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "!((A1 | A2) & B1)";
-      max_capacitance : 0.01034;
+      max_capacitance : 0.0177564;
       timing () {
         related_pin : "A1";
         timing_type : combinational;
@@ -168,38 +168,38 @@ library ("llsc__o21ai_1__ss") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.70547, 0.96632, 1.3961, 2.2498, 3.9506", \
-"0.72623, 0.98789, 1.4189, 2.2741, 3.9763", \
-"0.77853, 1.03996, 1.4714, 2.328, 4.032", \
-"0.8947, 1.15532, 1.5862, 2.4428, 4.1481", \
-"1.13596, 1.3958, 1.8259, 2.6813, 4.3864" );
+          values ( "0.41994, 0.59204, 0.87639, 1.44232, 2.57133", \
+"0.44552, 0.6182, 0.90316, 1.4697, 2.59915", \
+"0.50118, 0.67412, 0.95964, 1.52694, 2.65708", \
+"0.61779, 0.79049, 1.07607, 1.64388, 2.77487", \
+"0.85578, 1.02804, 1.31312, 1.88075, 3.01218" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.6182, 0.93597, 1.4642, 2.5164, 4.6188", \
-"0.61816, 0.93601, 1.4639, 2.5165, 4.6188", \
-"0.61809, 0.93628, 1.4642, 2.5171, 4.6188", \
-"0.61814, 0.93606, 1.4636, 2.5168, 4.6188", \
-"0.61798, 0.9362, 1.464, 2.5169, 4.6186" );
+          values ( "0.38585, 0.59878, 0.95217, 1.65825, 3.06806", \
+"0.38587, 0.59845, 0.95193, 1.65819, 3.06795", \
+"0.38581, 0.59872, 0.95195, 1.65799, 3.06918", \
+"0.38586, 0.59865, 0.95208, 1.65833, 3.0677", \
+"0.38588, 0.59875, 0.9521, 1.65841, 3.06776" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.08531, 0.11054, 0.15224, 0.23533, 0.40133", \
-"0.10508, 0.13048, 0.17227, 0.25539, 0.42142", \
-"0.14009, 0.16769, 0.20982, 0.29317, 0.45931", \
-"0.19599, 0.23099, 0.28052, 0.3672, 0.53367", \
-"0.27934, 0.32986, 0.39626, 0.50288, 0.68125" );
+          values ( "0.12236, 0.16572, 0.23737, 0.38024, 0.66573", \
+"0.14342, 0.18707, 0.25893, 0.40198, 0.68753", \
+"0.18259, 0.22668, 0.2989, 0.44224, 0.72807", \
+"0.25244, 0.30271, 0.37699, 0.52091, 0.80712", \
+"0.36592, 0.43167, 0.5224, 0.67697, 0.96414" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.05291, 0.0856, 0.1401, 0.24893, 0.46644", \
-"0.05337, 0.08571, 0.14009, 0.24892, 0.46641", \
-"0.06031, 0.09007, 0.14179, 0.24883, 0.46635", \
-"0.07919, 0.10969, 0.15724, 0.25639, 0.46698", \
-"0.11714, 0.15189, 0.203, 0.29688, 0.4876" );
+          values ( "0.08894, 0.14488, 0.23797, 0.42409, 0.79621", \
+"0.08894, 0.14484, 0.23791, 0.42417, 0.79612", \
+"0.09152, 0.14548, 0.23798, 0.42419, 0.7963", \
+"0.10872, 0.15783, 0.24373, 0.42453, 0.79635", \
+"0.14855, 0.20015, 0.28055, 0.44414, 0.79936" );
         }
       }
       timing () {
@@ -209,38 +209,38 @@ library ("llsc__o21ai_1__ss") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.75479, 1.01617, 1.4469, 2.3016, 4.0036", \
-"0.78039, 1.04242, 1.4742, 2.3303, 4.0334", \
-"0.83877, 1.10089, 1.5327, 2.3899, 4.0948", \
-"0.96037, 1.22137, 1.6531, 2.5103, 4.2163", \
-"1.19742, 1.4583, 1.8891, 2.7455, 4.4514" );
+          values ( "0.47132, 0.64323, 0.92741, 1.49325, 2.62218", \
+"0.50054, 0.6729, 0.95761, 1.52391, 2.65321", \
+"0.56146, 0.73401, 1.01913, 1.58606, 2.71592", \
+"0.68262, 0.8549, 1.14004, 1.70735, 2.8379", \
+"0.91575, 1.0877, 1.37247, 1.93963, 3.07052" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.61804, 0.93587, 1.4641, 2.5162, 4.6183", \
-"0.61813, 0.93589, 1.4641, 2.517, 4.6188", \
-"0.61811, 0.93628, 1.464, 2.5171, 4.6185", \
-"0.61804, 0.93625, 1.4642, 2.5162, 4.6182", \
-"0.618, 0.936, 1.4641, 2.5163, 4.6182" );
+          values ( "0.38593, 0.59864, 0.95235, 1.65826, 3.06868", \
+"0.38599, 0.59879, 0.95206, 1.65823, 3.06885", \
+"0.38598, 0.59872, 0.95204, 1.65838, 3.06803", \
+"0.38593, 0.59865, 0.95229, 1.65843, 3.06867", \
+"0.38598, 0.59863, 0.95232, 1.65815, 3.06877" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0904, 0.1156, 0.15639, 0.23667, 0.39604", \
-"0.11045, 0.13559, 0.17637, 0.25666, 0.41603", \
-"0.14749, 0.1738, 0.21463, 0.29499, 0.45442", \
-"0.20819, 0.24083, 0.28777, 0.37064, 0.5305", \
-"0.30053, 0.34651, 0.40886, 0.51047, 0.68127" );
+          values ( "0.13537, 0.1777, 0.24693, 0.38403, 0.6569", \
+"0.15656, 0.19894, 0.26821, 0.40533, 0.67823", \
+"0.19699, 0.23945, 0.30883, 0.44605, 0.71901", \
+"0.27262, 0.31879, 0.389, 0.52661, 0.79983", \
+"0.39752, 0.45667, 0.54071, 0.68645, 0.96084" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.05707, 0.08806, 0.13959, 0.2429, 0.45", \
-"0.05707, 0.08795, 0.13956, 0.24294, 0.44987", \
-"0.06273, 0.09123, 0.14064, 0.2428, 0.44991", \
-"0.08072, 0.10965, 0.15489, 0.24943, 0.45043", \
-"0.1162, 0.15026, 0.19956, 0.28922, 0.47062" );
+          values ( "0.09572, 0.14846, 0.23657, 0.41323, 0.76717", \
+"0.09562, 0.14842, 0.23652, 0.41322, 0.76714", \
+"0.09652, 0.14835, 0.23648, 0.41322, 0.76702", \
+"0.11032, 0.15775, 0.24065, 0.41337, 0.76729", \
+"0.14626, 0.19669, 0.27409, 0.43138, 0.76974" );
         }
       }
       timing () {
@@ -250,38 +250,38 @@ library ("llsc__o21ai_1__ss") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.26169, 0.38617, 0.5896, 0.9913, 1.7891", \
-"0.28847, 0.41283, 0.6168, 1.02, 1.8194", \
-"0.34853, 0.47171, 0.6753, 1.0792, 1.8805", \
-"0.47474, 0.59692, 0.7994, 1.2026, 2.0045", \
-"0.73164, 0.8528, 1.0542, 1.456, 2.2568" );
+          values ( "0.18202, 0.2636, 0.39764, 0.664, 1.19534", \
+"0.21119, 0.29317, 0.4278, 0.69472, 1.22665", \
+"0.27216, 0.35395, 0.48885, 0.75645, 1.28907", \
+"0.39729, 0.47846, 0.6131, 0.88094, 1.41421", \
+"0.64917, 0.73091, 0.86479, 1.13213, 1.66554" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.24141, 0.39315, 0.6459, 1.1513, 2.1615", \
-"0.2414, 0.39316, 0.6459, 1.1513, 2.1615", \
-"0.24141, 0.39318, 0.646, 1.1514, 2.1615", \
-"0.24151, 0.39319, 0.646, 1.1514, 2.1614", \
-"0.25069, 0.3932, 0.646, 1.1514, 2.1614" );
+          values ( "0.16683, 0.26974, 0.4414, 0.78436, 1.46999", \
+"0.16676, 0.26974, 0.44138, 0.78426, 1.47009", \
+"0.16683, 0.26979, 0.4414, 0.7843, 1.47008", \
+"0.16836, 0.26977, 0.44141, 0.78434, 1.47027", \
+"0.19998, 0.28233, 0.44173, 0.78435, 1.46998" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.07627, 0.10162, 0.14251, 0.22287, 0.38227", \
-"0.09793, 0.12305, 0.16393, 0.2443, 0.40374", \
-"0.13935, 0.16662, 0.20692, 0.28722, 0.44666", \
-"0.19976, 0.23895, 0.29076, 0.37346, 0.53266", \
-"0.28379, 0.34154, 0.41707, 0.53251, 0.70548" );
+          values ( "0.121, 0.16362, 0.23306, 0.37031, 0.64329", \
+"0.14282, 0.18559, 0.25517, 0.39254, 0.66559", \
+"0.18715, 0.22979, 0.29949, 0.43703, 0.71022", \
+"0.27046, 0.31915, 0.38874, 0.52628, 0.79961", \
+"0.39506, 0.4655, 0.55919, 0.70593, 0.97889" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.05672, 0.08799, 0.1396, 0.24284, 0.45004", \
-"0.05677, 0.0871, 0.13942, 0.24291, 0.45", \
-"0.0691, 0.09449, 0.14112, 0.24262, 0.44999", \
-"0.09737, 0.12673, 0.1674, 0.25378, 0.45", \
-"0.14508, 0.18466, 0.2368, 0.31993, 0.48306" );
+          values ( "0.09573, 0.14846, 0.23652, 0.41325, 0.76714", \
+"0.09548, 0.14839, 0.23648, 0.41325, 0.76719", \
+"0.09711, 0.14788, 0.23642, 0.41319, 0.76694", \
+"0.12316, 0.16541, 0.24291, 0.41294, 0.76709", \
+"0.17739, 0.22951, 0.29986, 0.44191, 0.76916" );
         }
       }
       internal_power () {
@@ -290,20 +290,20 @@ library ("llsc__o21ai_1__ss") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0117091, 0.0117722, 0.0118368, 0.0118962, 0.011984", \
-"0.0115861, 0.0116622, 0.0117466, 0.0118307, 0.0119366", \
-"0.0114653, 0.0115483, 0.0116317, 0.0117374, 0.0118717", \
-"0.0113805, 0.0114402, 0.0115216, 0.0116254, 0.0117805", \
-"0.0113107, 0.0113712, 0.0114294, 0.0115181, 0.0116675" );
+          values ( "0.00994563, 0.00996464, 0.00997392, 0.00997616, 0.00995664", \
+"0.00986973, 0.00990256, 0.00992784, 0.0099424, 0.00993824", \
+"0.00978381, 0.00982336, 0.00986048, 0.00989024, 0.009908", \
+"0.00970781, 0.00974144, 0.00977984, 0.0098256, 0.00985232", \
+"0.00964971, 0.00967424, 0.00970384, 0.00974464, 0.00978192" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.000413936, 0.00044051, 0.000456819, 0.000466944, 0.000472813", \
-"0.000398258, 0.000445078, 0.000474894, 0.000495285, 0.000507091", \
-"0.000337307, 0.00041515, 0.000467389, 0.000506045, 0.000529253", \
-"0.000210994, 0.000329406, 0.00041631, 0.000483498, 0.000526768", \
-"3.69992e-05, 0.000176738, 0.000304258, 0.000415718, 0.00049232" );
+          values ( "0.000938557, 0.000975134, 0.000997846, 0.00101355, 0.00102237", \
+"0.00090124, 0.000963789, 0.00100626, 0.00103631, 0.00105451", \
+"0.000804978, 0.000905678, 0.000977722, 0.00103216, 0.00106617", \
+"0.000645594, 0.000781597, 0.000894016, 0.000986098, 0.00104782", \
+"0.000456058, 0.000598838, 0.000743962, 0.000884202, 0.000989866" );
         }
       }
       internal_power () {
@@ -312,20 +312,20 @@ library ("llsc__o21ai_1__ss") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0131779, 0.0132483, 0.0133253, 0.0133982, 0.0134974", \
-"0.0130704, 0.0131509, 0.013245, 0.0133381, 0.0134574", \
-"0.0129658, 0.0130568, 0.013143, 0.0132528, 0.0134011", \
-"0.0129011, 0.0129653, 0.0130517, 0.0131605, 0.0133155", \
-"0.0128483, 0.0129139, 0.012977, 0.0130715, 0.0132168" );
+          values ( "0.0117005, 0.011716, 0.0117237, 0.0117218, 0.0117011", \
+"0.0116379, 0.0116643, 0.0116837, 0.0116934, 0.0116866", \
+"0.0115677, 0.011599, 0.0116282, 0.0116523, 0.0116587", \
+"0.0115093, 0.0115346, 0.0115646, 0.0115973, 0.0116158", \
+"0.011465, 0.0114826, 0.0115045, 0.0115344, 0.011561" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00114338, 0.00115712, 0.00117519, 0.00119539, 0.00121629", \
-"0.00109413, 0.00110971, 0.00112925, 0.00115089, 0.00117305", \
-"0.00103337, 0.0010617, 0.00108467, 0.0011096, 0.00113431", \
-"0.000957978, 0.00099652, 0.00103402, 0.00107117, 0.00110272", \
-"0.000857906, 0.000915221, 0.000967915, 0.00102295, 0.00106817" );
+          values ( "0.00185669, 0.00185938, 0.00186102, 0.00186198, 0.00186197", \
+"0.00179962, 0.00180666, 0.00181173, 0.00181538, 0.00181726", \
+"0.00172894, 0.00174725, 0.00176181, 0.00177291, 0.00177974", \
+"0.00163384, 0.00166854, 0.00170115, 0.00172784, 0.00174634", \
+"0.00151495, 0.00156498, 0.00161515, 0.0016657, 0.00170531" );
         }
       }
       internal_power () {
@@ -334,20 +334,20 @@ library ("llsc__o21ai_1__ss") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00970541, 0.00987408, 0.0100093, 0.0101074, 0.0101432", \
-"0.00951728, 0.00968064, 0.00984464, 0.00999408, 0.0100782", \
-"0.00936229, 0.00949136, 0.00964048, 0.00981744, 0.00995456", \
-"0.00926299, 0.00934576, 0.00945424, 0.00960608, 0.00976784", \
-"0.00919326, 0.00925344, 0.00932112, 0.0094224, 0.0095528" );
+          values ( "0.00941718, 0.0095064, 0.00956304, 0.00958784, 0.0095704", \
+"0.00928882, 0.00939744, 0.00948384, 0.00954016, 0.00954448", \
+"0.00915699, 0.0092568, 0.0093608, 0.00945072, 0.00948976", \
+"0.00905517, 0.00912656, 0.00921632, 0.00931888, 0.00939808", \
+"0.00898786, 0.00902992, 0.00908672, 0.009168, 0.00925488" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00115463, 0.00119137, 0.00122514, 0.00125686, 0.00128485", \
-"0.00110519, 0.0011561, 0.00120106, 0.00124211, 0.00127718", \
-"0.00102484, 0.00109663, 0.00115685, 0.00121452, 0.00126094", \
-"0.000910238, 0.000996602, 0.00108146, 0.00116436, 0.00123019", \
-"0.000759688, 0.000858912, 0.000963306, 0.00107692, 0.00117432" );
+          values ( "0.00188066, 0.00191123, 0.00193296, 0.00194853, 0.00195824", \
+"0.00181805, 0.00186368, 0.00190002, 0.00192859, 0.00194728", \
+"0.00171906, 0.00178301, 0.00184016, 0.00189026, 0.00192466", \
+"0.00158059, 0.00165995, 0.00174106, 0.00182085, 0.00188248", \
+"0.0014182, 0.00150058, 0.00159589, 0.00170742, 0.00180618" );
         }
       }
     }

@@ -1,6 +1,6 @@
 /* llsc__o21ai_1 at corner tt (tt, 1.8 V, 27 C).
    Written by char/liberty.py from build/char/llsc__o21ai_1/tt.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__o21ai_1.spice (sha256 of its sorted cards 387d998c230af12f).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__o21ai_1.spice (sha256 of its sorted cards 7abc003c7f08b69d).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
    max_capacitance: least load, over the pin's transition tables with a load axis and their input
@@ -67,45 +67,45 @@ library ("llsc__o21ai_1__tt") {
   }
   cell ("llsc__o21ai_1") {
     area : 7.992;
-    cell_leakage_power : 0.000344613;
+    cell_leakage_power : 3.58005e-05;
     leakage_power () {
       when : "!A1&!A2&!B1";
-      value : 4.23108e-05;
+      value : 6.61734e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&B1";
-      value : 0.000297049;
+      value : 2.41358e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&!B1";
-      value : 0.000202448;
+      value : 1.03969e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&B1";
-      value : 0.000372143;
+      value : 5.36164e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&!B1";
-      value : 0.000202446;
+      value : 1.03925e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&B1";
-      value : 0.000718978;
+      value : 8.53682e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&!B1";
-      value : 0.0002025;
+      value : 1.04473e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&B1";
-      value : 0.000719033;
+      value : 8.54294e-05;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {
@@ -132,27 +132,27 @@ library ("llsc__o21ai_1__tt") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00323318;
-      rise_capacitance : 0.00324525;
-      fall_capacitance : 0.0032211;
+      capacitance : 0.00287205;
+      rise_capacitance : 0.00288142;
+      fall_capacitance : 0.00286267;
       max_transition : 1.5;
     }
     pin ("A2") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00332677;
-      rise_capacitance : 0.00333864;
-      fall_capacitance : 0.0033149;
+      capacitance : 0.00297462;
+      rise_capacitance : 0.00298438;
+      fall_capacitance : 0.00296486;
       max_transition : 1.5;
     }
     pin ("B1") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00342794;
-      rise_capacitance : 0.00342904;
-      fall_capacitance : 0.00342684;
+      capacitance : 0.00306564;
+      rise_capacitance : 0.00306683;
+      fall_capacitance : 0.00306446;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -160,7 +160,7 @@ library ("llsc__o21ai_1__tt") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "!((A1 | A2) & B1)";
-      max_capacitance : 0.0260466;
+      max_capacitance : 0.0383081;
       timing () {
         related_pin : "A1";
         timing_type : combinational;
@@ -168,38 +168,38 @@ library ("llsc__o21ai_1__tt") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.3276, 0.44553, 0.6392, 1.0234, 1.7882", \
-"0.34697, 0.46524, 0.6596, 1.0447, 1.8104", \
-"0.39212, 0.51009, 0.7045, 1.0902, 1.8571", \
-"0.48868, 0.60604, 0.8, 1.1854, 1.9527", \
-"0.68727, 0.8036, 0.9966, 1.381, 2.1478" );
+          values ( "0.21199, 0.29513, 0.4319, 0.70356, 1.24518", \
+"0.23328, 0.31678, 0.454, 0.72612, 1.26806", \
+"0.27882, 0.36234, 0.49981, 0.77242, 1.31485", \
+"0.37347, 0.45652, 0.59374, 0.86645, 1.40936", \
+"0.55345, 0.64823, 0.78499, 1.05699, 1.59974" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.30883, 0.45847, 0.7066, 1.2014, 2.189", \
-"0.30895, 0.4582, 0.7062, 1.2012, 2.189", \
-"0.30885, 0.45845, 0.7066, 1.2012, 2.1886", \
-"0.30845, 0.4582, 0.7062, 1.2016, 2.1886", \
-"0.3399, 0.4708, 0.7064, 1.2012, 2.1886" );
+          values ( "0.20814, 0.31537, 0.49338, 0.84899, 1.55982", \
+"0.2081, 0.31536, 0.49337, 0.84922, 1.55986", \
+"0.20791, 0.3152, 0.4935, 0.84889, 1.55981", \
+"0.21823, 0.31707, 0.49335, 0.84915, 1.55973", \
+"0.2805, 0.36019, 0.51143, 0.84876, 1.55976" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.06965, 0.09034, 0.12421, 0.19145, 0.3256", \
-"0.08299, 0.10416, 0.13825, 0.20566, 0.33992", \
-"0.10205, 0.12755, 0.1646, 0.23253, 0.36701", \
-"0.12421, 0.15906, 0.20566, 0.2833, 0.42035", \
-"0.13804, 0.19005, 0.25677, 0.35854, 0.5194" );
+          values ( "0.09663, 0.13033, 0.18549, 0.29498, 0.51326", \
+"0.11031, 0.1445, 0.20006, 0.30988, 0.52838", \
+"0.13424, 0.17106, 0.22723, 0.33758, 0.5565", \
+"0.16818, 0.21386, 0.27841, 0.39207, 0.61178", \
+"0.2062, 0.27053, 0.35483, 0.49078, 0.72153" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.04445, 0.07177, 0.11731, 0.2084, 0.39032", \
-"0.04687, 0.07284, 0.11747, 0.2084, 0.39045", \
-"0.05773, 0.08219, 0.1232, 0.21005, 0.39032", \
-"0.08145, 0.10742, 0.14787, 0.22662, 0.39615", \
-"0.12562, 0.15686, 0.20148, 0.28209, 0.43566" );
+          values ( "0.07046, 0.11478, 0.18872, 0.33649, 0.6318", \
+"0.07095, 0.11477, 0.18858, 0.3364, 0.63192", \
+"0.07932, 0.11956, 0.19013, 0.33647, 0.63163", \
+"0.10332, 0.14283, 0.20665, 0.34332, 0.6314", \
+"0.15128, 0.19487, 0.26072, 0.38592, 0.6513" );
         }
       }
       timing () {
@@ -209,38 +209,38 @@ library ("llsc__o21ai_1__tt") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.36372, 0.48155, 0.6753, 1.0597, 1.8248", \
-"0.38674, 0.50474, 0.699, 1.0841, 1.85", \
-"0.43259, 0.55048, 0.7446, 1.1302, 1.8971", \
-"0.52096, 0.63833, 0.8323, 1.2177, 1.9848", \
-"0.69432, 0.8117, 1.0054, 1.3902, 2.157" );
+          values ( "0.24673, 0.32961, 0.4662, 0.73773, 1.27921", \
+"0.27098, 0.35407, 0.49096, 0.76281, 1.30457", \
+"0.31652, 0.39958, 0.53661, 0.8088, 1.35096", \
+"0.40267, 0.48552, 0.62242, 0.8947, 1.43718", \
+"0.56079, 0.65296, 0.7913, 1.06352, 1.60615" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.30898, 0.45819, 0.7063, 1.2013, 2.189", \
-"0.30887, 0.45822, 0.7062, 1.2012, 2.1889", \
-"0.30894, 0.45833, 0.7064, 1.2012, 2.1889", \
-"0.30908, 0.45817, 0.7062, 1.2015, 2.1888", \
-"0.33201, 0.4699, 0.708, 1.201, 2.1897" );
+          values ( "0.20813, 0.31535, 0.49345, 0.84893, 1.55973", \
+"0.20814, 0.31535, 0.49356, 0.84921, 1.55974", \
+"0.20814, 0.31535, 0.49347, 0.84934, 1.56013", \
+"0.21377, 0.31635, 0.4933, 0.84908, 1.55972", \
+"0.25021, 0.34304, 0.50693, 0.84947, 1.55978" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.07651, 0.09717, 0.13037, 0.19539, 0.32412", \
-"0.09082, 0.11147, 0.14468, 0.20975, 0.33851", \
-"0.11388, 0.13744, 0.1724, 0.23768, 0.36656", \
-"0.14391, 0.17479, 0.21779, 0.29125, 0.42229", \
-"0.17122, 0.21632, 0.27685, 0.37242, 0.52595" );
+          values ( "0.11182, 0.14452, 0.19764, 0.30241, 0.51054", \
+"0.12641, 0.15925, 0.2125, 0.31738, 0.52557", \
+"0.15418, 0.18775, 0.24124, 0.34635, 0.55472", \
+"0.19727, 0.23759, 0.29685, 0.4039, 0.6128", \
+"0.25212, 0.30722, 0.3831, 0.50971, 0.72795" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.05178, 0.07761, 0.12067, 0.20687, 0.37968", \
-"0.05331, 0.07823, 0.12064, 0.20692, 0.37976", \
-"0.06333, 0.08633, 0.12566, 0.20825, 0.37979", \
-"0.0863, 0.11127, 0.1497, 0.22441, 0.38553", \
-"0.1291, 0.15957, 0.20337, 0.28053, 0.42655" );
+          values ( "0.08248, 0.12417, 0.19392, 0.33351, 0.61319", \
+"0.08241, 0.1241, 0.19385, 0.3333, 0.61263", \
+"0.08813, 0.12729, 0.19484, 0.33357, 0.61305", \
+"0.11048, 0.14822, 0.20952, 0.33968, 0.61303", \
+"0.15638, 0.19877, 0.26239, 0.38124, 0.63245" );
         }
       }
       timing () {
@@ -250,38 +250,38 @@ library ("llsc__o21ai_1__tt") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.13466, 0.19385, 0.2897, 0.4783, 0.8523", \
-"0.1585, 0.21734, 0.3135, 0.5029, 0.8778", \
-"0.21032, 0.2683, 0.3639, 0.5535, 0.9294", \
-"0.31566, 0.37455, 0.4694, 0.6582, 1.0341", \
-"0.49121, 0.578, 0.6844, 0.8719, 1.2469" );
+          values ( "0.10286, 0.14444, 0.21224, 0.34638, 0.61351", \
+"0.12734, 0.16901, 0.23716, 0.3718, 0.63925", \
+"0.17846, 0.21974, 0.2879, 0.42286, 0.69084", \
+"0.27139, 0.32286, 0.39124, 0.52597, 0.7943", \
+"0.41774, 0.49613, 0.5923, 0.7346, 1.00242" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.13299, 0.21165, 0.34, 0.5909, 1.087", \
-"0.13299, 0.21165, 0.34, 0.591, 1.0869", \
-"0.13442, 0.21167, 0.34, 0.5909, 1.087", \
-"0.15941, 0.22208, 0.3408, 0.591, 1.0869", \
-"0.23677, 0.2845, 0.3765, 0.5969, 1.0869" );
+          values ( "0.10229, 0.16126, 0.25707, 0.44102, 0.80229", \
+"0.10225, 0.16124, 0.25709, 0.44104, 0.80229", \
+"0.11001, 0.16255, 0.25709, 0.44104, 0.80232", \
+"0.14743, 0.18712, 0.26634, 0.44102, 0.8023", \
+"0.22976, 0.26855, 0.32722, 0.46884, 0.80331" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.06622, 0.08713, 0.12054, 0.18573, 0.31457", \
-"0.08418, 0.1045, 0.13789, 0.20316, 0.33207", \
-"0.11136, 0.13773, 0.17307, 0.23817, 0.36714", \
-"0.14107, 0.17904, 0.22952, 0.308, 0.43757", \
-"0.16358, 0.2191, 0.29267, 0.40578, 0.57378" );
+          values ( "0.10096, 0.13413, 0.18766, 0.29276, 0.5011", \
+"0.11803, 0.15135, 0.20509, 0.31042, 0.51898", \
+"0.15328, 0.18662, 0.24038, 0.34595, 0.55476", \
+"0.20296, 0.24924, 0.31177, 0.41777, 0.62668", \
+"0.25858, 0.32525, 0.4149, 0.55472, 0.77182" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.05091, 0.07744, 0.12065, 0.20682, 0.37956", \
-"0.0544, 0.07815, 0.12012, 0.20686, 0.37977", \
-"0.07169, 0.09361, 0.12925, 0.20834, 0.37978", \
-"0.10212, 0.13007, 0.16893, 0.23645, 0.38765", \
-"0.15339, 0.19135, 0.24119, 0.32132, 0.45484" );
+          values ( "0.08249, 0.12421, 0.19375, 0.33337, 0.61324", \
+"0.08188, 0.12405, 0.19386, 0.33339, 0.61318", \
+"0.0931, 0.12928, 0.19461, 0.33356, 0.61319", \
+"0.12841, 0.16582, 0.22059, 0.34217, 0.613", \
+"0.18741, 0.23603, 0.30231, 0.41166, 0.64278" );
         }
       }
       internal_power () {
@@ -290,20 +290,20 @@ library ("llsc__o21ai_1__tt") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0157009, 0.0158081, 0.0159102, 0.0159872, 0.0160328", \
-"0.015493, 0.0156161, 0.01575, 0.0158737, 0.0159536", \
-"0.0153077, 0.0154258, 0.0155529, 0.0157077, 0.0158328", \
-"0.0151913, 0.0152725, 0.0153821, 0.0155216, 0.0156688", \
-"0.0151522, 0.01521, 0.0152739, 0.0153752, 0.0155065" );
+          values ( "0.01348, 0.0135299, 0.0135598, 0.0135686, 0.0135428", \
+"0.0133346, 0.0134071, 0.0134649, 0.0134993, 0.0134969", \
+"0.0131893, 0.0132635, 0.0133375, 0.0134044, 0.0134338", \
+"0.0130903, 0.0131407, 0.013203, 0.0132811, 0.0133376", \
+"0.0130783, 0.0130934, 0.0131195, 0.0131629, 0.0132208" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.000216383, 0.000319754, 0.000386948, 0.000431903, 0.000457922", \
-"7.15144e-05, 0.000242356, 0.00035836, 0.000442827, 0.000495445", \
-"-0.000192766, 5.0425e-05, 0.000238221, 0.000384502, 0.000480218", \
-"-0.000524783, -0.000256649, 2.80948e-07, 0.000233093, 0.000399362", \
-"-0.000804818, -0.000588134, -0.000326495, -2.50403e-05, 0.000233678" );
+          values ( "0.000778595, 0.000911009, 0.000998937, 0.00106073, 0.00109867", \
+"0.000575527, 0.000784246, 0.000933948, 0.00104631, 0.0011179", \
+"0.000260503, 0.000528642, 0.000756774, 0.000946391, 0.00107538", \
+"-8.9824e-05, 0.000176086, 0.000456086, 0.000736234, 0.000952933", \
+"-0.000347303, -0.000159316, 9.20137e-05, 0.000416804, 0.000728323" );
         }
       }
       internal_power () {
@@ -312,20 +312,20 @@ library ("llsc__o21ai_1__tt") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0185121, 0.0186145, 0.0187202, 0.0188084, 0.0188584", \
-"0.0183505, 0.0184594, 0.0185843, 0.0187054, 0.0187866", \
-"0.0182149, 0.0183235, 0.0184333, 0.0185733, 0.0186896", \
-"0.0181319, 0.0182063, 0.0183064, 0.0184295, 0.0185573", \
-"0.0180652, 0.018144, 0.0182165, 0.0183182, 0.0184307" );
+          values ( "0.0166487, 0.0166824, 0.0167017, 0.0167027, 0.0166709", \
+"0.0165415, 0.0165893, 0.0166264, 0.0166453, 0.0166352", \
+"0.0164412, 0.016486, 0.0165339, 0.0165717, 0.0165834", \
+"0.016367, 0.0163991, 0.0164394, 0.0164867, 0.0165172", \
+"0.0163143, 0.0163406, 0.0163719, 0.0164052, 0.0164394" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0013318, 0.00135395, 0.00137744, 0.00140109, 0.00142301", \
-"0.00120842, 0.00124735, 0.00128413, 0.00131818, 0.00134788", \
-"0.00104684, 0.00112006, 0.00118264, 0.00123928, 0.00128528", \
-"0.000847188, 0.000946463, 0.00104632, 0.00114186, 0.00121958", \
-"0.000650713, 0.000756551, 0.000874001, 0.00100875, 0.00112756" );
+          values ( "0.00217163, 0.00218713, 0.00219807, 0.00220579, 0.00220988", \
+"0.00202831, 0.0020669, 0.00209729, 0.00212135, 0.00213624", \
+"0.00183821, 0.00191223, 0.00197604, 0.00203161, 0.00207023", \
+"0.00161272, 0.00171009, 0.00180934, 0.00191165, 0.00199021", \
+"0.00141388, 0.00150047, 0.00160941, 0.00174469, 0.00187351" );
         }
       }
       internal_power () {
@@ -334,20 +334,20 @@ library ("llsc__o21ai_1__tt") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0135301, 0.0138152, 0.0140548, 0.014231, 0.0142956", \
-"0.0132394, 0.0134915, 0.0137585, 0.0140117, 0.0141613", \
-"0.0130257, 0.0132066, 0.0134251, 0.0136976, 0.0139311", \
-"0.0129181, 0.0130199, 0.0131569, 0.0133672, 0.0136021", \
-"0.0129283, 0.0129658, 0.0130214, 0.0131182, 0.0132714" );
+          values ( "0.0133065, 0.0134858, 0.0136073, 0.0136723, 0.0136584", \
+"0.0130797, 0.0132719, 0.013439, 0.0135601, 0.0135871", \
+"0.012888, 0.0130399, 0.0132097, 0.0133789, 0.0134737", \
+"0.0127823, 0.0128669, 0.0129847, 0.0131405, 0.0132791", \
+"0.0127987, 0.012812, 0.0128569, 0.0129373, 0.0130367" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.00137516, 0.00147005, 0.00155003, 0.00161699, 0.00166743", \
-"0.00121495, 0.00134039, 0.00145469, 0.00155684, 0.00163301", \
-"0.000993764, 0.0011498, 0.00130037, 0.00144931, 0.00156878", \
-"0.0007502, 0.000902689, 0.00108185, 0.00128104, 0.00145646", \
-"0.000587095, 0.000699511, 0.000850873, 0.00106537, 0.00129056" );
+          values ( "0.00222608, 0.00232047, 0.00239652, 0.0024568, 0.00249518", \
+"0.0020336, 0.00216023, 0.00227468, 0.00237704, 0.00244953", \
+"0.00177687, 0.00192533, 0.00208048, 0.0022383, 0.00236324", \
+"0.00151771, 0.00165298, 0.00181993, 0.00202597, 0.00221668", \
+"0.0013689, 0.00144938, 0.00157516, 0.00176941, 0.00200405" );
         }
       }
     }

@@ -6,7 +6,6 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
 (test cases that fail and stay in).
 
 ## Cells of the first set not yet built
-- NAND2, AOI22, OAI21 (of the first five cells): not drawn yet.
 - INV x1/x2/x4, BUF x4, NAND3, NAND4, NOR2 x1/x2, NOR3, AOI21, AOI211, OAI22, OAI211, plain 3-state inverter,
   decap cells: not drawn yet.
 
@@ -68,21 +67,19 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
     times and leakage mean, least and greatest 1.00 times (within 0.4%) at all three points: the same
     device sizes as the kit's, with unshared input-stage diffusions (larger junctions: a little more
     capacitance and junction leakage); no transition worse.
-  - llsc__nand2_1 against sky130_fd_sc_hd__nand2_1 (run 2026-12-18 03:48 UTC; the spec's provisional sizes):
-    area 1.70 times; all 16 delays and transitions worse, output rise 2.03 to 3.05 times, fall 1.01 to 1.08
-    times; leakage least at tt 27 C 1.08 times (0.027 pW against 0.025 pW): its hvt pull-ups, W 0.64 um at
-    L 0.30 um against the kit's W 1.0 um at L 0.15 um, and nfets at L 0.18 um trade drive for leakage (mean
-    2.14 times less at tt 27 C, 16 times less at ff 1.95 V 125 C).
-  - llsc__a22oi_1 against sky130_fd_sc_hd__a22oi_1 (run 2026-12-18 03:48 UTC; the spec's provisional sizes):
-    area 1.28 times; all 16 output-rise delays and transitions worse, 1.64 to 2.22 times; 9 of 16 fall delays
-    (up to 1.05 times) and 4 of 16 fall transitions (up to 1.03 times) worse; no leakage worse: its stacked hvt
-    pull-ups, W 0.84 um at L 0.30 um against the kit's W 1.0 um at L 0.15 um, trade drive for leakage (mean
-    5.2 times less at tt 27 C, 14 times less at ff 1.95 V 125 C).
-  - llsc__o21ai_1 against sky130_fd_sc_hd__o21ai_1 (run 2026-12-18 03:48 UTC; the spec's provisional sizes):
-    area 1.60 times; all 24 delays and transitions worse, output rise 1.55 to 2.62 times, fall 1.01 to 1.20
-    times; leakage least at tt 125 C 1.08 times: hvt pull-ups W 0.84 um at L 0.30 um (a stacked pair for A1,
-    A2) against the kit's W 1.0 and 0.7 um at L 0.15 um, nfets at L 0.18 um: drive traded for leakage (mean
-    5.3 times less at tt 27 C, 11 times less at ff 1.95 V 125 C).
+  - llsc__nand2_1 against sky130_fd_sc_hd__nand2_1 (run 2026-12-18 04:42 UTC): area 1.70 times (the
+    project's 3.33 um template and four 0.48 um sites); all 16 delays and transitions worse, delays 1.36 to 1.68
+    times, transitions 1.42 to 1.84 times: hvt pull-ups W 1.0 um at L 0.25 um and series nfets W 0.42 um at
+    L 0.18 um against the kit's 1.0 um pfets and 0.65 um nfets at L 0.15 um trade drive for leakage (mean 52
+    times less at tt 27 C, 34 times less at ff 1.95 V 125 C).
+  - llsc__a22oi_1 against sky130_fd_sc_hd__a22oi_1 (run 2026-12-18 04:42 UTC): area 1.28 times; all 32 delays
+    and transitions worse, delays 1.23 to 1.63 times, transitions 1.17 to 1.72 times: the stacked hvt pull-ups
+    (W 1.0 um at L 0.25 um) and the series nfet pairs (W 0.42 um at L 0.18 um) trade drive for leakage (mean 47
+    times less at tt 27 C, 26 times less at ff 1.95 V 125 C).
+  - llsc__o21ai_1 against sky130_fd_sc_hd__o21ai_1 (run 2026-12-18 04:42 UTC): area 1.60 times; all 24 delays
+    and transitions worse, delays 1.20 to 1.75 times, transitions 1.16 to 1.93 times: hvt pull-ups W 1.0 um at
+    L 0.25 um (a stacked pair for A1, A2) and nfets W 0.42 um at L 0.18 um trade drive for leakage (mean 51
+    times less at tt 27 C, 20 times less at ff 1.95 V 125 C).
 - The weak latch's nfet length, 0.18 um (1.2 times minimum), lies outside the request's 1.5 to 2 times stretch:
   on SKY130's model bins the nfet leaks least at 0.18 um (spec/SPEC.md, section Devices).
 

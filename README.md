@@ -76,8 +76,8 @@ Every gate ends in one line that starts with PASS or FAIL and exits nonzero on F
   `build/lef/llsc.lef`; GDS per cell in `build/gds/`; the LEF/DEF-to-GDS layer map
   `build/block/platform/llsc.map`.
 - Yosys: `read_liberty -lib build/lib/llsc__tt.lib` for the cells as black boxes, and `abc -liberty` with the
-  same file to map. The library holds a buffer, a tie cell and two 3-state latch drives today: general logic does not
-  map onto it yet (the first set's gates are on the list of what is not met).
+  same file to map. The library holds a buffer, a tie cell, two 3-state latch drives and NAND2, AOI22 and OAI21 today: no
+  inverter yet (the rest of the first set is on the list of what is not met).
 - OpenSTA: `read_liberty build/lib/llsc__<corner>.lib` for each of tt, ss and ffhot (`spec/SPEC.md` says what
   each corner is).
 - Simulation: `build/verilog/llsc.v`, models with specify blocks whose delays come from the tt Liberty; define
@@ -117,7 +117,9 @@ Magic 2.6 s, the KLayout deck 4.3 s (102 segments in 16 rows); with the four cel
 | `llsc__dlxz_4` | strong D-latch: the weak latch's core, its stacked 3-state output as four fingers of W 0.42 um at L 0.18 um (36 devices) | 21 sites, 10.08 x 3.33 um |
 | `llsc__buf_2` | buffer, drive 2 (hvt pfet pull-ups) | 5 sites |
 | `llsc__conb_1` | tie cell, HI and LO through devices | 2 sites |
-| `llsc__nand2_1` | 2-input NAND, drive 1 (hvt pfet pull-ups; lengths and widths from spec devices.gates and devices.gate_widths, drawn from them) | 3 sites up to a pfet L of 0.18 um, else 4; 4 sites, 1.92 x 3.33 um at the spec's provisional sizes |
+| `llsc__nand2_1` | 2-input NAND, drive 1 (nfets W 0.42 um at L 0.18 um, hvt pfets W 1.0 um at L 0.25 um: spec devices.gates and gate_widths) | 4 sites, 1.92 x 3.33 um |
+| `llsc__a22oi_1` | 2-2 AND-OR-invert, drive 1 (same device sizes) | 6 sites, 2.88 x 3.33 um |
+| `llsc__o21ai_1` | 2-1 OR-AND-invert, drive 1 (same device sizes) | 5 sites, 2.40 x 3.33 um |
 | `llsc__tap_1` | nwell and substrate tap | see its LEF |
 | `llsc__fill_1`, `llsc__fill_2` | fillers | 1 and 2 sites |
 
@@ -151,24 +153,24 @@ i.e. `python -m char.datasheet --step-check`, run 2026-12-18 00:29 UTC). From th
 
 The combinational cells beside the kit cell the spec names as their nearest (same report and bench; rows made by
 `python -m char.datasheet --cells llsc__buf_2 --jobs 2` on 2026-12-18 03:42 UTC and `python -m char.datasheet
---cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` on 2026-12-18 03:48 UTC; the three
-gates at the spec's provisional sizes):
+--step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` on 2026-12-18 04:42 UTC; the three
+gates at the spec's sizes: nfets W 0.42 um at L 0.18 um, hvt pfets W 1.0 um at L 0.25 um):
 - `llsc__buf_2` against `sky130_fd_sc_hd__buf_2`: area 7.99 um2 against 5.00 um2 (1.60 times); delays and
   leakage within 1% of the kit's (the same device sizes).
-- `llsc__nand2_1` against `sky130_fd_sc_hd__nand2_1`: area 6.39 um2 against 3.75 um2 (1.70 times); output rise
-  2.03 to 3.05 times the kit's delay, fall 1.01 to 1.08 times; leakage mean at tt 27 C 0.69 pW against 1.47 pW,
-  at tt 125 C 39.32 pW against 70.76 pW, at ff 1.95 V 125 C 62.22 pW against 999.28 pW (16.1 times less).
-- `llsc__a22oi_1` against `sky130_fd_sc_hd__a22oi_1`: area 9.59 um2 against 7.51 um2 (1.28 times); output rise
-  1.64 to 2.22 times the kit's delay, fall 0.95 to 1.05 times; leakage mean at tt 27 C 0.37 pW against 1.92 pW,
-  at tt 125 C 58.99 pW against 120.90 pW, at ff 1.95 V 125 C 92.55 pW against 1278.45 pW (13.8 times less).
-- `llsc__o21ai_1` against `sky130_fd_sc_hd__o21ai_1`: area 7.99 um2 against 5.00 um2 (1.60 times); output rise
-  1.55 to 2.62 times the kit's delay, fall 1.01 to 1.20 times; leakage mean at tt 27 C 0.34 pW against 1.82 pW,
-  at tt 125 C 56.50 pW against 85.45 pW, at ff 1.95 V 125 C 85.08 pW against 966.66 pW (11.4 times less).
+- `llsc__nand2_1` against `sky130_fd_sc_hd__nand2_1`: area 6.39 um2 against 3.75 um2 (1.70 times); delays 1.36
+  to 1.68 times the kit's; leakage mean at tt 27 C 0.03 pW against 1.47 pW, at tt 125 C 16.04 pW against
+  70.76 pW, at ff 1.95 V 125 C 29.28 pW against 999.28 pW (34.1 times less).
+- `llsc__a22oi_1` against `sky130_fd_sc_hd__a22oi_1`: area 9.59 um2 against 7.51 um2 (1.28 times); delays 1.23
+  to 1.63 times the kit's; leakage mean at tt 27 C 0.04 pW against 1.92 pW, at tt 125 C 28.04 pW against
+  120.90 pW, at ff 1.95 V 125 C 48.35 pW against 1278.45 pW (26.4 times less).
+- `llsc__o21ai_1` against `sky130_fd_sc_hd__o21ai_1`: area 7.99 um2 against 5.00 um2 (1.60 times); delays 1.20
+  to 1.75 times the kit's; leakage mean at tt 27 C 0.04 pW against 1.82 pW, at tt 125 C 32.11 pW against
+  85.45 pW, at ff 1.95 V 125 C 49.27 pW against 966.66 pW (19.6 times less).
 
 Block read delay from the read address and enable to the output port: through the decoder's gates (NAND2,
 AOI22, OAI21), the latch's TE to Z, its bit-line segment, the segment's repeater (the strong latch), the bit-line
 and the buffer (OpenSTA on the routed block; from `reports/block_sta.md`, made by
-`python -m block.sta --report reports/block_sta.md` on 2026-12-18 04:14 UTC): tt 2754.6 ps, ss 5405.3 ps, ffhot 1932.2 ps.
+`python -m block.sta --report reports/block_sta.md` on 2026-12-18 04:41 UTC): tt 2617.7 ps, ss 4570.1 ps, ffhot 1916.4 ps.
 
 CI run times per step on a 2-core machine are printed by `.ci/run` (from `build/reports/steps.txt`).
 

@@ -10,9 +10,9 @@ Compared: each latch of the library (one cell: latch and stacked 3-state output)
 |---|---|---|---|---|
 | latches (llsc__dlxz_1, llsc__dlxz_4) | `python -m char.datasheet --step-check` | 2026-12-18 00:29 UTC | 2 | not recorded |
 | llsc__buf_2 | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | 2 | 1 |
-| llsc__nand2_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | 2 | 40.6 |
-| llsc__a22oi_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | 2 | 40.6 |
-| llsc__o21ai_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | 2 | 40.6 |
+| llsc__nand2_1 | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:42 UTC | 2 | 33.4 |
+| llsc__a22oi_1 | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:42 UTC | 2 | 33.4 |
+| llsc__o21ai_1 | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:42 UTC | 2 | 33.4 |
 
 ## Choice of the kit's 3-state inverter
 
@@ -289,22 +289,22 @@ Every arc: each input toggled with the other inputs at the first assignment (bin
 
 | corner | load (pF) | arc | output edge | ours delay | kit delay | ours / kit | ours transition | kit transition | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt (tt, 1.8 V, 27 C) | 0.0100 | A rise (B=1) -> Y | fall | 153.5 | 146.0 | 1.05 | 118.1 | 113.6 | nand2_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | A rise (B=1) -> Y | fall | 343.0 | 317.8 | 1.08 | 357.7 | 324.8 | nand2_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0100 | A fall (B=1) -> Y | rise | 399.2 | 196.4 | 2.03 | 359.5 | 143.6 | nand2_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | A fall (B=1) -> Y | rise | 1087.8 | 432.4 | 2.52 | 1270.2 | 473.6 | nand2_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0100 | B rise (A=1) -> Y | fall | 146.3 | 140.7 | 1.04 | 112.0 | 106.0 | nand2_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | B rise (A=1) -> Y | fall | 336.6 | 313.5 | 1.07 | 357.8 | 325.0 | nand2_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0100 | B fall (A=1) -> Y | rise | 435.1 | 206.5 | 2.11 | 389.4 | 150.8 | nand2_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | B fall (A=1) -> Y | rise | 1120.2 | 441.7 | 2.54 | 1301.8 | 482.4 | nand2_1-R1 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | A rise (B=1) -> Y | fall | 188.5 | 185.8 | 1.01 | 128.8 | 125.0 | nand2_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | A rise (B=1) -> Y | fall | 422.2 | 404.4 | 1.04 | 428.6 | 403.9 | nand2_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | A fall (B=1) -> Y | rise | 776.4 | 315.6 | 2.46 | 761.9 | 247.0 | nand2_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | A fall (B=1) -> Y | rise | 2300.7 | 761.2 | 3.02 | 2692.6 | 848.3 | nand2_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | B rise (A=1) -> Y | fall | 188.0 | 185.8 | 1.01 | 126.6 | 122.4 | nand2_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | B rise (A=1) -> Y | fall | 421.9 | 404.9 | 1.04 | 428.6 | 403.9 | nand2_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | B fall (A=1) -> Y | rise | 853.8 | 333.7 | 2.56 | 816.6 | 259.8 | nand2_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | B fall (A=1) -> Y | rise | 2372.9 | 778.2 | 3.05 | 2750.5 | 861.5 | nand2_1-R2 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A rise (B=1) -> Y | fall | 210.3 | 146.0 | 1.44 | 172.5 | 113.5 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A rise (B=1) -> Y | fall | 522.7 | 317.8 | 1.64 | 587.1 | 324.9 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A fall (B=1) -> Y | rise | 269.2 | 196.4 | 1.37 | 204.3 | 143.6 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A fall (B=1) -> Y | rise | 648.4 | 432.4 | 1.50 | 715.4 | 473.6 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | B rise (A=1) -> Y | fall | 204.1 | 140.7 | 1.45 | 171.5 | 106.1 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | B rise (A=1) -> Y | fall | 516.6 | 313.4 | 1.65 | 587.2 | 324.9 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | B fall (A=1) -> Y | rise | 280.9 | 206.5 | 1.36 | 214.8 | 150.8 | nand2_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | B fall (A=1) -> Y | rise | 659.1 | 441.7 | 1.49 | 726.2 | 482.4 | nand2_1-R1 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A rise (B=1) -> Y | fall | 269.2 | 185.8 | 1.45 | 213.1 | 125.0 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A rise (B=1) -> Y | fall | 677.5 | 404.4 | 1.68 | 743.4 | 403.8 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A fall (B=1) -> Y | rise | 455.2 | 315.6 | 1.44 | 389.2 | 247.0 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A fall (B=1) -> Y | rise | 1217.5 | 761.2 | 1.60 | 1364.8 | 848.2 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | B rise (A=1) -> Y | fall | 270.0 | 185.8 | 1.45 | 213.2 | 122.4 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | B rise (A=1) -> Y | fall | 678.2 | 404.9 | 1.67 | 743.4 | 403.8 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | B fall (A=1) -> Y | rise | 477.1 | 333.6 | 1.43 | 405.4 | 259.8 | nand2_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | B fall (A=1) -> Y | rise | 1238.3 | 778.2 | 1.59 | 1382.0 | 861.5 | nand2_1-R2 |
 
 ### Leakage: llsc__nand2_1
 
@@ -312,18 +312,18 @@ Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, 
 
 | process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | kit mean / ours mean | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V | 27 | 0.69 | 0.03 | 2.36 | 1.47 | 0.03 | 5.43 | 2.14 | nand2_1-R3 |
-| tt, 1.8 V | 125 | 39.32 | 11.40 | 61.58 | 70.76 | 27.92 | 132.64 | 1.80 | nand2_1-R4 |
-| ff, 1.95 V | 125 | 62.22 | 16.29 | 97.49 | 999.28 | 43.54 | 3548.47 | 16.06 | nand2_1-R5 |
+| tt, 1.8 V | 27 | 0.03 | 0.00 | 0.08 | 1.47 | 0.03 | 5.43 | 52.04 | nand2_1-R3 |
+| tt, 1.8 V | 125 | 16.04 | 10.05 | 25.36 | 70.76 | 27.92 | 132.64 | 4.41 | nand2_1-R4 |
+| ff, 1.95 V | 125 | 29.28 | 16.45 | 43.57 | 999.28 | 43.54 | 3548.47 | 34.12 | nand2_1-R5 |
 
 ### Leakage per state: llsc__nand2_1
 
 | design | inputs | tt, 1.8 V 27 C (nand2_1-R3) | tt, 1.8 V 125 C (nand2_1-R4) | ff, 1.95 V 125 C (nand2_1-R5) |
 |---|---|---|---|---|
-| ours | A=0 B=0 | 0.03 | 29.79 | 37.98 |
-| ours | A=0 B=1 | 0.21 | 54.51 | 97.49 |
-| ours | A=1 B=0 | 0.16 | 61.58 | 97.11 |
-| ours | A=1 B=1 | 2.36 | 11.40 | 16.29 |
+| ours | A=0 B=0 | 0.00 | 14.04 | 21.62 |
+| ours | A=0 B=1 | 0.01 | 14.71 | 35.50 |
+| ours | A=1 B=0 | 0.01 | 25.36 | 43.57 |
+| ours | A=1 B=1 | 0.08 | 10.05 | 16.45 |
 | kit | A=0 B=0 | 0.03 | 27.92 | 43.54 |
 | kit | A=0 B=1 | 0.24 | 60.49 | 217.64 |
 | kit | A=1 B=0 | 0.19 | 62.00 | 187.45 |
@@ -331,44 +331,43 @@ Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, 
 
 ### Worse than the kit: llsc__nand2_1
 
-Summary: area: 1 figure, 1.70 times; delay: 16 figures, 1.01 to 3.05 times; transition: 16 figures, 1.03 to 3.19 times; leakage min: 1 figure, 1.08 times.
+Summary: area: 1 figure, 1.70 times; delay: 16 figures, 1.36 to 1.68 times; transition: 16 figures, 1.42 to 1.84 times.
 
 | figure | point | ours | kit | ours / kit | unit | run |
 |---|---|---|---|---|---|---|
 | area | - | 6.394 | 3.754 | 1.70 | um2 | nand2_1-A |
-| delay | tt, 0.0100 pF, A rise (B=1) -> Y fall | 153.488 | 146.008 | 1.05 | ps | nand2_1-R1 |
-| transition | tt, 0.0100 pF, A rise (B=1) -> Y fall | 118.111 | 113.610 | 1.04 | ps | nand2_1-R1 |
-| delay | tt, 0.0400 pF, A rise (B=1) -> Y fall | 343.045 | 317.773 | 1.08 | ps | nand2_1-R1 |
-| transition | tt, 0.0400 pF, A rise (B=1) -> Y fall | 357.743 | 324.849 | 1.10 | ps | nand2_1-R1 |
-| delay | tt, 0.0100 pF, A fall (B=1) -> Y rise | 399.152 | 196.402 | 2.03 | ps | nand2_1-R1 |
-| transition | tt, 0.0100 pF, A fall (B=1) -> Y rise | 359.484 | 143.609 | 2.50 | ps | nand2_1-R1 |
-| delay | tt, 0.0400 pF, A fall (B=1) -> Y rise | 1087.807 | 432.416 | 2.52 | ps | nand2_1-R1 |
-| transition | tt, 0.0400 pF, A fall (B=1) -> Y rise | 1270.210 | 473.567 | 2.68 | ps | nand2_1-R1 |
-| delay | tt, 0.0100 pF, B rise (A=1) -> Y fall | 146.296 | 140.687 | 1.04 | ps | nand2_1-R1 |
-| transition | tt, 0.0100 pF, B rise (A=1) -> Y fall | 111.971 | 106.015 | 1.06 | ps | nand2_1-R1 |
-| delay | tt, 0.0400 pF, B rise (A=1) -> Y fall | 336.629 | 313.451 | 1.07 | ps | nand2_1-R1 |
-| transition | tt, 0.0400 pF, B rise (A=1) -> Y fall | 357.758 | 324.999 | 1.10 | ps | nand2_1-R1 |
-| delay | tt, 0.0100 pF, B fall (A=1) -> Y rise | 435.130 | 206.469 | 2.11 | ps | nand2_1-R1 |
-| transition | tt, 0.0100 pF, B fall (A=1) -> Y rise | 389.377 | 150.784 | 2.58 | ps | nand2_1-R1 |
-| delay | tt, 0.0400 pF, B fall (A=1) -> Y rise | 1120.187 | 441.716 | 2.54 | ps | nand2_1-R1 |
-| transition | tt, 0.0400 pF, B fall (A=1) -> Y rise | 1301.817 | 482.430 | 2.70 | ps | nand2_1-R1 |
-| delay | ss, 0.0100 pF, A rise (B=1) -> Y fall | 188.525 | 185.779 | 1.01 | ps | nand2_1-R2 |
-| transition | ss, 0.0100 pF, A rise (B=1) -> Y fall | 128.750 | 125.016 | 1.03 | ps | nand2_1-R2 |
-| delay | ss, 0.0400 pF, A rise (B=1) -> Y fall | 422.180 | 404.450 | 1.04 | ps | nand2_1-R2 |
-| transition | ss, 0.0400 pF, A rise (B=1) -> Y fall | 428.574 | 403.912 | 1.06 | ps | nand2_1-R2 |
-| delay | ss, 0.0100 pF, A fall (B=1) -> Y rise | 776.429 | 315.633 | 2.46 | ps | nand2_1-R2 |
-| transition | ss, 0.0100 pF, A fall (B=1) -> Y rise | 761.928 | 246.965 | 3.09 | ps | nand2_1-R2 |
-| delay | ss, 0.0400 pF, A fall (B=1) -> Y rise | 2300.667 | 761.227 | 3.02 | ps | nand2_1-R2 |
-| transition | ss, 0.0400 pF, A fall (B=1) -> Y rise | 2692.565 | 848.292 | 3.17 | ps | nand2_1-R2 |
-| delay | ss, 0.0100 pF, B rise (A=1) -> Y fall | 187.956 | 185.848 | 1.01 | ps | nand2_1-R2 |
-| transition | ss, 0.0100 pF, B rise (A=1) -> Y fall | 126.642 | 122.399 | 1.03 | ps | nand2_1-R2 |
-| delay | ss, 0.0400 pF, B rise (A=1) -> Y fall | 421.880 | 404.937 | 1.04 | ps | nand2_1-R2 |
-| transition | ss, 0.0400 pF, B rise (A=1) -> Y fall | 428.573 | 403.908 | 1.06 | ps | nand2_1-R2 |
-| delay | ss, 0.0100 pF, B fall (A=1) -> Y rise | 853.820 | 333.652 | 2.56 | ps | nand2_1-R2 |
-| transition | ss, 0.0100 pF, B fall (A=1) -> Y rise | 816.564 | 259.819 | 3.14 | ps | nand2_1-R2 |
-| delay | ss, 0.0400 pF, B fall (A=1) -> Y rise | 2372.950 | 778.209 | 3.05 | ps | nand2_1-R2 |
-| transition | ss, 0.0400 pF, B fall (A=1) -> Y rise | 2750.473 | 861.468 | 3.19 | ps | nand2_1-R2 |
-| leakage min | tt, 1.8 V, 27 C | 0.027 | 0.025 | 1.08 | pW | nand2_1-R3 |
+| delay | tt, 0.0100 pF, A rise (B=1) -> Y fall | 210.270 | 146.005 | 1.44 | ps | nand2_1-R1 |
+| transition | tt, 0.0100 pF, A rise (B=1) -> Y fall | 172.504 | 113.549 | 1.52 | ps | nand2_1-R1 |
+| delay | tt, 0.0400 pF, A rise (B=1) -> Y fall | 522.685 | 317.776 | 1.64 | ps | nand2_1-R1 |
+| transition | tt, 0.0400 pF, A rise (B=1) -> Y fall | 587.112 | 324.914 | 1.81 | ps | nand2_1-R1 |
+| delay | tt, 0.0100 pF, A fall (B=1) -> Y rise | 269.175 | 196.416 | 1.37 | ps | nand2_1-R1 |
+| transition | tt, 0.0100 pF, A fall (B=1) -> Y rise | 204.288 | 143.612 | 1.42 | ps | nand2_1-R1 |
+| delay | tt, 0.0400 pF, A fall (B=1) -> Y rise | 648.429 | 432.423 | 1.50 | ps | nand2_1-R1 |
+| transition | tt, 0.0400 pF, A fall (B=1) -> Y rise | 715.434 | 473.599 | 1.51 | ps | nand2_1-R1 |
+| delay | tt, 0.0100 pF, B rise (A=1) -> Y fall | 204.142 | 140.683 | 1.45 | ps | nand2_1-R1 |
+| transition | tt, 0.0100 pF, B rise (A=1) -> Y fall | 171.515 | 106.139 | 1.62 | ps | nand2_1-R1 |
+| delay | tt, 0.0400 pF, B rise (A=1) -> Y fall | 516.600 | 313.447 | 1.65 | ps | nand2_1-R1 |
+| transition | tt, 0.0400 pF, B rise (A=1) -> Y fall | 587.180 | 324.924 | 1.81 | ps | nand2_1-R1 |
+| delay | tt, 0.0100 pF, B fall (A=1) -> Y rise | 280.888 | 206.472 | 1.36 | ps | nand2_1-R1 |
+| transition | tt, 0.0100 pF, B fall (A=1) -> Y rise | 214.831 | 150.817 | 1.42 | ps | nand2_1-R1 |
+| delay | tt, 0.0400 pF, B fall (A=1) -> Y rise | 659.084 | 441.717 | 1.49 | ps | nand2_1-R1 |
+| transition | tt, 0.0400 pF, B fall (A=1) -> Y rise | 726.217 | 482.405 | 1.51 | ps | nand2_1-R1 |
+| delay | ss, 0.0100 pF, A rise (B=1) -> Y fall | 269.220 | 185.774 | 1.45 | ps | nand2_1-R2 |
+| transition | ss, 0.0100 pF, A rise (B=1) -> Y fall | 213.137 | 125.009 | 1.70 | ps | nand2_1-R2 |
+| delay | ss, 0.0400 pF, A rise (B=1) -> Y fall | 677.530 | 404.446 | 1.68 | ps | nand2_1-R2 |
+| transition | ss, 0.0400 pF, A rise (B=1) -> Y fall | 743.392 | 403.795 | 1.84 | ps | nand2_1-R2 |
+| delay | ss, 0.0100 pF, A fall (B=1) -> Y rise | 455.183 | 315.630 | 1.44 | ps | nand2_1-R2 |
+| transition | ss, 0.0100 pF, A fall (B=1) -> Y rise | 389.207 | 246.976 | 1.58 | ps | nand2_1-R2 |
+| delay | ss, 0.0400 pF, A fall (B=1) -> Y rise | 1217.485 | 761.226 | 1.60 | ps | nand2_1-R2 |
+| transition | ss, 0.0400 pF, A fall (B=1) -> Y rise | 1364.793 | 848.215 | 1.61 | ps | nand2_1-R2 |
+| delay | ss, 0.0100 pF, B rise (A=1) -> Y fall | 270.014 | 185.842 | 1.45 | ps | nand2_1-R2 |
+| transition | ss, 0.0100 pF, B rise (A=1) -> Y fall | 213.180 | 122.384 | 1.74 | ps | nand2_1-R2 |
+| delay | ss, 0.0400 pF, B rise (A=1) -> Y fall | 678.244 | 404.933 | 1.67 | ps | nand2_1-R2 |
+| transition | ss, 0.0400 pF, B rise (A=1) -> Y fall | 743.404 | 403.782 | 1.84 | ps | nand2_1-R2 |
+| delay | ss, 0.0100 pF, B fall (A=1) -> Y rise | 477.062 | 333.649 | 1.43 | ps | nand2_1-R2 |
+| transition | ss, 0.0100 pF, B fall (A=1) -> Y rise | 405.366 | 259.778 | 1.56 | ps | nand2_1-R2 |
+| delay | ss, 0.0400 pF, B fall (A=1) -> Y rise | 1238.307 | 778.207 | 1.59 | ps | nand2_1-R2 |
+| transition | ss, 0.0400 pF, B fall (A=1) -> Y rise | 1381.983 | 861.520 | 1.60 | ps | nand2_1-R2 |
 
 ## llsc__a22oi_1 beside sky130_fd_sc_hd__a22oi_1
 
@@ -389,38 +388,38 @@ Every arc: each input toggled with the other inputs at the first assignment (bin
 
 | corner | load (pF) | arc | output edge | ours delay | kit delay | ours / kit | ours transition | kit transition | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt (tt, 1.8 V, 27 C) | 0.0100 | A1 rise (A2=1 B1=0 B2=0) -> Y | fall | 182.7 | 181.0 | 1.01 | 132.7 | 138.2 | a22oi_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | A1 rise (A2=1 B1=0 B2=0) -> Y | fall | 375.2 | 357.2 | 1.05 | 379.9 | 369.2 | a22oi_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0100 | A1 fall (A2=1 B1=0 B2=0) -> Y | rise | 568.4 | 337.0 | 1.69 | 494.7 | 301.6 | a22oi_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | A1 fall (A2=1 B1=0 B2=0) -> Y | rise | 1454.6 | 781.6 | 1.86 | 1624.6 | 902.2 | a22oi_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0100 | A2 rise (A1=1 B1=0 B2=0) -> Y | fall | 176.1 | 177.0 | 1.00 | 130.8 | 135.1 | a22oi_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | A2 rise (A1=1 B1=0 B2=0) -> Y | fall | 369.1 | 353.9 | 1.04 | 379.9 | 369.2 | a22oi_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0100 | A2 fall (A1=1 B1=0 B2=0) -> Y | rise | 626.1 | 340.0 | 1.84 | 545.5 | 298.1 | a22oi_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | A2 fall (A1=1 B1=0 B2=0) -> Y | rise | 1528.2 | 756.4 | 2.02 | 1702.8 | 863.2 | a22oi_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0100 | B1 rise (A1=0 A2=0 B2=1) -> Y | fall | 157.9 | 160.2 | 0.99 | 119.5 | 127.4 | a22oi_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | B1 rise (A1=0 A2=0 B2=1) -> Y | fall | 347.3 | 334.7 | 1.04 | 360.5 | 352.4 | a22oi_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0100 | B1 fall (A1=0 A2=0 B2=1) -> Y | rise | 474.1 | 289.0 | 1.64 | 457.3 | 274.5 | a22oi_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | B1 fall (A1=0 A2=0 B2=1) -> Y | rise | 1325.3 | 698.1 | 1.90 | 1559.2 | 851.0 | a22oi_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0100 | B2 rise (A1=0 A2=0 B1=1) -> Y | fall | 151.5 | 154.9 | 0.98 | 114.1 | 121.6 | a22oi_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | B2 rise (A1=0 A2=0 B1=1) -> Y | fall | 341.7 | 330.7 | 1.03 | 360.5 | 352.5 | a22oi_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0100 | B2 fall (A1=0 A2=0 B1=1) -> Y | rise | 531.4 | 304.5 | 1.74 | 508.7 | 283.6 | a22oi_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | B2 fall (A1=0 A2=0 B1=1) -> Y | rise | 1403.2 | 709.1 | 1.98 | 1643.2 | 847.1 | a22oi_1-R1 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | A1 rise (A2=1 B1=0 B2=0) -> Y | fall | 212.9 | 221.2 | 0.96 | 141.0 | 152.6 | a22oi_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | A1 rise (A2=1 B1=0 B2=0) -> Y | fall | 450.1 | 446.6 | 1.01 | 444.2 | 446.3 | a22oi_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | A1 fall (A2=1 B1=0 B2=0) -> Y | rise | 1126.7 | 612.3 | 1.84 | 1005.4 | 540.7 | a22oi_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | A1 fall (A2=1 B1=0 B2=0) -> Y | rise | 3104.9 | 1499.1 | 2.07 | 3418.6 | 1660.9 | a22oi_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | A2 rise (A1=1 B1=0 B2=0) -> Y | fall | 212.7 | 222.9 | 0.95 | 141.4 | 152.5 | a22oi_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | A2 rise (A1=1 B1=0 B2=0) -> Y | fall | 450.4 | 448.6 | 1.00 | 444.2 | 446.3 | a22oi_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | A2 fall (A1=1 B1=0 B2=0) -> Y | rise | 1246.9 | 622.8 | 2.00 | 1093.2 | 537.6 | a22oi_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | A2 fall (A1=1 B1=0 B2=0) -> Y | rise | 3250.1 | 1463.2 | 2.22 | 3546.6 | 1603.2 | a22oi_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | B1 rise (A1=0 A2=0 B2=1) -> Y | fall | 193.1 | 202.2 | 0.95 | 131.9 | 144.3 | a22oi_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | B1 rise (A1=0 A2=0 B2=1) -> Y | fall | 426.8 | 425.5 | 1.00 | 432.5 | 434.7 | a22oi_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | B1 fall (A1=0 A2=0 B2=1) -> Y | rise | 947.2 | 511.2 | 1.85 | 950.0 | 494.7 | a22oi_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | B1 fall (A1=0 A2=0 B2=1) -> Y | rise | 2817.0 | 1307.8 | 2.15 | 3260.6 | 1537.0 | a22oi_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | B2 rise (A1=0 A2=0 B1=1) -> Y | fall | 193.7 | 202.6 | 0.96 | 130.4 | 142.8 | a22oi_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | B2 rise (A1=0 A2=0 B1=1) -> Y | fall | 427.6 | 426.3 | 1.00 | 432.6 | 434.7 | a22oi_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | B2 fall (A1=0 A2=0 B1=1) -> Y | rise | 1063.5 | 542.1 | 1.96 | 1038.2 | 514.1 | a22oi_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | B2 fall (A1=0 A2=0 B1=1) -> Y | rise | 2966.5 | 1334.8 | 2.22 | 3399.9 | 1549.8 | a22oi_1-R2 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A1 rise (A2=1 B1=0 B2=0) -> Y | fall | 261.5 | 181.0 | 1.44 | 204.8 | 138.3 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A1 rise (A2=1 B1=0 B2=0) -> Y | fall | 577.2 | 357.2 | 1.62 | 623.3 | 369.1 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A1 fall (A2=1 B1=0 B2=0) -> Y | rise | 428.5 | 337.0 | 1.27 | 353.2 | 301.5 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A1 fall (A2=1 B1=0 B2=0) -> Y | rise | 1052.7 | 781.5 | 1.35 | 1160.9 | 902.1 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A2 rise (A1=1 B1=0 B2=0) -> Y | fall | 255.9 | 177.0 | 1.45 | 205.4 | 135.1 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A2 rise (A1=1 B1=0 B2=0) -> Y | fall | 571.7 | 353.9 | 1.62 | 623.3 | 369.1 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A2 fall (A1=1 B1=0 B2=0) -> Y | rise | 454.8 | 340.0 | 1.34 | 377.9 | 297.9 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A2 fall (A1=1 B1=0 B2=0) -> Y | rise | 1089.6 | 756.4 | 1.44 | 1202.3 | 863.3 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | B1 rise (A1=0 A2=0 B2=1) -> Y | fall | 212.8 | 160.1 | 1.33 | 173.7 | 127.4 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | B1 rise (A1=0 A2=0 B2=1) -> Y | fall | 525.2 | 334.7 | 1.57 | 588.4 | 352.3 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | B1 fall (A1=0 A2=0 B2=1) -> Y | rise | 355.3 | 289.0 | 1.23 | 323.5 | 274.5 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | B1 fall (A1=0 A2=0 B2=1) -> Y | rise | 951.5 | 698.1 | 1.36 | 1110.1 | 851.1 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | B2 rise (A1=0 A2=0 B1=1) -> Y | fall | 207.5 | 154.9 | 1.34 | 172.9 | 121.6 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | B2 rise (A1=0 A2=0 B1=1) -> Y | fall | 519.8 | 330.7 | 1.57 | 588.4 | 352.3 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | B2 fall (A1=0 A2=0 B1=1) -> Y | rise | 382.0 | 304.5 | 1.25 | 349.4 | 283.6 | a22oi_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | B2 fall (A1=0 A2=0 B1=1) -> Y | rise | 993.0 | 709.1 | 1.40 | 1158.1 | 847.2 | a22oi_1-R1 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A1 rise (A2=1 B1=0 B2=0) -> Y | fall | 315.2 | 221.2 | 1.43 | 238.9 | 152.6 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A1 rise (A2=1 B1=0 B2=0) -> Y | fall | 727.7 | 446.6 | 1.63 | 768.0 | 446.3 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A1 fall (A2=1 B1=0 B2=0) -> Y | rise | 784.7 | 612.3 | 1.28 | 667.1 | 540.7 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A1 fall (A2=1 B1=0 B2=0) -> Y | rise | 2093.6 | 1499.1 | 1.40 | 2283.0 | 1660.2 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A2 rise (A1=1 B1=0 B2=0) -> Y | fall | 316.8 | 222.8 | 1.42 | 238.9 | 152.5 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A2 rise (A1=1 B1=0 B2=0) -> Y | fall | 729.4 | 448.5 | 1.63 | 768.0 | 446.2 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A2 fall (A1=1 B1=0 B2=0) -> Y | rise | 834.3 | 622.8 | 1.34 | 704.8 | 537.5 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A2 fall (A1=1 B1=0 B2=0) -> Y | rise | 2160.2 | 1463.2 | 1.48 | 2345.5 | 1602.8 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | B1 rise (A1=0 A2=0 B2=1) -> Y | fall | 271.9 | 202.2 | 1.34 | 215.7 | 144.3 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | B1 rise (A1=0 A2=0 B2=1) -> Y | fall | 680.0 | 425.5 | 1.60 | 745.5 | 434.6 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | B1 fall (A1=0 A2=0 B2=1) -> Y | rise | 651.8 | 511.2 | 1.28 | 625.6 | 494.7 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | B1 fall (A1=0 A2=0 B2=1) -> Y | rise | 1880.0 | 1307.8 | 1.44 | 2168.5 | 1536.8 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | B2 rise (A1=0 A2=0 B1=1) -> Y | fall | 273.7 | 202.6 | 1.35 | 215.8 | 142.8 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | B2 rise (A1=0 A2=0 B1=1) -> Y | fall | 681.8 | 426.3 | 1.60 | 745.5 | 434.6 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | B2 fall (A1=0 A2=0 B1=1) -> Y | rise | 700.6 | 542.1 | 1.29 | 665.4 | 514.1 | a22oi_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | B2 fall (A1=0 A2=0 B1=1) -> Y | rise | 1952.8 | 1334.8 | 1.46 | 2241.1 | 1549.4 | a22oi_1-R2 |
 
 ### Leakage: llsc__a22oi_1
 
@@ -428,30 +427,30 @@ Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, 
 
 | process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | kit mean / ours mean | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V | 27 | 0.37 | 0.02 | 0.72 | 1.92 | 0.05 | 5.43 | 5.18 | a22oi_1-R3 |
-| tt, 1.8 V | 125 | 58.99 | 9.51 | 107.50 | 120.90 | 53.76 | 169.04 | 2.05 | a22oi_1-R4 |
-| ff, 1.95 V | 125 | 92.55 | 12.05 | 178.00 | 1278.45 | 83.91 | 3587.36 | 13.81 | a22oi_1-R5 |
+| tt, 1.8 V | 27 | 0.04 | 0.01 | 0.08 | 1.92 | 0.05 | 5.43 | 47.15 | a22oi_1-R3 |
+| tt, 1.8 V | 125 | 28.04 | 9.99 | 63.37 | 120.90 | 53.76 | 169.04 | 4.31 | a22oi_1-R4 |
+| ff, 1.95 V | 125 | 48.35 | 15.54 | 74.34 | 1278.45 | 83.91 | 3587.36 | 26.44 | a22oi_1-R5 |
 
 ### Leakage per state: llsc__a22oi_1
 
 | design | inputs | tt, 1.8 V 27 C (a22oi_1-R3) | tt, 1.8 V 125 C (a22oi_1-R4) | ff, 1.95 V 125 C (a22oi_1-R5) |
 |---|---|---|---|---|
-| ours | A1=0 A2=0 B1=0 B2=0 | 0.05 | 43.91 | 58.98 |
-| ours | A1=0 A2=0 B1=0 B2=1 | 0.23 | 68.63 | 118.49 |
-| ours | A1=0 A2=0 B1=1 B2=0 | 0.18 | 75.70 | 118.11 |
-| ours | A1=0 A2=0 B1=1 B2=1 | 0.72 | 9.52 | 12.12 |
-| ours | A1=0 A2=1 B1=0 B2=0 | 0.23 | 68.63 | 118.49 |
-| ours | A1=0 A2=1 B1=0 B2=1 | 0.40 | 93.35 | 178.00 |
-| ours | A1=0 A2=1 B1=1 B2=0 | 0.36 | 100.42 | 177.62 |
-| ours | A1=0 A2=1 B1=1 B2=1 | 0.72 | 9.52 | 12.12 |
-| ours | A1=1 A2=0 B1=0 B2=0 | 0.18 | 75.70 | 118.11 |
-| ours | A1=1 A2=0 B1=0 B2=1 | 0.36 | 100.42 | 177.62 |
-| ours | A1=1 A2=0 B1=1 B2=0 | 0.31 | 107.50 | 177.24 |
-| ours | A1=1 A2=0 B1=1 B2=1 | 0.72 | 9.52 | 12.12 |
-| ours | A1=1 A2=1 B1=0 B2=0 | 0.02 | 56.95 | 62.80 |
-| ours | A1=1 A2=1 B1=0 B2=1 | 0.38 | 57.30 | 63.48 |
-| ours | A1=1 A2=1 B1=1 B2=0 | 0.38 | 57.30 | 63.48 |
-| ours | A1=1 A2=1 B1=1 B2=1 | 0.72 | 9.51 | 12.05 |
+| ours | A1=0 A2=0 B1=0 B2=0 | 0.01 | 16.27 | 30.44 |
+| ours | A1=0 A2=0 B1=0 B2=1 | 0.01 | 16.94 | 44.32 |
+| ours | A1=0 A2=0 B1=1 B2=0 | 0.02 | 27.59 | 52.39 |
+| ours | A1=0 A2=0 B1=1 B2=1 | 0.08 | 10.05 | 16.45 |
+| ours | A1=0 A2=1 B1=0 B2=0 | 0.01 | 16.94 | 44.32 |
+| ours | A1=0 A2=1 B1=0 B2=1 | 0.02 | 17.61 | 58.20 |
+| ours | A1=0 A2=1 B1=1 B2=0 | 0.02 | 28.26 | 66.27 |
+| ours | A1=0 A2=1 B1=1 B2=1 | 0.08 | 10.05 | 16.45 |
+| ours | A1=1 A2=0 B1=0 B2=0 | 0.02 | 27.59 | 52.39 |
+| ours | A1=1 A2=0 B1=0 B2=1 | 0.02 | 28.26 | 66.27 |
+| ours | A1=1 A2=0 B1=1 B2=0 | 0.03 | 38.91 | 74.34 |
+| ours | A1=1 A2=0 B1=1 B2=1 | 0.08 | 10.05 | 16.45 |
+| ours | A1=1 A2=1 B1=0 B2=0 | 0.02 | 63.35 | 73.21 |
+| ours | A1=1 A2=1 B1=0 B2=1 | 0.06 | 63.37 | 73.26 |
+| ours | A1=1 A2=1 B1=1 B2=0 | 0.06 | 63.37 | 73.26 |
+| ours | A1=1 A2=1 B1=1 B2=1 | 0.08 | 9.99 | 15.54 |
 | kit | A1=0 A2=0 B1=0 B2=0 | 0.05 | 53.76 | 83.91 |
 | kit | A1=0 A2=0 B1=0 B2=1 | 0.26 | 87.15 | 259.27 |
 | kit | A1=0 A2=0 B1=1 B2=0 | 0.21 | 87.07 | 227.37 |
@@ -471,56 +470,75 @@ Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, 
 
 ### Worse than the kit: llsc__a22oi_1
 
-Summary: area: 1 figure, 1.28 times; delay: 25 figures, 1.00 to 2.22 times; transition: 20 figures, 1.02 to 2.21 times.
+Summary: area: 1 figure, 1.28 times; delay: 32 figures, 1.23 to 1.63 times; transition: 32 figures, 1.17 to 1.72 times.
 
 | figure | point | ours | kit | ours / kit | unit | run |
 |---|---|---|---|---|---|---|
 | area | - | 9.590 | 7.507 | 1.28 | um2 | a22oi_1-A |
-| delay | tt, 0.0100 pF, A1 rise (A2=1 B1=0 B2=0) -> Y fall | 182.736 | 180.998 | 1.01 | ps | a22oi_1-R1 |
-| delay | tt, 0.0400 pF, A1 rise (A2=1 B1=0 B2=0) -> Y fall | 375.150 | 357.165 | 1.05 | ps | a22oi_1-R1 |
-| transition | tt, 0.0400 pF, A1 rise (A2=1 B1=0 B2=0) -> Y fall | 379.903 | 369.214 | 1.03 | ps | a22oi_1-R1 |
-| delay | tt, 0.0100 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 568.388 | 336.961 | 1.69 | ps | a22oi_1-R1 |
-| transition | tt, 0.0100 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 494.699 | 301.640 | 1.64 | ps | a22oi_1-R1 |
-| delay | tt, 0.0400 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 1454.606 | 781.560 | 1.86 | ps | a22oi_1-R1 |
-| transition | tt, 0.0400 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 1624.596 | 902.234 | 1.80 | ps | a22oi_1-R1 |
-| delay | tt, 0.0400 pF, A2 rise (A1=1 B1=0 B2=0) -> Y fall | 369.084 | 353.900 | 1.04 | ps | a22oi_1-R1 |
-| transition | tt, 0.0400 pF, A2 rise (A1=1 B1=0 B2=0) -> Y fall | 379.948 | 369.161 | 1.03 | ps | a22oi_1-R1 |
-| delay | tt, 0.0100 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 626.145 | 340.008 | 1.84 | ps | a22oi_1-R1 |
-| transition | tt, 0.0100 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 545.460 | 298.080 | 1.83 | ps | a22oi_1-R1 |
-| delay | tt, 0.0400 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 1528.166 | 756.437 | 2.02 | ps | a22oi_1-R1 |
-| transition | tt, 0.0400 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 1702.755 | 863.247 | 1.97 | ps | a22oi_1-R1 |
-| delay | tt, 0.0400 pF, B1 rise (A1=0 A2=0 B2=1) -> Y fall | 347.252 | 334.690 | 1.04 | ps | a22oi_1-R1 |
-| transition | tt, 0.0400 pF, B1 rise (A1=0 A2=0 B2=1) -> Y fall | 360.515 | 352.425 | 1.02 | ps | a22oi_1-R1 |
-| delay | tt, 0.0100 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 474.093 | 288.984 | 1.64 | ps | a22oi_1-R1 |
-| transition | tt, 0.0100 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 457.315 | 274.504 | 1.67 | ps | a22oi_1-R1 |
-| delay | tt, 0.0400 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 1325.331 | 698.094 | 1.90 | ps | a22oi_1-R1 |
-| transition | tt, 0.0400 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 1559.208 | 851.007 | 1.83 | ps | a22oi_1-R1 |
-| delay | tt, 0.0400 pF, B2 rise (A1=0 A2=0 B1=1) -> Y fall | 341.698 | 330.736 | 1.03 | ps | a22oi_1-R1 |
-| transition | tt, 0.0400 pF, B2 rise (A1=0 A2=0 B1=1) -> Y fall | 360.533 | 352.477 | 1.02 | ps | a22oi_1-R1 |
-| delay | tt, 0.0100 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 531.353 | 304.533 | 1.74 | ps | a22oi_1-R1 |
-| transition | tt, 0.0100 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 508.738 | 283.640 | 1.79 | ps | a22oi_1-R1 |
-| delay | tt, 0.0400 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 1403.169 | 709.127 | 1.98 | ps | a22oi_1-R1 |
-| transition | tt, 0.0400 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 1643.157 | 847.104 | 1.94 | ps | a22oi_1-R1 |
-| delay | ss, 0.0400 pF, A1 rise (A2=1 B1=0 B2=0) -> Y fall | 450.138 | 446.650 | 1.01 | ps | a22oi_1-R2 |
-| delay | ss, 0.0100 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 1126.667 | 612.277 | 1.84 | ps | a22oi_1-R2 |
-| transition | ss, 0.0100 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 1005.400 | 540.688 | 1.86 | ps | a22oi_1-R2 |
-| delay | ss, 0.0400 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 3104.928 | 1499.097 | 2.07 | ps | a22oi_1-R2 |
-| transition | ss, 0.0400 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 3418.550 | 1660.862 | 2.06 | ps | a22oi_1-R2 |
-| delay | ss, 0.0400 pF, A2 rise (A1=1 B1=0 B2=0) -> Y fall | 450.363 | 448.571 | 1.00 | ps | a22oi_1-R2 |
-| delay | ss, 0.0100 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 1246.860 | 622.776 | 2.00 | ps | a22oi_1-R2 |
-| transition | ss, 0.0100 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 1093.240 | 537.554 | 2.03 | ps | a22oi_1-R2 |
-| delay | ss, 0.0400 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 3250.131 | 1463.174 | 2.22 | ps | a22oi_1-R2 |
-| transition | ss, 0.0400 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 3546.562 | 1603.206 | 2.21 | ps | a22oi_1-R2 |
-| delay | ss, 0.0400 pF, B1 rise (A1=0 A2=0 B2=1) -> Y fall | 426.826 | 425.482 | 1.00 | ps | a22oi_1-R2 |
-| delay | ss, 0.0100 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 947.194 | 511.191 | 1.85 | ps | a22oi_1-R2 |
-| transition | ss, 0.0100 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 949.982 | 494.652 | 1.92 | ps | a22oi_1-R2 |
-| delay | ss, 0.0400 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 2816.962 | 1307.808 | 2.15 | ps | a22oi_1-R2 |
-| transition | ss, 0.0400 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 3260.650 | 1537.017 | 2.12 | ps | a22oi_1-R2 |
-| delay | ss, 0.0400 pF, B2 rise (A1=0 A2=0 B1=1) -> Y fall | 427.611 | 426.275 | 1.00 | ps | a22oi_1-R2 |
-| delay | ss, 0.0100 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 1063.541 | 542.108 | 1.96 | ps | a22oi_1-R2 |
-| transition | ss, 0.0100 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 1038.222 | 514.134 | 2.02 | ps | a22oi_1-R2 |
-| delay | ss, 0.0400 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 2966.477 | 1334.807 | 2.22 | ps | a22oi_1-R2 |
-| transition | ss, 0.0400 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 3399.947 | 1549.802 | 2.19 | ps | a22oi_1-R2 |
+| delay | tt, 0.0100 pF, A1 rise (A2=1 B1=0 B2=0) -> Y fall | 261.464 | 180.990 | 1.44 | ps | a22oi_1-R1 |
+| transition | tt, 0.0100 pF, A1 rise (A2=1 B1=0 B2=0) -> Y fall | 204.828 | 138.254 | 1.48 | ps | a22oi_1-R1 |
+| delay | tt, 0.0400 pF, A1 rise (A2=1 B1=0 B2=0) -> Y fall | 577.235 | 357.162 | 1.62 | ps | a22oi_1-R1 |
+| transition | tt, 0.0400 pF, A1 rise (A2=1 B1=0 B2=0) -> Y fall | 623.336 | 369.121 | 1.69 | ps | a22oi_1-R1 |
+| delay | tt, 0.0100 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 428.537 | 336.955 | 1.27 | ps | a22oi_1-R1 |
+| transition | tt, 0.0100 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 353.166 | 301.543 | 1.17 | ps | a22oi_1-R1 |
+| delay | tt, 0.0400 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 1052.744 | 781.549 | 1.35 | ps | a22oi_1-R1 |
+| transition | tt, 0.0400 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 1160.868 | 902.087 | 1.29 | ps | a22oi_1-R1 |
+| delay | tt, 0.0100 pF, A2 rise (A1=1 B1=0 B2=0) -> Y fall | 255.874 | 177.010 | 1.45 | ps | a22oi_1-R1 |
+| transition | tt, 0.0100 pF, A2 rise (A1=1 B1=0 B2=0) -> Y fall | 205.413 | 135.143 | 1.52 | ps | a22oi_1-R1 |
+| delay | tt, 0.0400 pF, A2 rise (A1=1 B1=0 B2=0) -> Y fall | 571.729 | 353.891 | 1.62 | ps | a22oi_1-R1 |
+| transition | tt, 0.0400 pF, A2 rise (A1=1 B1=0 B2=0) -> Y fall | 623.288 | 369.144 | 1.69 | ps | a22oi_1-R1 |
+| delay | tt, 0.0100 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 454.799 | 340.000 | 1.34 | ps | a22oi_1-R1 |
+| transition | tt, 0.0100 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 377.861 | 297.946 | 1.27 | ps | a22oi_1-R1 |
+| delay | tt, 0.0400 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 1089.561 | 756.426 | 1.44 | ps | a22oi_1-R1 |
+| transition | tt, 0.0400 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 1202.273 | 863.272 | 1.39 | ps | a22oi_1-R1 |
+| delay | tt, 0.0100 pF, B1 rise (A1=0 A2=0 B2=1) -> Y fall | 212.844 | 160.140 | 1.33 | ps | a22oi_1-R1 |
+| transition | tt, 0.0100 pF, B1 rise (A1=0 A2=0 B2=1) -> Y fall | 173.681 | 127.416 | 1.36 | ps | a22oi_1-R1 |
+| delay | tt, 0.0400 pF, B1 rise (A1=0 A2=0 B2=1) -> Y fall | 525.154 | 334.688 | 1.57 | ps | a22oi_1-R1 |
+| transition | tt, 0.0400 pF, B1 rise (A1=0 A2=0 B2=1) -> Y fall | 588.414 | 352.301 | 1.67 | ps | a22oi_1-R1 |
+| delay | tt, 0.0100 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 355.331 | 288.980 | 1.23 | ps | a22oi_1-R1 |
+| transition | tt, 0.0100 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 323.460 | 274.542 | 1.18 | ps | a22oi_1-R1 |
+| delay | tt, 0.0400 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 951.526 | 698.082 | 1.36 | ps | a22oi_1-R1 |
+| transition | tt, 0.0400 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 1110.149 | 851.089 | 1.30 | ps | a22oi_1-R1 |
+| delay | tt, 0.0100 pF, B2 rise (A1=0 A2=0 B1=1) -> Y fall | 207.457 | 154.899 | 1.34 | ps | a22oi_1-R1 |
+| transition | tt, 0.0100 pF, B2 rise (A1=0 A2=0 B1=1) -> Y fall | 172.936 | 121.616 | 1.42 | ps | a22oi_1-R1 |
+| delay | tt, 0.0400 pF, B2 rise (A1=0 A2=0 B1=1) -> Y fall | 519.835 | 330.727 | 1.57 | ps | a22oi_1-R1 |
+| transition | tt, 0.0400 pF, B2 rise (A1=0 A2=0 B1=1) -> Y fall | 588.434 | 352.340 | 1.67 | ps | a22oi_1-R1 |
+| delay | tt, 0.0100 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 381.975 | 304.534 | 1.25 | ps | a22oi_1-R1 |
+| transition | tt, 0.0100 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 349.353 | 283.619 | 1.23 | ps | a22oi_1-R1 |
+| delay | tt, 0.0400 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 993.031 | 709.122 | 1.40 | ps | a22oi_1-R1 |
+| transition | tt, 0.0400 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 1158.149 | 847.191 | 1.37 | ps | a22oi_1-R1 |
+| delay | ss, 0.0100 pF, A1 rise (A2=1 B1=0 B2=0) -> Y fall | 315.206 | 221.194 | 1.43 | ps | a22oi_1-R2 |
+| transition | ss, 0.0100 pF, A1 rise (A2=1 B1=0 B2=0) -> Y fall | 238.946 | 152.592 | 1.57 | ps | a22oi_1-R2 |
+| delay | ss, 0.0400 pF, A1 rise (A2=1 B1=0 B2=0) -> Y fall | 727.718 | 446.642 | 1.63 | ps | a22oi_1-R2 |
+| transition | ss, 0.0400 pF, A1 rise (A2=1 B1=0 B2=0) -> Y fall | 767.961 | 446.271 | 1.72 | ps | a22oi_1-R2 |
+| delay | ss, 0.0100 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 784.718 | 612.295 | 1.28 | ps | a22oi_1-R2 |
+| transition | ss, 0.0100 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 667.144 | 540.671 | 1.23 | ps | a22oi_1-R2 |
+| delay | ss, 0.0400 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 2093.589 | 1499.114 | 1.40 | ps | a22oi_1-R2 |
+| transition | ss, 0.0400 pF, A1 fall (A2=1 B1=0 B2=0) -> Y rise | 2283.030 | 1660.234 | 1.38 | ps | a22oi_1-R2 |
+| delay | ss, 0.0100 pF, A2 rise (A1=1 B1=0 B2=0) -> Y fall | 316.815 | 222.847 | 1.42 | ps | a22oi_1-R2 |
+| transition | ss, 0.0100 pF, A2 rise (A1=1 B1=0 B2=0) -> Y fall | 238.947 | 152.518 | 1.57 | ps | a22oi_1-R2 |
+| delay | ss, 0.0400 pF, A2 rise (A1=1 B1=0 B2=0) -> Y fall | 729.366 | 448.550 | 1.63 | ps | a22oi_1-R2 |
+| transition | ss, 0.0400 pF, A2 rise (A1=1 B1=0 B2=0) -> Y fall | 767.965 | 446.243 | 1.72 | ps | a22oi_1-R2 |
+| delay | ss, 0.0100 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 834.336 | 622.796 | 1.34 | ps | a22oi_1-R2 |
+| transition | ss, 0.0100 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 704.844 | 537.536 | 1.31 | ps | a22oi_1-R2 |
+| delay | ss, 0.0400 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 2160.225 | 1463.187 | 1.48 | ps | a22oi_1-R2 |
+| transition | ss, 0.0400 pF, A2 fall (A1=1 B1=0 B2=0) -> Y rise | 2345.502 | 1602.797 | 1.46 | ps | a22oi_1-R2 |
+| delay | ss, 0.0100 pF, B1 rise (A1=0 A2=0 B2=1) -> Y fall | 271.947 | 202.222 | 1.34 | ps | a22oi_1-R2 |
+| transition | ss, 0.0100 pF, B1 rise (A1=0 A2=0 B2=1) -> Y fall | 215.683 | 144.293 | 1.49 | ps | a22oi_1-R2 |
+| delay | ss, 0.0400 pF, B1 rise (A1=0 A2=0 B2=1) -> Y fall | 680.038 | 425.474 | 1.60 | ps | a22oi_1-R2 |
+| transition | ss, 0.0400 pF, B1 rise (A1=0 A2=0 B2=1) -> Y fall | 745.452 | 434.596 | 1.72 | ps | a22oi_1-R2 |
+| delay | ss, 0.0100 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 651.833 | 511.205 | 1.28 | ps | a22oi_1-R2 |
+| transition | ss, 0.0100 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 625.650 | 494.656 | 1.26 | ps | a22oi_1-R2 |
+| delay | ss, 0.0400 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 1880.041 | 1307.830 | 1.44 | ps | a22oi_1-R2 |
+| transition | ss, 0.0400 pF, B1 fall (A1=0 A2=0 B2=1) -> Y rise | 2168.483 | 1536.786 | 1.41 | ps | a22oi_1-R2 |
+| delay | ss, 0.0100 pF, B2 rise (A1=0 A2=0 B1=1) -> Y fall | 273.737 | 202.623 | 1.35 | ps | a22oi_1-R2 |
+| transition | ss, 0.0100 pF, B2 rise (A1=0 A2=0 B1=1) -> Y fall | 215.787 | 142.786 | 1.51 | ps | a22oi_1-R2 |
+| delay | ss, 0.0400 pF, B2 rise (A1=0 A2=0 B1=1) -> Y fall | 681.752 | 426.255 | 1.60 | ps | a22oi_1-R2 |
+| transition | ss, 0.0400 pF, B2 rise (A1=0 A2=0 B1=1) -> Y fall | 745.487 | 434.603 | 1.72 | ps | a22oi_1-R2 |
+| delay | ss, 0.0100 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 700.627 | 542.124 | 1.29 | ps | a22oi_1-R2 |
+| transition | ss, 0.0100 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 665.410 | 514.139 | 1.29 | ps | a22oi_1-R2 |
+| delay | ss, 0.0400 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 1952.830 | 1334.825 | 1.46 | ps | a22oi_1-R2 |
+| transition | ss, 0.0400 pF, B2 fall (A1=0 A2=0 B1=1) -> Y rise | 2241.119 | 1549.415 | 1.45 | ps | a22oi_1-R2 |
 
 ## llsc__o21ai_1 beside sky130_fd_sc_hd__o21ai_1
 
@@ -541,30 +559,30 @@ Every arc: each input toggled with the other inputs at the first assignment (bin
 
 | corner | load (pF) | arc | output edge | ours delay | kit delay | ours / kit | ours transition | kit transition | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt (tt, 1.8 V, 27 C) | 0.0100 | A1 rise (A2=0 B1=1) -> Y | fall | 163.6 | 159.5 | 1.03 | 123.2 | 120.2 | o21ai_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | A1 rise (A2=0 B1=1) -> Y | fall | 366.0 | 349.6 | 1.05 | 390.1 | 371.9 | o21ai_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0100 | A1 fall (A2=0 B1=1) -> Y | rise | 704.6 | 328.5 | 2.14 | 705.7 | 292.6 | o21ai_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | A1 fall (A2=0 B1=1) -> Y | rise | 1857.0 | 799.9 | 2.32 | 2189.5 | 941.0 | o21ai_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0100 | A2 rise (A1=0 B1=1) -> Y | fall | 171.5 | 147.7 | 1.16 | 125.7 | 106.1 | o21ai_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | A2 rise (A1=0 B1=1) -> Y | fall | 365.7 | 323.8 | 1.13 | 379.5 | 333.6 | o21ai_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0100 | A2 fall (A1=0 B1=1) -> Y | rise | 749.6 | 318.1 | 2.36 | 705.8 | 292.7 | o21ai_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | A2 fall (A1=0 B1=1) -> Y | rise | 1900.8 | 790.4 | 2.40 | 2188.7 | 941.1 | o21ai_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0100 | B1 rise (A1=0 A2=1) -> Y | fall | 173.1 | 144.8 | 1.20 | 129.1 | 115.2 | o21ai_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | B1 rise (A1=0 A2=1) -> Y | fall | 367.2 | 319.8 | 1.15 | 379.5 | 333.5 | o21ai_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0100 | B1 fall (A1=0 A2=1) -> Y | rise | 364.3 | 234.9 | 1.55 | 343.3 | 192.8 | o21ai_1-R1 |
-| tt (tt, 1.8 V, 27 C) | 0.0400 | B1 fall (A1=0 A2=1) -> Y | rise | 929.5 | 569.7 | 1.63 | 1090.6 | 668.0 | o21ai_1-R1 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | A1 rise (A2=0 B1=1) -> Y | fall | 207.9 | 205.4 | 1.01 | 142.0 | 137.0 | o21ai_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | A1 rise (A2=0 B1=1) -> Y | fall | 457.2 | 447.3 | 1.02 | 466.1 | 452.2 | o21ai_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | A1 fall (A2=0 B1=1) -> Y | rise | 1471.7 | 617.2 | 2.38 | 1463.5 | 550.3 | o21ai_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | A1 fall (A2=0 B1=1) -> Y | rise | 4032.2 | 1587.8 | 2.54 | 4617.5 | 1802.6 | o21ai_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | A2 rise (A1=0 B1=1) -> Y | fall | 212.7 | 193.5 | 1.10 | 140.8 | 122.7 | o21ai_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | A2 rise (A1=0 B1=1) -> Y | fall | 452.4 | 417.0 | 1.09 | 449.8 | 412.4 | o21ai_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | A2 fall (A1=0 B1=1) -> Y | rise | 1542.5 | 593.7 | 2.60 | 1463.6 | 550.3 | o21ai_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | A2 fall (A1=0 B1=1) -> Y | rise | 4102.0 | 1566.2 | 2.62 | 4618.0 | 1802.7 | o21ai_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | B1 rise (A1=0 A2=1) -> Y | fall | 206.9 | 184.2 | 1.12 | 141.1 | 126.3 | o21ai_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | B1 rise (A1=0 A2=1) -> Y | fall | 446.6 | 406.9 | 1.10 | 449.7 | 412.3 | o21ai_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0100 | B1 fall (A1=0 A2=1) -> Y | rise | 675.5 | 405.0 | 1.67 | 647.0 | 363.9 | o21ai_1-R2 |
-| ss (ss, 1.6 V, -40 C) | 0.0400 | B1 fall (A1=0 A2=1) -> Y | rise | 1880.4 | 1074.9 | 1.75 | 2163.6 | 1268.3 | o21ai_1-R2 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A1 rise (A2=0 B1=1) -> Y | fall | 225.7 | 159.5 | 1.41 | 190.2 | 120.3 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A1 rise (A2=0 B1=1) -> Y | fall | 554.8 | 349.6 | 1.59 | 631.1 | 371.9 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A1 fall (A2=0 B1=1) -> Y | rise | 499.8 | 328.5 | 1.52 | 493.0 | 292.7 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A1 fall (A2=0 B1=1) -> Y | rise | 1314.7 | 799.9 | 1.64 | 1558.5 | 941.0 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A2 rise (A1=0 B1=1) -> Y | fall | 239.8 | 147.7 | 1.62 | 194.7 | 106.1 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A2 rise (A1=0 B1=1) -> Y | fall | 553.2 | 323.8 | 1.71 | 612.5 | 333.5 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A2 fall (A1=0 B1=1) -> Y | rise | 534.2 | 318.1 | 1.68 | 493.0 | 292.7 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A2 fall (A1=0 B1=1) -> Y | rise | 1348.4 | 790.4 | 1.71 | 1558.7 | 941.0 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | B1 rise (A1=0 A2=1) -> Y | fall | 240.4 | 144.8 | 1.66 | 194.4 | 115.2 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | B1 rise (A1=0 A2=1) -> Y | fall | 554.9 | 319.8 | 1.73 | 612.5 | 333.4 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | B1 fall (A1=0 A2=1) -> Y | rise | 287.9 | 234.9 | 1.23 | 255.1 | 192.8 | o21ai_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | B1 fall (A1=0 A2=1) -> Y | rise | 690.7 | 569.7 | 1.21 | 799.6 | 667.9 | o21ai_1-R1 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A1 rise (A2=0 B1=1) -> Y | fall | 296.8 | 205.4 | 1.44 | 237.8 | 137.0 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A1 rise (A2=0 B1=1) -> Y | fall | 725.7 | 447.3 | 1.62 | 795.7 | 452.2 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A1 fall (A2=0 B1=1) -> Y | rise | 959.8 | 617.2 | 1.56 | 951.7 | 550.2 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A1 fall (A2=0 B1=1) -> Y | rise | 2657.2 | 1587.7 | 1.67 | 3067.4 | 1802.3 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A2 rise (A1=0 B1=1) -> Y | fall | 306.8 | 193.5 | 1.59 | 236.5 | 122.7 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A2 rise (A1=0 B1=1) -> Y | fall | 717.0 | 417.0 | 1.72 | 766.5 | 412.3 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A2 fall (A1=0 B1=1) -> Y | rise | 1015.4 | 593.7 | 1.71 | 951.7 | 550.3 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A2 fall (A1=0 B1=1) -> Y | rise | 2712.1 | 1566.2 | 1.73 | 3067.6 | 1802.0 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | B1 rise (A1=0 A2=1) -> Y | fall | 299.5 | 184.2 | 1.63 | 236.4 | 126.3 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | B1 rise (A1=0 A2=1) -> Y | fall | 710.2 | 407.0 | 1.75 | 766.6 | 412.4 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | B1 fall (A1=0 A2=1) -> Y | rise | 488.9 | 405.0 | 1.21 | 441.2 | 363.9 | o21ai_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | B1 fall (A1=0 A2=1) -> Y | rise | 1288.6 | 1074.9 | 1.20 | 1469.7 | 1268.2 | o21ai_1-R2 |
 
 ### Leakage: llsc__o21ai_1
 
@@ -572,22 +590,22 @@ Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, 
 
 | process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | kit mean / ours mean | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V | 27 | 0.34 | 0.04 | 0.72 | 1.82 | 0.04 | 5.32 | 5.27 | o21ai_1-R3 |
-| tt, 1.8 V | 125 | 56.50 | 38.95 | 110.65 | 85.45 | 36.13 | 136.76 | 1.51 | o21ai_1-R4 |
-| ff, 1.95 V | 125 | 85.08 | 46.41 | 179.55 | 966.66 | 66.25 | 2992.64 | 11.36 | o21ai_1-R5 |
+| tt, 1.8 V | 27 | 0.04 | 0.01 | 0.09 | 1.82 | 0.04 | 5.32 | 50.64 | o21ai_1-R3 |
+| tt, 1.8 V | 125 | 32.11 | 15.80 | 55.72 | 85.45 | 36.13 | 136.76 | 2.66 | o21ai_1-R4 |
+| ff, 1.95 V | 125 | 49.27 | 27.33 | 78.20 | 966.66 | 66.25 | 2992.64 | 19.62 | o21ai_1-R5 |
 
 ### Leakage per state: llsc__o21ai_1
 
 | design | inputs | tt, 1.8 V 27 C (o21ai_1-R3) | tt, 1.8 V 125 C (o21ai_1-R4) | ff, 1.95 V 125 C (o21ai_1-R5) |
 |---|---|---|---|---|
-| ours | A1=0 A2=0 B1=0 | 0.04 | 38.95 | 53.16 |
-| ours | A1=0 A2=0 B1=1 | 0.30 | 110.65 | 179.55 |
-| ours | A1=0 A2=1 B1=0 | 0.20 | 56.92 | 100.10 |
-| ours | A1=0 A2=1 B1=1 | 0.37 | 49.10 | 54.67 |
-| ours | A1=1 A2=0 B1=0 | 0.20 | 56.92 | 100.10 |
-| ours | A1=1 A2=0 B1=1 | 0.72 | 41.25 | 46.51 |
-| ours | A1=1 A2=1 B1=0 | 0.20 | 56.92 | 100.10 |
-| ours | A1=1 A2=1 B1=1 | 0.72 | 41.24 | 46.41 |
+| ours | A1=0 A2=0 B1=0 | 0.01 | 15.80 | 27.33 |
+| ours | A1=0 A2=0 B1=1 | 0.02 | 42.96 | 78.20 |
+| ours | A1=0 A2=1 B1=0 | 0.01 | 16.15 | 37.06 |
+| ours | A1=0 A2=1 B1=1 | 0.05 | 55.72 | 65.46 |
+| ours | A1=1 A2=0 B1=0 | 0.01 | 16.15 | 37.06 |
+| ours | A1=1 A2=0 B1=1 | 0.09 | 47.04 | 56.52 |
+| ours | A1=1 A2=1 B1=0 | 0.01 | 16.15 | 37.06 |
+| ours | A1=1 A2=1 B1=1 | 0.09 | 46.95 | 55.51 |
 | kit | A1=0 A2=0 B1=0 | 0.04 | 36.13 | 66.25 |
 | kit | A1=0 A2=0 B1=1 | 0.37 | 111.50 | 356.35 |
 | kit | A1=0 A2=1 B1=0 | 0.25 | 60.49 | 217.63 |
@@ -599,60 +617,59 @@ Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, 
 
 ### Worse than the kit: llsc__o21ai_1
 
-Summary: area: 1 figure, 1.60 times; delay: 24 figures, 1.01 to 2.62 times; transition: 24 figures, 1.03 to 2.66 times; leakage min: 1 figure, 1.08 times.
+Summary: area: 1 figure, 1.60 times; delay: 24 figures, 1.20 to 1.75 times; transition: 24 figures, 1.16 to 1.93 times.
 
 | figure | point | ours | kit | ours / kit | unit | run |
 |---|---|---|---|---|---|---|
 | area | - | 7.992 | 5.005 | 1.60 | um2 | o21ai_1-A |
-| delay | tt, 0.0100 pF, A1 rise (A2=0 B1=1) -> Y fall | 163.647 | 159.490 | 1.03 | ps | o21ai_1-R1 |
-| transition | tt, 0.0100 pF, A1 rise (A2=0 B1=1) -> Y fall | 123.250 | 120.242 | 1.03 | ps | o21ai_1-R1 |
-| delay | tt, 0.0400 pF, A1 rise (A2=0 B1=1) -> Y fall | 366.037 | 349.580 | 1.05 | ps | o21ai_1-R1 |
-| transition | tt, 0.0400 pF, A1 rise (A2=0 B1=1) -> Y fall | 390.098 | 371.907 | 1.05 | ps | o21ai_1-R1 |
-| delay | tt, 0.0100 pF, A1 fall (A2=0 B1=1) -> Y rise | 704.590 | 328.534 | 2.14 | ps | o21ai_1-R1 |
-| transition | tt, 0.0100 pF, A1 fall (A2=0 B1=1) -> Y rise | 705.690 | 292.639 | 2.41 | ps | o21ai_1-R1 |
-| delay | tt, 0.0400 pF, A1 fall (A2=0 B1=1) -> Y rise | 1856.985 | 799.874 | 2.32 | ps | o21ai_1-R1 |
-| transition | tt, 0.0400 pF, A1 fall (A2=0 B1=1) -> Y rise | 2189.500 | 940.984 | 2.33 | ps | o21ai_1-R1 |
-| delay | tt, 0.0100 pF, A2 rise (A1=0 B1=1) -> Y fall | 171.548 | 147.661 | 1.16 | ps | o21ai_1-R1 |
-| transition | tt, 0.0100 pF, A2 rise (A1=0 B1=1) -> Y fall | 125.733 | 106.064 | 1.19 | ps | o21ai_1-R1 |
-| delay | tt, 0.0400 pF, A2 rise (A1=0 B1=1) -> Y fall | 365.682 | 323.796 | 1.13 | ps | o21ai_1-R1 |
-| transition | tt, 0.0400 pF, A2 rise (A1=0 B1=1) -> Y fall | 379.490 | 333.588 | 1.14 | ps | o21ai_1-R1 |
-| delay | tt, 0.0100 pF, A2 fall (A1=0 B1=1) -> Y rise | 749.610 | 318.066 | 2.36 | ps | o21ai_1-R1 |
-| transition | tt, 0.0100 pF, A2 fall (A1=0 B1=1) -> Y rise | 705.782 | 292.663 | 2.41 | ps | o21ai_1-R1 |
-| delay | tt, 0.0400 pF, A2 fall (A1=0 B1=1) -> Y rise | 1900.815 | 790.425 | 2.40 | ps | o21ai_1-R1 |
-| transition | tt, 0.0400 pF, A2 fall (A1=0 B1=1) -> Y rise | 2188.747 | 941.120 | 2.33 | ps | o21ai_1-R1 |
-| delay | tt, 0.0100 pF, B1 rise (A1=0 A2=1) -> Y fall | 173.085 | 144.810 | 1.20 | ps | o21ai_1-R1 |
-| transition | tt, 0.0100 pF, B1 rise (A1=0 A2=1) -> Y fall | 129.137 | 115.199 | 1.12 | ps | o21ai_1-R1 |
-| delay | tt, 0.0400 pF, B1 rise (A1=0 A2=1) -> Y fall | 367.167 | 319.800 | 1.15 | ps | o21ai_1-R1 |
-| transition | tt, 0.0400 pF, B1 rise (A1=0 A2=1) -> Y fall | 379.475 | 333.453 | 1.14 | ps | o21ai_1-R1 |
-| delay | tt, 0.0100 pF, B1 fall (A1=0 A2=1) -> Y rise | 364.316 | 234.862 | 1.55 | ps | o21ai_1-R1 |
-| transition | tt, 0.0100 pF, B1 fall (A1=0 A2=1) -> Y rise | 343.298 | 192.808 | 1.78 | ps | o21ai_1-R1 |
-| delay | tt, 0.0400 pF, B1 fall (A1=0 A2=1) -> Y rise | 929.473 | 569.705 | 1.63 | ps | o21ai_1-R1 |
-| transition | tt, 0.0400 pF, B1 fall (A1=0 A2=1) -> Y rise | 1090.563 | 667.981 | 1.63 | ps | o21ai_1-R1 |
-| delay | ss, 0.0100 pF, A1 rise (A2=0 B1=1) -> Y fall | 207.853 | 205.430 | 1.01 | ps | o21ai_1-R2 |
-| transition | ss, 0.0100 pF, A1 rise (A2=0 B1=1) -> Y fall | 141.957 | 137.002 | 1.04 | ps | o21ai_1-R2 |
-| delay | ss, 0.0400 pF, A1 rise (A2=0 B1=1) -> Y fall | 457.203 | 447.347 | 1.02 | ps | o21ai_1-R2 |
-| transition | ss, 0.0400 pF, A1 rise (A2=0 B1=1) -> Y fall | 466.131 | 452.245 | 1.03 | ps | o21ai_1-R2 |
-| delay | ss, 0.0100 pF, A1 fall (A2=0 B1=1) -> Y rise | 1471.728 | 617.166 | 2.38 | ps | o21ai_1-R2 |
-| transition | ss, 0.0100 pF, A1 fall (A2=0 B1=1) -> Y rise | 1463.527 | 550.306 | 2.66 | ps | o21ai_1-R2 |
-| delay | ss, 0.0400 pF, A1 fall (A2=0 B1=1) -> Y rise | 4032.214 | 1587.751 | 2.54 | ps | o21ai_1-R2 |
-| transition | ss, 0.0400 pF, A1 fall (A2=0 B1=1) -> Y rise | 4617.495 | 1802.576 | 2.56 | ps | o21ai_1-R2 |
-| delay | ss, 0.0100 pF, A2 rise (A1=0 B1=1) -> Y fall | 212.722 | 193.519 | 1.10 | ps | o21ai_1-R2 |
-| transition | ss, 0.0100 pF, A2 rise (A1=0 B1=1) -> Y fall | 140.778 | 122.724 | 1.15 | ps | o21ai_1-R2 |
-| delay | ss, 0.0400 pF, A2 rise (A1=0 B1=1) -> Y fall | 452.443 | 416.975 | 1.09 | ps | o21ai_1-R2 |
-| transition | ss, 0.0400 pF, A2 rise (A1=0 B1=1) -> Y fall | 449.823 | 412.380 | 1.09 | ps | o21ai_1-R2 |
-| delay | ss, 0.0100 pF, A2 fall (A1=0 B1=1) -> Y rise | 1542.479 | 593.666 | 2.60 | ps | o21ai_1-R2 |
-| transition | ss, 0.0100 pF, A2 fall (A1=0 B1=1) -> Y rise | 1463.593 | 550.278 | 2.66 | ps | o21ai_1-R2 |
-| delay | ss, 0.0400 pF, A2 fall (A1=0 B1=1) -> Y rise | 4102.047 | 1566.213 | 2.62 | ps | o21ai_1-R2 |
-| transition | ss, 0.0400 pF, A2 fall (A1=0 B1=1) -> Y rise | 4618.036 | 1802.749 | 2.56 | ps | o21ai_1-R2 |
-| delay | ss, 0.0100 pF, B1 rise (A1=0 A2=1) -> Y fall | 206.893 | 184.186 | 1.12 | ps | o21ai_1-R2 |
-| transition | ss, 0.0100 pF, B1 rise (A1=0 A2=1) -> Y fall | 141.060 | 126.277 | 1.12 | ps | o21ai_1-R2 |
-| delay | ss, 0.0400 pF, B1 rise (A1=0 A2=1) -> Y fall | 446.609 | 406.948 | 1.10 | ps | o21ai_1-R2 |
-| transition | ss, 0.0400 pF, B1 rise (A1=0 A2=1) -> Y fall | 449.710 | 412.314 | 1.09 | ps | o21ai_1-R2 |
-| delay | ss, 0.0100 pF, B1 fall (A1=0 A2=1) -> Y rise | 675.503 | 404.971 | 1.67 | ps | o21ai_1-R2 |
-| transition | ss, 0.0100 pF, B1 fall (A1=0 A2=1) -> Y rise | 647.001 | 363.934 | 1.78 | ps | o21ai_1-R2 |
-| delay | ss, 0.0400 pF, B1 fall (A1=0 A2=1) -> Y rise | 1880.387 | 1074.918 | 1.75 | ps | o21ai_1-R2 |
-| transition | ss, 0.0400 pF, B1 fall (A1=0 A2=1) -> Y rise | 2163.630 | 1268.332 | 1.71 | ps | o21ai_1-R2 |
-| leakage min | tt, 1.8 V, 125 C | 38.955 | 36.130 | 1.08 | pW | o21ai_1-R4 |
+| delay | tt, 0.0100 pF, A1 rise (A2=0 B1=1) -> Y fall | 225.677 | 159.490 | 1.41 | ps | o21ai_1-R1 |
+| transition | tt, 0.0100 pF, A1 rise (A2=0 B1=1) -> Y fall | 190.154 | 120.263 | 1.58 | ps | o21ai_1-R1 |
+| delay | tt, 0.0400 pF, A1 rise (A2=0 B1=1) -> Y fall | 554.809 | 349.580 | 1.59 | ps | o21ai_1-R1 |
+| transition | tt, 0.0400 pF, A1 rise (A2=0 B1=1) -> Y fall | 631.097 | 371.916 | 1.70 | ps | o21ai_1-R1 |
+| delay | tt, 0.0100 pF, A1 fall (A2=0 B1=1) -> Y rise | 499.820 | 328.529 | 1.52 | ps | o21ai_1-R1 |
+| transition | tt, 0.0100 pF, A1 fall (A2=0 B1=1) -> Y rise | 493.004 | 292.673 | 1.68 | ps | o21ai_1-R1 |
+| delay | tt, 0.0400 pF, A1 fall (A2=0 B1=1) -> Y rise | 1314.743 | 799.871 | 1.64 | ps | o21ai_1-R1 |
+| transition | tt, 0.0400 pF, A1 fall (A2=0 B1=1) -> Y rise | 1558.549 | 941.005 | 1.66 | ps | o21ai_1-R1 |
+| delay | tt, 0.0100 pF, A2 rise (A1=0 B1=1) -> Y fall | 239.753 | 147.661 | 1.62 | ps | o21ai_1-R1 |
+| transition | tt, 0.0100 pF, A2 rise (A1=0 B1=1) -> Y fall | 194.723 | 106.087 | 1.84 | ps | o21ai_1-R1 |
+| delay | tt, 0.0400 pF, A2 rise (A1=0 B1=1) -> Y fall | 553.235 | 323.797 | 1.71 | ps | o21ai_1-R1 |
+| transition | tt, 0.0400 pF, A2 rise (A1=0 B1=1) -> Y fall | 612.540 | 333.475 | 1.84 | ps | o21ai_1-R1 |
+| delay | tt, 0.0100 pF, A2 fall (A1=0 B1=1) -> Y rise | 534.197 | 318.063 | 1.68 | ps | o21ai_1-R1 |
+| transition | tt, 0.0100 pF, A2 fall (A1=0 B1=1) -> Y rise | 493.039 | 292.664 | 1.68 | ps | o21ai_1-R1 |
+| delay | tt, 0.0400 pF, A2 fall (A1=0 B1=1) -> Y rise | 1348.350 | 790.420 | 1.71 | ps | o21ai_1-R1 |
+| transition | tt, 0.0400 pF, A2 fall (A1=0 B1=1) -> Y rise | 1558.727 | 941.026 | 1.66 | ps | o21ai_1-R1 |
+| delay | tt, 0.0100 pF, B1 rise (A1=0 A2=1) -> Y fall | 240.433 | 144.819 | 1.66 | ps | o21ai_1-R1 |
+| transition | tt, 0.0100 pF, B1 rise (A1=0 A2=1) -> Y fall | 194.396 | 115.225 | 1.69 | ps | o21ai_1-R1 |
+| delay | tt, 0.0400 pF, B1 rise (A1=0 A2=1) -> Y fall | 554.857 | 319.803 | 1.73 | ps | o21ai_1-R1 |
+| transition | tt, 0.0400 pF, B1 rise (A1=0 A2=1) -> Y fall | 612.535 | 333.403 | 1.84 | ps | o21ai_1-R1 |
+| delay | tt, 0.0100 pF, B1 fall (A1=0 A2=1) -> Y rise | 287.892 | 234.859 | 1.23 | ps | o21ai_1-R1 |
+| transition | tt, 0.0100 pF, B1 fall (A1=0 A2=1) -> Y rise | 255.129 | 192.781 | 1.32 | ps | o21ai_1-R1 |
+| delay | tt, 0.0400 pF, B1 fall (A1=0 A2=1) -> Y rise | 690.704 | 569.711 | 1.21 | ps | o21ai_1-R1 |
+| transition | tt, 0.0400 pF, B1 fall (A1=0 A2=1) -> Y rise | 799.642 | 667.909 | 1.20 | ps | o21ai_1-R1 |
+| delay | ss, 0.0100 pF, A1 rise (A2=0 B1=1) -> Y fall | 296.800 | 205.424 | 1.44 | ps | o21ai_1-R2 |
+| transition | ss, 0.0100 pF, A1 rise (A2=0 B1=1) -> Y fall | 237.826 | 136.969 | 1.74 | ps | o21ai_1-R2 |
+| delay | ss, 0.0400 pF, A1 rise (A2=0 B1=1) -> Y fall | 725.679 | 447.343 | 1.62 | ps | o21ai_1-R2 |
+| transition | ss, 0.0400 pF, A1 rise (A2=0 B1=1) -> Y fall | 795.716 | 452.222 | 1.76 | ps | o21ai_1-R2 |
+| delay | ss, 0.0100 pF, A1 fall (A2=0 B1=1) -> Y rise | 959.770 | 617.164 | 1.56 | ps | o21ai_1-R2 |
+| transition | ss, 0.0100 pF, A1 fall (A2=0 B1=1) -> Y rise | 951.665 | 550.225 | 1.73 | ps | o21ai_1-R2 |
+| delay | ss, 0.0400 pF, A1 fall (A2=0 B1=1) -> Y rise | 2657.179 | 1587.739 | 1.67 | ps | o21ai_1-R2 |
+| transition | ss, 0.0400 pF, A1 fall (A2=0 B1=1) -> Y rise | 3067.417 | 1802.329 | 1.70 | ps | o21ai_1-R2 |
+| delay | ss, 0.0100 pF, A2 rise (A1=0 B1=1) -> Y fall | 306.816 | 193.521 | 1.59 | ps | o21ai_1-R2 |
+| transition | ss, 0.0100 pF, A2 rise (A1=0 B1=1) -> Y fall | 236.475 | 122.734 | 1.93 | ps | o21ai_1-R2 |
+| delay | ss, 0.0400 pF, A2 rise (A1=0 B1=1) -> Y fall | 716.956 | 416.973 | 1.72 | ps | o21ai_1-R2 |
+| transition | ss, 0.0400 pF, A2 rise (A1=0 B1=1) -> Y fall | 766.529 | 412.314 | 1.86 | ps | o21ai_1-R2 |
+| delay | ss, 0.0100 pF, A2 fall (A1=0 B1=1) -> Y rise | 1015.388 | 593.669 | 1.71 | ps | o21ai_1-R2 |
+| transition | ss, 0.0100 pF, A2 fall (A1=0 B1=1) -> Y rise | 951.672 | 550.283 | 1.73 | ps | o21ai_1-R2 |
+| delay | ss, 0.0400 pF, A2 fall (A1=0 B1=1) -> Y rise | 2712.136 | 1566.207 | 1.73 | ps | o21ai_1-R2 |
+| transition | ss, 0.0400 pF, A2 fall (A1=0 B1=1) -> Y rise | 3067.561 | 1802.018 | 1.70 | ps | o21ai_1-R2 |
+| delay | ss, 0.0100 pF, B1 rise (A1=0 A2=1) -> Y fall | 299.483 | 184.187 | 1.63 | ps | o21ai_1-R2 |
+| transition | ss, 0.0100 pF, B1 rise (A1=0 A2=1) -> Y fall | 236.358 | 126.264 | 1.87 | ps | o21ai_1-R2 |
+| delay | ss, 0.0400 pF, B1 rise (A1=0 A2=1) -> Y fall | 710.226 | 406.952 | 1.75 | ps | o21ai_1-R2 |
+| transition | ss, 0.0400 pF, B1 rise (A1=0 A2=1) -> Y fall | 766.625 | 412.365 | 1.86 | ps | o21ai_1-R2 |
+| delay | ss, 0.0100 pF, B1 fall (A1=0 A2=1) -> Y rise | 488.866 | 404.970 | 1.21 | ps | o21ai_1-R2 |
+| transition | ss, 0.0100 pF, B1 fall (A1=0 A2=1) -> Y rise | 441.236 | 363.876 | 1.21 | ps | o21ai_1-R2 |
+| delay | ss, 0.0400 pF, B1 fall (A1=0 A2=1) -> Y rise | 1288.592 | 1074.919 | 1.20 | ps | o21ai_1-R2 |
+| transition | ss, 0.0400 pF, B1 fall (A1=0 A2=1) -> Y rise | 1469.652 | 1268.163 | 1.16 | ps | o21ai_1-R2 |
 
 ## Not measured
 
@@ -696,24 +713,24 @@ Summary: area: 1 figure, 1.60 times; delay: 24 figures, 1.01 to 2.62 times; tran
 | buf_2-R3 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 27 C | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/leak_tt_27C | 0.2 |
 | buf_2-R4 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 125 C | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/leak_tt_125C | 0.2 |
 | buf_2-R5 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at ff, 1.95 V, 125 C | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/leak_ffhot_125C | 0.2 |
-| nand2_1-A | cell sizes of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | - | 0.0 |
-| nand2_1-X | Magic pex extraction of sky130_fd_sc_hd__nand2_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check (calls signoff.extract, mode pex)` | 2026-12-18 03:48 UTC | build/indep/datasheet/nand2_1/kit/extract/pex | 0.4 |
-| nand2_1-R1 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/nand2_1/delay_tt | 0.5 |
-| nand2_1-R2 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/nand2_1/delay_ss | 0.5 |
-| nand2_1-R3 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/nand2_1/leak_tt_27C | 0.3 |
-| nand2_1-R4 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/nand2_1/leak_tt_125C | 0.3 |
-| nand2_1-R5 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/nand2_1/leak_ffhot_125C | 0.2 |
-| a22oi_1-A | cell sizes of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | - | 0.0 |
-| a22oi_1-X | Magic pex extraction of sky130_fd_sc_hd__a22oi_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check (calls signoff.extract, mode pex)` | 2026-12-18 03:48 UTC | build/indep/datasheet/a22oi_1/kit/extract/pex | 0.5 |
-| a22oi_1-R1 | delays of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/a22oi_1/delay_tt | 2.3 |
-| a22oi_1-R2 | delays of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/a22oi_1/delay_ss | 1.9 |
-| a22oi_1-R3 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/a22oi_1/leak_tt_27C | 1.3 |
-| a22oi_1-R4 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/a22oi_1/leak_tt_125C | 1.1 |
-| a22oi_1-R5 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/a22oi_1/leak_ffhot_125C | 1.3 |
-| o21ai_1-A | cell sizes of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | - | 0.0 |
-| o21ai_1-X | Magic pex extraction of sky130_fd_sc_hd__o21ai_1 | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check (calls signoff.extract, mode pex)` | 2026-12-18 03:48 UTC | build/indep/datasheet/o21ai_1/kit/extract/pex | 0.4 |
-| o21ai_1-R1 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/o21ai_1/delay_tt | 1.0 |
-| o21ai_1-R2 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/o21ai_1/delay_ss | 1.0 |
-| o21ai_1-R3 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/o21ai_1/leak_tt_27C | 0.5 |
-| o21ai_1-R4 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/o21ai_1/leak_tt_125C | 0.4 |
-| o21ai_1-R5 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 --jobs 2 --step-check` | 2026-12-18 03:48 UTC | build/indep/datasheet/o21ai_1/leak_ffhot_125C | 0.4 |
+| nand2_1-A | cell sizes of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | - | 0.0 |
+| nand2_1-X | Magic pex extraction of sky130_fd_sc_hd__nand2_1 | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 (calls signoff.extract, mode pex)` | 2026-12-18 04:41 UTC | build/indep/datasheet/nand2_1/kit/extract/pex | 0.5 |
+| nand2_1-R1 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/nand2_1/delay_tt | 0.6 |
+| nand2_1-R2 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/nand2_1/delay_ss | 0.6 |
+| nand2_1-R3 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/nand2_1/leak_tt_27C | 0.2 |
+| nand2_1-R4 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/nand2_1/leak_tt_125C | 0.2 |
+| nand2_1-R5 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/nand2_1/leak_ffhot_125C | 0.2 |
+| a22oi_1-A | cell sizes of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | - | 0.0 |
+| a22oi_1-X | Magic pex extraction of sky130_fd_sc_hd__a22oi_1 | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 (calls signoff.extract, mode pex)` | 2026-12-18 04:41 UTC | build/indep/datasheet/a22oi_1/kit/extract/pex | 0.5 |
+| a22oi_1-R1 | delays of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/a22oi_1/delay_tt | 2.4 |
+| a22oi_1-R2 | delays of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/a22oi_1/delay_ss | 1.9 |
+| a22oi_1-R3 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/a22oi_1/leak_tt_27C | 1.1 |
+| a22oi_1-R4 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/a22oi_1/leak_tt_125C | 1.1 |
+| a22oi_1-R5 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/a22oi_1/leak_ffhot_125C | 1.0 |
+| o21ai_1-A | cell sizes of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | - | 0.0 |
+| o21ai_1-X | Magic pex extraction of sky130_fd_sc_hd__o21ai_1 | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 (calls signoff.extract, mode pex)` | 2026-12-18 04:41 UTC | build/indep/datasheet/o21ai_1/kit/extract/pex | 0.4 |
+| o21ai_1-R1 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/o21ai_1/delay_tt | 0.9 |
+| o21ai_1-R2 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/o21ai_1/delay_ss | 1.0 |
+| o21ai_1-R3 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/o21ai_1/leak_tt_27C | 0.4 |
+| o21ai_1-R4 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/o21ai_1/leak_tt_125C | 0.4 |
+| o21ai_1-R5 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/o21ai_1/leak_ffhot_125C | 0.4 |

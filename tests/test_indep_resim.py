@@ -103,12 +103,90 @@ _SLOW_SETUP = ("at the slowest GATE and D slews (0.8 ns) the rise and fall {0} d
                "band (23 ps): the band does not reject the other edge's value")
 _DIS_TR = ("at ss and 0.25 ns the 0-to-Z and 1-to-Z disable transitions differ by 2.5 ps, under the 5% band (8 ps): "
            "the band does not reject the other edge's value")
-_NAND_FALL = ("Y fall internal energy of the NAND2 (a small negative value, about 1 fJ at tt) within twice the "
-              "band's floor (0.5% of C*VDD^2 = {0} fJ at 40 fF): halved is not rejected")
-_NAND_LEAK = ("at ss (-40 C) the NAND2's leakage in state {0} is a few fW, under the band's 10 fW floor: {1} not "
-              "rejected")
-_AOI_FALL = ("AOI22 B1/B2->Y fall internal energy at 0.05 ns into 40 fF (a small negative value, about -1.2 fJ at "
-             "tt and -0.8 fJ at ss) within twice the band's floor (0.5% of C*VDD^2 = {0} fJ): halved is not rejected")
+# The three gates at their chosen sizes (nfet W 0.42 um at L 0.18 um, hvt pfet W 1.0 um at L 0.25 um; their
+# committed Liberty re-simulated by `python -m char.indep.resim --cell <gate> --corner tt|ss --jobs 6` on
+# 2026-12-18 04:45 UTC): (cell, corner, etype, where, kind, wrong values not rejected), kinds in _GATE_WHY
+_GATE_WHY = {
+    "edge": "at this point the rise and fall values differ by less than the band: the band does not reject the "
+            "other edge's value",
+    "energy": "Y fall internal energy (a small value, under 1.3 fJ in magnitude) within twice the band's floor (0.2 "
+              "fJ, or 0.5% of C*VDD^2 at the point's load): {0} not rejected",
+    "leak": "leakage in this state (under 20 fW) within twice the band's 1e-5 nW (10 fW) floor, where the "
+            "simulator's gmin currents are of the same size: {0} not rejected",
+    "mean": "cell_leakage_power, the mean of states of a few fW, within twice the band's floor: {0} not rejected",
+}
+_GATE_MISSES = [
+    ("llsc__nand2_1", "tt", "rise_transition", "Y from A, combinational, point (4, 0)", "edge", ""),
+    ("llsc__nand2_1", "tt", "fall_transition", "Y from A, combinational, point (4, 0)", "edge", ""),
+    ("llsc__nand2_1", "tt", "internal_power fall_power", "Y from A, combinational, point (0, 4)", "energy", "halved"),
+    ("llsc__nand2_1", "tt", "internal_power fall_power", "Y from B, combinational, point (0, 4)", "energy", "halved"),
+    ("llsc__nand2_1", "tt", "internal_power fall_power", "Y from B, combinational, point (4, 4)", "energy", "halved"),
+    ("llsc__nand2_1", "tt", "leakage_power", "when !A&!B", "leak", "doubled, halved"),
+    ("llsc__nand2_1", "tt", "leakage_power", "when !A&B", "leak", "doubled, halved"),
+    ("llsc__nand2_1", "tt", "leakage_power", "when A&!B", "leak", "halved"),
+    ("llsc__nand2_1", "ss", "rise_transition", "Y from A, combinational, point (4, 0)", "edge", ""),
+    ("llsc__nand2_1", "ss", "fall_transition", "Y from A, combinational, point (4, 0)", "edge", ""),
+    ("llsc__nand2_1", "ss", "internal_power fall_power", "Y from A, combinational, point (0, 4)", "energy", "doubled, halved"),
+    ("llsc__nand2_1", "ss", "internal_power fall_power", "Y from A, combinational, point (4, 4)", "energy", "halved"),
+    ("llsc__nand2_1", "ss", "internal_power fall_power", "Y from B, combinational, point (0, 4)", "energy", "doubled, halved"),
+    ("llsc__nand2_1", "ss", "internal_power fall_power", "Y from B, combinational, point (4, 4)", "energy", "halved"),
+    ("llsc__nand2_1", "ss", "leakage_power", "when !A&!B", "leak", "doubled, halved"),
+    ("llsc__nand2_1", "ss", "leakage_power", "when !A&B", "leak", "doubled, halved"),
+    ("llsc__nand2_1", "ss", "leakage_power", "when A&!B", "leak", "doubled, halved"),
+    ("llsc__nand2_1", "ss", "leakage_power", "when A&B", "leak", "halved"),
+    ("llsc__nand2_1", "ss", "cell_leakage_power", "mean over the 4 leakage_power states", "mean", "doubled, halved, the least or greatest state value"),
+    ("llsc__a22oi_1", "tt", "rise_transition", "Y from A1, combinational, point (4, 0)", "edge", ""),
+    ("llsc__a22oi_1", "tt", "fall_transition", "Y from A1, combinational, point (4, 0)", "edge", ""),
+    ("llsc__a22oi_1", "tt", "internal_power fall_power", "Y from B1, combinational, point (0, 4)", "energy", "halved"),
+    ("llsc__a22oi_1", "tt", "internal_power fall_power", "Y from B1, combinational, point (4, 4)", "energy", "halved"),
+    ("llsc__a22oi_1", "tt", "internal_power fall_power", "Y from B2, combinational, point (0, 4)", "energy", "halved"),
+    ("llsc__a22oi_1", "tt", "internal_power fall_power", "Y from B2, combinational, point (4, 4)", "energy", "halved"),
+    ("llsc__a22oi_1", "tt", "leakage_power", "when !A1&!A2&!B1&!B2", "leak", "halved"),
+    ("llsc__a22oi_1", "tt", "leakage_power", "when !A1&!A2&!B1&B2", "leak", "halved"),
+    ("llsc__a22oi_1", "tt", "leakage_power", "when !A1&A2&!B1&!B2", "leak", "halved"),
+    ("llsc__a22oi_1", "tt", "leakage_power", "when !A1&A2&!B1&B2", "leak", "halved"),
+    ("llsc__a22oi_1", "ss", "internal_power fall_power", "Y from B1, combinational, point (0, 4)", "energy", "doubled, halved"),
+    ("llsc__a22oi_1", "ss", "internal_power fall_power", "Y from B1, combinational, point (4, 4)", "energy", "halved"),
+    ("llsc__a22oi_1", "ss", "internal_power fall_power", "Y from B2, combinational, point (0, 4)", "energy", "doubled, halved"),
+    ("llsc__a22oi_1", "ss", "internal_power fall_power", "Y from B2, combinational, point (4, 4)", "energy", "halved"),
+    ("llsc__a22oi_1", "ss", "leakage_power", "when !A1&!A2&!B1&!B2", "leak", "doubled, halved"),
+    ("llsc__a22oi_1", "ss", "leakage_power", "when !A1&!A2&!B1&B2", "leak", "doubled, halved"),
+    ("llsc__a22oi_1", "ss", "leakage_power", "when !A1&!A2&B1&!B2", "leak", "doubled, halved"),
+    ("llsc__a22oi_1", "ss", "leakage_power", "when !A1&!A2&B1&B2", "leak", "halved"),
+    ("llsc__a22oi_1", "ss", "leakage_power", "when !A1&A2&!B1&!B2", "leak", "doubled, halved"),
+    ("llsc__a22oi_1", "ss", "leakage_power", "when !A1&A2&!B1&B2", "leak", "doubled, halved"),
+    ("llsc__a22oi_1", "ss", "leakage_power", "when !A1&A2&B1&!B2", "leak", "doubled, halved"),
+    ("llsc__a22oi_1", "ss", "leakage_power", "when !A1&A2&B1&B2", "leak", "halved"),
+    ("llsc__a22oi_1", "ss", "leakage_power", "when A1&!A2&!B1&!B2", "leak", "doubled, halved"),
+    ("llsc__a22oi_1", "ss", "leakage_power", "when A1&!A2&!B1&B2", "leak", "doubled, halved"),
+    ("llsc__a22oi_1", "ss", "leakage_power", "when A1&!A2&B1&!B2", "leak", "halved, the opposite extreme over states"),
+    ("llsc__a22oi_1", "ss", "leakage_power", "when A1&!A2&B1&B2", "leak", "halved"),
+    ("llsc__a22oi_1", "ss", "leakage_power", "when A1&A2&!B1&!B2", "leak", "halved, the opposite extreme over states"),
+    ("llsc__a22oi_1", "ss", "leakage_power", "when A1&A2&!B1&B2", "leak", "halved"),
+    ("llsc__a22oi_1", "ss", "leakage_power", "when A1&A2&B1&!B2", "leak", "halved"),
+    ("llsc__a22oi_1", "ss", "leakage_power", "when A1&A2&B1&B2", "leak", "halved"),
+    ("llsc__a22oi_1", "ss", "cell_leakage_power", "mean over the 16 leakage_power states", "mean", "halved, the opposite extreme over states, the least or greatest state value"),
+    ("llsc__o21ai_1", "tt", "cell_rise", "Y from B1, combinational, point (0, 0)", "edge", ""),
+    ("llsc__o21ai_1", "tt", "cell_fall", "Y from B1, combinational, point (0, 0)", "edge", ""),
+    ("llsc__o21ai_1", "tt", "internal_power fall_power", "Y from A1, combinational, point (0, 4)", "energy", "halved"),
+    ("llsc__o21ai_1", "tt", "internal_power fall_power", "Y from A1, combinational, point (4, 0)", "energy", "halved"),
+    ("llsc__o21ai_1", "tt", "internal_power fall_power", "Y from A1, combinational, point (4, 4)", "energy", "halved"),
+    ("llsc__o21ai_1", "tt", "leakage_power", "when !A1&!A2&!B1", "leak", "doubled, halved"),
+    ("llsc__o21ai_1", "tt", "leakage_power", "when !A1&A2&!B1", "leak", "halved"),
+    ("llsc__o21ai_1", "tt", "leakage_power", "when A1&!A2&!B1", "leak", "halved"),
+    ("llsc__o21ai_1", "tt", "leakage_power", "when A1&A2&!B1", "leak", "halved"),
+    ("llsc__o21ai_1", "ss", "internal_power fall_power", "Y from A1, combinational, point (4, 4)", "energy", "halved"),
+    ("llsc__o21ai_1", "ss", "leakage_power", "when !A1&!A2&!B1", "leak", "doubled, halved"),
+    ("llsc__o21ai_1", "ss", "leakage_power", "when !A1&!A2&B1", "leak", "doubled, halved"),
+    ("llsc__o21ai_1", "ss", "leakage_power", "when !A1&A2&!B1", "leak", "doubled, halved"),
+    ("llsc__o21ai_1", "ss", "leakage_power", "when !A1&A2&B1", "leak", "halved"),
+    ("llsc__o21ai_1", "ss", "leakage_power", "when A1&!A2&!B1", "leak", "doubled, halved"),
+    ("llsc__o21ai_1", "ss", "leakage_power", "when A1&!A2&B1", "leak", "halved"),
+    ("llsc__o21ai_1", "ss", "leakage_power", "when A1&A2&!B1", "leak", "doubled, halved"),
+    ("llsc__o21ai_1", "ss", "leakage_power", "when A1&A2&B1", "leak", "halved"),
+    ("llsc__o21ai_1", "ss", "cell_leakage_power", "mean over the 8 leakage_power states", "mean", "doubled, halved, the opposite extreme over states, the least or greatest state value"),
+]
+
 LISTED_MISSES = [
     ("llsc__dlxz_1", "tt", "internal_power fall_power", "Z from TE, three_state_enable, point (0, 4)",
      _ENABLE_FALL + " (0.5% of C*VDD^2 = 0.65 fJ at 40 fF): halved is not rejected"),
@@ -133,52 +211,7 @@ LISTED_MISSES = [
     ("llsc__dlxz_1", "ss", "three_state_disable cell_rise", "Z from TE, three_state_disable, point (0,)",
      "at ss and 0.05 ns the disable delay is 3.5 ps, under twice the band's 2 ps floor: halved (1.8 ps) is not "
      "rejected"),
-    ("llsc__a22oi_1", "tt", "internal_power fall_power", "Y from B1, combinational, point (0, 4)",
-     _AOI_FALL.format("0.65")),
-    ("llsc__a22oi_1", "tt", "internal_power fall_power", "Y from B2, combinational, point (0, 4)",
-     _AOI_FALL.format("0.65")),
-    ("llsc__a22oi_1", "ss", "internal_power fall_power", "Y from B1, combinational, point (0, 4)",
-     _AOI_FALL.format("0.51")),
-    ("llsc__a22oi_1", "ss", "internal_power fall_power", "Y from B2, combinational, point (0, 4)",
-     _AOI_FALL.format("0.51")),
-    ("llsc__a22oi_1", "ss", "internal_power fall_power", "Y from B1, combinational, point (4, 4)",
-     _AOI_FALL.format("0.51").replace("0.05 ns", "0.8 ns")),
-    ("llsc__a22oi_1", "ss", "internal_power fall_power", "Y from B2, combinational, point (4, 4)",
-     _AOI_FALL.format("0.51").replace("0.05 ns", "0.8 ns")),
-] + [("llsc__a22oi_1", "ss", "leakage_power", f"when {w}",
-      "AOI22 leakage at ss (-40 C) in ten of its sixteen states: 5 to 13 fW, within twice the band's 0.01 pW floor: "
-      "halved (and under 10 fW doubled) is not rejected")
-     for w in ("!A1&!A2&!B1&!B2", "!A1&!A2&!B1&B2", "!A1&!A2&B1&!B2", "!A1&A2&!B1&!B2", "!A1&A2&!B1&B2",
-               "!A1&A2&B1&!B2", "A1&!A2&!B1&!B2", "A1&!A2&!B1&B2", "A1&!A2&B1&!B2", "A1&A2&!B1&!B2")] + [("llsc__nand2_1", k, "internal_power fall_power", f"Y from {pin}, combinational, point {pt}",
-      _NAND_FALL.format(fj)) for k, fj in (("tt", "0.65"), ("ss", "0.51")) for pin in ("A", "B")
-     for pt in ("(0, 4)", "(4, 4)")] + [
-    ("llsc__nand2_1", "ss", "leakage_power", "when !A&!B", _NAND_LEAK.format("!A&!B", "doubled and halved are")),
-    ("llsc__nand2_1", "ss", "leakage_power", "when !A&B", _NAND_LEAK.format("!A&B", "doubled and halved are")),
-    ("llsc__nand2_1", "ss", "leakage_power", "when A&!B", _NAND_LEAK.format("A&!B", "halved is")),
-] + [
-    # the OAI21 at the spec's provisional gate sizes (before the gates' sizing study): the falling-output
-    # internal energy of the A1 arc (held A2=0, B1=1) and of the A2 arc at its slowest corner lie within about
-    # twice the band's floor (2e-4 pJ, or 0.5% of C*VDD^2 at the point's load), and at ss (-40 C) five of the
-    # eight leakage states are 2.5 to 8.4 fW, under the band's 1e-5 nW (10 fW) floor
-    ("llsc__o21ai_1", k, "internal_power fall_power", f"Y from {pin}, combinational, point {pt}",
-     f"{pin}->Y fall internal energy at {pt} ({e} fJ) within twice the band's floor ({f} fJ): {what}")
-    for k, pin, pt, e, f, what in (
-        ("tt", "A1", "(0, 0)", 0.22, 0.2, "halved is not rejected"),
-        ("tt", "A1", "(0, 4)", 0.46, 0.65, "doubled and halved are not rejected"),
-        ("tt", "A1", "(4, 4)", 0.23, 0.65, "doubled and halved are not rejected"),
-        ("tt", "A1", "(2.5, 2.5)", 0.21, 0.24, "doubled and halved are not rejected"),
-        ("tt", "A2", "(4, 4)", 1.13, 0.65, "halved is not rejected"),
-        ("ss", "A1", "(0, 4)", 0.47, 0.51, "doubled and halved are not rejected"),
-        ("ss", "A1", "(4, 0)", 0.04, 0.2, "doubled and halved are not rejected"),
-        ("ss", "A1", "(4, 4)", 0.49, 0.51, "doubled and halved are not rejected"),
-    )
-] + [
-    ("llsc__o21ai_1", "ss", "leakage_power", f"when {w}",
-     f"ss leakage in state {w} ({v} fW) under the band's 1e-5 nW (10 fW) floor: doubled and halved are not "
-     "rejected")
-    for w, v in (("!A1&!A2&!B1", 2.5), ("!A1&!A2&B1", 8.4), ("!A1&A2&!B1", 2.5), ("A1&!A2&!B1", 2.5),
-                 ("A1&A2&!B1", 2.7))
-]
+] + [(c, k, e, w, _GATE_WHY[kind].format(what)) for c, k, e, w, kind, what in _GATE_MISSES]
 
 
 def miss_id(m) -> str:

@@ -177,28 +177,19 @@ other edge's value); the latch's values, by point of the table (slew index, load
   twice the band's floor: halved (and at (0, 4) doubled) is not rejected (three cases).
 - ss, TE->Z three_state_disable cell_rise at (0,) (0.05 ns): 3.5 ps with the nfets at 0.18 um, under twice the
   band's 2 ps floor: halved (1.8 ps) is not rejected.
-The OAI21 (llsc__o21ai_1, at the spec's provisional gate sizes, before the gates' sizing study; re-simulation of
-2026-12-18 03:43 UTC, `python -m char.indep.resim --cell llsc__o21ai_1 --corner tt|ss --jobs 2`):
-- tt, fall internal energy of the A1 arc at (0, 0), (0, 4), (4, 4) and (2.5, 2.5) and of the A2 arc at (4, 4):
-  0.21 to 1.13 fJ, within about twice the band's floor (0.2 fJ, or 0.5% of C*VDD^2 at the point's load): halved
-  (and at three of the points doubled) is not rejected (five cases).
-- ss, fall internal energy of the A1 arc at (0, 4), (4, 0) and (4, 4): 0.04 to 0.49 fJ, under the floor:
-  doubled and halved are not rejected (three cases).
-- ss (-40 C), leakage of the states !A1&!A2&!B1, !A1&!A2&B1, !A1&A2&!B1, A1&!A2&!B1 and A1&A2&!B1: 2.5 to 8.4 fW,
-  under the band's 1e-5 nW (10 fW) floor: doubled and halved are not rejected (five cases).
-
-The NAND2's (llsc__nand2_1, at the spec's provisional gate sizes), by point of the table:
-- tt and ss, Y fall internal energy from A and from B at (0, 4) and (4, 4) (load 0.04 pF): small and negative
-  (about -1.0 fJ at tt, -0.6 fJ at ss), under twice the band's floor (0.5% of C*VDD^2 = 0.65 fJ at tt, 0.51 fJ
-  at ss): halved is not rejected (eight cases).
-- ss, leakage in states !A&!B, !A&B and A&!B: 3 to 8 fW at -40 C, under the band's 10 fW floor: doubled and
-  halved (A&!B: halved) are not rejected (three cases).
-
-The AOI22's (llsc__a22oi_1) values: tt and ss, B1->Y and B2->Y fall internal energy at (0, 4) (0.05 ns into
-40 fF): small and negative (about -1.2 fJ at tt, -0.8 fJ at ss), under twice the band's floor (0.5% of C*VDD^2 =
-0.65 fJ at tt, 0.51 fJ at ss): halved is not rejected (four cases); the same at ss and (4, 4) (0.8 ns into 40 fF,
-two cases); ss (-40 C), leakage_power of ten of its sixteen states: 5 to 13 fW, within twice the
-band's 0.01 pW floor: halved (and under 10 fW doubled) is not rejected (ten cases).
+The three gates at their chosen sizes (nfet W 0.42 um at L 0.18 um, hvt pfet W 1.0 um at L 0.25 um; their
+committed Liberty re-simulated on 2026-12-18 04:45 UTC; 69 values, each a strict expected failure listed in
+`_GATE_MISSES` of tests/test_indep_resim.py with its kind):
+- leakage_power of a state under about 20 fW (tt 27 C and ss -40 C), within twice the band's 1e-5 nW (10 fW)
+  floor, where the simulator's gmin currents are of the same size: halved (below 10 fW also doubled) is not
+  rejected. NAND2 3 states at tt and 4 at ss, AOI22 4 at tt and 16 at ss, OAI21 4 at tt and 8 at ss (39); and
+  at ss the cell_leakage_power mean of each gate (3).
+- Y fall internal energy at a few points (under 1.3 fJ in magnitude), within twice the band's floor (0.2 fJ, or
+  0.5% of C*VDD^2 at the point's load): halved (at some points doubled) is not rejected. NAND2 3 at tt and 4 at
+  ss, AOI22 4 and 4, OAI21 3 and 1 (19).
+- rise and fall transitions (or delays) at one point that differ by less than the band: the other edge's value
+  is not rejected. NAND2 transitions at (4, 0) at tt and ss, AOI22 transitions at (4, 0) at tt, OAI21 B1 delays
+  at (0, 0) at tt (8).
 
 Block STA (`tests/test_block_sta.py::test_bitline_drivers_have_pin_capacitance[tt]`, `[ss]` and `[ffhot]`,
 strict expected failures): the latches' Liberty gives the 3-state output Z no pin capacitance, so STA leaves

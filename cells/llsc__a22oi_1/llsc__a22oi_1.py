@@ -5,14 +5,22 @@ A2 - VGND (MNA1, MNA2) and Y - B1 - nb - B2 - VGND (MNB1, MNB2); pull-up the par
 MPA2) from VPWR to the node p, in series with the parallel pair B1 || B2 (MPB1, MPB2) from p to Y. Pull-ups
 sky130_fd_pr__pfet_01v8_hvt (under the template's hvtp), pull-downs sky130_fd_pr__nfet_01v8.
 
-Sizes: read from spec/library.yaml when the cell is built, never typed here: every nfet at devices.gates.l_nfet
-and devices.gate_widths.llsc__a22oi_1.nfet, every pfet at devices.gates.l_pfet and
-devices.gate_widths.llsc__a22oi_1.pfet. The lengths and widths are chosen at cell level by the gates'
-leakage-against-delay study (reports/gate_sizing.md); until it lands the spec's numbers are provisional
-(nfet L 0.18, hvt pfet L 0.30, nfet W 0.64, pfet W 0.84). The floor plan below is parametric: it is laid out
-for the spec's numbers each build, and the site count is the fewest that hold it (six sites, 2.88 um, at the
-provisional sizes). The CDL states the same numbers literally; tests/test_gates_cdl.py fails when they
-differ from the spec's.
+Sizes: read from the specification when the cell is built, never typed here: every nfet at
+devices.gates.l_nfet and devices.gate_widths.llsc__a22oi_1.nfet, every pfet at devices.gates.l_pfet and
+devices.gate_widths.llsc__a22oi_1.pfet. The chosen sizes: nfets W 0.42 um at L 0.18 um, hvt pfets W 1.0 um at
+L 0.25 um (the lengths shared by the logic gates). They are chosen at cell level by the gates' sizing study
+("The logic gates' channel lengths and widths", sections "The rule" and "Choice of the nfet L"), on leakage at
+the hot corner, the library's purpose: the nfet L is the one of least summed mean ffhot leakage over the
+three gates, each nfet L with the pfet L of least summed leakage times delay (both stretched past the 0.15 um
+minimum to cut the off-state leakage at the cost of drive), and each gate's widths the least-leaking ones
+whose worst tt rise and fall are each at most 1.5 times the nearest kit cell's, or, where no width point in the
+one-finger range is, the fastest point. For this cell none is: the fastest, nfet W 0.42 um with pfet W 1.0 um
+(the widest one finger of this template holds), is at 1.50 / 1.52 times sky130_fd_sc_hd__a22oi_1's worst tt
+rise / fall, the ratio not reached (the study's section "The choice and the spec"); its mean ffhot leakage is
+19.6 pW against the kit cell's 1.23e+03 pW. The floor plan below is parametric: it is laid out for the spec's
+numbers each build, and the site count is the fewest that hold it (six sites, 2.88 x 3.33 um, at the chosen
+sizes). The CDL states the same numbers literally; tests/test_gates_cdl.py fails when they differ from the
+spec's.
 
 Floor plan (origin at the lower-left corner of the cell box; vertical poly gates, L along x). Four gate
 columns, left to right A2, A1, B1, B2, shared by both rows (each row's gate at its own L on the column's
@@ -25,7 +33,10 @@ licon.11; the p row's Y contact), A2 to A1 the same but at least 0.48 (two poly-
 poly.2). The Y strap runs up half-way between B1 and B2, so B1's poly contact moves left off it (li.3) and B2's
 right; A1 to B1 is then widened as far as B1's pad needs to keep poly.2 from the A1 gate and A1's pad. The
 columns then sit at the leftmost position (5 nm steps) where every pin bar reaches an li1 x track. At the
-provisional sizes every pitch is 0.58 (no widening) and the columns are at x 0.59, 1.17, 1.75, 2.33.
+chosen sizes (max(l_nfet, l_pfet) 0.25) A2 to A1 and B1 to B2 are 0.53 and A1 to B1 is 0.555 (B1's contact sits
+0.075 left of its column, B2's 0.075 right, so the A1 and B1 pads, 0.27 wide, need 0.48 + 0.075); the columns
+are at x 0.69, 1.22, 1.775, 2.305, the input contacts at x 0.69, 1.22, 1.70, 2.38 (y 1.375) and the Y strap at
+x 2.04 (built by python -m tech.build llsc__a22oi_1, 2026-12-18 04:43 UTC, figures read from its GDS).
 Routing, all on li1 (met1: the template's rails only):
   - VGND: the two end contacts of the n row down to the rail; VPWR: the p contact between A2 and A1 up to
     the rail (its licons in the upper part of the strip);
@@ -37,7 +48,7 @@ Routing, all on li1 (met1: the template's rails only):
   - inputs: one poly contact per column between the rows (at one height, li.3 above the n row's li1); its
     li1 pad rises to a bar on met1 track 4 that reaches an li1 x track.
 Pins (li1 pin shapes, each holding an li1 x track / met1 y track crossing with an mcon and 0.02 um of li1 to
-spare): A1, A2, B1, B2 on met1 track 4 (y 1.665), Y on met1 track 2 (y 0.925); at the provisional sizes A2 at
+spare): A1, A2, B1, B2 on met1 track 4 (y 1.665), Y on met1 track 2 (y 0.925); at the chosen sizes A2 at
 x 0.72, A1 1.20, B1 1.68, B2 2.64, Y 1.68. VGND, VPWR, VPB, VNB from the
 template. The vertical plan (rows, contact height, links) is computed from the widths, with asserts where it
 no longer holds; tests/test_gates_layout_corners.py builds the cell at the corners of the study's size ranges.

@@ -1,5 +1,6 @@
 """llsc__nand2_1: two-input NAND Y = !(A & B), drive 1; three sites (1.44 um) wide up to a pull-up length of
-0.18 um, four sites (1.92 um) above it (n_sites() computes the width from the sizes).
+0.18 um, four sites (1.92 um) above it (n_sites() computes the width from the sizes): four sites, 1.92 x 3.33 um,
+at the chosen sizes (pull-up L 0.25 um).
 
 Circuit (the same as llsc__nand2_1.cdl): two series pull-downs from Y to VGND, MNA (gate A, drain Y) and MNB
 (gate B, source VGND), joined by the internal node N1; two parallel pull-ups MPA (gate A) and MPB (gate B)
@@ -11,11 +12,18 @@ an edit here (the CDL states them literally; tests/test_gates_cdl.py fails when 
   - channel lengths: devices.gates.l_nfet and devices.gates.l_pfet, the lengths the logic gates share;
   - widths: devices.gate_widths.llsc__nand2_1.nfet (both pull-downs the same) and .pfet (both pull-ups the
     same).
-The gates' sizing study (leakage against delay at cell level) chooses these values; until it lands, the spec's
-values are provisional (nfet L 0.18, hvt pfet L 0.30, both W 0.64 at this writing), lengths stretched past the
-minimum, as for the latch, to cut the off-state leakage at the cost of drive. No width is below spec
-devices.w_min_long (0.42 um; below it Magic extracts special_* devices under areaid.sc). A drives the pull-down
-next to Y, B the one next to VGND.
+The chosen sizes: nfets W 0.42 um at L 0.18 um, hvt pfets W 1.0 um at L 0.25 um (the same for all three logic
+gates). They are chosen at cell level by the gates' sizing study ("The logic gates' channel lengths and widths",
+sections "The rule" and "Choice of the nfet L"), on leakage at the hot corner, the library's purpose: lengths
+stretched past the 0.15 um minimum, as for the latch, cut the off-state leakage at the cost of drive. For each
+nfet L the pfet L is the one of least sum over the gates of mean ffhot leakage times worst tt delay, at fixed
+widths (0.25 um at nfet L 0.18 um); each gate's widths are then the least-leaking ones whose worst tt rise and
+fall delays are each at most 1.5 times the nearest kit cell's (spec devices.gate_sizing.delay_ratio); and the
+nfet L is the one of least summed mean ffhot leakage over the three gates. For this cell the study gives
+13.1 pW mean ffhot leakage against 979 pW for sky130_fd_sc_hd__nand2_1, at 1.36 / 1.44 times its worst tt rise /
+fall (within the 1.5); the pfet W 1.0 um is the widest this template draws in one finger (spec
+devices.gate_sizing.w_max_pfet). No width is below spec devices.w_min_long (0.42 um; below it Magic extracts
+special_* devices under areaid.sc). A drives the pull-down next to Y, B the one next to VGND.
 The drawing holds for nfet L 0.15 to 0.18, pfet L 0.15 to 0.35, nfet W 0.42 to 0.84 and pfet W 0.42 to 1.00
 (asserts below name the rule that fails outside it).
 
@@ -35,6 +43,10 @@ Between the rows (li1 only; met1 holds the template's rails and nothing else):
     right to the first li1 track at or right of the contact, crossing met1 track 4: the B pin.
   - sources: the n row's right column down to the VGND rail li1, the p row's outer columns up to the VPWR
     rail li1.
+At the chosen sizes (built by python -m tech.build llsc__nand2_1, 2026-12-18 04:43 UTC, figures read from its
+GDS): p diffusion x 0.305 to 1.615 (y 2.055 to 3.055), n diffusion x 0.34 to 1.58 (y 0.275 to 0.695); the A and
+B gate columns at x 0.695 and 1.225 (pitch 0.53, l_pfet + 0.28); the Y column at x 0.96; the A and B poly
+contacts at x 0.62 and 1.30 (y 1.715); pin access points Y (0.72, 1.295), A (0.24, 1.665), B (1.68, 1.665).
 Drawing helper in this file: _nstack() draws the n row (two gates with a chosen gap between them); the
 template's mos() fixes the gap, and the gates must line up with the p row's.
 """

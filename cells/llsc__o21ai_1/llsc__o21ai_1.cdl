@@ -4,6 +4,11 @@
 * Pull-ups sky130_fd_pr__pfet_01v8_hvt, pull-downs sky130_fd_pr__nfet_01v8; w and l in um, stated literally:
 * they must equal spec/library.yaml devices.gates (l_nfet, l_pfet) and devices.gate_widths.llsc__o21ai_1
 * (nfet, pfet), which tests/test_gates_cdl.py checks. Pin order as the spec's cells.llsc__o21ai_1.pins.
+* Chosen sizes: nfets W 0.42 at L 0.18, hvt pfets W 1.0 at L 0.25, by the gates' sizing study ("The logic gates'
+* channel lengths and widths"): the nfet L of least summed hot-corner (ffhot) leakage over the three gates, each
+* with the pfet L of least leakage times delay; no width point in the one-finger range keeps the worst tt rise and
+* fall within 1.5 times sky130_fd_sc_hd__o21ai_1's, so the fastest point is taken (1.53 / 1.50 times, not reached;
+* mean ffhot leakage 16.3 pW against 942 pW).
 .SUBCKT llsc__o21ai_1 A1 A2 B1 VGND VNB VPB VPWR Y
 XMN1 n1 A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XMN2 n1 A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18

@@ -7,20 +7,27 @@ Circuit (the same as llsc__o21ai_1.cdl):
     VPWR in series, MP3 (gate B1) from VPWR to Y.
 
 Sizes: every nfet W = devices.gate_widths.llsc__o21ai_1.nfet at L = devices.gates.l_nfet, every pfet
-W = devices.gate_widths.llsc__o21ai_1.pfet at L = devices.gates.l_pfet (spec/library.yaml; this source reads
-them, nothing here states them). They are chosen at cell level by the gates' leakage-against-delay study
-(report "Gate sizing"); the values in the spec are provisional until that study lands: the latches'
-stretched lengths (l_nfet 0.18, l_pfet 0.30) and a pfet wider than the nfet (0.84 against 0.64), since the hvt
-pfet conducts less per um and the pull-up's A1-A2 path is a stack of two. At these numbers the pull-up is still
-the slow side: at tt, 0.2 ns and 0.01 pF the Liberty gives A1->Y rise 0.70 ns against fall 0.16 ns (Liberty of
-2026-12-18 03:47 UTC, python -m char.characterise --cell llsc__o21ai_1 --pex --jobs 2).
+W = devices.gate_widths.llsc__o21ai_1.pfet at L = devices.gates.l_pfet (the specification; this source reads
+them, nothing here states them). The chosen sizes: nfets W 0.42 um at L 0.18 um, hvt pfets W 1.0 um at L 0.25 um
+(the lengths shared by the logic gates). They are chosen at cell level by the gates' sizing study ("The logic
+gates' channel lengths and widths", sections "The rule" and "Choice of the nfet L"), on leakage at the hot
+corner, the library's purpose: the nfet L is the one of least summed mean ffhot leakage over the three gates,
+each nfet L with the pfet L of least summed leakage times delay (both stretched past the 0.15 um minimum to cut
+the off-state leakage at the cost of drive), and each gate's widths the least-leaking ones whose worst tt rise
+and fall are each at most 1.5 times the nearest kit cell's, or, where no width point in the one-finger range
+is, the fastest point. For this cell none is: the fastest, nfet W 0.42 um with pfet W 1.0 um (the widest one
+finger of this template holds; the hvt pfet conducts less per um and the pull-up's A1-A2 path is a stack of
+two), is at 1.53 / 1.50 times sky130_fd_sc_hd__o21ai_1's worst tt rise / fall, the ratio not reached (the
+study's section "The choice and the spec"); its mean ffhot leakage is 16.3 pW against the kit cell's 942 pW.
+The pull-up is the slow side: the study's worst tt rise 0.436 ns against fall 0.21 ns at its delay point
+(input slew 0.2 ns, load 10 fF; section "Stage 2", nfet L 0.18 um, pfet L 0.25 um).
 
 Floor plan (origin at the lower-left corner of the cell box; vertical poly gates, L along x, W along y).
 Three gate columns, left to right A1, A2, B1, each one poly line of its own from the n gate to the p gate
 (no poly is shared between inputs); the n gate is l_nfet wide, the p gate l_pfet, in columns lc wide at a
 pitch of lc + 0.28 (a contact between gates); lc is max(l_nfet, l_pfet) or, where the input contacts' poly
-pads and li1 pieces need more room, wider (0.27 for every length up to 0.25). Four contact columns x_l, x_v,
-x_m, x_r around them:
+pads and li1 pieces need more room, wider (0.27 for every length up to 0.25); between the rows the poly is
+max(l_nfet, l_pfet) wide. Four contact columns x_l, x_v, x_m, x_r around them:
 
   n row (y 0.28 up):   [n1 | A1 | VGND | A2 | n1 | B1 | Y ]
   p row (top 3.05):    [Y  | A1 | p1   | A2 | VPWR | B1 | Y ]    (p1 uncontacted)
@@ -41,6 +48,11 @@ to 0.30, six (2.88 um) at 0.35, where the p strip (2 x 0.265 + 3 x 0.35 + 2 x 0.
 each end need 2.41 um. Widths move only the rows' inner edges (n diffusion 0.28 up, p diffusion 3.05 down);
 the asserts in cell() stop the build where the n row would come within diff/tap.9 of the nwell (nfet W above
 0.96) or the p row within licon.9 of the input contacts (pfet W above 1.06). met1: the template's rails only.
+At the chosen sizes (built by python -m tech.build llsc__o21ai_1, 2026-12-18 04:43 UTC, figures read from its
+GDS): five sites, 2.40 x 3.33 um; lc 0.27, pitch 0.55; strips x 0.265 to 2.165 (n y 0.28 to 0.70, p y 2.05 to
+3.05); gate columns A1 x 0.665, A2 1.215, B1 1.765; contact columns x_l 0.39, x_v 0.94, x_m 1.49, x_r 2.04; the
+B1 contact at x 1.70; the Y strap x 1.955 to 2.265; pin access points A1 (0.72, 1.665), A2 (1.20, 1.665),
+B1 (1.68, 1.665), Y (2.16, 1.665).
 Drawing helpers of this file (not in tech.prims): _strip draws one diffusion strip on given gate columns.
 """
 import math

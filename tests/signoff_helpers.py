@@ -373,14 +373,19 @@ def path_with(bin_dir: Path) -> dict:
 
 
 # ---- deliberate-bug patches on our own cell's CDL (tests/cases/lvs_<cell>_*.patch) ----
-# The CDL's sizes are provisional; when they change, the patches no longer apply (the tests then fail
-# loudly in apply_patch). Regenerate them from the current CDL with:
+# When a CDL's sizes change, its patches no longer apply (the tests then fail loudly in apply_patch).
+# Regenerate them from the current CDL with:
 #     .venv/bin/python tests/signoff_helpers.py
 LVS_PATCH_DEVICE = "XN6A"      # an nfet of the output stack of llsc__dlxz_1
 STRONG_LVS_CELL = "llsc__dlxz_4"
 STRONG_LVS_DEVICE = "XN6AA"    # an nfet of the first output finger of llsc__dlxz_4
 # the test that applies the deliberate bugs of each cell's patches
-LVS_BUG_TEST = {OUR_LVS_CELL: "tests/test_damage_lvs_alone.py", STRONG_LVS_CELL: "tests/test_signoff_lvs_llsc.py"}
+# the logic gates: the device whose W and L the copies change (the pull-down next to Y)
+GATE_LVS_DEVICES = {"llsc__nand2_1": "XMNA", "llsc__a22oi_1": "XMNA1", "llsc__o21ai_1": "XMN3"}
+# every cell whose copies only LVS runs on (tests/test_signoff_lvs_llsc.py), with its device
+ALONE_LVS_DEVICES = {STRONG_LVS_CELL: STRONG_LVS_DEVICE, **GATE_LVS_DEVICES}
+LVS_BUG_TEST = {OUR_LVS_CELL: "tests/test_damage_lvs_alone.py",
+                **{c: "tests/test_signoff_lvs_llsc.py" for c in ALONE_LVS_DEVICES}}
 LVS_PATCH_CASES = [            # (suffix, parameter or 'ports', factor, must LVS pass?)
     ("w_plus_1p1", "w", 1.011, False),
     ("w_minus_1p1", "w", 0.989, False),
@@ -401,7 +406,8 @@ def make_lvs_patches(cell: str = OUR_LVS_CELL, device: str = LVS_PATCH_DEVICE) -
     changes the CDL only (the layout source takes its sizes from the spec). The cases past the tolerance and
     the swapped ports are deliberate test bugs (applied by tests/test_damage_lvs_alone.py); the cases inside
     the tolerance are deliberate test changes that must pass (tests/test_signoff_lvs_llsc.py). For the strong
-    latch every case is applied by tests/test_signoff_lvs_llsc.py (LVS alone)."""
+    latch and the logic gates (ALONE_LVS_DEVICES) every case is applied by tests/test_signoff_lvs_llsc.py (LVS
+    alone)."""
     import difflib
     rel = f"cells/{cell}/{cell}.cdl"
     old = (ROOT / rel).read_text()
@@ -436,6 +442,6 @@ def make_lvs_patches(cell: str = OUR_LVS_CELL, device: str = LVS_PATCH_DEVICE) -
 
 
 if __name__ == "__main__":
-    for c, d in ((OUR_LVS_CELL, LVS_PATCH_DEVICE), (STRONG_LVS_CELL, STRONG_LVS_DEVICE)):
+    for c, d in ((OUR_LVS_CELL, LVS_PATCH_DEVICE), *ALONE_LVS_DEVICES.items()):
         for p in make_lvs_patches(c, d):
             print(p)

@@ -33,8 +33,9 @@ Each gate's result on each copy writes one line to build/reports/damage.txt (con
 gates that must pass, conftest.record_damage for LVS). The tests run in that order: the gates that must
 pass on every copy first, then LVS.
 
-The strong latch llsc__dlxz_4 has the five CDL copies too (tests/cases/lvs_dlxz_4_*.patch, device XN6AA): LVS
-must fail on each (test_strong_lvs_fails; the comment above it says why the other gates do not run there).
+The strong latch llsc__dlxz_4 and the logic gates NAND2, AOI22 and OAI21 have the same CDL copies
+(tests/cases/lvs_<cell>_*.patch): LVS alone runs on them, in tests/test_signoff_lvs_llsc.py
+(test_alone_patched_cdl_past_tolerance_fails and test_alone_patched_cdl_within_tolerance_passes).
 
 Needs build/gds/ (both latches, tap and fill; make cells) and $PDK_ROOT. Run time: about 6 minutes on 2 cores
 (per copy: the latch build about 6 s, Magic DRC about 4 s, KLayout DRC about 8 s, XOR and LEF gate about

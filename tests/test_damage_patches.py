@@ -63,12 +63,12 @@ def test_no_orphan_patches():
 
 
 def test_every_patch_applied_by_a_recording_test():
-    from signoff_helpers import LVS_PATCH_CASES, OUR_LVS_CELL, STRONG_LVS_CELL, lvs_patch_name
+    from signoff_helpers import ALONE_LVS_DEVICES, LVS_PATCH_CASES, OUR_LVS_CELL, lvs_patch_name
     mods = {p.name: p.read_text() for p in sorted((ROOT / "tests").glob("test_*.py"))}
     recording = {n: s for n, s in mods.items()
                  if ("apply_patch(" in s or "damaged_copy(" in s or "bad_cell(" in s)
                  and ("record_damage(" in s or "record_pass(" in s)}
-    lvs_names = {lvs_patch_name(cell, c[0]) for c in LVS_PATCH_CASES for cell in (OUR_LVS_CELL, STRONG_LVS_CELL)}
+    lvs_names = {lvs_patch_name(cell, c[0]) for c in LVS_PATCH_CASES for cell in (OUR_LVS_CELL, *ALONE_LVS_DEVICES)}
     patches = sorted(p.name for p in CASES.glob("*.patch"))
     assert patches, "no tests/cases/*.patch"
     bad = []

@@ -5,27 +5,39 @@ writes a 'passed (as it must)' line to build/reports/damage.txt (conftest.record
 the tolerance (W and L times 1.011 and 0.989) and the copy with two ports swapped in the .SUBCKT line, on which
 LVS must fail while the other layout gates pass, are in tests/test_damage_lvs_alone.py.
 
-The strong latch llsc__dlxz_4 (the same core, four output fingers): the product passes; its copies inside the
-tolerance (device XN6AA, the n gate of the first output finger) pass, and its copies just past the tolerance
-and with D and GATE swapped in the .SUBCKT line (tests/cases/lvs_dlxz_4_*.patch) fail LVS, each writing its line
-to build/reports/damage.txt.
+The strong latch llsc__dlxz_4 (the same core, four output fingers) and the logic gates NAND2, AOI22, OAI21
+(signoff_helpers.ALONE_LVS_DEVICES names each cell's device: XN6AA, the n gate of the strong latch's first
+output finger; each gate's pull-down next to Y): the product passes; the copies inside the tolerance pass, and
+the copies just past the tolerance and with the first two ports swapped in the .SUBCKT line
+(tests/cases/lvs_<cell>_*.patch) fail LVS, each writing its line to build/reports/damage.txt.
 
-Needs build/gds/llsc__dlxz_1.gds and build/gds/llsc__dlxz_4.gds (made by the cell build). While it does not exist these tests FAIL
+Needs build/gds/<cell>.gds of each of these cells (made by the cell build). While it does not exist these tests FAIL
 (a missing input is a failure, never a skip).
 The patches are made from the current CDL by `.venv/bin/python tests/signoff_helpers.py`; when the CDL's
 sizes change they stop applying and these tests fail until they are regenerated.
-Run time: about 5 s.
+Run time: about 5 s for the latches; each gate adds about 2 s (8 netgen runs of a few devices).
 """
 import pytest
 
 from conftest import PY, ROOT, apply_patch, make_copy, record_damage, record_pass, run
-from signoff_helpers import (LVS_PATCH_CASES, OUR_LVS_CELL, STRONG_LVS_CELL, failed, gate, lvs_patch_name,
-                             passed)
+from signoff_helpers import (ALONE_LVS_DEVICES, LVS_PATCH_CASES, OUR_LVS_CELL, STRONG_LVS_CELL, failed, gate,
+                             lvs_patch_name, passed)
 
 CELL = OUR_LVS_CELL
 GDS = f"gds/{CELL}.gds"
 MUST_PASS = [(s, p, f) for s, p, f, ok in LVS_PATCH_CASES if ok]
 MUST_FAIL = [(s, p, f) for s, p, f, ok in LVS_PATCH_CASES if not ok]
+# the cells whose CDL copies run through LVS alone here: (cell, device, case) for each
+ALONE_PASS = [(c, d, *m) for c, d in ALONE_LVS_DEVICES.items() for m in MUST_PASS]
+ALONE_FAIL = [(c, d, *m) for c, d in ALONE_LVS_DEVICES.items() for m in MUST_FAIL]
+
+
+def first_two_ports(cell: str) -> str:
+    import re
+    t = (ROOT / "cells" / cell / f"{cell}.cdl").read_text()
+    m = re.search(rf"^\.SUBCKT {cell} (\S+) (\S+) ", t, re.MULTILINE | re.IGNORECASE)
+    assert m, f"no .SUBCKT {cell} line"
+    return f"{m.group(1)} and {m.group(2)}"
 
 
 def copy_with_gds(dest, cell=CELL):
@@ -35,36 +47,37 @@ def copy_with_gds(dest, cell=CELL):
     return make_copy(dest, with_build=(gds,))
 
 
-@pytest.mark.parametrize("cell", [CELL, STRONG_LVS_CELL])
+@pytest.mark.parametrize("cell", [CELL, *ALONE_LVS_DEVICES])
 def test_pass_unmodified(tmp_path, cell):
     repo = copy_with_gds(tmp_path / "repo", cell)
     rc, out = gate("lvs", ["--cell", cell], repo)
     assert passed(rc, out), out
 
 
-@pytest.mark.parametrize("suffix,param,factor", MUST_PASS, ids=[c[0] for c in MUST_PASS])
-def test_strong_patched_cdl_within_tolerance_passes(tmp_path, suffix, param, factor):
-    repo = copy_with_gds(tmp_path / "repo", STRONG_LVS_CELL)
-    patch = lvs_patch_name(STRONG_LVS_CELL, suffix)
+@pytest.mark.parametrize("cell,device,suffix,param,factor", ALONE_PASS, ids=[f"{c[0]}-{c[2]}" for c in ALONE_PASS])
+def test_alone_patched_cdl_within_tolerance_passes(tmp_path, cell, device, suffix, param, factor):
+    repo = copy_with_gds(tmp_path / "repo", cell)
+    patch = lvs_patch_name(cell, suffix)
     apply_patch(repo, patch)
-    rc, out = gate("lvs", ["--cell", STRONG_LVS_CELL], repo)
+    rc, out = gate("lvs", ["--cell", cell], repo)
     ok = passed(rc, out)
     verdict = [l for l in out.splitlines() if l.startswith(("PASS", "FAIL"))]
-    record_pass(f"{patch.removesuffix('.patch')}: CDL XN6AA {param.upper()} x{factor}", "signoff.lvs", ok,
+    record_pass(f"{patch.removesuffix('.patch')}: CDL {device} {param.upper()} x{factor}", "signoff.lvs", ok,
                 (verdict or ["no verdict line"])[-1][:160])
     assert ok, out
 
 
-@pytest.mark.parametrize("suffix,param,factor", MUST_FAIL, ids=[c[0] for c in MUST_FAIL])
-def test_strong_patched_cdl_past_tolerance_fails(tmp_path, suffix, param, factor):
-    repo = copy_with_gds(tmp_path / "repo", STRONG_LVS_CELL)
-    patch = lvs_patch_name(STRONG_LVS_CELL, suffix)
+@pytest.mark.parametrize("cell,device,suffix,param,factor", ALONE_FAIL, ids=[f"{c[0]}-{c[2]}" for c in ALONE_FAIL])
+def test_alone_patched_cdl_past_tolerance_fails(tmp_path, cell, device, suffix, param, factor):
+    repo = copy_with_gds(tmp_path / "repo", cell)
+    patch = lvs_patch_name(cell, suffix)
     apply_patch(repo, patch)
-    rc, out = gate("lvs", ["--cell", STRONG_LVS_CELL], repo)
+    rc, out = gate("lvs", ["--cell", cell], repo)
     why = ("are not the spec's pin list",) if param == "ports" else ("property errors",)
     caught = failed(rc, out, *why)
     verdict = [l for l in out.splitlines() if l.startswith(("PASS", "FAIL"))]
-    what = "D and GATE swapped in the .SUBCKT line" if param == "ports" else f"XN6AA {param.upper()} x{factor}"
+    what = (f"{first_two_ports(cell)} swapped in the .SUBCKT line" if param == "ports"
+            else f"{device} {param.upper()} x{factor}")
     record_damage(f"{patch.removesuffix('.patch')}: CDL {what}", "signoff.lvs", caught,
                   (verdict or ["no verdict line"])[-1][:160])
     assert caught, out

@@ -27,7 +27,7 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 from signoff.common import GateError, load_spec, main_exit, pdk_file, require_tool, run_dir, run_tool, verdict
-from signoff.pairs import pairs_layout, parse_pairs, violations_text
+from signoff.pairs import pairs_from_args, violations_text
 from signoff.place import add_common_args, build_layouts, check_abutments, check_mode, run_label
 
 GROUPS = ("feol", "beol", "offgrid")
@@ -120,9 +120,7 @@ def main(argv=None):
     check_mode(ap, a)
 
     def pairs():
-        spec = load_spec(a.spec)
-        folder = run_dir("klayout_drc", run_label(a))
-        gds, top, found, summary = pairs_layout(parse_pairs(a.pairs), a.tap, folder, a.gds_dir, a.lib_gds, spec)
+        folder, gds, top, found, summary = pairs_from_args("klayout_drc", a)
         items: list = []
         n, per, cells, dt = run_klayout_drc(gds, top, folder, "pairs", a.threads, a.timeout, items)
         if n:

@@ -24,7 +24,7 @@ from pathlib import Path
 
 from signoff.common import (GateError, load_spec, magicrc, main_exit, require_tool, run_dir,
                             run_tool, tcl_quote, verdict)
-from signoff.pairs import pairs_layout, parse_pairs, violations_text
+from signoff.pairs import pairs_from_args, violations_text
 from signoff.place import add_common_args, build_layouts, check_abutments, check_mode, run_label
 
 END = "END_OF_MAGIC_DRC_LISTING"
@@ -141,9 +141,7 @@ def main(argv=None):
     check_mode(ap, a)
 
     def pairs():
-        spec = load_spec(a.spec)
-        folder = run_dir("magic_drc", run_label(a))
-        gds, top, found, summary = pairs_layout(parse_pairs(a.pairs), a.tap, folder, a.gds_dir, a.lib_gds, spec)
+        folder, gds, top, found, summary = pairs_from_args("magic_drc", a)
         boxes: list = []
         n, per, dt = run_magic_drc(gds, top, folder, "pairs", a.timeout, boxes)
         if n:

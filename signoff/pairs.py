@@ -37,8 +37,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from signoff.common import GateError
-from signoff.place import CellSources, Placer, outline
+from signoff.common import GateError, load_spec, run_dir
+from signoff.place import CellSources, Placer, outline, run_label
 
 TOP = "llsc_pairs"
 ROW_MAX_UM = 120.0          # longest row of the array (the rows are stacked: the array stays near square)
@@ -426,6 +426,15 @@ def pairs_layout(cells: list[str], tap: str, folder: Path, gds_dir: Path, lib_gd
     impossible = check_meetings(cells, tap, found, widths, p.width(tap), p.tap_pitch)
     check_list_file(folder / "pairs_segments.txt", found)
     return gds, top, found, pairs_summary(cells, pl, impossible)
+
+
+def pairs_from_args(gate: str, a) -> tuple[Path, Path, str, Found, str]:
+    """The pairs array a DRC gate's arguments ask for (--pairs, --tap, --gds-dir, --lib-gds, --spec), built and
+    checked by pairs_layout in the gate's run folder. Returns (folder, gds, top, what was read, summary text)."""
+    spec = load_spec(a.spec)
+    folder = run_dir(gate, run_label(a))
+    gds, top, found, summary = pairs_layout(parse_pairs(a.pairs), a.tap, folder, a.gds_dir, a.lib_gds, spec)
+    return folder, gds, top, found, summary
 
 
 SHOWN_SEGMENTS = 8           # segments named in a verdict line; the run folder's list holds them all

@@ -360,39 +360,44 @@ def run_delay(sp, corner, includes, probes, folder, slew, ramp, t_max_ns=None, o
     """Delays and transitions of the delay probes in one ngspice run. t_max_ns and options: the step limit
     and the transient options (the datasheet uses no limit and TRAN_OPTIONS; --step-check compares them with
     a run under a step limit)."""
-    vdd = corner["vdd"]
     after = T_AFTER_LONG_NS if max(p.info["load_pf"] for p in probes) > 0.05 else T_AFTER_NS
-    d = bench.deck(sp, corner, includes, probes, T_EDGE_NS + after, t_max_ns, options=options,
-                   title="datasheet delays")
-    date = now()
-    raw, log, dt = spice.run(folder, d)
-    res = []
-    for p in probes:
+
+    def state_set(raw, p, vdd):
         i = p.info
         lvl = measure.level(raw, p, "Z", T_EDGE_NS - 0.01)
         if abs(lvl - vdd * i["z0"]) > 0.1 * vdd:
             raise DatasheetError(f"{folder.name}/{p.name}: Z at {lvl:.3f} V before the edge, expected "
                                  f"{vdd * i['z0']:.2f} V (the state was not set up)")
+        return "Z"
+
+    return delays_run(sp, corner, includes, probes, folder, ramp, T_EDGE_NS, T_EDGE_NS + after, t_max_ns, options,
+                      "datasheet delays", state_set)
+
+
+def delays_run(sp, corner, includes, probes, folder, ramp, t_edge, t_end, t_max_ns, options, title, check):
+    """One ngspice run of delay probes whose input edge is at t_edge ns, simulated to t_end ns: for each probe
+    check(raw, probe, vdd) checks the output's levels (raising DatasheetError) and names the output net, then its
+    delay and transition are measured. Returns the rows and the run's date, seconds and folder."""
+    vdd = corner["vdd"]
+    d = bench.deck(sp, corner, includes, probes, t_end, t_max_ns, options=options, title=title)
+    date = now()
+    raw, log, dt = spice.run(folder, d)
+    cs = sp["characterisation"]
+    res = []
+    for p in probes:
+        i = p.info
+        out = check(raw, p, vdd)
         rising = i["z1"] == 1
-        dly = measure.delay(raw, p, T_EDGE_NS, ramp, i["in_rising"], "Z", rising, vdd,
-                            sp["characterisation"]["delay_threshold"])
-        lo, hi = sp["characterisation"]["slew_thresholds"]
-        tr = measure.transition(raw, p, T_EDGE_NS, "Z", rising, vdd, lo, hi)
+        dly = measure.delay(raw, p, t_edge, ramp, i["in_rising"], out, rising, vdd, cs["delay_threshold"])
+        lo, hi = cs["slew_thresholds"]
+        tr = measure.transition(raw, p, t_edge, out, rising, vdd, lo, hi)
         res.append({**i, "probe": p.name, "z_edge": "rise" if rising else "fall", "delay_ns": dly,
                     "transition_ns": tr})
     return res, {"date": date, "seconds": round(dt, 1), "folder": rel(folder)}
 
 
 def run_leak(sp, corner, includes, probes, folder):
-    vdd = corner["vdd"]
-    g = sp["characterisation"]["gmin_leakage"]
-    d = bench.deck(sp, corner, includes, probes, HOLD_NS, HOLD_STEP_NS,
-                   options=f"method=gear gmin={g:g} abstol=1e-16 reltol=1e-4 vntol=1e-9",
-                   title="datasheet leakage")
-    date = now()
-    raw, log, dt = spice.run(folder, d)
-    res = []
-    for p in probes:
+    def held(raw, p, vdd):
         i = p.info
         if i["mode"] == "TE=1":
             want = z_level(i["design"], i["stored"])
@@ -400,8 +405,25 @@ def run_leak(sp, corner, includes, probes, folder):
             if abs(lvl - vdd * want) > 0.1 * vdd:
                 raise DatasheetError(f"{folder.name}/{p.name}: Z at {lvl:.3f} V, expected {vdd * want:.2f} V "
                                      f"(stored bit not held)")
+
+    return leakages_run(sp, corner, includes, probes, folder, "datasheet leakage", held)
+
+
+def leakages_run(sp, corner, includes, probes, folder, title, check):
+    """One ngspice run of leakage probes held for HOLD_NS: for each probe check(raw, probe, vdd) checks the
+    outputs' levels (raising DatasheetError), then the settled supply current and its power are measured.
+    Returns the rows and the run's date, seconds and folder."""
+    vdd = corner["vdd"]
+    g = sp["characterisation"]["gmin_leakage"]
+    d = bench.deck(sp, corner, includes, probes, HOLD_NS, HOLD_STEP_NS,
+                   options=f"method=gear gmin={g:g} abstol=1e-16 reltol=1e-4 vntol=1e-9", title=title)
+    date = now()
+    raw, log, dt = spice.run(folder, d)
+    res = []
+    for p in probes:
+        check(raw, p, vdd)
         cur = measure.settled_leakage(raw, p, HOLD_NS)
-        res.append({**i, "probe": p.name, "current_a": cur, "power_w": cur * vdd})
+        res.append({**p.info, "probe": p.name, "current_a": cur, "power_w": cur * vdd})
     return res, {"date": date, "seconds": round(dt, 1), "folder": rel(folder)}
 
 
@@ -831,51 +853,33 @@ def gate_leak_probes(sp: dict, cell: str, design: str, subckt: str, ports: list[
 def run_gate_delay(sp, corner, includes, probes, folder, ramp, t_max_ns=None, options=TRAN_OPTIONS):
     """Delays and transitions of a combinational cell's delay probes in one ngspice run; the output must sit at
     the function's level before the edge and reach the other level after it."""
-    vdd = corner["vdd"]
     t_end = GATE_T_EDGE_NS + GATE_T_AFTER_NS
-    d = bench.deck(sp, corner, includes, probes, t_end, t_max_ns, options=options, title="datasheet gate delays")
-    date = now()
-    raw, log, dt = spice.run(folder, d)
-    cs = sp["characterisation"]
-    lo, hi = cs["slew_thresholds"]
-    res = []
-    for p in probes:
+
+    def levels(raw, p, vdd):
         i = p.info
         for when, want in ((GATE_T_EDGE_NS - 0.01, i["z0"]), (t_end, i["z1"])):
             lvl = measure.level(raw, p, i["out"], when)
             if abs(lvl - vdd * want) > 0.1 * vdd:
                 raise DatasheetError(f"{folder.name}/{p.name}: {i['out']} at {lvl:.3f} V at {when:g} ns, expected "
                                      f"{vdd * want:.2f} V ({i['design']} cell {p.cell}, arc {i['arc']})")
-        rising = i["z1"] == 1
-        dly = measure.delay(raw, p, GATE_T_EDGE_NS, ramp, i["in_rising"], i["out"], rising, vdd,
-                            cs["delay_threshold"])
-        tr = measure.transition(raw, p, GATE_T_EDGE_NS, i["out"], rising, vdd, lo, hi)
-        res.append({**i, "probe": p.name, "z_edge": "rise" if rising else "fall", "delay_ns": dly,
-                    "transition_ns": tr})
-    return res, {"date": date, "seconds": round(dt, 1), "folder": rel(folder)}
+        return i["out"]
+
+    return delays_run(sp, corner, includes, probes, folder, ramp, GATE_T_EDGE_NS, t_end, t_max_ns, options,
+                      "datasheet gate delays", levels)
 
 
 def run_gate_leak(sp, corner, includes, probes, folder):
     """Leakage power of every input state of a combinational cell (both designs) in one ngspice run; every
     output must hold the function's level at the end of the hold."""
-    vdd = corner["vdd"]
-    g = sp["characterisation"]["gmin_leakage"]
-    d = bench.deck(sp, corner, includes, probes, HOLD_NS, HOLD_STEP_NS,
-                   options=f"method=gear gmin={g:g} abstol=1e-16 reltol=1e-4 vntol=1e-9",
-                   title="datasheet gate leakage")
-    date = now()
-    raw, log, dt = spice.run(folder, d)
-    res = []
-    for p in probes:
+    def held(raw, p, vdd):
         i = p.info
         for o, want in i["outs"].items():
             lvl = measure.level(raw, p, o, HOLD_NS)
             if abs(lvl - vdd * want) > 0.1 * vdd:
                 raise DatasheetError(f"{folder.name}/{p.name}: {o} at {lvl:.3f} V with {i['state']}, expected "
                                      f"{vdd * want:.2f} V ({i['design']} cell {p.cell})")
-        cur = measure.settled_leakage(raw, p, HOLD_NS)
-        res.append({**i, "probe": p.name, "current_a": cur, "power_w": cur * vdd})
-    return res, {"date": date, "seconds": round(dt, 1), "folder": rel(folder)}
+
+    return leakages_run(sp, corner, includes, probes, folder, "datasheet gate leakage", held)
 
 
 def prepare_gate(a, command, sp: dict, cell: str, net: Path) -> dict:

@@ -201,6 +201,18 @@ class Dmg:
     kind: str = "bug"   # "bug" (a damage a gate must catch) or "change" (the just-inside twin of a damage)
 
 
+def _pins_exchanged_dmg(cell: str, src: str, anchor: str, computes: str, what: str) -> Dmg:
+    """The damage of tests/test_damage_gates.py that exchanges the input pins A1 and B1 of the gate cell (its
+    layout source src, the pin line anchor); computes: the function the damaged layout computes."""
+    name = f"dmg_{cell.split('__')[1].rsplit('_', 1)[0]}_a1_b1_exchanged.patch"
+    return Dmg(name, src, "tests/test_damage_gates.py",
+               f"the layout of {cell} has its input pins A1 and B1 exchanged (the pin shape and label on A1's poly "
+               f"contact named B1 and the other way round), so the layout computes {computes}. LVS "
+               "(signoff.lvs) must fail, and so must the functional simulation (char.functional) of the pex netlist "
+               "extracted from the damaged layout.",
+               lambda t: _replace_once(t, anchor, _pins_exchanged(anchor, name), what))
+
+
 def _replace_once(text: str, old: str, new: str, what: str) -> str:
     n = text.count(old)
     if n != 1:
@@ -365,20 +377,8 @@ DAMAGES += [
 
 # the logic gates' copies (tests/test_damage_gates.py)
 DAMAGES += [
-    Dmg("dmg_a22oi_a1_b1_exchanged.patch", A22OI_SRC, "tests/test_damage_gates.py",
-        "the layout of llsc__a22oi_1 has its input pins A1 and B1 exchanged (the pin shape and label on A1's poly "
-        "contact named B1 and the other way round), so the layout computes Y = !((B1 & A2) | (A1 & B2)). LVS "
-        "(signoff.lvs) must fail, and so must the functional simulation (char.functional) of the pex netlist "
-        "extracted from the damaged layout.",
-        lambda t: _replace_once(t, A22OI_PIN, _pins_exchanged(A22OI_PIN, "dmg_a22oi_a1_b1_exchanged.patch"),
-                                "the AOI22's input pins")),
-    Dmg("dmg_o21ai_a1_b1_exchanged.patch", O21AI_SRC, "tests/test_damage_gates.py",
-        "the layout of llsc__o21ai_1 has its input pins A1 and B1 exchanged (the pin shape and label on A1's poly "
-        "contact named B1 and the other way round), so the layout computes Y = !((B1 | A2) & A1). LVS "
-        "(signoff.lvs) must fail, and so must the functional simulation (char.functional) of the pex netlist "
-        "extracted from the damaged layout.",
-        lambda t: _replace_once(t, O21AI_PIN, _pins_exchanged(O21AI_PIN, "dmg_o21ai_a1_b1_exchanged.patch"),
-                                "the OAI21's input pins")),
+    _pins_exchanged_dmg(A22OI, A22OI_SRC, A22OI_PIN, "Y = !((B1 & A2) | (A1 & B2))", "the AOI22's input pins"),
+    _pins_exchanged_dmg(O21AI, O21AI_SRC, O21AI_PIN, "Y = !((B1 | A2) & A1)", "the OAI21's input pins"),
     Dmg("dmg_a22oi_series_cut.patch", A22OI_SRC, "tests/test_damage_gates.py",
         "the series node na between the two nfets of the AOI22's A1-A2 pull-down (plain diffusion between the "
         f"A2 and A1 gates) is cut: the n diffusion strip is drawn in two pieces {SERIES_SLOT_UM} um apart there, "

@@ -17,7 +17,7 @@ from pathlib import Path
 import klayout.db as db
 import yaml
 
-from conftest import PY, ROOT, make_copy, run
+from conftest import PY, ROOT, apply_patch, make_copy, run
 from damage_helpers import LATCH, damaged_copy
 
 if str(ROOT) not in sys.path:          # the tests import signoff.* parsers directly
@@ -192,6 +192,42 @@ def past_edge_named_right(named: list[str]) -> bool:
             and any(" unflipped " in ln and hit + ":" in ln for ln in named)
             and any(" flipped " in ln and hit + ":" in ln for ln in named)
             and not any(clean + ":" in ln for ln in named))
+
+
+def pairs_past_edge_run(tmp_path_factory, module: str) -> tuple[int, str, list[str]]:
+    """The DRC gate signoff.<module> --pairs on PAIRS3 with the past-edge tie cell (past_edge_copy), after checking
+    that the weak latch's li1 lies within li.3 + PAST_EDGE_UM of its left side and not of its right side.
+    Returns the gate's rc, its output and the segments it named (none when it passed)."""
+    latch = ROOT / "build" / "gds" / "llsc__dlxz_1.gds"
+    assert li1_distance_from_side(latch, "llsc__dlxz_1", "L", *PAST_EDGE_Y) < 0.17 + PAST_EDGE_UM
+    assert li1_distance_from_side(latch, "llsc__dlxz_1", "R", *PAST_EDGE_Y) >= 0.17 + PAST_EDGE_UM
+    repo = past_edge_copy(tmp_path_factory, "dmg_pairs_conb_past_edge.patch")
+    rc, out = gate(module, pairs_args(PAIRS3, "--run-name", "past_edge"), repo)
+    return rc, out, pairs_named(repo, module, "past_edge") if rc else []
+
+
+def pairs_bad_latch_run(cells: DrcCells, module: str, prepo: Path, tmp_path, tmp_path_factory) -> tuple[str, int, str]:
+    """The DRC gate signoff.<module> --pairs (run 'cut', in prepo) on the damaged latch of cells.bad_cell with the
+    buffer (and the tap) copied beside it. Returns the damaged latch's name, the gate's rc and its output."""
+    name, gdir = cells.bad_cell(tmp_path, tmp_path_factory)
+    for n in ("llsc__buf_2", "llsc__tap_1"):
+        (gdir / f"{n}.gds").write_bytes((ROOT / "build" / "gds" / f"{n}.gds").read_bytes())
+    rc, out = gate(module, pairs_args([name, "llsc__buf_2"], "--gds-dir", str(gdir), "--run-name", "cut"), prepo)
+    return name, rc, out
+
+
+def pairs_missing_gds_fails(module: str, prepo: Path) -> tuple[bool, str]:
+    """Whether signoff.<module> --pairs fails on a cell with no GDS (the nand2 is not in prepo), and its output."""
+    rc, out = gate(module, pairs_args(["llsc__dlxz_1", "llsc__nand2_1"]), prepo)
+    return failed(rc, out, "cell llsc__nand2_1: no GDS found", "llsc__nand2_1.gds missing"), out
+
+
+def pairs_missing_meeting_run(tmp_path: Path, module: str, patch: str) -> tuple[int, str]:
+    """signoff.<module> --pairs on PAIRS3 in a repository copy with the placer damaged by tests/cases/<patch>."""
+    names = PAIRS3 + [PAIRS_TAP]
+    repo = make_copy(tmp_path / "repo", with_build=tuple(f"gds/{n}.gds" for n in names))
+    apply_patch(repo, patch)
+    return gate(module, pairs_args(PAIRS3), repo)
 
 
 def drc_args(case: dict, lib_gds: list[Path] = (), gds_dir: Path | None = None, array: str | None = None,

@@ -18,12 +18,12 @@ import xml.etree.ElementTree as ET
 
 import pytest
 
-from conftest import ROOT, apply_patch, make_copy, record_damage
+from conftest import record_damage
 from damage_helpers import gate_verdict
-from signoff_helpers import (HS_DRC_CASE, OUR_DRC_CASE, PAIRS3, PAIRS_CELLS, PAIRS_TAP,  # noqa: F401
-                             PAST_EDGE_UM, PAST_EDGE_Y, DrcCells, drc_args, failed, fake_tool, gate, hs_lib,
-                             li1_distance_from_side, pairs_args, pairs_named, pairs_repo, passed,
-                             past_edge_copy, past_edge_named_right, path_with)
+from signoff_helpers import (HS_DRC_CASE, OUR_DRC_CASE, PAIRS3, PAIRS_CELLS, DrcCells, drc_args,  # noqa: F401
+                             failed, fake_tool, gate, hs_lib, pairs_args, pairs_bad_latch_run,
+                             pairs_missing_gds_fails, pairs_missing_meeting_run, pairs_named,
+                             pairs_past_edge_run, pairs_repo, passed, past_edge_named_right, path_with)
 
 CASE = OUR_DRC_CASE         # development stand-in: HS_DRC_CASE
 LIB = []                    # development stand-in: [hs_lib()]
@@ -156,12 +156,7 @@ def test_pairs_shape_past_edge(tmp_path_factory):
     """The tie cell's LO li1 drawn 0.04 um past its right edge: the deck sees it where two placements interact
     (items in the top cell); the gate names only segments that hold the tie cell, and not the one where its right
     side meets the weak latch's right side (which passes)."""
-    latch = ROOT / "build" / "gds" / "llsc__dlxz_1.gds"
-    assert li1_distance_from_side(latch, "llsc__dlxz_1", "L", *PAST_EDGE_Y) < 0.17 + PAST_EDGE_UM
-    assert li1_distance_from_side(latch, "llsc__dlxz_1", "R", *PAST_EDGE_Y) >= 0.17 + PAST_EDGE_UM
-    repo = past_edge_copy(tmp_path_factory, "dmg_pairs_conb_past_edge.patch")
-    rc, out = gate("klayout_drc", pairs_args(PAIRS3, "--run-name", "past_edge"), repo)
-    named = pairs_named(repo, "klayout_drc", "past_edge") if rc else []
+    rc, out, named = pairs_past_edge_run(tmp_path_factory, "klayout_drc")
     caught = failed(rc, out, "li.3", "by segment") and "inside cell" not in out and past_edge_named_right(named)
     record_damage("dmg_pairs_conb_past_edge: li1 past the tie cell's edge", "signoff.klayout_drc --pairs", caught,
                   gate_verdict(out))
@@ -172,11 +167,7 @@ def test_pairs_bad_latch_inside(prepo, tmp_path, tmp_path_factory):
     """The damaged latch of dmg_spacing_cut.patch (a violation inside the cell) in the pairs array with the buffer:
     the deck reports it inside that cell (and, in deep mode, where the hierarchy puts it in the top cell); every
     segment named holds the damaged latch."""
-    name, gdir = CELLS.bad_cell(tmp_path, tmp_path_factory)
-    for n in ("llsc__buf_2", "llsc__tap_1"):
-        (gdir / f"{n}.gds").write_bytes((ROOT / "build" / "gds" / f"{n}.gds").read_bytes())
-    rc, out = gate("klayout_drc", pairs_args([name, "llsc__buf_2"], "--gds-dir", str(gdir), "--run-name", "cut"),
-                   prepo)
+    name, rc, out = pairs_bad_latch_run(CELLS, "klayout_drc", prepo, tmp_path, tmp_path_factory)
     named = pairs_named(prepo, "klayout_drc", "cut") if rc and "by segment" in out else []
     caught = (failed(rc, out, "li.3", f"inside cell {name} (every placement): li.3")
               and all(name in ln.split(": ", 2)[1] for ln in named))
@@ -186,16 +177,13 @@ def test_pairs_bad_latch_inside(prepo, tmp_path, tmp_path_factory):
 
 
 def test_pairs_missing_gds(prepo):
-    rc, out = gate("klayout_drc", pairs_args(["llsc__dlxz_1", "llsc__nand2_1"]), prepo)
-    assert failed(rc, out, "cell llsc__nand2_1: no GDS found", "llsc__nand2_1.gds missing"), out
+    caught, out = pairs_missing_gds_fails("klayout_drc", prepo)
+    assert caught, out
 
 
 def test_pairs_missing_meeting(tmp_path):
     """A placer that leaves one meeting out (tests/cases/dmg_pairs_missing_ll.patch) fails the gate before the deck."""
-    names = PAIRS3 + [PAIRS_TAP]
-    repo = make_copy(tmp_path / "repo", with_build=tuple(f"gds/{n}.gds" for n in names))
-    apply_patch(repo, "dmg_pairs_missing_ll.patch")
-    rc, out = gate("klayout_drc", pairs_args(PAIRS3), repo)
+    rc, out = pairs_missing_meeting_run(tmp_path, "klayout_drc", "dmg_pairs_missing_ll.patch")
     caught = failed(rc, out, "lacks 2 required meeting(s): llsc__buf_2.L|llsc__dlxz_1.L (unflipped row); "
                              "llsc__buf_2.L|llsc__dlxz_1.L (flipped row)")
     record_damage("dmg_pairs_missing_ll: one meeting left out", "signoff.klayout_drc --pairs", caught,

@@ -15,12 +15,12 @@ shared with the other damage tests of the session).
 """
 import pytest
 
-from conftest import ROOT, apply_patch, make_copy, record_damage
+from conftest import record_damage
 from damage_helpers import gate_verdict
-from signoff_helpers import (HS_DRC_CASE, OUR_DRC_CASE, PAIRS3, PAIRS_CELLS, PAIRS_TAP,  # noqa: F401
-                             PAST_EDGE_UM, PAST_EDGE_Y, DrcCells, drc_args, failed, fake_tool, gate, hs_lib,
-                             li1_distance_from_side, pairs_args, pairs_named, pairs_repo, passed,
-                             past_edge_copy, past_edge_named_right, path_with)
+from signoff_helpers import (HS_DRC_CASE, OUR_DRC_CASE, PAIRS3, PAIRS_CELLS, DrcCells, drc_args,  # noqa: F401
+                             failed, fake_tool, gate, hs_lib, pairs_args, pairs_bad_latch_run,
+                             pairs_missing_gds_fails, pairs_missing_meeting_run, pairs_named,
+                             pairs_past_edge_run, pairs_repo, passed, past_edge_named_right, path_with)
 
 CASE = OUR_DRC_CASE         # development stand-in: HS_DRC_CASE
 LIB = []                    # development stand-in: [hs_lib()]
@@ -87,15 +87,22 @@ def test_fail_without_taps(repo):
     assert "nwell.4" in out and "LU." in out
 
 
-def test_fail_listing_without_end_marker(repo, tmp_path):
-    """A Magic that writes part of the listing and stops (exit 0) must fail the gate."""
-    script = r'''
+# A fake Magic (fake_tool) reads the listing path and the top cell from the Tcl script the gate hands it
+MAGIC_LISTING_HEAD = r'''
 import re, sys
 tcl = open(sys.argv[-1]).read()
 path = re.search(r"open \{([^}]*)\} w", tcl).group(1)
 top = re.search(r"load (\S+)", tcl).group(1)
+'''
+# ... and writes a listing that stops before its end marker
+NO_END_MARKER = MAGIC_LISTING_HEAD + r'''
 open(path, "w").write(f"MAGIC_DRC_LISTING top={top}\nSTYLE drc(full)\n")
 '''
+
+
+def test_fail_listing_without_end_marker(repo, tmp_path):
+    """A Magic that writes part of the listing and stops (exit 0) must fail the gate."""
+    script = NO_END_MARKER
     b = tmp_path / "bin"
     fake_tool(b, "magic", script)
     rc, out = gate("magic_drc", drc_args(CASE, LIB), repo, env=path_with(b))
@@ -139,12 +146,7 @@ def test_pairs_pass_on_our_cells(prepo):
 def test_pairs_shape_past_edge(tmp_path_factory):
     """The tie cell's LO li1 drawn 0.04 um past its right edge: the gate fails, naming only segments that hold the
     tie cell, and not the one where its right side meets the weak latch's right side (which passes)."""
-    latch = ROOT / "build" / "gds" / "llsc__dlxz_1.gds"
-    assert li1_distance_from_side(latch, "llsc__dlxz_1", "L", *PAST_EDGE_Y) < 0.17 + PAST_EDGE_UM
-    assert li1_distance_from_side(latch, "llsc__dlxz_1", "R", *PAST_EDGE_Y) >= 0.17 + PAST_EDGE_UM
-    repo = past_edge_copy(tmp_path_factory, "dmg_pairs_conb_past_edge.patch")
-    rc, out = gate("magic_drc", pairs_args(PAIRS3, "--run-name", "past_edge"), repo)
-    named = pairs_named(repo, "magic_drc", "past_edge") if rc else []
+    rc, out, named = pairs_past_edge_run(tmp_path_factory, "magic_drc")
     caught = failed(rc, out, "(li.3)", "by segment") and past_edge_named_right(named)
     record_damage("dmg_pairs_conb_past_edge: li1 past the tie cell's edge", "signoff.magic_drc --pairs", caught,
                   gate_verdict(out))
@@ -154,10 +156,7 @@ def test_pairs_shape_past_edge(tmp_path_factory):
 def test_pairs_bad_latch_inside(prepo, tmp_path, tmp_path_factory):
     """The damaged latch of dmg_spacing_cut.patch (a violation inside the cell) in the pairs array with the buffer:
     every segment that holds it is named, no other."""
-    name, gdir = CELLS.bad_cell(tmp_path, tmp_path_factory)
-    for n in ("llsc__buf_2", "llsc__tap_1"):
-        (gdir / f"{n}.gds").write_bytes((ROOT / "build" / "gds" / f"{n}.gds").read_bytes())
-    rc, out = gate("magic_drc", pairs_args([name, "llsc__buf_2"], "--gds-dir", str(gdir), "--run-name", "cut"), prepo)
+    name, rc, out = pairs_bad_latch_run(CELLS, "magic_drc", prepo, tmp_path, tmp_path_factory)
     named = pairs_named(prepo, "magic_drc", "cut") if rc else []
     segs = [ln for ln in (prepo / "build" / "signoff" / "magic_drc" / "cut" / "pairs_segments.txt").read_text()
             .splitlines() if ln.startswith("row ") and name in ln]
@@ -169,16 +168,13 @@ def test_pairs_bad_latch_inside(prepo, tmp_path, tmp_path_factory):
 
 
 def test_pairs_missing_gds(prepo):
-    rc, out = gate("magic_drc", pairs_args(["llsc__dlxz_1", "llsc__nand2_1"]), prepo)
-    assert failed(rc, out, "cell llsc__nand2_1: no GDS found", "llsc__nand2_1.gds missing"), out
+    caught, out = pairs_missing_gds_fails("magic_drc", prepo)
+    assert caught, out
 
 
 def test_pairs_missing_meeting(tmp_path):
     """A placer that leaves one meeting out (tests/cases/dmg_pairs_missing_rr.patch) fails the gate before Magic."""
-    names = PAIRS3 + [PAIRS_TAP]
-    repo = make_copy(tmp_path / "repo", with_build=tuple(f"gds/{n}.gds" for n in names))
-    apply_patch(repo, "dmg_pairs_missing_rr.patch")
-    rc, out = gate("magic_drc", pairs_args(PAIRS3), repo)
+    rc, out = pairs_missing_meeting_run(tmp_path, "magic_drc", "dmg_pairs_missing_rr.patch")
     caught = failed(rc, out, "lacks 2 required meeting(s): llsc__buf_2.R|llsc__dlxz_1.R (unflipped row); "
                              "llsc__buf_2.R|llsc__dlxz_1.R (flipped row)")
     record_damage("dmg_pairs_missing_rr: one meeting left out", "signoff.magic_drc --pairs", caught, gate_verdict(out))
@@ -186,13 +182,7 @@ def test_pairs_missing_meeting(tmp_path):
 
 
 def test_pairs_listing_without_end_marker(prepo, tmp_path):
-    script = r'''
-import re, sys
-tcl = open(sys.argv[-1]).read()
-path = re.search(r"open \{([^}]*)\} w", tcl).group(1)
-top = re.search(r"load (\S+)", tcl).group(1)
-open(path, "w").write(f"MAGIC_DRC_LISTING top={top}\nSTYLE drc(full)\n")
-'''
+    script = NO_END_MARKER
     b = tmp_path / "bin"
     fake_tool(b, "magic", script)
     rc, out = gate("magic_drc", pairs_args(PAIRS3), prepo, env=path_with(b))
@@ -200,11 +190,7 @@ open(path, "w").write(f"MAGIC_DRC_LISTING top={top}\nSTYLE drc(full)\n")
 
 
 def test_pairs_garbled_box(prepo, tmp_path):
-    script = r'''
-import re, sys
-tcl = open(sys.argv[-1]).read()
-path = re.search(r"open \{([^}]*)\} w", tcl).group(1)
-top = re.search(r"load (\S+)", tcl).group(1)
+    script = MAGIC_LISTING_HEAD + r'''
 open(path, "w").write(f"MAGIC_DRC_LISTING top={top}\nSTYLE drc(full)\nBOX\t1.0 2.0 x 3.0\tsome rule\n"
                       "END_OF_MAGIC_DRC_LISTING rules=1 boxes=1\n")
 '''

@@ -6,7 +6,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__dlxz_1 at tt
 
-1137 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (sha256 20581004664609c7); 1001 ngspice runs, 678 s of ngspice time in all.
+1137 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (sha256 ddcd5d038c29d225); 1001 ngspice runs, 462 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -45,7 +45,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__dlxz_1 at ss
 
-1140 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (sha256 20581004664609c7); 947 ngspice runs, 677 s of ngspice time in all.
+1140 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (sha256 ddcd5d038c29d225); 947 ngspice runs, 497 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -84,7 +84,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__dlxz_4 at tt
 
-1134 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_4.spice (sha256 df006da5c4409a82); 947 ngspice runs, 1218 s of ngspice time in all.
+1134 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_4.spice (sha256 c5ea2ba0f3c23e79); 947 ngspice runs, 692 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -123,7 +123,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__dlxz_4 at ss
 
-1139 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_4.spice (sha256 df006da5c4409a82); 947 ngspice runs, 1338 s of ngspice time in all.
+1139 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_4.spice (sha256 c5ea2ba0f3c23e79); 947 ngspice runs, 781 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -162,7 +162,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__buf_2 at tt
 
-336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (sha256 76c2f188cae6b52d); 114 ngspice runs, 30 s of ngspice time in all.
+336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (sha256 fc8604614f6d58ba); 114 ngspice runs, 24 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -175,7 +175,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__buf_2 at ss
 
-336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (sha256 76c2f188cae6b52d); 114 ngspice runs, 31 s of ngspice time in all.
+336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (sha256 fc8604614f6d58ba); 114 ngspice runs, 21 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -186,6 +186,156 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 | X from A internal_power rise_power | 56 | 56 | 0.09 at point (1, 3.5): table 0.0091096, bench 0.0091506 |
 | X from A internal_power fall_power | 56 | 56 | 0.03 at point (0, 2.5): table 0.013323, bench 0.013345 |
 
+## llsc__nand2_1 at tt
+
+672 of 672 midpoints of 12 tables within their band. Netlist llsc__nand2_1.spice (sha256 64e3113184ec11b7); 229 ngspice runs, 37 s of ngspice time in all.
+
+| table | midpoints | within band | worst |
+|---|---|---|---|
+| Y from A combinational cell_rise | 56 | 56 | 0.41 at point (3.5, 0.5): table 0.35583, bench 0.3633 |
+| Y from A combinational rise_transition | 56 | 56 | 0.54 at point (3.5, 2.5): table 0.32036, bench 0.31195 |
+| Y from A combinational cell_fall | 56 | 56 | 0.67 at point (3.5, 0.5): table 0.1975, bench 0.20431 |
+| Y from A combinational fall_transition | 56 | 56 | 0.45 at point (3.5, 3.5): table 0.4846, bench 0.47395 |
+| Y from B combinational cell_rise | 56 | 56 | 0.36 at point (3.5, 0.5): table 0.37838, bench 0.3853 |
+| Y from B combinational rise_transition | 56 | 56 | 0.50 at point (3.5, 2.5): table 0.32776, bench 0.31974 |
+| Y from B combinational cell_fall | 56 | 56 | 0.48 at point (3.5, 0.5): table 0.1881, bench 0.19277 |
+| Y from B combinational fall_transition | 56 | 56 | 0.31 at point (3.5, 0.5): table 0.14105, bench 0.14329 |
+| Y from A internal_power rise_power | 56 | 56 | 0.17 at point (0.5, 4): table 0.0098824, bench 0.009993 |
+| Y from A internal_power fall_power | 56 | 56 | 0.17 at point (3.5, 2): table -0.0017093, bench -0.0017435 |
+| Y from B internal_power rise_power | 56 | 56 | 0.20 at point (0.5, 4): table 0.011601, bench 0.011728 |
+| Y from B internal_power fall_power | 56 | 56 | 0.14 at point (3.5, 2): table -0.0016453, bench -0.0016729 |
+
+## llsc__nand2_1 at ss
+
+672 of 672 midpoints of 12 tables within their band. Netlist llsc__nand2_1.spice (sha256 64e3113184ec11b7); 229 ngspice runs, 35 s of ngspice time in all.
+
+| table | midpoints | within band | worst |
+|---|---|---|---|
+| Y from A combinational cell_rise | 56 | 56 | 0.10 at point (3.5, 0): table 0.49859, bench 0.50112 |
+| Y from A combinational rise_transition | 56 | 56 | 0.57 at point (3.5, 0.5): table 0.19353, bench 0.18813 |
+| Y from A combinational cell_fall | 56 | 56 | 0.44 at point (3.5, 0.5): table 0.31365, bench 0.32073 |
+| Y from A combinational fall_transition | 56 | 56 | 0.48 at point (3.5, 2.5): table 0.3369, bench 0.32902 |
+| Y from B combinational cell_rise | 56 | 56 | 0.02 at point (4, 0.5): table 0.69, bench 0.69054 |
+| Y from B combinational rise_transition | 56 | 56 | 0.49 at point (3.5, 0.5): table 0.20428, bench 0.19938 |
+| Y from B combinational cell_fall | 56 | 56 | 0.24 at point (3.5, 0.5): table 0.30927, bench 0.31305 |
+| Y from B combinational fall_transition | 56 | 56 | 0.29 at point (3.5, 2.5): table 0.32444, bench 0.31974 |
+| Y from A internal_power rise_power | 56 | 56 | 0.17 at point (3, 3.5): table 0.0071001, bench 0.0071669 |
+| Y from A internal_power fall_power | 56 | 56 | 0.08 at point (3.5, 0): table -0.0009914, bench -0.0010073 |
+| Y from B internal_power rise_power | 56 | 56 | 0.17 at point (2, 3.5): table 0.0085182, bench 0.0085904 |
+| Y from B internal_power fall_power | 56 | 56 | 0.07 at point (3.5, 0): table -0.00090424, bench -0.00091839 |
+
+## llsc__a22oi_1 at tt
+
+1344 of 1344 midpoints of 24 tables within their band. Netlist llsc__a22oi_1.spice (sha256 a6725e24c380f1cc); 482 ngspice runs, 72 s of ngspice time in all.
+
+| table | midpoints | within band | worst |
+|---|---|---|---|
+| Y from A1 combinational cell_rise | 56 | 56 | 0.58 at point (0.5, 0): table 0.20305, bench 0.19731 |
+| Y from A1 combinational rise_transition | 56 | 56 | 0.49 at point (4, 0.5): table 0.21671, bench 0.22211 |
+| Y from A1 combinational cell_fall | 56 | 56 | 0.44 at point (3.5, 0.5): table 0.29485, bench 0.30154 |
+| Y from A1 combinational fall_transition | 56 | 56 | 0.43 at point (1.5, 0): table 0.09563, bench 0.093613 |
+| Y from A2 combinational cell_rise | 56 | 56 | 0.51 at point (0.5, 0): table 0.22607, bench 0.22044 |
+| Y from A2 combinational rise_transition | 56 | 56 | 0.32 at point (4, 0.5): table 0.23198, bench 0.2357 |
+| Y from A2 combinational cell_fall | 56 | 56 | 0.28 at point (3.5, 0.5): table 0.27057, bench 0.27445 |
+| Y from A2 combinational fall_transition | 56 | 56 | 0.23 at point (2.5, 1): table 0.14613, bench 0.14444 |
+| Y from B1 combinational cell_rise | 56 | 56 | 0.40 at point (3.5, 0.5): table 0.40204, bench 0.41016 |
+| Y from B1 combinational rise_transition | 56 | 56 | 0.49 at point (2.5, 0.5): table 0.16516, bench 0.16118 |
+| Y from B1 combinational cell_fall | 56 | 56 | 0.65 at point (3.5, 0.5): table 0.20152, bench 0.20827 |
+| Y from B1 combinational fall_transition | 56 | 56 | 0.46 at point (1.5, 0.5): table 0.088793, bench 0.08678 |
+| Y from B2 combinational cell_rise | 56 | 56 | 0.33 at point (3.5, 0.5): table 0.43397, bench 0.44124 |
+| Y from B2 combinational rise_transition | 56 | 56 | 0.43 at point (3.5, 1.5): table 0.31193, bench 0.30533 |
+| Y from B2 combinational cell_fall | 56 | 56 | 0.47 at point (3.5, 0.5): table 0.19215, bench 0.19676 |
+| Y from B2 combinational fall_transition | 56 | 56 | 0.30 at point (3.5, 0.5): table 0.14201, bench 0.14418 |
+| Y from A1 internal_power rise_power | 56 | 56 | 0.37 at point (1.5, 0): table 0.017407, bench 0.017093 |
+| Y from A1 internal_power fall_power | 56 | 56 | 0.26 at point (3, 1.5): table 0.002366, bench 0.0024189 |
+| Y from A2 internal_power rise_power | 56 | 56 | 0.30 at point (1.5, 0): table 0.019659, bench 0.019367 |
+| Y from A2 internal_power fall_power | 56 | 56 | 0.28 at point (4, 1.5): table 0.0021514, bench 0.0022067 |
+| Y from B1 internal_power rise_power | 56 | 56 | 0.29 at point (3, 3.5): table 0.010053, bench 0.010202 |
+| Y from B1 internal_power fall_power | 56 | 56 | 0.21 at point (3.5, 1): table -0.0019445, bench -0.0019861 |
+| Y from B2 internal_power rise_power | 56 | 56 | 0.26 at point (1.5, 4): table 0.012282, bench 0.012452 |
+| Y from B2 internal_power fall_power | 56 | 56 | 0.17 at point (3.5, 1): table -0.0019479, bench -0.001982 |
+
+## llsc__a22oi_1 at ss
+
+1344 of 1344 midpoints of 24 tables within their band. Netlist llsc__a22oi_1.spice (sha256 a6725e24c380f1cc); 482 ngspice runs, 76 s of ngspice time in all.
+
+| table | midpoints | within band | worst |
+|---|---|---|---|
+| Y from A1 combinational cell_rise | 56 | 56 | 0.67 at point (0.5, 0): table 0.36769, bench 0.3557 |
+| Y from A1 combinational rise_transition | 56 | 56 | 0.01 at point (1.5, 1): table 0.39716, bench 0.39706 |
+| Y from A1 combinational cell_fall | 56 | 56 | 0.34 at point (3.5, 0.5): table 0.38415, bench 0.39086 |
+| Y from A1 combinational fall_transition | 56 | 56 | 0.55 at point (2.5, 0): table 0.10665, bench 0.10382 |
+| Y from A2 combinational cell_rise | 56 | 56 | 0.59 at point (0.5, 0): table 0.41176, bench 0.39992 |
+| Y from A2 combinational rise_transition | 56 | 56 | 0.01 at point (1, 0.5): table 0.34774, bench 0.34795 |
+| Y from A2 combinational cell_fall | 56 | 56 | 0.17 at point (3.5, 0.5): table 0.3715, bench 0.37468 |
+| Y from A2 combinational fall_transition | 56 | 56 | 0.28 at point (2.5, 0): table 0.10342, bench 0.102 |
+| Y from B1 combinational cell_rise | 56 | 56 | 0.03 at point (1.5, 0): table 0.28983, bench 0.28933 |
+| Y from B1 combinational rise_transition | 56 | 56 | 0.40 at point (3.5, 0): table 0.22305, bench 0.21864 |
+| Y from B1 combinational cell_fall | 56 | 56 | 0.43 at point (3.5, 0.5): table 0.31795, bench 0.32496 |
+| Y from B1 combinational fall_transition | 56 | 56 | 0.49 at point (3.5, 2.5): table 0.33837, bench 0.33021 |
+| Y from B2 combinational cell_rise | 56 | 56 | 0.02 at point (1.5, 0): table 0.33296, bench 0.33264 |
+| Y from B2 combinational rise_transition | 56 | 56 | 0.34 at point (3.5, 0): table 0.24912, bench 0.24494 |
+| Y from B2 combinational cell_fall | 56 | 56 | 0.24 at point (3.5, 0.5): table 0.31401, bench 0.31784 |
+| Y from B2 combinational fall_transition | 56 | 56 | 0.27 at point (3.5, 2.5): table 0.32616, bench 0.32175 |
+| Y from A1 internal_power rise_power | 56 | 56 | 0.40 at point (2.5, 0): table 0.011644, bench 0.011418 |
+| Y from A1 internal_power fall_power | 56 | 56 | 0.27 at point (4, 2.5): table 0.0016263, bench 0.0016793 |
+| Y from A2 internal_power rise_power | 56 | 56 | 0.32 at point (2.5, 0): table 0.01325, bench 0.013039 |
+| Y from A2 internal_power fall_power | 56 | 56 | 0.26 at point (4, 2.5): table 0.0016191, bench 0.0016708 |
+| Y from B1 internal_power rise_power | 56 | 56 | 0.23 at point (3, 3.5): table 0.0076214, bench 0.0077116 |
+| Y from B1 internal_power fall_power | 56 | 56 | 0.09 at point (3.5, 0): table -0.0010796, bench -0.0010978 |
+| Y from B2 internal_power rise_power | 56 | 56 | 0.17 at point (4, 3.5): table 0.0089765, bench 0.0090527 |
+| Y from B2 internal_power fall_power | 56 | 56 | 0.08 at point (3.5, 0): table -0.0010303, bench -0.0010465 |
+
+## llsc__o21ai_1 at tt
+
+1008 of 1008 midpoints of 18 tables within their band. Netlist llsc__o21ai_1.spice (sha256 91d82bb0429f6333); 349 ngspice runs, 52 s of ngspice time in all.
+
+| table | midpoints | within band | worst |
+|---|---|---|---|
+| Y from A1 combinational cell_rise | 56 | 56 | 0.20 at point (3.5, 0): table 0.46346, bench 0.46823 |
+| Y from A1 combinational rise_transition | 56 | 56 | 0.40 at point (3.5, 0.5): table 0.294, bench 0.2882 |
+| Y from A1 combinational cell_fall | 56 | 56 | 0.28 at point (3.5, 0.5): table 0.21469, bench 0.21774 |
+| Y from A1 combinational fall_transition | 56 | 56 | 0.34 at point (3.5, 0): table 0.1273, bench 0.12947 |
+| Y from A2 combinational cell_rise | 56 | 56 | 0.14 at point (0.5, 0): table 0.25886, bench 0.2571 |
+| Y from A2 combinational rise_transition | 56 | 56 | 0.19 at point (2.5, 0): table 0.21096, bench 0.20894 |
+| Y from A2 combinational cell_fall | 56 | 56 | 0.24 at point (3.5, 0.5): table 0.24855, bench 0.25158 |
+| Y from A2 combinational fall_transition | 56 | 56 | 0.24 at point (3.5, 0): table 0.13343, bench 0.13506 |
+| Y from B1 combinational cell_rise | 56 | 56 | 0.37 at point (3.5, 0.5): table 0.37703, bench 0.38411 |
+| Y from B1 combinational rise_transition | 56 | 56 | 0.59 at point (3.5, 2.5): table 0.37585, bench 0.36515 |
+| Y from B1 combinational cell_fall | 56 | 56 | 0.48 at point (3.5, 0.5): table 0.25901, bench 0.26544 |
+| Y from B1 combinational fall_transition | 56 | 56 | 0.43 at point (1.5, 0): table 0.08749, bench 0.08566 |
+| Y from A1 internal_power rise_power | 56 | 56 | 0.20 at point (1.5, 4): table 0.013465, bench 0.013601 |
+| Y from A1 internal_power fall_power | 56 | 56 | 0.19 at point (3.5, 1): table 8.385e-06, bench -2.8744e-05 |
+| Y from A2 internal_power rise_power | 56 | 56 | 0.08 at point (1.5, 4): table 0.016609, bench 0.016679 |
+| Y from A2 internal_power fall_power | 56 | 56 | 0.14 at point (4, 1.5): table 0.0015549, bench 0.0015822 |
+| Y from B1 internal_power rise_power | 56 | 56 | 0.15 at point (2.5, 0): table 0.012835, bench 0.012742 |
+| Y from B1 internal_power fall_power | 56 | 56 | 0.15 at point (2, 1.5): table 0.0020029, bench 0.0020328 |
+
+## llsc__o21ai_1 at ss
+
+1008 of 1008 midpoints of 18 tables within their band. Netlist llsc__o21ai_1.spice (sha256 91d82bb0429f6333); 349 ngspice runs, 52 s of ngspice time in all.
+
+| table | midpoints | within band | worst |
+|---|---|---|---|
+| Y from A1 combinational cell_rise | 56 | 56 | 0.02 at point (1.5, 0): table 0.47335, bench 0.47291 |
+| Y from A1 combinational rise_transition | 56 | 56 | 0.02 at point (1.5, 4): table 3.0686, bench 3.0658 |
+| Y from A1 combinational cell_fall | 56 | 56 | 0.22 at point (0.5, 0): table 0.13289, bench 0.13144 |
+| Y from A1 combinational fall_transition | 56 | 56 | 0.25 at point (3.5, 2.5): table 0.34824, bench 0.34398 |
+| Y from A2 combinational cell_rise | 56 | 56 | 0.16 at point (0.5, 0): table 0.48593, bench 0.48202 |
+| Y from A2 combinational rise_transition | 56 | 56 | 0.02 at point (0.5, 4): table 3.0688, bench 3.0658 |
+| Y from A2 combinational cell_fall | 56 | 56 | 0.21 at point (0.5, 0): table 0.14597, bench 0.14446 |
+| Y from A2 combinational fall_transition | 56 | 56 | 0.24 at point (3.5, 2.5): table 0.33987, bench 0.33577 |
+| Y from B1 combinational cell_rise | 56 | 56 | 0.02 at point (1.5, 0): table 0.24168, bench 0.24138 |
+| Y from B1 combinational rise_transition | 56 | 56 | 0.48 at point (3.5, 0.5): table 0.23011, bench 0.22472 |
+| Y from B1 combinational cell_fall | 56 | 56 | 0.36 at point (3.5, 0.5): table 0.36254, bench 0.36919 |
+| Y from B1 combinational fall_transition | 56 | 56 | 0.47 at point (2.5, 0.5): table 0.13339, bench 0.1303 |
+| Y from A1 internal_power rise_power | 56 | 56 | 0.16 at point (3.5, 4): table 0.0098171, bench 0.0098979 |
+| Y from A1 internal_power fall_power | 56 | 56 | 0.08 at point (3.5, 0): table 0.00055083, bench 0.00053505 |
+| Y from A2 internal_power rise_power | 56 | 56 | 0.06 at point (0.5, 4): table 0.011694, bench 0.011727 |
+| Y from A2 internal_power fall_power | 56 | 56 | 0.12 at point (4, 2.5): table 0.0016404, bench 0.0016638 |
+| Y from B1 internal_power rise_power | 56 | 56 | 0.13 at point (2.5, 0): table 0.0091061, bench 0.0090477 |
+| Y from B1 internal_power fall_power | 56 | 56 | 0.14 at point (4, 2.5): table 0.0016517, bench 0.0016795 |
+
 ## Liberty files studied (sha256)
 
 - `cells/llsc__dlxz_1/llsc__dlxz_1__tt.lib` a4cf11870920fe19eb955bf70399f252e27e9cd233d2cc19c4496eefeda47ad5
@@ -194,6 +344,12 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 - `cells/llsc__dlxz_4/llsc__dlxz_4__ss.lib` ffbe5bcc6dd36e443d9e7cc6cc1d34de3fefde511fa88a8dee07acd9614d9738
 - `cells/llsc__buf_2/llsc__buf_2__tt.lib` 9098771d4241ecc5e01661d216283793f704acd2456892d42d3a3ea845a3113a
 - `cells/llsc__buf_2/llsc__buf_2__ss.lib` 13bbf8468ab2daedde7281dc4dca77070fc440f7c2fe6959305d03d6be6ee4a2
+- `cells/llsc__nand2_1/llsc__nand2_1__tt.lib` 1ef2dce567a2fcc8d3c3c3704510a648eb5edbc0f0f8226cf31ae0d5a7ef51aa
+- `cells/llsc__nand2_1/llsc__nand2_1__ss.lib` 852aabe79a65e85f67faea1678ac3811587dbb27b2f46238459c5636b171e81c
+- `cells/llsc__a22oi_1/llsc__a22oi_1__tt.lib` c0f0bad1719f1df15ec28b73870a00d2d5568292ae21869f87bfe45061cac2ac
+- `cells/llsc__a22oi_1/llsc__a22oi_1__ss.lib` 42ad40fe098c52c71cafcd3a95e546b3c41a0dc3b7f0a270070005fd5764d10f
+- `cells/llsc__o21ai_1/llsc__o21ai_1__tt.lib` 367afcb6b76eb78c00bfc275d6c5595ef01bbfaba4f08321e8433232f7401d32
+- `cells/llsc__o21ai_1/llsc__o21ai_1__ss.lib` ba9e563ef5300137b98041f257b2fa0a431e88baab53c9332d6bb7e89737bf8c
 
 ## Midpoints outside their band
 

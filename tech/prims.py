@@ -25,12 +25,17 @@ Functions:
                                           li1 pad 0.17 x 0.33 ("v") or 0.33 x 0.17 ("h")
   diff_contacts(c, x, y0, y1, li=True)    a column of licons centred on x over diffusion y0..y1,
                                           with an li1 strip over them; returns the li1 box
+  fet(kind, w, l)                         the device rules asserted for every drawn transistor; the model
   mos(c, kind, x, y, w, l, sd="cc", ...)  a transistor row (one diffusion strip, n gates); see its doc
   pin(c, name, layer, x0, y0, x1, y1, ...) pin shape on <layer>_pin + label on <layer>_label
+  snap(v), snap_up(v), snap_down(v)       the 5 nm grid point nearest to / at or above / at or below v
   finish(c)                               merges npc shapes closer than npc.2 (0.27 um)
+Strips on given gate positions, partial contact columns, li1 to a rail, poly bridges and the fewest-sites
+search for the logic gates are in tech.stack.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -168,7 +173,7 @@ def diff_contacts(c, x: float, y0: float, y1: float, li: bool = True) -> tuple |
     least li.6 long. Returns the li1 box (or None)."""
     w = y1 - y0
     assert w >= R.LICON_W + 2 * R.DIFF_ENC_LICON_DIR - 1e-9, f"diffusion {w} too narrow for a contact"
-    ys = [_snap(y0 + o) for o in _licon_column(w)]
+    ys = [snap(y0 + o) for o in _licon_column(w)]
     for yc in ys:
         licon(c, x, yc)
     if not li:
@@ -178,18 +183,24 @@ def diff_contacts(c, x: float, y0: float, y1: float, li: bool = True) -> tuple |
     hi = ys[-1] + h + R.LI_ENC_LICON_DIR
     min_len = R.LI_AREA / R.LI_W
     if hi - lo < min_len:
-        extra = _snap_up((min_len - (hi - lo)) / 2)
+        extra = snap_up((min_len - (hi - lo)) / 2)
         lo, hi = lo - extra, hi + extra
-    return rect(c, "li1", x - h, _snap(lo), x + h, _snap(hi))
+    return rect(c, "li1", x - h, snap(lo), x + h, snap(hi))
 
 
-def _snap(v: float) -> float:
+def snap(v: float) -> float:
+    """Nearest point of the 5 nm grid."""
     return round(round(v / 0.005) * 0.005, 3)
 
 
-def _snap_up(v: float) -> float:
-    import math
+def snap_up(v: float) -> float:
+    """The 5 nm grid point at or above v."""
     return round(math.ceil(round(v / 0.005, 6)) * 0.005, 3)
+
+
+def snap_down(v: float) -> float:
+    """The 5 nm grid point at or below v."""
+    return round(math.floor(round(v / 0.005, 6)) * 0.005, 3)
 
 
 # gaps (gate edge to gate edge, or gate edge to diffusion end) along the diffusion strip
@@ -211,6 +222,7 @@ class Mos:
     gate_x: list = field(default_factory=list)     # centre x of each gate
     sd_x: list = field(default_factory=list)       # centre x of each source/drain region (n+1 of them)
     sd_li: list = field(default_factory=list)      # li1 box over each contacted region, None where plain
+    contacts: dict = field(default_factory=dict)   # tech.stack.strip: contact x -> li1 box (licon box if no li1)
 
     @property
     def x0(self) -> float:
@@ -219,6 +231,23 @@ class Mos:
     @property
     def x1(self) -> float:
         return self.diff[2]
+
+
+def fet(kind: str, w: float, l: float) -> tuple:
+    """The device rules every drawn transistor meets, asserted: l >= spec devices.l_min; w >= 0.36
+    (diff/tap.2 in the standard-cell area); a device longer than 0.18 um is at least spec devices.w_min_long
+    (0.42) wide. kind "nfet"/"n" or "pfet"/"p"; returns (kind, model) with kind "nfet" or "pfet" and model
+    the kit device name from the spec."""
+    spec = load_spec()["devices"]
+    kinds = {"nfet": spec["nfet"], "pfet": spec["pfet"], "n": spec["nfet"], "p": spec["pfet"]}
+    assert kind in kinds, f"kind {kind!r} not nfet/pfet"
+    kind = "nfet" if kind in ("n", "nfet") else "pfet"
+    assert l >= spec["l_min"] - 1e-9, f"L {l} < spec devices.l_min {spec['l_min']}"
+    assert w >= R.FET_W_SC - 1e-9, f"W {w} < {R.FET_W_SC.rule} {float(R.FET_W_SC)}"
+    if l > 0.18 + 1e-9:
+        assert w >= spec["w_min_long"] - 1e-9, \
+            f"W {w} < spec devices.w_min_long {spec['w_min_long']} for L {l} > 0.18"
+    return kind, kinds[kind]
 
 
 def mos(c, kind: str, x: float, y: float, w: float, l: float, sd: str = "cc",
@@ -234,25 +263,16 @@ def mos(c, kind: str, x: float, y: float, w: float, l: float, sd: str = "cc",
         licon.5a) and a plain one 0.25 (poly.7). Gate pitch is therefore l + 0.28 with a contact between the
         gates and l + 0.21 without.
     poly_ext_bot / poly_ext_top: poly past the diffusion below / above (default and minimum poly.8 = 0.13).
-    Rules asserted: l >= spec devices.l_min; w >= 0.36 (diff/tap.2 in the standard-cell area); a device
-    longer than 0.18 um is at least spec devices.w_min_long (0.42) wide.
+    Rules asserted: those of fet() (spec devices.l_min, diff/tap.2, spec devices.w_min_long).
     """
-    spec = load_spec()["devices"]
-    kinds = {"nfet": spec["nfet"], "pfet": spec["pfet"], "n": spec["nfet"], "p": spec["pfet"]}
-    assert kind in kinds, f"kind {kind!r} not nfet/pfet"
-    kind = "nfet" if kind in ("n", "nfet") else "pfet"
     assert len(sd) >= 2 and set(sd) <= {"c", "n"}, f"sd {sd!r}: letters c/n, at least two"
-    assert l >= spec["l_min"] - 1e-9, f"L {l} < spec devices.l_min {spec['l_min']}"
-    assert w >= R.FET_W_SC - 1e-9, f"W {w} < {R.FET_W_SC.rule} {float(R.FET_W_SC)}"
-    if l > 0.18 + 1e-9:
-        assert w >= spec["w_min_long"] - 1e-9, \
-            f"W {w} < spec devices.w_min_long {spec['w_min_long']} for L {l} > 0.18"
+    kind, model = fet(kind, w, l)
     pb = R.POLY_EXT_GATE if poly_ext_bot is None else poly_ext_bot
     pt = R.POLY_EXT_GATE if poly_ext_top is None else poly_ext_top
     assert pb >= R.POLY_EXT_GATE - 1e-9 and pt >= R.POLY_EXT_GATE - 1e-9, f"poly extension < {R.POLY_EXT_GATE.rule}"
 
     n = len(sd) - 1
-    m = Mos(kind=kind, model=kinds[kind], w=w, l=l, diff=(0, 0, 0, 0))
+    m = Mos(kind=kind, model=model, w=w, l=l, diff=(0, 0, 0, 0))
     # region lengths along x
     regions = []
     for i, s in enumerate(sd):
@@ -272,19 +292,19 @@ def mos(c, kind: str, x: float, y: float, w: float, l: float, sd: str = "cc",
                 lx = r0 + R.LICON_GATE_S + R.LICON_W / 2
             else:
                 lx = (r0 + r1) / 2
-            lx = _snap(lx)
+            lx = snap(lx)
             m.sd_x.append(lx)
             m.sd_li.append(diff_contacts(c, lx, y, y + w, li=li))
         else:
-            m.sd_x.append(_snap((r0 + r1) / 2))
+            m.sd_x.append(snap((r0 + r1) / 2))
             m.sd_li.append(None)
         cx = r1
         if i < n:
             g = rect(c, "poly", cx, y - pb, cx + l, y + w + pt)
             m.gates.append(g)
-            m.gate_x.append(_snap(cx + l / 2))
+            m.gate_x.append(snap(cx + l / 2))
             cx = cx + l
-    m.diff = rect(c, "diff", x, y, _snap(cx), y + w)
+    m.diff = rect(c, "diff", x, y, snap(cx), y + w)
     return m
 
 
@@ -300,7 +320,7 @@ def pin(c, name: str, layer: str, x0: float, y0: float, x1: float, y1: float,
     if draw:
         assert layer != "pwell", "pwell has no drawing layer"
         rect(c, layer, x0, y0, x1, y1)
-    tx, ty = text_xy if text_xy is not None else (_snap((box[0] + box[2]) / 2), _snap((box[1] + box[3]) / 2))
+    tx, ty = text_xy if text_xy is not None else (snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2))
     label(c, ll, name, tx, ty)
     if port and layer in ("li1", "met1", "met2") and name not in [p.name for p in c.ports]:
         c.add_port(name=name, center=(tx, ty), width=round(min(box[2] - box[0], box[3] - box[1]), 3),

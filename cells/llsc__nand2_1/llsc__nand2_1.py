@@ -47,14 +47,16 @@ At the chosen sizes (built by python -m tech.build llsc__nand2_1, 2026-12-18 04:
 GDS): p diffusion x 0.305 to 1.615 (y 2.055 to 3.055), n diffusion x 0.34 to 1.58 (y 0.275 to 0.695); the A and
 B gate columns at x 0.695 and 1.225 (pitch 0.53, l_pfet + 0.28); the Y column at x 0.96; the A and B poly
 contacts at x 0.62 and 1.30 (y 1.715); pin access points Y (0.72, 1.295), A (0.24, 1.665), B (1.68, 1.665).
-Drawing helper in this file: _nstack() draws the n row (two gates with a chosen gap between them); the
-template's mos() fixes the gap, and the gates must line up with the p row's.
+Drawing helpers: the p row is tech.prims.mos(); the n row is tech.stack.strip() on the p row's gate centres
+(mos() fixes the gap, and the gates must line up with the p row's), its contact columns from
+tech.stack.sd_columns(); the supplies tech.stack.li_to_rail(), the input bridges tech.stack.poly_bridge(), the
+width tech.stack.fewest_sites() and the li.3 check tech.stack.check_li_spacing(). This file holds only the
+floor plan, the columns and the pins.
 """
-import math
-
 import tech  # noqa: F401
 from tech import prims as P
 from tech import rules as R
+from tech import stack as S
 from tech.layers import PIN_LAYERS
 from tech.spec import load as load_spec
 from tech.template import geometry, li1_track_x, llsc_cell, met1_track_y, new_cell
@@ -84,20 +86,16 @@ def sizes() -> dict:
                        f"missing: {e}") from None
 
 
-def _s(v: float) -> float:
-    return round(round(v / 0.005) * 0.005, 3)
-
-
 def _plan(n: int, s: dict) -> dict:
     """x positions for an n-site cell; ok False when a rule or a pin track does not fit."""
     site = geometry()["site_w"]
     W = round(n * site, 3)
-    ym = _s(W / 2)                                         # Y column (p row's middle contact)
+    ym = S.snap(W / 2)                                         # Y column (p row's middle contact)
     pitch = s["lp"] + P.GAP_CONTACTED                      # gate pitch of the p row
-    ga, gb = _s(ym - pitch / 2), _s(ym + pitch / 2)
+    ga, gb = S.snap(ym - pitch / 2), S.snap(ym + pitch / 2)
     p_len = 2 * P.END_CONTACTED + 2 * s["lp"] + P.GAP_CONTACTED
     n_len = 2 * P.END_CONTACTED + pitch + s["ln"]
-    xa, xb = _s(ym - 2 * R.LI_W), _s(ym + 2 * R.LI_W)       # poly contacts: pad li1 li.3 from the Y column
+    xa, xb = S.snap(ym - 2 * R.LI_W), S.snap(ym + 2 * R.LI_W)       # poly contacts: pad li1 li.3 from the Y column
     tb = None
     k = 0
     while li1_track_x(k) + EDGE_LI + R.LI_W / 2 <= W + 1e-9:
@@ -117,52 +115,10 @@ def _plan(n: int, s: dict) -> dict:
 def n_sites(s: dict | None = None) -> int:
     """The fewest sites that hold both rows, the poly contacts' npc and the pin tracks for the sizes s."""
     s = s or sizes()
-    for n in range(3, 9):
-        if _plan(n, s)["ok"]:
-            return n
-    raise ValueError(f"{NAME}: no width up to 8 sites fits the sizes {s}")
-
-
-def _nstack(c, gx: list, y: float, w: float, l: float) -> P.Mos:
-    """n row of series nfets with gates centred on gx (any gap >= poly.2 between them), contact columns at
-    both ends only (inner regions plain). The same rules as tech.prims.mos are asserted."""
-    d = load_spec()["devices"]
-    assert l >= d["l_min"] - 1e-9, f"L {l} < spec devices.l_min {d['l_min']}"
-    assert w >= R.FET_W_SC - 1e-9, f"W {w} < {R.FET_W_SC.rule} {float(R.FET_W_SC)}"
-    if l > 0.18 + 1e-9:
-        assert w >= d["w_min_long"] - 1e-9, f"W {w} < spec devices.w_min_long for L {l} > 0.18"
-    edges = [(_s(g - l / 2), _s(g - l / 2) + l) for g in gx]
-    edges = [(a, round(b, 3)) for a, b in edges]
-    for (_, b0), (a1, _) in zip(edges[:-1], edges[1:]):
-        assert a1 - b0 >= P.GAP_PLAIN - 1e-9, f"gap {a1 - b0:.3f} between n gates < {R.POLY_S.rule}"
-    x0 = round(edges[0][0] - P.END_CONTACTED, 3)
-    x1 = round(edges[-1][1] + P.END_CONTACTED, 3)
-    m = P.Mos(kind="nfet", model=d["nfet"], w=w, l=l, diff=(0, 0, 0, 0))
-    xl = _s(edges[0][0] - R.LICON_GATE_S - R.LICON_W / 2)
-    xr = _s(edges[-1][1] + R.LICON_GATE_S + R.LICON_W / 2)
-    m.sd_x = [xl] + [_s((b0 + a1) / 2) for (_, b0), (a1, _) in zip(edges[:-1], edges[1:])] + [xr]
-    m.sd_li = [P.diff_contacts(c, xl, y, round(y + w, 3))] + [None] * (len(gx) - 1) + \
-              [P.diff_contacts(c, xr, y, round(y + w, 3))]
-    for a, b in edges:
-        m.gates.append(P.rect(c, "poly", a, y - R.POLY_EXT_GATE, b, round(y + w + R.POLY_EXT_GATE, 3)))
-        m.gate_x.append(_s((a + b) / 2))
-    m.diff = P.rect(c, "diff", x0, y, x1, round(y + w, 3))
-    return m
-
-
-def _li_to_rail(c, box, H, top):
-    x0, y0, x1, y1 = box
-    if top:
-        P.rect(c, "li1", x0, y0, x1, H)
-    else:
-        P.rect(c, "li1", x0, 0.0, x1, y1)
-
-
-def _gap(a, b) -> float:
-    """Spacing of two boxes (0 when they touch or overlap; Euclidean at corners)."""
-    dx = max(a[0] - b[2], b[0] - a[2], 0.0)
-    dy = max(a[1] - b[3], b[1] - a[3], 0.0)
-    return math.hypot(dx, dy)
+    try:
+        return S.fewest_sites(lambda n, _w: _plan(n, s)["ok"], 3, 8)[0]
+    except ValueError:
+        raise ValueError(f"{NAME}: no width up to 8 sites fits the sizes {s}") from None
 
 
 @llsc_cell(NAME)
@@ -179,9 +135,11 @@ def cell():
     # ---- transistors: p row centred on W/2 (VPWR | A | Y | B | VPWR), n row on the same gate centres
     p_len = round(2 * P.END_CONTACTED + 2 * lp + P.GAP_CONTACTED, 3)
     y_p = round(Y_P_TOP - wp, 3)
-    pr = P.mos(c, "pfet", _s((W - p_len) / 2), y_p, wp, lp, sd="ccc")
+    pr = P.mos(c, "pfet", S.snap((W - p_len) / 2), y_p, wp, lp, sd="ccc")
     assert abs(pr.sd_x[1] - pl["ym"]) < 1e-6, "p row's middle column is not on the cell centre"
-    nr = _nstack(c, pr.gate_x, Y_N, wn, ln)
+    sx = S.sd_columns(pr.gate_x, ln)                           # n row: contacts at both ends, N1 plain
+    nr = S.strip(c, "nfet", pr.gate_x, Y_N, wn, ln, {sx[0]: "full", sx[-1]: "full"})
+    ny, ngnd = nr.contacts[sx[0]], nr.contacts[sx[-1]]
     for m in (pr, nr):
         assert m.x0 >= EDGE - 1e-9 and m.x1 <= W - EDGE + 1e-9, "diffusion closer to the cell edge than diff/tap.3/2"
     n_top, p_bot = round(Y_N + wn, 3), y_p
@@ -191,21 +149,21 @@ def cell():
     lc = min(ln, lp)
     cols = []
     for gn, gp, gxx in zip(nr.gates, pr.gates, pr.gate_x):
-        x0 = _s(gxx - lc / 2)
+        x0 = S.snap(gxx - lc / 2)
         cols.append(P.rect(c, "poly", x0, gn[3], round(x0 + lc, 3), gp[1]))
 
     # ---- supplies: VGND from the n row's right column, VPWR from the p row's outer columns
-    _li_to_rail(c, nr.sd_li[2], H, top=False)
-    _li_to_rail(c, pr.sd_li[0], H, top=True)
-    _li_to_rail(c, pr.sd_li[2], H, top=True)
+    S.li_to_rail(c, ngnd, H, top=False)
+    S.li_to_rail(c, pr.sd_li[0], H, top=True)
+    S.li_to_rail(c, pr.sd_li[2], H, top=True)
 
     # ---- Y: p middle column down to the jog on met1 track 3, jog left to the n row's left column
     ym = pl["ym"]
     yj = met1_track_y(Y_JOG_K)
-    jog = (round(nr.sd_x[0] - hl, 3), round(yj - hl, 3), round(ym + hl, 3), round(yj + hl, 3))
+    jog = (round(sx[0] - hl, 3), round(yj - hl, 3), round(ym + hl, 3), round(yj + hl, 3))
     ycol = (round(ym - hl, 3), jog[1], round(ym + hl, 3), pr.sd_li[1][3])
-    ndrop = (nr.sd_li[0][0], nr.sd_li[0][1], nr.sd_li[0][2], jog[3])
-    assert nr.sd_li[0][3] <= jog[3], "n row's Y column reaches above the jog"
+    ndrop = (ny[0], ny[1], ny[2], jog[3])
+    assert ny[3] <= jog[3], "n row's Y column reaches above the jog"
     for b in (jog, ycol, ndrop):
         P.rect(c, "li1", *b)
     assert li1_track_x(1) - hl >= jog[0] - 1e-9 and li1_track_x(1) + hl <= jog[2] + 1e-9, \
@@ -224,7 +182,7 @@ def cell():
         # would leave a notch below poly.2 between the pad and the p gate); a poly bridge from the pad over it
         gp = pr.gates[0 if name == "A" else 1]
         P.rect(c, "poly", gp[0], pad[1], gp[2], gp[1])
-        P.rect(c, "poly", min(pad[0], col[0], gp[0]), pad[1], max(pad[2], col[2], gp[2]), pad[3])
+        S.poly_bridge(c, pad, pad[0], pad[2], col[0], col[2], gp[0], gp[2])
         lib = pc["li1"]
         box = (round(min(lib[0], track - hl), 3), lib[1], round(max(lib[2], track + hl), 3), lib[3])
         assert box[0] >= EDGE_LI - 1e-9 and box[2] <= W - EDGE_LI + 1e-9, f"{name} li1 too near the cell edge"
@@ -243,15 +201,9 @@ def cell():
     nets = {
         "Y": [jog, ycol, ndrop, pr.sd_li[1]],
         "A": [boxes["A"]], "B": [boxes["B"]],
-        "VPWR": [pr.sd_li[0], pr.sd_li[2]], "VGND": [nr.sd_li[2]],
+        "VPWR": [pr.sd_li[0], pr.sd_li[2]], "VGND": [ngnd],
     }
-    names = list(nets)
-    for i, a in enumerate(names):
-        for b in names[i + 1:]:
-            for ba in nets[a]:
-                for bb in nets[b]:
-                    d = _gap(ba, bb)
-                    assert d >= R.LI_S - 1e-6, f"li1 of {a} and {b} {d:.3f} apart < {R.LI_S.rule}"
+    S.check_li_spacing(nets)
 
     P.finish(c)
     return c

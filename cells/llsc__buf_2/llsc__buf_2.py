@@ -22,10 +22,13 @@ left of the A gate with its li1 reaching the li1 track x = 0.24 (pin A); the B d
 inverter joins n and p drains on li1 and runs right to the B poly contact, which sits on a poly stub left of
 the first output gate, with a poly bridge tying both output gates; the X drain column joins n and p drains
 on li1 straight up li1 track x = 1.68 (pin X). Only li1 is routed; met1 is the template's rails.
+Drawing helpers: the rows are tech.prims.mos(); the supply columns reach the rails by tech.stack.li_to_rail()
+and the B bridge is tech.stack.poly_bridge().
 """
 import tech  # noqa: F401
 from tech import prims as P
 from tech import rules as R
+from tech import stack as S
 from tech.template import li1_track_x, llsc_cell, met1_track_y, new_cell
 
 NAME = "llsc__buf_2"
@@ -42,14 +45,6 @@ Y_P2 = 2.07                       # output pfet diffusion bottom (top 3.07): dra
 Y_P1 = 2.42                       # input pfet diffusion bottom (top 3.06)
 Y_A = met1_track_y(3)             # A poly contact on met1 track k=3 (1.295)
 Y_B = 1.48                        # B poly contact and the B li1 link
-
-
-def _li_to_rail(c, box, H, top):
-    x0, y0, x1, y1 = box
-    if top:
-        P.rect(c, "li1", x0, y0, x1, H)
-    else:
-        P.rect(c, "li1", x0, 0.0, x1, y1)
 
 
 @llsc_cell(NAME)
@@ -72,12 +67,12 @@ def cell():
         P.rect(c, "poly", gn[0], gn[3], gn[2], gp[1])
 
     # ---- supplies: source columns to the rail li1 strips
-    _li_to_rail(c, n1.sd_li[0], H, top=False)
-    _li_to_rail(c, n2.sd_li[0], H, top=False)
-    _li_to_rail(c, n2.sd_li[2], H, top=False)
-    _li_to_rail(c, p1.sd_li[0], H, top=True)
-    _li_to_rail(c, p2.sd_li[0], H, top=True)
-    _li_to_rail(c, p2.sd_li[2], H, top=True)
+    S.li_to_rail(c, n1.sd_li[0], H, top=False)
+    S.li_to_rail(c, n2.sd_li[0], H, top=False)
+    S.li_to_rail(c, n2.sd_li[2], H, top=False)
+    S.li_to_rail(c, p1.sd_li[0], H, top=True)
+    S.li_to_rail(c, p2.sd_li[0], H, top=True)
+    S.li_to_rail(c, p2.sd_li[2], H, top=True)
 
     # ---- A: poly contact left of the A gate, li1 out to track x = 0.24
     xa_track = li1_track_x(0)
@@ -97,7 +92,7 @@ def cell():
     pb = P.poly_contact(c, xb, Y_B, pad="v", li="v")
     assert pb["poly"][2] >= g2a[0] + 0.04, "B contact pad does not reach the first output gate"
     # poly bridge from the B pad over both output gates
-    P.rect(c, "poly", pb["poly"][0], pb["poly"][1], n2.gates[1][2], pb["poly"][3])
+    S.poly_bridge(c, pb["poly"], pb["poly"][0], n2.gates[1][2])
     P.rect(c, "li1", bx - hl, round(Y_B - hl, 3), pb["li1"][2], round(Y_B + hl, 3))
 
     # ---- X: output drains joined on li1 along track x = 1.68

@@ -53,13 +53,16 @@ GDS): five sites, 2.40 x 3.33 um; lc 0.27, pitch 0.55; strips x 0.265 to 2.165 (
 3.05); gate columns A1 x 0.665, A2 1.215, B1 1.765; contact columns x_l 0.39, x_v 0.94, x_m 1.49, x_r 2.04; the
 B1 contact at x 1.70; the Y strap x 1.955 to 2.265; pin access points A1 (0.72, 1.665), A2 (1.20, 1.665),
 B1 (1.68, 1.665), Y (2.16, 1.665).
-Drawing helpers of this file (not in tech.prims): _strip draws one diffusion strip on given gate columns.
+Drawing helpers: both rows are tech.stack.strip() on the gate columns (full and single-licon contacts), the
+B1 bridge tech.stack.poly_bridge(), the site count tech.stack.fewest_sites() over the column-width and strip-start
+steps of tech.stack.grid_steps(); this file holds only the floor plan (columns(), plan(), place()) and the pins.
 """
 import math
 
 import tech  # noqa: F401
 from tech import prims as P
 from tech import rules as R
+from tech import stack as S
 from tech.spec import check_keys, load as load_spec
 from tech.template import li1_track_x, llsc_cell, met1_track_y, new_cell
 
@@ -72,12 +75,6 @@ PIN_HALF_H = 0.105       # input pin pieces are 0.21 tall around the track (mcon
 ACCESS_MARGIN = 0.02     # li1 of a pin reaches this far past an mcon at its access point
 EDGE_LI = 0.085          # signal li1 keeps half of li.3 from the cell's side edges
 PAD_W = round(R.LICON_W + 2 * R.POLY_ENC_LICON, 3)          # poly pad across x (0.27)
-PAD_H = round(R.LICON_W + 2 * R.POLY_ENC_LICON_DIR, 3)      # poly pad along y (0.33)
-
-
-def _s(v: float) -> float:
-    """Snap to the 5 nm grid."""
-    return round(round(v / 0.005) * 0.005, 3)
 
 
 def sizes() -> dict:
@@ -92,13 +89,13 @@ def columns(x0: float, lc: float) -> dict:
     """x of the gate columns (A1, A2, B1) and the contact columns (l, v, m, r) for strips starting at x0 with
     gate columns lc wide; 'end' is the strips' right end."""
     e, g = P.END_CONTACTED, P.GAP_CONTACTED
-    x = {"l": _s(x0 + e - R.LICON_GATE_S - R.LICON_W / 2)}
-    a1 = _s(x0 + e + lc / 2)
-    a2 = _s(a1 + lc + g)
-    b1 = _s(a2 + lc + g)
-    x.update(A1=a1, A2=a2, B1=b1, v=_s(a1 + lc / 2 + g / 2), m=_s(a2 + lc / 2 + g / 2))
-    x["r"] = _s(b1 + lc / 2 + R.LICON_GATE_S + R.LICON_W / 2)
-    x["end"] = _s(x0 + 2 * e + 3 * lc + 2 * g)
+    x = {"l": S.snap(x0 + e - R.LICON_GATE_S - R.LICON_W / 2)}
+    a1 = S.snap(x0 + e + lc / 2)
+    a2 = S.snap(a1 + lc + g)
+    b1 = S.snap(a2 + lc + g)
+    x.update(A1=a1, A2=a2, B1=b1, v=S.snap(a1 + lc / 2 + g / 2), m=S.snap(a2 + lc / 2 + g / 2))
+    x["r"] = S.snap(b1 + lc / 2 + R.LICON_GATE_S + R.LICON_W / 2)
+    x["end"] = S.snap(x0 + 2 * e + 3 * lc + 2 * g)
     return x
 
 
@@ -129,38 +126,38 @@ def plan(x0: float, lc: float, width: float, ln: float, lp: float) -> dict | Non
     ty = next((t for t in tracks if t >= x["r"] - 1e-9), None)
     if ty is None:
         return None
-    y_lo = _s(x["r"] - hl)
-    y_hi = _s(max(x["r"] + hl, ty + R.MCON_W / 2 + ACCESS_MARGIN))
+    y_lo = S.snap(x["r"] - hl)
+    y_hi = S.snap(max(x["r"] + hl, ty + R.MCON_W / 2 + ACCESS_MARGIN))
     if y_hi > width - EDGE_LI + 1e-9:
         return None
     # B1 contact: the rightmost licon x whose "v" li1 pad keeps li.3 from the Y strap, its poly pad on the B1
     # gate and poly.2 from the A2 column
-    xb = _s(min(x["B1"], y_lo - sp - hl))
-    b_pad = (_s(xb - PAD_W / 2), _s(xb + PAD_W / 2))
+    xb = S.snap(min(x["B1"], y_lo - sp - hl))
+    b_pad = (S.snap(xb - PAD_W / 2), S.snap(xb + PAD_W / 2))
     if b_pad[1] < x["B1"] - ln / 2 + R.POLY_ENC_LICON - 1e-9 or b_pad[1] < x["B1"] - lp / 2 + R.POLY_ENC_LICON - 1e-9:
         return None                          # pad does not reach into the B1 gate
-    a2_pad = (_s(x["A2"] - PAD_W / 2), _s(x["A2"] + PAD_W / 2))
-    a1_pad = (_s(x["A1"] - PAD_W / 2), _s(x["A1"] + PAD_W / 2))
+    a2_pad = (S.snap(x["A2"] - PAD_W / 2), S.snap(x["A2"] + PAD_W / 2))
+    a1_pad = (S.snap(x["A1"] - PAD_W / 2), S.snap(x["A1"] + PAD_W / 2))
     if b_pad[0] - max(a2_pad[1], x["A2"] + lw) < R.POLY_S - 1e-9:
         return None
     if a2_pad[0] - a1_pad[1] < R.POLY_S - 1e-9:
         return None
     # li1 pieces of the inputs on the pin row: A1 and A2 "h" pads (licon + li.5 along x), B1 "v" pad,
     # each extended to an access track
-    pieces = {"A1": [_s(x["A1"] - hc - li5), _s(x["A1"] + hc + li5)],
-              "A2": [_s(x["A2"] - hc - li5), _s(x["A2"] + hc + li5)],
-              "B1": [_s(xb - hl), _s(xb + hl)]}
+    pieces = {"A1": [S.snap(x["A1"] - hc - li5), S.snap(x["A1"] + hc + li5)],
+              "A2": [S.snap(x["A2"] - hc - li5), S.snap(x["A2"] + hc + li5)],
+              "B1": [S.snap(xb - hl), S.snap(xb + hl)]}
     order = ["A1", "A2", "B1"]
     lim = {"A1": (EDGE_LI, None), "A2": (None, None), "B1": (None, y_lo - sp)}
     access = {}
     for i, name in enumerate(order):
-        lo_lim = lim[name][0] if i == 0 else _s(pieces[order[i - 1]][1] + sp)
+        lo_lim = lim[name][0] if i == 0 else S.snap(pieces[order[i - 1]][1] + sp)
         hi_lim = lim[name][1] if name == "B1" else None
         a, b = pieces[name]
         best = None
         for t in tracks:
-            na = _s(min(a, t - R.MCON_W / 2 - ACCESS_MARGIN))
-            nb = _s(max(b, t + R.MCON_W / 2 + ACCESS_MARGIN))
+            na = S.snap(min(a, t - R.MCON_W / 2 - ACCESS_MARGIN))
+            nb = S.snap(max(b, t + R.MCON_W / 2 + ACCESS_MARGIN))
             if lo_lim is not None and na < lo_lim - 1e-9:
                 continue
             if hi_lim is not None and nb > hi_lim + 1e-9:
@@ -182,43 +179,24 @@ def plan(x0: float, lc: float, width: float, ln: float, lp: float) -> dict | Non
 
 def place(ln: float, lp: float) -> tuple:
     """Fewest sites, then the narrowest column width and the leftmost strip start that give a plan."""
+    e, g, d = P.END_CONTACTED, P.GAP_CONTACTED, float(R.DIFF_S)
     site = float(load_spec()["template"]["site"]["width"])
     lc0 = round(math.ceil(round(max(ln, lp) / 0.01, 6)) * 0.01, 3)   # 10 nm steps keep column centres on grid
-    n0 = math.ceil(round((2 * P.END_CONTACTED + 3 * lc0 + 2 * P.GAP_CONTACTED + R.DIFF_S) / site, 6))
-    for n_sites in range(n0, n0 + 3):
-        width = round(n_sites * site, 3)
-        lc = lc0
-        while 2 * P.END_CONTACTED + 3 * lc + 2 * P.GAP_CONTACTED + R.DIFF_S <= width + 1e-9:
-            x0 = _s(R.DIFF_S / 2)
-            while x0 + 2 * P.END_CONTACTED + 3 * lc + 2 * P.GAP_CONTACTED <= width - R.DIFF_S / 2 + 1e-9:
+    n0 = math.ceil(round((2 * e + 3 * lc0 + 2 * g + d) / site, 6))
+
+    def fits(_n, width):
+        for lc in S.grid_steps(lc0, (width - d - 2 * e - 2 * g) / 3, 0.01):
+            for x0 in S.grid_steps(d / 2, width - d / 2 - (2 * e + 3 * lc + 2 * g)):
                 p = plan(x0, lc, width, ln, lp)
                 if p is not None:
-                    return n_sites, lc, x0, p
-                x0 = _s(x0 + 0.005)
-            lc = _s(lc + 0.01)
-    raise AssertionError(f"no placement of {NAME} for l_nfet {ln}, l_pfet {lp}")
+                    return lc, x0, p
+        return None
 
-
-def _strip(c, x0: float, x1: float, y0: float, y1: float, gates: list, l: float, contacts: dict):
-    """One diffusion strip x0..x1 (y0..y1) with poly gates l wide centred on the x of `gates` (poly.8 past the
-    diffusion) and licon columns at contacts {x: 'full' | 'low' | 'high'} ('low' / 'high': one licon at the
-    bottom / top of the region, licon.5c from the diffusion edge). Returns the li1 box of each full column."""
-    ext = float(R.POLY_EXT_GATE)
-    for g in gates:
-        xa = _s(g - l / 2)
-        P.rect(c, "poly", xa, _s(y0 - ext), _s(xa + l), _s(y1 + ext))
-    P.rect(c, "diff", x0, y0, x1, y1)
-    boxes = {}
-    hc = R.LICON_W / 2
-    for xc, kind in contacts.items():
-        if kind == "full":
-            boxes[xc] = P.diff_contacts(c, xc, y0, y1, li=True)
-        else:
-            e = R.DIFF_ENC_LICON_DIR
-            yc = _s(y0 + e + hc) if kind == "low" else _s(y1 - e - hc)
-            P.licon(c, xc, yc)
-            boxes[xc] = (xc - hc, yc - hc, xc + hc, yc + hc)
-    return boxes
+    try:
+        n_sites, (lc, x0, p) = S.fewest_sites(fits, n0, n0 + 2)
+    except ValueError:
+        raise AssertionError(f"no placement of {NAME} for l_nfet {ln}, l_pfet {lp}") from None
+    return n_sites, lc, x0, p
 
 
 @llsc_cell(NAME)
@@ -233,8 +211,8 @@ def cell():
     li5 = float(R.LI_ENC_LICON_DIR)
 
     # ---- vertical plan
-    yn0, yn1 = Y_N0, _s(Y_N0 + wn)
-    yp1, yp0 = Y_P1, _s(Y_P1 - wp)
+    yn0, yn1 = Y_N0, S.snap(Y_N0 + wn)
+    yp0 = S.snap(Y_P1 - wp)
     yc = met1_track_y(PIN_TRACK_K)
     nw0 = g["nwell"][0]
     assert nw0 - yn1 >= R.NDIFF_NWELL_S - 1e-9, f"nfet W {wn}: n diffusion too close to the nwell (diff/tap.9)"
@@ -244,34 +222,34 @@ def cell():
 
     # ---- diffusion, gates, diffusion contacts
     gates = [x["A1"], x["A2"], x["B1"]]
-    nb = _strip(c, x0, x["end"], yn0, yn1, gates, ln,
-                {x["l"]: "full", x["v"]: "low", x["m"]: "full", x["r"]: "full"})
-    pb = _strip(c, x0, x["end"], yp0, yp1, gates, lp,
-                {x["l"]: "full", x["m"]: "high", x["r"]: "full"})
+    nb = S.strip(c, "nfet", gates, yn0, wn, ln,
+                 {x["l"]: "full", x["v"]: "low", x["m"]: "full", x["r"]: "full"}, x0=x0, x1=x["end"]).contacts
+    pb = S.strip(c, "pfet", gates, yp0, wp, lp,
+                 {x["l"]: "full", x["m"]: "high", x["r"]: "full"}, x0=x0, x1=x["end"]).contacts
     # band poly: each column from its n gate to its p gate, as wide as the wider gate from poly.8 past the
     # diffusions on (so that no poly wider than a gate meets a diffusion edge)
     ext = float(R.POLY_EXT_GATE)
     for gx in gates:
         w = max(ln, lp)
-        xa = _s(gx - w / 2)
-        P.rect(c, "poly", xa, _s(yn1 + ext), _s(xa + w), _s(yp0 - ext))
+        xa = S.snap(gx - w / 2)
+        P.rect(c, "poly", xa, S.snap(yn1 + ext), S.snap(xa + w), S.snap(yp0 - ext))
 
     # ---- supplies: one licon each, li1 to the rail strip
     vg = nb[x["v"]]
-    vg_top = _s(vg[3] + li5)
+    vg_top = S.snap(vg[3] + li5)
     P.rect(c, "li1", x["v"] - hl, 0.0, x["v"] + hl, vg_top)
     vp = pb[x["m"]]
-    vp_bot = _s(vp[1] - li5)
+    vp_bot = S.snap(vp[1] - li5)
     P.rect(c, "li1", x["m"] - hl, vp_bot, x["m"] + hl, H)
 
     # ---- n1 join (x_l .. x_m) above the VGND li1; Y join (x_l .. x_r) below the VPWR li1
-    j0 = _s(vg_top + sp)
-    j1 = _s(j0 + R.LI_W)
+    j0 = S.snap(vg_top + sp)
+    j1 = S.snap(j0 + R.LI_W)
     P.rect(c, "li1", x["l"] - hl, nb[x["l"]][1], x["l"] + hl, max(j1, nb[x["l"]][3]))
     P.rect(c, "li1", x["m"] - hl, nb[x["m"]][1], x["m"] + hl, max(j1, nb[x["m"]][3]))
     P.rect(c, "li1", x["l"] - hl, j0, x["m"] + hl, j1)
-    k1 = _s(vp_bot - sp)
-    k0 = _s(k1 - R.LI_W)
+    k1 = S.snap(vp_bot - sp)
+    k0 = S.snap(k1 - R.LI_W)
     P.rect(c, "li1", x["l"] - hl, min(k0, pb[x["l"]][1]), x["l"] + hl, pb[x["l"]][3])
     P.rect(c, "li1", x["l"] - hl, k0, x["r"] + hl, k1)
 
@@ -284,21 +262,22 @@ def cell():
     # li1 in the band that the input pieces must clear vertically (n1 tops, p Y bottom at x_l)
     n_top = max(j1, nb[x["l"]][3], nb[x["m"]][3])
     p_bot = min(k0, pb[x["l"]][1])
-    r0, r1 = _s(yc - PIN_HALF_H), _s(yc + PIN_HALF_H)
+    r0, r1 = S.snap(yc - PIN_HALF_H), S.snap(yc + PIN_HALF_H)
     assert r0 - n_top >= sp - 1e-9, f"nfet W {wn}: input pins too close to the n1 li1"
     assert p_bot - max(r1, yc + hc + li5) >= sp - 1e-9, f"pfet W {wp}: input pins too close to the Y li1"
 
     # ---- inputs: poly contact on each column at the pin row, li1 piece to an access track
+    pads = {}
     for name, xc, li in (("A1", x["A1"], "h"), ("A2", x["A2"], "h"), ("B1", p["xb"], "v")):
-        P.poly_contact(c, xc, yc, pad="v", li=li)
+        pads[name] = P.poly_contact(c, xc, yc, pad="v", li=li)["poly"]
         a, b = p["pieces"][name]
         P.rect(c, "li1", a, r0, b, r1)
         P.pin(c, name, "li1", a, r0, b, r1, text_xy=(p["access"][name], yc))
         if li == "v":
-            P.rect(c, "li1_pin", xc - hl, _s(yc - hc - li5), xc + hl, _s(yc + hc + li5))
+            P.rect(c, "li1_pin", xc - hl, S.snap(yc - hc - li5), xc + hl, S.snap(yc + hc + li5))
     # the B1 pad is off the gate centre: poly from the pad across the B1 column
     w = max(ln, lp)
-    P.rect(c, "poly", _s(p["xb"] - PAD_W / 2), _s(yc - PAD_H / 2), _s(x["B1"] + w / 2), _s(yc + PAD_H / 2))
+    S.poly_bridge(c, pads["B1"], pads["B1"][0], S.snap(x["B1"] + w / 2))
 
     P.finish(c)
     return c

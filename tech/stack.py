@@ -14,7 +14,8 @@ Functions:
   sd_columns(gate_x, l)                   x of the contact column of each source/drain region of a row of
                                           gates l wide on gate_x: the ends licon.11 (0.05) from the gate,
                                           the inner ones half-way between two gates
-  strip(c, kind, gate_x, y, w, l, contacts, x0=None, x1=None, poly_ext_bot=None, poly_ext_top=None)
+  strip(c, kind, gate_x, y, w, l, contacts, x0=None, x1=None, poly_ext_bot=None, poly_ext_top=None,
+        poly=True)
                                           one diffusion strip y..y+w under gates l wide centred on gate_x,
                                           with contacts {x: "full" | "low" | "high"}; returns a tech.prims.Mos
   licon_slots(y0, w)                      bottoms of the licons of a full contact column over y0..y0+w
@@ -67,7 +68,7 @@ def sd_columns(gate_x: list, l: float) -> list:
 
 def strip(c, kind: str, gate_x: list, y: float, w: float, l: float, contacts: dict,
           x0: float | None = None, x1: float | None = None,
-          poly_ext_bot: float | None = None, poly_ext_top: float | None = None) -> P.Mos:
+          poly_ext_bot: float | None = None, poly_ext_top: float | None = None, poly: bool = True) -> P.Mos:
     """One diffusion strip (y..y+w) of transistors on gates l wide centred on gate_x (any gap of at least
     poly.2 between two gates), gates first, then the diffusion, then the contacts.
 
@@ -75,7 +76,8 @@ def strip(c, kind: str, gate_x: list, y: float, w: float, l: float, contacts: di
     (tech.prims.diff_contacts), "low" / "high" one licon at the bottom / top of the region, licon.5c (0.06) from
     the diffusion edge, without li1. x0 / x1: the diffusion ends (default END_CONTACTED, 0.265, past the
     outer gates). poly_ext_bot / poly_ext_top: poly past the diffusion (default and minimum poly.8, 0.13).
-    The rules of tech.prims.fet are asserted. Returns a tech.prims.Mos: gates, gate_x, diff, and contacts
+    poly=False draws no gate (the caller draws the boxes returned in gates, e.g. column by column with
+    another row's). The rules of tech.prims.fet are asserted. Returns a tech.prims.Mos: gates, gate_x, diff, and contacts
     {x: li1 box of a full column, licon box of a single licon}."""
     kind, model = P.fet(kind, w, l)
     pb = R.POLY_EXT_GATE if poly_ext_bot is None else poly_ext_bot
@@ -92,7 +94,8 @@ def strip(c, kind: str, gate_x: list, y: float, w: float, l: float, contacts: di
     x1 = round(edges[-1][1] + P.END_CONTACTED, 3) if x1 is None else x1
     m = P.Mos(kind=kind, model=model, w=w, l=l, diff=(0, 0, 0, 0))
     for a, b in edges:
-        m.gates.append(P.rect(c, "poly", a, snap(y - pb), b, snap(y1 + pt)))
+        box = (a, snap(y - pb), b, snap(y1 + pt))
+        m.gates.append(P.rect(c, "poly", *box) if poly else box)
         m.gate_x.append(snap((a + b) / 2))
     m.diff = P.rect(c, "diff", x0, y, x1, y1)
     hc = R.LICON_W / 2

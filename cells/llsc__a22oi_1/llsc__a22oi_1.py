@@ -52,14 +52,18 @@ spare): A1, A2, B1, B2 on met1 track 4 (y 1.665), Y on met1 track 2 (y 0.925); a
 x 0.72, A1 1.20, B1 1.68, B2 2.64, Y 1.68. VGND, VPWR, VPB, VNB from the
 template. The vertical plan (rows, contact height, links) is computed from the widths, with asserts where it
 no longer holds; tests/test_gates_layout_corners.py builds the cell at the corners of the study's size ranges.
+Drawing helpers: both strips are tech.stack.strip() on the four columns (gates drawn here column by column),
+the contact columns' x tech.stack.sd_columns(), the (partial) contact columns tech.stack.contact_column() over
+tech.stack.licon_slots(), the input bridges tech.stack.poly_bridge(), the site count tech.stack.fewest_sites()
+over tech.stack.grid_steps(); this file holds only the floor plan (vertical_plan(), horizontal_plan(), _try())
+and the pins.
 """
 from __future__ import annotations
-
-import math
 
 import tech  # noqa: F401
 from tech import prims as P
 from tech import rules as R
+from tech import stack as S
 from tech.spec import load as load_spec
 from tech.template import geometry, li1_track_x, llsc_cell, met1_track_y, new_cell
 
@@ -86,44 +90,12 @@ K_PIN = 4                                  # met1 track of the input pin bars
 K_Y = 2                                    # met1 track of the Y bar
 
 
-def _s(v: float) -> float:
-    """Round to the 5 nm grid."""
-    return round(round(v / 0.005) * 0.005, 3)
-
-
-def _up(v: float) -> float:
-    return round(math.ceil(round(v / 0.005, 6)) * 0.005, 3)
-
-
-def _dn(v: float) -> float:
-    return round(math.floor(round(v / 0.005, 6)) * 0.005, 3)
-
-
 def sizes() -> dict:
     """Lengths and widths from the spec (devices.gates, devices.gate_widths.llsc__a22oi_1)."""
     d = load_spec()["devices"]
     w = d["gate_widths"][NAME]
     return {"ln": float(d["gates"]["l_nfet"]), "lp": float(d["gates"]["l_pfet"]),
             "wn": float(w["nfet"]), "wp": float(w["pfet"])}
-
-
-def _slots(y0: float, w: float) -> list[float]:
-    """Bottom y of each licon of a full contact column over the diffusion y0..y0+w (centred, licon.5c)."""
-    return [_s(y0 + o - HC) for o in P._licon_column(w)]
-
-
-def _column(c, x: float, licon_bottoms: list[float], li_lo: float, li_hi: float) -> None:
-    """licons at x with the given bottoms, and an li1 strip x +- 0.085 from li_lo to li_hi over them."""
-    for yb in licon_bottoms:
-        P.rect(c, "licon1", x - HC, yb, x + HC, yb + R.LICON_W)
-    assert li_lo <= min(licon_bottoms) - R.LI_ENC_LICON_DIR + 1e-9
-    assert li_hi >= max(licon_bottoms) + R.LICON_W + R.LI_ENC_LICON_DIR - 1e-9
-    P.rect(c, "li1", x - HL, li_lo, x + HL, li_hi)
-
-
-def _gap(a: tuple, b: tuple) -> float:
-    """Distance between two x intervals (negative if they overlap)."""
-    return max(a[0], b[0]) - min(a[1], b[1])
 
 
 def vertical_plan(z: dict, H: float) -> dict:
@@ -134,28 +106,28 @@ def vertical_plan(z: dict, H: float) -> dict:
     # n row: as low as poly.8 below it allows, with the Y contact's li1 li.3 above the VGND rail li1
     first = P._licon_column(z["wn"])[0] - HC
     yn0 = max(POLY_EDGE_Y + R.POLY_EXT_GATE, rail_li_top + SP_LI - (first - R.LI_ENC_LICON_DIR))
-    v["yn0"] = _up(yn0)
-    v["yn1"] = _s(v["yn0"] + z["wn"])
-    v["n_slots"] = _slots(v["yn0"], z["wn"])
-    v["n_li_top"] = _s(v["n_slots"][-1] + R.LICON_W + R.LI_ENC_LICON_DIR)
-    v["n_li_bot"] = _s(v["n_slots"][0] - R.LI_ENC_LICON_DIR)
+    v["yn0"] = S.snap_up(yn0)
+    v["yn1"] = S.snap(v["yn0"] + z["wn"])
+    v["n_slots"] = S.licon_slots(v["yn0"], z["wn"])
+    v["n_li_top"] = S.snap(v["n_slots"][-1] + R.LICON_W + R.LI_ENC_LICON_DIR)
+    v["n_li_bot"] = S.snap(v["n_slots"][0] - R.LI_ENC_LICON_DIR)
     # Y bar on met1 track 2
     yk2 = met1_track_y(K_Y)
-    v["ybar"] = (_s(yk2 - BAR_H), _s(yk2 + BAR_H))
+    v["ybar"] = (S.snap(yk2 - BAR_H), S.snap(yk2 + BAR_H))
     # input contacts: licon.14 above the n diffusion, their li1 pads li.3 above the n row's li1 and the Y bar
     yc = max(v["yn1"] + R.PC_DIFF_S + HC, v["n_li_top"] + SP_LI + PAD_HY, v["ybar"][1] + SP_LI + PAD_HY)
-    v["yc"] = _up(yc)
+    v["yc"] = S.snap_up(yc)
     yk4 = met1_track_y(K_PIN)
-    v["pbar"] = (_s(yk4 - BAR_H), _s(yk4 + BAR_H))
+    v["pbar"] = (S.snap(yk4 - BAR_H), S.snap(yk4 + BAR_H))
     assert v["yc"] + HC <= v["pbar"][1], "input contact above its pin bar"
     # p row: the highest position (5 nm steps) where every condition holds
-    top_link = (_s(rail_li_bot_top - SP_LI - R.LI_W), _s(rail_li_bot_top - SP_LI))     # 2.905 .. 3.075
+    top_link = (S.snap(rail_li_bot_top - SP_LI - R.LI_W), S.snap(rail_li_bot_top - SP_LI))     # 2.905 .. 3.075
     y_li_min = v["pbar"][1] + SP_LI                                  # p-row li1 above the pin bars
     y_top_max = H - POLY_EDGE_Y - R.POLY_EXT_GATE                    # p gate ends 0.105 below the cell top
-    yp0 = _dn(y_top_max - z["wp"])
+    yp0 = S.snap_down(y_top_max - z["wp"])
     found = None
     while yp0 >= v["yc"] + HC + R.PC_PDIFF_S - 1e-9:
-        slots = _slots(yp0, z["wp"])
+        slots = S.licon_slots(yp0, z["wp"])
         y_slots = [s for s in slots if s + R.LICON_W + R.LI_ENC_LICON_DIR <= top_link[0] - SP_LI + 1e-9]
         vp_slots = [s for s in slots
                     if s - R.LI_ENC_LICON_DIR - SP_LI - R.LI_W >= y_li_min - 1e-9]
@@ -164,17 +136,17 @@ def vertical_plan(z: dict, H: float) -> dict:
         if ok:
             found = (yp0, slots, y_slots, vp_slots)
             break
-        yp0 = _s(yp0 - 0.005)
+        yp0 = S.snap(yp0 - 0.005)
     assert found, f"no p-row position holds the Y and VPWR contacts and the p links for pfet W {z['wp']}"
     yp0, slots, y_slots, vp_slots = found
-    v["yp0"], v["yp1"] = yp0, _s(yp0 + z["wp"])
+    v["yp0"], v["yp1"] = yp0, S.snap(yp0 + z["wp"])
     v["p_slots"], v["y_slots"], v["vp_slots"] = slots, y_slots, vp_slots
-    v["vp_li_bot"] = _s(min(vp_slots) - R.LI_ENC_LICON_DIR)
-    v["low_link"] = (_s(v["vp_li_bot"] - SP_LI - R.LI_W), _s(v["vp_li_bot"] - SP_LI))
+    v["vp_li_bot"] = S.snap(min(vp_slots) - R.LI_ENC_LICON_DIR)
+    v["low_link"] = (S.snap(v["vp_li_bot"] - SP_LI - R.LI_W), S.snap(v["vp_li_bot"] - SP_LI))
     v["top_link"] = top_link
-    v["p_li_bot"] = _s(slots[0] - R.LI_ENC_LICON_DIR)
-    v["p_li_top"] = _s(slots[-1] + R.LICON_W + R.LI_ENC_LICON_DIR)
-    v["y_li_top"] = _s(max(y_slots) + R.LICON_W + R.LI_ENC_LICON_DIR)
+    v["p_li_bot"] = S.snap(slots[0] - R.LI_ENC_LICON_DIR)
+    v["p_li_top"] = S.snap(slots[-1] + R.LICON_W + R.LI_ENC_LICON_DIR)
+    v["y_li_top"] = S.snap(max(y_slots) + R.LICON_W + R.LI_ENC_LICON_DIR)
     assert v["p_li_top"] <= top_link[1] + 1e-9
     # the pads keep poly.2 from the p gates (which are l_pfet wide) and the n gates are as wide as the band poly
     assert v["yc"] + PAD_HY + SP_PO <= v["yp0"] - R.POLY_EXT_GATE + 1e-9, "input pads too near the p gates"
@@ -191,47 +163,48 @@ def _tracks_near(x: float, W: float) -> list[float]:
     return out
 
 
-def horizontal_plan(z: dict, site_w: float, n_max: int = 12) -> dict:
+def horizontal_plan(z: dict, n_max: int = 12) -> dict:
     """Column centres, input contact x, pin tracks and site count: the fewest sites, then the narrowest B1..B2
     pitch, the narrowest A1..B1 pitch and the leftmost position (5 nm steps each) that satisfy the checks of
     _try. A2..A1 keeps the contacted pitch max(l_nfet, l_pfet) + 0.28, at least the 0.48 that two poly-contact
     pads side by side need."""
     lmax = max(z["ln"], z["lp"])
-    base = _up(lmax + GAP_C)
-    half_end = _s(lmax / 2 + END)                 # column centre to the diffusion end (either row)
-    p01 = max(base, _up(2 * PAD_HX + SP_PO))      # A2 and A1 pads side by side keep poly.2
-    for n in range(1, n_max + 1):
-        W = round(n * site_w, 3)
-        for e23 in range(0, 61):
-            p23 = _s(base + 0.005 * e23)
+    base = S.snap_up(lmax + GAP_C)
+    half_end = S.snap(lmax / 2 + END)                 # column centre to the diffusion end (either row)
+    p01 = max(base, S.snap_up(2 * PAD_HX + SP_PO))      # A2 and A1 pads side by side keep poly.2
+    def fits(_n, W):
+        for p23 in S.grid_steps(base, base + 0.3):
             # B1's contact moves left off the Y strap (half-way between B1 and B2) by li.3; its pad then keeps
             # poly.2 from the A1 column and from A1's pad
-            d2 = min(0.0, _dn(p23 / 2 - HL - SP_LI - HL))
-            p12_min = _up(max(base, 2 * PAD_HX + SP_PO - d2, lmax / 2 + SP_PO + PAD_HX - d2))
-            for e12 in range(0, 21):
-                p12 = _s(p12_min + 0.005 * e12)
+            d2 = min(0.0, S.snap_down(p23 / 2 - HL - SP_LI - HL))
+            p12_min = S.snap_up(max(base, 2 * PAD_HX + SP_PO - d2, lmax / 2 + SP_PO + PAD_HX - d2))
+            for p12 in S.grid_steps(p12_min, p12_min + 0.1):
                 span = p01 + p12 + p23
-                xs = _s(EDGE_DIFF + half_end)
-                while xs + span + half_end <= W - EDGE_DIFF + 1e-9:
+                for xs in S.grid_steps(EDGE_DIFF + half_end, W - EDGE_DIFF - half_end - span):
                     h = _try(z, W, xs, (p01, p12, p23))
                     if h:
-                        h["n_sites"] = n
                         return h
-                    xs = _s(xs + 0.005)
-    raise AssertionError(f"no floor plan in {n_max} sites for {z}")
+        return None
+
+    try:
+        n, h = S.fewest_sites(fits, 1, n_max)
+    except ValueError:
+        raise AssertionError(f"no floor plan in {n_max} sites for {z}") from None
+    h["n_sites"] = n
+    return h
 
 
 def _try(z: dict, W: float, x0: float, pitches: tuple) -> dict | None:
     X = [x0]
     for p in pitches:
-        X.append(_s(X[-1] + p))
+        X.append(S.snap(X[-1] + p))
     lb = z["ln"]                                  # band poly width (the n gate's)
-    xy = _s((X[2] + X[3]) / 2)                    # Y strap (p contact between B1 and B2)
+    xy = S.snap((X[2] + X[3]) / 2)                    # Y strap (p contact between B1 and B2)
     y_li = (xy - HL, xy + HL)
     # contact x: on the column, except B1 / B2, pushed off the Y strap by li.3
     cx = list(X)
-    cx[2] = min(X[2], _dn(xy - HL - SP_LI - HL))
-    cx[3] = max(X[3], _up(xy + HL + SP_LI + HL))
+    cx[2] = min(X[2], S.snap_down(xy - HL - SP_LI - HL))
+    cx[3] = max(X[3], S.snap_up(xy + HL + SP_LI + HL))
     poly = []
     for i in range(4):
         lo = min(X[i] - lb / 2, cx[i] - PAD_HX)
@@ -242,9 +215,9 @@ def _try(z: dict, W: float, x0: float, pitches: tuple) -> dict | None:
     lmax = max(z["ln"], z["lp"])
     for i in range(4):
         for j in range(4):
-            if i != j and _gap(poly[i], (X[j] - lmax / 2, X[j] + lmax / 2)) < SP_PO - 1e-9:
+            if i != j and S.span_gap(poly[i], (X[j] - lmax / 2, X[j] + lmax / 2)) < SP_PO - 1e-9:
                 return None
-            if i < j and _gap(poly[i], poly[j]) < SP_PO - 1e-9:
+            if i < j and S.span_gap(poly[i], poly[j]) < SP_PO - 1e-9:
                 return None
     # pin bars: each from its contact pad to a track, li.3 from each other and from the Y strap; chosen left
     # to right, each the narrowest that keeps li.3 from the one before (and the Y strap)
@@ -259,9 +232,9 @@ def _try(z: dict, W: float, x0: float, pitches: tuple) -> dict | None:
             bar = (min(pads[i][0], t - ACCESS), max(pads[i][1], t + ACCESS))
             if bar[0] < EDGE_LI - 1e-9 or bar[1] > W - EDGE_LI + 1e-9:
                 continue
-            if prev is not None and _gap(prev, bar) < SP_LI - 1e-9:
+            if prev is not None and S.span_gap(prev, bar) < SP_LI - 1e-9:
                 continue
-            if _gap(bar, y_li) < SP_LI - 1e-9:
+            if S.span_gap(bar, y_li) < SP_LI - 1e-9:
                 continue
             opts.append((bar[1] - bar[0], t, bar))
         for _, t, bar in sorted(opts):
@@ -281,7 +254,7 @@ def cell():
     z = sizes()
     g0 = geometry()
     v = vertical_plan(z, g0["height"])
-    h = horizontal_plan(z, g0["site_w"])
+    h = horizontal_plan(z)
     c, g = new_cell(NAME, h["n_sites"])
     H, W = g["height"], g["width"]
     assert abs(W - h["W"]) < 1e-9
@@ -289,50 +262,49 @@ def cell():
     ln, lp = z["ln"], z["lp"]
 
     # ---- diffusion strips and gates
-    P.rect(c, "diff", _s(X[0] - ln / 2 - END), v["yn0"], _s(X[3] + ln / 2 + END), v["yn1"])
-    P.rect(c, "diff", _s(X[0] - lp / 2 - END), v["yp0"], _s(X[3] + lp / 2 + END), v["yp1"])
-    for x in X:
-        P.rect(c, "poly", _s(x - ln / 2), _s(v["yn0"] - R.POLY_EXT_GATE), _s(x + ln / 2), _s(v["yp0"] - R.POLY_EXT_GATE))
-        P.rect(c, "poly", _s(x - lp / 2), _s(v["yp0"] - R.POLY_EXT_GATE), _s(x + lp / 2), _s(v["yp1"] + R.POLY_EXT_GATE))
+    # (the n gates run up to the p gates' bottom: the band poly between the rows is l_nfet wide)
+    nr = S.strip(c, "nfet", X, v["yn0"], z["wn"], ln, {},
+                 poly_ext_top=S.snap(v["yp0"] - R.POLY_EXT_GATE - v["yn1"]), poly=False)
+    pr = S.strip(c, "pfet", X, v["yp0"], z["wp"], lp, {}, poly=False)
+    for gn, gp in zip(nr.gates, pr.gates):                      # column by column, the n gate then the p gate
+        P.rect(c, "poly", *gn)
+        P.rect(c, "poly", *gp)
     # contact columns' centres: ends licon.11 from the gate, inner ones half-way between the gates
-    def sd_x(l):
-        return [_s(X[0] - l / 2 - R.LICON_GATE_S - HC)] + [_s((a + b) / 2) for a, b in zip(X[:-1], X[1:])] \
-            + [_s(X[3] + l / 2 + R.LICON_GATE_S + HC)]
-    nx, px = sd_x(ln), sd_x(lp)
+    nx, px = S.sd_columns(X, ln), S.sd_columns(X, lp)
     assert abs(nx[2] - px[2]) < 1e-9 and abs(px[3] - xy) < 1e-9
 
     # ---- n row: VGND at both ends, Y between A1 and B1; na, nb plain
     for i in (0, 4):
-        _column(c, nx[i], v["n_slots"], 0.0, v["n_li_top"])
+        S.contact_column(c, nx[i], v["n_slots"], 0.0, v["n_li_top"])
     # Y bar on met1 track 2: from the Y contact to the strap, widened to reach an li1 x track
-    lo, hi = _s(nx[2] - HL), _s(xy + HL)
+    lo, hi = S.snap(nx[2] - HL), S.snap(xy + HL)
     t_y = None
-    left_lim, right_lim = _s(nx[0] + HL + SP_LI), _s(nx[4] - HL - SP_LI)
+    left_lim, right_lim = S.snap(nx[0] + HL + SP_LI), S.snap(nx[4] - HL - SP_LI)
     for k in range(0, 40):
         t = li1_track_x(k)
         if t - ACCESS >= left_lim - 1e-9 and t + ACCESS <= right_lim + 1e-9:
-            cand = (min(lo, _s(t - ACCESS)), max(hi, _s(t + ACCESS)))
+            cand = (min(lo, S.snap(t - ACCESS)), max(hi, S.snap(t + ACCESS)))
             if t_y is None or cand[1] - cand[0] < t_y[1][1] - t_y[1][0]:
                 t_y = (t, cand)
     assert t_y is not None, "no li1 x track for the Y pin between the VGND contacts"
     ybar = t_y[1]
-    _column(c, nx[2], v["n_slots"], v["n_li_bot"], max(v["n_li_top"], v["ybar"][1]))
+    S.contact_column(c, nx[2], v["n_slots"], v["n_li_bot"], max(v["n_li_top"], v["ybar"][1]))
     P.rect(c, "li1", ybar[0], v["ybar"][0], ybar[1], v["ybar"][1])
     P.pin(c, "Y", "li1", ybar[0], v["ybar"][0], ybar[1], v["ybar"][1], text_xy=(t_y[0], met1_track_y(K_Y)))
 
     # ---- p row
     ps = v["p_slots"]
     # VPWR between A2 and A1: upper licons, li1 up to the rail
-    _column(c, px[1], v["vp_slots"], v["vp_li_bot"], H)
+    S.contact_column(c, px[1], v["vp_slots"], v["vp_li_bot"], H)
     # p: first and second contact joined by the low link, second and third by the top link
     low, top = v["low_link"], v["top_link"]
-    _column(c, px[0], ps, min(low[0], v["p_li_bot"]), v["p_li_top"])
-    _column(c, px[2], ps, min(low[0], v["p_li_bot"]), top[1])
-    _column(c, px[4], ps, v["p_li_bot"], top[1])
-    P.rect(c, "li1", _s(px[0] - HL), low[0], _s(px[2] + HL), low[1])
-    P.rect(c, "li1", _s(px[2] - HL), top[0], _s(px[4] + HL), top[1])
+    S.contact_column(c, px[0], ps, min(low[0], v["p_li_bot"]), v["p_li_top"])
+    S.contact_column(c, px[2], ps, min(low[0], v["p_li_bot"]), top[1])
+    S.contact_column(c, px[4], ps, v["p_li_bot"], top[1])
+    P.rect(c, "li1", S.snap(px[0] - HL), low[0], S.snap(px[2] + HL), low[1])
+    P.rect(c, "li1", S.snap(px[2] - HL), top[0], S.snap(px[4] + HL), top[1])
     # Y contact between B1 and B2: lower licons; the strap runs down to the Y bar
-    _column(c, px[3], v["y_slots"], v["ybar"][0], v["y_li_top"])
+    S.contact_column(c, px[3], v["y_slots"], v["ybar"][0], v["y_li_top"])
 
     # ---- inputs: poly contact per column, li1 pad up to the pin bar on met1 track 4
     yc = v["yc"]
@@ -340,11 +312,11 @@ def cell():
     for i, name in enumerate(INPUTS):
         pc = P.poly_contact(c, cx[i], yc, pad="v", li="v")
         if abs(cx[i] - X[i]) > 1e-9:            # poly bridge from the column to the pad
-            P.rect(c, "poly", min(X[i] - ln / 2, cx[i]), pc["poly"][1], max(X[i] + ln / 2, cx[i]), pc["poly"][3])
-        P.rect(c, "li1", _s(cx[i] - HL), pc["li1"][1], _s(cx[i] + HL), pb[1])
+            S.poly_bridge(c, pc["poly"], X[i] - ln / 2, X[i] + ln / 2, cx[i])
+        P.rect(c, "li1", S.snap(cx[i] - HL), pc["li1"][1], S.snap(cx[i] + HL), pb[1])
         b0, b1 = h["bars"][i]
-        P.rect(c, "li1", _s(b0), pb[0], _s(b1), pb[1])
-        P.pin(c, name, "li1", _s(b0), pb[0], _s(b1), pb[1], text_xy=(h["tracks"][i], met1_track_y(K_PIN)))
+        P.rect(c, "li1", S.snap(b0), pb[0], S.snap(b1), pb[1])
+        P.pin(c, name, "li1", S.snap(b0), pb[0], S.snap(b1), pb[1], text_xy=(h["tracks"][i], met1_track_y(K_PIN)))
 
     P.finish(c)
     return c

@@ -15,7 +15,14 @@
   areaid.sc, prBoundary, VGND/VPWR/VPB/VNB pins) from the spec's `template` keys; `llsc_cell` decorator;
   `met1_track_y()`, `li1_track_x()`.
 - `prims.py` — drawing primitives: `rect`, `label`, `wire`, `licon`, `mcon`, `via`, `poly_contact`,
-  `diff_contacts`, `mos`, `pin`, `finish`.
+  `diff_contacts`, `fet` (the device rules every transistor meets), `mos`, `pin`, `finish`, `snap`/`snap_up`/
+  `snap_down`.
+- `stack.py` — the logic gates' shared drawing helpers on top of `prims.py`: `strip` (a diffusion strip on gates
+  at given x with full or single-licon contacts), `sd_columns`, `licon_slots` and `contact_column` (all or part
+  of a contact column), `li_to_rail`, `poly_bridge`, `fewest_sites` and `grid_steps` (the site search),
+  `box_gap`/`span_gap`/`check_li_spacing` (li.3 between nets). Used by `cells/llsc__nand2_1/`,
+  `cells/llsc__o21ai_1/`, `cells/llsc__a22oi_1/` and `cells/llsc__buf_2/`; each of those files holds only its
+  floor plan, columns and pins.
 - `latch.py` — the floor plan both latch drives share (`draw(name, sizes, fingers)`): the core strip, the output
   strip of `fingers` output fingers and stack 2, gate columns, poly bars and jogs, band routes, pin pieces and
   the placement of the strips; `cells/llsc__dlxz_1/` (one finger) and `cells/llsc__dlxz_4/` (four) give only

@@ -195,7 +195,8 @@ Block STA (`tests/test_block_sta.py::test_bitline_drivers_have_pin_capacitance[t
 strict expected failures): the latches' Liberty gives the 3-state output Z no pin capacitance, so STA leaves
 the disabled drivers' off-state capacitance out of each shared net's load.
 
-The interpolation study (`reports/midpoints.md`, `make midpoints`, run 2026-12-18 01:03 to 01:13 UTC, 7 jobs;
+The interpolation study (`reports/midpoints.md`, `python -m char.indep.midpoints --jobs 6`, run 2026-12-18 04:44 to
+04:55 UTC, 6 jobs, every logic cell including the three gates, none of whose midpoints lies outside;
 `tests/test_indep_midpoints.py`, list `STUDY_MISSES`) found ten midpoints outside the re-simulation band
 (the worst figure is the deviation over the band, 1.00 = at the band's edge); they are listed there and do not
 fail CI:

@@ -162,10 +162,11 @@ A22OI = "llsc__a22oi_1"
 O21AI = "llsc__o21ai_1"
 A22OI_SRC = f"cells/{A22OI}/{A22OI}.py"
 O21AI_SRC = f"cells/{O21AI}/{O21AI}.py"
-A22OI_PIN = ('        P.pin(c, name, "li1", _s(b0), pb[0], _s(b1), pb[1], '
+A22OI_PIN = ('        P.pin(c, name, "li1", S.snap(b0), pb[0], S.snap(b1), pb[1], '
              'text_xy=(h["tracks"][i], met1_track_y(K_PIN)))\n')
 O21AI_PIN = '        P.pin(c, name, "li1", a, r0, b, r1, text_xy=(p["access"][name], yc))\n'
-A22OI_NDIFF = '    P.rect(c, "diff", _s(X[0] - ln / 2 - END), v["yn0"], _s(X[3] + ln / 2 + END), v["yn1"])\n'
+A22OI_NDIFF = ('    nr = S.strip(c, "nfet", X, v["yn0"], z["wn"], ln, {},\n'
+               '                 poly_ext_top=S.snap(v["yp0"] - R.POLY_EXT_GATE - v["yn1"]), poly=False)\n')
 SERIES_SLOT_UM = 0.10            # the gap cut into the n diffusion in the middle of the series node na
 
 
@@ -182,9 +183,13 @@ SERIES_CUT = (
     '    # DELIBERATE TEST BUG (tests/cases/dmg_a22oi_series_cut.patch): the n diffusion strip is drawn in two\n'
     f'    # pieces, {SERIES_SLOT_UM} um apart in the middle of the series node na between the A2 and A1 gates: MNA2 and MNA1\n'
     '    # keep their own drains, but nothing joins them, so the A1-A2 pull-down is open.\n'
-    '    xm = _s((X[0] + X[1]) / 2)\n'
-    f'    P.rect(c, "diff", _s(X[0] - ln / 2 - END), v["yn0"], _s(xm - {SERIES_SLOT_UM / 2:g}), v["yn1"])\n'
-    f'    P.rect(c, "diff", _s(xm + {SERIES_SLOT_UM / 2:g}), v["yn0"], _s(X[3] + ln / 2 + END), v["yn1"])\n')
+    '    xm = S.snap((X[0] + X[1]) / 2)\n'
+    '    ext = S.snap(v["yp0"] - R.POLY_EXT_GATE - v["yn1"])\n'
+    f'    n1 = S.strip(c, "nfet", X[:1], v["yn0"], z["wn"], ln, {{}}, x1=S.snap(xm - {SERIES_SLOT_UM / 2:g}), '
+    'poly_ext_top=ext, poly=False)\n'
+    f'    nr = S.strip(c, "nfet", X[1:], v["yn0"], z["wn"], ln, {{}}, x0=S.snap(xm + {SERIES_SLOT_UM / 2:g}), '
+    'poly_ext_top=ext, poly=False)\n'
+    '    nr.gates = n1.gates + nr.gates\n')
 
 
 class DmgPatchError(Exception):

@@ -6,7 +6,7 @@ Development stand-in: uses sky130hs kit cells (HS_DRC_CASE, plus sky130_fd_sc_hs
 from the sky130hs platform GDS, and a sky130_fd_sc_hd cell as a wrong-height cell. Synthetic cells are made
 under pytest's tmp folder. To switch to our cells, set CASE = OUR_DRC_CASE and LIB = [].
 The pairs array (--pairs, signoff/pairs.py) runs on our logic cells from build/gds/ (a missing GDS fails), on
-synthetic outline-only cells at the tap limit, and its reader on arrays drawn by hand in the test; the
+synthetic outline-only cells at the tap limit, and its reader on arrays the test itself writes (without the placer); the
 deliberate-bug patches tests/cases/dmg_pairs_missing_*.patch each leave one meeting out of the placer.
 Run time: about 10 s.
 """
@@ -391,7 +391,7 @@ def test_pairs_too_wide_segment_fails_loudly(tmp_path):
         place_row(p, top, [Segment("w_at", False, "w_over", True)], TAP, 1)
 
 
-# The pairs gate's reader (signoff.pairs.read_array and its checks) on arrays drawn here by hand, without the
+# The pairs gate's reader (signoff.pairs.read_array and its checks) on arrays this file writes itself, without the
 # placer: two outline-only cells A (1.44 um) and B (0.96 um) and a tap (0.48 um).
 def hand_array(tmp_path, rows, name="hand.gds"):
     """rows: [[(cell, transformation code, x0)]] bottom-up; codes as KLayout's DTrans: R0, M0 (flipped row),

@@ -84,6 +84,13 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   on SKY130's model bins the nfet leaks least at 0.18 um (spec/SPEC.md, section Devices).
 
 ## Checks of the issues so far not met or only in part
+- Magic's extraction writes a cell's parasitic elements in a different order from run to run (the same GDS gave
+  two orders on 2026-12-18): the simulated figures then differ slightly between runs (within the bands); the
+  extracted netlists are not put in a canonical order. With the independent bench's 16 s leakage hold one such
+  reordering failed its settle check at ss; the hold is now 32 s.
+- The pin-access test holds a 0.02 um margin around each pin's access point only for the latches, the OAI21 and the
+  AOI22; the NAND2, the buffer and the tie cell (pins of one 0.17 um li1 strip) meet the specification's rule (an
+  mcon fits at a track crossing) without it.
 - Block STA does not time the latch write checks (D against the falling GATE): the block's GATE lines are
   decoded from we and waddr (block/gen.py), not clocked, so OpenSTA reports them unclocked. A write-side clock
   (the clock gate of later work) is needed first. Nor is the write timing the decoder assumes checked by any

@@ -1,11 +1,12 @@
-"""The logic gates' channel lengths and widths (NAND2, AOI22, OAI21, drive 1): the sizing study.
+"""The logic gates' channel lengths and widths (NAND2, AOI22, OAI21, INV, drive 1): the sizing study.
 
-What runs: subcircuits of the three topologies the study writes itself (the cells' CDL is not read), every
+What runs: subcircuits of the four topologies the study writes itself (the cells' CDL is not read), every
 nfet a sky130_fd_pr__nfet_01v8 and every pull-up a sky130_fd_pr__pfet_01v8_hvt, W and L per point:
   NAND2 Y = !(A & B):               pull-down A series B; pull-up A || B.
   AOI22 Y = !((A1 & A2) | (B1 & B2)): pull-down (A1 series A2) || (B1 series B2); pull-up (A1 || A2) series
                                       (B1 || B2).
   OAI21 Y = !((A1 | A2) & B1):       pull-down (A1 || A2) series B1; pull-up (A1 series A2) || B1.
+  INV   Y = !A:                      pull-down A; pull-up A.
 No layout parasitics and no junction areas (none are given: the source/drain areas stay at the models'
 defaults), and the same for the kit cells of the comparison (the kit's spice netlists carry none either).
 
@@ -20,7 +21,7 @@ defaults), and the same for the kit cells of the comparison (the kit's spice net
   (views.verilog_delay_point). Y must reach within LEVEL_FRAC of VDD of its level before each input step.
   Worst rise and worst fall = the greatest Y-rise and Y-fall delay over the arcs.
 - The kit cells nearest to the gates (spec cells.<cell>.nearest_kit: sky130_fd_sc_hd__nand2_1, a22oi_1,
-  o21ai_1, from the kit's spice netlists) run in the same decks and bench; any kit device outside the spec's
+  o21ai_1, inv_1, from the kit's spice netlists) run in the same decks and bench; any kit device outside the spec's
   model subset gets its model files as char/datasheet.py includes them.
 
 The rule (one pair of lengths for all gates, one nfet and one pfet width per gate):
@@ -92,6 +93,8 @@ GATES = {
     "llsc__o21ai_1": ("OAI21", ["A1", "A2", "B1"], lambda v: 1 - ((v["A1"] | v["A2"]) & v["B1"]), [
         ("XN0", "n", "Y", "B1", "n1"), ("XN1", "n", "n1", "A1", "VGND"), ("XN2", "n", "n1", "A2", "VGND"),
         ("XP0", "p", "pa", "A1", "VPWR"), ("XP1", "p", "Y", "A2", "pa"), ("XP2", "p", "Y", "B1", "VPWR")]),
+    "llsc__inv_1": ("INV", ["A"], lambda v: 1 - v["A"], [
+        ("XN0", "n", "Y", "A", "VGND"), ("XP0", "p", "Y", "A", "VPWR")]),
 }
 SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
 
@@ -551,17 +554,17 @@ def report(sp, r1, r2, cands, psums, ln, per, cmd, secs, jobs, nruns):
     lp = per[ln]["lp"]
     ratio = sp["devices"]["gate_sizing"]["delay_ratio"]
     s1sum = {a: sum(r1[("leak", c, CHOICE_LEAK)][full1([(a, cands[a])])[0]][0] for c in gates) for a in NL_POINTS}
-    r = ["# The logic gates' channel lengths and widths (NAND2, AOI22, OAI21)", "",
+    r = ["# The logic gates' channel lengths and widths (NAND2, AOI22, OAI21, INV)", "",
          f"Run: `{cmd}` on {today}; {nruns} ngspice runs ({jobs} at a time, one thread each) in {secs:.0f} s wall "
          "time. Bench: char/gate_sizing.py.",
-         f"Netlists: the study's own subcircuits of the three topologies, every nfet a {nf}, every pull-up a {pf}, "
+         f"Netlists: the study's own subcircuits of the four topologies, every nfet a {nf}, every pull-up a {pf}, "
          "one W and L per device type and point. NAND2: pull-down A series B, pull-up A || B. AOI22: pull-down "
          "(A1 series A2) || (B1 series B2), pull-up (A1 || A2) series (B1 || B2). OAI21: pull-down (A1 || A2) "
-         "series B1, pull-up (A1 series A2) || B1. No layout parasitics and no junction areas (none given: the "
+         "series B1, pull-up (A1 series A2) || B1. INV: pull-down A, pull-up A. No layout parasitics and no junction areas (none given: the "
          "models' defaults); the kit cells (their spice netlists, which carry none either) run in the same decks. "
          "So the figures compare sizes, not drawn cells.",
          f"Leakage: operating point, gmin {sp['characterisation']['gmin_leakage']:g} S; power = |I(VPWR and VPB)| "
-         "x VDD in pW; every input state (NAND2 4, AOI22 16, OAI21 8), Y checked at its logic level; mean / least "
+         "x VDD in pW; every input state (NAND2 4, AOI22 16, OAI21 8, INV 2), Y checked at its logic level; mean / least "
          f"/ greatest over the states. Corners: ffhot (ff {hot['vdd']:.2f} V {hot['temp']} C), tt "
          f"{tt['vdd']:.2f} V 125 C, tt ({tt['vdd']:.2f} V {tt['temp']} C).",
          f"Delays: at the spec's Verilog delay point (input slew {vp['input_slew_ns']:g} ns 20%-80%, load "
@@ -574,7 +577,7 @@ def report(sp, r1, r2, cands, psums, ln, per, cmd, secs, jobs, nruns):
          f"{TIE_REL:.0%} of the best is undecided at every step, a failure; so is a missing or garbled figure.",
          "1. Stage 1, the pfet L at each nfet L (choose_pfet): at fixed widths (nfet "
          f"{REF_W['nfet']:g} um, pfet {REF_W['pfet']:g} um, the sweep points nearest the kit cells' widths: nfets "
-         "0.65 um, pfets 1.0 um, o21ai_1's B1 pfet 0.7 um), the pfet L of least sum over the three gates of (mean "
+         "0.65 um, pfets 1.0 um, o21ai_1's B1 pfet 0.7 um), the pfet L of least sum over the four gates of (mean "
          "ffhot leakage x worst tt delay, the greater of worst rise and worst fall): the latch's pfet rule.",
          "2. Stage 2, each gate's widths at each nfet L with its pfet L (choose_widths): of the width points whose "
          f"worst tt rise and worst tt fall are each at most {ratio:g} times the nearest kit cell's (spec "
@@ -629,9 +632,9 @@ def report(sp, r1, r2, cands, psums, ln, per, cmd, secs, jobs, nruns):
           f"{sp['devices']['gate_sizing']['w_max_nfet']:g} um, w_max_pfet {sp['devices']['gate_sizing']['w_max_pfet']:g}"
           " um; grid nfet " + ", ".join(f"{w:g}" for w in NW_GRID) + " um, pfet " + ", ".join(f"{w:g}" for w in PW_GRID)
           + " um). Why the limits: the gates' layout template draws each device in one finger with the input poly "
-          "contacts between the n and p rows, under the p diffusion; the drawn NAND2, AOI22 and OAI21 refuse a pfet "
-          "wider than about 1.0 um (NAND2 at 1.05 um: licon.9 and psdm.5a; OAI21 above 1.06 um: too close to the "
-          "input contacts) and an nfet wider than 0.96 um (too close to the nwell); folded (two-finger) devices are "
+          "contacts between the n and p rows, under the p diffusion; the drawn NAND2, AOI22, OAI21 and INV refuse a "
+          "pfet wider than about 1.0 um (NAND2 at 1.05 um: licon.9 and psdm.5a; OAI21 above 1.06 um: too close to "
+          "the input contacts; INV above 1.005 um: its A contact's li1 under the first VPWR column, li.3) and an nfet wider than 0.96 um (too close to the nwell); folded (two-finger) devices are "
           "not drawn. The leakage does not grow with W here: the models' parameters are binned in W as in L. " +
           bins_note(sp, r2, ln, lp), ""]
     for a in NL_POINTS:

@@ -166,3 +166,40 @@ def check_li_spacing(nets: dict) -> None:
                 for bb in nets[b]:
                     d = box_gap(ba, bb)
                     assert d >= R.LI_S - 1e-6, f"li1 of {a} and {b} {d:.3f} apart < {R.LI_S.rule}"
+
+
+# ---- the inverters' rows (tech.inverter): both rows on the same gate centres, one input on every gate
+
+def paired_rows(c, gate_x: list, ln: float, lp: float, wn: float, wp: float, y_n: float,
+                y_p_top: float) -> tuple:
+    """An n strip (y_n .. y_n + wn, gates ln wide) and a p strip (y_p_top - wp .. y_p_top, gates lp wide) on the
+    same gate centres gate_x, every source/drain region contacted by a full column, the columns of both rows on
+    the same x (sd_columns(gate_x, max(ln, lp))) so that a drain column runs straight from one row to the other;
+    both diffusions end licon.5a (0.04) past the outer licons. The gate pitch must hold a contact between two
+    gates of the longer L (max(ln, lp) + 0.28). Returns (n row, p row, column x list); the rows are
+    tech.prims.Mos as strip() returns them."""
+    lg = max(ln, lp)
+    for a, b in zip(gate_x[:-1], gate_x[1:]):
+        assert b - a >= lg + P.GAP_CONTACTED - 1e-9, \
+            f"gate pitch {b - a:.3f} < L {lg} + {P.GAP_CONTACTED} (licon.11 + licon.1 + licon.11)"
+    sd = sd_columns(gate_x, lg)
+    e = R.LICON_W / 2 + R.DIFF_ENC_LICON
+    x0, x1 = round(sd[0] - e, 3), round(sd[-1] + e, 3)
+    cols = {x: "full" for x in sd}
+    nr = strip(c, "nfet", gate_x, y_n, wn, ln, cols, x0=x0, x1=x1)
+    pr = strip(c, "pfet", gate_x, round(y_p_top - wp, 3), wp, lp, cols, x0=x0, x1=x1)
+    return nr, pr, sd
+
+
+def common_gate(c, nr: P.Mos, pr: P.Mos, y0: float, y1: float, x_lo: float) -> tuple:
+    """One input on every gate of two rows drawn by paired_rows(): a poly bar y0..y1 between the rows from x_lo
+    (e.g. a poly-contact pad's left edge) to the right edge of the last gate, each n gate joined to the bar at
+    its own L and each p gate at its own L (no notch: every step in width sits on the bar). Asserted: poly.4
+    (0.075) from the bar to both diffusions. Returns the bar's box."""
+    n_top, p_bot = nr.diff[3], pr.diff[1]
+    assert y0 - n_top >= R.POLY_DIFF_S - 1e-9 and p_bot - y1 >= R.POLY_DIFF_S - 1e-9, \
+        f"poly bar {y0}..{y1} nearer than {R.POLY_DIFF_S.rule} to a diffusion ({n_top}, {p_bot})"
+    for gn, gp in zip(nr.gates, pr.gates):
+        P.rect(c, "poly", gn[0], gn[3], gn[2], y1)
+        P.rect(c, "poly", gp[0], y0, gp[2], gp[1])
+    return P.rect(c, "poly", x_lo, y0, max(g[2] for g in nr.gates + pr.gates), y1)

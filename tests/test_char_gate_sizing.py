@@ -52,7 +52,7 @@ def test_pfet_product_both_orders(order):
     leak = {c: {(0.18, slow): 30.0, (0.18, fast): 40.0} for c in GATES}
     delay = {c: {(0.18, slow): {"rise": 1.2, "fall": 0.3}, (0.18, fast): {"rise": 1.0, "fall": 0.3}} for c in GATES}
     lp, fig = gs.choose_pfet(leak, delay, GATES, 0.18, pl=[0.30, 0.35])
-    assert lp == slow and fig[slow] == pytest.approx(3 * 36.0)
+    assert lp == slow and fig[slow] == pytest.approx(len(GATES) * 36.0)
     for c in GATES:
         delay[c][(0.18, slow)]["rise"] = 1.5             # product 45 against 40: the faster point wins
     assert gs.choose_pfet(leak, delay, GATES, 0.18, pl=[0.30, 0.35])[0] == fast
@@ -117,7 +117,7 @@ def test_nfet_joint_least_of_three():
 @pytest.mark.parametrize("order", [0, 1])
 def test_nfet_joint_least_leakage_whatever_the_ratio(monkeypatch, order):
     """The latches' rule: an nfet L whose gates' widths lie outside the ratio still wins on a lesser sum (the
-    project's figures: 49.0 pW at 0.18 um with two gates outside, 273.6 pW at 0.15 um with none); both orders,
+    project's figures of the three gates: 49.0 pW at 0.18 um with two gates outside, 273.6 pW at 0.15 um with none); both orders,
     and through joint() with the gates' widths chosen as in stage 2."""
     a, b = (0.18, 0.15) if order else (0.15, 0.18)
     assert gs.choose_nfet_joint({a: 49.04, b: 273.6, 0.25: 271.1}) == a
@@ -129,7 +129,7 @@ def test_nfet_joint_least_leakage_whatever_the_ratio(monkeypatch, order):
         lk, dl = {}, {}
         for x in NL:
             for k, p in enumerate(pts):
-                out = x == a and c != GATES[0]      # at a, two gates have no point within the ratio
+                out = x == a and c in ("llsc__a22oi_1", "llsc__o21ai_1")   # at a, two gates have no point within
                 lk[(x, 0.25) + p] = [{a: 10.0, b: 100.0}.get(x, 200.0) * (1 + 0.1 * k), 1.0, 1.0, 1.0]
                 dl[(x, 0.25) + p] = {"rise": (1.6 if out else 1.2) + 0.05 * k, "fall": 1.0}
         res[("leak", c, gs.CHOICE_LEAK)] = lk
@@ -138,7 +138,7 @@ def test_nfet_joint_least_leakage_whatever_the_ratio(monkeypatch, order):
     monkeypatch.setattr(gs, "wpoints", lambda sp_, ln, lp: [(ln, lp) + p for p in pts])
     ln, per = gs.joint(sp, res, cands, 1.5)
     assert ln == a and per[a]["unmet"] == 2 and per[b]["unmet"] == 0
-    assert per[a]["sum"] == pytest.approx(30.0) and per[b]["sum"] == pytest.approx(300.0)
+    assert per[a]["sum"] == pytest.approx(10.0 * len(GATES)) and per[b]["sum"] == pytest.approx(100.0 * len(GATES))
     # the rule before (fewest gates outside the ratio first) took the other, reported only
     assert gs.prev_rule(per) == b
 
@@ -377,9 +377,9 @@ def test_delay_post_level_and_delay_faults():
 
 
 def test_arcs_cover_every_sensitised_input():
-    """NAND2 2 arcs, AOI22 12 (each input under 3 settings of the other pair), OAI21 5; the sequence measures
-    each arc rising and falling, and each step changes one input."""
-    assert [len(gs.arcs(c)) for c in GATES] == [2, 12, 5]
+    """NAND2 2 arcs, AOI22 12 (each input under 3 settings of the other pair), OAI21 5, INV 1; the sequence
+    measures each arc rising and falling, and each step changes one input."""
+    assert [len(gs.arcs(c)) for c in GATES] == [2, 12, 5, 1]
     for c in GATES:
         vecs, ms = gs.sequence(c)
         assert len(ms) == 2 * len(gs.arcs(c))
@@ -847,7 +847,7 @@ def test_check_leaves_out_lengths_that_cannot_come_near(monkeypatch, capsys, rel
     assert ("stage2_check_other" in _tags(calls)) == runs_other, _tags(calls)
     first = [n for t, w in calls if t == "stage2_check_delay" for k, _, _, n in w]
     other = [n for t, w in calls if t == "stage2_check_other" for k, _, _, n in w]
-    assert first == [26] * 3 and other == ([51] * 3 if runs_other else []), calls
+    assert first == [26] * len(GATES) and other == ([51] * len(GATES) if runs_other else []), calls
 
 
 @pytest.mark.parametrize("cell", GATES)

@@ -128,3 +128,38 @@ def test_strip_limits_inside(S):
     with pytest.raises(AssertionError, match="poly.8"):
         S.strip(_component(), "nfet", [0.5], 0.3, 0.42, 0.18, {}, poly_ext_top=0.125)
 
+
+# ---- paired_rows and common_gate (the inverters' rows)
+
+@pytest.mark.parametrize("ln, lp", [(0.18, 0.25), (0.25, 0.18)])          # either row the longer
+def test_paired_rows_pitch_limit(S, ln, lp):
+    """Gate pitch max(L) + 0.28 draws, with the columns of both rows on the same x; 0.005 less is refused."""
+    c = _component()
+    nr, pr, sd = S.paired_rows(c, [0.7, 1.23], ln, lp, 0.42, 1.0, 0.275, 3.055)
+    assert sd == [0.435, 0.965, 1.495]                                   # licon.11 (0.055) from the 0.25 gates
+    assert sorted(nr.contacts) == sorted(pr.contacts) == sd
+    assert nr.diff == (0.31, 0.275, 1.62, 0.695) and pr.diff == (0.31, 2.055, 1.62, 3.055)
+    assert [round(g[2] - g[0], 3) for g in nr.gates] == [ln, ln]
+    assert [round(g[2] - g[0], 3) for g in pr.gates] == [lp, lp]
+    with pytest.raises(AssertionError, match=r"gate pitch 0\.525 < L 0\.25 \+ 0\.28"):
+        S.paired_rows(_component(), [0.7, 1.225], ln, lp, 0.42, 1.0, 0.275, 3.055)
+
+
+@pytest.mark.parametrize("y0, y1, ok", [
+    (0.77, 1.98, True),                  # 0.075 (poly.4) from the n row below and the p row above: draws
+    (0.765, 1.98, False),                # 0.005 nearer the n row
+    (0.77, 1.985, False),                # 0.005 nearer the p row
+])
+def test_common_gate_poly4_limit(S, y0, y1, ok):
+    c = _component()
+    nr, pr, _ = S.paired_rows(c, [0.7, 1.23], 0.18, 0.25, 0.42, 1.0, 0.275, 3.055)
+    if not ok:
+        with pytest.raises(AssertionError, match=r"poly\.4"):
+            S.common_gate(c, nr, pr, y0, y1, 0.2)
+        return
+    bar = S.common_gate(c, nr, pr, y0, y1, 0.2)
+    assert bar == (0.2, 0.77, 1.355, 1.98)                            # to the right edge of the last gate
+    import klayout.db as kdb
+    from tech.layers import pair
+    poly = kdb.Region(c.shapes(c.kcl.layer(*pair("poly")))).merged()
+    assert poly.count() == 1                                           # every gate of both rows on the bar

@@ -1,18 +1,18 @@
-# The logic gates' channel lengths and widths (NAND2, AOI22, OAI21)
+# The logic gates' channel lengths and widths (NAND2, AOI22, OAI21, INV)
 
-Run: `python -m char.gate_sizing --report reports/gate_sizing.md --jobs 3` on 2026-12-18 04:31 UTC; 57 ngspice runs (3 at a time, one thread each) in 88 s wall time. Bench: char/gate_sizing.py.
-Netlists: the study's own subcircuits of the three topologies, every nfet a sky130_fd_pr__nfet_01v8, every pull-up a sky130_fd_pr__pfet_01v8_hvt, one W and L per device type and point. NAND2: pull-down A series B, pull-up A || B. AOI22: pull-down (A1 series A2) || (B1 series B2), pull-up (A1 || A2) series (B1 || B2). OAI21: pull-down (A1 || A2) series B1, pull-up (A1 series A2) || B1. No layout parasitics and no junction areas (none given: the models' defaults); the kit cells (their spice netlists, which carry none either) run in the same decks. So the figures compare sizes, not drawn cells.
-Leakage: operating point, gmin 1e-15 S; power = |I(VPWR and VPB)| x VDD in pW; every input state (NAND2 4, AOI22 16, OAI21 8), Y checked at its logic level; mean / least / greatest over the states. Corners: ffhot (ff 1.95 V 125 C), tt 1.80 V 125 C, tt (1.80 V 27 C).
+Run: `python -m char.gate_sizing --report reports/gate_sizing.md --jobs 3` on 2026-12-18 10:38 UTC; 76 ngspice runs (3 at a time, one thread each) in 86 s wall time. Bench: char/gate_sizing.py.
+Netlists: the study's own subcircuits of the four topologies, every nfet a sky130_fd_pr__nfet_01v8, every pull-up a sky130_fd_pr__pfet_01v8_hvt, one W and L per device type and point. NAND2: pull-down A series B, pull-up A || B. AOI22: pull-down (A1 series A2) || (B1 series B2), pull-up (A1 || A2) series (B1 || B2). OAI21: pull-down (A1 || A2) series B1, pull-up (A1 series A2) || B1. INV: pull-down A, pull-up A. No layout parasitics and no junction areas (none given: the models' defaults); the kit cells (their spice netlists, which carry none either) run in the same decks. So the figures compare sizes, not drawn cells.
+Leakage: operating point, gmin 1e-15 S; power = |I(VPWR and VPB)| x VDD in pW; every input state (NAND2 4, AOI22 16, OAI21 8, INV 2), Y checked at its logic level; mean / least / greatest over the states. Corners: ffhot (ff 1.95 V 125 C), tt 1.80 V 125 C, tt (1.80 V 27 C).
 Delays: at the spec's Verilog delay point (input slew 0.2 ns 20%-80%, load 10 fF), 50% to 50%, every arc (each input and each setting of the other inputs under which Y follows it), the input rising and falling; worst rise / worst fall = the greatest Y-rise / Y-fall delay over the arcs. tt (1.80 V 27 C); ss (1.60 V -40 C) for stage 2, reported only.
 
 ## The rule
 
 One pair of lengths for all gates, one nfet and one pfet width per gate. A second-best within 1% of the best is undecided at every step, a failure; so is a missing or garbled figure.
-1. Stage 1, the pfet L at each nfet L (choose_pfet): at fixed widths (nfet 0.64 um, pfet 1 um, the sweep points nearest the kit cells' widths: nfets 0.65 um, pfets 1.0 um, o21ai_1's B1 pfet 0.7 um), the pfet L of least sum over the three gates of (mean ffhot leakage x worst tt delay, the greater of worst rise and worst fall): the latch's pfet rule.
+1. Stage 1, the pfet L at each nfet L (choose_pfet): at fixed widths (nfet 0.64 um, pfet 1 um, the sweep points nearest the kit cells' widths: nfets 0.65 um, pfets 1.0 um, o21ai_1's B1 pfet 0.7 um), the pfet L of least sum over the four gates of (mean ffhot leakage x worst tt delay, the greater of worst rise and worst fall): the latch's pfet rule.
 2. Stage 2, each gate's widths at each nfet L with its pfet L (choose_widths): of the width points whose worst tt rise and worst tt fall are each at most 1.5 times the nearest kit cell's (spec devices.gate_sizing.delay_ratio), the one of least mean ffhot leakage; when none is, the fastest (least greater ratio), listed as not reached.
 3. The nfet L (choose_nfet_joint): the one of least sum over the gates of the chosen widths' mean ffhot leakage (each gate's widths chosen as in stage 2, within the ratio or, when none is, the fastest): the latches' rule. Whether a gate is within the ratio does not enter; a gate outside it is listed as not reached.
-Why the leakage alone: the library's purpose is leakage at the hot end, and the gates sit in the macro's decoders and read logic, so their leakage adds to every word's. The rule before (fewest gates outside the ratio, then least summed leakage) chose nfet L 0.15 um with pfet L 0.18 um, 0 gate(s) outside the ratio, summed leakage 273.6 pW, 5.6 times the 49.04 pW of nfet L 0.18 um (2 gate(s) outside the ratio).
-Why the nfet L is chosen with the widths and not at stage 1's fixed widths as the latch's was: the models' parameters are binned in W as in L, and the nfet L of least leakage changes with W. At stage 1's 0.64 um nfets 0.25 um leaks least (see the stage-1 tables); at 0.42 um, the weak latch's width, 0.18 um does (the latch's length study), and the stage-2 tables below show how it goes for the gates. At stage 1's widths the summed mean ffhot leakage, each nfet L with its pfet L, is 0.15 um 443.8 pW, 0.18 um 151.2 pW, 0.25 um 133.5 pW (least at 0.25 um); the table 'Choice of the nfet L' gives the sums at each gate's chosen widths, on which the rule chooses.
+Why the leakage alone: the library's purpose is leakage at the hot end, and the gates sit in the macro's decoders and read logic, so their leakage adds to every word's. The rule before (fewest gates outside the ratio, then least summed leakage) chose nfet L 0.15 um with pfet L 0.18 um, 0 gate(s) outside the ratio, summed leakage 349.8 pW, 5.6 times the 62.24 pW of nfet L 0.18 um (2 gate(s) outside the ratio).
+Why the nfet L is chosen with the widths and not at stage 1's fixed widths as the latch's was: the models' parameters are binned in W as in L, and the nfet L of least leakage changes with W. At stage 1's 0.64 um nfets 0.25 um leaks least (see the stage-1 tables); at 0.42 um, the weak latch's width, 0.18 um does (the latch's length study), and the stage-2 tables below show how it goes for the gates. At stage 1's widths the summed mean ffhot leakage, each nfet L with its pfet L, is 0.15 um 568.1 pW, 0.18 um 193.3 pW, 0.25 um 167.2 pW (least at 0.25 um); the table 'Choice of the nfet L' gives the sums at each gate's chosen widths, on which the rule chooses.
 Why 1.5: the gates give up speed for leakage, as the latches do, but they stand in series on the read path (decoder, read mux tree) that the request compares with the synthesised macro on the platform's cells; a gate may take up to 1.5 times the kit cell's delay, half again, at the Verilog delay point. The number was set before the widths were measured (the issue's proposal); the rule's result at other ratios is listed under each gate.
 
 ## Stage 1: the pfet L at each nfet L
@@ -88,15 +88,38 @@ nfet L points 0.15, 0.18, 0.25 um (the nfet's model bin edges 0.15 / 0.18 / 0.25
 | 0.25 | 0.35 | 41.5 / 1.21 / 108 | 65.5 | 23.4 / 0.495 / 60.8 | 0.292 / 0.122 / 0.447 | 0.648 / 0.18 |
 | 0.25 | 0.5 | 41.7 / 1.49 / 108 | 65.5 | 23.6 / 0.692 / 60.8 | 0.502 / 0.122 / 1.06 | 0.886 / 0.188 |
 
+### INV (llsc__inv_1)
+
+| nfet L | pfet L | ffhot mean / least / greatest (pW) | ffhot mean, pull-down off (pW) | tt 125 C mean / least / greatest (pW) | tt 27 C mean / least / greatest (pW) | tt worst rise / fall (ns) |
+|---|---|---|---|---|---|---|
+| 0.15 | 0.15 | 982 / 194 / 1.77e+03 | 194 | 53 / 43.6 / 62.4 | 1.49 / 0.249 / 2.73 | 0.176 / 0.103 |
+| 0.15 | 0.18 (stage 2) | 124 / 54.1 / 194 | 194 | 26.6 / 9.48 / 43.6 | 0.432 / 0.249 / 0.615 | 0.191 / 0.103 |
+| 0.15 | 0.25 | 99.1 / 3.78 / 194 | 194 | 22.3 / 0.923 / 43.6 | 0.154 / 0.0592 / 0.249 | 0.242 / 0.104 |
+| 0.15 | 0.3 | 97.7 / 1.05 / 194 | 194 | 22 / 0.362 / 43.6 | 0.181 / 0.113 / 0.249 | 0.277 / 0.105 |
+| 0.15 | 0.35 | 97.6 / 0.798 / 194 | 194 | 22 / 0.312 / 43.6 | 0.22 / 0.192 / 0.249 | 0.308 / 0.105 |
+| 0.15 | 0.5 | 97.8 / 1.27 / 194 | 194 | 22.1 / 0.571 / 43.6 | 0.389 / 0.249 / 0.529 | 0.391 / 0.108 |
+| 0.18 | 0.15 | 925 / 80.3 / 1.77e+03 | 80.3 | 50.5 / 38.6 / 62.4 | 1.47 / 0.219 / 2.73 | 0.177 / 0.107 |
+| 0.18 | 0.18 | 67.2 / 54.1 / 80.3 | 80.3 | 24.1 / 9.48 / 38.6 | 0.417 / 0.219 / 0.615 | 0.191 / 0.107 |
+| 0.18 | 0.25 **(chosen)** | 42 / 3.78 / 80.3 | 80.3 | 19.8 / 0.923 / 38.6 | 0.139 / 0.0592 / 0.219 | 0.243 / 0.108 |
+| 0.18 | 0.3 | 40.7 / 1.05 / 80.3 | 80.3 | 19.5 / 0.362 / 38.6 | 0.166 / 0.113 / 0.219 | 0.277 / 0.109 |
+| 0.18 | 0.35 | 40.5 / 0.798 / 80.3 | 80.3 | 19.5 / 0.312 / 38.6 | 0.205 / 0.192 / 0.219 | 0.308 / 0.11 |
+| 0.18 | 0.5 | 40.8 / 1.27 / 80.3 | 80.3 | 19.6 / 0.571 / 38.6 | 0.374 / 0.219 / 0.529 | 0.391 / 0.112 |
+| 0.25 | 0.15 | 917 / 63.5 / 1.77e+03 | 63.5 | 49.2 / 36.1 / 62.4 | 1.49 / 0.248 / 2.73 | 0.178 / 0.12 |
+| 0.25 | 0.18 | 58.8 / 54.1 / 63.5 | 63.5 | 22.8 / 9.48 / 36.1 | 0.432 / 0.248 / 0.615 | 0.192 / 0.121 |
+| 0.25 | 0.25 (stage 2) | 33.7 / 3.78 / 63.5 | 63.5 | 18.5 / 0.923 / 36.1 | 0.154 / 0.0592 / 0.248 | 0.244 / 0.122 |
+| 0.25 | 0.3 | 32.3 / 1.05 / 63.5 | 63.5 | 18.2 / 0.362 / 36.1 | 0.181 / 0.113 / 0.248 | 0.279 / 0.123 |
+| 0.25 | 0.35 | 32.2 / 0.798 / 63.5 | 63.5 | 18.2 / 0.312 / 36.1 | 0.22 / 0.192 / 0.248 | 0.311 / 0.123 |
+| 0.25 | 0.5 | 32.4 / 1.27 / 63.5 | 63.5 | 18.3 / 0.571 / 36.1 | 0.388 / 0.248 / 0.529 | 0.395 / 0.126 |
+
 ### The pfet L at each nfet L
 
-- nfet L 0.15 um: pfet L 0.18 um. Summed leakage x worst delay (pW ns): 0.15 -> 890.8, 0.18 -> 133.3, 0.25 -> 144.9, 0.3 -> 169.8, 0.35 -> 194.4, 0.5 -> 263.2.
-- nfet L 0.18 um: pfet L 0.25 um. Summed leakage x worst delay (pW ns): 0.15 -> 849.7, 0.18 -> 74.79, 0.25 -> 63.67, 0.3 -> 73.18, 0.35 -> 83.63, 0.5 -> 113.7.
-- nfet L 0.25 um: pfet L 0.25 um. Summed leakage x worst delay (pW ns): 0.15 -> 872.6, 0.18 -> 71.74, 0.25 -> 58.27, 0.3 -> 66.73, 0.35 -> 76.28, 0.5 -> 103.8.
+- nfet L 0.15 um: pfet L 0.18 um. Summed leakage x worst delay (pW ns): 0.15 -> 1064, 0.18 -> 157.1, 0.25 -> 168.9, 0.3 -> 196.8, 0.35 -> 224.4, 0.5 -> 301.4.
+- nfet L 0.18 um: pfet L 0.25 um. Summed leakage x worst delay (pW ns): 0.15 -> 1013, 0.18 -> 87.65, 0.25 -> 73.87, 0.3 -> 84.46, 0.35 -> 96.14, 0.5 -> 129.6.
+- nfet L 0.25 um: pfet L 0.25 um. Summed leakage x worst delay (pW ns): 0.15 -> 1035, 0.18 -> 83.06, 0.25 -> 66.49, 0.3 -> 75.75, 0.35 -> 86.28, 0.5 -> 116.6.
 
 ## Stage 2: each gate's widths at each nfet L with its pfet L
 
-nfet W 0.42, 0.52, 0.64, 0.75, 0.84 um, pfet W 0.42, 0.52, 0.64, 0.84, 1 um: the grid's points up to the spec's one-finger limits (devices.gate_sizing.w_max_nfet 0.84 um, w_max_pfet 1 um; grid nfet 0.42, 0.52, 0.64, 0.75, 0.84 um, pfet 0.42, 0.52, 0.64, 0.84, 1, 1.26 um). Why the limits: the gates' layout template draws each device in one finger with the input poly contacts between the n and p rows, under the p diffusion; the drawn NAND2, AOI22 and OAI21 refuse a pfet wider than about 1.0 um (NAND2 at 1.05 um: licon.9 and psdm.5a; OAI21 above 1.06 um: too close to the input contacts) and an nfet wider than 0.96 um (too close to the nwell); folded (two-finger) devices are not drawn. The leakage does not grow with W here: the models' parameters are binned in W as in L. NAND2 at these lengths: mean ffhot leakage of the states with the pull-down off (pfet W 1 um) 15, 158, 51.3, 30.2, 20.9 pW at nfet W 0.42, 0.52, 0.64, 0.75, 0.84 um; of the state with the pull-up off (nfet W 0.42 um) 28.5, 26.1, 14, 8.36, 7.56 pW at pfet W 0.42, 0.52, 0.64, 0.84, 1 um. The least leaking widths are where the bins put them (not always the narrowest); the ratio then decides among them.
+nfet W 0.42, 0.52, 0.64, 0.75, 0.84 um, pfet W 0.42, 0.52, 0.64, 0.84, 1 um: the grid's points up to the spec's one-finger limits (devices.gate_sizing.w_max_nfet 0.84 um, w_max_pfet 1 um; grid nfet 0.42, 0.52, 0.64, 0.75, 0.84 um, pfet 0.42, 0.52, 0.64, 0.84, 1, 1.26 um). Why the limits: the gates' layout template draws each device in one finger with the input poly contacts between the n and p rows, under the p diffusion; the drawn NAND2, AOI22, OAI21 and INV refuse a pfet wider than about 1.0 um (NAND2 at 1.05 um: licon.9 and psdm.5a; OAI21 above 1.06 um: too close to the input contacts; INV above 1.005 um: its A contact's li1 under the first VPWR column, li.3) and an nfet wider than 0.96 um (too close to the nwell); folded (two-finger) devices are not drawn. The leakage does not grow with W here: the models' parameters are binned in W as in L. NAND2 at these lengths: mean ffhot leakage of the states with the pull-down off (pfet W 1 um) 15, 158, 51.3, 30.2, 20.9 pW at nfet W 0.42, 0.52, 0.64, 0.75, 0.84 um; of the state with the pull-up off (nfet W 0.42 um) 28.5, 26.1, 14, 8.36, 7.56 pW at pfet W 0.42, 0.52, 0.64, 0.84, 1 um. The least leaking widths are where the bins put them (not always the narrowest); the ratio then decides among them.
 
 ### nfet L 0.15 um, pfet L 0.18 um
 
@@ -206,6 +229,42 @@ The kit cell (sky130_fd_sc_hd__o21ai_1, L 0.15 um, its own widths): ffhot 942 / 
 
 - Within 1.5 times the kit cell's worst rise and fall: 10 of 25 width points. Least leaking point of the sweep: (0.52, 0.84), 92.3 pW, greater ratio 1.249. Fastest point: (0.64, 1), greater ratio 1.126, 149 pW.
 - Widths: nfet W 0.52 um, pfet W 0.84 um, the least leaking point within the ratio: mean ffhot leakage 92.3 pW, ratios to the kit rise / fall 1.249 / 1.164; the next within the ratio: (0.52, 1) 93.61 pW, (0.42, 0.84) 116 pW.
+- The same rule at other ratios (for comparison, not chosen on): 1.25: (0.52, 0.84); 2: (0.52, 0.84).
+
+#### INV (llsc__inv_1) against sky130_fd_sc_hd__inv_1
+
+The kit cell (sky130_fd_sc_hd__inv_1, L 0.15 um, its own widths): ffhot 985 / 200 / 1.77e+03 pW, tt 125 C 53.5 / 44.6 / 62.4 pW, tt 27 C 1.49 / 0.256 / 2.73 pW; worst rise / fall tt 0.176 / 0.101 ns, ss 0.278 / 0.137 ns.
+
+| nfet W | pfet W | ffhot mean / least / greatest (pW) | tt 125 C (pW) | tt 27 C (pW) | tt worst rise / fall (ns) | ratio to kit rise / fall | ss worst rise / fall (ns) |
+|---|---|---|---|---|---|---|---|
+| 0.42 | 0.42 | 105 / 69.4 / 141 | 13 / 8.55 / 17.5 | 1.67 / 0.0846 / 3.26 | 0.296 / 0.128 | 1.68 / 1.27 | 0.478 / 0.174 |
+| 0.42 | 0.52 | 113 / 85.6 / 141 | 14.4 / 11.4 / 17.5 | 1.4 / 0.0847 / 2.72 | 0.275 / 0.129 | 1.56 / 1.27 | 0.476 / 0.174 |
+| 0.42 | 0.64 | 98.9 / 57 / 141 | 13.8 / 10.1 / 17.5 | 1.13 / 0.0847 / 2.17 | 0.244 / 0.13 | 1.38 / 1.28 | 0.441 / 0.175 |
+| 0.42 | 0.84 | 96.2 / 51.7 / 141 | 13.1 / 8.79 / 17.5 | 0.692 / 0.0847 / 1.3 | 0.208 / 0.13 | 1.18 / 1.29 | 0.347 / 0.176 |
+| 0.42 | 1 | 97.4 / 54.1 / 141 | 13.5 / 9.48 / 17.5 | 0.35 / 0.0847 / 0.615 | 0.19 / 0.131 | 1.08 / 1.29 | 0.299 / 0.177 |
+| 0.52 | 0.42 | 85 / 69.4 / 101 | 19.4 / 8.55 / 30.2 | 1.71 / 0.157 / 3.26 | 0.298 / 0.115 | 1.69 / 1.13 | 0.481 / 0.153 |
+| 0.52 | 0.52 | 93.1 / 85.6 / 101 | 20.8 / 11.4 / 30.2 | 1.44 / 0.157 / 2.72 | 0.276 / 0.115 | 1.56 / 1.14 | 0.479 / 0.154 |
+| 0.52 | 0.64 | 78.9 / 57 / 101 | 20.1 / 10.1 / 30.2 | 1.16 / 0.157 / 2.17 | 0.245 / 0.116 | 1.39 / 1.14 | 0.444 / 0.154 |
+| 0.52 | 0.84 **(chosen)** | 76.2 / 51.7 / 101 | 19.5 / 8.79 / 30.2 | 0.728 / 0.157 / 1.3 | 0.209 / 0.117 | 1.18 / 1.15 | 0.348 / 0.155 |
+| 0.52 | 1 | 77.4 / 54.1 / 101 | 19.9 / 9.48 / 30.2 | 0.386 / 0.157 / 0.615 | 0.19 / 0.117 | 1.08 / 1.16 | 0.3 / 0.156 |
+| 0.64 | 0.42 | 132 / 69.4 / 194 | 26.1 / 8.55 / 43.6 | 1.75 / 0.249 / 3.26 | 0.3 / 0.101 | 1.70 / 0.99 | 0.484 / 0.136 |
+| 0.64 | 0.52 | 140 / 85.6 / 194 | 27.5 / 11.4 / 43.6 | 1.49 / 0.249 / 2.72 | 0.277 / 0.101 | 1.57 / 1.00 | 0.482 / 0.137 |
+| 0.64 | 0.64 | 126 / 57 / 194 | 26.8 / 10.1 / 43.6 | 1.21 / 0.249 / 2.17 | 0.246 / 0.102 | 1.39 / 1.00 | 0.446 / 0.137 |
+| 0.64 | 0.84 | 123 / 51.7 / 194 | 26.2 / 8.79 / 43.6 | 0.774 / 0.249 / 1.3 | 0.21 / 0.102 | 1.19 / 1.01 | 0.35 / 0.138 |
+| 0.64 | 1 | 124 / 54.1 / 194 | 26.6 / 9.48 / 43.6 | 0.432 / 0.249 / 0.615 | 0.191 / 0.103 | 1.08 / 1.02 | 0.301 / 0.138 |
+| 0.75 | 0.42 | 163 / 69.4 / 257 | 31.1 / 8.55 / 53.6 | 1.79 / 0.323 / 3.26 | 0.301 / 0.091 | 1.71 / 0.90 | 0.487 / 0.125 |
+| 0.75 | 0.52 | 171 / 85.6 / 257 | 32.5 / 11.4 / 53.6 | 1.52 / 0.323 / 2.72 | 0.279 / 0.0914 | 1.58 / 0.90 | 0.484 / 0.126 |
+| 0.75 | 0.64 | 157 / 57 / 257 | 31.8 / 10.1 / 53.6 | 1.25 / 0.323 / 2.17 | 0.247 / 0.0918 | 1.40 / 0.90 | 0.449 / 0.126 |
+| 0.75 | 0.84 | 155 / 51.7 / 257 | 31.2 / 8.79 / 53.6 | 0.811 / 0.323 / 1.3 | 0.21 / 0.0924 | 1.19 / 0.91 | 0.352 / 0.127 |
+| 0.75 | 1 | 156 / 54.1 / 257 | 31.5 / 9.48 / 53.6 | 0.469 / 0.323 / 0.615 | 0.192 / 0.0929 | 1.09 / 0.92 | 0.303 / 0.128 |
+| 0.84 | 0.42 | 186 / 69.4 / 303 | 34.4 / 8.55 / 60.1 | 1.82 / 0.373 / 3.26 | 0.302 / 0.0848 | 1.71 / 0.84 | 0.489 / 0.119 |
+| 0.84 | 0.52 | 194 / 85.6 / 303 | 35.8 / 11.4 / 60.1 | 1.55 / 0.373 / 2.72 | 0.28 / 0.0852 | 1.59 / 0.84 | 0.487 / 0.119 |
+| 0.84 | 0.64 | 180 / 57 / 303 | 35.1 / 10.1 / 60.1 | 1.27 / 0.373 / 2.17 | 0.248 / 0.0856 | 1.40 / 0.84 | 0.451 / 0.12 |
+| 0.84 | 0.84 | 178 / 51.7 / 303 | 34.5 / 8.79 / 60.1 | 0.836 / 0.373 / 1.3 | 0.211 / 0.0862 | 1.20 / 0.85 | 0.353 / 0.12 |
+| 0.84 | 1 | 179 / 54.1 / 303 | 34.8 / 9.48 / 60.1 | 0.494 / 0.373 / 0.615 | 0.192 / 0.0866 | 1.09 / 0.85 | 0.304 / 0.121 |
+
+- Within 1.5 times the kit cell's worst rise and fall: 15 of 25 width points. Least leaking point of the sweep: (0.52, 0.84), 76.18 pW, greater ratio 1.184. Fastest point: (0.64, 1), greater ratio 1.083, 124.3 pW.
+- Widths: nfet W 0.52 um, pfet W 0.84 um, the least leaking point within the ratio: mean ffhot leakage 76.18 pW, ratios to the kit rise / fall 1.184 / 1.151; the next within the ratio: (0.52, 1) 77.41 pW, (0.52, 0.64) 78.86 pW.
 - The same rule at other ratios (for comparison, not chosen on): 1.25: (0.52, 0.84); 2: (0.52, 0.84).
 
 ### nfet L 0.18 um, pfet L 0.25 um (chosen)
@@ -318,6 +377,42 @@ The kit cell (sky130_fd_sc_hd__o21ai_1, L 0.15 um, its own widths): ffhot 942 / 
 - No width point is within 1.5 times the kit cell's delays; the fastest: nfet W 0.42 um, pfet W 1 um (NOT REACHED).
 - The same rule at other ratios (for comparison, not chosen on): 1.25: (0.42, 1) (none within: the fastest); 2: (0.42, 1).
 
+#### INV (llsc__inv_1) against sky130_fd_sc_hd__inv_1
+
+The kit cell (sky130_fd_sc_hd__inv_1, L 0.15 um, its own widths): ffhot 985 / 200 / 1.77e+03 pW, tt 125 C 53.5 / 44.6 / 62.4 pW, tt 27 C 1.49 / 0.256 / 2.73 pW; worst rise / fall tt 0.176 / 0.101 ns, ss 0.278 / 0.137 ns.
+
+| nfet W | pfet W | ffhot mean / least / greatest (pW) | tt 125 C (pW) | tt 27 C (pW) | tt worst rise / fall (ns) | ratio to kit rise / fall | ss worst rise / fall (ns) |
+|---|---|---|---|---|---|---|---|
+| 0.42 | 0.42 | 18.4 / 14.3 / 22.6 | 3.62 / 2.82 / 4.43 | 1.64 / 0.0273 / 3.26 | 0.363 / 0.14 | 2.06 / 1.38 | 0.596 / 0.177 |
+| 0.42 | 0.52 | 17.8 / 13 / 22.6 | 3.47 / 2.82 / 4.11 | 1.38 / 0.0272 / 2.72 | 0.342 / 0.141 | 1.94 / 1.39 | 0.618 / 0.177 |
+| 0.42 | 0.64 | 14.8 / 7 / 22.6 | 2.58 / 2.34 / 2.82 | 0.587 / 0.0273 / 1.15 | 0.309 / 0.142 | 1.75 / 1.40 | 0.596 / 0.178 |
+| 0.42 | 0.84 | 13.4 / 4.18 / 22.6 | 1.99 / 1.15 / 2.82 | 0.143 / 0.0273 / 0.26 | 0.265 / 0.143 | 1.50 / 1.41 | 0.471 / 0.179 |
+| 0.42 | 1 **(chosen)** | 13.2 / 3.78 / 22.6 | 1.87 / 0.923 / 2.82 | 0.0432 / 0.0273 / 0.0592 | 0.241 / 0.144 | 1.36 / 1.42 | 0.4 / 0.18 |
+| 0.52 | 0.42 | 136 / 14.3 / 257 | 20.5 / 4.43 / 36.7 | 1.75 / 0.235 / 3.26 | 0.365 / 0.119 | 2.07 / 1.17 | 0.6 / 0.155 |
+| 0.52 | 0.52 | 135 / 13 / 257 | 20.4 / 4.11 / 36.7 | 1.48 / 0.235 / 2.72 | 0.344 / 0.12 | 1.95 / 1.18 | 0.622 / 0.155 |
+| 0.52 | 0.64 | 132 / 7 / 257 | 19.5 / 2.34 / 36.7 | 0.691 / 0.235 / 1.15 | 0.311 / 0.12 | 1.76 / 1.19 | 0.599 / 0.156 |
+| 0.52 | 0.84 | 131 / 4.18 / 257 | 18.9 / 1.15 / 36.7 | 0.247 / 0.235 / 0.26 | 0.266 / 0.121 | 1.51 / 1.20 | 0.474 / 0.157 |
+| 0.52 | 1 | 130 / 3.78 / 257 | 18.8 / 0.923 / 36.7 | 0.147 / 0.0592 / 0.235 | 0.242 / 0.122 | 1.37 / 1.20 | 0.402 / 0.158 |
+| 0.64 | 0.42 | 47.3 / 14.3 / 80.3 | 21.5 / 4.43 / 38.6 | 1.74 / 0.219 / 3.26 | 0.367 / 0.106 | 2.08 / 1.04 | 0.604 / 0.137 |
+| 0.64 | 0.52 | 46.7 / 13 / 80.3 | 21.4 / 4.11 / 38.6 | 1.47 / 0.219 / 2.72 | 0.346 / 0.106 | 1.96 / 1.05 | 0.626 / 0.137 |
+| 0.64 | 0.64 | 43.7 / 7 / 80.3 | 20.5 / 2.34 / 38.6 | 0.683 / 0.219 / 1.15 | 0.312 / 0.107 | 1.77 / 1.05 | 0.604 / 0.138 |
+| 0.64 | 0.84 | 42.2 / 4.18 / 80.3 | 19.9 / 1.15 / 38.6 | 0.239 / 0.219 / 0.26 | 0.267 / 0.108 | 1.51 / 1.06 | 0.477 / 0.139 |
+| 0.64 | 1 | 42 / 3.78 / 80.3 | 19.8 / 0.923 / 38.6 | 0.139 / 0.0592 / 0.219 | 0.243 / 0.108 | 1.38 / 1.07 | 0.404 / 0.14 |
+| 0.75 | 0.42 | 30.5 / 14.3 / 46.6 | 13.4 / 4.43 / 22.5 | 1.68 / 0.102 / 3.26 | 0.369 / 0.0984 | 2.09 / 0.97 | 0.608 / 0.13 |
+| 0.75 | 0.52 | 29.8 / 13 / 46.6 | 13.3 / 4.11 / 22.5 | 1.41 / 0.102 / 2.72 | 0.348 / 0.0989 | 1.97 / 0.97 | 0.63 / 0.13 |
+| 0.75 | 0.64 | 26.8 / 7 / 46.6 | 12.4 / 2.34 / 22.5 | 0.624 / 0.102 / 1.15 | 0.314 / 0.0994 | 1.78 / 0.98 | 0.608 / 0.131 |
+| 0.75 | 0.84 | 25.4 / 4.18 / 46.6 | 11.8 / 1.15 / 22.5 | 0.181 / 0.102 / 0.26 | 0.268 / 0.1 | 1.52 / 0.99 | 0.479 / 0.132 |
+| 0.75 | 1 | 25.2 / 3.78 / 46.6 | 11.7 / 0.923 / 22.5 | 0.0808 / 0.0592 / 0.102 | 0.244 / 0.101 | 1.38 / 0.99 | 0.407 / 0.132 |
+| 0.84 | 0.42 | 23.2 / 14.3 / 32.1 | 10.1 / 4.43 / 15.7 | 1.66 / 0.0661 / 3.26 | 0.371 / 0.0935 | 2.10 / 0.92 | 0.612 / 0.125 |
+| 0.84 | 0.52 | 22.6 / 13 / 32.1 | 9.92 / 4.11 / 15.7 | 1.39 / 0.0662 / 2.72 | 0.349 / 0.094 | 1.98 / 0.93 | 0.634 / 0.125 |
+| 0.84 | 0.64 | 19.5 / 7 / 32.1 | 9.03 / 2.34 / 15.7 | 0.606 / 0.0662 / 1.15 | 0.315 / 0.0945 | 1.79 / 0.93 | 0.611 / 0.126 |
+| 0.84 | 0.84 | 18.1 / 4.18 / 32.1 | 8.44 / 1.15 / 15.7 | 0.163 / 0.0661 / 0.26 | 0.269 / 0.0953 | 1.53 / 0.94 | 0.482 / 0.127 |
+| 0.84 | 1 | 17.9 / 3.78 / 32.1 | 8.32 / 0.923 / 15.7 | 0.0627 / 0.0592 / 0.0662 | 0.244 / 0.0959 | 1.39 / 0.95 | 0.409 / 0.127 |
+
+- Within 1.5 times the kit cell's worst rise and fall: 5 of 25 width points. Least leaking point of the sweep: (0.42, 1), 13.2 pW, greater ratio 1.419. Fastest point: (0.52, 1), greater ratio 1.369, 130.3 pW.
+- Widths: nfet W 0.42 um, pfet W 1 um, the least leaking point within the ratio: mean ffhot leakage 13.2 pW, ratios to the kit rise / fall 1.365 / 1.419; the next within the ratio: (0.84, 1) 17.92 pW, (0.75, 1) 25.21 pW.
+- The same rule at other ratios (for comparison, not chosen on): 1.25: undecided; 2: (0.42, 1).
+
 ### nfet L 0.25 um, pfet L 0.25 um
 
 #### NAND2 (llsc__nand2_1) against sky130_fd_sc_hd__nand2_1
@@ -428,15 +523,51 @@ The kit cell (sky130_fd_sc_hd__o21ai_1, L 0.15 um, its own widths): ffhot 942 / 
 - No width point is within 1.5 times the kit cell's delays; the fastest: nfet W 0.42 um, pfet W 1 um (NOT REACHED).
 - The same rule at other ratios (for comparison, not chosen on): 1.25: (0.42, 1) (none within: the fastest); 2: (0.84, 1).
 
+#### INV (llsc__inv_1) against sky130_fd_sc_hd__inv_1
+
+The kit cell (sky130_fd_sc_hd__inv_1, L 0.15 um, its own widths): ffhot 985 / 200 / 1.77e+03 pW, tt 125 C 53.5 / 44.6 / 62.4 pW, tt 27 C 1.49 / 0.256 / 2.73 pW; worst rise / fall tt 0.176 / 0.101 ns, ss 0.278 / 0.137 ns.
+
+| nfet W | pfet W | ffhot mean / least / greatest (pW) | tt 125 C (pW) | tt 27 C (pW) | tt worst rise / fall (ns) | ratio to kit rise / fall | ss worst rise / fall (ns) |
+|---|---|---|---|---|---|---|---|
+| 0.42 | 0.42 | 94.6 / 14.3 / 175 | 31.3 / 4.43 / 58.2 | 1.86 / 0.461 / 3.26 | 0.365 / 0.14 | 2.07 / 1.38 | 0.6 / 0.173 |
+| 0.42 | 0.52 | 94 / 13 / 175 | 31.1 / 4.11 / 58.2 | 1.59 / 0.461 / 2.72 | 0.344 / 0.14 | 1.95 / 1.38 | 0.621 / 0.174 |
+| 0.42 | 0.64 | 90.9 / 7 / 175 | 30.2 / 2.34 / 58.2 | 0.804 / 0.461 / 1.15 | 0.311 / 0.141 | 1.76 / 1.39 | 0.599 / 0.175 |
+| 0.42 | 0.84 | 89.5 / 4.18 / 175 | 29.7 / 1.15 / 58.2 | 0.36 / 0.26 / 0.461 | 0.266 / 0.142 | 1.51 / 1.40 | 0.473 / 0.176 |
+| 0.42 | 1 | 89.3 / 3.78 / 175 | 29.5 / 0.923 / 58.2 | 0.26 / 0.0592 / 0.461 | 0.242 / 0.143 | 1.37 / 1.41 | 0.402 / 0.177 |
+| 0.52 | 0.42 | 100 / 14.3 / 187 | 34.6 / 4.43 / 64.8 | 1.9 / 0.543 / 3.26 | 0.367 / 0.126 | 2.08 / 1.24 | 0.604 / 0.157 |
+| 0.52 | 0.52 | 99.8 / 13 / 187 | 34.5 / 4.11 / 64.8 | 1.63 / 0.543 / 2.72 | 0.346 / 0.127 | 1.96 / 1.25 | 0.626 / 0.158 |
+| 0.52 | 0.64 | 96.8 / 7 / 187 | 33.6 / 2.34 / 64.8 | 0.845 / 0.543 / 1.15 | 0.313 / 0.128 | 1.77 / 1.26 | 0.603 / 0.158 |
+| 0.52 | 0.84 | 95.4 / 4.18 / 187 | 33 / 1.15 / 64.8 | 0.401 / 0.26 / 0.543 | 0.267 / 0.129 | 1.52 / 1.27 | 0.476 / 0.159 |
+| 0.52 | 1 | 95.2 / 3.78 / 187 | 32.9 / 0.923 / 64.8 | 0.301 / 0.0592 / 0.543 | 0.243 / 0.13 | 1.38 / 1.28 | 0.404 / 0.16 |
+| 0.64 | 0.42 | 38.9 / 14.3 / 63.5 | 20.2 / 4.43 / 36.1 | 1.75 / 0.248 / 3.26 | 0.37 / 0.119 | 2.10 / 1.17 | 0.609 / 0.146 |
+| 0.64 | 0.52 | 38.3 / 13 / 63.5 | 20.1 / 4.11 / 36.1 | 1.49 / 0.248 / 2.72 | 0.348 / 0.119 | 1.98 / 1.18 | 0.631 / 0.146 |
+| 0.64 | 0.64 | 35.3 / 7 / 63.5 | 19.2 / 2.34 / 36.1 | 0.697 / 0.248 / 1.15 | 0.315 / 0.12 | 1.78 / 1.18 | 0.608 / 0.147 |
+| 0.64 | 0.84 | 33.9 / 4.18 / 63.5 | 18.6 / 1.15 / 36.1 | 0.254 / 0.248 / 0.26 | 0.269 / 0.121 | 1.52 / 1.19 | 0.48 / 0.148 |
+| 0.64 | 1 | 33.7 / 3.78 / 63.5 | 18.5 / 0.923 / 36.1 | 0.154 / 0.0592 / 0.248 | 0.244 / 0.122 | 1.38 / 1.20 | 0.407 / 0.149 |
+| 0.75 | 0.42 | 28 / 14.3 / 41.8 | 14 / 4.43 / 23.5 | 1.7 / 0.141 / 3.26 | 0.372 / 0.113 | 2.11 / 1.12 | 0.614 / 0.14 |
+| 0.75 | 0.52 | 27.4 / 13 / 41.8 | 13.8 / 4.11 / 23.5 | 1.43 / 0.141 / 2.72 | 0.351 / 0.114 | 1.99 / 1.12 | 0.636 / 0.14 |
+| 0.75 | 0.64 | 24.4 / 7 / 41.8 | 12.9 / 2.34 / 23.5 | 0.644 / 0.141 / 1.15 | 0.316 / 0.114 | 1.79 / 1.13 | 0.613 / 0.141 |
+| 0.75 | 0.84 | 23 / 4.18 / 41.8 | 12.3 / 1.15 / 23.5 | 0.201 / 0.141 / 0.26 | 0.27 / 0.115 | 1.53 / 1.14 | 0.483 / 0.142 |
+| 0.75 | 1 | 22.8 / 3.78 / 41.8 | 12.2 / 0.923 / 23.5 | 0.1 / 0.0592 / 0.141 | 0.245 / 0.116 | 1.39 / 1.14 | 0.41 / 0.143 |
+| 0.84 | 0.42 | 24.4 / 14.3 / 34.4 | 11.8 / 4.43 / 19.2 | 1.68 / 0.109 / 3.26 | 0.374 / 0.109 | 2.12 / 1.07 | 0.618 / 0.135 |
+| 0.84 | 0.52 | 23.7 / 13 / 34.4 | 11.6 / 4.11 / 19.2 | 1.42 / 0.109 / 2.72 | 0.352 / 0.109 | 2.00 / 1.08 | 0.64 / 0.136 |
+| 0.84 | 0.64 | 20.7 / 7 / 34.4 | 10.8 / 2.34 / 19.2 | 0.627 / 0.109 / 1.15 | 0.318 / 0.11 | 1.80 / 1.08 | 0.617 / 0.136 |
+| 0.84 | 0.84 | 19.3 / 4.18 / 34.4 | 10.2 / 1.15 / 19.2 | 0.184 / 0.109 / 0.26 | 0.271 / 0.111 | 1.54 / 1.09 | 0.486 / 0.137 |
+| 0.84 | 1 **(chosen)** | 19.1 / 3.78 / 34.4 | 10 / 0.923 / 19.2 | 0.0839 / 0.0592 / 0.109 | 0.246 / 0.111 | 1.40 / 1.10 | 0.412 / 0.138 |
+
+- Within 1.5 times the kit cell's worst rise and fall: 5 of 25 width points. Least leaking point of the sweep: (0.84, 1), 19.11 pW, greater ratio 1.396. Fastest point: (0.52, 1), greater ratio 1.377, 95.21 pW.
+- Widths: nfet W 0.84 um, pfet W 1 um, the least leaking point within the ratio: mean ffhot leakage 19.11 pW, ratios to the kit rise / fall 1.396 / 1.098; the next within the ratio: (0.75, 1) 22.78 pW, (0.64, 1) 33.66 pW.
+- The same rule at other ratios (for comparison, not chosen on): 1.25: undecided; 2: (0.84, 1).
+
 ## Choice of the nfet L
 
-| nfet L | pfet L | NAND2 widths nfet / pfet (um), mean ffhot (pW) | AOI22 widths nfet / pfet (um), mean ffhot (pW) | OAI21 widths nfet / pfet (um), mean ffhot (pW) | sum (pW) | gates outside the ratio |
-|---|---|---|---|---|---|---|
-| 0.15 | 0.18 | 0.52 / 0.84, 72.82 | 0.52 / 0.84, 108.5 | 0.52 / 0.84, 92.3 | 273.6 | 0 |
-| 0.18 **(chosen)** | 0.25 | 0.42 / 1, 13.11 | 0.42 / 1, 19.63 (not within) | 0.42 / 1, 16.3 (not within) | 49.04 | 2 |
-| 0.25 | 0.25 | 0.84 / 1, 20.72 | 0.42 / 1, 138.3 (not within) | 0.42 / 1, 112.1 (not within) | 271.1 | 2 |
+| nfet L | pfet L | NAND2 widths nfet / pfet (um), mean ffhot (pW) | AOI22 widths nfet / pfet (um), mean ffhot (pW) | OAI21 widths nfet / pfet (um), mean ffhot (pW) | INV widths nfet / pfet (um), mean ffhot (pW) | sum (pW) | gates outside the ratio |
+|---|---|---|---|---|---|---|---|
+| 0.15 | 0.18 | 0.52 / 0.84, 72.82 | 0.52 / 0.84, 108.5 | 0.52 / 0.84, 92.3 | 0.52 / 0.84, 76.18 | 349.8 | 0 |
+| 0.18 **(chosen)** | 0.25 | 0.42 / 1, 13.11 | 0.42 / 1, 19.63 (not within) | 0.42 / 1, 16.3 (not within) | 0.42 / 1, 13.2 | 62.24 | 2 |
+| 0.25 | 0.25 | 0.84 / 1, 20.72 | 0.42 / 1, 138.3 (not within) | 0.42 / 1, 112.1 (not within) | 0.84 / 1, 19.11 | 290.2 | 2 |
 
-- Chosen: nfet L 0.18 um with pfet L 0.25 um: summed leakage 49.04 pW; the others 0.15 um 273.6 pW (5.58 times), 0.25 um 271.1 pW (5.53 times).
+- Chosen: nfet L 0.18 um with pfet L 0.25 um: summed leakage 62.24 pW; the others 0.15 um 349.8 pW (5.62 times), 0.25 um 290.2 pW (4.66 times).
 
 ## The choice and the spec
 
@@ -444,6 +575,7 @@ The kit cell (sky130_fd_sc_hd__o21ai_1, L 0.15 um, its own widths): ffhot 942 / 
 - llsc__nand2_1: nfet W 0.42 um, pfet W 1 um; the spec's devices.gate_widths: nfet 0.42, pfet 1 (equal to the choice).
 - llsc__a22oi_1: nfet W 0.42 um, pfet W 1 um; the spec's devices.gate_widths: nfet 0.42, pfet 1 (equal to the choice); the 1.5 times ratio is NOT reached.
 - llsc__o21ai_1: nfet W 0.42 um, pfet W 1 um; the spec's devices.gate_widths: nfet 0.42, pfet 1 (equal to the choice); the 1.5 times ratio is NOT reached.
+- llsc__inv_1: nfet W 0.42 um, pfet W 1 um; the spec's devices.gate_widths: nfet 0.42, pfet 1 (equal to the choice).
 
 ## What the study does not model
 
@@ -453,4 +585,4 @@ The kit cell (sky130_fd_sc_hd__o21ai_1, L 0.15 um, its own widths): ffhot 942 / 
 - Corners other than tt and ss for delays, and ffhot / tt 125 C / tt 27 C for leakage.
 - The pfet L is chosen at stage 1's fixed widths, per nfet L; other pfet lengths are not simulated at the stage-2 widths.
 - Cell area: wider devices make a wider cell; the study does not weigh area.
-- Widths past the one-finger limits (nfet 0.84 um, pfet 1 um) and folded (two-finger) devices are not simulated; the chosen widths at a limit: NAND2 pfet, AOI22 pfet, OAI21 pfet.
+- Widths past the one-finger limits (nfet 0.84 um, pfet 1 um) and folded (two-finger) devices are not simulated; the chosen widths at a limit: NAND2 pfet, AOI22 pfet, OAI21 pfet, INV pfet.

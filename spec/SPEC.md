@@ -61,9 +61,9 @@ macro" (cited by paragraph).
   fingers meets it on the 128-driver bit-line at ss (4 fingers at 0.18 um: 6.22 ns; 2 fingers: 7.23 ns at half
   the disabled leakage, 74 against 148 pW), while on the 16-driver bit-line the chosen point does (0.83 ns); the
   list of what is not met carries the 128-driver figure.
-- The logic gates (NAND2, AOI22, OAI21 and later gates): one pair of lengths for all (`devices.gates`) and one
+- The logic gates (NAND2, AOI22, OAI21, INV and later gates): one pair of lengths for all (`devices.gates`) and one
   nfet and one pfet width per gate (`devices.gate_widths`), chosen at cell level by the gates' sizing study
-  (`reports/gate_sizing.md`, made by `char/gate_sizing.py` on subcircuits of the three topologies it writes
+  (`reports/gate_sizing.md`, made by `char/gate_sizing.py` on subcircuits of the four topologies it writes
   itself, no layout parasitics; CI re-checks the choice with `python -m char.gate_sizing --check`, the first
   step of the gates). The rule: (1) at each nfet L (0.15, 0.18, 0.25 um) the hvt pfet L of least sum over the
   gates of mean ffhot leakage times worst tt delay, at fixed widths (nfet 0.64 um, pfet 1.0 um: the latch's
@@ -78,19 +78,22 @@ macro" (cited by paragraph).
   and pfet W up to `devices.gate_sizing.w_max_pfet` = 1.0 um (grid nfet 0.42 to 0.84 um, pfet 0.42 to 1.0 um;
   the grid's 1.26 um pfet point is left out). The template puts the input poly contacts between the n and p
   rows, under the p diffusion: the drawn NAND2 refuses a 1.05 um pfet (licon.9, psdm.5a), the drawn OAI21 a
-  pfet above 1.06 um (too close to the input contacts), and an nfet above 0.96 um comes too close to the nwell;
+  pfet above 1.06 um (too close to the input contacts), the drawn INV a pfet above 1.005 um (li.3 between its
+  A contact's li1 and a VPWR column), and an nfet above 0.96 um comes too close to the nwell;
   folded (two-finger) devices are not drawn. Chosen: nfet L = 0.18 um with hvt pfet L = 0.25 um; NAND2 nfet
   0.42 / pfet 1 um (13.1 pW mean at ffhot against the kit nand2_1's 979 pW; greater delay ratio 1.44), AOI22
   0.42 / 1 um (19.6 pW against 1230 pW; fall 1.521, not within 1.5), OAI21 0.42 / 1 um (16.3 pW against 942 pW;
-  rise 1.525, not within 1.5); summed 49.0 pW. AOI22 and OAI21 are the fastest of their width points there,
+  rise 1.525, not within 1.5), INV 0.42 / 1 um (13.2 pW against the kit inv_1's 985 pW; greater delay
+  ratio 1.42); summed 62.2 pW. AOI22 and OAI21 are the fastest of their width points there,
   listed as not reached: the hvt pull-up stack at L 0.25 um within one finger of 1.0 um holds their rise at or
   past the ratio even with the narrowest nfets (the least drain load on Y), and AOI22's 0.42 um nfet pairs then
   miss the fall; folded pull-ups would reach it, not drawn. Why the rule of stage 3 changed: the library's
   purpose is leakage at the hot end, and the gates sit in the macro's decoders and read logic, so their leakage
   adds to every word's; the rule before (fewest gates outside the ratio first, then least summed leakage) chose
-  nfet L 0.15 um with hvt pfet L 0.18 um and 0.52 / 0.84 um widths, every gate within 1.5 times, at 274 pW
-  summed: 5.6 times the 49.0 pW now chosen. The 1.5 ratio stays as set before the widths were measured (`make
-  gate-sizing`, 2026-12-18 04:31 UTC; the gates' sizing report).
+  nfet L 0.15 um with hvt pfet L 0.18 um and 0.52 / 0.84 um widths, every gate within 1.5 times, at 350 pW
+  summed over the four gates: 5.6 times the 62.2 pW now chosen. The 1.5 ratio stays as set before the widths were measured. Figures
+  from `make gate-sizing`, 2026-12-18 10:38 UTC (the gates' sizing report; the inverter joined the study in
+  that run, and the lengths and the three other gates' widths stayed as chosen at 04:31 UTC).
   The request asks the gates for hvt pull-ups and stretches L for the latches only ("Size the latches with
   pfet_01v8_hvt and nfet_01v8 at stretched L, and the gates with pfet_01v8_hvt pull-ups", the design request's
   second paragraph); the gates' lengths are 1.2 times the minimum (nfet) and 1.67 times it (hvt pfet).

@@ -125,6 +125,7 @@ views: gates
 	$(T) liberty-gate $(PY) -m views.liberty_gate $(LOGIC)
 	$(T) verilog-gate $(PY) -m views.verilog_gate $(CELLS)
 	$(T) merge $(PY) -m views.merge
+	$(T) yosys-map $(PY) -m views.yosys_map
 	$(T) sta-read $(PY) -m views.sta_read --all-cells
 
 # the block's netlist simulated at gate level with the cells' Verilog models against a behavioural model first

@@ -56,6 +56,7 @@ GATES = {
     "views.verilog_gate": "views.verilog_gate llsc__dlxz_1 llsc__buf_2",
     "views.merge": "views.merge",
     "views.sta_read": "views.sta_read --all-cells",
+    "views.yosys_map": "views.yosys_map",
     "block.run": "block.run",
     "block.sta": "block.sta",
     "block.spec_check": "block.spec_check",

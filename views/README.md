@@ -13,6 +13,7 @@ Each gate prints one line per item and one verdict line; it exits 0 only after "
 | `verilog_gate` | every specify number equals the Liberty entry at the delay point (own reader), each arc present, polarity, ports, iverilog compiles | committed `.v`, `.lib` | - |
 | `liberty_gate` | gate i: committed Liberty against regenerated, structure identical, numbers within spec `tolerances.liberty_regen` | `cells/<cell>/<cell>__<corner>.lib`, `build/char/<cell>/<cell>__<corner>.lib` | - |
 | `merge` | per-cell views into library files | `cells/*/` | `build/lib/llsc__<corner>.lib`, `build/lef/llsc.lef`, `build/verilog/llsc.v` |
+| `yosys_map` | gate: Yosys maps each case's RTL with the README's command (default ABC script and the classic mapper, hilomap for constants); the netlist must hold llsc cells of the Liberty only (no `$` cell, no undriven constant), and, simulated by iverilog with the cell models, give every row of the case's truth table; `read_liberty -lib` must make every cell a blackbox | `build/lib/llsc__tt.lib`, `build/verilog/llsc.v`, cases `tests/fixtures/c-yosys-map/`, `tests/cases/yosys_map/` | `build/views/yosys_map/` |
 | `sta_read` | gate f: OpenSTA reads the merged Liberty and links a netlist; any Error/Warning or unresolved cell fails | `build/lib/`, a netlist | `build/views/sta_read/` |
 | `synthetic` | made-up GDS and Liberty for the tests of this folder (never written to `cells/` or `build/` of the project) | spec | temporary folders |
 
@@ -25,6 +26,7 @@ Commands:
     .venv/bin/python -m views.liberty_gate CELL... [--regen-dir build/char]
     .venv/bin/python -m views.merge [CELL...]
     .venv/bin/python -m views.sta_read --all-cells | --netlist FILE [--top NAME]
+    .venv/bin/python -m views.yosys_map [CASE_FOLDER...] [--lib FILE] [--models FILE]
     .venv/bin/python -m views.techlef_site IN.tlef OUT.tlef
 
 What the GDS must hold for `lef` (layer numbers from tech/layer_numbers.py): prBoundary 235/4 (one

@@ -168,6 +168,12 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   which the specification's 60-minute CI budget on 2 cores does not leave room for. CI tests the comparison at
   its limits on made-up figures only.
 
+- Yosys maps combinational RTL only (the README's section "Use the library in your flow"; step yosys-map): with
+  no flip-flop in the library a flip-flop stays a `$_DFF_P_`, an RTL latch stays a `$_DLATCH_P_` (Yosys does not
+  map it onto the 3-state-output latches; `dfflibmap -liberty` stops with "D latches are not supported"), and
+  3-state RTL becomes a plain wire with only a warning. The gate fails each of these; no case of the project
+  states a 3-state output (its truth tables hold 0 and 1 only).
+
 ## Listed misses (test cases that fail, stay in, and do not fail CI)
 Each listed miss of the independent re-simulation is a strict expected failure of its own
 (`tests/test_indep_resim.py::test_listed_band_miss[...]`): it fails CI the day it passes, so the mark must then

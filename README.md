@@ -75,9 +75,37 @@ Every gate ends in one line that starts with PASS or FAIL and exits nonzero on F
 - Any other place-and-route tool: the technology LEF `build/block/platform/lef/llsc_tech.lef`, then
   `build/lef/llsc.lef`; GDS per cell in `build/gds/`; the LEF/DEF-to-GDS layer map
   `build/block/platform/llsc.map`.
-- Yosys: `read_liberty -lib build/lib/llsc__tt.lib` for the cells as black boxes, and `abc -liberty` with the
-  same file to map. The library holds a buffer, a tie cell, two 3-state latch drives and NAND2, AOI22 and OAI21 today: no
-  inverter yet (the rest of the first set is on the list of what is not met).
+- Yosys (0.69 on this machine): combinational RTL maps onto the library with either of these commands (ABC's
+  default script, or its classic mapper); `hilomap` makes each constant a tie cell `llsc__conb_1`:
+
+      yosys -p "read_verilog design.v; synth -top TOP; abc -liberty build/lib/llsc__tt.lib; hilomap -singleton -hicell llsc__conb_1 HI -locell llsc__conb_1 LO; write_verilog -noattr netlist.v"
+      yosys -p "read_verilog design.v; synth -top TOP; abc -liberty build/lib/llsc__tt.lib -script +strash;map; hilomap -singleton -hicell llsc__conb_1 HI -locell llsc__conb_1 LO; write_verilog -noattr netlist.v"
+
+  ABC maps onto the combinational cells of the merged Liberty (inverter, buffer, NAND2, AOI22, OAI21).
+  CI runs exactly these commands (step `yosys-map`, `views/yosys_map.py`) on the issue's case
+  (`tests/fixtures/c-yosys-map/`) and on the project's cases (`tests/cases/yosys_map/`: XOR/XNOR parity, 2:1 and
+  4:1 multiplexers, a 3-to-8 decoder with enable, a 3-bit adder and comparator, constant outputs, pass-throughs,
+  wiring only and random sums of products). It passes only when Yosys exits 0 without error or warning, the
+  netlist holds cells of the Liberty only (no Yosys `$` cell, no constant left without a tie cell), and that
+  netlist, simulated by Icarus Verilog with `build/verilog/llsc.v`, gives every row of the case's truth table.
+  The same step checks that `read_liberty -lib build/lib/llsc__tt.lib` exits 0 and makes every cell a black box
+  with the Liberty's pins (for RTL that instantiates cells by name, such as the latches).
+  What does not map (observed with Yosys 0.69 on this machine):
+  - Sequential RTL: the library has no flip-flop. A flip-flop stays a Yosys `$_DFF_P_` cell in the netlist
+    (the commands above still exit 0), and the gate fails such a netlist. `dfflibmap -liberty
+    build/lib/llsc__tt.lib` finds no cell for it either: it lists every flip-flop and latch type as unmapped and
+    stops with "cannot be legalized: D flip-flops are not supported" (exit 1).
+  - RTL latches: the library's two latches have 3-state outputs, and Yosys does not map an RTL latch onto them.
+    The commands above leave a `$_DLATCH_P_` (with the warning "Latch inferred"), and `dfflibmap -liberty`
+    lists `$_DLATCH_P_` as unmapped and stops with "cannot be legalized: D latches are not supported" (exit 1).
+    Instantiate `llsc__dlxz_1` or `llsc__dlxz_4` by name instead.
+  - 3-state RTL (`assign z = en ? d : 1'bz;`) is not mapped onto the 3-state latches: Yosys warns that it has
+    "only limited support for tri-state logic" and writes `assign z = d`, exit 0, a netlist that is wrong while
+    `en` is low. The gate fails any run with a Yosys warning; the truth tables hold 0 and 1 only, so no case
+    can state a 3-state output.
+  - Yosys caches ABC's conversion of the Liberty under `$TMPDIR/yosys-liberty-scl-cache`, by the Liberty's path
+    and its time stamp in whole seconds: a Liberty rewritten at the same path within the same second can be
+    mapped with the old conversion. The gate gives every Yosys run a TMPDIR of its own.
 - OpenSTA: `read_liberty build/lib/llsc__<corner>.lib` for each of tt, ss and ffhot (`spec/SPEC.md` says what
   each corner is).
 - Simulation: `build/verilog/llsc.v`, models with specify blocks whose delays come from the tt Liberty; define

@@ -15,8 +15,10 @@ CENTRAL := llsc__dlxz_1
 STRONG  := llsc__dlxz_4
 LATCHES := $(CENTRAL) $(STRONG)
 ROW     := llsc__buf_2 llsc__conb_1 llsc__tap_1 llsc__fill_1 llsc__fill_2
-# the request's first five cells are the two latches and these three gates; they follow the row cells
-GATES   := llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1
+# the request's first five cells are the two latches and the first three of these gates; the inverter (sized by
+# the same study) joins them: the block's decoder uses it, and Yosys's ABC cannot map onto a library without one.
+# They follow the row cells.
+GATES   := llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 llsc__inv_1
 CELLS   := $(LATCHES) $(ROW) $(GATES)
 LOGIC   := $(LATCHES) llsc__buf_2 llsc__conb_1 $(GATES)
 TAP     := llsc__tap_1

@@ -17,12 +17,11 @@ The block (spec block.words x block.bits; words a power of 2, at least 4; A = lo
     ts_s<w / n>. Without it (n = words) the latches drive bl<b> themselves;
   - one llsc__conb_1 (tie0) drives output ports hi and lo; its HI also ties the repeaters' GATE pins and the
     spare inputs of the decoder's NOR gates.
-Decoder (select logic, built of the library's three gates; every select is the AND of its literals):
-  a literal is an address bit or its complement for the word's (or segment's) code, then re or we;
-  complements: <x>_n = NAND2(x, x) (instance inv_<x>; a NAND2 with both inputs tied is an inverter: the
-  library has no inverter), made only where a tree needs one;
+Decoder (select logic, built of the library's inverter and three gates; every select is the AND of its
+  literals): a literal is an address bit or its complement for the word's (or segment's) code, then re or we;
+  complements: <x>_n = INV(x) (llsc__inv_1, instance inv_<x>), made only where a tree needs one;
   with a literal list L (high address bit first, the enable last) split at len(L) // 2 into L1, L2:
-    sel(L)  = NAND2(x, x) with x = nand(L)   (the select te_w<w>, ts_s<s> or gate_w<w> itself)
+    sel(L)  = INV(x) with x = nand(L)        (the select te_w<w>, ts_s<s> or gate_w<w> itself)
     nand(L) = NAND2(and(L1), and(L2)),   nand([x]) = x_n
     and(L)  = NOR2(nand(L1), nand(L2)),  and([x]) = x
   NOR2 is llsc__a22oi_1 with A2 and B2 on HI (Y = !(A1 | B1)) in the read word selects, and llsc__o21ai_1 with
@@ -31,15 +30,17 @@ Decoder (select logic, built of the library's three gates; every select is the A
     te_w<w>   = INV(NAND2(s1_w, AOI22(A1 = !s0_w, A2 = HI, B1 = re_n, B2 = HI)))  = s1 & s0 & re;
     ts_s<s>   = INV(NAND2(s1_s, re))                                              = s1 & re;
     gate_w<w> = INV(NAND2(s1_w, OAI21(A1 = !s0_w, A2 = we_n, B1 = HI)))           = s1 & s0 & we
-  (INV = NAND2 with both inputs tied; s_k the address bit or its complement as the code needs).
-  Why each select ends in a NAND2 inverter and not in the NOR2 (the mapping NOR2(!s1, NAND2(s0, en))): each
+  (INV = llsc__inv_1; s_k the address bit or its complement as the code needs). Until 2026-12-18 the library
+  had no inverter and INV was a NAND2 with both inputs tied.
+  Why each select ends in an inverter and not in the NOR2 (the mapping NOR2(!s1, NAND2(s0, en))): each
   select drives two latch GATE or TE pins or two repeater TE pins, plus the wire, and the NOR2 cells' Liberty
   max_capacitance at ss (two pfets in series pull up) is below that load. A trial run of python -m block.run
   and python -m block.sta on 2026-12-18 04:09 UTC with the NOR2 mapping (the OAI21's committed Liberty; for
   the AOI22, whose views were not made yet, the NAND2's tables under its pin names) gave at ss, global-route
   parasitics, 15.3 to 17.4 fF on the OAI21 write enables and 19.0 to 19.7 fF on the OAI21 segment selects
   against the OAI21's max_capacitance of 10.34 fF, and 12.2 to 13.6 fF on the word selects; the NAND2's limit
-  there is 20.58 fF. The NOR2 outputs now drive one NAND2 input each.
+  there was then 20.58 fF (the committed Liberty of the chosen sizes gives the NAND2 and the inverter 0.04 pF,
+  the greatest load of the index, at every corner). The NOR2 outputs now drive one NAND2 input each.
   Every latch, repeater, buffer, tie and gate instance is kept as written (the flow sets dont_touch on every
   instance and signal net: block/pre_floorplan.tcl).
 Write timing (what the decoder assumes): a write of word w is the pulse of we while waddr = w; waddr must be
@@ -174,7 +175,7 @@ class Decoder:
         if not pos:
             return net
         if short not in self._inv:
-            self._inv[short] = self._add("nand2", f"inv_{short}", {"A": net, "B": net}, f"{short}_n")
+            self._inv[short] = self._add("inv", f"inv_{short}", {"A": net}, f"{short}_n")
         return self._inv[short]
 
     def literal(self, lit):
@@ -185,9 +186,9 @@ class Decoder:
         return "_".join(s + ("" if p else "_n") for _, s, p in lits)
 
     def select(self, lits, kind, out):
-        """sel(L) = NAND2(x, x) with x = nand(L): the select's own inverter drives its latches or repeaters."""
+        """sel(L) = INV(x) with x = nand(L): the select's own inverter drives its latches or repeaters."""
         x = self.nand(lits, kind)
-        return self._add("nand2", f"dec_{out}", {"A": x, "B": x}, out)
+        return self._add("inv", f"dec_{out}", {"A": x}, out)
 
     def nand(self, lits, kind):
         if len(lits) == 1:
@@ -310,7 +311,7 @@ def netlist_text(spec):
     dec_insts, dec_wires = decoder(spec)
     L = [f"// {name}: {W} words x {B} bits of {kinds}; the latches of each bit share {share}.",
          f"// Word and segment selects and write enables decoded from raddr[{A - 1}:0] / re and waddr[{A - 1}:0] / we "
-         f"by {ROLES['nand2']}, {ROLES['aoi22']} and {ROLES['oai21']} (block/gen.py).",
+         f"by {ROLES['inv']}, {ROLES['nand2']}, {ROLES['aoi22']} and {ROLES['oai21']} (block/gen.py).",
          "// Write: waddr stable while we is high; with we low no write enable rises; a glitch on a decoded GATE "
          "while we is high writes.",
          "// Read: q valid a read delay after raddr / re settle, while re is high; with re low the bit-lines float.",

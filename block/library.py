@@ -1,8 +1,8 @@
 """The one place that names the cells and library files the block flow uses: the project's own cells.
 
   roles      latch llsc__dlxz_1 (strong latch llsc__dlxz_4 in the words of spec block.strong_words), repeater
-             llsc__dlxz_4, buffer llsc__buf_2, tie llsc__conb_1, decoder gates llsc__nand2_1, llsc__a22oi_1,
-             llsc__o21ai_1, tap llsc__tap_1, fill llsc__fill_1/2
+             llsc__dlxz_4, buffer llsc__buf_2, tie llsc__conb_1, decoder gates llsc__inv_1, llsc__nand2_1,
+             llsc__a22oi_1, llsc__o21ai_1, tap llsc__tap_1, fill llsc__fill_1/2
              (the tap and fill names must equal spec template.tap_cell and template.fill_cells, and every
              role cell must be a cell of the spec)
   LEF        cells/<cell>/<cell>.lef                     (committed per-cell view)
@@ -35,8 +35,9 @@ ROLES = {
     "repeater": "llsc__dlxz_4",
     "buf": "llsc__buf_2",
     "tie": "llsc__conb_1",
-    # the select logic (block/gen.py decoder): NAND2 (also the inverter, both inputs tied), AOI22 as the read
-    # word selects' NOR2, OAI21 as the segment selects' and write enables' NOR2
+    # the select logic (block/gen.py decoder): the inverter (complements and each select's last stage), NAND2,
+    # AOI22 as the read word selects' NOR2, OAI21 as the segment selects' and write enables' NOR2
+    "inv": "llsc__inv_1",
     "nand2": "llsc__nand2_1",
     "aoi22": "llsc__a22oi_1",
     "oai21": "llsc__o21ai_1",

@@ -742,7 +742,7 @@ def _design_text(spec):
     b = spec["block"]
     n, S = gen.segment_words(spec), gen.segments(spec)
     dec = (f"The word selects (te), segment selects (ts) and write enables are decoded inside the block from raddr / re "
-           f"and waddr / we by {ROLES['nand2']}, {ROLES['aoi22']} and {ROLES['oai21']} (block/gen.py).")
+           f"and waddr / we by {ROLES['inv']}, {ROLES['nand2']}, {ROLES['aoi22']} and {ROLES['oai21']} (block/gen.py).")
     if S < 2:
         return f"The {b['words']} latches of each bit drive its bit-line. {dec}"
     return (f"Each bit-line is split into {S} segments of {n} latches; a repeater ({ROLES['repeater']}, held "

@@ -417,7 +417,8 @@ STRONG_LVS_CELL = "llsc__dlxz_4"
 STRONG_LVS_DEVICE = "XN6AA"    # an nfet of the first output finger of llsc__dlxz_4
 # the test that applies the deliberate bugs of each cell's patches
 # the logic gates: the device whose W and L the copies change (the pull-down next to Y)
-GATE_LVS_DEVICES = {"llsc__nand2_1": "XMNA", "llsc__a22oi_1": "XMNA1", "llsc__o21ai_1": "XMN3"}
+GATE_LVS_DEVICES = {"llsc__nand2_1": "XMNA", "llsc__a22oi_1": "XMNA1", "llsc__o21ai_1": "XMN3",
+                    "llsc__inv_1": "XMN"}
 # every cell whose copies only LVS runs on (tests/test_signoff_lvs_llsc.py), with its device
 ALONE_LVS_DEVICES = {STRONG_LVS_CELL: STRONG_LVS_DEVICE, **GATE_LVS_DEVICES}
 LVS_BUG_TEST = {OUR_LVS_CELL: "tests/test_damage_lvs_alone.py",

@@ -39,7 +39,7 @@ def test_gatesim_passes_on_product():
     spec = load_spec()
     b = spec["block"]
     assert f"({b['words']} words x {b['bits']} bits)" in out
-    for c in (ROLES["nand2"], ROLES["aoi22"], ROLES["oai21"]):
+    for c in (ROLES["inv"], ROLES["nand2"], ROLES["aoi22"], ROLES["oai21"]):
         assert f"cells/{c}/{c}.v" in out, out
 
 
@@ -134,7 +134,7 @@ def test_decoder_other_sizes_simulate(tmp_path, words, seg):
     p.write_text(gen.netlist_text(spec))
     gatesim.simulate(spec, p, tmp_path / "sim")
     cells = {c for c, _, _ in gen.decoder(spec)[0]}
-    assert cells == {ROLES["nand2"], ROLES["aoi22"], ROLES["oai21"]}
+    assert cells == {ROLES["inv"], ROLES["nand2"], ROLES["aoi22"], ROLES["oai21"]}
 
 
 @pytest.mark.parametrize("words", [2, 3, 6, 12, 0, True, "4"])
@@ -147,27 +147,27 @@ def test_decoder_refuses_other_word_counts(words):
 
 def test_decoder_four_words_mapping():
     """4 words, segments of 2: te_w<w> = INV(NAND2(s1, AOI22(!s0, HI, re_n, HI))); ts_s<s> = INV(NAND2(s1, re));
-    gate_w<w> = INV(NAND2(s1, OAI21(!s0, we_n, HI))); INV and the complements are NAND2(x, x); every NOR2 output
-    drives one NAND2 input."""
+    gate_w<w> = INV(NAND2(s1, OAI21(!s0, we_n, HI))); INV and the complements are the library's inverter; every
+    NOR2 output drives one NAND2 input."""
     spec = copy.deepcopy(load_spec())
     spec["block"].update(words=4, segment_words=2)
     insts, _ = gen.decoder(spec)
     by = {i: (c, p) for c, i, p in insts}
-    assert by["dec_te_w2"] == (ROLES["nand2"], {"A": "nand_ra1_ra0_n_re", "B": "nand_ra1_ra0_n_re", "Y": "te_w2"})
+    assert by["dec_te_w2"] == (ROLES["inv"], {"A": "nand_ra1_ra0_n_re", "Y": "te_w2"})
     assert by["dec_nand_ra1_ra0_n_re"] == (ROLES["nand2"], {"A": "raddr[1]", "B": "and_ra0_n_re_to_nand_ra1_ra0_n_re",
                                                              "Y": "nand_ra1_ra0_n_re"})
     assert by["dec_and_ra0_n_re_to_nand_ra1_ra0_n_re"] == (
         ROLES["aoi22"], {"A1": "raddr[0]", "A2": "hi", "B1": "re_n", "B2": "hi", "Y": "and_ra0_n_re_to_nand_ra1_ra0_n_re"})
-    assert by["inv_ra0"] == (ROLES["nand2"], {"A": "raddr[0]", "B": "raddr[0]", "Y": "ra0_n"})
+    assert by["inv_ra0"] == (ROLES["inv"], {"A": "raddr[0]", "Y": "ra0_n"})
     assert by["dec_nand_ra1_n_re"] == (ROLES["nand2"], {"A": "ra1_n", "B": "re", "Y": "nand_ra1_n_re"})
-    assert by["dec_ts_s0"] == (ROLES["nand2"], {"A": "nand_ra1_n_re", "B": "nand_ra1_n_re", "Y": "ts_s0"})
+    assert by["dec_ts_s0"] == (ROLES["inv"], {"A": "nand_ra1_n_re", "Y": "ts_s0"})
     assert by["dec_and_wa0_we_to_nand_wa1_wa0_we"] == (
         ROLES["oai21"], {"A1": "wa0_n", "A2": "we_n", "B1": "hi", "Y": "and_wa0_we_to_nand_wa1_wa0_we"})
-    assert by["dec_gate_w3"] == (ROLES["nand2"], {"A": "nand_wa1_wa0_we", "B": "nand_wa1_wa0_we", "Y": "gate_w3"})
+    assert by["dec_gate_w3"] == (ROLES["inv"], {"A": "nand_wa1_wa0_we", "Y": "gate_w3"})
     count = {}
     for c, _, _ in insts:
         count[c] = count.get(c, 0) + 1
-    assert count == {ROLES["nand2"]: 26, ROLES["aoi22"]: 4, ROLES["oai21"]: 4}
+    assert count == {ROLES["inv"]: 16, ROLES["nand2"]: 10, ROLES["aoi22"]: 4, ROLES["oai21"]: 4}
     nor_outs = [p["Y"] for c, _, p in insts if c in (ROLES["aoi22"], ROLES["oai21"])]
     for n in nor_outs:
         assert sum(1 for _, _, p in insts for pin, v in p.items() if pin != "Y" and v == n) == 1, n

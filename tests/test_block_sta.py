@@ -364,7 +364,7 @@ def test_path_of_other_pins_fails():
         others = [p for p in spec["cells"][rep["points"][i]["cell"]]["inputs"]
                   if p != pin and nets.get(f"{inst}/{p}") != nets[f"{inst}/{pin}"]]
         if not others:
-            continue                      # a NAND2 with both inputs tied (an inverter)
+            continue                      # an inverter (one input)
         r = copy.deepcopy(rep)
         r["points"][i - 1]["pin"] = f"{inst}/{others[0]}"
         with pytest.raises(sta.Fail, match=rf"{inst}/{others[0]} is on net {re.escape(nets[f'{inst}/{others[0]}'])}"):

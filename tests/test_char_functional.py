@@ -258,7 +258,7 @@ def test_buffer_pex_against_verilog_model():
 
 
 # the logic gates: checks per corner (Gray pass 2^n, toggle pass 2*max(n0, n1))
-GATE_CELLS = {"llsc__nand2_1": 10, "llsc__o21ai_1": 18, "llsc__a22oi_1": 34}
+GATE_CELLS = {"llsc__nand2_1": 10, "llsc__o21ai_1": 18, "llsc__a22oi_1": 34, "llsc__inv_1": 4}
 
 
 @pytest.mark.parametrize("cell", list(GATE_CELLS))

@@ -16,6 +16,9 @@ One grid step (0.005 um) past a limit, each gate's builder refuses the size with
 rule it would break and writes no GDS (at nfet L 0.18, pfet L 0.30): the NAND2's pfet W 1.005 at nfet W 0.64
 (and 1.05, stopped by another rule), the OAI21's pfet W 1.07 at nfet W 0.84 and nfet W 0.965 at pfet W 0.84,
 the AOI22's pfet W 1.22 at nfet W 0.84; one step inside, each builds and passes (the limit corners above).
+The inverter (llsc__inv_1, tech.inverter) takes the same three extreme corners and its builder's limit corner
+(nfet W 0.965 and pfet W 1.005 at nfet L 0.18, pfet L 0.35) in the default run; one grid step past, nfet W 0.97
+is refused by diff/tap.9 to the nwell and pfet W 1.01 by li.3 between A's li1 and the VPWR column.
 Run time (python -m pytest -n 2 tests/test_gates_layout_corners.py, 2026-12-18 04:28 UTC): the default run
 (9 corners, 5 refused builds) 80 s; with LLSC_CORNERS=all (23 corners, 5 refused builds, 04:25 UTC) 169 s.
 """
@@ -30,13 +33,16 @@ from signoff_helpers import gate, passed
 from tech.layer_numbers import pair
 
 PLACE = ["--tap", "llsc__tap_1", "--fill", "llsc__fill_1", "llsc__fill_2"]
-NAND2, O21AI, A22OI = "llsc__nand2_1", "llsc__o21ai_1", "llsc__a22oi_1"
+NAND2, O21AI, A22OI, INV = "llsc__nand2_1", "llsc__o21ai_1", "llsc__a22oi_1", "llsc__inv_1"
 SMALLEST, LARGEST, N_LONGER = (0.15, 0.15, 0.42, 0.42), (0.18, 0.35, 0.84, 1.0), (0.18, 0.15, 0.84, 1.0)
 # (cell, (l_nfet, l_pfet, w_nfet, w_pfet), sites)
 DEFAULT = [
     (NAND2, SMALLEST, 3), (NAND2, LARGEST, 4), (NAND2, N_LONGER, 3),
     (O21AI, SMALLEST, 5), (O21AI, LARGEST, 6), (O21AI, N_LONGER, 5),
     (A22OI, SMALLEST, 6), (A22OI, LARGEST, 7), (A22OI, N_LONGER, 6),
+    (INV, SMALLEST, 2), (INV, LARGEST, 3), (INV, N_LONGER, 3),
+    # the inverter's builder limits, one grid step inside each refused size of REFUSED
+    (INV, (0.18, 0.35, 0.965, 1.005), 3),
 ]
 MORE = [
     (NAND2, (0.18, 0.18, 0.84, 1.0), 3), (NAND2, (0.18, 0.15, 0.63, 0.97), 3),
@@ -56,6 +62,8 @@ REFUSED = [
     (O21AI, (0.18, 0.30, 0.84, 1.07), "pfet W 1.07: input contacts too close to the p diffusion"),
     (O21AI, (0.18, 0.30, 0.965, 0.84), "nfet W 0.965: n diffusion too close to the nwell (diff/tap.9)"),
     (A22OI, (0.18, 0.30, 0.84, 1.22), "input pads too near the p gates"),
+    (INV, (0.18, 0.35, 0.97, 1.005), "nfet W 0.97: n diffusion too close to the nwell (diff/tap.9)"),
+    (INV, (0.18, 0.35, 0.965, 1.01), "li1 of A and VPWR 0.165 apart < li.3"),
 ]
 
 

@@ -271,14 +271,15 @@ def _keep_case(tmp_path, edit):
     new = edit(text)
     assert new != text
     bad.write_text(new)
-    return DS.read_groups(bad, ["llsc__buf_2", "llsc__nand2_1", "llsc__a22oi_1", "llsc__o21ai_1"])
+    return DS.read_groups(bad, ["llsc__buf_2", "llsc__nand2_1", "llsc__a22oi_1", "llsc__o21ai_1", "llsc__inv_1"])
 
 
 def test_keep_report_garbled_or_missing_fails(tmp_path):
     """The report a run with --cells keeps rows from: each garbled or missing part fails read_groups; the
     committed one reads whole (every group of its rows-and-runs table with sections and runs)."""
     from char import datasheet as DS
-    whole = DS.read_groups(REPORT, ["llsc__buf_2", "llsc__nand2_1", "llsc__a22oi_1", "llsc__o21ai_1"])
+    whole = DS.read_groups(REPORT, ["llsc__buf_2", "llsc__nand2_1", "llsc__a22oi_1", "llsc__o21ai_1",
+                                     "llsc__inv_1"])
     assert "latches" in whole and all(v["lines"] and v["runs"] and v["made"] for v in whole.values())
     text = REPORT.read_text()
     first_run = [ln for ln in text.splitlines() if ln.startswith("| R1 |")][0]

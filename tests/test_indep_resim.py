@@ -1,7 +1,7 @@
 """Gate j, the re-simulation gate (char/indep/resim.py), on the committed Liberty files and on damaged copies.
 
 - Each committed Liberty (llsc__dlxz_1, llsc__buf_2, llsc__conb_1, llsc__nand2_1, llsc__o21ai_1,
-  llsc__a22oi_1 at tt and ss) must pass, re-simulated on a copy of the repository that holds
+  llsc__a22oi_1, llsc__inv_1 at tt and ss) must pass, re-simulated on a copy of the repository that holds
   build/pex/<cell>.spice. A missing Liberty or netlist is a failure, not a skip.
 - Every table of the latch's tt file is checked at its fixed list of points (four corners, two ends of a
   one-axis table, and one interior point half-way between grid points, interpolated), the named arc too.
@@ -42,7 +42,7 @@ JOBS = os.environ.get("LLSC_CHAR_JOBS") or "2"
 TIMEOUT_S = 3600                         # safety net for one gate run; a time-out is a failure
 LATCH = "llsc__dlxz_1"
 COMMITTED = [(c, k) for c in ("llsc__dlxz_1", "llsc__buf_2", "llsc__conb_1", "llsc__nand2_1", "llsc__o21ai_1",
-                              "llsc__a22oi_1") for k in ("tt", "ss")]
+                              "llsc__a22oi_1", "llsc__inv_1") for k in ("tt", "ss")]
 INSEPARABLE = {"capacitance", "rise_capacitance", "fall_capacitance"}   # rise and fall charge are nearly equal
 EXACT = {"area", "max_transition", "max_capacitance"}                  # compared with the LEF / spec exactly
 
@@ -185,6 +185,15 @@ _GATE_MISSES = [
     ("llsc__o21ai_1", "ss", "leakage_power", "when A1&A2&!B1", "leak", "doubled, halved"),
     ("llsc__o21ai_1", "ss", "leakage_power", "when A1&A2&B1", "leak", "halved"),
     ("llsc__o21ai_1", "ss", "cell_leakage_power", "mean over the 8 leakage_power states", "mean", "doubled, halved, the opposite extreme over states, the least or greatest state value"),
+    # the inverter at its chosen sizes (nfet W 0.42 um at L 0.18 um, hvt pfet W 1.0 um at L 0.25 um; its committed
+    # Liberty re-simulated by `python -m char.indep.resim --cell llsc__inv_1 --corner tt|ss --jobs 2` on
+    # 2026-12-18 10:52 UTC)
+    ("llsc__inv_1", "tt", "leakage_power", "when !A", "leak", "halved"),
+    ("llsc__inv_1", "ss", "internal_power fall_power", "Y from A, combinational, point (0, 4)", "energy", "halved"),
+    ("llsc__inv_1", "ss", "internal_power fall_power", "Y from A, combinational, point (4, 4)", "energy", "halved"),
+    ("llsc__inv_1", "ss", "leakage_power", "when !A", "leak", "doubled, halved, the opposite extreme over states"),
+    ("llsc__inv_1", "ss", "leakage_power", "when A", "leak", "doubled, halved, the opposite extreme over states"),
+    ("llsc__inv_1", "ss", "cell_leakage_power", "mean over the 2 leakage_power states", "mean", "doubled, halved, the opposite extreme over states, the least or greatest state value"),
 ]
 
 LISTED_MISSES = [

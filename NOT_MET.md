@@ -6,8 +6,8 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
 (test cases that fail and stay in).
 
 ## Cells of the first set not yet built
-- INV x1/x2/x4, BUF x4, NAND3, NAND4, NOR2 x1/x2, NOR3, AOI21, AOI211, OAI22, OAI211, plain 3-state inverter,
-  decap cells: not drawn yet.
+- INV x2/x4, BUF x4, NAND3, NAND4, NOR2 x1/x2, NOR3, AOI21, AOI211, OAI22, OAI211, plain 3-state inverter,
+  decap cells: not built yet (INV x1, llsc__inv_1, is built and gated like the other gates).
 
 ## Macro and comparison
 - 16-word by 8-bit pitch-matched macro with shared met2 read bit-lines, NAND/NOR word decoder, NOR/AOI write
@@ -80,6 +80,11 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
     and transitions worse, delays 1.20 to 1.75 times, transitions 1.16 to 1.93 times: hvt pull-ups W 1.0 um at
     L 0.25 um (a stacked pair for A1, A2) and nfets W 0.42 um at L 0.18 um trade drive for leakage (mean 51
     times less at tt 27 C, 20 times less at ff 1.95 V 125 C).
+  - llsc__inv_1 against sky130_fd_sc_hd__inv_1 (run 2026-12-18 10:44 UTC): area 1.28 times (the project's
+    3.33 um template and three 0.48 um sites); all 16 delays and transitions worse, delays 1.32 to 1.60 times,
+    transitions 1.30 to 1.80 times: the hvt pull-up W 1.0 um at L 0.25 um and the nfet W 0.42 um at L 0.18 um
+    against the kit's 1.0 um pfet and 0.65 um nfet at L 0.15 um trade drive for leakage (mean 56 times less at
+    tt 27 C, 31 times less at ff 1.95 V 125 C).
 - The weak latch's nfet length, 0.18 um (1.2 times minimum), lies outside the request's 1.5 to 2 times stretch:
   on SKY130's model bins the nfet leaks least at 0.18 um (spec/SPEC.md, section Devices).
 
@@ -89,8 +94,8 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   extracted netlists are not put in a canonical order. With the independent bench's 16 s leakage hold one such
   reordering failed its settle check at ss; the hold is now 32 s.
 - The pin-access test holds a 0.02 um margin around each pin's access point only for the latches, the OAI21 and the
-  AOI22; the NAND2, the buffer and the tie cell (pins of one 0.17 um li1 strip) meet the specification's rule (an
-  mcon fits at a track crossing) without it.
+  AOI22; the NAND2, the inverter, the buffer and the tie cell (pins of one 0.17 um li1 strip) meet the
+  specification's rule (an mcon fits at a track crossing) without it.
 - Block STA does not time the latch write checks (D against the falling GATE): the block's GATE lines are
   decoded from we and waddr (block/gen.py), not clocked, so OpenSTA reports them unclocked. A write-side clock
   (the clock gate of later work) is needed first. Nor is the write timing the decoder assumes checked by any
@@ -197,6 +202,10 @@ committed Liberty re-simulated on 2026-12-18 04:45 UTC; 69 values, each a strict
 - rise and fall transitions (or delays) at one point that differ by less than the band: the other edge's value
   is not rejected. NAND2 transitions at (4, 0) at tt and ss, AOI22 transitions at (4, 0) at tt, OAI21 B1 delays
   at (0, 0) at tt (8).
+The inverter llsc__inv_1 at its chosen sizes (the same; its committed Liberty re-simulated on 2026-12-18 10:52
+UTC; 6 values in `_GATE_MISSES`): leakage_power of !A at tt (10.5 fW: halved is not rejected) and of both
+states at ss (2.6 and 9.5 fW: doubled, halved and the other state's value are not rejected), the ss
+cell_leakage_power mean; Y fall internal energy at ss at (0, 4) and (4, 4) (halved is not rejected).
 
 Block STA (`tests/test_block_sta.py::test_bitline_drivers_have_pin_capacitance[tt]`, `[ss]` and `[ffhot]`,
 strict expected failures): the latches' Liberty gives the 3-state output Z no pin capacitance, so STA leaves

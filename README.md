@@ -45,13 +45,13 @@ Everything goes into `build/` (never committed); `make all` ends with a short su
 | `make pex` | Magic extraction with parasitics of every logic cell | 4 s |
 | `make lib` | `pex`, then characterisation at every Liberty corner and the Liberty files (into `build/char/`) | 503 s |
 | `make views-write` | rewrites the committed LEF, Liberty and Verilog in `cells/` from a fresh build (never run by CI) | 7 s |
-| `make datasheet` | rewrites `reports/datasheet.md` (both latches and each combinational cell beside the kit's cells, one bench); `make datasheet ROWS="llsc__nand2_1 ..."` makes only those rows and keeps the others with their runs | 1364 s with its step check (2 jobs), the latches' rows; the combinational rows of llsc__nand2_1, llsc__a22oi_1 and llsc__o21ai_1 together 33.4 s with their step check (2 jobs) |
+| `make datasheet` | rewrites `reports/datasheet.md` (both latches and each combinational cell beside the kit's cells, one bench); `make datasheet ROWS="llsc__nand2_1 ..."` makes only those rows and keeps the others with their runs | 1364 s with its step check (2 jobs), the latches' rows; the combinational rows of llsc__nand2_1, llsc__a22oi_1 and llsc__o21ai_1 together 33.4 s with their step check (2 jobs); the row of llsc__inv_1 1.7 s (2026-12-18 10:44 UTC) |
 | `make midpoints` | rewrites `reports/midpoints.md`: every midpoint of every table of the committed Liberty at tt and ss against the independent bench (never run by CI) | about 10 minutes (6 jobs, every logic cell, the three gates included) |
 | `make step-study` | rewrites `reports/char_step.md`: the weak latch's characterisation at tt against runs with a 5 ps step limit (never run by CI) | about 18 minutes (4 jobs) |
 | `make lengths` | rewrites `reports/latch_l_sweep.md`: the weak latch's leakage and delays over its nfet and pfet lengths, and the choice | 296 s (2 jobs) |
 | `make strong-sizing` | rewrites `reports/strong_latch_sizing.md`: the strong latch's output fingers and length, and the choice | 283 s (2 jobs) |
 | `make strong-sizing-check` | the sizing study's choice against the spec, on the runs the choice needs (not in CI) | 73 s (2 jobs) |
-| `make gate-sizing` | rewrites `reports/gate_sizing.md`: NAND2, AOI22 and OAI21: the pfet length at each nfet length, then each gate's widths at each against its nearest kit cell, the nfet length, and the choice over the widths the template draws in one finger (its check, step gate-sizing-check, is the first step of `gates`: 49 s on 2 cores on 2026-12-18 04:28 UTC; of two wrong specs tried, a 1.26 um pfet failed in 0 s, the former lengths 0.15 / 0.18 um with 0.52 / 0.84 um widths in 105 s) | 88 s (3 jobs, 2026-12-18 04:31 UTC) |
+| `make gate-sizing` | rewrites `reports/gate_sizing.md`: NAND2, AOI22, OAI21 and INV: the pfet length at each nfet length, then each gate's widths at each against its nearest kit cell, the nfet length, and the choice over the widths the template draws in one finger (its check, step gate-sizing-check, is the first step of `gates`: 56 s on 2 cores, `taskset -c 4,5 python -m char.gate_sizing --check --jobs 2` on 2026-12-18 10:46 UTC; before the inverter joined, of two wrong specs tried, a 1.26 um pfet failed in 0 s, the former lengths 0.15 / 0.18 um with 0.52 / 0.84 um widths in 105 s) | 86 s (3 jobs, 2026-12-18 10:38 UTC) |
 | `make clean` | removes `build/` | under 1 s |
 
 Times: `make all` and its steps (cells to lib) in a 2-core run of `bash .ci/run` (`taskset -c 0,1`, `CI=true`, empty
@@ -60,7 +60,7 @@ cores; the whole `.ci/run` 1885 s, its test suite 667 s). The other targets ran 
 2026-12-18: `make views-write` 2026-12-17 21:12 UTC; `make datasheet` 2026-12-18 00:25 to 00:48 UTC (the combinational rows: `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` 2026-12-18 04:42 UTC); `python -m char.indep.midpoints --jobs 6`
 2026-12-18 04:44 to 04:55 UTC; `make step-study` 2026-12-17 23:49 to 2026-12-18 00:07 UTC (its report was then
 written from those runs' folders with `--reuse`); `make lengths` and `make strong-sizing` 2026-12-18 before 00:45 UTC;
-`make gate-sizing` 2026-12-18 04:17 UTC (its check 04:13 and 04:21 UTC).
+`make gate-sizing` 2026-12-18 10:38 UTC (its check 10:46 UTC).
 `.ci/run` prints the step times of every run.
 
 Long steps show that they move: `char.characterise` prints a line per finished ngspice run (`k/N corner job
@@ -120,6 +120,7 @@ Magic 2.6 s, the KLayout deck 4.3 s (102 segments in 16 rows); with the four cel
 | `llsc__nand2_1` | 2-input NAND, drive 1 (nfets W 0.42 um at L 0.18 um, hvt pfets W 1.0 um at L 0.25 um: spec devices.gates and gate_widths) | 4 sites, 1.92 x 3.33 um |
 | `llsc__a22oi_1` | 2-2 AND-OR-invert, drive 1 (same device sizes) | 6 sites, 2.88 x 3.33 um |
 | `llsc__o21ai_1` | 2-1 OR-AND-invert, drive 1 (same device sizes) | 5 sites, 2.40 x 3.33 um |
+| `llsc__inv_1` | inverter, drive 1 (same device sizes; the decoder's complements and selects, and the inverter Yosys's ABC needs) | 3 sites, 1.44 x 3.33 um |
 | `llsc__tap_1` | nwell and substrate tap | see its LEF |
 | `llsc__fill_1`, `llsc__fill_2` | fillers | 1 and 2 sites |
 
@@ -166,6 +167,10 @@ gates at the spec's sizes: nfets W 0.42 um at L 0.18 um, hvt pfets W 1.0 um at L
 - `llsc__o21ai_1` against `sky130_fd_sc_hd__o21ai_1`: area 7.99 um2 against 5.00 um2 (1.60 times); delays 1.20
   to 1.75 times the kit's; leakage mean at tt 27 C 0.04 pW against 1.82 pW, at tt 125 C 32.11 pW against
   85.45 pW, at ff 1.95 V 125 C 49.27 pW against 966.66 pW (19.6 times less).
+- `llsc__inv_1` against `sky130_fd_sc_hd__inv_1` (row made by `python -m char.datasheet --step-check --jobs 2
+  --cells llsc__inv_1` on 2026-12-18 10:44 UTC): area 4.80 um2 against 3.75 um2 (1.28 times); delays 1.32 to
+  1.60 times the kit's; leakage mean at tt 27 C 0.03 pW against 1.48 pW, at tt 125 C 19.53 pW against
+  72.50 pW, at ff 1.95 V 125 C 32.33 pW against 1005.80 pW (31.1 times less).
 
 Block read delay from the read address and enable to the output port: through the decoder's gates (NAND2,
 AOI22, OAI21), the latch's TE to Z, its bit-line segment, the segment's repeater (the strong latch), the bit-line

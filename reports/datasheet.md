@@ -13,6 +13,7 @@ Compared: each latch of the library (one cell: latch and stacked 3-state output)
 | llsc__nand2_1 | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:42 UTC | 2 | 33.4 |
 | llsc__a22oi_1 | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:42 UTC | 2 | 33.4 |
 | llsc__o21ai_1 | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:42 UTC | 2 | 33.4 |
+| llsc__inv_1 | `python -m char.datasheet --step-check --jobs 2 --cells llsc__inv_1` | 2026-12-18 10:44 UTC | 2 | 1.7 |
 
 ## Choice of the kit's 3-state inverter
 
@@ -671,6 +672,77 @@ Summary: area: 1 figure, 1.60 times; delay: 24 figures, 1.20 to 1.75 times; tran
 | delay | ss, 0.0400 pF, B1 fall (A1=0 A2=1) -> Y rise | 1288.592 | 1074.919 | 1.20 | ps | o21ai_1-R2 |
 | transition | ss, 0.0400 pF, B1 fall (A1=0 A2=1) -> Y rise | 1469.652 | 1268.163 | 1.16 | ps | o21ai_1-R2 |
 
+## llsc__inv_1 beside sky130_fd_sc_hd__inv_1
+
+Function `Y = !A` (the spec's). Ours from its Magic extraction with parasitics (build/pex/llsc__inv_1.spice), the kit cell extracted the same way from a GDS copy of its layout in the kit library.
+
+### Area: llsc__inv_1
+
+| design | cells | width x height (um) | area (um2) | source | run |
+|---|---|---|---|---|---|
+| ours | llsc__inv_1 | 1.44 x 3.33 | 4.795 | areaid.sc box of build/gds/llsc__inv_1.gds | inv_1-A |
+| kit | sky130_fd_sc_hd__inv_1 | 1.38 x 2.72 | 3.754 | kit LEF SIZE | inv_1-A |
+
+Ours is 1.28 times the kit cell's area.
+
+### Delays: llsc__inv_1
+
+Every arc: each input toggled with the other inputs at the first assignment (binary order of the spec's inputs) under which it toggles the output (char/cells.py sensitise), input rising and falling. Input slew 0.2 ns (20%-80%, linear ramp), loads on the output: 0.0100 pF, 0.0400 pF (the middle and the last of the spec's loads_pf). Delays from 50% of the input to 50% of the output, transitions 20%-80% of the output. Values in ps.
+
+| corner | load (pF) | arc | output edge | ours delay | kit delay | ours / kit | ours transition | kit transition | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A rise -> Y | fall | 157.2 | 112.2 | 1.40 | 108.5 | 83.8 | inv_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A rise -> Y | fall | 342.2 | 225.0 | 1.52 | 338.3 | 195.7 | inv_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0100 | A fall -> Y | rise | 261.7 | 191.3 | 1.37 | 196.7 | 138.5 | inv_1-R1 |
+| tt (tt, 1.8 V, 27 C) | 0.0400 | A fall -> Y | rise | 640.1 | 426.9 | 1.50 | 706.8 | 467.4 | inv_1-R1 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A rise -> Y | fall | 195.5 | 147.7 | 1.32 | 122.2 | 83.3 | inv_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A rise -> Y | fall | 430.5 | 278.5 | 1.55 | 424.0 | 235.7 | inv_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0100 | A fall -> Y | rise | 440.3 | 305.8 | 1.44 | 374.8 | 235.8 | inv_1-R2 |
+| ss (ss, 1.6 V, -40 C) | 0.0400 | A fall -> Y | rise | 1201.7 | 751.1 | 1.60 | 1350.6 | 837.8 | inv_1-R2 |
+
+### Leakage: llsc__inv_1
+
+Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, time steps at most 10 us (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). 2 states per design: every input state, the output at the function's level (checked) into 0.0100 pF. Values in pW.
+
+| process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | kit mean / ours mean | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V | 27 | 0.03 | 0.01 | 0.04 | 1.48 | 0.24 | 2.71 | 55.52 | inv_1-R3 |
+| tt, 1.8 V | 125 | 19.53 | 15.83 | 23.22 | 72.50 | 60.49 | 84.52 | 3.71 | inv_1-R4 |
+| ff, 1.95 V | 125 | 32.33 | 27.94 | 36.71 | 1005.80 | 217.64 | 1793.96 | 31.11 | inv_1-R5 |
+
+### Leakage per state: llsc__inv_1
+
+| design | inputs | tt, 1.8 V 27 C (inv_1-R3) | tt, 1.8 V 125 C (inv_1-R4) | ff, 1.95 V 125 C (inv_1-R5) |
+|---|---|---|---|---|
+| ours | A=0 | 0.01 | 15.83 | 36.71 |
+| ours | A=1 | 0.04 | 23.22 | 27.94 |
+| kit | A=0 | 0.24 | 60.49 | 217.64 |
+| kit | A=1 | 2.71 | 84.52 | 1793.96 |
+
+### Worse than the kit: llsc__inv_1
+
+Summary: area: 1 figure, 1.28 times; delay: 8 figures, 1.32 to 1.60 times; transition: 8 figures, 1.30 to 1.80 times.
+
+| figure | point | ours | kit | ours / kit | unit | run |
+|---|---|---|---|---|---|---|
+| area | - | 4.795 | 3.754 | 1.28 | um2 | inv_1-A |
+| delay | tt, 0.0100 pF, A rise -> Y fall | 157.162 | 112.229 | 1.40 | ps | inv_1-R1 |
+| transition | tt, 0.0100 pF, A rise -> Y fall | 108.512 | 83.787 | 1.30 | ps | inv_1-R1 |
+| delay | tt, 0.0400 pF, A rise -> Y fall | 342.164 | 224.969 | 1.52 | ps | inv_1-R1 |
+| transition | tt, 0.0400 pF, A rise -> Y fall | 338.272 | 195.693 | 1.73 | ps | inv_1-R1 |
+| delay | tt, 0.0100 pF, A fall -> Y rise | 261.701 | 191.315 | 1.37 | ps | inv_1-R1 |
+| transition | tt, 0.0100 pF, A fall -> Y rise | 196.661 | 138.482 | 1.42 | ps | inv_1-R1 |
+| delay | tt, 0.0400 pF, A fall -> Y rise | 640.112 | 426.865 | 1.50 | ps | inv_1-R1 |
+| transition | tt, 0.0400 pF, A fall -> Y rise | 706.802 | 467.431 | 1.51 | ps | inv_1-R1 |
+| delay | ss, 0.0100 pF, A rise -> Y fall | 195.454 | 147.740 | 1.32 | ps | inv_1-R2 |
+| transition | ss, 0.0100 pF, A rise -> Y fall | 122.182 | 83.271 | 1.47 | ps | inv_1-R2 |
+| delay | ss, 0.0400 pF, A rise -> Y fall | 430.460 | 278.545 | 1.55 | ps | inv_1-R2 |
+| transition | ss, 0.0400 pF, A rise -> Y fall | 423.997 | 235.656 | 1.80 | ps | inv_1-R2 |
+| delay | ss, 0.0100 pF, A fall -> Y rise | 440.285 | 305.822 | 1.44 | ps | inv_1-R2 |
+| transition | ss, 0.0100 pF, A fall -> Y rise | 374.800 | 235.848 | 1.59 | ps | inv_1-R2 |
+| delay | ss, 0.0400 pF, A fall -> Y rise | 1201.685 | 751.069 | 1.60 | ps | inv_1-R2 |
+| transition | ss, 0.0400 pF, A fall -> Y rise | 1350.600 | 837.766 | 1.61 | ps | inv_1-R2 |
+
 ## Not measured
 
 - Ours has no pin on its stored node, so its write delay is given as GATE->Z (and D->Z with GATE=1) at the 3-state output, not to an internal Q; the kit pair is measured at the same pin Z for the same reason.
@@ -734,3 +806,10 @@ Summary: area: 1 figure, 1.60 times; delay: 24 figures, 1.20 to 1.75 times; tran
 | o21ai_1-R3 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/o21ai_1/leak_tt_27C | 0.4 |
 | o21ai_1-R4 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/o21ai_1/leak_tt_125C | 0.4 |
 | o21ai_1-R5 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/o21ai_1/leak_ffhot_125C | 0.4 |
+| inv_1-A | cell sizes of llsc__inv_1 and sky130_fd_sc_hd__inv_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2 --cells llsc__inv_1` | 2026-12-18 10:44 UTC | - | 0.0 |
+| inv_1-X | Magic pex extraction of sky130_fd_sc_hd__inv_1 | `python -m char.datasheet --step-check --jobs 2 --cells llsc__inv_1 (calls signoff.extract, mode pex)` | 2026-12-18 10:44 UTC | build/indep/datasheet/inv_1/kit/extract/pex | 0.5 |
+| inv_1-R1 | delays of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2 --cells llsc__inv_1` | 2026-12-18 10:44 UTC | build/indep/datasheet/inv_1/delay_tt | 0.1 |
+| inv_1-R2 | delays of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2 --cells llsc__inv_1` | 2026-12-18 10:44 UTC | build/indep/datasheet/inv_1/delay_ss | 0.1 |
+| inv_1-R3 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__inv_1` | 2026-12-18 10:44 UTC | build/indep/datasheet/inv_1/leak_tt_27C | 0.1 |
+| inv_1-R4 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__inv_1` | 2026-12-18 10:44 UTC | build/indep/datasheet/inv_1/leak_tt_125C | 0.1 |
+| inv_1-R5 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__inv_1` | 2026-12-18 10:44 UTC | build/indep/datasheet/inv_1/leak_ffhot_125C | 0.1 |

@@ -193,6 +193,17 @@ def rc_corner_files(spec):
     return out
 
 
+def abc_load_ff(spec):
+    """ABC_LOAD_IN_FF of the platform: spec views.verilog_delay_point.load_pf in fF."""
+    try:
+        v = float(spec["views"]["verilog_delay_point"]["load_pf"])
+    except (KeyError, TypeError, ValueError) as e:
+        raise SystemExit(f"FAIL: spec views.verilog_delay_point.load_pf missing or not a number: {e!r}") from None
+    if not v > 0:
+        raise SystemExit(f"FAIL: spec views.verilog_delay_point.load_pf = {v}: expected a load above 0")
+    return round(v * 1000, 6)
+
+
 def platform_config_text(spec, rc_typ):
     rc = role_cells(spec)
     corner = typical_corner(spec)
@@ -212,6 +223,10 @@ export TIEHI_CELL_AND_PORT ?= {rc['tie']} HI
 export TIELO_CELL_AND_PORT ?= {rc['tie']} LO
 export MIN_BUF_CELL_AND_PORTS ?= {rc['buf']} A X
 export ABC_DRIVER_CELL ?= {rc['buf']}
+# the load (fF) the flow's synthesis gives ABC on every output: the spec's Verilog delay point load
+# (views.verilog_delay_point.load_pf), the load the library's Verilog delays are read at; the flow's synthesis
+# script stops without it
+export ABC_LOAD_IN_FF ?= {abc_load_ff(spec):g}
 export PLACE_SITE ?= {site}
 export IO_PLACER_H ?= met3
 export IO_PLACER_V ?= met2

@@ -211,8 +211,9 @@ Block STA (`tests/test_block_sta.py::test_bitline_drivers_have_pin_capacitance[t
 strict expected failures): the latches' Liberty gives the 3-state output Z no pin capacitance, so STA leaves
 the disabled drivers' off-state capacitance out of each shared net's load.
 
-The interpolation study (`reports/midpoints.md`, `python -m char.indep.midpoints --jobs 6`, run 2026-12-18 04:44 to
-04:55 UTC, 6 jobs, every logic cell including the three gates, none of whose midpoints lies outside;
+The interpolation study (`reports/midpoints.md`, `taskset -c 2,3,4,5 python -m char.indep.midpoints --jobs 4`, run
+2026-12-18 10:51 to 11:01 UTC, 4 jobs, every logic cell including the three gates and the inverter, none of whose
+midpoints lies outside;
 `tests/test_indep_midpoints.py`, list `STUDY_MISSES`) found ten midpoints outside the re-simulation band
 (the worst figure is the deviation over the band, 1.00 = at the band's edge); they are listed there and do not
 fail CI:

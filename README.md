@@ -46,7 +46,7 @@ Everything goes into `build/` (never committed); `make all` ends with a short su
 | `make lib` | `pex`, then characterisation at every Liberty corner and the Liberty files (into `build/char/`) | 503 s |
 | `make views-write` | rewrites the committed LEF, Liberty and Verilog in `cells/` from a fresh build (never run by CI) | 7 s |
 | `make datasheet` | rewrites `reports/datasheet.md` (both latches and each combinational cell beside the kit's cells, one bench); `make datasheet ROWS="llsc__nand2_1 ..."` makes only those rows and keeps the others with their runs | 1364 s with its step check (2 jobs), the latches' rows; the combinational rows of llsc__nand2_1, llsc__a22oi_1 and llsc__o21ai_1 together 33.4 s with their step check (2 jobs); the row of llsc__inv_1 1.7 s (2026-12-18 10:44 UTC) |
-| `make midpoints` | rewrites `reports/midpoints.md`: every midpoint of every table of the committed Liberty at tt and ss against the independent bench (never run by CI) | about 10 minutes (6 jobs, every logic cell, the three gates included) |
+| `make midpoints` | rewrites `reports/midpoints.md`: every midpoint of every table of the committed Liberty at tt and ss against the independent bench (never run by CI) | about 10 minutes (4 jobs, every logic cell, the three gates and the inverter included; 2026-12-18 10:51 to 11:01 UTC) |
 | `make step-study` | rewrites `reports/char_step.md`: the weak latch's characterisation at tt against runs with a 5 ps step limit (never run by CI) | about 18 minutes (4 jobs) |
 | `make lengths` | rewrites `reports/latch_l_sweep.md`: the weak latch's leakage and delays over its nfet and pfet lengths, and the choice | 296 s (2 jobs) |
 | `make strong-sizing` | rewrites `reports/strong_latch_sizing.md`: the strong latch's output fingers and length, and the choice | 283 s (2 jobs) |
@@ -57,8 +57,8 @@ Everything goes into `build/` (never committed); `make all` ends with a short su
 Times: `make all` and its steps (cells to lib) in a 2-core run of `bash .ci/run` (`taskset -c 0,1`, `CI=true`, empty
 HOME, clean clone of commit 1f27ac5, 2026-12-18 05:55 to 06:15 UTC for `make all`, nothing else on those two
 cores; the whole `.ci/run` 1885 s, its test suite 667 s). The other targets ran on the 8-core machine shared with other runs (load up to about 14), 2026-12-17 and
-2026-12-18: `make views-write` 2026-12-17 21:12 UTC; `make datasheet` 2026-12-18 00:25 to 00:48 UTC (the combinational rows: `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` 2026-12-18 04:42 UTC); `python -m char.indep.midpoints --jobs 6`
-2026-12-18 04:44 to 04:55 UTC; `make step-study` 2026-12-17 23:49 to 2026-12-18 00:07 UTC (its report was then
+2026-12-18: `make views-write` 2026-12-17 21:12 UTC; `make datasheet` 2026-12-18 00:25 to 00:48 UTC (the combinational rows: `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` 2026-12-18 04:42 UTC, `--cells llsc__inv_1` 10:44 UTC); `python -m char.indep.midpoints --jobs 4`
+2026-12-18 10:51 to 11:01 UTC; `make step-study` 2026-12-17 23:49 to 2026-12-18 00:07 UTC (its report was then
 written from those runs' folders with `--reuse`); `make lengths` and `make strong-sizing` 2026-12-18 before 00:45 UTC;
 `make gate-sizing` 2026-12-18 10:38 UTC (its check 10:46 UTC).
 `.ci/run` prints the step times of every run.
@@ -172,10 +172,12 @@ gates at the spec's sizes: nfets W 0.42 um at L 0.18 um, hvt pfets W 1.0 um at L
   1.60 times the kit's; leakage mean at tt 27 C 0.03 pW against 1.48 pW, at tt 125 C 19.53 pW against
   72.50 pW, at ff 1.95 V 125 C 32.33 pW against 1005.80 pW (31.1 times less).
 
-Block read delay from the read address and enable to the output port: through the decoder's gates (NAND2,
+Block read delay from the read address and enable to the output port: through the decoder's gates (INV, NAND2,
 AOI22, OAI21), the latch's TE to Z, its bit-line segment, the segment's repeater (the strong latch), the bit-line
 and the buffer (OpenSTA on the routed block; from `reports/block_sta.md`, made by
-`python -m block.sta --report reports/block_sta.md` on 2026-12-18 04:41 UTC): tt 2617.7 ps, ss 4570.1 ps, ffhot 1916.4 ps.
+`python -m block.sta --report reports/block_sta.md` on 2026-12-18 11:01 UTC): tt 2343.0 ps, ss 4169.8 ps, ffhot
+1691.5 ps. Before the decoder took the inverter (its complements and selects were NAND2 cells with both inputs
+tied; run of 2026-12-18 04:41 UTC) they were 2617.7, 4570.1 and 1916.4 ps.
 
 CI run times per step on a 2-core machine are printed by `.ci/run` (from `build/reports/steps.txt`).
 

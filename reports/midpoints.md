@@ -6,7 +6,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__dlxz_1 at tt
 
-1137 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (sha256 ddcd5d038c29d225); 1001 ngspice runs, 462 s of ngspice time in all.
+1137 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (sha256 db60143b9aa93121); 1001 ngspice runs, 358 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -45,7 +45,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__dlxz_1 at ss
 
-1140 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (sha256 ddcd5d038c29d225); 947 ngspice runs, 497 s of ngspice time in all.
+1140 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (sha256 db60143b9aa93121); 947 ngspice runs, 418 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -84,7 +84,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__dlxz_4 at tt
 
-1134 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_4.spice (sha256 c5ea2ba0f3c23e79); 947 ngspice runs, 692 s of ngspice time in all.
+1134 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_4.spice (sha256 f150ce655595cab4); 947 ngspice runs, 682 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -123,7 +123,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__dlxz_4 at ss
 
-1139 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_4.spice (sha256 c5ea2ba0f3c23e79); 947 ngspice runs, 781 s of ngspice time in all.
+1139 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_4.spice (sha256 f150ce655595cab4); 947 ngspice runs, 527 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -162,7 +162,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__buf_2 at tt
 
-336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (sha256 fc8604614f6d58ba); 114 ngspice runs, 24 s of ngspice time in all.
+336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (sha256 43daa0c596fd3a31); 114 ngspice runs, 12 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -175,7 +175,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__buf_2 at ss
 
-336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (sha256 fc8604614f6d58ba); 114 ngspice runs, 21 s of ngspice time in all.
+336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (sha256 43daa0c596fd3a31); 114 ngspice runs, 11 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -188,7 +188,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__nand2_1 at tt
 
-672 of 672 midpoints of 12 tables within their band. Netlist llsc__nand2_1.spice (sha256 64e3113184ec11b7); 229 ngspice runs, 37 s of ngspice time in all.
+672 of 672 midpoints of 12 tables within their band. Netlist llsc__nand2_1.spice (sha256 c85b405a18a40f3e); 229 ngspice runs, 23 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -207,7 +207,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__nand2_1 at ss
 
-672 of 672 midpoints of 12 tables within their band. Netlist llsc__nand2_1.spice (sha256 64e3113184ec11b7); 229 ngspice runs, 35 s of ngspice time in all.
+672 of 672 midpoints of 12 tables within their band. Netlist llsc__nand2_1.spice (sha256 c85b405a18a40f3e); 229 ngspice runs, 23 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -226,7 +226,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__a22oi_1 at tt
 
-1344 of 1344 midpoints of 24 tables within their band. Netlist llsc__a22oi_1.spice (sha256 a6725e24c380f1cc); 482 ngspice runs, 72 s of ngspice time in all.
+1344 of 1344 midpoints of 24 tables within their band. Netlist llsc__a22oi_1.spice (sha256 8094a940341fdd55); 482 ngspice runs, 51 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -257,7 +257,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__a22oi_1 at ss
 
-1344 of 1344 midpoints of 24 tables within their band. Netlist llsc__a22oi_1.spice (sha256 a6725e24c380f1cc); 482 ngspice runs, 76 s of ngspice time in all.
+1344 of 1344 midpoints of 24 tables within their band. Netlist llsc__a22oi_1.spice (sha256 8094a940341fdd55); 482 ngspice runs, 62 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -288,7 +288,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__o21ai_1 at tt
 
-1008 of 1008 midpoints of 18 tables within their band. Netlist llsc__o21ai_1.spice (sha256 91d82bb0429f6333); 349 ngspice runs, 52 s of ngspice time in all.
+1008 of 1008 midpoints of 18 tables within their band. Netlist llsc__o21ai_1.spice (sha256 91d82bb0429f6333); 349 ngspice runs, 41 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -313,7 +313,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__o21ai_1 at ss
 
-1008 of 1008 midpoints of 18 tables within their band. Netlist llsc__o21ai_1.spice (sha256 91d82bb0429f6333); 349 ngspice runs, 52 s of ngspice time in all.
+1008 of 1008 midpoints of 18 tables within their band. Netlist llsc__o21ai_1.spice (sha256 91d82bb0429f6333); 349 ngspice runs, 39 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -336,6 +336,32 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 | Y from B1 internal_power rise_power | 56 | 56 | 0.13 at point (2.5, 0): table 0.0091061, bench 0.0090477 |
 | Y from B1 internal_power fall_power | 56 | 56 | 0.14 at point (4, 2.5): table 0.0016517, bench 0.0016795 |
 
+## llsc__inv_1 at tt
+
+336 of 336 midpoints of 6 tables within their band. Netlist llsc__inv_1.spice (sha256 a4e5afa4bd843fbb); 114 ngspice runs, 13 s of ngspice time in all.
+
+| table | midpoints | within band | worst |
+|---|---|---|---|
+| Y from A combinational cell_rise | 56 | 56 | 0.43 at point (3.5, 0.5): table 0.34487, bench 0.35252 |
+| Y from A combinational rise_transition | 56 | 56 | 0.56 at point (3.5, 2.5): table 0.3144, bench 0.30577 |
+| Y from A combinational cell_fall | 56 | 56 | 0.82 at point (3.5, 0.5): table 0.14501, bench 0.15119 |
+| Y from A combinational fall_transition | 56 | 56 | 0.61 at point (0.5, 0.5): table 0.0447, bench 0.043384 |
+| Y from A internal_power rise_power | 56 | 56 | 0.08 at point (0.5, 4): table 0.0087332, bench 0.0087877 |
+| Y from A internal_power fall_power | 56 | 56 | 0.17 at point (3.5, 2): table -0.002244, bench -0.0022788 |
+
+## llsc__inv_1 at ss
+
+336 of 336 midpoints of 6 tables within their band. Netlist llsc__inv_1.spice (sha256 a4e5afa4bd843fbb); 114 ngspice runs, 12 s of ngspice time in all.
+
+| table | midpoints | within band | worst |
+|---|---|---|---|
+| Y from A combinational cell_rise | 56 | 56 | 0.14 at point (3.5, 0): table 0.48446, bench 0.48792 |
+| Y from A combinational rise_transition | 56 | 56 | 0.65 at point (3.5, 0.5): table 0.1825, bench 0.17673 |
+| Y from A combinational cell_fall | 56 | 56 | 0.47 at point (3.5, 0.5): table 0.25594, bench 0.2621 |
+| Y from A combinational fall_transition | 56 | 56 | 0.51 at point (3.5, 3.5): table 0.35464, bench 0.34582 |
+| Y from A internal_power rise_power | 56 | 56 | 0.11 at point (2, 3.5): table 0.0063488, bench 0.0063916 |
+| Y from A internal_power fall_power | 56 | 56 | 0.08 at point (3.5, 0): table -0.0014706, bench -0.0014859 |
+
 ## Liberty files studied (sha256)
 
 - `cells/llsc__dlxz_1/llsc__dlxz_1__tt.lib` a4cf11870920fe19eb955bf70399f252e27e9cd233d2cc19c4496eefeda47ad5
@@ -350,6 +376,8 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 - `cells/llsc__a22oi_1/llsc__a22oi_1__ss.lib` 42ad40fe098c52c71cafcd3a95e546b3c41a0dc3b7f0a270070005fd5764d10f
 - `cells/llsc__o21ai_1/llsc__o21ai_1__tt.lib` 367afcb6b76eb78c00bfc275d6c5595ef01bbfaba4f08321e8433232f7401d32
 - `cells/llsc__o21ai_1/llsc__o21ai_1__ss.lib` ba9e563ef5300137b98041f257b2fa0a431e88baab53c9332d6bb7e89737bf8c
+- `cells/llsc__inv_1/llsc__inv_1__tt.lib` efd743ed9291d2d78af20d3ab2898e786a0892ce8ea59d6f382574a8981df9a9
+- `cells/llsc__inv_1/llsc__inv_1__ss.lib` d2134963faceff9dd6828e6ebfded0a290b3b0fb58b2e3b4fa95b2a5cba27972
 
 ## Midpoints outside their band
 

@@ -71,7 +71,14 @@ Every gate ends in one line that starts with PASS or FAIL and exits nonzero on F
 - OpenROAD-flow-scripts: `build/block/platform/` is a whole platform folder made by `make all` (technology LEF
   with the project's site `llsc_site`, the cells' LEF, the typical Liberty, GDS, layer map, tracks, PDN and a
   `config.mk` whose variables all use `?=`). Copy it, point `PLATFORM_DIR` at the copy and set `PLATFORM=llsc`;
-  `block/platform.py` says what each file is. Its `config.mk` names the tap, fill, tie and buffer cells.
+  `block/platform.py` says what each file is. Its `config.mk` names the tap, fill, tie and buffer cells, and
+  sets `ABC_LOAD_IN_FF` (the spec's Verilog delay point load, 10 fF), without which the flow's own synthesis
+  script stops. The platform holds the cells the block uses (today every cell of the library). The flow's
+  synthesis maps combinational RTL onto it: `tests/test_block_platform_synth.py` runs `make -f
+  $FLOW_HOME/Makefile DESIGN_CONFIG=... synth` on a copy with the issue's two Yosys cases and checks the netlist
+  as the Yosys gate below does (cells of the library only, simulated against the truth table). Sequential RTL
+  does not map (no flip-flop; see the Yosys item), and the block itself bypasses the flow's synthesis
+  (`SYNTH_NETLIST_FILES`: Yosys rejects its shared 3-state bit-lines).
 - Any other place-and-route tool: the technology LEF `build/block/platform/lef/llsc_tech.lef`, then
   `build/lef/llsc.lef`; GDS per cell in `build/gds/`; the LEF/DEF-to-GDS layer map
   `build/block/platform/llsc.map`.

@@ -727,30 +727,32 @@ def _spec_copy(d, key, value):
 @pytest.mark.parametrize("side", [+1, -1], ids=["over", "under"])
 @pytest.mark.parametrize("kind", sorted(SPEC_LIMITS))
 def test_spec_block_limit_one_percent(tmp_path, kind, side):
-    """The spec's block limit (set on the design by the SDC) 1% below the block's worst value over every pin
-    and corner whose limit it is: the corners whose worst value is over it fail, the others pass; 1% above it:
-    every corner passes. The limit each pin gets must follow (the least of the Liberty's and the spec's)."""
+    """The spec's block limit (set on the design by the SDC) 1% below the block's worst value over every checked
+    pin of every corner: that pin's limit becomes the spec's (the least of its Liberty limit, which it is within,
+    and the spec's), so its corner fails; every other pin and corner is judged against the least of its Liberty
+    limit and the new spec value (a pin over it fails its corner, the others pass). 1% above that worst value:
+    every pin is within its limit and every corner passes. (Taking the worst over only the pins the spec's limit
+    binds today is not enough: lowering the limit binds more pins, the decoder's outputs among them.)"""
     check, key, cmd = SPEC_LIMITS[kind]
     from block import netlist as vnet, sta
     from block.library import load_spec, paths
     spec = load_spec()
     mod = vnet.read(ROOT / "block/src/llsc_blk.v")
-    # the pins the design limit binds today: those whose expected limit is the spec's
-    worst = {}
-    for c in CORNERS:
-        lim, _ = sta.expected_limits(spec, paths(spec)["lib"][c], mod)
-        ent = _limits(c)[check]
-        bound = [e["value"] for p, e in ent.items() if lim[check][p] == float(spec["block"][key])]
-        worst[c] = max(bound)
-    top = max(worst.values())
+    ents = {c: _limits(c)[check] for c in CORNERS}
+    top = max(e["value"] for c in CORNERS for e in ents[c].values())
     new = top / (1 + side * STEP)
     d = _copy(tmp_path)
     _spec_copy(d, key, new)
     assert re.search(rf"^{cmd} {re.escape(repr(float(f'{new:.9g}')))} ", (d / "block/constraint.sdc").read_text(), re.M)
     rc, out = _sta(d)
-    want = {c: ("FAIL" if side > 0 and worst[c] > new else "pass") for c in CORNERS}
+    spec2 = copy.deepcopy(spec)
+    spec2["block"][key] = float(f"{new:.9g}")
+    want = {}
+    for c in CORNERS:
+        lim2, _ = sta.expected_limits(spec2, paths(spec)["lib"][c], mod)
+        want[c] = "FAIL" if any(e["value"] > lim2[check][p] for p, e in ents[c].items()) else "pass"
+    assert (side > 0) == ("FAIL" in want.values()), want
     if side > 0:
-        assert "FAIL" in want.values()
         _caught(f"block STA: spec block.{key} 1% under the worst {kind}", rc != 0 and _verdicts(out) == want, out)
     else:
         ok = rc == 0 and _verdicts(out) == want

@@ -571,7 +571,7 @@ def test_makefile_pairs_names_every_logic_cell(tmp_path):
     words = r.stdout.split()
     assert words[0] == "--pairs" and words[2:] == ["--tap", SPEC["template"]["tap_cell"]], words
     logic = [c for c in SPEC["cells"] if c != SPEC["template"]["tap_cell"] and c not in SPEC["template"]["fill_cells"]]
-    assert sorted(words[1].split(",")) == sorted(logic) and len(logic) == 7, (words, logic)
+    assert sorted(words[1].split(",")) == sorted(logic) and len(logic) == 8, (words, logic)
     r = subprocess.run(["make", "-n", "gates"], cwd=ROOT, capture_output=True, text=True)
     steps = [ln.split()[1] for ln in r.stdout.splitlines() if ln.startswith("scripts/timed ")]
     assert "drc-magic-pairs" in steps and "drc-klayout-pairs" in steps, steps

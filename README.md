@@ -210,9 +210,10 @@ gates at the spec's sizes: nfets W 0.42 um at L 0.18 um, hvt pfets W 1.0 um at L
 Block read delay from the read address and enable to the output port: through the decoder's gates (INV, NAND2,
 AOI22, OAI21), the latch's TE to Z, its bit-line segment, the segment's repeater (the strong latch), the bit-line
 and the buffer (OpenSTA on the routed block; from `reports/block_sta.md`, made by
-`python -m block.sta --report reports/block_sta.md` on 2026-12-18 11:01 UTC): tt 2343.0 ps, ss 4169.8 ps, ffhot
-1691.5 ps. Before the decoder took the inverter (its complements and selects were NAND2 cells with both inputs
-tied; run of 2026-12-18 04:41 UTC) they were 2617.7, 4570.1 and 1916.4 ps.
+`python -m block.sta --report reports/block_sta.md` on 2026-12-18 11:01 UTC): tt 2343.0 ps, ss 4169.8 ps, ffhot 1691.5 ps.
+
+Before the decoder took the inverter (its complements and selects were NAND2 cells with both inputs tied; the
+same command on 2026-12-18 04:41 UTC) those read delays were 2617.7, 4570.1 and 1916.4 ps.
 
 CI run times per step on a 2-core machine are printed by `.ci/run` (from `build/reports/steps.txt`).
 

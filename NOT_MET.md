@@ -93,6 +93,13 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   two orders on 2026-12-18): the simulated figures then differ slightly between runs (within the bands); the
   extracted netlists are not put in a canonical order. With the independent bench's 16 s leakage hold one such
   reordering failed its settle check at ss; the hold is now 32 s.
+- The datasheet test's fresh run (tests/test_indep_datasheet.py::test_committed_report_is_current) can fail its
+  leakage settle check on a result near the limit: in the clean-clone run of `.ci/run` on 2026-12-18 (about 12:05
+  UTC, commit c309f11) the strong latch's leakage state 2 at tt 27 C gave 1.459 pA at half the 2 ms hold and
+  1.478 pA at its end (1.3%, 19 fA; the check allows 1% or 10 fA), while the run of `make test` on the same
+  sources an hour before passed. Magic wrote the two extractions of the unchanged strong latch in different
+  element orders (values equal but for one capacitor's last digit), and ngspice's result moves with that order.
+  Neither the order nor the check was changed; the extracted netlists are not put in a canonical order (above).
 - The pin-access test holds a 0.02 um margin around each pin's access point only for the latches, the OAI21 and the
   AOI22; the NAND2, the inverter, the buffer and the tie cell (pins of one 0.17 um li1 strip) meet the
   specification's rule (an mcon fits at a track crossing) without it.

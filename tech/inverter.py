@@ -7,7 +7,7 @@ cell without an edit here.
 Sizes read (um): the lengths devices.gates.l_nfet / l_pfet (the logic gates' pair) and, per finger,
 devices.gate_widths.<cell>.nfet / .pfet (chosen by the gates' sizing study, "The logic gates' channel lengths
 and widths") and the count .fingers (1 when the key is absent). The cell's CDL states the same values literally
-(tests/test_inverters.py compares them).
+(tests/test_gates_cdl.py compares them).
 
 FLOOR PLAN (origin at the lower-left corner of the cell box, 3.33 um high; vertical poly gates, L along x).
 Both rows lie on the same gate centres, at the pitch max(L) + 0.28 (a contact between every two gates), and
@@ -32,8 +32,9 @@ centred on the cell; the cell is the fewest sites that hold them, the A contact'
     crossing met1 track 4: the A pin. Its li1 lies under the first VPWR column, li.3 below it up to pfet W
     1.005 (the first limit met as the pfet widens).
 The drawing holds for nfet L 0.15 to 0.18, pfet L 0.15 to 0.30, nfet W 0.42 to 0.965 (diff/tap.9 to the nwell
-above it) and pfet W 0.42 to 1.005 (tests/test_inverters.py builds llsc__inv_1 at the corners and the limits,
-and plans 2 and 4 fingers; asserts below name the rule that fails outside).
+above it) and pfet W 0.42 to 1.005 at one finger (tests/test_gates_layout_corners.py builds llsc__inv_1 at the
+corners and one grid step inside and past the limits; asserts below name the rule that fails outside). More
+fingers are drawn by the same plan, but no cell uses them yet and no test signs them off.
 At the spec's sizes (nfet 0.42 / pfet 1.0, L 0.18 / 0.25, one finger; figures from tech.inverter.plan):
 llsc__inv_1 is 3 sites (1.44 um), gate x 0.72, columns x 0.455 (supplies) and 0.985 (Y); the A contact sits on
 the first column's x and the Y pin's access point is li1 track 2 (x 1.2) on met1 track 4; A's is li1 track 0

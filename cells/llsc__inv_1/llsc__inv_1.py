@@ -7,7 +7,7 @@ Sizes, and why: read from the specification, devices.gates.l_nfet / l_pfet (0.18
 lengths) and devices.gate_widths.llsc__inv_1 (nfet W 0.42, pfet W 1.0 um), chosen by the gates' sizing study
 ("The logic gates' channel lengths and widths", the rule's stage 2 at the gates' lengths): the least mean ffhot
 leakage among the widths whose worst tt rise and fall are within 1.5 times sky130_fd_sc_hd__inv_1's (here 1.36
-/ 1.42; 13.2 pW mean ffhot leakage against 985 pW). The CDL states them literally (tests/test_inverters.py fails
+/ 1.42; 13.2 pW mean ffhot leakage against 985 pW). The CDL states them literally (tests/test_gates_cdl.py fails
 when the two differ).
 
 Why the library has it: the decoder's complements and selects, and Yosys's ABC mappers, which refuse a library

@@ -128,7 +128,7 @@ Every gate ends in one line that starts with PASS or FAIL and exits nonzero on F
 | `char/` | ngspice: the kit models' subset every bench reads, Ioff and length sweeps, the strong driver's sizing, functional test on the extracted netlist, one measurement procedure per arc kind, Liberty writer, step study; `char/indep/` the independent re-simulation and the datasheet bench |
 | `views/` | LEF from layout, Verilog from Liberty, merged library views, their gates |
 | `block/` | the routed block: platform made at run time from sky130hs with our site and cells, SDC, sign-off of the merged GDS |
-| `tests/` | pytest; `tests/cases/` deliberate-bug patches and inputs the project writes; `tests/fixtures/` files taken from elsewhere (none today: its page says why) |
+| `tests/` | pytest; `tests/cases/` deliberate-bug patches and inputs the project writes; `tests/fixtures/` files taken from elsewhere (the issue's case c-yosys-map; its page says why the kit and the platform are read in place) |
 | `reports/` | short committed reports (Ioff and length sweeps, strong driver sizing, step study, slow corner, datasheet, interpolation study, block STA) |
 | `scripts/` | set-up, the step timer, the lint gate, the closing summary of `make all` |
 

@@ -36,14 +36,14 @@ Everything goes into `build/` (never committed); `make all` ends with a short su
 ## Make targets
 | target | what | run time on 2 cores |
 |---|---|---|
-| `make all` | set-up, lint, cells, sign-off, characterisation, views, block (the main job) | 1218 s |
+| `make all` | set-up, lint, cells, sign-off, characterisation, views, block (the main job) | 1375 s |
 | `make test` | `make all`, then the test suite with every damaged copy (what `.ci/run` calls) | `make all`, then the suite: `.ci/run` prints each step's time |
 | `make lint` | ruff over the whole tree (rules in `ruff.toml`) | under 1 s |
-| `make cells` | every cell's GDS from its source | 2 s |
-| `make drc` | Magic DRC (full style) and the kit's KLayout deck on every cell, between taps and in the abutment array; then both decks on the pairs array of every logic cell (below) | 87 s (the two latches' mixed arrays and the pairs array included) |
+| `make cells` | every cell's GDS from its source | 3 s |
+| `make drc` | Magic DRC (full style) and the kit's KLayout deck on every cell, between taps and in the abutment array; then both decks on the pairs array of every logic cell (below) | 92 s (the two latches' mixed arrays and the pairs array included) |
 | `make lvs` | Netgen LVS of every cell against its CDL, with the port-order check | 8 s |
-| `make pex` | Magic extraction with parasitics of every logic cell | 4 s |
-| `make lib` | `pex`, then characterisation at every Liberty corner and the Liberty files (into `build/char/`) | 503 s |
+| `make pex` | Magic extraction with parasitics of every logic cell | 6 s |
+| `make lib` | `pex`, then characterisation at every Liberty corner and the Liberty files (into `build/char/`) | 606 s |
 | `make views-write` | rewrites the committed LEF, Liberty and Verilog in `cells/` from a fresh build (never run by CI) | 7 s |
 | `make datasheet` | rewrites `reports/datasheet.md` (both latches and each combinational cell beside the kit's cells, one bench); `make datasheet ROWS="llsc__nand2_1 ..."` makes only those rows and keeps the others with their runs | 1364 s with its step check (2 jobs), the latches' rows; the combinational rows of llsc__nand2_1, llsc__a22oi_1 and llsc__o21ai_1 together 33.4 s with their step check (2 jobs); the row of llsc__inv_1 1.7 s (2026-12-18 10:44 UTC) |
 | `make midpoints` | rewrites `reports/midpoints.md`: every midpoint of every table of the committed Liberty at tt and ss against the independent bench (never run by CI) | about 10 minutes (4 jobs, every logic cell, the three gates and the inverter included; 2026-12-18 10:51 to 11:01 UTC) |
@@ -55,8 +55,8 @@ Everything goes into `build/` (never committed); `make all` ends with a short su
 | `make clean` | removes `build/` | under 1 s |
 
 Times: `make all` and its steps (cells to lib) in a 2-core run of `bash .ci/run` (`taskset -c 0,1`, `CI=true`, empty
-HOME, clean clone of commit 1f27ac5, 2026-12-18 05:55 to 06:15 UTC for `make all`, nothing else on those two
-cores; the whole `.ci/run` 1885 s, its test suite 667 s). The other targets ran on the 8-core machine shared with other runs (load up to about 14), 2026-12-17 and
+HOME, clean clone of commit 604b702, 2026-12-18 11:56 to 12:19 UTC for `make all`, nothing else on those two
+cores; the whole `.ci/run` 2183 s, its test suite 808 s, ending 12:33 UTC; the step yosys-map 7 s). The other targets ran on the 8-core machine shared with other runs (load up to about 14), 2026-12-17 and
 2026-12-18: `make views-write` 2026-12-17 21:12 UTC; `make datasheet` 2026-12-18 00:25 to 00:48 UTC (the combinational rows: `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` 2026-12-18 04:42 UTC, `--cells llsc__inv_1` 10:44 UTC); `python -m char.indep.midpoints --jobs 4`
 2026-12-18 10:51 to 11:01 UTC; `make step-study` 2026-12-17 23:49 to 2026-12-18 00:07 UTC (its report was then
 written from those runs' folders with `--reuse`); `make lengths` and `make strong-sizing` 2026-12-18 before 00:45 UTC;

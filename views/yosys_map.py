@@ -56,12 +56,11 @@ import argparse
 import json
 import re
 import shutil
-import time
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from signoff.common import GateError, run_tool
+from signoff.common import GateError, run_tool, verdict
 from views import liberty as LB
 from views.common import ROOT, ViewError, exit_with, load_spec, typical_corner
 
@@ -522,8 +521,8 @@ def main(argv=None) -> int:
     ap.add_argument("--root", default=str(ROOT))
     a = ap.parse_args(argv)
     root = Path(a.root)
-    t0 = time.monotonic()
-    try:
+
+    def go():
         spec = load_spec(root)
         name = spec["library"]["name"]
         lib = Path(a.lib) if a.lib else root / "build" / "lib" / f"{name}__{typical_corner(spec)}.lib"
@@ -531,20 +530,12 @@ def main(argv=None) -> int:
         folders = [Path(c) for c in a.cases] if a.cases else [root / c for c in DEFAULT_CASES]
         base = Path(a.run_dir) if a.run_dir else root / "build" / "views" / "yosys_map"
         bad, n_items, n_cases, vectors = run_gate(root, folders, lib, models, base, a.jobs, a.timeout)
-    except GateError as e:
-        print(f"FAIL {GATE}: {e} ({time.monotonic() - t0:.1f} s)")
-        return 1
-    except Exception as e:  # any crash is a failure, never a pass
-        print(f"FAIL {GATE}: crashed: {type(e).__name__}: {e} ({time.monotonic() - t0:.1f} s)")
-        return 2
-    dt = time.monotonic() - t0
-    if bad:
-        print(f"FAIL {GATE}: {len(bad)} failed: {', '.join(bad[:12])}{' ...' if len(bad) > 12 else ''} ({dt:.1f} s)")
-        return 1
-    print(f"PASS {GATE}: {n_cases} cases x {len(SCRIPTS)} ABC scripts ({', '.join(s for s, _ in SCRIPTS)}) mapped "
-          f"onto {lib.name}: every netlist llsc cells only, {vectors} vectors equal to the truth tables; "
-          f"read_liberty -lib made every cell a blackbox ({dt:.1f} s)")
-    return 0
+        if bad:
+            raise ViewError(f"{len(bad)} failed: {', '.join(bad[:12])}{' ...' if len(bad) > 12 else ''}")
+        return (f"{n_cases} cases x {len(SCRIPTS)} ABC scripts ({', '.join(s for s, _ in SCRIPTS)}) mapped onto "
+                f"{lib.name}: every netlist llsc cells only, {vectors} vectors equal to the truth tables; "
+                "read_liberty -lib made every cell a blackbox")
+    return verdict(GATE, "(the README's Yosys commands)", go)
 
 
 if __name__ == "__main__":

@@ -130,12 +130,15 @@ views: gates
 	$(T) yosys-map $(PY) -m views.yosys_map
 	$(T) sta-read $(PY) -m views.sta_read --all-cells
 
-# the block's netlist simulated at gate level with the cells' Verilog models against a behavioural model first
+# the block's netlist simulated at gate level with the cells' Verilog models against a behavioural model first;
+# last, every committed report in reports/ against the inputs it names (the extracted netlists, the merged
+# Liberty and the routed block are built by then)
 block: views
 	$(T) block-sim $(PY) -m block.gatesim
 	$(T) block $(PY) -m block.run
 	$(T) block-sta $(PY) -m block.sta
 	$(T) block-spec $(PY) -m block.spec_check
+	$(T) reports-current $(PY) -m signoff.reports_current
 
 # the closing lines of `make all`: cells built, steps passed, where the views and the block are
 summary: block

@@ -88,6 +88,7 @@ from pathlib import Path
 from block import gen, platform
 from block import netlist as vnet
 from block.library import BLOCK_BUILD, ROLES, liberty_corners, load_spec, paths, typical_corner, word_latch
+from signoff import provenance
 
 STA_DIR = BLOCK_BUILD / "sta"
 END = "END_OF_LLSC_STA"
@@ -826,9 +827,10 @@ def write_report(path, spec, results, info):
     notes = sorted({f"{n} {k}" for v in results.values() for k, n in v["check_setup"].items()})
     L += ["", f"Not timed (check_setup): {', '.join(notes) or 'nothing'}; the latch write checks are not "
           "timed (the decoded GATE lines are not clocks in this SDC).", ""]
+    text = provenance.append_section("\n".join(L))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(L))
+    path.write_text(text)
 
 
 def main(argv=None):
@@ -849,10 +851,12 @@ def main(argv=None):
         for f in (odb, verilog, gen.SDC):
             if not f.is_file() or f.stat().st_size == 0:
                 raise Fail(f"{f} missing (run python -m block.run first)")
+            provenance.note_file(f)
         try:
             mod = vnet.read(gen.NETLIST)
         except vnet.NetlistError as e:
             raise Fail(f"source netlist {gen.NETLIST}: {e}")
+        provenance.note_file(gen.NETLIST)
         corners = liberty_corners(spec)
         if not corners:
             raise Fail("spec corners.liberty_corners is empty")
@@ -891,6 +895,7 @@ def main(argv=None):
             try:
                 if not libs[c].is_file() or libs[c].stat().st_size == 0:
                     raise Fail(f"merged Liberty of corner {c} missing: {libs[c]} (python -m views.merge)")
+                provenance.note_file(libs[c])
                 if rc in rc_fail:
                     raise Fail(rc_fail[rc])
                 tcl = STA_DIR / f"{c}.tcl"
@@ -927,7 +932,7 @@ def main(argv=None):
         if a.report:
             info.update(sta=tool_version("sta"), openroad=tool_version("openroad"))
             write_report(a.report, spec, results, info)
-    except (Fail, OSError) as e:
+    except (Fail, OSError, provenance.ProvenanceError) as e:
         print(f"FAIL block_sta: every corner passed, but the report {a.report} was not written: {e}")
         return 1
     (STA_DIR / "sta_summary.json").write_text(json.dumps({"run": info, "corners": results}, indent=1) + "\n")

@@ -54,6 +54,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from char.indep import bench, measure, spice
+from signoff import provenance
 
 ROOT = Path(__file__).resolve().parents[1]
 OURS = "llsc__dlxz_1"              # the weak latch (--netlist)
@@ -123,6 +124,7 @@ def kit_lef_size(cell: str) -> tuple[float, float]:
     lef = kit_root() / "lef" / "sky130_fd_sc_hd.lef"
     if not lef.is_file():
         raise DatasheetError(f"kit LEF missing: {lef}")
+    provenance.note_file(lef)
     inside = False
     for ln in lef.read_text().splitlines():
         tok = ln.split()
@@ -140,6 +142,7 @@ def our_area(sp: dict, cell: str) -> tuple[float, float, str]:
     gds = ROOT / "build" / "gds" / f"{cell}.gds"
     if not gds.is_file():
         raise DatasheetError(f"{gds} missing (run `make cells`)")
+    provenance.note_file(gds)
     ly = db.Layout()
     ly.read(str(gds))
     if not ly.has_cell(cell):
@@ -164,10 +167,11 @@ def kit_netlists(sp: dict, cells: list[str], folder: Path, command: str) -> tupl
     for p in (gds_lib, cdl):
         if not p.is_file():
             raise DatasheetError(f"kit file missing: {p}")
+        provenance.note_file(p)
     gds_dir = spice.fresh_dir(folder / "gds")
     src = db.Layout()
     src.read(str(gds_lib))
-    sp2 = json.loads(json.dumps(sp))
+    sp2 = provenance.spec_copy(sp)       # a copy to add the kit cell to; what is read from it is noted
     out, runs = {}, []
     for cell in cells:
         if not src.has_cell(cell):
@@ -608,9 +612,10 @@ def made_line(key: str, command: str, date: str, jobs, wall) -> str:
     return f"| {group_label(key)} | `{command}` | {date} | {jobs} | {wall} |"
 
 
-def write_report(path: Path, groups: list[dict], ngspice: str, not_measured: list[str]):
+def write_report(path: Path, groups: list[dict], ngspice: str, not_measured: list[str], inputs: list):
     """The whole report from its row groups, in the given order. Each group: key ('latches' or a combinational
-    cell), lines (its sections), runs (lines of the runs table), made (its line of the rows-and-runs table)."""
+    cell), lines (its sections), runs (lines of the runs table), made (its line of the rows-and-runs table).
+    inputs: the Inputs section's rows (signoff/provenance.py), the last column naming the row groups."""
     L = ["# Datasheet: the library's cells beside their nearest kit cells", ""]
     L.append("Every figure names its run (an id in its row's last column, listed at the end with its command, date "
              "and run folder). The rows of each cell (the two latches together) are made by one invocation of "
@@ -645,13 +650,13 @@ def write_report(path: Path, groups: list[dict], ngspice: str, not_measured: lis
     L.append("")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(L))
+    path.write_text(provenance.append_section("\n".join(L), inputs))
 
 
 def section_key(head: str, gates: list[str]) -> str | None:
     """The row group a section heading of the report belongs to ('latches' or a combinational cell), None for the
     generated sections; DatasheetError for a heading this report does not write."""
-    if head in (ROWS_HEAD, "Not measured", "Runs"):
+    if head in (ROWS_HEAD, "Not measured", "Runs", provenance.HEADING[3:]):
         return None
     if head.startswith(("Choice of the kit's 3-state inverter", "Read bit-line of ", f"{OURS} ", f"{STRONG} ")):
         return "latches"
@@ -892,6 +897,7 @@ def prepare_gate(a, command, sp: dict, cell: str, net: Path) -> dict:
     kit = kit[0]
     if not net.is_file():
         raise DatasheetError(f"netlist of {cell} missing: {net} (run `make pex`)")
+    provenance.note_netlist(net)
     ports = spice.subckt_ports(net, cell)
     if ports != list(v["pins"]):
         raise DatasheetError(f"{net}: ports {ports}, expected {list(v['pins'])}")
@@ -1198,7 +1204,7 @@ def main(argv=None):
     t0 = time.monotonic()
     try:
         n, step = run(a, command, t0)
-    except (DatasheetError, spice.SpiceError) as e:
+    except (DatasheetError, spice.SpiceError, provenance.ProvenanceError) as e:
         print(f"FAIL datasheet: {e} ({time.monotonic() - t0:.1f} s)")
         return 1
     except Exception as e:  # a crash is a failure
@@ -1233,6 +1239,7 @@ def run(a, command: str, t0: float) -> tuple[int, str]:
     sp = spice.load_spec()
     keys, sel = selection(sp, a.cells)
     kept = read_groups(a.report, keys[1:]) if a.cells is not None else {}
+    old_text = Path(a.report).read_text() if kept else None
     p = prepare(a, command) if "latches" in sel else None
     gs = [prepare_gate(a, command, sp, c, a.pex_dir / f"{c}.spice") for c in sel if c != "latches"]
     gjobs = [gate_jobs(g) for g in gs]
@@ -1273,7 +1280,9 @@ def run(a, command: str, t0: float) -> tuple[int, str]:
     if kept:
         nm.append("Rows kept from the report's earlier runs (see the table \"" + ROWS_HEAD + "\") were not "
                   "simulated again by the latest run; its wall time covers only the rows it made.")
-    write_report(a.report, groups, spice.version(), nm)
+    # the inputs of the rows made now (every record of this run) and those of the kept rows, from the report
+    inputs = provenance.merged_rows(old_text, provenance.recorded_rows(used_by=", ".join(sel)), sel)
+    write_report(a.report, groups, spice.version(), nm, inputs)
     return n, step
 
 
@@ -1300,6 +1309,7 @@ def prepare(a, command) -> dict:
         net = nets_ours[cell]
         if not net.is_file():
             raise DatasheetError(f"netlist of {cell} missing: {net} (run `make pex`)")
+        provenance.note_netlist(net)
         ports = spice.subckt_ports(net, cell)
         if ports != PINS:
             raise DatasheetError(f"{net}: ports {ports}, expected {PINS}")

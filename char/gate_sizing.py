@@ -57,6 +57,7 @@ from pathlib import Path
 
 from char import netlist
 from char.run import CharError, echo_lines, run_parallel
+from signoff import provenance
 
 NL_POINTS = [0.15, 0.18, 0.25]
 PL_POINTS = [0.15, 0.18, 0.25, 0.30, 0.35, 0.50]
@@ -157,6 +158,7 @@ def kit_subckt(sp, cell):
     if not path.is_file():
         raise CharError(f"kit spice netlists missing: $PDK_ROOT/.../libs.ref/sky130_fd_sc_hd/spice/{path.name}")
     lines = netlist.join_continuations(path.read_text())
+    provenance.note_file(path)
     try:
         a = next(i for i, l in enumerate(lines) if l.split()[:2] == [".subckt", kc])
         b = next(i for i in range(a + 1, len(lines)) if lines[i].split()[:1] and
@@ -900,8 +902,8 @@ def main(argv=None):
             ln, per = joint(sp, r2, cands, ratio)
             secs = time.monotonic() - t0
             if a.report:
-                Path(a.report).write_text(report(sp, r1, r2, cands, psums, ln, per, cmd, secs, a.jobs,
-                                                 n1 + len(want)))
+                Path(a.report).write_text(provenance.append_section(
+                    report(sp, r1, r2, cands, psums, ln, per, cmd, secs, a.jobs, n1 + len(want))))
         else:
             ln, per = check_run(sp, a.jobs, ratio)
             secs = time.monotonic() - t0
@@ -918,7 +920,7 @@ def main(argv=None):
                     f"{c} nfet={gw[c]['nfet']} pfet={gw[c]['pfet']} against nfet {widths[c]['w'][0]:g} pfet "
                     f"{widths[c]['w'][1]:g}" for c in bad))
                 return 1
-    except (CharError, ChoiceError, netlist.NetlistError, KeyError, OSError) as e:
+    except (CharError, ChoiceError, netlist.NetlistError, provenance.ProvenanceError, KeyError, OSError) as e:
         print(f"FAIL gate_sizing: {e}")
         return 1
     unmet = [c for c in GATES if not widths[c]["met"]]

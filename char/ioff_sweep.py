@@ -25,6 +25,7 @@ from pathlib import Path
 
 from char import netlist
 from char.run import CharError, echo_lines, run_parallel
+from signoff import provenance
 
 L_POINTS = [0.15, 0.18, 0.20, 0.225, 0.25, 0.27, 0.30, 0.35, 0.40, 0.50]
 RUNS = [("tt", 1.80, 27), ("tt", 1.80, 125), ("ff", 1.95, 27), ("ff", 1.95, 125)]
@@ -178,7 +179,7 @@ def main(argv=None):
         data, w = sweep(sp)
         secs = time.monotonic() - t0
         choice, window = choose(sp, data)
-        text = report(sp, data, w, choice, window, cmd, secs)
+        text = provenance.append_section(report(sp, data, w, choice, window, cmd, secs))
         if a.report:
             Path(a.report).write_text(text)
         else:
@@ -188,7 +189,7 @@ def main(argv=None):
                 print(f"FAIL ioff_sweep: spec latch_weak l_nfet={lw['l_nfet']} differs from the nfet's device-level "
                       f"Ioff minimum at ff 125 C, L {choice['n']:g} um")
                 return 1
-    except (CharError, netlist.NetlistError, KeyError, OSError) as e:
+    except (CharError, netlist.NetlistError, provenance.ProvenanceError, KeyError, OSError) as e:
         print(f"FAIL ioff_sweep: {e}")
         return 1
     print(f"PASS ioff_sweep: least ff 125 C Ioff at L nfet {choice['n']:g} um, pfet {choice['p']:g} um"

@@ -42,6 +42,7 @@ from pathlib import Path
 
 from char import netlist
 from char.run import CharError, echo_lines, run_parallel
+from signoff import provenance
 
 CELL = "llsc__dlxz_1"
 NL_POINTS = [0.15, 0.18, 0.20, 0.225, 0.25, 0.30]
@@ -97,6 +98,7 @@ def cdl_devices(sp, root=ROOT):
     card of the spec's nfet or pfet with w= and l=, else NetlistError."""
     path = netlist.default_netlist(CELL, root)
     pins = netlist.read_subckt(path, CELL, sp)
+    provenance.note_netlist(path, root)
     lines = netlist.join_continuations(path.read_text())
     start = next(i for i, l in enumerate(lines) if l.lower().split()[:2] == [".subckt", CELL.lower()])
     devs = []
@@ -458,7 +460,8 @@ def main(argv=None):
             ln, lp, prod = choose({p: v[0] for p, v in leak[CHOICE_LEAK].items()},
                                   {p: v["te_z_rise"] for p, v in delay.items()})
             if a.report:
-                Path(a.report).write_text(report(sp, leak, delay, ln, lp, prod, cmd, secs, a.jobs))
+                Path(a.report).write_text(provenance.append_section(
+                    report(sp, leak, delay, ln, lp, prod, cmd, secs, a.jobs)))
         else:
             # the cross through the spec's point: the nfet rule at the spec's pfet L, the pfet rule at the spec's
             # nfet L (the full run checks the nfet rule at every pfet point)
@@ -476,7 +479,7 @@ def main(argv=None):
             print(f"FAIL latch_l_sweep: spec latch_weak l_nfet={lw['l_nfet']} l_pfet={lw['l_pfet']} differ from "
                   f"the sweep's choice nfet {ln:g} pfet {lp:g}")
             return 1
-    except (CharError, ChoiceError, netlist.NetlistError, KeyError, OSError) as e:
+    except (CharError, ChoiceError, netlist.NetlistError, provenance.ProvenanceError, KeyError, OSError) as e:
         print(f"FAIL latch_l_sweep: {e}")
         return 1
     print(f"PASS latch_l_sweep: chosen L nfet {ln:g} um, pfet {lp:g} um ({secs:.0f} s)")

@@ -13,6 +13,7 @@ import re
 from pathlib import Path
 
 from signoff.common import read_spec
+from signoff.provenance import canonical_sha256  # noqa: F401 (the Liberty headers' netlist hash)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -131,23 +132,6 @@ def join_continuations(text):
         else:
             out.append(raw)
     return out
-
-
-def canonical_sha256(path: Path) -> str:
-    """sha256 of a netlist's canonical form, which does not change when Magic writes the same extraction in
-    another order: continuation lines joined, comments and blank lines dropped, white space folded, the
-    instance name of each element card (R, C, X, M: Magic numbers them in the order it writes them) dropped,
-    and the cards sorted."""
-    import hashlib
-    cards = []
-    for line in join_continuations(Path(path).read_text()):
-        t = line.split()
-        if not t or t[0].startswith("*"):
-            continue
-        if t[0][0].upper() in "RCXM" and not t[0].startswith("."):
-            t = [t[0][0].upper()] + t[1:]
-        cards.append(" ".join(t))
-    return hashlib.sha256("\n".join(sorted(cards)).encode()).hexdigest()
 
 
 def default_netlist(cell, root: Path = ROOT) -> Path:

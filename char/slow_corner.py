@@ -21,6 +21,9 @@ from pathlib import Path
 from char import netlist, stim
 from char.arcs.common import TRAN_MAX_STEP_PS, TRAN_STEP_PS
 from char.run import CharError, run_parallel
+from signoff import provenance
+from signoff.common import GateError
+from signoff.netlist import parse_subckt
 
 CELL = "llsc__dlxz_1"
 TEMPS = [-40, 125]
@@ -91,6 +94,15 @@ def judge(slower, spec_temp):
                    f"({slower:g} C is).")
 
 
+def device_sizes(path, cell=CELL) -> str:
+    """The devices of the netlist's subcircuit as it holds them: count, model, W and L (um) of each size."""
+    n = {}
+    for d in parse_subckt(Path(path), cell).devices:
+        key = (d["model"], d["params"].get("w", "?"), d["params"].get("l", "?"))
+        n[key] = n.get(key, 0) + 1
+    return "; ".join(f"{c} x {m} W {w} L {ln}" for (m, w, ln), c in sorted(n.items()))
+
+
 def rel(p):
     p = Path(p).resolve()
     return str(p.relative_to(netlist.ROOT)) if p.is_relative_to(netlist.ROOT) else str(p)
@@ -110,6 +122,7 @@ def main(argv=None):
         spec_temp = spec_ss_temp(sp)
         vdd = sp["corners"]["ss"]["vdd"]
         netlist.read_subckt(net, CELL, sp)
+        provenance.note_netlist(net)
         ch = sp["characterisation"]
         slews = grid_subset(ch["input_slews_ns"])
         loads = grid_subset(ch["loads_pf"]) + [ch["bitline_load_pf"]]
@@ -155,7 +168,8 @@ def main(argv=None):
                  f"{slower_cnt[125]} of {n}.",
                  f"Slower temperature (by the largest delay): **{slower} C**.",
                  f"Verdict: {'PASS' if ok else 'FAIL'}. {sentence}",
-                 f"Device sizes in the netlist: spec devices.latch_weak = {sp['devices']['latch_weak']}.", ""]
+                 f"Devices in the netlist (read from it): {device_sizes(net)}.", ""]
+        rows += provenance.section(provenance.recorded_rows()) + [""]
         text = "\n".join(rows)
         print(text)
         if a.report:
@@ -164,7 +178,8 @@ def main(argv=None):
     except KeyError as e:
         print(f"FAIL slow_corner: key {e} missing (spec/library.yaml or a run's results)")
         return 1
-    except (CharError, netlist.NetlistError, AttributeError, TypeError, ValueError, OSError) as e:
+    except (CharError, netlist.NetlistError, provenance.ProvenanceError, GateError, AttributeError, TypeError,
+            ValueError, OSError) as e:
         print(f"FAIL slow_corner: {e}")
         return 1
     verdict = "PASS" if ok else "FAIL"

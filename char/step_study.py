@@ -27,6 +27,7 @@ from char import netlist
 from char.arcs.common import TRAN_MAX_STEP_PS
 from char.characterise import plan
 from char.run import FAIL_PATTERNS, CharError, parse_results, run_deck
+from signoff import provenance
 
 REF_STEP_PS = 5
 # Limits per value kind: |production - reference| <= max(rel * |reference|, abs). Delays and transitions take
@@ -114,6 +115,9 @@ def compare(prod: dict, ref: dict, limits=LIMITS) -> tuple[list, list, dict]:
 def study(cell, corner, net, jobs_n=2, root=netlist.ROOT, only=None, reuse=False):
     sp = netlist.spec(root)
     netlist.read_subckt(net, cell, sp)
+    provenance.note_netlist(net, root)
+    # the deck names the netlist by its path only: a run is reused only when it was made from this netlist
+    net_sha = provenance.canonical_sha256(net)
     _, jobs = plan(sp, cell, corner, net)
     jobs = [j for j in jobs if j.name != "leakage" and (not only or j.name in only)]
     if not jobs:
@@ -127,9 +131,9 @@ def study(cell, corner, net, jobs_n=2, root=netlist.ROOT, only=None, reuse=False
     def one(item):
         j, tag, folder, deck = item
         t0 = time.monotonic()
-        log, secs = folder / "deck.log", folder / "deck.seconds"
+        log, secs, made_from = folder / "deck.log", folder / "deck.seconds", folder / "deck.netlist_sha256"
         if reuse and (folder / "deck.sp").is_file() and (folder / "deck.sp").read_text() == deck and log.is_file() \
-                and secs.is_file():
+                and secs.is_file() and made_from.is_file() and made_from.read_text().strip() == net_sha:
             # --reuse: the run folder holds a finished run of this very deck (its log passed run_deck's checks
             # when it was written; they are applied again here)
             text = log.read_text()
@@ -138,6 +142,7 @@ def study(cell, corner, net, jobs_n=2, root=netlist.ROOT, only=None, reuse=False
                 raise CharError(f"{folder}: reused log reports a failure: {bad[:3]}")
             return j.name, tag, j.post(parse_results(text, j.keys)), float(secs.read_text())
         res = j.post(parse_results(run_deck(folder, deck, timeout=4 * j.timeout), j.keys))
+        made_from.write_text(net_sha + "\n")
         return j.name, tag, res, time.monotonic() - t0
 
     with ThreadPoolExecutor(max_workers=max(1, jobs_n)) as ex:
@@ -181,7 +186,7 @@ def report(path, cell, corner, net, rows, fails, wall, reuse=False):
         lines.append(f"| {name} | {ps:.0f} | {rs:.0f} | {w} | {nf} |")
     lines += ["", f"Verdict: {'PASS' if not fails else 'FAIL'}; {len(fails)} values outside their limits."]
     lines += [f"- {f}" for f in fails[:20]]
-    Path(path).write_text("\n".join(lines) + "\n")
+    Path(path).write_text(provenance.append_section("\n".join(lines) + "\n"))
 
 
 def main(argv=None):
@@ -199,7 +204,7 @@ def main(argv=None):
     try:
         net = netlist.pex_netlist(a.cell) if a.pex else netlist.default_netlist(a.cell)
         rows, fails = study(a.cell, a.corner, net, a.jobs, only=a.only, reuse=a.reuse)
-    except (CharError, netlist.NetlistError, KeyError, OSError) as e:
+    except (CharError, netlist.NetlistError, provenance.ProvenanceError, KeyError, OSError) as e:
         print(f"FAIL step_study {a.cell}: {e}")
         return 1
     wall = time.monotonic() - t0

@@ -53,6 +53,7 @@ from pathlib import Path
 
 from char import netlist
 from char.run import CharError, echo_lines, run_parallel
+from signoff import provenance
 
 CELL = "llsc__dlxz_4"
 FINGERS = [1, 2, 3, 4]
@@ -107,6 +108,7 @@ def core_subckt(sp, root=ROOT):
     """The strong latch's CDL without its output stack, as subckt core with pins D GATE TE VGND VNB VPB VPWR m ten."""
     path = netlist.default_netlist(CELL, root)
     netlist.read_subckt(path, CELL, sp)
+    provenance.note_netlist(path, root)
     lines = netlist.join_continuations(path.read_text())
     start = next(i for i, l in enumerate(lines) if l.lower().split()[:2] == [".subckt", CELL.lower()])
     body, nout = [], 0
@@ -518,17 +520,18 @@ def main(argv=None):
             f, l, info = choose(trans, {p: x["disabled"] for p, x in leak.items()})
         except ChoiceError as e:
             if a.report:         # the figures are written even when they decide nothing
-                Path(a.report).write_text(report(sp, delay, leak, None, None, None, limit, cmd,
-                                                 secs, a.jobs, why=str(e)))
+                Path(a.report).write_text(provenance.append_section(
+                    report(sp, delay, leak, None, None, None, limit, cmd, secs, a.jobs, why=str(e))))
             raise
         if a.report:
-            Path(a.report).write_text(report(sp, delay, leak, f, l, info, limit, cmd, secs, a.jobs))
+            Path(a.report).write_text(provenance.append_section(
+                report(sp, delay, leak, f, l, info, limit, cmd, secs, a.jobs)))
         if a.check and not _same(sp, f, l):
             print(f"FAIL strong_sizing: spec latch_strong out_fingers={st['out_fingers']} l_out_nfet="
                   f"{st['l_out_nfet']} l_out_pfet={st['l_out_pfet']} differ from the study's choice {f} fingers at "
                   f"L {l:g}")
             return 1
-    except (CharError, ChoiceError, netlist.NetlistError, KeyError, OSError) as e:
+    except (CharError, ChoiceError, netlist.NetlistError, provenance.ProvenanceError, KeyError, OSError) as e:
         print(f"FAIL strong_sizing: {e}")
         return 1
     x = trans[(f, l)]

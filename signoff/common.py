@@ -17,6 +17,8 @@ from pathlib import Path
 
 import yaml
 
+from signoff.provenance import track_spec
+
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "library.yaml"
 BUILD = ROOT / "build"
@@ -68,7 +70,8 @@ def read_spec(path: Path, keys: tuple[str, ...], error=GateError) -> dict:
     for k in keys:
         if k not in spec:
             raise error(f"spec file {path} lacks the key '{k}'")
-    return spec
+    # every value read from it is noted for the Inputs section of a report made in this process
+    return track_spec(spec, path)
 
 
 def load_spec(path: Path | str | None = None) -> dict:

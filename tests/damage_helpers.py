@@ -87,3 +87,15 @@ def gate_verdict(out: str) -> str:
     text = re.sub(r"\s*\((?:listings in|report|log|see) [^)]*\)", "", text)   # run-folder paths
     text = re.sub(r"(?<![\w.])/(?:[^\s:;()]+/)+([^\s:;()]+)", r"\1", text)         # other paths: file name only
     return text[:240]
+
+
+def cut_grid(repo):
+    """The copy's spec keeps one input slew (0.8 ns) and one load (0.04 pF): the grid point of the weak latch's
+    largest D-to-Z delays at both temperatures of the slow-corner gate (reports/slow_corner.md)."""
+    import re
+    y = repo / "spec" / "library.yaml"
+    text = y.read_text()
+    new = re.sub(r"^(  input_slews_ns: )\[[^\]]*\]", r"\g<1>[0.8]", text, count=1, flags=re.M)
+    new = re.sub(r"^(  loads_pf: )\[[^\]]*\]", r"\g<1>[0.04]", new, count=1, flags=re.M)
+    assert new.count("input_slews_ns: [0.8]") == 1 and new.count("loads_pf: [0.04]") == 1
+    y.write_text(new)

@@ -22,7 +22,7 @@ import pytest
 
 from char import slow_corner
 from conftest import PY, ROOT, make_copy, record_damage, run
-from damage_helpers import gate_verdict
+from damage_helpers import cut_grid, gate_verdict
 
 CELL = "llsc__dlxz_1"
 PEX = f"pex/{CELL}.spice"
@@ -40,17 +40,6 @@ def _set_ss_temp(repo, temp):
     text = y.read_text()
     new, n = SS_LINE.subn(lambda m: f"{m.group(1)}{temp}{m.group(3)}", text)
     assert n == 1, "the spec's ss corner line was not found"
-    y.write_text(new)
-
-
-def _cut_grid(repo):
-    """The copy's spec keeps one input slew (0.8 ns) and one load (0.04 pF): the grid point of the largest
-    delays at both temperatures (reports/slow_corner.md)."""
-    y = repo / "spec" / "library.yaml"
-    text = y.read_text()
-    new = re.sub(r"^(  input_slews_ns: )\[[^\]]*\]", r"\g<1>[0.8]", text, count=1, flags=re.M)
-    new = re.sub(r"^(  loads_pf: )\[[^\]]*\]", r"\g<1>[0.04]", new, count=1, flags=re.M)
-    assert new.count("input_slews_ns: [0.8]") == 1 and new.count("loads_pf: [0.04]") == 1
     y.write_text(new)
 
 
@@ -85,7 +74,7 @@ def verdicts(out):
 ], ids=["latch-spec-m40", "latch-spec-125", "hot-resistor-spec-m40", "hot-resistor-spec-125"])
 def test_gate_verdict_follows_slower_temperature(tmp_path, planted, spec_temp, ok):
     repo = _copy(tmp_path)
-    _cut_grid(repo)
+    cut_grid(repo)
     _set_ss_temp(repo, spec_temp)
     if planted:
         _plant_hot_resistor(repo)

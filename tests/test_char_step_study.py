@@ -1,5 +1,8 @@
 """The step study (char/step_study.py): its comparison at each limit, its classification of values, its
-reference deck, and the committed report tied to the characteriser's current settings."""
+reference deck, the committed report tied to the characteriser's current settings, and --reuse, which takes a
+run folder's results only when that run was made from the same netlist (the deck names the netlist by its
+path only): one job (pin_capacitance, about 20 s) run on a copy, reused as it is, and run again once one
+capacitor of the copy's extracted netlist changes."""
 import re
 
 import pytest
@@ -7,7 +10,7 @@ import pytest
 from char import netlist, step_study
 from char.arcs import common
 from char.run import CharError
-from conftest import ROOT
+from conftest import PY, ROOT, make_copy, run
 
 REPORT = ROOT / "reports" / "char_step.md"
 
@@ -92,3 +95,30 @@ def test_report_matches_the_characterisers_settings():
         assert re.search(rf"^\| {job} \|", text, re.M), f"{job} missing from the report"
         assert f"{job}: {step} ps" in text, f"report does not name the step limit of {job}, {step} ps"
     assert re.search(r"^Verdict: PASS; 0 values outside their limits\.$", text, re.M)
+
+
+def test_reuse_only_from_the_same_netlist(tmp_path):
+    if not (ROOT / "build" / "pex" / "llsc__dlxz_1.spice").is_file():
+        pytest.fail("build/pex/llsc__dlxz_1.spice missing: run make all first")
+    d = make_copy(tmp_path / "repo", with_build=("pex/llsc__dlxz_1.spice",))
+    cmd = [PY, "-m", "char.step_study", "--cell", "llsc__dlxz_1", "--pex", "--corner", "tt", "--only",
+           "pin_capacitance", "--jobs", "2", "--reuse"]
+    logs = [d / "build/char/step_study/llsc__dlxz_1/tt/pin_capacitance" / k / "deck.log"
+            for k in ("production", "reference")]
+
+    def stamps():
+        return [p.stat().st_mtime_ns for p in logs]
+    rc, out = run(cmd, cwd=d, timeout=900)
+    assert rc == 0 and "PASS step_study" in out, out[-2000:]
+    first = stamps()
+    rc, out = run(cmd, cwd=d, timeout=900)
+    assert rc == 0 and stamps() == first, "the same netlist: the runs must be reused, not run again"
+    net = d / "build/pex/llsc__dlxz_1.spice"
+    text = net.read_text()
+    m = re.search(r"^(C\S+ \S+ \S+ )([0-9.]+)f", text, re.M)
+    assert m, "no capacitor in the extracted netlist"
+    net.write_text(text[:m.start(2)] + f"{float(m.group(2)) * 1.01:.5g}" + text[m.end(2):])
+    rc, out = run(cmd, cwd=d, timeout=900)
+    again = stamps()
+    assert rc == 0 and all(a > b for a, b in zip(again, first)), \
+        "another netlist at the same path: both runs must be made again"

@@ -60,6 +60,7 @@ GATES = {
     "block.run": "block.run",
     "block.sta": "block.sta",
     "block.spec_check": "block.spec_check",
+    "signoff.reports_current": "signoff.reports_current",
 }
 KINDS = ("removed", "truncated", "unparsable")
 BROKEN = "  broken: [1, 2\n"           # an unclosed flow sequence, appended at the end

@@ -424,11 +424,12 @@ def _report_data(leak_summary):
 
 
 def _write(path, groups):
-    """write_report with the given groups [(key, section lines)]."""
+    """write_report with the given groups [(key, section lines)] and one made-up row of inputs."""
     from char import datasheet as DS
     DS.write_report(path, [{"key": k, "lines": lines, "runs": [],
                             "made": DS.made_line(k, "python -m char.datasheet", "2026-01-01 00:00 UTC", 2, "1.0")}
-                           for k, lines in groups], "ngspice-45", [])
+                           for k, lines in groups], "ngspice-45", [],
+                    [("spec", "spec/library.yaml characterisation.loads_pf", "0" * 64, "latches")])
 
 
 def test_leak_least_and_greatest_both_orders(tmp_path):

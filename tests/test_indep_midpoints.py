@@ -25,10 +25,8 @@ REPORT = ROOT / "reports" / "midpoints.md"
 CORNERS = ("tt", "ss")
 # Midpoints outside their band that stay in as listed misses (NOT_MET.md): "<cell> <corner> <etype> <where>" start.
 # At tt the 1-to-Z disable transition (90% to 10% of the output current, last crossings) drops between the
-# 0.6 and 0.7 ns slews and rises again: at 0.65 ns the table interpolates 188 ps against 175 ps simulated
-# (7%, band 5%).
-# At ss the 0-to-Z disable delay bends sharply between the 0.05 and 0.0625 ns slews: at 0.05625 ns the table
-# interpolates 7.96 ps against 5.73 ps simulated (2.2 ps, band 2 ps).
+# 0.6 and 0.7 ns slews and rises again: at 0.65 ns the table interpolates 190 ps against 178 ps simulated
+# (7%, band 5%; the study's run of 2026-12-18 13:41 to 13:51 UTC). The others: NOT_MET.md, listed misses.
 STUDY_MISSES: list[str] = [
     "llsc__dlxz_1 tt three_state_disable fall_transition Z from TE, three_state_disable, point (9.5,)",
     "llsc__dlxz_1 tt setup_falling fall_constraint D against GATE, setup_falling, point (1.5, 0)",

@@ -26,6 +26,7 @@ import sys
 from pathlib import Path
 
 from char.indep import spice
+from signoff import provenance
 
 ROOT = Path(__file__).resolve().parents[2]
 REPORT = ROOT / "reports" / "midpoints.md"
@@ -99,7 +100,7 @@ def write_report(cells: list[str], corners: list[str], cmd: str, path: Path) -> 
              "".join(f" {c}'s own load index (cell_loads_pf): {v}." for c, v in
                      sorted((sp['characterisation'].get('cell_loads_pf') or {}).items())), ""]
     ok_all, outside = True, []
-    inputs = []
+    inputs, made_from = [], []
     for cell in cells:
         for corner in corners:
             p = results_path(cell, corner)
@@ -114,6 +115,10 @@ def write_report(cells: list[str], corners: list[str], cmd: str, path: Path) -> 
                 lines += [f"## {cell} at {corner}", "", f"Results are for {res['liberty']}, not {lib}.", ""]
                 continue
             inputs.append((str(lib.relative_to(ROOT)), sha256(lib)))
+            if not isinstance(res.get("inputs"), list):
+                raise provenance.ProvenanceError(f"{p}: the run's inputs are not recorded ({res.get('inputs')!r}): "
+                                                 "run the study again")
+            made_from += [tuple(r) for r in res["inputs"]]
             net = Path(res["netlist"])
             rows = summarise(res)
             n_pts = sum(r["checked"] for r in rows)
@@ -125,7 +130,8 @@ def write_report(cells: list[str], corners: list[str], cmd: str, path: Path) -> 
             lines += [f"## {cell} at {corner}", "",
                       f"{n_in} of {n_pts} midpoints of {len(rows)} tables within their band"
                       f"{'' if complete else '; the run did not complete: ' + '; '.join(res['errors'][:3])}. "
-                      f"Netlist {net.name} (sha256 {sha256(net)[:16] if net.is_file() else 'missing'}); "
+                      f"Netlist {net.name} (canonical sha256 "
+                      f"{provenance.canonical_sha256(net)[:16] if net.is_file() else 'missing'}); "
                       f"{len(res['runs'])} ngspice runs, {sum(r['seconds'] for r in res['runs']):.0f} s of ngspice "
                       f"time in all.", "",
                       "| table | midpoints | within band | worst |", "|---|---|---|---|"]
@@ -141,8 +147,10 @@ def write_report(cells: list[str], corners: list[str], cmd: str, path: Path) -> 
     lines += [f"- `{p}` {h}" for p, h in inputs]
     lines += ["", "## Midpoints outside their band", ""]
     lines += [f"- {o}" for o in outside] or ["None."]
+    # the inputs of every cell's and corner's run (each a re-simulation run of its own) and of this writer
+    rows = sorted(set(made_from) | set(provenance.recorded_rows()))
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text(provenance.append_section("\n".join(lines) + "\n", rows))
     return ok_all, outside
 
 

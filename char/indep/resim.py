@@ -81,6 +81,7 @@ from char.indep.libread import Group, LibertyError
 from char.indep.logic import CellLogic, LogicError, expr
 from char.indep.probes import ProbeError
 from signoff.common import spec_for_cell
+from signoff import provenance
 
 ROOT = Path(__file__).resolve().parents[2]
 # Transient options: chgtol 1e-16 C (ngspice's default, 1e-14 C, is larger than a latch node's charge). With one
@@ -1236,7 +1237,18 @@ class Gate:
         return f"{len(self.checks)} values of {len(types)} entry types within their bands; named arc: {arc}"
 
     def dump(self, path: Path, verdict_line: str):
+        # what this run was made from (signoff/provenance.py), for a report made of its results (the midpoints
+        # study): the netlist and Liberty file it read and every spec value; a text when they cannot be had
+        try:
+            if self.netlist.is_file():
+                provenance.note_netlist(self.netlist)
+            if self.lib_path.is_file():
+                provenance.note_file(self.lib_path)
+            inputs = provenance.recorded_rows()
+        except provenance.ProvenanceError as e:
+            inputs = f"not recorded: {e}"
         out = {"cell": self.cell, "corner": self.corner, "liberty": str(self.lib_path), "netlist": str(self.netlist),
+               "inputs": inputs,
                "bands": bands_source(self.sp),
                "points": self.points, "tables": getattr(self, "table_rows", []),
                "verdict": verdict_line, "errors": self.errors, "runs": self.runs, "probes": self.probe_log,

@@ -50,8 +50,8 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   11.6 ns). On the 16-driver bit-line it is 0.829 ns. Figures from the CDL with estimated junction areas and
   wire (reports/strong_latch_sizing.md). Its Liberty max_capacitance at ss (0.055 pF) is accordingly far below
   that bit-line's 0.433 pF.
-- Datasheet figures where ours is worse than the kit's (the datasheet report; the latches' rows from its run of
-  2026-12-18 00:29 UTC, each other cell's from the run its item names; every such figure is in the report's
+- Datasheet figures where ours is worse than the kit's (the datasheet report, every row from its run
+  `python -m char.datasheet --step-check --jobs 3` of 2026-12-18 13:51 UTC; every such figure is in the report's
   list "Worse than the kit" of that cell):
   - weak latch against dlxtp_1 + einvp_1: area 1.20 times; all 12 delays 1.46 to 3.30 times and every
     transition worse (its stacked hvt pull-up, W 0.42 um at L 0.30 um, gives 14.5 uA against einvp_1's
@@ -62,25 +62,25 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
     into 0.02 pF 1.34 times at tt and 1.19 times at ss; into 0.434 pF rises 1.08 to 1.21 times and write and
     transparent falls 1.27 to 1.44 times; rise transitions worse at both loads and write/transparent fall
     transitions into 0.02 pF about 1.9 times (its pull-up gives 89.5 uA against einvp_2's 109 uA).
-  - llsc__buf_2 against sky130_fd_sc_hd__buf_2 (run 2026-12-18 03:42 UTC): area 1.60 times (the project's
+  - llsc__buf_2 against sky130_fd_sc_hd__buf_2: area 1.60 times (the project's
     3.33 um template and 0.48 um site against the kit's 2.72 um and 0.46 um); 7 of 8 delays 1.00 to 1.01
     times and leakage mean, least and greatest 1.00 times (within 0.4%) at all three points: the same
     device sizes as the kit's, with unshared input-stage diffusions (larger junctions: a little more
     capacitance and junction leakage); no transition worse.
-  - llsc__nand2_1 against sky130_fd_sc_hd__nand2_1 (run 2026-12-18 04:42 UTC): area 1.70 times (the
+  - llsc__nand2_1 against sky130_fd_sc_hd__nand2_1: area 1.70 times (the
     project's 3.33 um template and four 0.48 um sites); all 16 delays and transitions worse, delays 1.36 to 1.68
     times, transitions 1.42 to 1.84 times: hvt pull-ups W 1.0 um at L 0.25 um and series nfets W 0.42 um at
     L 0.18 um against the kit's 1.0 um pfets and 0.65 um nfets at L 0.15 um trade drive for leakage (mean 52
     times less at tt 27 C, 34 times less at ff 1.95 V 125 C).
-  - llsc__a22oi_1 against sky130_fd_sc_hd__a22oi_1 (run 2026-12-18 04:42 UTC): area 1.28 times; all 32 delays
+  - llsc__a22oi_1 against sky130_fd_sc_hd__a22oi_1: area 1.28 times; all 32 delays
     and transitions worse, delays 1.23 to 1.63 times, transitions 1.17 to 1.72 times: the stacked hvt pull-ups
     (W 1.0 um at L 0.25 um) and the series nfet pairs (W 0.42 um at L 0.18 um) trade drive for leakage (mean 47
     times less at tt 27 C, 26 times less at ff 1.95 V 125 C).
-  - llsc__o21ai_1 against sky130_fd_sc_hd__o21ai_1 (run 2026-12-18 04:42 UTC): area 1.60 times; all 24 delays
+  - llsc__o21ai_1 against sky130_fd_sc_hd__o21ai_1: area 1.60 times; all 24 delays
     and transitions worse, delays 1.20 to 1.75 times, transitions 1.16 to 1.93 times: hvt pull-ups W 1.0 um at
     L 0.25 um (a stacked pair for A1, A2) and nfets W 0.42 um at L 0.18 um trade drive for leakage (mean 51
     times less at tt 27 C, 20 times less at ff 1.95 V 125 C).
-  - llsc__inv_1 against sky130_fd_sc_hd__inv_1 (run 2026-12-18 10:44 UTC): area 1.28 times (the project's
+  - llsc__inv_1 against sky130_fd_sc_hd__inv_1: area 1.28 times (the project's
     3.33 um template and three 0.48 um sites); all 16 delays and transitions worse, delays 1.32 to 1.60 times,
     transitions 1.30 to 1.80 times: the hvt pull-up W 1.0 um at L 0.25 um and the nfet W 0.42 um at L 0.18 um
     against the kit's 1.0 um pfet and 0.65 um nfet at L 0.15 um trade drive for leakage (mean 56 times less at
@@ -147,8 +147,10 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   that the same nfet length wins at every pfet length is checked by `make lengths` only. The sizing study's
   choice check (`make strong-sizing-check`, 73 s) is not in CI; CI tests its choice on made-up tables only.
 - The step study (reports/char_step.md, `make step-study`) covers the weak latch at tt only and is not in CI:
-  its 5 ps reference runs take about 40 minutes of one core. A test ties the committed report to the
-  characteriser's current options and step limits.
+  its 5 ps reference runs took 550 s of one core in all (the run of 2026-12-18 13:39 UTC on the shared 8-core
+  machine; an earlier run on that machine under a load of about 14 took about 40 minutes). A test ties the
+  committed report to the characteriser's current options and step limits, and the step reports-current to the
+  extracted netlist and spec values it was made from.
 - The independent re-simulation runs one table point per ngspice run (its edges, toggles and constraint
   searches), not several points per run as the issue on the two latch drives asks: with the model subset a
   model load takes about 0.12 s, and one point per run took 148 s against 438 s for 12 points per run (the weak
@@ -224,8 +226,8 @@ Block STA (`tests/test_block_sta.py::test_bitline_drivers_have_pin_capacitance[t
 strict expected failures): the latches' Liberty gives the 3-state output Z no pin capacitance, so STA leaves
 the disabled drivers' off-state capacitance out of each shared net's load.
 
-The interpolation study (`reports/midpoints.md`, `taskset -c 2,3,4,5 python -m char.indep.midpoints --jobs 4`, run
-2026-12-18 10:51 to 11:01 UTC, 4 jobs, every logic cell including the three gates and the inverter, none of whose
+The interpolation study (`reports/midpoints.md`, `python -m char.indep.midpoints --jobs 4`, run
+2026-12-18 13:41 to 13:51 UTC, 4 jobs, every logic cell including the three gates and the inverter, none of whose
 midpoints lies outside;
 `tests/test_indep_midpoints.py`, list `STUDY_MISSES`) found ten midpoints outside the re-simulation band
 (the worst figure is the deviation over the band, 1.00 = at the band's edge); they are listed there and do not

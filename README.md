@@ -45,22 +45,25 @@ Everything goes into `build/` (never committed); `make all` ends with a short su
 | `make pex` | Magic extraction with parasitics of every logic cell | 6 s |
 | `make lib` | `pex`, then characterisation at every Liberty corner and the Liberty files (into `build/char/`) | 606 s |
 | `make views-write` | rewrites the committed LEF, Liberty and Verilog in `cells/` from a fresh build (never run by CI) | 7 s |
-| `make datasheet` | rewrites `reports/datasheet.md` (both latches and each combinational cell beside the kit's cells, one bench); `make datasheet ROWS="llsc__nand2_1 ..."` makes only those rows and keeps the others with their runs | 1364 s with its step check (2 jobs), the latches' rows; the combinational rows of llsc__nand2_1, llsc__a22oi_1 and llsc__o21ai_1 together 33.4 s with their step check (2 jobs); the row of llsc__inv_1 1.7 s (2026-12-18 10:44 UTC) |
-| `make midpoints` | rewrites `reports/midpoints.md`: every midpoint of every table of the committed Liberty at tt and ss against the independent bench (never run by CI) | about 10 minutes (4 jobs, every logic cell, the three gates and the inverter included; 2026-12-18 10:51 to 11:01 UTC) |
-| `make step-study` | rewrites `reports/char_step.md`: the weak latch's characterisation at tt against runs with a 5 ps step limit (never run by CI) | about 18 minutes (4 jobs) |
-| `make lengths` | rewrites `reports/latch_l_sweep.md`: the weak latch's leakage and delays over its nfet and pfet lengths, and the choice | 296 s (2 jobs) |
-| `make strong-sizing` | rewrites `reports/strong_latch_sizing.md`: the strong latch's output fingers and length, and the choice | 283 s (2 jobs) |
+| `make datasheet` | rewrites `reports/datasheet.md` (both latches and each combinational cell beside the kit's cells, one bench); `make datasheet ROWS="llsc__nand2_1 ..."` makes only those rows and keeps the others with their runs | 342 s with its step check, every row (`python -m char.datasheet --step-check --jobs 3`, 2026-12-18 13:45 to 13:51 UTC) |
+| `make midpoints` | rewrites `reports/midpoints.md`: every midpoint of every table of the committed Liberty at tt and ss against the independent bench (never run by CI) | about 10 minutes (4 jobs, every logic cell, the three gates and the inverter included; 2026-12-18 13:41 to 13:51 UTC) |
+| `make step-study` | rewrites `reports/char_step.md`: the weak latch's characterisation at tt against runs with a 5 ps step limit (never run by CI) | 252 s (`python -m char.step_study --cell llsc__dlxz_1 --pex --corner tt --jobs 3 --report reports/char_step.md`, 2026-12-18 13:39 to 13:43 UTC) |
+| `make lengths` | rewrites `reports/latch_l_sweep.md`: the weak latch's leakage and delays over its nfet and pfet lengths, and the choice | 95 s (2 jobs, 2026-12-18 13:39 UTC) |
+| `make strong-sizing` | rewrites `reports/strong_latch_sizing.md`: the strong latch's output fingers and length, and the choice | 77 s (2 jobs, 2026-12-18 13:39 UTC) |
 | `make strong-sizing-check` | the sizing study's choice against the spec, on the runs the choice needs (not in CI) | 73 s (2 jobs) |
-| `make gate-sizing` | rewrites `reports/gate_sizing.md`: NAND2, AOI22, OAI21 and INV: the pfet length at each nfet length, then each gate's widths at each against its nearest kit cell, the nfet length, and the choice over the widths the template draws in one finger (its check, step gate-sizing-check, is the first step of `gates`: 56 s on 2 cores, `taskset -c 4,5 python -m char.gate_sizing --check --jobs 2` on 2026-12-18 10:46 UTC; before the inverter joined, of two wrong specs tried, a 1.26 um pfet failed in 0 s, the former lengths 0.15 / 0.18 um with 0.52 / 0.84 um widths in 105 s) | 86 s (3 jobs, 2026-12-18 10:38 UTC) |
+| `make gate-sizing` | rewrites `reports/gate_sizing.md`: NAND2, AOI22, OAI21 and INV: the pfet length at each nfet length, then each gate's widths at each against its nearest kit cell, the nfet length, and the choice over the widths the template draws in one finger (its check, step gate-sizing-check, is the first step of `gates`: 56 s on 2 cores, `taskset -c 4,5 python -m char.gate_sizing --check --jobs 2` on 2026-12-18 10:46 UTC; before the inverter joined, of two wrong specs tried, a 1.26 um pfet failed in 0 s, the former lengths 0.15 / 0.18 um with 0.52 / 0.84 um widths in 105 s) | 82 s (3 jobs, 2026-12-18 13:41 UTC) |
 | `make clean` | removes `build/` | under 1 s |
 
 Times: `make all` and its steps (cells to lib) in a 2-core run of `bash .ci/run` (`taskset -c 0,1`, `CI=true`, empty
 HOME, clean clone of commit 604b702, 2026-12-18 11:56 to 12:19 UTC for `make all`, nothing else on those two
 cores; the whole `.ci/run` 2183 s, its test suite 808 s, ending 12:33 UTC; the step yosys-map 7 s). The other targets ran on the 8-core machine shared with other runs (load up to about 14), 2026-12-17 and
-2026-12-18: `make views-write` 2026-12-17 21:12 UTC; `make datasheet` 2026-12-18 00:25 to 00:48 UTC (the combinational rows: `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` 2026-12-18 04:42 UTC, `--cells llsc__inv_1` 10:44 UTC); `python -m char.indep.midpoints --jobs 4`
-2026-12-18 10:51 to 11:01 UTC; `make step-study` 2026-12-17 23:49 to 2026-12-18 00:07 UTC (its report was then
-written from those runs' folders with `--reuse`); `make lengths` and `make strong-sizing` 2026-12-18 before 00:45 UTC;
-`make gate-sizing` 2026-12-18 10:38 UTC (its check 10:46 UTC).
+2026-12-18: `make views-write` 2026-12-17 21:12 UTC; on 2026-12-18, every committed report made again with its
+section "Inputs", several at once on the 8-core machine (load up to about 8): `python -m char.step_study` (3 jobs),
+`python -m char.latch_l_sweep` and `python -m char.strong_sizing` (2 jobs each) from 13:39 UTC,
+`python -m char.gate_sizing --jobs 3` and `python -m char.slow_corner --pex --jobs 2` from 13:41 UTC,
+`python -m char.indep.midpoints --jobs 4` 13:41 to 13:51 UTC (its report written again from those results with
+`--write-only` at 13:55 UTC), `python -m char.datasheet --step-check --jobs 3` 13:45 to 13:51 UTC and
+`python -m block.sta --report reports/block_sta.md` 13:47 UTC (the gate-sizing check 10:46 UTC).
 `.ci/run` prints the step times of every run.
 
 Long steps show that they move: `char.characterise` prints a line per finished ngspice run (`k/N corner job
@@ -124,12 +127,12 @@ Every gate ends in one line that starts with PASS or FAIL and exits nonzero on F
 | `spec/` | the specification: `library.yaml` (read by every script) and `SPEC.md` |
 | `tech/` | layer map, design-rule numbers, cross-sections, the template, drawing primitives, GDS writer |
 | `cells/<cell>/` | each cell's views side by side: gdsfactory source, CDL schematic, LEF, Verilog, Liberty per corner |
-| `signoff/` | Magic DRC (full style), the kit's KLayout deck (each cell between taps, in an abutment array, and every logic cell beside every other in the pairs array), Netgen LVS with a port-order check, XOR against kit cells, extraction |
+| `signoff/` | Magic DRC (full style), the kit's KLayout deck (each cell between taps, in an abutment array, and every logic cell beside every other in the pairs array), Netgen LVS with a port-order check, XOR against kit cells, extraction; the committed reports against the inputs they name (`reports_current`, from the records `provenance.py` keeps of what a writer read) |
 | `char/` | ngspice: the kit models' subset every bench reads, Ioff and length sweeps, the strong driver's sizing, functional test on the extracted netlist, one measurement procedure per arc kind, Liberty writer, step study; `char/indep/` the independent re-simulation and the datasheet bench |
 | `views/` | LEF from layout, Verilog from Liberty, merged library views, their gates |
 | `block/` | the routed block: platform made at run time from sky130hs with our site and cells, SDC, sign-off of the merged GDS |
 | `tests/` | pytest; `tests/cases/` deliberate-bug patches and inputs the project writes; `tests/fixtures/` files taken from elsewhere (the issue's case c-yosys-map; its page says why the kit and the platform are read in place) |
-| `reports/` | short committed reports (Ioff and length sweeps, strong driver sizing, step study, slow corner, datasheet, interpolation study, block STA) |
+| `reports/` | short committed reports (Ioff and length sweeps, strong driver sizing, step study, slow corner, datasheet, interpolation study, block STA); each ends with its section "Inputs": every netlist, file and spec value it was made from, with its sha256 (see "Committed reports" below) |
 | `scripts/` | set-up, the step timer, the lint gate, the closing summary of `make all` |
 
 ## Abutment: the pairs array
@@ -162,7 +165,20 @@ Magic 2.6 s, the KLayout deck 4.3 s (102 segments in 16 rows); with the four cel
 Pins, template and corners: `spec/SPEC.md`. Channel lengths: `reports/latch_l_sweep.md` (the whole weak latch's
 leakage against its nfet and pfet lengths; device level: `reports/ioff_sweep.md`). The strong latch's output
 fingers and length: `reports/strong_latch_sizing.md`. The logic gates' lengths and widths:
-`reports/gate_sizing.md`. Slow-corner temperature (-40 C): `reports/slow_corner.md`.
+`reports/gate_sizing.md`. Slow-corner temperature (-40 C): `reports/slow_corner.md` (made by
+`python -m char.slow_corner --pex --report reports/slow_corner.md` on the extracted weak latch; it lists the
+devices it read from that netlist: 12 nfets W 0.42 um L 0.18 um, 12 hvt pfets W 0.42 um L 0.30 um).
+
+Committed reports: every report in `reports/` ends with its section "Inputs", which names each netlist (in its
+canonical form: cards sorted, instance names and comments dropped), each other file (Liberty, SDC, the routed
+block's netlist and database, GDS, the kit's netlists and LEF) and each value of `spec/library.yaml` its writer
+read, with the sha256 of each when the report was made. The last step of `make all`, `reports-current`
+(`python -m signoff.reports_current`), recomputes every one of them from the tree and the build and fails on any
+difference, naming the report and the input: a report made from another netlist, Liberty file or spec value than
+the product's fails CI until it is made again with the command its first lines name. What it does not tie: the
+kit's model files (the installed kit; the step `models` holds the benches' model subset equal to it), the
+benches' own source and the tools' versions. A report made from a bench whose source changed since, on the same
+inputs, still passes this step.
 
 Channel lengths, the paper's and ours: the paper stretches the channel to 1.5 to 2 times the minimum on its
 65 nm process (section II), where a longer channel leaks less. On SKY130's model bins the nfet_01v8's off current
@@ -177,8 +193,8 @@ rule of each choice.
 ## Figures
 Both latches beside the kit's `sky130_fd_sc_hd__dlxtp_1` followed by its 3-state inverter nearest in drive
 (`einvp_1` for the weak latch, `einvp_2` for the strong one, chosen by simulated drive current), all extracted
-from layout the same way and simulated by the same independent bench: `reports/datasheet.md` (`make datasheet`,
-i.e. `python -m char.datasheet --step-check`, run 2026-12-18 00:29 UTC). From that report:
+from layout the same way and simulated by the same independent bench: `reports/datasheet.md` (every row made by
+`python -m char.datasheet --step-check --jobs 3` on 2026-12-18 13:51 UTC). From that report:
 - weak latch `llsc__dlxz_1`: area 25.57 um2 against 21.27 um2 (1.20 times); read delay TE->Z at tt into 20 fF
   1527.3 ps rise and 306.4 ps fall against 462.6 and 208.4 ps; cell leakage (mean of 12 states) at tt 27 C
   4.33 pW against 11.47 pW, at tt 125 C 85.16 pW against 421.95 pW, at ff 1.95 V 125 C 132.04 pW against
@@ -187,9 +203,7 @@ i.e. `python -m char.datasheet --step-check`, run 2026-12-18 00:29 UTC). From th
   419.4 ps rise and 138.0 ps fall against 313.1 and 146.8 ps; cell leakage at tt 27 C 7.90 pW against 11.95 pW,
   at tt 125 C 106.64 pW against 465.22 pW, at ff 1.95 V 125 C 248.38 pW against 6075.96 pW.
 
-The combinational cells beside the kit cell the spec names as their nearest (same report and bench; rows made by
-`python -m char.datasheet --cells llsc__buf_2 --jobs 2` on 2026-12-18 03:42 UTC and `python -m char.datasheet
---step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` on 2026-12-18 04:42 UTC; the three
+The combinational cells beside the kit cell the spec names as their nearest (same report, bench and run; the
 gates at the spec's sizes: nfets W 0.42 um at L 0.18 um, hvt pfets W 1.0 um at L 0.25 um):
 - `llsc__buf_2` against `sky130_fd_sc_hd__buf_2`: area 7.99 um2 against 5.00 um2 (1.60 times); delays and
   leakage within 1% of the kit's (the same device sizes).
@@ -202,15 +216,14 @@ gates at the spec's sizes: nfets W 0.42 um at L 0.18 um, hvt pfets W 1.0 um at L
 - `llsc__o21ai_1` against `sky130_fd_sc_hd__o21ai_1`: area 7.99 um2 against 5.00 um2 (1.60 times); delays 1.20
   to 1.75 times the kit's; leakage mean at tt 27 C 0.04 pW against 1.82 pW, at tt 125 C 32.11 pW against
   85.45 pW, at ff 1.95 V 125 C 49.27 pW against 966.66 pW (19.6 times less).
-- `llsc__inv_1` against `sky130_fd_sc_hd__inv_1` (row made by `python -m char.datasheet --step-check --jobs 2
-  --cells llsc__inv_1` on 2026-12-18 10:44 UTC): area 4.80 um2 against 3.75 um2 (1.28 times); delays 1.32 to
+- `llsc__inv_1` against `sky130_fd_sc_hd__inv_1`: area 4.80 um2 against 3.75 um2 (1.28 times); delays 1.32 to
   1.60 times the kit's; leakage mean at tt 27 C 0.03 pW against 1.48 pW, at tt 125 C 19.53 pW against
   72.50 pW, at ff 1.95 V 125 C 32.33 pW against 1005.80 pW (31.1 times less).
 
 Block read delay from the read address and enable to the output port: through the decoder's gates (INV, NAND2,
 AOI22, OAI21), the latch's TE to Z, its bit-line segment, the segment's repeater (the strong latch), the bit-line
 and the buffer (OpenSTA on the routed block; from `reports/block_sta.md`, made by
-`python -m block.sta --report reports/block_sta.md` on 2026-12-18 11:01 UTC): tt 2343.0 ps, ss 4169.8 ps, ffhot 1691.5 ps.
+`python -m block.sta --report reports/block_sta.md` on 2026-12-18 13:47 UTC): tt 2343.0 ps, ss 4169.8 ps, ffhot 1691.5 ps.
 
 Before the decoder took the inverter (its complements and selects were NAND2 cells with both inputs tied; the
 same command on 2026-12-18 04:41 UTC) those read delays were 2617.7, 4570.1 and 1916.4 ps.

@@ -8,12 +8,12 @@ Compared: each latch of the library (one cell: latch and stacked 3-state output)
 
 | rows | command | date | ngspice jobs at once | wall time of the command (s) |
 |---|---|---|---|---|
-| latches (llsc__dlxz_1, llsc__dlxz_4) | `python -m char.datasheet --step-check` | 2026-12-18 00:29 UTC | 2 | not recorded |
-| llsc__buf_2 | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | 2 | 1 |
-| llsc__nand2_1 | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:42 UTC | 2 | 33.4 |
-| llsc__a22oi_1 | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:42 UTC | 2 | 33.4 |
-| llsc__o21ai_1 | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:42 UTC | 2 | 33.4 |
-| llsc__inv_1 | `python -m char.datasheet --step-check --jobs 2 --cells llsc__inv_1` | 2026-12-18 10:44 UTC | 2 | 1.7 |
+| latches (llsc__dlxz_1, llsc__dlxz_4) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:51 UTC | 3 | 341.9 |
+| llsc__buf_2 | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:51 UTC | 3 | 341.9 |
+| llsc__nand2_1 | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:51 UTC | 3 | 341.9 |
+| llsc__a22oi_1 | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:51 UTC | 3 | 341.9 |
+| llsc__o21ai_1 | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:51 UTC | 3 | 341.9 |
+| llsc__inv_1 | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:51 UTC | 3 | 341.9 |
 
 ## Choice of the kit's 3-state inverter
 
@@ -35,7 +35,7 @@ Each latch is set beside the pair whose 3-state inverter is nearest in drive: th
 
 ## Read bit-line of 128 strong latches
 
-Z's capacitance to ground of one disabled `llsc__dlxz_4` (TE=0, bit 0 or 1 held): Z driven by a source ramping 0 to VDD in 1 ns, the charge it delivers until 4 ns after the ramp's end over VDD, at each delay corner; the greatest is taken. The wire: 128 x 3.33 um (one row height per driver) of minimum-width met2 (0.14 um) over local interconnect at 97.8 aF/um, from the nominal figures of the ngspice extraction style of Magic's sky130A technology file (metal2 over locali: overlap 37.56 aF/um2, side overlap 46.28 aF/um per edge; 0.14 x 37.56 + 2 x 46.28 = 97.8) (figure from char/datasheet.py (BITLINE_AF_PER_UM)). The line's neighbours and any metal1 under it are not counted.
+Z's capacitance to ground of one disabled `llsc__dlxz_4` (TE=0, bit 0 or 1 held): Z driven by a source ramping 0 to VDD in 1 ns, the charge it delivers until 4 ns after the ramp's end over VDD, at each delay corner; the greatest is taken. The wire: 128 x 3.33 um (one row height per driver) of minimum-width met2 (0.14 um) over local interconnect at 97.8 aF/um, from the nominal figures of the ngspice extraction style of Magic's sky130A technology file (metal2 over locali: overlap 37.56 aF/um2, side overlap 46.28 aF/um per edge; 0.14 x 37.56 + 2 x 46.28 = 97.8) (figure from spec characterisation.bitline_wire). The line's neighbours and any metal1 under it are not counted.
 
 | corner | stored | Z capacitance (fF) | run |
 |---|---|---|---|
@@ -73,7 +73,7 @@ Input slew 0.2 ns (20%-80%, linear ramp), loads on Z: 0.0200 pF (the spec's bit-
 | tt (tt, 1.8 V, 27 C) | 0.0200 | read TE->Z | fall | 306.4 | 208.4 | 1.47 | 306.7 | 181.3 | R3 |
 | ss (ss, 1.6 V, -40 C) | 0.0200 | write GATE->Z | rise | 3100.4 | 1351.4 | 2.29 | 3306.1 | 942.8 | R6 |
 | ss (ss, 1.6 V, -40 C) | 0.0200 | write GATE->Z | fall | 1819.8 | 880.6 | 2.07 | 465.2 | 223.3 | R6 |
-| ss (ss, 1.6 V, -40 C) | 0.0200 | transparent D->Z | rise | 3106.9 | 1301.8 | 2.39 | 3306.2 | 942.8 | R6 |
+| ss (ss, 1.6 V, -40 C) | 0.0200 | transparent D->Z | rise | 3106.9 | 1301.7 | 2.39 | 3306.2 | 942.8 | R6 |
 | ss (ss, 1.6 V, -40 C) | 0.0200 | transparent D->Z | fall | 1817.7 | 917.8 | 1.98 | 465.3 | 223.3 | R6 |
 | ss (ss, 1.6 V, -40 C) | 0.0200 | read TE->Z | rise | 2852.4 | 912.8 | 3.12 | 3305.9 | 942.8 | R6 |
 | ss (ss, 1.6 V, -40 C) | 0.0200 | read TE->Z | fall | 394.1 | 269.1 | 1.46 | 385.1 | 222.5 | R6 |
@@ -97,7 +97,7 @@ Whole cell (kit: both cells of the pair): VPWR + VPB current times VDD, after a 
 | kit | 0 | 0 | TE=1 | 14.19 | 413.03 | 4359.83 |
 | kit | 0 | 1 | TE=0, line at 0 | 12.62 | 478.13 | 6216.77 |
 | kit | 0 | 1 | TE=0, line at VDD | 12.48 | 397.88 | 5062.93 |
-| kit | 0 | 1 | TE=1 | 16.71 | 461.70 | 5497.86 |
+| kit | 0 | 1 | TE=1 | 16.71 | 461.71 | 5497.86 |
 | kit | 1 | 0 | TE=0, line at 0 | 8.61 | 406.11 | 4793.05 |
 | kit | 1 | 0 | TE=0, line at VDD | 5.91 | 365.67 | 4670.00 |
 | kit | 1 | 0 | TE=1 | 12.61 | 453.42 | 6680.99 |
@@ -108,7 +108,7 @@ Whole cell (kit: both cells of the pair): VPWR + VPB current times VDD, after a 
 | ours | 0 | 0 | TE=0, line at VDD | 2.60 | 76.50 | 122.27 |
 | ours | 0 | 0 | TE=1 | 5.19 | 98.04 | 145.79 |
 | ours | 0 | 1 | TE=0, line at 0 | 5.16 | 94.10 | 159.30 |
-| ours | 0 | 1 | TE=0, line at VDD | 2.61 | 77.19 | 136.37 |
+| ours | 0 | 1 | TE=0, line at VDD | 2.61 | 77.20 | 136.37 |
 | ours | 0 | 1 | TE=1 | 5.19 | 98.73 | 159.89 |
 | ours | 1 | 0 | TE=0, line at 0 | 5.18 | 82.78 | 120.42 |
 | ours | 1 | 0 | TE=0, line at VDD | 2.63 | 65.83 | 96.92 |
@@ -167,7 +167,7 @@ Whole cell (kit: both cells of the pair): VPWR + VPB current times VDD, after a 
 
 | process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | kit mean / ours mean | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V | 27 | 7.90 | 2.64 | 15.63 | 11.95 | 5.91 | 16.29 | 1.51 | R10 |
+| tt, 1.8 V | 27 | 7.90 | 2.64 | 15.63 | 11.95 | 5.91 | 16.30 | 1.51 | R10 |
 | tt, 1.8 V | 125 | 106.64 | 65.83 | 139.95 | 465.22 | 349.20 | 569.35 | 4.36 | R12 |
 | ff, 1.95 V | 125 | 248.38 | 96.37 | 399.83 | 6075.96 | 3924.91 | 9382.90 | 24.46 | R14 |
 
@@ -175,23 +175,23 @@ Whole cell (kit: both cells of the pair): VPWR + VPB current times VDD, after a 
 
 | design | stored | D | TE / line | tt, 1.8 V 27 C (R10) | tt, 1.8 V 125 C (R12) | ff, 1.95 V 125 C (R14) |
 |---|---|---|---|---|---|---|
-| kit | 0 | 0 | TE=0, line at 0 | 10.24 | 504.53 | 6495.36 |
-| kit | 0 | 0 | TE=0, line at VDD | 9.96 | 349.20 | 3924.91 |
+| kit | 0 | 0 | TE=0, line at 0 | 10.25 | 504.53 | 6495.36 |
+| kit | 0 | 0 | TE=0, line at VDD | 9.97 | 349.20 | 3924.91 |
 | kit | 0 | 0 | TE=1 | 12.96 | 492.59 | 5224.89 |
-| kit | 0 | 1 | TE=0, line at 0 | 12.76 | 553.21 | 7633.40 |
-| kit | 0 | 1 | TE=0, line at VDD | 12.48 | 397.88 | 5062.94 |
-| kit | 0 | 1 | TE=1 | 15.48 | 541.26 | 6362.92 |
-| kit | 1 | 0 | TE=0, line at 0 | 11.32 | 423.00 | 4911.89 |
+| kit | 0 | 1 | TE=0, line at 0 | 12.77 | 553.21 | 7633.40 |
+| kit | 0 | 1 | TE=0, line at VDD | 12.49 | 397.88 | 5062.94 |
+| kit | 0 | 1 | TE=1 | 15.49 | 541.26 | 6362.92 |
+| kit | 1 | 0 | TE=0, line at 0 | 11.33 | 423.00 | 4911.89 |
 | kit | 1 | 0 | TE=0, line at VDD | 5.91 | 365.67 | 4670.01 |
-| kit | 1 | 0 | TE=1 | 13.85 | 541.47 | 9105.35 |
-| kit | 1 | 1 | TE=0, line at 0 | 13.75 | 450.88 | 5189.44 |
-| kit | 1 | 1 | TE=0, line at VDD | 8.35 | 393.54 | 4947.57 |
-| kit | 1 | 1 | TE=1 | 16.29 | 569.35 | 9382.90 |
-| ours | 0 | 0 | TE=0, line at 0 | 15.60 | 118.61 | 252.02 |
+| kit | 1 | 0 | TE=1 | 13.86 | 541.47 | 9105.35 |
+| kit | 1 | 1 | TE=0, line at 0 | 13.76 | 450.88 | 5189.44 |
+| kit | 1 | 1 | TE=0, line at VDD | 8.36 | 393.54 | 4947.57 |
+| kit | 1 | 1 | TE=1 | 16.30 | 569.35 | 9382.90 |
+| ours | 0 | 0 | TE=0, line at 0 | 15.61 | 118.61 | 252.02 |
 | ours | 0 | 0 | TE=0, line at VDD | 2.64 | 76.56 | 122.30 |
 | ours | 0 | 0 | TE=1 | 5.60 | 139.25 | 385.73 |
 | ours | 0 | 1 | TE=0, line at 0 | 15.61 | 119.31 | 266.12 |
-| ours | 0 | 1 | TE=0, line at VDD | 2.64 | 77.26 | 136.40 |
+| ours | 0 | 1 | TE=0, line at VDD | 2.64 | 77.26 | 136.39 |
 | ours | 0 | 1 | TE=1 | 5.60 | 139.95 | 399.83 |
 | ours | 1 | 0 | TE=0, line at 0 | 15.63 | 116.39 | 392.13 |
 | ours | 1 | 0 | TE=0, line at VDD | 2.66 | 65.89 | 96.94 |
@@ -752,64 +752,101 @@ Summary: area: 1 figure, 1.28 times; delay: 8 figures, 1.32 to 1.60 times; trans
 - The read bit-line of 128 strong latches is a lumped capacitance (its wire resistance and the other drivers' off currents are not in the delay runs).
 - Only the nominal RC extraction exists (no min/max RC corners).
 - Combinational cells: one assignment of the other inputs per arc (the first in binary order under which the input toggles the output, as the Liberty arcs take it); other assignments (e.g. AOI22's A1 with B1=1, B2=0) are not measured.
-- Rows kept from the report's earlier runs (see the table "Rows and their runs") were not simulated again by the latest run; its wall time covers only the rows it made.
 
 ## Runs
 
 | run | what | command | date | folder | seconds |
 |---|---|---|---|---|---|
-| A1 | cell sizes read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check` | 2026-12-18 00:29 UTC | - | 0.1 |
-| X-dlxtp_1 | Magic pex extraction of sky130_fd_sc_hd__dlxtp_1 | `python -m char.datasheet --step-check (calls signoff.extract, mode pex)` | 2026-12-18 00:25 UTC | build/indep/datasheet/kit/extract/pex | 0.8 |
-| X-einvp_1 | Magic pex extraction of sky130_fd_sc_hd__einvp_1 | `python -m char.datasheet --step-check (calls signoff.extract, mode pex)` | 2026-12-18 00:25 UTC | build/indep/datasheet/kit/extract/pex | 0.7 |
-| X-einvp_2 | Magic pex extraction of sky130_fd_sc_hd__einvp_2 | `python -m char.datasheet --step-check (calls signoff.extract, mode pex)` | 2026-12-18 00:25 UTC | build/indep/datasheet/kit/extract/pex | 0.8 |
-| X-einvp_4 | Magic pex extraction of sky130_fd_sc_hd__einvp_4 | `python -m char.datasheet --step-check (calls signoff.extract, mode pex)` | 2026-12-18 00:25 UTC | build/indep/datasheet/kit/extract/pex | 0.8 |
-| X-einvp_8 | Magic pex extraction of sky130_fd_sc_hd__einvp_8 | `python -m char.datasheet --step-check (calls signoff.extract, mode pex)` | 2026-12-18 00:25 UTC | build/indep/datasheet/kit/extract/pex | 0.7 |
-| R1 | drive currents and Z capacitance of the disabled strong latch at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check` | 2026-12-18 00:25 UTC | build/indep/datasheet/pre_tt | 12.4 |
-| R2 | Z capacitance of the disabled strong latch at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check` | 2026-12-18 00:25 UTC | build/indep/datasheet/pre_ss | 0.8 |
-| R3 | delays of llsc__dlxz_1 and its kit pair into 0.0200 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check` | 2026-12-18 00:27 UTC | build/indep/datasheet/delay_x1_tt_l0 | 25.4 |
-| R4 | delays of llsc__dlxz_4 and its kit pair into 0.0200 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check` | 2026-12-18 00:27 UTC | build/indep/datasheet/delay_x4_tt_l0 | 45.6 |
-| R5 | delays of llsc__dlxz_4 and its kit pair into 0.4340 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check` | 2026-12-18 00:25 UTC | build/indep/datasheet/delay_x4_tt_l1 | 42.8 |
-| R6 | delays of llsc__dlxz_1 and its kit pair into 0.0200 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check` | 2026-12-18 00:27 UTC | build/indep/datasheet/delay_x1_ss_l0 | 24.6 |
-| R7 | delays of llsc__dlxz_4 and its kit pair into 0.0200 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check` | 2026-12-18 00:28 UTC | build/indep/datasheet/delay_x4_ss_l0 | 52.4 |
-| R8 | delays of llsc__dlxz_4 and its kit pair into 0.4340 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check` | 2026-12-18 00:25 UTC | build/indep/datasheet/delay_x4_ss_l1 | 43.5 |
-| R9 | leakage of llsc__dlxz_1 and its kit pair at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check` | 2026-12-18 00:26 UTC | build/indep/datasheet/leak_x1_tt_27C | 16.4 |
-| R10 | leakage of llsc__dlxz_4 and its kit pair at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check` | 2026-12-18 00:26 UTC | build/indep/datasheet/leak_x4_tt_27C | 30.9 |
-| R11 | leakage of llsc__dlxz_1 and its kit pair at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check` | 2026-12-18 00:26 UTC | build/indep/datasheet/leak_x1_tt_125C | 17.6 |
-| R12 | leakage of llsc__dlxz_4 and its kit pair at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check` | 2026-12-18 00:26 UTC | build/indep/datasheet/leak_x4_tt_125C | 27.3 |
-| R13 | leakage of llsc__dlxz_1 and its kit pair at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check` | 2026-12-18 00:26 UTC | build/indep/datasheet/leak_x1_ffhot_125C | 16.5 |
-| R14 | leakage of llsc__dlxz_4 and its kit pair at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check` | 2026-12-18 00:27 UTC | build/indep/datasheet/leak_x4_ffhot_125C | 28.3 |
-| buf_2-A | cell sizes of llsc__buf_2 and sky130_fd_sc_hd__buf_2 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | - | 0.0 |
-| buf_2-X | Magic pex extraction of sky130_fd_sc_hd__buf_2 | `python -m char.datasheet --cells llsc__buf_2 --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/kit/extract/pex | 0.4 |
-| buf_2-R1 | delays of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/delay_tt | 0.3 |
-| buf_2-R2 | delays of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/delay_ss | 0.4 |
-| buf_2-R3 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 27 C | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/leak_tt_27C | 0.2 |
-| buf_2-R4 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 125 C | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/leak_tt_125C | 0.2 |
-| buf_2-R5 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at ff, 1.95 V, 125 C | `python -m char.datasheet --cells llsc__buf_2 --jobs 2` | 2026-12-18 03:42 UTC | build/indep/datasheet/buf_2/leak_ffhot_125C | 0.2 |
-| nand2_1-A | cell sizes of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | - | 0.0 |
-| nand2_1-X | Magic pex extraction of sky130_fd_sc_hd__nand2_1 | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 (calls signoff.extract, mode pex)` | 2026-12-18 04:41 UTC | build/indep/datasheet/nand2_1/kit/extract/pex | 0.5 |
-| nand2_1-R1 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/nand2_1/delay_tt | 0.6 |
-| nand2_1-R2 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/nand2_1/delay_ss | 0.6 |
-| nand2_1-R3 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/nand2_1/leak_tt_27C | 0.2 |
-| nand2_1-R4 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/nand2_1/leak_tt_125C | 0.2 |
-| nand2_1-R5 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/nand2_1/leak_ffhot_125C | 0.2 |
-| a22oi_1-A | cell sizes of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | - | 0.0 |
-| a22oi_1-X | Magic pex extraction of sky130_fd_sc_hd__a22oi_1 | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 (calls signoff.extract, mode pex)` | 2026-12-18 04:41 UTC | build/indep/datasheet/a22oi_1/kit/extract/pex | 0.5 |
-| a22oi_1-R1 | delays of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/a22oi_1/delay_tt | 2.4 |
-| a22oi_1-R2 | delays of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/a22oi_1/delay_ss | 1.9 |
-| a22oi_1-R3 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/a22oi_1/leak_tt_27C | 1.1 |
-| a22oi_1-R4 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/a22oi_1/leak_tt_125C | 1.1 |
-| a22oi_1-R5 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/a22oi_1/leak_ffhot_125C | 1.0 |
-| o21ai_1-A | cell sizes of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | - | 0.0 |
-| o21ai_1-X | Magic pex extraction of sky130_fd_sc_hd__o21ai_1 | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1 (calls signoff.extract, mode pex)` | 2026-12-18 04:41 UTC | build/indep/datasheet/o21ai_1/kit/extract/pex | 0.4 |
-| o21ai_1-R1 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/o21ai_1/delay_tt | 0.9 |
-| o21ai_1-R2 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/o21ai_1/delay_ss | 1.0 |
-| o21ai_1-R3 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/o21ai_1/leak_tt_27C | 0.4 |
-| o21ai_1-R4 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/o21ai_1/leak_tt_125C | 0.4 |
-| o21ai_1-R5 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__nand2_1 llsc__a22oi_1 llsc__o21ai_1` | 2026-12-18 04:41 UTC | build/indep/datasheet/o21ai_1/leak_ffhot_125C | 0.4 |
-| inv_1-A | cell sizes of llsc__inv_1 and sky130_fd_sc_hd__inv_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2 --cells llsc__inv_1` | 2026-12-18 10:44 UTC | - | 0.0 |
-| inv_1-X | Magic pex extraction of sky130_fd_sc_hd__inv_1 | `python -m char.datasheet --step-check --jobs 2 --cells llsc__inv_1 (calls signoff.extract, mode pex)` | 2026-12-18 10:44 UTC | build/indep/datasheet/inv_1/kit/extract/pex | 0.5 |
-| inv_1-R1 | delays of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2 --cells llsc__inv_1` | 2026-12-18 10:44 UTC | build/indep/datasheet/inv_1/delay_tt | 0.1 |
-| inv_1-R2 | delays of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2 --cells llsc__inv_1` | 2026-12-18 10:44 UTC | build/indep/datasheet/inv_1/delay_ss | 0.1 |
-| inv_1-R3 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__inv_1` | 2026-12-18 10:44 UTC | build/indep/datasheet/inv_1/leak_tt_27C | 0.1 |
-| inv_1-R4 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__inv_1` | 2026-12-18 10:44 UTC | build/indep/datasheet/inv_1/leak_tt_125C | 0.1 |
-| inv_1-R5 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2 --cells llsc__inv_1` | 2026-12-18 10:44 UTC | build/indep/datasheet/inv_1/leak_ffhot_125C | 0.1 |
+| A1 | cell sizes read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | - | 0.0 |
+| X-dlxtp_1 | Magic pex extraction of sky130_fd_sc_hd__dlxtp_1 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/kit/extract/pex | 0.3 |
+| X-einvp_1 | Magic pex extraction of sky130_fd_sc_hd__einvp_1 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/kit/extract/pex | 0.3 |
+| X-einvp_2 | Magic pex extraction of sky130_fd_sc_hd__einvp_2 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/kit/extract/pex | 0.3 |
+| X-einvp_4 | Magic pex extraction of sky130_fd_sc_hd__einvp_4 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/kit/extract/pex | 0.3 |
+| X-einvp_8 | Magic pex extraction of sky130_fd_sc_hd__einvp_8 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/kit/extract/pex | 0.3 |
+| R1 | drive currents and Z capacitance of the disabled strong latch at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/pre_tt | 3.3 |
+| R2 | Z capacitance of the disabled strong latch at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/pre_ss | 0.4 |
+| R3 | delays of llsc__dlxz_1 and its kit pair into 0.0200 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/delay_x1_tt_l0 | 7.7 |
+| R4 | delays of llsc__dlxz_4 and its kit pair into 0.0200 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/delay_x4_tt_l0 | 16.0 |
+| R5 | delays of llsc__dlxz_4 and its kit pair into 0.4340 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/delay_x4_tt_l1 | 12.0 |
+| R6 | delays of llsc__dlxz_1 and its kit pair into 0.0200 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/delay_x1_ss_l0 | 8.9 |
+| R7 | delays of llsc__dlxz_4 and its kit pair into 0.0200 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/delay_x4_ss_l0 | 16.0 |
+| R8 | delays of llsc__dlxz_4 and its kit pair into 0.4340 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/delay_x4_ss_l1 | 13.7 |
+| R9 | leakage of llsc__dlxz_1 and its kit pair at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/leak_x1_tt_27C | 5.6 |
+| R10 | leakage of llsc__dlxz_4 and its kit pair at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/leak_x4_tt_27C | 9.3 |
+| R11 | leakage of llsc__dlxz_1 and its kit pair at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/leak_x1_tt_125C | 4.8 |
+| R12 | leakage of llsc__dlxz_4 and its kit pair at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/leak_x4_tt_125C | 8.9 |
+| R13 | leakage of llsc__dlxz_1 and its kit pair at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/leak_x1_ffhot_125C | 6.5 |
+| R14 | leakage of llsc__dlxz_4 and its kit pair at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/leak_x4_ffhot_125C | 10.6 |
+| buf_2-A | cell sizes of llsc__buf_2 and sky130_fd_sc_hd__buf_2 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | - | 0.0 |
+| buf_2-X | Magic pex extraction of sky130_fd_sc_hd__buf_2 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/buf_2/kit/extract/pex | 0.3 |
+| buf_2-R1 | delays of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/buf_2/delay_tt | 0.3 |
+| buf_2-R2 | delays of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/buf_2/delay_ss | 0.3 |
+| buf_2-R3 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/buf_2/leak_tt_27C | 0.1 |
+| buf_2-R4 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/buf_2/leak_tt_125C | 0.1 |
+| buf_2-R5 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/buf_2/leak_ffhot_125C | 0.1 |
+| nand2_1-A | cell sizes of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | - | 0.0 |
+| nand2_1-X | Magic pex extraction of sky130_fd_sc_hd__nand2_1 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/nand2_1/kit/extract/pex | 0.3 |
+| nand2_1-R1 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/nand2_1/delay_tt | 0.3 |
+| nand2_1-R2 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/nand2_1/delay_ss | 0.3 |
+| nand2_1-R3 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/nand2_1/leak_tt_27C | 0.2 |
+| nand2_1-R4 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/nand2_1/leak_tt_125C | 0.2 |
+| nand2_1-R5 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/nand2_1/leak_ffhot_125C | 0.2 |
+| a22oi_1-A | cell sizes of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | - | 0.0 |
+| a22oi_1-X | Magic pex extraction of sky130_fd_sc_hd__a22oi_1 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/a22oi_1/kit/extract/pex | 0.3 |
+| a22oi_1-R1 | delays of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/a22oi_1/delay_tt | 1.6 |
+| a22oi_1-R2 | delays of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/a22oi_1/delay_ss | 1.6 |
+| a22oi_1-R3 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/a22oi_1/leak_tt_27C | 1.0 |
+| a22oi_1-R4 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/a22oi_1/leak_tt_125C | 1.0 |
+| a22oi_1-R5 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/a22oi_1/leak_ffhot_125C | 1.0 |
+| o21ai_1-A | cell sizes of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | - | 0.0 |
+| o21ai_1-X | Magic pex extraction of sky130_fd_sc_hd__o21ai_1 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/o21ai_1/kit/extract/pex | 0.3 |
+| o21ai_1-R1 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/o21ai_1/delay_tt | 0.8 |
+| o21ai_1-R2 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/o21ai_1/delay_ss | 0.9 |
+| o21ai_1-R3 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/o21ai_1/leak_tt_27C | 0.4 |
+| o21ai_1-R4 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/o21ai_1/leak_tt_125C | 0.3 |
+| o21ai_1-R5 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/o21ai_1/leak_ffhot_125C | 0.3 |
+| inv_1-A | cell sizes of llsc__inv_1 and sky130_fd_sc_hd__inv_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | - | 0.0 |
+| inv_1-X | Magic pex extraction of sky130_fd_sc_hd__inv_1 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/inv_1/kit/extract/pex | 0.3 |
+| inv_1-R1 | delays of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/inv_1/delay_tt | 0.1 |
+| inv_1-R2 | delays of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/inv_1/delay_ss | 0.1 |
+| inv_1-R3 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/inv_1/leak_tt_27C | 0.1 |
+| inv_1-R4 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/inv_1/leak_tt_125C | 0.1 |
+| inv_1-R5 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/inv_1/leak_ffhot_125C | 0.1 |
+
+## Inputs
+
+The inputs this report was made from, each with its sha256 when the report was made (netlists in their canonical form, spec values as JSON). `python -m signoff.reports_current` fails when one of them is no longer what the tree holds or builds.
+
+| kind | input | sha256 | rows made from it |
+|---|---|---|---|
+| file | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl | c5ad822d02fcd67ce5c387346cd3f89f05e21624725825773d51a5ac338d7091 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| file | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds | 4cecc30f5c586ec904d7dc9c56d5b48f90a9af72ddcc5ccc6d5fc2691c420e8b | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| file | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef | 3a3ea4e9d0973402702764d897659e52fe3d413eb48c306cd811de40a75264fa | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| file | build/gds/llsc__a22oi_1.gds | 7d44a4827b01f39babc16e088b91abce4499e2652b5df3798e67cdd6b1d936a0 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| file | build/gds/llsc__buf_2.gds | b79c910572357c21a444881b153a4fb87bf78ab0d8656358f301f751404e581b | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| file | build/gds/llsc__dlxz_1.gds | d7e7562145daa0c5a1e5f3cdcb8f96f69192d55a190af44515c092f37bbc44b5 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| file | build/gds/llsc__dlxz_4.gds | f4185a458d280ecacc5f375385cc4bbb5b2e7970888a380d089328b2811591b6 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| file | build/gds/llsc__inv_1.gds | eba8e199a3be7bc806bfae5e353bee19fc9f1cb487cc0e452545fffb9b8e977d | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| file | build/gds/llsc__nand2_1.gds | e6f352b7dbac2a9c68790a0ac4ffbf9ed902a04a1282389f0eb4b7436b37cfdf | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| file | build/gds/llsc__o21ai_1.gds | 633917a3bc2e3c7575a714ca231a936ea746b669c6109a661698bfdcd4bc2d49 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| netlist | build/pex/llsc__a22oi_1.spice | d0ec75799c80458841d531429a0f4f45b105275e39a427d65c89974b25c0d9cd | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| netlist | build/pex/llsc__buf_2.spice | 0932bc2e771d3895b366f7ef3febab1150acd6dde792216f10dc68398ee1b03b | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| netlist | build/pex/llsc__dlxz_1.spice | 4f98687af53a17c685bba41e737a1b18114bbb3b3b6bc641d32b2d09f6cff829 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| netlist | build/pex/llsc__dlxz_4.spice | 067fc5a3d1139e0799d38f8ed881137b7894403e5adbfa2b2f606be1c6b57be2 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| netlist | build/pex/llsc__inv_1.spice | 37358399834a8fa1429cec506639c3888c5175fb0fcf1ecee4f502f9437cf6be | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| netlist | build/pex/llsc__nand2_1.spice | 34a037b292828e70c1cb906f2b4d5cca5f91c28a4dd8cb9ad74002ff68963ecc | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| netlist | build/pex/llsc__o21ai_1.spice | 7abc003c7f08b69d37264fc8075a5e8e21d05251a32a637de8808c3b8bc0be7f | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| spec | spec/library.yaml cells | 70eafa6b9ee59cdcdf078d68d2b4c7e2182c5d090071f4b079413675b09c22f7 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| spec | spec/library.yaml characterisation.bitline_load_pf | a7e46abf169710b34fe8898b950d57ec0863c3a4190e4b38c56b1f9f257d50e7 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| spec | spec/library.yaml characterisation.bitline_wire.af_per_um | 3d72639a74b8ac02827aac0e520b2cb7af34cfd76c974cbb4bf7f099831e007a | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| spec | spec/library.yaml characterisation.bitline_wire.um_per_driver | 7403c697d5824516cd0787018deaa3f8a5379c1a05e412aa1d8eae707e99934a | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| spec | spec/library.yaml characterisation.delay_threshold | d2cbad71ff333de67d07ec676e352ab7f38248eb69c942950157220607c55e84 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| spec | spec/library.yaml characterisation.gmin_leakage | 6b2293f6b9d8c5535417368e823c485c92616c2b152d20a407633ab919feb67d | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| spec | spec/library.yaml characterisation.input_slews_ns | 663b68c496dea9e3c35318f025ca774e3cbdc5754ef689763315c792d094c6c3 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| spec | spec/library.yaml characterisation.loads_pf | 9430e1f43fc90b222ebf4f6957f00cc0b9890e89344b4afd4681e054e5812e19 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| spec | spec/library.yaml characterisation.slew_thresholds | 3a865fbc8533680a422367dcd4fbd6acfabb3b8e449f419c40f146c1d8e1d9e4 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| spec | spec/library.yaml corners | b880c20f9531c96f8bb760f419ab4cd7dc6ebc9796414e011912b8a4c67017bd | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| spec | spec/library.yaml devices.nfet | 8480978f2894c20611fe6d2161d078e933243067dd0e41f583d705747c4a8963 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| spec | spec/library.yaml devices.pfet | 5a3dc5771ddac22bf21a7e5ab8a0c3ec09f14d6b4dfa36167bd5aa07f31a9cca | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| spec | spec/library.yaml library.process | 3640b013c2d35493cd62f22edc5e5722e5e9ec71b9787cbdc4cf3fab6fba2dc5 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| spec | spec/library.yaml template.height | 7403c697d5824516cd0787018deaa3f8a5379c1a05e412aa1d8eae707e99934a | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |

@@ -1,6 +1,6 @@
 # The logic gates' channel lengths and widths (NAND2, AOI22, OAI21, INV)
 
-Run: `python -m char.gate_sizing --report reports/gate_sizing.md --jobs 3` on 2026-12-18 10:38 UTC; 76 ngspice runs (3 at a time, one thread each) in 86 s wall time. Bench: char/gate_sizing.py.
+Run: `python -m char.gate_sizing --report reports/gate_sizing.md --jobs 3` on 2026-12-18 13:43 UTC; 76 ngspice runs (3 at a time, one thread each) in 82 s wall time. Bench: char/gate_sizing.py.
 Netlists: the study's own subcircuits of the four topologies, every nfet a sky130_fd_pr__nfet_01v8, every pull-up a sky130_fd_pr__pfet_01v8_hvt, one W and L per device type and point. NAND2: pull-down A series B, pull-up A || B. AOI22: pull-down (A1 series A2) || (B1 series B2), pull-up (A1 || A2) series (B1 || B2). OAI21: pull-down (A1 || A2) series B1, pull-up (A1 series A2) || B1. INV: pull-down A, pull-up A. No layout parasitics and no junction areas (none given: the models' defaults); the kit cells (their spice netlists, which carry none either) run in the same decks. So the figures compare sizes, not drawn cells.
 Leakage: operating point, gmin 1e-15 S; power = |I(VPWR and VPB)| x VDD in pW; every input state (NAND2 4, AOI22 16, OAI21 8, INV 2), Y checked at its logic level; mean / least / greatest over the states. Corners: ffhot (ff 1.95 V 125 C), tt 1.80 V 125 C, tt (1.80 V 27 C).
 Delays: at the spec's Verilog delay point (input slew 0.2 ns 20%-80%, load 10 fF), 50% to 50%, every arc (each input and each setting of the other inputs under which Y follows it), the input rising and falling; worst rise / worst fall = the greatest Y-rise / Y-fall delay over the arcs. tt (1.80 V 27 C); ss (1.60 V -40 C) for stage 2, reported only.
@@ -586,3 +586,37 @@ The kit cell (sky130_fd_sc_hd__inv_1, L 0.15 um, its own widths): ffhot 985 / 20
 - The pfet L is chosen at stage 1's fixed widths, per nfet L; other pfet lengths are not simulated at the stage-2 widths.
 - Cell area: wider devices make a wider cell; the study does not weigh area.
 - Widths past the one-finger limits (nfet 0.84 um, pfet 1 um) and folded (two-finger) devices are not simulated; the chosen widths at a limit: NAND2 pfet, AOI22 pfet, OAI21 pfet, INV pfet.
+
+## Inputs
+
+The inputs this report was made from, each with its sha256 when the report was made (netlists in their canonical form, spec values as JSON). `python -m signoff.reports_current` fails when one of them is no longer what the tree holds or builds.
+
+| kind | input | sha256 | rows made from it |
+|---|---|---|---|
+| file | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice | 304da9725492089107bb20840a4020558b028487d300f8df79bbbad5332aaa99 | all |
+| spec | spec/library.yaml cells.llsc__a22oi_1.nearest_kit | 5573c0b7d308344345660fdf41546f3c3e2fe9a7e0200afb1365a7ce00290cc6 | all |
+| spec | spec/library.yaml cells.llsc__inv_1.nearest_kit | 6615420841b5dbc053c956a1411dd93039b5a8ecdda26193f753b58e4c3c8460 | all |
+| spec | spec/library.yaml cells.llsc__nand2_1.nearest_kit | 2216553e1d1c0a5bb1725f54bbc1889e4be817de85038cfd2a92a2ed75d89cd2 | all |
+| spec | spec/library.yaml cells.llsc__o21ai_1.nearest_kit | db095303a61d32aaad47a61f6314c599453ec136c18567c6445f53a80daf5df2 | all |
+| spec | spec/library.yaml characterisation.delay_threshold | d2cbad71ff333de67d07ec676e352ab7f38248eb69c942950157220607c55e84 | all |
+| spec | spec/library.yaml characterisation.gmin_leakage | 6b2293f6b9d8c5535417368e823c485c92616c2b152d20a407633ab919feb67d | all |
+| spec | spec/library.yaml characterisation.slew_thresholds | 3a865fbc8533680a422367dcd4fbd6acfabb3b8e449f419c40f146c1d8e1d9e4 | all |
+| spec | spec/library.yaml corners | b880c20f9531c96f8bb760f419ab4cd7dc6ebc9796414e011912b8a4c67017bd | all |
+| spec | spec/library.yaml devices.gate_sizing.delay_ratio | 9f29a130438b81170b92a42650f9a94291ecad60bd47af2a3886e75f7f728725 | all |
+| spec | spec/library.yaml devices.gate_sizing.w_max_nfet | 72763677086e3352a5bdd01553bebb150e99c39e7c81767be050ea932764fa23 | all |
+| spec | spec/library.yaml devices.gate_sizing.w_max_pfet | d0ff5974b6aa52cf562bea5921840c032a860a91a3512f7fe8f768f6bbe005f6 | all |
+| spec | spec/library.yaml devices.gate_widths.llsc__a22oi_1.nfet | 16ad1c0bd6e26646912d571c740893247f61468655d52878989e9d858710655b | all |
+| spec | spec/library.yaml devices.gate_widths.llsc__a22oi_1.pfet | d0ff5974b6aa52cf562bea5921840c032a860a91a3512f7fe8f768f6bbe005f6 | all |
+| spec | spec/library.yaml devices.gate_widths.llsc__inv_1.nfet | 16ad1c0bd6e26646912d571c740893247f61468655d52878989e9d858710655b | all |
+| spec | spec/library.yaml devices.gate_widths.llsc__inv_1.pfet | d0ff5974b6aa52cf562bea5921840c032a860a91a3512f7fe8f768f6bbe005f6 | all |
+| spec | spec/library.yaml devices.gate_widths.llsc__nand2_1.nfet | 16ad1c0bd6e26646912d571c740893247f61468655d52878989e9d858710655b | all |
+| spec | spec/library.yaml devices.gate_widths.llsc__nand2_1.pfet | d0ff5974b6aa52cf562bea5921840c032a860a91a3512f7fe8f768f6bbe005f6 | all |
+| spec | spec/library.yaml devices.gate_widths.llsc__o21ai_1.nfet | 16ad1c0bd6e26646912d571c740893247f61468655d52878989e9d858710655b | all |
+| spec | spec/library.yaml devices.gate_widths.llsc__o21ai_1.pfet | d0ff5974b6aa52cf562bea5921840c032a860a91a3512f7fe8f768f6bbe005f6 | all |
+| spec | spec/library.yaml devices.gates.l_nfet | e6743df815da2b68bf6347dc8821a62d7609faefe384eb3cb7b74782864870e3 | all |
+| spec | spec/library.yaml devices.gates.l_pfet | a30a043314fa89294fa2c1c989a01fbb5329e5c085a5c5a8d27317656de24ae0 | all |
+| spec | spec/library.yaml devices.nfet | 8480978f2894c20611fe6d2161d078e933243067dd0e41f583d705747c4a8963 | all |
+| spec | spec/library.yaml devices.pfet | 5a3dc5771ddac22bf21a7e5ab8a0c3ec09f14d6b4dfa36167bd5aa07f31a9cca | all |
+| spec | spec/library.yaml library.process | 3640b013c2d35493cd62f22edc5e5722e5e9ec71b9787cbdc4cf3fab6fba2dc5 | all |
+| spec | spec/library.yaml views.verilog_delay_point.input_slew_ns | 44896b09365746b5f7167ee4d64988a38f7f4628803cbf86224e74eeb7c69e9d | all |
+| spec | spec/library.yaml views.verilog_delay_point.load_pf | 312b95ee5a344d2f7a16ad817ff70788980da6e30b9bb04b651d53847abd476f | all |

@@ -1,6 +1,6 @@
 # Ioff against channel length (latch devices)
 
-Run: `python -m char.ioff_sweep --report reports/ioff_sweep.md` on 2026-12-18; 4 ngspice runs (one thread each) in 18 s wall time.
+Run: `python -m char.ioff_sweep --report reports/ioff_sweep.md` on 2026-12-18; 4 ngspice runs (one thread each) in 0 s wall time.
 Bench: char/ioff_sweep.py. W = 0.42 um, drain/source areas zero (channel and gate-edge leakage only; junction leakage depends on the layout, not on L). gmin = 1e-15 S, abstol 1e-16, reltol 1e-4, vntol 1e-9; the log was read for `failed` / `Transient op` (none).
 Ioff = |Id| at Vgs = 0, |Vds| = VDD; Ion = |Id| at |Vgs| = |Vds| = VDD. Supplies: tt 1.80 V, ff 1.95 V.
 
@@ -46,3 +46,20 @@ Notes:
 - hvt floor: at tt 27 C the hvt pfet's Ioff stays between 1.81 and 1.81 pA for L 0.18 to 0.25 um (the floor of about 1.8 pA named in the shared note "Toolchain facts measured on this kind of machine", section "ngspice 45 with the sky130A models") and falls only beyond 0.25 um; at 27 C the pfet's L choice hardly matters, so the hot figures decide.
 - The nfet's Ioff is not monotonic in L across the model bins (edges 0.15, 0.18, 0.25, 0.50 um): read the table, not a trend.
 - Over the whole sweep the nfet's least ff 125 C Ioff is at L = 0.18 um (11.6 pA).
+
+## Inputs
+
+The inputs this report was made from, each with its sha256 when the report was made (netlists in their canonical form, spec values as JSON). `python -m signoff.reports_current` fails when one of them is no longer what the tree holds or builds.
+
+| kind | input | sha256 | rows made from it |
+|---|---|---|---|
+| spec | spec/library.yaml characterisation.gmin_leakage | 6b2293f6b9d8c5535417368e823c485c92616c2b152d20a407633ab919feb67d | all |
+| spec | spec/library.yaml corners | b880c20f9531c96f8bb760f419ab4cd7dc6ebc9796414e011912b8a4c67017bd | all |
+| spec | spec/library.yaml devices.l_min | 7932a07a8cbc0885919d30c43799f0247ef96badbc79ba5427e6306232508c78 | all |
+| spec | spec/library.yaml devices.latch_weak.l_nfet | e6743df815da2b68bf6347dc8821a62d7609faefe384eb3cb7b74782864870e3 | all |
+| spec | spec/library.yaml devices.latch_weak.l_pfet | 221764976efe04132774d96b0253cc31434c5261737469324f222621baf34b20 | all |
+| spec | spec/library.yaml devices.nfet | 8480978f2894c20611fe6d2161d078e933243067dd0e41f583d705747c4a8963 | all |
+| spec | spec/library.yaml devices.pfet | 5a3dc5771ddac22bf21a7e5ab8a0c3ec09f14d6b4dfa36167bd5aa07f31a9cca | all |
+| spec | spec/library.yaml devices.stretch | 77de60106506b6c9cb819615096d1ed3f6dbf75c361d1dfe347c46549b3dbd27 | all |
+| spec | spec/library.yaml devices.w_min_long | 16ad1c0bd6e26646912d571c740893247f61468655d52878989e9d858710655b | all |
+| spec | spec/library.yaml library.process | 3640b013c2d35493cd62f22edc5e5722e5e9ec71b9787cbdc4cf3fab6fba2dc5 | all |

@@ -6,7 +6,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__dlxz_1 at tt
 
-1137 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (sha256 db60143b9aa93121); 1001 ngspice runs, 358 s of ngspice time in all.
+1137 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (canonical sha256 4f98687af53a17c6); 1001 ngspice runs, 306 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -45,7 +45,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__dlxz_1 at ss
 
-1140 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (sha256 db60143b9aa93121); 947 ngspice runs, 418 s of ngspice time in all.
+1140 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (canonical sha256 4f98687af53a17c6); 947 ngspice runs, 295 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -84,7 +84,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__dlxz_4 at tt
 
-1134 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_4.spice (sha256 f150ce655595cab4); 947 ngspice runs, 682 s of ngspice time in all.
+1134 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_4.spice (canonical sha256 067fc5a3d1139e07); 947 ngspice runs, 485 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -123,7 +123,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__dlxz_4 at ss
 
-1139 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_4.spice (sha256 f150ce655595cab4); 947 ngspice runs, 527 s of ngspice time in all.
+1139 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_4.spice (canonical sha256 067fc5a3d1139e07); 947 ngspice runs, 488 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -162,7 +162,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__buf_2 at tt
 
-336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (sha256 43daa0c596fd3a31); 114 ngspice runs, 12 s of ngspice time in all.
+336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (canonical sha256 0932bc2e771d3895); 114 ngspice runs, 12 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -175,7 +175,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__buf_2 at ss
 
-336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (sha256 43daa0c596fd3a31); 114 ngspice runs, 11 s of ngspice time in all.
+336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (canonical sha256 0932bc2e771d3895); 114 ngspice runs, 11 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -188,7 +188,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__nand2_1 at tt
 
-672 of 672 midpoints of 12 tables within their band. Netlist llsc__nand2_1.spice (sha256 c85b405a18a40f3e); 229 ngspice runs, 23 s of ngspice time in all.
+672 of 672 midpoints of 12 tables within their band. Netlist llsc__nand2_1.spice (canonical sha256 34a037b292828e70); 229 ngspice runs, 23 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -207,7 +207,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__nand2_1 at ss
 
-672 of 672 midpoints of 12 tables within their band. Netlist llsc__nand2_1.spice (sha256 c85b405a18a40f3e); 229 ngspice runs, 23 s of ngspice time in all.
+672 of 672 midpoints of 12 tables within their band. Netlist llsc__nand2_1.spice (canonical sha256 34a037b292828e70); 229 ngspice runs, 23 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -226,7 +226,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__a22oi_1 at tt
 
-1344 of 1344 midpoints of 24 tables within their band. Netlist llsc__a22oi_1.spice (sha256 8094a940341fdd55); 482 ngspice runs, 51 s of ngspice time in all.
+1344 of 1344 midpoints of 24 tables within their band. Netlist llsc__a22oi_1.spice (canonical sha256 d0ec75799c804588); 482 ngspice runs, 49 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -257,7 +257,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__a22oi_1 at ss
 
-1344 of 1344 midpoints of 24 tables within their band. Netlist llsc__a22oi_1.spice (sha256 8094a940341fdd55); 482 ngspice runs, 62 s of ngspice time in all.
+1344 of 1344 midpoints of 24 tables within their band. Netlist llsc__a22oi_1.spice (canonical sha256 d0ec75799c804588); 482 ngspice runs, 50 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -288,7 +288,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__o21ai_1 at tt
 
-1008 of 1008 midpoints of 18 tables within their band. Netlist llsc__o21ai_1.spice (sha256 91d82bb0429f6333); 349 ngspice runs, 41 s of ngspice time in all.
+1008 of 1008 midpoints of 18 tables within their band. Netlist llsc__o21ai_1.spice (canonical sha256 7abc003c7f08b69d); 349 ngspice runs, 35 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -313,7 +313,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__o21ai_1 at ss
 
-1008 of 1008 midpoints of 18 tables within their band. Netlist llsc__o21ai_1.spice (sha256 91d82bb0429f6333); 349 ngspice runs, 39 s of ngspice time in all.
+1008 of 1008 midpoints of 18 tables within their band. Netlist llsc__o21ai_1.spice (canonical sha256 7abc003c7f08b69d); 349 ngspice runs, 36 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -338,7 +338,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__inv_1 at tt
 
-336 of 336 midpoints of 6 tables within their band. Netlist llsc__inv_1.spice (sha256 a4e5afa4bd843fbb); 114 ngspice runs, 13 s of ngspice time in all.
+336 of 336 midpoints of 6 tables within their band. Netlist llsc__inv_1.spice (canonical sha256 37358399834a8fa1); 114 ngspice runs, 11 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -351,7 +351,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__inv_1 at ss
 
-336 of 336 midpoints of 6 tables within their band. Netlist llsc__inv_1.spice (sha256 a4e5afa4bd843fbb); 114 ngspice runs, 12 s of ngspice time in all.
+336 of 336 midpoints of 6 tables within their band. Netlist llsc__inv_1.spice (canonical sha256 37358399834a8fa1); 114 ngspice runs, 11 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -391,3 +391,38 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 - llsc__dlxz_4 tt three_state_enable fall_transition Z from TE, three_state_enable, point (3.5, 1.5) (slew 0.6 ns, load 0.03 pF)
 - llsc__dlxz_4 tt three_state_enable fall_transition Z from TE, three_state_enable, point (4, 1.5) (slew 0.8 ns, load 0.03 pF)
 - llsc__dlxz_4 ss three_state_enable cell_fall Z from TE, three_state_enable, point (3.5, 1.5) (slew 0.6 ns, load 0.03 pF)
+
+## Inputs
+
+The inputs this report was made from, each with its sha256 when the report was made (netlists in their canonical form, spec values as JSON). `python -m signoff.reports_current` fails when one of them is no longer what the tree holds or builds.
+
+| kind | input | sha256 | rows made from it |
+|---|---|---|---|
+| file | cells/llsc__a22oi_1/llsc__a22oi_1__ss.lib | 42ad40fe098c52c71cafcd3a95e546b3c41a0dc3b7f0a270070005fd5764d10f | all |
+| file | cells/llsc__a22oi_1/llsc__a22oi_1__tt.lib | c0f0bad1719f1df15ec28b73870a00d2d5568292ae21869f87bfe45061cac2ac | all |
+| file | cells/llsc__buf_2/llsc__buf_2__ss.lib | 13bbf8468ab2daedde7281dc4dca77070fc440f7c2fe6959305d03d6be6ee4a2 | all |
+| file | cells/llsc__buf_2/llsc__buf_2__tt.lib | 9098771d4241ecc5e01661d216283793f704acd2456892d42d3a3ea845a3113a | all |
+| file | cells/llsc__dlxz_1/llsc__dlxz_1__ss.lib | 76bb1fd5b4b8b088438a0b0e3a71736d9e49dc1bd4682fd274984fd105d6f0ee | all |
+| file | cells/llsc__dlxz_1/llsc__dlxz_1__tt.lib | a4cf11870920fe19eb955bf70399f252e27e9cd233d2cc19c4496eefeda47ad5 | all |
+| file | cells/llsc__dlxz_4/llsc__dlxz_4__ss.lib | ffbe5bcc6dd36e443d9e7cc6cc1d34de3fefde511fa88a8dee07acd9614d9738 | all |
+| file | cells/llsc__dlxz_4/llsc__dlxz_4__tt.lib | 2ed4e60ed84503ea2adc11306d4974b2cdab501ef401836fe4cf12df31c9a1ef | all |
+| file | cells/llsc__inv_1/llsc__inv_1__ss.lib | d2134963faceff9dd6828e6ebfded0a290b3b0fb58b2e3b4fa95b2a5cba27972 | all |
+| file | cells/llsc__inv_1/llsc__inv_1__tt.lib | efd743ed9291d2d78af20d3ab2898e786a0892ce8ea59d6f382574a8981df9a9 | all |
+| file | cells/llsc__nand2_1/llsc__nand2_1__ss.lib | 852aabe79a65e85f67faea1678ac3811587dbb27b2f46238459c5636b171e81c | all |
+| file | cells/llsc__nand2_1/llsc__nand2_1__tt.lib | 1ef2dce567a2fcc8d3c3c3704510a648eb5edbc0f0f8226cf31ae0d5a7ef51aa | all |
+| file | cells/llsc__o21ai_1/llsc__o21ai_1__ss.lib | ba9e563ef5300137b98041f257b2fa0a431e88baab53c9332d6bb7e89737bf8c | all |
+| file | cells/llsc__o21ai_1/llsc__o21ai_1__tt.lib | 367afcb6b76eb78c00bfc275d6c5595ef01bbfaba4f08321e8433232f7401d32 | all |
+| netlist | build/pex/llsc__a22oi_1.spice | d0ec75799c80458841d531429a0f4f45b105275e39a427d65c89974b25c0d9cd | all |
+| netlist | build/pex/llsc__buf_2.spice | 0932bc2e771d3895b366f7ef3febab1150acd6dde792216f10dc68398ee1b03b | all |
+| netlist | build/pex/llsc__dlxz_1.spice | 4f98687af53a17c685bba41e737a1b18114bbb3b3b6bc641d32b2d09f6cff829 | all |
+| netlist | build/pex/llsc__dlxz_4.spice | 067fc5a3d1139e0799d38f8ed881137b7894403e5adbfa2b2f606be1c6b57be2 | all |
+| netlist | build/pex/llsc__inv_1.spice | 37358399834a8fa1429cec506639c3888c5175fb0fcf1ecee4f502f9437cf6be | all |
+| netlist | build/pex/llsc__nand2_1.spice | 34a037b292828e70c1cb906f2b4d5cca5f91c28a4dd8cb9ad74002ff68963ecc | all |
+| netlist | build/pex/llsc__o21ai_1.spice | 7abc003c7f08b69d37264fc8075a5e8e21d05251a32a637de8808c3b8bc0be7f | all |
+| spec | spec/library.yaml (whole file) | 1e3bfcd1fff47547954d3d67f7ec93c92f66418fefda4df6f173c405812f8f48 | all |
+| spec | spec/library.yaml cells | 70eafa6b9ee59cdcdf078d68d2b4c7e2182c5d090071f4b079413675b09c22f7 | all |
+| spec | spec/library.yaml characterisation.cell_loads_pf | c8fce37f32aac38e40d2cc6096eb2866d9557ccfb6bf85d22a0875215f4bbfd0 | all |
+| spec | spec/library.yaml characterisation.constraint_slews_ns | 7c202944c23c3b54aa4d2b54c7fbfe525662efd9fd0da074740d678134e4b0d3 | all |
+| spec | spec/library.yaml characterisation.disable_slews_ns | 2ec5a349a203cc8c4370dcb50a9299a14b58ee9b8f882a20d658d7872875eb17 | all |
+| spec | spec/library.yaml characterisation.input_slews_ns | 663b68c496dea9e3c35318f025ca774e3cbdc5754ef689763315c792d094c6c3 | all |
+| spec | spec/library.yaml characterisation.loads_pf | 9430e1f43fc90b222ebf4f6957f00cc0b9890e89344b4afd4681e054e5812e19 | all |

@@ -1,6 +1,6 @@
 # The strong latch's output driver: fingers and output length
 
-Run: `python -m char.strong_sizing --report reports/strong_latch_sizing.md --jobs 2` on 2026-12-18; 3 ngspice runs (2 at a time, one thread each) in 283 s wall time. Bench: char/strong_sizing.py.
+Run: `python -m char.strong_sizing --report reports/strong_latch_sizing.md --jobs 2` on 2026-12-18; 3 ngspice runs (2 at a time, one thread each) in 77 s wall time. Bench: char/strong_sizing.py.
 Netlist: the core of llsc__dlxz_4's CDL (the weak latch's core) and an output 3-state inverter of 1 to 4 fingers of the stacked pair, W 0.42 um each, nfet and hvt pfet at the output L of the point. Junction areas of the output devices estimated from the weak latch's Magic extraction (Z contact 0.1365 / 0.1113 um2 nfet / pfet, shared between neighbouring fingers; stack-internal and rail contacts likewise); the core devices carry none (CDL).
 Bit-line: the driver under test, n - 1 drivers of the same kind disabled (TE low, half storing 0, half 1), and wire 0.1 fF/um x 3.33 um per driver (an estimate, not an extraction); n = 16, 128. The disabled drivers storing the same value are one replica driver whose Z follows the bit-line (a VCVS of gain 1), the bit-line giving up their count times its Z current (a CCCS).
 Delays 50%-50%, transitions 20%-80%, input slew 0.1 ns. D-to-Z and m-to-Z (from the latch node m) with GATE and TE high; TE-to-Z with Z left at the other level by the disabled driver. Leakage of the output stage alone at ffhot: operating point, enabled (m 0/1, Z open) and disabled (m 0/1 x Z held at 0/VDD); power out of every source at VDD, pW.
@@ -89,3 +89,25 @@ Rule (char/strong_sizing.py, choose()): the strong pole is the fast driver of th
 | 3 | 0.18 | 7.34 | 0.969 | no / yes | 121 |
 | 4 | 0.15 | 6.39 | 0.844 | no / yes | 621 |
 | 4 (chosen) | 0.18 | 6.22 | 0.829 | no / yes | 148 |
+
+## Inputs
+
+The inputs this report was made from, each with its sha256 when the report was made (netlists in their canonical form, spec values as JSON). `python -m signoff.reports_current` fails when one of them is no longer what the tree holds or builds.
+
+| kind | input | sha256 | rows made from it |
+|---|---|---|---|
+| netlist | cells/llsc__dlxz_4/llsc__dlxz_4.cdl | 8e246727e3d29cc54b89944c8e536f34610d6f5cbba336ace6935e140c7613e6 | all |
+| spec | spec/library.yaml block.max_transition_ns | 9f29a130438b81170b92a42650f9a94291ecad60bd47af2a3886e75f7f728725 | all |
+| spec | spec/library.yaml cells.llsc__dlxz_4.pins | 5f28484476dcbb81079362d925dcb3a071db9df76b24ec6a47180ef70abf5cf4 | all |
+| spec | spec/library.yaml characterisation.delay_threshold | d2cbad71ff333de67d07ec676e352ab7f38248eb69c942950157220607c55e84 | all |
+| spec | spec/library.yaml characterisation.gmin_leakage | 6b2293f6b9d8c5535417368e823c485c92616c2b152d20a407633ab919feb67d | all |
+| spec | spec/library.yaml characterisation.slew_thresholds | 3a865fbc8533680a422367dcd4fbd6acfabb3b8e449f419c40f146c1d8e1d9e4 | all |
+| spec | spec/library.yaml corners | b880c20f9531c96f8bb760f419ab4cd7dc6ebc9796414e011912b8a4c67017bd | all |
+| spec | spec/library.yaml devices.latch_strong.l_out_nfet | e6743df815da2b68bf6347dc8821a62d7609faefe384eb3cb7b74782864870e3 | all |
+| spec | spec/library.yaml devices.latch_strong.l_out_pfet | e6743df815da2b68bf6347dc8821a62d7609faefe384eb3cb7b74782864870e3 | all |
+| spec | spec/library.yaml devices.latch_strong.out_fingers | 4b227777d4dd1fc61c6f884f48641d02b4d121d3fd328cb08b5531fcacdabf8a | all |
+| spec | spec/library.yaml devices.latch_strong.w_out | 16ad1c0bd6e26646912d571c740893247f61468655d52878989e9d858710655b | all |
+| spec | spec/library.yaml devices.nfet | 8480978f2894c20611fe6d2161d078e933243067dd0e41f583d705747c4a8963 | all |
+| spec | spec/library.yaml devices.pfet | 5a3dc5771ddac22bf21a7e5ab8a0c3ec09f14d6b4dfa36167bd5aa07f31a9cca | all |
+| spec | spec/library.yaml library.process | 3640b013c2d35493cd62f22edc5e5722e5e9ec71b9787cbdc4cf3fab6fba2dc5 | all |
+| spec | spec/library.yaml template.height | 7403c697d5824516cd0787018deaa3f8a5379c1a05e412aa1d8eae707e99934a | all |

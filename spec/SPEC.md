@@ -109,8 +109,10 @@ macro" (cited by paragraph).
 
 The slow corner's temperature is the one at which the latch's D-to-Z delay at ss 1.60 V is larger (-40 C
 or 125 C, largest delay over the input slews and loads), measured on the extracted latch in
-`reports/slow_corner.md`. CI gates it: `python -m char.slow_corner --pex` fails when `corners.ss.temp` is
-not the slower temperature. Only one RC corner exists here: Magic's sky130A extraction style for cells and
+`reports/slow_corner.md` (its Inputs section names the extracted netlist and the spec values it was made
+from; it lists the devices it read from that netlist). CI gates it: `python -m char.slow_corner --pex` fails
+when `corners.ss.temp` is not the slower temperature, and `python -m signoff.reports_current` fails when the
+committed report was made from another netlist or other spec values than the product's. Only one RC corner exists here: Magic's sky130A extraction style for cells and
 the sky130hs platform's `setRC.tcl` for the block; min and max RC corners are on the list of what is not met.
 
 ## Simulation
@@ -143,6 +145,19 @@ the sky130hs platform's `setRC.tcl` for the block; min and max RC corners are on
   technology file (metal2 over locali, overlap 37.56 aF/um^2 and side overlap 46.28 aF/um per edge), 0.042 pF.
   Total 0.4334 pF, under the index's last point of 0.5 pF. Coupling to neighbouring met2 wires is not counted
   in the wire figure.
+
+## Committed reports and what they were made from
+Every report in `reports/` that the specification or the README cites ends with a section "Inputs": each
+netlist (its canonical form: cards sorted, instance names and comments dropped, so that Magic's order of
+writing the same extraction does not count), each other file (Liberty, SDC, the routed block's netlist and
+database, GDS, the kit's netlists and LEF) and each value of this specification its writer read, with the
+sha256 of each when the report was made. Spec values are recorded by the spec reader itself
+(`signoff/provenance.py`): every value read by key, every key looked up and found missing, every mapping
+iterated as a whole. The gate `python -m signoff.reports_current` (step `reports-current`, the last of
+`make all`) recomputes each of them from the tree and the build and fails on any difference: a report that no
+longer describes the product fails CI until it is made again. Not recorded: the kit's model files (the
+installed kit; `python -m char.models --check` holds the benches' model subset equal to it), the benches' own
+source and the tools' versions.
 
 ## Block, SDC, derates and limits
 `block:` in the YAML: clock port and period, input and output delays, output load, input transition, early

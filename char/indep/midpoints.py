@@ -19,7 +19,6 @@ from __future__ import annotations
 
 import argparse
 import datetime
-import hashlib
 import json
 import subprocess
 import sys
@@ -30,10 +29,6 @@ from signoff import provenance
 
 ROOT = Path(__file__).resolve().parents[2]
 REPORT = ROOT / "reports" / "midpoints.md"
-
-
-def sha256(p: Path) -> str:
-    return hashlib.sha256(Path(p).read_bytes()).hexdigest()
 
 
 def logic_cells(sp: dict) -> list[str]:
@@ -114,7 +109,7 @@ def write_report(cells: list[str], corners: list[str], cmd: str, path: Path) -> 
                 ok_all = False
                 lines += [f"## {cell} at {corner}", "", f"Results are for {res['liberty']}, not {lib}.", ""]
                 continue
-            inputs.append((str(lib.relative_to(ROOT)), sha256(lib)))
+            inputs.append((str(lib.relative_to(ROOT)), provenance.file_sha256(lib)))
             if not isinstance(res.get("inputs"), list):
                 raise provenance.ProvenanceError(f"{p}: the run's inputs are not recorded ({res.get('inputs')!r}): "
                                                  "run the study again")
@@ -170,7 +165,11 @@ def main(argv=None):
                 run_one(cell, corner, a.jobs)
     cmd = "python -m char.indep.midpoints" + (f" --cells {' '.join(a.cells)}" if a.cells else "") + \
         (f" --corners {' '.join(a.corners)}" if a.corners != ["tt", "ss"] else "")
-    ok, outside = write_report(cells, a.corners, cmd, a.report)
+    try:
+        ok, outside = write_report(cells, a.corners, cmd, a.report)
+    except provenance.ProvenanceError as e:
+        print(f"FAIL midpoints: the report is not written: {e}")
+        return 1
     print(f"{'PASS' if ok else 'FAIL'} midpoints: {len(outside)} midpoints outside their band; report {a.report}")
     return 0 if ok else 1
 

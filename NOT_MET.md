@@ -146,6 +146,10 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   CI's check of the length choice (step latch-l-check) re-runs only the points through the spec's lengths;
   that the same nfet length wins at every pfet length is checked by `make lengths` only. The sizing study's
   choice check (`make strong-sizing-check`, 73 s) is not in CI; CI tests its choice on made-up tables only.
+- The committed reports are tied (step reports-current) to the netlists, files and spec values they were made
+  from, not to the benches' own source, the kit's model files or the tools' versions: a report made by a bench
+  whose code has changed since, on the same inputs, still passes that step (the model files are the installed
+  kit, held equal to the benches' model subset by the step models).
 - The step study (reports/char_step.md, `make step-study`) covers the weak latch at tt only and is not in CI:
   its 5 ps reference runs took 550 s of one core in all (the run of 2026-12-18 13:39 UTC on the shared 8-core
   machine; an earlier run on that machine under a load of about 14 took about 40 minutes). A test ties the

@@ -169,7 +169,8 @@ def main(argv=None):
                  f"Slower temperature (by the largest delay): **{slower} C**.",
                  f"Verdict: {'PASS' if ok else 'FAIL'}. {sentence}",
                  f"Devices in the netlist (read from it): {device_sizes(net)}.", ""]
-        rows += provenance.section(provenance.recorded_rows()) + [""]
+        if a.report:          # the report names what it was made from (the gate's own run needs no layout)
+            rows += provenance.section(provenance.recorded_rows()) + [""]
         text = "\n".join(rows)
         print(text)
         if a.report:

@@ -4,8 +4,12 @@ Every report in reports/ ends with a section "## Inputs", one row per input its 
 
     | kind | input | sha256 | rows made from it |
 
-- netlist: a SPICE netlist (a CDL or an extracted netlist); sha256 of its canonical form (canonical_sha256:
-  Magic writes the same extraction in another order from run to run, and the hash must not change then);
+- netlist: a SPICE netlist (a CDL or an extracted netlist); sha256 of its canonical form without the values of
+  its R and C cards (structure_sha256): every device with all its parameters, every resistor and capacitor with
+  its two nodes. Magic writes the same extraction in another order from run to run, and one capacitor of the
+  strong latch in either of two last digits (0.56897 or 0.56898 fF in the runs of 2026-12-18); the hash must not
+  change then. An extracted netlist build/pex/<cell>.spice is noted with its layout build/gds/<cell>.gds beside it
+  (a file row: GDS bytes are the same from build to build), which ties the parasitic values to the layout;
 - file: any other file (a Liberty file, an SDC, a routed netlist or database, a kit netlist); sha256 of its bytes;
 - spec: one value of the spec file that the writer read: the file, a space, and the keys joined by '.'; sha256 of
   the value's JSON text (keys sorted), or `absent` where the writer looked the key up and the spec lacked it.
@@ -47,6 +51,7 @@ _SPECS: dict[str, dict] = {}          # spec file (as written in a row) -> plain
 _SPEC_CONFLICT: list[str] = []        # spec files read twice with different contents in one process
 _READS: set[tuple[str, tuple]] = set()   # (spec file, key path) read
 _FILES: dict[tuple[str, str], str] = {}  # (kind, path as written) -> sha256 when read
+_NO_LAYOUT = "missing"                   # the layout of an extracted netlist was not there to hash
 
 
 class ProvenanceError(RuntimeError):
@@ -54,11 +59,10 @@ class ProvenanceError(RuntimeError):
 
 
 # ----------------------------------------------------------------------------------------------- hashing
-def canonical_sha256(path: Path) -> str:
-    """sha256 of a netlist's canonical form, which does not change when Magic writes the same extraction in
-    another order: continuation lines joined, comments and blank lines dropped, white space folded, the
-    instance name of each element card (R, C, X, M: Magic numbers them in the order it writes them) dropped,
-    and the cards sorted."""
+def _cards(path: Path, values: bool) -> str:
+    """A netlist's canonical text: continuation lines joined, comments and blank lines dropped, white space
+    folded, the instance name of each element card (R, C, X, M: Magic numbers them in the order it writes them)
+    dropped, the cards sorted; values False also cuts each R and C card to its kind and two nodes."""
     joined: list[str] = []
     for raw in Path(path).read_text().splitlines():
         if raw.startswith("+") and joined:
@@ -72,8 +76,22 @@ def canonical_sha256(path: Path) -> str:
             continue
         if t[0][0].upper() in "RCXM" and not t[0].startswith("."):
             t = [t[0][0].upper()] + t[1:]
+            if not values and t[0] in "RC":
+                t = t[:3]
         cards.append(" ".join(t))
-    return hashlib.sha256("\n".join(sorted(cards)).encode()).hexdigest()
+    return "\n".join(sorted(cards))
+
+
+def canonical_sha256(path: Path) -> str:
+    """sha256 of a netlist's canonical form (_cards), which does not change when Magic writes the same
+    extraction in another order; any changed value, node or device changes it (the Liberty headers quote it)."""
+    return hashlib.sha256(_cards(path, values=True).encode()).hexdigest()
+
+
+def structure_sha256(path: Path) -> str:
+    """sha256 of a netlist's canonical form with each R and C card cut to its kind and two nodes: a changed
+    device, device parameter, node or element changes it, a changed R or C value does not."""
+    return hashlib.sha256(_cards(path, values=False).encode()).hexdigest()
 
 
 def file_sha256(path: Path) -> str:
@@ -238,10 +256,24 @@ def note_file(path: Path, root: Path = ROOT) -> None:
         _FILES[("file", shown_path(path, root))] = file_sha256(path)
 
 
+def layout_of(path: Path, root: Path = ROOT) -> Path | None:
+    """The layout an extracted netlist was made from (signoff.extract writes build/pex/<cell>.spice from
+    build/gds/<cell>.gds); None for any other netlist."""
+    p = Path(path).resolve()
+    pex = (Path(root) / "build" / "pex").resolve()
+    if p.parent == pex and p.suffix == ".spice":
+        return Path(root) / "build" / "gds" / f"{p.stem}.gds"
+    return None
+
+
 def note_netlist(path: Path, root: Path = ROOT) -> None:
-    """A netlist the writer read: its canonical sha256 now."""
+    """A netlist the writer read: its structure_sha256 now, and for an extracted netlist its layout's bytes (a
+    missing layout is recorded and refused when the rows are written)."""
+    gds = layout_of(path, root)
     with _LOCK:
-        _FILES[("netlist", shown_path(path, root))] = canonical_sha256(path)
+        _FILES[("netlist", shown_path(path, root))] = structure_sha256(path)
+        if gds is not None:
+            _FILES[("file", shown_path(gds, root))] = file_sha256(gds) if gds.is_file() else _NO_LAYOUT
 
 
 def reset() -> None:
@@ -265,6 +297,10 @@ def recorded_rows(used_by: str = ALL) -> list[tuple[str, str, str, str]]:
         specs = dict(_SPECS)
     if not reads:
         raise ProvenanceError("no spec value was recorded (was the spec read through signoff.common.read_spec?)")
+    missing = [p for (_, p), h in files.items() if h == _NO_LAYOUT]
+    if missing:
+        raise ProvenanceError(f"layout of an extracted netlist missing: {', '.join(sorted(missing))} (a report made "
+                              "from an extracted netlist names its layout)")
     rows = [(kind, p, h, used_by) for (kind, p), h in sorted(files.items())]
     for spec_file, keys in sorted(reads, key=lambda r: (r[0], [str(k) for k in r[1]])):
         if any(f == spec_file and len(k) < len(keys) and keys[:len(k)] == k for f, k in reads):
@@ -348,7 +384,7 @@ def current_sha256(kind: str, inp: str, root: Path = ROOT, _specs: dict | None =
         p = real_path(inp, root)
         if not p.is_file():
             raise ProvenanceError(f"{inp} is missing")
-        return file_sha256(p) if kind == "file" else canonical_sha256(p)
+        return file_sha256(p) if kind == "file" else structure_sha256(p)
     if kind != "spec":
         raise ProvenanceError(f"unknown input kind {kind!r}")
     if " " not in inp:

@@ -9,10 +9,12 @@ section every report ends with, and the gate signoff/reports_current.py (Makefil
   a file marked absent, a missing opening sentence, an empty table, a repeated row, and a section that is not
   the report's last.
 - The gate on a made-up repository of two reports (one of each kind of input): PASS as made; FAIL, naming
-  the one report and input, when one input alone changes: a netlist's capacitor in its last digit (the same
-  netlist in another card order passes), one byte of a Liberty file, a spec value in its last digit, a spec
-  key the report found absent now present, a spec value now removed; FAIL on a missing input, a report without
-  its section, a garbled row, an empty reports folder.
+  the one report and input, when one input alone changes: a netlist's device W in its last digit, a capacitor
+  moved to another node, one byte of the extracted netlist's layout, one byte of a Liberty file, a spec value in
+  its last digit, a spec key the report found absent now present, a spec value now removed; FAIL on a missing
+  input, a report without its section, a garbled row, an empty reports folder. PASS on the same netlist in
+  another card order and with one capacitor's last digit changed (Magic's run-to-run differences of one
+  extraction: the netlist row leaves R and C values out, the layout row ties them).
 - The product: the gate passes on this tree after `make all` (build/pex, build/lib, build/block present), and
   fails on a copy whose extracted weak latch has one device W 0.01 um wider (the reports made from it named).
 - A writer's rows cover what it read: char.slow_corner writes its report on a copy (grid cut to one point), the
@@ -54,6 +56,7 @@ SPEC = {"library": {"name": "x", "process": "sky130A"}, "cells": {"c": {"pins": 
         "devices": {"latch_weak": {"l_nfet": 0.18, "l_pfet": 0.3}}, "corners": {"tt": {"vdd": 1.8, "temp": 27}},
         "characterisation": {"loads_pf": [0.002, 0.04]}}
 LIB = "library (x) {\n  cell (c) { area : 1.44 ; }\n}\n"
+GDS = bytes(range(64))          # stands for the cell's layout (its bytes only are hashed)
 
 
 def sha(b: bytes) -> str:
@@ -122,6 +125,21 @@ def test_key_that_cannot_be_written_is_refused(tmp_path, fresh):
         P.recorded_rows()
 
 
+def test_extracted_netlist_is_noted_with_its_layout(tmp_path, fresh):
+    (tmp_path / "build" / "pex").mkdir(parents=True)
+    (tmp_path / "build" / "pex" / "c.spice").write_text(NET)
+    read_spec(spec_file(tmp_path), ("cells",))["library"]["name"]
+    P.note_netlist(tmp_path / "build" / "pex" / "c.spice", tmp_path)
+    with pytest.raises(P.ProvenanceError, match="layout of an extracted netlist missing: build/gds/c.gds"):
+        P.recorded_rows()
+    (tmp_path / "build" / "gds").mkdir()
+    (tmp_path / "build" / "gds" / "c.gds").write_bytes(b"gds")
+    P.note_netlist(tmp_path / "build" / "pex" / "c.spice", tmp_path)
+    rows = {(r[0], r[1]): r[2] for r in P.recorded_rows()}
+    assert rows[("file", "build/gds/c.gds")] == sha(b"gds")
+    assert rows[("netlist", "build/pex/c.spice")] == P.structure_sha256(tmp_path / "build" / "pex" / "c.spice")
+
+
 def test_files_are_noted_by_kind(tmp_path, fresh):
     (tmp_path / "n.spice").write_text(NET)
     (tmp_path / "r.spice").write_text(REORDERED)
@@ -179,10 +197,13 @@ def made_up(tmp_path):
     spec_file(d)
     (d / "build" / "pex").mkdir(parents=True)
     (d / "build" / "pex" / "c.spice").write_text(NET)
+    (d / "build" / "gds").mkdir(parents=True)
+    (d / "build" / "gds" / "c.gds").write_bytes(GDS)
     (d / "cells" / "c").mkdir(parents=True)
     (d / "cells" / "c" / "c__tt.lib").write_text(LIB)
     (d / "reports").mkdir()
-    a = [("netlist", "build/pex/c.spice", P.canonical_sha256(d / "build" / "pex" / "c.spice"), "all"),
+    a = [("netlist", "build/pex/c.spice", P.structure_sha256(d / "build" / "pex" / "c.spice"), "all"),
+         ("file", "build/gds/c.gds", sha(GDS), "all"),
          ("spec", "spec/library.yaml devices.latch_weak.l_nfet", spec_sha(0.18), "all"),
          ("spec", "spec/library.yaml devices.latch_weak.w_nfet", "absent", "all")]
     b = [("file", "cells/c/c__tt.lib", sha(LIB.encode()), "all"),
@@ -205,7 +226,7 @@ def set_spec(d, change):
 
 def test_gate_passes_on_the_made_up_tree(tmp_path):
     rc, out = gate(made_up(tmp_path))
-    assert rc == 0 and "PASS reports_current" in out and "2 reports, 5 inputs" in out, out
+    assert rc == 0 and "PASS reports_current" in out and "2 reports, 6 inputs" in out, out
 
 
 def _lat(data, k, v):
@@ -213,8 +234,11 @@ def _lat(data, k, v):
 
 
 DAMAGE = {
-    "netlist capacitor last digit": ("a.md", "build/pex/c.spice",
-                                     lambda d: (d / "build/pex/c.spice").write_text(NET.replace("0.14732f", "0.14733f"))),
+    "netlist device W last digit": ("a.md", "build/pex/c.spice",
+                                    lambda d: (d / "build/pex/c.spice").write_text(NET.replace("w=0.42 l=0.18", "w=0.43 l=0.18"))),
+    "netlist capacitor on another node": ("a.md", "build/pex/c.spice",
+                                          lambda d: (d / "build/pex/c.spice").write_text(NET.replace("C1 Z VGND", "C1 Z VPWR"))),
+    "layout one byte": ("a.md", "build/gds/c.gds", lambda d: (d / "build/gds/c.gds").write_bytes(GDS[:-1] + b"\x01")),
     "Liberty one byte": ("b.md", "cells/c/c__tt.lib",
                          lambda d: (d / "cells/c/c__tt.lib").write_text(LIB.replace("1.44", "1.45"))),
     "spec value last digit": ("a.md", "devices.latch_weak.l_nfet",
@@ -243,11 +267,13 @@ def test_gate_fails_when_one_input_alone_changes(tmp_path, case):
     assert caught, out
 
 
-def test_gate_passes_on_the_same_netlist_in_another_order(tmp_path):
+@pytest.mark.parametrize("case,text", [("in another card order", REORDERED),
+                                       ("with one capacitor's last digit changed", NET.replace("0.14732f", "0.14733f"))])
+def test_gate_passes_on_the_same_extraction_written_otherwise(tmp_path, case, text):
     d = made_up(tmp_path)
-    (d / "build/pex/c.spice").write_text(REORDERED)
+    (d / "build/pex/c.spice").write_text(text)
     rc, out = gate(d)
-    record_pass("reports-current made-up tree: netlist in another card order", GATE, rc == 0, gate_verdict(out))
+    record_pass(f"reports-current made-up tree: netlist {case}", GATE, rc == 0, gate_verdict(out))
     assert rc == 0, out
 
 
@@ -260,7 +286,8 @@ def test_gate_fails_on_an_empty_reports_folder(tmp_path):
 
 
 # -------------------------------------------------------------------------------------------- the product
-BUILT = ("pex", "lib", "block/results/llsc/llsc_blk/base/6_final.odb", "block/results/llsc/llsc_blk/base/6_final.v")
+BUILT = ("pex", "gds", "lib", "block/results/llsc/llsc_blk/base/6_final.odb",
+         "block/results/llsc/llsc_blk/base/6_final.v")
 
 
 def _built():
@@ -308,7 +335,8 @@ def written(tmp_path_factory):
     """A copy whose only report is the one char.slow_corner writes there (grid cut to one point)."""
     if not (ROOT / "build" / "pex" / "llsc__dlxz_1.spice").is_file():
         pytest.fail("build/pex/llsc__dlxz_1.spice missing: run make all first")
-    d = make_copy(tmp_path_factory.mktemp("writer") / "repo", with_build=("pex/llsc__dlxz_1.spice",))
+    d = make_copy(tmp_path_factory.mktemp("writer") / "repo",
+                  with_build=("pex/llsc__dlxz_1.spice", "gds/llsc__dlxz_1.gds"))
     for p in (d / "reports").glob("*.md"):
         p.unlink()
     cut_grid(d)
@@ -353,3 +381,18 @@ def test_writer_netlist_changed_fails(written, tmp_path):
     caught = rc != 0 and "reports/slow_corner.md: netlist build/pex/llsc__dlxz_1.spice" in out
     record_damage("slow-corner report on a copy: one nfet L 0.19 um in its netlist", GATE, caught, gate_verdict(out))
     assert caught, out
+
+
+def test_product_copy_with_one_capacitor_in_its_other_last_digit_passes(tmp_path):
+    """The strong latch's extraction gave one capacitor as 0.56897 fF in one build and 0.56898 fF in another
+    (2026-12-18, the same GDS): a copy with one capacitor's last digit changed must still pass."""
+    _built()
+    d = make_copy(tmp_path / "repo", with_build=BUILT)
+    net = d / "build" / "pex" / "llsc__dlxz_4.spice"
+    text = net.read_text()
+    m = re.search(r"^(C\S+ \S+ \S+ [0-9.]*?)([0-8])f\s*$", text, re.M)
+    assert m, "no capacitor card in the extracted strong latch"
+    net.write_text(text[:m.start(2)] + str(int(m.group(2)) + 1) + text[m.end(2):])
+    rc, out = gate(d)
+    record_pass("product copy: strong latch, one capacitor's last digit changed", GATE, rc == 0, gate_verdict(out))
+    assert rc == 0, out

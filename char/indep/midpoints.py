@@ -127,8 +127,9 @@ def write_report(cells: list[str], corners: list[str], cmd: str, path: Path) -> 
                       f"{'' if complete else '; the run did not complete: ' + '; '.join(res['errors'][:3])}. "
                       f"Netlist {net.name} (canonical sha256 "
                       f"{provenance.canonical_sha256(net)[:16] if net.is_file() else 'missing'}); "
-                      f"{len(res['runs'])} ngspice runs, {sum(r['seconds'] for r in res['runs']):.0f} s of ngspice "
-                      f"time in all.", "",
+                      f"{len(res['runs'])} ngspice runs ({sum(1 for r in res['runs'] if r.get('cached'))} of them "
+                      "the results of earlier runs of the same decks, from the run cache), "
+                      f"{sum(r['seconds'] for r in res['runs']):.0f} s of ngspice time in all.", "",
                       "| table | midpoints | within band | worst |", "|---|---|---|---|"]
             for r in rows:
                 lines.append(f"| {r['table']} | {r['checked']} | {r['within']} | {fmt_worst(r['worst'])} |")

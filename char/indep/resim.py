@@ -575,7 +575,8 @@ class Gate:
             name, text = item
             raw, log, dt = spice.run(self.build / name, text, cache=self.cache)
             self.runs.append({"folder": str((self.build / name).relative_to(ROOT)) if self.build.is_relative_to(ROOT)
-                              else str(self.build / name), "seconds": round(dt, 1)})
+                              else str(self.build / name), "seconds": round(dt, 1),
+                              "cached": dt == 0.0})
             done.append(name)
             self.say(f"{what or 'runs'}: {len(done)}/{len(decks)} ngspice runs done ({name}, "
                      f"{'an earlier identical run' if dt == 0.0 else f'{dt:.1f} s'})")

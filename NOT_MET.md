@@ -51,7 +51,7 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   wire (reports/strong_latch_sizing.md). Its Liberty max_capacitance at ss (0.055 pF) is accordingly far below
   that bit-line's 0.433 pF.
 - Datasheet figures where ours is worse than the kit's (the datasheet report, every row from its run
-  `python -m char.datasheet --step-check --jobs 3` of 2026-12-18 13:51 UTC; every such figure is in the report's
+  `python -m char.datasheet --step-check --jobs 2` of 2026-12-18 15:03 UTC; every such figure is in the report's
   list "Worse than the kit" of that cell):
   - weak latch against dlxtp_1 + einvp_1: area 1.20 times; all 12 delays 1.46 to 3.30 times and every
     transition worse (its stacked hvt pull-up, W 0.42 um at L 0.30 um, gives 14.5 uA against einvp_1's
@@ -90,8 +90,11 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
 
 ## Checks of the issues so far not met or only in part
 - Magic's extraction writes a cell's parasitic elements in a different order from run to run (the same GDS gave
-  two orders on 2026-12-18): the simulated figures then differ slightly between runs (within the bands); the
-  extracted netlists are not put in a canonical order. With the independent bench's 16 s leakage hold one such
+  two orders on 2026-12-18), and the strong latch's capacitor GATE-VNB as 0.56897 or 0.56898 fF (clean-clone
+  builds of 2026-12-18): the simulated figures then differ slightly between runs (within the bands); the
+  extracted netlists are not put in a canonical order. The reports' netlist rows therefore leave R and C values
+  out and name the cell's GDS beside (step reports-current); the netlist hash the Liberty headers quote keeps the
+  values and so differs between such builds. With the independent bench's 16 s leakage hold one such
   reordering failed its settle check at ss; the hold is now 32 s.
 - The datasheet test's fresh run (tests/test_indep_datasheet.py::test_committed_report_is_current) can fail its
   leakage settle check on a result near the limit: in the clean-clone run of `.ci/run` on 2026-12-18 (about 12:05
@@ -151,7 +154,7 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   whose code has changed since, on the same inputs, still passes that step (the model files are the installed
   kit, held equal to the benches' model subset by the step models).
 - The step study (reports/char_step.md, `make step-study`) covers the weak latch at tt only and is not in CI:
-  its 5 ps reference runs took 550 s of one core in all (the run of 2026-12-18 13:39 UTC on the shared 8-core
+  its 5 ps reference runs took 544 s of one core in all (the run of 2026-12-18 14:57 UTC on the shared 8-core
   machine; an earlier run on that machine under a load of about 14 took about 40 minutes). A test ties the
   committed report to the characteriser's current options and step limits, and the step reports-current to the
   extracted netlist and spec values it was made from.
@@ -231,7 +234,8 @@ strict expected failures): the latches' Liberty gives the 3-state output Z no pi
 the disabled drivers' off-state capacitance out of each shared net's load.
 
 The interpolation study (`reports/midpoints.md`, `python -m char.indep.midpoints --jobs 4`, run
-2026-12-18 13:41 to 13:51 UTC, 4 jobs, every logic cell including the three gates and the inverter, none of whose
+2026-12-18 13:41 to 13:51 UTC, 4 jobs, its report made again at 15:04 UTC from that run's cached results, every
+logic cell including the three gates and the inverter, none of whose
 midpoints lies outside;
 `tests/test_indep_midpoints.py`, list `STUDY_MISSES`) found ten midpoints outside the re-simulation band
 (the worst figure is the deviation over the band, 1.00 = at the band's edge); they are listed there and do not

@@ -45,9 +45,9 @@ Everything goes into `build/` (never committed); `make all` ends with a short su
 | `make pex` | Magic extraction with parasitics of every logic cell | 6 s |
 | `make lib` | `pex`, then characterisation at every Liberty corner and the Liberty files (into `build/char/`) | 606 s |
 | `make views-write` | rewrites the committed LEF, Liberty and Verilog in `cells/` from a fresh build (never run by CI) | 7 s |
-| `make datasheet` | rewrites `reports/datasheet.md` (both latches and each combinational cell beside the kit's cells, one bench); `make datasheet ROWS="llsc__nand2_1 ..."` makes only those rows and keeps the others with their runs | 342 s with its step check, every row (`python -m char.datasheet --step-check --jobs 3`, 2026-12-18 13:45 to 13:51 UTC) |
+| `make datasheet` | rewrites `reports/datasheet.md` (both latches and each combinational cell beside the kit's cells, one bench); `make datasheet ROWS="llsc__nand2_1 ..."` makes only those rows and keeps the others with their runs | 356 s with its step check, every row (`python -m char.datasheet --step-check --jobs 2`, 2026-12-18 14:57 to 15:03 UTC, beside two other studies) |
 | `make midpoints` | rewrites `reports/midpoints.md`: every midpoint of every table of the committed Liberty at tt and ss against the independent bench (never run by CI) | about 10 minutes (4 jobs, every logic cell, the three gates and the inverter included; 2026-12-18 13:41 to 13:51 UTC) |
-| `make step-study` | rewrites `reports/char_step.md`: the weak latch's characterisation at tt against runs with a 5 ps step limit (never run by CI) | 252 s (`python -m char.step_study --cell llsc__dlxz_1 --pex --corner tt --jobs 3 --report reports/char_step.md`, 2026-12-18 13:39 to 13:43 UTC) |
+| `make step-study` | rewrites `reports/char_step.md`: the weak latch's characterisation at tt against runs with a 5 ps step limit (never run by CI) | 345 s (`python -m char.step_study --cell llsc__dlxz_1 --pex --corner tt --jobs 2 --report reports/char_step.md`, 2026-12-18 14:57 to 15:03 UTC, beside two other studies) |
 | `make lengths` | rewrites `reports/latch_l_sweep.md`: the weak latch's leakage and delays over its nfet and pfet lengths, and the choice | 95 s (2 jobs, 2026-12-18 13:39 UTC) |
 | `make strong-sizing` | rewrites `reports/strong_latch_sizing.md`: the strong latch's output fingers and length, and the choice | 77 s (2 jobs, 2026-12-18 13:39 UTC) |
 | `make strong-sizing-check` | the sizing study's choice against the spec, on the runs the choice needs (not in CI) | 73 s (2 jobs) |
@@ -58,12 +58,14 @@ Times: `make all` and its steps (cells to lib) in a 2-core run of `bash .ci/run`
 HOME, clean clone of commit 604b702, 2026-12-18 11:56 to 12:19 UTC for `make all`, nothing else on those two
 cores; the whole `.ci/run` 2183 s, its test suite 808 s, ending 12:33 UTC; the step yosys-map 7 s). The other targets ran on the 8-core machine shared with other runs (load up to about 14), 2026-12-17 and
 2026-12-18: `make views-write` 2026-12-17 21:12 UTC; on 2026-12-18, every committed report made again with its
-section "Inputs", several at once on the 8-core machine (load up to about 8): `python -m char.step_study` (3 jobs),
-`python -m char.latch_l_sweep` and `python -m char.strong_sizing` (2 jobs each) from 13:39 UTC,
-`python -m char.gate_sizing --jobs 3` and `python -m char.slow_corner --pex --jobs 2` from 13:41 UTC,
-`python -m char.indep.midpoints --jobs 4` 13:41 to 13:51 UTC (its report written again from those results with
-`--write-only` at 13:55 UTC), `python -m char.datasheet --step-check --jobs 3` 13:45 to 13:51 UTC and
-`python -m block.sta --report reports/block_sta.md` 13:47 UTC (the gate-sizing check 10:46 UTC).
+section "Inputs", several at once on the 8-core machine (load up to about 8): `python -m char.latch_l_sweep` and
+`python -m char.strong_sizing` (2 jobs each) from 13:39 UTC, `python -m char.gate_sizing --jobs 3` from 13:41 UTC,
+`python -m char.indep.midpoints --jobs 4` 13:41 to 13:51 UTC, `python -m block.sta --report reports/block_sta.md`
+13:47 UTC; and, once the netlist rows left R and C values out and named the layout beside, the reports made from
+extracted netlists again: `python -m char.slow_corner --pex --jobs 1` 14:57 UTC, `python -m char.step_study`
+(2 jobs) and `python -m char.datasheet --step-check --jobs 2` 14:57 to 15:03 UTC, and
+`python -m char.indep.midpoints --jobs 3` at 15:04 UTC, its ngspice results taken from the run cache of the
+13:41 run's identical decks (the gate-sizing check 10:46 UTC).
 `.ci/run` prints the step times of every run.
 
 Long steps show that they move: `char.characterise` prints a line per finished ngspice run (`k/N corner job
@@ -170,7 +172,8 @@ fingers and length: `reports/strong_latch_sizing.md`. The logic gates' lengths a
 devices it read from that netlist: 12 nfets W 0.42 um L 0.18 um, 12 hvt pfets W 0.42 um L 0.30 um).
 
 Committed reports: every report in `reports/` ends with its section "Inputs", which names each netlist (in its
-canonical form: cards sorted, instance names and comments dropped), each other file (Liberty, SDC, the routed
+canonical form: cards sorted, instance names and comments dropped, resistors and capacitors without their values;
+an extracted netlist with its layout's GDS beside it, which ties those values), each other file (Liberty, SDC, the routed
 block's netlist and database, GDS, the kit's netlists and LEF) and each value of `spec/library.yaml` its writer
 read, with the sha256 of each when the report was made. The last step of `make all`, `reports-current`
 (`python -m signoff.reports_current`), recomputes every one of them from the tree and the build and fails on any
@@ -194,11 +197,11 @@ rule of each choice.
 Both latches beside the kit's `sky130_fd_sc_hd__dlxtp_1` followed by its 3-state inverter nearest in drive
 (`einvp_1` for the weak latch, `einvp_2` for the strong one, chosen by simulated drive current), all extracted
 from layout the same way and simulated by the same independent bench: `reports/datasheet.md` (every row made by
-`python -m char.datasheet --step-check --jobs 3` on 2026-12-18 13:51 UTC). From that report:
+`python -m char.datasheet --step-check --jobs 2` on 2026-12-18 15:03 UTC). From that report:
 - weak latch `llsc__dlxz_1`: area 25.57 um2 against 21.27 um2 (1.20 times); read delay TE->Z at tt into 20 fF
   1527.3 ps rise and 306.4 ps fall against 462.6 and 208.4 ps; cell leakage (mean of 12 states) at tt 27 C
   4.33 pW against 11.47 pW, at tt 125 C 85.16 pW against 421.95 pW, at ff 1.95 V 125 C 132.04 pW against
-  5271.82 pW (39.9 times less).
+  5271.81 pW (39.9 times less).
 - strong latch `llsc__dlxz_4`: area 33.57 um2 against 23.77 um2 (1.41 times); read delay TE->Z at tt into 20 fF
   419.4 ps rise and 138.0 ps fall against 313.1 and 146.8 ps; cell leakage at tt 27 C 7.90 pW against 11.95 pW,
   at tt 125 C 106.64 pW against 465.22 pW, at ff 1.95 V 125 C 248.38 pW against 6075.96 pW.

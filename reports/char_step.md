@@ -1,6 +1,6 @@
 # Step study: the characteriser's transient settings against a 5 ps step limit
 
-Run: `python -m char.step_study --cell llsc__dlxz_1 --corner tt --pex --report reports/char_step.md` on 2026-12-18 (252 s wall time; the seconds below are each run's own). Netlist: build/pex/llsc__dlxz_1.spice.
+Run: `python -m char.step_study --cell llsc__dlxz_1 --corner tt --pex --report reports/char_step.md` on 2026-12-18 (345 s wall time; the seconds below are each run's own). Netlist: build/pex/llsc__dlxz_1.spice.
 
 Production: `.option abstol=1e-14 reltol=1e-4 vntol=1e-7 gmin=1e-15 method=gear trtol=1 chgtol=1e-16`, largest internal step 200 ps unless named below. Reference: the same deck with a 5 ps step limit (print step 5 ps). The leakage job is not run (a settled state read with other options).
 
@@ -10,10 +10,10 @@ Largest internal step of each job's production deck: delay_D_Z: 200 ps; edge_GAT
 
 | job | production (s) | reference (s) | worst deviation per kind (relative, at) | outside |
 |---|---|---|---|---|
-| delay_D_Z | 5 | 33 | delay 0.038% (delay_D_Z/cell_fall/4/3: 1.3189 / 1.3184); energy 0.676% (delay_D_Z/rise_energy/4/3: 0.019896 / 0.020031); transition 0.210% (delay_D_Z/fall_transition/3/4: 0.6215 / 0.6202) | 0 |
-| edge_GATE_Z | 10 | 60 | delay 0.018% (edge_GATE_Z/cell_rise/2/0: 0.5457 / 0.5456); energy 0.872% (edge_GATE_Z/rise_energy/3/3: 0.016753 / 0.016901); transition 0.218% (edge_GATE_Z/fall_transition/1/2: 0.23 / 0.2295) | 0 |
-| tristate_enable_TE_Z | 27 | 120 | delay 0.129% (tristate_enable_TE_Z/cell_fall/4/0: 0.1544 / 0.1546); energy 0.773% (tristate_enable_TE_Z/rise_energy/3/0: 0.0027665 / 0.0027881); transition 0.211% (tristate_enable_TE_Z/fall_transition/0/0: 0.0475 / 0.0474) | 0 |
-| tristate_disable_TE_Z | 2 | 10 | delay 1.518% (tristate_disable_TE_Z/cell_rise/9: 0.01003 / 0.00988); transition 0.726% (tristate_disable_TE_Z/fall_transition/10: 0.18728 / 0.18593) | 0 |
+| delay_D_Z | 5 | 31 | delay 0.038% (delay_D_Z/cell_fall/4/3: 1.3189 / 1.3184); energy 0.676% (delay_D_Z/rise_energy/4/3: 0.019896 / 0.020031); transition 0.210% (delay_D_Z/fall_transition/3/4: 0.6215 / 0.6202) | 0 |
+| edge_GATE_Z | 9 | 57 | delay 0.018% (edge_GATE_Z/cell_rise/2/0: 0.5457 / 0.5456); energy 0.872% (edge_GATE_Z/rise_energy/3/3: 0.016753 / 0.016901); transition 0.218% (edge_GATE_Z/fall_transition/1/2: 0.23 / 0.2295) | 0 |
+| tristate_enable_TE_Z | 26 | 120 | delay 0.129% (tristate_enable_TE_Z/cell_fall/4/0: 0.1544 / 0.1546); energy 0.773% (tristate_enable_TE_Z/rise_energy/3/0: 0.0027665 / 0.0027881); transition 0.211% (tristate_enable_TE_Z/fall_transition/0/0: 0.0475 / 0.0474) | 0 |
+| tristate_disable_TE_Z | 1 | 9 | delay 1.518% (tristate_disable_TE_Z/cell_rise/9: 0.01003 / 0.00988); transition 0.726% (tristate_disable_TE_Z/fall_transition/10: 0.18728 / 0.18593) | 0 |
 | setup_rise_D_GATE | 12 | 59 | constraint 0.818% (setup_rise_D_GATE/rise_constraint/1/2: 0.38501 / 0.38818) | 0 |
 | setup_fall_D_GATE | 12 | 59 | constraint 0.429% (setup_fall_D_GATE/fall_constraint/1/2: 0.74365 / 0.74048) | 0 |
 | hold_rise_D_GATE | 12 | 58 | constraint 0.000% (hold_rise_D_GATE/rise_constraint/0/0: -0.20532 / -0.20532) | 0 |
@@ -29,7 +29,8 @@ The inputs this report was made from, each with its sha256 when the report was m
 
 | kind | input | sha256 | rows made from it |
 |---|---|---|---|
-| netlist | build/pex/llsc__dlxz_1.spice | 4f98687af53a17c685bba41e737a1b18114bbb3b3b6bc641d32b2d09f6cff829 | all |
+| file | build/gds/llsc__dlxz_1.gds | d7e7562145daa0c5a1e5f3cdcb8f96f69192d55a190af44515c092f37bbc44b5 | all |
+| netlist | build/pex/llsc__dlxz_1.spice | 8dddf6669798eea2881489a1dcdf6b080db7683134647d1751acb50ec712ad9a | all |
 | spec | spec/library.yaml cells.llsc__dlxz_1.inputs | 80ddc882baac458fc510c570ca0bc7c4b5228bb4a120a8484af554cc8b85fd6e | all |
 | spec | spec/library.yaml cells.llsc__dlxz_1.outputs | 90ee6bf53a4cfba9408b849c980a9c4cdb1b65a67ca23706fa88dd6f7fd77bfb | all |
 | spec | spec/library.yaml cells.llsc__dlxz_1.pins | 5f28484476dcbb81079362d925dcb3a071db9df76b24ec6a47180ef70abf5cf4 | all |

@@ -8,12 +8,12 @@ Compared: each latch of the library (one cell: latch and stacked 3-state output)
 
 | rows | command | date | ngspice jobs at once | wall time of the command (s) |
 |---|---|---|---|---|
-| latches (llsc__dlxz_1, llsc__dlxz_4) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:51 UTC | 3 | 341.9 |
-| llsc__buf_2 | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:51 UTC | 3 | 341.9 |
-| llsc__nand2_1 | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:51 UTC | 3 | 341.9 |
-| llsc__a22oi_1 | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:51 UTC | 3 | 341.9 |
-| llsc__o21ai_1 | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:51 UTC | 3 | 341.9 |
-| llsc__inv_1 | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:51 UTC | 3 | 341.9 |
+| latches (llsc__dlxz_1, llsc__dlxz_4) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 15:03 UTC | 2 | 356.0 |
+| llsc__buf_2 | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 15:03 UTC | 2 | 356.0 |
+| llsc__nand2_1 | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 15:03 UTC | 2 | 356.0 |
+| llsc__a22oi_1 | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 15:03 UTC | 2 | 356.0 |
+| llsc__o21ai_1 | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 15:03 UTC | 2 | 356.0 |
+| llsc__inv_1 | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 15:03 UTC | 2 | 356.0 |
 
 ## Choice of the kit's 3-state inverter
 
@@ -86,7 +86,7 @@ Whole cell (kit: both cells of the pair): VPWR + VPB current times VDD, after a 
 |---|---|---|---|---|---|---|---|---|---|
 | tt, 1.8 V | 27 | 4.33 | 2.60 | 5.19 | 11.47 | 5.91 | 16.71 | 2.65 | R9 |
 | tt, 1.8 V | 125 | 85.16 | 65.77 | 98.73 | 421.95 | 349.20 | 481.29 | 4.95 | R11 |
-| ff, 1.95 V | 125 | 132.04 | 96.35 | 159.89 | 5271.82 | 3924.89 | 6958.55 | 39.93 | R13 |
+| ff, 1.95 V | 125 | 132.04 | 96.35 | 159.89 | 5271.81 | 3924.89 | 6958.55 | 39.93 | R13 |
 
 ### Leakage per state: llsc__dlxz_1
 
@@ -101,17 +101,17 @@ Whole cell (kit: both cells of the pair): VPWR + VPB current times VDD, after a 
 | kit | 1 | 0 | TE=0, line at 0 | 8.61 | 406.11 | 4793.05 |
 | kit | 1 | 0 | TE=0, line at VDD | 5.91 | 365.67 | 4670.00 |
 | kit | 1 | 0 | TE=1 | 12.61 | 453.42 | 6680.99 |
-| kit | 1 | 1 | TE=0, line at 0 | 11.05 | 433.99 | 5070.61 |
+| kit | 1 | 1 | TE=0, line at 0 | 11.05 | 433.99 | 5070.60 |
 | kit | 1 | 1 | TE=0, line at VDD | 8.34 | 393.54 | 4947.56 |
 | kit | 1 | 1 | TE=1 | 15.05 | 481.29 | 6958.55 |
 | ours | 0 | 0 | TE=0, line at 0 | 5.16 | 93.40 | 145.21 |
 | ours | 0 | 0 | TE=0, line at VDD | 2.60 | 76.50 | 122.27 |
-| ours | 0 | 0 | TE=1 | 5.19 | 98.04 | 145.79 |
+| ours | 0 | 0 | TE=1 | 5.19 | 98.04 | 145.80 |
 | ours | 0 | 1 | TE=0, line at 0 | 5.16 | 94.10 | 159.30 |
 | ours | 0 | 1 | TE=0, line at VDD | 2.61 | 77.20 | 136.37 |
 | ours | 0 | 1 | TE=1 | 5.19 | 98.73 | 159.89 |
 | ours | 1 | 0 | TE=0, line at 0 | 5.18 | 82.78 | 120.42 |
-| ours | 1 | 0 | TE=0, line at VDD | 2.63 | 65.83 | 96.92 |
+| ours | 1 | 0 | TE=0, line at VDD | 2.63 | 65.83 | 96.91 |
 | ours | 1 | 0 | TE=1 | 5.19 | 93.44 | 141.33 |
 | ours | 1 | 1 | TE=0, line at 0 | 5.18 | 82.73 | 119.85 |
 | ours | 1 | 1 | TE=0, line at VDD | 2.63 | 65.77 | 96.35 |
@@ -757,61 +757,61 @@ Summary: area: 1 figure, 1.28 times; delay: 8 figures, 1.32 to 1.60 times; trans
 
 | run | what | command | date | folder | seconds |
 |---|---|---|---|---|---|
-| A1 | cell sizes read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | - | 0.0 |
-| X-dlxtp_1 | Magic pex extraction of sky130_fd_sc_hd__dlxtp_1 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/kit/extract/pex | 0.3 |
-| X-einvp_1 | Magic pex extraction of sky130_fd_sc_hd__einvp_1 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/kit/extract/pex | 0.3 |
-| X-einvp_2 | Magic pex extraction of sky130_fd_sc_hd__einvp_2 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/kit/extract/pex | 0.3 |
-| X-einvp_4 | Magic pex extraction of sky130_fd_sc_hd__einvp_4 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/kit/extract/pex | 0.3 |
-| X-einvp_8 | Magic pex extraction of sky130_fd_sc_hd__einvp_8 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/kit/extract/pex | 0.3 |
-| R1 | drive currents and Z capacitance of the disabled strong latch at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/pre_tt | 3.3 |
-| R2 | Z capacitance of the disabled strong latch at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/pre_ss | 0.4 |
-| R3 | delays of llsc__dlxz_1 and its kit pair into 0.0200 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/delay_x1_tt_l0 | 7.7 |
-| R4 | delays of llsc__dlxz_4 and its kit pair into 0.0200 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/delay_x4_tt_l0 | 16.0 |
-| R5 | delays of llsc__dlxz_4 and its kit pair into 0.4340 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/delay_x4_tt_l1 | 12.0 |
-| R6 | delays of llsc__dlxz_1 and its kit pair into 0.0200 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/delay_x1_ss_l0 | 8.9 |
-| R7 | delays of llsc__dlxz_4 and its kit pair into 0.0200 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/delay_x4_ss_l0 | 16.0 |
-| R8 | delays of llsc__dlxz_4 and its kit pair into 0.4340 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/delay_x4_ss_l1 | 13.7 |
-| R9 | leakage of llsc__dlxz_1 and its kit pair at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/leak_x1_tt_27C | 5.6 |
-| R10 | leakage of llsc__dlxz_4 and its kit pair at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/leak_x4_tt_27C | 9.3 |
-| R11 | leakage of llsc__dlxz_1 and its kit pair at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/leak_x1_tt_125C | 4.8 |
-| R12 | leakage of llsc__dlxz_4 and its kit pair at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/leak_x4_tt_125C | 8.9 |
-| R13 | leakage of llsc__dlxz_1 and its kit pair at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/leak_x1_ffhot_125C | 6.5 |
-| R14 | leakage of llsc__dlxz_4 and its kit pair at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:45 UTC | build/indep/datasheet/leak_x4_ffhot_125C | 10.6 |
-| buf_2-A | cell sizes of llsc__buf_2 and sky130_fd_sc_hd__buf_2 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | - | 0.0 |
-| buf_2-X | Magic pex extraction of sky130_fd_sc_hd__buf_2 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/buf_2/kit/extract/pex | 0.3 |
-| buf_2-R1 | delays of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/buf_2/delay_tt | 0.3 |
-| buf_2-R2 | delays of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/buf_2/delay_ss | 0.3 |
-| buf_2-R3 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/buf_2/leak_tt_27C | 0.1 |
-| buf_2-R4 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/buf_2/leak_tt_125C | 0.1 |
-| buf_2-R5 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/buf_2/leak_ffhot_125C | 0.1 |
-| nand2_1-A | cell sizes of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | - | 0.0 |
-| nand2_1-X | Magic pex extraction of sky130_fd_sc_hd__nand2_1 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/nand2_1/kit/extract/pex | 0.3 |
-| nand2_1-R1 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/nand2_1/delay_tt | 0.3 |
-| nand2_1-R2 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/nand2_1/delay_ss | 0.3 |
-| nand2_1-R3 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/nand2_1/leak_tt_27C | 0.2 |
-| nand2_1-R4 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/nand2_1/leak_tt_125C | 0.2 |
-| nand2_1-R5 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/nand2_1/leak_ffhot_125C | 0.2 |
-| a22oi_1-A | cell sizes of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | - | 0.0 |
-| a22oi_1-X | Magic pex extraction of sky130_fd_sc_hd__a22oi_1 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/a22oi_1/kit/extract/pex | 0.3 |
-| a22oi_1-R1 | delays of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/a22oi_1/delay_tt | 1.6 |
-| a22oi_1-R2 | delays of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/a22oi_1/delay_ss | 1.6 |
-| a22oi_1-R3 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/a22oi_1/leak_tt_27C | 1.0 |
-| a22oi_1-R4 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/a22oi_1/leak_tt_125C | 1.0 |
-| a22oi_1-R5 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/a22oi_1/leak_ffhot_125C | 1.0 |
-| o21ai_1-A | cell sizes of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | - | 0.0 |
-| o21ai_1-X | Magic pex extraction of sky130_fd_sc_hd__o21ai_1 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/o21ai_1/kit/extract/pex | 0.3 |
-| o21ai_1-R1 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/o21ai_1/delay_tt | 0.8 |
-| o21ai_1-R2 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/o21ai_1/delay_ss | 0.9 |
-| o21ai_1-R3 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/o21ai_1/leak_tt_27C | 0.4 |
-| o21ai_1-R4 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/o21ai_1/leak_tt_125C | 0.3 |
-| o21ai_1-R5 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/o21ai_1/leak_ffhot_125C | 0.3 |
-| inv_1-A | cell sizes of llsc__inv_1 and sky130_fd_sc_hd__inv_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | - | 0.0 |
-| inv_1-X | Magic pex extraction of sky130_fd_sc_hd__inv_1 | `python -m char.datasheet --step-check --jobs 3 (calls signoff.extract, mode pex)` | 2026-12-18 13:45 UTC | build/indep/datasheet/inv_1/kit/extract/pex | 0.3 |
-| inv_1-R1 | delays of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/inv_1/delay_tt | 0.1 |
-| inv_1-R2 | delays of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/inv_1/delay_ss | 0.1 |
-| inv_1-R3 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/inv_1/leak_tt_27C | 0.1 |
-| inv_1-R4 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/inv_1/leak_tt_125C | 0.1 |
-| inv_1-R5 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 3` | 2026-12-18 13:46 UTC | build/indep/datasheet/inv_1/leak_ffhot_125C | 0.1 |
+| A1 | cell sizes read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | - | 0.0 |
+| X-dlxtp_1 | Magic pex extraction of sky130_fd_sc_hd__dlxtp_1 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/kit/extract/pex | 0.4 |
+| X-einvp_1 | Magic pex extraction of sky130_fd_sc_hd__einvp_1 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/kit/extract/pex | 0.3 |
+| X-einvp_2 | Magic pex extraction of sky130_fd_sc_hd__einvp_2 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/kit/extract/pex | 0.3 |
+| X-einvp_4 | Magic pex extraction of sky130_fd_sc_hd__einvp_4 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/kit/extract/pex | 0.3 |
+| X-einvp_8 | Magic pex extraction of sky130_fd_sc_hd__einvp_8 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/kit/extract/pex | 0.4 |
+| R1 | drive currents and Z capacitance of the disabled strong latch at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:57 UTC | build/indep/datasheet/pre_tt | 4.1 |
+| R2 | Z capacitance of the disabled strong latch at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:57 UTC | build/indep/datasheet/pre_ss | 0.4 |
+| R3 | delays of llsc__dlxz_1 and its kit pair into 0.0200 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/delay_x1_tt_l0 | 7.0 |
+| R4 | delays of llsc__dlxz_4 and its kit pair into 0.0200 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/delay_x4_tt_l0 | 11.9 |
+| R5 | delays of llsc__dlxz_4 and its kit pair into 0.4340 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:57 UTC | build/indep/datasheet/delay_x4_tt_l1 | 12.8 |
+| R6 | delays of llsc__dlxz_1 and its kit pair into 0.0200 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/delay_x1_ss_l0 | 8.0 |
+| R7 | delays of llsc__dlxz_4 and its kit pair into 0.0200 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/delay_x4_ss_l0 | 14.0 |
+| R8 | delays of llsc__dlxz_4 and its kit pair into 0.4340 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:57 UTC | build/indep/datasheet/delay_x4_ss_l1 | 14.2 |
+| R9 | leakage of llsc__dlxz_1 and its kit pair at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:57 UTC | build/indep/datasheet/leak_x1_tt_27C | 6.1 |
+| R10 | leakage of llsc__dlxz_4 and its kit pair at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:57 UTC | build/indep/datasheet/leak_x4_tt_27C | 10.9 |
+| R11 | leakage of llsc__dlxz_1 and its kit pair at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:57 UTC | build/indep/datasheet/leak_x1_tt_125C | 4.5 |
+| R12 | leakage of llsc__dlxz_4 and its kit pair at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/leak_x4_tt_125C | 8.8 |
+| R13 | leakage of llsc__dlxz_1 and its kit pair at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/leak_x1_ffhot_125C | 5.6 |
+| R14 | leakage of llsc__dlxz_4 and its kit pair at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/leak_x4_ffhot_125C | 9.3 |
+| buf_2-A | cell sizes of llsc__buf_2 and sky130_fd_sc_hd__buf_2 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | - | 0.0 |
+| buf_2-X | Magic pex extraction of sky130_fd_sc_hd__buf_2 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/buf_2/kit/extract/pex | 0.3 |
+| buf_2-R1 | delays of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/buf_2/delay_tt | 0.3 |
+| buf_2-R2 | delays of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/buf_2/delay_ss | 0.3 |
+| buf_2-R3 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/buf_2/leak_tt_27C | 0.2 |
+| buf_2-R4 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/buf_2/leak_tt_125C | 0.2 |
+| buf_2-R5 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/buf_2/leak_ffhot_125C | 0.1 |
+| nand2_1-A | cell sizes of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | - | 0.0 |
+| nand2_1-X | Magic pex extraction of sky130_fd_sc_hd__nand2_1 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/nand2_1/kit/extract/pex | 0.3 |
+| nand2_1-R1 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/nand2_1/delay_tt | 0.3 |
+| nand2_1-R2 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/nand2_1/delay_ss | 0.3 |
+| nand2_1-R3 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/nand2_1/leak_tt_27C | 0.2 |
+| nand2_1-R4 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/nand2_1/leak_tt_125C | 0.2 |
+| nand2_1-R5 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/nand2_1/leak_ffhot_125C | 0.2 |
+| a22oi_1-A | cell sizes of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | - | 0.0 |
+| a22oi_1-X | Magic pex extraction of sky130_fd_sc_hd__a22oi_1 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/a22oi_1/kit/extract/pex | 0.3 |
+| a22oi_1-R1 | delays of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/a22oi_1/delay_tt | 1.6 |
+| a22oi_1-R2 | delays of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/a22oi_1/delay_ss | 1.6 |
+| a22oi_1-R3 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/a22oi_1/leak_tt_27C | 1.1 |
+| a22oi_1-R4 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/a22oi_1/leak_tt_125C | 1.1 |
+| a22oi_1-R5 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/a22oi_1/leak_ffhot_125C | 1.1 |
+| o21ai_1-A | cell sizes of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | - | 0.0 |
+| o21ai_1-X | Magic pex extraction of sky130_fd_sc_hd__o21ai_1 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/o21ai_1/kit/extract/pex | 0.3 |
+| o21ai_1-R1 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/o21ai_1/delay_tt | 0.8 |
+| o21ai_1-R2 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/o21ai_1/delay_ss | 0.9 |
+| o21ai_1-R3 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/o21ai_1/leak_tt_27C | 0.4 |
+| o21ai_1-R4 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/o21ai_1/leak_tt_125C | 0.4 |
+| o21ai_1-R5 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/o21ai_1/leak_ffhot_125C | 0.4 |
+| inv_1-A | cell sizes of llsc__inv_1 and sky130_fd_sc_hd__inv_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | - | 0.0 |
+| inv_1-X | Magic pex extraction of sky130_fd_sc_hd__inv_1 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/inv_1/kit/extract/pex | 0.3 |
+| inv_1-R1 | delays of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/inv_1/delay_tt | 0.1 |
+| inv_1-R2 | delays of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/inv_1/delay_ss | 0.1 |
+| inv_1-R3 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/inv_1/leak_tt_27C | 0.1 |
+| inv_1-R4 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/inv_1/leak_tt_125C | 0.1 |
+| inv_1-R5 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/inv_1/leak_ffhot_125C | 0.1 |
 
 ## Inputs
 
@@ -829,13 +829,13 @@ The inputs this report was made from, each with its sha256 when the report was m
 | file | build/gds/llsc__inv_1.gds | eba8e199a3be7bc806bfae5e353bee19fc9f1cb487cc0e452545fffb9b8e977d | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
 | file | build/gds/llsc__nand2_1.gds | e6f352b7dbac2a9c68790a0ac4ffbf9ed902a04a1282389f0eb4b7436b37cfdf | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
 | file | build/gds/llsc__o21ai_1.gds | 633917a3bc2e3c7575a714ca231a936ea746b669c6109a661698bfdcd4bc2d49 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
-| netlist | build/pex/llsc__a22oi_1.spice | d0ec75799c80458841d531429a0f4f45b105275e39a427d65c89974b25c0d9cd | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
-| netlist | build/pex/llsc__buf_2.spice | 0932bc2e771d3895b366f7ef3febab1150acd6dde792216f10dc68398ee1b03b | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
-| netlist | build/pex/llsc__dlxz_1.spice | 4f98687af53a17c685bba41e737a1b18114bbb3b3b6bc641d32b2d09f6cff829 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
-| netlist | build/pex/llsc__dlxz_4.spice | 067fc5a3d1139e0799d38f8ed881137b7894403e5adbfa2b2f606be1c6b57be2 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
-| netlist | build/pex/llsc__inv_1.spice | 37358399834a8fa1429cec506639c3888c5175fb0fcf1ecee4f502f9437cf6be | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
-| netlist | build/pex/llsc__nand2_1.spice | 34a037b292828e70c1cb906f2b4d5cca5f91c28a4dd8cb9ad74002ff68963ecc | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
-| netlist | build/pex/llsc__o21ai_1.spice | 7abc003c7f08b69d37264fc8075a5e8e21d05251a32a637de8808c3b8bc0be7f | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| netlist | build/pex/llsc__a22oi_1.spice | 046acdca8c06b05b92034d259c621ba2825177ecb212ce064c9efea738b48b44 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| netlist | build/pex/llsc__buf_2.spice | 3c0f8243ad0e6e2ab1f559c6e393712907e537f0f00a2a538f843043a1ee3e44 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| netlist | build/pex/llsc__dlxz_1.spice | 8dddf6669798eea2881489a1dcdf6b080db7683134647d1751acb50ec712ad9a | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| netlist | build/pex/llsc__dlxz_4.spice | 7b519cec3a164e5a3df54ed7decb11990cd65b9945fe69b2d9e929b03299c9cc | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| netlist | build/pex/llsc__inv_1.spice | 1742aa43d85b026c605819fa484e91ca5393e188c546dcdb591a8126bd176366 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| netlist | build/pex/llsc__nand2_1.spice | 9856270389e64255302d10c26d0af6e419c1496d7ab9c94795dc268792c208d4 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
+| netlist | build/pex/llsc__o21ai_1.spice | 65a7f4ef1b1c6f6379ebcdcd0bc56edcec01ad39f85d72644b76d315143d7866 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
 | spec | spec/library.yaml cells | 70eafa6b9ee59cdcdf078d68d2b4c7e2182c5d090071f4b079413675b09c22f7 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
 | spec | spec/library.yaml characterisation.bitline_load_pf | a7e46abf169710b34fe8898b950d57ec0863c3a4190e4b38c56b1f9f257d50e7 | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |
 | spec | spec/library.yaml characterisation.bitline_wire.af_per_um | 3d72639a74b8ac02827aac0e520b2cb7af34cfd76c974cbb4bf7f099831e007a | latches, llsc__buf_2, llsc__nand2_1, llsc__a22oi_1, llsc__o21ai_1, llsc__inv_1 |

@@ -6,7 +6,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__dlxz_1 at tt
 
-1137 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (canonical sha256 4f98687af53a17c6); 1001 ngspice runs, 306 s of ngspice time in all.
+1137 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (canonical sha256 4f98687af53a17c6); 1001 ngspice runs (1001 of them the results of earlier runs of the same decks, from the run cache), 0 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -45,7 +45,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__dlxz_1 at ss
 
-1140 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (canonical sha256 4f98687af53a17c6); 947 ngspice runs, 295 s of ngspice time in all.
+1140 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_1.spice (canonical sha256 4f98687af53a17c6); 947 ngspice runs (947 of them the results of earlier runs of the same decks, from the run cache), 0 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -84,7 +84,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__dlxz_4 at tt
 
-1134 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_4.spice (canonical sha256 067fc5a3d1139e07); 947 ngspice runs, 485 s of ngspice time in all.
+1134 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_4.spice (canonical sha256 067fc5a3d1139e07); 947 ngspice runs (947 of them the results of earlier runs of the same decks, from the run cache), 0 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -123,7 +123,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__dlxz_4 at ss
 
-1139 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_4.spice (canonical sha256 067fc5a3d1139e07); 947 ngspice runs, 488 s of ngspice time in all.
+1139 of 1140 midpoints of 32 tables within their band. Netlist llsc__dlxz_4.spice (canonical sha256 067fc5a3d1139e07); 947 ngspice runs (947 of them the results of earlier runs of the same decks, from the run cache), 0 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -162,7 +162,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__buf_2 at tt
 
-336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (canonical sha256 0932bc2e771d3895); 114 ngspice runs, 12 s of ngspice time in all.
+336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (canonical sha256 0932bc2e771d3895); 114 ngspice runs (114 of them the results of earlier runs of the same decks, from the run cache), 0 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -175,7 +175,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__buf_2 at ss
 
-336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (canonical sha256 0932bc2e771d3895); 114 ngspice runs, 11 s of ngspice time in all.
+336 of 336 midpoints of 6 tables within their band. Netlist llsc__buf_2.spice (canonical sha256 0932bc2e771d3895); 114 ngspice runs (114 of them the results of earlier runs of the same decks, from the run cache), 0 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -188,7 +188,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__nand2_1 at tt
 
-672 of 672 midpoints of 12 tables within their band. Netlist llsc__nand2_1.spice (canonical sha256 34a037b292828e70); 229 ngspice runs, 23 s of ngspice time in all.
+672 of 672 midpoints of 12 tables within their band. Netlist llsc__nand2_1.spice (canonical sha256 34a037b292828e70); 229 ngspice runs (229 of them the results of earlier runs of the same decks, from the run cache), 0 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -207,7 +207,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__nand2_1 at ss
 
-672 of 672 midpoints of 12 tables within their band. Netlist llsc__nand2_1.spice (canonical sha256 34a037b292828e70); 229 ngspice runs, 23 s of ngspice time in all.
+672 of 672 midpoints of 12 tables within their band. Netlist llsc__nand2_1.spice (canonical sha256 34a037b292828e70); 229 ngspice runs (229 of them the results of earlier runs of the same decks, from the run cache), 0 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -226,7 +226,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__a22oi_1 at tt
 
-1344 of 1344 midpoints of 24 tables within their band. Netlist llsc__a22oi_1.spice (canonical sha256 d0ec75799c804588); 482 ngspice runs, 49 s of ngspice time in all.
+1344 of 1344 midpoints of 24 tables within their band. Netlist llsc__a22oi_1.spice (canonical sha256 d0ec75799c804588); 482 ngspice runs (482 of them the results of earlier runs of the same decks, from the run cache), 0 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -257,7 +257,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__a22oi_1 at ss
 
-1344 of 1344 midpoints of 24 tables within their band. Netlist llsc__a22oi_1.spice (canonical sha256 d0ec75799c804588); 482 ngspice runs, 50 s of ngspice time in all.
+1344 of 1344 midpoints of 24 tables within their band. Netlist llsc__a22oi_1.spice (canonical sha256 d0ec75799c804588); 482 ngspice runs (482 of them the results of earlier runs of the same decks, from the run cache), 0 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -288,7 +288,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__o21ai_1 at tt
 
-1008 of 1008 midpoints of 18 tables within their band. Netlist llsc__o21ai_1.spice (canonical sha256 7abc003c7f08b69d); 349 ngspice runs, 35 s of ngspice time in all.
+1008 of 1008 midpoints of 18 tables within their band. Netlist llsc__o21ai_1.spice (canonical sha256 7abc003c7f08b69d); 349 ngspice runs (349 of them the results of earlier runs of the same decks, from the run cache), 0 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -313,7 +313,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__o21ai_1 at ss
 
-1008 of 1008 midpoints of 18 tables within their band. Netlist llsc__o21ai_1.spice (canonical sha256 7abc003c7f08b69d); 349 ngspice runs, 36 s of ngspice time in all.
+1008 of 1008 midpoints of 18 tables within their band. Netlist llsc__o21ai_1.spice (canonical sha256 7abc003c7f08b69d); 349 ngspice runs (349 of them the results of earlier runs of the same decks, from the run cache), 0 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -338,7 +338,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__inv_1 at tt
 
-336 of 336 midpoints of 6 tables within their band. Netlist llsc__inv_1.spice (canonical sha256 37358399834a8fa1); 114 ngspice runs, 11 s of ngspice time in all.
+336 of 336 midpoints of 6 tables within their band. Netlist llsc__inv_1.spice (canonical sha256 37358399834a8fa1); 114 ngspice runs (114 of them the results of earlier runs of the same decks, from the run cache), 0 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -351,7 +351,7 @@ Grid of the spec: input_slews_ns [0.05, 0.1, 0.2, 0.4, 0.8], loads_pf [0.002, 0.
 
 ## llsc__inv_1 at ss
 
-336 of 336 midpoints of 6 tables within their band. Netlist llsc__inv_1.spice (canonical sha256 37358399834a8fa1); 114 ngspice runs, 11 s of ngspice time in all.
+336 of 336 midpoints of 6 tables within their band. Netlist llsc__inv_1.spice (canonical sha256 37358399834a8fa1); 114 ngspice runs (114 of them the results of earlier runs of the same decks, from the run cache), 0 s of ngspice time in all.
 
 | table | midpoints | within band | worst |
 |---|---|---|---|
@@ -398,6 +398,13 @@ The inputs this report was made from, each with its sha256 when the report was m
 
 | kind | input | sha256 | rows made from it |
 |---|---|---|---|
+| file | build/gds/llsc__a22oi_1.gds | 7d44a4827b01f39babc16e088b91abce4499e2652b5df3798e67cdd6b1d936a0 | all |
+| file | build/gds/llsc__buf_2.gds | b79c910572357c21a444881b153a4fb87bf78ab0d8656358f301f751404e581b | all |
+| file | build/gds/llsc__dlxz_1.gds | d7e7562145daa0c5a1e5f3cdcb8f96f69192d55a190af44515c092f37bbc44b5 | all |
+| file | build/gds/llsc__dlxz_4.gds | f4185a458d280ecacc5f375385cc4bbb5b2e7970888a380d089328b2811591b6 | all |
+| file | build/gds/llsc__inv_1.gds | eba8e199a3be7bc806bfae5e353bee19fc9f1cb487cc0e452545fffb9b8e977d | all |
+| file | build/gds/llsc__nand2_1.gds | e6f352b7dbac2a9c68790a0ac4ffbf9ed902a04a1282389f0eb4b7436b37cfdf | all |
+| file | build/gds/llsc__o21ai_1.gds | 633917a3bc2e3c7575a714ca231a936ea746b669c6109a661698bfdcd4bc2d49 | all |
 | file | cells/llsc__a22oi_1/llsc__a22oi_1__ss.lib | 42ad40fe098c52c71cafcd3a95e546b3c41a0dc3b7f0a270070005fd5764d10f | all |
 | file | cells/llsc__a22oi_1/llsc__a22oi_1__tt.lib | c0f0bad1719f1df15ec28b73870a00d2d5568292ae21869f87bfe45061cac2ac | all |
 | file | cells/llsc__buf_2/llsc__buf_2__ss.lib | 13bbf8468ab2daedde7281dc4dca77070fc440f7c2fe6959305d03d6be6ee4a2 | all |
@@ -412,13 +419,13 @@ The inputs this report was made from, each with its sha256 when the report was m
 | file | cells/llsc__nand2_1/llsc__nand2_1__tt.lib | 1ef2dce567a2fcc8d3c3c3704510a648eb5edbc0f0f8226cf31ae0d5a7ef51aa | all |
 | file | cells/llsc__o21ai_1/llsc__o21ai_1__ss.lib | ba9e563ef5300137b98041f257b2fa0a431e88baab53c9332d6bb7e89737bf8c | all |
 | file | cells/llsc__o21ai_1/llsc__o21ai_1__tt.lib | 367afcb6b76eb78c00bfc275d6c5595ef01bbfaba4f08321e8433232f7401d32 | all |
-| netlist | build/pex/llsc__a22oi_1.spice | d0ec75799c80458841d531429a0f4f45b105275e39a427d65c89974b25c0d9cd | all |
-| netlist | build/pex/llsc__buf_2.spice | 0932bc2e771d3895b366f7ef3febab1150acd6dde792216f10dc68398ee1b03b | all |
-| netlist | build/pex/llsc__dlxz_1.spice | 4f98687af53a17c685bba41e737a1b18114bbb3b3b6bc641d32b2d09f6cff829 | all |
-| netlist | build/pex/llsc__dlxz_4.spice | 067fc5a3d1139e0799d38f8ed881137b7894403e5adbfa2b2f606be1c6b57be2 | all |
-| netlist | build/pex/llsc__inv_1.spice | 37358399834a8fa1429cec506639c3888c5175fb0fcf1ecee4f502f9437cf6be | all |
-| netlist | build/pex/llsc__nand2_1.spice | 34a037b292828e70c1cb906f2b4d5cca5f91c28a4dd8cb9ad74002ff68963ecc | all |
-| netlist | build/pex/llsc__o21ai_1.spice | 7abc003c7f08b69d37264fc8075a5e8e21d05251a32a637de8808c3b8bc0be7f | all |
+| netlist | build/pex/llsc__a22oi_1.spice | 046acdca8c06b05b92034d259c621ba2825177ecb212ce064c9efea738b48b44 | all |
+| netlist | build/pex/llsc__buf_2.spice | 3c0f8243ad0e6e2ab1f559c6e393712907e537f0f00a2a538f843043a1ee3e44 | all |
+| netlist | build/pex/llsc__dlxz_1.spice | 8dddf6669798eea2881489a1dcdf6b080db7683134647d1751acb50ec712ad9a | all |
+| netlist | build/pex/llsc__dlxz_4.spice | 7b519cec3a164e5a3df54ed7decb11990cd65b9945fe69b2d9e929b03299c9cc | all |
+| netlist | build/pex/llsc__inv_1.spice | 1742aa43d85b026c605819fa484e91ca5393e188c546dcdb591a8126bd176366 | all |
+| netlist | build/pex/llsc__nand2_1.spice | 9856270389e64255302d10c26d0af6e419c1496d7ab9c94795dc268792c208d4 | all |
+| netlist | build/pex/llsc__o21ai_1.spice | 65a7f4ef1b1c6f6379ebcdcd0bc56edcec01ad39f85d72644b76d315143d7866 | all |
 | spec | spec/library.yaml (whole file) | 1e3bfcd1fff47547954d3d67f7ec93c92f66418fefda4df6f173c405812f8f48 | all |
 | spec | spec/library.yaml cells | 70eafa6b9ee59cdcdf078d68d2b4c7e2182c5d090071f4b079413675b09c22f7 | all |
 | spec | spec/library.yaml characterisation.cell_loads_pf | c8fce37f32aac38e40d2cc6096eb2866d9557ccfb6bf85d22a0875215f4bbfd0 | all |

@@ -1,6 +1,6 @@
 # Slow corner temperature
 
-Run: `python -m char.slow_corner --pex --report reports/slow_corner.md` on 2026-12-18 13:41 UTC; 2 ngspice runs (one thread each), 9 s wall time. CI runs the same gate on the extracted netlist (Makefile step `slow-corner`).
+Run: `python -m char.slow_corner --pex --report reports/slow_corner.md` on 2026-12-18 14:57 UTC; 2 ngspice runs (one thread each), 18 s wall time. CI runs the same gate on the extracted netlist (Makefile step `slow-corner`).
 Bench: char/slow_corner.py on the extracted netlist (Magic's sky130A extraction with coupling capacitance and resistance) of llsc__dlxz_1: `build/pex/llsc__dlxz_1.spice`, canonical sha256 4f98687af53a17c6. Models ss, VDD 1.6 V (spec corners.ss.vdd), TE = 1, GATE = 1 (transparent), D ramps with every other of the spec's input slews (first and last included), Z loaded with every other of the spec's loads (first and last included) and the bit-line load. Delay = D crossing 0.5 VDD to Z crossing the same level.
 
 | D slew (ns) | load (pF) | rise -40 C (ns) | rise 125 C (ns) | fall -40 C (ns) | fall 125 C (ns) |
@@ -29,7 +29,8 @@ The inputs this report was made from, each with its sha256 when the report was m
 
 | kind | input | sha256 | rows made from it |
 |---|---|---|---|
-| netlist | build/pex/llsc__dlxz_1.spice | 4f98687af53a17c685bba41e737a1b18114bbb3b3b6bc641d32b2d09f6cff829 | all |
+| file | build/gds/llsc__dlxz_1.gds | d7e7562145daa0c5a1e5f3cdcb8f96f69192d55a190af44515c092f37bbc44b5 | all |
+| netlist | build/pex/llsc__dlxz_1.spice | 8dddf6669798eea2881489a1dcdf6b080db7683134647d1751acb50ec712ad9a | all |
 | spec | spec/library.yaml cells.llsc__dlxz_1.pins | 5f28484476dcbb81079362d925dcb3a071db9df76b24ec6a47180ef70abf5cf4 | all |
 | spec | spec/library.yaml characterisation.bitline_load_pf | a7e46abf169710b34fe8898b950d57ec0863c3a4190e4b38c56b1f9f257d50e7 | all |
 | spec | spec/library.yaml characterisation.delay_threshold | d2cbad71ff333de67d07ec676e352ab7f38248eb69c942950157220607c55e84 | all |

@@ -148,8 +148,10 @@ the sky130hs platform's `setRC.tcl` for the block; min and max RC corners are on
 
 ## Committed reports and what they were made from
 Every report in `reports/` that the specification or the README cites ends with a section "Inputs": each
-netlist (its canonical form: cards sorted, instance names and comments dropped, so that Magic's order of
-writing the same extraction does not count), each other file (Liberty, SDC, the routed block's netlist and
+netlist (its canonical form: cards sorted, instance names and comments dropped, each resistor and capacitor
+cut to its two nodes, so that Magic's order of writing the same extraction, and the last digit in which it
+writes one capacitor of the strong latch, do not count; an extracted netlist is named with its layout's GDS
+beside it, whose bytes tie the parasitic values), each other file (Liberty, SDC, the routed block's netlist and
 database, GDS, the kit's netlists and LEF) and each value of this specification its writer read, with the
 sha256 of each when the report was made. Spec values are recorded by the spec reader itself
 (`signoff/provenance.py`): every value read by key, every key looked up and found missing, every mapping

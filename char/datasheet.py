@@ -54,6 +54,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from char.indep import bench, measure, spice
+from char.indep.probes import LEAK_END_NS
 from signoff import provenance
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -66,9 +67,16 @@ GAP_NS = 10.0                      # time between the set-up steps of a delay pr
 T_EDGE_NS = 40.0                   # the measured edge
 T_AFTER_NS = 20.0                  # simulated time after it (delay runs into the bit-line load)
 T_AFTER_LONG_NS = 40.0             # simulated time after it when a load is larger than 0.05 pF
-HOLD_NS = 2.0e6                    # leakage: hold time after the state is written (2 ms)
-HOLD_STEP_NS = 1.0e4               # leakage: largest time step (10 us; unlimited or 20 us, the last steps are
-                                   # so long that the current at its end moved by about 1% at 27 C)
+HOLD_NS = LEAK_END_NS              # leakage: the independent bench's hold (32 s) after the state is written,
+                                   # time steps chosen by ngspice (no limit, printed every 1/50 of the hold).
+                                   # A 2 ms hold with steps of at most 10 us failed its settle check on the
+                                   # strong latch at tt 27 C in two clean-clone runs of 2026-12-18 (state 2:
+                                   # 1.459 pA at 1 ms, 1.478 pA at 2 ms, 1.3%, 19 fA): the current read at one
+                                   # instant of that hold moved with ngspice's steps and the netlist's element
+                                   # order. On the decks of the second such run, the 32 s hold: every state of
+                                   # both latches at tt 27 C, tt 125 C (and ffhot, weak latch) within 0.4% of its
+                                   # value at half the hold, and within 0.7% of a 64 s hold's.
+HOLD_TEXT = f"a hold of {HOLD_NS / 1e9:g} s with the state written, time steps chosen by ngspice"
 # Transient accuracy of the delay runs: gear, reltol 1e-5 and trtol 1, no step limit (at reltol 1e-4 five
 # figures of the strong latch into the spec's bit-line load were off the 5 ps runs by up to 0.24% (delays) and
 # 1.6% (transitions)). `--step-check` (what
@@ -419,7 +427,7 @@ def leakages_run(sp, corner, includes, probes, folder, title, check):
     Returns the rows and the run's date, seconds and folder."""
     vdd = corner["vdd"]
     g = sp["characterisation"]["gmin_leakage"]
-    d = bench.deck(sp, corner, includes, probes, HOLD_NS, HOLD_STEP_NS,
+    d = bench.deck(sp, corner, includes, probes, HOLD_NS, None,
                    options=f"method=gear gmin={g:g} abstol=1e-16 reltol=1e-4 vntol=1e-9", title=title)
     date = now()
     raw, log, dt = spice.run(folder, d)
@@ -568,9 +576,8 @@ def latch_lines(data: dict) -> list[str]:
         L.append("")
         L.append(f"### Leakage: {cell}")
         L.append("")
-        L.append("Whole cell (kit: both cells of the pair): VPWR + VPB current times VDD, after a hold of "
-                 f"{HOLD_NS / 1000:.0f} us with the state written, time steps at most {HOLD_STEP_NS / 1000:g} us (the "
-                 f"current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a "
+        L.append("Whole cell (kit: both cells of the pair): VPWR + VPB current times VDD, after "
+                 f"{HOLD_TEXT} (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a "
                  f"run where it does not fails). gmin {d['gmin']:g} S. 12 states per design: stored "
                  "bit 0/1, D 0/1, GATE=0, and TE=1 (Z drives the spec's bit-line load) or TE=0 with the bit-line "
                  "held at 0 or at VDD. Values in pW.")
@@ -1072,8 +1079,7 @@ def gate_lines(sec: dict) -> list[str]:
                  f"{fmt_ps(row['ours_tr'])} | {fmt_ps(row['kit_tr'])} | {row['run']} |")
     n = len(sec["leak_states"]) // 2
     L += ["", f"### Leakage: {cell}", ""]
-    L.append(f"Whole cell: VPWR + VPB current times VDD, after a hold of {HOLD_NS / 1000:.0f} us in the state, time "
-             f"steps at most {HOLD_STEP_NS / 1000:g} us (the current at the end of the hold agrees within 1% or "
+    L.append(f"Whole cell: VPWR + VPB current times VDD, after {HOLD_TEXT} (the current at the end of the hold agrees within 1% or "
              f"10 fA with the current at half of it; a run where it does not fails). {n} states per design: every "
              f"input state, the output at the function's level (checked) into {fmt_pf(sec['loads'][0])} pF. "
              "Values in pW.")

@@ -35,7 +35,7 @@ build/indep/midpoints/). In detail:
                                      | slew of the list                                |
   capacitance, rise/fall_capacitance | |charge of the pin's source| / VDD, greatest    | 10% / 0.1 fF
                                      | over every state; capacitance = their mean      |
-  leakage_power (per when)           | VPWR+VPB current x VDD after a 1 s hold         | 5% / 0.01 pW
+  leakage_power (per when)           | VPWR+VPB current x VDD after a 32 s hold        | 5% / 0.01 pW
   cell_leakage_power                 | mean of the per-state values                    | 5% / 0.01 pW
   area                               | LEF SIZE of cells/<cell>/<cell>.lef             | equal
   max_transition, default_max_trans. | spec block.max_transition_ns                    | equal

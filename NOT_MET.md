@@ -51,7 +51,7 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   wire (reports/strong_latch_sizing.md). Its Liberty max_capacitance at ss (0.055 pF) is accordingly far below
   that bit-line's 0.433 pF.
 - Datasheet figures where ours is worse than the kit's (the datasheet report, every row from its run
-  `python -m char.datasheet --step-check --jobs 2` of 2026-12-18 15:03 UTC; every such figure is in the report's
+  `python -m char.datasheet --step-check --jobs 6` of 2026-12-18 19:37 UTC; every such figure is in the report's
   list "Worse than the kit" of that cell):
   - weak latch against dlxtp_1 + einvp_1: area 1.20 times; all 12 delays 1.46 to 3.30 times and every
     transition worse (its stacked hvt pull-up, W 0.42 um at L 0.30 um, gives 14.5 uA against einvp_1's
@@ -70,7 +70,7 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   - llsc__nand2_1 against sky130_fd_sc_hd__nand2_1: area 1.70 times (the
     project's 3.33 um template and four 0.48 um sites); all 16 delays and transitions worse, delays 1.36 to 1.68
     times, transitions 1.42 to 1.84 times: hvt pull-ups W 1.0 um at L 0.25 um and series nfets W 0.42 um at
-    L 0.18 um against the kit's 1.0 um pfets and 0.65 um nfets at L 0.15 um trade drive for leakage (mean 52
+    L 0.18 um against the kit's 1.0 um pfets and 0.65 um nfets at L 0.15 um trade drive for leakage (mean 55
     times less at tt 27 C, 34 times less at ff 1.95 V 125 C).
   - llsc__a22oi_1 against sky130_fd_sc_hd__a22oi_1: area 1.28 times; all 32 delays
     and transitions worse, delays 1.23 to 1.63 times, transitions 1.17 to 1.72 times: the stacked hvt pull-ups
@@ -96,13 +96,15 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   out and name the cell's GDS beside (step reports-current); the netlist hash the Liberty headers quote keeps the
   values and so differs between such builds. With the independent bench's 16 s leakage hold one such
   reordering failed its settle check at ss; the hold is now 32 s.
-- The datasheet test's fresh run (tests/test_indep_datasheet.py::test_committed_report_is_current) can fail its
-  leakage settle check on a result near the limit: in the clean-clone run of `.ci/run` on 2026-12-18 (about 12:05
-  UTC, commit c309f11) the strong latch's leakage state 2 at tt 27 C gave 1.459 pA at half the 2 ms hold and
-  1.478 pA at its end (1.3%, 19 fA; the check allows 1% or 10 fA), while the run of `make test` on the same
-  sources an hour before passed. Magic wrote the two extractions of the unchanged strong latch in different
-  element orders (values equal but for one capacitor's last digit), and ngspice's result moves with that order.
-  Neither the order nor the check was changed; the extracted netlists are not put in a canonical order (above).
+- Leakage figures depend on ngspice's tolerances in a way not resolved. Every bench (characteriser, independent
+  bench, datasheet) uses reltol 1e-4 (abstol 1e-16 A, vntol 1e-9 V, gmin 1e-15 S). The DC operating point of the
+  datasheet's strong-latch leakage deck at tt 27 C (run here on 2026-12-18 with every node set from the end of its
+  transient, one `.op` per reltol) gives the strong latch's state 2 (stored 0, D 0, TE=0, line at VDD) 1.475 pA at
+  reltol 1e-3 and 1e-4, as the transients and the Liberty (2.66 pW) do, but 4.02, 4.08 and 4.09 pA at reltol 1e-5,
+  1e-6 and 1e-7 (the kit pair's same state 5.54 against 6.51 pA); that tighter solution puts internal nodes of the
+  latch at 1.95 to 2.04 V, above the 1.8 V supplies, which no passive network of the cell's devices can do, so it
+  was not taken as the better figure. A transient at reltol 1e-5 with no step limit stopped at 1.1 ns (time step
+  too small). No study of this is committed; the leakage figures are those at reltol 1e-4.
 - The pin-access test holds a 0.02 um margin around each pin's access point only for the latches, the OAI21 and the
   AOI22; the NAND2, the inverter, the buffer and the tie cell (pins of one 0.17 um li1 strip) meet the
   specification's rule (an mcon fits at a track crossing) without it.

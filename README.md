@@ -45,7 +45,7 @@ Everything goes into `build/` (never committed); `make all` ends with a short su
 | `make pex` | Magic extraction with parasitics of every logic cell | 6 s |
 | `make lib` | `pex`, then characterisation at every Liberty corner and the Liberty files (into `build/char/`) | 606 s |
 | `make views-write` | rewrites the committed LEF, Liberty and Verilog in `cells/` from a fresh build (never run by CI) | 7 s |
-| `make datasheet` | rewrites `reports/datasheet.md` (both latches and each combinational cell beside the kit's cells, one bench); `make datasheet ROWS="llsc__nand2_1 ..."` makes only those rows and keeps the others with their runs | 356 s with its step check, every row (`python -m char.datasheet --step-check --jobs 2`, 2026-12-18 14:57 to 15:03 UTC, beside two other studies) |
+| `make datasheet` | rewrites `reports/datasheet.md` (both latches and each combinational cell beside the kit's cells, one bench); `make datasheet ROWS="llsc__nand2_1 ..."` makes only those rows and keeps the others with their runs | 344 s with its step check, every row (`python -m char.datasheet --step-check --jobs 6`, 2026-12-18 19:31 to 19:37 UTC, nothing else running; 356 s with 2 jobs at 15:03 UTC beside two other studies) |
 | `make midpoints` | rewrites `reports/midpoints.md`: every midpoint of every table of the committed Liberty at tt and ss against the independent bench (never run by CI) | about 10 minutes (4 jobs, every logic cell, the three gates and the inverter included; 2026-12-18 13:41 to 13:51 UTC) |
 | `make step-study` | rewrites `reports/char_step.md`: the weak latch's characterisation at tt against runs with a 5 ps step limit (never run by CI) | 345 s (`python -m char.step_study --cell llsc__dlxz_1 --pex --corner tt --jobs 2 --report reports/char_step.md`, 2026-12-18 14:57 to 15:03 UTC, beside two other studies) |
 | `make lengths` | rewrites `reports/latch_l_sweep.md`: the weak latch's leakage and delays over its nfet and pfet lengths, and the choice | 95 s (2 jobs, 2026-12-18 13:39 UTC) |
@@ -63,9 +63,10 @@ section "Inputs", several at once on the 8-core machine (load up to about 8): `p
 `python -m char.indep.midpoints --jobs 4` 13:41 to 13:51 UTC, `python -m block.sta --report reports/block_sta.md`
 13:47 UTC; and, once the netlist rows left R and C values out and named the layout beside, the reports made from
 extracted netlists again: `python -m char.slow_corner --pex --jobs 1` 14:57 UTC, `python -m char.step_study`
-(2 jobs) and `python -m char.datasheet --step-check --jobs 2` 14:57 to 15:03 UTC, and
+(2 jobs) 14:57 to 15:03 UTC, and
 `python -m char.indep.midpoints --jobs 3` at 15:04 UTC, its ngspice results taken from the run cache of the
-13:41 run's identical decks (the gate-sizing check 10:46 UTC).
+13:41 run's identical decks (the gate-sizing check 10:46 UTC); the datasheet, after its leakage hold became
+the independent bench's 32 s, `python -m char.datasheet --step-check --jobs 6` 19:31 to 19:37 UTC.
 `.ci/run` prints the step times of every run.
 
 Long steps show that they move: `char.characterise` prints a line per finished ngspice run (`k/N corner job
@@ -197,14 +198,14 @@ rule of each choice.
 Both latches beside the kit's `sky130_fd_sc_hd__dlxtp_1` followed by its 3-state inverter nearest in drive
 (`einvp_1` for the weak latch, `einvp_2` for the strong one, chosen by simulated drive current), all extracted
 from layout the same way and simulated by the same independent bench: `reports/datasheet.md` (every row made by
-`python -m char.datasheet --step-check --jobs 2` on 2026-12-18 15:03 UTC). From that report:
+`python -m char.datasheet --step-check --jobs 6` on 2026-12-18 19:37 UTC). From that report:
 - weak latch `llsc__dlxz_1`: area 25.57 um2 against 21.27 um2 (1.20 times); read delay TE->Z at tt into 20 fF
   1527.3 ps rise and 306.4 ps fall against 462.6 and 208.4 ps; cell leakage (mean of 12 states) at tt 27 C
-  4.33 pW against 11.47 pW, at tt 125 C 85.16 pW against 421.95 pW, at ff 1.95 V 125 C 132.04 pW against
-  5271.81 pW (39.9 times less).
+  4.33 pW against 11.48 pW, at tt 125 C 85.17 pW against 421.96 pW, at ff 1.95 V 125 C 132.03 pW against
+  5271.83 pW (39.9 times less).
 - strong latch `llsc__dlxz_4`: area 33.57 um2 against 23.77 um2 (1.41 times); read delay TE->Z at tt into 20 fF
-  419.4 ps rise and 138.0 ps fall against 313.1 and 146.8 ps; cell leakage at tt 27 C 7.90 pW against 11.95 pW,
-  at tt 125 C 106.64 pW against 465.22 pW, at ff 1.95 V 125 C 248.38 pW against 6075.96 pW.
+  419.4 ps rise and 138.0 ps fall against 313.1 and 146.8 ps; cell leakage at tt 27 C 7.91 pW against 11.97 pW,
+  at tt 125 C 106.64 pW against 465.22 pW, at ff 1.95 V 125 C 248.43 pW against 6075.97 pW.
 
 The combinational cells beside the kit cell the spec names as their nearest (same report, bench and run; the
 gates at the spec's sizes: nfets W 0.42 um at L 0.18 um, hvt pfets W 1.0 um at L 0.25 um):
@@ -212,13 +213,13 @@ gates at the spec's sizes: nfets W 0.42 um at L 0.18 um, hvt pfets W 1.0 um at L
   leakage within 1% of the kit's (the same device sizes).
 - `llsc__nand2_1` against `sky130_fd_sc_hd__nand2_1`: area 6.39 um2 against 3.75 um2 (1.70 times); delays 1.36
   to 1.68 times the kit's; leakage mean at tt 27 C 0.03 pW against 1.47 pW, at tt 125 C 16.04 pW against
-  70.76 pW, at ff 1.95 V 125 C 29.28 pW against 999.28 pW (34.1 times less).
+  70.76 pW, at ff 1.95 V 125 C 29.28 pW against 999.27 pW (34.1 times less).
 - `llsc__a22oi_1` against `sky130_fd_sc_hd__a22oi_1`: area 9.59 um2 against 7.51 um2 (1.28 times); delays 1.23
   to 1.63 times the kit's; leakage mean at tt 27 C 0.04 pW against 1.92 pW, at tt 125 C 28.04 pW against
   120.90 pW, at ff 1.95 V 125 C 48.35 pW against 1278.45 pW (26.4 times less).
 - `llsc__o21ai_1` against `sky130_fd_sc_hd__o21ai_1`: area 7.99 um2 against 5.00 um2 (1.60 times); delays 1.20
   to 1.75 times the kit's; leakage mean at tt 27 C 0.04 pW against 1.82 pW, at tt 125 C 32.11 pW against
-  85.45 pW, at ff 1.95 V 125 C 49.27 pW against 966.66 pW (19.6 times less).
+  85.45 pW, at ff 1.95 V 125 C 49.27 pW against 966.65 pW (19.6 times less).
 - `llsc__inv_1` against `sky130_fd_sc_hd__inv_1`: area 4.80 um2 against 3.75 um2 (1.28 times); delays 1.32 to
   1.60 times the kit's; leakage mean at tt 27 C 0.03 pW against 1.48 pW, at tt 125 C 19.53 pW against
   72.50 pW, at ff 1.95 V 125 C 32.33 pW against 1005.80 pW (31.1 times less).

@@ -8,12 +8,12 @@ Compared: each latch of the library (one cell: latch and stacked 3-state output)
 
 | rows | command | date | ngspice jobs at once | wall time of the command (s) |
 |---|---|---|---|---|
-| latches (llsc__dlxz_1, llsc__dlxz_4) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 15:03 UTC | 2 | 356.0 |
-| llsc__buf_2 | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 15:03 UTC | 2 | 356.0 |
-| llsc__nand2_1 | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 15:03 UTC | 2 | 356.0 |
-| llsc__a22oi_1 | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 15:03 UTC | 2 | 356.0 |
-| llsc__o21ai_1 | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 15:03 UTC | 2 | 356.0 |
-| llsc__inv_1 | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 15:03 UTC | 2 | 356.0 |
+| latches (llsc__dlxz_1, llsc__dlxz_4) | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:37 UTC | 6 | 343.8 |
+| llsc__buf_2 | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:37 UTC | 6 | 343.8 |
+| llsc__nand2_1 | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:37 UTC | 6 | 343.8 |
+| llsc__a22oi_1 | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:37 UTC | 6 | 343.8 |
+| llsc__o21ai_1 | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:37 UTC | 6 | 343.8 |
+| llsc__inv_1 | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:37 UTC | 6 | 343.8 |
 
 ## Choice of the kit's 3-state inverter
 
@@ -80,42 +80,42 @@ Input slew 0.2 ns (20%-80%, linear ramp), loads on Z: 0.0200 pF (the spec's bit-
 
 ### Leakage: llsc__dlxz_1
 
-Whole cell (kit: both cells of the pair): VPWR + VPB current times VDD, after a hold of 2000 us with the state written, time steps at most 10 us (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). gmin 1e-15 S. 12 states per design: stored bit 0/1, D 0/1, GATE=0, and TE=1 (Z drives the spec's bit-line load) or TE=0 with the bit-line held at 0 or at VDD. Values in pW.
+Whole cell (kit: both cells of the pair): VPWR + VPB current times VDD, after a hold of 32 s with the state written, time steps chosen by ngspice (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). gmin 1e-15 S. 12 states per design: stored bit 0/1, D 0/1, GATE=0, and TE=1 (Z drives the spec's bit-line load) or TE=0 with the bit-line held at 0 or at VDD. Values in pW.
 
 | process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | kit mean / ours mean | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V | 27 | 4.33 | 2.60 | 5.19 | 11.47 | 5.91 | 16.71 | 2.65 | R9 |
-| tt, 1.8 V | 125 | 85.16 | 65.77 | 98.73 | 421.95 | 349.20 | 481.29 | 4.95 | R11 |
-| ff, 1.95 V | 125 | 132.04 | 96.35 | 159.89 | 5271.81 | 3924.89 | 6958.55 | 39.93 | R13 |
+| tt, 1.8 V | 27 | 4.33 | 2.60 | 5.20 | 11.48 | 5.92 | 16.72 | 2.65 | R9 |
+| tt, 1.8 V | 125 | 85.17 | 65.79 | 98.75 | 421.96 | 349.21 | 481.29 | 4.95 | R11 |
+| ff, 1.95 V | 125 | 132.03 | 96.34 | 159.89 | 5271.83 | 3924.91 | 6958.57 | 39.93 | R13 |
 
 ### Leakage per state: llsc__dlxz_1
 
 | design | stored | D | TE / line | tt, 1.8 V 27 C (R9) | tt, 1.8 V 125 C (R11) | ff, 1.95 V 125 C (R13) |
 |---|---|---|---|---|---|---|
-| kit | 0 | 0 | TE=0, line at 0 | 10.10 | 429.45 | 5078.74 |
-| kit | 0 | 0 | TE=0, line at VDD | 9.96 | 349.20 | 3924.89 |
-| kit | 0 | 0 | TE=1 | 14.19 | 413.03 | 4359.83 |
-| kit | 0 | 1 | TE=0, line at 0 | 12.62 | 478.13 | 6216.77 |
-| kit | 0 | 1 | TE=0, line at VDD | 12.48 | 397.88 | 5062.93 |
-| kit | 0 | 1 | TE=1 | 16.71 | 461.71 | 5497.86 |
-| kit | 1 | 0 | TE=0, line at 0 | 8.61 | 406.11 | 4793.05 |
-| kit | 1 | 0 | TE=0, line at VDD | 5.91 | 365.67 | 4670.00 |
-| kit | 1 | 0 | TE=1 | 12.61 | 453.42 | 6680.99 |
-| kit | 1 | 1 | TE=0, line at 0 | 11.05 | 433.99 | 5070.60 |
-| kit | 1 | 1 | TE=0, line at VDD | 8.34 | 393.54 | 4947.56 |
-| kit | 1 | 1 | TE=1 | 15.05 | 481.29 | 6958.55 |
-| ours | 0 | 0 | TE=0, line at 0 | 5.16 | 93.40 | 145.21 |
-| ours | 0 | 0 | TE=0, line at VDD | 2.60 | 76.50 | 122.27 |
-| ours | 0 | 0 | TE=1 | 5.19 | 98.04 | 145.80 |
-| ours | 0 | 1 | TE=0, line at 0 | 5.16 | 94.10 | 159.30 |
-| ours | 0 | 1 | TE=0, line at VDD | 2.61 | 77.20 | 136.37 |
-| ours | 0 | 1 | TE=1 | 5.19 | 98.73 | 159.89 |
-| ours | 1 | 0 | TE=0, line at 0 | 5.18 | 82.78 | 120.42 |
-| ours | 1 | 0 | TE=0, line at VDD | 2.63 | 65.83 | 96.91 |
-| ours | 1 | 0 | TE=1 | 5.19 | 93.44 | 141.33 |
-| ours | 1 | 1 | TE=0, line at 0 | 5.18 | 82.73 | 119.85 |
-| ours | 1 | 1 | TE=0, line at VDD | 2.63 | 65.77 | 96.35 |
-| ours | 1 | 1 | TE=1 | 5.19 | 93.39 | 140.76 |
+| kit | 0 | 0 | TE=0, line at 0 | 10.11 | 429.46 | 5078.75 |
+| kit | 0 | 0 | TE=0, line at VDD | 9.97 | 349.21 | 3924.91 |
+| kit | 0 | 0 | TE=1 | 14.20 | 413.04 | 4359.85 |
+| kit | 0 | 1 | TE=0, line at 0 | 12.63 | 478.13 | 6216.79 |
+| kit | 0 | 1 | TE=0, line at VDD | 12.49 | 397.88 | 5062.94 |
+| kit | 0 | 1 | TE=1 | 16.72 | 461.71 | 5497.87 |
+| kit | 1 | 0 | TE=0, line at 0 | 8.62 | 406.11 | 4793.07 |
+| kit | 1 | 0 | TE=0, line at VDD | 5.92 | 365.67 | 4670.02 |
+| kit | 1 | 0 | TE=1 | 12.62 | 453.42 | 6681.01 |
+| kit | 1 | 1 | TE=0, line at 0 | 11.07 | 433.99 | 5070.63 |
+| kit | 1 | 1 | TE=0, line at VDD | 8.36 | 393.55 | 4947.58 |
+| kit | 1 | 1 | TE=1 | 15.07 | 481.29 | 6958.57 |
+| ours | 0 | 0 | TE=0, line at 0 | 5.16 | 93.42 | 145.20 |
+| ours | 0 | 0 | TE=0, line at VDD | 2.60 | 76.51 | 122.27 |
+| ours | 0 | 0 | TE=1 | 5.19 | 98.05 | 145.79 |
+| ours | 0 | 1 | TE=0, line at 0 | 5.16 | 94.12 | 159.30 |
+| ours | 0 | 1 | TE=0, line at VDD | 2.61 | 77.21 | 136.37 |
+| ours | 0 | 1 | TE=1 | 5.20 | 98.75 | 159.89 |
+| ours | 1 | 0 | TE=0, line at 0 | 5.18 | 82.80 | 120.42 |
+| ours | 1 | 0 | TE=0, line at VDD | 2.63 | 65.84 | 96.91 |
+| ours | 1 | 0 | TE=1 | 5.19 | 93.46 | 141.33 |
+| ours | 1 | 1 | TE=0, line at 0 | 5.18 | 82.75 | 119.85 |
+| ours | 1 | 1 | TE=0, line at VDD | 2.63 | 65.79 | 96.34 |
+| ours | 1 | 1 | TE=1 | 5.19 | 93.40 | 140.76 |
 
 ## llsc__dlxz_4 (strong latch) beside sky130_fd_sc_hd__dlxtp_1 + sky130_fd_sc_hd__einvp_2
 
@@ -163,42 +163,42 @@ Input slew 0.2 ns (20%-80%, linear ramp), loads on Z: 0.0200 pF (the spec's bit-
 
 ### Leakage: llsc__dlxz_4
 
-Whole cell (kit: both cells of the pair): VPWR + VPB current times VDD, after a hold of 2000 us with the state written, time steps at most 10 us (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). gmin 1e-15 S. 12 states per design: stored bit 0/1, D 0/1, GATE=0, and TE=1 (Z drives the spec's bit-line load) or TE=0 with the bit-line held at 0 or at VDD. Values in pW.
+Whole cell (kit: both cells of the pair): VPWR + VPB current times VDD, after a hold of 32 s with the state written, time steps chosen by ngspice (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). gmin 1e-15 S. 12 states per design: stored bit 0/1, D 0/1, GATE=0, and TE=1 (Z drives the spec's bit-line load) or TE=0 with the bit-line held at 0 or at VDD. Values in pW.
 
 | process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | kit mean / ours mean | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V | 27 | 7.90 | 2.64 | 15.63 | 11.95 | 5.91 | 16.30 | 1.51 | R10 |
-| tt, 1.8 V | 125 | 106.64 | 65.83 | 139.95 | 465.22 | 349.20 | 569.35 | 4.36 | R12 |
-| ff, 1.95 V | 125 | 248.38 | 96.37 | 399.83 | 6075.96 | 3924.91 | 9382.90 | 24.46 | R14 |
+| tt, 1.8 V | 27 | 7.91 | 2.65 | 15.65 | 11.97 | 5.93 | 16.32 | 1.51 | R10 |
+| tt, 1.8 V | 125 | 106.64 | 65.83 | 139.96 | 465.22 | 349.21 | 569.35 | 4.36 | R12 |
+| ff, 1.95 V | 125 | 248.43 | 96.42 | 399.88 | 6075.97 | 3924.91 | 9382.92 | 24.46 | R14 |
 
 ### Leakage per state: llsc__dlxz_4
 
 | design | stored | D | TE / line | tt, 1.8 V 27 C (R10) | tt, 1.8 V 125 C (R12) | ff, 1.95 V 125 C (R14) |
 |---|---|---|---|---|---|---|
-| kit | 0 | 0 | TE=0, line at 0 | 10.25 | 504.53 | 6495.36 |
-| kit | 0 | 0 | TE=0, line at VDD | 9.97 | 349.20 | 3924.91 |
-| kit | 0 | 0 | TE=1 | 12.96 | 492.59 | 5224.89 |
-| kit | 0 | 1 | TE=0, line at 0 | 12.77 | 553.21 | 7633.40 |
-| kit | 0 | 1 | TE=0, line at VDD | 12.49 | 397.88 | 5062.94 |
-| kit | 0 | 1 | TE=1 | 15.49 | 541.26 | 6362.92 |
-| kit | 1 | 0 | TE=0, line at 0 | 11.33 | 423.00 | 4911.89 |
-| kit | 1 | 0 | TE=0, line at VDD | 5.91 | 365.67 | 4670.01 |
-| kit | 1 | 0 | TE=1 | 13.86 | 541.47 | 9105.35 |
-| kit | 1 | 1 | TE=0, line at 0 | 13.76 | 450.88 | 5189.44 |
-| kit | 1 | 1 | TE=0, line at VDD | 8.36 | 393.54 | 4947.57 |
-| kit | 1 | 1 | TE=1 | 16.30 | 569.35 | 9382.90 |
-| ours | 0 | 0 | TE=0, line at 0 | 15.61 | 118.61 | 252.02 |
-| ours | 0 | 0 | TE=0, line at VDD | 2.64 | 76.56 | 122.30 |
-| ours | 0 | 0 | TE=1 | 5.60 | 139.25 | 385.73 |
-| ours | 0 | 1 | TE=0, line at 0 | 15.61 | 119.31 | 266.12 |
-| ours | 0 | 1 | TE=0, line at VDD | 2.64 | 77.26 | 136.39 |
-| ours | 0 | 1 | TE=1 | 5.60 | 139.95 | 399.83 |
-| ours | 1 | 0 | TE=0, line at 0 | 15.63 | 116.39 | 392.13 |
-| ours | 1 | 0 | TE=0, line at VDD | 2.66 | 65.89 | 96.94 |
-| ours | 1 | 0 | TE=1 | 5.26 | 122.19 | 220.89 |
-| ours | 1 | 1 | TE=0, line at 0 | 15.63 | 116.33 | 391.56 |
-| ours | 1 | 1 | TE=0, line at VDD | 2.66 | 65.83 | 96.37 |
-| ours | 1 | 1 | TE=1 | 5.26 | 122.14 | 220.32 |
+| kit | 0 | 0 | TE=0, line at 0 | 10.26 | 504.53 | 6495.37 |
+| kit | 0 | 0 | TE=0, line at VDD | 9.98 | 349.21 | 3924.91 |
+| kit | 0 | 0 | TE=1 | 12.98 | 492.58 | 5224.90 |
+| kit | 0 | 1 | TE=0, line at 0 | 12.78 | 553.21 | 7633.40 |
+| kit | 0 | 1 | TE=0, line at VDD | 12.50 | 397.88 | 5062.94 |
+| kit | 0 | 1 | TE=1 | 15.50 | 541.25 | 6362.92 |
+| kit | 1 | 0 | TE=0, line at 0 | 11.34 | 423.00 | 4911.89 |
+| kit | 1 | 0 | TE=0, line at VDD | 5.93 | 365.67 | 4670.02 |
+| kit | 1 | 0 | TE=1 | 13.87 | 541.47 | 9105.36 |
+| kit | 1 | 1 | TE=0, line at 0 | 13.78 | 450.88 | 5189.45 |
+| kit | 1 | 1 | TE=0, line at VDD | 8.37 | 393.55 | 4947.58 |
+| kit | 1 | 1 | TE=1 | 16.32 | 569.35 | 9382.92 |
+| ours | 0 | 0 | TE=0, line at 0 | 15.62 | 118.61 | 252.07 |
+| ours | 0 | 0 | TE=0, line at VDD | 2.65 | 76.56 | 122.35 |
+| ours | 0 | 0 | TE=1 | 5.61 | 139.26 | 385.78 |
+| ours | 0 | 1 | TE=0, line at 0 | 15.62 | 119.31 | 266.16 |
+| ours | 0 | 1 | TE=0, line at VDD | 2.65 | 77.26 | 136.44 |
+| ours | 0 | 1 | TE=1 | 5.61 | 139.96 | 399.88 |
+| ours | 1 | 0 | TE=0, line at 0 | 15.65 | 116.39 | 392.17 |
+| ours | 1 | 0 | TE=0, line at VDD | 2.67 | 65.89 | 96.99 |
+| ours | 1 | 0 | TE=1 | 5.28 | 122.20 | 220.94 |
+| ours | 1 | 1 | TE=0, line at 0 | 15.65 | 116.33 | 391.60 |
+| ours | 1 | 1 | TE=0, line at VDD | 2.67 | 65.83 | 96.42 |
+| ours | 1 | 1 | TE=1 | 5.28 | 122.14 | 220.37 |
 
 ## llsc__buf_2 beside sky130_fd_sc_hd__buf_2
 
@@ -230,26 +230,26 @@ Every arc: each input toggled with the other inputs at the first assignment (bin
 
 ### Leakage: llsc__buf_2
 
-Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, time steps at most 10 us (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). 2 states per design: every input state, the output at the function's level (checked) into 0.0100 pF. Values in pW.
+Whole cell: VPWR + VPB current times VDD, after a hold of 32 s with the state written, time steps chosen by ngspice (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). 2 states per design: every input state, the output at the function's level (checked) into 0.0100 pF. Values in pW.
 
 | process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | kit mean / ours mean | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V | 27 | 4.29 | 3.08 | 5.50 | 4.28 | 3.07 | 5.49 | 1.00 | buf_2-R3 |
-| tt, 1.8 V | 125 | 167.75 | 162.34 | 173.17 | 167.24 | 161.87 | 172.60 | 1.00 | buf_2-R4 |
-| ff, 1.95 V | 125 | 2578.26 | 1454.05 | 3702.48 | 2577.71 | 1453.43 | 3701.99 | 1.00 | buf_2-R5 |
+| tt, 1.8 V | 27 | 4.28 | 3.07 | 5.49 | 4.28 | 3.07 | 5.49 | 1.00 | buf_2-R3 |
+| tt, 1.8 V | 125 | 167.73 | 162.32 | 173.14 | 167.24 | 161.87 | 172.60 | 1.00 | buf_2-R4 |
+| ff, 1.95 V | 125 | 2578.24 | 1454.03 | 3702.45 | 2577.71 | 1453.44 | 3701.99 | 1.00 | buf_2-R5 |
 
 ### Leakage per state: llsc__buf_2
 
 | design | inputs | tt, 1.8 V 27 C (buf_2-R3) | tt, 1.8 V 125 C (buf_2-R4) | ff, 1.95 V 125 C (buf_2-R5) |
 |---|---|---|---|---|
-| ours | A=0 | 5.50 | 162.34 | 3702.48 |
-| ours | A=1 | 3.08 | 173.17 | 1454.05 |
+| ours | A=0 | 5.49 | 162.32 | 3702.45 |
+| ours | A=1 | 3.07 | 173.14 | 1454.03 |
 | kit | A=0 | 5.49 | 161.87 | 3701.99 |
-| kit | A=1 | 3.07 | 172.60 | 1453.43 |
+| kit | A=1 | 3.07 | 172.60 | 1453.44 |
 
 ### Worse than the kit: llsc__buf_2
 
-Summary: area: 1 figure, 1.60 times; delay: 7 figures, 1.00 to 1.01 times; leakage mean: 3 figures, 1.00 to 1.00 times; leakage min: 3 figures, 1.00 to 1.00 times; leakage max: 3 figures, 1.00 to 1.00 times.
+Summary: area: 1 figure, 1.60 times; delay: 7 figures, 1.00 to 1.01 times; leakage mean: 2 figures, 1.00 to 1.00 times; leakage min: 3 figures, 1.00 to 1.00 times; leakage max: 2 figures, 1.00 to 1.00 times.
 
 | figure | point | ours | kit | ours / kit | unit | run |
 |---|---|---|---|---|---|---|
@@ -261,15 +261,13 @@ Summary: area: 1 figure, 1.60 times; delay: 7 figures, 1.00 to 1.01 times; leaka
 | delay | ss, 0.0100 pF, A rise -> X rise | 278.208 | 277.152 | 1.00 | ps | buf_2-R2 |
 | delay | ss, 0.0100 pF, A fall -> X fall | 355.454 | 353.683 | 1.01 | ps | buf_2-R2 |
 | delay | ss, 0.0400 pF, A fall -> X fall | 437.296 | 436.661 | 1.00 | ps | buf_2-R2 |
-| leakage mean | tt, 1.8 V, 27 C | 4.289 | 4.279 | 1.00 | pW | buf_2-R3 |
-| leakage min | tt, 1.8 V, 27 C | 3.078 | 3.065 | 1.00 | pW | buf_2-R3 |
-| leakage max | tt, 1.8 V, 27 C | 5.500 | 5.492 | 1.00 | pW | buf_2-R3 |
-| leakage mean | tt, 1.8 V, 125 C | 167.753 | 167.236 | 1.00 | pW | buf_2-R4 |
-| leakage min | tt, 1.8 V, 125 C | 162.337 | 161.871 | 1.00 | pW | buf_2-R4 |
-| leakage max | tt, 1.8 V, 125 C | 173.169 | 172.601 | 1.00 | pW | buf_2-R4 |
-| leakage mean | ff, 1.95 V, 125 C | 2578.261 | 2577.710 | 1.00 | pW | buf_2-R5 |
-| leakage min | ff, 1.95 V, 125 C | 1454.046 | 1453.435 | 1.00 | pW | buf_2-R5 |
-| leakage max | ff, 1.95 V, 125 C | 3702.476 | 3701.986 | 1.00 | pW | buf_2-R5 |
+| leakage min | tt, 1.8 V, 27 C | 3.066 | 3.066 | 1.00 | pW | buf_2-R3 |
+| leakage mean | tt, 1.8 V, 125 C | 167.731 | 167.236 | 1.00 | pW | buf_2-R4 |
+| leakage min | tt, 1.8 V, 125 C | 162.318 | 161.871 | 1.00 | pW | buf_2-R4 |
+| leakage max | tt, 1.8 V, 125 C | 173.144 | 172.602 | 1.00 | pW | buf_2-R4 |
+| leakage mean | ff, 1.95 V, 125 C | 2578.240 | 2577.710 | 1.00 | pW | buf_2-R5 |
+| leakage min | ff, 1.95 V, 125 C | 1454.025 | 1453.435 | 1.00 | pW | buf_2-R5 |
+| leakage max | ff, 1.95 V, 125 C | 3702.455 | 3701.985 | 1.00 | pW | buf_2-R5 |
 
 ## llsc__nand2_1 beside sky130_fd_sc_hd__nand2_1
 
@@ -309,13 +307,13 @@ Every arc: each input toggled with the other inputs at the first assignment (bin
 
 ### Leakage: llsc__nand2_1
 
-Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, time steps at most 10 us (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). 4 states per design: every input state, the output at the function's level (checked) into 0.0100 pF. Values in pW.
+Whole cell: VPWR + VPB current times VDD, after a hold of 32 s with the state written, time steps chosen by ngspice (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). 4 states per design: every input state, the output at the function's level (checked) into 0.0100 pF. Values in pW.
 
 | process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | kit mean / ours mean | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V | 27 | 0.03 | 0.00 | 0.08 | 1.47 | 0.03 | 5.43 | 52.04 | nand2_1-R3 |
+| tt, 1.8 V | 27 | 0.03 | 0.00 | 0.08 | 1.47 | 0.03 | 5.42 | 55.16 | nand2_1-R3 |
 | tt, 1.8 V | 125 | 16.04 | 10.05 | 25.36 | 70.76 | 27.92 | 132.64 | 4.41 | nand2_1-R4 |
-| ff, 1.95 V | 125 | 29.28 | 16.45 | 43.57 | 999.28 | 43.54 | 3548.47 | 34.12 | nand2_1-R5 |
+| ff, 1.95 V | 125 | 29.28 | 16.45 | 43.57 | 999.27 | 43.55 | 3548.47 | 34.12 | nand2_1-R5 |
 
 ### Leakage per state: llsc__nand2_1
 
@@ -325,10 +323,10 @@ Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, 
 | ours | A=0 B=1 | 0.01 | 14.71 | 35.50 |
 | ours | A=1 B=0 | 0.01 | 25.36 | 43.57 |
 | ours | A=1 B=1 | 0.08 | 10.05 | 16.45 |
-| kit | A=0 B=0 | 0.03 | 27.92 | 43.54 |
-| kit | A=0 B=1 | 0.24 | 60.49 | 217.64 |
+| kit | A=0 B=0 | 0.03 | 27.92 | 43.55 |
+| kit | A=0 B=1 | 0.24 | 60.48 | 217.64 |
 | kit | A=1 B=0 | 0.19 | 62.00 | 187.45 |
-| kit | A=1 B=1 | 5.43 | 132.64 | 3548.47 |
+| kit | A=1 B=1 | 5.42 | 132.64 | 3548.47 |
 
 ### Worse than the kit: llsc__nand2_1
 
@@ -424,11 +422,11 @@ Every arc: each input toggled with the other inputs at the first assignment (bin
 
 ### Leakage: llsc__a22oi_1
 
-Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, time steps at most 10 us (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). 16 states per design: every input state, the output at the function's level (checked) into 0.0100 pF. Values in pW.
+Whole cell: VPWR + VPB current times VDD, after a hold of 32 s with the state written, time steps chosen by ngspice (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). 16 states per design: every input state, the output at the function's level (checked) into 0.0100 pF. Values in pW.
 
 | process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | kit mean / ours mean | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V | 27 | 0.04 | 0.01 | 0.08 | 1.92 | 0.05 | 5.43 | 47.15 | a22oi_1-R3 |
+| tt, 1.8 V | 27 | 0.04 | 0.01 | 0.08 | 1.92 | 0.05 | 5.43 | 47.21 | a22oi_1-R3 |
 | tt, 1.8 V | 125 | 28.04 | 9.99 | 63.37 | 120.90 | 53.76 | 169.04 | 4.31 | a22oi_1-R4 |
 | ff, 1.95 V | 125 | 48.35 | 15.54 | 74.34 | 1278.45 | 83.91 | 3587.36 | 26.44 | a22oi_1-R5 |
 
@@ -440,7 +438,7 @@ Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, 
 | ours | A1=0 A2=0 B1=0 B2=1 | 0.01 | 16.94 | 44.32 |
 | ours | A1=0 A2=0 B1=1 B2=0 | 0.02 | 27.59 | 52.39 |
 | ours | A1=0 A2=0 B1=1 B2=1 | 0.08 | 10.05 | 16.45 |
-| ours | A1=0 A2=1 B1=0 B2=0 | 0.01 | 16.94 | 44.32 |
+| ours | A1=0 A2=1 B1=0 B2=0 | 0.02 | 16.94 | 44.32 |
 | ours | A1=0 A2=1 B1=0 B2=1 | 0.02 | 17.61 | 58.20 |
 | ours | A1=0 A2=1 B1=1 B2=0 | 0.02 | 28.26 | 66.27 |
 | ours | A1=0 A2=1 B1=1 B2=1 | 0.08 | 10.05 | 16.45 |
@@ -456,12 +454,12 @@ Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, 
 | kit | A1=0 A2=0 B1=0 B2=1 | 0.26 | 87.15 | 259.27 |
 | kit | A1=0 A2=0 B1=1 B2=0 | 0.21 | 87.07 | 227.37 |
 | kit | A1=0 A2=0 B1=1 B2=1 | 5.43 | 169.04 | 3587.36 |
-| kit | A1=0 A2=1 B1=0 B2=0 | 0.26 | 87.58 | 259.91 |
+| kit | A1=0 A2=1 B1=0 B2=0 | 0.27 | 87.58 | 259.91 |
 | kit | A1=0 A2=1 B1=0 B2=1 | 0.48 | 120.97 | 435.27 |
 | kit | A1=0 A2=1 B1=1 B2=0 | 0.43 | 120.90 | 403.37 |
 | kit | A1=0 A2=1 B1=1 B2=1 | 5.43 | 169.04 | 3586.97 |
-| kit | A1=1 A2=0 B1=0 B2=0 | 0.21 | 86.71 | 227.16 |
-| kit | A1=1 A2=0 B1=0 B2=1 | 0.43 | 120.10 | 402.52 |
+| kit | A1=1 A2=0 B1=0 B2=0 | 0.22 | 86.71 | 227.16 |
+| kit | A1=1 A2=0 B1=0 B2=1 | 0.43 | 120.11 | 402.52 |
 | kit | A1=1 A2=0 B1=1 B2=0 | 0.38 | 120.03 | 370.62 |
 | kit | A1=1 A2=0 B1=1 B2=1 | 5.43 | 169.04 | 3587.06 |
 | kit | A1=1 A2=1 B1=0 B2=0 | 0.28 | 154.45 | 2301.22 |
@@ -587,13 +585,13 @@ Every arc: each input toggled with the other inputs at the first assignment (bin
 
 ### Leakage: llsc__o21ai_1
 
-Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, time steps at most 10 us (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). 8 states per design: every input state, the output at the function's level (checked) into 0.0100 pF. Values in pW.
+Whole cell: VPWR + VPB current times VDD, after a hold of 32 s with the state written, time steps chosen by ngspice (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). 8 states per design: every input state, the output at the function's level (checked) into 0.0100 pF. Values in pW.
 
 | process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | kit mean / ours mean | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V | 27 | 0.04 | 0.01 | 0.09 | 1.82 | 0.04 | 5.32 | 50.64 | o21ai_1-R3 |
-| tt, 1.8 V | 125 | 32.11 | 15.80 | 55.72 | 85.45 | 36.13 | 136.76 | 2.66 | o21ai_1-R4 |
-| ff, 1.95 V | 125 | 49.27 | 27.33 | 78.20 | 966.66 | 66.25 | 2992.64 | 19.62 | o21ai_1-R5 |
+| tt, 1.8 V | 27 | 0.04 | 0.01 | 0.09 | 1.82 | 0.04 | 5.32 | 50.67 | o21ai_1-R3 |
+| tt, 1.8 V | 125 | 32.11 | 15.80 | 55.72 | 85.45 | 36.12 | 136.75 | 2.66 | o21ai_1-R4 |
+| ff, 1.95 V | 125 | 49.27 | 27.33 | 78.20 | 966.65 | 66.25 | 2992.63 | 19.62 | o21ai_1-R5 |
 
 ### Leakage per state: llsc__o21ai_1
 
@@ -607,14 +605,14 @@ Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, 
 | ours | A1=1 A2=0 B1=1 | 0.09 | 47.04 | 56.52 |
 | ours | A1=1 A2=1 B1=0 | 0.01 | 16.15 | 37.06 |
 | ours | A1=1 A2=1 B1=1 | 0.09 | 46.95 | 55.51 |
-| kit | A1=0 A2=0 B1=0 | 0.04 | 36.13 | 66.25 |
-| kit | A1=0 A2=0 B1=1 | 0.37 | 111.50 | 356.35 |
-| kit | A1=0 A2=1 B1=0 | 0.25 | 60.49 | 217.63 |
-| kit | A1=0 A2=1 B1=1 | 5.32 | 136.76 | 2992.64 |
-| kit | A1=1 A2=0 B1=0 | 0.25 | 60.49 | 217.64 |
+| kit | A1=0 A2=0 B1=0 | 0.04 | 36.12 | 66.25 |
+| kit | A1=0 A2=0 B1=1 | 0.37 | 111.50 | 356.34 |
+| kit | A1=0 A2=1 B1=0 | 0.24 | 60.49 | 217.64 |
+| kit | A1=0 A2=1 B1=1 | 5.32 | 136.75 | 2992.63 |
+| kit | A1=1 A2=0 B1=0 | 0.24 | 60.49 | 217.64 |
 | kit | A1=1 A2=0 B1=1 | 2.75 | 127.74 | 2347.62 |
-| kit | A1=1 A2=1 B1=0 | 0.24 | 60.49 | 217.64 |
-| kit | A1=1 A2=1 B1=1 | 5.32 | 90.01 | 1317.50 |
+| kit | A1=1 A2=1 B1=0 | 0.25 | 60.49 | 217.64 |
+| kit | A1=1 A2=1 B1=1 | 5.31 | 90.01 | 1317.49 |
 
 ### Worse than the kit: llsc__o21ai_1
 
@@ -702,11 +700,11 @@ Every arc: each input toggled with the other inputs at the first assignment (bin
 
 ### Leakage: llsc__inv_1
 
-Whole cell: VPWR + VPB current times VDD, after a hold of 2000 us in the state, time steps at most 10 us (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). 2 states per design: every input state, the output at the function's level (checked) into 0.0100 pF. Values in pW.
+Whole cell: VPWR + VPB current times VDD, after a hold of 32 s with the state written, time steps chosen by ngspice (the current at the end of the hold agrees within 1% or 10 fA with the current at half of it; a run where it does not fails). 2 states per design: every input state, the output at the function's level (checked) into 0.0100 pF. Values in pW.
 
 | process, VDD | T (C) | ours mean | ours min | ours max | kit mean | kit min | kit max | kit mean / ours mean | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V | 27 | 0.03 | 0.01 | 0.04 | 1.48 | 0.24 | 2.71 | 55.52 | inv_1-R3 |
+| tt, 1.8 V | 27 | 0.03 | 0.01 | 0.04 | 1.48 | 0.24 | 2.71 | 55.58 | inv_1-R3 |
 | tt, 1.8 V | 125 | 19.53 | 15.83 | 23.22 | 72.50 | 60.49 | 84.52 | 3.71 | inv_1-R4 |
 | ff, 1.95 V | 125 | 32.33 | 27.94 | 36.71 | 1005.80 | 217.64 | 1793.96 | 31.11 | inv_1-R5 |
 
@@ -757,61 +755,61 @@ Summary: area: 1 figure, 1.28 times; delay: 8 figures, 1.32 to 1.60 times; trans
 
 | run | what | command | date | folder | seconds |
 |---|---|---|---|---|---|
-| A1 | cell sizes read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | - | 0.0 |
-| X-dlxtp_1 | Magic pex extraction of sky130_fd_sc_hd__dlxtp_1 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/kit/extract/pex | 0.4 |
-| X-einvp_1 | Magic pex extraction of sky130_fd_sc_hd__einvp_1 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/kit/extract/pex | 0.3 |
-| X-einvp_2 | Magic pex extraction of sky130_fd_sc_hd__einvp_2 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/kit/extract/pex | 0.3 |
-| X-einvp_4 | Magic pex extraction of sky130_fd_sc_hd__einvp_4 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/kit/extract/pex | 0.3 |
-| X-einvp_8 | Magic pex extraction of sky130_fd_sc_hd__einvp_8 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/kit/extract/pex | 0.4 |
-| R1 | drive currents and Z capacitance of the disabled strong latch at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:57 UTC | build/indep/datasheet/pre_tt | 4.1 |
-| R2 | Z capacitance of the disabled strong latch at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:57 UTC | build/indep/datasheet/pre_ss | 0.4 |
-| R3 | delays of llsc__dlxz_1 and its kit pair into 0.0200 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/delay_x1_tt_l0 | 7.0 |
-| R4 | delays of llsc__dlxz_4 and its kit pair into 0.0200 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/delay_x4_tt_l0 | 11.9 |
-| R5 | delays of llsc__dlxz_4 and its kit pair into 0.4340 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:57 UTC | build/indep/datasheet/delay_x4_tt_l1 | 12.8 |
-| R6 | delays of llsc__dlxz_1 and its kit pair into 0.0200 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/delay_x1_ss_l0 | 8.0 |
-| R7 | delays of llsc__dlxz_4 and its kit pair into 0.0200 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/delay_x4_ss_l0 | 14.0 |
-| R8 | delays of llsc__dlxz_4 and its kit pair into 0.4340 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:57 UTC | build/indep/datasheet/delay_x4_ss_l1 | 14.2 |
-| R9 | leakage of llsc__dlxz_1 and its kit pair at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:57 UTC | build/indep/datasheet/leak_x1_tt_27C | 6.1 |
-| R10 | leakage of llsc__dlxz_4 and its kit pair at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:57 UTC | build/indep/datasheet/leak_x4_tt_27C | 10.9 |
-| R11 | leakage of llsc__dlxz_1 and its kit pair at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:57 UTC | build/indep/datasheet/leak_x1_tt_125C | 4.5 |
-| R12 | leakage of llsc__dlxz_4 and its kit pair at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/leak_x4_tt_125C | 8.8 |
-| R13 | leakage of llsc__dlxz_1 and its kit pair at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/leak_x1_ffhot_125C | 5.6 |
-| R14 | leakage of llsc__dlxz_4 and its kit pair at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/leak_x4_ffhot_125C | 9.3 |
-| buf_2-A | cell sizes of llsc__buf_2 and sky130_fd_sc_hd__buf_2 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | - | 0.0 |
-| buf_2-X | Magic pex extraction of sky130_fd_sc_hd__buf_2 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/buf_2/kit/extract/pex | 0.3 |
-| buf_2-R1 | delays of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/buf_2/delay_tt | 0.3 |
-| buf_2-R2 | delays of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/buf_2/delay_ss | 0.3 |
-| buf_2-R3 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/buf_2/leak_tt_27C | 0.2 |
-| buf_2-R4 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/buf_2/leak_tt_125C | 0.2 |
-| buf_2-R5 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/buf_2/leak_ffhot_125C | 0.1 |
-| nand2_1-A | cell sizes of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | - | 0.0 |
-| nand2_1-X | Magic pex extraction of sky130_fd_sc_hd__nand2_1 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/nand2_1/kit/extract/pex | 0.3 |
-| nand2_1-R1 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/nand2_1/delay_tt | 0.3 |
-| nand2_1-R2 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/nand2_1/delay_ss | 0.3 |
-| nand2_1-R3 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/nand2_1/leak_tt_27C | 0.2 |
-| nand2_1-R4 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/nand2_1/leak_tt_125C | 0.2 |
-| nand2_1-R5 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/nand2_1/leak_ffhot_125C | 0.2 |
-| a22oi_1-A | cell sizes of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | - | 0.0 |
-| a22oi_1-X | Magic pex extraction of sky130_fd_sc_hd__a22oi_1 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/a22oi_1/kit/extract/pex | 0.3 |
-| a22oi_1-R1 | delays of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/a22oi_1/delay_tt | 1.6 |
-| a22oi_1-R2 | delays of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/a22oi_1/delay_ss | 1.6 |
-| a22oi_1-R3 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/a22oi_1/leak_tt_27C | 1.1 |
-| a22oi_1-R4 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/a22oi_1/leak_tt_125C | 1.1 |
-| a22oi_1-R5 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/a22oi_1/leak_ffhot_125C | 1.1 |
-| o21ai_1-A | cell sizes of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | - | 0.0 |
-| o21ai_1-X | Magic pex extraction of sky130_fd_sc_hd__o21ai_1 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/o21ai_1/kit/extract/pex | 0.3 |
-| o21ai_1-R1 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/o21ai_1/delay_tt | 0.8 |
-| o21ai_1-R2 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/o21ai_1/delay_ss | 0.9 |
-| o21ai_1-R3 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/o21ai_1/leak_tt_27C | 0.4 |
-| o21ai_1-R4 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/o21ai_1/leak_tt_125C | 0.4 |
-| o21ai_1-R5 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/o21ai_1/leak_ffhot_125C | 0.4 |
-| inv_1-A | cell sizes of llsc__inv_1 and sky130_fd_sc_hd__inv_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | - | 0.0 |
-| inv_1-X | Magic pex extraction of sky130_fd_sc_hd__inv_1 | `python -m char.datasheet --step-check --jobs 2 (calls signoff.extract, mode pex)` | 2026-12-18 14:57 UTC | build/indep/datasheet/inv_1/kit/extract/pex | 0.3 |
-| inv_1-R1 | delays of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/inv_1/delay_tt | 0.1 |
-| inv_1-R2 | delays of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/inv_1/delay_ss | 0.1 |
-| inv_1-R3 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/inv_1/leak_tt_27C | 0.1 |
-| inv_1-R4 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/inv_1/leak_tt_125C | 0.1 |
-| inv_1-R5 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 2` | 2026-12-18 14:58 UTC | build/indep/datasheet/inv_1/leak_ffhot_125C | 0.1 |
+| A1 | cell sizes read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | - | 0.1 |
+| X-dlxtp_1 | Magic pex extraction of sky130_fd_sc_hd__dlxtp_1 | `python -m char.datasheet --step-check --jobs 6 (calls signoff.extract, mode pex)` | 2026-12-18 19:32 UTC | build/indep/datasheet/kit/extract/pex | 0.4 |
+| X-einvp_1 | Magic pex extraction of sky130_fd_sc_hd__einvp_1 | `python -m char.datasheet --step-check --jobs 6 (calls signoff.extract, mode pex)` | 2026-12-18 19:32 UTC | build/indep/datasheet/kit/extract/pex | 0.3 |
+| X-einvp_2 | Magic pex extraction of sky130_fd_sc_hd__einvp_2 | `python -m char.datasheet --step-check --jobs 6 (calls signoff.extract, mode pex)` | 2026-12-18 19:32 UTC | build/indep/datasheet/kit/extract/pex | 0.4 |
+| X-einvp_4 | Magic pex extraction of sky130_fd_sc_hd__einvp_4 | `python -m char.datasheet --step-check --jobs 6 (calls signoff.extract, mode pex)` | 2026-12-18 19:32 UTC | build/indep/datasheet/kit/extract/pex | 0.3 |
+| X-einvp_8 | Magic pex extraction of sky130_fd_sc_hd__einvp_8 | `python -m char.datasheet --step-check --jobs 6 (calls signoff.extract, mode pex)` | 2026-12-18 19:32 UTC | build/indep/datasheet/kit/extract/pex | 0.4 |
+| R1 | drive currents and Z capacitance of the disabled strong latch at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/pre_tt | 3.6 |
+| R2 | Z capacitance of the disabled strong latch at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/pre_ss | 0.4 |
+| R3 | delays of llsc__dlxz_1 and its kit pair into 0.0200 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/delay_x1_tt_l0 | 8.4 |
+| R4 | delays of llsc__dlxz_4 and its kit pair into 0.0200 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/delay_x4_tt_l0 | 15.5 |
+| R5 | delays of llsc__dlxz_4 and its kit pair into 0.4340 pF at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/delay_x4_tt_l1 | 16.3 |
+| R6 | delays of llsc__dlxz_1 and its kit pair into 0.0200 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/delay_x1_ss_l0 | 9.3 |
+| R7 | delays of llsc__dlxz_4 and its kit pair into 0.0200 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/delay_x4_ss_l0 | 12.6 |
+| R8 | delays of llsc__dlxz_4 and its kit pair into 0.4340 pF at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/delay_x4_ss_l1 | 15.0 |
+| R9 | leakage of llsc__dlxz_1 and its kit pair at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/leak_x1_tt_27C | 5.5 |
+| R10 | leakage of llsc__dlxz_4 and its kit pair at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/leak_x4_tt_27C | 11.5 |
+| R11 | leakage of llsc__dlxz_1 and its kit pair at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/leak_x1_tt_125C | 4.9 |
+| R12 | leakage of llsc__dlxz_4 and its kit pair at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/leak_x4_tt_125C | 7.9 |
+| R13 | leakage of llsc__dlxz_1 and its kit pair at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/leak_x1_ffhot_125C | 4.3 |
+| R14 | leakage of llsc__dlxz_4 and its kit pair at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/leak_x4_ffhot_125C | 8.0 |
+| buf_2-A | cell sizes of llsc__buf_2 and sky130_fd_sc_hd__buf_2 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | - | 0.0 |
+| buf_2-X | Magic pex extraction of sky130_fd_sc_hd__buf_2 | `python -m char.datasheet --step-check --jobs 6 (calls signoff.extract, mode pex)` | 2026-12-18 19:32 UTC | build/indep/datasheet/buf_2/kit/extract/pex | 0.3 |
+| buf_2-R1 | delays of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/buf_2/delay_tt | 0.3 |
+| buf_2-R2 | delays of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/buf_2/delay_ss | 0.3 |
+| buf_2-R3 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/buf_2/leak_tt_27C | 0.1 |
+| buf_2-R4 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/buf_2/leak_tt_125C | 0.1 |
+| buf_2-R5 | leakage of llsc__buf_2 and sky130_fd_sc_hd__buf_2 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/buf_2/leak_ffhot_125C | 0.1 |
+| nand2_1-A | cell sizes of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | - | 0.0 |
+| nand2_1-X | Magic pex extraction of sky130_fd_sc_hd__nand2_1 | `python -m char.datasheet --step-check --jobs 6 (calls signoff.extract, mode pex)` | 2026-12-18 19:32 UTC | build/indep/datasheet/nand2_1/kit/extract/pex | 0.3 |
+| nand2_1-R1 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/nand2_1/delay_tt | 0.3 |
+| nand2_1-R2 | delays of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/nand2_1/delay_ss | 0.3 |
+| nand2_1-R3 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/nand2_1/leak_tt_27C | 0.1 |
+| nand2_1-R4 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/nand2_1/leak_tt_125C | 0.1 |
+| nand2_1-R5 | leakage of llsc__nand2_1 and sky130_fd_sc_hd__nand2_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/nand2_1/leak_ffhot_125C | 0.1 |
+| a22oi_1-A | cell sizes of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | - | 0.0 |
+| a22oi_1-X | Magic pex extraction of sky130_fd_sc_hd__a22oi_1 | `python -m char.datasheet --step-check --jobs 6 (calls signoff.extract, mode pex)` | 2026-12-18 19:32 UTC | build/indep/datasheet/a22oi_1/kit/extract/pex | 0.3 |
+| a22oi_1-R1 | delays of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/a22oi_1/delay_tt | 1.7 |
+| a22oi_1-R2 | delays of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/a22oi_1/delay_ss | 1.5 |
+| a22oi_1-R3 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/a22oi_1/leak_tt_27C | 0.6 |
+| a22oi_1-R4 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/a22oi_1/leak_tt_125C | 0.7 |
+| a22oi_1-R5 | leakage of llsc__a22oi_1 and sky130_fd_sc_hd__a22oi_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/a22oi_1/leak_ffhot_125C | 0.6 |
+| o21ai_1-A | cell sizes of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | - | 0.0 |
+| o21ai_1-X | Magic pex extraction of sky130_fd_sc_hd__o21ai_1 | `python -m char.datasheet --step-check --jobs 6 (calls signoff.extract, mode pex)` | 2026-12-18 19:32 UTC | build/indep/datasheet/o21ai_1/kit/extract/pex | 0.3 |
+| o21ai_1-R1 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/o21ai_1/delay_tt | 0.8 |
+| o21ai_1-R2 | delays of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/o21ai_1/delay_ss | 0.9 |
+| o21ai_1-R3 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/o21ai_1/leak_tt_27C | 0.3 |
+| o21ai_1-R4 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/o21ai_1/leak_tt_125C | 0.3 |
+| o21ai_1-R5 | leakage of llsc__o21ai_1 and sky130_fd_sc_hd__o21ai_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/o21ai_1/leak_ffhot_125C | 0.2 |
+| inv_1-A | cell sizes of llsc__inv_1 and sky130_fd_sc_hd__inv_1 read (our GDS, the kit LEF); no simulation | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | - | 0.0 |
+| inv_1-X | Magic pex extraction of sky130_fd_sc_hd__inv_1 | `python -m char.datasheet --step-check --jobs 6 (calls signoff.extract, mode pex)` | 2026-12-18 19:32 UTC | build/indep/datasheet/inv_1/kit/extract/pex | 0.3 |
+| inv_1-R1 | delays of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt (tt, 1.8 V, 27 C) | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/inv_1/delay_tt | 0.1 |
+| inv_1-R2 | delays of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at ss (ss, 1.6 V, -40 C) | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/inv_1/delay_ss | 0.1 |
+| inv_1-R3 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt, 1.8 V, 27 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/inv_1/leak_tt_27C | 0.1 |
+| inv_1-R4 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at tt, 1.8 V, 125 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/inv_1/leak_tt_125C | 0.1 |
+| inv_1-R5 | leakage of llsc__inv_1 and sky130_fd_sc_hd__inv_1 at ff, 1.95 V, 125 C | `python -m char.datasheet --step-check --jobs 6` | 2026-12-18 19:32 UTC | build/indep/datasheet/inv_1/leak_ffhot_125C | 0.1 |
 
 ## Inputs
 

@@ -75,7 +75,10 @@ HOLD_NS = LEAK_END_NS              # leakage: the independent bench's hold (32 s
                                    # instant of that hold moved with ngspice's steps and the netlist's element
                                    # order. On the decks of the second such run, the 32 s hold: every state of
                                    # both latches at tt 27 C, tt 125 C (and ffhot, weak latch) within 0.4% of its
-                                   # value at half the hold, and within 0.7% of a 64 s hold's.
+                                   # value at half the hold, and within 0.7% of a 64 s hold's. With each latch's
+                                   # extracted elements in 12 shuffled orders (seeds 1 to 12) at tt 27 C, the
+                                   # 2 ms hold failed the check in 5 orders of the weak and 2 of the strong latch;
+                                   # the 32 s hold in none (largest difference 0.56 of the check's limit).
 HOLD_TEXT = f"a hold of {HOLD_NS / 1e9:g} s with the state written, time steps chosen by ngspice"
 # Transient accuracy of the delay runs: gear, reltol 1e-5 and trtol 1, no step limit (at reltol 1e-4 five
 # figures of the strong latch into the spec's bit-line load were off the 5 ps runs by up to 0.24% (delays) and

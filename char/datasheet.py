@@ -54,7 +54,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from char.indep import bench, measure, spice
-from char.indep.probes import LEAK_END_NS
+from char.indep.probes import LEAK_END_NS, LEAK_OPTIONS
 from signoff import provenance
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -430,8 +430,7 @@ def leakages_run(sp, corner, includes, probes, folder, title, check):
     Returns the rows and the run's date, seconds and folder."""
     vdd = corner["vdd"]
     g = sp["characterisation"]["gmin_leakage"]
-    d = bench.deck(sp, corner, includes, probes, HOLD_NS, None,
-                   options=f"method=gear gmin={g:g} abstol=1e-16 reltol=1e-4 vntol=1e-9", title=title)
+    d = bench.deck(sp, corner, includes, probes, HOLD_NS, None, options=LEAK_OPTIONS.format(gmin=g), title=title)
     date = now()
     raw, log, dt = spice.run(folder, d)
     res = []

@@ -43,6 +43,8 @@ LEAK_END_NS = 32.0e9       # 32 s: at ss (-40 C) the stack nodes of the strong l
                            # hold the weak latch's 12 states still moved by 0.8% to 2.4% between 8 s and 16 s (a
                            # re-extraction that only reordered the netlist's elements then failed the 1% / 10 fA
                            # check), with 32 s by at most 0.22% (the same deck at 16, 32 and 64 s, 2026-12-18)
+LEAK_OPTIONS = "method=gear gmin={gmin:g} abstol=1e-16 reltol=1e-4 vntol=1e-9"   # ngspice options of a leakage
+                           # run (the datasheet's too), gmin the spec's characterisation.gmin_leakage
 PRE_TOL = 0.05             # driven output before an edge: within 5% of VDD of its rail
 FLOAT_TOL = 0.15           # floating (3-state) output before an enable: within 15% of VDD of its level
 END_TOL = 0.05

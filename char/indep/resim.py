@@ -89,7 +89,6 @@ ROOT = Path(__file__).resolve().parents[2]
 # search of the weak latch at ss found pass/fail not monotone in the separation (ffffPffPP over -4..4 ns),
 # where runs of 12 probes (finer steps, forced by the other probes' events) and runs with this chgtol did not.
 TRAN_OPTIONS = "method=gear reltol=1e-4 trtol=1 chgtol=1e-16"
-LEAK_OPTIONS = "method=gear gmin={gmin:g} abstol=1e-16 reltol=1e-4 vntol=1e-9"
 PROBES_PER_DECK = 1          # probes per ngspice run of the edge, toggle and constraint decks: one. With the model
                              # subset (char/models.py) a run starts in about 0.1 s, and a run of one probe takes
                              # time steps at its own events only: the weak latch at tt took 170 s on 2 cores with one
@@ -1174,7 +1173,7 @@ class Gate:
                 ps.append(p)
             entries.append((None, None, ps))
         g = self.sp["characterisation"]["gmin_leakage"]
-        opts = LEAK_OPTIONS.format(gmin=g)
+        opts = probes.LEAK_OPTIONS.format(gmin=g)
         chunks = self.split(plist, LEAK_PROBES_PER_DECK)
         decks = [(f"leakage_{k}", self.deck(ch, probes.LEAK_END_NS, options=opts, title="leakage"))
                  for k, ch in enumerate(chunks)]

@@ -31,6 +31,11 @@ class GateError(Exception):
     """A check that could not run or did not pass; the gate prints FAIL with this text."""
 
 
+class ToolTimeout(GateError):
+    """A tool run that reached its time-out (run_tool killed it): a failure like any GateError; a gate may stop
+    starting further runs on it."""
+
+
 def pdk_root() -> Path:
     v = os.environ.get("PDK_ROOT")
     if not v:
@@ -130,7 +135,7 @@ def run_dir(gate: str, cell: str, base: Path | None = None) -> Path:
 def run_tool(cmd: list[str], cwd: Path, log: Path, timeout: int = DEFAULT_TIMEOUT_S,
              env: dict | None = None) -> tuple[int, str, float]:
     """Run one tool; write its combined output to log. Returns (rc, output, seconds).
-    A time-out raises GateError."""
+    A time-out raises ToolTimeout (a GateError)."""
     e = dict(os.environ)
     if env:
         e.update(env)
@@ -141,7 +146,7 @@ def run_tool(cmd: list[str], cwd: Path, log: Path, timeout: int = DEFAULT_TIMEOU
                            errors="replace")
     except subprocess.TimeoutExpired:
         log.write_text(f"TIMEOUT after {timeout} s: {' '.join(cmd)}\n")
-        raise GateError(f"{cmd[0]} timed out after {timeout} s (log {log})")
+        raise ToolTimeout(f"{cmd[0]} timed out after {timeout} s (log {log})")
     dt = time.monotonic() - t0
     out = (r.stdout or "") + (r.stderr or "")
     log.write_text(out)

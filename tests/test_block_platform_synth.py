@@ -61,8 +61,10 @@ def synth(tmp: Path, case: str, plat: Path) -> tuple[int, str, Path]:
                    f"export PLATFORM_DIR = {plat}\nexport WORK_HOME = {tmp / 'work'}\n"
                    f"export VERILOG_FILES = {rtl}\nexport SDC_FILE = {sdc}\n"
                    "export DIE_AREA = 0 0 45 45\nexport CORE_AREA = 5 6.66 40 39.96\n")
+    # the flow's Yosys runs ABC as the gate's do: with the gate's terminal environment (views/yosys_map.py,
+    # "Terminal"), so that a runner without a terminal type does not hang it
     rc, out = run(["make", "-f", str(_flow_home() / "Makefile"), f"DESIGN_CONFIG={cfg}", "synth"], cwd=tmp,
-                  timeout=TIMEOUT_S)
+                  timeout=TIMEOUT_S, env=YM.YOSYS_TERM_ENV)
     return rc, out, tmp / "work" / "results" / "llsc" / top / "base" / "1_2_yosys.v"
 
 

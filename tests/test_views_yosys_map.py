@@ -16,10 +16,11 @@ one or two cases)."""
 import os
 import re
 import shutil
+import subprocess
 
 import pytest
 
-from conftest import PY, ROOT, record_damage, record_pass, run
+from conftest import PY, ROOT, apply_patch, make_copy, record_damage, record_pass, run
 from damage_helpers import gate_verdict
 from views import liberty as LB
 from views import yosys_map as Y
@@ -161,6 +162,75 @@ def test_empty_or_missing_case_folder_fails(merged, tmp_path):
 def test_timeout_fails(merged, tmp_path):
     rc, out = gate(tmp_path / "run", [FIX], *merged, "--timeout", "0")
     assert rc != 0 and failed(out) and "timed out after 0 s" in out and "exit 0," not in out, out
+
+
+def test_a_timeout_stops_further_runs(merged, tmp_path):
+    """A made-up yosys (a shell script of this test) that never ends: the first run (the blackbox read) reaches
+    the time-out, and the gate starts no other run: one time-out in all, every case and item failed as not run."""
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    for t in ("iverilog", "vvp"):
+        os.symlink(shutil.which(t), bindir / t)
+    fake = bindir / "yosys"
+    fake.write_text("#!/bin/sh\n# made-up tool of the test: never ends by itself\nexec sleep 600\n")
+    fake.chmod(0o755)
+    rc, out = gate(tmp_path / "run", [FIX], *merged, "--timeout", "2", env={"PATH": f"{bindir}:/usr/bin:/bin"})
+    assert rc != 0 and failed(out), out
+    assert out.count("timed out after 2 s") == 1, out
+    for c in ("nand_only", "three_outputs"):
+        assert f"c-yosys-map/{c}: FAIL: {Y.NOT_RUN}" in out, out
+    assert not items(out), out          # no mapping run was started
+
+
+# ---------------------------------------------------------------- a runner without a terminal type
+
+def runner_env(term):
+    """The environment of a runner whose TERM is unset (None), empty, dumb or an unknown name, with
+    COLUMNS=80 exported as a terminal would."""
+    e = {k: v for k, v in os.environ.items() if k not in ("TERM", "COLUMNS")}
+    if term is not None:
+        e["TERM"] = term
+    e["COLUMNS"] = "80"
+    return e
+
+
+def run_env(cmd, cwd, env, timeout):
+    try:
+        r = subprocess.run(cmd, cwd=cwd, env=env, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"time-out after {timeout} s (a failure, never a verdict): {' '.join(map(str, cmd))[:300]}",
+                    pytrace=False)
+    return r.returncode, r.stdout + r.stderr
+
+
+# a run folder whose path is long: Yosys's TMPDIR lies inside it (the hang needed 36 characters or more)
+LONG = "run_folder_with_a_long_name_" + "x" * 40
+
+
+@pytest.mark.parametrize("term", [None, "", "dumb", "llsc-unknown-term"], ids=["unset", "empty", "dumb", "unknown"])
+def test_runner_without_terminal_type_passes(merged, tmp_path, term):
+    """The issue's runner: TERM unset, empty, dumb or unknown (COLUMNS=80): every Yosys run must end, and the
+    gate pass on the fixture cases, with a time-out (60 s per tool run) far above a run's second."""
+    cmd = [PY, "-m", "views.yosys_map", str(FIX), "--lib", str(merged[0]), "--models", str(merged[1]),
+           "--run-dir", str(tmp_path / LONG), "--jobs", "2", "--timeout", "60"]
+    rc, out = run_env(cmd, ROOT, runner_env(term), timeout=600)
+    assert rc == 0 and failed(out, False), out
+    it = items(out)
+    assert len(it) == 2 * n_cases(FIX) and all(v.startswith("exit 0, ") for v in it.values()), out
+
+
+def test_gate_without_its_terminal_environment_hangs(merged, tmp_path):
+    """A copy of the gate whose Yosys runs inherit the runner's terminal (deliberate test bug
+    yosys_map_term_env_dropped.patch), on a runner without TERM: its mapping runs reach the time-out (20 s
+    here), which fails the gate; so the runner test above sees the environment the gate gives."""
+    copy = make_copy(tmp_path / "repo")
+    apply_patch(copy, "yosys_map_term_env_dropped.patch")
+    cmd = [PY, "-m", "views.yosys_map", str(FIX), "--lib", str(merged[0]), "--models", str(merged[1]),
+           "--run-dir", str(tmp_path / LONG), "--jobs", "2", "--timeout", "20"]
+    rc, out = run_env(cmd, copy, runner_env(None), timeout=600)
+    caught = rc != 0 and failed(out) and "timed out after 20 s" in out
+    record_damage("yosys_map_term_env_dropped: no TERM, no terminal env", GATE, caught, gate_verdict(out))
+    assert caught, out
 
 
 @pytest.mark.parametrize("tool", ["yosys", "vvp"])

@@ -45,6 +45,18 @@ Yosys 0.69 converts the Liberty for ABC into an SCL file cached under $TMPDIR/yo
 after the Liberty's path and reused while it is not older than the Liberty (mtime in whole seconds): a Liberty
 rewritten at the same path within the same second would be mapped with the old conversion. Every Yosys run of
 the gate gets a fresh TMPDIR in its run folder, and a log saying ABC used a cached SCL fails the run.
+Terminal: Yosys 0.69 hands its ABC commands to yosys-abc through a pipe, and yosys-abc reads them with GNU
+readline. With its input not a terminal, readline takes the line width from COLUMNS, else from the terminal
+type's entry (80 columns when TERM is unset, empty, dumb or unknown), and a command line wider than that
+(`source <TMPDIR>/yosys-abc-XXXXXX/abc.script`, wide when TMPDIR is long, as the run folders' are) is echoed
+scrolled sideways; Yosys then never sees ABC's done marker and waits until the time-out. Measured on this
+machine (`yosys -q -p "read_verilog n.v; synth -top n"` on a one-NAND module, 2026-12-19): with TERM unset or
+dumb and a 51-character TMPDIR the run had not ended after 15 s; with COLUMNS=8192 it ended in about 0.1 s with
+TERM unset, empty, dumb, xterm, vt100, linux, screen or an unknown name, at TMPDIR lengths of 20, 51 and 200
+characters (and with TERM=dumb at 3027). So every Yosys run of the gate gets YOSYS_TERM_ENV (TERM=dumb and
+COLUMNS=8192, wider than any command line a path can make), whatever terminal type the runner has or lacks.
+A time-out of any tool run fails its item, and the gate then starts no further run (each item not started
+fails as "not run"), so that one hanging tool costs one time-out, not one per run.
 Run folder: build/views/yosys_map/<folder>/<case>/ (rtl.json, and per script the netlist, its JSON, the
 testbench and every tool's log).
 
@@ -56,11 +68,12 @@ import argparse
 import json
 import re
 import shutil
+import threading
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from signoff.common import GateError, run_tool, verdict
+from signoff.common import GateError, ToolTimeout, run_tool, verdict
 from views import liberty as LB
 from views.common import ROOT, ViewError, exit_with, load_spec, typical_corner
 
@@ -74,6 +87,12 @@ END = "LLSC_YOSYS_MAP_END"
 SIM_END = "LLSC_SIM_END"
 TB_TOP = "llsc_yosys_map_tb"
 TIMEOUT_S = 300
+# The terminal environment of every Yosys run (module text, "Terminal"): the longest command line ABC is sent is
+# `source ` and a path (at most PATH_MAX, 4096 bytes, on Linux) after a prompt of 8 characters.
+YOSYS_TERM_ENV = {"TERM": "dumb", "COLUMNS": "8192"}
+# a failure text that starts with this is a tool run's time-out (the gate then starts no further run)
+TIMEOUT_TAG = "time-out:"
+NOT_RUN = "not run: an earlier tool run of this gate reached its time-out"
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 SAFE_PATH = re.compile(r"[^\s;\"'#]+")
 
@@ -115,7 +134,9 @@ def yosys(script: str, cwd: Path, log: Path, timeout: int, warnings: bool = Fals
     tmp.mkdir(parents=True)
     try:
         rc, out, _ = run_tool(["yosys", "-p", f"{script}; log {END}"], cwd=cwd, log=log, timeout=timeout,
-                              env={"TMPDIR": str(tmp)})
+                              env={"TMPDIR": str(tmp), **YOSYS_TERM_ENV})
+    except ToolTimeout as e:
+        return [f"{TIMEOUT_TAG} {e}"]
     except GateError as e:
         return [str(e)]
     fails = []
@@ -200,6 +221,8 @@ def read_rtl(case: "Case", run: Path, timeout: int) -> tuple[str, list[Port]]:
     shutil.copy2(case.v, run / case.v.name)
     fails = yosys(f"read_verilog {_arg(Path(case.v.name))}; proc; write_json rtl.json", run, run / "rtl.log", timeout)
     if fails:
+        if fails[0].startswith(TIMEOUT_TAG):
+            raise ViewError(fails[0])
         raise ViewError(f"yosys could not read {case.v.name}: " + "; ".join(fails[:3]))
     mods = json.loads((run / "rtl.json").read_text()).get("modules", {})
     if len(mods) != 1:
@@ -339,6 +362,8 @@ def simulate(sources: list[Path], top: str, ports: list[Port], truth: Truth, run
            str(tb)] + [str(s) for s in sources]
     try:
         rc, out, _ = run_tool(cmd, cwd=run, log=run / "compile.log", timeout=timeout)
+    except ToolTimeout as e:
+        return [f"{TIMEOUT_TAG} {e}"], 0
     except GateError as e:
         return [str(e)], 0
     said = [ln.strip() for ln in out.splitlines() if ln.strip()]
@@ -346,6 +371,8 @@ def simulate(sources: list[Path], top: str, ports: list[Port], truth: Truth, run
         return [f"iverilog exit {rc}: {(said or ['no message'])[0][:200]} (log {run / 'compile.log'})"], 0
     try:
         rc, out, _ = run_tool(["vvp", "-n", str(vvp)], cwd=run, log=run / "sim.log", timeout=timeout)
+    except ToolTimeout as e:
+        return [f"{TIMEOUT_TAG} {e}"], 0
     except GateError as e:
         return [str(e)], 0
     if rc != 0:
@@ -459,7 +486,14 @@ def run_gate(root: Path, folders: list[Path], lib: Path, models: Path, base: Pat
     if base.exists():
         shutil.rmtree(base)
     base.mkdir(parents=True)
+    stopped = threading.Event()          # set by the first time-out: no further run is started
+
+    def note(fails) -> None:
+        if any(str(f).startswith(TIMEOUT_TAG) for f in fails):
+            stopped.set()
+
     bb_fails, n_bb = check_blackboxes(lib, lib_cells, base / "read_liberty", timeout)
+    note(bb_fails)
     if bb_fails:
         print(f"  read_liberty -lib {lib.name}: FAIL: {'; '.join(bb_fails[:6])}")
         bad.append("read_liberty -lib")
@@ -467,10 +501,13 @@ def run_gate(root: Path, folders: list[Path], lib: Path, models: Path, base: Pat
         print(f"  read_liberty -lib {lib.name}: exit 0, {n_bb} cells, each a blackbox with the Liberty's pins")
 
     def prepare(c):
+        if stopped.is_set():
+            return NOT_RUN
         try:
             top, ports = read_rtl(c, base / c.folder.name / c.name, timeout)
             return top, ports, read_truth(c.truth, ports)
         except ViewError as e:
+            note([str(e)])
             return str(e)
         except Exception as e:  # a crash is a failure, never a pass
             return f"crashed: {type(e).__name__}: {e}"
@@ -487,10 +524,14 @@ def run_gate(root: Path, folders: list[Path], lib: Path, models: Path, base: Pat
 
     def one(item):
         c, s = item
+        if stopped.is_set():
+            return [NOT_RUN], ""
         top, ports, truth = prepared[c.label]
         try:
-            return map_item(c, top, ports, truth, s, lib, models, lib_cells, prefix,
-                            base / c.folder.name / c.name, timeout, root)
+            fails, summary = map_item(c, top, ports, truth, s, lib, models, lib_cells, prefix,
+                                      base / c.folder.name / c.name, timeout, root)
+            note(fails)
+            return fails, summary
         except ViewError as e:
             return [str(e)], ""
         except Exception as e:  # a crash is a failure, never a pass

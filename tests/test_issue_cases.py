@@ -1,0 +1,26 @@
+"""The issues' cases that come with a script: tests/fixtures/c-*/run.sh, each copied unchanged from its issue's
+case. Each runs from the project's root after `make all` (it reads build/ and .venv) and must end with the
+line "<case>: PASS" and exit 0.
+
+- c-yosys-term: the yosys_map gate on the fixture c-yosys-map with TERM unset and with TERM=dumb: each run must
+  pass within 60 s.
+A case folder without run.sh (c-yosys-map) is run by the tests of its gate (tests/test_views_yosys_map.py).
+Run time: about 5 s.
+"""
+import pytest
+
+from conftest import ROOT, run
+
+FIXTURES = ROOT / "tests" / "fixtures"
+SCRIPTED = sorted(p.parent.name for p in FIXTURES.glob("c-*/run.sh"))
+
+
+def test_the_scripted_cases_are_the_issues():
+    assert SCRIPTED == ["c-yosys-term"], SCRIPTED
+
+
+@pytest.mark.parametrize("case", SCRIPTED)
+def test_issue_case_passes(case):
+    rc, out = run(["bash", str(FIXTURES / case / "run.sh"), str(ROOT)], cwd=ROOT, timeout=900)
+    lines = out.strip().splitlines()
+    assert rc == 0 and lines and lines[-1] == f"{case}: PASS", out

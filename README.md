@@ -119,6 +119,12 @@ Every gate ends in one line that starts with PASS or FAIL and exits nonzero on F
   - Yosys caches ABC's conversion of the Liberty under `$TMPDIR/yosys-liberty-scl-cache`, by the Liberty's path
     and its time stamp in whole seconds: a Liberty rewritten at the same path within the same second can be
     mapped with the old conversion. The gate gives every Yosys run a TMPDIR of its own.
+  - Without a usable terminal type (TERM unset, empty, dumb or unknown, as on a batch runner) these commands
+    never end once `$TMPDIR` is long (36 characters or more measured): yosys-abc reads ABC's commands through
+    readline, whose 80-column default scrolls the long `source $TMPDIR/yosys-abc-.../abc.script` line sideways,
+    and Yosys waits for ABC's done marker that it then never sees. Run them with a wide `COLUMNS` (the gate
+    gives every Yosys run `TERM=dumb COLUMNS=8192`, `views/yosys_map.py`, "Terminal": measured on this machine
+    2026-12-19, every TERM tried then ends in about 0.1 s) or with a short TMPDIR.
 - OpenSTA: `read_liberty build/lib/llsc__<corner>.lib` for each of tt, ss and ffhot (`spec/SPEC.md` says what
   each corner is).
 - Simulation: `build/verilog/llsc.v`, models with specify blocks whose delays come from the tt Liberty; define

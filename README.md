@@ -13,6 +13,11 @@ OpenSTA, Yosys, Icarus Verilog, the sky130A kit in `$PDK_ROOT` and OpenROAD-flow
     make all     # set-up, then build and sign off the library and the block (the main job)
     make test    # the same, then every gate's damaged copies and the test suite (what .ci/run calls)
 
+`.ci/run` runs `make test`, prints the step times, the damaged copies and the list of what is not met, and then
+fails a run that took longer than the specification's CI budget (`scripts/ci_budget.py`: 60 minutes,
+`tolerances.ci_budget_minutes`; `tests/test_spec_request.py` holds that value, and the other values the design
+request fixes, equal to the request's figures and to `spec/SPEC.md`).
+
 Set-up (`scripts/setup.sh`) installs the Debian packages it needs (make, git, patch, python3.13,
 python3.13-venv) when missing, checks the image's tools, and makes `.venv` with Debian's Python 3.13 and the
 pinned packages of `requirements.txt` (constraints in `requirements.lock`). Python 3.13 is used because

@@ -2,10 +2,13 @@
 case. Each runs from the project's root after `make all` (it reads build/ and .venv) and must end with the
 line "<case>: PASS" and exit 0.
 
+- c-lef-direction: a copy of the committed tree whose LEF writer writes an output named Y as INPUT, the four
+  cells' LEFs regenerated with it: the LEF gate must fail naming the direction of pin Y (after passing the
+  undamaged copy);
 - c-yosys-term: the yosys_map gate on the fixture c-yosys-map with TERM unset and with TERM=dumb: each run must
   pass within 60 s.
 A case folder without run.sh (c-yosys-map) is run by the tests of its gate (tests/test_views_yosys_map.py).
-Run time: about 5 s.
+Run time: about 30 s.
 """
 import pytest
 
@@ -16,7 +19,7 @@ SCRIPTED = sorted(p.parent.name for p in FIXTURES.glob("c-*/run.sh"))
 
 
 def test_the_scripted_cases_are_the_issues():
-    assert SCRIPTED == ["c-yosys-term"], SCRIPTED
+    assert SCRIPTED == ["c-lef-direction", "c-yosys-term"], SCRIPTED
 
 
 @pytest.mark.parametrize("case", SCRIPTED)

@@ -4,7 +4,11 @@ test_product_* run the gate on the project's own cells (build/gds from `make`, c
 while those are missing. test_writer_pin_reading_fault_fails_gate plants a fault in the writer's reading of
 the GDS (tests/cases/views_lef_extract_pins_shift.patch) in a copy with the project's GDS and regenerates the
 LEFs there with that writer. The other tests run the gate on copies of the repository filled with made-up
-views (views/synthetic.py) and damage them. Each deliberate-bug patch writes its line to the damage list
+views (views/synthetic.py) and damage them. test_writer_direction_or_use_fault_fails_gate plants faults in the
+writer's own direction and use functions (tests/cases/views_lef_*_as_*.patch, views_lef_vpb_use_ground.patch) and
+regenerates every LEF with them, as the issue's case c-lef-direction does with its own patch (run here too): the
+gate holds DIRECTION and USE against the Verilog model, the Liberty and the schematic (views/pin_roles.py), and
+each of those views missing or garbled must fail. Each deliberate-bug patch writes its line to the damage list
 (conftest.record_damage). Run time: about 25 s."""
 import re
 
@@ -165,7 +169,143 @@ def test_direction_changed_fails(repo):
     p = lef_file(repo)
     p.write_text(p.read_text().replace("DIRECTION OUTPUT TRISTATE ;", "DIRECTION OUTPUT ;"))
     rc, out = gate(repo)
-    assert rc != 0 and "pin Z: DIRECTION OUTPUT (spec: OUTPUT TRISTATE)" in out, out
+    assert rc != 0 and ("pin Z: DIRECTION OUTPUT USE SIGNAL in the LEF, but the Verilog model llsc__dlxz_1.v says "
+                        "DIRECTION OUTPUT TRISTATE USE SIGNAL") in out, out
+
+
+# ---------------------------------------------------------------- DIRECTION and USE against the other views
+# (views/pin_roles.py: the Verilog model, the Liberty of every corner, the CDL schematic)
+
+VPB_CELLS = [c for c in CELLS if "VPB" in SPEC["cells"][c]["pins"]]
+LIB_CELLS = [c for c in CELLS if SPEC["cells"][c]["inputs"] or SPEC["cells"][c]["outputs"]]
+CORNERS = list(SPEC["corners"]["liberty_corners"])
+# (deliberate-bug patch of the writer, cells that must fail, the pin's line, whether the schematic can tell)
+WRITER_FAULTS = [
+    ("views_lef_tristate_as_output", ["llsc__dlxz_1", "llsc__dlxz_4"], "pin Z: DIRECTION OUTPUT USE SIGNAL", False),
+    ("views_lef_input_a1_as_output", ["llsc__a22oi_1", "llsc__o21ai_1"], "pin A1: DIRECTION OUTPUT USE SIGNAL",
+     True),
+    ("views_lef_buffer_output_as_input", ["llsc__buf_2"], "pin X: DIRECTION INPUT USE SIGNAL", True),
+    ("views_lef_vpb_use_ground", VPB_CELLS, "pin VPB: DIRECTION INOUT USE GROUND", True),
+]
+
+
+def product_copy(tmp_path):
+    gds = [f"gds/{c}.gds" for c in CELLS]
+    missing = [g for g in gds if not (ROOT / "build" / g).is_file()]
+    assert not missing, f"missing input build/{missing[0]} (run the cell build first: make cells)"
+    return make_copy(tmp_path / "repo", with_build=tuple(gds))
+
+
+@pytest.mark.parametrize("patch,bad,line,by_cdl", WRITER_FAULTS, ids=[f[0] for f in WRITER_FAULTS])
+def test_writer_direction_or_use_fault_fails_gate(tmp_path, patch, bad, line, by_cdl):
+    """A fault in the writer's own direction or use function (a deliberate-bug patch of views/lef.py), every
+    LEF regenerated with it in a copy holding the project's GDS: the text check holds, and the gate must fail
+    on exactly the cells the fault touches, through each view that tells the pin's role, the others passing."""
+    repo = product_copy(tmp_path)
+    apply_patch(repo, f"{patch}.patch")
+    rc, out = run([PY, "-m", "views.lef", *CELLS], cwd=repo)
+    assert rc == 0, out
+    rc, out = gate(repo)
+    want = [c for c in CELLS if c in bad]
+    caught = (rc != 0 and f"FAIL lef-gate: {len(want)} of {len(CELLS)} cells failed: {' '.join(want)}" in out
+              and "differs from the regenerated" not in out
+              and all(f"  {c}: {line} in the LEF, but the Verilog model {c}.v says" in out for c in want)
+              and all(f"  {c}: {line} in the LEF, but the Liberty {c}__{k}.lib says" in out
+                      for c in want if c in LIB_CELLS for k in CORNERS))
+    record_damage(f"{patch}: LEF writer", "views.lef_gate", caught, _verdict(out))
+    assert caught, out
+    told = [c for c in want if f"  {c}: {line} in the LEF, but in the schematic {c}.cdl it is" in out]
+    if by_cdl:      # the tap has no VPB; the fillers hold no device: their schematic cannot tell
+        assert told == [c for c in want if c not in ("llsc__fill_1", "llsc__fill_2")], out
+    else:           # the schematic does not tell a 3-state output from a plain one
+        assert told == [], out
+
+
+def test_issue_case_writer_patch_fails_gate(tmp_path):
+    """The issue's own damaged writer (tests/fixtures/c-lef-direction/writer.patch: an output named Y written
+    INPUT) on every cell: the four cells with an output Y fail, the rest pass."""
+    repo = product_copy(tmp_path)
+    r = run(["patch", "-p1", "--forward", "--batch", "-i", str(ROOT / "tests" / "fixtures" / "c-lef-direction" /
+                                                              "writer.patch")], cwd=repo)
+    assert r[0] == 0, r[1]
+    rc, out = run([PY, "-m", "views.lef", *CELLS], cwd=repo)
+    assert rc == 0, out
+    rc, out = gate(repo)
+    want = [c for c in CELLS if "Y" in SPEC["cells"][c]["outputs"]]
+    assert want == ["llsc__nand2_1", "llsc__a22oi_1", "llsc__o21ai_1", "llsc__inv_1"], want
+    assert rc != 0 and f"FAIL lef-gate: {len(want)} of {len(CELLS)} cells failed: {' '.join(want)}" in out, out
+    for c in want:
+        assert f"  {c}: pin Y: DIRECTION INPUT USE SIGNAL in the LEF, but the Verilog model {c}.v says " \
+               "DIRECTION OUTPUT USE SIGNAL" in out, out
+        assert f"  {c}: pin Y: DIRECTION INPUT USE SIGNAL in the LEF, but in the schematic {c}.cdl it is an output" \
+               in out, out
+
+
+def cell_file(repo, cell, suffix):
+    return repo / "cells" / cell / f"{cell}{suffix}"
+
+
+@pytest.mark.parametrize("suffix,text", [(".v", "Verilog model missing"), (".cdl", "netlist missing"),
+                                         ("__ffhot.lib", "Liberty file missing")])
+def test_a_missing_view_fails(repo, suffix, text):
+    cell_file(repo, CELL, suffix).unlink()
+    rc, out = gate(repo)
+    assert rc != 0 and f"  {CELL}: could not check: " in out and text in out, out
+    assert f"FAIL lef-gate: 1 of {len(CELLS)} cells failed: {CELL}" in out, out
+
+
+def test_verilog_declaration_not_understood_fails(repo):
+    p = cell_file(repo, CELL, ".v")
+    p.write_text(p.read_text().replace("    output Z;\n", "    output reg Z;\n"))
+    rc, out = gate(repo)
+    assert rc != 0 and "declaration not understood: 'output reg Z;'" in out, out
+
+
+def test_verilog_without_its_three_state_primitive_fails(repo):
+    """The model's bufif1 on Z made a plain buf: the model says OUTPUT, the LEF (and the Liberty) 3-state."""
+    p = cell_file(repo, CELL, ".v")
+    t = p.read_text()
+    assert "    bufif1 (Z, Z_fn, Z_en);\n" in t
+    p.write_text(t.replace("    bufif1 (Z, Z_fn, Z_en);\n", "    buf (Z, Z_fn);\n"))
+    rc, out = gate(repo)
+    assert rc != 0 and (f"  {CELL}: pin Z: DIRECTION OUTPUT TRISTATE USE SIGNAL in the LEF, but the Verilog model "
+                        f"{CELL}.v says DIRECTION OUTPUT USE SIGNAL") in out, out
+    assert "but the Liberty" not in out, out
+
+
+def test_one_corner_liberty_direction_wrong_fails_alone(repo):
+    """The ffhot Liberty of the NAND2 says its output Y is an input; tt and ss are right: only that file is named."""
+    cell = "llsc__nand2_1"
+    p = cell_file(repo, cell, "__ffhot.lib")
+    t = p.read_text()
+    i = t.index('pin ("Y") {')
+    j = t.index("direction : output", i)
+    p.write_text(t[:j] + "direction : input" + t[j + len("direction : output"):])
+    rc, out = gate(repo)
+    assert rc != 0 and f"FAIL lef-gate: 1 of {len(CELLS)} cells failed: {cell}" in out, out
+    assert (f"  {cell}: pin Y: DIRECTION OUTPUT USE SIGNAL in the LEF, but the Liberty {cell}__ffhot.lib says "
+            "DIRECTION INPUT USE SIGNAL") in out, out
+    assert f"{cell}__tt.lib says" not in out and f"{cell}__ss.lib says" not in out, out
+
+
+def test_schematic_with_an_input_on_a_drain_fails(repo):
+    """The NAND2's schematic with A and Y exchanged on the first nfet (A on its drain): A reaches a drain and a
+    gate, so the schematic makes it an output while the LEF says INPUT."""
+    cell = "llsc__nand2_1"
+    p = cell_file(repo, cell, ".cdl")
+    t = p.read_text()
+    assert "XMNA Y A N1 VNB" in t
+    p.write_text(t.replace("XMNA Y A N1 VNB", "XMNA A Y N1 VNB"))
+    rc, out = gate(repo)
+    assert rc != 0 and (f"  {cell}: pin A: DIRECTION INPUT USE SIGNAL in the LEF, but in the schematic {cell}.cdl "
+                        "it is an output") in out, out
+
+
+def test_schematic_with_an_unknown_device_fails(repo):
+    p = cell_file(repo, CELL, ".cdl")
+    p.write_text(p.read_text().replace("sky130_fd_pr__nfet_01v8 ", "nokit_nfet ", 1))
+    rc, out = gate(repo)
+    assert rc != 0 and "is not a four-terminal MOS of the spec's devices" in out, out
 
 
 def test_size_and_site_changed_fail(repo):

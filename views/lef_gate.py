@@ -2,8 +2,12 @@
 
 For each cell (cells/<cell>/<cell>.lef against build/gds/<cell>.gds):
 1. the committed LEF reads (views.lef.parse_lef, strict) and holds one MACRO, named after the cell;
-2. its pins are the spec's pins in the spec's order; DIRECTION and USE are the spec's; SITE is the spec's
-   site; SIZE is the GDS prBoundary;
+2. its pins are the spec's pins in the spec's order; SITE is the spec's site; SIZE is the GDS prBoundary;
+   each pin's DIRECTION and USE are what each of three other views of the cell says of that pin, read by
+   views/pin_roles.py without the LEF writer: the Verilog model (input, output, a 3-state primitive on the
+   output, supply0/supply1), the Liberty file of every Liberty corner (direction, three_state, pg_type) and
+   the CDL schematic (which device terminals the pin reaches), so that a fault in the writer's own direction
+   or use function, which the regenerated LEF repeats, fails here (tests/test_views_lef_gate.py plants one);
 3. geometry, read from the committed file (not from its text): on every layer, each pin's PORT rectangles
    lie on the drawn pin shapes of that pin in the GDS and cover them (LEF minus GDS and GDS minus LEF both
    empty); OBS rectangles lie on drawn li1/met1. The GDS side of this check is read here, by this module's
@@ -22,8 +26,7 @@ project's layer map tech/layer_numbers.py by name):
 - VNB: the pwell_pin shapes that a pwell_label text "VNB" touches (LEF layer pwell).
 Shapes are merged per layer first; a spec pin with no such shape fails the cell. The writer also takes VNB
 from two kit layer pairs that the project's map leaves out (pwell drawing 64/44, label 122/5); this gate does
-not, so a VNB drawn that way fails it. The committed LEF itself is still read with views.lef.read_lef, and
-DIRECTION and USE come from views.lef.pin_direction and pin_use.
+not, so a VNB drawn that way fails it. The committed LEF itself is still read with views.lef.read_lef.
 
 Usage: python -m views.lef_gate CELL... [--spec FILE]
 """
@@ -37,6 +40,7 @@ from pathlib import Path
 import klayout.db as db
 
 from views import lef as L
+from views import pin_roles
 from views.common import ROOT, ViewError, cell_spec, exit_with, gds_path, lef_path, load_spec
 
 
@@ -156,14 +160,7 @@ def check_cell(cell: str, spec: dict, root: Path, lef_file: Path | None = None,
     spec_pins = [str(p) for p in cs["pins"]]
     if m["pin_order"] != spec_pins:
         fails.append(f"pin order {' '.join(m['pin_order'])} differs from the spec's {' '.join(spec_pins)}")
-    for p in spec_pins:
-        if p not in m["pins"]:
-            continue
-        want_dir, want_use = L.pin_direction(cs, p), L.pin_use(p)
-        if m["pins"][p].get("direction") != want_dir:
-            fails.append(f"pin {p}: DIRECTION {m['pins'][p].get('direction')} (spec: {want_dir})")
-        if m["pins"][p].get("use") != want_use:
-            fails.append(f"pin {p}: USE {m['pins'][p].get('use')} (spec: {want_use})")
+    fails += pin_roles.check(cell, spec, root, {p: (v.get("direction"), v.get("use")) for p, v in m["pins"].items()})
     site = spec["template"]["site"]["name"]
     if m.get("site") != site:
         fails.append(f"SITE {m.get('site')} (spec: {site})")
@@ -238,7 +235,8 @@ def main(argv=None) -> int:
             for f in fails:
                 print(f"  {cell}: {f}")
         else:
-            print(f"  {cell}: LEF equals the regenerated one; pins on their drawn shapes; pin order as spec")
+            print(f"  {cell}: LEF equals the regenerated one; pins on their drawn shapes; pin order as spec; "
+                  "DIRECTION and USE as the Verilog model, the Liberty and the schematic say")
     if bad:
         print(f"FAIL lef-gate: {len(bad)} of {len(a.cells)} cells failed: {' '.join(bad)}")
         return 1

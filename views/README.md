@@ -8,7 +8,8 @@ Each gate prints one line per item and one verdict line; it exits 0 only after "
 | `liberty` | Liberty reader/writer (tree of `Group`/`Attr`, values kept as written); raises `LibertyError` with a line number on any text it does not understand | a `.lib` | (`dumps`) |
 | `lef` | LEF MACRO from the GDS (rules in the module text) and a strict reader of that LEF | `build/gds/<cell>.gds`, spec | `cells/<cell>/<cell>.lef` |
 | `techlef_site` | SITE block of spec `template.site`; adds it (and nwell/pwell MASTERSLICE layers if missing) to a technology LEF | a `.tlef`, spec | the given output |
-| `lef_gate` | gate g: committed LEF equals the regenerated one; its PORTs lie on and cover the drawn pin shapes; pins, order, DIRECTION, USE, SITE, SIZE as spec/GDS | committed LEF, GDS | - |
+| `lef_gate` | gate g: committed LEF equals the regenerated one; its PORTs lie on and cover the drawn pin shapes; pins and order as spec; SITE, SIZE as spec/GDS; each pin's DIRECTION and USE as the cell's Verilog model, Liberty (every corner) and CDL schematic say (`pin_roles`, not the writer's functions) | committed LEF, GDS, `.v`, `.lib`, `.cdl` | - |
+| `pin_roles` | each pin's (DIRECTION, USE) as the Verilog model, the Liberty files and the CDL schematic say it, read without the LEF writer | `cells/<cell>/` | - |
 | `verilog` | behavioural model + specify from the typical-corner Liberty | `cells/<cell>/<cell>__tt.lib` | `cells/<cell>/<cell>.v` |
 | `verilog_gate` | every specify number equals the Liberty entry at the delay point (own reader), each arc present, polarity, ports, iverilog compiles | committed `.v`, `.lib` | - |
 | `liberty_gate` | gate i: committed Liberty against regenerated, structure identical, numbers within spec `tolerances.liberty_regen` | `cells/<cell>/<cell>__<corner>.lib`, `build/char/<cell>/<cell>__<corner>.lib` | - |

@@ -176,9 +176,10 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   CDL only, and the layout copies change one device's L (N6A drawn 5 nm longer and shorter, +-2.8%, the smallest
   step the 5 nm grid allows). Drawing N6A 5 nm wider broke poly.7 (diffusion past the gate) or poly.4 (reaching
   the neighbouring gates) in Magic's full DRC, so it is not a clean just-past-tolerance case yet.
-- The LEF gate reads the pin and obstruction shapes from the GDS with its own code, but it still parses the
-  committed LEF with the writer's reader (views.lef.read_lef) and takes each pin's DIRECTION and USE from the
-  writer's pin_direction and pin_use: a fault in those three functions is shared by the writer and the gate.
+- The LEF gate reads the pin and obstruction shapes from the GDS with its own code, and holds each pin's
+  DIRECTION and USE against the cell's Verilog model, Liberty and schematic (views/pin_roles.py), but it still
+  parses the committed LEF with the writer's reader (views.lef.read_lef): a fault in that reader is shared by the
+  writer and the gate.
 - Every table has enough index points that interpolation at every midpoint stays inside the re-simulation
   band, except the two disable-table midpoints listed below. CI checks each table only at its corners and one
   interpolated interior point; every other midpoint is covered only by the committed study at tt and ss (not

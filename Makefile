@@ -99,8 +99,7 @@ central: cells
 	$(call each,functional-central,$(LATCHES),$(PY) -m char.functional --cell {} --pex)
 	$(call each,characterise-central,$(LATCHES),$(PY) -m char.characterise --cell {} --pex --jobs $(JOBS))
 	$(call each,liberty-central,$(LATCHES),$(PY) -m char.liberty --cell {} --out-dir build/char/{})
-	$(call each,resim-central-tt,$(LATCHES),$(PY) -m char.indep.resim --cell {} --corner tt --jobs $(JOBS))
-	$(call each,resim-central-ss,$(LATCHES),$(PY) -m char.indep.resim --cell {} --corner ss --jobs $(JOBS))
+	$(call each,resim-central,$(LATCHES),$(PY) -m char.indep.resim --cell {} --corner all --jobs $(JOBS))
 
 row: central
 	$(call signoff_steps,row,$(ROW))
@@ -108,8 +107,7 @@ row: central
 	$(call each,functional-row,llsc__buf_2 llsc__conb_1,$(PY) -m char.functional --cell {} --pex)
 	$(call each,characterise-row,llsc__buf_2 llsc__conb_1,$(PY) -m char.characterise --cell {} --pex --jobs $(JOBS))
 	$(call each,liberty-row,llsc__buf_2 llsc__conb_1,$(PY) -m char.liberty --cell {} --out-dir build/char/{})
-	$(call each,resim-row-tt,llsc__buf_2 llsc__conb_1,$(PY) -m char.indep.resim --cell {} --corner tt --jobs $(JOBS))
-	$(call each,resim-row-ss,llsc__buf_2 llsc__conb_1,$(PY) -m char.indep.resim --cell {} --corner ss --jobs $(JOBS))
+	$(call each,resim-row,llsc__buf_2 llsc__conb_1,$(PY) -m char.indep.resim --cell {} --corner all --jobs $(JOBS))
 
 gates: row
 	$(T) gate-sizing-check $(PY) -m char.gate_sizing --check --jobs 2
@@ -119,8 +117,7 @@ gates: row
 	$(call each,functional-gates,$(GATES),$(PY) -m char.functional --cell {} --pex)
 	$(call each,characterise-gates,$(GATES),$(PY) -m char.characterise --cell {} --pex --jobs $(JOBS))
 	$(call each,liberty-gates,$(GATES),$(PY) -m char.liberty --cell {} --out-dir build/char/{})
-	$(call each,resim-gates-tt,$(GATES),$(PY) -m char.indep.resim --cell {} --corner tt --jobs $(JOBS))
-	$(call each,resim-gates-ss,$(GATES),$(PY) -m char.indep.resim --cell {} --corner ss --jobs $(JOBS))
+	$(call each,resim-gates,$(GATES),$(PY) -m char.indep.resim --cell {} --corner all --jobs $(JOBS))
 
 views: gates
 	$(T) lef-gate $(PY) -m views.lef_gate $(CELLS)

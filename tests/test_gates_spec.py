@@ -51,6 +51,7 @@ GATES = {
     "char.characterise": f"char.characterise --cell {C} --pex --jobs 1",
     "char.liberty": f"char.liberty --cell {C} --out-dir build/char/{C}",
     "char.indep.resim": f"char.indep.resim --cell {C} --corner tt --jobs 1",
+    "char.indep.resim all": f"char.indep.resim --cell {C} --corner all --jobs 1",
     "views.lef_gate": "views.lef_gate llsc__dlxz_1 llsc__buf_2",
     "views.liberty_gate": "views.liberty_gate llsc__dlxz_1 llsc__buf_2",
     "views.verilog_gate": "views.verilog_gate llsc__dlxz_1 llsc__buf_2",

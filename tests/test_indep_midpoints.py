@@ -4,9 +4,10 @@ interpolation study reports/midpoints.md (char/indep/midpoints.py).
 - The gate's fixed list: the corners of a table (the ends of a one-axis table) and one interior point half-way
   between grid points; the study's list: every half-way point and no grid point. Values at grid points are the
   entries themselves; at a half-way point the mean of the neighbours (bilinear in the cell's centre).
-- The study report is current: it names the sha256 of every committed Liberty file of the logic cells at tt
-  and ss, and those must equal the files' hashes now (a Liberty changed after the study fails here); every
-  table of those files has its row; no midpoint lies outside its band unless it is a listed miss.
+- The study report is current: it names the sha256 of every committed Liberty file of the logic cells at every
+  Liberty corner of the spec (tt, ss, ffhot), and those must equal the files' hashes now (a Liberty changed
+  after the study fails here); every table of those files has its row; no midpoint lies outside its band
+  unless it is a listed miss, and every listed miss is still outside (a miss that now passes leaves the list).
 - summarise() takes the worst point of a table as the greatest |interpolated - simulated| over the band's width:
   on unequal inputs in both orders.
 Run time: under a second (no simulation).
@@ -22,15 +23,16 @@ from char.indep import libread, midpoints, resim
 from conftest import ROOT
 
 REPORT = ROOT / "reports" / "midpoints.md"
-CORNERS = ("tt", "ss")
+CORNERS = tuple(midpoints.spice.load_spec()["corners"]["liberty_corners"])
 # Midpoints outside their band that stay in as listed misses (NOT_MET.md): "<cell> <corner> <etype> <where>" start.
 # At tt the 1-to-Z disable transition (90% to 10% of the output current, last crossings) drops between the
 # 0.6 and 0.7 ns slews and rises again: at 0.65 ns the table interpolates 190 ps against 178 ps simulated
-# (7%, band 5%; the study's run of 2026-12-18 13:41 to 13:51 UTC). The others: NOT_MET.md, listed misses.
+# (7%, band 5%; the study's run of 2026-12-19 01:57 to 02:09 UTC). The others: NOT_MET.md, listed misses.
 STUDY_MISSES: list[str] = [
     "llsc__dlxz_1 tt three_state_disable fall_transition Z from TE, three_state_disable, point (9.5,)",
-    "llsc__dlxz_1 tt setup_falling fall_constraint D against GATE, setup_falling, point (1.5, 0)",
-    "llsc__dlxz_1 tt hold_falling fall_constraint D against GATE, hold_falling, point (1.5, 0)",
+    "llsc__dlxz_1 ffhot three_state_disable fall_transition Z from TE, three_state_disable, point (3.5,)",
+    "llsc__dlxz_1 ffhot three_state_enable cell_fall Z from TE, three_state_enable, point (3.5, 0)",
+    "llsc__dlxz_1 ffhot three_state_enable cell_fall Z from TE, three_state_enable, point (3.5, 0.5)",
     "llsc__dlxz_4 tt three_state_enable cell_fall Z from TE, three_state_enable, point (2.5, 1.5)",
     "llsc__dlxz_4 tt three_state_enable cell_fall Z from TE, three_state_enable, point (3, 1.5)",
     "llsc__dlxz_4 tt three_state_enable cell_fall Z from TE, three_state_enable, point (3.5, 1.5)",
@@ -38,6 +40,21 @@ STUDY_MISSES: list[str] = [
     "llsc__dlxz_4 tt three_state_enable fall_transition Z from TE, three_state_enable, point (3.5, 1.5)",
     "llsc__dlxz_4 tt three_state_enable fall_transition Z from TE, three_state_enable, point (4, 1.5)",
     "llsc__dlxz_4 ss three_state_enable cell_fall Z from TE, three_state_enable, point (3.5, 1.5)",
+    "llsc__dlxz_4 ffhot three_state_enable cell_fall Z from TE, three_state_enable, point (1.5, 1.5)",
+    "llsc__dlxz_4 ffhot three_state_enable cell_fall Z from TE, three_state_enable, point (2, 1.5)",
+    "llsc__dlxz_4 ffhot three_state_enable cell_fall Z from TE, three_state_enable, point (2.5, 0.5)",
+    "llsc__dlxz_4 ffhot three_state_enable cell_fall Z from TE, three_state_enable, point (2.5, 1.5)",
+    "llsc__dlxz_4 ffhot three_state_enable cell_fall Z from TE, three_state_enable, point (3, 1.5)",
+    "llsc__dlxz_4 ffhot three_state_enable cell_fall Z from TE, three_state_enable, point (3.5, 0)",
+    "llsc__dlxz_4 ffhot three_state_enable cell_fall Z from TE, three_state_enable, point (3.5, 0.5)",
+    "llsc__dlxz_4 ffhot three_state_enable cell_fall Z from TE, three_state_enable, point (3.5, 1)",
+    "llsc__dlxz_4 ffhot three_state_enable cell_fall Z from TE, three_state_enable, point (3.5, 1.5)",
+    "llsc__dlxz_4 ffhot three_state_enable cell_fall Z from TE, three_state_enable, point (3.5, 2.5)",
+    "llsc__dlxz_4 ffhot three_state_enable cell_fall Z from TE, three_state_enable, point (4, 0.5)",
+    "llsc__dlxz_4 ffhot three_state_enable cell_fall Z from TE, three_state_enable, point (4, 1.5)",
+    "llsc__dlxz_4 ffhot three_state_enable cell_fall Z from TE, three_state_enable, point (4, 2.5)",
+    "llsc__dlxz_4 ffhot three_state_enable fall_transition Z from TE, three_state_enable, point (3.5, 1.5)",
+    "llsc__dlxz_4 ffhot three_state_enable fall_transition Z from TE, three_state_enable, point (4, 1.5)",
 ]
 
 
@@ -143,3 +160,5 @@ def test_no_midpoint_outside_its_band_but_listed_misses():
         assert "None." in sec[1]
     unlisted = [o for o in outside if not any(o.startswith(m) for m in STUDY_MISSES)]
     assert not unlisted, "\n".join(unlisted)
+    gone = [m for m in STUDY_MISSES if not any(o.startswith(m) for o in outside)]
+    assert not gone, "listed misses the report no longer shows outside (take them off the list):\n" + "\n".join(gone)

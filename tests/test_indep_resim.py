@@ -1,7 +1,7 @@
 """Gate j, the re-simulation gate (char/indep/resim.py), on the committed Liberty files and on damaged copies.
 
 - Each committed Liberty (llsc__dlxz_1, llsc__buf_2, llsc__conb_1, llsc__nand2_1, llsc__o21ai_1,
-  llsc__a22oi_1, llsc__inv_1 at tt and ss) must pass, re-simulated on a copy of the repository that holds
+  llsc__a22oi_1, llsc__inv_1 at tt, ss and ffhot, every Liberty corner) must pass, re-simulated on a copy of the repository that holds
   build/pex/<cell>.spice. A missing Liberty or netlist is a failure, not a skip.
 - Every table of the latch's tt file is checked at its fixed list of points (four corners, two ends of a
   one-axis table, and one interior point half-way between grid points, interpolated), the named arc too.
@@ -22,8 +22,8 @@
   relative band on each side, and a short disable delay at 1.02 and 0.98 times the 2 ps absolute floor.
 
 ngspice runs are kept by deck hash in build/indep/cache ($LLSC_INDEP_CACHE): a damaged copy re-runs only the
-decks its damage changes. Run time: about 6 minutes on 2 cores with an empty cache (the eight committed runs),
-under a minute when the cache holds them (make resim fills it).
+decks its damage changes. Run time: about 9 minutes on 2 cores with an empty cache (the 21 committed runs),
+under a minute when the cache holds them (`make all`'s re-simulation steps fill it).
 """
 from __future__ import annotations
 
@@ -33,6 +33,7 @@ import re
 from pathlib import Path
 
 import pytest
+import yaml
 
 from conftest import PY, ROOT, apply_patch, make_copy, record_damage, run
 
@@ -42,7 +43,7 @@ JOBS = os.environ.get("LLSC_CHAR_JOBS") or "2"
 TIMEOUT_S = 3600                         # safety net for one gate run; a time-out is a failure
 LATCH = "llsc__dlxz_1"
 COMMITTED = [(c, k) for c in ("llsc__dlxz_1", "llsc__buf_2", "llsc__conb_1", "llsc__nand2_1", "llsc__o21ai_1",
-                              "llsc__a22oi_1", "llsc__inv_1") for k in ("tt", "ss")]
+                              "llsc__a22oi_1", "llsc__inv_1") for k in ("tt", "ss", "ffhot")]
 INSEPARABLE = {"capacitance", "rise_capacitance", "fall_capacitance"}   # rise and fall charge are nearly equal
 EXACT = {"area", "max_transition", "max_capacitance"}                  # compared with the LEF / spec exactly
 
@@ -99,8 +100,10 @@ def test_committed_liberty_passes(tmp_path_factory, cell, corner):
 # come off. Every other value of the same cell and corner runs in test_bands_reject_wrong_values and must pass.
 # (cell, corner, etype, start of the check's "where", why)
 _ENABLE_FALL = "TE->Z enable-fall internal energy (a small negative value) within twice the band's floor"
-_SLOW_SETUP = ("at the slowest GATE and D slews (0.8 ns) the rise and fall {0} differ by about 20 ps, under the 5% "
-               "band (23 ps): the band does not reject the other edge's value")
+_SLOW_SETUP = ("at the slowest GATE and D slews (0.8 ns) the rise and fall {0} differ by 13 to 22 ps, under the 5% "
+               "band (23 to 24 ps): the band does not reject the other edge's value")
+_SLOW_SETUP_FFHOT = ("at ffhot and the slowest GATE and D slews (0.8 ns) the rise and fall {0} differ by 12.7 ps, "
+                     "under the 5% band (15 ps): the band does not reject the other edge's value")
 _DIS_TR = ("at ss and 0.25 ns the 0-to-Z and 1-to-Z disable transitions differ by 2.5 ps, under the 5% band (8 ps): "
            "the band does not reject the other edge's value")
 # The three gates at their chosen sizes (nfet W 0.42 um at L 0.18 um, hvt pfet W 1.0 um at L 0.25 um; their
@@ -109,7 +112,7 @@ _DIS_TR = ("at ss and 0.25 ns the 0-to-Z and 1-to-Z disable transitions differ b
 _GATE_WHY = {
     "edge": "at this point the rise and fall values differ by less than the band: the band does not reject the "
             "other edge's value",
-    "energy": "Y fall internal energy (a small value, under 1.3 fJ in magnitude) within twice the band's floor (0.2 "
+    "energy": "Y fall internal energy (a small value, under 1.4 fJ in magnitude) within twice the band's floor (0.2 "
               "fJ, or 0.5% of C*VDD^2 at the point's load): {0} not rejected",
     "leak": "leakage in this state (under 20 fW) within twice the band's 1e-5 nW (10 fW) floor, where the "
             "simulator's gmin currents are of the same size: {0} not rejected",
@@ -194,18 +197,65 @@ _GATE_MISSES = [
     ("llsc__inv_1", "ss", "leakage_power", "when !A", "leak", "doubled, halved, the opposite extreme over states"),
     ("llsc__inv_1", "ss", "leakage_power", "when A", "leak", "doubled, halved, the opposite extreme over states"),
     ("llsc__inv_1", "ss", "cell_leakage_power", "mean over the 2 leakage_power states", "mean", "doubled, halved, the opposite extreme over states, the least or greatest state value"),
+    # every gate at ffhot (ff, 1.95 V, 125 C; the committed Liberty re-simulated by `python -m char.indep.resim
+    # --cell <gate> --corner all --jobs 6`, step resim-gates of `make all`, 2026-12-19 01:33 UTC): the hvt
+    # pull-ups at 1.95 V bring rise and fall within 5% of each other at many points, and the fall energies are
+    # small
+    ("llsc__nand2_1", "ffhot", "cell_rise", "Y from A, combinational, point (0, 0)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "cell_rise", "Y from A, combinational, point (0, 4)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "rise_transition", "Y from A, combinational, point (0, 0)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "rise_transition", "Y from A, combinational, point (0, 4)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "rise_transition", "Y from A, combinational, point (4, 0)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "rise_transition", "Y from A, combinational, point (2.5, 2.5)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "cell_fall", "Y from A, combinational, point (0, 0)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "cell_fall", "Y from A, combinational, point (0, 4)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "fall_transition", "Y from A, combinational, point (0, 0)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "fall_transition", "Y from A, combinational, point (0, 4)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "fall_transition", "Y from A, combinational, point (4, 0)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "fall_transition", "Y from A, combinational, point (4, 4)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "fall_transition", "Y from A, combinational, point (2.5, 2.5)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "cell_rise", "Y from B, combinational, point (0, 4)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "rise_transition", "Y from B, combinational, point (0, 4)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "rise_transition", "Y from B, combinational, point (4, 4)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "rise_transition", "Y from B, combinational, point (2.5, 2.5)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "cell_fall", "Y from B, combinational, point (0, 4)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "fall_transition", "Y from B, combinational, point (0, 4)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "fall_transition", "Y from B, combinational, point (4, 4)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "fall_transition", "Y from B, combinational, point (2.5, 2.5)", "edge", ""),
+    ("llsc__nand2_1", "ffhot", "internal_power fall_power", "Y from A, combinational, point (0, 4)", "energy", "halved"),
+    ("llsc__nand2_1", "ffhot", "internal_power fall_power", "Y from A, combinational, point (4, 4)", "energy", "halved"),
+    ("llsc__nand2_1", "ffhot", "internal_power fall_power", "Y from B, combinational, point (0, 4)", "energy", "halved"),
+    ("llsc__nand2_1", "ffhot", "internal_power fall_power", "Y from B, combinational, point (4, 0)", "energy", "doubled and halved"),
+    ("llsc__nand2_1", "ffhot", "internal_power fall_power", "Y from B, combinational, point (4, 4)", "energy", "halved"),
+    ("llsc__o21ai_1", "ffhot", "cell_rise", "Y from B1, combinational, point (0, 4)", "edge", ""),
+    ("llsc__o21ai_1", "ffhot", "rise_transition", "Y from B1, combinational, point (4, 4)", "edge", ""),
+    ("llsc__o21ai_1", "ffhot", "cell_fall", "Y from B1, combinational, point (0, 4)", "edge", ""),
+    ("llsc__o21ai_1", "ffhot", "fall_transition", "Y from B1, combinational, point (4, 4)", "edge", ""),
+    ("llsc__o21ai_1", "ffhot", "internal_power fall_power", "Y from A1, combinational, point (0, 0)", "energy", "halved"),
+    ("llsc__o21ai_1", "ffhot", "internal_power fall_power", "Y from A1, combinational, point (0, 4)", "energy", "halved"),
+    ("llsc__o21ai_1", "ffhot", "internal_power fall_power", "Y from A1, combinational, point (4, 4)", "energy", "halved"),
+    ("llsc__o21ai_1", "ffhot", "internal_power fall_power", "Y from A1, combinational, point (2.5, 2.5)", "energy", "halved"),
+    ("llsc__a22oi_1", "ffhot", "rise_transition", "Y from A1, combinational, point (4, 0)", "edge", ""),
+    ("llsc__a22oi_1", "ffhot", "fall_transition", "Y from A1, combinational, point (4, 0)", "edge", ""),
+    ("llsc__a22oi_1", "ffhot", "internal_power fall_power", "Y from B1, combinational, point (0, 4)", "energy", "halved"),
+    ("llsc__a22oi_1", "ffhot", "internal_power fall_power", "Y from B1, combinational, point (4, 0)", "energy", "doubled and halved"),
+    ("llsc__a22oi_1", "ffhot", "internal_power fall_power", "Y from B1, combinational, point (4, 4)", "energy", "halved"),
+    ("llsc__a22oi_1", "ffhot", "internal_power fall_power", "Y from B2, combinational, point (0, 4)", "energy", "halved"),
+    ("llsc__a22oi_1", "ffhot", "internal_power fall_power", "Y from B2, combinational, point (4, 0)", "energy", "halved"),
+    ("llsc__a22oi_1", "ffhot", "internal_power fall_power", "Y from B2, combinational, point (4, 4)", "energy", "halved"),
+    ("llsc__inv_1", "ffhot", "internal_power fall_power", "Y from A, combinational, point (4, 4)", "energy", "halved"),
 ]
 
 LISTED_MISSES = [
     ("llsc__dlxz_1", "tt", "internal_power fall_power", "Z from TE, three_state_enable, point (0, 4)",
      _ENABLE_FALL + " (0.5% of C*VDD^2 = 0.65 fJ at 40 fF): halved is not rejected"),
-    ("llsc__dlxz_1", "tt", "setup_falling rise_constraint", "D against GATE, setup_falling, point (2, 2)",
+    ("llsc__dlxz_1", "tt", "setup_falling rise_constraint", "D against GATE, setup_falling, point (4, 4)",
      _SLOW_SETUP.format("setup")),
-    ("llsc__dlxz_1", "tt", "setup_falling fall_constraint", "D against GATE, setup_falling, point (2, 2)",
+    ("llsc__dlxz_1", "tt", "setup_falling fall_constraint", "D against GATE, setup_falling, point (4, 4)",
      _SLOW_SETUP.format("setup")),
-    ("llsc__dlxz_1", "tt", "hold_falling rise_constraint", "D against GATE, hold_falling, point (2, 2)",
+    ("llsc__dlxz_1", "tt", "hold_falling rise_constraint", "D against GATE, hold_falling, point (4, 4)",
      _SLOW_SETUP.format("hold")),
-    ("llsc__dlxz_1", "tt", "hold_falling fall_constraint", "D against GATE, hold_falling, point (2, 2)",
+    ("llsc__dlxz_1", "tt", "hold_falling fall_constraint", "D against GATE, hold_falling, point (4, 4)",
      _SLOW_SETUP.format("hold")),
     ("llsc__dlxz_1", "ss", "three_state_disable rise_transition", "Z from TE, three_state_disable, point (5.5,)",
      _DIS_TR),
@@ -220,6 +270,18 @@ LISTED_MISSES = [
     ("llsc__dlxz_1", "ss", "three_state_disable cell_rise", "Z from TE, three_state_disable, point (0,)",
      "at ss and 0.05 ns the disable delay is 3.5 ps, under twice the band's 2 ps floor: halved (1.8 ps) is not "
      "rejected"),
+    ("llsc__dlxz_1", "ffhot", "internal_power fall_power", "Z from TE, three_state_enable, point (0, 4)",
+     _ENABLE_FALL + " (0.5% of C*VDD^2 = 0.76 fJ at 40 fF and 1.95 V): halved is not rejected"),
+    ("llsc__dlxz_1", "ffhot", "internal_power fall_power", "Z from TE, three_state_enable, point (4, 4)",
+     _ENABLE_FALL + " (0.76 fJ at 40 fF): halved is not rejected"),
+    ("llsc__dlxz_1", "ffhot", "setup_falling rise_constraint", "D against GATE, setup_falling, point (4, 4)",
+     _SLOW_SETUP_FFHOT.format("setup")),
+    ("llsc__dlxz_1", "ffhot", "setup_falling fall_constraint", "D against GATE, setup_falling, point (4, 4)",
+     _SLOW_SETUP_FFHOT.format("setup")),
+    ("llsc__dlxz_1", "ffhot", "hold_falling rise_constraint", "D against GATE, hold_falling, point (4, 4)",
+     _SLOW_SETUP_FFHOT.format("hold")),
+    ("llsc__dlxz_1", "ffhot", "hold_falling fall_constraint", "D against GATE, hold_falling, point (4, 4)",
+     _SLOW_SETUP_FFHOT.format("hold")),
 ] + [(c, k, e, w, _GATE_WHY[kind].format(what)) for c, k, e, w, kind, what in _GATE_MISSES]
 
 
@@ -344,7 +406,9 @@ PATCH_CASES = [
 ]
 
 
-CONSTRAINT_CORNER = "D against GATE, setup_falling, point (2, 2)"     # the entry indep_resim_constraint_corner changes
+# the entry indep_resim_constraint_corner changes: the last row and column of the setup table
+_NC = len(yaml.safe_load((ROOT / "spec" / "library.yaml").read_text())["characterisation"]["constraint_slews_ns"])
+CONSTRAINT_CORNER = f"D against GATE, setup_falling, point ({_NC - 1}, {_NC - 1})"
 
 
 def _caught_for_the_reason(patch, out, res):

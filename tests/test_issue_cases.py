@@ -7,7 +7,8 @@ line "<case>: PASS" and exit 0.
   undamaged copy);
 - c-yosys-term: the yosys_map gate on the fixture c-yosys-map with TERM unset and with TERM=dumb: each run must
   pass within 60 s.
-A case folder without run.sh (c-yosys-map) is run by the tests of its gate (tests/test_views_yosys_map.py).
+A case folder without run.sh is run by the tests of its gate: c-yosys-map by tests/test_views_yosys_map.py,
+c-ffhot-supply by tests/test_indep_resim_corners.py.
 Run time: about 30 s.
 """
 import pytest

@@ -49,11 +49,11 @@ library ("llsc__a22oi_1__tt") {
     variable_1 : input_net_transition;
     index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
   }
-  lu_table_template (constraint_3x3) {
+  lu_table_template (constraint_5x5) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.05, 0.2, 0.8");
-    index_2 ("0.05, 0.2, 0.8");
+    index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+    index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
   }
   power_lut_template (energy_5x5) {
     variable_1 : input_transition_time;
@@ -80,7 +80,7 @@ library ("llsc__a22oi_1__tt") {
     }
     leakage_power () {
       when : "!A1&!A2&B1&!B2";
-      value : 2.01296e-05;
+      value : 2.01298e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
@@ -90,7 +90,7 @@ library ("llsc__a22oi_1__tt") {
     }
     leakage_power () {
       when : "!A1&A2&!B1&!B2";
-      value : 1.49048e-05;
+      value : 1.49047e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
@@ -100,7 +100,7 @@ library ("llsc__a22oi_1__tt") {
     }
     leakage_power () {
       when : "!A1&A2&B1&!B2";
-      value : 2.47275e-05;
+      value : 2.4728e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
@@ -115,7 +115,7 @@ library ("llsc__a22oi_1__tt") {
     }
     leakage_power () {
       when : "A1&!A2&!B1&B2";
-      value : 2.47149e-05;
+      value : 2.47144e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {

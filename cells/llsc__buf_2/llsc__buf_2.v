@@ -26,7 +26,7 @@ module llsc__buf_2 (
     assign X_fn = A;
     buf (X, X_fn);
     specify
-        (A +=> X) = (0.17661, 0.2223);
+        (A +=> X) = (0.17661, 0.22236);
     endspecify
 endmodule
 `endcelldefine

@@ -49,11 +49,11 @@ library ("llsc__buf_2__ffhot") {
     variable_1 : input_net_transition;
     index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
   }
-  lu_table_template (constraint_3x3) {
+  lu_table_template (constraint_5x5) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.05, 0.2, 0.8");
-    index_2 ("0.05, 0.2, 0.8");
+    index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+    index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
   }
   power_lut_template (energy_5x5) {
     variable_1 : input_transition_time;
@@ -138,20 +138,20 @@ library ("llsc__buf_2__ffhot") {
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.09496, 0.10398, 0.1163, 0.1368, 0.1714", \
-"0.112, 0.12097, 0.1332, 0.1536, 0.1883", \
-"0.14239, 0.15183, 0.1646, 0.1854, 0.2204", \
-"0.18582, 0.19631, 0.2104, 0.233, 0.2697", \
-"0.2523, 0.2641, 0.28, 0.3049, 0.3445" );
+          values ( "0.09496, 0.10398, 0.11634, 0.1367, 0.17133", \
+"0.11199, 0.12097, 0.13329, 0.15365, 0.1883", \
+"0.14239, 0.15182, 0.16463, 0.18547, 0.22039", \
+"0.18582, 0.19629, 0.21034, 0.23289, 0.26964", \
+"0.25232, 0.26418, 0.27996, 0.30494, 0.34446" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.02367, 0.03085, 0.0416, 0.0617, 0.1015", \
-"0.02382, 0.03103, 0.0418, 0.0619, 0.1016", \
-"0.02754, 0.03449, 0.0449, 0.0642, 0.1028", \
-"0.03406, 0.04119, 0.0516, 0.0707, 0.1084", \
-"0.04308, 0.0508, 0.0616, 0.0807, 0.1171" );
+          values ( "0.02366, 0.03085, 0.04165, 0.06181, 0.10151", \
+"0.02381, 0.03102, 0.04183, 0.06192, 0.10156", \
+"0.02754, 0.03449, 0.04485, 0.06417, 0.10281", \
+"0.03405, 0.04121, 0.05164, 0.07076, 0.10834", \
+"0.04309, 0.05079, 0.06158, 0.08068, 0.11702" );
         }
       }
       internal_power () {
@@ -160,20 +160,20 @@ library ("llsc__buf_2__ffhot") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.014046, 0.0141697, 0.0143883, 0.0146895, 0.0149241", \
-"0.0145345, 0.0145059, 0.014577, 0.0147607, 0.0149723", \
-"0.016007, 0.015803, 0.015663, 0.0156273, 0.0157035", \
-"0.0196484, 0.0192089, 0.0188304, 0.0185059, 0.0182405", \
-"0.0279141, 0.0271226, 0.026381, 0.0255789, 0.0249029" );
+          values ( "0.0140759, 0.0141974, 0.0144115, 0.0147048, 0.0149241", \
+"0.0145644, 0.0145334, 0.0146002, 0.0147759, 0.0149723", \
+"0.0160366, 0.0158299, 0.0156864, 0.0156425, 0.0157035", \
+"0.0196774, 0.0192358, 0.0188528, 0.0185205, 0.0182405", \
+"0.0279425, 0.0271479, 0.0264026, 0.0255928, 0.0249029" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0223523, 0.0221512, 0.0221666, 0.0223216, 0.0225155", \
-"0.0226062, 0.0223433, 0.0223082, 0.0224474, 0.0226643", \
-"0.0242966, 0.0237845, 0.0235174, 0.0234751, 0.0235997", \
-"0.0282329, 0.0273394, 0.0266873, 0.0263034, 0.0262012", \
-"0.0362864, 0.0349586, 0.0337717, 0.0328357, 0.0323211" );
+          values ( "0.0224269, 0.022221, 0.0222241, 0.0223595, 0.0225147", \
+"0.0226826, 0.0224139, 0.0223679, 0.0224849, 0.0226619", \
+"0.0243731, 0.0238526, 0.0235796, 0.0235149, 0.0236005", \
+"0.0283068, 0.0274094, 0.0267439, 0.0263402, 0.0262004", \
+"0.0363581, 0.0350259, 0.0338265, 0.0328764, 0.0323185" );
         }
       }
     }

@@ -49,11 +49,11 @@ library ("llsc__buf_2__ss") {
     variable_1 : input_net_transition;
     index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
   }
-  lu_table_template (constraint_3x3) {
+  lu_table_template (constraint_5x5) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.05, 0.2, 0.8");
-    index_2 ("0.05, 0.2, 0.8");
+    index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+    index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
   }
   power_lut_template (energy_5x5) {
     variable_1 : input_transition_time;
@@ -138,20 +138,20 @@ library ("llsc__buf_2__ss") {
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.23374, 0.24877, 0.2681, 0.2991, 0.3502", \
-"0.26242, 0.27745, 0.2968, 0.3277, 0.3788", \
-"0.32112, 0.33613, 0.3554, 0.3863, 0.4376", \
-"0.44008, 0.45504, 0.4745, 0.5054, 0.5566", \
-"0.67791, 0.6931, 0.7128, 0.7437, 0.7952" );
+          values ( "0.23376, 0.24876, 0.26819, 0.29906, 0.35018", \
+"0.26244, 0.27745, 0.29684, 0.32771, 0.37885", \
+"0.32115, 0.33612, 0.3555, 0.3864, 0.43754", \
+"0.44008, 0.45503, 0.47442, 0.50536, 0.55657", \
+"0.67791, 0.6931, 0.71271, 0.7438, 0.79516" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.04072, 0.05051, 0.0651, 0.092, 0.1441", \
-"0.04074, 0.05054, 0.0651, 0.092, 0.1441", \
-"0.04075, 0.05059, 0.0652, 0.092, 0.1441", \
-"0.04087, 0.05074, 0.0653, 0.0921, 0.1441", \
-"0.04296, 0.0523, 0.0664, 0.0929, 0.1445" );
+          values ( "0.04074, 0.05054, 0.0651, 0.09197, 0.14407", \
+"0.04075, 0.05054, 0.06511, 0.09199, 0.14404", \
+"0.04077, 0.05057, 0.06517, 0.09204, 0.14405", \
+"0.04087, 0.05072, 0.06531, 0.0921, 0.14409", \
+"0.04295, 0.05235, 0.06642, 0.09285, 0.14451" );
         }
       }
       internal_power () {
@@ -162,18 +162,18 @@ library ("llsc__buf_2__ss") {
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
           values ( "0.00862589, 0.00879296, 0.00897088, 0.0091592, 0.00928512", \
 "0.00855544, 0.00869936, 0.00885472, 0.0090392, 0.00918", \
-"0.00841176, 0.00853296, 0.00866816, 0.00884384, 0.009", \
-"0.00826408, 0.00836176, 0.00848048, 0.0086224, 0.00878992", \
-"0.00812421, 0.00821872, 0.00832128, 0.00842592, 0.00855568" );
+"0.00841178, 0.00853296, 0.00866816, 0.00884384, 0.009", \
+"0.0082641, 0.00836176, 0.00848048, 0.0086224, 0.00878992", \
+"0.00812422, 0.00821872, 0.00832128, 0.00842592, 0.00855568" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0128188, 0.0130297, 0.0132334, 0.0134118, 0.0135251", \
-"0.0127505, 0.0129569, 0.013157, 0.0133383, 0.0134558", \
-"0.0126779, 0.0128708, 0.0130601, 0.0132429, 0.0133717", \
-"0.0125734, 0.0127388, 0.0129132, 0.0131018, 0.013257", \
-"0.0124309, 0.0125759, 0.0127363, 0.0129268, 0.0131098" );
+          values ( "0.0128188, 0.0130294, 0.0132325, 0.0134114, 0.0135251", \
+"0.0127507, 0.012957, 0.0131572, 0.013338, 0.0134556", \
+"0.0126783, 0.0128705, 0.0130598, 0.0132424, 0.0133712", \
+"0.0125731, 0.0127389, 0.0129131, 0.0131019, 0.0132572", \
+"0.0124308, 0.0125759, 0.0127356, 0.0129266, 0.0131091" );
         }
       }
     }

@@ -49,11 +49,11 @@ library ("llsc__buf_2__tt") {
     variable_1 : input_net_transition;
     index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
   }
-  lu_table_template (constraint_3x3) {
+  lu_table_template (constraint_5x5) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.05, 0.2, 0.8");
-    index_2 ("0.05, 0.2, 0.8");
+    index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+    index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
   }
   power_lut_template (energy_5x5) {
     variable_1 : input_transition_time;
@@ -138,20 +138,20 @@ library ("llsc__buf_2__tt") {
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.12892, 0.13983, 0.1541, 0.1774, 0.2166", \
-"0.15142, 0.1623, 0.1766, 0.1997, 0.239", \
-"0.19717, 0.20805, 0.2223, 0.2455, 0.2849", \
-"0.27734, 0.2896, 0.3052, 0.3296, 0.3697", \
-"0.39579, 0.411, 0.4298, 0.4576, 0.5009" );
+          values ( "0.12892, 0.13983, 0.15415, 0.1773, 0.21652", \
+"0.15141, 0.1623, 0.17659, 0.19975, 0.23899", \
+"0.19718, 0.20804, 0.22236, 0.24556, 0.28487", \
+"0.27735, 0.28959, 0.30515, 0.32954, 0.36965", \
+"0.39582, 0.41103, 0.42978, 0.45763, 0.50083" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.02718, 0.03484, 0.0465, 0.0684, 0.1115", \
-"0.02722, 0.03488, 0.0464, 0.0684, 0.1116", \
-"0.02752, 0.03517, 0.0467, 0.0685, 0.1117", \
-"0.03384, 0.04108, 0.0518, 0.0724, 0.114", \
-"0.04548, 0.0535, 0.0643, 0.0836, 0.1229" );
+          values ( "0.02719, 0.03484, 0.04643, 0.06833, 0.11154", \
+"0.02722, 0.0349, 0.04648, 0.06838, 0.11162", \
+"0.02753, 0.03518, 0.04671, 0.06854, 0.11166", \
+"0.03385, 0.04108, 0.05187, 0.07241, 0.11399", \
+"0.0455, 0.05349, 0.06433, 0.08364, 0.1229" );
         }
       }
       internal_power () {
@@ -160,20 +160,20 @@ library ("llsc__buf_2__tt") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0110887, 0.0113535, 0.0116348, 0.0119218, 0.0121225", \
-"0.010893, 0.011108, 0.0113485, 0.0116258, 0.0118699", \
+          values ( "0.0110888, 0.0113535, 0.0116348, 0.0119218, 0.0121225", \
+"0.0108931, 0.011108, 0.0113486, 0.0116258, 0.0118699", \
 "0.0107239, 0.0108815, 0.0110729, 0.0113225, 0.0115706", \
-"0.0106997, 0.010813, 0.0109654, 0.0111528, 0.0113425", \
-"0.0110034, 0.0110466, 0.0111384, 0.0112801, 0.0114755" );
+"0.0106998, 0.0108131, 0.0109654, 0.0111528, 0.0113425", \
+"0.0110034, 0.0110468, 0.0111384, 0.0112801, 0.0114755" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0167796, 0.0170871, 0.0174172, 0.0177396, 0.0179705", \
-"0.0166564, 0.0169357, 0.0172475, 0.0175706, 0.01782", \
-"0.0165108, 0.0167392, 0.0170209, 0.0173507, 0.0176417", \
-"0.0165242, 0.0166788, 0.0169022, 0.0172086, 0.0175274", \
-"0.0168968, 0.0169491, 0.0170877, 0.0173298, 0.0176371" );
+          values ( "0.0167791, 0.0170857, 0.0174168, 0.0177384, 0.0179691", \
+"0.0166546, 0.0169357, 0.017248, 0.0175708, 0.0178197", \
+"0.0165099, 0.0167392, 0.0170207, 0.0173506, 0.0176414", \
+"0.0165251, 0.016679, 0.0169026, 0.0172095, 0.0175282", \
+"0.0168976, 0.0169474, 0.017087, 0.017328, 0.0176383" );
         }
       }
     }

@@ -46,11 +46,11 @@ library ("llsc__conb_1__ss") {
     variable_1 : input_net_transition;
     index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
   }
-  lu_table_template (constraint_3x3) {
+  lu_table_template (constraint_5x5) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.05, 0.2, 0.8");
-    index_2 ("0.05, 0.2, 0.8");
+    index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+    index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
   }
   power_lut_template (energy_5x5) {
     variable_1 : input_transition_time;

@@ -58,11 +58,11 @@ library ("llsc__dlxz_1__ffhot") {
     variable_1 : input_net_transition;
     index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
   }
-  lu_table_template (constraint_3x3) {
+  lu_table_template (constraint_5x5) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.05, 0.2, 0.8");
-    index_2 ("0.05, 0.2, 0.8");
+    index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+    index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
   }
   power_lut_template (energy_5x5) {
     variable_1 : input_transition_time;
@@ -184,37 +184,45 @@ library ("llsc__dlxz_1__ffhot") {
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "0.178711, 0.204102, 0.248535", \
-"0.200928, 0.226318, 0.254883", \
-"0.283447, 0.296143, 0.30249" );
+        rise_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "0.178711, 0.204102, 0.229492, 0.242188, 0.248535", \
+"0.200928, 0.226318, 0.245361, 0.251709, 0.254883", \
+"0.242188, 0.26123, 0.273926, 0.2771, 0.2771", \
+"0.267578, 0.280273, 0.292969, 0.292969, 0.292969", \
+"0.283447, 0.296143, 0.30249, 0.305664, 0.30249" );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "0.34375, 0.38501, 0.565918", \
-"0.289795, 0.331055, 0.511963", \
-"0.0961914, 0.137451, 0.315186" );
+        fall_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "0.34375, 0.38501, 0.442139, 0.502441, 0.565918", \
+"0.289795, 0.331055, 0.388184, 0.448486, 0.511963", \
+"0.210449, 0.254883, 0.312012, 0.375488, 0.438965", \
+"0.146973, 0.188232, 0.248535, 0.308838, 0.372314", \
+"0.0961914, 0.137451, 0.19458, 0.254883, 0.315186" );
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : hold_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "-0.173584, -0.202148, -0.246582", \
-"-0.195801, -0.221191, -0.249756", \
-"-0.281494, -0.291016, -0.300537" );
+        rise_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "-0.173584, -0.202148, -0.227539, -0.240234, -0.246582", \
+"-0.195801, -0.221191, -0.240234, -0.249756, -0.249756", \
+"-0.240234, -0.256104, -0.268799, -0.271973, -0.271973", \
+"-0.265625, -0.27832, -0.287842, -0.291016, -0.287842", \
+"-0.281494, -0.291016, -0.300537, -0.303711, -0.300537" );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "-0.341797, -0.383057, -0.560791", \
-"-0.284668, -0.329102, -0.506836", \
-"-0.0910645, -0.135498, -0.313232" );
+        fall_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "-0.341797, -0.383057, -0.440186, -0.497314, -0.560791", \
+"-0.284668, -0.329102, -0.383057, -0.443359, -0.506836", \
+"-0.205322, -0.249756, -0.310059, -0.370361, -0.433838", \
+"-0.141846, -0.186279, -0.243408, -0.306885, -0.367188", \
+"-0.0910645, -0.135498, -0.192627, -0.25293, -0.313232" );
         }
       }
     }
@@ -343,9 +351,9 @@ library ("llsc__dlxz_1__ffhot") {
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
           values ( "0.1141, 0.1522, 0.2132, 0.3316, 0.5737", \
 "0.1141, 0.1522, 0.2133, 0.3318, 0.5738", \
-"0.114, 0.1522, 0.2132, 0.3316, 0.5737", \
-"0.1141, 0.1522, 0.2132, 0.3317, 0.5738", \
-"0.1107, 0.1489, 0.2108, 0.3306, 0.5734" );
+"0.1141, 0.1521, 0.2132, 0.3316, 0.5737", \
+"0.1141, 0.1522, 0.2132, 0.3317, 0.5737", \
+"0.1107, 0.1489, 0.2109, 0.3303, 0.5734" );
         }
       }
       timing () {
@@ -397,16 +405,16 @@ library ("llsc__dlxz_1__ffhot") {
           values ( "0.0524, 0.0817, 0.1285, 0.2213, 0.4057", \
 "0.0651, 0.0966, 0.1433, 0.236, 0.4204", \
 "0.0761, 0.1207, 0.1729, 0.2651, 0.4495", \
-"0.0753, 0.1403, 0.2145, 0.3237, 0.5079", \
+"0.0753, 0.1403, 0.2145, 0.3237, 0.5078", \
 "0.0378, 0.1339, 0.2428, 0.3989, 0.6238" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0452, 0.0864, 0.1537, 0.2866, 0.5472", \
-"0.0545, 0.0905, 0.1537, 0.2864, 0.5473", \
+          values ( "0.0452, 0.0864, 0.1537, 0.2867, 0.5472", \
+"0.0545, 0.0905, 0.1537, 0.2864, 0.5472", \
 "0.0736, 0.1118, 0.1665, 0.2886, 0.5471", \
-"0.1052, 0.1538, 0.2129, 0.3209, 0.5531", \
+"0.1052, 0.1538, 0.2129, 0.3208, 0.553", \
 "0.158, 0.2232, 0.2963, 0.4199, 0.6214" );
         }
       }
@@ -447,11 +455,11 @@ library ("llsc__dlxz_1__ffhot") {
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0251517, 0.0251462, 0.0251698, 0.0251905, 0.0252143", \
+          values ( "0.0251519, 0.0251462, 0.0251694, 0.0251905, 0.0252143", \
 "0.0248719, 0.0248662, 0.0248908, 0.0249116, 0.0249352", \
-"0.0243707, 0.0243764, 0.024392, 0.0244126, 0.0244366", \
-"0.0239737, 0.0239674, 0.0239908, 0.0240086, 0.0240287", \
-"0.0238887, 0.0239025, 0.0239245, 0.0239513, 0.0239753" );
+"0.0243703, 0.0243764, 0.024392, 0.0244126, 0.0244368", \
+"0.0239737, 0.0239678, 0.0239905, 0.0240086, 0.0240285", \
+"0.0238887, 0.0239025, 0.0239242, 0.0239519, 0.0239753" );
         }
       }
       internal_power () {
@@ -469,11 +477,11 @@ library ("llsc__dlxz_1__ffhot") {
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.00120099, -0.00125261, -0.00127753, -0.00129069, -0.00129718", \
-"-0.00132989, -0.00138589, -0.00141354, -0.00142881, -0.00143558", \
-"-0.00152033, -0.00157479, -0.00160547, -0.00162296, -0.00163204", \
-"-0.00157627, -0.00163486, -0.00166492, -0.00168382, -0.00169274", \
-"-0.00123464, -0.00129663, -0.00132998, -0.00134892, -0.00135899" );
+          values ( "-0.00120099, -0.00125261, -0.00127753, -0.00129089, -0.00129695", \
+"-0.00132989, -0.00138589, -0.00141354, -0.00142881, -0.00143567", \
+"-0.00152018, -0.00157479, -0.00160549, -0.00162296, -0.00163197", \
+"-0.00157627, -0.00163486, -0.00166492, -0.0016838, -0.00169185", \
+"-0.00123444, -0.00129663, -0.00132998, -0.00134892, -0.00135925" );
         }
       }
     }

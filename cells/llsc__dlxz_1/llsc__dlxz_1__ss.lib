@@ -58,11 +58,11 @@ library ("llsc__dlxz_1__ss") {
     variable_1 : input_net_transition;
     index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
   }
-  lu_table_template (constraint_3x3) {
+  lu_table_template (constraint_5x5) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.05, 0.2, 0.8");
-    index_2 ("0.05, 0.2, 0.8");
+    index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+    index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
   }
   power_lut_template (energy_5x5) {
     variable_1 : input_transition_time;
@@ -76,7 +76,7 @@ library ("llsc__dlxz_1__ss") {
   }
   cell ("llsc__dlxz_1") {
     area : 25.5744;
-    cell_leakage_power : 0.00110505;
+    cell_leakage_power : 0.00110506;
     leakage_power () {
       when : "!D&GATE&!TE&!IQ";
       value : 0.00120194;
@@ -104,7 +104,7 @@ library ("llsc__dlxz_1__ss") {
     }
     leakage_power () {
       when : "!D&!GATE&!TE&IQ";
-      value : 0.000616102;
+      value : 0.00061612;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
@@ -114,7 +114,7 @@ library ("llsc__dlxz_1__ss") {
     }
     leakage_power () {
       when : "D&!GATE&!TE&IQ";
-      value : 0.000616048;
+      value : 0.000616085;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
@@ -184,37 +184,45 @@ library ("llsc__dlxz_1__ss") {
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "0.283447, 0.34375, 0.562744", \
-"0.305664, 0.365967, 0.581787", \
-"0.537354, 0.591309, 0.778564" );
+        rise_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "0.283447, 0.34375, 0.419922, 0.496094, 0.562744", \
+"0.305664, 0.365967, 0.445312, 0.518311, 0.581787", \
+"0.38501, 0.445312, 0.518311, 0.584961, 0.648438", \
+"0.467529, 0.521484, 0.591309, 0.657959, 0.715088", \
+"0.537354, 0.591309, 0.657959, 0.721436, 0.778564" );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "0.930908, 1.0166, 1.35938", \
-"0.842041, 0.927734, 1.27051", \
-"0.435791, 0.537354, 0.886475" );
+        fall_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "0.930908, 1.0166, 1.13403, 1.24829, 1.35938", \
+"0.842041, 0.927734, 1.04517, 1.15942, 1.27051", \
+"0.70874, 0.794434, 0.908691, 1.02295, 1.13403", \
+"0.578613, 0.664307, 0.778564, 0.892822, 1.00391", \
+"0.435791, 0.537354, 0.661133, 0.775391, 0.886475" );
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : hold_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "-0.271973, -0.332275, -0.55127", \
-"-0.297363, -0.357666, -0.57666", \
-"-0.532227, -0.586182, -0.773438" );
+        rise_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "-0.271973, -0.332275, -0.408447, -0.484619, -0.55127", \
+"-0.297363, -0.357666, -0.437012, -0.51001, -0.57666", \
+"-0.379883, -0.437012, -0.513184, -0.579834, -0.643311", \
+"-0.459229, -0.516357, -0.586182, -0.649658, -0.709961", \
+"-0.532227, -0.586182, -0.652832, -0.713135, -0.773438" );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "-0.925781, -1.01147, -1.35425", \
-"-0.836914, -0.922607, -1.26538", \
-"-0.42749, -0.532227, -0.881348" );
+        fall_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "-0.925781, -1.01147, -1.12891, -1.23999, -1.35425", \
+"-0.836914, -0.922607, -1.04004, -1.15112, -1.26538", \
+"-0.700439, -0.789307, -0.903564, -1.01782, -1.12891", \
+"-0.570312, -0.656006, -0.773438, -0.887695, -0.998779", \
+"-0.42749, -0.532227, -0.656006, -0.76709, -0.881348" );
         }
       }
     }
@@ -332,7 +340,7 @@ library ("llsc__dlxz_1__ss") {
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "1.3748, 1.4566, 1.5661, 1.7416, 2.0422", \
+          values ( "1.3748, 1.4566, 1.5662, 1.7416, 2.0422", \
 "1.3986, 1.4806, 1.5901, 1.7654, 2.0662", \
 "1.4389, 1.521, 1.6305, 1.8058, 2.1064", \
 "1.5173, 1.5993, 1.7087, 1.8842, 2.1847", \
@@ -341,9 +349,9 @@ library ("llsc__dlxz_1__ss") {
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.1487, 0.2118, 0.302, 0.4653, 0.7915", \
+          values ( "0.1487, 0.2118, 0.302, 0.4652, 0.7915", \
 "0.1487, 0.2119, 0.302, 0.4653, 0.7917", \
-"0.1487, 0.2118, 0.302, 0.4653, 0.7915", \
+"0.1487, 0.2118, 0.302, 0.4651, 0.7919", \
 "0.1486, 0.2118, 0.302, 0.4653, 0.7916", \
 "0.1487, 0.2118, 0.302, 0.4652, 0.7919" );
         }
@@ -404,10 +412,10 @@ library ("llsc__dlxz_1__ss") {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
           values ( "0.0594, 0.1173, 0.208, 0.3856, 0.7412", \
-"0.0611, 0.1173, 0.2083, 0.3858, 0.7412", \
-"0.075, 0.123, 0.2083, 0.3855, 0.7412", \
+"0.0611, 0.1172, 0.2082, 0.3858, 0.7412", \
+"0.075, 0.1231, 0.2083, 0.3855, 0.7412", \
 "0.1069, 0.1551, 0.2258, 0.3867, 0.7412", \
-"0.1589, 0.2233, 0.2976, 0.4284, 0.7466" );
+"0.1589, 0.2233, 0.2976, 0.4284, 0.7465" );
         }
       }
       internal_power () {
@@ -447,11 +455,11 @@ library ("llsc__dlxz_1__ss") {
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0141418, 0.0142088, 0.0142773, 0.0143396, 0.0143893", \
-"0.0140754, 0.0141416, 0.0142093, 0.0142714, 0.0143203", \
-"0.0138885, 0.0139619, 0.0140218, 0.0140819, 0.0141291", \
+          values ( "0.0141421, 0.0142087, 0.0142775, 0.0143397, 0.0143893", \
+"0.014075, 0.0141417, 0.0142093, 0.0142714, 0.0143203", \
+"0.0138885, 0.0139618, 0.0140218, 0.014082, 0.014129", \
 "0.0136524, 0.0137163, 0.0137796, 0.0138363, 0.0138788", \
-"0.0133873, 0.0134567, 0.013514, 0.0135694, 0.0136091" );
+"0.0133874, 0.0134566, 0.013514, 0.0135694, 0.0136091" );
         }
       }
       internal_power () {
@@ -469,11 +477,11 @@ library ("llsc__dlxz_1__ss") {
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.000200566, -0.000226458, -0.000240043, -0.000246563, -0.000249205", \
-"-0.000275294, -0.000300982, -0.000314902, -0.000321578, -0.000324507", \
-"-0.000378229, -0.000403707, -0.00041728, -0.000424299, -0.000426776", \
-"-0.000509416, -0.000534808, -0.000547621, -0.000555214, -0.000558046", \
-"-0.000641275, -0.00066728, -0.000680947, -0.000687445, -0.000690365" );
+          values ( "-0.000200566, -0.000226462, -0.000240043, -0.000246563, -0.000249205", \
+"-0.000275014, -0.000300966, -0.000314698, -0.000321578, -0.000324507", \
+"-0.000378229, -0.000403672, -0.00041728, -0.000424299, -0.000426776", \
+"-0.000509414, -0.000534808, -0.000547621, -0.000555214, -0.000558046", \
+"-0.000641275, -0.000667403, -0.000680947, -0.000687445, -0.000690371" );
         }
       }
     }

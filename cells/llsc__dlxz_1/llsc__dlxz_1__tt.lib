@@ -58,11 +58,11 @@ library ("llsc__dlxz_1__tt") {
     variable_1 : input_net_transition;
     index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
   }
-  lu_table_template (constraint_3x3) {
+  lu_table_template (constraint_5x5) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.05, 0.2, 0.8");
-    index_2 ("0.05, 0.2, 0.8");
+    index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+    index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
   }
   power_lut_template (energy_5x5) {
     variable_1 : input_transition_time;
@@ -109,7 +109,7 @@ library ("llsc__dlxz_1__tt") {
     }
     leakage_power () {
       when : "D&!GATE&!TE&!IQ";
-      value : 0.0026131;
+      value : 0.00261311;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
@@ -119,7 +119,7 @@ library ("llsc__dlxz_1__tt") {
     }
     leakage_power () {
       when : "!D&!GATE&TE&!IQ";
-      value : 0.00518411;
+      value : 0.00518413;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
@@ -184,37 +184,45 @@ library ("llsc__dlxz_1__tt") {
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "0.210449, 0.251709, 0.372314", \
-"0.23584, 0.2771, 0.38501", \
-"0.378662, 0.4104, 0.489746" );
+        rise_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "0.210449, 0.251709, 0.30249, 0.340576, 0.372314", \
+"0.23584, 0.2771, 0.324707, 0.359619, 0.38501", \
+"0.296143, 0.331055, 0.372314, 0.400879, 0.42627", \
+"0.34375, 0.375488, 0.4104, 0.438965, 0.458008", \
+"0.378662, 0.4104, 0.442139, 0.467529, 0.489746" );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "0.496094, 0.562744, 0.810303", \
-"0.42627, 0.49292, 0.743652", \
-"0.140625, 0.213623, 0.473877" );
+        fall_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "0.496094, 0.562744, 0.648438, 0.730957, 0.810303", \
+"0.42627, 0.49292, 0.578613, 0.661133, 0.743652", \
+"0.327881, 0.394531, 0.480225, 0.562744, 0.648438", \
+"0.223145, 0.296143, 0.38501, 0.473877, 0.55957", \
+"0.140625, 0.213623, 0.299316, 0.38501, 0.473877" );
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : hold_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "-0.205322, -0.249756, -0.370361", \
-"-0.230713, -0.271973, -0.383057", \
-"-0.376709, -0.405273, -0.484619" );
+        rise_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "-0.205322, -0.249756, -0.300537, -0.338623, -0.370361", \
+"-0.230713, -0.271973, -0.31958, -0.354492, -0.383057", \
+"-0.294189, -0.329102, -0.367188, -0.398926, -0.421143", \
+"-0.341797, -0.373535, -0.408447, -0.433838, -0.456055", \
+"-0.376709, -0.405273, -0.437012, -0.465576, -0.484619" );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "-0.494141, -0.560791, -0.80835", \
-"-0.424316, -0.490967, -0.738525", \
-"-0.138672, -0.208496, -0.46875" );
+        fall_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "-0.494141, -0.560791, -0.643311, -0.72583, -0.80835", \
+"-0.424316, -0.490967, -0.573486, -0.656006, -0.738525", \
+"-0.325928, -0.392578, -0.475098, -0.560791, -0.643311", \
+"-0.218018, -0.294189, -0.383057, -0.471924, -0.557617", \
+"-0.138672, -0.208496, -0.297363, -0.383057, -0.46875" );
         }
       }
     }
@@ -341,7 +349,7 @@ library ("llsc__dlxz_1__tt") {
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.1167, 0.1611, 0.23, 0.3597, 0.6214", \
+          values ( "0.1168, 0.1611, 0.23, 0.3597, 0.6214", \
 "0.1166, 0.1611, 0.23, 0.3598, 0.6214", \
 "0.1165, 0.1611, 0.2299, 0.3597, 0.6214", \
 "0.1167, 0.1611, 0.2299, 0.3598, 0.6214", \
@@ -447,10 +455,10 @@ library ("llsc__dlxz_1__tt") {
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "0.0193856, 0.0194798, 0.0195766, 0.0196657, 0.0197347", \
+          values ( "0.0193858, 0.0194798, 0.0195766, 0.0196652, 0.0197345", \
 "0.0191785, 0.0192744, 0.0193716, 0.0194605, 0.0195293", \
 "0.0187661, 0.0188696, 0.0189599, 0.0190485, 0.0191174", \
-"0.018297, 0.0183911, 0.018486, 0.0185724, 0.0186379", \
+"0.018297, 0.0183911, 0.0184862, 0.0185724, 0.0186379", \
 "0.0178764, 0.0179757, 0.0180617, 0.0181454, 0.0182059" );
         }
       }
@@ -469,10 +477,10 @@ library ("llsc__dlxz_1__tt") {
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
-          values ( "-0.000564602, -0.000603977, -0.00062411, -0.000634201, -0.000638759", \
-"-0.000718162, -0.000758869, -0.000779526, -0.000789118, -0.000794457", \
-"-0.000942001, -0.000982296, -0.00100346, -0.00101352, -0.00101946", \
-"-0.0011825, -0.00122358, -0.00124457, -0.00125541, -0.00126026", \
+          values ( "-0.000564601, -0.000603977, -0.00062411, -0.000634201, -0.000638759", \
+"-0.000718162, -0.000758869, -0.000779665, -0.000789118, -0.000794457", \
+"-0.00094219, -0.000982296, -0.00100346, -0.00101352, -0.00101947", \
+"-0.00118253, -0.00122358, -0.00124457, -0.00125541, -0.00126026", \
 "-0.00135761, -0.0013988, -0.00142067, -0.00143068, -0.00143578" );
         }
       }

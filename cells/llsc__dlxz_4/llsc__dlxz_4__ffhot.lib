@@ -1,6 +1,6 @@
 /* llsc__dlxz_4 at corner ffhot (ff, 1.95 V, 125 C).
    Written by char/liberty.py from build/char/llsc__dlxz_4/ffhot.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__dlxz_4.spice (sha256 of its sorted cards 067fc5a3d1139e07).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__dlxz_4.spice (sha256 of its sorted cards dba7456176517d2b).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
    max_capacitance: least load, over the pin's transition tables with a load axis and their input
@@ -58,11 +58,11 @@ library ("llsc__dlxz_4__ffhot") {
     variable_1 : input_net_transition;
     index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
   }
-  lu_table_template (constraint_3x3) {
+  lu_table_template (constraint_5x5) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.05, 0.2, 0.8");
-    index_2 ("0.05, 0.2, 0.8");
+    index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+    index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
   }
   power_lut_template (energy_5x5) {
     variable_1 : input_transition_time;
@@ -174,47 +174,55 @@ library ("llsc__dlxz_4__ffhot") {
         related_pg_pin : "VPWR";
         rise_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("-0.00327254, -0.00330041, -0.00332221, -0.00333818, -0.00334939");
+          values ("-0.00327254, -0.0033004, -0.00332221, -0.00333818, -0.00334922");
         }
         fall_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("0.00358002, 0.00356651, 0.00355642, 0.00355145, 0.00354936");
+          values ("0.00357999, 0.00356651, 0.00355639, 0.00355145, 0.00354948");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "0.23584, 0.264404, 0.337402", \
-"0.258057, 0.286621, 0.346924", \
-"0.375488, 0.391357, 0.419922" );
+        rise_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "0.23584, 0.264404, 0.299316, 0.321533, 0.337402", \
+"0.258057, 0.286621, 0.315186, 0.334229, 0.346924", \
+"0.308838, 0.331055, 0.353271, 0.369141, 0.375488", \
+"0.350098, 0.365967, 0.38501, 0.394531, 0.400879", \
+"0.375488, 0.391357, 0.407227, 0.416748, 0.419922" );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "0.521484, 0.565918, 0.740479", \
-"0.467529, 0.508789, 0.686523", \
-"0.270752, 0.315186, 0.496094" );
+        fall_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "0.521484, 0.565918, 0.619873, 0.680176, 0.740479", \
+"0.467529, 0.508789, 0.565918, 0.623047, 0.686523", \
+"0.391357, 0.435791, 0.49292, 0.550049, 0.613525", \
+"0.327881, 0.372314, 0.429443, 0.489746, 0.553223", \
+"0.270752, 0.315186, 0.372314, 0.432617, 0.496094" );
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : hold_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "-0.233887, -0.262451, -0.332275", \
-"-0.25293, -0.281494, -0.344971", \
-"-0.373535, -0.389404, -0.417969" );
+        rise_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "-0.233887, -0.262451, -0.294189, -0.31958, -0.332275", \
+"-0.25293, -0.281494, -0.313232, -0.332275, -0.344971", \
+"-0.306885, -0.329102, -0.351318, -0.364014, -0.373535", \
+"-0.344971, -0.364014, -0.379883, -0.392578, -0.398926", \
+"-0.373535, -0.389404, -0.4021, -0.411621, -0.417969" );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "-0.519531, -0.560791, -0.735352", \
-"-0.462402, -0.506836, -0.681396", \
-"-0.268799, -0.313232, -0.494141" );
+        fall_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "-0.519531, -0.560791, -0.61792, -0.675049, -0.735352", \
+"-0.462402, -0.506836, -0.560791, -0.621094, -0.681396", \
+"-0.389404, -0.433838, -0.487793, -0.548096, -0.611572", \
+"-0.325928, -0.370361, -0.42749, -0.487793, -0.55127", \
+"-0.268799, -0.313232, -0.370361, -0.430664, -0.494141" );
         }
       }
     }
@@ -231,7 +239,7 @@ library ("llsc__dlxz_4__ffhot") {
         related_pg_pin : "VPWR";
         rise_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("-0.00520908, -0.00534904, -0.0055577, -0.00567271, -0.00541495");
+          values ("-0.00520909, -0.00534904, -0.0055577, -0.00567271, -0.00541495");
         }
         fall_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
@@ -314,25 +322,25 @@ library ("llsc__dlxz_4__ffhot") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.2824, 0.322, 0.6148, 1.68, 3.8032", \
+          values ( "0.2824, 0.322, 0.6149, 1.68, 3.8032", \
 "0.2968, 0.3364, 0.6292, 1.6944, 3.8176", \
-"0.3254, 0.3649, 0.6575, 1.7228, 3.8459", \
-"0.3688, 0.4083, 0.7003, 1.7659, 3.8886", \
-"0.4113, 0.4508, 0.7424, 1.8073, 3.9307" );
+"0.3254, 0.3649, 0.6575, 1.7228, 3.8461", \
+"0.3688, 0.4083, 0.7003, 1.7658, 3.8891", \
+"0.4113, 0.4508, 0.7424, 1.8073, 3.9304" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
           values ( "0.1382, 0.189, 0.6032, 2.1718, 5.3155", \
 "0.1382, 0.189, 0.6033, 2.1718, 5.3154", \
-"0.1383, 0.1891, 0.603, 2.1719, 5.3143", \
-"0.1406, 0.191, 0.6034, 2.1724, 5.3154", \
-"0.1464, 0.196, 0.6049, 2.172, 5.3154" );
+"0.1383, 0.1891, 0.603, 2.1718, 5.3156", \
+"0.1406, 0.1909, 0.6034, 2.172, 5.3156", \
+"0.1464, 0.196, 0.6049, 2.172, 5.3156" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.6698, 0.7007, 0.8676, 1.2732, 1.9866", \
+          values ( "0.6698, 0.7007, 0.8676, 1.2732, 1.9867", \
 "0.6852, 0.7161, 0.883, 1.2887, 2.0022", \
 "0.7057, 0.7366, 0.9033, 1.3091, 2.0224", \
 "0.7259, 0.7568, 0.9237, 1.3293, 2.0427", \
@@ -341,11 +349,11 @@ library ("llsc__dlxz_4__ffhot") {
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.1417, 0.1588, 0.2842, 0.7376, 1.7028", \
-"0.1418, 0.1589, 0.2841, 0.7376, 1.7022", \
-"0.1417, 0.1588, 0.2842, 0.7376, 1.7029", \
-"0.1418, 0.1589, 0.2842, 0.7375, 1.7028", \
-"0.1397, 0.1571, 0.2835, 0.7374, 1.7029" );
+          values ( "0.1417, 0.1588, 0.2842, 0.7374, 1.7029", \
+"0.1418, 0.1589, 0.2841, 0.7376, 1.7031", \
+"0.1417, 0.1588, 0.2842, 0.7378, 1.7029", \
+"0.1418, 0.1589, 0.2841, 0.7374, 1.7028", \
+"0.1397, 0.1571, 0.2835, 0.7376, 1.7028" );
         }
       }
       timing () {
@@ -405,7 +413,7 @@ library ("llsc__dlxz_4__ffhot") {
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
           values ( "0.0311, 0.0459, 0.1831, 0.688, 1.686", \
 "0.042, 0.0568, 0.1829, 0.688, 1.686", \
-"0.0593, 0.0773, 0.1937, 0.688, 1.685", \
+"0.0593, 0.0773, 0.1936, 0.688, 1.685", \
 "0.0888, 0.1116, 0.2389, 0.689, 1.686", \
 "0.138, 0.1692, 0.3299, 0.74, 1.684" );
         }
@@ -440,18 +448,18 @@ library ("llsc__dlxz_4__ffhot") {
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
           values ( "0.0447589, 0.0449415, 0.0454467, 0.0456612, 0.0467376", \
 "0.0445947, 0.0447759, 0.0452693, 0.0454954, 0.0465738", \
-"0.0443877, 0.0445286, 0.0449592, 0.0452186, 0.0463242", \
-"0.044553, 0.0446014, 0.0447818, 0.045084, 0.046217", \
-"0.0463944, 0.0461807, 0.0456924, 0.0458055, 0.0469697" );
+"0.0443875, 0.0445284, 0.0449592, 0.0452205, 0.0463262", \
+"0.044553, 0.044602, 0.0447818, 0.0450684, 0.0462189", \
+"0.0463956, 0.0461807, 0.0456924, 0.0458036, 0.0469677" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.0538496, 0.0524564, 0.0481016, 0.0451996, 0.0441119", \
-"0.0536244, 0.0522325, 0.0478797, 0.0449777, 0.043889", \
-"0.0532097, 0.0518029, 0.0474527, 0.044552, 0.0434628", \
-"0.0528374, 0.051443, 0.0470872, 0.0441851, 0.0430948", \
-"0.0524688, 0.0511037, 0.0469, 0.0441002, 0.0430445" );
+          values ( "0.0538494, 0.0524562, 0.0481014, 0.0452004, 0.0441119", \
+"0.0536248, 0.0522325, 0.0478793, 0.0449787, 0.0438894", \
+"0.0532095, 0.0518029, 0.0474529, 0.0445518, 0.0434628", \
+"0.052838, 0.0514424, 0.0470872, 0.0441856, 0.0430952", \
+"0.0524702, 0.0511035, 0.0469008, 0.0441002, 0.0430445" );
         }
       }
       internal_power () {
@@ -469,11 +477,11 @@ library ("llsc__dlxz_4__ffhot") {
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.00463901, 0.00459822, 0.00450583, 0.00453767, 0.00461111", \
+          values ( "0.00463901, 0.00459847, 0.00450583, 0.00453767, 0.00461111", \
 "0.00454609, 0.00449709, 0.00439159, 0.00441618, 0.00448956", \
-"0.00439643, 0.00433926, 0.00421832, 0.00423805, 0.00430833", \
+"0.00439643, 0.00433924, 0.00421888, 0.00423805, 0.00430833", \
 "0.00429983, 0.0042346, 0.00410924, 0.00412265, 0.00419059", \
-"0.00455487, 0.00447839, 0.00433027, 0.00433329, 0.00439939" );
+"0.00455487, 0.00447839, 0.00433027, 0.00433327, 0.00439939" );
         }
       }
     }

@@ -1,6 +1,6 @@
 /* llsc__dlxz_4 at corner ss (ss, 1.6 V, -40 C).
    Written by char/liberty.py from build/char/llsc__dlxz_4/ss.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__dlxz_4.spice (sha256 of its sorted cards 067fc5a3d1139e07).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__dlxz_4.spice (sha256 of its sorted cards dba7456176517d2b).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
    max_capacitance: least load, over the pin's transition tables with a load axis and their input
@@ -58,11 +58,11 @@ library ("llsc__dlxz_4__ss") {
     variable_1 : input_net_transition;
     index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
   }
-  lu_table_template (constraint_3x3) {
+  lu_table_template (constraint_5x5) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.05, 0.2, 0.8");
-    index_2 ("0.05, 0.2, 0.8");
+    index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+    index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
   }
   power_lut_template (energy_5x5) {
     variable_1 : input_transition_time;
@@ -76,7 +76,7 @@ library ("llsc__dlxz_4__ss") {
   }
   cell ("llsc__dlxz_4") {
     area : 33.5664;
-    cell_leakage_power : 0.00115252;
+    cell_leakage_power : 0.00115244;
     leakage_power () {
       when : "!D&GATE&!TE&!IQ";
       value : 0.00124079;
@@ -114,7 +114,7 @@ library ("llsc__dlxz_4__ss") {
     }
     leakage_power () {
       when : "D&!GATE&!TE&IQ";
-      value : 0.000654931;
+      value : 0.000654936;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
@@ -124,17 +124,17 @@ library ("llsc__dlxz_4__ss") {
     }
     leakage_power () {
       when : "!D&!GATE&TE&IQ";
-      value : 0.00125922;
+      value : 0.00125923;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&!IQ";
-      value : 0.00126218;
+      value : 0.00126116;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "D&!GATE&TE&IQ";
-      value : 0.00125922;
+      value : 0.00125923;
       related_pg_pin : "VPWR";
     }
     pg_pin ("VGND") {
@@ -184,37 +184,45 @@ library ("llsc__dlxz_4__ss") {
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "0.365967, 0.42627, 0.657959", \
-"0.394531, 0.454834, 0.686523", \
-"0.638916, 0.696045, 0.902344" );
+        rise_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "0.365967, 0.42627, 0.502441, 0.581787, 0.657959", \
+"0.394531, 0.454834, 0.53418, 0.610352, 0.686523", \
+"0.467529, 0.527832, 0.607178, 0.68335, 0.753174", \
+"0.553223, 0.613525, 0.689697, 0.762695, 0.829346", \
+"0.638916, 0.696045, 0.769043, 0.835693, 0.902344" );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "1.46729, 1.55298, 1.89575", \
-"1.38159, 1.46729, 1.80688", \
-"0.978516, 1.06421, 1.40698" );
+        fall_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "1.46729, 1.55298, 1.67041, 1.78149, 1.89575", \
+"1.38159, 1.46729, 1.58472, 1.6958, 1.80688", \
+"1.24194, 1.32764, 1.44507, 1.55615, 1.67041", \
+"1.10547, 1.19434, 1.30859, 1.42285, 1.53394", \
+"0.978516, 1.06421, 1.18164, 1.29272, 1.40698" );
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : hold_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "-0.36084, -0.421143, -0.652832", \
-"-0.389404, -0.449707, -0.681396", \
-"-0.633789, -0.690918, -0.897217" );
+        rise_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "-0.36084, -0.421143, -0.500488, -0.57666, -0.652832", \
+"-0.389404, -0.449707, -0.529053, -0.608398, -0.681396", \
+"-0.462402, -0.525879, -0.605225, -0.678223, -0.751221", \
+"-0.548096, -0.608398, -0.68457, -0.757568, -0.827393", \
+"-0.633789, -0.690918, -0.763916, -0.83374, -0.897217" );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "-1.46216, -1.54785, -1.89062", \
-"-1.37646, -1.46216, -1.80493", \
-"-0.973389, -1.05908, -1.40186" );
+        fall_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "-1.46216, -1.54785, -1.66528, -1.77954, -1.89062", \
+"-1.37646, -1.46216, -1.57959, -1.69067, -1.80493", \
+"-1.23682, -1.32251, -1.43994, -1.5542, -1.66528", \
+"-1.10034, -1.18921, -1.30347, -1.41772, -1.52881", \
+"-0.973389, -1.05908, -1.17651, -1.29077, -1.40186" );
         }
       }
     }
@@ -222,8 +230,8 @@ library ("llsc__dlxz_4__ss") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00595482;
-      rise_capacitance : 0.00593858;
+      capacitance : 0.00595483;
+      rise_capacitance : 0.00593859;
       fall_capacitance : 0.00597106;
       clock : true;
       max_transition : 1.5;
@@ -323,29 +331,29 @@ library ("llsc__dlxz_4__ss") {
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.2623, 0.3866, 1.3818, 5.1013, 12.5371", \
-"0.2623, 0.3865, 1.3817, 5.1013, 12.5367", \
-"0.2623, 0.3865, 1.3817, 5.1017, 12.5371", \
-"0.2623, 0.3865, 1.3817, 5.1011, 12.5371", \
+          values ( "0.2623, 0.3866, 1.3815, 5.1013, 12.537", \
+"0.2623, 0.3865, 1.3817, 5.1014, 12.5367", \
+"0.2623, 0.3865, 1.3817, 5.1014, 12.5371", \
+"0.2623, 0.3865, 1.3817, 5.1013, 12.5371", \
 "0.2624, 0.3867, 1.3817, 5.1013, 12.5371" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "1.8434, 1.9011, 2.1886, 2.8198, 3.8877", \
+          values ( "1.8434, 1.9012, 2.1886, 2.8198, 3.8877", \
 "1.8696, 1.9274, 2.2149, 2.8461, 3.914", \
 "1.9133, 1.9711, 2.2585, 2.8898, 3.9576", \
-"1.9939, 2.0515, 2.3391, 2.9702, 4.0382", \
-"2.1248, 2.1826, 2.47, 3.1012, 4.1691" );
+"1.9938, 2.0515, 2.3391, 2.9702, 4.0382", \
+"2.1248, 2.1825, 2.47, 3.1012, 4.1691" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.1752, 0.2103, 0.4085, 1.0207, 2.3206", \
-"0.1752, 0.2103, 0.4085, 1.0207, 2.3196", \
-"0.1752, 0.2103, 0.4086, 1.0206, 2.3205", \
-"0.1752, 0.2103, 0.4085, 1.0207, 2.3205", \
-"0.1752, 0.2103, 0.4086, 1.0206, 2.3206" );
+          values ( "0.1752, 0.2103, 0.4085, 1.0206, 2.3209", \
+"0.1752, 0.2103, 0.4085, 1.0206, 2.3204", \
+"0.1752, 0.2103, 0.4086, 1.0204, 2.3205", \
+"0.1752, 0.2103, 0.4085, 1.0206, 2.3204", \
+"0.1752, 0.2103, 0.4086, 1.0206, 2.3207" );
         }
       }
       timing () {
@@ -403,7 +411,7 @@ library ("llsc__dlxz_4__ss") {
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.0357, 0.0576, 0.2465, 0.927, 2.285", \
+          values ( "0.0357, 0.0576, 0.2465, 0.928, 2.285", \
 "0.0423, 0.0609, 0.247, 0.928, 2.285", \
 "0.0601, 0.0775, 0.2473, 0.928, 2.285", \
 "0.0889, 0.1116, 0.2616, 0.928, 2.285", \
@@ -438,20 +446,20 @@ library ("llsc__dlxz_4__ss") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.0259138, 0.0260365, 0.0263941, 0.0268528, 0.0269728", \
-"0.025855, 0.0259766, 0.0263466, 0.0267984, 0.0269168", \
-"0.0257646, 0.0258664, 0.0262317, 0.0266928, 0.0268112", \
-"0.0255368, 0.0256296, 0.025943, 0.0264592, 0.0266032", \
-"0.0252296, 0.0252981, 0.025571, 0.0261376, 0.0263168" );
+          values ( "0.0259138, 0.0260365, 0.0264077, 0.0268528, 0.0269728", \
+"0.025855, 0.0259766, 0.0263467, 0.0267984, 0.0269168", \
+"0.0257646, 0.0258664, 0.0262184, 0.026688, 0.0268112", \
+"0.0255368, 0.0256293, 0.025943, 0.0264592, 0.0266032", \
+"0.0252301, 0.0252981, 0.025571, 0.0261376, 0.0263168" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
           values ( "0.0234656, 0.0236042, 0.0240139, 0.0242488, 0.0243592", \
-"0.0234224, 0.0235611, 0.023971, 0.0242054, 0.0243154", \
-"0.0232872, 0.023409, 0.0238163, 0.0240502, 0.0241597", \
-"0.0230622, 0.0231944, 0.0235906, 0.0238226, 0.0239294", \
-"0.0228259, 0.0229419, 0.0233325, 0.023563, 0.0236674" );
+"0.0234224, 0.0235611, 0.023971, 0.0242054, 0.0243157", \
+"0.0232875, 0.0234088, 0.0238162, 0.0240499, 0.0241592", \
+"0.0230624, 0.0231946, 0.0235907, 0.0238224, 0.0239294", \
+"0.0228258, 0.0229414, 0.0233325, 0.0235632, 0.0236674" );
         }
       }
       internal_power () {
@@ -470,9 +478,9 @@ library ("llsc__dlxz_4__ss") {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
           values ( "0.00356373, 0.00354634, 0.00349112, 0.00351616, 0.00356379", \
-"0.00350784, 0.0034873, 0.00343259, 0.00345709, 0.00350486", \
+"0.00350784, 0.0034873, 0.00343259, 0.00345709, 0.00350488", \
 "0.00342866, 0.00340747, 0.00335448, 0.00337699, 0.00342582", \
-"0.0033259, 0.00330141, 0.00324995, 0.0032729, 0.00331901", \
+"0.0033259, 0.00330141, 0.00324995, 0.0032729, 0.00331888", \
 "0.00319376, 0.00316802, 0.00311779, 0.0031384, 0.00318448" );
         }
       }

@@ -1,6 +1,6 @@
 /* llsc__dlxz_4 at corner tt (tt, 1.8 V, 27 C).
    Written by char/liberty.py from build/char/llsc__dlxz_4/tt.json, measured by char/characterise.py
-   with ngspice-45 : Circuit level simulation program on build/pex/llsc__dlxz_4.spice (sha256 of its sorted cards 067fc5a3d1139e07).
+   with ngspice-45 : Circuit level simulation program on build/pex/llsc__dlxz_4.spice (sha256 of its sorted cards dba7456176517d2b).
    Delays 50%-50%, transitions 20%-80%, internal energy in pJ (supply energy less C*VDD^2 on a rising
    output). cell_leakage_power: mean of the state leakages (VPWR and VPB current times VDD).
    max_capacitance: least load, over the pin's transition tables with a load axis and their input
@@ -58,11 +58,11 @@ library ("llsc__dlxz_4__tt") {
     variable_1 : input_net_transition;
     index_1 ("0.05, 0.0625, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8");
   }
-  lu_table_template (constraint_3x3) {
+  lu_table_template (constraint_5x5) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.05, 0.2, 0.8");
-    index_2 ("0.05, 0.2, 0.8");
+    index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+    index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
   }
   power_lut_template (energy_5x5) {
     variable_1 : input_transition_time;
@@ -129,7 +129,7 @@ library ("llsc__dlxz_4__tt") {
     }
     leakage_power () {
       when : "D&!GATE&TE&!IQ";
-      value : 0.00560959;
+      value : 0.00560961;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
@@ -174,7 +174,7 @@ library ("llsc__dlxz_4__tt") {
         related_pg_pin : "VPWR";
         rise_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("-0.00250889, -0.00253734, -0.00255439, -0.00256334, -0.00256912");
+          values ("-0.00250889, -0.00253734, -0.00255439, -0.00256333, -0.00256912");
         }
         fall_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
@@ -184,37 +184,45 @@ library ("llsc__dlxz_4__tt") {
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "0.2771, 0.318359, 0.464355", \
-"0.30249, 0.34375, 0.483398", \
-"0.477051, 0.508789, 0.613525" );
+        rise_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "0.2771, 0.318359, 0.375488, 0.423096, 0.464355", \
+"0.30249, 0.34375, 0.397705, 0.445312, 0.483398", \
+"0.365967, 0.407227, 0.454834, 0.496094, 0.531006", \
+"0.42627, 0.464355, 0.505615, 0.543701, 0.575439", \
+"0.477051, 0.508789, 0.550049, 0.584961, 0.613525" );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "0.778564, 0.845215, 1.09277", \
-"0.705566, 0.775391, 1.02295", \
-"0.416748, 0.489746, 0.746826" );
+        fall_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "0.778564, 0.845215, 0.927734, 1.01025, 1.09277", \
+"0.705566, 0.775391, 0.85791, 0.94043, 1.02295", \
+"0.604004, 0.670654, 0.756348, 0.838867, 0.921387", \
+"0.511963, 0.578613, 0.664307, 0.746826, 0.829346", \
+"0.416748, 0.489746, 0.578613, 0.664307, 0.746826" );
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : hold_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "-0.271973, -0.316406, -0.462402", \
-"-0.297363, -0.341797, -0.481445", \
-"-0.471924, -0.506836, -0.608398" );
+        rise_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "-0.271973, -0.316406, -0.370361, -0.421143, -0.462402", \
+"-0.297363, -0.341797, -0.395752, -0.440186, -0.481445", \
+"-0.364014, -0.405273, -0.452881, -0.494141, -0.525879", \
+"-0.424316, -0.462402, -0.503662, -0.541748, -0.570312", \
+"-0.471924, -0.506836, -0.548096, -0.579834, -0.608398" );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.05, 0.2, 0.8");
-          index_2 ("0.05, 0.2, 0.8");
-          values ( "-0.773438, -0.840088, -1.09082", \
-"-0.703613, -0.770264, -1.01782", \
-"-0.414795, -0.487793, -0.744873" );
+        fall_constraint (constraint_5x5) {
+          index_1 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          index_2 ("0.05, 0.2, 0.4, 0.6, 0.8");
+          values ( "-0.773438, -0.840088, -0.925781, -1.0083, -1.09082", \
+"-0.703613, -0.770264, -0.852783, -0.935303, -1.01782", \
+"-0.602051, -0.668701, -0.751221, -0.83374, -0.91626", \
+"-0.51001, -0.57666, -0.65918, -0.741699, -0.824219", \
+"-0.414795, -0.487793, -0.573486, -0.65918, -0.744873" );
         }
       }
     }
@@ -231,7 +239,7 @@ library ("llsc__dlxz_4__tt") {
         related_pg_pin : "VPWR";
         rise_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
-          values ("-0.00405693, -0.00418758, -0.00439167, -0.0046445, -0.00486508");
+          values ("-0.00405693, -0.00418758, -0.00439154, -0.0046445, -0.00486508");
         }
         fall_power (energy_5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
@@ -314,38 +322,38 @@ library ("llsc__dlxz_4__tt") {
         cell_rise (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.3739, 0.4299, 0.8572, 2.425, 5.5526", \
+          values ( "0.3739, 0.4299, 0.8572, 2.425, 5.5525", \
 "0.3919, 0.4479, 0.8752, 2.443, 5.5705", \
 "0.4279, 0.4838, 0.9108, 2.4788, 5.6065", \
 "0.4962, 0.552, 0.9787, 2.5472, 5.6751", \
-"0.5927, 0.6489, 1.0757, 2.6445, 5.7727" );
+"0.5927, 0.6489, 1.0757, 2.6445, 5.7729" );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.167, 0.2377, 0.8064, 2.9383, 7.2057", \
-"0.1671, 0.2377, 0.8063, 2.9384, 7.2056", \
-"0.1671, 0.2377, 0.8061, 2.939, 7.2054", \
-"0.1673, 0.2379, 0.8063, 2.9381, 7.2049", \
-"0.1701, 0.2401, 0.8065, 2.9381, 7.2055" );
+          values ( "0.167, 0.2377, 0.8064, 2.9382, 7.2052", \
+"0.1671, 0.2377, 0.8063, 2.9385, 7.2056", \
+"0.1671, 0.2377, 0.8064, 2.939, 7.2053", \
+"0.1673, 0.2379, 0.8063, 2.9383, 7.2054", \
+"0.1701, 0.2401, 0.8065, 2.9381, 7.206" );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
           values ( "0.992, 1.033, 1.2375, 1.7049, 2.5149", \
-"1.0116, 1.0525, 1.2572, 1.7246, 2.5346", \
-"1.0437, 1.0847, 1.2891, 1.7566, 2.5666", \
+"1.0116, 1.0525, 1.2571, 1.7246, 2.5346", \
+"1.0438, 1.0847, 1.2891, 1.7566, 2.5665", \
 "1.0897, 1.1306, 1.3352, 1.8025, 2.6125", \
-"1.1478, 1.1887, 1.3931, 1.8605, 2.6706" );
+"1.1478, 1.1887, 1.3931, 1.8605, 2.6705" );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.1438, 0.1662, 0.3098, 0.7997, 1.8395", \
-"0.1437, 0.166, 0.3098, 0.7997, 1.8391", \
-"0.1438, 0.1661, 0.3098, 0.7991, 1.8395", \
-"0.1438, 0.1662, 0.3097, 0.7996, 1.8395", \
-"0.1438, 0.1662, 0.3097, 0.7997, 1.8396" );
+          values ( "0.1438, 0.1661, 0.3098, 0.7996, 1.8391", \
+"0.1439, 0.166, 0.3099, 0.7995, 1.8395", \
+"0.1438, 0.166, 0.3098, 0.7997, 1.8394", \
+"0.1438, 0.1662, 0.3098, 0.7996, 1.8395", \
+"0.1438, 0.1662, 0.3099, 0.7997, 1.8394" );
         }
       }
       timing () {
@@ -405,7 +413,7 @@ library ("llsc__dlxz_4__tt") {
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
           values ( "0.0308, 0.0472, 0.1965, 0.739, 1.816", \
 "0.0413, 0.0549, 0.1967, 0.739, 1.816", \
-"0.0583, 0.0755, 0.2014, 0.739, 1.816", \
+"0.0583, 0.0756, 0.2014, 0.739, 1.816", \
 "0.0871, 0.1093, 0.2354, 0.739, 1.816", \
 "0.1349, 0.1653, 0.3235, 0.761, 1.815" );
         }
@@ -438,20 +446,20 @@ library ("llsc__dlxz_4__tt") {
         rise_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.0356976, 0.035885, 0.036306, 0.0366714, 0.0373266", \
+          values ( "0.035698, 0.035885, 0.0363042, 0.0366714, 0.0373212", \
 "0.0355372, 0.0357219, 0.0361386, 0.036513, 0.03717", \
-"0.0352661, 0.035422, 0.0358002, 0.0362124, 0.0368802", \
-"0.0347618, 0.0348998, 0.035208, 0.0356958, 0.0364086", \
-"0.0342868, 0.0343895, 0.0346212, 0.0351576, 0.0359316" );
+"0.0352661, 0.035422, 0.0357966, 0.0362124, 0.0368802", \
+"0.0347618, 0.0348998, 0.035208, 0.0356958, 0.036414", \
+"0.0342866, 0.0343894, 0.0346212, 0.0351576, 0.035937" );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.0328234, 0.0328799, 0.0332109, 0.0334591, 0.0335648", \
-"0.0326592, 0.0327159, 0.0330482, 0.0332968, 0.0334026", \
-"0.0323154, 0.0323588, 0.0326927, 0.0329411, 0.033046", \
-"0.031869, 0.0319232, 0.0322497, 0.0324974, 0.0326018", \
-"0.0314705, 0.0315095, 0.0318328, 0.0320773, 0.0321784" );
+          values ( "0.0328237, 0.0328801, 0.0332104, 0.0334588, 0.0335648", \
+"0.0326585, 0.0327163, 0.0330484, 0.0332968, 0.0334024", \
+"0.0323145, 0.0323586, 0.0326923, 0.0329407, 0.0330464", \
+"0.031869, 0.031923, 0.0322497, 0.0324974, 0.0326016", \
+"0.0314712, 0.0315095, 0.0318319, 0.0320771, 0.0321784" );
         }
       }
       internal_power () {
@@ -469,11 +477,11 @@ library ("llsc__dlxz_4__tt") {
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.8");
           index_2 ("0.005, 0.01, 0.05, 0.2, 0.5");
-          values ( "0.00439607, 0.00436801, 0.00429079, 0.00431264, 0.00436439", \
-"0.00428283, 0.00425302, 0.00417314, 0.00419134, 0.0042426", \
-"0.00409694, 0.00406411, 0.00398344, 0.00400583, 0.00405619", \
+          values ( "0.00439592, 0.0043679, 0.00429079, 0.00431264, 0.00436403", \
+"0.00428285, 0.00425302, 0.00417314, 0.00419139, 0.0042426", \
+"0.00409694, 0.00406409, 0.00398344, 0.00400583, 0.00405628", \
 "0.00385954, 0.00382225, 0.00374528, 0.00376227, 0.00381335", \
-"0.00363926, 0.00360104, 0.00352085, 0.00354046, 0.00359239" );
+"0.00363926, 0.00360104, 0.00352085, 0.00354044, 0.00359226" );
         }
       }
     }

@@ -1,10 +1,11 @@
 """Interpolation study: every table of the committed Liberty files at every midpoint, against the independent bench.
 
-    python -m char.indep.midpoints [--cells C ...] [--corners tt ss] [--jobs 2] [--report reports/midpoints.md]
+    python -m char.indep.midpoints [--cells C ...] [--corners C ...] [--jobs 2] [--report reports/midpoints.md]
     python -m char.indep.midpoints --write-only      # the report from the results already under build/
 
 A Liberty table is read by linear interpolation between its index points. For every logic cell (a spec cell
-with inputs and outputs) and each corner this runs the re-simulation gate with `--points midpoints`
+with inputs and outputs) and each corner (default: every corner of the spec's corners.liberty_corners, the
+Liberty files the library ships) this runs the re-simulation gate with `--points midpoints`
 (char/indep/resim.py: the same bench, decks and bands as the gate in CI) and so simulates every point half-way
 between neighbouring index points of every timing, constraint and internal-power table, and compares the
 table's interpolated value with the simulation within the gate's band. Its results go to
@@ -153,19 +154,24 @@ def write_report(cells: list[str], corners: list[str], cmd: str, path: Path) -> 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--cells", nargs="*", default=None)
-    ap.add_argument("--corners", nargs="*", default=["tt", "ss"])
+    ap.add_argument("--corners", nargs="*", default=None, help="default: the spec's corners.liberty_corners")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--report", type=Path, default=REPORT)
     ap.add_argument("--write-only", action="store_true", help="write the report from existing results only")
     a = ap.parse_args(argv)
     sp = spice.load_spec()
     cells = a.cells or logic_cells(sp)
+    every = list((sp.get("corners") or {}).get("liberty_corners") or [])
+    if not every:
+        print("FAIL midpoints: spec corners.liberty_corners is missing or empty")
+        return 1
+    a.corners = a.corners or every
     if not a.write_only:
         for cell in cells:
             for corner in a.corners:
                 run_one(cell, corner, a.jobs)
     cmd = "python -m char.indep.midpoints" + (f" --cells {' '.join(a.cells)}" if a.cells else "") + \
-        (f" --corners {' '.join(a.corners)}" if a.corners != ["tt", "ss"] else "")
+        (f" --corners {' '.join(a.corners)}" if a.corners != every else "")
     try:
         ok, outside = write_report(cells, a.corners, cmd, a.report)
     except provenance.ProvenanceError as e:

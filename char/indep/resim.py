@@ -1,7 +1,11 @@
 """Gate j: re-simulate a committed Liberty file with the independent bench.
 
-    python -m char.indep.resim --cell llsc__dlxz_1 --corner tt [--lib PATH] [--netlist PATH] [--jobs N]
-                               [--points fixed|midpoints] [--quiet]
+    python -m char.indep.resim --cell llsc__dlxz_1 --corner tt|ss|ffhot|all [--lib PATH] [--netlist PATH]
+                               [--jobs N] [--points fixed|midpoints] [--quiet]
+
+`--corner all` runs every corner of the spec's corners.liberty_corners in turn (every Liberty file the library
+ships; `make all` runs it so for every logic cell), prints each corner's verdict line and then one line over
+all of them: PASS only when every corner passed; an empty or missing corner list fails.
 
 Reads cells/<cell>/<cell>__<corner>.lib with a reader of this bench's own (char/indep/libread.py) and the
 cell's extracted netlist build/pex/<cell>.spice (a missing file of either is a failure), simulates with its own
@@ -1259,27 +1263,21 @@ class Gate:
         path.write_text(json.dumps(out, indent=1))
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--cell", required=True)
-    ap.add_argument("--corner", required=True)
-    ap.add_argument("--lib", type=Path, default=None, help="default cells/<cell>/<cell>__<corner>.lib")
-    ap.add_argument("--netlist", type=Path, default=None, help="default build/pex/<cell>.spice")
-    ap.add_argument("--build", type=Path, default=None, help="default build/indep/resim/<cell>/<corner>")
-    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (one thread each)")
-    ap.add_argument("--cache", type=Path, default=None,
-                    help="folder of earlier ngspice runs by deck hash, where an identical deck is not run again "
-                         "(default $LLSC_INDEP_CACHE, else build/indep/cache)")
-    ap.add_argument("--no-cache", action="store_true", help="run every deck")
-    ap.add_argument("--points", choices=POINT_SETS, default="fixed",
-                    help="fixed: each table's corners and one interior point (the gate); midpoints: every point "
-                         "half-way between grid points (the interpolation study, char/indep/midpoints.py)")
-    ap.add_argument("--quiet", action="store_true", help="no progress lines, the verdict only")
-    a = ap.parse_args(argv)
-    lib = a.lib or ROOT / "cells" / a.cell / f"{a.cell}__{a.corner}.lib"
+def liberty_corners() -> list[str]:
+    """The spec's corners.liberty_corners: every corner the library ships a Liberty file for (ResimError when the
+    list is missing or empty: `--corner all` never runs nothing)."""
+    cs = (spice.load_spec().get("corners") or {}).get("liberty_corners")
+    if not isinstance(cs, list) or not cs or not all(isinstance(c, str) and c for c in cs):
+        raise ResimError(f"spec corners.liberty_corners is {cs!r}, not a list of corner names")
+    return list(cs)
+
+
+def run_corner(a, corner: str) -> tuple[int, str]:
+    """One cell at one corner: (exit code, verdict line)."""
+    lib = a.lib or ROOT / "cells" / a.cell / f"{a.cell}__{corner}.lib"
     net = a.netlist or ROOT / "build" / "pex" / f"{a.cell}.spice"
     sub = "resim" if a.points == "fixed" else a.points
-    build = (a.build or ROOT / "build" / "indep" / sub / a.cell / a.corner).resolve()
+    build = (a.build or ROOT / "build" / "indep" / sub / a.cell / corner).resolve()
     t0 = time.monotonic()
     gate = None
     try:
@@ -1293,24 +1291,70 @@ def main(argv=None):
         if not a.no_cache:
             cache = (a.cache or Path(os.environ.get("LLSC_INDEP_CACHE") or ROOT / "build" / "indep" / "cache")).resolve()
             cache.mkdir(parents=True, exist_ok=True)
-        gate = Gate(a.cell, a.corner, lib, net, build, a.jobs, cache, points=a.points, progress=not a.quiet)
+        gate = Gate(a.cell, corner, lib, net, build, a.jobs, cache, points=a.points, progress=not a.quiet)
         summary = gate.run()
-        line = f"PASS resim {a.cell} {a.corner}: {summary} ({time.monotonic() - t0:.1f} s)"
+        line = f"PASS resim {a.cell} {corner}: {summary} ({time.monotonic() - t0:.1f} s)"
         rc = 0
     except (ResimError, LibertyError, spice.SpiceError, ProbeError, LogicError) as e:
-        line = f"FAIL resim {a.cell} {a.corner}: {e} ({time.monotonic() - t0:.1f} s)"
+        line = f"FAIL resim {a.cell} {corner}: {e} ({time.monotonic() - t0:.1f} s)"
         rc = 1
     except Exception as e:  # a crash is a failure
-        line = f"FAIL resim {a.cell} {a.corner}: crashed: {type(e).__name__}: {e} ({time.monotonic() - t0:.1f} s)"
+        line = f"FAIL resim {a.cell} {corner}: crashed: {type(e).__name__}: {e} ({time.monotonic() - t0:.1f} s)"
         rc = 2
     if gate is not None:
         try:
             gate.dump(build / "results.json", line)
         except Exception as e:
-            line = f"FAIL resim {a.cell} {a.corner}: results not written: {e}"
+            line = f"FAIL resim {a.cell} {corner}: results not written: {e}"
             rc = rc or 2
-    print(line)
-    return rc
+    return rc, line
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--corner", required=True,
+                    help="a corner of the spec, or 'all': each corner of corners.liberty_corners in turn (each "
+                         "prints its verdict line; the last line is the verdict over all of them)")
+    ap.add_argument("--lib", type=Path, default=None, help="default cells/<cell>/<cell>__<corner>.lib")
+    ap.add_argument("--netlist", type=Path, default=None, help="default build/pex/<cell>.spice")
+    ap.add_argument("--build", type=Path, default=None, help="default build/indep/resim/<cell>/<corner>")
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (one thread each)")
+    ap.add_argument("--cache", type=Path, default=None,
+                    help="folder of earlier ngspice runs by deck hash, where an identical deck is not run again "
+                         "(default $LLSC_INDEP_CACHE, else build/indep/cache)")
+    ap.add_argument("--no-cache", action="store_true", help="run every deck")
+    ap.add_argument("--points", choices=POINT_SETS, default="fixed",
+                    help="fixed: each table's corners and one interior point (the gate); midpoints: every point "
+                         "half-way between grid points (the interpolation study, char/indep/midpoints.py)")
+    ap.add_argument("--quiet", action="store_true", help="no progress lines, the verdict only")
+    a = ap.parse_args(argv)
+    if a.corner != "all":
+        rc, line = run_corner(a, a.corner)
+        print(line)
+        return rc
+    try:
+        corners = liberty_corners()
+        if a.lib is not None or a.build is not None:
+            raise ResimError("--lib and --build name one corner's files: give --corner, not all")
+    except (ResimError, spice.SpiceError) as e:
+        print(f"FAIL resim {a.cell} all: {e}")
+        return 1
+    except Exception as e:  # a crash is a failure
+        print(f"FAIL resim {a.cell} all: crashed: {type(e).__name__}: {e}")
+        return 2
+    results = []
+    for corner in corners:
+        rc, line = run_corner(a, corner)
+        print(line, flush=True)
+        results.append((corner, rc))
+    failed = [c for c, rc in results if rc != 0]
+    if failed:
+        print(f"FAIL resim {a.cell} all: {len(failed)} of {len(corners)} Liberty corners failed: {' '.join(failed)} "
+              f"(passed: {' '.join(c for c, rc in results if rc == 0) or 'none'})")
+        return max(rc for _, rc in results)
+    print(f"PASS resim {a.cell} all: every Liberty corner of the spec passed ({' '.join(corners)})")
+    return 0
 
 
 if __name__ == "__main__":

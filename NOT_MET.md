@@ -181,9 +181,9 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   parses the committed LEF with the writer's reader (views.lef.read_lef): a fault in that reader is shared by the
   writer and the gate.
 - Every table has enough index points that interpolation at every midpoint stays inside the re-simulation
-  band, except the two disable-table midpoints listed below. CI checks each table only at its corners and one
-  interpolated interior point; every other midpoint is covered only by the committed study at tt and ss (not
-  ffhot), which CI does not re-run (a test ties the study to the committed Liberty by its hash).
+  band, except the midpoints listed below. CI checks each table only at its corners and one interpolated
+  interior point, at every Liberty corner; every other midpoint is covered only by the committed study (tt, ss
+  and ffhot), which CI does not re-run (a test ties the study to the committed Liberty by its hash).
 - The three-state enable energy depends on how long the output was off before (its supply current has a tail
   of about 1 nA for tens of ns); it is characterised with 15 ns between events, not after a long idle time.
 - The datasheet's step-size check (its delay runs against runs with a 5 ps step limit: delays within 0.2%,
@@ -206,14 +206,19 @@ the band cannot reject one of the wrong values the gate records for it (the valu
 other edge's value); the latch's values, by point of the table (slew index, load index):
 - tt, TE->Z three_state_enable fall internal energy at (0, 4): small and negative, under twice the band's floor
   (0.5% of C*VDD^2 = 0.65 fJ at 40 fF): halved is not rejected.
-- tt, setup and hold, rise and fall constraint, at (2, 2) (0.8 ns on both slews): the two edges differ by about
-  20 ps, under the 5% band (23 ps): the other edge's value is not rejected (four cases).
+- tt, setup and hold, rise and fall constraint, at (4, 4) (0.8 ns on both slews; the constraint index is 0.05,
+  0.2, 0.4, 0.6, 0.8 ns): the two edges differ by 13 to 22 ps, under the 5% band (23 to 24 ps): the other edge's
+  value is not rejected (four cases).
 - ss, TE->Z three_state_disable rise and fall transition at the interior point (5.5,) (0.25 ns): the two edges
   differ by 2.5 ps, under the 5% band (8 ps) (two cases).
 - ss, TE->Z three_state_enable fall internal energy at (0, 0), (0, 4) and (4, 4): small and negative, under
   twice the band's floor: halved (and at (0, 4) doubled) is not rejected (three cases).
 - ss, TE->Z three_state_disable cell_rise at (0,) (0.05 ns): 3.5 ps with the nfets at 0.18 um, under twice the
   band's 2 ps floor: halved (1.8 ps) is not rejected.
+- ffhot, TE->Z three_state_enable fall internal energy at (0, 4) and (4, 4): -1.30 and -1.36 fJ, under twice the
+  band's floor (0.5% of C*VDD^2 = 0.76 fJ at 40 fF and 1.95 V): halved is not rejected (two cases).
+- ffhot, setup and hold, rise and fall constraint, at (4, 4) (0.8 ns on both slews): the two edges differ by
+  12.7 ps, under the 5% band (15 ps) (four cases).
 The three gates at their chosen sizes (nfet W 0.42 um at L 0.18 um, hvt pfet W 1.0 um at L 0.25 um; their
 committed Liberty re-simulated on 2026-12-18 04:45 UTC; 69 values, each a strict expected failure listed in
 `_GATE_MISSES` of tests/test_indep_resim.py with its kind):
@@ -231,25 +236,34 @@ The inverter llsc__inv_1 at its chosen sizes (the same; its committed Liberty re
 UTC; 6 values in `_GATE_MISSES`): leakage_power of !A at tt (10.5 fW: halved is not rejected) and of both
 states at ss (2.6 and 9.5 fW: doubled, halved and the other state's value are not rejected), the ss
 cell_leakage_power mean; Y fall internal energy at ss at (0, 4) and (4, 4) (halved is not rejected).
+At ffhot (ff, 1.95 V, 125 C; the gates' committed Liberty re-simulated by `make all`'s step resim-gates on
+2026-12-19 01:33 UTC; 43 values in `_GATE_MISSES`): rise and fall values within 5% of each other, where the band
+does not reject the other edge's value (NAND2 21, among them the named arc's cell_rise at (0, 0) and (0, 4);
+OAI21 4; AOI22 2), and Y fall internal energies of at most 1.4 fJ in magnitude within twice the band's floor
+(halved, at two points also doubled, not rejected: NAND2 5, OAI21 4, AOI22 6, INV 1).
 
 Block STA (`tests/test_block_sta.py::test_bitline_drivers_have_pin_capacitance[tt]`, `[ss]` and `[ffhot]`,
 strict expected failures): the latches' Liberty gives the 3-state output Z no pin capacitance, so STA leaves
 the disabled drivers' off-state capacitance out of each shared net's load.
 
-The interpolation study (`reports/midpoints.md`, `python -m char.indep.midpoints --jobs 4`, run
-2026-12-18 13:41 to 13:51 UTC, 4 jobs, its report made again at 15:04 UTC from that run's cached results, every
-logic cell including the three gates and the inverter, none of whose
-midpoints lies outside;
-`tests/test_indep_midpoints.py`, list `STUDY_MISSES`) found ten midpoints outside the re-simulation band
-(the worst figure is the deviation over the band, 1.00 = at the band's edge); they are listed there and do not
-fail CI:
+The interpolation study (`reports/midpoints.md`, `python -m char.indep.midpoints --jobs 6`, run 2026-12-19
+01:57 to 02:09 UTC, every logic cell at tt, ss and ffhot; the gates, the inverter, the buffer and the tie cell
+have no midpoint outside; `tests/test_indep_midpoints.py`, list `STUDY_MISSES`) found 26 midpoints outside the
+re-simulation band (the figure is the deviation over the band, 1.00 = at the band's edge); they are listed
+there and do not fail CI:
 - tt, the weak latch's three_state_disable fall_transition at TE slew 0.65 ns (between 0.6 and 0.7 ns): 1.44 of
   the band (190 ps interpolated against 178 ps simulated); the curve falls between 0.6 and 0.7 ns and rises
   again.
-- tt, the weak latch's setup and hold fall_constraint at GATE slew 0.5 ns, D slew 0.05 ns (between the
-  constraint grid's 0.2 and 0.8 ns): 1.03 and 1.05 of the band (283 ps against 270 ps; -281 ps against -267 ps).
-- tt and ss, the strong latch's three_state_enable cell_fall and fall_transition at load 0.03 pF (between its
-  index points 0.01 and 0.05 pF) for TE slews 0.3 to 0.8 ns: six values at tt, worst 1.71 of the band (cell_fall
-  242 ps against 264 ps at 0.6 ns), one at ss (1.10). A load point near 0.02 to 0.03 pF in the strong latch's
-  own index (spec characterisation.cell_loads_pf) should close them; the latch was not re-characterised with
-  it in this issue.
+- ffhot, the weak latch's three_state_disable fall_transition at TE slew 0.125 ns (1.39: 85.1 ps against
+  79.6 ps) and its three_state_enable cell_fall at TE slew 0.6 ns (between the input slews 0.4 and 0.8 ns) at
+  loads 0.002 and 0.0035 pF (1.32 and 1.45: 56.6 against 60.5 ps, 96.8 against 104.4 ps).
+- tt, ss and ffhot, the strong latch's three_state_enable cell_fall and fall_transition at load 0.03 pF (between
+  its index points 0.01 and 0.05 pF) for TE slews 0.15 to 0.8 ns: six values at tt, worst 1.71 of the band
+  (cell_fall 242 ps against 264 ps at 0.6 ns), one at ss (1.10), eight at ffhot, worst 2.76 (156 ps against
+  181 ps at 0.6 ns); and at ffhot seven more at TE slews 0.3 to 0.8 ns and loads 0.005 to 0.125 pF, worst 2.65
+  (30.4 against 35.7 ps at 0.6 ns and 0.0075 pF). A load point near 0.02 to 0.03 pF in the strong latch's own
+  index (spec characterisation.cell_loads_pf) and an input slew near 0.6 ns should close them; neither latch
+  was re-characterised with them in this issue (an input slew point changes every logic cell's tables).
+- The setup and hold midpoints, outside before at tt (GATE slew 0.5 ns, D slew 0.05 ns: 1.03 and 1.05 of the
+  band) and, with the index 0.05, 0.2, 0.4, 0.8 ns, at tt and ffhot (GATE slew 0.6 ns: 1.42 and 1.22), all lie
+  within the band with the index 0.05, 0.2, 0.4, 0.6, 0.8 ns.

@@ -51,8 +51,8 @@ Everything goes into `build/` (never committed); `make all` ends with a short su
 | `make lib` | `pex`, then characterisation at every Liberty corner and the Liberty files (into `build/char/`) | 606 s |
 | `make views-write` | rewrites the committed LEF, Liberty and Verilog in `cells/` from a fresh build (never run by CI) | 7 s |
 | `make datasheet` | rewrites `reports/datasheet.md` (both latches and each combinational cell beside the kit's cells, one bench); `make datasheet ROWS="llsc__nand2_1 ..."` makes only those rows and keeps the others with their runs | 344 s with its step check, every row (`python -m char.datasheet --step-check --jobs 6`, 2026-12-18 19:31 to 19:37 UTC, nothing else running; 356 s with 2 jobs at 15:03 UTC beside two other studies) |
-| `make midpoints` | rewrites `reports/midpoints.md`: every midpoint of every table of the committed Liberty at tt and ss against the independent bench (never run by CI) | about 10 minutes (4 jobs, every logic cell, the three gates and the inverter included; 2026-12-18 13:41 to 13:51 UTC) |
-| `make step-study` | rewrites `reports/char_step.md`: the weak latch's characterisation at tt against runs with a 5 ps step limit (never run by CI) | 345 s (`python -m char.step_study --cell llsc__dlxz_1 --pex --corner tt --jobs 2 --report reports/char_step.md`, 2026-12-18 14:57 to 15:03 UTC, beside two other studies) |
+| `make midpoints` | rewrites `reports/midpoints.md`: every midpoint of every table of the committed Liberty at every Liberty corner (tt, ss, ffhot) against the independent bench (never run by CI) | about 12 minutes (`python -m char.indep.midpoints --jobs 6`, every logic cell at tt, ss and ffhot, 2026-12-19 01:57 to 02:09 UTC, beside the step study on 2 jobs) |
+| `make step-study` | rewrites `reports/char_step.md`: the weak latch's characterisation at tt against runs with a 5 ps step limit (never run by CI) | 703 s (`python -m char.step_study --cell llsc__dlxz_1 --pex --corner tt --jobs 2 --report reports/char_step.md`, 2026-12-19 01:57 to 02:09 UTC, beside the interpolation study on 6 jobs; each setup and hold job takes about three times as long as with the former three-point index) |
 | `make lengths` | rewrites `reports/latch_l_sweep.md`: the weak latch's leakage and delays over its nfet and pfet lengths, and the choice | 95 s (2 jobs, 2026-12-18 13:39 UTC) |
 | `make strong-sizing` | rewrites `reports/strong_latch_sizing.md`: the strong latch's output fingers and length, and the choice | 77 s (2 jobs, 2026-12-18 13:39 UTC) |
 | `make strong-sizing-check` | the sizing study's choice against the spec, on the runs the choice needs (not in CI) | 73 s (2 jobs) |
@@ -238,7 +238,11 @@ gates at the spec's sizes: nfets W 0.42 um at L 0.18 um, hvt pfets W 1.0 um at L
 Block read delay from the read address and enable to the output port: through the decoder's gates (INV, NAND2,
 AOI22, OAI21), the latch's TE to Z, its bit-line segment, the segment's repeater (the strong latch), the bit-line
 and the buffer (OpenSTA on the routed block; from `reports/block_sta.md`, made by
-`python -m block.sta --report reports/block_sta.md` on 2026-12-18 13:47 UTC): tt 2343.0 ps, ss 4169.8 ps, ffhot 1691.5 ps.
+`python -m block.sta --report reports/block_sta.md` on 2026-12-19 01:57 UTC): tt 2343.0 ps, ss 4169.8 ps, ffhot 1691.5 ps.
+
+The latches' setup and hold index gained 0.4 and 0.6 ns before that run; the three read delays are those of the
+run of 2026-12-18 13:47 UTC. Each corner's Liberty these figures come from is re-simulated by the independent
+bench in `make all` (`python -m char.indep.resim --corner all`: tt, ss and ffhot, every logic cell).
 
 Before the decoder took the inverter (its complements and selects were NAND2 cells with both inputs tied; the
 same command on 2026-12-18 04:41 UTC) those read delays were 2617.7, 4570.1 and 1916.4 ps.

@@ -1,14 +1,14 @@
 # Block STA: read delay from the read address through the decoder and a shared bit-line, max transition and max capacitance
 
-Made by `python -m block.sta --report reports/block_sta.md` on 2026-12-18 13:47 UTC (0.8 s; OpenSTA 3.1.0, OpenROAD 26Q2). Inputs: the routed block of `python -m block.run` (build/block/results/.../6_final.odb and 6_final.v), the merged Liberty of each corner (build/lib/<library>__<corner>.lib, `python -m views.merge` from the committed cells/*/*.lib) and block/constraint.sdc. Parasitics are estimated from global routing with the platform's layer RC (not an extraction of the detailed routes). Each bit's latches, repeaters and read buffer are placed as one column (block/place_columns.tcl), so each bit-line and segment is a short line. Each bit-line is split into 2 segments of 2 latches; a repeater (llsc__dlxz_4, held transparent, enabled by the segment's decoded select) joins each segment to the bit-line. The word selects (te), segment selects (ts) and write enables are decoded inside the block from raddr / re and waddr / we by llsc__inv_1, llsc__nand2_1, llsc__a22oi_1 and llsc__o21ai_1 (block/gen.py).
+Made by `python -m block.sta --report reports/block_sta.md` on 2026-12-19 01:57 UTC (1.1 s; OpenSTA 3.1.0, OpenROAD 26Q2). Inputs: the routed block of `python -m block.run` (build/block/results/.../6_final.odb and 6_final.v), the merged Liberty of each corner (build/lib/<library>__<corner>.lib, `python -m views.merge` from the committed cells/*/*.lib) and block/constraint.sdc. Parasitics are estimated from global routing with the platform's layer RC (not an extraction of the detailed routes). Each bit's latches, repeaters and read buffer are placed as one column (block/place_columns.tcl), so each bit-line and segment is a short line. Each bit-line is split into 2 segments of 2 latches; a repeater (llsc__dlxz_4, held transparent, enabled by the segment's decoded select) joins each segment to the bit-line. The word selects (te), segment selects (ts) and write enables are decoded inside the block from raddr / re and waddr / we by llsc__inv_1, llsc__nand2_1, llsc__a22oi_1 and llsc__o21ai_1 (block/gen.py).
 
 Read delay of a path: its arrival at q[b] minus the SDC input delay on raddr and re, for the paths raddr[i] or re -> decoder gates -> latch TE rising -> Z -> (segment -> repeater D -> Z ->) bit-line -> buffer A -> X -> q[b] of every word, and on split bit-lines raddr[i] or re -> decoder gates -> repeater TE rising -> Z -> bit-line -> buffer -> q[b] of every segment (a read needs both enables). The enabled driver's load is the capacitance on its Z (the segment, or the bit-line). The corner's read delay is the largest over every word, segment, bit and read value (Z rising and falling); the row gives that worst path. Every path was checked against the Liberty table of each of its arcs (decoder gates, enable, repeater, buffer; block/sta.py, checks a to e) before it was counted. The STA columns are OpenSTA's arc delays on that path, with the late derate 1.05 (spec block.derates.late); the table columns are the Liberty tables at the slew and capacitance STA reports there.
 
 | corner | process, VDD, T | rc | read delay (ps) | worst path | decoder, STA (ps) | decoder tables (ps) | TE->Z, STA (ps) | TE->Z table (ps) | repeater D->Z, STA (ps) | repeater table (ps) | buffer A->X, STA (ps) | buffer table (ps) | enabled driver load (fF) | bit-line cap (fF) | read paths | setup WNS (ns) | hold WNS (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt, 1.8 V, 27 C | nom | 2343.0 | re->inv_re->dec_and_ra0_re_to_nand_ra1_ra0_re->dec_nand_ra1_ra0_re->dec_te_w3->lat_w3_b1/TE->Z->rep_s1_b1->rbuf_b1->q[1] (0 read) | 887.5 | 845.8 | 149.8 | 142.7 | 1079.0 | 1027.6 | 224.8 | 214.3 | 4.02 | 7.19 | 24 | 13.520 | 4.517 |
-| ss | ss, 1.6 V, -40 C | nom | 4169.8 | raddr[0]->inv_ra0->dec_and_ra0_re_to_nand_ra1_ra0_re->dec_nand_ra1_ra0_re->dec_te_w3->lat_w3_b1/TE->Z->rep_s1_b1->rbuf_b1->q[1] (0 read) | 1479.8 | 1409.7 | 275.2 | 262.2 | 2014.5 | 1918.7 | 398.6 | 379.8 | 3.86 | 7.07 | 24 | 11.626 | 4.748 |
-| ffhot | ff, 1.95 V, 125 C | nom | 1691.5 | re->inv_re->dec_and_ra0_re_to_nand_ra1_ra0_re->dec_nand_ra1_ra0_re->dec_te_w3->lat_w3_b1/TE->Z->rep_s1_b1->rbuf_b1->q[1] (0 read) | 696.9 | 664.3 | 111.9 | 106.6 | 719.4 | 685.2 | 161.3 | 153.8 | 4.16 | 7.31 | 24 | 14.205 | 4.444 |
+| tt | tt, 1.8 V, 27 C | nom | 2343.0 | re->inv_re->dec_and_ra0_re_to_nand_ra1_ra0_re->dec_nand_ra1_ra0_re->dec_te_w3->lat_w3_b1/TE->Z->rep_s1_b1->rbuf_b1->q[1] (0 read) | 887.5 | 845.8 | 149.8 | 142.7 | 1079.0 | 1027.6 | 224.9 | 214.3 | 4.02 | 7.19 | 24 | 13.520 | 4.517 |
+| ss | ss, 1.6 V, -40 C | nom | 4169.8 | raddr[0]->inv_ra0->dec_and_ra0_re_to_nand_ra1_ra0_re->dec_nand_ra1_ra0_re->dec_te_w3->lat_w3_b1/TE->Z->rep_s1_b1->rbuf_b1->q[1] (0 read) | 1479.8 | 1409.7 | 275.2 | 262.2 | 2014.5 | 1918.7 | 398.7 | 379.9 | 3.86 | 7.07 | 24 | 11.626 | 4.748 |
+| ffhot | ff, 1.95 V, 125 C | nom | 1691.5 | re->inv_re->dec_and_ra0_re_to_nand_ra1_ra0_re->dec_nand_ra1_ra0_re->dec_te_w3->lat_w3_b1/TE->Z->rep_s1_b1->rbuf_b1->q[1] (0 read) | 696.9 | 664.3 | 111.9 | 106.6 | 719.4 | 685.2 | 161.4 | 153.8 | 4.16 | 7.31 | 24 | 14.205 | 4.444 |
 
 Max transition and max capacitance: every pin OpenSTA checks (report_check_types), each against the least of its Liberty limit (pin max_transition / max_capacitance, else the library's default_max_transition) and the spec's block limits (1.5 ns, 0.2 pF, set on the design by the SDC); the gate fails a corner with a pin over its limit. The Liberty gives the Z pin of llsc__dlxz_1, llsc__dlxz_4 no capacitance, so the off-state capacitance of the other drivers on a shared net is not in the loads below (the list of what is not met). Worst slack of each check, the pin and its value and limit:
 
@@ -30,9 +30,9 @@ The inputs this report was made from, each with its sha256 when the report was m
 | file | block/src/llsc_blk.v | 2d2e1e12433da34a742aada265a1e751753b89e3e975a22feda441772d6c0386 | all |
 | file | build/block/results/llsc/llsc_blk/base/6_final.odb | cf823c6a49d1206e465874fa5b02c7591ad53207358e60556f9d0bd85d430d2c | all |
 | file | build/block/results/llsc/llsc_blk/base/6_final.v | a058d7adeab2117d219dcbf82d13838fd083d00e13c4c121ee5dc466b9e74cf4 | all |
-| file | build/lib/llsc__ffhot.lib | ec4dee9541e898ef0dd433ca5b95eb5c4397b7ceda851bc733c273c6eba9210b | all |
-| file | build/lib/llsc__ss.lib | 3e72d972482814fefab352eb5926fe0e4b93da7dc8ed8a2ad147d8059b6f5c25 | all |
-| file | build/lib/llsc__tt.lib | 70766e8ce68398af19d7a066a14c7ccf0fe41386bf070cbc874a8f971e035b92 | all |
+| file | build/lib/llsc__ffhot.lib | 17e0fe642841373b38ba5164d6c928440effe6c40b55068379d9c4ba94ed9eaf | all |
+| file | build/lib/llsc__ss.lib | 2a7795ba23de78c7b21e89a21c5479b665a55112c964553e29b71c1e1f485dd0 | all |
+| file | build/lib/llsc__tt.lib | d8ecd579e1385c2deeef613f2c55bccb000e59e4aeb82989962bbe89a6b19f93 | all |
 | spec | spec/library.yaml block.bits | d4735e3a265e16eee03f59718b9b5d03019c07d8b6c51f90da3a666eec13ab35 | all |
 | spec | spec/library.yaml block.clock.port | 3b98db9990e666539137df78e2fbbb2861d3fa107c045d34a912f91d7c0e214c | all |
 | spec | spec/library.yaml block.derates.late | 00fef940a6aaf1e03dc157bcb46b818823ad5b5928a9011d7006809f08931eb4 | all |

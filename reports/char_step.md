@@ -1,6 +1,6 @@
 # Step study: the characteriser's transient settings against a 5 ps step limit
 
-Run: `python -m char.step_study --cell llsc__dlxz_1 --corner tt --pex --report reports/char_step.md` on 2026-12-18 (345 s wall time; the seconds below are each run's own). Netlist: build/pex/llsc__dlxz_1.spice.
+Run: `python -m char.step_study --cell llsc__dlxz_1 --corner tt --pex --report reports/char_step.md` on 2026-12-19 (703 s wall time; the seconds below are each run's own). Netlist: build/pex/llsc__dlxz_1.spice.
 
 Production: `.option abstol=1e-14 reltol=1e-4 vntol=1e-7 gmin=1e-15 method=gear trtol=1 chgtol=1e-16`, largest internal step 200 ps unless named below. Reference: the same deck with a 5 ps step limit (print step 5 ps). The leakage job is not run (a settled state read with other options).
 
@@ -10,16 +10,16 @@ Largest internal step of each job's production deck: delay_D_Z: 200 ps; edge_GAT
 
 | job | production (s) | reference (s) | worst deviation per kind (relative, at) | outside |
 |---|---|---|---|---|
-| delay_D_Z | 5 | 31 | delay 0.038% (delay_D_Z/cell_fall/4/3: 1.3189 / 1.3184); energy 0.676% (delay_D_Z/rise_energy/4/3: 0.019896 / 0.020031); transition 0.210% (delay_D_Z/fall_transition/3/4: 0.6215 / 0.6202) | 0 |
-| edge_GATE_Z | 9 | 57 | delay 0.018% (edge_GATE_Z/cell_rise/2/0: 0.5457 / 0.5456); energy 0.872% (edge_GATE_Z/rise_energy/3/3: 0.016753 / 0.016901); transition 0.218% (edge_GATE_Z/fall_transition/1/2: 0.23 / 0.2295) | 0 |
-| tristate_enable_TE_Z | 26 | 120 | delay 0.129% (tristate_enable_TE_Z/cell_fall/4/0: 0.1544 / 0.1546); energy 0.773% (tristate_enable_TE_Z/rise_energy/3/0: 0.0027665 / 0.0027881); transition 0.211% (tristate_enable_TE_Z/fall_transition/0/0: 0.0475 / 0.0474) | 0 |
-| tristate_disable_TE_Z | 1 | 9 | delay 1.518% (tristate_disable_TE_Z/cell_rise/9: 0.01003 / 0.00988); transition 0.726% (tristate_disable_TE_Z/fall_transition/10: 0.18728 / 0.18593) | 0 |
-| setup_rise_D_GATE | 12 | 59 | constraint 0.818% (setup_rise_D_GATE/rise_constraint/1/2: 0.38501 / 0.38818) | 0 |
-| setup_fall_D_GATE | 12 | 59 | constraint 0.429% (setup_fall_D_GATE/fall_constraint/1/2: 0.74365 / 0.74048) | 0 |
-| hold_rise_D_GATE | 12 | 58 | constraint 0.000% (hold_rise_D_GATE/rise_constraint/0/0: -0.20532 / -0.20532) | 0 |
-| hold_fall_D_GATE | 12 | 59 | constraint 0.000% (hold_fall_D_GATE/fall_constraint/0/0: -0.49414 / -0.49414) | 0 |
-| pin_capacitance | 2 | 16 | capacitance 0.067% (pin_capacitance/pins/D/fall_capacitance: 0.002238 / 0.0022395) | 0 |
-| input_power | 5 | 76 | energy 0.185% (input_power/pins/TE/fall_power/3: 0.009517 / 0.0095347) | 0 |
+| delay_D_Z | 6 | 38 | delay 0.038% (delay_D_Z/cell_fall/4/3: 1.3189 / 1.3184); energy 0.676% (delay_D_Z/rise_energy/4/3: 0.019896 / 0.020031); transition 0.210% (delay_D_Z/fall_transition/3/4: 0.6215 / 0.6202) | 0 |
+| edge_GATE_Z | 13 | 69 | delay 0.018% (edge_GATE_Z/cell_rise/2/0: 0.5457 / 0.5456); energy 0.872% (edge_GATE_Z/rise_energy/3/3: 0.016753 / 0.016901); transition 0.218% (edge_GATE_Z/fall_transition/1/2: 0.23 / 0.2295) | 0 |
+| tristate_enable_TE_Z | 30 | 138 | delay 0.129% (tristate_enable_TE_Z/cell_fall/4/0: 0.1544 / 0.1546); energy 0.773% (tristate_enable_TE_Z/rise_energy/3/0: 0.0027665 / 0.0027881); transition 0.211% (tristate_enable_TE_Z/fall_transition/0/0: 0.0475 / 0.0474) | 0 |
+| tristate_disable_TE_Z | 2 | 12 | delay 1.518% (tristate_disable_TE_Z/cell_rise/9: 0.01003 / 0.00988); transition 0.726% (tristate_disable_TE_Z/fall_transition/10: 0.18728 / 0.18593) | 0 |
+| setup_rise_D_GATE | 36 | 197 | constraint 0.818% (setup_rise_D_GATE/rise_constraint/1/4: 0.38501 / 0.38818) | 0 |
+| setup_fall_D_GATE | 41 | 198 | constraint 0.492% (setup_fall_D_GATE/fall_constraint/2/4: 0.64844 / 0.64526) | 0 |
+| hold_rise_D_GATE | 43 | 194 | constraint 0.000% (hold_rise_D_GATE/rise_constraint/0/0: -0.20532 / -0.20532) | 0 |
+| hold_fall_D_GATE | 36 | 201 | constraint 0.000% (hold_fall_D_GATE/fall_constraint/0/0: -0.49414 / -0.49414) | 0 |
+| pin_capacitance | 2 | 19 | capacitance 0.067% (pin_capacitance/pins/D/fall_capacitance: 0.002238 / 0.0022395) | 0 |
+| input_power | 7 | 104 | energy 0.185% (input_power/pins/TE/fall_power/3: 0.009517 / 0.0095347) | 0 |
 
 Verdict: PASS; 0 values outside their limits.
 
@@ -36,7 +36,7 @@ The inputs this report was made from, each with its sha256 when the report was m
 | spec | spec/library.yaml cells.llsc__dlxz_1.pins | 5f28484476dcbb81079362d925dcb3a071db9df76b24ec6a47180ef70abf5cf4 | all |
 | spec | spec/library.yaml cells.llsc__dlxz_1.three_state.enable | 20d4b995150cdde3dae4fac2a2d7ce38142eadc069b89be6be8e05753f99dc8e | all |
 | spec | spec/library.yaml cells.llsc__dlxz_1.three_state.pin | 468bcc9e8c2c33fb07e7a3b88170dd5e81a8a0ba85d03d58c82a3fa161477c3b | all |
-| spec | spec/library.yaml characterisation.constraint_slews_ns | 7c202944c23c3b54aa4d2b54c7fbfe525662efd9fd0da074740d678134e4b0d3 | all |
+| spec | spec/library.yaml characterisation.constraint_slews_ns | 47c1218cd19e6fad95a49f901736a702ede2b92e50d6cdc19b3615049b4fb83d | all |
 | spec | spec/library.yaml characterisation.delay_threshold | d2cbad71ff333de67d07ec676e352ab7f38248eb69c942950157220607c55e84 | all |
 | spec | spec/library.yaml characterisation.disable_slews_ns | 2ec5a349a203cc8c4370dcb50a9299a14b58ee9b8f882a20d658d7872875eb17 | all |
 | spec | spec/library.yaml characterisation.gmin_leakage | 6b2293f6b9d8c5535417368e823c485c92616c2b152d20a407633ab919feb67d | all |

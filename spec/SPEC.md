@@ -146,6 +146,27 @@ the sky130hs platform's `setRC.tcl` for the block; min and max RC corners are on
   Total 0.4334 pF, under the index's last point of 0.5 pF. Coupling to neighbouring met2 wires is not counted
   in the wire figure.
 
+## Liberty constraint index
+- The setup and hold tables of the latches take `characterisation.constraint_slews_ns` = 0.05, 0.2, 0.4, 0.6,
+  0.8 ns on both axes (GATE transition by D transition). With 0.05, 0.2, 0.8 ns alone the weak latch's ffhot
+  tables, read by interpolation half-way between 0.2 and 0.8 ns (0.5 ns on both axes, the re-simulation gate's
+  interior point), lay outside the re-simulation band: setup rise 270.0 ps against 285.1 ps simulated, setup
+  fall 323.9 against 307.7 ps, hold rise -265.6 against -283.9 ps, hold fall -321.2 against -305.1 ps (1.06,
+  1.05, 1.29 and 1.05 of the band; `python -m char.indep.resim --cell llsc__dlxz_1 --corner ffhot --jobs 7` on
+  the tree of commit b984722, 2026-12-19 01:18 UTC). With 0.4 ns added (four points) the gate passed, but the
+  interpolation study found the fall constraints at GATE slew 0.6 ns and D slew 0.05 ns, half-way between 0.4
+  and 0.8 ns, at 1.42 (tt) and 1.22 (ffhot) of the band (`python -m char.indep.midpoints --jobs 5`, 2026-12-19
+  01:35 to 01:50 UTC): the constraint falls steeply and bends between 0.4 and 0.8 ns of GATE slew. With 0.6 ns
+  added too, the gate's interior point is 0.5 ns on both axes, where the weak latch's eight setup and hold
+  values lie at 0.00 to 0.25 of the band at tt, ss and ffhot (`python -m char.indep.resim --cell llsc__dlxz_1
+  --corner all --jobs 8`, 2026-12-19 01:56 UTC); every other midpoint is in the interpolation study
+  (`reports/midpoints.md`, every setup and hold midpoint within the band at tt, ss and ffhot). The Liberty
+  header's template `constraint_5x5` names the index in every file. Each setup or hold characterisation run of
+  the weak latch at tt takes 36 to 43 s against 12 s with three points (`reports/char_step.md`).
+- Every Liberty corner the library ships (corners.liberty_corners: tt, ss, ffhot) is re-simulated by the
+  independent bench in `make all` (`python -m char.indep.resim --cell <cell> --corner all`, every logic cell),
+  and the interpolation study covers the same corners.
+
 ## Committed reports and what they were made from
 Every report in `reports/` that the specification or the README cites ends with a section "Inputs": each
 netlist (its canonical form: cards sorted, instance names and comments dropped, each resistor and capacitor

@@ -156,8 +156,8 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   whose code has changed since, on the same inputs, still passes that step (the model files are the installed
   kit, held equal to the benches' model subset by the step models).
 - The step study (reports/char_step.md, `make step-study`) covers the weak latch at tt only and is not in CI:
-  its 5 ps reference runs took 544 s of one core in all (the run of 2026-12-18 14:57 UTC on the shared 8-core
-  machine; an earlier run on that machine under a load of about 14 took about 40 minutes). A test ties the
+  its 5 ps reference runs took 1170 s of one core in all (the run of 2026-12-19 01:57 UTC on the 8-core machine
+  beside the interpolation study, with the five-point setup and hold index; 544 s on 2026-12-18 with three). A test ties the
   committed report to the characteriser's current options and step limits, and the step reports-current to the
   extracted netlist and spec values it was made from.
 - The independent re-simulation runs one table point per ngspice run (its edges, toggles and constraint
@@ -169,9 +169,16 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   steps) 1 to 3 of the weak latch's states at ss drifted 1.4% to 3% between half of a 1 s hold and its end.
   The characteriser holds 16 s and the independent bench 32 s (at ss the stack nodes settle over seconds; with
   16 s the bench's states still moved by up to 2.4% over the second half of the hold).
-- The characteriser runs over three corners, but no test plants a case in which one corner fails while the
-  others pass (planting one needs a bench change or a long simulation). The functional gate has such cases
-  (an ss-only supply and an ss-only model fault: tt passes, ss fails, the gate fails).
+- The characteriser runs over three corners and has no check of its own that a fault of one corner's bench
+  (its supply or temperature) fails: such a fault is caught downstream, by the re-simulation gate at that
+  corner (tests/test_indep_resim_corners.py plants the ffhot benches at 1.80 V and at 27 C: ffhot fails, tt and
+  ss pass, the gate fails). The functional gate has such cases too (an ss-only supply and an ss-only model
+  fault: tt passes, ss fails, the gate fails).
+- The strong latch llsc__dlxz_4 is re-simulated at every corner by the gate, but the test of its bands' power
+  to reject wrong values (tests/test_indep_resim.py, test_bands_reject_wrong_values) runs on the other logic
+  cells only: run on the strong latch's results of 2026-12-19 (step resim-central), its bands do not reject the
+  other edge's value for many D->Z and GATE->Z internal energies and, at ffhot, transitions (rise and fall
+  within 5% of each other) and halved or doubled TE->Z fall energies; those values are not listed one by one.
 - No damaged copy draws one device's W past the LVS tolerance in the layout: the W copies (+-1.1%) change the
   CDL only, and the layout copies change one device's L (N6A drawn 5 nm longer and shorter, +-2.8%, the smallest
   step the 5 nm grid allows). Drawing N6A 5 nm wider broke poly.7 (diffusion past the gate) or poly.4 (reaching

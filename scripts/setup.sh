@@ -32,5 +32,8 @@ if [ ! -x .venv/bin/python ] || ! .venv/bin/python -c 'import sys; assert sys.ve
   rm -rf .venv
   "$PYBIN" -m venv .venv
 fi
-.venv/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt -c requirements.lock
+# a read that stalls is retried after 30 s (pip's own default wait, or one set in the environment, can hold a
+# stalled download for minutes: a clean-clone run of 2026-12-19 spent about 600 s of its set-up so)
+.venv/bin/python -m pip install -q --disable-pip-version-check --timeout 30 --retries 10 \
+  -r requirements.txt -c requirements.lock
 .venv/bin/python -c 'import gdsfactory, klayout.db, yaml, pytest; print("setup: python", __import__("sys").version.split()[0], "gdsfactory", gdsfactory.__version__)'

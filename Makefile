@@ -142,10 +142,10 @@ summary: block
 	@bash scripts/summary.sh
 
 # the test suite in PYTEST_WORKERS processes (pytest-xdist), each taking whole test files (--dist loadfile: a
-# file's copies, caches and module checks stay in one process)
+# file's copies, caches and module checks stay in one process); the 40 longest tests are listed at the end
 PYTEST_WORKERS ?= 2
 test: all
-	$(T) pytest $(PY) -m pytest -q -p no:cacheprovider -n $(PYTEST_WORKERS) --dist loadfile tests
+	$(T) pytest $(PY) -m pytest -q -p no:cacheprovider -n $(PYTEST_WORKERS) --dist loadfile --durations=40 tests
 
 # Single steps over every cell, for working on one step (`make all` runs them in the CI order above).
 drc: cells

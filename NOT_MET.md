@@ -204,6 +204,18 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   map it onto the 3-state-output latches; `dfflibmap -liberty` stops with "D latches are not supported"), and
   3-state RTL becomes a plain wire with only a warning. The gate fails each of these; no case of the project
   states a 3-state output (its truth tables hold 0 and 1 only).
+- The latches' setup and hold figures depend on the transients run before them in the same ngspice process
+  (char/arcs/constraint.py runs a table's 25 searches, 325 transients, in one process): for the strong latch the
+  same separation passed after one sequence of runs and failed after another. Measured 2026-12-19 on the
+  extracted netlists with an uncommitted variant of the search (its script was not kept): the same bisection
+  without its two end runs gave other tt setup_rise and hold_fall tables of llsc__dlxz_4; a search from a guess
+  extrapolated from the points before (93 to 122 transients per table instead of 325, about a third of the
+  step's ngspice time) gave all 12 tables of llsc__dlxz_1 identical at tt, ss and ffhot, but moved every one of
+  the 8 llsc__dlxz_4 tables it ran (tt and ss) by one to five grid steps (3.2 to 15.9 ps, up to about 2% of the
+  figure). CI's regeneration check (1% or 0.5 ps) holds the committed figures only because the order of the
+  runs is fixed; the figure itself is not settled to that tolerance. Not mended yet: runs that do not depend on
+  their history (each transient from a fresh simulator state), and then the cheaper search, mean making every
+  latch Liberty, the Verilog and the reports made from them again.
 
 ## Listed misses (test cases that fail, stay in, and do not fail CI)
 Each listed miss of the independent re-simulation is a strict expected failure of its own

@@ -34,6 +34,18 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
   `make gate-sizing` of 2026-12-18 04:31 UTC).
 
 ## Figures not reached
+- The CI budget: on the machine of 2026-12-19 `.ci/run` took 6727 s on 2 cores, over the specification's
+  60 minutes (3600 s), and its budget gate failed the run (clean clone of commit be74ed1, `taskset -c 0,1`,
+  `CI=true`, TERM unset, empty HOME, 19:39 to 21:31 UTC; every step of `make all` and every test passed).
+  `make all` 4644 s, of it characterise-central 2464 s (the two latches' setup and hold searches about three
+  quarters of it) and resim-central 1228 s; the test suite 2082 s, its longest: the datasheet's freshness
+  check 464 s (a fresh datasheet run), the functional simulation on the seven LVS-alone copies about 500 s,
+  the gates' layout-corner builds at least 570 s, the block sign-off cases about 270 s (pytest's --durations
+  list of that run). That machine took 2 to 3 times as long as the one of the README's earlier run (2183 s on
+  2026-12-18) for the same steps. Not met yet: the latches' cheaper constraint search (see the run-order entry
+  below) would take about 1200 s off; the functional runs of the five CDL-only copies simulate a netlist
+  extracted from the product's own layout again; with both the run would still stay above 60 minutes on such a
+  machine.
 - AOI22 (llsc__a22oi_1, nfet 0.42 / hvt pfet 1.0 um at L 0.18 / 0.25 um): worst tt fall 1.521 times the kit
   a22oi_1's at the Verilog delay point (rise 1.49996 times), above the 1.5 times of
   `devices.gate_sizing.delay_ratio`: the hvt pull-up stack at L 0.25 um within one finger of 1.0 um holds the
@@ -207,15 +219,19 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
 - The latches' setup and hold figures depend on the transients run before them in the same ngspice process
   (char/arcs/constraint.py runs a table's 25 searches, 325 transients, in one process): for the strong latch the
   same separation passed after one sequence of runs and failed after another. Measured 2026-12-19 on the
-  extracted netlists with an uncommitted variant of the search (its script was not kept): the same bisection
-  without its two end runs gave other tt setup_rise and hold_fall tables of llsc__dlxz_4; a search from a guess
-  extrapolated from the points before (93 to 122 transients per table instead of 325, about a third of the
-  step's ngspice time) gave all 12 tables of llsc__dlxz_1 identical at tt, ss and ffhot, but moved every one of
-  the 8 llsc__dlxz_4 tables it ran (tt and ss) by one to five grid steps (3.2 to 15.9 ps, up to about 2% of the
-  figure). CI's regeneration check (1% or 0.5 ps) holds the committed figures only because the order of the
-  runs is fixed; the figure itself is not settled to that tolerance. Not mended yet: runs that do not depend on
-  their history (each transient from a fresh simulator state), and then the cheaper search, mean making every
-  latch Liberty, the Verilog and the reports made from them again.
+  extracted netlists of a `make all` of that day, with uncommitted variants of char/arcs/constraint.py run one
+  table at a time (their scripts were not kept): (1) the same bisection without its two end runs gave other tt
+  setup_rise and hold_fall tables of llsc__dlxz_4; (2) a search from a guess extrapolated from the points
+  before (93 to 122 transients per table instead of 325, about a third of the step's ngspice time) gave all 12
+  tables of llsc__dlxz_1 identical to the committed ones at tt, ss and ffhot, but moved every one of the 8
+  llsc__dlxz_4 tables it ran (tt and ss) by one to five grid steps (3.2 to 15.9 ps, up to about 2% of the
+  figure); (3) with ngspice's `reset` (and the pair's `alter` lines again) before every transient, the
+  bisection gave the same llsc__dlxz_4 tt setup_fall table with and without its end runs, and that table and
+  the tt hold_fall table equal the guessed search's. So the committed llsc__dlxz_4 constraint tables carry up
+  to five grid steps of run-order error; CI's regeneration check (1% or 0.5 ps) holds them only because the
+  order of the runs is fixed. Not mended yet: a reset before every transient and the cheaper search (which
+  would take about 1200 s off the 2-core CI run) mean making every latch Liberty, the Verilog and the reports
+  made from them again, which this session's time did not leave room to run and check.
 
 ## Listed misses (test cases that fail, stay in, and do not fail CI)
 Each listed miss of the independent re-simulation is a strict expected failure of its own

@@ -41,14 +41,14 @@ Everything goes into `build/` (never committed); `make all` ends with a short su
 ## Make targets
 | target | what | run time on 2 cores |
 |---|---|---|
-| `make all` | set-up, lint, cells, sign-off, characterisation, views, block (the main job) | 1375 s |
+| `make all` | set-up, lint, cells, sign-off, characterisation, views, block (the main job) | 4644 s (the 2026-12-19 run below; 1375 s on the faster machine of 2026-12-18) |
 | `make test` | `make all`, then the test suite with every damaged copy (what `.ci/run` calls) | `make all`, then the suite: `.ci/run` prints each step's time |
 | `make lint` | ruff over the whole tree (rules in `ruff.toml`) | under 1 s |
-| `make cells` | every cell's GDS from its source | 3 s |
-| `make drc` | Magic DRC (full style) and the kit's KLayout deck on every cell, between taps and in the abutment array; then both decks on the pairs array of every logic cell (below) | 92 s (the two latches' mixed arrays and the pairs array included) |
-| `make lvs` | Netgen LVS of every cell against its CDL, with the port-order check | 8 s |
-| `make pex` | Magic extraction with parasitics of every logic cell | 6 s |
-| `make lib` | `pex`, then characterisation at every Liberty corner and the Liberty files (into `build/char/`) | 606 s |
+| `make cells` | every cell's GDS from its source | 4 s |
+| `make drc` | Magic DRC (full style) and the kit's KLayout deck on every cell, between taps and in the abutment array; then both decks on the pairs array of every logic cell (below) | 203 s (the two latches' mixed arrays and the pairs array included; the steps drc-* of the 2026-12-19 run) |
+| `make lvs` | Netgen LVS of every cell against its CDL, with the port-order check | 17 s |
+| `make pex` | Magic extraction with parasitics of every logic cell | 13 s |
+| `make lib` | `pex`, then characterisation at every Liberty corner and the Liberty files (into `build/char/`) | 2526 s (the steps pex-*, characterise-* and liberty-* of the 2026-12-19 run; the two latches' characterisation 2464 s of it) |
 | `make views-write` | rewrites the committed LEF, Liberty and Verilog in `cells/` from a fresh build (never run by CI) | 7 s |
 | `make datasheet` | rewrites `reports/datasheet.md` (both latches and each combinational cell beside the kit's cells, one bench); `make datasheet ROWS="llsc__nand2_1 ..."` makes only those rows and keeps the others with their runs | 344 s with its step check, every row (`python -m char.datasheet --step-check --jobs 6`, 2026-12-18 19:31 to 19:37 UTC, nothing else running; 356 s with 2 jobs at 15:03 UTC beside two other studies) |
 | `make midpoints` | rewrites `reports/midpoints.md`: every midpoint of every table of the committed Liberty at every Liberty corner (tt, ss, ffhot) against the independent bench (never run by CI) | about 12 minutes (`python -m char.indep.midpoints --jobs 6`, every logic cell at tt, ss and ffhot, 2026-12-19 01:57 to 02:09 UTC, beside the step study on 2 jobs) |
@@ -59,9 +59,18 @@ Everything goes into `build/` (never committed); `make all` ends with a short su
 | `make gate-sizing` | rewrites `reports/gate_sizing.md`: NAND2, AOI22, OAI21 and INV: the pfet length at each nfet length, then each gate's widths at each against its nearest kit cell, the nfet length, and the choice over the widths the template draws in one finger (its check, step gate-sizing-check, is the first step of `gates`: 56 s on 2 cores, `taskset -c 4,5 python -m char.gate_sizing --check --jobs 2` on 2026-12-18 10:46 UTC; before the inverter joined, of two wrong specs tried, a 1.26 um pfet failed in 0 s, the former lengths 0.15 / 0.18 um with 0.52 / 0.84 um widths in 105 s) | 82 s (3 jobs, 2026-12-18 13:41 UTC) |
 | `make clean` | removes `build/` | under 1 s |
 
-Times: `make all` and its steps (cells to lib) in a 2-core run of `bash .ci/run` (`taskset -c 0,1`, `CI=true`, empty
-HOME, clean clone of commit 604b702, 2026-12-18 11:56 to 12:19 UTC for `make all`, nothing else on those two
-cores; the whole `.ci/run` 2183 s, its test suite 808 s, ending 12:33 UTC; the step yosys-map 7 s). The other targets ran on the 8-core machine shared with other runs (load up to about 14), 2026-12-17 and
+Times: `make all` and its steps (cells to lib) in a 2-core run of `bash .ci/run` (`taskset -c 0,1`, `CI=true`,
+TERM and COLUMNS unset, empty HOME, clean clone of commit be74ed1, 2026-12-19 19:39 to 21:31 UTC): the whole
+`.ci/run` 6727 s, `make all` 4644 s (characterise-central 2464 s, resim-central 1228 s, the step yosys-map
+11 s), its test suite 2082 s (1885 passed, 138 listed misses). Every step and every test passed; the budget
+gate then failed the run: 6727 s is over the specification's 3600 s (60 minutes), and the list of what is not
+met says so. The machine of that run was slower than the one of the earlier figures: the same steps took 2 to 3
+times as long (slow-corner 35 s against 14 s, functional-central 105 s against 39 s), and a one-thread Python
+loop of 30 million additions took 6 to 9 s, varying with the hour. Besides the run, only one-core ngspice runs
+(one table of a latch at a time) used the machine, from about 20:13 to 20:40 UTC. The earlier run: a clean clone
+of commit 604b702, 2026-12-18, the whole `.ci/run` 2183 s (`make all` 11:56 to 12:19 UTC, the test suite 808 s),
+before every Liberty corner was re-simulated and before the latches' constraint index had five points. The
+other targets ran on the 8-core machine shared with other runs (load up to about 14), 2026-12-17 and
 2026-12-18: `make views-write` 2026-12-17 21:12 UTC; on 2026-12-18, every committed report made again with its
 section "Inputs", several at once on the 8-core machine (load up to about 8): `python -m char.latch_l_sweep` and
 `python -m char.strong_sizing` (2 jobs each) from 13:39 UTC, `python -m char.gate_sizing --jobs 3` from 13:41 UTC,

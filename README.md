@@ -66,7 +66,7 @@ TERM and COLUMNS unset, empty HOME, clean clone of commit be74ed1, 2026-12-19 19
 gate then failed the run: 6727 s is over the specification's 3600 s (60 minutes), and the list of what is not
 met says so. The machine of that run was slower than the one of the earlier figures: the same steps took 2 to 3
 times as long (slow-corner 35 s against 14 s, functional-central 105 s against 39 s in the first steps of a
-2-core clean-clone run on the earlier machine, 2026-12-19 05:36 UTC, stopped after them), and a one-thread Python
+2-core clean-clone run on the earlier machine, 2026-12-19 05:36 UTC, cut off after them by a restart of the machine), and a one-thread Python
 loop of 30 million additions took 6 to 9 s, varying with the hour. Besides the run, only one-core ngspice runs
 (one table of a latch at a time, about 20:13 to 20:40 UTC) and one 9-second timing loop (20:20 UTC) used the
 machine. The earlier run: a clean clone

@@ -36,7 +36,8 @@ yet reached; faults of the request not yet planted; checks of the issues so far 
 ## Figures not reached
 - The CI budget: on the machine of 2026-12-19 `.ci/run` took 6727 s on 2 cores, over the specification's
   60 minutes (3600 s), and its budget gate failed the run (clean clone of commit be74ed1, `taskset -c 0,1`,
-  `CI=true`, TERM unset, empty HOME, 19:39 to 21:31 UTC; every step of `make all` passed, and every test but the listed misses).
+  `CI=true`, TERM unset, empty HOME, 19:39 to 21:31 UTC; every step of `make all` passed, and every test but
+  the listed misses).
   `make all` 4644 s, of it characterise-central 2464 s (the two latches' setup and hold searches about three
   quarters of it) and resim-central 1228 s; the test suite 2082 s, its longest: the datasheet's freshness
   check 464 s (a fresh datasheet run), the functional simulation on the seven LVS-alone copies about 500 s,
